@@ -1,0 +1,171 @@
+# ngspice runner shared by the benches
+package provide fenring::spice 1.0
+
+namespace eval ::fenring::spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # process, supply, temperature and passive spread of each corner
+    variable corners {
+        tt {process tt vdd 0.70  temp 25  rscale 1.0 cscale 1.0 cwire 1.5e-16}
+        ss {process ss vdd 0.665 temp 125 rscale 1.2 cscale 1.2 cwire 1.5e-16}
+        ff {process ff vdd 0.735 temp -40 rscale 0.8 cscale 0.8 cwire 1.5e-16}
+    }
+    variable models {tt 7nm_TT.pm ss 7nm_SS.pm ff 7nm_FF.pm}
+}
+
+proc ::fenring::spice::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+proc ::fenring::spice::under_signoff {} {
+    return [expr {[info exists ::env(SIGNOFF_HEADER)] && $::env(SIGNOFF_HEADER) ne ""}]
+}
+
+# corner settings: from signoff's environment, else from the table
+proc ::fenring::spice::corner {{name ""}} {
+    variable corners
+    if {[under_signoff]} {
+        set c [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS)]
+        foreach key {vdd temp rscale cscale cwire} {
+            set var SIGNOFF_[string toupper $key]
+            if {![info exists ::env($var)] || $::env($var) eq ""} {
+                error "signoff environment lacks $var"
+            }
+            dict set c $key $::env($var)
+        }
+        return $c
+    }
+    if {$name eq ""} {
+        set name tt
+    }
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name' (tt, ss or ff)"
+    }
+    return [dict merge [dict create name $name] [dict get $corners $name]]
+}
+
+# header lines: models, temperature and parameters of the corner
+proc ::fenring::spice::header {corner} {
+    variable models
+    if {[under_signoff]} {
+        set text ".include $::env(SIGNOFF_HEADER)\n"
+        # the doubled-load rows change cwire through the environment
+        append text ".param cwire=[dict get $corner cwire]\n"
+        return $text
+    }
+    set model [file join [pdk_root] asap7 models ngspice [dict get $models [dict get $corner process]]]
+    set text ".include $model\n.temp [dict get $corner temp]\n"
+    foreach key {vdd rscale cscale cwire} {
+        append text ".param $key=[dict get $corner $key]\n"
+    }
+    return $text
+}
+
+# leaf netlists: signoff's list, else the project's files
+proc ::fenring::spice::netlist {leaves} {
+    variable root
+    if {[under_signoff]} {
+        return ".include $::env(SIGNOFF_NETLIST)\n"
+    }
+    set text ""
+    foreach leaf $leaves {
+        set path [file join $root ip $leaf.sp]
+        if {![file exists $path]} {
+            error "no netlist for cell '$leaf' ($path)"
+        }
+        append text ".include $path\n"
+    }
+    return $text
+}
+
+# parent levels are always included from ip/
+proc ::fenring::spice::parents {names} {
+    variable root
+    set text ""
+    foreach name $names {
+        set path [file join $root ip $name.sp]
+        if {![file exists $path]} {
+            error "no netlist for parent '$name' ($path)"
+        }
+        append text ".include $path\n"
+    }
+    return $text
+}
+
+proc ::fenring::spice::write_init {dir} {
+    set osdi [file join [pdk_root] asap7 models osdi bsimcmg.osdi]
+    if {![file exists $osdi]} {
+        error "device model library missing: $osdi"
+    }
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1"
+    puts $f "osdi $osdi"
+    close $f
+}
+
+# run one deck in dir; the deck's control block must end with 'echo run_complete'
+proc ::fenring::spice::run {dir name deck} {
+    file mkdir $dir
+    write_init $dir
+    set path [file join $dir $name.sp]
+    set f [open $path w]
+    puts -nonewline $f $deck
+    close $f
+    set log [file join $dir $name.log]
+    set status [catch {
+        exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b '$name.sp' -o '$name.log'" </dev/null 2>@1
+    } message]
+    if {![file exists $log]} {
+        error "ngspice left no log for $path: $message"
+    }
+    set f [open $log]
+    set text [read $f]
+    close $f
+    check_log $text $log
+    if {$status} {
+        error "ngspice failed on $path: $message"
+    }
+    return $log
+}
+
+# an aborted run can exit with status 0, so the log is read
+proc ::fenring::spice::check_log {text log} {
+    foreach pattern {
+        {(?i)^\s*error[: ].*$}
+        {(?i)^.*timestep too small.*$}
+        {(?i)^.*simulation\(s\) aborted.*$}
+        {(?i)^.*no such vector.*$}
+        {(?i)^.*doanalyses: .*$}
+        {(?i)^(?!\s*warning).*singular matrix.*$}
+    } {
+        if {[regexp -line -- $pattern $text line]} {
+            error "ngspice run failed ($log): [string trim $line]"
+        }
+    }
+    if {![regexp -line {^run_complete\s*$} $text]} {
+        error "ngspice run did not complete ($log)"
+    }
+}
+
+# values printed as 'name = number' in a log; every name must be present and numeric
+proc ::fenring::spice::values {log names} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set result [dict create]
+    foreach name $names {
+        set matches [regexp -all -inline -line "^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $text]]
+        if {[llength $matches] == 0} {
+            error "no value of $name in $log"
+        }
+        set value [lindex $matches end]
+        if {![string is double -strict $value]} {
+            error "value of $name is not a number ($value) in $log"
+        }
+        dict set result $name $value
+    }
+    return $result
+}

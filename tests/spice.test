@@ -1,0 +1,74 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl spice.tcl]
+set cases [file join $here cases]
+
+# log checks
+
+test check_log-clean {a finished log passes} -body {
+    fenring::spice::check_log "No. of Data Rows : 1668\nrun_complete\n" clean.log
+} -result {}
+
+test check_log-unfinished {a log without the completion line fails} -body {
+    fenring::spice::check_log "No. of Data Rows : 1668\n" unfinished.log
+} -returnCodes error -match glob -result {*did not complete*}
+
+test check_log-timestep {an aborted transient fails though the control block went on} -body {
+    fenring::spice::check_log "doAnalyses: TRAN:  Timestep too small; time = 4.3e-09\ntran simulation(s) aborted\nrun_complete\n" aborted.log
+} -returnCodes error -match glob -result {*imestep too small*}
+
+test check_log-error-line {an error line fails} -body {
+    fenring::spice::check_log "Error: no such vector v(clk_out)\nrun_complete\n" error.log
+} -returnCodes error -match glob -result {*no such vector*}
+
+test check_log-failed-op {a failed operating point fails} -body {
+    fenring::spice::check_log "Error: The operating point could not be simulated successfully.\nrun_complete\n" op.log
+} -returnCodes error -match glob -result {*operating point*}
+
+test check_log-singular-warning {a singular matrix warning that gmin stepping recovered passes} -body {
+    fenring::spice::check_log "Warning: singular matrix:  check node n.x#t\nNo. of Data Rows : 1722\nrun_complete\n" warning.log
+} -result {}
+
+test check_log-singular-error {a singular matrix that is no warning fails} -body {
+    fenring::spice::check_log "singular matrix:  check node x\nrun_complete\n" singular.log
+} -returnCodes error -match glob -result {*singular matrix*}
+
+# printed values
+
+test values-read {every name is read, the last value wins} -body {
+    fenring::spice::values [file join $cases spice_values.log] {power_mw freq_ghz}
+} -result {power_mw 1.5 freq_ghz 6.02}
+
+test values-missing {a name that was not printed fails} -body {
+    fenring::spice::values [file join $cases spice_values.log] {power_mw settle_ns}
+} -returnCodes error -match glob -result {*no value of settle_ns*}
+
+test values-not-number {a value that is no number fails} -body {
+    fenring::spice::values [file join $cases spice_values.log] {slips}
+} -returnCodes error -match glob -result {*not a number*}
+
+# corners
+
+test corner-table {the slow corner carries its supply, temperature and passive spread} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set corner [fenring::spice::corner ss]
+    array set ::env $saved
+    list [dict get $corner vdd] [dict get $corner temp] [dict get $corner rscale] [dict get $corner cscale]
+} -result {0.665 125 1.2 1.2}
+
+test corner-unknown {an unknown corner fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    catch {fenring::spice::corner nokit} message
+    array set ::env $saved
+    set message
+} -match glob -result {unknown corner*}
+
+cleanupTests

@@ -1,0 +1,7 @@
+# Divider benches stopped on a large time step
+
+div16 at ff process, 125 C, 0.70 V with a 1 GHz input stopped at 76 ps with "Timestep too small" on a stage 1 stack node. The bench had set the maximum step to 1/50 of the input period, which is 20 ps at 1 GHz, and the print step to the same value. The stack nodes between two off devices leave the BSIM-CMG models poorly conditioned, and a large step across the supply ramp and the first clock edges did not converge.
+
+The maximum step was then limited to 7 ps with a 1 ps print step, and that run finished and divided correctly. The same limit (6.7 ps at 3 GHz) later stopped the tt and ff divider benches at 3 GHz on a stage 1 stack node of cell 0 (first runs of `tclsh benches/divider_char.tcl tt` and `ff`).
+
+The maximum step is now 1/50 of the input period but never above 5 ps. A run that still stops with "Timestep too small" is repeated once with a maximum step of 1/200 of the period, and a run that fails again is an error.

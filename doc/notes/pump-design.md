@@ -1,0 +1,112 @@
+# Phase detector, charge pump, loop filter and preset ladder
+
+The phase-frequency detector (`pfd`) compares the reference with the divider output and drives a current-steering charge pump (`cp`) that feeds the loop filter (`lpf`). A rising reference edge ahead of the divider edge gives a wider up pulse, which sources current into vctrl and raises the oscillator frequency. The preset ladder (`vset`) forces vctrl and vc1 to 2/7, 1/2 or 5/7 of VDD before the loop is closed. All four are schematic netlists in ip/, and every figure below comes from transistor-level simulation unless it says otherwise.
+
+## Ports
+
+| subcircuit | port | direction | function |
+|---|---|---|---|
+| pfd | ref | in | reference clock, rising edge active |
+| pfd | div | in | divider output, rising edge active |
+| pfd | up, upb | out | up pulse and its complement |
+| pfd | dn, dnb | out | dn pulse and its complement |
+| cp | up, upb, dn, dnb | in | from the PFD |
+| cp | trim0 to trim3 | in | static current code, trim3 is the most significant bit |
+| cp | hiz | in | high parks both currents in the dump node, no current into vctrl |
+| cp | vctrl | out | pump output |
+| lpf | vctrl, vc1 | - | filter nodes |
+| vset | sel_lo, sel_mid, sel_hi | in | static, at most one high; all low leaves the ladder off |
+| vset | vctrl, vc1 | out | preset nodes |
+
+Every subcircuit except lpf ends its port list with vdd and vss, and lpf ends with vss.
+
+## Phase-frequency detector
+
+Each side is a true single-phase flip-flop with its data input tied high. Node x is precharged while the clock is low and reset is low. The rising clock edge then pulls y low through a two-high NMOS stack, and an inverter makes up (or dn) high. Reset pulls x low, x pulls y high and the output falls. x and y are dynamic in parts of the cycle, for up to 3.8 ns with the 200 ps high time of the divider output, and they hold that long at 125 C. An operating point leaves them undefined, so a static check through the PFD needs a reset edge first (see pump-idle-operating-point.md).
+
+Reset is the NOR of the two y nodes followed by a starved inverter and a driver. The starving NMOS is biased at 0.35 VDD by a 130 kohm/70 kohm divider (times rscale). Near threshold its current rises with temperature, which cancels most of the gate-delay spread between the slow, hot corner and the fast, cold one (see pfd-reset-delay-spread.md). The resulting coincident pulse is 38 to 41 ps at the three corners, which covers the switching time of the pump, so there is no dead zone.
+
+up comes from y through an inverter and an always-on pass gate, and upb through two inverters, so both paths are two stages deep. Their crossings differ by 4 to 7 ps (ss is the slowest). dn and dnb are built the same way.
+
+| devices | nfin | reason |
+|---|---|---|
+| precharge stack of x (rst, clock) | 4, 4 | rearms x in the low half of the clock |
+| reset pull-down of x | 6 | little of the reset delay is spent here |
+| y pull-up, y pull-down stack | 6; 6, 6 | fast clock-to-output and reset-to-output edges |
+| NOR pull-up stack, pull-downs | 4, 4; 2, 2 | starts the reset fast, the end of reset is not critical |
+| starved inverter: PMOS, switch, starving NMOS | 2, 4, 20 | the starving device sets the delay |
+| reset driver | 6, 6 | four gates of 6 and 4 fins |
+| output inverters and pass gate | 6 | drive the NAND and NOR of the pump |
+| first upb inverter | 2 | light load on y |
+
+The bias divider draws 3.5 uA, and the bias node carries 20 fF (times cscale).
+
+## Charge pump
+
+Each current cell is steered between vctrl and a dump node. The up source (32 fins, 42 nm) feeds two equal rvt PMOS switches (16 fins), and the dn sink (16 fins, 42 nm) is fed by two equal NMOS switches (6 fins). The up switches are rvt because px idles within 70 mV of vdd at vctrl 0.55 V (see cp-idle-leakage.md). A unity-gain buffer holds the dump node at vctrl, so the source and sink drains do not move when a current is steered, and no charge is shared with vctrl at the switching instants. The dump node carries 1 pF (times cscale) because the buffer delivers only its 4 uA tail current while one current is steered away (see cp-dump-static-current.md).
+
+The switch gates come from a NAND and a NOR per side, which also take hiz. With hiz high both output switches are held off and both dump switches on, so the currents keep flowing into the dump and the pump resumes without a settling transient.
+
+| switch | gate | on when |
+|---|---|---|
+| up to vctrl | NAND(up, not hiz) | up high, hiz low |
+| up to dump | NOR(upb, hiz) | up low, or hiz high |
+| dn to vctrl | NOR(dnb, hiz) | dn high, hiz low |
+| dn to dump | NAND(dn, not hiz) | dn low, or hiz high |
+
+### Current reference and trim
+
+A five-transistor amplifier with an rvt input pair forces the selected tap of a 70 kohm ladder across Rref = 6 kohm through a 32-fin slvt PMOS pass device. Rref and the ladder are resistors of the same kind as the filter resistor, so the reference current is a VDD ratio divided by Rref. It follows VDD/rscale, and Icp times the filter resistance does not follow the resistor spread. The pass device drains into an 8-fin NMOS diode, and the dn sink is twice that diode.
+
+The taps sit at VDD(1 - x) with x = 0.0857 times 2.5^(code/15), which gives 20 uA at code 0 and 50 uA at code 15 in 6.3 % steps. The amplifier and the mirrors leave a systematic error from +1.8 % at code 0 to -5.2 % at code 15 (tt), so each x is stretched by that error. A four-level tree of minimum PMOS switches selects the tap, driven by the trim bits and their inverses, and it carries no DC current because it feeds a gate.
+
+| code | nominal current at tt |
+|---|---|
+| 0 | 20.0 uA |
+| 5 | 27.1 uA |
+| 10 | 36.8 uA |
+| 15 | 50.0 uA |
+
+Each code n gives 20 uA times 2.5^(n/15) at tt, VDD_corner/0.7 V/rscale times that at the other corners.
+
+### Up/dn matching
+
+A half-size replica of one up cell and one dn cell, with its switches always on, is held at vctrl by a replica amplifier that drives the gate of both PMOS sources. The up current therefore equals the dn current at the actual vctrl, including the triode region of the PMOS source near 0.55 V at ss. The replica amplifier and the dump buffer have complementary slvt input pairs that share a folded output, so their inputs work from 0.15 to 0.55 V at 0.665 V supply and their outputs swing close to both rails. The replica loop is compensated by 200 fF on the PMOS gate, the reference loop by 100 fF on the pass-device gate.
+
+| block | devices (nfin, length) | reason |
+|---|---|---|
+| bias | 180 kohm into a 2-fin diode, 2-fin mirrors | about 2 uA, independent of the trim so the reference always starts |
+| reference amplifier | rvt pair 2 fins, lvt mirror 2 fins, tail 2 fins, all 42 nm | low tail for a wide output swing |
+| replica amplifier | slvt pairs 4 fins, lvt mirrors 2 fins, tails 2 fins, all 42 nm | rail-to-rail input and output |
+| dump buffer | as the replica amplifier with 4-fin tails | twice the slew for the dump node |
+| tap selection | 30 PMOS, 1 fin | carry only gate current |
+
+## Loop filter
+
+R = 6 kohm (times rscale) runs from vctrl to vc1, C1 = 30 pF (times cscale) from vc1 to vss and C2 = 1 pF (times cscale) from vctrl to vss.
+
+## Preset ladder
+
+Fourteen units of 240 ohm (times rscale) give taps at 2/7, 1/2 and 5/7 of VDD. Each level has its own slvt PMOS switch at the top and rvt NMOS switch at the bottom, sized so that the ratio of NMOS to PMOS on-resistance equals f/(1 - f) for its tap fraction f. A resistance common to both switches then leaves the tap unchanged, and the slvt/rvt pair keeps the ratio within about 5 % over the corners (see vset-switch-resistance.md).
+
+| level | top PMOS slvt | bottom NMOS rvt | pass devices to vc1, vctrl |
+|---|---|---|---|
+| 2/7 | 64 | 144 | NMOS lvt 64, 6 |
+| 1/2 | 96 | 86 | NMOS lvt 96, 8 |
+| 5/7 | 128 | 46 | PMOS rvt pair 224 and 224 (vc1), 224 and 8 (vctrl), parked to vss when off |
+
+With no select high every switch is off, and the ladder floats to within a few millivolts of vdd through the leakage of the slvt top switches. The pass devices are chosen so that each one next to vctrl or vc1 is then reverse biased (see vset-off-leakage.md). Each select is buffered by two inverters inside the block.
+
+## Measured performance
+
+Figures come from `tclsh benches/pump_char.tcl CORNER` (schematic, transistors). The pump currents are the charge per reference cycle with ref ahead of div by 100 ps, at zero offset and with div ahead by 100 ps, at a 250 MHz reference through 200 ohm and a kit inverter, div with a 200 ps high time, and vctrl held by a source. Mismatch is (up - dn) divided by their mean.
+
+MEASURED_TABLE
+
+One corner takes about CPU_TIME s of CPU, almost all of it in the 25 pump transients of about 30 s each.
+
+## Limitations
+
+The reference and mirror error was taken out of the trim ladder at tt only. At ss and ff the codes keep the error left over by the corner, which is shown in the table above.
+
+The dump buffer cannot supply a static one-sided current. Phase errors of more than a few hundred picoseconds, as in acquisition, pull the dump node away from vctrl until the next reset, which only adds charge-sharing error while the loop is far from lock.
