@@ -1,21 +1,33 @@
-# fenring: make lock runs the transistor loop at tt, make check runs what CI runs
+# make lock runs the transistor loop at tt, make check runs what CI runs
 
 CORNER ?= tt
 CONFIG := signoff/fenring.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: lock check test signoff vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
 
-lock:
+setup:
+	tools/setup
+
+lock: setup
 	signoff sim $(CONFIG) loop --corner tt
 
-check: test signoff
+check: setup pending test signoff
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || true
 
 test:
 	$(TCLSH) tests/all.tcl
 
+# every configuration runs whole, and one failure fails the target after all have run
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 vco drift power loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

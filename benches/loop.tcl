@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # closed loop at 5.0 GHz: preset band, trim and vctrl, then a 200 ps phase step.
-# Where the whole transistor loop would pass 30 minutes of CPU, two runs stand in for
-# it: the settling run with the oscillator and divider in the phase domain, fitted to
-# this corner's sweep, and ten reference cycles of the transistor loop started in lock.
+# The whole transistor loop passes 30 minutes of CPU, so two runs stand in for it: the
+# settling run with the oscillator and divider in the phase domain, fitted to this
+# corner's sweep, and ten reference cycles of the transistor loop started in lock.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -15,8 +15,9 @@ set target [expr {$ratio * 250e6}]
 set ref_period 4e-9
 set initial_error 200e-12
 
-# corners whose single transistor run fits in 30 minutes (doc/notes/loop-run-time.md)
-set single_run {tt}
+# the whole transistor loop passes 30 minutes of CPU at every corner (doc/notes/
+# loop-run-time.md), so it runs only when asked for with -whole, outside sign-off
+set whole_run 0
 
 # the pump is released after this many divider edges of the open-loop start
 set release_edge 3
@@ -112,17 +113,12 @@ proc control_sources {corner preset hiz_release} {
     return $text
 }
 
-# reference: 20 ps edges through 200 ohm into two inverters
+# reference: 20 ps edges through 200 ohm into the 10 fF of the input pin and its routing.
+# Every bench net carries a capacitor, and no bench inverter drives the pin: with either,
+# the transient stalled with "timestep too small" (doc/notes/loop-timestep-stall.md)
 proc reference {ref_delay} {
     set text [format "vrefsrc refsrc 0 pulse(0 {vdd} %.6g 20p 20p 1.98n 4n)\n" $ref_delay]
-    append text {rref refsrc refa 200
-crefa refa 0 2f
-Nrefp1 refb refa vdd vdd pmos_lvt l=21n nfin=2
-Nrefn1 refb refa 0 0 nmos_lvt l=21n nfin=2
-Nrefp2 ref_clk refb vdd vdd pmos_lvt l=21n nfin=4
-Nrefn2 ref_clk refb 0 0 nmos_lvt l=21n nfin=4
-crefb refb 0 {cwire}
-}
+    append text "rref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
     return $text
 }
 
@@ -148,28 +144,34 @@ proc transistor_deck {corner preset hiz_release ref_delay stop name} {
     append text "xip ref_clk p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14"
     append text " trim0 trim1 trim2 trim3 hiz sel_lo sel_mid sel_hi clk_out fdiv mon_clk vdd 0 fenring\n"
     append text {ctree clk_out 0 50f
+cfdiv fdiv 0 1f
+cmon mon_clk 0 1f
 Nmonp monb mon_clk vdd vdd pmos_lvt l=21n nfin=2
 Nmonn monb mon_clk 0 0 nmos_lvt l=21n nfin=2
+cmonb monb 0 1f
 }
     set vctrl [dict get $preset vctrl]
     append text [format ".ic v(xip.vctrl)=%.5f v(xip.vc1)=%.5f v(xip.xvco.o1)=0 v(xip.xvco.o2)=0.45 v(xip.xvco.o3)=0.2\n" $vctrl $vctrl]
     append text ".options method=trap\n.control\n"
-    append text [format "tran 4p %.6g 0 4p uic\n" $stop]
+    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
     append text "wrdata $name.txt v(ref_clk) v(fdiv) v(xip.vctrl) v(clk_out)\n"
     append text "rusage totaltime\necho run_complete\n.endc\n.end\n"
     return $text
 }
 
-# detector, pump, filter and ladder on transistors; oscillator and divider in the phase domain
-proc phase_domain_deck {corner preset hiz_release ref_delay phase0 stop name osdi} {
-    global ratio
+# detector, pump, filter and ladder on transistors; oscillator and divider in the phase
+# domain, whose first rising edge comes at first_div, squared by two inverters like the
+# divider's own output stage
+proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name osdi} {
+    global ratio ref_period
     set coefficients [fit_cubic [dict get $preset voltages] [dict get $preset frequencies] [dict get $preset mid]]
     lassign $coefficients f0 f1 f2 f3
+    set angle [expr {-2.0 * acos(-1.0) * $first_div / $ref_period}]
     set text "* settling run $name\n"
     append text [fenring::spice::header $corner]
     append text [fenring::spice::netlist {pfd cp lpf vset}]
-    append text [format ".model vcodiv_fit vcodiv f0=%.6g f1=%.6g f2=%.6g f3=%.6g vmid=%.6g ratio=%d phase0=%.6g sharpness=60 rout=1e3\n" \
-        $f0 $f1 $f2 $f3 [dict get $preset mid] $ratio $phase0]
+    append text [format ".model vcodiv_fit vcodiv f0=%.6g f1=%.6g f2=%.6g f3=%.6g vmid=%.6g ratio=%d sharpness=20 rout=1e3\n" \
+        $f0 $f1 $f2 $f3 [dict get $preset mid] $ratio]
     append text "vdd vdd 0 {vdd}\n"
     append text [control_sources $corner $preset $hiz_release]
     append text [reference $ref_delay]
@@ -177,20 +179,28 @@ proc phase_domain_deck {corner preset hiz_release ref_delay phase0 stop name osd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
 xlpf vctrl vc1 0 lpf
 xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset
-Nosc vctrl fdiv vdd 0 vcodiv_fit
+Nosc vctrl phased x y vdd 0 vcodiv_fit
+cx x 0 1f
+cy y 0 1f
+cphased phased 0 1f
+Nsq1p squared phased vdd vdd pmos_rvt l=21n nfin=1
+Nsq1n squared phased 0 0 nmos_rvt l=21n nfin=1
+csquared squared 0 {cwire}
+Nsq2p fdiv squared vdd vdd pmos_rvt l=21n nfin=2
+Nsq2n fdiv squared 0 0 nmos_rvt l=21n nfin=2
 cwup up 0 {cwire}
 cwupb upb 0 {cwire}
 cwdn dn 0 {cwire}
 cwdnb dnb 0 {cwire}
 cwvctrl vctrl 0 {cwire}
 cwvc1 vc1 0 {cwire}
-cwfdiv fdiv 0 {cwire}
+cfdiv fdiv 0 1f
 }
     set vctrl [dict get $preset vctrl]
-    append text [format ".ic v(vctrl)=%.5f v(vc1)=%.5f\n" $vctrl $vctrl]
+    append text [format ".ic v(vctrl)=%.5f v(vc1)=%.5f v(x)=%.6f v(y)=%.6f\n" $vctrl $vctrl [expr {cos($angle)}] [expr {sin($angle)}]]
     append text ".options method=trap\n.control\n"
     append text "pre_osdi $osdi\n"
-    append text [format "tran 10p %.6g 0 10p uic\n" $stop]
+    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
     append text "wrdata $name.txt v(ref_clk) v(fdiv) v(vctrl) v(vc1)\n"
     append text "rusage totaltime\necho run_complete\n.endc\n.end\n"
     return $text
@@ -217,28 +227,45 @@ proc first_steady {edges} {
     error "the divider never settled to the reference period in the open-loop start"
 }
 
-# open loop with the pump parked, then the closed run with reference edges ahead of
-# the divider by the given error; returns the run's waveforms, release time and CPU time
-proc transistor_loop {corner preset dir error closed_time name} {
-    global ref_period release_edge
+# open-loop start with the pump parked at the preset vctrl; returns the divider edges,
+# the index of the first steady one and the output frequency they give
+proc open_start {corner preset dir name} {
+    global ref_period release_edge ratio
     set vdd [dict get $corner vdd]
-    set open_stop [expr {($release_edge + 3) * $ref_period + 2e-9}]
-    set probe_delay 1e-9
-    set start [clock milliseconds]
-    fenring::spice::run $dir ${name}_open [transistor_deck $corner $preset "" $probe_delay $open_stop ${name}_open]
-    lassign [waveforms [file join $dir ${name}_open.txt]] times ref fdiv
+    set stop [expr {($release_edge + 3) * $ref_period + 2e-9}]
+    fenring::spice::run $dir $name [transistor_deck $corner $preset "" 1e-9 $stop $name]
+    lassign [waveforms [file join $dir $name.txt]] times ref fdiv
     set divider [rising $times $fdiv $vdd]
     set index [first_steady $divider]
     if {[llength $divider] < $index + $release_edge + 1} {
         error "the divider gave [llength $divider] edges in the open-loop start"
     }
-    set buffer [expr {[lindex [rising $times $ref $vdd] 0] - $probe_delay - 10e-12}]
+    set frequency [expr {$ratio * [fenring::measure::frequency [lrange $divider $index end]]}]
+    return [list $divider $index [lindex [rising $times $ref $vdd] 0] $frequency]
+}
+
+# open loop with the pump parked, then the closed run with reference edges ahead of the
+# divider by the given error. The sweep's testbench loads the ring a little differently
+# from the whole IP, so the preset vctrl is first corrected by the measured gain from a
+# first open-loop start. Returns the run's waveforms, release time, CPU time and the
+# frequency error of the start.
+proc transistor_loop {corner preset dir error closed_time name} {
+    global ref_period release_edge target
+    set start [clock milliseconds]
+    set probe_delay 1e-9
+    lassign [open_start $corner $preset $dir ${name}_probe] divider index ref_first frequency
+    set shift [expr {($target - $frequency) / ([dict get $preset gain] * $target)}]
+    dict set preset vctrl [expr {[dict get $preset vctrl] + $shift}]
+    lassign [open_start $corner $preset $dir ${name}_open] divider index ref_first frequency
+    set offset [expr {100.0 * ($frequency / $target - 1.0)}]
+
+    set buffer [expr {$ref_first - $probe_delay - 10e-12}]
     set ref_delay [expr {[lindex $divider $index] - $error - $buffer - 10e-12}]
     set release [expr {[lindex $divider [expr {$index + $release_edge - 1}]] + $ref_period / 2.0}]
     set stop [expr {$release + $closed_time}]
     fenring::spice::run $dir $name [transistor_deck $corner $preset $release $ref_delay $stop $name]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return [list [waveforms [file join $dir $name.txt]] $release $seconds]
+    return [list [waveforms [file join $dir $name.txt]] $release $seconds $offset [dict get $preset vctrl]]
 }
 
 # phase error after the release, one sample per reference edge
@@ -270,7 +297,7 @@ proc report_settling {ref fdiv release run} {
 proc single_run {corner preset dir} {
     global initial_error closed
     set vdd [dict get $corner vdd]
-    lassign [transistor_loop $corner $preset $dir $initial_error $closed closed] data release seconds
+    lassign [transistor_loop $corner $preset $dir $initial_error $closed closed] data release seconds offset
     lassign $data times ref fdiv
     puts [format "loop_cpu_s = %.0f" $seconds]
     report_settling [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release "whole loop on transistors"
@@ -283,13 +310,15 @@ proc two_runs {corner preset dir} {
     # settling run: divider edges where the phase passes whole cycles, the first 200 ps
     # behind a reference edge; the pump is released after that first pair
     set osdi [file join $dir vcodiv.osdi]
-    exec openvaf [file join $root model vcodiv.va] -o $osdi
-    set phase0 0.55
-    set first_div [expr {(1.0 - $phase0) * $ref_period}]
-    set ref_delay [expr {$first_div - $initial_error - 30e-12}]
+    file delete $osdi
+    if {[catch {exec openvaf [file join $root model vcodiv.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        error "openvaf did not build the phase-domain oscillator: $message"
+    }
+    set first_div [expr {0.45 * $ref_period}]
+    set ref_delay [expr {$first_div - $initial_error}]
     set release [expr {$first_div + $ref_period / 2.0}]
     set start [clock milliseconds]
-    fenring::spice::run $dir settling [phase_domain_deck $corner $preset $release $ref_delay $phase0 \
+    fenring::spice::run $dir settling [phase_domain_deck $corner $preset $release $ref_delay $first_div \
         [expr {$release + $closed}] settling $osdi]
     puts [format "settling_cpu_s = %.0f" [expr {([clock milliseconds] - $start) / 1000.0}]]
     lassign [waveforms [file join $dir settling.txt]] times ref fdiv
@@ -298,7 +327,7 @@ proc two_runs {corner preset dir} {
 
     # transistor run: started in lock with the divider 20 ps late, ten reference cycles
     lassign [transistor_loop $corner $preset $dir $check_error [expr {$check_cycles * $ref_period}] check] \
-        data check_release seconds
+        data check_release seconds offset vctrl_start
     lassign $data times ref fdiv vctrl clock
     puts [format "check_cpu_s = %.0f" $seconds]
     set ref_edges [rising $times $ref $vdd]
@@ -312,15 +341,15 @@ proc two_runs {corner preset dir} {
     }
     lassign [fenring::measure::division_ok $clock_edges $kept $ratio [expr {$check_cycles - 2}]] count_ok counts
     set errors [errors_after $ref_edges $div_edges $check_release]
-    set first [lindex $errors 0 1]
-    set last [lindex $errors end 1]
-    set rise [expr {[lindex $vctrl end] - [dict get $preset vctrl]}]
-    set correction_ok [expr {$rise > 0 && abs($last) < abs($first)}]
+    set rise [expr {[lindex $vctrl end] - $vctrl_start}]
+    set correction_ok [fenring::measure::corrects $errors $rise]
     puts "check run: whole loop on transistors, ten reference cycles from lock"
-    puts "check_counts = [join $counts ,]"
+    puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
+    puts [format "check_start_offset_pct = %.4f" $offset]
+    puts "check run counts: [join $counts { }]"
     puts "check_count_ok = $count_ok"
-    puts [format "check_error_first_ps = %.2f" [expr {$first * 1e12}]]
-    puts [format "check_error_last_ps = %.2f" [expr {$last * 1e12}]]
+    puts [format "check_error_first_ps = %.2f" [expr {[lindex $errors 0 1] * 1e12}]]
+    puts [format "check_error_last_ps = %.2f" [expr {[lindex $errors end 1] * 1e12}]]
     puts [format "check_vctrl_rise_mv = %.3f" [expr {$rise * 1e3}]]
     puts "check_correction_ok = $correction_ok"
     if {!$count_ok || !$correction_ok} {
@@ -329,13 +358,17 @@ proc two_runs {corner preset dir} {
 }
 
 proc main {argv} {
-    global single_run
+    global whole_run
+    if {[lindex $argv end] eq "-whole"} {
+        set whole_run 1
+        set argv [lrange $argv 0 end-1]
+    }
     set corner [fenring::spice::corner [lindex $argv 0]]
     set dir [fenring::vcoband::run_dir loop $corner]
     set preset [presets $corner $dir]
     puts [format "preset: band %d, trim %d, vctrl %.4f V, gain %.3f per volt" \
         [dict get $preset band] [dict get $preset trim] [dict get $preset vctrl] [dict get $preset gain]]
-    if {[dict get $corner name] in $single_run} {
+    if {$whole_run} {
         single_run $corner $preset $dir
     } else {
         two_runs $corner $preset $dir

@@ -34,8 +34,8 @@ Nnc5 c1 yc vss vss nmos_rvt l=21n nfin=1 $ drives one nand input
 * output buffer
 Npb1 ab a vdd vdd pmos_rvt l=21n nfin=1 $ keeps the load on the dynamic a net small
 Nnb1 ab a vss vss nmos_rvt l=21n nfin=1 $ keeps the load on the dynamic a net small
-Npb2 fo ab vdd vdd pmos_rvt l=21n nfin=3 $ drives the next cell clock, about 12 fins
-Nnb2 fo ab vss vss nmos_rvt l=21n nfin=3 $ drives the next cell clock, about 12 fins
+Npb2 fo ab vdd vdd pmos_rvt l=21n nfin=3 $ drives the next cell clock, 14 fins
+Nnb2 fo ab vss vss nmos_rvt l=21n nfin=3 $ drives the next cell clock, 14 fins
 
 * modout = modin and c, c is high only in the state a low, c high
 Npm1 mob modin vdd vdd pmos_rvt l=21n nfin=1 $ modin has a full period of slack

@@ -2,10 +2,13 @@
 `include "constants.vams"
 
 // oscillator and feedback divider in the phase domain, for the settling run of the loop
-// bench; the tuning curve is a cubic about vmid, fitted to the band's transistor sweep
-module vcodiv(vctrl, fdiv, vdd, vss);
-    inout vctrl, fdiv, vdd, vss;
-    electrical vctrl, fdiv, vdd, vss, phase, out;
+// bench; the tuning curve is a cubic about vmid, fitted to the band's transistor sweep.
+// The divided phase is carried as a unit vector on the nodes x and y, which the deck
+// starts on the circle, because an unbounded phase node loses its absolute accuracy
+// to the simulator's relative tolerance as it grows.
+module vcodiv(vctrl, fdiv, x, y, vdd, vss);
+    inout vctrl, fdiv, x, y, vdd, vss;
+    electrical vctrl, fdiv, x, y, vdd, vss, out;
 
     parameter real f0 = 5e9;
     parameter real f1 = 3.5e9;
@@ -13,22 +16,23 @@ module vcodiv(vctrl, fdiv, vdd, vss);
     parameter real f3 = 0;
     parameter real vmid = 0.35;
     parameter real ratio = 20 from [1:inf);
-    parameter real phase0 = 0;
     parameter real sharpness = 20 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
+    parameter real cstate = 1e-12 from (0:inf);
 
-    real dv, freq;
+    real dv, omega, radius;
 
     analog begin
         dv = V(vctrl, vss) - vmid;
-        freq = f0 + dv * (f1 + dv * (f2 + dv * f3));
+        omega = 2 * `M_PI * (f0 + dv * (f1 + dv * (f2 + dv * f3))) / ratio;
+        radius = V(x, vss) * V(x, vss) + V(y, vss) * V(y, vss);
 
-        // phase in divided cycles integrates on a 1 F node
-        I(phase) <+ -freq / ratio;
-        I(phase) <+ ddt(V(phase));
+        // rotation at the divided frequency, pulled back onto the unit circle
+        I(x, vss) <+ cstate * (ddt(V(x, vss)) + omega * V(y, vss) - omega * (1 - radius) * V(x, vss));
+        I(y, vss) <+ cstate * (ddt(V(y, vss)) - omega * V(x, vss) - omega * (1 - radius) * V(y, vss));
 
-        // rising edge of fdiv where the divided phase passes a whole cycle
-        V(out, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * sin(2 * `M_PI * (V(phase) + phase0))));
+        // fdiv rises as y passes zero upwards
+        V(out, vss) <+ 0.5 * V(vdd, vss) * (1 + tanh(sharpness * V(y, vss)));
         I(out, fdiv) <+ V(out, fdiv) / rout;
     end
 endmodule

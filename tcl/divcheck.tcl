@@ -285,11 +285,17 @@ proc ::fenring::divcheck::run_check {kind corner n freq dir} {
     set name [format "%s_%s_%s_n%d_%.0fmhz" $kind $label [dict get $corner temp] $n [expr {$freq / 1e6}]]
     lassign [deck $kind $corner $n $freq $name] text start stop
 
-    # a step the models cannot converge on is retried once at a quarter of it
+    # a run the models cannot converge on is retried once with a step of 1/200 period
     set retried 0
     if {[catch {::fenring::spice::run $dir $name $text} log]} {
-        if {![string match -nocase "*timestep too small*" $log]} {
-            error $log $::errorInfo
+        set message $log
+        set output ""
+        if {![catch {open [file join $dir $name.log]} channel]} {
+            set output [read $channel]
+            close $channel
+        }
+        if {![string match -nocase "*timestep too small*" $output]} {
+            error $message $::errorInfo
         }
         set retried 1
         lassign [deck $kind $corner $n $freq $name 200.0] text start stop

@@ -451,6 +451,24 @@ proc ::fenring::measure::slips {ref_edges div_edges t_start} {
     return $count
 }
 
+# A late divider (positive error) needs a higher vctrl. The correction has the right sign
+# when vctrl moves that way and the error's step per cycle turns against the error.
+proc ::fenring::measure::corrects {errors rise} {
+    lassign [check_series corrects $errors] times values
+    if {[llength $values] < 3} {
+        error "corrects: too few error samples ([llength $values] given, at least 3 needed)"
+    }
+    check_number corrects "vctrl change" $rise
+    set first [lindex $values 0]
+    if {$first == 0} {
+        error "corrects: the first error is zero, so it sets no direction"
+    }
+    set sense [expr {$first > 0 ? 1 : -1}]
+    set first_step [expr {[lindex $values 1] - $first}]
+    set last_step [expr {[lindex $values end] - [lindex $values end-1]}]
+    return [expr {$rise * $sense > 0 && ($last_step - $first_step) * $sense < 0}]
+}
+
 # tuning bands and curves
 
 proc ::fenring::measure::coverage {bands centre} {

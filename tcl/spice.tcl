@@ -64,35 +64,31 @@ proc ::fenring::spice::header {corner} {
     return $text
 }
 
-# leaf netlists: signoff's list, else the project's files
-proc ::fenring::spice::netlist {leaves} {
+# include lines for netlists of ip/
+proc ::fenring::spice::includes {names what} {
     variable root
-    if {[under_signoff]} {
-        return ".include $::env(SIGNOFF_NETLIST)\n"
-    }
     set text ""
-    foreach leaf $leaves {
-        set path [file join $root ip $leaf.sp]
+    foreach name $names {
+        set path [file join $root ip $name.sp]
         if {![file exists $path]} {
-            error "no netlist for cell '$leaf' ($path)"
+            error "no netlist for $what '$name' ($path)"
         }
         append text ".include $path\n"
     }
     return $text
 }
 
+# leaf netlists: signoff's list, else the project's files
+proc ::fenring::spice::netlist {leaves} {
+    if {[under_signoff]} {
+        return ".include $::env(SIGNOFF_NETLIST)\n"
+    }
+    return [includes $leaves cell]
+}
+
 # parent levels are always included from ip/
 proc ::fenring::spice::parents {names} {
-    variable root
-    set text ""
-    foreach name $names {
-        set path [file join $root ip $name.sp]
-        if {![file exists $path]} {
-            error "no netlist for parent '$name' ($path)"
-        }
-        append text ".include $path\n"
-    }
-    return $text
+    return [includes $names parent]
 }
 
 proc ::fenring::spice::write_init {dir} {

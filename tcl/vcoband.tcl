@@ -4,9 +4,10 @@ package provide fenring::vcoband 1.0
 namespace eval ::fenring::vcoband {
     variable leaves {vco_bias ring bank outbuf lpf}
 
-    # input capacitance of div23 and div16 together, from benches/divider_char.tcl at tt;
-    # the buffer isolates the ring from this load, and the divider checks drive the real cells
-    variable divider_input 2f
+    # input capacitance of div23 and div16 together is 0.95 fF at tt and 1.06 fF at ff
+    # (benches/divider_char.tcl); the buffer isolates the ring from this load, and the
+    # divider checks drive the real cells
+    variable divider_input 1.1f
 }
 
 # run folder: signoff's, else one under build/bench
@@ -52,8 +53,9 @@ xlpf vctrl hold 0 lpf
     append text "xvco vctrl $units clk_out fb vdd 0 vco\n"
     append text "ctree clk_out 0 50f\n"
     append text "cdividers fb 0 $divider_input\n"
+    # trapezoidal steps collapsed at vctrl in band 0 at ff with doubled wire loads
     append text {.ic v(xvco.o1)=0 v(xvco.o2)=0.45 v(xvco.o3)=0.2
-.options method=trap
+.options method=gear
 }
     return $text
 }
@@ -74,11 +76,13 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""}}
             incr index
         }
 
-        # window for 9 periods below the slowest corner's rate, and 60 steps a period
-        # at 3.5 GHz times the band ratio; coarser steps lost the start-up at ff
+        # the bias starts settled from its operating point and the ring needs under
+        # 0.6 ns to start, then 7 periods below the slowest corner's rate are kept;
+        # 60 steps a period at 3.5 GHz times the band ratio, as coarser steps lost
+        # the start-up at ff
         set slow [expr {1.0e9 * pow(1.1, $band)}]
         set fast [expr {3.5e9 * pow(1.1, $band)}]
-        set stop [expr {1.5e-9 + 9.0 / $slow}]
+        set stop [expr {0.8e-9 + 7.0 / $slow}]
         set step [expr {1.0 / (60.0 * $fast)}]
         foreach voltage $voltages {
             set file [format "%s_b%02d_v%.4f.txt" $name $band $voltage]
@@ -103,10 +107,10 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""}}
     return $result
 }
 
-# frequency over the last 60% of a window, or empty when fewer than 5 rising edges fall there
+# frequency after the ring's start, or empty when fewer than 5 rising edges fall there
 proc ::fenring::vcoband::clock_frequency {times values vdd} {
     set edges {}
-    set start [expr {0.4 * [lindex $times end]}]
+    set start 0.6e-9
     if {![catch {fenring::measure::edges $times $values [expr {$vdd / 2.0}] rise} all]} {
         foreach edge $all {
             if {$edge >= $start} {

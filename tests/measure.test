@@ -536,6 +536,49 @@ test slips-1.6 {the last reference edge is not judged} -body {
     slips $lock_ref [lrange $lock_div 0 end-1] 10e-9
 } -result 0
 
+# corrects: a late divider whose step per cycle shrinks from 15 to -3 ps as vctrl rises
+set late {{0 55e-12} {4e-9 70e-12} {8e-9 85e-12} {12e-9 94e-12} {16e-9 98e-12} {20e-9 95e-12}}
+set early {}
+foreach sample $late {
+    lappend early [list [lindex $sample 0] [expr {-[lindex $sample 1]}]]
+}
+
+test corrects-1.1 {late divider, vctrl up, steps turning down} -body {
+    corrects $late 4.7e-3
+} -result 1
+
+test corrects-1.2 {late divider with vctrl falling is the wrong sign} -body {
+    corrects $late -4.7e-3
+} -result 0
+
+test corrects-1.3 {early divider, vctrl down, steps turning up} -body {
+    corrects $early -4.7e-3
+} -result 1
+
+test corrects-1.4 {early divider with vctrl rising is the wrong sign} -body {
+    corrects $early 4.7e-3
+} -result 0
+
+test corrects-1.5 {late divider whose error keeps growing faster} -body {
+    corrects {{0 10e-12} {4e-9 12e-12} {8e-9 16e-12} {12e-9 22e-12}} 1e-3
+} -result 0
+
+test corrects-1.6 {the errors given in reverse time order} -body {
+    corrects [lreverse $late] 4.7e-3
+} -returnCodes error -match glob -result {corrects: sample times out of time order*}
+
+test corrects-2.1 {two samples are too few} -body {
+    corrects [lrange $late 0 1] 1e-3
+} -returnCodes error -result {corrects: too few error samples (2 given, at least 3 needed)}
+
+test corrects-2.2 {garbled vctrl change} -body {
+    corrects $late 4.7e-3x
+} -returnCodes error -match glob -result {corrects: vctrl change '4.7e-3x' is not a number}
+
+test corrects-2.3 {zero first error} -body {
+    corrects {{0 0} {4e-9 1e-12} {8e-9 1e-12}} 1e-3
+} -returnCodes error -result {corrects: the first error is zero, so it sets no direction}
+
 # divider 0.9 % slow over 300 reference edges at 4 ns, first divider edge on the first
 # reference edge: the divider count up to reference edge k plus half a period is
 # floor(0.991 k + 0.4955) + 1, so d_k = 1 - ceil(0.009 k - 0.4955), which steps at

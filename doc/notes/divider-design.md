@@ -1,6 +1,6 @@
 # Feedback divider and monitor divider
 
-The feedback divider (`divider`) is a chain of four TSPC 2/3 cells (`div23`) that divides the oscillator clock by N = 16 + p0 + 2 p1 + 4 p2 + 8 p3, so N runs from 16 to 31. The frequency monitor uses `div16`, four TSPC toggle stages in ripple. Both take their clock from the output buffer's fb node. Every device is an rvt FinFET at minimum length, because the slow stages hold state on dynamic nodes and rvt devices leak about ten times less than lvt at 125 C in the kit's models while giving about 17 % less drive (single-device operating points, tt and ff models).
+The feedback divider (`divider`) is a chain of four TSPC 2/3 cells (`div23`) that divides the oscillator clock by N = 16 + p0 + 2 p1 + 4 p2 + 8 p3, so N runs from 16 to 31. The frequency monitor uses `div16`, four TSPC toggle stages in ripple. Both take their clock from the output buffer's fb node. Every device is an rvt FinFET, at minimum length except the keepers, because the slow stages hold state on dynamic nodes and rvt devices leak about ten times less than lvt at 125 C in the kit's models while giving about 17 % less drive (single-device operating points, tt and ff models).
 
 ## Ports
 
@@ -21,7 +21,7 @@ Every subcircuit ends its port list with vdd and vss.
 
 ## div23 cell
 
-The cell holds two TSPC flip-flops clocked by fin. Flop a samples NOR(a, modout AND p), and flop c samples the inverse of a, so c is a one input period late. The state (a, c) then steps through the sequence below.
+The cell holds two TSPC flip-flops clocked by fin. Flop a samples NOR(a, modout AND p). Flop c samples ab, the inverse of a, and because a TSPC flop inverts, c equals a delayed by one input period. The state (a, c) then steps through the sequence below.
 
 | state (a, c) | next state, no swallow | next state, swallow |
 |---|---|---|
@@ -41,7 +41,7 @@ Each TSPC flip-flop has three stages: a stage 1 that is transparent while the cl
 | keepers on xa and xc | NMOS gated by y and by fin: 1 each, 42 nm | weak, so the fight at the edge when stage 1 was sampled high is short |
 | flop a, stages 2 and 3 | precharge PMOS 1; evaluate NMOS 2 and 2; output PMOS 2, NMOS 2 and 2 | these set the clock-to-output delay of the fastest cell |
 | flop c | stage 1: 1 each; stage 2: PMOS 1, NMOS 2 and 2; stage 3: 1 each | c has one input period of slack |
-| buffers | ab inverter 1/1; fo inverter 3/3 | fo drives the next cell's clock, about 12 fins |
+| buffers | ab inverter 1/1; fo inverter 3/3 | fo drives the next cell's clock, 14 fins |
 | modout | NAND2 PMOS 1 and 1, NMOS 2 and 2; inverter 2/2 | the inverter also drives the PFD load in cell 0 |
 
 div23 has 36 devices. Every internal net carries {cwire} to vss.
@@ -61,7 +61,7 @@ Each of the four stages is a TSPC flip-flop with its output fed back to its inpu
 | stage 1 | PMOS q and clock 1 and 1, NMOS q 1 | light load on the fed-back output |
 | keeper | NMOS gated by y and by the clock: 1 each, 42 nm | holds x low while the clock is high |
 | stage 2 | precharge PMOS 1; evaluate NMOS 2 and 2 | clock-to-output delay |
-| stage 3 | output PMOS 2; NMOS 2 and 2 | drives the next stage's clock (6 fins) and its own stage 1 |
+| stage 3 | output PMOS 2; NMOS 2 and 2 | drives the next stage's clock (7 fins) and its own stage 1 |
 | output | inverter 2/2 | one nfin=2 inverter of the counter |
 
 ## Testbench
@@ -76,16 +76,32 @@ Power is the supply charge of the device under test over whole output periods, t
 
 ## Results
 
-All figures are from the schematic (transistors), cwire = 0.15 fF.
+Every figure is from the schematic (transistors) with cwire = 0.15 fF, made by `tclsh benches/divider_char.tcl CORNER` on the final netlists. The highest frequency is the highest point of the list at which the check passes there and at every lower coarse point, so the true limit lies less than 5 % above it. Power and input capacitance are taken at a 6 GHz input, with N = 24 for the divider.
 
-RESULTS_TABLE
+| corner | divider, highest correct input | div16, highest correct input | divider power | div16 power | divider input capacitance | div16 input capacitance | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt (0.70 V, 25 C) | 20.11 GHz | 24.45 GHz | 14.1 uW | 5.3 uW | 0.62 fF | 0.33 fF | 1999 s |
+| ss (0.665 V, 125 C) | 14.29 GHz | 17.38 GHz | 12.2 uW | 4.6 uW | 0.54 fF | 0.26 fF | 2492 s |
+| ff (0.735 V, -40 C) | 26.96 GHz | 34.40 GHz | 16.9 uW | 6.3 uW | 0.72 fF | 0.34 fF | 2461 s |
+
+At ss the divider divides correctly at 14.29 GHz for every N from 16 to 31 and fails for N = 31 at the next 5 % step, and at 3 GHz it divides correctly for every N from 16 to 24 and 31. At tt and ff the N = 16 to 24 checks at the highest frequency and N = 16, 20, 24 and 31 at 3 GHz all pass. The lowest input checked is 3 GHz at every corner. The limits are well above the 11 GHz the ring requires (10 GHz plus 10 %), and the power is far below the 1 mW and 0.5 mW budgets.
 
 ## Holding state at low frequency
 
 At a 3 GHz input the last cell of the divider runs at about 375 MHz and the last stage of div16 at 375 MHz, so the dynamic nodes hold for up to about 4 ns. Leakage is worst with ff devices at 125 C.
 
-HOLD_TABLE
+| check | result | command |
+|---|---|---|
+| divider, every N from 16 to 24 and 31, ff devices, 125 C, 0.70 V, 3 GHz | all correct | `tclsh benches/divider_char.tcl ff -hold` (779 s CPU) |
+| div16, same conditions | correct | same run |
+| divider, every N from 16 to 24 and 31, ss corner (125 C, 0.665 V), 3 GHz | all correct | `tclsh benches/divider_char.tcl ss` |
+| div16, ss corner, 3 GHz | correct | same run |
+
+The ff check at 125 C is where the hold failure of tspc-stage1-kick.md appeared, before the keepers were added.
 
 ## Open points
 
-OPEN_POINTS
+- The doubled-load case (cwire = 0.3 fF) has not been characterised. The highest frequencies above will fall there, and the ss margin over 11 GHz is the one to confirm.
+- The hold margin below 3 GHz has not been measured on the final netlists. Before the keepers, N = 31 held state down to 1 GHz at ss and with ff devices at 125 C and 0.70 V, and div16 down to 0.5 GHz at the latter, but N = 31 does not expose the failure of tspc-stage1-kick.md, so those runs say little about the margin of the other ratios.
+- Power is measured for N = 24 only. It grows slightly with the number of swallows and stays far inside the budgets.
+- fdiv is a pulse one input period wide (167 ps at 6 GHz). The PFD must act on its rising edge only.

@@ -24,9 +24,9 @@ Every subcircuit except lpf ends its port list with vdd and vss, and lpf ends wi
 
 Each side is a true single-phase flip-flop with its data input tied high. Node x is precharged while the clock is low and reset is low. The rising clock edge then pulls y low through a two-high NMOS stack, and an inverter makes up (or dn) high. Reset pulls x low, x pulls y high and the output falls. x and y are dynamic in parts of the cycle, for up to 3.8 ns with the 200 ps high time of the divider output, and they hold that long at 125 C. An operating point leaves them undefined, so a static check through the PFD needs a reset edge first (see pump-idle-operating-point.md).
 
-Reset is the NOR of the two y nodes followed by a starved inverter and a driver. The starving NMOS is biased at 0.35 VDD by a 130 kohm/70 kohm divider (times rscale). Near threshold its current rises with temperature, which cancels most of the gate-delay spread between the slow, hot corner and the fast, cold one (see pfd-reset-delay-spread.md). The resulting coincident pulse is 38 to 41 ps at the three corners, which covers the switching time of the pump, so there is no dead zone.
+Reset is the NOR of the two y nodes followed by a starved inverter and a driver. The starving NMOS is biased at 0.35 VDD by a 130 kohm/70 kohm divider (times rscale). Near threshold its current rises with temperature, which cancels most of the gate-delay spread between the slow, hot corner and the fast, cold one (see pfd-reset-delay-spread.md). The resulting coincident pulse is 39 to 41 ps at the three corners (43 to 47 ps with 0.3 fF wiring), which covers the switching time of the pump, so there is no dead zone.
 
-up comes from y through an inverter and an always-on pass gate, and upb through two inverters, so both paths are two stages deep. Their crossings differ by 4 to 7 ps (ss is the slowest). dn and dnb are built the same way.
+up comes from y through an inverter and an always-on pass gate, and upb through two inverters, so both paths are two stages deep. Their crossings differ by 3.5 to 6.1 ps, the most at ss. dn and dnb are built the same way.
 
 | devices | nfin | reason |
 |---|---|---|
@@ -99,13 +99,75 @@ With no select high every switch is off, and the ladder floats to within a few m
 
 ## Measured performance
 
-Figures come from `tclsh benches/pump_char.tcl CORNER` (schematic, transistors). The pump currents are the charge per reference cycle with ref ahead of div by 100 ps, at zero offset and with div ahead by 100 ps, at a 250 MHz reference through 200 ohm and a kit inverter, div with a 200 ps high time, and vctrl held by a source. Mismatch is (up - dn) divided by their mean.
+Figures come from `tclsh benches/pump_char.tcl CORNER` (schematic, transistors). The pump currents come from the charge per reference cycle at three phase offsets, with up = (Q(+100 ps) - Q(0))/100 ps and dn = (Q(0) - Q(-100 ps))/100 ps, where a positive offset puts ref ahead. The reference runs at 250 MHz, ref and div reach the PFD through 200 ohm and a kit inverter with 20 ps source edges, div has a 200 ps high time, and vctrl is held at 0.35 V by a source unless a row says otherwise. Mismatch is (up - dn) divided by their mean. Power is the supply of the PFD and pump at zero phase offset, which is the locked state.
 
-MEASURED_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| up current, code 0 (uA) | 19.8 | 16.8 | 26.5 |
+| dn current, code 0 (uA) | 20.3 | 16.5 | 26.3 |
+| up current, code 10 (uA) | 36.5 | 29.4 | 48.8 |
+| dn current, code 10 (uA) | 37.0 | 29.1 | 48.5 |
+| up current, code 15 (uA) | 49.6 | 39.3 | 66.3 |
+| dn current, code 15 (uA) | 50.1 | 39.0 | 66.0 |
+| code 10 current against tt | 1.000 | 0.796 | 1.324 |
+| VDD/0.7 V/rscale | 1.000 | 0.792 | 1.313 |
+| worst up/dn mismatch at 0.15 V, codes 0, 10, 15 (%) | -0.8 | -1.4 | 3.4 |
+| worst up/dn mismatch at 0.35 V, codes 0, 10, 15 (%) | -2.4 | 2.0 | 0.9 |
+| worst up/dn mismatch at 0.55 V, codes 0, 10, 15 (%) | 0.7 | 7.5 | 3.8 |
+| reset delay (ps) | 41.1 | 41.0 | 39.2 |
+| reset delay, 0.3 fF wiring (ps) | 45.6 | 46.9 | 42.5 |
+| up/upb and dn/dnb skew (ps) | 4.4 | 6.1 | 3.5 |
+| charge slope over +-20 ps, code 10 (uA) | 36.2 | 29.8 | 50.0 |
+| worst deviation from a line over +-20 ps (%) | 6.5 | 3.1 | 6.0 |
+| charge monotonic over +-20 ps (1 = yes) | 1 | 1 | 1 |
+| leakage into vctrl, hiz high (nA) | 1.27 | -1.32 | -1.58 |
+| leakage into vctrl, pump idle (nA) | -0.016 | 1.043 | -0.016 |
+| PFD and pump power in lock, code 10 (uW) | 86.9 | 66.3 | 119.6 |
+| preset 2/7: static error (mV) | 0.06 | 0.29 | 0.05 |
+| preset 2/7: settling to 2 mV from the far rail (ns) | 157 | 228 | 99 |
+| preset 2/7: ladder current (uA) | 200 | 157 | 263 |
+| preset 1/2: static error (mV) | 0.01 | 0.34 | 0.13 |
+| preset 1/2: settling to 2 mV from the far rail (ns) | 156 | 237 | 98 |
+| preset 1/2: ladder current (uA) | 200 | 157 | 264 |
+| preset 5/7: static error (mV) | 0.07 | 0.27 | 0.17 |
+| preset 5/7: settling to 2 mV from the far rail (ns) | 173 | 256 | 109 |
+| preset 5/7: ladder current (uA) | 198 | 155 | 261 |
+| preset off: supply current (nA) | 13.2 | 426.3 | 4.4 |
+| preset off: worst leakage into vctrl and vc1 (nA) | -0.46 | -8.26 | -0.62 |
+| CPU time of the corner (s) | 772 | 720 | 659 |
 
-One corner takes about CPU_TIME s of CPU, almost all of it in the 25 pump transients of about 30 s each.
+Up/dn mismatch, (up - dn) over their mean, for the same command:
+
+| vctrl | code | tt | ss | ff |
+|---|---|---|---|---|
+| 0.15 V | 0 | -0.8 % | +0.2 % | +3.4 % |
+| 0.15 V | 10 | -0.7 % | -0.7 % | +1.6 % |
+| 0.15 V | 15 | -0.7 % | -1.4 % | +1.2 % |
+| 0.35 V | 0 | -2.4 % | +2.0 % | +0.9 % |
+| 0.35 V | 10 | -1.2 % | +1.1 % | +0.6 % |
+| 0.35 V | 15 | -0.9 % | +0.8 % | +0.5 % |
+| 0.55 V | 0 | -0.6 % | +7.0 % | +3.8 % |
+| 0.55 V | 10 | +0.4 % | +7.5 % | +2.6 % |
+| 0.55 V | 15 | +0.7 % | +6.9 % | +2.2 % |
+
+One corner takes 660 to 770 s of CPU, almost all of it in 30 transients of the PFD and pump of 20 to 30 s each.
+
+## Bench procedures
+
+The package fenring::pumpcheck (tcl/pumpcheck.tcl) holds the pump bench for later loop benches.
+
+| procedure | returns |
+|---|---|
+| currents NAME VCTRL DIR ?CODES? | dict of code to up and dn current at corner NAME (tt, ss or ff), one transient per code |
+| pick_trim TABLE CURRENT | lowest code whose up and dn currents both reach CURRENT |
+| measure CORNER CODE VCTRL DIR ?HIZ? | up, dn, charges per cycle, supply current, reset delay and complement skew of one run, CORNER being a dict from fenring::spice::corner |
+| transfer CORNER CODE VCTRL DIR OFFSETS | charge per cycle for each phase offset in ps |
 
 ## Limitations
+
+The hiz leakage is the worst charge per reference cycle over the period. It is about 1.5 nA at all three corners, including ff at -40 C where the devices leak far less, so most of it is error of the integrated source current rather than leakage. The idle figure, taken with the clocks stopped, is the better measure of leakage.
+
+The preset ladder pulls up to 8 nA out of vc1 at ss when vc1 sits at 0.55 V, through the outer device of the top-tap pair. It is under 0.1 nA at 0.35 V.
 
 The reference and mirror error was taken out of the trim ladder at tt only. At ss and ff the codes keep the error left over by the corner, which is shown in the table above.
 

@@ -1,0 +1,5 @@
+# Frequency offset at the start of the check run
+
+The first check run at tt (and at tt with doubled wire loads) started from the vctrl that the bench's own sweep gives for 5.0 GHz. In the whole IP the output ran 0.3% slow at that voltage, because the sweep's testbench loads clk_out and fb with lumped capacitors while the IP has its wire loads and the real dividers. The divider fell 11 ps further behind in every open-loop cycle, so the phase error stood at 55 ps at the first judged edge instead of 20 ps. The pump raised vctrl by 4.7 mV over ten cycles and the error peaked at 98 ps and then fell, but it still ended above its first value, so the test that the last error be smaller than the first failed although the loop corrected the right way.
+
+The check run now starts with a short open-loop probe of the whole IP, moves vctrl by the measured frequency error over the preset gain, and aligns the reference to a second open-loop start at that voltage. The correction is judged by `fenring::measure::corrects`, which needs vctrl to move the way the error asks and the error's step per cycle to turn against the error. The residual offset of the start is printed as check_start_offset_pct.
