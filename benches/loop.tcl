@@ -342,13 +342,27 @@ proc two_runs {corner preset dir} {
     lassign [fenring::measure::division_ok $clock_edges $kept $ratio [expr {$check_cycles - 2}]] count_ok counts
     set errors [errors_after $ref_edges $div_edges $check_release]
     set rise [expr {[lindex $vctrl end] - $vctrl_start}]
-    set correction_ok [fenring::measure::corrects $errors $rise]
+
+    # error step of the last open-loop cycle, before the pump is released
+    set before {}
+    foreach pair [fenring::measure::phase_errors $ref_edges $div_edges] {
+        if {[lindex $pair 0] < $check_release} {
+            lappend before [lindex $pair 1]
+        }
+    }
+    if {[llength $before] < 2} {
+        error "the check run gave [llength $before] phase errors before the release, at least 2 needed"
+    }
+    set open_step [expr {[lindex $before end] - [lindex $before end-1]}]
+    set correction_ok [fenring::measure::corrects $errors $rise $open_step]
     puts "check run: whole loop on transistors, ten reference cycles from lock"
     puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
     puts [format "check_start_offset_pct = %.4f" $offset]
     puts "check run counts: [join $counts { }]"
     puts "check_count_ok = $count_ok"
+    puts [format "check_open_step_ps = %.3f" [expr {$open_step * 1e12}]]
     puts [format "check_error_first_ps = %.2f" [expr {[lindex $errors 0 1] * 1e12}]]
+    puts [format "check_last_step_ps = %.3f" [expr {([lindex $errors end 1] - [lindex $errors end-1 1]) * 1e12}]]
     puts [format "check_error_last_ps = %.2f" [expr {[lindex $errors end 1] * 1e12}]]
     puts [format "check_vctrl_rise_mv = %.3f" [expr {$rise * 1e3}]]
     puts "check_correction_ok = $correction_ok"

@@ -452,21 +452,22 @@ proc ::fenring::measure::slips {ref_edges div_edges t_start} {
 }
 
 # A late divider (positive error) needs a higher vctrl. The correction has the right sign
-# when vctrl moves that way and the error's step per cycle turns against the error.
-proc ::fenring::measure::corrects {errors rise} {
+# when vctrl moves that way and the error's last step per cycle lies below the open-loop
+# step, so that the divider has sped up against the reference; an early divider mirrors it.
+proc ::fenring::measure::corrects {errors rise open_step} {
     lassign [check_series corrects $errors] times values
     if {[llength $values] < 3} {
         error "corrects: too few error samples ([llength $values] given, at least 3 needed)"
     }
     check_number corrects "vctrl change" $rise
+    check_number corrects "open-loop step" $open_step
     set first [lindex $values 0]
     if {$first == 0} {
         error "corrects: the first error is zero, so it sets no direction"
     }
     set sense [expr {$first > 0 ? 1 : -1}]
-    set first_step [expr {[lindex $values 1] - $first}]
     set last_step [expr {[lindex $values end] - [lindex $values end-1]}]
-    return [expr {$rise * $sense > 0 && ($last_step - $first_step) * $sense < 0}]
+    return [expr {$rise * $sense > 0 && ($last_step - $open_step) * $sense < 0}]
 }
 
 # tuning bands and curves

@@ -53,9 +53,8 @@ xlpf vctrl hold 0 lpf
     append text "xvco vctrl $units clk_out fb vdd 0 vco\n"
     append text "ctree clk_out 0 50f\n"
     append text "cdividers fb 0 $divider_input\n"
-    # trapezoidal steps collapsed at vctrl in band 0 at ff with doubled wire loads
     append text {.ic v(xvco.o1)=0 v(xvco.o2)=0.45 v(xvco.o3)=0.2
-.options method=gear
+.options method=trap
 }
     return $text
 }
@@ -79,11 +78,11 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""}}
         # the bias starts settled from its operating point and the ring needs under
         # 0.6 ns to start, then 7 periods below the slowest corner's rate are kept;
         # 60 steps a period at 3.5 GHz times the band ratio, as coarser steps lost
-        # the start-up at ff
+        # the start-up at ff. Steps over 3 ps collapsed in band 0 at ff.
         set slow [expr {1.0e9 * pow(1.1, $band)}]
         set fast [expr {3.5e9 * pow(1.1, $band)}]
         set stop [expr {0.8e-9 + 7.0 / $slow}]
-        set step [expr {1.0 / (60.0 * $fast)}]
+        set step [expr {min(3e-12, 1.0 / (60.0 * $fast))}]
         foreach voltage $voltages {
             set file [format "%s_b%02d_v%.4f.txt" $name $band $voltage]
             append control "alter vhold dc=$voltage\n"

@@ -536,47 +536,62 @@ test slips-1.6 {the last reference edge is not judged} -body {
     slips $lock_ref [lrange $lock_div 0 end-1] 10e-9
 } -result 0
 
-# corrects: a late divider whose step per cycle shrinks from 15 to -3 ps as vctrl rises
+# corrects: a late divider drifting 15 ps a cycle in open loop, whose step turns to -3 ps
 set late {{0 55e-12} {4e-9 70e-12} {8e-9 85e-12} {12e-9 94e-12} {16e-9 98e-12} {20e-9 95e-12}}
 set early {}
 foreach sample $late {
     lappend early [list [lindex $sample 0] [expr {-[lindex $sample 1]}]]
 }
 
-test corrects-1.1 {late divider, vctrl up, steps turning down} -body {
-    corrects $late 4.7e-3
+# a late divider 0.4 ps a cycle fast in open loop, pulled in faster by the pump
+set closing {{0 18.6e-12} {4e-9 15e-12} {8e-9 12e-12} {12e-9 9.5e-12} {16e-9 7.5e-12} {20e-9 6e-12}}
+
+test corrects-1.1 {late divider, vctrl up, step below the open-loop step} -body {
+    corrects $late 4.7e-3 15e-12
 } -result 1
 
 test corrects-1.2 {late divider with vctrl falling is the wrong sign} -body {
-    corrects $late -4.7e-3
+    corrects $late -4.7e-3 15e-12
 } -result 0
 
-test corrects-1.3 {early divider, vctrl down, steps turning up} -body {
-    corrects $early -4.7e-3
+test corrects-1.3 {early divider, vctrl down, step above the open-loop step} -body {
+    corrects $early -4.7e-3 -15e-12
 } -result 1
 
 test corrects-1.4 {early divider with vctrl rising is the wrong sign} -body {
-    corrects $early 4.7e-3
+    corrects $early 4.7e-3 -15e-12
 } -result 0
 
-test corrects-1.5 {late divider whose error keeps growing faster} -body {
-    corrects {{0 10e-12} {4e-9 12e-12} {8e-9 16e-12} {12e-9 22e-12}} 1e-3
+test corrects-1.5 {late divider falling behind faster than in open loop} -body {
+    corrects {{0 10e-12} {4e-9 12e-12} {8e-9 16e-12} {12e-9 22e-12}} 1e-3 2e-12
 } -result 0
 
-test corrects-1.6 {the errors given in reverse time order} -body {
-    corrects [lreverse $late] 4.7e-3
+test corrects-1.6 {late error closing faster than the open-loop drift} -body {
+    corrects $closing 0.34e-3 -0.4e-12
+} -result 1
+
+test corrects-1.7 {late error closing slower than the open-loop drift} -body {
+    corrects $closing 0.34e-3 -2e-12
+} -result 0
+
+test corrects-1.8 {the errors given in reverse time order} -body {
+    corrects [lreverse $late] 4.7e-3 15e-12
 } -returnCodes error -match glob -result {corrects: sample times out of time order*}
 
 test corrects-2.1 {two samples are too few} -body {
-    corrects [lrange $late 0 1] 1e-3
+    corrects [lrange $late 0 1] 1e-3 0
 } -returnCodes error -result {corrects: too few error samples (2 given, at least 3 needed)}
 
 test corrects-2.2 {garbled vctrl change} -body {
-    corrects $late 4.7e-3x
+    corrects $late 4.7e-3x 0
 } -returnCodes error -match glob -result {corrects: vctrl change '4.7e-3x' is not a number}
 
-test corrects-2.3 {zero first error} -body {
-    corrects {{0 0} {4e-9 1e-12} {8e-9 1e-12}} 1e-3
+test corrects-2.3 {garbled open-loop step} -body {
+    corrects $late 4.7e-3 nan
+} -returnCodes error -match glob -result {corrects: open-loop step 'nan' is not a number}
+
+test corrects-2.4 {zero first error} -body {
+    corrects {{0 0} {4e-9 1e-12} {8e-9 1e-12}} 1e-3 0
 } -returnCodes error -result {corrects: the first error is zero, so it sets no direction}
 
 # divider 0.9 % slow over 300 reference edges at 4 ns, first divider edge on the first

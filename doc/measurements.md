@@ -26,7 +26,7 @@ Edge lists must be strictly increasing. Every list element and scalar argument m
 | `final_mean` | ERRORS, FINAL_WINDOW | mean error over the last FINAL_WINDOW seconds | fewer than 4 samples in the window, a malformed pair, sample times out of order |
 | `settle_time` | ERRORS, FINAL_WINDOW, TOLERANCE | time of the first sample after the last one outside TOLERANCE of the final mean | as `final_mean`, also when the last sample lies outside the tolerance |
 | `slips` | REF_EDGES, DIV_EDGES, T_START | number of cycle slips after T_START | fewer than 3 reference edges to judge |
-| `corrects` | ERRORS, RISE | 1 when the loop corrects with the right sign, else 0 | fewer than 3 samples, a malformed pair, sample times out of order, a first error of zero, RISE not a number |
+| `corrects` | ERRORS, RISE, OPEN_STEP | 1 when the loop corrects with the right sign, else 0 | fewer than 3 samples, a malformed pair, sample times out of order, a first error of zero, RISE or OPEN_STEP not a number |
 | `coverage` | BANDS, CENTRE | {low high} of the covered range that contains CENTRE | no bands, a band that is not a pair |
 | `overlap_pct` | BANDS | least overlap of neighbouring band codes in percent | fewer than 2 bands, two neighbours with zero span |
 | `interp_x` | XS, YS, Y | x where the curve reaches Y | lengths differ, fewer than 2 points, Y outside the sampled range, curve not monotonic, Y on a flat run, x not strictly monotonic |
@@ -40,7 +40,7 @@ Edge lists must be strictly increasing. Every list element and scalar argument m
 
 `slips` counts changes of d_k, where k numbers the reference edges after T_START from 0 and d_k is the number of divider edges after T_START and before t_ref_k + T_ref/2, less k. A reference edge is judged only when a later reference edge exists at or after t_ref_k + T_ref/2, because the trace may end before the divider edge of the last reference edge arrives. A divider that drops or adds one edge gives one slip, and a steady frequency error gives one slip for each period of phase it gains or loses.
 
-`corrects` takes the {t error} pairs of a short closed run and RISE, the change of vctrl over the run. A positive first error (a late divider) needs a higher vctrl. The correction has the right sign when RISE has the sign of the first error and the error's last step per cycle lies below its first step for a late divider, or above it for an early one.
+`corrects` takes the {t error} pairs of a short closed run, RISE, the change of vctrl over the run, and OPEN_STEP, the error's step per reference cycle before the pump was released. A positive first error (a late divider) needs a higher vctrl. The correction has the right sign when RISE has the sign of the first error and the error's last step lies below OPEN_STEP for a late divider, or above it for an early one, so that the divider has sped up or slowed down against the reference as the error asks.
 
 ## Tuning bands
 
