@@ -39,7 +39,7 @@ Every figure below comes from the schematic netlists in `ip/` on transistors, wi
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24 at 10% above the ring's highest frequency in the bands that the search can visit, and the first cell and div16 at 30% and 50% above, so 50 means at least 50%. The check run of the loop bench counted 20 output cycles in every divider period and corrected with the right sign at every corner. The static phase error misses its stretch limit at ss by 0.1 ps. The ring's own drift at mid-window reaches 5.8% at ss against the plan's 3% budget, and the drift rows still hold with 52 mV to spare at the low end.
 
-Rows of the model, the control logic and its flow are not built yet, and they stand in `signoff/pending` with the three faults that wait for those parts. The whole signoff run, faults included, took RUNTIME minutes on 8 cores (`make check` on a clean clone).
+Rows of the model, the control logic and its flow are not built yet, and they stand in `signoff/pending` with the three faults that wait for those parts. The whole signoff run took 50 minutes on 8 cores (`make check` on a clean clone): 34 minutes for the rows and 16 for the fault, which runs the vco bench again at three corners. That is above the 30 minutes that CI aims at. The loop bench's settling run needs its 3 ps step (a 6 ps step stalled at the pump's release), and the vco bench checks each divider ratio in a run of its own.
 
 ## Using it
 
