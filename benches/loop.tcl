@@ -19,8 +19,10 @@ set initial_error 200e-12
 # loop-run-time.md), so it runs only when asked for with -whole, outside sign-off
 set whole_run 0
 
-# the pump is released after this many divider edges of the open-loop start
+# the pump is released after this many divider edges of the open-loop start, whose
+# reference starts at probe_delay to measure the buffer delay of the pin
 set release_edge 3
+set probe_delay 1e-9
 
 # closed-loop time after the release, and the final window that defines lock
 set closed 460e-9
@@ -230,10 +232,10 @@ proc first_steady {edges} {
 # open-loop start with the pump parked at the preset vctrl; returns the divider edges,
 # the index of the first steady one and the output frequency they give
 proc open_start {corner preset dir name} {
-    global ref_period release_edge ratio
+    global ref_period release_edge ratio probe_delay
     set vdd [dict get $corner vdd]
     set stop [expr {($release_edge + 3) * $ref_period + 2e-9}]
-    fenring::spice::run $dir $name [transistor_deck $corner $preset "" 1e-9 $stop $name]
+    fenring::spice::run $dir $name [transistor_deck $corner $preset "" $probe_delay $stop $name]
     lassign [waveforms [file join $dir $name.txt]] times ref fdiv
     set divider [rising $times $fdiv $vdd]
     set index [first_steady $divider]
@@ -250,9 +252,8 @@ proc open_start {corner preset dir name} {
 # first open-loop start. Returns the run's waveforms, release time, CPU time and the
 # frequency error of the start.
 proc transistor_loop {corner preset dir error closed_time name} {
-    global ref_period release_edge target
+    global ref_period release_edge target probe_delay
     set start [clock milliseconds]
-    set probe_delay 1e-9
     lassign [open_start $corner $preset $dir ${name}_probe] divider index ref_first frequency
     set shift [expr {($target - $frequency) / ([dict get $preset gain] * $target)}]
     dict set preset vctrl [expr {[dict get $preset vctrl] + $shift}]
@@ -268,21 +269,24 @@ proc transistor_loop {corner preset dir error closed_time name} {
     return [list [waveforms [file join $dir $name.txt]] $release $seconds $offset [dict get $preset vctrl]]
 }
 
-# phase error after the release, one sample per reference edge
-proc errors_after {ref fdiv release} {
-    set errors {}
+# phase errors before the release, and after it with times from the release
+proc split_errors {ref fdiv release} {
+    set before {}
+    set after {}
     foreach pair [fenring::measure::phase_errors $ref $fdiv] {
         lassign $pair time error
         if {$time > $release} {
-            lappend errors [list [expr {$time - $release}] $error]
+            lappend after [list [expr {$time - $release}] $error]
+        } else {
+            lappend before $error
         }
     }
-    return $errors
+    return [list $before $after]
 }
 
 proc report_settling {ref fdiv release run} {
     global final_window tolerance
-    set errors [errors_after $ref $fdiv $release]
+    lassign [split_errors $ref $fdiv $release] before errors
     set step [lindex $errors 0 1]
     set settle [fenring::measure::settle_time $errors $final_window $tolerance]
     set static [fenring::measure::final_mean $errors $final_window]
@@ -340,16 +344,10 @@ proc two_runs {corner preset dir} {
         }
     }
     lassign [fenring::measure::division_ok $clock_edges $kept $ratio [expr {$check_cycles - 2}]] count_ok counts
-    set errors [errors_after $ref_edges $div_edges $check_release]
+    lassign [split_errors $ref_edges $div_edges $check_release] before errors
     set rise [expr {[lindex $vctrl end] - $vctrl_start}]
 
     # error step of the last open-loop cycle, before the pump is released
-    set before {}
-    foreach pair [fenring::measure::phase_errors $ref_edges $div_edges] {
-        if {[lindex $pair 0] < $check_release} {
-            lappend before [lindex $pair 1]
-        }
-    }
     if {[llength $before] < 2} {
         error "the check run gave [llength $before] phase errors before the release, at least 2 needed"
     }

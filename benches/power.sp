@@ -1,8 +1,9 @@
 fenring supply power at 6.0 GHz, every transistor block
-* N = 24 from the 250 MHz reference in band 10, the band search's choice for 6.0 GHz at tt,
-* and trim 9 for its 0.75 per volt. vctrl starts at 0.4057 V, where this deck's open-loop
-* start runs at 6.0 GHz, and the reference edges meet the divider's first steady edge at
-* 3.114 ns. The pump is released at 13 ns and the power is averaged from 20 to 80 ns.
+* N = 24 from the 250 MHz reference in band 10, the band search's choice for 6.0 GHz at
+* tt, and trim 8, the gain trim's code for its 0.79 per volt. vctrl starts at 0.4057 V,
+* where this deck's open-loop start runs at 6.0 GHz, and the reference edges meet the
+* divider's first steady edge at 3.114 ns. The pump is released at 13 ns and the power
+* is averaged from 20 to 80 ns.
 .include $ROOT/ip/vco.sp
 .include $ROOT/ip/divider.sp
 .include $ROOT/ip/fenring.sp
@@ -27,8 +28,8 @@ vt12 t12 0 0
 vt13 t13 0 0
 vt14 t14 0 0
 
-* trim 9, n = 24, pump released after the start, ladder off
-vtrim0 trim0 0 {vdd}
+* trim 8, n = 24, pump released after the start, ladder off
+vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 {vdd}

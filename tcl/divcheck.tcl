@@ -288,14 +288,8 @@ proc ::fenring::divcheck::run_check {kind corner n freq dir} {
     # a run the models cannot converge on is retried once with a step of 1/200 period
     set retried 0
     if {[catch {::fenring::spice::run $dir $name $text} log]} {
-        set message $log
-        set output ""
-        if {![catch {open [file join $dir $name.log]} channel]} {
-            set output [read $channel]
-            close $channel
-        }
-        if {![string match -nocase "*timestep too small*" $output]} {
-            error $message $::errorInfo
+        if {![string match -nocase "*timestep too small*" $log]} {
+            error $log $::errorInfo
         }
         set retried 1
         lassign [deck $kind $corner $n $freq $name 200.0] text start stop

@@ -127,15 +127,17 @@ proc ::fenring::spice::run {dir name deck} {
     return $log
 }
 
-# an aborted run can exit with status 0, so the log is read
+# an aborted run can exit with status 0, so the log is read. The causes come before the
+# generic error line, because an aborted transient is followed by an "Error: incomplete
+# or empty netlist" that names no cause.
 proc ::fenring::spice::check_log {text log} {
     foreach pattern {
-        {(?i)^\s*error[: ].*$}
         {(?i)^.*timestep too small.*$}
-        {(?i)^.*simulation\(s\) aborted.*$}
+        {(?i)^(?!\s*warning).*singular matrix.*$}
         {(?i)^.*no such vector.*$}
         {(?i)^.*doanalyses: .*$}
-        {(?i)^(?!\s*warning).*singular matrix.*$}
+        {(?i)^.*simulation\(s\) aborted.*$}
+        {(?i)^\s*error[: ].*$}
     } {
         if {[regexp -line -- $pattern $text line]} {
             error "ngspice run failed ($log): [string trim $line]"

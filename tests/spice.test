@@ -19,6 +19,10 @@ test check_log-timestep {an aborted transient fails though the control block wen
     fenring::spice::check_log "doAnalyses: TRAN:  Timestep too small; time = 4.3e-09\ntran simulation(s) aborted\nrun_complete\n" aborted.log
 } -returnCodes error -match glob -result {*imestep too small*}
 
+test check_log-cause-first {the cause is named, not the error line that follows an aborted transient} -body {
+    fenring::spice::check_log "doAnalyses: TRAN:  Timestep too small; time = 2.8e-09\ntran simulation(s) aborted\nrun_complete\nError: incomplete or empty netlist\n" aborted.log
+} -returnCodes error -match glob -result {*Timestep too small; time = 2.8e-09*}
+
 test check_log-error-line {an error line fails} -body {
     fenring::spice::check_log "Error: no such vector v(clk_out)\nrun_complete\n" error.log
 } -returnCodes error -match glob -result {*no such vector*}
