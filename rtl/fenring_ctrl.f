@@ -1,0 +1,8 @@
+rtl/fenring_trim_table.sv
+rtl/fenring_gray_counter.sv
+rtl/fenring_sync.sv
+rtl/fenring_gray_sampler.sv
+rtl/fenring_registers.sv
+rtl/fenring_sequencer.sv
+rtl/fenring_lock_detect.sv
+rtl/fenring_ctrl.sv

@@ -1,0 +1,145 @@
+module fenring_ctrl (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        fdiv,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        mon_clk,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic [2:0]  addr,
+    input  logic [7:0]  wdata,
+    input  logic        we,
+    output logic [7:0]  rdata,
+    output logic [3:0]  p,
+    output logic [14:0] band_t,
+    output logic [3:0]  trim,
+    output logic        hiz,
+    output logic        sel_lo,
+    output logic        sel_mid,
+    output logic        sel_hi,
+    output logic        lock,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        mon_flag
+);
+
+    logic [11:0] div_gray;
+    logic [11:0] div_count;
+    logic [3:0]  band_found;
+    logic [3:0]  trim_found;
+    logic [3:0]  band_manual;
+    logic [3:0]  trim_manual;
+    logic [3:0]  band_in_use;
+    logic [7:0]  kvco;
+    logic        enable;
+    logic        recalibrate;
+    logic        auto_recalibrate;
+    logic        manual_band;
+    logic        manual_trim;
+    logic        ndiv_changed;
+    logic        running;
+    logic        busy;
+    logic        lock_seen;
+    logic        lock_lost;
+    logic        restart;
+    logic        overflow;
+
+    // the monitor counter is not built yet; mon_clk stays unconnected
+    assign mon_flag = 1'b0;
+    assign overflow = 1'b0;
+
+    // divider count, reference domain
+    fenring_gray_counter #(.WIDTH(12)) div_counter (
+        .clk  (fdiv),
+        .rst_n(rst_n),
+        .gray (div_gray)
+    );
+
+    fenring_gray_sampler #(.WIDTH(12)) div_sampler (
+        .clk  (clk_ref),
+        .rst_n(rst_n),
+        .gray (div_gray),
+        .count(div_count)
+    );
+
+    fenring_registers registers (
+        .clk             (clk_ref),
+        .rst_n           (rst_n),
+        .addr            (addr),
+        .wdata           (wdata),
+        .we              (we),
+        .band_found      (band_found),
+        .trim_found      (trim_found),
+        .band_in_use     (band_in_use),
+        .trim_in_use     (trim),
+        .kvco            (kvco),
+        .lock            (lock),
+        .cal_done        (cal_done),
+        .cal_fail        (cal_fail),
+        .mon_flag        (mon_flag),
+        .overflow        (overflow),
+        .busy            (busy),
+        .enable          (enable),
+        .recalibrate     (recalibrate),
+        .auto_recalibrate(auto_recalibrate),
+        .manual_band     (manual_band),
+        .manual_trim     (manual_trim),
+        .ndiv_changed    (ndiv_changed),
+        .p               (p),
+        .band_manual     (band_manual),
+        .trim_manual     (trim_manual),
+        .rdata           (rdata)
+    );
+
+    // loss of lock restarts calibration when CTRL asks for it
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) lock_seen <= 1'b0;
+        else        lock_seen <= lock;
+    end
+
+    assign lock_lost = lock_seen && !lock && running;
+    assign restart = recalibrate || ndiv_changed || (auto_recalibrate && lock_lost);
+
+    fenring_sequencer sequencer (
+        .clk        (clk_ref),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .restart    (restart),
+        .manual_band(manual_band),
+        .manual_trim(manual_trim),
+        .div_count  (div_count),
+        .band       (band_found),
+        .trim       (trim_found),
+        .hiz        (hiz),
+        .sel_lo     (sel_lo),
+        .sel_mid    (sel_mid),
+        .sel_hi     (sel_hi),
+        .running    (running),
+        .busy       (busy),
+        .cal_done   (cal_done),
+        .cal_fail   (cal_fail),
+        .kvco       (kvco)
+    );
+
+    fenring_lock_detect lock_detect (
+        .clk      (clk_ref),
+        .rst_n    (rst_n),
+        .enable   (running),
+        .div_count(div_count),
+        .lock     (lock)
+    );
+
+    assign band_in_use = manual_band ? band_manual : band_found;
+    assign trim = manual_trim ? trim_manual : trim_found;
+
+    // bank thermometer: unit k is on while the band is below 15 - k
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            band_t <= 15'h007f;
+        end else begin
+            for (int unit = 0; unit < 15; unit++) begin
+                band_t[unit] <= band_in_use < 4'(15 - unit);
+            end
+        end
+    end
+
+endmodule
