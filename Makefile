@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop logic reset divider-char pump-char clean
 
 setup:
 	tools/setup
@@ -31,6 +31,10 @@ signoff:
 
 vco drift power loop:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic benches run at one corner only
+logic reset:
+	signoff sim $(CONFIG) $@
 
 divider-char:
 	$(TCLSH) benches/divider_char.tcl $(CORNER)

@@ -42,10 +42,19 @@ module fenring_ctrl (
     logic        lock_lost;
     logic        restart;
     logic        overflow;
+    logic        rst_ref_n;
 
     // the monitor counter is not built yet; mon_clk stays unconnected
     assign mon_flag = 1'b0;
     assign overflow = 1'b0;
+
+    // reset asserts at once and is released on clk_ref; the divider's own counter takes
+    // rst_n directly, since only differences of its count are used
+    fenring_reset_sync reset_sync (
+        .clk       (clk_ref),
+        .rst_n     (rst_n),
+        .rst_sync_n(rst_ref_n)
+    );
 
     // divider count, reference domain
     fenring_gray_counter #(.WIDTH(12)) div_counter (
@@ -56,14 +65,14 @@ module fenring_ctrl (
 
     fenring_gray_sampler #(.WIDTH(12)) div_sampler (
         .clk  (clk_ref),
-        .rst_n(rst_n),
+        .rst_n(rst_ref_n),
         .gray (div_gray),
         .count(div_count)
     );
 
     fenring_registers registers (
         .clk             (clk_ref),
-        .rst_n           (rst_n),
+        .rst_n           (rst_ref_n),
         .addr            (addr),
         .wdata           (wdata),
         .we              (we),
@@ -91,8 +100,8 @@ module fenring_ctrl (
     );
 
     // loss of lock restarts calibration when CTRL asks for it
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) lock_seen <= 1'b0;
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) lock_seen <= 1'b0;
         else        lock_seen <= lock;
     end
 
@@ -101,7 +110,7 @@ module fenring_ctrl (
 
     fenring_sequencer sequencer (
         .clk        (clk_ref),
-        .rst_n      (rst_n),
+        .rst_n      (rst_ref_n),
         .enable     (enable),
         .restart    (restart),
         .manual_band(manual_band),
@@ -122,7 +131,7 @@ module fenring_ctrl (
 
     fenring_lock_detect lock_detect (
         .clk      (clk_ref),
-        .rst_n    (rst_n),
+        .rst_n    (rst_ref_n),
         .enable   (running),
         .div_count(div_count),
         .lock     (lock)
@@ -132,8 +141,8 @@ module fenring_ctrl (
     assign trim = manual_trim ? trim_manual : trim_found;
 
     // bank thermometer: unit k is on while the band is below 15 - k
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             band_t <= 15'h007f;
         end else begin
             for (int unit = 0; unit < 15; unit++) begin

@@ -18,9 +18,8 @@ module fenring_gray_sampler #(
     );
 
     always_comb begin
-        binary[WIDTH-1] = gray_sync[WIDTH-1];
-        for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--) begin
-            binary[bit_index] = binary[bit_index+1] ^ gray_sync[bit_index];
+        for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+            binary[bit_index] = ^(gray_sync >> bit_index);
         end
     end
 

@@ -1,0 +1,463 @@
+`timescale 1ps / 1ps
+
+module tb_logic;
+    import fenring_trim_table::*;
+
+    localparam logic [2:0] CTRL = 3'd0;
+    localparam logic [2:0] NDIV = 3'd1;
+    localparam logic [2:0] BAND = 3'd2;
+    localparam logic [2:0] TRIM = 3'd3;
+    localparam logic [2:0] STATUS = 3'd4;
+    localparam logic [2:0] KVCO = 3'd7;
+    localparam real F_REF = 250.0e6;
+
+    logic        rst_n;
+    logic        we;
+    logic [2:0]  addr;
+    logic [7:0]  wdata;
+    logic [7:0]  rdata;
+    logic [3:0]  p;
+    logic [14:0] band_t;
+    logic [3:0]  trim;
+    logic        hiz;
+    logic        sel_lo;
+    logic        sel_mid;
+    logic        sel_hi;
+    logic        lock;
+    logic        cal_done;
+    logic        cal_fail;
+    logic        mon_flag;
+    logic        clk_ref;
+    logic        fdiv_logic;
+
+    fenring_analog_model model (
+        .p         (p),
+        .band_t    (band_t),
+        .trim      (trim),
+        .hiz       (hiz),
+        .sel_lo    (sel_lo),
+        .sel_mid   (sel_mid),
+        .sel_hi    (sel_hi),
+        .clk_ref   (clk_ref),
+        .fdiv_logic(fdiv_logic)
+    );
+
+    fenring_ctrl dut (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_n),
+        .fdiv    (fdiv_logic),
+        .mon_clk (1'b0),
+        .addr    (addr),
+        .wdata   (wdata),
+        .we      (we),
+        .rdata   (rdata),
+        .p       (p),
+        .band_t  (band_t),
+        .trim    (trim),
+        .hiz     (hiz),
+        .sel_lo  (sel_lo),
+        .sel_mid (sel_mid),
+        .sel_hi  (sel_hi),
+        .lock    (lock),
+        .cal_done(cal_done),
+        .cal_fail(cal_fail),
+        .mon_flag(mon_flag)
+    );
+
+    int  cases;
+    int  failures;
+    real started;
+
+    // watched events, cleared by each case
+    int          bad_controls;
+    int          band_moves;
+    bit          saw_sel_lo;
+    bit          saw_sel_hi;
+    bit          saw_hiz;
+    bit          saw_lock;
+    bit          lock_dropped;
+    logic        lock_before;
+    logic [14:0] band_before;
+
+    always @(posedge clk_ref) begin
+        if (rst_n) begin
+            if (!hiz && (sel_lo || sel_mid || sel_hi)) bad_controls++;
+            if (int'(sel_lo) + int'(sel_mid) + int'(sel_hi) > 1) bad_controls++;
+            if (mon_flag) bad_controls++;
+        end
+        if (sel_lo) saw_sel_lo = 1'b1;
+        if (sel_hi) saw_sel_hi = 1'b1;
+        if (hiz) saw_hiz = 1'b1;
+        if (lock) saw_lock = 1'b1;
+        if (lock_before && !lock) lock_dropped = 1'b1;
+        if (band_t != band_before) band_moves++;
+        lock_before = lock;
+        band_before = band_t;
+    end
+
+    function automatic void clear_watch();
+        bad_controls = 0;
+        band_moves = 0;
+        saw_sel_lo = 1'b0;
+        saw_sel_hi = 1'b0;
+        saw_hiz = 1'b0;
+        saw_lock = 1'b0;
+        lock_dropped = 1'b0;
+        model.bad_thermometer = 0;
+    endfunction
+
+    function automatic void report(input string name, input bit ok, input string detail);
+        cases++;
+        if (!ok) failures++;
+        $display("case %s: %s, %s", name, ok ? "pass" : "FAIL", detail);
+    endfunction
+
+    function automatic real microseconds(input real at);
+        return (at - started) * 1.0e-6;
+    endfunction
+
+    // bus, driven on the falling edge
+    task automatic write_register(input logic [2:0] where, input logic [7:0] value);
+        @(negedge clk_ref);
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge clk_ref);
+        we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [2:0] where, output logic [7:0] value);
+        @(negedge clk_ref);
+        addr = where;
+        @(negedge clk_ref);
+        @(negedge clk_ref);
+        value = rdata;
+    endtask
+
+    task automatic start(input string ring);
+        // every case starts at the same reference phase, so that runs repeat to the count
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        we = 1'b0;
+        addr = 3'd0;
+        wdata = 8'd0;
+        model.set_ring(ring);
+        model.reset_analog();
+        repeat (4) @(negedge clk_ref);
+        rst_n = 1'b1;
+        started = $realtime;
+        clear_watch();
+
+        // the bus is held in reset until the reset synchroniser lets go
+        repeat (2) @(negedge clk_ref);
+    endtask
+
+    // waits up to limit reference cycles; at is -1 when the condition never came
+    task automatic wait_for(input string condition, input int limit, output real at);
+        bit seen;
+        at = -1.0;
+        for (int cycle = 0; cycle < limit; cycle++) begin
+            @(posedge clk_ref);
+            #1;
+            case (condition)
+                "lock":    seen = lock;
+                "unlock":  seen = !lock;
+                "settled": seen = cal_done || cal_fail;
+                "sel_lo":  seen = sel_lo;
+                "sel_hi":  seen = sel_hi;
+                "hiz":     seen = hiz;
+                default:   $fatal(1, "unknown condition %s", condition);
+            endcase
+            if (seen) begin
+                at = $realtime;
+                return;
+            end
+        end
+    endtask
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // the expected band, or a neighbour whose mid-window frequency lies within half
+    // a step and one count of the target
+    function automatic bit band_acceptable(input int found, input int n);
+        int  expected;
+        real target;
+        expected = model.expected_band(n);
+        if (found == expected) return 1'b1;
+        if (found != expected + 1 && found != expected - 1) return 1'b0;
+        target = n * F_REF;
+        return magnitude($ln(model.mid_frequency(found) / target))
+            <= 0.5 * magnitude($ln(model.mid_frequency(found) / model.mid_frequency(expected))) + 1.0 / 128.0;
+    endfunction
+
+    // code of the table at the exact count difference; -1 outside the table
+    function automatic int ideal_trim(input int band, input int n);
+        logic [4:0] row;
+        row = trim_lookup(13'($rtoi(model.trim_difference(band, n) + 0.5)));
+        return row[4] ? int'(row[3:0]) : -1;
+    endfunction
+
+    function automatic bit within_one(input int code, input int ideal);
+        return ideal >= 0 && code - ideal <= 1 && ideal - code <= 1;
+    endfunction
+
+    // cold start, calibration and lock; kvco is the KVCO register afterwards
+    task automatic cold_start(input string name, input string ring, input int n, output int kvco);
+        real        calibrated;
+        real        locked;
+        real        exact;
+        int         band;
+        int         ideal;
+        int         expected;
+        logic [7:0] value;
+        bit         ok;
+        bit         held;
+        string      detail;
+
+        start(ring);
+        if (n != 20) write_register(NDIV, 8'(n));
+        wait_for("settled", 4000, calibrated);
+        wait_for("lock", 4000, locked);
+        band = model.band_code();
+        expected = model.expected_band(n);
+        ideal = ideal_trim(band, n);
+        exact = model.trim_difference(band, n);
+        read_register(KVCO, value);
+        kvco = int'(value);
+        lock_dropped = 1'b0;
+        repeat (500) @(posedge clk_ref);
+        held = lock && !lock_dropped;
+        read_register(BAND, value);
+
+        ok = calibrated > 0.0 && cal_done && !cal_fail && locked > 0.0 && held
+            && band_acceptable(band, n) && int'(value) == band
+            && within_one(int'(trim), ideal)
+            && magnitude(real'(kvco) - exact) < 2.0
+            && p == 4'(n - 16) && bad_controls == 0 && model.bad_thermometer == 0;
+        $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (exact %.2f), vctrl %.3f V, cal %.3f us, lock %.3f us",
+            band, expected, trim, ideal, kvco, exact, model.vctrl,
+            calibrated > 0.0 ? microseconds(calibrated) : -1.0,
+            locked > 0.0 ? microseconds(locked) : -1.0);
+        if (!held) detail = {detail, ", lock not held"};
+        report(name, ok, detail);
+    endtask
+
+    // no band reaches the target, or the gain lies outside the trim table
+    task automatic unreachable(input string name, input string ring, input int n);
+        real   settled;
+        bit    ok;
+        string detail;
+
+        start(ring);
+        if (n != 20) write_register(NDIV, 8'(n));
+        wait_for("settled", 4000, settled);
+        repeat (500) @(posedge clk_ref);
+        ok = settled > 0.0 && cal_fail && !cal_done && !lock && !saw_lock && hiz && sel_mid && !sel_lo && !sel_hi
+            && bad_controls == 0;
+        $sformat(detail, "cal_fail %0d, lock %0d, hiz %0d, sel_mid %0d, band %0d, after %.3f us",
+            cal_fail, lock, hiz, sel_mid, model.band_code(), settled > 0.0 ? microseconds(settled) : -1.0);
+        report(name, ok, detail);
+    endtask
+
+    // one count added to or taken from one trim count through the divider input
+    task automatic count_error(input string name, input string level, input int error, input int baseline);
+        real        settled;
+        real        locked;
+        real        forced;
+        int         band;
+        int         ideal;
+        int         shift;
+        logic [7:0] value;
+        bit         ok;
+        string      detail;
+
+        start("slow");
+        wait_for(level, 4000, forced);
+        repeat (188) @(posedge clk_ref);
+        model.inject_request = error;
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        band = model.band_code();
+        ideal = ideal_trim(band, 20);
+        read_register(KVCO, value);
+        shift = level == "sel_hi" ? error : -error;
+        ok = forced > 0.0 && settled > 0.0 && cal_done && locked > 0.0
+            && within_one(int'(trim), ideal) && int'(value) - baseline == shift;
+        $sformat(detail, "kvco %0d against %0d without the error, trim %0d (ideal %0d)",
+            value, baseline, trim, ideal);
+        report(name, ok, detail);
+    endtask
+
+    initial begin
+        int kvco;
+        int baseline;
+        int cycle;
+        int band;
+        int expected;
+        int ideal;
+        int manual_band;
+        int manual_trim;
+        real settled;
+        real locked;
+        real at;
+        logic [7:0] value;
+        logic [7:0] status;
+        logic [7:0] status_before;
+        bit ok;
+        string name;
+        string detail;
+
+        cases = 0;
+        failures = 0;
+        rst_n = 1'b0;
+        we = 1'b0;
+        addr = 3'd0;
+        wdata = 8'd0;
+        lock_before = 1'b0;
+        band_before = '0;
+
+        // cold start at every N on both rings
+        baseline = -1;
+        for (int ring_index = 0; ring_index < 2; ring_index++) begin
+            for (int n = 16; n <= 24; n++) begin
+                $sformat(name, "cold_%s_n%0d", ring_index == 0 ? "slow" : "fast", n);
+                cold_start(name, ring_index == 0 ? "slow" : "fast", n, kvco);
+                if (ring_index == 0 && n == 20) baseline = kvco;
+            end
+        end
+
+        // targets that calibration cannot meet
+        unreachable("fail_above_band_15", "slow", 31);
+        unreachable("fail_below_band_0", "too_fast", 16);
+        unreachable("fail_gain_outside_table", "low_gain", 20);
+
+        // one-count errors in each trim count, slow ring at N = 20
+        count_error("count_error_low_plus", "sel_lo", 1, baseline);
+        count_error("count_error_low_minus", "sel_lo", -1, baseline);
+        count_error("count_error_high_plus", "sel_hi", 1, baseline);
+        count_error("count_error_high_minus", "sel_hi", -1, baseline);
+
+        // a steady 0.9% offset after lock at N = 24
+        start("slow");
+        write_register(NDIV, 8'd24);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (256) @(posedge clk_ref);
+        ok = locked > 0.0 && lock;
+        model.forced_frequency = 24.0 * F_REF * (1.0 - 0.009);
+        for (cycle = 0; cycle < 1024 && lock; cycle++) @(posedge clk_ref);
+        $sformat(detail, "lock dropped %0d reference cycles after the offset", cycle);
+        report("offset_0p9pct_n24", ok && !lock, detail);
+
+        // loss of lock with auto_recalibrate set starts calibration again
+        start("slow");
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        write_register(CTRL, 8'h05);
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        started = $realtime;
+        model.forced_frequency = 20.0 * F_REF * 0.99;
+        wait_for("unlock", 1024, at);
+        model.forced_frequency = 0.0;
+        wait_for("hiz", 16, settled);
+        ok = at > 0.0 && settled > 0.0;
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        band = model.band_code();
+        ok = ok && locked > 0.0 && cal_done && saw_sel_lo && saw_sel_hi && band_acceptable(band, 20) && bad_controls == 0;
+        $sformat(detail, "lock lost at %.3f us, calibrated again by %.3f us, lock back at %.3f us, band %0d",
+            at > 0.0 ? microseconds(at) : -1.0, settled > 0.0 ? microseconds(settled) : -1.0,
+            locked > 0.0 ? microseconds(locked) : -1.0, band);
+        report("auto_recalibrate", ok, detail);
+
+        // N from 16 to 17 in lock, then the same N again
+        start("slow");
+        write_register(NDIV, 8'd16);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        started = $realtime;
+        write_register(NDIV, 8'd17);
+        wait_for("unlock", 16, at);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        band = model.band_code();
+        expected = model.expected_band(17);
+        ideal = ideal_trim(band, 17);
+        ok = locked > 0.0 && at > 0.0 && cal_done && band_moves >= 4 && saw_sel_lo && saw_sel_hi
+            && band_acceptable(band, 17) && within_one(int'(trim), ideal) && p == 4'd1 && bad_controls == 0;
+        $sformat(detail, "search and trim ran (%0d band moves), band %0d (expected %0d), trim %0d (ideal %0d), cal %.3f us, lock %.3f us after the write",
+            band_moves, band, expected, trim, ideal, settled > 0.0 ? microseconds(settled) : -1.0,
+            locked > 0.0 ? microseconds(locked) : -1.0);
+        report("ndiv_16_to_17", ok, detail);
+
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        write_register(NDIV, 8'd17);
+        repeat (750) @(posedge clk_ref);
+        ok = lock && !lock_dropped && !saw_hiz && !saw_sel_lo && !saw_sel_hi && band_moves == 0 && cal_done && p == 4'd1;
+        $sformat(detail, "lock %0d, dropped %0d, band moves %0d, pump released throughout %0d", lock, lock_dropped,
+            band_moves, !saw_hiz);
+        report("ndiv_same_value", ok, detail);
+
+        // refused values leave N and lock alone and set ERR
+        for (int index = 0; index < 3; index++) begin
+            int refused;
+            refused = index == 0 ? 15 : index == 1 ? 32 : 40;
+            write_register(STATUS, 8'h20);
+            read_register(STATUS, status_before);
+            clear_watch();
+            write_register(NDIV, 8'(refused));
+            repeat (8) @(posedge clk_ref);
+            read_register(NDIV, value);
+            read_register(STATUS, status);
+            ok = !status_before[5] && status[5] && value == 8'd17 && p == 4'd1 && lock && !lock_dropped && !saw_hiz;
+            $sformat(detail, "NDIV reads %0d, err %0d before and %0d after, lock %0d", value, status_before[5],
+                status[5], lock);
+            $sformat(name, "refused_n%0d", refused);
+            report(name, ok, detail);
+        end
+
+        // manual band and trim, a band above the one the search would find
+        start("slow");
+        write_register(CTRL, 8'h00);
+        write_register(BAND, 8'd3);
+        read_register(BAND, value);
+        ok = value == 8'd8;
+        expected = model.expected_band(20);
+        manual_band = expected < 15 ? expected + 1 : expected - 1;
+        ideal = ideal_trim(manual_band, 20);
+        manual_trim = ideal + 2 <= 15 ? ideal + 2 : ideal - 2;
+        write_register(CTRL, 8'h18);
+        write_register(BAND, 8'(manual_band));
+        write_register(TRIM, 8'(manual_trim));
+        repeat (4) @(posedge clk_ref);
+        clear_watch();
+        started = $realtime;
+        write_register(CTRL, 8'h19);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        read_register(BAND, value);
+        ok = ok && value == 8'(manual_band);
+        read_register(TRIM, value);
+        ok = ok && value == 8'(manual_trim) && locked > 0.0 && cal_done && band_moves == 0 && !saw_sel_lo && !saw_sel_hi
+            && model.band_code() == manual_band && int'(trim) == manual_trim && bad_controls == 0;
+        $sformat(detail, "band %0d and trim %0d written, bank at %0d, trim %0d, band moves %0d, lock %.3f us after enable",
+            manual_band, manual_trim, model.band_code(), trim, band_moves, locked > 0.0 ? microseconds(locked) : -1.0);
+        report("manual_band_trim", ok, detail);
+
+        $display("logic bench complete: %0d cases, %0d failed", cases, failures);
+        $finish;
+    end
+
+    // a hung case ends the run without a figure
+    initial begin
+        #(2.0e9);
+        $fatal(1, "logic bench did not finish within 2 ms of simulated time");
+    end
+
+endmodule
