@@ -1,6 +1,5 @@
 `timescale 1ps / 1ps
 
-// behavioural oscillator, divider, detector, pump, filter and ladder around fenring_ctrl
 module fenring_analog_model (
     input  logic [3:0]  p,
     input  logic [14:0] band_t,
@@ -66,15 +65,15 @@ module fenring_analog_model (
     function automatic void set_ring(input string kind);
         case (kind)
             "slow": begin
-                f_base = 1.45e9; band_step = 1.105; gain = 0.62; drift = -1.0e-4;
+                f_base = 1.45e9; band_step = 1.105; gain = 0.62; drift = -1.8e-4;
                 temperature = 125.0; vdd = 0.665;
             end
             "fast": begin
-                f_base = 3.40e9; band_step = 1.100; gain = 0.78; drift = 1.0e-4;
+                f_base = 3.40e9; band_step = 1.100; gain = 0.78; drift = 1.8e-4;
                 temperature = -40.0; vdd = 0.735;
             end
             "too_fast": begin
-                f_base = 5.20e9; band_step = 1.100; gain = 0.78; drift = 1.0e-4;
+                f_base = 5.20e9; band_step = 1.100; gain = 0.78; drift = 1.8e-4;
                 temperature = -40.0; vdd = 0.735;
             end
             "low_gain": begin
@@ -119,18 +118,16 @@ module fenring_analog_model (
         return value < 0.0 ? -value : value;
     endfunction
 
+    // distance from the target in counts over 128 reference cycles, as the final comparison sees it
+    function automatic real count_error(input int band, input int n);
+        return magnitude(128.0 * mid_frequency(band) / (n * F_REF) - 128.0);
+    endfunction
+
     function automatic int expected_band(input int n);
-        real target;
-        real best;
         int found;
-        target = n * F_REF;
         found = 0;
-        best = 1.0e9;
-        for (int band = 0; band < 16; band++) begin
-            if (magnitude($ln(mid_frequency(band) / target)) < best) begin
-                best = magnitude($ln(mid_frequency(band) / target));
-                found = band;
-            end
+        for (int band = 1; band < 16; band++) begin
+            if (count_error(band, n) < count_error(found, n)) found = band;
         end
         return found;
     endfunction

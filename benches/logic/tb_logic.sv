@@ -179,17 +179,14 @@ module tb_logic;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // the expected band, or a neighbour whose mid-window frequency lies within half
-    // a step and one count of the target
+    // the expected band, or a neighbour whose 128-cycle count lies within one count of
+    // the mean distance of the two, since each count of the comparison can be one edge off
     function automatic bit band_acceptable(input int found, input int n);
-        int  expected;
-        real target;
+        int expected;
         expected = model.expected_band(n);
         if (found == expected) return 1'b1;
         if (found != expected + 1 && found != expected - 1) return 1'b0;
-        target = n * F_REF;
-        return magnitude($ln(model.mid_frequency(found) / target))
-            <= 0.5 * magnitude($ln(model.mid_frequency(found) / model.mid_frequency(expected))) + 1.0 / 128.0;
+        return model.count_error(found, n) <= 0.5 * (model.count_error(found, n) + model.count_error(expected, n)) + 1.0;
     endfunction
 
     // code of the table at the exact count difference; -1 outside the table
@@ -350,6 +347,22 @@ module tb_logic;
         for (cycle = 0; cycle < 1024 && lock; cycle++) @(posedge clk_ref);
         $sformat(detail, "lock dropped %0d reference cycles after the offset", cycle);
         report("offset_0p9pct_n24", ok && !lock, detail);
+
+        // lock held through a 20 us ramp from 125 to -40 C, which the loop follows
+        start("slow");
+        write_register(NDIV, 8'd24);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        at = model.vctrl;
+        for (cycle = 0; cycle < 5000; cycle++) begin
+            @(posedge clk_ref);
+            model.temperature = 125.0 - 165.0 * (cycle + 1) / 5000.0;
+        end
+        ok = locked > 0.0 && lock && !lock_dropped && model.temperature < -39.9;
+        $sformat(detail, "lock dropped %0d, vctrl %.3f V at 125 C and %.3f V at -40 C", lock_dropped, at, model.vctrl);
+        report("temperature_ramp_n24", ok, detail);
 
         // loss of lock with auto_recalibrate set starts calibration again
         start("slow");

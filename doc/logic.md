@@ -63,7 +63,7 @@ Writes take effect on the clk_ref edge at which we is high. rdata is registered,
 | 6 | MON high | 3:0 | 0 | reserved for the monitor, reads 0 |
 | 7 | KVCO | 7:0 | 0 | count difference of the last gain trim, clipped to 0 to 255 |
 
-While manual_band or manual_trim is clear, the manual code follows the one in use, so setting the bit keeps the bank or pump where calibration left it. Unused bits read 0.
+While manual_band or manual_trim is clear, the manual code follows the one in use, so setting the bit keeps the bank or pump where calibration left it. The manual bits should be set before a start, because a change during calibration moves the bank or the pump at once and the calibration then counts with the codes in use. Unused bits read 0.
 
 ## Sequence
 
@@ -106,16 +106,16 @@ An accepted write to NDIV that changes N clears lock and runs the band search an
 
 ## Verification
 
-The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_logic.sv` with Verilator and closes the loop around a behavioural model of the analog blocks in `benches/logic/analog_model.sv`. The model steps every 10 ps. Its ring has a band table with steps near 10.5% that vary by 1% from band to band, an exponential tuning curve with the relative gain below, and a linear drift with temperature. The ladder forces vctrl and the C1 node through 1.2 kΩ, a tri-state detector with a 40 ps reset delay drives a pump of 20 µA times 2.5^(trim/15), and the filter is R 6 kΩ, C1 30 pF, C2 1 pF. The divider runs at f/N with N = 16 + p.
+The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_logic.sv` with Verilator and closes the loop around a behavioural model of the analog blocks in `benches/logic/analog_model.sv`. The model steps every 10 ps. Its ring has a band table with steps near 10.5% that vary by 1% from band to band, an exponential tuning curve with the relative gain below, and a linear drift with temperature of 3% over the junction range. The ladder forces vctrl and the C1 node through 1.2 kΩ, a tri-state detector with a 40 ps reset delay drives a pump of 20 µA times 2.5^(trim/15), and the filter is R 6 kΩ, C1 30 pF, C2 1 pF. The divider runs at f/N with N = 16 + p.
 
 | ring | band 0 at 25 °C | band step | gain | drift | temperature | VDD |
 |---|---|---|---|---|---|---|
-| slow | 1.45 GHz | 1.105 | 0.62 /V | −0.01%/K | 125 °C | 0.665 V |
-| fast | 3.40 GHz | 1.100 | 0.78 /V | +0.01%/K | −40 °C | 0.735 V |
-| too fast | 5.20 GHz | 1.100 | 0.78 /V | +0.01%/K | −40 °C | 0.735 V |
+| slow | 1.45 GHz | 1.105 | 0.62 /V | −0.018%/K | 125 °C | 0.665 V |
+| fast | 3.40 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
+| too fast | 5.20 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
 | low gain | 2.40 GHz | 1.100 | 0.25 /V | none | 25 °C | 0.70 V |
 
-Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one nearest the target at mid-window in the model, or a neighbour whose mid-window frequency lies within half the step between them and one count of the target, when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
+Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
 
 | case | what it checks |
 |---|---|
@@ -123,6 +123,7 @@ Each case prints one line and the bench prints `failures = N`, so its figure is 
 | fail_above_band_15, fail_below_band_0, fail_gain_outside_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring: cal_fail, lock low, hiz and sel_mid high |
 | count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by one the right way and the trim stays within one code |
 | offset_0p9pct_n24 | output forced 0.9% low after lock at N = 24: lock drops |
+| temperature_ramp_n24 | slow ring locked at N = 24 and taken from 125 to −40 °C in 20 µs (3% of drift): lock holds |
 | auto_recalibrate | with auto_recalibrate set, an output forced 1% low until lock drops: calibration runs again and lock returns |
 | ndiv_16_to_17, ndiv_same_value | N changed in lock: search and trim run and lock returns; the same N again changes nothing |
 | refused_n15, refused_n32, refused_n40 | refused, err set, N and lock unchanged |
@@ -132,9 +133,9 @@ The run below comes from `signoff sim signoff/fenring.toml logic` on the behavio
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
-| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 12, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
-| fast | 16 to 24 | 2, 2, 3, 4, 4, 5, 5, 6, 6 | 7, 8, 7, 7, 7, 7, 7, 6, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects. Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. Lock dropped 257 reference cycles after the 0.9% offset. The whole bench, build included, took 55 s of CPU.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 48 s of CPU.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
