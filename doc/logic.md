@@ -136,6 +136,6 @@ The run below comes from `signoff sim signoff/fenring.toml logic` on the behavio
 | slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 | fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 48 s of CPU.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 60 s of CPU in that run.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
