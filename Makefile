@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop model noise-plot divider-char pump-char clean
 
 setup:
 	tools/setup
@@ -29,7 +29,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-vco drift power loop:
+vco drift power loop model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 divider-char:
@@ -37,6 +37,11 @@ divider-char:
 
 pump-char:
 	$(TCLSH) benches/pump_char.tcl $(CORNER)
+
+# phase noise by source from the last model run at CORNER, outside CI
+noise-plot:
+	build/venv/bin/python3 model/plot_noise.py build/bench/model-$(CORNER)-1.5e-16/budget.json \
+		build/phase_noise_$(CORNER).png "model bench, $(CORNER), 6.0 GHz (model estimate)"
 
 clean:
 	rm -rf build

@@ -139,6 +139,19 @@ def peaking(loop):
     return max(0.0, float(magnitude_db(loop, math.exp((a + b) / 2))))
 
 
+def phase_margin(loop):
+    """180 degrees plus the open-loop phase where its gain falls through one"""
+    f = grid(loop)
+    magnitude = np.abs(loop.open_loop(f))
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("no unity-gain crossing below half the reference frequency")
+    index = below[0]
+    crossing = bisect(lambda x: math.log(abs(complex(loop.open_loop(x)))), f[index - 1], f[index])
+    phase = np.unwrap(np.angle(loop.open_loop(np.append(f[:index], crossing))))[-1]
+    return 180 + math.degrees(phase), crossing
+
+
 def second_order(loop):
     """natural frequency (rad/s) and damping of the loop without C2 and delay"""
     omega = math.sqrt(loop.icp * loop.kvco / (loop.n * loop.c1))

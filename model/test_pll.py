@@ -49,6 +49,14 @@ class TextbookLoop(unittest.TestCase):
         expected = 10 * math.log10((1 + 4 * z2 * x2) / ((1 - x2) ** 2 + 4 * z2 * x2))
         self.assertAlmostEqual(pll.peaking(self.loop), expected, delta=1e-4)
 
+    def test_phase_margin(self):
+        tau = 5e3 * 40e-12
+        k = 40e-6 * 3e9 / (20 * 40e-12)
+        omega = math.sqrt(k * k * tau * tau / 2 + math.sqrt(k ** 4 * tau ** 4 / 4 + k * k))
+        margin, crossing = pll.phase_margin(self.loop)
+        self.assertAlmostEqual(crossing / (omega / (2 * math.pi)), 1, delta=1e-6)
+        self.assertAlmostEqual(margin, math.degrees(math.atan(omega * tau)), delta=1e-4)
+
     def test_double_pump_current(self):
         doubled = pll.Loop(250e6, 20, 3e9, 80e-6, 5e3, 40e-12, 0.0)
         omega, zeta = pll.second_order(doubled)

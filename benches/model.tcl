@@ -1,0 +1,268 @@
+#!/usr/bin/env tclsh
+# blocks of the loop measured at the corner, then the phase-domain model and its noise budget
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {spice measure vcoband pumpcheck blocks} {
+    source [file join $root tcl $library.tcl]
+}
+
+set fref 250e6
+set ratios {16 17 18 19 20 21 22 23 24}
+set jitter_ratio 24
+set python [file join $root build venv bin python3]
+
+# up to three ngspice runs at once
+set workers 3
+
+# the pump's transfer near zero phase error, ps, for the dead zone
+set transfer_offsets {-4 -2 -1 1 2 4}
+
+proc job {corner body} {
+    global root
+    set script "set root [list $root]\n"
+    append script "foreach library {spice measure vcoband pumpcheck blocks} {source \[file join \$root tcl \$library.tcl\]}\n"
+    append script "set corner \[fenring::spice::corner [list [dict get $corner name]]\]\n"
+    append script "if {\[catch {$body} result\]} {puts stderr \$::errorInfo; exit 1}\n"
+    append script "puts \"result: \$result\"\n"
+    return $script
+}
+
+proc json_value {value} {
+    if {[string is double -strict $value]} {
+        if {$value != $value || abs($value) == Inf} {
+            error "not a finite number: $value"
+        }
+        return $value
+    }
+    return "\"[string map {\\ \\\\ \" \\\"} $value]\""
+}
+
+proc json_list {values} {
+    set items {}
+    foreach value $values {
+        lappend items [json_value $value]
+    }
+    return "\[[join $items ,]\]"
+}
+
+proc json_object {pairs} {
+    set items {}
+    foreach {key value} $pairs {
+        lappend items "\"[string map {\\ \\\\ \" \\\"} $key]\": $value"
+    }
+    return "{[join $items ,]}"
+}
+
+proc cpu_seconds {} {
+    set f [open /proc/self/stat]
+    set fields [split [lindex [split [read $f] )] 1]]
+    close $f
+    # utime, stime and the times of waited-for children, in ticks of 10 ms
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+proc main {argv} {
+    global root fref ratios jitter_ratio python workers transfer_offsets
+    if {[lindex $argv 1] eq "-workers"} {
+        set workers [lindex $argv 2]
+    }
+    set corner [fenring::spice::corner [lindex $argv 0]]
+    set dir [fenring::vcoband::run_dir model $corner]
+    set vdd [dict get $corner vdd]
+    if {![file executable $python]} {
+        error "no python venv at $python; run tools/setup"
+    }
+
+    # filter
+    set filter [fenring::blocks::filter_values [fenring::blocks::filter_netlist] $corner]
+    set cwire [dict get $corner cwire]
+    set r [dict get $filter r]
+    set c1 [expr {[dict get $filter c1] + $cwire}]
+    set c2 [expr {[dict get $filter c2] + $cwire}]
+    puts [format "filter: R %.0f ohm, C1 %.3f pF, C2 %.4f pF with the wire loads" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+
+    # mid-window frequency of every band, for the band search
+    set mid [expr {$vdd / 2.0}]
+    set scripts {}
+    foreach group {{0 1 2 3 4 5} {6 7 8 9 10} {11 12 13 14 15}} {
+        set name mid[lindex $group 0]
+        lappend scripts [job $corner "fenring::vcoband::sweep \$corner [list [file join $dir $name]] $name [list $group] [list $mid]"]
+    }
+    set middle {}
+    foreach result [fenring::blocks::parallel $scripts $workers [file join $dir jobs_mid]] {
+        dict for {band values} $result {
+            set frequency [dict get $values $mid]
+            if {$frequency eq ""} {
+                error "band $band does not run at mid-window"
+            }
+            lappend middle $frequency
+        }
+    }
+    if {[llength $middle] != 16} {
+        error "[llength $middle] bands measured at mid-window, 16 needed"
+    }
+
+    # bands that the search selects, and their tuning curves
+    set selection {}
+    set selected_bands {}
+    foreach ratio $ratios {
+        lassign [fenring::vcoband::search $middle [expr {$ratio * $fref}]] band
+        lappend selection $ratio $band
+        if {$band ni $selected_bands} {
+            lappend selected_bands $band
+        }
+    }
+    set voltages [list 0.15 [expr {2.0 * $vdd / 7.0}] [expr {5.0 * $vdd / 7.0}] 0.55]
+    set scripts {}
+    set groups {}
+    set index 0
+    foreach band [lsort -integer $selected_bands] {
+        dict lappend groups [expr {$index % $workers}] $band
+        incr index
+    }
+    dict for {key group} $groups {
+        set name curve$key
+        lappend scripts [job $corner "fenring::vcoband::sweep \$corner [list [file join $dir $name]] $name [list $group] [list $voltages]"]
+    }
+    set curves {}
+    foreach result [fenring::blocks::parallel $scripts $workers [file join $dir jobs_curve]] {
+        set curves [dict merge $curves $result]
+    }
+    set bands_json {}
+    foreach band $selected_bands {
+        set points [dict get $curves $band]
+        dict set points $mid [lindex $middle $band]
+        set vs {}
+        set fs {}
+        foreach voltage [lsort -real [dict keys $points]] {
+            set frequency [dict get $points $voltage]
+            if {$frequency eq ""} {
+                error "band $band does not run at $voltage V"
+            }
+            lappend vs $voltage
+            lappend fs $frequency
+        }
+        puts "band $band: [join [lmap v $vs f $fs {format {%.4f V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
+        lappend bands_json $band [json_object [list voltages [json_list $vs] frequencies [json_list $fs]]]
+    }
+    set selection_json {}
+    foreach {ratio band} $selection {
+        lappend selection_json $ratio $band
+    }
+    set data [json_object [list vdd $vdd fref $fref temp [dict get $corner temp] \
+        trim_table [json_value [file join $root model trim_table.txt]] \
+        bands [json_object $bands_json] selection [json_object $selection_json]]]
+    set path [file join $dir select.json]
+    set f [open $path w]
+    puts $f $data
+    close $f
+
+    # trim the logic would pick from the same counts
+    set selected_path [file join $dir selected.json]
+    set lines [exec $python [file join $root model budget.py] select $path $selected_path]
+    set f [open $selected_path]
+    set selected [read $f]
+    close $f
+    set locks {}
+    set codes {}
+    foreach line [split [string trim $lines] \n] {
+        lassign $line ratio band vctrl difference code
+        puts [format "N %d: band %d, lock vctrl %.4f V, count difference %d, trim %d" $ratio $band $vctrl $difference $code]
+        lappend locks $vctrl
+        lappend codes $code
+        if {$ratio == $jitter_ratio} {
+            set ring_band $band
+            set ring_vctrl $vctrl
+            set noise_code $code
+        }
+    }
+    if {[llength $codes] != [llength $ratios]} {
+        error "the trim choice gave [llength $codes] ratios of [llength $ratios]"
+    }
+    set lock_vctrl [fenring::measure::median $locks]
+    set pulse_code [fenring::measure::median $codes]
+
+    # detector and pump at the lock bias, and the oscillator's noise at 6.0 GHz
+    set scripts {}
+    lappend scripts [job $corner "fenring::pumpcheck::measure \$corner $pulse_code $lock_vctrl [list [file join $dir pulse]]"]
+    lappend scripts [job $corner "fenring::pumpcheck::transfer \$corner $pulse_code $lock_vctrl [list [file join $dir transfer]] [list $transfer_offsets]"]
+    lappend scripts [job $corner "list \[fenring::blocks::static_currents \$corner $lock_vctrl [list [file join $dir static]]\] \[fenring::blocks::pump_noise \$corner $ring_vctrl $noise_code [list [file join $dir noise]]\]"]
+    set ring_library [file join $root tcl ringnoise.tcl]
+    set have_ring [file exists $ring_library]
+    if {$have_ring} {
+        lappend scripts [job $corner "source [list $ring_library]\nfenring::ringnoise::measure \$corner [list [file join $dir ring]] $ring_band $ring_vctrl"]
+    }
+    set results [fenring::blocks::parallel $scripts $workers [file join $dir jobs_blocks]]
+    lassign $results pulse charges static_noise ring
+    lassign $static_noise static pump_noise
+
+    set linearity [fenring::pumpcheck::linearity $transfer_offsets $charges]
+    set reset [dict get $pulse reset]
+    set pulsed [expr {([dict get $pulse up] + [dict get $pulse dn]) / 2.0}]
+    set held [expr {([dict get $static $pulse_code up] + [dict get $static $pulse_code dn]) / 2.0}]
+    set scale [expr {$pulsed / $held}]
+    puts [format "pump at code %d, vctrl %.4f V: up %.3f uA, dn %.3f uA pulsed, %.3f uA held, reset pulse %.2f ps" \
+        $pulse_code $lock_vctrl [expr {[dict get $pulse up] * 1e6}] [expr {[dict get $pulse dn] * 1e6}] \
+        [expr {$held * 1e6}] [expr {$reset * 1e12}]]
+    puts [format "reset_delay_ps = %.3f" [expr {$reset * 1e12}]]
+    puts [format "pump_gain_ua = %.3f" [expr {[dict get $linearity slope] * 1e12 * 1e6}]]
+    puts [format "dead_zone_residual_pct = %.2f" [expr {100.0 * [dict get $linearity residual]}]]
+    if {![dict get $linearity monotonic]} {
+        error "the pump's charge does not rise with every step of phase error from -4 to 4 ps: a dead zone"
+    }
+
+    set static_json {}
+    dict for {code values} $static {
+        lappend static_json $code [json_object [list up [dict get $values up] dn [dict get $values dn]]]
+    }
+    set pump_json [json_object [list static [json_object $static_json] scale $scale reset_delay $reset \
+        zero_charge [dict get $pulse zero]]]
+    set noise_json [json_object [list frequencies [json_list [lindex $pump_noise 0]] densities [json_list [lindex $pump_noise 1]]]]
+    set ring_json null
+    if {$have_ring} {
+        set sources {}
+        dict for {name levels} [dict get $ring sources] {
+            lappend sources $name [json_object [list white_dbc [dict get $levels white_dbc] flicker_dbc [dict get $levels flicker_dbc]]]
+        }
+        set ring_json [json_object [list f0_hz [dict get $ring f0_hz] fom_db [dict get $ring fom_db] \
+            power_w [dict get $ring power_w] sources [json_object $sources]]]
+        puts [format "oscillator at band %d, vctrl %.4f V: %.4f GHz, %.3f mW, FoM %.1f dB, thermal bound %.1f dBc/Hz" \
+            $ring_band $ring_vctrl [expr {[dict get $ring f0_hz] / 1e9}] [expr {[dict get $ring power_w] * 1e3}] \
+            [dict get $ring fom_db] [dict get $ring thermal_bound_dbc]]
+        dict for {name levels} [dict get $ring sources] {
+            puts [format "  %-12s white %.1f dBc/Hz, flicker %.1f dBc/Hz at 1 MHz" $name \
+                [dict get $levels white_dbc] [dict get $levels flicker_dbc]]
+        }
+        if {[dict exists $ring pushing_hz_per_v]} {
+            puts [format "ring_pushing_ghz_per_v = %.3f" [expr {[dict get $ring pushing_hz_per_v] / 1e9}]]
+        }
+    }
+
+    set data [json_object [list vdd $vdd fref $fref temp [dict get $corner temp] selected $selected \
+        filter [json_object [list r $r c1 $c1 c2 $c2]] pump $pump_json pump_noise $noise_json ring $ring_json]]
+    set path [file join $dir budget.json]
+    set f [open $path w]
+    puts $f $data
+    close $f
+
+    puts [format "model_cpu_s = %.0f" [cpu_seconds]]
+    set status [catch {exec $python [file join $root model budget.py] report $path 2>@1} output]
+    puts $output
+    if {$status} {
+        error "the budget failed"
+    }
+
+    # the jitter row fails on its missing figure, and the other rows stand
+    if {!$have_ring} {
+        puts stderr "model bench: no oscillator noise library ($ring_library), so no jitter figure"
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "model bench failed: $message"
+    exit 1
+}
