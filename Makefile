@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -37,6 +37,9 @@ divider-char:
 
 pump-char:
 	$(TCLSH) benches/pump_char.tcl $(CORNER)
+
+ring-noise:
+	$(TCLSH) benches/ringnoise.tcl $(CORNER)
 
 clean:
 	rm -rf build
