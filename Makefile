@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop model noise-plot divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop model noise-plot divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -42,6 +42,9 @@ pump-char:
 noise-plot:
 	build/venv/bin/python3 model/plot_noise.py build/bench/model-$(CORNER)-1.5e-16/budget.json \
 		build/phase_noise_$(CORNER).png "model bench, $(CORNER), 6.0 GHz (model estimate)"
+
+ring-noise:
+	$(TCLSH) benches/ringnoise.tcl $(CORNER)
 
 clean:
 	rm -rf build
