@@ -11,8 +11,8 @@ set ratios {16 17 18 19 20 21 22 23 24}
 set jitter_ratio 24
 set python [file join $root build venv bin python3]
 
-# up to three ngspice runs at once
-set workers 3
+# ngspice runs at once
+set workers 2
 
 # the pump's transfer near zero phase error, ps, for the dead zone
 set transfer_offsets {-4 -2 -1 1 2 4}
@@ -186,18 +186,21 @@ proc main {argv} {
     set lock_vctrl [fenring::measure::median $locks]
     set pulse_code [fenring::measure::median $codes]
 
-    # detector and pump at the lock bias, and the oscillator's noise at 6.0 GHz
+    # oscillator's noise at 6.0 GHz, the longest job, then the detector and pump at the lock bias
     set scripts {}
-    lappend scripts [job $corner "fenring::pumpcheck::measure \$corner $pulse_code $lock_vctrl [list [file join $dir pulse]]"]
-    lappend scripts [job $corner "fenring::pumpcheck::transfer \$corner $pulse_code $lock_vctrl [list [file join $dir transfer]] [list $transfer_offsets]"]
-    lappend scripts [job $corner "list \[fenring::blocks::static_currents \$corner $lock_vctrl [list [file join $dir static]]\] \[fenring::blocks::pump_noise \$corner $ring_vctrl $noise_code [list [file join $dir noise]]\]"]
     set ring_library [file join $root tcl ringnoise.tcl]
     set have_ring [file exists $ring_library]
     if {$have_ring} {
         lappend scripts [job $corner "source [list $ring_library]\nfenring::ringnoise::measure \$corner [list [file join $dir ring]] $ring_band $ring_vctrl"]
     }
+    lappend scripts [job $corner "fenring::pumpcheck::measure \$corner $pulse_code $lock_vctrl [list [file join $dir pulse]]"]
+    lappend scripts [job $corner "fenring::pumpcheck::transfer \$corner $pulse_code $lock_vctrl [list [file join $dir transfer]] [list $transfer_offsets]"]
+    lappend scripts [job $corner "list \[fenring::blocks::static_currents \$corner $lock_vctrl [list [file join $dir static]]\] \[fenring::blocks::pump_noise \$corner $ring_vctrl $noise_code [list [file join $dir noise]]\]"]
     set results [fenring::blocks::parallel $scripts $workers [file join $dir jobs_blocks]]
-    lassign $results pulse charges static_noise ring
+    if {$have_ring} {
+        set results [lassign $results ring]
+    }
+    lassign $results pulse charges static_noise
     lassign $static_noise static pump_noise
 
     set linearity [fenring::pumpcheck::linearity $transfer_offsets $charges]

@@ -85,22 +85,33 @@ def loop_for(data, n, code):
 
 
 def response(data):
+    """bandwidth and peaking at every N; a loop without phase margin has neither, and
+    its figures are None"""
     rows = []
     for n_text in sorted(data["selected"], key=int):
         n = int(n_text)
         code = data["selected"][n_text]["code"]
         loop = loop_for(data, n, code)
+        margin, _ = pll.phase_margin(loop)
+        row = {"n": n, "code": code, "icp": loop.icp, "kvco": loop.kvco, "margin": margin,
+               "bandwidth": None, "peaking": None, "peaking_off": None}
+        if margin > 0:
+            row["bandwidth"] = pll.bandwidth(loop)
+            row["peaking"] = pll.peaking(loop)
         off = []
         for other in (code - 1, code + 1):
             if 0 <= other <= 15:
-                off.append(pll.peaking(loop_for(data, n, other)))
-        margin, _ = pll.phase_margin(loop)
-        if margin <= 0:
-            raise ModelError(f"N = {n}: the loop is unstable, phase margin {margin:.1f} degrees")
-        rows.append({"n": n, "code": code, "icp": loop.icp, "kvco": loop.kvco, "margin": margin,
-                     "bandwidth": pll.bandwidth(loop), "peaking": pll.peaking(loop),
-                     "peaking_off": max(off)})
+                neighbour = loop_for(data, n, other)
+                off.append(pll.peaking(neighbour) if pll.phase_margin(neighbour)[0] > 0 else None)
+        if None not in off:
+            row["peaking_off"] = max(off)
+        rows.append(row)
     return rows
+
+
+def worst(rows, key, pick):
+    values = [row[key] for row in rows]
+    return None if None in values else pick(values)
 
 
 def noise(data, offsets=None):
@@ -143,14 +154,30 @@ def spur(data):
 def report(data):
     rows = response(data)
     for row in rows:
-        yield (f"N {row['n']}: trim {row['code']}, icp {row['icp'] * 1e6:.2f} uA, "
-               f"kvco {row['kvco'] / 1e9:.3f} GHz/V, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
-               f"peaking {row['peaking']:.3f} dB, phase margin {row['margin']:.1f} deg, trim one code off {row['peaking_off']:.3f} dB")
-    yield f"bw_low_mhz = {min(r['bandwidth'] for r in rows) / 1e6:.4f}"
-    yield f"bw_high_mhz = {max(r['bandwidth'] for r in rows) / 1e6:.4f}"
-    yield f"peaking_db = {max(r['peaking'] for r in rows):.4f}"
-    yield f"peaking_trim_off_db = {max(r['peaking_off'] for r in rows):.4f}"
-    yield f"spur_dbc = {spur(data):.2f}"
+        text = (f"N {row['n']}: trim {row['code']}, icp {row['icp'] * 1e6:.2f} uA, "
+                f"kvco {row['kvco'] / 1e9:.3f} GHz/V, phase margin {row['margin']:.1f} deg")
+        if row["bandwidth"] is None:
+            text += ", unstable: no bandwidth or peaking"
+        else:
+            text += f", bandwidth {row['bandwidth'] / 1e6:.3f} MHz, peaking {row['peaking']:.3f} dB"
+        if row["peaking_off"] is None:
+            text += ", unstable with the trim one code off"
+        else:
+            text += f", trim one code off {row['peaking_off']:.3f} dB"
+        yield text
+    yield f"min_phase_margin_deg = {min(row['margin'] for row in rows):.2f}"
+    figures = [("bw_low_mhz", worst(rows, "bandwidth", min), 1e-6),
+               ("bw_high_mhz", worst(rows, "bandwidth", max), 1e-6),
+               ("peaking_db", worst(rows, "peaking", max), 1),
+               ("peaking_trim_off_db", worst(rows, "peaking_off", max), 1)]
+    for name, value, scale in figures:
+        if value is None:
+            yield f"{name} not made: the loop is unstable at some N"
+        else:
+            yield f"{name} = {value * scale:.4f}"
+    stable = all(row["bandwidth"] is not None for row in rows)
+    if stable:
+        yield f"spur_dbc = {spur(data):.2f}"
 
     ring = data.get("ring")
     if ring:
@@ -160,6 +187,9 @@ def report(data):
         yield f"ring_pn_1mhz_dbc = {level:.2f}"
     else:
         yield "no oscillator noise measurement, so no jitter figure"
+        return
+    if not stable:
+        yield "jitter_ps not made: the loop is unstable at some N"
         return
     result = noise(data)
     f0 = JITTER_RATIO * data["fref"]

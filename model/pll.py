@@ -148,8 +148,10 @@ def phase_margin(loop):
         raise ModelError("no unity-gain crossing below half the reference frequency")
     index = below[0]
     crossing = bisect(lambda x: math.log(abs(complex(loop.open_loop(x)))), f[index - 1], f[index])
-    phase = np.unwrap(np.angle(loop.open_loop(np.append(f[:index], crossing))))[-1]
-    return 180 + math.degrees(phase), crossing
+    phase = np.unwrap(np.angle(loop.open_loop(np.append(f[:index], crossing))))
+    # a type-2 loop starts near -180 degrees, which angle() may give as +180
+    turns = round((phase[0] + math.pi) / (2 * math.pi))
+    return 180 + math.degrees(phase[-1] - 2 * math.pi * turns), crossing
 
 
 def second_order(loop):

@@ -105,10 +105,20 @@ class Report(unittest.TestCase):
         wider["pump"]["scale"] = 2.0
         self.assertGreater(self.figures(wider)["bw_high_mhz"], 1.3 * self.figures(data)["bw_high_mhz"])
 
-    def test_swapped_capacitors_peak(self):
+    def test_swapped_capacitors_unstable(self):
         data = full_data()
         data["filter"] = {"r": 6e3, "c1": 1e-12, "c2": 30e-12}
-        self.assertGreater(self.figures(data)["peaking_db"], 10)
+        found = self.figures(data)
+        self.assertLess(found["min_phase_margin_deg"], 0)
+        for name in ("bw_low_mhz", "bw_high_mhz", "peaking_db", "peaking_trim_off_db", "jitter_ps"):
+            self.assertNotIn(name, found)
+
+    def test_low_margin_peaks(self):
+        data = full_data()
+        data["filter"] = {"r": 6e3, "c1": 10e-12, "c2": 3e-12}
+        found = self.figures(data)
+        self.assertGreater(found["min_phase_margin_deg"], 0)
+        self.assertGreater(found["peaking_db"], 2)
 
     def test_no_ring_no_jitter(self):
         data = full_data()

@@ -67,6 +67,20 @@ class TextbookLoop(unittest.TestCase):
 class FirstFilter(unittest.TestCase):
     """R 7 kOhm, C1 15 pF, C2 0.75 pF, 50 uA, 0.5 per volt at 5 GHz, N = 20"""
 
+    def test_swapped_capacitors(self):
+        # the 15 pF on vctrl and 0.75 pF in series with R: the zero moves to 30 MHz
+        loop = pll.Loop(250e6, 20, 2.5e9, 50e-6, 7e3, 0.75e-12, 15e-12, 2e-9)
+        margin, _ = pll.phase_margin(loop)
+        self.assertLess(margin, 15)
+        self.assertGreater(pll.peaking(loop), 10)
+        self.assertLess(pll.bandwidth(loop), 6e6)
+
+    def test_margin_with_delay(self):
+        margin, crossing = pll.phase_margin(first_filter(delay=2e-9))
+        plain, same = pll.phase_margin(first_filter())
+        self.assertAlmostEqual(crossing, same, delta=1e-6 * same)
+        self.assertAlmostEqual(plain - margin, 360 * crossing * 2e-9, delta=1e-6)
+
     def test_with_c2(self):
         loop = first_filter()
         self.assertAlmostEqual(pll.bandwidth(loop) / 1e6, 9.79, delta=0.03)

@@ -1,0 +1,75 @@
+# Phase-domain model and noise budget
+
+The model bench (`benches/model.tcl`, bench `model`) measures the loop's blocks at the corner on transistors, picks the pump trim that the logic would pick, and evaluates the loop in the phase domain with `model/pll.py` and `model/budget.py`. Every figure it prints is a model figure built on schematic block measurements. Jitter and phase noise are estimates from simulated sensitivities and device noise, never random jitter from a noisy run.
+
+## Loop equations
+
+The filter (`ip/lpf.sp`) has R from vctrl to vc1, C1 from vc1 to ground and C2 from vctrl to ground. Its impedance at vctrl is
+
+    Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2)))
+
+With the pump current Icp, the absolute oscillator gain Kvco (Hz/V), the ratio N and the detector's sampling delay Td, the open loop and the closed loop are
+
+    G(s) = Icp·Kvco·Z(s)·exp(-s·Td) / (N·s)
+    T(s) = G / (1 + G),   H(s) = N·T(s)
+    Td = 1/(2·fref) + reset delay
+
+The detector samples the phase once a reference period, which acts as a delay of half a period, and the reset pulse adds its own width. Bandwidth is the lowest frequency where |T| falls 3 dB below its low-frequency value, and peaking is the largest value of 20·log10|T|. Both are searched up to fref/2, where the sampled loop ends. The phase margin at the unity-gain crossing of G is printed beside them, and a loop without positive margin fails the bench.
+
+| case | bandwidth | peaking |
+|---|---|---|
+| R 7 kΩ, C1 15 pF, 50 µA, 2.5 GHz/V, N = 20, no C2, no delay | 8.42 MHz | 1.12 dB |
+| the same with C2 0.75 pF | 9.79 MHz | 1.39 dB |
+| the same with C2 and a 2 ns sampling delay | 10.87 MHz | 1.51 dB |
+| R 6 kΩ, C1 30 pF, C2 1 pF, 36 µA, 3.5 GHz/V, N = 20, 2.04 ns | 9.03 MHz | 1.03 dB |
+
+The plan's figure for the first filter (9.8 MHz and 1.39 dB) is the loop with C2 and without the sampling delay. The delay adds about 1 MHz and 0.12 dB. The unit tests (`model/test_pll.py`) hold the first three rows and the closed forms of the textbook loop without C2 (natural frequency, damping, bandwidth, peaking, phase margin).
+
+## Gain trim
+
+For every N from 16 to 24 the band is the one that the logic's search (`fenring::vcoband::search` on the mid-window frequencies) selects for N·250 MHz. The bench sweeps each selected band at 0.15 V, 2/7 of VDD, VDD/2, 5/7 of VDD and 0.55 V. The logic's two counts over 256 reference cycles are taken from the swept frequencies at 2/7 and 5/7 of VDD as floor(256·f/(N·fref)), and their difference selects the code from `model/trim_table.txt`. A difference outside every row is a calibration failure and fails the bench. The lock vctrl is where a cubic spline through the sweep meets N·fref, and Kvco is the spline's slope there.
+
+The peaking with the trim one code off takes the larger of the two neighbouring codes at every N (one neighbour at code 0 or 15).
+
+## Block measurements
+
+| quantity | how it is measured |
+|---|---|
+| tuning curves | `fenring::vcoband::sweep`, every band at mid-window and the selected bands at five voltages |
+| R, C1, C2 | read by their nodes from the lpf subcircuit of the netlist under test, times rscale and cscale, plus one wire load (cwire) on each capacitor's node |
+| pump current per code | static up and dn currents of every code at the median lock vctrl (`fenring::blocks::static_currents`), scaled by the ratio of the pulsed current (`fenring::pumpcheck::measure`, ±100 ps offsets) to the static one at the median code |
+| reset delay | the width of the coincident up and dn pulses in the same pulsed run |
+| dead zone | `fenring::pumpcheck::transfer` at -4 to 4 ps; the charge must rise with every step, and the fitted slope is printed as pump_gain_ua |
+| pump noise | `.noise` of the pump with up and dn both asserted at the lock vctrl of N = 24 and its code, the output held through a noiseless 1 kΩ |
+| oscillator noise | `fenring::ringnoise::measure` at the band and vctrl of N = 24 (6.0 GHz) |
+
+The pump is used with the current of the ±100 ps offsets. Near zero phase error its charge rises faster (pump_gain_ua, 37.9 µA against 30.8 µA at tt), and the bandwidth of a loop that only sees errors of a few picoseconds would be up to about 10% higher.
+
+## Noise budget
+
+Every source is turned into the output's single-sideband phase noise L(f) at 6.0 GHz (N = 24) through its own transfer function, and the jitter of each is sqrt(2·∫L df)/(2π·f0) from 10 kHz to 100 MHz. The total is their root sum of squares.
+
+| source | input | transfer to the output phase |
+|---|---|---|
+| oscillator | L(f) = Σ 10^(W/10)·(1 MHz/f)^2 + 10^(F/10)·(1 MHz/f)^3 over the ring's sources, scaled by (6.0 GHz/f_measured)^2 | \|1 − T\|^2 |
+| pump | output current noise i² with both currents on, times the on-time (reset delay)·fref | \|Z·2π·Kvco/(s·(1 + G))\|^2 / 2 |
+| filter resistor | 4kTR in series with R | \|C1/(C1 + C2 + s·R·C1·C2)\|^2 · \|2π·Kvco/(s·(1 + G))\|^2 / 2 |
+| detector, dividers | white edge jitter σ at each reference edge | (2π·f0)^2·σ^2/fref · \|T\|^2 |
+| buffer | white edge jitter σ at each output edge | (2π·f0)^2·σ^2/f0, outside the loop |
+| reference | a -150 dBc/Hz floor | N^2·\|T\|^2 |
+
+The detector, divider and buffer are estimated and not simulated. Each gate in their edge paths is taken as one 1 fF node switched in 10 ps, with σ² = 4kT·td²/(C·VDD²)·(1 + γ·VDD/Vov), γ = 1 and Vov = 0.25 V (the kT/C of the node and the channel noise of the switching device over its delay). The divider counts 13 gates (four 2/3 cells of three stages and its output), the detector 4 (the flip-flop and the pump's switch driver) and the buffer 4, and their variances add.
+
+The spur estimate (spur_dbc) treats the pump's net charge in a cycle at zero phase error (the pulsed run's zero-offset charge, mismatch and leakage together) as an impulse every reference period. Each harmonic of the resulting ripple on vctrl, through Z, modulates the oscillator by narrowband FM, and the largest of the first four harmonics is printed. The reference spur row itself belongs to the pump bench.
+
+## Step response
+
+`python3 model/pll.py step PARAMS.json` runs the loop cycle by cycle and prints one line per reference cycle, `cycle error_s`. It needs numpy only. The keys are fref_hz, n, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, reset_delay_s, step_s, start_offset_hz and cycles, all required, and a missing, unknown or non-numeric key fails with exit status 1.
+
+The error is t(divider edge) − t(reference edge) in seconds, positive when the divider is late. A step of step_s moves every reference edge from cycle 0 on earlier by step_s, so a positive step makes the divider late. start_offset_hz is the output frequency minus N·fref at the start, and a positive offset makes the divider early. The loop starts in lock with the filter at rest and the divider's edge 0 at t = 0.
+
+Between events the filter states and the oscillator phase move exactly (matrix exponential of the filter's state space, with the phase integrating N·fref + offset + Kvco·Δvctrl). The earlier of the two edges turns its current on, the later one turns the other on, and both turn off one reset delay after the later edge. The divider edge is where the phase reaches N whole output cycles, found inside the pump pulse when the reference leads. An error of a whole reference period is a cycle slip, which the model does not follow, and it stops with an error.
+
+## Figures
+
+The bench prints model.bw_low_mhz, model.bw_high_mhz, model.peaking_db, model.peaking_trim_off_db and model.jitter_ps for the rows, and beside them the jitter of each source, the ring's figure of merit and phase noise at 1 MHz, spur_dbc, the reset delay, the pump's small-error gain and model_cpu_s. A table of L(f) by source at 6.0 GHz is printed with the jitter. `make noise-plot CORNER=ss` draws the same sources from the last run's budget.json, outside CI.
