@@ -38,10 +38,11 @@ divider-char:
 pump-char:
 	$(TCLSH) benches/pump_char.tcl $(CORNER)
 
-# phase noise by source from the last model run at CORNER, outside CI
+# phase noise by source from a model run's budget.json (the last direct run at CORNER by default), outside CI
+BUDGET ?= build/bench/model-$(CORNER)-1.5e-16/budget.json
 noise-plot:
-	build/venv/bin/python3 model/plot_noise.py build/bench/model-$(CORNER)-1.5e-16/budget.json \
-		build/phase_noise_$(CORNER).png "model bench, $(CORNER), 6.0 GHz (model estimate)"
+	build/venv/bin/python3 model/plot_noise.py $(BUDGET) build/phase_noise_$(CORNER).png \
+		"model bench, $(CORNER), 6.0 GHz, N = 24 (model estimate)"
 
 ring-noise:
 	$(TCLSH) benches/ringnoise.tcl $(CORNER)

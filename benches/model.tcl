@@ -14,8 +14,9 @@ set python [file join $root build venv bin python3]
 # ngspice runs at once
 set workers 2
 
-# the pump's transfer near zero phase error, ps, for the dead zone
-set transfer_offsets {-4 -2 -1 1 2 4}
+# the pump's transfer near zero phase error, ps, for the dead zone. Steps of 1 ps move
+# the charge by about 30 aC, near the integration noise of the run, so the steps are wider.
+set transfer_offsets {-10 -5 -2 2 5 10}
 
 proc job {corner body} {
     global root
@@ -215,7 +216,7 @@ proc main {argv} {
     puts [format "pump_gain_ua = %.3f" [expr {[dict get $linearity slope] * 1e12 * 1e6}]]
     puts [format "dead_zone_residual_pct = %.2f" [expr {100.0 * [dict get $linearity residual]}]]
     if {![dict get $linearity monotonic]} {
-        error "the pump's charge does not rise with every step of phase error from -4 to 4 ps: a dead zone"
+        error "the pump's charge does not rise with every step of phase error from -10 to 10 ps: a dead zone"
     }
 
     set static_json {}

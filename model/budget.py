@@ -141,8 +141,7 @@ def noise(data, offsets=None):
                        timing["detector"], timing["divider"], timing["buffer"])
     jitters = {name: pll.jitter(offsets, level, f0) for name, level in parts.items()}
     total = math.sqrt(sum(value ** 2 for value in jitters.values()))
-    return {"loop": loop, "offsets": offsets, "parts": parts, "jitters": jitters, "total": total,
-            "ring_alone": pll.jitter(offsets, ring_level, f0), "timing": timing}
+    return {"loop": loop, "offsets": offsets, "parts": parts, "jitters": jitters, "total": total, "timing": timing}
 
 
 def spur(data):
@@ -204,7 +203,6 @@ def report(data):
         yield f"{offset:9.0e} {values}"
     for name, value in result["jitters"].items():
         yield f"jitter_{name}_ps = {value * 1e12:.4f}"
-    yield f"ring_open_loop_jitter_ps = {result['ring_alone'] * 1e12:.4f}"
     yield f"jitter_ps = {result['total'] * 1e12:.4f}"
 
 

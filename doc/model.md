@@ -14,7 +14,7 @@ With the pump current Icp, the absolute oscillator gain Kvco (Hz/V), the ratio N
     T(s) = G / (1 + G),   H(s) = N·T(s)
     Td = 1/(2·fref) + reset delay
 
-The detector samples the phase once a reference period, which acts as a delay of half a period, and the reset pulse adds its own width. Bandwidth is the lowest frequency where |T| falls 3 dB below its low-frequency value, and peaking is the largest value of 20·log10|T|. Both are searched up to fref/2, where the sampled loop ends. The phase margin at the unity-gain crossing of G is printed beside them, and a loop without positive margin fails the bench.
+The detector samples the phase once a reference period, which acts as a delay of half a period, and the reset pulse adds its own width. Bandwidth is the lowest frequency where |T| falls 3 dB below its low-frequency value, and peaking is the largest value of 20·log10|T|. Both are searched up to fref/2, where the sampled loop ends. The phase margin at the unity-gain crossing of G is printed beside them. A loop without positive margin does not settle and has neither bandwidth nor peaking, so the bench prints no bandwidth, peaking or jitter figure for it and those rows fail.
 
 | case | bandwidth | peaking |
 |---|---|---|
@@ -39,11 +39,11 @@ The peaking with the trim one code off takes the larger of the two neighbouring 
 | R, C1, C2 | read by their nodes from the lpf subcircuit of the netlist under test, times rscale and cscale, plus one wire load (cwire) on each capacitor's node |
 | pump current per code | static up and dn currents of every code at the median lock vctrl (`fenring::blocks::static_currents`), scaled by the ratio of the pulsed current (`fenring::pumpcheck::measure`, ±100 ps offsets) to the static one at the median code |
 | reset delay | the width of the coincident up and dn pulses in the same pulsed run |
-| dead zone | `fenring::pumpcheck::transfer` at -4 to 4 ps; the charge must rise with every step, and the fitted slope is printed as pump_gain_ua |
+| dead zone | `fenring::pumpcheck::transfer` at -10, -5, -2, 2, 5 and 10 ps; the charge must rise with every step, and the fitted slope is printed as pump_gain_ua |
 | pump noise | `.noise` of the pump with up and dn both asserted at the lock vctrl of N = 24 and its code, the output held through a noiseless 1 kΩ |
 | oscillator noise | `fenring::ringnoise::measure` at the band and vctrl of N = 24 (6.0 GHz) |
 
-The pump is used with the current of the ±100 ps offsets. Near zero phase error its charge rises faster (pump_gain_ua, 37.9 µA against 30.8 µA at tt), and the bandwidth of a loop that only sees errors of a few picoseconds would be up to about 10% higher.
+The pump is used with the current of the ±100 ps offsets. Near zero phase error its charge per picosecond differs from that current (pump_gain_ua), and a loop that only sees errors of a few picoseconds has its bandwidth moved by roughly the square root of the ratio. Steps of 1 ps move the charge by about 30 aC, close to the integration noise of the pulsed run, and at ff a step from 2 to 4 ps read as a fall, so the dead-zone check uses wider steps.
 
 ## Noise budget
 
