@@ -70,6 +70,63 @@ The error is t(divider edge) − t(reference edge) in seconds, positive when the
 
 Between events the filter states and the oscillator phase move exactly (matrix exponential of the filter's state space, with the phase integrating N·fref + offset + Kvco·Δvctrl). The earlier of the two edges turns its current on, the later one turns the other on, and both turn off one reset delay after the later edge. The divider edge is where the phase reaches N whole output cycles, found inside the pump pulse when the reference leads. An error of a whole reference period is a cycle slip, which the model does not follow, and it stops with an error.
 
+## Results
+
+These figures come from the model on the schematic block measurements, in the runs `signoff sim signoff/fenring.toml model --corner tt` (then ss, then ff) of this branch. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
+
+| corner | N | band | trim | bandwidth (MHz) | peaking (dB) | trim off (dB) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 6 | 7 | 8.81 | 1.05 | 1.09 |
+| tt | 17 | 7 | 7 | 7.68 | 1.14 | 1.19 |
+| tt | 18 | 7 | 8 | 10.05 | 0.97 | 1.01 |
+| tt | 19 | 8 | 7 | 8.06 | 1.10 | 1.15 |
+| tt | 20 | 8 | 8 | 10.33 | 0.96 | 1.00 |
+| tt | 21 | 9 | 7 | 8.25 | 1.09 | 1.14 |
+| tt | 22 | 9 | 8 | 10.33 | 0.96 | 1.00 |
+| tt | 23 | 10 | 7 | 8.02 | 1.11 | 1.15 |
+| tt | 24 | 10 | 8 | 10.01 | 0.97 | 1.01 |
+| ss | 16 | 11 | 9 | 8.03 | 0.86 | 0.89 |
+| ss | 17 | 11 | 10 | 10.30 | 0.75 | 0.78 |
+| ss | 18 | 12 | 9 | 8.32 | 0.84 | 0.88 |
+| ss | 19 | 12 | 10 | 10.67 | 0.74 | 0.76 |
+| ss | 20 | 13 | 9 | 8.54 | 0.83 | 0.86 |
+| ss | 21 | 13 | 10 | 10.36 | 0.75 | 0.78 |
+| ss | 22 | 14 | 10 | 8.65 | 0.83 | 0.86 |
+| ss | 23 | 14 | 11 | 10.57 | 0.74 | 0.77 |
+| ss | 24 | 15 | 10 | 7.74 | 0.88 | 0.91 |
+| ff | 16 | 1 | 4 | 7.22 | 1.65 | 1.72 |
+| ff | 17 | 1 | 5 | 8.57 | 1.48 | 1.54 |
+| ff | 18 | 2 | 4 | 7.25 | 1.65 | 1.72 |
+| ff | 19 | 2 | 5 | 8.96 | 1.44 | 1.50 |
+| ff | 20 | 3 | 5 | 7.90 | 1.56 | 1.62 |
+| ff | 21 | 3 | 5 | 9.09 | 1.42 | 1.48 |
+| ff | 22 | 4 | 5 | 7.91 | 1.56 | 1.62 |
+| ff | 23 | 4 | 5 | 9.02 | 1.43 | 1.49 |
+| ff | 24 | 5 | 4 | 7.32 | 1.64 | 1.71 |
+
+The bandwidth swings by about 30% between neighbouring N at tt and ss. The count difference lies near a boundary of the trim table, so neighbouring N take codes one apart, and the gain at the lock vctrl differs from the gain that the counts average over the 2/7 to 5/7 swing.
+
+The jitter at ss is 4.84 ps against the row's 4 ps (model estimate from simulated sensitivities and device noise, not random jitter from a noisy run). The ring sets it (`doc/notes/jitter-ring-noise.md`).
+
+| source at ss, 6.0 GHz, N = 24, trim 10 | jitter (ps) |
+|---|---|
+| oscillator | 4.78 |
+| filter resistor | 0.71 |
+| pump | 0.26 |
+| dividers | 0.14 |
+| reference | 0.09 |
+| detector | 0.08 |
+| buffer | 0.05 |
+| total | 4.84 |
+
+The same budget gives 3.52 ps at tt and 3.25 ps at ff. The oscillator at ss runs at band 15 and 0.303 V, draws 0.22 mW and reaches -72.4 dBc/Hz at 1 MHz (FoM 154.5 dB). `doc/phase_noise_ss.png` shows the sources of the ss run.
+
+![Phase noise by source at ss](phase_noise_ss.png)
+
+## Planted fault
+
+`tests/faults/lpf_c1_c2_swapped.patch` wires C1 to vctrl and C2 in series with R. The zero moves from 0.9 MHz to about 27 MHz, above the crossing, and with the sampling delay the loop has no phase margin left, so it does not settle. The bench on a patched copy at ss gave -1.1 to -1.3 degrees at every N, and the tt blocks in the same budget with the tt and ff filter values give -1.6 and -1.9 degrees. The bench then prints no bandwidth, peaking or jitter, and the peaking row fails.
+
 ## Figures
 
 The bench prints model.bw_low_mhz, model.bw_high_mhz, model.peaking_db, model.peaking_trim_off_db and model.jitter_ps for the rows, and beside them the jitter of each source, the ring's figure of merit and phase noise at 1 MHz, spur_dbc, the reset delay, the pump's small-error gain and model_cpu_s. A table of L(f) by source at 6.0 GHz is printed with the jitter. `make noise-plot CORNER=ss` draws the same sources from the last run's budget.json, outside CI.
