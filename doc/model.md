@@ -125,7 +125,7 @@ The same budget gives 3.52 ps at tt and 3.25 ps at ff. The oscillator at ss runs
 
 ## Planted fault
 
-`tests/faults/lpf_c1_c2_swapped.patch` wires C1 to vctrl and C2 in series with R. The zero moves from 0.9 MHz to about 27 MHz, above the crossing, and with the sampling delay the loop has no phase margin left, so it does not settle. The bench on a patched copy gave -1.1 to -1.3 degrees at every N at ss and -1.8 to -2.0 degrees at ff. The bench then prints no bandwidth, peaking or jitter, and the peaking row fails.
+`tests/faults/lpf_c1_c2_swapped.patch` wires C1 to vctrl and C2 in series with R. The zero moves from 0.9 MHz to about 27 MHz, above the crossing, and with the sampling delay the loop has no phase margin left, so it does not settle. The bench on a patched copy gave a phase margin between -1.1 and -2.0 degrees at every N and corner (tt, ss, ff). The bench then prints no bandwidth, peaking or jitter, and the peaking row fails.
 
 ## Figures
 
