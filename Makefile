@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop logic reset divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop model logic reset noise-plot divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -29,7 +29,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-vco drift power loop:
+vco drift power loop model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic benches run at one corner only
@@ -41,6 +41,15 @@ divider-char:
 
 pump-char:
 	$(TCLSH) benches/pump_char.tcl $(CORNER)
+
+# phase noise by source from a model run's budget.json (the last direct run at CORNER by default), outside CI
+BUDGET ?= build/bench/model-$(CORNER)-1.5e-16/budget.json
+noise-plot:
+	build/venv/bin/python3 model/plot_noise.py $(BUDGET) build/phase_noise_$(CORNER).png \
+		"model bench, $(CORNER), 6.0 GHz, N = 24 (model estimate)"
+
+ring-noise:
+	$(TCLSH) benches/ringnoise.tcl $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,0 +1,132 @@
+# Phase-domain model and noise budget
+
+The model bench (`benches/model.tcl`, bench `model`) measures the loop's blocks at the corner on transistors, picks the pump trim that the logic would pick, and evaluates the loop in the phase domain with `model/pll.py` and `model/budget.py`. Every figure it prints is a model figure built on schematic block measurements. Jitter and phase noise are estimates from simulated sensitivities and device noise, never random jitter from a noisy run.
+
+## Loop equations
+
+The filter (`ip/lpf.sp`) has R from vctrl to vc1, C1 from vc1 to ground and C2 from vctrl to ground. Its impedance at vctrl is
+
+    Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2)))
+
+With the pump current Icp, the absolute oscillator gain Kvco (Hz/V), the ratio N and the detector's sampling delay Td, the open loop and the closed loop are
+
+    G(s) = Icp·Kvco·Z(s)·exp(-s·Td) / (N·s)
+    T(s) = G / (1 + G),   H(s) = N·T(s)
+    Td = 1/(2·fref) + reset delay
+
+The detector samples the phase once a reference period, which acts as a delay of half a period, and the reset pulse adds its own width. Bandwidth is the lowest frequency where |T| falls 3 dB below its low-frequency value, and peaking is the largest value of 20·log10|T|. Both are searched up to fref/2, where the sampled loop ends. The phase margin at the unity-gain crossing of G is printed beside them. A loop without positive margin does not settle and has neither bandwidth nor peaking, so the bench prints no bandwidth, peaking or jitter figure for it and those rows fail.
+
+| case | bandwidth | peaking |
+|---|---|---|
+| R 7 kΩ, C1 15 pF, 50 µA, 2.5 GHz/V, N = 20, no C2, no delay | 8.42 MHz | 1.12 dB |
+| the same with C2 0.75 pF | 9.79 MHz | 1.39 dB |
+| the same with C2 and a 2 ns sampling delay | 10.87 MHz | 1.51 dB |
+| R 6 kΩ, C1 30 pF, C2 1 pF, 36 µA, 3.5 GHz/V, N = 20, 2.04 ns | 9.03 MHz | 1.03 dB |
+
+The plan's figure for the first filter (9.8 MHz and 1.39 dB) is the loop with C2 and without the sampling delay. The delay adds about 1 MHz and 0.12 dB. The unit tests (`model/test_pll.py`) hold the first three rows and the closed forms of the textbook loop without C2 (natural frequency, damping, bandwidth, peaking, phase margin).
+
+## Gain trim
+
+For every N from 16 to 24 the band is the one that the logic's search (`fenring::vcoband::search` on the mid-window frequencies) selects for N·250 MHz. The bench sweeps each selected band at 0.15 V, 2/7 of VDD, VDD/2, 5/7 of VDD and 0.55 V. The logic's two counts over 256 reference cycles are taken from the swept frequencies at 2/7 and 5/7 of VDD as floor(256·f/(N·fref)), and their difference selects the code from `model/trim_table.txt`. A difference outside every row is a calibration failure and fails the bench. The lock vctrl is where a cubic spline through the sweep meets N·fref, and Kvco is the spline's slope there.
+
+The peaking with the trim one code off takes the larger of the two neighbouring codes at every N (one neighbour at code 0 or 15).
+
+## Block measurements
+
+| quantity | how it is measured |
+|---|---|
+| tuning curves | `fenring::vcoband::sweep`, every band at mid-window and the selected bands at five voltages |
+| R, C1, C2 | read by their nodes from the lpf subcircuit of the netlist under test, times rscale and cscale, plus one wire load (cwire) on each capacitor's node |
+| pump current per code | static up and dn currents of every code at the median lock vctrl (`fenring::blocks::static_currents`), scaled by the ratio of the pulsed current (`fenring::pumpcheck::measure`, ±100 ps offsets) to the static one at the median code |
+| reset delay | the width of the coincident up and dn pulses in the same pulsed run |
+| dead zone | `fenring::pumpcheck::transfer` at -10, -5, -2, 2, 5 and 10 ps; the charge must rise with every step, and the fitted slope is printed as pump_gain_ua |
+| pump noise | `.noise` of the pump with up and dn both asserted at the lock vctrl of N = 24 and its code, the output held through a noiseless 1 kΩ |
+| oscillator noise | `fenring::ringnoise::measure` at the band and vctrl of N = 24 (6.0 GHz) |
+
+The pump is used with the current of the ±100 ps offsets. Near zero phase error its charge per picosecond differs from that current (pump_gain_ua), and a loop that only sees errors of a few picoseconds has its bandwidth moved by roughly the square root of the ratio. Steps of 1 ps move the charge by about 30 aC, close to the integration noise of the pulsed run, and at ff a step from 2 to 4 ps read as a fall, so the dead-zone check uses wider steps.
+
+## Noise budget
+
+Every source is turned into the output's single-sideband phase noise L(f) at 6.0 GHz (N = 24) through its own transfer function, and the jitter of each is sqrt(2·∫L df)/(2π·f0) from 10 kHz to 100 MHz. The total is their root sum of squares.
+
+| source | input | transfer to the output phase |
+|---|---|---|
+| oscillator | L(f) = Σ 10^(W/10)·(1 MHz/f)^2 + 10^(F/10)·(1 MHz/f)^3 over the ring's sources, scaled by (6.0 GHz/f_measured)^2 | \|1 − T\|^2 |
+| pump | output current noise i² with both currents on, times the on-time (reset delay)·fref | \|Z·2π·Kvco/(s·(1 + G))\|^2 / 2 |
+| filter resistor | 4kTR in series with R | \|C1/(C1 + C2 + s·R·C1·C2)\|^2 · \|2π·Kvco/(s·(1 + G))\|^2 / 2 |
+| detector, dividers | white edge jitter σ at each reference edge | (2π·f0)^2·σ^2/fref · \|T\|^2 |
+| buffer | white edge jitter σ at each output edge | (2π·f0)^2·σ^2/f0, outside the loop |
+| reference | a -150 dBc/Hz floor | N^2·\|T\|^2 |
+
+The detector, divider and buffer are estimated and not simulated. Each gate in their edge paths is taken as one 1 fF node switched in 10 ps, with σ² = 4kT·td²/(C·VDD²)·(1 + γ·VDD/Vov), γ = 1 and Vov = 0.25 V (the kT/C of the node and the channel noise of the switching device over its delay). The divider counts 13 gates (four 2/3 cells of three stages and its output), the detector 4 (the flip-flop and the pump's switch driver) and the buffer 4, and their variances add.
+
+The spur estimate (spur_dbc) treats the pump's net charge in a cycle at zero phase error (the pulsed run's zero-offset charge, mismatch and leakage together) as an impulse every reference period. Each harmonic of the resulting ripple on vctrl, through Z, modulates the oscillator by narrowband FM, and the largest of the first four harmonics is printed. The reference spur row itself belongs to the pump bench.
+
+## Step response
+
+`python3 model/pll.py step PARAMS.json` runs the loop cycle by cycle and prints one line per reference cycle, `cycle error_s`. It needs numpy only. The keys are fref_hz, n, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, reset_delay_s, step_s, start_offset_hz and cycles, all required, and a missing, unknown or non-numeric key fails with exit status 1.
+
+The error is t(divider edge) − t(reference edge) in seconds, positive when the divider is late. A step of step_s moves every reference edge from cycle 0 on earlier by step_s, so a positive step makes the divider late. start_offset_hz is the output frequency minus N·fref at the start, and a positive offset makes the divider early. The loop starts in lock with the filter at rest and the divider's edge 0 at t = 0.
+
+Between events the filter states and the oscillator phase move exactly (matrix exponential of the filter's state space, with the phase integrating N·fref + offset + Kvco·Δvctrl). The earlier of the two edges turns its current on, the later one turns the other on, and both turn off one reset delay after the later edge. The divider edge is where the phase reaches N whole output cycles, found inside the pump pulse when the reference leads. An error of a whole reference period is a cycle slip, which the model does not follow, and it stops with an error.
+
+## Results
+
+These figures come from the model on the schematic block measurements, in the runs `signoff sim signoff/fenring.toml model --corner tt` (then ss, then ff) of this branch. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
+
+| corner | N | band | trim | bandwidth (MHz) | peaking (dB) | trim off (dB) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 6 | 7 | 8.81 | 1.05 | 1.09 |
+| tt | 17 | 7 | 7 | 7.68 | 1.14 | 1.19 |
+| tt | 18 | 7 | 8 | 10.05 | 0.97 | 1.01 |
+| tt | 19 | 8 | 7 | 8.06 | 1.10 | 1.15 |
+| tt | 20 | 8 | 8 | 10.33 | 0.96 | 1.00 |
+| tt | 21 | 9 | 7 | 8.25 | 1.09 | 1.14 |
+| tt | 22 | 9 | 8 | 10.33 | 0.96 | 1.00 |
+| tt | 23 | 10 | 7 | 8.02 | 1.11 | 1.15 |
+| tt | 24 | 10 | 8 | 10.01 | 0.97 | 1.01 |
+| ss | 16 | 11 | 9 | 8.03 | 0.86 | 0.89 |
+| ss | 17 | 11 | 10 | 10.30 | 0.75 | 0.78 |
+| ss | 18 | 12 | 9 | 8.32 | 0.84 | 0.88 |
+| ss | 19 | 12 | 10 | 10.67 | 0.74 | 0.76 |
+| ss | 20 | 13 | 9 | 8.54 | 0.83 | 0.86 |
+| ss | 21 | 13 | 10 | 10.36 | 0.75 | 0.78 |
+| ss | 22 | 14 | 10 | 8.65 | 0.83 | 0.86 |
+| ss | 23 | 14 | 11 | 10.57 | 0.74 | 0.77 |
+| ss | 24 | 15 | 10 | 7.74 | 0.88 | 0.91 |
+| ff | 16 | 1 | 4 | 7.22 | 1.65 | 1.72 |
+| ff | 17 | 1 | 5 | 8.57 | 1.48 | 1.54 |
+| ff | 18 | 2 | 4 | 7.25 | 1.65 | 1.72 |
+| ff | 19 | 2 | 5 | 8.96 | 1.44 | 1.50 |
+| ff | 20 | 3 | 5 | 7.90 | 1.56 | 1.62 |
+| ff | 21 | 3 | 5 | 9.09 | 1.42 | 1.48 |
+| ff | 22 | 4 | 5 | 7.91 | 1.56 | 1.62 |
+| ff | 23 | 4 | 5 | 9.02 | 1.43 | 1.49 |
+| ff | 24 | 5 | 4 | 7.32 | 1.64 | 1.71 |
+
+The bandwidth swings by about 30% between neighbouring N at tt and ss. The count difference lies near a boundary of the trim table, so neighbouring N take codes one apart, and the gain at the lock vctrl differs from the gain that the counts average over the 2/7 to 5/7 swing.
+
+The jitter at ss is 4.84 ps against the row's 4 ps (model estimate from simulated sensitivities and device noise, not random jitter from a noisy run). The ring sets it (`doc/notes/jitter-ring-noise.md`).
+
+| source at ss, 6.0 GHz, N = 24, trim 10 | jitter (ps) |
+|---|---|
+| oscillator | 4.78 |
+| filter resistor | 0.71 |
+| pump | 0.26 |
+| dividers | 0.14 |
+| reference | 0.09 |
+| detector | 0.08 |
+| buffer | 0.05 |
+| total | 4.84 |
+
+The same budget gives 3.52 ps at tt and 3.25 ps at ff. The oscillator at ss runs at band 15 and 0.303 V, draws 0.22 mW and reaches -72.4 dBc/Hz at 1 MHz (FoM 154.5 dB). `doc/phase_noise_ss.png` shows the sources of the ss run.
+
+![Phase noise by source at ss](phase_noise_ss.png)
+
+## Planted fault
+
+`tests/faults/lpf_c1_c2_swapped.patch` wires C1 to vctrl and C2 in series with R. The zero moves from 0.9 MHz to about 27 MHz, above the crossing, and with the sampling delay the loop has no phase margin left, so it does not settle. The bench on a patched copy gave a phase margin between -1.1 and -2.0 degrees at every N and corner (tt, ss, ff). The bench then prints no bandwidth, peaking or jitter, and the peaking row fails.
+
+## Figures
+
+The bench prints model.bw_low_mhz, model.bw_high_mhz, model.peaking_db, model.peaking_trim_off_db and model.jitter_ps for the rows, and beside them the jitter of each source, the ring's figure of merit and phase noise at 1 MHz, spur_dbc, the reset delay, the pump's small-error gain and model_cpu_s. A table of L(f) by source at 6.0 GHz is printed with the jitter. `make noise-plot CORNER=ss` draws the same sources from the last run's budget.json, outside CI.
