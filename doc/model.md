@@ -125,7 +125,7 @@ The same budget gives 3.52 ps at tt and 3.25 ps at ff. The oscillator at ss runs
 
 ## Planted fault
 
-`tests/faults/lpf_c1_c2_swapped.patch` wires C1 to vctrl and C2 in series with R. The zero moves from 0.9 MHz to about 27 MHz, above the crossing, and with the sampling delay the loop has no phase margin left, so it does not settle. The bench on a patched copy gave a phase margin between -1.1 and -2.0 degrees at every N and corner (tt, ss, ff). The bench then prints no bandwidth, peaking or jitter, and the peaking row fails.
+`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 3 pF in place of 30 pF. The zero moves from 0.9 MHz to about 9 MHz, next to the crossing, and the loop keeps only 20 to 25 degrees of phase margin. The budgets of the tt and ss model runs, with C1 divided by ten, give a peaking of 9.1 and 7.7 dB against the 2 dB limit, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
 
 ## Figures
 
