@@ -1,0 +1,447 @@
+#!/usr/bin/env tclsh
+# behavioural loop with the control logic: cold start and temperature ramps
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl vcoband.tcl]
+source [file join $root tcl pumpcheck.tcl]
+source [file join $root tcl system.tcl]
+
+# targets as {frequency ratio}, and the ramp's ends
+set targets {{4.0e9 16} {6.0e9 24}}
+set cold_target {6.0e9 24}
+set ramp_ends {-40 125}
+
+# the pump's trim is geometric, so four codes are measured and the others interpolated
+# in log(current); every code costs half a CPU-minute
+set pump_codes {0 5 10 15}
+
+# voltages of the tuning curves besides mid-window; 2/7 and 5/7 of vdd are the gain
+# trim's levels
+proc curve_voltages {vdd} {
+    return [list 0.10 [expr {2.0 * $vdd / 7.0}] [expr {5.0 * $vdd / 7.0}] 0.60]
+}
+
+# timing of the runs: reset release and NDIV write fall between reference edges,
+# the ramp starts after the lock that calibration reaches near 7 us
+set release 7e-9
+set ndiv_write 11e-9
+set ramp_start 9.5e-6
+set ramp_time 20e-6
+set ramp_hold 0.5e-6
+set cold_stop 10e-6
+
+# the divider's TSPC cells were not characterised for delay; 15 ps a flop and 5 ps a
+# gate are estimates that only shift the static phase. The detector's reset delay is
+# measured by the pump runs.
+set flop_delay 15e-12
+set gate_delay 5e-12
+
+# ngspice processes at once
+set parallel 3
+if {[info exists ::env(SYSTEM_JOBS)] && [string is integer -strict $::env(SYSTEM_JOBS)] && $::env(SYSTEM_JOBS) > 0} {
+    set parallel $::env(SYSTEM_JOBS)
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# jobs run in child processes, each writing its result as a Tcl list
+
+proc job {argv} {
+    set argv [lassign $argv kind corner_name]
+    set corner [fenring::spice::corner $corner_name]
+    switch -- $kind {
+        sweep {
+            lassign $argv dir name temperature points_file result_file
+            set points [read_file $points_file]
+            write_file $result_file [fenring::system::sweep $corner $dir $name $points $temperature]
+        }
+        estimate {
+            # mid-window of every band: bands 0 and 15 first, which bound the others
+            lassign $argv dir name temperature result_file
+            set mid [expr {[dict get $corner vdd] / 2.0}]
+            set ends [fenring::system::sweep $corner $dir ${name}_ends [list [list 0 $mid 0.8e9] [list 15 $mid 2.5e9]] $temperature]
+            set low [lindex $ends 0 2]
+            set high [lindex $ends 1 2]
+            if {$low eq "" || $high eq ""} {
+                error "band 0 or 15 does not run at mid-window, $temperature C"
+            }
+            set step [expr {pow($high / $low, 1.0 / 15.0)}]
+            set points {}
+            for {set band 1} {$band < 15} {incr band} {
+                lappend points [list $band $mid [expr {0.85 * $low * pow($step, $band)}]]
+            }
+            set others [fenring::system::sweep $corner $dir $name $points $temperature]
+            write_file $result_file [list [lindex $ends 0] {*}$others [lindex $ends 1]]
+        }
+        pump {
+            lassign $argv dir code result_file
+            set vctrl [expr {[dict get $corner vdd] / 2.0}]
+            write_file $result_file [fenring::pumpcheck::measure $corner $code $vctrl $dir]
+        }
+        build {
+            lassign $argv dir result_file
+            write_file $result_file [fenring::system::build_logic $::root $dir]
+        }
+        loop {
+            lassign $argv dir name deck_file
+            fenring::spice::run $dir $name [read_file $deck_file]
+        }
+        default {
+            error "unknown job $kind"
+        }
+    }
+}
+
+proc self {} {
+    return [list [info nameofexecutable] [file join $::root benches system.tcl]]
+}
+
+# runs jobs and fails on the first that failed, naming it
+proc run_all {names commands} {
+    global parallel
+    set results [fenring::system::run_jobs $commands $parallel]
+    set failed {}
+    foreach index [lsort -integer [dict keys $results]] {
+        lassign [dict get $results $index] status output
+        if {$status} {
+            lappend failed "[lindex $names $index]: [string trim $output]"
+        }
+    }
+    if {[llength $failed]} {
+        error "[llength $failed] job(s) failed:\n[join $failed \n]"
+    }
+}
+
+# frequency at mid-window of every band at one temperature, interpolated on the grid
+proc mids_at {mids temperature} {
+    set grid $fenring::system::temperatures
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        set values [lmap point $grid {dict get $mids $point $band}]
+        lappend result [fenring::system::on_grid $grid $values $temperature]
+    }
+    return $result
+}
+
+proc main {argv} {
+    global root targets cold_target ramp_ends pump_codes release ndiv_write ramp_start ramp_time ramp_hold
+    global cold_stop flop_delay gate_delay parallel
+    set started [clock milliseconds]
+    foreach tool {ngspice openvaf verilator g++} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not installed"
+        }
+    }
+    set corner [fenring::spice::corner [lindex $argv 0]]
+    set corner_name [dict get $corner name]
+    set dir [fenring::vcoband::run_dir system $corner]
+    set vdd [dict get $corner vdd]
+    set mid [expr {$vdd / 2.0}]
+    set grid $fenring::system::temperatures
+    set home [dict get $corner temp]
+    puts "corner $corner_name: [dict get $corner process], $vdd V, $home C, rscale [dict get $corner rscale], cscale [dict get $corner cscale]"
+
+    # first wave: logic build, pump codes, mid-window of every band at every temperature
+    set names {}
+    set commands {}
+    lappend names build
+    lappend commands [list {*}[self] -job build $corner_name [file join $dir logic] [file join $dir build.result]]
+    file mkdir [file join $dir logic]
+    foreach code $pump_codes {
+        lappend names "pump code $code"
+        lappend commands [list {*}[self] -job pump $corner_name [file join $dir pump$code] $code [file join $dir pump$code.result]]
+    }
+    set index 0
+    foreach temperature $grid {
+        lappend names "mid-window sweep at $temperature C"
+        lappend commands [list {*}[self] -job estimate $corner_name $dir mid$index $temperature [file join $dir mid$index.result]]
+        incr index
+    }
+    run_all $names $commands
+    set logic [read_file [file join $dir build.result]]
+
+    set mids [dict create]
+    set index 0
+    foreach temperature $grid {
+        foreach point [read_file [file join $dir mid$index.result]] {
+            lassign $point band voltage frequency
+            if {$frequency eq ""} {
+                error "band $band does not run at mid-window, $temperature C"
+            }
+            dict set mids $temperature $band $frequency
+        }
+        incr index
+    }
+    set pump [dict create]
+    set delays {}
+    foreach code $pump_codes {
+        set measured [read_file [file join $dir pump$code.result]]
+        dict set pump $code $measured
+        lappend delays [dict get $measured reset]
+        puts [format "pump code %2d: up %.2f uA, dn %.2f uA, reset delay %.1f ps" $code \
+            [expr {[dict get $measured up] * 1e6}] [expr {[dict get $measured dn] * 1e6}] [expr {[dict get $measured reset] * 1e12}]]
+    }
+    set reset_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+
+    # bands that calibration can choose at the temperatures where it runs
+    set calibrations [lsort -real -unique [list {*}$ramp_ends $home]]
+    set chosen {}
+    foreach temperature $calibrations {
+        set middle [mids_at $mids $temperature]
+        foreach target $targets {
+            set frequency [lindex $target 0]
+            lassign [fenring::vcoband::search $middle $frequency] code
+            lappend chosen $code
+            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
+                if {$other >= 0 && $other <= 15
+                        && abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
+                    lappend chosen $other
+                }
+            }
+        }
+    }
+    set chosen [lsort -integer -unique $chosen]
+    puts "bands measured across the window: [join $chosen {, }]"
+
+    # second wave: whole tuning curves of those bands at every temperature
+    set voltages [curve_voltages $vdd]
+    set names {}
+    set commands {}
+    set index 0
+    foreach temperature $grid {
+        set points {}
+        foreach band $chosen {
+            set frequency [dict get $mids $temperature $band]
+            foreach voltage $voltages {
+                lappend points [list $band $voltage [expr {$voltage < $mid ? 0.7 * $frequency : $frequency}]]
+            }
+        }
+        write_file [file join $dir curve$index.points] $points
+        lappend names "tuning curves at $temperature C"
+        lappend commands [list {*}[self] -job sweep $corner_name $dir curve$index $temperature \
+            [file join $dir curve$index.points] [file join $dir curve$index.result]]
+        incr index
+    }
+    run_all $names $commands
+
+    # cubic of every measured curve; other bands take the shape of the nearest measured one
+    set table [dict create]
+    set rows {}
+    set index 0
+    foreach temperature $grid {
+        set curves [dict create]
+        foreach point [read_file [file join $dir curve$index.result]] {
+            lassign $point band voltage frequency
+            dict lappend curves $band [list $voltage $frequency]
+        }
+        foreach band $chosen {
+            set xs [list $mid]
+            set ys [list [dict get $mids $temperature $band]]
+            foreach pair [dict get $curves $band] {
+                lassign $pair voltage frequency
+                if {$frequency eq ""} {
+                    puts "band $band does not run at $voltage V, $temperature C; the point is left out"
+                    continue
+                }
+                lappend xs $voltage
+                lappend ys $frequency
+            }
+            if {[llength $xs] < 4} {
+                error "band $band runs at fewer than four points at $temperature C"
+            }
+            dict set curves $band [fenring::system::fit_cubic $xs $ys $mid]
+            foreach voltage $xs frequency $ys {
+                lappend rows [list $band $temperature $voltage $frequency measured]
+            }
+        }
+        for {set band 0} {$band < 16} {incr band} {
+            if {$band in $chosen} {
+                set coefficients [dict get $curves $band]
+            } else {
+                set nearest [lindex $chosen 0]
+                foreach candidate $chosen {
+                    if {abs($candidate - $band) < abs($nearest - $band)} {
+                        set nearest $candidate
+                    }
+                }
+                set scale [expr {[dict get $mids $temperature $band] / [lindex [dict get $curves $nearest] 0]}]
+                set coefficients [lmap value [dict get $curves $nearest] {expr {$value * $scale}}]
+                lappend rows [list $band $temperature $mid [dict get $mids $temperature $band] measured]
+                foreach voltage $voltages {
+                    lappend rows [list $band $temperature $voltage \
+                        [fenring::system::cubic $coefficients [expr {$voltage - $mid}]] filled]
+                }
+            }
+            dict lappend table $band $coefficients
+        }
+        incr index
+    }
+    write_file [file join $dir ring_table.txt] [fenring::system::table_text $rows]
+    foreach band $chosen {
+        set line [format "band %2d at mid-window:" $band]
+        foreach temperature $grid {
+            append line [format " %.4f" [expr {[dict get $mids $temperature $band] / 1e9}]]
+        }
+        puts "$line GHz at [join $grid {, }] C"
+    }
+
+    # ring model
+    set osdi [file join $dir fenring_ring.osdi]
+    write_file [file join $dir fenring_ring.va] [fenring::system::ring_va $table $mid]
+    file delete $osdi
+    if {[catch {exec openvaf [file join $dir fenring_ring.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        error "openvaf did not build the ring model: $message"
+    }
+
+    fenring::system::order_check $logic $dir
+    puts "d_cosim bit order: p, band_t and trim read back as written"
+
+    # runs: the ramps, and at tt a cold start of its own; at ss and ff the ramp that
+    # starts at the corner's temperature at 6.0 GHz is the cold start
+    set up [fenring::system::code_currents $pump up]
+    set down [fenring::system::code_currents $pump dn]
+    set header [fenring::spice::header $corner]
+    set netlist [fenring::spice::netlist {lpf}]
+    set rscale [dict get $corner rscale]
+    set runs {}
+    foreach target $targets {
+        lassign $target frequency ratio
+        foreach from $ramp_ends {
+            set to [expr {$from == [lindex $ramp_ends 0] ? [lindex $ramp_ends 1] : [lindex $ramp_ends 0]}]
+            set name [format "ramp_%d_%s" [expr {round($frequency / 1e8)}] [expr {$from < 0 ? "up" : "down"}]]
+            set temperature [list [list 0 $from] [list $ramp_start $from] \
+                [list [expr {$ramp_start + $ramp_time}] $to] [list [expr {$ramp_start + $ramp_time + $ramp_hold}] $to]]
+            lappend runs [dict create name $name frequency $frequency ratio $ratio from $from to $to \
+                temperature $temperature stop [expr {$ramp_start + $ramp_time + $ramp_hold}] ramp 1]
+        }
+    }
+    set cold_run ""
+    foreach run $runs {
+        if {[dict get $run ratio] == [lindex $cold_target 1] && [dict get $run from] == $home} {
+            set cold_run [dict get $run name]
+        }
+    }
+    if {$cold_run eq ""} {
+        set cold_run cold
+        lappend runs [dict create name cold frequency [lindex $cold_target 0] ratio [lindex $cold_target 1] \
+            from $home to $home temperature [list [list 0 $home] [list $cold_stop $home]] stop $cold_stop ramp 0]
+    }
+
+    set names {}
+    set commands {}
+    foreach run $runs {
+        set name [dict get $run name]
+        set frequency [dict get $run frequency]
+        set ratio [dict get $run ratio]
+
+        # the time step resolves the fastest clock of the run, six points a period: the
+        # bands the search tries at mid-window, and the chosen band at the gain trim's
+        # upper level, taken as 20% above its mid-window
+        set middle [mids_at $mids [dict get $run from]]
+        lassign [fenring::vcoband::search $middle $frequency] code tried
+        set fastest [expr {1.2 * [lindex $middle $code]}]
+        foreach band $tried {
+            set fastest [expr {max($fastest, [lindex $middle $band])}]
+        }
+        set step [expr {min(25e-12, 1.0 / (6.0 * $fastest))}]
+
+        set bus $name.bus
+        write_file [file join $dir $bus] [fenring::system::bus_source $release [list [list $ndiv_write 1 $ratio]]]
+        set settings [dict create name $name fnom $frequency temperature [dict get $run temperature] \
+            stop [dict get $run stop] up $up down $down reset_delay $reset_delay flop_delay $flop_delay \
+            gate_delay $gate_delay logic $logic osdi $osdi bus $bus max_step [format %.4g $step] \
+            ladder_vctrl [expr {760.0 * $rscale + 1500.0}] ladder_vc1 [expr {760.0 * $rscale + 200.0}]]
+        write_file [file join $dir $name.deck] [fenring::system::deck $header $netlist $settings]
+        lappend names "run $name"
+        lappend commands [list {*}[self] -job loop $corner_name $dir $name [file join $dir $name.deck]]
+    }
+    run_all $names $commands
+
+    # figures
+    set window $fenring::system::window
+    set drops 0
+    set margin ""
+    set worst_lock 0.0
+    set ratio_checked 0
+    foreach run $runs {
+        set name [dict get $run name]
+        lassign [fenring::measure::read_wrdata [file join $dir $name.txt] 8] \
+            times vctrl lock cal_done cal_fail temperature trim band phase
+        if {[lindex $cal_fail end] > 0.5} {
+            error "calibration failed in run $name"
+        }
+        set locked [fenring::system::lock_time $times $lock $release]
+        set worst_lock [expr {max($worst_lock, $locked)}]
+        set line [format "%-13s %5.3g GHz, N %d, band %d, trim %d, lock at %.3f us" $name \
+            [expr {[dict get $run frequency] / 1e9}] [dict get $run ratio] \
+            [expr {round([lindex $band end])}] [expr {round([lindex $trim end])}] [expr {$locked * 1e6}]]
+
+        # in lock the model's excess phase holds still, so the ring runs at N times the reference
+        if {[lindex $lock end] > 0.5} {
+            set first [lsearch -sorted -real -bisect $times [expr {[lindex $times end] - 400e-9}]]
+            set offset [expr {([lindex $phase end] - [lindex $phase $first]) * 1e3
+                / ([lindex $times end] - [lindex $times $first]) / [dict get $run frequency]}]
+            if {abs($offset) > 1e-4} {
+                error [format "run %s ends locked %.3g%% away from N times the reference" $name [expr {$offset * 100}]]
+            }
+            incr ratio_checked
+        }
+        if {$name eq $cold_run} {
+            set cold_lock $locked
+        }
+        if {[dict get $run ramp]} {
+            set run_drops [fenring::system::lock_drops $times $lock]
+            set stop [expr {$ramp_start + $ramp_time}]
+            if {$locked > $ramp_start} {
+                puts "run $name was not locked when the ramp started, counted as a drop"
+                incr run_drops
+            }
+            set run_margin [fenring::system::window_margin $times $vctrl $ramp_start $stop {*}$window]
+            set during [lmap time $times value $vctrl {expr {$time >= $ramp_start && $time <= $stop ? $value : [continue]}}]
+            set low [tcl::mathfunc::min {*}$during]
+            set high [tcl::mathfunc::max {*}$during]
+            append line [format ", %d C to %d C: vctrl %.4f to %.4f V, %d drops" [dict get $run from] [dict get $run to] \
+                $low $high $run_drops]
+            incr drops $run_drops
+            if {$margin eq "" || $run_margin < $margin} {
+                set margin $run_margin
+            }
+        }
+        puts $line
+    }
+    if {!$ratio_checked} {
+        error "no run ended in lock, so the divider ratio was never checked"
+    }
+    puts "$ratio_checked runs end in lock at N times the reference"
+    puts [format "worst lock time of all runs: %.3f us" [expr {$worst_lock * 1e6}]]
+    puts "cold start run: $cold_run"
+    puts [format "lock_us = %.4f" [expr {$cold_lock * 1e6}]]
+    puts "ramp_drops = $drops"
+    puts [format "ramp_margin_mv = %.2f" [expr {$margin * 1e3}]]
+    puts [format "wall time %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+if {[lindex $argv 0] eq "-job"} {
+    if {[catch {job [lrange $argv 1 end]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}
+if {[catch {main $argv} message]} {
+    puts stderr "system bench failed: $message"
+    exit 1
+}

@@ -1,0 +1,726 @@
+package provide fenring::system 1.0
+package require math::linearalgebra
+
+namespace eval ::fenring::system {
+    variable temperatures {-40 0 42.5 85 125}
+    variable ref_period 4e-9
+
+    # the ring table holds the temperature as a voltage, 1 V for 100 C
+    variable volts_per_degree 0.01
+
+    # vctrl window that the ramps are judged against
+    variable window {0.15 0.55}
+}
+
+proc ::fenring::system::number {caller what value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$caller: $what is not a number ($value)"
+    }
+    return $value
+}
+
+# least-squares cubic in (v - vmid); at least four points
+proc ::fenring::system::fit_cubic {voltages frequencies vmid} {
+    if {[llength $voltages] != [llength $frequencies] || [llength $voltages] < 4} {
+        error "fit_cubic: [llength $voltages] voltages against [llength $frequencies] frequencies, at least 4 needed"
+    }
+    set a [math::linearalgebra::mkMatrix 4 4 0.0]
+    set b [math::linearalgebra::mkVector 4 0.0]
+    foreach voltage $voltages frequency $frequencies {
+        number fit_cubic voltage $voltage
+        number fit_cubic frequency $frequency
+        set dv [expr {$voltage - $vmid}]
+        set row [list 1.0 $dv [expr {$dv * $dv}] [expr {$dv * $dv * $dv}]]
+        for {set i 0} {$i < 4} {incr i} {
+            lset b $i [expr {[lindex $b $i] + [lindex $row $i] * $frequency}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    return [math::linearalgebra::solveGauss $a $b]
+}
+
+proc ::fenring::system::cubic {coefficients dv} {
+    lassign $coefficients c0 c1 c2 c3
+    return [expr {$c0 + $dv * ($c1 + $dv * ($c2 + $dv * $c3))}]
+}
+
+# ring table as Verilog-A: a cubic in (vctrl - vmid) for every band and temperature,
+# interpolated linearly between bands and between temperatures. table is a dict from
+# band to one coefficient list per temperature of the grid.
+proc ::fenring::system::ring_va {table vmid} {
+    variable temperatures
+    variable volts_per_degree
+    foreach band [dict keys $table] {
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+            error "ring_va: band '$band' is not 0 to 15"
+        }
+    }
+    for {set band 0} {$band < 16} {incr band} {
+        if {![dict exists $table $band]} {
+            error "ring_va: band $band missing from the table"
+        }
+        if {[llength [dict get $table $band]] != [llength $temperatures]} {
+            error "ring_va: band $band has [llength [dict get $table $band]] temperatures, [llength $temperatures] needed"
+        }
+        foreach coefficients [dict get $table $band] {
+            if {[llength $coefficients] != 4} {
+                error "ring_va: band $band needs four coefficients a temperature"
+            }
+            foreach value $coefficients {
+                number ring_va coefficient $value
+            }
+        }
+    }
+    set units {}
+    for {set unit 0} {$unit < 15} {incr unit} {
+        lappend units t$unit
+    }
+    set ports [join $units ", "]
+    set text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
+    append text "module fenring_ring(vctrl, temp, $ports, clk, ph, vss);\n"
+    append text "    inout vctrl, temp, $ports, clk, ph, vss;\n"
+    append text "    electrical vctrl, temp, $ports, clk, ph, vss, out;\n\n"
+    append text "    parameter real level = 0.7;\n"
+    append text "    parameter real fnom = 6e9;\n"
+    append text "    parameter real sharpness = 4;\n"
+    append text "    parameter real rout = 1e3;\n"
+    append text "    parameter real cstate = 1e-12;\n\n"
+    set weights {}
+    for {set index 0} {$index < [llength $temperatures]} {incr index} {
+        lappend weights w$index
+    }
+    append text "    real count, band, dv, tc, f, wb, phase, [join $weights {, }];\n\n"
+    append text "    analog begin\n"
+    append text "        count = [join [lmap unit $units {format "V(%s, vss)" $unit}] { + }];\n"
+    append text "        band = 15 - count;\n"
+    append text [format "        dv = V(vctrl, vss) - %.6g;\n" $vmid]
+    append text [format "        tc = min(max(V(temp, vss) / %.6g, %g), %g);\n\n" $volts_per_degree \
+        [lindex $temperatures 0] [lindex $temperatures end]]
+
+    # hat weights on the temperature grid
+    set count [llength $temperatures]
+    for {set index 0} {$index < $count} {incr index} {
+        set here [lindex $temperatures $index]
+        set terms {}
+        if {$index > 0} {
+            set below [lindex $temperatures [expr {$index - 1}]]
+            lappend terms [format "(tc > %g && tc <= %g) ? (tc - %g) / %g" $below $here $below [expr {$here - $below}]]
+        } else {
+            lappend terms [format "(tc <= %g) ? 1.0" $here]
+        }
+        if {$index < $count - 1} {
+            set above [lindex $temperatures [expr {$index + 1}]]
+            lappend terms [format "(tc > %g && tc < %g) ? (%g - tc) / %g" $here $above $above [expr {$above - $here}]]
+        } else {
+            lappend terms [format "(tc > %g) ? 1.0" $here]
+        }
+        append text "        w$index = [join $terms { : }] : 0.0;\n"
+    }
+    append text "\n        f = 0;\n"
+    for {set band 0} {$band < 16} {incr band} {
+        set sums {}
+        set index 0
+        foreach coefficients [dict get $table $band] {
+            lassign $coefficients c0 c1 c2 c3
+            lappend sums [format "w%d * (%.8g + dv * (%.8g + dv * (%.8g + dv * %.8g)))" $index $c0 $c1 $c2 $c3]
+            incr index
+        }
+        append text "        wb = max(0.0, 1.0 - abs(band - $band));\n"
+        append text "        if (wb > 0)\n"
+        append text "            f = f + wb * ([join $sums "\n                + "]);\n"
+    }
+
+    # the phase is held as its excess over fnom in kilocycles, which stays small in lock
+    append text {
+        I(ph, vss) <+ cstate * ddt(V(ph, vss));
+        I(ph, vss) <+ -cstate * 1e-3 * (f - fnom);
+
+        phase = fnom * $abstime + 1e3 * V(ph, vss);
+        V(out, vss) <+ 0.5 * level * (1 + tanh(sharpness * sin(2 * `M_PI * phase)));
+        I(out, clk) <+ V(out, clk) / rout;
+    end
+endmodule
+}
+    return $text
+}
+
+# register writes and reset as a d_source vector file: rst_n, we, addr[2:0], wdata[7:0].
+# writes is a list of {time address data}; each write holds we for one reference cycle.
+proc ::fenring::system::bus_source {release writes} {
+    variable ref_period
+    set events [list [list 0 0 0 0 0]]
+    lappend events [list $release 1 0 0 0]
+    foreach write $writes {
+        lassign $write time address data
+        foreach {value what} [list $time "write time" $address address $data data] {
+            number bus_source $what $value
+        }
+        if {$time <= $release} {
+            error "bus_source: a write at $time comes before the reset release at $release"
+        }
+        if {$address < 0 || $address > 7 || $data < 0 || $data > 255} {
+            error "bus_source: address $address or data $data out of range"
+        }
+        lappend events [list $time 1 1 $address $data]
+        lappend events [list [expr {$time + $ref_period}] 1 0 $address $data]
+    }
+    set events [lsort -real -index 0 $events]
+    set text ""
+    foreach event $events {
+        lassign $event time reset_n we address data
+        set states [list ${reset_n}s ${we}s]
+        for {set bit 2} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {($address >> $bit) & 1}]s
+        }
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            lappend states [expr {($data >> $bit) & 1}]s
+        }
+        append text [format "%.6e %s\n" $time [join $states]]
+    }
+    return $text
+}
+
+# ngspice pwl value list from pairs of time and value
+proc ::fenring::system::pwl {pairs} {
+    set points {}
+    foreach pair $pairs {
+        lassign $pair time value
+        lappend points [format %.6g $time] [format %.6g $value]
+    }
+    return "pwl([join $points])"
+}
+
+# current of each trim code as a pwl of the code, in A
+proc ::fenring::system::code_pwl {currents} {
+    if {[llength $currents] != 16} {
+        error "code_pwl: 16 currents needed, [llength $currents] given"
+    }
+    set points {}
+    set code 0
+    foreach current $currents {
+        number code_pwl current $current
+        if {$current <= 0} {
+            error "code_pwl: current of code $code is not positive ($current)"
+        }
+        lappend points $code [format %.6g $current]
+        incr code
+    }
+    return "pwl(v(trim_code), [join $points {, }])"
+}
+
+# behavioural loop deck. settings: ratio, fnom, temperature (pairs of time and C), stop,
+# up and dn (currents of the 16 codes), reset_delay, flop_delay, gate_delay, logic
+# (the d_cosim library), osdi, bus (the d_source file), vdd, rscale, and the name
+proc ::fenring::system::deck {header netlist settings} {
+    variable volts_per_degree
+    dict with settings {}
+    set temperature_pwl [pwl [lmap pair $temperature {list [lindex $pair 0] [expr {[lindex $pair 1] * $volts_per_degree}]}]]
+    set text "* behavioural loop $name\n"
+    append text $header
+    append text $netlist
+    append text [format ".model ring fenring_ring level=1 fnom=%.6g sharpness=4 rout=1e3 cstate=1e-12\n" $fnom]
+
+    # reference: 20 ps edges through 200 ohm into the pin's 10 fF
+    append text "vdd vdd 0 {vdd}\n"
+    append text "vrefsrc refsrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)\n"
+    append text "rref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
+    append text "aref \[ref_clk\] \[ref_d\] clock_in\n"
+    append text ".model clock_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)\n"
+
+    # die temperature
+    append text "vtemp temp 0 $temperature_pwl\n"
+
+    # ring, and the thermometer units as levels from 0 to 1
+    set units {}
+    set analog_units {}
+    for {set unit 14} {$unit >= 0} {incr unit -1} {
+        lappend units t$unit
+    }
+    for {set unit 0} {$unit < 15} {incr unit} {
+        lappend analog_units ta$unit
+    }
+    append text "aunits \[[join [lsort -dictionary $units]]\] \[[join $analog_units]\] level\n"
+    append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
+    append text "Nring vctrl temp [join $analog_units] clk_ring phase 0 ring\n"
+    append text "cring clk_ring 0 1f\ncphase phase 0 1f\n"
+    append text "bband band 0 v=15 - ([join [lmap unit $analog_units {string cat v( $unit )}] { + }])\n"
+    append text "aring \[clk_ring\] \[clk_d\] ring_in\n"
+    append text ".model ring_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"
+
+    # feedback divider: four 2/3 cells as in ip/div23.sp, fdiv is the modout of cell 0
+    append text ".model flop d_dff(clk_delay=$flop_delay set_delay=$flop_delay reset_delay=$flop_delay rise_delay=1p fall_delay=1p)\n"
+    append text ".model gate_nor d_nor(rise_delay=$gate_delay fall_delay=$gate_delay)\n"
+    append text ".model gate_and d_and(rise_delay=$gate_delay fall_delay=$gate_delay)\n"
+    append text ".model tie_high d_pullup\n"
+    append text "ahigh high tie_high\n"
+    set input clk_d
+    for {set cell 0} {$cell < 4} {incr cell} {
+        set modin [expr {$cell < 3 ? "mod[expr {$cell + 1}]" : "high"}]
+        append text "aswallow$cell \[mod$cell p$cell\] swallow$cell gate_and\n"
+        append text "anext$cell \[a$cell swallow$cell\] next$cell gate_nor\n"
+        append text "aflopa$cell next$cell $input NULL NULL a$cell ab$cell flop\n"
+        append text "aflopc$cell a$cell $input NULL NULL c$cell NULL flop\n"
+        append text "amod$cell \[$modin c$cell\] mod$cell gate_and\n"
+        set input a$cell
+    }
+    append text "amon clk_d mon_d divide16\n"
+    append text ".model divide16 d_fdiv(div_factor=16 high_cycles=8 rise_delay=$flop_delay fall_delay=$flop_delay)\n"
+
+    # detector: two flops cleared by their AND after the reset delay
+    append text "aup high ref_d NULL reset up NULL flop\n"
+    append text "adn high mod0 NULL reset dn NULL flop\n"
+    append text "areset \[up dn\] reset detector_reset\n"
+    append text ".model detector_reset d_and(rise_delay=[expr {max(1e-12, $reset_delay - $flop_delay)}] fall_delay=$gate_delay)\n"
+
+    # logic
+    set inputs [list ref_d reset_n mod0 mon_d we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
+    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    append text "abus \[reset_n we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] bus\n"
+    append text ".model bus d_source(input_file=\"$bus\")\n"
+    append text "alogic \[[join $inputs]\] \[[join $outputs]\] logic\n"
+    append text ".model logic d_cosim(simulation=\"$logic\" delay=50p)\n"
+
+    # controls as levels from 0 to 1
+    set controls {hiz sel_lo sel_mid sel_hi trim0 trim1 trim2 trim3 up dn lock cal_done cal_fail}
+    append text "acontrols \[[join $controls]\] \[[join [lmap control $controls {string cat ${control}_a}]]\] level\n"
+    append text "btrim trim_code 0 v=v(trim0_a) + 2*v(trim1_a) + 4*v(trim2_a) + 8*v(trim3_a)\n"
+    append text "bup iup 0 v=[code_pwl $up]\nbdn idn 0 v=[code_pwl $down]\n"
+
+    # pump: the currents of the 16 codes as measured on transistors, off in hiz
+    append text "bpump 0 vctrl i=(1 - v(hiz_a)) * (v(iup) * v(up_a) - v(idn) * v(dn_a))\n"
+
+    # filter, and the ladder's taps through its source resistance
+    append text "xlpf vctrl vc1 0 lpf\n"
+    set tap {(v(sel_lo_a) * 2 / 7 + v(sel_mid_a) / 2 + v(sel_hi_a) * 5 / 7) * {vdd}}
+    set on {(v(sel_lo_a) + v(sel_mid_a) + v(sel_hi_a))}
+    append text "bsetc 0 vctrl i=($tap - $on * v(vctrl)) / $ladder_vctrl\n"
+    append text "bset1 0 vc1 i=($tap - $on * v(vc1)) / $ladder_vc1\n"
+    append text "cwvctrl vctrl 0 {cwire}\ncwvc1 vc1 0 {cwire}\n"
+
+    append text ".ic v(phase)=0 v(vctrl)=0 v(vc1)=0\n"
+    append text ".options method=trap interp\n"
+    append text ".control\n"
+    append text "pre_osdi $osdi\n"
+    append text [format "tran 1n %.6g 0 %.6g uic\n" $stop $max_step]
+    append text "wrdata $name.txt v(vctrl) v(lock_a) v(cal_done_a) v(cal_fail_a) v(temp) v(trim_code) v(band) v(phase)\n"
+    append text "rusage all\necho run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# run shell command lists with at most limit at once; returns a dict from index to
+# {status output}, status 0 for success
+proc ::fenring::system::run_jobs {commands limit} {
+    variable jobs
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "run_jobs: limit must be a positive integer, not '$limit'"
+    }
+    set jobs [dict create results {} running 0 queue {} output {}]
+    set index 0
+    foreach command $commands {
+        dict lappend jobs queue [list $index $command]
+        incr index
+    }
+    start_jobs $limit
+    while {[dict get $jobs running] > 0} {
+        vwait ::fenring::system::jobs
+        start_jobs $limit
+    }
+    return [dict get $jobs results]
+}
+
+proc ::fenring::system::start_jobs {limit} {
+    variable jobs
+    while {[dict get $jobs running] < $limit && [llength [dict get $jobs queue]] > 0} {
+        set queue [dict get $jobs queue]
+        lassign [lindex $queue 0] index command
+        dict set jobs queue [lrange $queue 1 end]
+        set channel [open |[list {*}$command 2>@1] r]
+        fconfigure $channel -blocking 0
+        dict set jobs output $index ""
+        dict incr jobs running
+        fileevent $channel readable [list ::fenring::system::job_output $channel $index]
+    }
+}
+
+proc ::fenring::system::job_output {channel index} {
+    variable jobs
+    set text [read $channel]
+    set output [dict get $jobs output $index]
+    append output $text
+    if {![eof $channel]} {
+        dict set jobs output $index $output
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    if {$status && $message ne ""} {
+        append output "\n$message"
+    }
+    dict set jobs output $index $output
+    dict set jobs results $index [list $status $output]
+    dict incr jobs running -1
+}
+
+# short oscillator sweep on the vco bench's testbench. points is a list of
+# {band voltage slowest} with slowest a lower bound of the frequency there; each point
+# runs 0.9 ns and five periods of that bound, and the last four periods are measured.
+proc ::fenring::system::sweep {corner dir name points temperature} {
+    set vdd [dict get $corner vdd]
+    set control ".control\noption temp=$temperature\n"
+    set files {}
+    set index 0
+    foreach point $points {
+        lassign $point band voltage slowest
+        number sweep "frequency bound" $slowest
+        set level_index 0
+        foreach level [fenring::vcoband::thermometer $band] {
+            append control "alter vt$level_index dc=[expr {$level ? $vdd : 0}]\n"
+            incr level_index
+        }
+        set stop [expr {0.9e-9 + 5.0 / $slowest}]
+        set step [expr {min(3e-12, 1.0 / (60.0 * 1.6 * $slowest))}]
+        set file [format "%s_%03d.txt" $name $index]
+        append control "alter vhold dc=$voltage\n"
+        append control [format "tran %.4g %.4g 0 %.4g\n" $step $stop $step]
+        append control "wrdata $file v(clk_out)\n"
+        lappend files $file
+        incr index
+    }
+    append control "echo run_complete\n.endc\n.end\n"
+    set deck "* short oscillator sweep $name\n[fenring::vcoband::testbench $corner]$control"
+    fenring::spice::run $dir $name $deck
+
+    set result {}
+    foreach point $points file $files {
+        lassign [fenring::measure::read_wrdata [file join $dir $file] 1] times values
+        lappend result [list {*}[lrange $point 0 1] [last_frequency $times $values [expr {$vdd / 2.0}] 4]]
+    }
+    return $result
+}
+
+# frequency over the last count periods, empty when the ring gave fewer edges after 0.6 ns
+proc ::fenring::system::last_frequency {times values threshold count} {
+    set edges {}
+    foreach edge [fenring::measure::edges $times $values $threshold rise] {
+        if {$edge >= 0.6e-9} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < $count + 1} {
+        return ""
+    }
+    return [fenring::measure::frequency [lrange $edges end-$count end]]
+}
+
+# waveform checks shared by the measurements
+proc ::fenring::system::series {caller times values} {
+    if {[llength $times] != [llength $values]} {
+        error "$caller: [llength $times] times against [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "$caller: too few samples ([llength $times])"
+    }
+    set previous ""
+    foreach time $times value $values {
+        number $caller time $time
+        number $caller value $value
+        if {$previous ne "" && $time <= $previous} {
+            error "$caller: time $time does not follow $previous"
+        }
+        set previous $time
+    }
+}
+
+# crossings of half the flag's level, each as {time rise|fall}
+proc ::fenring::system::flag_edges {times values} {
+    series flag_edges $times $values
+    set result {}
+    set high ""
+    foreach time $times value $values {
+        set now [expr {$value > 0.5}]
+        if {$high ne "" && $now != $high} {
+            lappend result [list $time [expr {$now ? "rise" : "fall"}]]
+        }
+        set high $now
+    }
+    return $result
+}
+
+# time from the reset release to the first rise of the lock flag
+proc ::fenring::system::lock_time {times lock release} {
+    number lock_time release $release
+    foreach edge [flag_edges $times $lock] {
+        lassign $edge time direction
+        if {$direction eq "rise" && $time > $release} {
+            return [expr {$time - $release}]
+        }
+    }
+    error "lock_time: the lock flag never rises after the reset release"
+}
+
+# falls of the lock flag after its first rise
+proc ::fenring::system::lock_drops {times lock} {
+    set drops 0
+    set locked 0
+    foreach edge [flag_edges $times $lock] {
+        lassign $edge time direction
+        if {$direction eq "rise"} {
+            set locked 1
+        } elseif {$locked} {
+            incr drops
+        }
+    }
+    return $drops
+}
+
+# least distance of the samples from start to stop inside the window low to high,
+# negative where a sample lies outside it
+proc ::fenring::system::window_margin {times values start stop low high} {
+    series window_margin $times $values
+    foreach {what value} [list start $start stop $stop low $low high $high] {
+        number window_margin $what $value
+    }
+    if {$stop <= $start || $high <= $low} {
+        error "window_margin: empty interval ($start to $stop) or window ($low to $high)"
+    }
+    set margin ""
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set distance [expr {min($value - $low, $high - $value)}]
+        if {$margin eq "" || $distance < $margin} {
+            set margin $distance
+        }
+    }
+    if {$margin eq ""} {
+        error "window_margin: no sample from $start to $stop"
+    }
+    return $margin
+}
+
+# frequency table as text: one row a band, temperature and vctrl, with its source
+# (measured, or filled from the mid-window point and a measured band's shape)
+proc ::fenring::system::table_text {rows} {
+    set text "# band  temp_c  vctrl_v  freq_ghz  source\n"
+    if {[llength $rows] == 0} {
+        error "table_text: no rows"
+    }
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "table_text: row '$row' needs band, temperature, vctrl, frequency and source"
+        }
+        lassign $row band temperature voltage frequency source
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} {
+            error "table_text: band '$band' is not 0 to 15"
+        }
+        number table_text temperature $temperature
+        number table_text vctrl $voltage
+        number table_text frequency $frequency
+        if {$frequency <= 0} {
+            error "table_text: frequency $frequency is not positive"
+        }
+        if {$source ni {measured filled}} {
+            error "table_text: source '$source' is neither measured nor filled"
+        }
+        append text [format "%-5d %7.1f  %7.4f  %8.4f  %s\n" $band $temperature $voltage [expr {$frequency / 1e9}] $source]
+    }
+    return $text
+}
+
+# the logic as a d_cosim library, built by vlnggen in dir; sources are the wrapper
+# and the files of rtl/fenring_ctrl.f
+proc ::fenring::system::build_logic {root dir} {
+    foreach tool {verilator ngspice g++} {
+        if {[auto_execok $tool] eq ""} {
+            error "build_logic: $tool is not installed"
+        }
+    }
+    set wrapper [file join $root benches system fenring_cosim.v]
+    set list [file join $root rtl fenring_ctrl.f]
+    if {![file exists $list]} {
+        error "build_logic: no file list $list"
+    }
+    set channel [open $list]
+    set sources {}
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line] || [string match //* $line]} {
+            continue
+        }
+        set path [file join $root $line]
+        if {![file exists $path]} {
+            error "build_logic: $path of $list is missing"
+        }
+        lappend sources $path
+    }
+    close $channel
+    set library [file join $dir fenring_cosim.so]
+    set objects [file join $dir fenring_cosim_obj_dir]
+    file delete -force $library $objects
+    set status [catch {
+        exec -ignorestderr sh -c "cd '$dir' && exec ngspice vlnggen -- -Wno-fatal --top-module fenring_cosim '$wrapper' [join [lmap source $sources {string cat ' $source '}]]" \
+            </dev/null >[file join $dir vlnggen.log] 2>@1
+    } message]
+
+    # vlnggen can end without the library; the link step it runs is repeated here
+    if {![file exists $library]} {
+        set parts [list verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a]
+        foreach part $parts {
+            if {![file exists [file join $objects $part]]} {
+                error "build_logic: vlnggen left neither $library nor $part (see [file join $dir vlnggen.log]): $message"
+            }
+        }
+        exec g++ --shared {*}[lmap part $parts {file join $objects $part}] -pthread -lpthread -o $library
+    }
+    if {![file exists $library]} {
+        error "build_logic: no library $library"
+    }
+    foreach source [list $wrapper {*}$sources] {
+        if {[file mtime $source] > [file mtime $library]} {
+            error "build_logic: $library is older than $source"
+        }
+    }
+    return $library
+}
+
+# logic alone, driven through the bus, with its outputs as levels: the known answers
+# of the d_cosim bit order. p must read N - 16 after each NDIV write, then band_t and
+# trim the manual band 5 and trim 11 (0101 and 1011, unequal when reversed).
+namespace eval ::fenring::system {
+    variable order_writes {{11e-9 1 17} {51e-9 1 22} {91e-9 1 24} {131e-9 0 25} {139e-9 2 5} {147e-9 3 11}}
+    variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11}}
+}
+
+proc ::fenring::system::order_deck {logic bus} {
+    set units {}
+    for {set unit 14} {$unit >= 0} {incr unit -1} {
+        lappend units t$unit
+    }
+    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    set levels [lmap output $outputs {string cat ${output}_a}]
+    set text "* d_cosim bit order\n"
+    append text "vrefsrc refsrc 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)\nrref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
+    append text "aref \[ref_clk\] \[ref_d\] clock_in\n"
+    append text ".model clock_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)\n"
+    append text "alow low tie_low\n.model tie_low d_pulldown\n"
+    append text "abus \[reset_n we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] bus\n"
+    append text ".model bus d_source(input_file=\"$bus\")\n"
+    append text "alogic \[ref_d reset_n low low we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] \[[join $outputs]\] logic\n"
+    append text ".model logic d_cosim(simulation=\"$logic\" delay=50p)\n"
+    append text "alevels \[[join $outputs]\] \[[join $levels]\] level\n"
+    append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
+    foreach level $levels {
+        append text "r$level $level 0 1meg\n"
+    }
+    append text ".options interp\n.control\ntran 1n 200n\n"
+    append text "wrdata order.txt [join [lmap level $levels {string cat v( $level )}]]\n"
+    append text "echo run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# p, band and trim read from the levels at one time; band from the thermometer,
+# which must be one
+proc ::fenring::system::order_values {times columns time} {
+    set index -1
+    foreach sample $times {
+        incr index
+        if {$sample >= $time} {
+            break
+        }
+    }
+    set bits [lmap column $columns {expr {[lindex $column $index] > 0.5}}]
+    set p [expr {[lindex $bits 0] * 8 + [lindex $bits 1] * 4 + [lindex $bits 2] * 2 + [lindex $bits 3]}]
+    set units [lreverse [lrange $bits 4 18]]
+    set on [tcl::mathop::+ {*}$units]
+    if {$units ne [concat [lrepeat $on 1] [lrepeat [expr {15 - $on}] 0]]} {
+        error "order check: band_t is no thermometer at $time s ([join $units {}], unit 0 first)"
+    }
+    set trim [expr {[lindex $bits 19] * 8 + [lindex $bits 20] * 4 + [lindex $bits 21] * 2 + [lindex $bits 22]}]
+    return [dict create p $p band [expr {15 - $on}] trim $trim]
+}
+
+proc ::fenring::system::order_check {logic dir} {
+    variable order_writes
+    variable order_samples
+    set bus [file join $dir order_bus.txt]
+    set channel [open $bus w]
+    puts -nonewline $channel [bus_source 7e-9 $order_writes]
+    close $channel
+    fenring::spice::run $dir order [order_deck $logic $bus]
+    set data [fenring::measure::read_wrdata [file join $dir order.txt] 31]
+    set times [lindex $data 0]
+    set columns [lrange $data 1 end]
+    foreach sample $order_samples {
+        lassign $sample time name expected
+        set found [dict get [order_values $times $columns $time] $name]
+        if {$found != $expected} {
+            error "order check: $name reads $found at $time s, $expected expected"
+        }
+    }
+}
+
+# linear interpolation of values on an increasing grid, clamped at its ends
+proc ::fenring::system::on_grid {grid values x} {
+    if {[llength $grid] != [llength $values] || [llength $grid] < 2} {
+        error "on_grid: [llength $grid] grid points against [llength $values] values"
+    }
+    number on_grid position $x
+    set previous ""
+    foreach point $grid value $values {
+        number on_grid "grid point" $point
+        number on_grid value $value
+        if {$previous ne "" && $point <= $previous} {
+            error "on_grid: grid is not increasing at $point"
+        }
+        set previous $point
+    }
+    if {$x <= [lindex $grid 0]} {
+        return [lindex $values 0]
+    }
+    for {set i 1} {$i < [llength $grid]} {incr i} {
+        set x1 [lindex $grid $i]
+        if {$x <= $x1} {
+            set x0 [lindex $grid $i-1]
+            set y0 [lindex $values $i-1]
+            return [expr {$y0 + ([lindex $values $i] - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# pump currents of every code from the measured ones, log-linear between them
+proc ::fenring::system::code_currents {measured which} {
+    set codes [lsort -integer [dict keys $measured]]
+    set currents {}
+    for {set code 0} {$code < 16} {incr code} {
+        set below [lindex $codes 0]
+        set above [lindex $codes end]
+        foreach known $codes {
+            if {$known <= $code} {
+                set below $known
+            }
+        }
+        foreach known [lreverse $codes] {
+            if {$known >= $code} {
+                set above $known
+            }
+        }
+        set low [dict get $measured $below $which]
+        set high [dict get $measured $above $which]
+        number code_currents current $low
+        number code_currents current $high
+        if {$low <= 0 || $high <= 0} {
+            error "code_currents: current of code $below or $above is not positive"
+        }
+        if {$above == $below} {
+            lappend currents $low
+        } else {
+            set fraction [expr {double($code - $below) / ($above - $below)}]
+            lappend currents [expr {$low * pow($high / $low, $fraction)}]
+        }
+    }
+    return $currents
+}

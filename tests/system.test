@@ -1,0 +1,310 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl system.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# flag waveform sampled every 1 ns: {time level} pairs where it changes
+proc flag {changes stop} {
+    set times {}
+    set values {}
+    set level 0
+    for {set step 0} {$step * 1e-9 <= $stop} {incr step} {
+        set time [expr {$step * 1e-9}]
+        foreach change $changes {
+            if {abs([lindex $change 0] - $time) < 1e-13} {
+                set level [lindex $change 1]
+            }
+        }
+        lappend times $time
+        lappend values $level
+    }
+    return [list $times $values]
+}
+
+# lock time
+
+test lock-time-known {the flag rises at 3.5 us, reset released at 7 ns} -body {
+    lassign [flag {{3.5e-6 1}} 5e-6] times values
+    near [fenring::system::lock_time $times $values 7e-9] 3.493e-6 1.1e-9
+} -result 1
+
+test lock-time-first-rise {the first of two rises counts} -body {
+    lassign [flag {{2e-6 1} {3e-6 0} {4e-6 1}} 5e-6] times values
+    near [fenring::system::lock_time $times $values 0] 2e-6 1.1e-9
+} -result 1
+
+test lock-time-never {a flag that never rises fails} -body {
+    lassign [flag {} 1e-6] times values
+    fenring::system::lock_time $times $values 7e-9
+} -returnCodes error -match glob -result {*never rises*}
+
+test lock-time-garbled {a value that is no number fails} -body {
+    fenring::system::lock_time {0 1e-9 2e-9} {0 x 1} 0
+} -returnCodes error -match glob -result {*not a number*}
+
+# drops
+
+test drops-two {rise, fall, rise, fall gives two drops} -body {
+    lassign [flag {{1e-6 1} {2e-6 0} {3e-6 1} {4e-6 0}} 5e-6] times values
+    fenring::system::lock_drops $times $values
+} -result 2
+
+test drops-fall-first {a fall before the first rise is no drop} -body {
+    lassign [flag {{0 1} {1e-6 0} {2e-6 1} {3e-6 0}} 5e-6] times values
+    fenring::system::lock_drops $times $values
+} -result 1
+
+test drops-none {a flag that rises and stays gives none} -body {
+    lassign [flag {{1e-6 1}} 5e-6] times values
+    fenring::system::lock_drops $times $values
+} -result 0
+
+test drops-time-backward {time running backward fails} -body {
+    fenring::system::lock_drops {0 2e-9 1e-9} {0 1 0}
+} -returnCodes error -match glob -result {*does not follow*}
+
+test drops-lengths {unequal columns fail} -body {
+    fenring::system::lock_drops {0 1e-9 2e-9} {0 1}
+} -returnCodes error -match glob -result {*times against*}
+
+# window margin
+
+proc ramp {from to} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 100} {incr step} {
+        lappend times [expr {$step * 1e-7}]
+        lappend values [expr {$from + ($to - $from) * $step / 100.0}]
+    }
+    return [list $times $values]
+}
+
+test margin-inside {vctrl from 0.25 to 0.45 V stays 100 mV inside} -body {
+    lassign [ramp 0.25 0.45] times values
+    near [fenring::system::window_margin $times $values 0 1e-5 0.15 0.55] 0.100 1e-9
+} -result 1
+
+test margin-low-end {vctrl down to 0.14 V is 10 mV outside} -body {
+    lassign [ramp 0.40 0.14] times values
+    near [fenring::system::window_margin $times $values 0 1e-5 0.15 0.55] -0.010 1e-9
+} -result 1
+
+test margin-high-end {vctrl up to 0.57 V is 20 mV outside} -body {
+    lassign [ramp 0.30 0.57] times values
+    near [fenring::system::window_margin $times $values 0 1e-5 0.15 0.55] -0.020 1e-9
+} -result 1
+
+test margin-both-orders {the nearer end counts whichever comes first} -body {
+    set result {}
+    foreach pair {{0.17 0.50} {0.50 0.17} {0.20 0.53} {0.53 0.20}} {
+        lassign [ramp {*}$pair] times values
+        lappend result [format %.3f [fenring::system::window_margin $times $values 0 1e-5 0.15 0.55]]
+    }
+    set result
+} -result {0.020 0.020 0.020 0.020}
+
+test margin-interval {samples outside the interval are not judged} -body {
+    lassign [ramp 0.10 0.50] times values
+    near [fenring::system::window_margin $times $values 5e-6 1e-5 0.15 0.55] 0.050 1e-9
+} -result 1
+
+test margin-empty {an interval without samples fails} -body {
+    fenring::system::window_margin {0 1e-9} {0.3 0.3} 5e-9 6e-9 0.15 0.55
+} -returnCodes error -match glob -result {*no sample*}
+
+test margin-garbled {a vctrl value that is no number fails} -body {
+    fenring::system::window_margin {0 1e-9 2e-9} {0.3 nan 0.3} 0 2e-9 0.15 0.55
+} -returnCodes error -match glob -result {*not a number*}
+
+# table writer
+
+test table-known {two rows in GHz with their source} -body {
+    fenring::system::table_text {{8 -40 0.35 5.0123e9 measured} {15 125 0.6 9.87654e9 filled}}
+} -result "# band  temp_c  vctrl_v  freq_ghz  source
+8       -40.0   0.3500    5.0123  measured
+15      125.0   0.6000    9.8765  filled
+"
+
+test table-bad-band {band 16 fails} -body {
+    fenring::system::table_text {{16 25 0.35 5e9 measured}}
+} -returnCodes error -match glob -result {*not 0 to 15*}
+
+test table-missing-field {a row without its source fails} -body {
+    fenring::system::table_text {{8 25 0.35 5e9}}
+} -returnCodes error -match glob -result {*needs band*}
+
+test table-garbled-frequency {a frequency that is no number fails} -body {
+    fenring::system::table_text {{8 25 0.35 5.0eGHz measured}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-unknown-source {a source other than measured or filled fails} -body {
+    fenring::system::table_text {{8 25 0.35 5e9 guessed}}
+} -returnCodes error -match glob -result {*neither measured nor filled*}
+
+test table-empty {an empty table fails} -body {
+    fenring::system::table_text {}
+} -returnCodes error -match glob -result {*no rows*}
+
+# fits and interpolation
+
+test cubic-known {a cubic through five points is recovered} -body {
+    set voltages {0.10 0.20 0.35 0.50 0.60}
+    set frequencies [lmap v $voltages {expr {5e9 + 3e9 * ($v - 0.35) - 2e9 * ($v - 0.35) ** 2 + 1e9 * ($v - 0.35) ** 3}}]
+    set fit [fenring::system::fit_cubic $voltages $frequencies 0.35]
+    lmap value $fit expected {5e9 3e9 -2e9 1e9} {near $value $expected 1e3}
+} -result {1 1 1 1}
+
+test cubic-too-few {three points fail} -body {
+    fenring::system::fit_cubic {0.1 0.2 0.3} {1 2 3} 0.35
+} -returnCodes error -match glob -result {*at least 4*}
+
+test grid-between {half-way between 42.5 and 85 C} -body {
+    fenring::system::on_grid {-40 0 42.5 85 125} {1 2 3 5 4} 63.75
+} -result 4.0
+
+test grid-clamped {both ends are held outside the grid} -body {
+    list [fenring::system::on_grid {-40 0 42.5 85 125} {1 2 3 5 4} -60] \
+        [fenring::system::on_grid {-40 0 42.5 85 125} {1 2 3 5 4} 150]
+} -result {1 4}
+
+test grid-not-increasing {a grid out of order fails} -body {
+    fenring::system::on_grid {-40 42.5 0} {1 2 3} 10
+} -returnCodes error -match glob -result {*not increasing*}
+
+# pump and bus sources
+
+test code-pwl-count {fifteen currents fail} -body {
+    fenring::system::code_pwl [lrepeat 15 30e-6]
+} -returnCodes error -match glob -result {*16 currents*}
+
+test code-pwl-negative {a negative current fails} -body {
+    fenring::system::code_pwl [list -1e-6 {*}[lrepeat 15 30e-6]]
+} -returnCodes error -match glob -result {*not positive*}
+
+test code-currents-geometric {codes between measured ones follow the geometric step} -body {
+    set measured [dict create 0 {up 20e-6 dn 21e-6} 15 {up 50e-6 dn 52.5e-6}]
+    set currents [fenring::system::code_currents $measured up]
+    list [llength $currents] [near [lindex $currents 0] 20e-6 1e-12] \
+        [near [lindex $currents 5] [expr {20e-6 * pow(2.5, 5 / 15.0)}] 1e-12] [near [lindex $currents 15] 50e-6 1e-12]
+} -result {16 1 1 1}
+
+test bus-known {one write to NDIV, most significant bit first} -body {
+    fenring::system::bus_source 7e-9 {{11e-9 1 24}}
+} -result "0.000000e+00 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s
+7.000000e-09 1s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s 0s
+1.100000e-08 1s 1s 0s 0s 1s 0s 0s 0s 1s 1s 0s 0s 0s
+1.500000e-08 1s 0s 0s 0s 1s 0s 0s 0s 1s 1s 0s 0s 0s
+"
+
+test bus-before-release {a write during reset fails} -body {
+    fenring::system::bus_source 7e-9 {{5e-9 1 24}}
+} -returnCodes error -match glob -result {*before the reset release*}
+
+# d_cosim bit order read-back
+
+proc levels {p band trim} {
+    set columns {}
+    foreach bit {3 2 1 0} {
+        lappend columns [list [expr {($p >> $bit) & 1}]]
+    }
+    for {set unit 14} {$unit >= 0} {incr unit -1} {
+        lappend columns [list [expr {$band < 15 - $unit}]]
+    }
+    foreach bit {3 2 1 0} {
+        lappend columns [list [expr {($trim >> $bit) & 1}]]
+    }
+    foreach other {1 2 3 4 5 6 7 8} {
+        lappend columns 0
+    }
+    return $columns
+}
+
+test order-known {p 6, band 5 and trim 11 read back} -body {
+    set values [fenring::system::order_values {0} [levels 6 5 11] 0]
+    list [dict get $values p] [dict get $values band] [dict get $values trim]
+} -result {6 5 11}
+
+test order-reversed-band {a thermometer read in the wrong order fails} -body {
+    set columns [levels 6 5 11]
+    set columns [list {*}[lrange $columns 0 3] {*}[lreverse [lrange $columns 4 18]] {*}[lrange $columns 19 end]]
+    fenring::system::order_values {0} $columns 0
+} -returnCodes error -match glob -result {*no thermometer*}
+
+# ring model: the clock of a known table, compiled and run
+
+test ring-va-missing-band {a table without band 7 fails} -body {
+    set table [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        if {$band != 7} {
+            dict set table $band [lrepeat 5 {5e9 3e9 0 0}]
+        }
+    }
+    fenring::system::ring_va $table 0.35
+} -returnCodes error -match glob -result {*band 7 missing*}
+
+test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body {
+    # f = (4 + 0.1 band + 0.05 index) GHz + 2 GHz/V above mid-window, index of the temperature;
+    # 63.75 C lies half-way between indices 2 and 3, so 4.9 + 0.125 + 0.2 = 5.225 GHz
+    set table [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        set list {}
+        for {set index 0} {$index < 5} {incr index} {
+            lappend list [list [expr {(4.0 + 0.1 * $band + 0.05 * $index) * 1e9}] 2e9 0 0]
+        }
+        dict set table $band $list
+    }
+    set dir [makeDirectory ring_model]
+    set channel [open [file join $dir ring.va] w]
+    puts $channel [fenring::system::ring_va $table 0.35]
+    close $channel
+    exec openvaf [file join $dir ring.va] -o [file join $dir ring.osdi] 2>@1
+    set units ""
+    for {set unit 0} {$unit < 15} {incr unit} {
+        append units "vt$unit t$unit 0 [expr {9 < 15 - $unit ? 1 : 0}]\n"
+    }
+    set channel [open [file join $dir ring.sp] w]
+    puts $channel "* ring model known answer
+.model ring fenring_ring level=1 fnom=5e9 sharpness=4 rout=1e3 cstate=1e-12
+vctrl vctrl 0 0.45
+vtemp temp 0 0.6375
+$units
+Nring vctrl temp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clk phase 0 ring
+cclk clk 0 1f
+cphase phase 0 1f
+.ic v(phase)=0
+.options method=trap
+.control
+set num_threads=1
+pre_osdi [file join $dir ring.osdi]
+tran 1p 10n 0 2p uic
+wrdata [file join $dir clk.txt] v(clk)
+echo run_complete
+.endc
+.end"
+    close $channel
+    exec ngspice -b [file join $dir ring.sp] -o [file join $dir ring.log]
+    lassign [fenring::measure::read_wrdata [file join $dir clk.txt] 1] times values
+    set edges [fenring::measure::edges $times $values 0.5 rise]
+    near [fenring::measure::frequency $edges] 5.225e9 5e6
+} -result 1
+
+# jobs
+
+test jobs-status {a failing job reports its status and output} -body {
+    set results [fenring::system::run_jobs {{sh -c "echo first"} {sh -c "echo second; exit 3"}} 2]
+    list [lindex [dict get $results 0] 0] [string trim [lindex [dict get $results 0] 1]] [lindex [dict get $results 1] 0]
+} -result {0 first 1}
+
+test jobs-limit {a limit of zero fails} -body {
+    fenring::system::run_jobs {{true}} 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+cleanupTests
