@@ -13,9 +13,9 @@ set targets {{4.0e9 16} {6.0e9 24}}
 set cold_target {6.0e9 24}
 set ramp_ends {-40 125}
 
-# the pump's trim is geometric, so four codes are measured and the others interpolated
+# the pump's trim is geometric, so three codes are measured and the others interpolated
 # in log(current); every code costs half a CPU-minute
-set pump_codes {0 5 10 15}
+set pump_codes {0 8 15}
 
 # voltages of the tuning curves besides mid-window; 2/7 and 5/7 of vdd are the gain
 # trim's levels
@@ -195,6 +195,14 @@ proc main {argv} {
             [expr {[dict get $measured up] * 1e6}] [expr {[dict get $measured dn] * 1e6}] [expr {[dict get $measured reset] * 1e12}]]
     }
     set reset_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    set ends [dict filter $pump key [lindex $pump_codes 0] [lindex $pump_codes end]]
+    foreach code [lrange $pump_codes 1 end-1] {
+        foreach which {up dn} {
+            set between [lindex [fenring::system::code_currents $ends $which] $code]
+            puts [format "pump code %d %s: %.2f%% from the geometric step between the end codes" $code $which \
+                [expr {100.0 * ([dict get $pump $code $which] / $between - 1.0)}]]
+        }
+    }
 
     # bands that calibration can choose at the temperatures where it runs
     set calibrations [lsort -real -unique [list {*}$ramp_ends $home]]
@@ -383,11 +391,15 @@ proc main {argv} {
         if {[lindex $cal_fail end] > 0.5} {
             error "calibration failed in run $name"
         }
+        set final_band [expr {round([lindex $band end])}]
+        if {$final_band ni $chosen} {
+            error "run $name ends in band $final_band, whose tuning curves were not swept (only [join $chosen {, }])"
+        }
         set locked [fenring::system::lock_time $times $lock $release]
         set worst_lock [expr {max($worst_lock, $locked)}]
         set line [format "%-13s %5.3g GHz, N %d, band %d, trim %d, lock at %.3f us" $name \
             [expr {[dict get $run frequency] / 1e9}] [dict get $run ratio] \
-            [expr {round([lindex $band end])}] [expr {round([lindex $trim end])}] [expr {$locked * 1e6}]]
+            $final_band [expr {round([lindex $trim end])}] [expr {$locked * 1e6}]]
 
         # in lock the model's excess phase holds still, so the ring runs at N times the reference
         if {[lindex $lock end] > 0.5} {

@@ -244,7 +244,8 @@ proc ::fenring::system::deck {header netlist settings} {
     append text "aunits \[[join [lsort -dictionary $units]]\] \[[join $analog_units]\] level\n"
     append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
     append text "Nring vctrl temp [join $analog_units] clk_ring phase 0 ring\n"
-    append text "cring clk_ring 0 1f\ncphase phase 0 1f\n"
+    # no capacitor on the clock: its edges would cut the time step at every crossing
+    append text "rring clk_ring 0 1meg\ncphase phase 0 1f\n"
     append text "bband band 0 v=15 - ([join [lmap unit $analog_units {string cat v( $unit )}] { + }])\n"
     append text "aring \[clk_ring\] \[clk_d\] ring_in\n"
     append text ".model ring_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"

@@ -1,0 +1,36 @@
+# Behavioural loop of the system bench
+
+The system bench (`benches/system.tcl`) closes the loop around the control logic with behavioural blocks whose figures it measures on transistors at the same corner. It gives the cold-start lock time and the four temperature ramps. Every figure it prints comes from the model.
+
+## Blocks
+
+| block | model | source of its figures |
+|---|---|---|
+| ring, bank, bias, buffer | Verilog-A table (`fenring_ring`, generated per corner and compiled by OpenVAF), phase integrated as its excess over the target | transistor sweeps of the vco bench's testbench at -40, 0, 42.5, 85 and 125 C |
+| feedback divider | four XSPICE 2/3 cells with the state machine of `div23`, fdiv from cell 0 | 15 ps a flop and 5 ps a gate, estimates |
+| monitor divider | XSPICE divide-by-16 | as above |
+| detector | two XSPICE flops cleared by their AND | reset delay from the pump runs (41.1 ps at tt) |
+| pump | current into vctrl from up and dn, off in hiz | up and dn currents of codes 0, 8 and 15 at mid-window, log-linear between |
+| filter | the `lpf` subcircuit of the netlist | the netlist |
+| vset | current from the selected tap, 2/7, 1/2 or 5/7 of VDD, through 760 ohm times rscale of ladder and 200 ohm (vc1) or 1.5 kohm (vctrl) of pass device | the ladder of `ip/vset.sp`, pass devices estimated |
+| logic | `fenring_ctrl` through d_cosim and Verilator | `rtl/` |
+
+The reference is a 250 MHz pulse with 20 ps edges through 200 ohm into 10 fF. The die temperature reaches the ring as a voltage (10 mV per degree) from a PWL source.
+
+## Ring table
+
+Every band is swept at mid-window (VDD/2) at the five temperatures. Those points decide the band search, which compares counts at mid-window only. The bands that the search can choose for 4.0 and 6.0 GHz at -40 C, 125 C and the corner's own temperature, with a neighbour that lies within one count of the 128-cycle comparison, are also swept at 0.10 V, 2/7 and 5/7 of VDD and 0.60 V. Each of their curves is a least-squares cubic in vctrl. Any other band takes the shape of the nearest fully swept band, scaled to its own mid-window point, and is marked as filled in `ring_table.txt` in the run folder. The model interpolates linearly between temperatures and between bands.
+
+A sweep point runs 0.9 ns and five periods of a lower bound of its frequency at 3 ps or less, and the last four periods are measured. Against the vco bench's longer runs this reads within 0.05% in bands 0 and 15.
+
+## Runs
+
+The logic is reset until 7 ns and N is written at 11 ns, so calibration starts with the right N. Lock time runs from the reset release to the first rise of lock.
+
+| run | N | temperature |
+|---|---|---|
+| cold start (tt only) | 24 | the corner's |
+| ramp at 4.0 GHz, up and down | 16 | held at the start until 9.5 us, then 20 us to the other end, then held 0.5 us |
+| ramp at 6.0 GHz, up and down | 24 | as above |
+
+At ss (125 C) and ff (-40 C) the 6.0 GHz ramp that starts at the corner's own temperature is the cold start. A ramp run that is not locked when its ramp starts counts as one drop. Every run that ends in lock must hold the model's excess phase still over its last 400 ns, within 0.01% of the target, which checks the divider ratio.
