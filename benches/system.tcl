@@ -23,10 +23,11 @@ proc curve_voltages {vdd} {
     return [list 0.10 [expr {2.0 * $vdd / 7.0}] [expr {5.0 * $vdd / 7.0}] 0.60]
 }
 
-# timing of the runs: reset release and NDIV write fall between reference edges,
-# the ramp starts after the lock that calibration reaches near 7 us
+# timing of the runs: reset release and NDIV write fall between reference edges, the
+# write after the logic's two-cycle reset synchroniser; the ramp starts after the lock
+# that calibration reaches near 7 us
 set release 7e-9
-set ndiv_write 11e-9
+set ndiv_write 19e-9
 set ramp_start 9.5e-6
 set ramp_time 20e-6
 set ramp_hold 0.5e-6

@@ -591,7 +591,7 @@ proc ::fenring::system::build_logic {root dir} {
 # of the d_cosim bit order. p must read N - 16 after each NDIV write, then band_t and
 # trim the manual band 5 and trim 11 (0101 and 1011, unequal when reversed).
 namespace eval ::fenring::system {
-    variable order_writes {{11e-9 1 17} {51e-9 1 22} {91e-9 1 24} {131e-9 0 25} {139e-9 2 5} {147e-9 3 11}}
+    variable order_writes {{19e-9 1 17} {51e-9 1 22} {91e-9 1 24} {131e-9 0 25} {139e-9 2 5} {147e-9 3 11}}
     variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11}}
 }
 

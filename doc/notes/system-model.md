@@ -25,7 +25,7 @@ A sweep point runs 0.9 ns and five periods of a lower bound of its frequency at 
 
 ## Runs
 
-The logic is reset until 7 ns and N is written at 11 ns, so calibration starts with the right N. Lock time runs from the reset release to the first rise of lock.
+The logic is reset until 7 ns and N is written at 19 ns, after its reset synchroniser, so calibration restarts with the right N within the first cycles. Lock time runs from the reset release to the first rise of lock.
 
 | run | N | temperature |
 |---|---|---|
