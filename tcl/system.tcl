@@ -367,7 +367,33 @@ proc ::fenring::system::job_output {channel index} {
 # short oscillator sweep on the vco bench's testbench. points is a list of
 # {band voltage slowest} with slowest a lower bound of the frequency there; each point
 # runs 0.9 ns and five periods of that bound, and the last four periods are measured.
+# The testbench's start on the ring nodes can fail its initial operating point (at ss,
+# 85 C and 0.19 V, for one), so a deck that fails there is run again a point at a time,
+# and a point that fails again starts from its own operating point with 2 ns more.
 proc ::fenring::system::sweep {corner dir name points temperature} {
+    if {![catch {sweep_run $corner $dir $name $points $temperature 1} result]} {
+        return $result
+    }
+    if {![string match "*initial timepoint*" $result]} {
+        error $result
+    }
+    set result {}
+    set index 0
+    foreach point $points {
+        set single [format "%s_single%03d" $name $index]
+        if {[catch {sweep_run $corner $dir $single [list $point] $temperature 1} one]} {
+            if {![string match "*initial timepoint*" $one]} {
+                error $one
+            }
+            set one [sweep_run $corner $dir ${single}_free [list $point] $temperature 0]
+        }
+        lappend result [lindex $one 0]
+        incr index
+    }
+    return $result
+}
+
+proc ::fenring::system::sweep_run {corner dir name points temperature start_ring} {
     set vdd [dict get $corner vdd]
     set control ".control\noption temp=$temperature\n"
     set files {}
@@ -380,7 +406,7 @@ proc ::fenring::system::sweep {corner dir name points temperature} {
             append control "alter vt$level_index dc=[expr {$level ? $vdd : 0}]\n"
             incr level_index
         }
-        set stop [expr {0.9e-9 + 5.0 / $slowest}]
+        set stop [expr {0.9e-9 + 5.0 / $slowest + ($start_ring ? 0 : 2e-9)}]
         set step [expr {min(3e-12, 1.0 / (60.0 * 1.6 * $slowest))}]
         set file [format "%s_%03d.txt" $name $index]
         append control "alter vhold dc=$voltage\n"
@@ -390,7 +416,13 @@ proc ::fenring::system::sweep {corner dir name points temperature} {
         incr index
     }
     append control "echo run_complete\n.endc\n.end\n"
-    set deck "* short oscillator sweep $name\n[fenring::vcoband::testbench $corner]$control"
+    set testbench [fenring::vcoband::testbench $corner]
+    if {!$start_ring} {
+        if {![regsub -line {^\.ic v\(xvco\.o1\).*$} $testbench "" testbench]} {
+            error "sweep: the testbench's start on the ring nodes was not found"
+        }
+    }
+    set deck "* short oscillator sweep $name\n$testbench$control"
     fenring::spice::run $dir $name $deck
 
     set result {}
