@@ -34,3 +34,33 @@ The logic is reset until 7 ns and N is written at 19 ns, after its reset synchro
 | ramp at 6.0 GHz, up and down | 24 | as above |
 
 At ss (125 C) and ff (-40 C) the 6.0 GHz ramp that starts at the corner's own temperature is the cold start. A ramp run that is not locked when its ramp starts counts as one drop. Every run that ends in lock must hold the model's excess phase still over its last 400 ns, within 0.01% of the target, which checks the divider ratio.
+
+## Results
+
+The figures below come from `signoff sim signoff/fenring.toml system --corner CORNER` on the model, with the ring table, pump currents and reset delay measured on the schematic netlists at that corner. Lock time counts from the reset release. The margin is the least distance of vctrl from 0.15 or 0.55 V during the 20 us of each ramp.
+
+| corner | run | N | band | trim | lock (us) | vctrl during the ramp (V) | drops |
+|---|---|---|---|---|---|---|---|
+| tt | cold start, 25 C | 24 | 10 | 8 | 7.067 | | |
+| tt | ramp -40 to 125 C | 16 | 6 | 7 | 7.067 | 0.3260 to 0.3688 | 0 |
+| tt | ramp 125 to -40 C | 16 | 6 | 8 | 7.067 | 0.3259 to 0.3688 | 0 |
+| tt | ramp -40 to 125 C | 24 | 10 | 7 | 7.067 | 0.3498 to 0.3940 | 0 |
+| tt | ramp 125 to -40 C | 24 | 10 | 8 | 7.067 | 0.3498 to 0.3940 | 0 |
+| ss | ramp -40 to 125 C | 16 | 11 | 10 | 7.067 | 0.2922 to 0.3676 | 0 |
+| ss | ramp 125 to -40 C | 16 | 11 | 9 | 7.067 | 0.2924 to 0.3677 | 0 |
+| ss | ramp -40 to 125 C | 24 | 15 | 11 | 6.535 | 0.3044 to 0.3546 | 0 |
+| ss | ramp 125 to -40 C, the cold start | 24 | 15 | 10 | 7.067 | 0.3043 to 0.3545 | 0 |
+| ff | ramp -40 to 125 C | 16 | 0 | 6 | 7.067 | 0.4235 to 0.4467 | 0 |
+| ff | ramp 125 to -40 C | 16 | 1 | 6 | 7.067 | 0.3067 to 0.3295 | 0 |
+| ff | ramp -40 to 125 C, the cold start | 24 | 5 | 4 | 7.067 | 0.3384 to 0.3609 | 0 |
+| ff | ramp 125 to -40 C | 24 | 5 | 6 | 7.067 | 0.3384 to 0.3610 | 0 |
+
+| corner | lock_us | ramp_drops | ramp_margin_mv | CPU (min) | wall (min), 2 at once |
+|---|---|---|---|---|---|
+| tt | 7.067 | 0 | 155.97 | 13.6 | 8.2 |
+| ss | 7.067 | 0 | 142.21 | 19.6 | 15.0 |
+| ff | 7.067 | 0 | 103.33 | 26.9 | 18.3 |
+
+The 6.0 GHz run at ss that starts at -40 C locks 0.53 us earlier because its search ends in band 15, where the final comparison with the band above is skipped. At ff the 4.0 GHz target lies between bands 0 (3.80 GHz at mid-window, -40 C) and 1 (4.18 GHz), so calibration at -40 C chooses band 0 and at 125 C band 1. Band 0 sets the least margin of all corners, with vctrl at 0.4467 V at 125 C.
+
+The bench runs its ngspice processes three at once (`SYSTEM_JOBS` sets another count), and the figures above were run two at once on a loaded machine. The CPU time is above the ten minutes a corner that was aimed at. The ramps take about 100 s each at tt, and the ring table about 5 minutes. The 4.0 GHz ramp at ff that runs in band 0 took 825 s against 150 to 225 s for the other three at ff, with the same number of time points and iterations, so its time went into the device loads. The cause was not found.
