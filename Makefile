@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop model logic reset noise-plot divider-char pump-char ring-noise clean
+.PHONY: setup lock check test signoff pending vco drift power loop model system logic reset noise-plot divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -29,7 +29,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-vco drift power loop model:
+vco drift power loop model system:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic benches run at one corner only
