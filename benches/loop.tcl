@@ -8,7 +8,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl vcoband.tcl]
-package require math::linearalgebra
+source [file join $root tcl tuning.tcl]
+namespace import ::fenring::tuning::fit_cubic ::fenring::tuning::trim_code
 
 set ratio 20
 set target [expr {$ratio * 250e6}]
@@ -39,33 +40,6 @@ set trim_step [expr {pow(2.5, 1.0 / 15.0)}]
 set loop_gain_product [expr {36e-6 * 0.7}]
 
 set leaves {vco_bias ring bank outbuf div23 pfd cp lpf vset div16}
-
-proc trim_code {gain} {
-    global trim_base trim_step loop_gain_product
-    set current [expr {$loop_gain_product / $gain}]
-    set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
-    return [expr {max(0, min(15, $code))}]
-}
-
-# cubic through the sweep about mid-window, by least squares
-proc fit_cubic {voltages frequencies mid} {
-    set rows {}
-    foreach voltage $voltages {
-        set dv [expr {$voltage - $mid}]
-        lappend rows [list 1.0 $dv [expr {$dv * $dv}] [expr {$dv * $dv * $dv}]]
-    }
-    set a [math::linearalgebra::mkMatrix 4 4 0.0]
-    set b [math::linearalgebra::mkVector 4 0.0]
-    foreach row $rows frequency $frequencies {
-        for {set i 0} {$i < 4} {incr i} {
-            lset b $i [expr {[lindex $b $i] + [lindex $row $i] * $frequency}]
-            for {set j 0} {$j < 4} {incr j} {
-                lset a $i $j [expr {[lindex $a $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
-    }
-    return [math::linearalgebra::solveGauss $a $b]
-}
 
 # presets as the calibration would leave them: band by the search at mid-window,
 # trim from the gain between 2/7 and 5/7 of vdd, vctrl where the band meets the target

@@ -106,6 +106,26 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""}}
     return $result
 }
 
+# frequencies of a sweep, band by band and voltage by voltage; a point where the ring
+# does not run is an error
+proc ::fenring::vcoband::running {sweep bands voltages {temperature ""}} {
+    set result {}
+    foreach band $bands {
+        foreach voltage $voltages {
+            if {![dict exists $sweep $band $voltage]} {
+                error "band $band was not swept at $voltage V"
+            }
+            set frequency [dict get $sweep $band $voltage]
+            if {$frequency eq ""} {
+                set where [expr {$temperature eq "" ? "" : " at $temperature C"}]
+                error "band $band does not run at $voltage V$where"
+            }
+            lappend result $frequency
+        }
+    }
+    return $result
+}
+
 # frequency after the ring's start, or empty when fewer than 5 rising edges fall there
 proc ::fenring::vcoband::clock_frequency {times values vdd} {
     set edges {}
@@ -173,7 +193,6 @@ proc ::fenring::vcoband::search {middle target} {
 # at 30% and 50% above; the figure is the highest step passed, so 50 means at least 50.
 # Both dividers must also work at 3 GHz, the bottom of their range, or the figure is -100.
 proc ::fenring::vcoband::divider_headroom {corner dir ring_max} {
-    set ::fenring::divcheck::judged_periods 3
     if {![fenring::divcheck::divider_ok $corner 24 3e9 $dir] || ![fenring::divcheck::div16_ok $corner 3e9 $dir]} {
         puts "dividers fail at 3 GHz"
         return -100

@@ -1,0 +1,250 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl tuning.tcl]
+set cases [file join $root tests cases]
+
+# band k sits at 2.0 + 0.3 k GHz at mid-window
+set middle {}
+for {set band 0} {$band < 16} {incr band} {
+    lappend middle [expr {2.0e9 + $band * 0.3e9}]
+}
+
+# tuning curve of 2 GHz per volt through 4.0 GHz at 0.10 V
+set voltages {0.10 0.15 0.25 0.35 0.45 0.55 0.60}
+proc curve {args} {
+    set result {}
+    foreach voltage $::voltages {
+        if {$voltage in $args} {
+            lappend result ""
+        } else {
+            lappend result [expr {4.0e9 + ($voltage - 0.10) * 2.0e9}]
+        }
+    }
+    return $result
+}
+
+proc rounded {values} {
+    lmap value $values {format %.6g $value}
+}
+
+# targets and band choice
+
+test targets-known {ratios and one count either side of every band change} -body {
+    set list [fenring::tuning::targets $middle]
+    list [llength $list] [rounded [lrange $list 0 5]] [rounded [lrange $list end-1 end]]
+} -result {21 {4e+09 4.2168e+09 4.25e+09 4.2832e+09 4.5e+09 4.51445e+09} {5.79492e+09 6e+09}}
+
+test targets-short {fifteen frequencies are refused} -body {
+    fenring::tuning::targets [lrange $middle 0 14]
+} -returnCodes error -match glob -result {*16 mid-window frequencies needed, 15 given*}
+
+test targets-garbled {a frequency that is no number is refused} -body {
+    fenring::tuning::targets [lreplace $middle 3 3 4.1GHz]
+} -returnCodes error -match glob -result {*'4.1GHz' is not a positive number*}
+
+test chosen-tie {a target midway between two bands can end in either} -body {
+    fenring::tuning::chosen $middle 4.25e9
+} -result {7 8}
+
+test chosen-near-one {a target near one band ends there alone} -body {
+    fenring::tuning::chosen $middle 4.12e9
+} -result 7
+
+test chosen-within-count {the lower neighbour 20 MHz farther, under one count, is kept} -body {
+    fenring::tuning::chosen $middle 4.26e9
+} -result {8 7}
+
+test chosen-beyond-count {the lower neighbour 40 MHz farther, over one count, is not} -body {
+    fenring::tuning::chosen $middle 4.27e9
+} -result 8
+
+test chosen-above-within-count {the upper neighbour 20 MHz farther, under one count, is kept} -body {
+    fenring::tuning::chosen $middle 4.24e9
+} -result {7 8}
+
+# control voltage a target needs
+
+test needed-inside {a target on the curve} -body {
+    format %.6f [fenring::tuning::needed $voltages [curve] 4.2e9]
+} -result 0.200000
+
+test needed-falling {a curve that falls with the voltage} -body {
+    set falling [lmap value [curve] {expr {9.0e9 - $value}}]
+    format %.6f [fenring::tuning::needed $voltages $falling 4.8e9]
+} -result 0.200000
+
+test needed-below {a target below the curve fails, not the lowest voltage} -body {
+    fenring::tuning::needed $voltages [curve] 3.9e9
+} -returnCodes error -match glob -result {target 3.9000 GHz lies off the sampled curve*}
+
+test needed-above {a target above the curve fails, not the highest voltage} -body {
+    fenring::tuning::needed $voltages [curve] 5.1e9
+} -returnCodes error -match glob -result {target 5.1000 GHz lies off the sampled curve*}
+
+test needed-dead-outside {a dead point below the window is dropped} -body {
+    format %.6f [fenring::tuning::needed $voltages [curve 0.10] 4.2e9]
+} -result 0.200000
+
+test needed-dead-cut {a dead point below the window cuts the curve, and a target there fails} -body {
+    fenring::tuning::needed $voltages [curve 0.10] 4.05e9
+} -returnCodes error -match glob -result {*off the sampled curve (4.1000 to 5.0000 GHz from 0.15 to 0.6 V)*}
+
+test needed-dead-window-edge {a dead point at the window's edge fails} -body {
+    fenring::tuning::needed $voltages [curve 0.10 0.15] 4.5e9
+} -returnCodes error -match glob -result {the ring does not run at 0.15 V, inside the window}
+
+test needed-dead-inside {a dead point inside the window fails though the target lies elsewhere} -body {
+    fenring::tuning::needed $voltages [curve 0.45] 4.2e9
+} -returnCodes error -match glob -result {the ring does not run at 0.45 V*}
+
+test needed-too-few {two running points are not a curve} -body {
+    fenring::tuning::needed {0.10 0.60 0.65} {4.0e9 5.0e9 ""} 4.5e9
+} -returnCodes error -match glob -result {fewer than three running points*}
+
+test needed-lengths {voltages and frequencies of unequal length fail} -body {
+    fenring::tuning::needed $voltages [lrange [curve] 0 end-1] 4.2e9
+} -returnCodes error -match glob -result {*7 voltages against 6 frequencies*}
+
+# worst pick
+
+test extremes-ascending {lowest and highest from records in rising order} -body {
+    fenring::tuning::extremes {{0.20 b} {0.30 a} {0.45 c}}
+} -result {{0.20 b} {0.45 c}}
+
+test extremes-descending {the same records in falling order} -body {
+    fenring::tuning::extremes {{0.45 c} {0.30 a} {0.20 b}}
+} -result {{0.20 b} {0.45 c}}
+
+test extremes-middle {extremes in the middle of the list} -body {
+    fenring::tuning::extremes {{0.30 a} {0.18 b} {0.52 c} {0.31 d}}
+} -result {{0.18 b} {0.52 c}}
+
+test extremes-empty {no records fail} -body {
+    fenring::tuning::extremes {}
+} -returnCodes error -match glob -result {*no records*}
+
+test extremes-garbled {a record without a voltage fails} -body {
+    fenring::tuning::extremes {{0.30 a} {{} b}}
+} -returnCodes error -match glob -result {*is not a voltage*}
+
+# gain trim
+
+test trim-design {the design gain of 0.7 per volt gives code 10} -body {
+    fenring::tuning::trim_code 0.7
+} -result 10
+
+test trim-code-5 {the gain for 20 uA times 2.5^(5/15) gives code 5} -body {
+    fenring::tuning::trim_code [expr {36e-6 * 0.7 / (20e-6 * pow(2.5, 5.0 / 15.0))}]
+} -result 5
+
+test trim-order {a higher gain gives a lower code} -body {
+    list [fenring::tuning::trim_code 0.6] [fenring::tuning::trim_code 0.8]
+} -result {12 7}
+
+test trim-clamped {gains out of the trim range clamp at the ends} -body {
+    list [fenring::tuning::trim_code 1.4] [fenring::tuning::trim_code 0.35]
+} -result {0 15}
+
+test trim-negative {a gain of the wrong sign fails} -body {
+    fenring::tuning::trim_code -0.7
+} -returnCodes error -match glob -result {*positive*}
+
+test fit-cubic-known {coefficients of a known cubic about mid-window} -body {
+    set points {0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55}
+    set values {}
+    foreach voltage $points {
+        set dv [expr {$voltage - 0.35}]
+        lappend values [expr {5.0e9 + 3.0e9 * $dv - 4.0e9 * $dv * $dv - 9.0e9 * $dv * $dv * $dv}]
+    }
+    rounded [fenring::tuning::fit_cubic $points $values 0.35]
+} -result {5e+09 3e+09 -4e+09 -9e+09}
+
+test fit-cubic-short {three points cannot set a cubic} -body {
+    fenring::tuning::fit_cubic {0.2 0.3 0.4} {1 2 3} 0.3
+} -returnCodes error -match glob -result {*four or more points*}
+
+# calibration counts
+
+test counts-known {divider edges over 1.024 us, rounded down} -body {
+    fenring::tuning::calibration_counts 4.85e9 5.2e9 20
+} -result {248 266}
+
+test counts-exact {a whole count is not lost to rounding} -body {
+    fenring::tuning::calibration_counts 5.0e9 6.0e9 20
+} -result {256 307}
+
+test counts-ratio {the ratio divides the count} -body {
+    fenring::tuning::calibration_counts 5.0e9 6.0e9 16
+} -result {320 384}
+
+test counts-bad-ratio {a ratio outside the divider fails} -body {
+    fenring::tuning::calibration_counts 5.0e9 6.0e9 15
+} -returnCodes error -match glob -result {*ratio must be an integer from 16 to 31*}
+
+test counts-garbled {a frequency that is no number fails} -body {
+    fenring::tuning::calibration_counts 5.0e9 six 20
+} -returnCodes error -match glob -result {*high frequency must be a positive number*}
+
+test trim-from-counts-design {a difference of 54 counts gives code 10} -body {
+    fenring::tuning::trim_from_counts 1241 1295
+} -result 10
+
+test trim-from-counts-neighbour {one count more gives code 9} -body {
+    fenring::tuning::trim_from_counts 1241 1296
+} -result 9
+
+test trim-from-counts-ends {the ends of the table} -body {
+    list [fenring::tuning::trim_from_counts 200 238] [fenring::tuning::trim_from_counts 200 299]
+} -result {15 0}
+
+test trim-from-counts-below {a difference below the table fails} -body {
+    fenring::tuning::trim_from_counts 200 237
+} -returnCodes error -match glob -result {count difference 37 lies outside the trim table}
+
+test trim-from-counts-above {a difference above the table fails} -body {
+    fenring::tuning::trim_from_counts 200 300
+} -returnCodes error -match glob -result {count difference 100 lies outside the trim table}
+
+test trim-from-counts-swapped {counts given in the wrong order fail} -body {
+    fenring::tuning::trim_from_counts 1295 1241
+} -returnCodes error -match glob -result {count difference -54 lies outside the trim table}
+
+test trim-from-counts-chain {0.7 per volt at 5 GHz over 0.3 V gives the design code} -body {
+    lassign [fenring::tuning::calibration_counts 4.475e9 5.525e9 20] low high
+    list $low $high [fenring::tuning::trim_from_counts $low $high]
+} -result {229 282 10}
+
+test trim-from-counts-not-integer {a count that is no whole number fails} -body {
+    fenring::tuning::trim_from_counts 1241.5 1295
+} -returnCodes error -match glob -result {*low count must be a whole number*}
+
+test trim-table-missing {a missing table fails} -body {
+    fenring::tuning::trim_from_counts 1241 1295 [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {trim table missing*}
+
+test trim-table-garbled {a garbled row fails} -body {
+    fenring::tuning::trim_from_counts 1241 1295 [file join $cases trim_table_garbled.txt]
+} -returnCodes error -match glob -result {*line 3 is not 'code least_count most_count'*}
+
+test trim-table-overlap {rows that overlap fail where they do} -body {
+    fenring::tuning::trim_from_counts 1241 1292 [file join $cases trim_table_overlap.txt]
+} -returnCodes error -match glob -result {*gives codes 11, 10*}
+
+test trim-table-generated {the committed table equals a fresh generation} -body {
+    set scratch [makeDirectory trim_generation]
+    file mkdir [file join $scratch tools] [file join $scratch model]
+    file copy -force [file join $root tools trim_table.tcl] [file join $scratch tools]
+    exec [info nameofexecutable] [file join $scratch tools trim_table.tcl]
+    set channel [open [file join $scratch model trim_table.txt]]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $root model trim_table.txt]]
+    set committed [read $channel]
+    close $channel
+    removeDirectory trim_generation
+    expr {$fresh eq $committed}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,165 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl divcheck.tcl]
+source [file join $root tcl vcoband.tcl]
+
+# band k sits at 2.0 + 0.3 k GHz at mid-window
+set middle {}
+for {set band 0} {$band < 16} {incr band} {
+    lappend middle [expr {2.0e9 + $band * 0.3e9}]
+}
+
+# thermometer and search
+
+test thermometer-lowest {band 0 switches every unit in} -body {
+    fenring::vcoband::thermometer 0
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test thermometer-highest {band 15 switches every unit out} -body {
+    fenring::vcoband::thermometer 15
+} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+
+test thermometer-band-3 {band 3 leaves the last three units out} -body {
+    fenring::vcoband::thermometer 3
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 0 0 0}
+
+test thermometer-range {a code of 16 fails} -body {
+    fenring::vcoband::thermometer 16
+} -returnCodes error -match glob -result {*0 to 15*}
+
+test thermometer-garbled {a code that is no integer fails} -body {
+    fenring::vcoband::thermometer 3.5
+} -returnCodes error -match glob -result {*0 to 15*}
+
+test search-tie {a target midway stays in the lower band} -body {
+    fenring::vcoband::search $middle 4.25e9
+} -result {7 {8 4 6 7}}
+
+test search-upper {a target nearer the band above moves there} -body {
+    fenring::vcoband::search $middle 4.27e9
+} -result {8 {8 4 6 7}}
+
+test search-lower {a target just above a band stays there} -body {
+    fenring::vcoband::search $middle 4.45e9
+} -result {8 {8 12 10 9}}
+
+test search-below-all {a target below every band ends in band 0} -body {
+    fenring::vcoband::search $middle 1.0e9
+} -result {0 {8 4 2 1 0}}
+
+test search-above-all {a target above every band ends in band 15} -body {
+    fenring::vcoband::search $middle 9.0e9
+} -result {15 {8 12 14 15}}
+
+test visited-known {bands the search tries from 4.0 to 6.0 GHz} -body {
+    fenring::vcoband::visited_bands $middle 4.0e9 6.0e9 10e6
+} -result {4 6 7 8 9 10 11 12 13 14}
+
+test visited-narrow {a narrow range visits fewer bands} -body {
+    fenring::vcoband::visited_bands $middle 4.0e9 4.2e9 10e6
+} -result {4 6 7 8}
+
+test visited-short {fifteen frequencies fail} -body {
+    fenring::vcoband::visited_bands [lrange $middle 1 end] 4.0e9 6.0e9 10e6
+} -returnCodes error -match glob -result {*16 mid-window frequencies needed, 15 given*}
+
+# sweep results
+
+test running-known {frequencies band by band, voltage by voltage} -body {
+    fenring::vcoband::running {3 {0.15 4.1e9 0.35 4.5e9} 4 {0.15 4.4e9 0.35 4.8e9}} {3 4} {0.15 0.35}
+} -result {4.1e9 4.5e9 4.4e9 4.8e9}
+
+test running-dead {a point where the ring does not run fails with its band and voltage} -body {
+    fenring::vcoband::running {3 {0.15 4.1e9 0.35 {}}} {3} {0.15 0.35} -40
+} -returnCodes error -result {band 3 does not run at 0.35 V at -40 C}
+
+test running-missing {a point that was not swept fails} -body {
+    fenring::vcoband::running {3 {0.15 4.1e9}} {3} {0.15 0.35}
+} -returnCodes error -result {band 3 was not swept at 0.35 V}
+
+# 5 GHz square wave sampled every 10 ps, 0 to 0.7 V
+proc square {stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * 10e-12 <= $stop} {incr index} {
+        lappend times [expr {$index * 10e-12}]
+        lappend values [expr {($index % 20) < 10 ? 0.0 : 0.7}]
+    }
+    return [list $times $values]
+}
+
+test clock-frequency-known {frequency of the edges after the start} -body {
+    lassign [square 2e-9] times values
+    format %.6g [fenring::vcoband::clock_frequency $times $values 0.7]
+} -result 5e+09
+
+test clock-frequency-short {fewer than five edges after the start is no frequency} -body {
+    lassign [square 1.3e-9] times values
+    fenring::vcoband::clock_frequency $times $values 0.7
+} -result {}
+
+test clock-frequency-stopped {a flat trace is no frequency} -body {
+    fenring::vcoband::clock_frequency {0 1e-9 2e-9} {0.7 0.7 0.7} 0.7
+} -result {}
+
+# divider headroom with the simulations replaced by limits: the feedback divider
+# passes below divider_limit at every ratio but weak_ratio, which passes below
+# weak_limit, and div16 passes below div16_limit
+proc headroom {divider_limit div16_limit {weak_ratio 0} {weak_limit 0}} {
+    set ::periods {}
+    set ::checked {}
+    proc ::fenring::divcheck::divider_ok {corner n freq dir} [string map \
+            [list @divider $divider_limit @weak $weak_ratio @limit $weak_limit] {
+        lappend ::periods $::fenring::divcheck::judged_periods
+        lappend ::checked [list $n [format %.4g $freq]]
+        if {$n == @weak} {
+            return [expr {$freq < @limit}]
+        }
+        return [expr {$freq < @divider}]
+    }]
+    proc ::fenring::divcheck::div16_ok {corner freq dir} [string map [list @div16 $div16_limit] {
+        lappend ::periods $::fenring::divcheck::judged_periods
+        return [expr {$freq < @div16}]
+    }]
+    format %.1f [fenring::vcoband::divider_headroom tt /nonexistent 6.0e9]
+}
+
+test headroom-top {dividers that pass everything give at least 50%} -body {
+    headroom 20e9 20e9
+} -result 50.0 -output "divider_pass_ghz = 9.0000\n"
+
+test headroom-between {a first cell that fails at 30% gives 10%} -body {
+    headroom 7.5e9 20e9
+} -result 10.0 -match glob -output "*= 6.6000\n"
+
+test headroom-div16 {div16 that fails at 10% and passes at 5% gives 5%} -body {
+    headroom 20e9 6.5e9
+} -result 5.0 -match glob -output "*= 6.3000\n"
+
+test headroom-one-ratio {one weak ratio sets the figure} -body {
+    headroom 20e9 20e9 23 6.1e9
+} -result 0.0 -match glob -output "*divider fails at ratio 23, 6.600 GHz*divider_pass_ghz = 6.0000\n"
+
+test headroom-order {a weak last ratio is found as well as a weak first} -body {
+    list [headroom 20e9 20e9 24 6.5e9] [headroom 20e9 20e9 16 6.5e9]
+} -result {5.0 5.0} -match glob -output "*"
+
+test headroom-every-ratio {every ratio from 16 to 24 is checked at 10% above the ring} -body {
+    headroom 7.5e9 20e9
+    lsort -unique [lmap item $::checked {if {[lindex $item 1] eq "6.6e+09"} {lindex $item 0} else continue}]
+} -result {16 17 18 19 20 21 22 23 24} -match exact -output "divider_pass_ghz = 6.6000\n"
+
+test headroom-bottom {dividers that fail at 3 GHz give -100} -body {
+    headroom 2.9e9 20e9
+} -result -100.0 -output "dividers fail at 3 GHz\n"
+
+test headroom-periods {every check judges six or more output periods} -body {
+    headroom 20e9 20e9
+    expr {[tcl::mathfunc::min {*}$::periods] >= 6}
+} -result 1 -match glob -output "*"
+
+cleanupTests
