@@ -102,29 +102,121 @@ proc ::fenring::spice::write_init {dir} {
     close $f
 }
 
-# run one deck in dir; the deck's control block must end with 'echo run_complete'
-proc ::fenring::spice::run {dir name deck} {
+# decks run side by side, at most this many at once
+namespace eval ::fenring::spice {
+    variable jobs 3
+    if {[info exists ::env(FENRING_JOBS)] && [string is integer -strict $::env(FENRING_JOBS)]
+            && $::env(FENRING_JOBS) >= 1 && $::env(FENRING_JOBS) <= 3} {
+        set jobs $::env(FENRING_JOBS)
+    }
+}
+
+proc ::fenring::spice::write_deck {dir name deck} {
     file mkdir $dir
     write_init $dir
     set path [file join $dir $name.sp]
     set f [open $path w]
     puts -nonewline $f $deck
     close $f
+    return $path
+}
+
+proc ::fenring::spice::read_log {dir name status message} {
     set log [file join $dir $name.log]
-    set status [catch {
-        exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b '$name.sp' -o '$name.log'" </dev/null 2>@1
-    } message]
     if {![file exists $log]} {
-        error "ngspice left no log for $path: $message"
+        error "ngspice left no log for [file join $dir $name.sp]: $message"
     }
     set f [open $log]
     set text [read $f]
     close $f
     check_log $text $log
     if {$status} {
-        error "ngspice failed on $path: $message"
+        error "ngspice failed on [file join $dir $name.sp]: $message"
     }
     return $log
+}
+
+# run one deck in dir; the deck's control block must end with 'echo run_complete'
+proc ::fenring::spice::run {dir name deck} {
+    write_deck $dir $name $deck
+    set status [catch {
+        exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b '$name.sp' -o '$name.log'" </dev/null 2>@1
+    } message]
+    return [read_log $dir $name $status $message]
+}
+
+proc ::fenring::spice::finished {name channel} {
+    variable done
+    append done($name,output) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set done($name) [list $status [string trim "$done($name,output) $message"]]
+}
+
+# run decks given as name and deck pairs, at most 'jobs' at once; every deck runs to its
+# end. Returns for each name, in order, {1 log} or {0 message}.
+proc ::fenring::spice::run_each {dir decks} {
+    variable jobs
+    variable done
+    array unset done
+    set names {}
+    foreach {name deck} $decks {
+        if {$name in $names} {
+            error "run_each: deck name '$name' given twice"
+        }
+        write_deck $dir $name $deck
+        lappend names $name
+    }
+    set waiting $names
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $waiting] && [llength $running] < $jobs} {
+            set waiting [lassign $waiting name]
+            set done($name,output) ""
+            set channel [open |[list sh -c "cd '$dir' && exec ngspice -b '$name.sp' -o '$name.log'" </dev/null 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::fenring::spice::finished $name $channel]
+            lappend running $name
+        }
+        set still {}
+        foreach name $running {
+            if {![info exists done($name)]} {
+                lappend still $name
+            }
+        }
+        if {[llength $still] == [llength $running]} {
+            vwait ::fenring::spice::done
+            continue
+        }
+        set running $still
+    }
+    set results {}
+    foreach name $names {
+        lassign $done($name) status message
+        if {[catch {read_log $dir $name $status $message} log]} {
+            lappend results $name [list 0 $log]
+        } else {
+            lappend results $name [list 1 $log]
+        }
+    }
+    array unset done
+    return $results
+}
+
+# as run_each, but the first failure is raised once every deck has run; returns the logs
+proc ::fenring::spice::run_all {dir decks} {
+    set logs {}
+    foreach {name result} [run_each $dir $decks] {
+        lassign $result ok log
+        if {!$ok} {
+            error $log
+        }
+        lappend logs $log
+    }
+    return $logs
 }
 
 # an aborted run can exit with status 0, so the log is read. The causes come before the

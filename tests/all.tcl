@@ -122,7 +122,7 @@ foreach file $files {
     run $file
     set name [file tail $file]
     set file_passed 0
-    set file_skipped 0
+    set file_skipped {}
     set file_failed {}
     set block ""
     set report {}
@@ -140,7 +140,8 @@ foreach file $files {
             incr file_passed
             lappend ran $test passed
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED: } $line -> test]} {
-            incr file_skipped
+            lappend file_skipped $test
+            lappend ran $test skipped
             append report $line\n
         } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> test]} {
             lappend file_failed $test
@@ -159,23 +160,36 @@ foreach file $files {
     }
     puts -nonewline $report
 
+    # a skipped test fails unless it is listed with its reason
     set file_listed 0
-    foreach test $file_failed {
+    set unlisted 0
+    foreach test [concat $file_failed $file_skipped] {
         if {[dict exists $misses $test]} {
             incr file_listed
             puts "listed miss: $test ([dict get $misses $test])"
+        } else {
+            incr unlisted
         }
     }
-    set unlisted [expr {[llength $file_failed] - $file_listed}]
+    foreach test $file_skipped {
+        if {![dict exists $misses $test]} {
+            puts "skipped test not listed in known_misses.txt: $test"
+        }
+    }
 
-    # a file that sets its own verbosity hides its passes, but the tcltest totals still count them
+    # a file that sets its own verbosity hides its passes and skips, but the tcltest totals
+    # still count them; a skip that names no test cannot be listed, so it fails
     foreach {total_passed total_skipped total_failed} $totals {
         set file_passed [expr {max($file_passed, $total_passed)}]
-        set file_skipped [expr {max($file_skipped, $total_skipped)}]
+        if {$total_skipped > [llength $file_skipped]} {
+            incr unlisted [expr {$total_skipped - [llength $file_skipped]}]
+            puts "$name: [expr {$total_skipped - [llength $file_skipped]}] skipped tests that print no name"
+        }
         if {$total_failed > [llength $file_failed]} {
             incr unlisted [expr {$total_failed - [llength $file_failed]}]
         }
     }
+    set file_skipped [llength $file_skipped]
     if {$status($file) ne "ok"} {
         lappend broken "$name: $status($file)"
     } elseif {$file_passed + $file_skipped + $unlisted + $file_listed == 0} {

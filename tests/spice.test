@@ -53,6 +53,48 @@ test values-not-number {a value that is no number fails} -body {
     fenring::spice::values [file join $cases spice_values.log] {slips}
 } -returnCodes error -match glob -result {*not a number*}
 
+# decks side by side
+
+proc tiny {volts} {
+    return "* tiny deck\nv1 a 0 $volts\nr1 a 0 1k\n.control\nop\nlet volts = v(a)\nprint volts\necho run_complete\n.endc\n.end\n"
+}
+
+test run_all-order {five decks, two at once, give their logs in the order given} -body {
+    set dir [makeDirectory parallel]
+    set saved $fenring::spice::jobs
+    set fenring::spice::jobs 2
+    set decks {}
+    foreach volts {5 1 4 2 3} {
+        lappend decks deck$volts [tiny $volts]
+    }
+    set logs [fenring::spice::run_all $dir $decks]
+    set fenring::spice::jobs $saved
+    set values [lmap log $logs {dict get [fenring::spice::values $log volts] volts}]
+    removeDirectory parallel
+    list [lmap log $logs {file tail $log}] $values
+} -result {{deck5.log deck1.log deck4.log deck2.log deck3.log} {5.000000e+00 1.000000e+00 4.000000e+00 2.000000e+00 3.000000e+00}}
+
+test run_all-failure {an unfinished deck fails the set after every deck has run} -body {
+    set dir [makeDirectory parallel]
+    set decks [list good1 [tiny 1] bad "* no end\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n" good2 [tiny 2]]
+    set failed [catch {fenring::spice::run_all $dir $decks} message]
+    set ran [file exists [file join $dir good2.log]]
+    removeDirectory parallel
+    list $failed $ran [string match "*did not complete*bad.log*" $message]
+} -result {1 1 1}
+
+test run_each-results {each deck reports its own result} -body {
+    set dir [makeDirectory parallel]
+    set decks [list good [tiny 1] bad "* no end\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"]
+    set results [fenring::spice::run_each $dir $decks]
+    removeDirectory parallel
+    list [dict keys $results] [lindex [dict get $results good] 0] [lindex [dict get $results bad] 0]
+} -result {{good bad} 1 0}
+
+test run_all-twice {a name given twice fails} -body {
+    fenring::spice::run_all /nonexistent [list same [tiny 1] same [tiny 2]]
+} -returnCodes error -match glob -result {*given twice*}
+
 # corners
 
 test corner-table {the slow corner carries its supply, temperature and passive spread} -body {
