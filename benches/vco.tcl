@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# oscillator bench: band coverage and overlap, then divider headroom over the bands the search can visit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -21,10 +20,9 @@ proc main {argv} {
     set sweep [fenring::vcoband::sweep $corner $dir sweep $bands [list 0.15 $mid 0.55]]
     set edges {}
     foreach band $bands {
-        lappend edges [list [dict get $sweep $band 0.15] [dict get $sweep $band 0.55]]
-        puts [format "band %2d  %6.3f %6.3f %6.3f GHz" $band \
-            [expr {[dict get $sweep $band 0.15] / 1e9}] [expr {[dict get $sweep $band $mid] / 1e9}] \
-            [expr {[dict get $sweep $band 0.55] / 1e9}]]
+        lassign [fenring::vcoband::running $sweep [list $band] [list 0.15 $mid 0.55]] lower centre upper
+        lappend edges [list $lower $upper]
+        puts [format "band %2d  %6.3f %6.3f %6.3f GHz" $band [expr {$lower / 1e9}] [expr {$centre / 1e9}] [expr {$upper / 1e9}]]
     }
     lassign [fenring::measure::coverage $edges 5e9] low high
     puts "cover_low_ghz = [format %.4f [expr {$low / 1e9}]]"
@@ -32,13 +30,14 @@ proc main {argv} {
     puts "overlap_pct = [format %.2f [fenring::measure::overlap_pct $edges]]"
 
     # bands the search visits for any target from 4.0 to 6.0 GHz, then their top with vctrl at vdd
-    set middle {}
-    foreach band $bands {
-        lappend middle [dict get $sweep $band $mid]
-    }
+    set middle [fenring::vcoband::running $sweep $bands [list $mid]]
     set visited [fenring::vcoband::visited_bands $middle 4.0e9 6.0e9 10e6]
     puts "bands visited = [join $visited {, }]"
-    set top [fenring::vcoband::sweep $corner $dir top $visited [list $vdd]]
+    set floors {}
+    foreach band $visited {
+        dict set floors $band [dict get $sweep $band 0.55]
+    }
+    set top [fenring::vcoband::sweep $corner $dir top $visited [list $vdd] "" $floors]
     set ring_max 0.0
     foreach band $visited {
         set ring_max [expr {max($ring_max, [dict get $top $band $vdd])}]

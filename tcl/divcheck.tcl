@@ -223,7 +223,9 @@ proc ::fenring::divcheck::deck {kind corner n freq name {divisor 50.0}} {
     variable judged_periods
     set period [expr {1.0 / $freq}]
     set start 50e-12
-    set stop [expr {$start + ($skip_periods + $judged_periods + 2) * $n * $period}]
+    
+    # the last judged output edge comes at most skip + judged + 1 periods after the start
+    set stop [expr {$start + ($skip_periods + $judged_periods + 1.5) * $n * $period}]
     set step [expr {min($period / $divisor, 5e-12)}]
 
     set text "* $kind bench, n=$n, [format %.4g [expr {$freq / 1e9}]] GHz\n"
@@ -277,29 +279,73 @@ proc ::fenring::divcheck::judge {path vdd n freq start} {
     return $ok
 }
 
-proc ::fenring::divcheck::run_check {kind corner n freq dir} {
-    variable last
-    check_frequency $freq
-    set corner [corner_dict $corner]
+proc ::fenring::divcheck::run_name {kind corner n freq} {
     set label [expr {[dict exists $corner name] ? [dict get $corner name] : [dict get $corner process]}]
-    set name [format "%s_%s_%s_n%d_%.0fmhz" $kind $label [dict get $corner temp] $n [expr {$freq / 1e6}]]
-    lassign [deck $kind $corner $n $freq $name] text start stop
+    return [format "%s_%s_%s_n%d_%.0fmhz" $kind $label [dict get $corner temp] $n [expr {$freq / 1e6}]]
+}
 
-    # a run the models cannot converge on is retried once with a step of 1/200 period
-    set retried 0
-    if {[catch {::fenring::spice::run $dir $name $text} log]} {
-        if {![string match -nocase "*timestep too small*" $log]} {
-            error $log $::errorInfo
+proc ::fenring::divcheck::run_check {kind corner n freq dir} {
+    return [lindex [run_checks $corner $dir [list [list $kind $n $freq]]] 0]
+}
+
+# checks given as {kind n freq}, run side by side; returns 1 or 0 for each, in order.
+# A run the models cannot converge on is retried once with a step of 1/200 period.
+proc ::fenring::divcheck::run_checks {corner dir checks} {
+    variable last
+    set corner [corner_dict $corner]
+    set decks {}
+    set starts {}
+    foreach check $checks {
+        lassign $check kind n freq
+        check_frequency $freq
+        if {$kind ni {divider div16}} {
+            error "run_checks: kind must be divider or div16, not '$kind'"
         }
-        set retried 1
-        lassign [deck $kind $corner $n $freq $name 200.0] text start stop
-        set log [::fenring::spice::run $dir $name $text]
+        set name [run_name $kind $corner $n $freq]
+        lassign [deck $kind $corner $n $freq $name] text start
+        lappend decks $name $text
+        dict set starts $name $start
     }
-    set ok [judge [file join $dir $name.txt] [dict get $corner vdd] $n $freq $start]
-    dict set last kind $kind
-    dict set last log $log
-    dict set last retried $retried
-    return $ok
+    set results [::fenring::spice::run_each $dir $decks]
+
+    set again {}
+    foreach {name result} $results {
+        lassign $result ok message
+        if {$ok} {
+            continue
+        }
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
+        foreach check $checks {
+            lassign $check kind n freq
+            if {[run_name $kind $corner $n $freq] eq $name} {
+                lassign [deck $kind $corner $n $freq $name 200.0] text start
+                lappend again $name $text
+            }
+        }
+    }
+    set retried {}
+    foreach {name result} [::fenring::spice::run_each $dir $again] {
+        lassign $result ok message
+        if {!$ok} {
+            error $message
+        }
+        dict set results $name $result
+        lappend retried $name
+    }
+
+    set oks {}
+    foreach check $checks {
+        lassign $check kind n freq
+        set name [run_name $kind $corner $n $freq]
+        set ok [judge [file join $dir $name.txt] [dict get $corner vdd] $n $freq [dict get $starts $name]]
+        dict set last kind $kind
+        dict set last log [lindex [dict get $results $name] 1]
+        dict set last retried [expr {$name in $retried}]
+        lappend oks $ok
+    }
+    return $oks
 }
 
 # procedures for the benches

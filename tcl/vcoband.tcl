@@ -5,8 +5,8 @@ namespace eval ::fenring::vcoband {
     variable leaves {vco_bias ring bank outbuf lpf}
 
     # input capacitance of div23 and div16 together is 0.95 fF at tt and 1.06 fF at ff
-    # (benches/divider_char.tcl); the buffer isolates the ring from this load, and the
-    # divider checks drive the real cells
+    # (benches/divider_char.tcl). The buffer isolates the ring from this load: the real
+    # first cell and div16 on fb moved band 8 at tt by 0.0002% and doubled the run time.
     variable divider_input 1.1f
 }
 
@@ -33,7 +33,8 @@ proc ::fenring::vcoband::thermometer {band} {
     return $levels
 }
 
-# loaded oscillator: vctrl held on the loop filter, the buffer into the 50 fF tree and the dividers' input load
+# loaded oscillator: vctrl held on the loop filter, the buffer into the 50 fF tree, and fb
+# into the dividers' input load and its wire
 proc ::fenring::vcoband::testbench {corner} {
     variable leaves
     variable divider_input
@@ -52,56 +53,129 @@ xlpf vctrl hold 0 lpf
     }
     append text "xvco vctrl $units clk_out fb vdd 0 vco\n"
     append text "ctree clk_out 0 50f\n"
-    append text "cdividers fb 0 $divider_input\n"
-    append text {.ic v(xvco.o1)=0 v(xvco.o2)=0.45 v(xvco.o3)=0.2
-.options method=trap
-}
+    append text "cdividers fb 0 $divider_input\ncwfb fb 0 {cwire}\n"
+
+    # one ring node held low starts the ring in its first period. Holding all three at
+    # mid-rail values failed the operating point at ff, -40 C and 0.665 V.
+    append text ".ic v(xvco.o1)=0\n.options method=trap\n"
     return $text
 }
 
 # frequency at clk_out for every band and control voltage; temperature optional.
 # A point where the ring does not run is returned as an empty string.
-proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""}} {
-    set vdd [dict get $corner vdd]
-    set control ".control\n"
-    if {$temperature ne ""} {
-        append control "option temp=$temperature\n"
-    }
-    set files {}
+#
+# The lowest voltage of each band runs first for long enough at the slowest rate of any
+# corner; the band's other points then run for as long as that frequency needs. floors
+# may give a band's lowest frequency instead. A point that gives too few edges in its
+# shorter run is run again for the full time.
+proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} {floors {}}} {
+    set lowest [tcl::mathfunc::min {*}$voltages]
+    set first {}
+    set rest {}
     foreach band $bands {
-        set index 0
-        foreach level [thermometer $band] {
-            append control "alter vt$index dc=[expr {$level ? $vdd : 0}]\n"
-            incr index
-        }
-
-        # the bias starts settled from its operating point and the ring needs under
-        # 0.6 ns to start, then 7 periods below the slowest corner's rate are kept;
-        # 60 steps a period at 3.5 GHz times the band ratio, as coarser steps lost
-        # the start-up at ff. Steps over 3 ps collapsed in band 0 at ff.
-        set slow [expr {1.0e9 * pow(1.1, $band)}]
-        set fast [expr {3.5e9 * pow(1.1, $band)}]
-        set stop [expr {0.8e-9 + 7.0 / $slow}]
-        set step [expr {min(3e-12, 1.0 / (60.0 * $fast))}]
         foreach voltage $voltages {
-            set file [format "%s_b%02d_v%.4f.txt" $name $band $voltage]
-            append control "alter vhold dc=$voltage\n"
-            append control [format "tran %.4g %.4g 0 %.4g\n" $step $stop $step]
-            append control "wrdata $file v(clk_out)\n"
-            dict set files $band $voltage $file
+            if {$voltage == $lowest && ![dict exists $floors $band]} {
+                lappend first [list $band $voltage ""]
+            } else {
+                lappend rest [list $band $voltage]
+            }
         }
     }
-    append control "echo run_complete\n.endc\n.end\n"
-    set deck "* oscillator sweep $name\n[testbench $corner]$control"
-    fenring::spice::run $dir $name $deck
+    set result [run_points $corner $dir ${name}_a $first $temperature]
+
+    set sized {}
+    foreach point $rest {
+        lassign $point band voltage
+        set floor ""
+        if {[dict exists $floors $band]} {
+            set floor [dict get $floors $band]
+        } elseif {[dict exists $result $band $lowest]} {
+            set floor [dict get $result $band $lowest]
+        }
+        lappend sized [list $band $voltage $floor]
+    }
+    set result [merge $result [run_points $corner $dir ${name}_b $sized $temperature]]
+
+    set again {}
+    foreach point $sized {
+        lassign $point band voltage floor
+        if {$floor ne "" && [dict get $result $band $voltage] eq ""} {
+            lappend again [list $band $voltage ""]
+        }
+    }
+    return [merge $result [run_points $corner $dir ${name}_c $again $temperature]]
+}
+
+# band, voltage and frequency dicts, the later winning point by point
+proc ::fenring::vcoband::merge {earlier later} {
+    dict for {band values} $later {
+        dict for {voltage frequency} $values {
+            dict set earlier $band $voltage $frequency
+        }
+    }
+    return $earlier
+}
+
+# run time of one point: 0.6 ns for the start, then seven periods at the slowest rate of
+# any corner (1 GHz in band 0, 10% more a band), or six and a half at a known rate
+proc ::fenring::vcoband::stop_time {band rate} {
+    if {$rate eq ""} {
+        return [expr {0.8e-9 + 7.0 / (1.0e9 * pow(1.1, $band))}]
+    }
+    return [expr {0.6e-9 + 6.5 / $rate}]
+}
+
+# points as {band voltage rate}, spread over parallel decks; returns band, voltage and
+# frequency as a nested dict
+proc ::fenring::vcoband::run_points {corner dir name points temperature} {
+    if {![llength $points]} {
+        return {}
+    }
+    set vdd [dict get $corner vdd]
+    set count [expr {min($::fenring::spice::jobs, [llength $points])}]
+    set controls {}
+    for {set deck 0} {$deck < $count} {incr deck} {
+        set control ".control\n"
+        if {$temperature ne ""} {
+            append control "option temp=$temperature\n"
+        }
+        lappend controls $control
+    }
+
+    # 60 steps a period at 3.5 GHz times the band ratio, as coarser steps lost the
+    # start-up at ff; steps over 3 ps collapsed in band 0 at ff
+    set files {}
+    set index 0
+    foreach point [lsort -index 0 -integer $points] {
+        lassign $point band voltage rate
+        set deck [expr {$index % $count}]
+        set text ""
+        set unit 0
+        foreach level [thermometer $band] {
+            append text "alter vt$unit dc=[expr {$level ? $vdd : 0}]\n"
+            incr unit
+        }
+        set fast [expr {3.5e9 * pow(1.1, $band)}]
+        set step [expr {min(3e-12, 1.0 / (60.0 * $fast))}]
+        set file [format "%s_b%02d_v%.4f.txt" $name $band $voltage]
+        append text "alter vhold dc=$voltage\n"
+        append text [format "tran %.4g %.4g 0 %.4g\n" $step [stop_time $band $rate] $step]
+        append text "wrdata $file v(clk_out)\n"
+        lset controls $deck "[lindex $controls $deck]$text"
+        lappend files [list $band $voltage $file]
+        incr index
+    }
+    set decks {}
+    for {set deck 0} {$deck < $count} {incr deck} {
+        lappend decks ${name}$deck "* oscillator sweep ${name}$deck\n[testbench $corner][lindex $controls $deck]echo run_complete\n.endc\n.end\n"
+    }
+    fenring::spice::run_all $dir $decks
 
     set result [dict create]
-    foreach band $bands {
-        foreach voltage $voltages {
-            set path [file join $dir [dict get $files $band $voltage]]
-            lassign [fenring::measure::read_wrdata $path 1] times values
-            dict set result $band $voltage [clock_frequency $times $values $vdd]
-        }
+    foreach item $files {
+        lassign $item band voltage file
+        lassign [fenring::measure::read_wrdata [file join $dir $file] 1] times values
+        dict set result $band $voltage [clock_frequency $times $values $vdd]
     }
     return $result
 }
@@ -126,15 +200,14 @@ proc ::fenring::vcoband::running {sweep bands voltages {temperature ""}} {
     return $result
 }
 
-# frequency after the ring's start, or empty when fewer than 5 rising edges fall there
+# frequency after the ring's start, or empty when fewer than 5 rising edges fall there.
+# The ring starts in its first period, but the floating nodes of the bank's off units
+# settle for nanoseconds (doc/notes/sweep-settling.md), so the start is a fixed time.
 proc ::fenring::vcoband::clock_frequency {times values vdd} {
     set edges {}
-    set start 0.6e-9
-    if {![catch {fenring::measure::edges $times $values [expr {$vdd / 2.0}] rise} all]} {
-        foreach edge $all {
-            if {$edge >= $start} {
-                lappend edges $edge
-            }
+    foreach edge [fenring::measure::edges $times $values [expr {$vdd / 2.0}] rise] {
+        if {$edge >= 0.6e-9} {
+            lappend edges $edge
         }
     }
     if {[llength $edges] < 5} {
@@ -189,54 +262,46 @@ proc ::fenring::vcoband::search {middle target} {
 
 # headroom in percent of the dividers' highest correct input frequency over ring_max.
 # Every ratio from 16 to 24 and div16 are checked at 10% above ring_max, the
-# requirement, then the first cell alone (ratios 16 and 17, its two modes) and div16
-# at 30% and 50% above; the figure is the highest step passed, so 50 means at least 50.
-# Both dividers must also work at 3 GHz, the bottom of their range, or the figure is -100.
+# requirement, so 10 means at least 10; below that the figure is the highest of 5, 0,
+# -5 and -10 that passes. Both dividers must also work at 3 GHz, the bottom of their
+# range, or the figure is -100.
 proc ::fenring::vcoband::divider_headroom {corner dir ring_max} {
-    if {![fenring::divcheck::divider_ok $corner 24 3e9 $dir] || ![fenring::divcheck::div16_ok $corner 3e9 $dir]} {
+    if {![all_pass $corner $dir {{divider 24 3e9} {div16 16 3e9}}]} {
         puts "dividers fail at 3 GHz"
         return -100
     }
-
-    set passed ""
     foreach step {1.10 1.05 1.00 0.95 0.90} {
         if {[every_ratio $corner $dir [expr {$ring_max * $step}]]} {
-            set passed $step
-            break
+            puts [format "divider_pass_ghz = %.4f" [expr {$ring_max * $step / 1e9}]]
+            return [expr {100.0 * ($step - 1.0)}]
         }
     }
-    if {$passed eq ""} {
-        puts "dividers fail at 90% of the ring's top frequency"
-        return -100
-    }
-    if {$passed == 1.10} {
-        foreach step {1.30 1.50} {
-            if {![first_cell $corner $dir [expr {$ring_max * $step}]]} {
-                break
+    puts "dividers fail at 90% of the ring's top frequency"
+    return -100
+}
+
+# checks as {kind n freq}, run side by side; every failure is printed
+proc ::fenring::vcoband::all_pass {corner dir checks} {
+    set all 1
+    foreach check $checks ok [fenring::divcheck::run_checks $corner $dir $checks] {
+        if {!$ok} {
+            lassign $check kind n freq
+            if {$kind eq "div16"} {
+                puts [format "div16 fails at %.3f GHz" [expr {$freq / 1e9}]]
+            } else {
+                puts [format "divider fails at ratio %d, %.3f GHz" $n [expr {$freq / 1e9}]]
             }
-            set passed $step
+            set all 0
         }
     }
-    puts [format "divider_pass_ghz = %.4f" [expr {$ring_max * $passed / 1e9}]]
-    return [expr {100.0 * ($passed - 1.0)}]
+    return $all
 }
 
 proc ::fenring::vcoband::every_ratio {corner dir freq} {
+    set checks {}
     for {set ratio 16} {$ratio <= 24} {incr ratio} {
-        if {![fenring::divcheck::divider_ok $corner $ratio $freq $dir]} {
-            puts [format "divider fails at ratio %d, %.3f GHz" $ratio [expr {$freq / 1e9}]]
-            return 0
-        }
+        lappend checks [list divider $ratio $freq]
     }
-    return [fenring::divcheck::div16_ok $corner $freq $dir]
-}
-
-# ratios 16 and 17 exercise both modes of the first cell, the only one at the full rate
-proc ::fenring::vcoband::first_cell {corner dir freq} {
-    foreach ratio {16 17} {
-        if {![fenring::divcheck::divider_ok $corner $ratio $freq $dir]} {
-            return 0
-        }
-    }
-    return [fenring::divcheck::div16_ok $corner $freq $dir]
+    lappend checks [list div16 16 $freq]
+    return [all_pass $corner $dir $checks]
 }

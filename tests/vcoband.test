@@ -81,6 +81,44 @@ test running-missing {a point that was not swept fails} -body {
     fenring::vcoband::running {3 {0.15 4.1e9}} {3} {0.15 0.35}
 } -returnCodes error -result {band 3 was not swept at 0.35 V}
 
+# sweep phases with the simulations replaced: each point runs at 4 GHz times the band
+# plus the voltage, and a point given a rate gives no frequency when it is listed in short
+proc phases {bands voltages floors short} {
+    set ::calls {}
+    proc ::fenring::vcoband::run_points {corner dir name points temperature} [string map [list @short $short] {
+        lappend ::calls [list [lindex [split $name _] end] $points]
+        set result {}
+        foreach point $points {
+            lassign $point band voltage rate
+            set frequency [format %.4g [expr {4.0e9 * ($band + $voltage)}]]
+            if {$rate ne "" && [list $band $voltage] in {@short}} {
+                set frequency ""
+            }
+            dict set result $band $voltage $frequency
+        }
+        return $result
+    }]
+    set result [fenring::vcoband::sweep {} /nonexistent test $bands $voltages "" $floors]
+    rename ::fenring::vcoband::run_points {}
+    list $result $::calls
+}
+
+test sweep-phases {the lowest voltage runs first, the rest at its rate} -body {
+    phases {1 2} {0.15 0.55} {} {}
+} -result {{1 {0.15 4.6e+09 0.55 6.2e+09} 2 {0.15 8.6e+09 0.55 1.02e+10}} {{a {{1 0.15 {}} {2 0.15 {}}}} {b {{1 0.55 4.6e+09} {2 0.55 8.6e+09}}} {c {}}}}
+
+test sweep-floors {a band with a floor skips the first run} -body {
+    phases {1 2} {0.15 0.55} {2 7e9} {}
+} -result {{1 {0.15 4.6e+09 0.55 6.2e+09} 2 {0.15 8.6e+09 0.55 1.02e+10}} {{a {{1 0.15 {}}}} {b {{1 0.55 4.6e+09} {2 0.15 7e9} {2 0.55 7e9}}} {c {}}}}
+
+test sweep-rerun {a point short of edges runs again for the full time} -body {
+    phases {1 2} {0.15 0.55} {} {{2 0.55}}
+} -result {{1 {0.15 4.6e+09 0.55 6.2e+09} 2 {0.15 8.6e+09 0.55 1.02e+10}} {{a {{1 0.15 {}} {2 0.15 {}}}} {b {{1 0.55 4.6e+09} {2 0.55 8.6e+09}}} {c {{2 0.55 {}}}}}}
+
+test merge-points {two sweeps of one band merge point by point} -body {
+    fenring::vcoband::merge {3 {0.15 4.1e9 0.35 {}}} {3 {0.35 4.5e9 0.55 4.9e9} 4 {0.15 4.4e9}}
+} -result {3 {0.15 4.1e9 0.35 4.5e9 0.55 4.9e9} 4 {0.15 4.4e9}}
+
 # 5 GHz square wave sampled every 10 ps, 0 to 0.7 V
 proc square {stop} {
     set times {}
@@ -97,10 +135,21 @@ test clock-frequency-known {frequency of the edges after the start} -body {
     format %.6g [fenring::vcoband::clock_frequency $times $values 0.7]
 } -result 5e+09
 
-test clock-frequency-short {fewer than five edges after the start is no frequency} -body {
-    lassign [square 1.3e-9] times values
+test clock-frequency-start {edges before 0.6 ns are left out} -body {
+    lassign [square 2e-9] times values
+    set times [lmap time $times {expr {$time < 550e-12 ? 0.5 * $time : $time - 275e-12}}]
+    format %.6g [fenring::vcoband::clock_frequency $times $values 0.7]
+} -result 5e+09
+
+test clock-frequency-short {fewer than five edges after 0.6 ns is no frequency} -body {
+    lassign [square 1.4e-9] times values
     fenring::vcoband::clock_frequency $times $values 0.7
 } -result {}
+
+test clock-frequency-five {five edges after 0.6 ns give a frequency} -body {
+    lassign [square 1.5e-9] times values
+    format %.6g [fenring::vcoband::clock_frequency $times $values 0.7]
+} -result 5e+09
 
 test clock-frequency-stopped {a flat trace is no frequency} -body {
     fenring::vcoband::clock_frequency {0 1e-9 2e-9} {0.7 0.7 0.7} 0.7
@@ -112,33 +161,41 @@ test clock-frequency-stopped {a flat trace is no frequency} -body {
 proc headroom {divider_limit div16_limit {weak_ratio 0} {weak_limit 0}} {
     set ::periods {}
     set ::checked {}
-    proc ::fenring::divcheck::divider_ok {corner n freq dir} [string map \
-            [list @divider $divider_limit @weak $weak_ratio @limit $weak_limit] {
-        lappend ::periods $::fenring::divcheck::judged_periods
-        lappend ::checked [list $n [format %.4g $freq]]
-        if {$n == @weak} {
-            return [expr {$freq < @limit}]
+    proc ::fenring::divcheck::run_checks {corner dir checks} [string map \
+            [list @divider $divider_limit @weak $weak_ratio @limit $weak_limit @div16 $div16_limit] {
+        set oks {}
+        foreach check $checks {
+            lassign $check kind n freq
+            lappend ::periods $::fenring::divcheck::judged_periods
+            lappend ::checked [list $kind $n [format %.4g $freq]]
+            if {$kind eq "div16"} {
+                lappend oks [expr {$freq < @div16}]
+            } elseif {$n == @weak} {
+                lappend oks [expr {$freq < @limit}]
+            } else {
+                lappend oks [expr {$freq < @divider}]
+            }
         }
-        return [expr {$freq < @divider}]
-    }]
-    proc ::fenring::divcheck::div16_ok {corner freq dir} [string map [list @div16 $div16_limit] {
-        lappend ::periods $::fenring::divcheck::judged_periods
-        return [expr {$freq < @div16}]
+        return $oks
     }]
     format %.1f [fenring::vcoband::divider_headroom tt /nonexistent 6.0e9]
 }
 
-test headroom-top {dividers that pass everything give at least 50%} -body {
+test headroom-top {dividers that pass at 10% above the ring give 10%} -body {
     headroom 20e9 20e9
-} -result 50.0 -output "divider_pass_ghz = 9.0000\n"
+} -result 10.0 -output "divider_pass_ghz = 6.6000\n"
 
-test headroom-between {a first cell that fails at 30% gives 10%} -body {
-    headroom 7.5e9 20e9
-} -result 10.0 -match glob -output "*= 6.6000\n"
+test headroom-edge {dividers that pass just above 10% give 10%} -body {
+    headroom 6.61e9 6.61e9
+} -result 10.0 -output "divider_pass_ghz = 6.6000\n"
 
 test headroom-div16 {div16 that fails at 10% and passes at 5% gives 5%} -body {
     headroom 20e9 6.5e9
-} -result 5.0 -match glob -output "*= 6.3000\n"
+} -result 5.0 -output "div16 fails at 6.600 GHz\ndivider_pass_ghz = 6.3000\n"
+
+test headroom-none {dividers that fail at 90% of the ring give -100} -body {
+    headroom 5.3e9 20e9
+} -result -100.0 -match glob -output "*dividers fail at 90% of the ring's top frequency\n"
 
 test headroom-one-ratio {one weak ratio sets the figure} -body {
     headroom 20e9 20e9 23 6.1e9
@@ -149,13 +206,13 @@ test headroom-order {a weak last ratio is found as well as a weak first} -body {
 } -result {5.0 5.0} -match glob -output "*"
 
 test headroom-every-ratio {every ratio from 16 to 24 is checked at 10% above the ring} -body {
-    headroom 7.5e9 20e9
-    lsort -unique [lmap item $::checked {if {[lindex $item 1] eq "6.6e+09"} {lindex $item 0} else continue}]
-} -result {16 17 18 19 20 21 22 23 24} -match exact -output "divider_pass_ghz = 6.6000\n"
+    headroom 20e9 20e9
+    lsort -unique [lmap item $::checked {if {[lindex $item 2] eq "6.6e+09"} {lrange $item 0 1} else continue}]
+} -result {{div16 16} {divider 16} {divider 17} {divider 18} {divider 19} {divider 20} {divider 21} {divider 22} {divider 23} {divider 24}} -output "divider_pass_ghz = 6.6000\n"
 
 test headroom-bottom {dividers that fail at 3 GHz give -100} -body {
     headroom 2.9e9 20e9
-} -result -100.0 -output "dividers fail at 3 GHz\n"
+} -result -100.0 -output "divider fails at ratio 24, 3.000 GHz\ndividers fail at 3 GHz\n"
 
 test headroom-periods {every check judges six or more output periods} -body {
     headroom 20e9 20e9
