@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test cases signoff pending vco drift power loop divider-char pump-char clean
 
 setup:
 	tools/setup
@@ -21,6 +21,10 @@ pending:
 
 test:
 	$(TCLSH) tests/all.tcl
+
+# rewrites the waveform cases of the tests, which tests/cases.test compares
+cases:
+	$(TCLSH) tests/cases/generate.tcl
 
 # every configuration runs whole, and one failure fails the target after all have run
 signoff:
