@@ -1,9 +1,9 @@
 fenring supply power at 6.0 GHz, every transistor block
 * N = 24 from the 250 MHz reference in band 10, the band search's choice for 6.0 GHz at
-* tt, and trim 8, the gain trim's code for its 0.79 per volt. vctrl starts at 0.4057 V,
-* where this deck's open-loop start runs at 6.0 GHz, and the reference edges meet the
-* divider's first steady edge at 3.114 ns. The pump is released at 13 ns and the power
-* is averaged from 20 to 80 ns.
+* tt, and trim 8, the gain trim's code for the first ring; a code moves the pump current
+* by 6%, near 2 uA. vctrl starts at 0.3709 V, where this deck's open-loop start runs at
+* 6.0 GHz, and the reference edges meet the divider's first steady edge at 2.744 ns. The
+* pump is released at 13 ns and the power is averaged from 20 to 80 ns.
 .include $ROOT/ip/vco.sp
 .include $ROOT/ip/divider.sp
 .include $ROOT/ip/fenring.sp
@@ -43,7 +43,7 @@ vsel_mid sel_mid 0 0
 vsel_hi sel_hi 0 0
 
 * reference through 200 ohm into the input pin
-vrefsrc refsrc 0 pulse(0 {vdd} 3.102n 20p 20p 1.98n 4n)
+vrefsrc refsrc 0 pulse(0 {vdd} 2.732n 20p 20p 1.98n 4n)
 rref refsrc ref_clk 200
 cref ref_clk 0 10f
 
@@ -58,7 +58,7 @@ Nmonp monb mon_clk vdrive vdrive pmos_lvt l=21n nfin=2
 Nmonn monb mon_clk 0 0 nmos_lvt l=21n nfin=2
 cmonb monb 0 1f
 
-.ic v(xip.vctrl)=0.4057 v(xip.vc1)=0.4057 v(xip.xvco.o1)=0 v(xip.xvco.o2)=0.45 v(xip.xvco.o3)=0.2
+.ic v(xip.vctrl)=0.3709 v(xip.vc1)=0.3709 v(xip.xvco.o1)=0 v(xip.xvco.o2)=0.45 v(xip.xvco.o3)=0.2
 .options method=trap
 
 .control

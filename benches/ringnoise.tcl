@@ -42,7 +42,7 @@ proc main {argv} {
 
     set result [fenring::ringnoise::measure $corner [file join $dir noise] $band $vctrl]
     report $result
-    puts [format "cpu_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "elapsed_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 proc report {result} {

@@ -1,23 +1,23 @@
 * replica bias: complementary transconductor plus a temperature-shaped share
 .subckt vco_bias vctrl vbp vdd vss
 * half-supply tap for the shaped share
-Ntap1 half half vss vss nmos_lvt l=42n nfin=2 $ equal diodes split vdd in two at any temperature
-Ntap2 vdd vdd half vss nmos_lvt l=42n nfin=2 $ as Ntap1
-chalf half vss {50f*cscale} $ quiet gate for the shaped share
+Ntap1 half half vss vss nmos_lvt l=42n nfin=24 $ equal diodes split vdd in two at any temperature
+Ntap2 vdd vdd half vss nmos_lvt l=42n nfin=24 $ as Ntap1
+chalf half vss {600f*cscale} $ quiet gate for the shaped share
 cwhalf half vss {cwire}
 
 * replica of one ring stage: header, then an on pull-up
-Nrefhead replica vbp vdd vdd pmos_lvt l=42n nfin=26 $ header copy, ring carries 3 times this
-Nrefup vbp vss replica vdd pmos_slvt l=21n nfin=8 $ ring pull-up copy at the mirror ratio, gate held on
+Nrefhead replica vbp vdd vdd pmos_lvt l=42n nfin=312 $ header copy at 1 to 1, as 3 to 1 added 4.8 dB of bias noise to the ring
+Nrefup vbp vss replica vdd pmos_slvt l=21n nfin=96 $ ring pull-up copy at the mirror ratio, gate held on
 cwrep replica vss {cwire}
 
 * transconductor, both halves at twice minimum length
-Ntune_n vbp vctrl vss vss nmos_rvt l=42n nfin=3 $ rvt puts the top-of-window bias near its zero-tc point
-Ntune_p vbp vctrl vdd vdd pmos_rvt l=42n nfin=3 $ subtracts less as vctrl rises, carries the gain at the low end
+Ntune_n vbp vctrl vss vss nmos_rvt l=42n nfin=36 $ rvt puts the top-of-window bias near its zero-tc point
+Ntune_p vbp vctrl vdd vdd pmos_rvt l=42n nfin=36 $ subtracts less as vctrl rises, carries the gain at the low end
 
 * temperature-shaped share
-Nshape_pos vbp half vss vss nmos_slvt l=42n nfin=4 $ slvt near vdd/2 rises with temperature
-Nshape_neg vbp vdd vss vss nmos_lvt l=42n nfin=3 $ fully on, falls with temperature and sets the balance
+Nshape_pos vbp half vss vss nmos_slvt l=42n nfin=48 $ slvt near vdd/2 rises with temperature
+Nshape_neg vbp vdd vss vss nmos_lvt l=42n nfin=36 $ fully on, falls with temperature and sets the balance
 
-cvbp vbp vdd {200f*cscale} $ filters the header gate
+cvbp vbp vdd {800f*cscale} $ filters the header gate
 .ends
