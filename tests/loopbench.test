@@ -1,0 +1,99 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl vcoband.tcl]
+source [file join $root tcl loopbench.tcl]
+set cases [file join $root tests cases]
+
+# divider pins
+
+test ratio-20 {N = 20 sets p2 alone} -body {
+    fenring::loopbench::ratio_levels 20
+} -result {0 0 1 0}
+
+test ratio-24 {N = 24 sets p3 alone} -body {
+    fenring::loopbench::ratio_levels 24
+} -result {0 0 0 1}
+
+test ratio-23 {N = 23 sets p0, p1 and p2} -body {
+    fenring::loopbench::ratio_levels 23
+} -result {1 1 1 0}
+
+test ratio-range {N = 32 is beyond the divider} -body {
+    fenring::loopbench::ratio_levels 32
+} -returnCodes error -result {divider ratio must be 16 to 31, not '32'}
+
+# band search on a stand-in sweep: 3 GHz in band 0 and 9% a band
+
+proc stand_in {bands} {
+    set result [dict create]
+    foreach band $bands {
+        lappend ::swept $band
+        dict set result $band 0.35 [expr {3e9 * pow(1.09, $band)}]
+    }
+    return $result
+}
+
+test search-same-band {the partial search finds the band that the full search finds} -setup {
+    rename fenring::vcoband::sweep real_sweep
+    proc fenring::vcoband::sweep {corner dir name bands voltages} {
+        return [stand_in $bands]
+    }
+} -body {
+    set middle {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend middle [expr {3e9 * pow(1.09, $band)}]
+    }
+    set result {}
+    foreach target {4.0e9 5.0e9 6.0e9} {
+        set ::swept {}
+        set found [fenring::loopbench::search_band {vdd 0.7} . $target]
+        lappend result [expr {$found == [lindex [fenring::vcoband::search $middle $target] 0]}] [expr {[llength $::swept] < 10}]
+    }
+    set result
+} -cleanup {
+    rename fenring::vcoband::sweep {}
+    rename real_sweep fenring::vcoband::sweep
+} -result {1 1 1 1 1 1}
+
+test search-dead-band {a band that does not run fails} -setup {
+    rename fenring::vcoband::sweep real_sweep
+    proc fenring::vcoband::sweep {corner dir name bands voltages} {
+        set result [stand_in $bands]
+        dict set result [lindex $bands 0] 0.35 ""
+        return $result
+    }
+} -body {
+    fenring::loopbench::search_band {vdd 0.7} . 5e9
+} -cleanup {
+    rename fenring::vcoband::sweep {}
+    rename real_sweep fenring::vcoband::sweep
+} -returnCodes error -match glob -result {band * does not run at mid-window*}
+
+# netlist includes
+
+test includes-expanded {an included file replaces its include line} -body {
+    set here [pwd]
+    cd $cases
+    set text [fenring::loopbench::expand_includes ".include \"include_top.sp\"\n"]
+    cd $here
+    list [regexp -line {^C1 vc1 vss} $text] [regexp -line {^R1 a vss 1k} $text] [regexp -line {^\.include} $text]
+} -result {1 1 0}
+
+test includes-missing {a missing file fails} -body {
+    fenring::loopbench::expand_includes ".include /nonexistent/lpf.sp\n"
+} -returnCodes error -result {cannot read the included netlist /nonexistent/lpf.sp}
+
+# alignment of the reference to an open-loop start
+
+test alignment-known {reference 50 ps ahead of the steady edge, release half a period after the third} -body {
+    set start [dict create divider {1.2e-9 2.0e-9 4.5e-9 8.5e-9 12.5e-9 16.5e-9} index 2 ref_first 1.032e-9 frequency 5e9]
+    lassign [fenring::loopbench::alignment $start 50e-12] ref_delay release
+    # the pin delay is 22 ps beyond the 10 ps half edge, so the source starts 50 + 22 + 10 ps early
+    list [format %.4g $ref_delay] [format %.4g $release]
+} -result {4.418e-09 1.45e-08}
+
+cleanupTests
