@@ -35,14 +35,14 @@ Nrsd xr vdd nrp vss nmos_lvt l=21n nfin=3            $ half of a dn switch, alwa
 Nrdn nrp nbias vss vss nmos_lvt l=42n nfin=8         $ half of the dn source
 
 * replica amplifier, rail-to-rail in and out, drives pbias
-Nartn artn nba vss vss nmos_lvt l=42n nfin=2         $ tail, 2 ua
+Nartn artn nba vss vss nmos_lvt l=42n nfin=8         $ tail, 8 ua, slews pbias down from vdd within 10 ns of power-up
 Narna arpa xr artn vss nmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail up
 Narnb arpb vctrl artn vss nmos_slvt l=42n nfin=4     $ matches its partner
 Narp1 arpa arpa vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode, twice minimum length for gain
 Narp2 pbias arpa vdd vdd pmos_lvt l=42n nfin=2       $ output source, matches its diode
 Narp3 arpb arpb vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode
 Narp4 arna arpb vdd vdd pmos_lvt l=42n nfin=2        $ folds the n-pair current down
-Nartp artp pba vdd vdd pmos_lvt l=42n nfin=2         $ tail, 2 ua
+Nartp artp pba vdd vdd pmos_lvt l=42n nfin=8         $ tail, 8 ua, matches the n tail
 Narpa arna xr artp vdd pmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail down
 Narpb arnb vctrl artp vdd pmos_slvt l=42n nfin=4     $ matches its partner
 Narn5 arna arna vss vss nmos_lvt l=42n nfin=2        $ mirror diode
@@ -78,7 +78,7 @@ Nbp pba pba vdd vdd pmos_lvt l=42n nfin=2            $ p bias diode, matches the
 Rref vdd rr {6k*rscale}                              $ same kind as the filter resistor, so icp*r holds
 Nafa afp tap afn vss nmos_rvt l=42n nfin=2           $ regular threshold keeps the tail low for a wide output swing
 Nafb afo rr afn vss nmos_rvt l=42n nfin=2            $ matches its partner
-Naft afn nba vss vss nmos_lvt l=42n nfin=2           $ tail, 2 ua
+Naft afn nba vss vss nmos_lvt l=42n nfin=8           $ tail, 8 ua, slews afo down from vdd within 10 ns of power-up
 Nafl afp afp vdd vdd pmos_lvt l=42n nfin=2           $ mirror diode
 Nafm afo afp vdd vdd pmos_lvt l=42n nfin=2           $ output, matches its diode
 Npas nbias afo rr vdd pmos_slvt l=42n nfin=32        $ pass device, low threshold so afo stays above the pair tail
