@@ -1,139 +1,41 @@
 #!/usr/bin/env tclsh
-# closed loop at 5.0 GHz: preset band, trim and vctrl, then a 200 ps phase step.
-# The whole transistor loop passes 30 minutes of CPU, so two runs stand in for it: the
-# settling run with the oscillator and divider in the phase domain, fitted to this
-# corner's sweep, and ten reference cycles of the transistor loop started in lock.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl vcoband.tcl]
 source [file join $root tcl tuning.tcl]
-namespace import ::fenring::tuning::fit_cubic ::fenring::tuning::trim_code
+source [file join $root tcl pumpcheck.tcl]
+source [file join $root tcl loopbench.tcl]
+source [file join $root tcl loopcheck.tcl]
+namespace import ::fenring::tuning::fit_cubic
 
 set ratio 20
 set target [expr {$ratio * 250e6}]
-set ref_period 4e-9
+set ref_period $fenring::loopbench::ref_period
 set initial_error 200e-12
 
 # the whole transistor loop passes 30 minutes of CPU at every corner (doc/notes/
 # loop-run-time.md), so it runs only when asked for with -whole, outside sign-off
 set whole_run 0
 
-# the pump is released after this many divider edges of the open-loop start, whose
-# reference starts at probe_delay to measure the buffer delay of the pin
-set release_edge 3
-set probe_delay 1e-9
-
 # closed-loop time after the release, and the final window that defines lock
 set closed 460e-9
 set final_window 100e-9
 set tolerance 10e-12
 
-# transistor cycles of the two-run form, and their small starting error
+# check run: a 50 ps reference phase step at the release, then ten reference cycles
 set check_cycles 10
-set check_error 20e-12
+set check_step 50e-12
 
-# pump trim: 20 uA at code 0, 2.5^(1/15) a step; the loop is set for 36 uA at 0.7 per volt
-set trim_base 20e-6
-set trim_step [expr {pow(2.5, 1.0 / 15.0)}]
-set loop_gain_product [expr {36e-6 * 0.7}]
+# the settling probe and the alignment of the check run set a step within 5%, and a
+# step more than 10% off its nominal value fails the bench
+set step_limit_pct 10
 
-set leaves {vco_bias ring bank outbuf div23 pfd cp lpf vset div16}
-
-# presets as the calibration would leave them: band by the search at mid-window,
-# trim from the gain between 2/7 and 5/7 of vdd, vctrl where the band meets the target
-proc presets {corner dir} {
-    global target
-    set vdd [dict get $corner vdd]
-    set mid [expr {$vdd / 2.0}]
-    set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    set sweep [fenring::vcoband::sweep $corner $dir presets_mid $bands [list $mid]]
-    set middle {}
-    foreach band $bands {
-        lappend middle [dict get $sweep $band $mid]
-    }
-    lassign [fenring::vcoband::search $middle $target] band
-
-    set low [expr {2.0 * $vdd / 7.0}]
-    set high [expr {5.0 * $vdd / 7.0}]
-    set voltages [list 0.15 $low 0.25 $mid 0.40 0.45 $high 0.55]
-    set curve [fenring::vcoband::sweep $corner $dir presets_curve [list $band] $voltages]
-    set frequencies {}
-    foreach voltage $voltages {
-        set frequency [dict get $curve $band $voltage]
-        if {$frequency eq ""} {
-            error "band $band does not run at $voltage V"
-        }
-        lappend frequencies $frequency
-    }
-    set gain [expr {([dict get $curve $band $high] - [dict get $curve $band $low]) / ($high - $low) / $target}]
-    set vctrl [fenring::measure::interp_x $voltages $frequencies $target]
-    return [dict create band $band trim [trim_code $gain] vctrl $vctrl gain $gain \
-        voltages $voltages frequencies $frequencies mid $mid]
-}
-
-proc control_sources {corner preset hiz_release} {
-    set vdd [dict get $corner vdd]
-    set text ""
-    set code [dict get $preset trim]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        append text "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
-    }
-    append text "vsel_lo sel_lo 0 0\nvsel_mid sel_mid 0 0\nvsel_hi sel_hi 0 0\n"
-    if {$hiz_release eq ""} {
-        append text "vhiz hiz 0 {vdd}\n"
-    } else {
-        append text [format "vhiz hiz 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)\n" $hiz_release [expr {$hiz_release + 20e-12}]]
-    }
-    return $text
-}
-
-# reference: 20 ps edges through 200 ohm into the 10 fF of the input pin and its routing.
-# Every bench net carries a capacitor, and no bench inverter drives the pin: with either,
-# the transient stalled with "timestep too small" (doc/notes/loop-timestep-stall.md)
-proc reference {ref_delay} {
-    set text [format "vrefsrc refsrc 0 pulse(0 {vdd} %.6g 20p 20p 1.98n 4n)\n" $ref_delay]
-    append text "rref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
-    return $text
-}
-
-# the whole IP on transistors
-proc transistor_deck {corner preset hiz_release ref_delay stop name} {
-    global leaves
-    set vdd [dict get $corner vdd]
-    set text "* closed loop $name\n"
-    append text [fenring::spice::header $corner]
-    append text [fenring::spice::netlist $leaves]
-    append text [fenring::spice::parents {vco divider fenring}]
-
-    # the supply ramps from zero so that the dynamic nodes power up as on silicon
-    append text "vdd vdd 0 pwl(0 0 100p {vdd})\n"
-    set index 0
-    foreach level [fenring::vcoband::thermometer [dict get $preset band]] {
-        append text "vt$index t$index 0 [expr {$level ? $vdd : 0}]\n"
-        incr index
-    }
-    append text "vp0 p0 0 0\nvp1 p1 0 0\nvp2 p2 0 {vdd}\nvp3 p3 0 0\n"
-    append text [control_sources $corner $preset $hiz_release]
-    append text [reference $ref_delay]
-    append text "xip ref_clk p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14"
-    append text " trim0 trim1 trim2 trim3 hiz sel_lo sel_mid sel_hi clk_out fdiv mon_clk vdd 0 fenring\n"
-    append text {ctree clk_out 0 50f
-cfdiv fdiv 0 1f
-cmon mon_clk 0 1f
-Nmonp monb mon_clk vdd vdd pmos_lvt l=21n nfin=2
-Nmonn monb mon_clk 0 0 nmos_lvt l=21n nfin=2
-cmonb monb 0 1f
-}
-    set vctrl [dict get $preset vctrl]
-    append text [format ".ic v(xip.vctrl)=%.5f v(xip.vc1)=%.5f v(xip.xvco.o1)=0 v(xip.xvco.o2)=0.45 v(xip.xvco.o3)=0.2\n" $vctrl $vctrl]
-    append text ".options method=trap\n.control\n"
-    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
-    append text "wrdata $name.txt v(ref_clk) v(fdiv) v(xip.vctrl) v(clk_out)\n"
-    append text "rusage totaltime\necho run_complete\n.endc\n.end\n"
-    return $text
-}
+# cycles whose error lies within this of the pump's zero are not judged for their kick;
+# the pump bench's zero and the loop's differ by the edges that drive the detector
+set kick_margin 5e-12
+set kick_cycles_min 3
 
 # detector, pump, filter and ladder on transistors; oscillator and divider in the phase
 # domain, whose first rising edge comes at first_div, squared by two inverters like the
@@ -149,8 +51,8 @@ proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name 
     append text [format ".model vcodiv_fit vcodiv f0=%.6g f1=%.6g f2=%.6g f3=%.6g vmid=%.6g ratio=%d sharpness=20 rout=1e3\n" \
         $f0 $f1 $f2 $f3 [dict get $preset mid] $ratio]
     append text "vdd vdd 0 {vdd}\n"
-    append text [control_sources $corner $preset $hiz_release]
-    append text [reference $ref_delay]
+    append text [fenring::loopbench::control_sources $corner $preset $hiz_release]
+    append text [fenring::loopbench::reference $ref_delay]
     append text {xpfd ref_clk fdiv up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
 xlpf vctrl vc1 0 lpf
@@ -182,65 +84,8 @@ cfdiv fdiv 0 1f
     return $text
 }
 
-proc waveforms {path} {
-    return [fenring::measure::read_wrdata $path 4]
-}
-
 proc rising {times values vdd} {
-    return [fenring::measure::edges $times $values [expr {$vdd / 2.0}] rise]
-}
-
-# first divider edge that starts a period of the reference's length; a start-up glitch
-# before it is cleared by the first reference edge
-proc first_steady {edges} {
-    global ref_period
-    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
-        set interval [expr {[lindex $edges [expr {$index + 1}]] - [lindex $edges $index]}]
-        if {abs($interval - $ref_period) < 0.1 * $ref_period} {
-            return $index
-        }
-    }
-    error "the divider never settled to the reference period in the open-loop start"
-}
-
-# open-loop start with the pump parked at the preset vctrl; returns the divider edges,
-# the index of the first steady one and the output frequency they give
-proc open_start {corner preset dir name} {
-    global ref_period release_edge ratio probe_delay
-    set vdd [dict get $corner vdd]
-    set stop [expr {($release_edge + 3) * $ref_period + 2e-9}]
-    fenring::spice::run $dir $name [transistor_deck $corner $preset "" $probe_delay $stop $name]
-    lassign [waveforms [file join $dir $name.txt]] times ref fdiv
-    set divider [rising $times $fdiv $vdd]
-    set index [first_steady $divider]
-    if {[llength $divider] < $index + $release_edge + 1} {
-        error "the divider gave [llength $divider] edges in the open-loop start"
-    }
-    set frequency [expr {$ratio * [fenring::measure::frequency [lrange $divider $index end]]}]
-    return [list $divider $index [lindex [rising $times $ref $vdd] 0] $frequency]
-}
-
-# open loop with the pump parked, then the closed run with reference edges ahead of the
-# divider by the given error. The sweep's testbench loads the ring a little differently
-# from the whole IP, so the preset vctrl is first corrected by the measured gain from a
-# first open-loop start. Returns the run's waveforms, release time, CPU time and the
-# frequency error of the start.
-proc transistor_loop {corner preset dir error closed_time name} {
-    global ref_period release_edge target probe_delay
-    set start [clock milliseconds]
-    lassign [open_start $corner $preset $dir ${name}_probe] divider index ref_first frequency
-    set shift [expr {($target - $frequency) / ([dict get $preset gain] * $target)}]
-    dict set preset vctrl [expr {[dict get $preset vctrl] + $shift}]
-    lassign [open_start $corner $preset $dir ${name}_open] divider index ref_first frequency
-    set offset [expr {100.0 * ($frequency / $target - 1.0)}]
-
-    set buffer [expr {$ref_first - $probe_delay - 10e-12}]
-    set ref_delay [expr {[lindex $divider $index] - $error - $buffer - 10e-12}]
-    set release [expr {[lindex $divider [expr {$index + $release_edge - 1}]] + $ref_period / 2.0}]
-    set stop [expr {$release + $closed_time}]
-    fenring::spice::run $dir $name [transistor_deck $corner $preset $release $ref_delay $stop $name]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return [list [waveforms [file join $dir $name.txt]] $release $seconds $offset [dict get $preset vctrl]]
+    return [fenring::loopbench::rising $times $values $vdd]
 }
 
 # phase errors before the release, and after it with times from the release
@@ -258,35 +103,64 @@ proc split_errors {ref fdiv release} {
     return [list $before $after]
 }
 
+# the step as the first error after the release, against its nominal value
+proc judge_step {name step nominal} {
+    global step_limit_pct
+    set deviation [fenring::loopcheck::step_deviation $step $nominal]
+    puts [format "%s_ps = %.2f" $name [expr {$step * 1e12}]]
+    puts [format "%s_off_pct = %.2f" $name $deviation]
+    if {abs($deviation) > $step_limit_pct} {
+        return [format "the %s of %.2f ps lies %.1f%% from its nominal %.0f ps" \
+            $name [expr {$step * 1e12}] $deviation [expr {$nominal * 1e12}]]
+    }
+    return ""
+}
+
 proc report_settling {ref fdiv release run} {
-    global final_window tolerance
+    global final_window tolerance initial_error
     lassign [split_errors $ref $fdiv $release] before errors
     set step [lindex $errors 0 1]
     set settle [fenring::measure::settle_time $errors $final_window $tolerance]
     set static [fenring::measure::final_mean $errors $final_window]
     set slips [fenring::measure::slips $ref $fdiv [expr {$release + $settle}]]
     puts "settling run: $run"
-    puts [format "initial_error_ps = %.2f" [expr {$step * 1e12}]]
+    set failure [judge_step initial_error $step $initial_error]
     puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
     puts "slips = $slips"
     puts [format "static_phase_ps = %.3f" [expr {abs($static) * 1e12}]]
+    return $failure
+}
+
+# the whole loop on transistors: aligned open-loop start, then the reference edges ahead
+# of the divider by the given error and the pump released
+proc transistor_loop {corner preset dir error closed_time name} {
+    global ratio
+    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir $name] preset start
+    lassign [fenring::loopbench::alignment $start $error] ref_delay release
+    set stop [expr {$release + $closed_time}]
+    fenring::spice::run $dir $name [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop $name]
+    return [list [fenring::loopbench::waveforms [file join $dir $name.txt]] $release $preset $start]
 }
 
 proc single_run {corner preset dir} {
     global initial_error closed
     set vdd [dict get $corner vdd]
-    lassign [transistor_loop $corner $preset $dir $initial_error $closed closed] data release seconds offset
+    lassign [transistor_loop $corner $preset $dir $initial_error $closed closed] data release
     lassign $data times ref fdiv
-    puts [format "loop_cpu_s = %.0f" $seconds]
-    report_settling [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release "whole loop on transistors"
+    set failure [report_settling [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release "whole loop on transistors"]
+    if {$failure ne ""} {
+        error $failure
+    }
 }
 
-proc two_runs {corner preset dir} {
-    global root initial_error closed ref_period ratio check_cycles check_error
+# settling run in the background: divider edges where the phase passes whole cycles, the
+# first 200 ps behind a reference edge, and the pump released after that first pair. A
+# short run with the pump held measures the error at the first edge after the release,
+# and the reference is moved by its excess over 200 ps, which the squaring inverters and
+# the fitted frequency add.
+proc start_settling {corner preset dir} {
+    global root initial_error closed ref_period
     set vdd [dict get $corner vdd]
-
-    # settling run: divider edges where the phase passes whole cycles, the first 200 ps
-    # behind a reference edge; the pump is released after that first pair
     set osdi [file join $dir vcodiv.osdi]
     file delete $osdi
     if {[catch {exec openvaf [file join $root model vcodiv.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
@@ -295,69 +169,244 @@ proc two_runs {corner preset dir} {
     set first_div [expr {0.45 * $ref_period}]
     set ref_delay [expr {$first_div - $initial_error}]
     set release [expr {$first_div + $ref_period / 2.0}]
-    set start [clock milliseconds]
-    fenring::spice::run $dir settling [phase_domain_deck $corner $preset $release $ref_delay $first_div \
-        [expr {$release + $closed}] settling $osdi]
-    puts [format "settling_cpu_s = %.0f" [expr {([clock milliseconds] - $start) / 1000.0}]]
-    lassign [waveforms [file join $dir settling.txt]] times ref fdiv
-    report_settling [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release \
-        "detector, pump, filter and ladder on transistors, oscillator and divider fitted in the phase domain"
 
-    # transistor run: started in lock with the divider 20 ps late, ten reference cycles
-    lassign [transistor_loop $corner $preset $dir $check_error [expr {$check_cycles * $ref_period}] check] \
-        data check_release seconds offset vctrl_start
-    lassign $data times ref fdiv vctrl clock
-    puts [format "check_cpu_s = %.0f" $seconds]
+    set stop [expr {$release + $ref_period}]
+    fenring::spice::run $dir settling_probe [phase_domain_deck $corner $preset "" $ref_delay $first_div $stop settling_probe $osdi]
+    lassign [fenring::measure::read_wrdata [file join $dir settling_probe.txt] 4] times ref fdiv
+    lassign [split_errors [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release] before after
+    if {![llength $after]} {
+        error "the settling probe gave no phase error after [expr {$release * 1e9}] ns"
+    }
+    set probe_step [lindex $after 0 1]
+    puts [format "settling_probe_step_ps = %.2f" [expr {$probe_step * 1e12}]]
+    set ref_delay [expr {$ref_delay + $probe_step - $initial_error}]
+
+    set deck [phase_domain_deck $corner $preset $release $ref_delay $first_div [expr {$release + $closed}] settling $osdi]
+    return [list [fenring::loopbench::start $dir settling $deck] $release]
+}
+
+proc judge_settling {corner dir release} {
+    set vdd [dict get $corner vdd]
+    lassign [fenring::measure::read_wrdata [file join $dir settling.txt] 4] times ref fdiv
+    return [report_settling [rising $times $ref $vdd] [rising $times $fdiv $vdd] $release \
+        "detector, pump, filter and ladder on transistors, oscillator and divider fitted in the phase domain"]
+}
+
+# model parameters measured by this bench at this corner: oscillator gain from the fitted
+# band at the lock vctrl, pump current and reset delay at the trim and vctrl, filter values
+# of the netlist with the corner's scales
+proc model_parameters {corner preset dir} {
+    global ratio ref_period
+    lassign [fit_cubic [dict get $preset voltages] [dict get $preset frequencies] [dict get $preset mid]] f0 f1 f2 f3
+    set dv [expr {[dict get $preset vctrl] - [dict get $preset mid]}]
+    set kvco [expr {$f1 + 2.0 * $f2 * $dv + 3.0 * $f3 * $dv * $dv}]
+
+    set pump [fenring::pumpcheck::measure $corner [dict get $preset trim] [dict get $preset vctrl] [file join $dir pump]]
+
+    set text [fenring::loopbench::expand_includes [fenring::spice::netlist {lpf}]]
+    set filter [fenring::loopcheck::filter_values $text [dict get $corner rscale] [dict get $corner cscale]]
+    return [dict create fref_hz [expr {1.0 / $ref_period}] n $ratio kvco_hz_per_v $kvco \
+        icp_a [expr {([dict get $pump up] + [dict get $pump dn]) / 2.0}] \
+        r_ohm [dict get $filter r] c1_f [dict get $filter c1] c2_f [dict get $filter c2] \
+        reset_delay_s [dict get $pump reset] up [dict get $pump up] dn [dict get $pump dn] zero [dict get $pump zero]]
+}
+
+# the model's step response, one error a reference cycle
+proc model_step {dir parameters} {
+    global root
+    set path [file join $dir model_step.json]
+    set fields {}
+    foreach key {fref_hz n kvco_hz_per_v icp_a r_ohm c1_f c2_f reset_delay_s step_s start_offset_hz cycles} {
+        lappend fields [format "\"%s\": %.10g" $key [dict get $parameters $key]]
+    }
+    set f [open $path w]
+    puts $f "\{[join $fields {, }]\}"
+    close $f
+    set script [file join $root model pll.py]
+    if {![file exists $script]} {
+        error "the model $script is missing"
+    }
+    set python [file join $root build venv bin python3]
+    if {![file executable $python]} {
+        error "no python venv at $python; run tools/setup"
+    }
+    if {[catch {exec $python $script step $path 2>@1} output]} {
+        error "the model failed: $output"
+    }
+    return [fenring::loopcheck::read_step $output]
+}
+
+# check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
+# ahead as the pump is released. Returns a list of failures.
+proc check_lane {corner preset dir} {
+    global ratio check_cycles check_step ref_period
+    set vdd [dict get $corner vdd]
+    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
+    lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
+    set stop [expr {$release + $check_cycles * $ref_period}]
+    fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
+    set parameters [model_parameters $corner $preset $dir]
+    dict set parameters start_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
+    return [list $preset $release $parameters]
+}
+
+proc judge_check {corner dir preset release parameters} {
+    global ratio check_cycles check_step kick_margin kick_cycles_min
+    set vdd [dict get $corner vdd]
+    set failures {}
+    lassign [fenring::loopbench::waveforms [file join $dir check.txt]] times ref fdiv vctrl vc1 clock
     set ref_edges [rising $times $ref $vdd]
     set div_edges [rising $times $fdiv $vdd]
     set clock_edges [rising $times $clock $vdd]
+    set vctrl_start [dict get $preset vctrl]
+    puts "check run: whole loop on transistors, ten reference cycles from lock, a 50 ps reference step at the release"
+    puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
+    puts [format "check_start_offset_pct = %.4f" \
+        [expr {100.0 * [dict get $parameters start_offset_hz] / ($ratio * [dict get $parameters fref_hz])}]]
+
+    # counts
     set kept {}
     foreach edge $div_edges {
-        if {$edge > $check_release} {
+        if {$edge > $release} {
             lappend kept $edge
         }
     }
     lassign [fenring::measure::division_ok $clock_edges $kept $ratio [expr {$check_cycles - 2}]] count_ok counts
-    lassign [split_errors $ref_edges $div_edges $check_release] before errors
-    set rise [expr {[lindex $vctrl end] - $vctrl_start}]
+    puts "check run counts: [join $counts { }]"
+    puts "check_count_ok = $count_ok"
+    if {!$count_ok} {
+        lappend failures "the divider does not count $ratio output cycles in every period"
+    }
 
-    # error step of the last open-loop cycle, before the pump is released
+    # errors at the reference edges, the step and the correction over the run
+    lassign [split_errors $ref_edges $div_edges $release] before after
     if {[llength $before] < 2} {
         error "the check run gave [llength $before] phase errors before the release, at least 2 needed"
     }
+    if {[llength $after] < $check_cycles} {
+        error "the check run gave [llength $after] phase errors after the release, $check_cycles needed"
+    }
+    set after [lrange $after 0 [expr {$check_cycles - 1}]]
+    set errors [lmap pair $after {lindex $pair 1}]
+    set step [lindex $errors 0]
+    set failure [judge_step check_step $step $check_step]
+    if {$failure ne ""} {
+        lappend failures $failure
+    }
     set open_step [expr {[lindex $before end] - [lindex $before end-1]}]
-    set correction_ok [fenring::measure::corrects $errors $rise $open_step]
-    puts "check run: whole loop on transistors, ten reference cycles from lock"
-    puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
-    puts [format "check_start_offset_pct = %.4f" $offset]
-    puts "check run counts: [join $counts { }]"
-    puts "check_count_ok = $count_ok"
+    set rise [expr {[lindex $vctrl end] - $vctrl_start}]
+    set correction_ok [fenring::measure::corrects $after $rise $open_step]
     puts [format "check_open_step_ps = %.3f" [expr {$open_step * 1e12}]]
-    puts [format "check_error_first_ps = %.2f" [expr {[lindex $errors 0 1] * 1e12}]]
-    puts [format "check_last_step_ps = %.3f" [expr {([lindex $errors end 1] - [lindex $errors end-1 1]) * 1e12}]]
-    puts [format "check_error_last_ps = %.2f" [expr {[lindex $errors end 1] * 1e12}]]
+    puts [format "check_error_last_ps = %.2f" [expr {[lindex $errors end] * 1e12}]]
     puts [format "check_vctrl_rise_mv = %.3f" [expr {$rise * 1e3}]]
     puts "check_correction_ok = $correction_ok"
-    if {!$count_ok || !$correction_ok} {
-        error "the transistor loop does not count right or corrects the wrong way"
+    if {!$correction_ok} {
+        lappend failures "the loop corrects the wrong way over the check run"
     }
+
+    # the kick of every cycle after the release
+    set charges [fenring::loopcheck::cycle_charges $times $vctrl $vc1 [dict get $parameters c1_f] [dict get $parameters c2_f] \
+        $ref_edges $release]
+    set charges [lrange $charges 0 [expr {$check_cycles - 1}]]
+    set steps {}
+    foreach pair $charges timed $after {
+        if {abs([lindex $pair 0] - $release - [lindex $timed 0]) > 1e-12} {
+            error "the charge and error of a check cycle belong to different reference edges"
+        }
+        set edge [lindex $pair 0]
+        set half [expr {0.5 / [dict get $parameters fref_hz]}]
+        lappend steps [expr {[fenring::loopcheck::sample $times $vctrl [expr {$edge + $half}]]
+                             - [fenring::loopcheck::sample $times $vctrl [expr {$edge - $half}]]}]
+    }
+    set zero [fenring::loopcheck::pump_zero [dict get $parameters zero] [dict get $parameters up] [dict get $parameters dn]]
+    set verdicts [fenring::loopcheck::kicks $errors [lmap pair $charges {lindex $pair 1}] $zero $kick_margin]
+    puts [format "check_pump_zero_ps = %.2f" [expr {$zero * 1e12}]]
+
+    # model against transistors
+    dict set parameters step_s $step
+    dict set parameters cycles $check_cycles
+    puts [format "model parameters: kvco %.4g Hz/V, icp %.4g A, r %.4g ohm, c1 %.4g F, c2 %.4g F, reset delay %.4g s, step %.4g s, start offset %.4g Hz" \
+        [dict get $parameters kvco_hz_per_v] [dict get $parameters icp_a] [dict get $parameters r_ohm] \
+        [dict get $parameters c1_f] [dict get $parameters c2_f] [dict get $parameters reset_delay_s] \
+        [dict get $parameters step_s] [dict get $parameters start_offset_hz]]
+    if {[catch {model_step $dir $parameters} model]} {
+        puts "model step response not available, so step_error_pct is not measured: $model"
+        set model {}
+    }
+
+    set wrong 0
+    set judged 0
+    puts "cycle  transistor_ps  model_ps  vctrl_step_mv  charge_fc  kick"
+    set cycle 0
+    foreach verdict $verdicts step_vctrl $steps {
+        lassign $verdict error charge kick
+        set expected [lindex $model $cycle]
+        puts [format "%5d  %13.2f  %8s  %13.3f  %9.3f  %s" $cycle [expr {$error * 1e12}] \
+            [expr {$expected eq "" ? "-" : [format %.2f [expr {$expected * 1e12}]]}] \
+            [expr {$step_vctrl * 1e3}] [expr {$charge * 1e15}] $kick]
+        if {$kick eq "wrong"} {
+            incr wrong
+        }
+        if {$kick ne "near"} {
+            incr judged
+        }
+        incr cycle
+    }
+    puts "check_wrong_kicks = $wrong"
+    puts "check_judged_kicks = $judged"
+    if {$wrong} {
+        lappend failures "the pump kicks against the error in $wrong cycles after the release"
+    }
+    if {$judged < $kick_cycles_min} {
+        lappend failures "only $judged cycles lie far enough from the pump's zero to judge their kick"
+    }
+    if {[llength $model]} {
+        lassign [fenring::loopcheck::step_error_pct $model $errors $check_step] share worst
+        puts [format "step_error_pct = %.2f" $share]
+        puts "step_error_cycle = $worst"
+    }
+    return $failures
+}
+
+proc two_runs {corner preset dir} {
+    lassign [start_settling $corner $preset $dir] job release
+    if {[catch {check_lane $corner $preset $dir} check options]} {
+        fenring::loopbench::abandon $job
+        return -options $options $check
+    }
+    fenring::loopbench::finish $job
+    set failures {}
+    set failure [judge_settling $corner $dir $release]
+    if {$failure ne ""} {
+        lappend failures $failure
+    }
+    lassign $check preset check_release parameters
+    lappend failures {*}[judge_check $corner $dir $preset $check_release $parameters]
+    return $failures
 }
 
 proc main {argv} {
-    global whole_run
+    global whole_run target
+    set wall [clock milliseconds]
     if {[lindex $argv end] eq "-whole"} {
         set whole_run 1
         set argv [lrange $argv 0 end-1]
     }
     set corner [fenring::spice::corner [lindex $argv 0]]
     set dir [fenring::vcoband::run_dir loop $corner]
-    set preset [presets $corner $dir]
+    set preset [fenring::loopbench::presets $corner $dir $target]
     puts [format "preset: band %d, trim %d, vctrl %.4f V, gain %.3f per volt" \
         [dict get $preset band] [dict get $preset trim] [dict get $preset vctrl] [dict get $preset gain]]
+    set failures {}
     if {$whole_run} {
         single_run $corner $preset $dir
     } else {
-        two_runs $corner $preset $dir
+        set failures [two_runs $corner $preset $dir]
+    }
+    puts [format "loop_cpu_s = %.0f" [fenring::loopbench::cpu_seconds]]
+    puts [format "loop_wall_s = %.0f" [expr {([clock milliseconds] - $wall) / 1000.0}]]
+    if {[llength $failures]} {
+        error [join $failures "; "]
     }
 }
 

@@ -3,6 +3,7 @@ package provide fenring::loopbench 1.0
 package require fenring::spice
 package require fenring::measure
 package require fenring::vcoband
+package require fenring::tuning
 
 namespace eval ::fenring::loopbench {
     variable ref_period 4e-9
@@ -14,7 +15,7 @@ namespace eval ::fenring::loopbench {
     variable probe_delay 1e-9
 
     # divider periods kept after the first steady edge in an open-loop start
-    variable open_periods 4
+    variable open_periods 3
 }
 
 # divider programming pins p0 to p3 for N = 16 + p0 + 2 p1 + 4 p2 + 8 p3
@@ -61,8 +62,7 @@ proc ::fenring::loopbench::search_band {corner dir target} {
 }
 
 # presets as the calibration would leave them: band by the search at mid-window, trim from
-# the gain between 2/7 and 5/7 of vdd through the caller's trim_code, vctrl where the
-# band meets the target
+# the gain between 2/7 and 5/7 of vdd, vctrl where the band meets the target
 proc ::fenring::loopbench::presets {corner dir target} {
     set vdd [dict get $corner vdd]
     set mid [expr {$vdd / 2.0}]
@@ -86,7 +86,7 @@ proc ::fenring::loopbench::presets {corner dir target} {
             $band [lindex $frequencies 0] [lindex $frequencies end] $target]
     }
     set vctrl [fenring::measure::interp_x $voltages $frequencies $target]
-    return [dict create band $band trim [::trim_code $gain] vctrl $vctrl gain $gain \
+    return [dict create band $band trim [fenring::tuning::trim_code $gain] vctrl $vctrl gain $gain \
         voltages $voltages frequencies $frequencies mid $mid target $target]
 }
 
@@ -215,17 +215,22 @@ proc ::fenring::loopbench::aligned_start {corner preset ratio dir name} {
     return [list $preset $start]
 }
 
-# reference delay that puts the reference edges the given error ahead of the steady
-# divider edges of an aligned start, and the release half a period after the divider
-# edge of release_edge
+# reference delay and release for an aligned start: the pump is released half a period
+# after the divider edge of release_edge, and the reference edge after the release comes
+# the given error ahead of the divider edge of the open-loop start, so that the start's
+# own frequency offset does not change the step
 proc ::fenring::loopbench::alignment {start error} {
     variable ref_period
     variable release_edge
     variable probe_delay
     set divider [dict get $start divider]
     set index [dict get $start index]
+    if {[llength $divider] < $index + $release_edge + 1} {
+        error "alignment: [llength $divider] divider edges, the first steady one at $index"
+    }
     set buffer [expr {[dict get $start ref_first] - $probe_delay - 10e-12}]
-    set ref_delay [expr {[lindex $divider $index] - $error - $buffer - 10e-12}]
+    set first [expr {[lindex $divider [expr {$index + $release_edge}]] - $release_edge * $ref_period}]
+    set ref_delay [expr {$first - $error - $buffer - 10e-12}]
     set release [expr {[lindex $divider [expr {$index + $release_edge - 1}]] + $ref_period / 2.0}]
     return [list $ref_delay $release]
 }
@@ -242,11 +247,7 @@ proc ::fenring::loopbench::cpu_seconds {} {
 
 # ngspice in the background, for two runs side by side; finish waits and reads the log
 proc ::fenring::loopbench::start {dir name deck} {
-    file mkdir $dir
-    fenring::spice::write_init $dir
-    set f [open [file join $dir $name.sp] w]
-    puts -nonewline $f $deck
-    close $f
+    fenring::spice::write_deck $dir $name $deck
     file delete [file join $dir $name.log]
     set channel [open |[list sh -c "cd '$dir' && exec ngspice -b '$name.sp' -o '$name.log' </dev/null 2>&1"] r]
     return [list $channel $dir $name]
@@ -257,18 +258,7 @@ proc ::fenring::loopbench::finish {job} {
     fconfigure $channel -blocking 1
     set output [read $channel]
     set status [catch {close $channel} message]
-    set log [file join $dir $name.log]
-    if {![file exists $log]} {
-        error "ngspice left no log for [file join $dir $name.sp]: $output $message"
-    }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    fenring::spice::check_log $text $log
-    if {$status} {
-        error "ngspice failed on [file join $dir $name.sp]: $message"
-    }
-    return $log
+    return [fenring::spice::read_log $dir $name $status [string trim "$output $message"]]
 }
 
 # stops a background run after the other lane failed

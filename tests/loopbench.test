@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl vcoband.tcl]
+source [file join $root tcl tuning.tcl]
 source [file join $root tcl loopbench.tcl]
 set cases [file join $root tests cases]
 
@@ -89,11 +90,22 @@ test includes-missing {a missing file fails} -body {
 
 # alignment of the reference to an open-loop start
 
-test alignment-known {reference 50 ps ahead of the steady edge, release half a period after the third} -body {
+test alignment-known {reference 50 ps ahead of the edge after the release, release half a period after the third} -body {
     set start [dict create divider {1.2e-9 2.0e-9 4.5e-9 8.5e-9 12.5e-9 16.5e-9} index 2 ref_first 1.032e-9 frequency 5e9]
     lassign [fenring::loopbench::alignment $start 50e-12] ref_delay release
     # the pin delay is 22 ps beyond the 10 ps half edge, so the source starts 50 + 22 + 10 ps early
     list [format %.4g $ref_delay] [format %.4g $release]
 } -result {4.418e-09 1.45e-08}
+
+test alignment-drift {a divider 2 ps fast a cycle moves the reference by the drift up to the release} -body {
+    set start [dict create divider {1.2e-9 2.0e-9 4.5e-9 8.498e-9 12.496e-9 16.494e-9} index 2 ref_first 1.032e-9 frequency 5e9]
+    lassign [fenring::loopbench::alignment $start 50e-12] ref_delay release
+    list [format %.5g $ref_delay] [format %.5g $release]
+} -result {4.412e-09 1.4496e-08}
+
+test alignment-short {a start without the edge after the release fails} -body {
+    set start [dict create divider {1.2e-9 2.0e-9 4.5e-9 8.5e-9 12.5e-9} index 2 ref_first 1.032e-9 frequency 5e9]
+    fenring::loopbench::alignment $start 50e-12
+} -returnCodes error -match glob -result {alignment: 5 divider edges*}
 
 cleanupTests
