@@ -2,4 +2,6 @@
 
 The first power deck released the pump at time zero with the reference at an arbitrary phase to the divider, from a vctrl taken from an older sweep. The loop was still acquiring during the averaging window and the output ran at 5.68 GHz instead of 6.0 GHz (power deck at tt, 0.614 mW).
 
-The deck now starts at the vctrl where an open-loop start of the same deck runs at 6.0 GHz (0.4057 V in band 10), aligns the reference to the divider's first steady edge and releases the pump after three reference cycles. Its post step fails the bench when the averaged output frequency lies more than 0.1% from 6.0 GHz.
+The next deck started at the vctrl where an open-loop start of the same deck ran at 6.0 GHz (0.4057 V in band 10), aligned the reference to the divider's first steady edge and released the pump after three reference cycles. Its band, trim and vctrl were typed into the deck, and its post step read the averaged frequency without checking that the transient had completed.
+
+The power bench is now a command bench (`benches/power.tcl`). It takes band, trim and vctrl from the loop bench's presets at N = 24 in the same run (`tcl/loopbench.tcl`), corrects vctrl and aligns the reference from two open-loop starts of the whole IP as the loop bench does, and averages the supply over ten reference cycles from two cycles after the release. A run that does not complete, a measure that fails, or an output more than 0.1% from 6.0 GHz over the averaging window fails the bench. At tt it chose band 10 and trim 8 and gave 0.667 mW at 5.9992 GHz in 675 s of CPU (power bench at tt, schematic).
