@@ -8,4 +8,8 @@ Run one after the other, the presets, the settling run and the check run took ab
 
 | corner | CPU | wall | run |
 |---|---|---|---|
-| tt | 1240 s | 1051 s | loop bench at tt, 8 cores shared at a load near 11 |
+| tt | 1240 s | 1051 s | loop bench at tt |
+| ss | 1325 s | 1127 s | loop bench at ss |
+| ff | 1106 s | 697 s | loop bench at ff |
+
+CPU counts the bench and every ngspice it ran. The machine's 8 cores were shared with other work at a load near 11 during these runs, and at tt and ss a second loop bench ran beside it for part of the time, so the wall times are upper bounds.
