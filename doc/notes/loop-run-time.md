@@ -11,5 +11,6 @@ Run one after the other, the presets, the settling run and the check run took ab
 | tt | 1240 s | 1051 s | loop bench at tt |
 | ss | 1325 s | 1127 s | loop bench at ss |
 | ff | 1106 s | 697 s | loop bench at ff |
+| tt, cwire 0.3 fF | 1147 s | 700 s | loop bench at tt with doubled wire loads |
 
 CPU counts the bench and every ngspice it ran. The machine's 8 cores were shared with other work at a load near 11 during these runs, and at tt and ss a second loop bench ran beside it for part of the time, so the wall times are upper bounds.
