@@ -14,8 +14,10 @@ namespace eval ::fenring::loopbench {
     variable release_edge 3
     variable probe_delay 1e-9
 
-    # divider periods kept after the first steady edge in an open-loop start
+    # divider periods kept after the first steady edge in an open-loop start, and the
+    # frequency offset of a corrected start that calls for one more correction
     variable open_periods 3
+    variable retry_pct 0.1
 }
 
 # divider programming pins p0 to p3 for N = 16 + p0 + 2 p1 + 4 p2 + 8 p3
@@ -204,14 +206,28 @@ proc ::fenring::loopbench::open_start {corner preset ratio dir name} {
 
 # The sweep's testbench loads the ring a little differently from the whole IP, so the
 # preset vctrl is corrected by the gain and the frequency error of a first open-loop
-# start, and a second start at that voltage gives the divider edges to align to. Returns
-# the preset with its corrected vctrl and the second start.
+# start, and a second start at that voltage gives the divider edges to align to. Where
+# that start is still more than retry_pct off, as at ss where the IP's gain lies well
+# below the sweep's, the gain between the two starts sets a third. Returns the preset
+# with its corrected vctrl and the last start.
 proc ::fenring::loopbench::aligned_start {corner preset ratio dir name} {
+    variable retry_pct
     set target [dict get $preset target]
     set probe [open_start $corner $preset $ratio $dir ${name}_probe]
+    set first [dict get $preset vctrl]
     set shift [expr {($target - [dict get $probe frequency]) / ([dict get $preset gain] * $target)}]
-    dict set preset vctrl [expr {[dict get $preset vctrl] + $shift}]
+    dict set preset vctrl [expr {$first + $shift}]
     set start [open_start $corner $preset $ratio $dir ${name}_open]
+
+    set offset [expr {[dict get $start frequency] / $target - 1.0}]
+    if {abs($offset) * 100.0 > $retry_pct && $shift != 0} {
+        set slope [expr {([dict get $start frequency] - [dict get $probe frequency]) / $shift}]
+        if {$slope <= 0} {
+            error "the whole IP's frequency did not rise with vctrl between its open-loop starts"
+        }
+        dict set preset vctrl [expr {[dict get $preset vctrl] - $offset * $target / $slope}]
+        set start [open_start $corner $preset $ratio $dir ${name}_retry]
+    }
     return [list $preset $start]
 }
 

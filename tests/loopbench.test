@@ -108,4 +108,41 @@ test alignment-short {a start without the edge after the release fails} -body {
     fenring::loopbench::alignment $start 50e-12
 } -returnCodes error -match glob -result {alignment: 5 divider edges*}
 
+# vctrl correction on a stand-in start: the IP runs 1% slow at the preset and its gain is
+# 60% of the sweep's
+
+proc stand_in_start {corner preset ratio dir name} {
+    lappend ::starts $name
+    set frequency [expr {5e9 * (0.99 + 0.6 * 0.8 * ([dict get $preset vctrl] - 0.35))}]
+    return [dict create divider {} index 0 ref_first 0 frequency $frequency]
+}
+
+test correction-retry {a start left off by the sweep's gain is corrected once more} -setup {
+    rename fenring::loopbench::open_start real_open_start
+    rename stand_in_start fenring::loopbench::open_start
+} -body {
+    set ::starts {}
+    set preset [dict create target 5e9 gain 0.8 vctrl 0.35]
+    lassign [fenring::loopbench::aligned_start {} $preset 20 . check] preset start
+    list $::starts [expr {abs([dict get $start frequency] / 5e9 - 1.0) < 1e-9}] [format %.5f [dict get $preset vctrl]]
+} -cleanup {
+    rename fenring::loopbench::open_start stand_in_start
+    rename real_open_start fenring::loopbench::open_start
+} -result {{check_probe check_open check_retry} 1 0.37083}
+
+test correction-once {a start within 0.1% is kept} -setup {
+    rename fenring::loopbench::open_start real_open_start
+    proc fenring::loopbench::open_start {corner preset ratio dir name} {
+        lappend ::starts $name
+        return [dict create divider {} index 0 ref_first 0 frequency [expr {5e9 * (0.99 + 0.8 * ([dict get $preset vctrl] - 0.35))}]]
+    }
+} -body {
+    set ::starts {}
+    lassign [fenring::loopbench::aligned_start {} [dict create target 5e9 gain 0.8 vctrl 0.35] 20 . check] preset start
+    list $::starts [format %.5f [dict get $preset vctrl]]
+} -cleanup {
+    rename fenring::loopbench::open_start {}
+    rename real_open_start fenring::loopbench::open_start
+} -result {{check_probe check_open} 0.36250}
+
 cleanupTests
