@@ -19,12 +19,12 @@ Plan review
      - At ff a band chosen at -40 C with the target half a 7% step from mid-window needs 0.568 V at 125 C, past the 0.55 V end of the window (gain 0.5 per volt, 6% drift end to end).
      - high
      - Relative gain at least 0.6 per volt at mid-window, drift within 3%, band steps near 9%, a 128-cycle final band comparison. The built oscillator has 10% steps and a gain of 0.66 to 0.95 per volt, which leaves room for the drift it has.
-     - ``drift`` bench at ss and ff (rows drift_low, drift_high), targets at both sides of every band change; ``system.ramp_drops`` is pending with the model.
+     - ``drift`` bench at ss and ff (rows drift_low, drift_high), targets at both sides of every band change; ``system`` bench, 0 lock drops through the four 20 us ramps at tt, ss and ff (row ramp_lock).
    * - 2
      - With R 7 kohm, C1 15 pF, C2 0.75 pF and 50 uA the loop reaches 13.9 MHz and 2.44 dB over the passive corners.
      - high
      - R 6 kohm, C1 30 pF, C2 1 pF, 36 uA at 0.7 per volt, as built in ``ip/lpf.sp`` and ``ip/cp.sp``.
-     - Model rows bandwidth_low, bandwidth_high and peaking, pending with the model.
+     - ``model`` bench rows bandwidth_low, bandwidth_high and peaking at every N and corner, and the test of the budget on the first filter in ``model/test_pll.py``.
    * - 3
      - A resistor-set ring current makes the frequency follow 1/(R C), and a 7% bank cannot then span the passive spread.
      - high
@@ -34,7 +34,7 @@ Plan review
      - Gain-trim counts over a 0.19 V swing differ by about 20, so Kvco/N is known to 10% against a 6.3% trim step.
      - medium
      - Calibration levels at 2/7 and 5/7 of VDD from ``ip/vset.sp``, 256-cycle counts.
-     - Logic bench with one-count errors in each count, pending with the logic.
+     - ``logic`` bench cases with a one-count error in each trim count, where KVCO moves by exactly one and the trim stays within one code.
    * - 5
      - A bias that cancels first-order drift leaves a bow in mid-range that two end temperatures do not see.
      - medium
@@ -44,12 +44,12 @@ Plan review
      - At N = 16 a 1% offset is 20.48 counts and a window can read 20, so the flag can take three windows.
      - medium
      - Flag at floor(1.28 N) counts or more.
-     - Monitor bench at +-1.00%, pending with the logic.
+     - Monitor bench at +-1.00%, pending with the monitor counter.
    * - 7
      - A 12-bit monitor count wraps, so a loop stuck at 13 GHz with N = 20 reads 2560 and raises no flag.
      - medium
      - 14-bit Gray counter, MON saturates at 4095 and an overflow bit sets mon_flag.
-     - Monitor bench at 9, 13 and 14 GHz, pending with the logic.
+     - Monitor bench at 9, 13 and 14 GHz, pending with the monitor counter.
    * - 8
      - The planned bench times add to about 211 CPU minutes, and a transistor loop may take 12 to 50 minutes a corner.
      - medium
@@ -59,7 +59,7 @@ Plan review
      - Cold start takes 8.2 us with three settlings through R into C1.
      - low
      - vset forces the C1 node too; 64-cycle search steps, a 128-cycle last comparison and 256-cycle trim counts.
-     - ``system.lock_us``, pending with the model.
+     - ``system.lock_us``, 7.07 us at tt, ss and ff (stretch row cold_lock).
 
 Second reading of the plan
 --------------------------
@@ -77,19 +77,94 @@ Second reading of the plan
      - Locked at N = 24 with vctrl at its limit and the output 0.9% low, every 64-cycle window differs by 0 or 1 count, so lock stays high while the loop slips a cycle about every 111 reference cycles. The monitor stays below its threshold too.
      - high
      - The lock detector keeps the count difference running across windows and drops lock once it has moved by two or more (``doc/logic.md``).
-     - Logic bench case with a steady 0.9% offset, pending with the logic.
+     - ``logic`` bench case with the output 0.9% low at N = 24, where lock drops 257 reference cycles after the offset starts.
    * - 11
      - MON at addresses 5 and 6 can tear between its two byte reads. At N = 16 the counts 0x7FF and 0x800 read as 0x8FF or 0x700, 12% off.
      - high
      - While the address is 5 the other byte is copied into a holding register every cycle, and address 6 returns that register. Software reads address 5 first (``doc/logic.md``).
-     - Monitor bench reading MON over the bus, pending with the logic.
+     - Monitor bench reading MON over the bus, pending with the monitor counter. The holding register is not built yet, and MON reads zero.
    * - 12
      - An NDIV write in lock from 16 to 17 can leave the loop in a band whose window no longer reaches the target, with lock still high.
      - high
      - An accepted NDIV write that changes N clears lock and runs the band search and gain trim again, except in manual mode (``doc/logic.md``).
-     - Logic bench case with an N = 16 to 17 change in lock, pending with the logic.
+     - ``logic`` bench cases with an N = 16 to 17 write in lock, after which the search and trim run again and lock returns, and a write of the N already held, which changes nothing.
    * - 13
      - No bench checked that div16 divides correctly, so a div16 that misses edges at 6 GHz would raise mon_flag on a good clock while every row passed.
      - medium
      - div16 is checked with the feedback divider in the ``vco`` bench at every corner, at 3 GHz and from 10% above the ring's highest frequency upwards, and div_headroom_pct reports the smaller headroom of the two dividers.
      - ``vco`` bench, row divider_headroom.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read at its landing, with an estimate of the ring's phase noise from its impulse sensitivity function and ``.noise`` at ss and 6.0 GHz. Figures below come from the schematic, and the jitter from the model, estimated from simulated sensitivities and the kit's default device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The first ring (0.22 mW of ring and bias at ss) integrates to 4.39 ps from 10 kHz to 100 MHz inside a 6 MHz loop at ss and 6.0 GHz, more than the whole loop may have. The bias dominates, its noise multiplied by the 3 to 1 mirror into the rail.
+     - high
+     - Ring devices, bank capacitors and bank switches at four times their size and current, every bias device at twelve times, so the mirror is 1 to 1 and all node voltages stay where they were. The oscillator alone gives 1.51 ps in a 6 MHz loop (``doc/notes/ring-noise-redesign.md``).
+     - ``model.jitter_ps`` at ss (1.71 ps in the model run at ss, ring 1.46 ps); ``make ring-noise`` prints the noise by source and the FoM; ``tests/ringnoise.test``.
+   * - 15
+     - In the tt check run the pump put -1.25 and -0.61 fC into the filter in the two cycles after its release from hiz, with the divider 45 and 48 ps late. The up source was still recovering from its parking, and the check passed on the total.
+     - high
+     - The replica and reference amplifiers of the pump start faster (larger tails), so the up source is on before the release (``doc/notes/loop-release-kick.md``).
+     - The check run judges the charge into the filter in every cycle after the release against the sign of the error from the pump's zero, and fails on a wrong sign (``tcl/loopcheck.tcl``, ``tests/loopcheck.test``); 0 wrong of 10 at tt, ss and ff.
+   * - 16
+     - The drift bench returned a sampled end for a target off the curve and dropped points where the ring does not run, so a ring dead at 0.10 V read 0.15 V.
+     - high
+     - Off-curve targets and dead points inside 0.15 to 0.55 V fail the bench with the band, temperature and target named.
+     - ``needed-*`` cases of ``tests/tuning.test``; ``drift`` bench at ss and ff.
+   * - 17
+     - STATIC_PHASE_CASE
+     - medium
+     - STATIC_PHASE_FIX
+     - STATIC_PHASE_COVER
+   * - 18
+     - The whole signoff run took 42 to 53 minutes with half the rows built, and the fault reran the whole vco bench at three corners.
+     - medium
+     - Decks run side by side inside the benches (at most three at once), the loop's settling and check runs go in parallel, sweeps are sized from each band's measured rate, and the bank fault aims at the doubled-load row, whose run skips the divider checks.
+     - Bench CPU times in ``README.md`` and ``doc/notes/loop-run-time.md``.
+   * - 19
+     - search, thermometer, visited_bands, needed, chosen, fit_cubic, trim_code and divider_headroom had no tests, and the drift bench's worst pick passed with its comparison reversed.
+     - medium
+     - The procedures moved into ``tcl/tuning.tcl`` and ``tcl/vcoband.tcl`` with known-answer tests, the worst pick with records in both orders.
+     - ``tests/tuning.test``, ``tests/vcoband.test``.
+   * - 20
+     - The power figure was read without a completion mark, from presets typed into the deck.
+     - medium
+     - The power bench is a command bench that takes band, trim and vctrl from the loop presets at N = 24 in the same run, and fails on a cut run, a failed measure or an output more than 0.1% off 6.0 GHz.
+     - ``power`` bench at tt.
+   * - 21
+     - The oscillator sweeps could not start at ff, -40 C and 0.665 V ("timestep too small" at the initial operating point).
+     - medium
+     - The sweep starts from one ring node held low, which converged at 288 points over every process corner, both supply ends and both temperature ends (``doc/notes/sweep-start-ff-cold.md``).
+     - Rows range_low, range_high, band_overlap and divider_headroom at ``at = {temp = -40, vdd = 0.665}`` on the ff corner.
+   * - 22
+     - The ring moves 1.5% in frequency for 1% of supply, twice its tuning gain, because the bias currents follow VDD.
+     - medium
+     - Not fixed. Both temperature-shaped shares take their gates from VDD or VDD/2, and a supply-independent gate needs a reference that would change the drift shaping the drift rows rely on. Pushing is now measured beside the noise.
+     - ``pushing_hz_per_v`` of the ring noise measurement; ``ring-supply-pushing`` in ``signoff/pending``.
+   * - 23
+     - The oscillator sweep loaded fb with a fixed 1.1 fF and no wire load, and the whole IP ran 0.3% slower than the fitted curve.
+     - low
+     - fb is loaded with the dividers' measured capacitance plus a wire load. The real dividers on fb moved the frequency by under 0.001%, so the gap comes from the sweep reading the ring before the nodes behind the switched-off bank units settle (``doc/notes/sweep-settling.md``).
+     - ``vco`` bench; the settling gap stays open as ``sweep-settling`` in ``signoff/pending``.
+   * - 24
+     - divider_headroom was judged over three output periods, and the loop bench's 200 ps step came out at 208 to 224 ps unchecked.
+     - low
+     - Dividers are judged over six periods. A probe run sets the step, and a step more than 10% off fails the bench.
+     - ``tests/divcheck.test``, ``deviation-*`` cases of ``tests/loopcheck.test``; ``loop`` bench.
+   * - 25
+     - The test runner let a skipped test pass, two pump check tests asserted only an inequality, and the waveform cases had no generator.
+     - low
+     - A skip fails unless listed with its reason, the pump tests assert exact known answers, and ``tests/cases/generate.tcl`` rewrites the waveform cases.
+     - ``tests/runner.test``, ``tests/pumpcheck.test``, ``tests/cases.test``.
