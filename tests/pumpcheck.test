@@ -22,15 +22,15 @@ test current-known {36 ua up and 30 ua dn from 100 ps offsets} -body {
     list [near [dict get $result up] 36e-6 1e-12] [near [dict get $result dn] 30e-6 1e-12]
 } -result {1 1}
 
-test current-double-offset {a doubled offset halves both currents} -body {
+test current-double-offset {a doubled offset halves both currents to 18 uA} -body {
     set result [fenring::pumpcheck::charge_to_current 3.6e-15 0 -3.6e-15 200e-12]
-    list [near [dict get $result up] 36e-6 1e-12] [near [dict get $result dn] 36e-6 1e-12]
-} -result {0 0}
+    list [near [dict get $result up] 18e-6 1e-12] [near [dict get $result dn] 18e-6 1e-12]
+} -result {1 1}
 
-test current-swapped {ahead and behind swapped give negative currents} -body {
+test current-swapped {ahead and behind swapped give -36 uA on both sides} -body {
     set result [fenring::pumpcheck::charge_to_current -3.6e-15 0 3.6e-15 100e-12]
-    expr {[dict get $result up] < 0 && [dict get $result dn] < 0}
-} -result 1
+    list [near [dict get $result up] -36e-6 1e-12] [near [dict get $result dn] -36e-6 1e-12]
+} -result {1 1}
 
 test current-garbled {a non-numeric charge fails} -body {
     fenring::pumpcheck::charge_to_current 3.6e-15 0 -3.6e-l5 100e-12
@@ -176,9 +176,11 @@ test linear-dead-zone {no charge inside +-10 ps is a dead zone} -body {
     foreach offset $offsets {
         lappend charges [expr {abs($offset) <= 10 ? 0.0 : 36e-6 * ($offset - ($offset > 0 ? 10 : -10)) * 1e-12}]
     }
+    # the fit through a 10 ps dead zone has 13.2 uA of slope and misses by 11/30 of full scale
     set result [fenring::pumpcheck::linearity $offsets $charges]
-    list [expr {[dict get $result residual] > 0.1}] [dict get $result monotonic]
-} -result {1 0}
+    list [near [dict get $result slope] 13.2e-18 1e-24] [near [dict get $result residual] [expr {11.0 / 30}] 1e-9] \
+        [dict get $result monotonic]
+} -result {1 1 0}
 
 test linear-order {the same points in reverse order give the same fit} -body {
     set one [fenring::pumpcheck::linearity {-10 0 10} {-1e-15 0.1e-15 1e-15}]
@@ -189,7 +191,7 @@ test linear-order {the same points in reverse order give the same fit} -body {
 
 test linear-sign {a falling charge has a negative slope and is not monotonic} -body {
     set result [fenring::pumpcheck::linearity {-10 0 10} {1e-15 0 -1e-15}]
-    list [expr {[dict get $result slope] < 0}] [dict get $result monotonic]
+    list [near [dict get $result slope] -1e-16 1e-24] [dict get $result monotonic]
 } -result {1 0}
 
 test linear-garbled {unequal lists fail} -body {
