@@ -78,12 +78,12 @@ Nbp pba pba vdd vdd pmos_lvt l=42n nfin=2            $ p bias diode, matches the
 Rref vdd rr {6k*rscale}                              $ same kind as the filter resistor, so icp*r holds
 Nafa afp tap afn vss nmos_rvt l=42n nfin=2           $ regular threshold keeps the tail low for a wide output swing
 Nafb afo rr afn vss nmos_rvt l=42n nfin=2            $ matches its partner
-Naft afn nba vss vss nmos_lvt l=42n nfin=8           $ tail, 8 ua, slews afo down from vdd within 10 ns of power-up
+Naft afn nba vss vss nmos_lvt l=42n nfin=2           $ tail, 2 ua
 Nafl afp afp vdd vdd pmos_lvt l=42n nfin=2           $ mirror diode
 Nafm afo afp vdd vdd pmos_lvt l=42n nfin=2           $ output, matches its diode
 Npas nbias afo rr vdd pmos_slvt l=42n nfin=32        $ pass device, low threshold so afo stays above the pair tail
 Nref nbias nbias vss vss nmos_lvt l=42n nfin=8       $ reference diode, half of the dn source
-Caf afo vdd {100f*cscale}                            $ dominant pole of the reference loop
+Caf afo vdd {25f*cscale}                             $ dominant pole of the reference loop, small so afo slews down from vdd within 10 ns of power-up
 Cnb nbias vss {200f*cscale}                          $ holds nbias against switching kicks
 
 * trim ladder, taps at vdd*(1-x) with x = 0.0857*2.5^(code/15) for 20 ua * 2.5^(code/15);
