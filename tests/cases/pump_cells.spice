@@ -1,0 +1,2 @@
+* cells of a pump bench
+.include "pump_cp_cell.sp"

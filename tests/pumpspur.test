@@ -1,0 +1,188 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl pumpspur.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# ripple of 1 mV at fref and 2 mV at 2 fref on 0.35 V, sampled every ps
+proc ripple {periods {first 1e-3} {second 2e-3} {slope 0}} {
+    set times {}
+    set values {}
+    set steps [expr {4000 * $periods}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set angle [expr {2.0 * acos(-1.0) * $time / 4e-9}]
+        lappend times $time
+        lappend values [expr {0.35 + $first * sin($angle) + $second * cos(2.0 * $angle) + $slope * $time}]
+    }
+    return [list $times $values]
+}
+
+# harmonics
+
+test harmonics-known {1 mV at fref and 2 mV at twice fref, nothing at three times} -body {
+    lassign [ripple 1] times values
+    lassign [fenring::pumpspur::harmonics $times $values 0 4e-9 1 3] one two three
+    list [near $one 1e-3 1e-9] [near $two 2e-3 1e-9] [near $three 0 1e-9]
+} -result {1 1 1}
+
+test harmonics-whole-periods {two whole periods from a later start give the same amplitudes} -body {
+    lassign [ripple 3] times values
+    lassign [fenring::pumpspur::harmonics $times $values 3e-9 4e-9 2 2] one two
+    list [near $one 1e-3 1e-9] [near $two 2e-3 1e-9]
+} -result {1 1}
+
+test harmonics-sign {a ripple of the other sign has the same amplitude} -body {
+    lassign [ripple 1 -1e-3 -2e-3] times values
+    lassign [fenring::pumpspur::harmonics $times $values 0 4e-9 1 2] one two
+    list [near $one 1e-3 1e-9] [near $two 2e-3 1e-9]
+} -result {1 1}
+
+test harmonics-half-period {a period given twice too long moves the ripple to the second harmonic} -body {
+    lassign [ripple 2 1e-3 0] times values
+    lassign [fenring::pumpspur::harmonics $times $values 0 8e-9 1 2] one two
+    list [near $one 0 1e-9] [near $two 1e-3 1e-9]
+} -result {1 1}
+
+test harmonics-fraction {a window of a fraction of a period fails} -body {
+    lassign [ripple 2] times values
+    fenring::pumpspur::harmonics $times $values 0 4e-9 1.5 2
+} -returnCodes error -match glob -result {the window must hold a whole number of periods*}
+
+test harmonics-outside {a window past the end of the waveform fails} -body {
+    lassign [ripple 1] times values
+    fenring::pumpspur::harmonics $times $values 1e-9 4e-9 1 2
+} -returnCodes error -match glob -result {window * is not inside the waveform*}
+
+test harmonics-garbled {a garbled sample fails} -body {
+    fenring::pumpspur::harmonics {0 1e-9 2e-9 3e-9 4e-9} {0.35 0.36 0.3S 0.34 0.35} 0 4e-9 1 1
+} -returnCodes error -match glob -result {sample is not a number*}
+
+test harmonics-unequal {unequal lists fail} -body {
+    fenring::pumpspur::harmonics {0 1e-9 2e-9} {0.35 0.36} 0 1e-9 1 1
+} -returnCodes error -match glob -result {window: 3 times against 2 values*}
+
+# spur by narrowband FM
+
+test spur-known {1 mV at fref with 3.5 GHz/V is -43.10 dBc} -body {
+    near [fenring::pumpspur::spur_dbc 3.5e9 1e-3 1 250e6] [expr {20 * log10(3.5e9 * 1e-3 / 5e8)}] 1e-9
+} -result 1
+
+test spur-value {the same spur against its printed value} -body {
+    format %.3f [fenring::pumpspur::spur_dbc 3.5e9 1e-3 1 250e6]
+} -result -43.098
+
+test spur-factor-two {twice the ripple is 6.02 dB more, the second harmonic 6.02 dB less} -body {
+    set base [fenring::pumpspur::spur_dbc 3.5e9 1e-3 1 250e6]
+    list [format %.2f [expr {[fenring::pumpspur::spur_dbc 3.5e9 2e-3 1 250e6] - $base}]] \
+        [format %.2f [expr {[fenring::pumpspur::spur_dbc 3.5e9 1e-3 2 250e6] - $base}]]
+} -result {6.02 -6.02}
+
+test spur-from-ripple {the ripple of both signs gives the spur of its second harmonic} -body {
+    set spurs {}
+    foreach sign {1 -1} {
+        lassign [ripple 1 [expr {$sign * 1e-3}] [expr {$sign * 2e-3}]] times values
+        set amplitudes [fenring::pumpspur::harmonics $times $values 0 4e-9 1 3]
+        lappend spurs [format %.3f [fenring::pumpspur::ripple_spur 3.5e9 $amplitudes 250e6]]
+    }
+    set spurs
+} -result {-43.098 -43.098}
+
+test spur-zero {a ripple of zero amplitude fails} -body {
+    fenring::pumpspur::spur_dbc 3.5e9 0 1 250e6
+} -returnCodes error -match glob -result {ripple amplitude must be positive*}
+
+test spur-garbled {a garbled gain fails} -body {
+    fenring::pumpspur::spur_dbc 3.5e9x 1e-3 1 250e6
+} -returnCodes error -match glob -result {oscillator gain is not a number*}
+
+test spur-order {a harmonic order of zero fails} -body {
+    fenring::pumpspur::spur_dbc 3.5e9 1e-3 0 250e6
+} -returnCodes error -match glob -result {harmonic order must be a positive integer*}
+
+# worst picks
+
+test worst-spur-orders {the highest spur is picked first or last} -body {
+    list [fenring::measure::worst_of {-38.5 -52.0 -47.1} max] [fenring::measure::worst_of {-47.1 -52.0 -38.5} max]
+} -result {-38.5 -38.5}
+
+test worst-harmonic-orders {the worst harmonic is found at either end of the list} -body {
+    list [format %.3f [fenring::pumpspur::ripple_spur 3.5e9 {1e-3 1e-5} 250e6]] \
+        [format %.3f [fenring::pumpspur::ripple_spur 3.5e9 {1e-5 4e-3} 250e6]]
+} -result {-43.098 -37.077}
+
+test worst-magnitude-orders {the largest magnitude keeps its sign in both orders} -body {
+    list [fenring::pumpspur::worst_magnitude {-12.5 3.0 8.0}] [fenring::pumpspur::worst_magnitude {8.0 3.0 -12.5}]
+} -result {-12.5 -12.5}
+
+test worst-magnitude-garbled {a garbled value fails} -body {
+    fenring::pumpspur::worst_magnitude {1.0 abc}
+} -returnCodes error -match glob -result {value is not a number*}
+
+# phase, charge and mismatch
+
+test phase-known {a divider 10 ps late gives +10 ps} -body {
+    near [fenring::pumpspur::phase {2e-9 6e-9} {2.01e-9 6.01e-9} 4e-9] 10e-12 1e-18
+} -result 1
+
+test phase-early {a divider 10 ps early gives -10 ps} -body {
+    near [fenring::pumpspur::phase {2e-9 6e-9} {1.99e-9 5.99e-9} 4e-9] -10e-12 1e-18
+} -result 1
+
+test phase-missing {no divider edge fails} -body {
+    fenring::pumpspur::phase {2e-9} {} 4e-9
+} -returnCodes error -match glob -result {phase needs edges on both clocks*}
+
+test charge-known {36 uA for 60 ps at half height is 2.16 fC} -body {
+    near [fenring::pumpspur::integral {0 1e-9 1.01e-9 1.06e-9 1.07e-9 2e-9} {0 0 36e-6 36e-6 0 0} 0 2e-9] 2.16e-15 1e-24
+} -result 1
+
+test mismatch-known {40 uA against 36 uA is +10.53 %, the other way -10.53 %} -body {
+    list [format %.2f [fenring::pumpspur::mismatch_pct 40e-6 36e-6]] [format %.2f [fenring::pumpspur::mismatch_pct 36e-6 40e-6]]
+} -result {10.53 -10.53}
+
+test mismatch-dead {a dead side fails} -body {
+    fenring::pumpspur::mismatch_pct 36e-6 0
+} -returnCodes error -match glob -result {pump currents must be positive*}
+
+# mismatch seeds and device lists
+
+test draws-fixed {a seed gives the same draws every time, another seed other draws} -body {
+    set one [fenring::pumpspur::draws 3 {a b c} 0.02]
+    set two [fenring::pumpspur::draws 3 {a b c} 0.02]
+    set other [fenring::pumpspur::draws 4 {a b c} 0.02]
+    list [expr {$one eq $two}] [expr {$one ne $other}]
+} -result {1 1}
+
+test draws-sigma {2000 draws have a spread near 20 mV} -body {
+    set names {}
+    for {set index 0} {$index < 2000} {incr index} {
+        lappend names n$index
+    }
+    set sum 0.0
+    foreach value [dict values [fenring::pumpspur::draws 1 $names 0.02]] {
+        set sum [expr {$sum + $value * $value}]
+    }
+    near [expr {sqrt($sum / 2000)}] 0.02 0.002
+} -result 1
+
+test draws-garbled {a seed that is not a positive integer fails} -body {
+    fenring::pumpspur::draws 1.5 {a} 0.02
+} -returnCodes error -match glob -result {seed must be a positive integer*}
+
+test devices-include {devices of each cell through an include} -body {
+    list [fenring::pumpspur::devices [file join $cases pump_cells.spice] cp] \
+        [fenring::pumpspur::devices [file join $cases pump_cells.spice] pfd]
+} -result {{nsw1 nsw2} nmp1}
+
+test devices-missing {a missing netlist fails} -body {
+    fenring::pumpspur::devices [file join $cases no_such_cells.spice] cp
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
