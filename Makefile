@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test signoff pending vco drift power loop divider-char pump-char clean
+.PHONY: setup lock check test signoff pending vco drift power loop pump divider-char pump-char clean
 
 setup:
 	tools/setup
@@ -29,7 +29,7 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-vco drift power loop:
+vco drift power loop pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 divider-char:

@@ -1,0 +1,580 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/pump.tcl ?tt|ss|ff?
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl vcoband.tcl]
+source [file join $root tcl pumpspur.tcl]
+
+set fref 250e6
+set period [expr {1.0 / $fref}]
+set target 5e9
+set sigma 0.02
+set seeds {1 2 3 4 5 6 7 8 9 10}
+set orders 5
+set at_once 3
+
+# reference edges fall a quarter period in, so that every run starts with both clocks
+# in the middle of their low halves and starts and ends between pulses
+set edge [expr {$period / 4}]
+
+# runs of the nominal settle, and the first-pass window that holds the whole pulse
+set settle_periods 3
+set first_pass 1.6e-9
+
+# pump release in the kick check, mid-way between reference edges as in the loop bench
+set release 12e-9
+set kick_edge 2e-9
+set kick_lag 20e-12
+set kick_code 10
+
+# pump trim: 20 uA at code 0, 2.5^(1/15) a step, set for 36 uA at 0.7 per volt
+set trim_base 20e-6
+set trim_step [expr {pow(2.5, 1.0 / 15.0)}]
+set loop_gain_product [expr {36e-6 * 0.7}]
+
+proc report {name value {format %.4g}} {
+    puts [format "%s = $format" $name $value]
+    flush stdout
+}
+
+proc cpu_seconds {} {
+    set f [open /proc/[pid]/stat]
+    set stat [read $f]
+    close $f
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
+# decks run side by side, at most three at once; returns the logs by name
+proc run_parallel {dir jobs} {
+    global at_once
+    set pending $jobs
+    set running [dict create]
+    set logs [dict create]
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $at_once} {
+            set pending [lassign $pending name deck]
+            set sub [file join $dir $name]
+            file mkdir $sub
+            fenring::spice::write_init $sub
+            set f [open [file join $sub $name.sp] w]
+            puts -nonewline $f $deck
+            close $f
+            set pipe [open "|sh -c {cd '$sub' && ngspice -b '$name.sp' -o '$name.log' </dev/null >/dev/null 2>&1; echo \$?}" r]
+            dict set running $name $pipe
+        }
+        foreach name [dict keys $running] {
+            set pipe [dict get $running $name]
+            set status [string trim [read $pipe]]
+            if {[catch {close $pipe} message]} {
+                error "ngspice failed on $name: $message"
+            }
+            dict unset running $name
+            set log [file join $dir $name $name.log]
+            if {![file exists $log]} {
+                error "ngspice left no log for $name"
+            }
+            set f [open $log]
+            set text [read $f]
+            close $f
+            fenring::spice::check_log $text $log
+            if {$status ne "0"} {
+                error "ngspice exited with status $status on $name"
+            }
+            dict set logs $name $log
+            break
+        }
+    }
+    return $logs
+}
+
+proc trim_code {gain} {
+    global trim_base trim_step loop_gain_product
+    set current [expr {$loop_gain_product / $gain}]
+    set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
+    return [expr {max(0, min(15, $code))}]
+}
+
+# band of the calibration search at mid-window, one band a run; returns the band and
+# the ratio of neighbouring bands there
+proc find_band {corner dir} {
+    global target
+    set mid [expr {[dict get $corner vdd] / 2.0}]
+    set found [dict create]
+    set code 0
+    foreach bit {8 4 2 1 0} {
+        if {$bit} {
+            set trial [expr {$code | $bit}]
+        } elseif {$code < 15} {
+            set trial [expr {$code + 1}]
+        } else {
+            set trial [expr {$code - 1}]
+        }
+        if {![dict exists $found $trial]} {
+            set frequency [dict get [fenring::vcoband::sweep $corner $dir band$trial [list $trial] [list $mid]] $trial $mid]
+            if {$frequency eq ""} {
+                error "band $trial does not run at $mid V"
+            }
+            dict set found $trial $frequency
+        }
+        if {$bit && [dict get $found $trial] <= $target} {
+            set code $trial
+        }
+    }
+    if {![dict exists $found $code]} {
+        dict set found $code [dict get [fenring::vcoband::sweep $corner $dir band$code [list $code] [list $mid]] $code $mid]
+    }
+    set other [expr {$code < 15 ? $code + 1 : $code - 1}]
+    if {$code < 15 && abs([dict get $found $other] - $target) < abs([dict get $found $code] - $target)} {
+        incr code
+    }
+    set low [expr {min($code, $other)}]
+    set high [expr {max($code, $other)}]
+    return [list $code [expr {[dict get $found $high] / [dict get $found $low]}]]
+}
+
+# frequency, gain from +-20 mV and curvature of one band at each point
+proc band_points {corner dir name band points} {
+    set voltages {}
+    foreach point $points {
+        lappend voltages [expr {$point - 0.02}] $point [expr {$point + 0.02}]
+    }
+    set curve [fenring::vcoband::sweep $corner $dir $name [list $band] $voltages]
+    set result [dict create]
+    foreach point $points {
+        foreach voltage [list [expr {$point - 0.02}] $point [expr {$point + 0.02}]] {
+            if {[dict get $curve $band $voltage] eq ""} {
+                error "band $band does not run at $voltage V"
+            }
+        }
+        set below [dict get $curve $band [expr {$point - 0.02}]]
+        set centre [dict get $curve $band $point]
+        set above [dict get $curve $band [expr {$point + 0.02}]]
+        dict set result $point [dict create band $band frequency $centre gain [expr {($above - $below) / 0.04}] \
+            curvature [expr {($above - 2.0 * $centre + $below) / (2.0 * 0.02 * 0.02)}]]
+    }
+    return $result
+}
+
+# trim from the calibration's 2/7 to 5/7 chord of the mid band; at each point the band
+# whose curve meets the target nearest that point, predicted from the band ratio
+proc ring_gains {corner dir points} {
+    global target
+    lassign [find_band $corner $dir] band ratio
+    set vdd [dict get $corner vdd]
+    set low [expr {2.0 * $vdd / 7.0}]
+    set high [expr {5.0 * $vdd / 7.0}]
+    set chord [fenring::vcoband::sweep $corner $dir chord [list $band] [list $low $high]]
+    foreach voltage [list $low $high] {
+        if {[dict get $chord $band $voltage] eq ""} {
+            error "band $band does not run at $voltage V"
+        }
+    }
+    set gain [expr {([dict get $chord $band $high] - [dict get $chord $band $low]) / ($high - $low) / $target}]
+    set result [band_points $corner $dir gain $band $points]
+    dict set result trim [trim_code $gain]
+    dict set result band $band
+    set moved {}
+    foreach point $points {
+        set shift [expr {int(round(log($target / [dict get $result $point frequency]) / log($ratio)))}]
+        set other [expr {max(0, min(15, $band + $shift))}]
+        if {$other != $band} {
+            dict set moved $other [concat [expr {[dict exists $moved $other] ? [dict get $moved $other] : {}}] $point]
+        }
+    }
+    dict for {other moved_points} $moved {
+        set result [dict merge $result [band_points $corner $dir gain$other $other $moved_points]]
+    }
+    return $result
+}
+
+proc trim_sources {code} {
+    set text ""
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]\n"
+    }
+    return $text
+}
+
+# reference: 20 ps edges through 200 ohm into the 10 fF of the input pin
+proc reference {name delay} {
+    global period
+    return [format "v${name}src ${name}src 0 pulse(0 {vdd} %.6g 20p 20p %.6g %.6g)\nr$name ${name}src $name 200\nc$name $name 0 10f\n" \
+        $delay [expr {$period / 2 - 20e-12}] $period]
+}
+
+# detector, pump, filter and ladder on transistors, oscillator and divider in the phase
+# domain, locked at vctrl = point; the divider output is squared by two inverters.
+# x and y carry no bench capacitor, because 1 fF beside the model's 1 pF state slows
+# the oscillator by 0.1 % and moves the lock away from the point.
+proc lock_deck {corner code point info osdi {vstart ""} {vc1start ""}} {
+    global fref edge period
+    set frequency [dict get $info frequency]
+    set angle [expr {-2.0 * acos(-1.0) * $edge / $period}]
+    set text "* pump lock at $point V\n"
+    append text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {pfd cp lpf vset}]
+    append text [format ".model oscillator vcoshift f0=%.6g f1=%.6g f2=%.6g vmid=%.6g ratio=%.6g sharpness=20 rout=1e3\n" \
+        $frequency [dict get $info gain] [expr {[dict get $info curvature] / 2.0}] $point [expr {$frequency / $fref}]]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [trim_sources $code]
+    append text "vhiz hiz 0 0\nvsel_lo sel_lo 0 0\nvsel_mid sel_mid 0 0\nvsel_hi sel_hi 0 0\n"
+    append text [reference ref_clk $edge]
+    append text {xpfd ref_clk fdiv up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
+xlpf vctrl vc1 0 lpf
+xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset
+Nosc vctrl phased x y vdd 0 oscillator
+cphased phased 0 1f
+Nsq1p squared phased vdd vdd pmos_rvt l=21n nfin=1
+Nsq1n squared phased 0 0 nmos_rvt l=21n nfin=1
+csquared squared 0 {cwire}
+Nsq2p fdiv squared vdd vdd pmos_rvt l=21n nfin=2
+Nsq2n fdiv squared 0 0 nmos_rvt l=21n nfin=2
+cwup up 0 {cwire}
+cwupb upb 0 {cwire}
+cwdn dn 0 {cwire}
+cwdnb dnb 0 {cwire}
+cwvctrl vctrl 0 {cwire}
+cwvc1 vc1 0 {cwire}
+cfdiv fdiv 0 1f
+}
+    if {$vstart eq ""} {
+        set vstart $point
+        set vc1start $point
+    }
+    # the detector starts idle: its dynamic y nodes are held high for the operating point
+    append text [format ".ic v(vctrl)=%.8g v(vc1)=%.8g v(x)=%.6f v(y)=%.6f v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}\n" \
+        $vstart $vc1start [expr {cos($angle)}] [expr {sin($angle)}]]
+    append text ".options method=trap\n.control\npre_osdi $osdi\n"
+    append text "save v(vctrl) v(vc1) v(ref_clk) v(fdiv) @n.xcp.nsuo\[ids\] @n.xcp.nsdo\[ids\] @n.xcp.nsud\[ids\] @n.xcp.nsdd\[ids\]\n"
+    return $text
+}
+
+proc seed_alters {devices draws} {
+    set text ""
+    foreach {instance device} $devices {
+        append text [format "alter @n.%s.%s\[delvtrand\]=%.6g\n" $instance $device [dict get $draws $instance.$device]]
+    }
+    return $text
+}
+
+proc run_lines {name stop delay} {
+    return [format "alter @nosc\[delay\]=%.6g\ntran 3p %.6g 0 3p\nwrdata %s.txt v(vctrl) v(vc1) v(ref_clk) v(fdiv) @n.xcp.nsuo\[ids\] @n.xcp.nsdo\[ids\] @n.xcp.nsud\[ids\] @n.xcp.nsdd\[ids\]\n" \
+        $delay $stop $name]
+}
+
+# one run's waveforms: net charge into the filter over start to stop, and with whole
+# periods the phase, charges, currents and ripple
+proc examine {corner dir name start stop} {
+    global period orders
+    set vdd [dict get $corner vdd]
+    set cscale [dict get $corner cscale]
+    lassign [fenring::measure::read_wrdata [file join $dir $name.txt] 8] times vctrl vc1 ref fdiv up dn up_dump dn_dump
+    set charge {}
+    foreach time [list $start $stop] {
+        lappend charge [expr {$cscale * (1e-12 * [fenring::pumpspur::sample $times $vctrl $time]
+                                         + 30e-12 * [fenring::pumpspur::sample $times $vc1 $time])}]
+    }
+    set result [dict create net [expr {[lindex $charge 1] - [lindex $charge 0]}]]
+    set ref_edges {}
+    foreach time [fenring::measure::edges $times $ref [expr {$vdd / 2}] rise] {
+        if {$time > $start && $time < $stop} {
+            lappend ref_edges $time
+        }
+    }
+    set div_edges [fenring::measure::edges $times $fdiv [expr {$vdd / 2}] rise]
+    dict set result phase [fenring::pumpspur::phase $ref_edges $div_edges $period]
+    set up_charge [expr {abs([fenring::pumpspur::integral $times $up $start $stop])}]
+    set dn_charge [expr {abs([fenring::pumpspur::integral $times $dn $start $stop])}]
+    dict set result up_charge $up_charge
+    dict set result dn_charge $dn_charge
+    dict set result up_current [expr {abs([fenring::pumpspur::sample $times $up_dump [expr {$start + 0.2e-9}]])}]
+    dict set result dn_current [expr {abs([fenring::pumpspur::sample $times $dn_dump [expr {$start + 0.2e-9}]])}]
+    set count [expr {int(round(($stop - $start) / $period))}]
+    if {abs($count * $period - ($stop - $start)) < 1e-15} {
+        dict set result harmonics [fenring::pumpspur::harmonics $times $vctrl $start $period $count $orders]
+        dict set result vctrl [fenring::pumpspur::sample $times $vctrl $stop]
+        dict set result vc1 [fenring::pumpspur::sample $times $vc1 $stop]
+    }
+    return $result
+}
+
+# net leakage into vctrl and vc1 with the pump in hiz and the ladder off, operating points
+proc leak_deck {corner points} {
+    set text "* pump leakage in hiz\n"
+    append text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {pfd cp vset}]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [trim_sources 15]
+    append text "vhiz hiz 0 {vdd}\nvsel_lo sel_lo 0 0\nvsel_mid sel_mid 0 0\nvsel_hi sel_hi 0 0\n"
+    append text "vref ref 0 0\nvdiv div 0 0\nvvctrl vctrl 0 0.35\nvvc1 vc1 0 0.35\n"
+    append text "xpfd ref div up upb dn dnb vdd 0 pfd\n"
+    append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
+    append text "xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset\n"
+    append text ".nodeset v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}\n.control\n"
+    set index 0
+    foreach point $points {
+        append text "alter vvctrl dc=$point\nalter vvc1 dc=$point\nop\n"
+        append text "let leak$index = i(vvctrl) + i(vvc1)\nprint leak$index\n"
+        incr index
+    }
+    append text "echo run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# release from hiz with the divider late: supply from zero, pump parked until release
+proc kick_deck {corner point} {
+    global release kick_lag kick_code kick_edge
+    set text "* pump release from hiz, divider [expr {$kick_lag * 1e12}] ps late\n"
+    append text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {pfd cp lpf}]
+    append text "vdd vdd 0 pwl(0 0 100p {vdd})\n"
+    append text [trim_sources $kick_code]
+    append text [format "vhiz hiz 0 pwl(0 {vdd} %.6g {vdd} %.6g 0)\n" $release [expr {$release + 20e-12}]]
+    append text [reference ref $kick_edge]
+    append text [reference div [expr {$kick_edge + $kick_lag}]]
+    append text "xpfd ref div up upb dn dnb vdd 0 pfd\n"
+    append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
+    append text "xlpf vctrl vc1 0 lpf\ncwvctrl vctrl 0 {cwire}\ncwvc1 vc1 0 {cwire}\n"
+    append text [format ".ic v(vctrl)=%.6g v(vc1)=%.6g\n" $point $point]
+    append text ".options method=trap\n.control\n"
+    append text [format "tran 3p %.6g 0 3p uic\n" [expr {$release + 2.5 * [set ::period]}]]
+    append text "wrdata kick.txt v(vctrl) v(vc1)\necho run_complete\n.endc\n.end\n"
+    return $text
+}
+
+proc main {argv} {
+    global root period fref edge sigma seeds settle_periods first_pass release orders
+    set corner [fenring::spice::corner [lindex $argv 0]]
+    set dir [fenring::vcoband::run_dir pump $corner]
+    set vdd [dict get $corner vdd]
+    set points [list 0.15 [format %.4f [expr {$vdd / 2.0}]] 0.55]
+
+    set osdi [file join $dir vcoshift.osdi]
+    file delete $osdi
+    if {[catch {exec openvaf [file join $root model vcoshift.va] -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        error "openvaf did not build the phase-domain oscillator: $message"
+    }
+
+    # devices of the detector and pump, for the mismatch seeds
+    if {[fenring::spice::under_signoff]} {
+        set sources [list $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_NETLIST)]
+    } else {
+        set sources [list [file join $root ip pfd.sp] [file join $root ip cp.sp]]
+    }
+    set devices {}
+    foreach instance {xpfd xcp} cell {pfd cp} source $sources {
+        set found [fenring::pumpspur::devices $source $cell]
+        if {![llength $found]} {
+            error "no devices of $cell in $source"
+        }
+        foreach device $found {
+            lappend devices $instance $device
+        }
+    }
+    set names {}
+    foreach {instance device} $devices {
+        lappend names $instance.$device
+    }
+
+    # ring gain and calibrated trim at this corner
+    set gains [ring_gains $corner $dir $points]
+    set code [dict get $gains trim]
+    puts "calibrated band [dict get $gains band], trim $code"
+    foreach point $points {
+        set frequency [dict get $gains $point frequency]
+        if {$frequency < 4e9 || $frequency > 6e9} {
+            error [format "band %d runs at %.3f GHz at %s V, outside 4.0 to 6.0 GHz" [dict get $gains $point band] \
+                [expr {$frequency / 1e9}] $point]
+        }
+        puts [format "point %s V: band %d, %.4f GHz, gain %.4g GHz/V, ratio %.3f" $point [dict get $gains $point band] \
+            [expr {$frequency / 1e9}] [expr {[dict get $gains $point gain] / 1e9}] [expr {$frequency / $fref}]]
+    }
+
+    # leakage and the release check run beside the first passes
+    set jobs [list leak [leak_deck $corner $points] kick [kick_deck $corner [lindex $points 1]]]
+    foreach point $points {
+        set deck [lock_deck $corner $code $point [dict get $gains $point] $osdi]
+        append deck [run_lines nominal $first_pass 0]
+        append deck "echo run_complete\n.endc\n.end\n"
+        lappend jobs first$point $deck
+    }
+    set logs [run_parallel $dir $jobs]
+
+    set leaks {}
+    set found [fenring::spice::values [dict get $logs leak] {leak0 leak1 leak2}]
+    foreach index {0 1 2} point $points {
+        set leak [dict get $found leak$index]
+        report leak_na_v$point [expr {$leak * 1e9}]
+        lappend leaks [expr {$leak * 1e9}]
+    }
+    set worst_leak 0.0
+    foreach leak $leaks {
+        if {abs($leak) > abs($worst_leak)} {
+            set worst_leak $leak
+        }
+    }
+    report leak_na $worst_leak
+
+    lassign [fenring::measure::read_wrdata [file join $dir kick kick.txt] 2] times vctrl vc1
+    set cscale [dict get $corner cscale]
+    set kick_ok 1
+    foreach cycle {0 1} {
+        set from [expr {$release + $cycle * $period}]
+        set to [expr {$from + $period}]
+        set charge {}
+        foreach time [list $from $to] {
+            lappend charge [expr {$cscale * (1e-12 * [fenring::pumpspur::sample $times $vctrl $time]
+                                             + 30e-12 * [fenring::pumpspur::sample $times $vc1 $time])}]
+        }
+        set kick [expr {[lindex $charge 1] - [lindex $charge 0]}]
+        report release_charge_fc_$cycle [expr {$kick * 1e15}]
+        if {$kick <= 0} {
+            set kick_ok 0
+        }
+    }
+    puts "release_kick_ok = $kick_ok"
+    if {!$kick_ok} {
+        error "the pump moves vctrl the wrong way after its release from hiz"
+    }
+
+    # nominal phase from the first pass: each second of reference lead adds the up
+    # current to the charge of a cycle, so the divider delay that brings it to zero follows
+    set nominal [dict create]
+    foreach point $points {
+        set first [examine $corner [file join $dir first$point] nominal 0 $first_pass]
+        dict set nominal $point [expr {-[dict get $first net] / [dict get $first up_current]}]
+    }
+
+    # nominal settle at that phase, whole periods
+    set jobs {}
+    foreach point $points {
+        set deck [lock_deck $corner $code $point [dict get $gains $point] $osdi]
+        append deck [run_lines nominal [expr {$settle_periods * $period}] [dict get $nominal $point]]
+        append deck "echo run_complete\n.endc\n.end\n"
+        lappend jobs settle$point $deck
+    }
+    run_parallel $dir $jobs
+    set states [dict create]
+    foreach point $points {
+        dict set states $point [examine $corner [file join $dir settle$point] nominal \
+            [expr {($settle_periods - 1) * $period}] [expr {$settle_periods * $period}]]
+    }
+
+    # every seed from the settled state: two short passes find the phase at which its
+    # cycle carries no net charge, by a Newton step on the up current and then a secant,
+    # and the last pass is one whole period in lock
+    set delays [dict create]
+    set charges [dict create]
+    set results [dict create]
+    foreach pass {1 2 3} {
+        set jobs {}
+        foreach point $points {
+            set state [dict get $states $point]
+            set deck [lock_deck $corner $code $point [dict get $gains $point] $osdi [dict get $state vctrl] [dict get $state vc1]]
+            foreach seed $seeds {
+                if {$pass == 1} {
+                    dict set delays $point $seed [list [dict get $nominal $point]]
+                }
+                append deck [seed_alters $devices [fenring::pumpspur::draws $seed $names $sigma]]
+                set stop [expr {$pass < 3 ? $first_pass : $period}]
+                append deck [run_lines seed$seed $stop [lindex [dict get $delays $point $seed] end]]
+            }
+            append deck "echo run_complete\n.endc\n.end\n"
+            lappend jobs pass$pass-$point $deck
+        }
+        run_parallel $dir $jobs
+        foreach point $points {
+            foreach seed $seeds {
+                set tried [dict get $delays $point $seed]
+                if {$pass == 3} {
+                    dict set results $point $seed [examine $corner [file join $dir pass3-$point] seed$seed 0 $period]
+                    continue
+                }
+                set result [examine $corner [file join $dir pass$pass-$point] seed$seed 0 $first_pass]
+                set net [dict get $result net]
+                if {$pass == 1} {
+                    set next [expr {[lindex $tried end] - $net / [dict get $result up_current]}]
+                } else {
+                    set previous [dict get $charges $point $seed]
+                    lassign [lrange $tried end-1 end] before last
+                    set next [expr {$net == $previous ? $last : $last - $net * ($last - $before) / ($net - $previous)}]
+                }
+                dict set charges $point $seed $net
+                dict set delays $point $seed [concat $tried $next]
+            }
+        }
+    }
+
+    # figures of each point: the nominal pump, then the worst seed
+    set spurs {}
+    set residuals {}
+    foreach point $points {
+        set gain [dict get $gains $point gain]
+        set state [dict get $states $point]
+        set label v$point
+        report static_phase_ps_$label [expr {[dict get $state phase] * 1e12}]
+        describe $state $label
+        report spur_dbc_nominal_$label [fenring::pumpspur::ripple_spur $gain [dict get $state harmonics] $fref] %.2f
+        set point_spurs {}
+        set phases {}
+        set mismatches {}
+        foreach seed $seeds {
+            set result [dict get $results $point $seed]
+            lappend point_spurs [fenring::pumpspur::ripple_spur $gain [dict get $result harmonics] $fref]
+            lappend phases [dict get $result phase]
+            lappend mismatches [fenring::pumpspur::mismatch_pct [dict get $result up_current] [dict get $result dn_current]]
+            lappend residuals [expr {abs([dict get $result net]) / [dict get $result up_charge]}]
+        }
+        set worst [fenring::measure::worst_of $point_spurs max]
+        set seed [lindex $seeds [lsearch -exact -real $point_spurs $worst]]
+        report spur_dbc_$label $worst %.2f
+        puts "worst seed at $point V: $seed"
+        set result [dict get $results $point $seed]
+        report static_phase_ps_${label}_seed [expr {[dict get $result phase] * 1e12}]
+        describe $result ${label}_seed
+        report static_phase_ps_${label}_seeds_worst [expr {[fenring::pumpspur::worst_magnitude $phases] * 1e12}]
+        report current_mismatch_pct_${label}_seeds_worst [fenring::pumpspur::worst_magnitude $mismatches]
+        lappend spurs $worst
+    }
+
+    # a seed whose net charge in its period is not small against its up charge was not in lock
+    set residual [fenring::measure::worst_of $residuals max]
+    report lock_residual_pct [expr {100.0 * $residual}]
+    if {$residual > 0.2} {
+        error "a seed was not in lock: its net charge is [format %.0f [expr {100.0 * $residual}]]% of its up charge"
+    }
+    report spur_dbc [fenring::measure::worst_of $spurs max] %.2f
+    report cpu_s [cpu_seconds] %.0f
+}
+
+# charges, currents and the two parts of the phase error of one run
+proc describe {result label} {
+    set up [dict get $result up_current]
+    set dn [dict get $result dn_current]
+    set up_charge [dict get $result up_charge]
+    set dn_charge [dict get $result dn_charge]
+    set up_width [expr {$up_charge / $up}]
+    set dn_width [expr {$dn_charge / $dn}]
+    report up_charge_fc_$label [expr {$up_charge * 1e15}]
+    report dn_charge_fc_$label [expr {$dn_charge * 1e15}]
+    report charge_mismatch_fc_$label [expr {($up_charge - $dn_charge) * 1e15}]
+    report up_ua_$label [expr {$up * 1e6}]
+    report dn_ua_$label [expr {$dn * 1e6}]
+    report current_mismatch_pct_$label [fenring::pumpspur::mismatch_pct $up $dn]
+    report up_width_ps_$label [expr {$up_width * 1e12}]
+    report dn_width_ps_$label [expr {$dn_width * 1e12}]
+    # a late divider lengthens the up pulse by the phase error; what is left is the pump's own skew
+    report skew_ps_$label [expr {($up_width - $dn_width - [dict get $result phase]) * 1e12}]
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "pump bench failed: $message"
+        exit 1
+    }
+}
