@@ -128,12 +128,14 @@ proc find_band {corner dir} {
         dict set found $code [dict get [fenring::vcoband::sweep $corner $dir band$code [list $code] [list $mid]] $code $mid]
     }
     set other [expr {$code < 15 ? $code + 1 : $code - 1}]
+    set ratio [expr {[dict get $found [expr {max($code, $other)}]] / [dict get $found [expr {min($code, $other)}]]}]
+    if {$ratio <= 1.0} {
+        error "band [expr {max($code, $other)}] is not faster than band [expr {min($code, $other)}] at $mid V"
+    }
     if {$code < 15 && abs([dict get $found $other] - $target) < abs([dict get $found $code] - $target)} {
         incr code
     }
-    set low [expr {min($code, $other)}]
-    set high [expr {max($code, $other)}]
-    return [list $code [expr {[dict get $found $high] / [dict get $found $low]}]]
+    return [list $code $ratio]
 }
 
 # frequency, gain from +-20 mV and curvature of one band at each point

@@ -35,21 +35,22 @@ Nrsd xr vdd nrp vss nmos_lvt l=21n nfin=3            $ half of a dn switch, alwa
 Nrdn nrp nbias vss vss nmos_lvt l=42n nfin=8         $ half of the dn source
 
 * replica amplifier, rail-to-rail in and out, drives pbias
-Nartn artn nba vss vss nmos_lvt l=42n nfin=8         $ tail, 8 ua, slews pbias down from vdd within 10 ns of power-up
+Nartn artn nba vss vss nmos_lvt l=42n nfin=2         $ tail, 2 ua
 Narna arpa xr artn vss nmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail up
 Narnb arpb vctrl artn vss nmos_slvt l=42n nfin=4     $ matches its partner
 Narp1 arpa arpa vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode, twice minimum length for gain
 Narp2 pbias arpa vdd vdd pmos_lvt l=42n nfin=2       $ output source, matches its diode
 Narp3 arpb arpb vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode
 Narp4 arna arpb vdd vdd pmos_lvt l=42n nfin=2        $ folds the n-pair current down
-Nartp artp pba vdd vdd pmos_lvt l=42n nfin=8         $ tail, 8 ua, matches the n tail
+Nartp artp pba vdd vdd pmos_lvt l=42n nfin=2         $ tail, 2 ua
 Narpa arna xr artp vdd pmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail down
 Narpb arnb vctrl artp vdd pmos_slvt l=42n nfin=4     $ matches its partner
 Narn5 arna arna vss vss nmos_lvt l=42n nfin=2        $ mirror diode
 Narn6 pbias arna vss vss nmos_lvt l=42n nfin=2       $ output sink, matches its diode
 Narn9 arnb arnb vss vss nmos_lvt l=42n nfin=2        $ mirror diode
 Narn10 arpa arnb vss vss nmos_lvt l=42n nfin=2       $ folds the p-pair current up
-Cpb pbias vdd {200f*cscale}                          $ dominant pole of the replica loop
+Cpb pbias vdd {120f*cscale}                          $ dominant pole of the replica loop, split with cpbs
+Cpbs pbias vss {80f*cscale}                          $ starts pbias at 0.6 vdd, near its settled value, so the up source is on before the release
 
 * dump buffer, unity gain
 Nadtn adtn nba vss vss nmos_lvt l=42n nfin=4         $ tail, 4 ua

@@ -71,7 +71,7 @@ Each code n gives 20 uA times 2.5^(n/15) at tt, VDD_corner/0.7 V/rscale times th
 
 ### Up/dn matching
 
-A half-size replica of one up cell and one dn cell, with its switches always on, is held at vctrl by a replica amplifier that drives the gate of both PMOS sources. The up current therefore equals the dn current at the actual vctrl, including the triode region of the PMOS source near 0.55 V at ss. The replica amplifier and the dump buffer have complementary slvt input pairs that share a folded output, so their inputs work from 0.15 to 0.55 V at 0.665 V supply and their outputs swing close to both rails. The replica loop is compensated by 200 fF on the PMOS gate, the reference loop by 100 fF on the pass-device gate.
+A half-size replica of one up cell and one dn cell, with its switches always on, is held at vctrl by a replica amplifier that drives the gate of both PMOS sources. The up current therefore equals the dn current at the actual vctrl, including the triode region of the PMOS source near 0.55 V at ss. The replica amplifier and the dump buffer have complementary slvt input pairs that share a folded output, so their inputs work from 0.15 to 0.55 V at 0.665 V supply and their outputs swing close to both rails. The replica loop is compensated by 200 fF on the PMOS gate, 120 fF of it to vdd and 80 fF to vss, so that pbias starts at 0.6 VDD with the supply, near its settled value. The reference loop is compensated by 25 fF from the pass-device gate to vdd. The bias settles within 11 ns of power-up at tt and 14 ns at ss (see cp-bias-start.md).
 
 | block | devices (nfin, length) | reason |
 |---|---|---|
