@@ -411,7 +411,7 @@ proc main {argv} {
     set found [fenring::spice::values [dict get $logs leak] {leak0 leak1 leak2}]
     foreach index {0 1 2} point $points {
         set leak [dict get $found leak$index]
-        report leak_na_v$point [expr {$leak * 1e9}]
+        report leak_na_v[string map {. p} $point] [expr {$leak * 1e9}]
         lappend leaks [expr {$leak * 1e9}]
     }
     set worst_leak 0.0
@@ -518,7 +518,7 @@ proc main {argv} {
     foreach point $points {
         set gain [dict get $gains $point gain]
         set state [dict get $states $point]
-        set label v$point
+        set label v[string map {. p} $point]
         report static_phase_ps_$label [expr {[dict get $state phase] * 1e12}]
         describe $state $label
         report spur_dbc_nominal_$label [fenring::pumpspur::ripple_spur $gain [dict get $state harmonics] $fref] %.2f

@@ -18,7 +18,7 @@ The up and dn charges are the integrals of the drain currents of the two output 
 
 | figure | meaning |
 |---|---|
-| static_phase_ps_vP | divider edge less reference edge at the detector inputs, in lock |
+| static_phase_ps_vP (P is the point, 0p15 for 0.15 V) | divider edge less reference edge at the detector inputs, in lock |
 | up_charge_fc_vP, dn_charge_fc_vP, charge_mismatch_fc_vP | charge of each output switch in one cycle, and their difference |
 | up_ua_vP, dn_ua_vP, current_mismatch_pct_vP | source and sink currents, and (up - dn) over their mean |
 | up_width_ps_vP, dn_width_ps_vP, skew_ps_vP | effective pulse widths and the timing offset |
