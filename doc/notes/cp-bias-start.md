@@ -15,6 +15,8 @@ The bias now settles within 11 ns of power-up at tt and 14 ns at ss, without rin
 
 A first repair gave the replica amplifier 8 uA tails instead of 2 uA. It settled the bias as fast, but the wider tail moved the amplifier's offset near the rail, and the up/dn mismatch at vctrl 0.55 V and ss rose from +7.5 % to +16.5 % (code 10, `tclsh benches/pump_char.tcl ss`). A 8 uA tail on the reference amplifier raised the code 0 current from 19.8 to 22.3 uA at tt. Both were undone.
 
+In the check run of `signoff sim signoff/fenring.toml loop --corner tt` (whole IP on transistors) every reference edge after the release now raises vctrl. Across each edge, from 0.1 ns before to 0.3 ns after, vctrl rises by 0.325, 0.322, 0.267 and 0.250 mV at errors of 15.5, 14.1, 12.5 and 10.9 ps, and the error falls from 15.49 to 3.10 ps in ten cycles. With doubled wiring the rises are 0.55 to 0.79 mV at errors of 25.6 to 31.6 ps. Sampled just before each edge, vctrl falls by up to 0.04 mV in the last cycles, as C2 shares its charge with C1 through R. That fall is no kick, and a check on vctrl alone must take it across the edge.
+
 The pump bench keeps this case as a check: the detector, pump and filter start from zero supply, the pump is released at 12 ns with the divider 20 ps late, and the charge of each of the next two cycles (release_charge_fc_0 and _1) must be positive, or the bench fails.
 
 Seen on a scratch deck of pfd, cp and lpf with 200 ohm sources and 20 ps edges, code 10, vctrl 0.35 V, supply from zero with `uic`, tt and ss, schematic.
