@@ -10,8 +10,15 @@ proc ::fenring::pumpspur::number {value what} {
     return $value
 }
 
-# straight-line value at time from the two samples around it
+# straight-line value at time from the two samples around it; a time within a
+# femtosecond of either end is taken as that end, for stop times built by arithmetic
 proc ::fenring::pumpspur::sample {times values time} {
+    if {abs($time - [lindex $times end]) < 1e-15} {
+        return [lindex $values end]
+    }
+    if {abs($time - [lindex $times 0]) < 1e-15} {
+        return [lindex $values 0]
+    }
     set index [lsearch -sorted -real -bisect $times $time]
     if {$index < 0 || $index >= [llength $times] - 1} {
         if {$index == [llength $times] - 1 && [lindex $times end] == $time} {
@@ -35,7 +42,7 @@ proc ::fenring::pumpspur::window {times values start stop} {
         number $time "time"
         number $value "sample"
     }
-    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
+    if {$start < [lindex $times 0] - 1e-15 || $stop > [lindex $times end] + 1e-15 || $stop <= $start} {
         error "window $start to $stop is not inside the waveform ([lindex $times 0] to [lindex $times end])"
     }
     set kept_times [list $start]

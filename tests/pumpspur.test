@@ -60,6 +60,12 @@ test harmonics-outside {a window past the end of the waveform fails} -body {
     fenring::pumpspur::harmonics $times $values 1e-9 4e-9 1 2
 } -returnCodes error -match glob -result {window * is not inside the waveform*}
 
+test harmonics-end-rounding {a stop time a rounding step past the last sample is the last sample} -body {
+    lassign [ripple 3] times values
+    lassign [fenring::pumpspur::harmonics $times $values [expr {2 * 4e-9}] 4e-9 1 1] one
+    near $one 1e-3 1e-9
+} -result 1
+
 test harmonics-garbled {a garbled sample fails} -body {
     fenring::pumpspur::harmonics {0 1e-9 2e-9 3e-9 4e-9} {0.35 0.36 0.3S 0.34 0.35} 0 4e-9 1 1
 } -returnCodes error -match glob -result {sample is not a number*}
