@@ -21,7 +21,9 @@ set edge [expr {$period / 4}]
 
 # runs of the nominal settle, and the first-pass window that holds the whole pulse
 set settle_periods 3
-set first_pass 1.6e-9
+set first_pass 1.9e-9
+set max_step 300e-12
+set max_delay 700e-12
 
 # pump release in the kick check, mid-way between reference edges as in the loop bench
 set release 12e-9
@@ -254,6 +256,14 @@ cfdiv fdiv 0 1f
     append text ".options method=trap\n.control\npre_osdi $osdi\n"
     append text "save v(vctrl) v(vc1) v(ref_clk) v(fdiv) @n.xcp.nsuo\[ids\] @n.xcp.nsdo\[ids\] @n.xcp.nsud\[ids\] @n.xcp.nsdd\[ids\]\n"
     return $text
+}
+
+# one step of the phase search, at most 300 ps, and the divider kept within 0.7 ns of
+# the reference so that the short runs hold its edge and every run starts with it low
+proc limit_delay {delay step} {
+    global max_step max_delay
+    set step [expr {max(-$max_step, min($max_step, $step))}]
+    return [expr {max(-$max_delay, min($max_delay, $delay + $step))}]
 }
 
 proc seed_alters {devices draws} {
@@ -500,14 +510,15 @@ proc main {argv} {
                 set result [examine $corner [file join $dir pass$pass-$point] seed$seed 0 $first_pass]
                 set net [dict get $result net]
                 if {$pass == 1} {
-                    set next [expr {[lindex $tried end] - $net / [dict get $result up_current]}]
+                    set slope [expr {max(1e-6, 0.5 * ([dict get $result up_current] + [dict get $result dn_current]))}]
+                    set step [expr {-$net / $slope}]
                 } else {
                     set previous [dict get $charges $point $seed]
                     lassign [lrange $tried end-1 end] before last
-                    set next [expr {$net == $previous ? $last : $last - $net * ($last - $before) / ($net - $previous)}]
+                    set step [expr {$net == $previous ? 0.0 : -$net * ($last - $before) / ($net - $previous)}]
                 }
                 dict set charges $point $seed $net
-                dict set delays $point $seed [concat $tried $next]
+                dict set delays $point $seed [concat $tried [limit_delay [lindex $tried end] $step]]
             }
         }
     }

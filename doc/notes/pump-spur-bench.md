@@ -7,7 +7,7 @@
 1. The band of the calibration search is found at mid-window for 5.0 GHz, one band a run, and the trim code follows from its gain between 2/7 and 5/7 of VDD, as the calibration sets it.
 2. At each point (vctrl 0.15 V, VDD/2 and 0.55 V) the band whose curve meets 5.0 GHz nearest that point is predicted from the ratio of neighbouring bands. Its frequency, gain and curvature come from a sweep at the point and 20 mV either side. The model runs at that frequency at the point, with the divider ratio set to the frequency over 250 MHz, so the loop locks exactly there.
 3. A short run of one reference edge from vctrl = vc1 = the point gives the net charge of one cycle, and a Newton step on the up current gives the divider delay at which the cycle carries no charge. Three whole periods at that delay give the nominal state in lock (vctrl and vc1 between pulses) and the nominal figures.
-4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, Tcl's generator). It starts from the nominal state. Two short runs find its own zero-charge delay (a Newton step, then a secant), and one whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
+4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, Tcl's generator). It starts from the nominal state. Two short runs find its own zero-charge delay, a Newton step on the mean of its up and dn currents and then a secant, each step at most 300 ps and the divider within 0.7 ns of the reference. One whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
 5. The ripple of vctrl over the whole period gives harmonics 1 to 5 by a Fourier sum, and each gives the narrowband FM sideband 20 log10(Kvco V_k / (2 k fref)). The worst over harmonics, seeds and points is `spur_dbc`.
 
 The bench also runs the leakage and the release check. The leakage is the current into vctrl and vc1 at an operating point with hiz high, the ladder off and both nodes held at each point (`leak_na`, the worst). The release check starts pfd, cp and lpf from zero supply with `uic`, releases the pump at 12 ns with the divider 20 ps late, and fails unless both following cycles put positive charge into the filter (see cp-bias-start.md).
