@@ -21,9 +21,8 @@ set edge [expr {$period / 4}]
 
 # runs of the nominal settle, and the first-pass window that holds the whole pulse
 set settle_periods 3
-set first_pass 1.9e-9
-set max_step 300e-12
-set max_delay 700e-12
+set first_pass 2.0e-9
+set max_delay 800e-12
 
 # pump release in the kick check, mid-way between reference edges as in the loop bench
 set release 12e-9
@@ -258,11 +257,10 @@ cfdiv fdiv 0 1f
     return $text
 }
 
-# one step of the phase search, at most 300 ps, and the divider kept within 0.7 ns of
+# one step of the phase search, the divider kept within 0.8 ns of
 # the reference so that the short runs hold its edge and every run starts with it low
 proc limit_delay {delay step} {
-    global max_step max_delay
-    set step [expr {max(-$max_step, min($max_step, $step))}]
+    global max_delay
     return [expr {max(-$max_delay, min($max_delay, $delay + $step))}]
 }
 

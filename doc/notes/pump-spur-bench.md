@@ -7,7 +7,7 @@
 1. The band of the calibration search is found at mid-window for 5.0 GHz, one band a run, and the trim code follows from its gain between 2/7 and 5/7 of VDD, as the calibration sets it.
 2. At each point (vctrl 0.15 V, VDD/2 and 0.55 V) the band whose curve meets 5.0 GHz nearest that point is predicted from the ratio of neighbouring bands. Its frequency, gain and curvature come from a sweep at the point and 20 mV either side. The model runs at that frequency at the point, with the divider ratio set to the frequency over 250 MHz, so the loop locks exactly there.
 3. A short run of one reference edge from vctrl = vc1 = the point gives the net charge of one cycle, and a Newton step on the up current gives the divider delay at which the cycle carries no charge. Three whole periods at that delay give the nominal state in lock (vctrl and vc1 between pulses) and the nominal figures.
-4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, Tcl's generator). It starts from the nominal state. Two short runs find its own zero-charge delay, a Newton step on the mean of its up and dn currents and then a secant, each step at most 300 ps and the divider within 0.7 ns of the reference. One whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
+4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, Tcl's generator). It starts from the nominal state. Two short runs find its own zero-charge delay, a Newton step on the mean of its up and dn currents and then a secant, with the divider kept within 0.8 ns of the reference. One whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
 5. The ripple of vctrl over the whole period gives harmonics 1 to 5 by a Fourier sum, and each gives the narrowband FM sideband 20 log10(Kvco V_k / (2 k fref)). The worst over harmonics, seeds and points is `spur_dbc`.
 
 The bench also runs the leakage and the release check. The leakage is the current into vctrl and vc1 at an operating point with hiz high, the ladder off and both nodes held at each point (`leak_na`, the worst). The release check starts pfd, cp and lpf from zero supply with `uic`, releases the pump at 12 ns with the divider 20 ps late, and fails unless both following cycles put positive charge into the filter (see cp-bias-start.md).
@@ -26,3 +26,17 @@ The up and dn charges are the integrals of the drain currents of the two output 
 | ..._vP_seed | the same figures for the worst seed |
 | static_phase_ps_vP_seeds_worst, current_mismatch_pct_vP_seeds_worst | largest magnitude over the seeds |
 | lock_residual_pct | largest net charge of a seed's period against its up charge |
+
+## Results
+
+Figures from `signoff sim signoff/fenring.toml pump --corner C` (schematic, transistors, no layout). Static phase is the divider behind the reference (positive late), mismatch is (up - dn) over their mean.
+
+| corner | point | spur, worst seed (dBc) | spur, no mismatch (dBc) | static phase, nominal (ps) | current mismatch, nominal (%) | skew, nominal (ps) | up / dn charge a cycle (fC) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 V | -69.26 | -91.10 | -1.20 | -0.73 | +1.74 | 1.117 / 1.109 |
+| tt | 0.35 V | -67.64 | -101.29 | +0.51 | +0.06 | -0.45 | 1.321 / 1.319 |
+| tt | 0.55 V | -51.71 | -84.04 | -0.29 | +1.14 | +0.26 | 1.392 / 1.377 |
+
+At tt the worst spur is -51.71 dBc (0.55 V, seed 4), the leakage into vctrl and vc1 in hiz is at most -0.48 nA (0.55 V), and the corner took 553 s of CPU with up to three runs side by side.
+
+The mismatch seeds move the pump far more than the nominal corners do. With 20 mV on every device the worst seed's currents differ by up to 124 % of their mean (tt), because the mirrors of the reference, the replica and the sources work near threshold, where 20 mV changes a current by about 1.8 times. The starved device of the PFD reset is biased near threshold too, so the coincident pulse of the worst seed at 0.55 V lasts 175 ps instead of 41 ps, and its two sides differ in delay by 132 ps (skew_ps_v0p55_seed). In lock the worst seed then sits 270 ps off the reference (tt). The spur stays 16 dB inside its limit because the pulses stay short against the 4 ns period and C2 takes the charge.
