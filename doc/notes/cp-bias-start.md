@@ -11,7 +11,7 @@ Two changes mend it, and neither moves a settled current:
 | Caf, afo to vdd | 100 fF | 25 fF | afo slews down four times faster, nbias is up by 6 ns (tt) |
 | Cpb, pbias | 200 fF to vdd | 120 fF to vdd, 80 fF to vss | pbias starts at 0.6 VDD, near its settled 0.56 to 0.61 VDD |
 
-The bias now settles within 11 ns of power-up at tt and 14 ns at ss, without ringing. A release at 10 ns with the divider 20 ps late moves vctrl up by 0.34 mV in the first cycle at tt, and a release at 12 ns moves it up at ss as well. The split of Cpb lets 40 % of a fast supply step reach the gate of the up source until the replica amplifier corrects it, and no bench of the project drives the supply with such steps yet.
+The bias now settles within 11 ns of power-up at tt and 14 ns at ss, without ringing. A release at 10 ns with the divider 20 ps late moves vctrl up by 0.34 mV in the first cycle at tt. At ss a release at 10 ns still loses 0.11 mV in the first cycle, and the pump bench's release at 12 ns puts 0.36 and 0.44 fC into the filter in the first two cycles. The split of Cpb lets 40 % of a fast supply step reach the gate of the up source until the replica amplifier corrects it, and no bench of the project drives the supply with such steps yet.
 
 A first repair gave the replica amplifier 8 uA tails instead of 2 uA. It settled the bias as fast, but the wider tail moved the amplifier's offset near the rail, and the up/dn mismatch at vctrl 0.55 V and ss rose from +7.5 % to +16.5 % (code 10, `tclsh benches/pump_char.tcl ss`). A 8 uA tail on the reference amplifier raised the code 0 current from 19.8 to 22.3 uA at tt. Both were undone.
 
