@@ -42,6 +42,6 @@ Figures from `signoff sim signoff/fenring.toml pump --corner C` (schematic, tran
 
 At tt the worst spur is -51.71 dBc (0.55 V, seed 4), the leakage into vctrl and vc1 in hiz is at most -0.48 nA (0.55 V), and the corner took 553 s of CPU with up to three runs side by side. The tt run used the first form of the phase search (a Newton step on the up current alone, with no bound on the delay), which found every seed in lock.
 
-At ss the bench fails: seed 5 at 0.15 V has an up current of about a quarter of its dn current (-136 % mismatch), and it would lock with the divider more than 0.8 ns early, outside the search. Its period then carries 175 % of its up charge, and the bench refuses the figure. The other points give -73.59 and -67.20 dBc. The leakage in hiz at ss is -7.2 nA at 0.55 V and +4.4 nA at 0.15 V, most of it through the preset ladder (see vset-off-leakage.md). The release check passed at ss (0.36 and 0.44 fC).
+At ss the bench fails: seed 5 at 0.15 V has an up current of about a quarter of its dn current (-136 % mismatch), and it would lock with the divider more than 0.8 ns early, outside the search. Its period then carries 175 % of its up charge, and the bench refuses the figure. The other points give -73.59 and -67.20 dBc. The leakage in hiz at ss is -7.2 nA at 0.55 V, about what the preset ladder alone draws out of vc1 there (pump_char, -8.3 nA), and +4.4 nA at 0.15 V. The release check passed at ss (0.36 and 0.44 fC).
 
 The mismatch seeds move the pump far more than the nominal corners do. With 20 mV on every device the worst seed's currents differ by up to 124 % of their mean (tt), because the mirrors of the reference, the replica and the sources work near threshold, where 20 mV changes a current by about 1.8 times. The starved device of the PFD reset is biased near threshold too, so the coincident pulse of the worst seed at 0.55 V lasts 175 ps instead of 41 ps, and its two sides differ in delay by 132 ps (skew_ps_v0p55_seed). In lock the worst seed then sits 270 ps off the reference (tt). The spur stays 16 dB inside its limit because the pulses stay short against the 4 ns period and C2 takes the charge.
