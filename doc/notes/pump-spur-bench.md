@@ -47,6 +47,6 @@ At tt the worst spur is -51.71 dBc (0.55 V, seed 4), the leakage into vctrl and 
 
 At ss the bench fails: seed 5 at 0.15 V has an up current of about a quarter of its dn current (-136 % mismatch), and it would lock with the divider more than 0.8 ns early, outside the search. Its period then carries 175 % of its up charge, and the bench refuses the figure. The other points give -73.59 and -67.20 dBc. The leakage in hiz at ss is -7.2 nA at 0.55 V, about what the preset ladder alone draws out of vc1 there (pump_char, -8.3 nA), and +4.4 nA at 0.15 V. The release check passed at ss (0.36 and 0.44 fC).
 
-At ff the bench fails the same way: one seed's period carries 908 % of its up charge, with current mismatches of seeds up to -168 %. The worst spur of the other seeds is -40.36 dBc at 0.55 V (seed 4), 5 dB inside the limit, the leakage in hiz is at most -0.64 nA and the release check passed (0.82 and 0.86 fC). The figures of the failing seeds at ss and ff are printed but do not count, so the spur row stays open at both corners until the phase search reaches seeds that lock more than 0.8 ns off the reference, or the pump's mirrors are made less sensitive to threshold mismatch.
+At ff the bench fails the same way: one seed's period carries 908 % of its up charge, with current mismatches of seeds up to -168 %. The worst spur over all seeds, the one out of lock included, is -40.36 dBc at 0.55 V (seed 4), 5 dB inside the limit, the leakage in hiz is at most -0.64 nA and the release check passed (0.82 and 0.86 fC). The figures of the failing seeds at ss and ff are printed but do not count, so the spur row stays open at both corners until the phase search reaches seeds that lock more than 0.8 ns off the reference, or the pump's mirrors are made less sensitive to threshold mismatch.
 
 The mismatch seeds move the pump far more than the nominal corners do. With 20 mV on every device the worst seed's currents differ by up to 124 % of their mean (tt), because the mirrors of the reference, the replica and the sources work near threshold, where 20 mV changes a current by about 1.8 times. The starved device of the PFD reset is biased near threshold too, so the coincident pulse of the worst seed at 0.55 V lasts 175 ps instead of 41 ps, and its two sides differ in delay by 132 ps (skew_ps_v0p55_seed). In lock the worst seed then sits 270 ps off the reference (tt). The spur stays 16 dB inside its limit because the pulses stay short against the 4 ns period and C2 takes the charge.
