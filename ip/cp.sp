@@ -35,21 +35,22 @@ Nrsd xr vdd nrp vss nmos_lvt l=21n nfin=3            $ half of a dn switch, alwa
 Nrdn nrp nbias vss vss nmos_lvt l=42n nfin=8         $ half of the dn source
 
 * replica amplifier, rail-to-rail in and out, drives pbias
-Nartn artn nba vss vss nmos_lvt l=42n nfin=8         $ tail, 8 ua, slews pbias down from vdd within 10 ns of power-up
+Nartn artn nba vss vss nmos_lvt l=42n nfin=2         $ tail, 2 ua
 Narna arpa xr artn vss nmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail up
 Narnb arpb vctrl artn vss nmos_slvt l=42n nfin=4     $ matches its partner
 Narp1 arpa arpa vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode, twice minimum length for gain
 Narp2 pbias arpa vdd vdd pmos_lvt l=42n nfin=2       $ output source, matches its diode
 Narp3 arpb arpb vdd vdd pmos_lvt l=42n nfin=2        $ mirror diode
 Narp4 arna arpb vdd vdd pmos_lvt l=42n nfin=2        $ folds the n-pair current down
-Nartp artp pba vdd vdd pmos_lvt l=42n nfin=8         $ tail, 8 ua, matches the n tail
+Nartp artp pba vdd vdd pmos_lvt l=42n nfin=2         $ tail, 2 ua
 Narpa arna xr artp vdd pmos_slvt l=42n nfin=4        $ low threshold so the pair works from mid-rail down
 Narpb arnb vctrl artp vdd pmos_slvt l=42n nfin=4     $ matches its partner
 Narn5 arna arna vss vss nmos_lvt l=42n nfin=2        $ mirror diode
 Narn6 pbias arna vss vss nmos_lvt l=42n nfin=2       $ output sink, matches its diode
 Narn9 arnb arnb vss vss nmos_lvt l=42n nfin=2        $ mirror diode
 Narn10 arpa arnb vss vss nmos_lvt l=42n nfin=2       $ folds the p-pair current up
-Cpb pbias vdd {200f*cscale}                          $ dominant pole of the replica loop
+Cpb pbias vdd {120f*cscale}                          $ dominant pole of the replica loop, split with cpbs
+Cpbs pbias vss {80f*cscale}                          $ starts pbias at 0.6 vdd, near its settled value, so the up source is on before the release
 
 * dump buffer, unity gain
 Nadtn adtn nba vss vss nmos_lvt l=42n nfin=4         $ tail, 4 ua
@@ -78,12 +79,12 @@ Nbp pba pba vdd vdd pmos_lvt l=42n nfin=2            $ p bias diode, matches the
 Rref vdd rr {6k*rscale}                              $ same kind as the filter resistor, so icp*r holds
 Nafa afp tap afn vss nmos_rvt l=42n nfin=2           $ regular threshold keeps the tail low for a wide output swing
 Nafb afo rr afn vss nmos_rvt l=42n nfin=2            $ matches its partner
-Naft afn nba vss vss nmos_lvt l=42n nfin=8           $ tail, 8 ua, slews afo down from vdd within 10 ns of power-up
+Naft afn nba vss vss nmos_lvt l=42n nfin=2           $ tail, 2 ua
 Nafl afp afp vdd vdd pmos_lvt l=42n nfin=2           $ mirror diode
 Nafm afo afp vdd vdd pmos_lvt l=42n nfin=2           $ output, matches its diode
 Npas nbias afo rr vdd pmos_slvt l=42n nfin=32        $ pass device, low threshold so afo stays above the pair tail
 Nref nbias nbias vss vss nmos_lvt l=42n nfin=8       $ reference diode, half of the dn source
-Caf afo vdd {100f*cscale}                            $ dominant pole of the reference loop
+Caf afo vdd {25f*cscale}                             $ dominant pole of the reference loop, small so afo slews down from vdd within 10 ns of power-up
 Cnb nbias vss {200f*cscale}                          $ holds nbias against switching kicks
 
 * trim ladder, taps at vdd*(1-x) with x = 0.0857*2.5^(code/15) for 20 ua * 2.5^(code/15);
