@@ -64,19 +64,6 @@ proc report {key value} {
     flush stdout
 }
 
-proc cpu_seconds {} {
-    set channel [open /proc/[pid]/stat]
-    set fields [regexp -all -inline {\S+} [lindex [split [read $channel] )] end]]
-    close $channel
-
-    # own and waited-for children's user and system time, in ticks of 10 ms
-    set ticks 0
-    foreach index {11 12 13 14} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {$ticks / 100.0}]
-}
-
 # results are kept, so a frequency is never simulated twice
 proc divider_at {ratio freq} {
     if {![dict exists $::results divider $ratio $freq]} {
@@ -138,7 +125,7 @@ if {$hold} {
     report hold_temp_c [dict get $corner temp]
     report hold_vdd_v [dict get $corner vdd]
     report hold_freq_hz $low
-    report cpu_seconds [cpu_seconds]
+    report cpu_seconds [fenring::spice::cpu_seconds]
     exit [expr {[llength $failed] ? 1 : 0}]
 }
 
@@ -189,4 +176,4 @@ if {$part in {all div16}} {
     report div16_power_6ghz_w [fenring::divcheck::last_power]
     report div16_cin_f [fenring::divcheck::last_input_cap]
 }
-report cpu_seconds [cpu_seconds]
+report cpu_seconds [fenring::spice::cpu_seconds]

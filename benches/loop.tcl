@@ -403,7 +403,7 @@ proc main {argv} {
     } else {
         set failures [two_runs $corner $preset $dir]
     }
-    puts [format "loop_cpu_s = %.0f" [fenring::loopbench::cpu_seconds]]
+    puts [format "loop_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
     puts [format "loop_wall_s = %.0f" [expr {([clock milliseconds] - $wall) / 1000.0}]]
     if {[llength $failures]} {
         error [join $failures "; "]

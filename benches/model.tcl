@@ -54,18 +54,6 @@ proc json_object {pairs} {
     return "{[join $items ,]}"
 }
 
-proc cpu_seconds {} {
-    set f [open /proc/self/stat]
-    set fields [split [lindex [split [read $f] )] 1]]
-    close $f
-    # utime, stime and the times of waited-for children, in ticks of 10 ms
-    set ticks 0
-    foreach index {12 13 14 15} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {$ticks / 100.0}]
-}
-
 proc main {argv} {
     global root fref ratios jitter_ratio python workers transfer_offsets
     if {[lindex $argv 1] eq "-workers"} {
@@ -253,7 +241,7 @@ proc main {argv} {
     puts $f $data
     close $f
 
-    puts [format "model_cpu_s = %.0f" [cpu_seconds]]
+    puts [format "model_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
     set status [catch {exec $python [file join $root model budget.py] report $path 2>@1} output]
     puts $output
     if {$status} {

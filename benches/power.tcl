@@ -53,7 +53,7 @@ proc power_main {} {
         error [format "the output ran at %.4f GHz, not 6.0 GHz, while the power was averaged" [expr {$frequency / 1e9}]]
     }
     puts [format "power_mw = %.4f" [expr {-[dict get $values supply] * [dict get $values level] * 1e3}]]
-    puts [format "power_cpu_s = %.0f" [fenring::loopbench::cpu_seconds]]
+    puts [format "power_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
 }
 
 if {[catch power_main message]} {

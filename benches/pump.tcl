@@ -40,15 +40,6 @@ proc report {name value {format %.4g}} {
     flush stdout
 }
 
-proc cpu_seconds {} {
-    set f [open /proc/[pid]/stat]
-    set stat [read $f]
-    close $f
-    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # decks run side by side, at most three at once; returns the logs by name
 proc run_parallel {dir jobs} {
     global at_once
@@ -560,7 +551,7 @@ proc main {argv} {
         error "a seed was not in lock: its net charge is [format %.0f [expr {100.0 * $residual}]]% of its up charge"
     }
     report spur_dbc [fenring::measure::worst_of $spurs max] %.2f
-    report cpu_s [cpu_seconds] %.0f
+    report cpu_s [fenring::spice::cpu_seconds] %.0f
 }
 
 # charges, currents and the two parts of the phase error of one run

@@ -25,16 +25,6 @@ proc report {name value} {
     flush stdout
 }
 
-# own and finished children's cpu time, from /proc
-proc cpu_seconds {} {
-    set f [open /proc/[pid]/stat]
-    set stat [read $f]
-    close $f
-    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # leakage into vctrl with hiz high while the pfd runs
 set leaks {}
 foreach vctrl {0.15 0.35 0.55} {
@@ -169,4 +159,4 @@ set doubled [fenring::pumpcheck::measure [dict replace $corner cwire [expr {2 * 
     10 0.35 [file join $work doubled]]
 report reset_delay_doubled_wire [dict get $doubled reset]
 
-report cpu_seconds [cpu_seconds]
+report cpu_seconds [fenring::spice::cpu_seconds]

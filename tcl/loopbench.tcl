@@ -251,16 +251,6 @@ proc ::fenring::loopbench::alignment {start error} {
     return [list $ref_delay $release]
 }
 
-# own and reaped children's cpu time, from /proc
-proc ::fenring::loopbench::cpu_seconds {} {
-    set f [open /proc/[pid]/stat]
-    set stat [read $f]
-    close $f
-    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # ngspice in the background, for two runs side by side; finish waits and reads the log
 proc ::fenring::loopbench::start {dir name deck} {
     fenring::spice::write_deck $dir $name $deck

@@ -259,3 +259,13 @@ proc ::fenring::spice::values {log names} {
     }
     return $result
 }
+
+# own and reaped children's cpu time, from /proc
+proc ::fenring::spice::cpu_seconds {} {
+    set channel [open /proc/[pid]/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}

@@ -117,4 +117,11 @@ test corner-unknown {an unknown corner fails} -body {
     set message
 } -match glob -result {unknown corner*}
 
+test cpu-seconds-counts-children {the cpu time grows by a child's own time} -body {
+    set before [fenring::spice::cpu_seconds]
+    exec [info nameofexecutable] << {set end [expr {[clock milliseconds] + 300}]; while {[clock milliseconds] < $end} {}}
+    set spent [expr {[fenring::spice::cpu_seconds] - $before}]
+    expr {$spent > 0.2 && $spent < 1.5}
+} -result 1
+
 cleanupTests
