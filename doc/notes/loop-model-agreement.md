@@ -1,14 +1,52 @@
 # Model and transistors apart on the phase step at ss
 
-The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of the ten reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the start's frequency offset. At tt the largest difference was 6.1 ps at cycle 9, 12.2% of the step, and at ff 4.1 ps at cycle 9, 8.3%. At ss it was 19.7 ps at cycle 9, 39.5%, against the limit of 20% (loop bench at tt and ss, check run on transistors against the model).
+The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of the ten reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the start's frequency offset, which is taken from the divider periods of the last open-loop start.
+
+The row stays open at ss. Two attempts are recorded below, and the cause found in the second calls for a third.
+
+## Attempt 1: Kvco from the band sweep
+
+With the ring before its redesign for phase noise, the largest difference was 6.1 ps (12.2% of the step) at tt, 4.1 ps (8.3%) at ff and 19.7 ps (39.5%) at ss, all at cycle 9 (loop bench at tt, ss and ff, check run on transistors against the model). With the current ring the loop bench at ss (`tclsh benches/loop.tcl ss`) gave step_error_pct = 57.3 at cycle 9. The model ran with Kvco 3.6 GHz/V, Icp 27.46 uA, R 7.2 kohm, C1 36 pF, C2 1.2 pF, a 41 ps reset delay and a start offset of 17 kHz.
 
 | cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, transistors (ps) | 49.92 | 51.84 | 52.45 | 51.94 | 50.88 | 49.20 | 47.47 | 45.47 | 43.56 | 41.62 |
-| ss, model (ps) | 49.89 | 49.27 | 46.85 | 43.41 | 39.51 | 35.50 | 31.62 | 28.02 | 24.77 | 21.89 |
+| ss, transistors (ps) | 50.0 | 50.7 | 50.5 | 49.6 | 48.3 | 46.8 | 45.2 | 43.5 | 41.8 | 39.9 |
+| ss, model (ps) | 50.0 | 47.3 | 43.1 | 38.2 | 33.0 | 27.9 | 23.0 | 18.6 | 14.7 | 11.3 |
 
-The pump is not the cause. The charge that entered the filter in each cycle of the ss run, over the error from the pump's zero, gives 27 to 30 uA against the 29.5 uA that the model uses. The oscillator is. A fit of the output frequency of every period in the last 44 ns of the check run to vctrl, through a first-order lag, gives 2.6 GHz/V with a 0.5 ns lag at ss, where the band sweep gives 3.68 GHz/V at the lock vctrl. At tt the same fit gives 4.03 GHz/V against 4.02 GHz/V from the sweep. In the whole IP at ss the oscillator therefore turns the proportional kick of each cycle into about two thirds of the phase that the model expects, and the transistor loop closes the step more slowly. The whole IP also ran about 1% slower than the sweep at the preset vctrl at ss (its open-loop probe moved vctrl by 14 mV), against 0.3% at tt, so the sweep's testbench does not load or bias the ring as the IP does at ss.
+The pump is not the cause. The charge that entered the filter in each cycle, over the error from the pump's zero, matches the model's current. With the earlier ring, a fit of the output frequency of every period in the check run to vctrl, through a first-order lag, gave 2.6 GHz/V at ss against 3.68 GHz/V from the sweep, and 4.03 GHz/V against 4.02 GHz/V at tt. The fit suggested that the sweep's testbench does not load or bias the ring as the IP does at ss.
 
-With doubled wire loads at tt, which no row of the model holds, the difference reached 13.9 ps (27.8%) in the same way, with the whole IP 0.06% slow after its probe had moved vctrl by 2.9 mV.
+## Attempt 2: Kvco of the whole IP in open loop
 
-The row stays open. The model's Kvco must come from a measurement that sees the oscillator as the IP drives it, for example a sweep of the whole IP's open loop at two vctrl values near lock, or the ring's sweep testbench must be brought to the IP's loading.
+The whole IP was started open loop at ss, with the pump in high impedance, at 12 mV either side of the preset vctrl (band 13, trim 8, 0.2750 V, from the bench's own presets), and run for 34 ns. These are schematic figures from two whole-IP transients of the same deck that the bench's open-loop starts use.
+
+| quantity | value |
+|---|---|
+| frequency at 0.2631 V, last divider period (28 to 32 ns) | 4.91942 GHz |
+| frequency at 0.2871 V, same period | 4.99706 GHz |
+| Kvco of the whole IP, last period | 3.24 GHz/V |
+| Kvco of the whole IP, first steady period (4 to 8 ns) | 3.24 GHz/V |
+| Kvco of the sweep's cubic at 0.2750 V | 3.56 GHz/V |
+
+The static gain of the IP is 9% below the sweep's, and it is the same early and late in the start. It is not the 2.6 GHz/V of the closed-loop fit. The model with 3.24 GHz/V and the other parameters of the ss run above gives 13.9 ps at cycle 9, so step_error_pct would fall only from 57.3 to 51.9 (model only, against the transistor figures above). Even 2.6 GHz/V would leave 41.3. The bench was therefore not changed.
+
+The cause is a slow fall of the IP's frequency after its start. A 70 ns open-loop run of the whole IP at the preset vctrl gave these frequencies over divider periods (schematic, ss).
+
+| divider period starting at (ns) | 4.3 | 8.4 | 12.4 | 16.4 | 20.5 | 28.5 | 36.6 | 48.7 | 64.8 |
+|---|---|---|---|---|---|---|---|---|---|
+| frequency (GHz) | 4.96838 | 4.96304 | 4.96102 | 4.95961 | 4.95892 | 4.95797 | 4.95783 | 4.95737 | 4.95749 |
+
+The bias (the half-supply tap and vbp) settles within 5 ns. The floating nodes between the bank's off units and their switches do not. A 40 ns run with those nodes saved showed their mean voltage falling from 0.171 V at 6 ns to 0.145 V at 36 ns, still moving, as the charge of the static start leaks away (the same mechanism as in `sweep-settling.md`, here over tens of nanoseconds with 13 of 15 units off). vctrl, held by the parked pump, fell 0.35 mV over the run and accounts for about 1 MHz of the fall.
+
+The bench measures the start offset over the open-loop start's divider periods from about 4 ns to 20 ns, and it releases the pump at about 14 ns, so the ten check cycles (14 to 54 ns) run 2 to 6 MHz slower than the offset that the model is given. The divider falls further behind in every cycle than the model expects, so the transistor loop appears to close the step more slowly. With a constant offset of -5 MHz in place of 17 kHz, the model gives 9.7% with the sweep's Kvco and 2.3% with the IP's 3.24 GHz/V (model only, against the transistor figures above).
+
+| model, ss run parameters | cycle 9 (ps) | step_error_pct |
+|---|---|---|
+| 3.6 GHz/V, 17 kHz | 11.3 | 57.3 |
+| 3.24 GHz/V, 17 kHz | 13.9 | 51.9 |
+| 2.6 GHz/V, 17 kHz | 19.2 | 41.3 |
+| 3.6 GHz/V, -5 MHz | 35.0 | 9.7 |
+| 3.24 GHz/V, -5 MHz | 38.7 | 2.3 |
+
+The same drift would also lower the closed-loop fit of attempt 1, because vctrl rises over the check run while the frequency falls, and a fit of frequency to vctrl charges part of that fall to the gain.
+
+The next attempt must release the pump after the bank's floating nodes have settled, or measure the start offset over the same time as the check cycles. The Kvco of the model can then be taken from two open-loop starts of the whole IP as above.
