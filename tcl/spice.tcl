@@ -96,10 +96,24 @@ proc ::fenring::spice::write_init {dir} {
     if {![file exists $osdi]} {
         error "device model library missing: $osdi"
     }
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1"
-    puts $f "osdi $osdi"
+    set text "set num_threads=1\nosdi $osdi\n"
+    set path [file join $dir .spiceinit]
+    if {[file exists $path]} {
+        set f [open $path]
+        set old [read $f]
+        close $f
+        if {$old eq $text} {
+            return
+        }
+    }
+
+    # decks of one folder run side by side, so an ngspice that starts while the file
+    # is rewritten must never read it empty: write a twin and rename it into place
+    set twin [file join $dir .spiceinit.[pid].[clock clicks]]
+    set f [open $twin w]
+    puts -nonewline $f $text
     close $f
+    file rename -force $twin $path
 }
 
 # decks run side by side, at most this many at once

@@ -124,4 +124,23 @@ test cpu-seconds-counts-children {the cpu time grows by a child's own time} -bod
     expr {$spent > 0.2 && $spent < 1.5}
 } -result 1
 
+test write-init-keeps-file {a second write leaves the same file in place, and a changed one is replaced whole} -body {
+    set dir [tcltest::makeDirectory spiceinit]
+    fenring::spice::write_init $dir
+    set path [file join $dir .spiceinit]
+    set first [file stat $path stat]
+    set inode $stat(ino)
+    fenring::spice::write_init $dir
+    file stat $path stat
+    set kept [expr {$stat(ino) == $inode}]
+    set f [open $path w]
+    puts $f "garbled"
+    close $f
+    fenring::spice::write_init $dir
+    set f [open $path]
+    set text [read $f]
+    close $f
+    list $kept [regexp {^set num_threads=1\nosdi \S+bsimcmg.osdi\n$} $text] [llength [glob -nocomplain -directory $dir .spiceinit.*]]
+} -result {1 1 0}
+
 cleanupTests
