@@ -237,16 +237,34 @@ proc model_step {dir parameters} {
 }
 
 # check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
-# ahead as the pump is released. Returns a list of failures.
-proc check_lane {corner preset dir} {
+# ahead as the pump is released. The aligned start comes first, then a free-running start
+# at the same vctrl runs in the background past the check window while the check run and
+# the pump bench run in the foreground. The settling run is finished before the free run
+# starts, so that no more than two ngspice run at once.
+proc check_lane {corner preset dir settling} {
     global ratio check_cycles check_step ref_period
-    set vdd [dict get $corner vdd]
     lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
     lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
     set stop [expr {$release + $check_cycles * $ref_period}]
-    fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
-    set parameters [model_parameters $corner $preset $dir]
-    dict set parameters start_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
+    fenring::loopbench::finish $settling
+    set free [fenring::loopbench::start_free $corner $preset $ratio $dir check_free [expr {$stop + $ref_period}]]
+    if {[catch {
+        fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
+        set parameters [model_parameters $corner $preset $dir]
+    } message options]} {
+        fenring::loopbench::abandon $free
+        return -options $options $message
+    }
+    fenring::loopbench::finish $free
+    dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
+
+    # the model's offset is the free run's mean over the check window, because the IP's
+    # frequency still falls for tens of ns after its start (doc/notes/loop-model-agreement.md)
+    set vdd [dict get $corner vdd]
+    lassign [fenring::loopbench::waveforms [file join $dir check_free.txt]] times ref fdiv
+    lassign [fenring::loopbench::window_frequency [rising $times $fdiv $vdd] $ratio $release $stop] frequency first last
+    dict set parameters start_offset_hz [expr {$frequency - $ratio / $ref_period}]
+    dict set parameters free_window [list $release $stop $first $last]
     return [list $preset $release $parameters]
 }
 
@@ -262,7 +280,11 @@ proc judge_check {corner dir preset release parameters} {
     puts "check run: whole loop on transistors, ten reference cycles from lock, a 50 ps reference step at the release"
     puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
     puts [format "check_start_offset_pct = %.4f" \
-        [expr {100.0 * [dict get $parameters start_offset_hz] / ($ratio * [dict get $parameters fref_hz])}]]
+        [expr {100.0 * [dict get $parameters aligned_offset_hz] / ($ratio * [dict get $parameters fref_hz])}]]
+    lassign [dict get $parameters free_window] window_from window_to first last
+    puts [format "check_free_window_ns = %.3f to %.3f" [expr {$window_from * 1e9}] [expr {$window_to * 1e9}]]
+    puts [format "check_free_edges_ns = %.3f to %.3f" [expr {$first * 1e9}] [expr {$last * 1e9}]]
+    puts [format "check_free_offset_hz = %.4g" [dict get $parameters start_offset_hz]]
 
     # counts
     set kept {}
@@ -370,11 +392,10 @@ proc judge_check {corner dir preset release parameters} {
 
 proc two_runs {corner preset dir} {
     lassign [start_settling $corner $preset $dir] job release
-    if {[catch {check_lane $corner $preset $dir} check options]} {
-        fenring::loopbench::abandon $job
+    if {[catch {check_lane $corner $preset $dir $job} check options]} {
+        catch {fenring::loopbench::abandon $job}
         return -options $options $check
     }
-    fenring::loopbench::finish $job
     set failures {}
     set failure [judge_settling $corner $dir $release]
     if {$failure ne ""} {

@@ -297,3 +297,38 @@ proc ::fenring::loopbench::expand_includes {text {depth 0}} {
     }
     return $result
 }
+
+# output frequency of a free-running start over a window, from the whole divider periods
+# that lie within it
+proc ::fenring::loopbench::window_frequency {edges ratio from to} {
+    if {![string is double -strict $from] || ![string is double -strict $to] || $to <= $from} {
+        error "window_frequency: no window from '$from' to '$to'"
+    }
+    set kept {}
+    set last ""
+    foreach edge $edges {
+        if {![string is double -strict $edge]} {
+            error "window_frequency: divider edge '$edge' is not a number"
+        }
+        if {$last ne "" && $edge <= $last} {
+            error "window_frequency: divider edges out of order at $edge"
+        }
+        set last $edge
+        if {$edge >= $from && $edge <= $to} {
+            lappend kept $edge
+        }
+    }
+    if {[llength $kept] < 3} {
+        error "window_frequency: [llength $kept] divider edges from $from to $to, at least 3 needed"
+    }
+    set periods [expr {[llength $kept] - 1}]
+    set span [expr {[lindex $kept end] - [lindex $kept 0]}]
+    return [list [expr {$ratio * $periods / $span}] [lindex $kept 0] [lindex $kept end]]
+}
+
+# free-running start with the pump parked at the corrected vctrl, run past the end of the
+# check window, in the background
+proc ::fenring::loopbench::start_free {corner preset ratio dir name stop} {
+    variable probe_delay
+    return [start $dir $name [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]]
+}

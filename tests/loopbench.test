@@ -145,4 +145,51 @@ test correction-once {a start within 0.1% is kept} -setup {
     rename real_open_start fenring::loopbench::open_start
 } -result {{check_probe check_open} 0.36250}
 
+# free-running frequency over the check window
+
+proc divider_edges {start period count} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$start + $index * $period}]
+    }
+    return $edges
+}
+
+test window-known {4 ns divider periods at N = 20 give 5 GHz, from the edges inside the window} -body {
+    lassign [fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 10e-9 40e-9] frequency first last
+    list [format %.6g $frequency] [format %.3g $first] [format %.3g $last]
+} -result {5e+09 1.3e-08 3.7e-08}
+
+test window-doubled {periods of 8 ns give half the frequency} -body {
+    format %.6g [lindex [fenring::loopbench::window_frequency [divider_edges 1e-9 8e-9 12] 20 0 80e-9] 0]
+} -result 2.5e+09
+
+test window-drift {a falling frequency is averaged over the window alone} -body {
+    set edges {0}
+    set period 4.0e-9
+    for {set index 0} {$index < 14} {incr index} {
+        set period [expr {$period * 1.001}]
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    set early [lindex [fenring::loopbench::window_frequency $edges 20 0 20e-9] 0]
+    set late [lindex [fenring::loopbench::window_frequency $edges 20 30e-9 60e-9] 0]
+    expr {$late < $early}
+} -result 1
+
+test window-short {a window with fewer than two whole periods fails} -body {
+    fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 10e-9 19e-9
+} -returnCodes error -result {window_frequency: 2 divider edges from 10e-9 to 19e-9, at least 3 needed}
+
+test window-garbled {a divider edge that is not a number fails} -body {
+    fenring::loopbench::window_frequency {1e-9 5e-9 nan? 13e-9} 20 0 20e-9
+} -returnCodes error -result {window_frequency: divider edge 'nan?' is not a number}
+
+test window-order {divider edges out of order fail} -body {
+    fenring::loopbench::window_frequency {1e-9 9e-9 5e-9 13e-9} 20 0 20e-9
+} -returnCodes error -result {window_frequency: divider edges out of order at 5e-9}
+
+test window-reversed {a window that ends before it starts fails} -body {
+    fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 40e-9 10e-9
+} -returnCodes error -result {window_frequency: no window from '40e-9' to '10e-9'}
+
 cleanupTests

@@ -1,8 +1,8 @@
-# Model and transistors apart on the phase step at ss
+# Model and transistors on the phase step
 
-The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of the ten reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the start's frequency offset, which is taken from the divider periods of the last open-loop start.
+The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of the ten reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the free-running frequency offset of the whole IP over the check cycles, which a separate open-loop run of the whole IP measures (attempt 3 below).
 
-The row stays open at ss. Two attempts are recorded below, and the cause found in the second calls for a third.
+The model and the transistors differed by up to 57.3% of the step at ss with the offset of the open-loop start. The second attempt found the cause in a slow fall of the IP's frequency after its start, and the third measures the offset over the check cycles, which brings every corner within the 20% limit.
 
 ## Attempt 1: Kvco from the band sweep
 
@@ -50,3 +50,34 @@ The bench measures the start offset over the open-loop start's divider periods f
 The same drift would also lower the closed-loop fit of attempt 1, because vctrl rises over the check run while the frequency falls, and a fit of frequency to vctrl charges part of that fall to the gain.
 
 The next attempt must release the pump after the bank's floating nodes have settled, or measure the start offset over the same time as the check cycles. The Kvco of the model can then be taken from two open-loop starts of the whole IP as above.
+
+## Attempt 3: offset over the check window
+
+The loop bench now runs a free-running start of the whole IP beside the check run. It is the deck of the open-loop starts (pump parked, the corrected vctrl of the aligned start) and runs one reference period past the end of the check run. The model's start offset is the mean output frequency over the whole divider periods of that run that lie between the release and the end of the check run, less the target. The bench prints the window (check_free_window_ns), the divider edges used (check_free_edges_ns) and the offset (check_free_offset_hz). The aligned start's own offset is still printed as check_start_offset_pct. The settling run is finished before the free run starts, so that two ngspice processes run at once.
+
+Loop bench at each corner (`tclsh benches/loop.tcl tt`, `ss` and `ff`, run side by side), check run on transistors against the model, schematic:
+
+| corner | window (ns) | free offset | aligned start offset | step_error_pct | cycle |
+|---|---|---|---|---|---|
+| tt | 14.06 to 54.06 | -2.15 MHz | -0.0031% | 1.62 | 9 |
+| ss | 14.31 to 54.31 | -4.88 MHz | 0.0004% | 10.70 | 9 |
+| ff | 13.91 to 53.91 | 0.73 MHz | 0.0228% | 8.08 | 9 |
+
+| cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, transistors (ps) | 49.95 | 48.00 | 44.31 | 40.93 | 36.49 | 32.65 | 28.99 | 25.53 | 22.81 | 20.29 |
+| tt, model (ps) | 49.92 | 48.17 | 44.73 | 40.62 | 36.38 | 32.31 | 28.55 | 25.15 | 22.13 | 19.48 |
+| ss, transistors (ps) | 50.00 | 50.77 | 50.70 | 50.03 | 48.95 | 47.85 | 46.50 | 45.16 | 43.80 | 42.41 |
+| ss, model (ps) | 49.98 | 51.42 | 51.23 | 50.02 | 48.18 | 46.01 | 43.71 | 41.40 | 39.16 | 37.06 |
+| ff, transistors (ps) | 50.32 | 45.72 | 41.22 | 35.59 | 30.57 | 26.28 | 21.54 | 18.21 | 14.42 | 11.79 |
+| ff, model (ps) | 50.28 | 45.58 | 39.73 | 33.84 | 28.31 | 23.25 | 18.69 | 14.61 | 10.98 | 7.75 |
+
+The model ran with the sweep's Kvco (3.825, 3.6 and 3.668 GHz/V at tt, ss and ff), so the remaining difference at ss is close to the 9.7% that attempt 2 predicted for that gain. The other figures of the same runs:
+
+| corner | settle_ns | slips | static_phase_ps | wrong kicks | judged kicks | counts |
+|---|---|---|---|---|---|---|
+| tt | 281.83 | 0 | 6.527 | 0 | 10 | 20 in all 9 periods |
+| ss | 153.85 | 0 | 3.631 | 0 | 10 | 20 in all 9 periods |
+| ff | 265.82 | 0 | 0.329 | 0 | 10 | 20 in all 9 periods |
+
+The row passes at every corner with this bench. The free run adds about 350 s of CPU at a corner (see `loop-run-time.md`).

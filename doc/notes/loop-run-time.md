@@ -13,4 +13,14 @@ Run one after the other, the presets, the settling run and the check run took ab
 | ff | 1106 s | 697 s | loop bench at ff |
 | tt, cwire 0.3 fF | 1147 s | 700 s | loop bench at tt with doubled wire loads |
 
+The free-running start that gives the model its offset (`loop-model-agreement.md`, attempt 3) runs beside the check run once the settling run has finished, so two ngspice processes still run at once. With it, the three corners run side by side gave the figures below.
+
+| corner | CPU | wall | run |
+|---|---|---|---|
+| tt | 1589 s | 1068 s | loop bench at tt, with the free run |
+| ss | 1649 s | 999 s | loop bench at ss, with the free run |
+| ff | 1581 s | 1054 s | loop bench at ff, with the free run |
+
+The free run covers about 58 ns of the whole IP, so it adds about 350 s of CPU at a corner by the 20 ns slices above. The check lane now waits for the settling run before its check run starts, which adds the settling run's excess over the aligned start to the wall time.
+
 CPU counts the bench and every ngspice it ran. The machine's 8 cores were shared with other work at a load near 11 during these runs, and at tt and ss a second loop bench ran beside it for part of the time, so the wall times are upper bounds.
