@@ -124,10 +124,10 @@ The first closed loop was read at its landing, with an estimate of the ring's ph
      - Off-curve targets and dead points inside 0.15 to 0.55 V fail the bench with the band, temperature and target named.
      - ``needed-*`` cases of ``tests/tuning.test``; ``drift`` bench at ss and ff.
    * - 17
-     - STATIC_PHASE_CASE
+     - The static phase error was 15.1 ps at ss against 3.6 at tt and 0.2 at ff, which looked like a mismatch of the up and down currents or delays at ss.
      - medium
-     - STATIC_PHASE_FIX
-     - STATIC_PHASE_COVER
+     - The pump is not the source. In lock the nominal pump holds 0.5 to 4.8 ps at ss, about 1.5 ps from current mismatch and 3 ps from pulse-width skew at 0.55 V, and the 15.1 ps was the tail of the lock transient, whose time constant at ss is close to the filter zero (``doc/notes/pump-static-phase.md``). No pump change was made for it.
+     - The pump bench prints the static phase error, charge and current mismatch and skew at every vctrl point; the stretch row static_phase of the loop bench.
    * - 18
      - The whole signoff run took 42 to 53 minutes with half the rows built, and the fault reran the whole vco bench at three corners.
      - medium
@@ -168,3 +168,13 @@ The first closed loop was read at its landing, with an estimate of the ring's ph
      - low
      - A skip fails unless listed with its reason, the pump tests assert exact known answers, and ``tests/cases/generate.tcl`` rewrites the waveform cases.
      - ``tests/runner.test``, ``tests/pumpcheck.test``, ``tests/cases.test``.
+   * - 26
+     - The model's step response ran 57% of the 50 ps step away from the transistor loop's at ss. The whole IP's frequency keeps falling for about 35 ns after its open-loop start while the nodes behind the bank's switched-off units settle by leakage, so the start offset given to the model (averaged over 4 to 20 ns) did not hold during the check cycles (14 to 54 ns).
+     - medium
+     - A free-running start of the whole IP, run beside the check run, gives the model the mean offset over exactly the span of the check cycles (``doc/notes/loop-model-agreement.md``, attempt 3). The settling of the bank nodes itself stays open as ``sweep-settling``.
+     - ``loop.step_error_pct`` at tt, ss and ff (row model_agreement); ``window-*`` cases of ``tests/loopbench.test``.
+   * - 27
+     - The decks of one run folder start side by side, and every deck rewrote the folder's ``.spiceinit`` in place, so an ngspice that started during the rewrite read it empty and ran without the device models (seen once in the system bench at ss).
+     - medium
+     - ``.spiceinit`` is written only when it changes, through a twin file renamed into place.
+     - ``write-init-keeps-file`` in ``tests/spice.test``; the system bench at ss.
