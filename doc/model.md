@@ -72,54 +72,54 @@ Between events the filter states and the oscillator phase move exactly (matrix e
 
 ## Results
 
-These figures come from the model on the schematic block measurements, in the runs `signoff sim signoff/fenring.toml model --corner tt` (then ss, then ff) of this branch. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
+These figures come from the model on the schematic block measurements, in the model bench of one `signoff run signoff/fenring.toml` on a clean clone (`make check`). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
 
 | corner | N | band | trim | bandwidth (MHz) | peaking (dB) | trim off (dB) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 6 | 7 | 8.81 | 1.05 | 1.09 |
-| tt | 17 | 7 | 7 | 7.68 | 1.14 | 1.19 |
-| tt | 18 | 7 | 8 | 10.05 | 0.97 | 1.01 |
-| tt | 19 | 8 | 7 | 8.06 | 1.10 | 1.15 |
-| tt | 20 | 8 | 8 | 10.33 | 0.96 | 1.00 |
-| tt | 21 | 9 | 7 | 8.25 | 1.09 | 1.14 |
-| tt | 22 | 9 | 8 | 10.33 | 0.96 | 1.00 |
-| tt | 23 | 10 | 7 | 8.02 | 1.11 | 1.15 |
-| tt | 24 | 10 | 8 | 10.01 | 0.97 | 1.01 |
-| ss | 16 | 11 | 9 | 8.03 | 0.86 | 0.89 |
-| ss | 17 | 11 | 10 | 10.30 | 0.75 | 0.78 |
-| ss | 18 | 12 | 9 | 8.32 | 0.84 | 0.88 |
-| ss | 19 | 12 | 10 | 10.67 | 0.74 | 0.76 |
-| ss | 20 | 13 | 9 | 8.54 | 0.83 | 0.86 |
-| ss | 21 | 13 | 10 | 10.36 | 0.75 | 0.78 |
-| ss | 22 | 14 | 10 | 8.65 | 0.83 | 0.86 |
-| ss | 23 | 14 | 11 | 10.57 | 0.74 | 0.77 |
-| ss | 24 | 15 | 10 | 7.74 | 0.88 | 0.91 |
-| ff | 16 | 1 | 4 | 7.22 | 1.65 | 1.72 |
-| ff | 17 | 1 | 5 | 8.57 | 1.48 | 1.54 |
+| tt | 16 | 6 | 7 | 8.45 | 1.07 | 1.12 |
+| tt | 17 | 7 | 7 | 7.37 | 1.17 | 1.22 |
+| tt | 18 | 7 | 7 | 9.00 | 1.03 | 1.08 |
+| tt | 19 | 8 | 7 | 7.47 | 1.16 | 1.21 |
+| tt | 20 | 8 | 8 | 9.88 | 0.98 | 1.02 |
+| tt | 21 | 9 | 7 | 7.53 | 1.15 | 1.20 |
+| tt | 22 | 9 | 7 | 9.13 | 1.03 | 1.07 |
+| tt | 23 | 10 | 6 | 6.88 | 1.22 | 1.27 |
+| tt | 24 | 10 | 7 | 8.60 | 1.06 | 1.11 |
+| ss | 16 | 10 | 10 | 11.21 | 0.72 | 0.74 |
+| ss | 17 | 11 | 9 | 9.27 | 0.79 | 0.82 |
+| ss | 18 | 12 | 8 | 7.20 | 0.92 | 0.95 |
+| ss | 19 | 12 | 9 | 9.45 | 0.79 | 0.81 |
+| ss | 20 | 13 | 9 | 7.35 | 0.91 | 0.94 |
+| ss | 21 | 13 | 10 | 9.75 | 0.77 | 0.80 |
+| ss | 22 | 14 | 9 | 7.20 | 0.92 | 0.95 |
+| ss | 23 | 14 | 10 | 8.83 | 0.82 | 0.85 |
+| ss | 24 | 14 | 10 | 10.35 | 0.75 | 0.78 |
+| ff | 16 | 0 | 6 | 10.02 | 1.34 | 1.40 |
+| ff | 17 | 1 | 5 | 8.56 | 1.48 | 1.54 |
 | ff | 18 | 2 | 4 | 7.25 | 1.65 | 1.72 |
-| ff | 19 | 2 | 5 | 8.96 | 1.44 | 1.50 |
-| ff | 20 | 3 | 5 | 7.90 | 1.56 | 1.62 |
-| ff | 21 | 3 | 5 | 9.09 | 1.42 | 1.48 |
-| ff | 22 | 4 | 5 | 7.91 | 1.56 | 1.62 |
-| ff | 23 | 4 | 5 | 9.02 | 1.43 | 1.49 |
-| ff | 24 | 5 | 4 | 7.32 | 1.64 | 1.71 |
+| ff | 19 | 2 | 5 | 8.95 | 1.44 | 1.50 |
+| ff | 20 | 3 | 5 | 7.82 | 1.57 | 1.63 |
+| ff | 21 | 3 | 5 | 9.05 | 1.43 | 1.49 |
+| ff | 22 | 4 | 4 | 7.33 | 1.64 | 1.71 |
+| ff | 23 | 4 | 5 | 8.90 | 1.44 | 1.50 |
+| ff | 24 | 5 | 4 | 7.24 | 1.65 | 1.72 |
 
-The bandwidth swings by about 30% between neighbouring N at tt and ss. The count difference lies near a boundary of the trim table, so neighbouring N take codes one apart, and the gain at the lock vctrl differs from the gain that the counts average over the 2/7 to 5/7 swing.
+The bandwidth swings by up to 40% between neighbouring N at tt and ss. The count difference lies near a boundary of the trim table, so neighbouring N take codes one apart, and the gain at the lock vctrl differs from the gain that the counts average over the 2/7 to 5/7 swing.
 
-The jitter at ss is 4.84 ps against the row's 4 ps (model estimate from simulated sensitivities and device noise, not random jitter from a noisy run). The ring sets it (`doc/notes/jitter-ring-noise.md`).
+The jitter at ss is 1.71 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
 | source at ss, 6.0 GHz, N = 24, trim 10 | jitter (ps) |
 |---|---|
-| oscillator | 4.78 |
-| filter resistor | 0.71 |
-| pump | 0.26 |
-| dividers | 0.14 |
-| reference | 0.09 |
-| detector | 0.08 |
+| oscillator | 1.46 |
+| filter resistor | 0.81 |
+| pump | 0.30 |
+| dividers | 0.15 |
+| reference | 0.10 |
+| detector | 0.09 |
 | buffer | 0.05 |
-| total | 4.84 |
+| total | 1.71 |
 
-The same budget gives 3.52 ps at tt and 3.25 ps at ff. The oscillator at ss runs at band 15 and 0.303 V, draws 0.22 mW and reaches -72.4 dBc/Hz at 1 MHz (FoM 154.5 dB). `doc/phase_noise_ss.png` shows the sources of the ss run.
+The oscillator at ss reaches -82.2 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.2 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
 
 ![Phase noise by source at ss](phase_noise_ss.png)
 

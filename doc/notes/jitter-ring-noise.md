@@ -13,3 +13,5 @@ With the same ring, raising the pump current raises the bandwidth and lowers the
 ## Fix
 
 The ring and its bias must be redesigned for noise, as the review of the first loop asked (finding 14). The ring's contribution must fall by at least 2 dB to meet 4 ps with the present loop, and by about 6 dB to reach the plan's 2.5 ps for the ring. The bias's flicker noise into the rail is the first target: longer or wider shaping devices, or a filter between the bias and the header. This is attempt 1 of the jitter row.
+
+The ring and its bias were then resized (`doc/notes/ring-noise-redesign.md`): ring devices, bank capacitors and switches at four times, the bias at twelve times, so the mirror is 1 to 1. The model bench of a clean-clone `make check` gives 1.71 ps at ss, 1.46 ps of it from the oscillator, and the row is met.
