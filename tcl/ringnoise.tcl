@@ -274,7 +274,7 @@ proc ::fenring::ringnoise::loop_jitter {sources f0 bandwidth {zeta 0.707} {fmin 
 # phase steps from crossing times of a kicked run and of the same run without kicks.
 # Both hold a sorted list of times for each kind of crossing; kicks is a list of
 # {time charge} in time order. The delay of each crossing against its unkicked twin is
-# averaged between kicks, leaving out crossings from 2 ps before a kick to its settle
+# averaged between kicks, leaving out crossings from 4 ps before a kick to its settle
 # time after it (one time, or one a kick). Returns the step of each kick (s, positive
 # later), its phase after the reference kind's last unkicked crossing (cycles) and the
 # rms spread of the kept delays about their means (s).
@@ -327,7 +327,7 @@ proc ::fenring::ringnoise::kick_steps {kicked unkicked kicks reference settle} {
             set segment 0
             set skip 0
             foreach kick_time $times wait $settle {
-                if {$time >= $kick_time - 2e-12 && $time < $kick_time + $wait} {
+                if {$time >= $kick_time - 4e-12 && $time < $kick_time + $wait} {
                     set skip 1
                 }
                 if {$time >= $kick_time} {
@@ -440,14 +440,15 @@ proc ::fenring::ringnoise::start_push {} {
     return "istart 0 o1 pwl(0 0 2p 20u 20p 20u 22p 0)\n"
 }
 
+# each kick is a 6 ps trapezoid; 1 ps edges stalled the step control at tt in band 8
 proc ::fenring::ringnoise::pwl {name node kicks} {
     set points "0 0"
     foreach kick $kicks {
         lassign $kick time charge
-        set current [expr {$charge / 2e-12}]
+        set current [expr {$charge / 4e-12}]
         append points [format " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0" \
-            [expr {$time - 1.5e-12}] [expr {$time - 0.5e-12}] $current [expr {$time + 0.5e-12}] $current \
-            [expr {$time + 1.5e-12}]]
+            [expr {$time - 3e-12}] [expr {$time - 1e-12}] $current [expr {$time + 1e-12}] $current \
+            [expr {$time + 3e-12}]]
     }
     set text "$name 0 $node pwl("
     set words [split $points]
@@ -685,16 +686,29 @@ proc ::fenring::ringnoise::measure {corner dir band vctrl} {
             incr cycle $rail_spacing
         }
     }
-    set deck "* ring sensitivity, kicked\n[oscillator $corner $band $vctrl][start_push]"
-    set index 0
-    dict for {node list} $kicks {
-        append deck [pwl ikick$index $node $list]
-        incr index
+    # a step collapse at a kick is retried once with every kick 0.37 ps later
+    foreach shift {0 0.37e-12} {
+        if {$shift != 0} {
+            dict for {node list} $kicks {
+                dict set kicks $node [lmap kick $list {list [expr {[lindex $kick 0] + $shift}] [lindex $kick 1]}]
+            }
+        }
+        set deck "* ring sensitivity, kicked\n[oscillator $corner $band $vctrl][start_push]"
+        set index 0
+        dict for {node list} $kicks {
+            append deck [pwl ikick$index $node $list]
+            incr index
+        }
+        append deck ".options method=trap\n.control\n"
+        append deck [format "tran %.4g %.4g 0 %.4g\n" $step $stop $step]
+        append deck "wrdata kicked.txt v(o1) v(o2) v(o3)\necho run_complete\n.endc\n.end\n"
+        if {![catch {fenring::spice::run $dir kicked $deck} message]} {
+            break
+        }
+        if {$shift != 0 || ![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
     }
-    append deck ".options method=trap\n.control\n"
-    append deck [format "tran %.4g %.4g 0 %.4g\n" $step $stop $step]
-    append deck "wrdata kicked.txt v(o1) v(o2) v(o3)\necho run_complete\n.endc\n.end\n"
-    fenring::spice::run $dir kicked $deck
 
     set runs [dict create]
     lassign [read_columns [file join $dir kicked.txt] 3] kicked_times o1 o2 o3

@@ -8,9 +8,13 @@ The oscillator is built from the leaves as `ip/vco.sp` builds it, with the banks
 
 ## Sensitivity
 
-One transient without kicks runs first, then the same transient with 24 charge kicks on o1 every third cycle and 16 on the rail every fifth cycle. Each kick is a 2 ps current pulse of 2% (node) or 5% (rail) of qmax, placed at an evenly spread phase of the unkicked cycle, and the signs alternate so that the phase does not wander. The delay of every crossing of o1, o2 and o3 (both edges) against its unkicked twin is averaged between kicks, leaving out 1.5 cycles after a node kick and 3 cycles after a rail kick, and the step between those means is the kick's phase shift. qmax is the charge that the rail delivers to one node in a cycle (ring current times period over 3), and the ISF is the phase advance over the charge share. The sensitivities of o2 and o3 are those of o1 shifted by their measured lag.
+One transient without kicks runs first, then the same transient with 24 charge kicks on o1 every third cycle and 16 on the rail every fifth cycle. Each kick is a 6 ps trapezoid of current (2 ps edges) carrying 2% (node) or 5% (rail) of qmax, placed at an evenly spread phase of the unkicked cycle, and the signs alternate so that the phase does not wander. The delay of every crossing of o1, o2 and o3 (both edges) against its unkicked twin is averaged between kicks, leaving out 4 ps before a kick and 1.5 cycles after a node kick and 3 cycles after a rail kick, and the step between those means is the kick's phase shift. qmax is the charge that the rail delivers to one node in a cycle (ring current times period over 3), and the ISF is the phase advance over the charge share. The sensitivities of o2 and o3 are those of o1 shifted by their measured lag.
 
-Comparing with the unkicked run is needed because the bias settles slowly. The first ring's period still moves by 1.4% over the first 15 ns after the start and by 0.05% between 17 and 38 ns, which a fit to a constant period turned into sensitivities of alternating sign. Against the unkicked twin the delays scatter by about 3 fs rms about their means.
+Kicks with 1 ps edges stopped the kicked run once with "timestep too small" at the start of a kick (first ring, tt, band 8, 0.35 V). The edges are now 2 ps long, and a run that still stops that way is repeated once with every kick 0.37 ps later.
+
+Comparing with the unkicked run is needed because the bias settles slowly. The first ring's period still moves by 1.4% over the first 15 ns after the start and by 0.05% between 17 and 38 ns, and the redesigned ring's by 1.7% over its first 27 ns, which a fit to a constant period turned into sensitivities of alternating sign. Against the unkicked twin the delays scatter by about 3 fs rms about their means.
+
+Two checks hold the sensitivity. Kicks with 2 ps edges and with 1 ps edges gave the same figures on the redesigned ring at ss (node ISF rms 1.209 against 1.212, jitter in a 6 MHz loop 1.506 against 1.508 ps). The pushing of the first ring at tt, band 8 and 0.35 V reads 10.61 GHz/V at 4.757 GHz, against 10.4 GHz/V from three separate runs at 0.69, 0.70 and 0.71 V.
 
 ## Noise at the bias points
 
@@ -20,4 +24,4 @@ The bank switches and the buffer are left out of the sources. The switches of th
 
 ## Run time
 
-One call takes about 130 CPU seconds at ss and 6.0 GHz (four short runs for the tuning gain and pushing, the two long transients near 26 ns each, and 96 small noise analyses). `make ring-noise` adds about 70 seconds for the band search and the tuning curve.
+One call takes 123 to 130 CPU seconds at ss and 6.0 GHz, on the first ring and on the redesigned one (four short runs for the tuning gain and pushing, the two long transients near 26 ns each, and 96 small noise analyses). `make ring-noise` adds about 70 seconds for the band search and the tuning curve.
