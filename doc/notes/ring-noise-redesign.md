@@ -51,3 +51,11 @@ ISF at ss, 6.0 GHz, normalized to the charge that the rail delivers to one node 
 ## Supply pushing
 
 Pushing is not reduced. At vctrl 0.35 V and tt, a DC operating point of the scaled bias gives a replica current of 1.378 mA that moves by 4.1 mA/V with the supply (3.0 per volt of its value): 2.86 mA/V from the fully-on share, whose gate is at VDD, 1.87 mA/V from the share at VDD/2, and -0.61 mA/V from the p half of the transconductor, whose source is at VDD. The tuning pair itself carries only 35 uA there. Both shaped shares are what cancels the ring's own drift, and neither has a gate voltage that does not follow the supply, because the design holds no reference. Bringing the pushing below the tuning gain needs a supply-independent gate voltage for the shaped share, or a subtracting branch whose supply slope matches theirs while its temperature slope is rebalanced, and both change the drift shaping that the drift rows rely on. Neither fits the timebox, so the redesign keeps the first bias's pushing, now reported by the ring noise measurement beside the noise (pushing_hz_per_v).
+
+The redesigned ring at the other corners, from `::fenring::ringnoise::measure` alone (schematic, estimated), at the band that the search picks for 6.0 GHz at tt and near 5.2 GHz at ff:
+
+| corner | band, vctrl | f0 | ring and bias power | L(1 MHz) 1/f^2, 1/f^3 | jitter, 6 and 8 MHz loop | tuning gain, pushing | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 10, 0.371 V | 6.006 GHz | 2.107 mW | -85.97, -85.76 dBc/Hz | 1.29, 1.08 ps | 4.48, 13.69 GHz/V | 130 s |
+| ss | 14, 0.379 V | 5.918 GHz | 1.406 mW | -84.39, -86.28 dBc/Hz | 1.51, 1.28 ps | 4.54, 12.65 GHz/V | 111 s |
+| ff | 3, 0.400 V | 5.217 GHz | 3.389 mW | -89.81, -88.25 dBc/Hz | 0.99, 0.83 ps | 4.22, 11.19 GHz/V | 142 s |
