@@ -29,9 +29,11 @@ Rows of attempt 1, from the vco and drift benches run directly and the loop and 
 | drift at mid-window (%) | budget 3 | | 5.96 | 1.69 | 5.8 / 1.7 |
 | lock_typ (ns), slips | at most 500, 0 | 281.8, 0 | | | 217.8, 0 |
 | lock_typ_2x (ns), slips | at most 500, 0 | 289.8, 0 | | | 257.8 |
-| static_phase (ps), stretch | at most 15 | 6.78 | | | 3.55 |
+| static_phase (ps), stretch | at most 15 | 6.78 (4.94 at 2x) | | | 3.55 |
+| power (mW) | at most 20 | 2.390 at 5.998 GHz | | | 0.645 |
+| area estimate (um2) | none | 18436 | | | 17110 |
 
-The check run of the loop bench at tt counted 20 output cycles in all 9 divider periods and moved vctrl up by 1.05 mV against a divider 18 ps late. The power deck's open-loop start moved with the ring, so its preset vctrl is now 0.3709 V and its reference edge 2.744 ns.
+The check runs of the loop bench at tt counted 20 output cycles in all 9 divider periods and moved vctrl up (1.05 mV, and 0.91 mV with doubled wire loads) against a divider 17 to 18 ps late. The loop was run at tt only, so lock_corners at ss and ff was not rerun with this ring. The power deck's open-loop start moved with the ring, so its preset vctrl is now 0.3709 V and its reference edge 2.744 ns.
 
 Noise by group at ss and 6.0 GHz, L at 1 MHz (1/f^2 part, 1/f^3 part) in dBc/Hz:
 
@@ -49,3 +51,11 @@ ISF at ss, 6.0 GHz, normalized to the charge that the rail delivers to one node 
 ## Supply pushing
 
 Pushing is not reduced. At vctrl 0.35 V and tt, a DC operating point of the scaled bias gives a replica current of 1.378 mA that moves by 4.1 mA/V with the supply (3.0 per volt of its value): 2.86 mA/V from the fully-on share, whose gate is at VDD, 1.87 mA/V from the share at VDD/2, and -0.61 mA/V from the p half of the transconductor, whose source is at VDD. The tuning pair itself carries only 35 uA there. Both shaped shares are what cancels the ring's own drift, and neither has a gate voltage that does not follow the supply, because the design holds no reference. Bringing the pushing below the tuning gain needs a supply-independent gate voltage for the shaped share, or a subtracting branch whose supply slope matches theirs while its temperature slope is rebalanced, and both change the drift shaping that the drift rows rely on. Neither fits the timebox, so the redesign keeps the first bias's pushing, now reported by the ring noise measurement beside the noise (pushing_hz_per_v).
+
+The redesigned ring at the other corners, from `::fenring::ringnoise::measure` alone (schematic, estimated), at the band that the search picks for 6.0 GHz at tt and near 5.2 GHz at ff:
+
+| corner | band, vctrl | f0 | ring and bias power | L(1 MHz) 1/f^2, 1/f^3 | jitter, 6 and 8 MHz loop | tuning gain, pushing | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 10, 0.371 V | 6.006 GHz | 2.107 mW | -85.97, -85.76 dBc/Hz | 1.29, 1.08 ps | 4.48, 13.69 GHz/V | 130 s |
+| ss | 14, 0.379 V | 5.918 GHz | 1.406 mW | -84.39, -86.28 dBc/Hz | 1.51, 1.28 ps | 4.54, 12.65 GHz/V | 111 s |
+| ff | 3, 0.400 V | 5.217 GHz | 3.389 mW | -89.81, -88.25 dBc/Hz | 0.99, 0.83 ps | 4.22, 11.19 GHz/V | 142 s |
