@@ -33,7 +33,7 @@ Rows of attempt 1, from the vco and drift benches run directly and the loop and 
 | power (mW) | at most 20 | 2.390 at 5.998 GHz | | | 0.645 |
 | area estimate (um2) | none | 18436 | | | 17110 |
 
-The check runs of the loop bench at tt counted 20 output cycles in all 9 divider periods and moved vctrl up (1.05 mV, and 0.91 mV with doubled wire loads) against a divider 17 to 18 ps late. The loop was run at tt only, so lock_corners at ss and ff was not rerun with this ring. The power deck's open-loop start moved with the ring, so its preset vctrl is now 0.3709 V and its reference edge 2.744 ns.
+The check runs of the loop bench at tt counted 20 output cycles in all 9 divider periods and moved vctrl up (1.05 mV, and 0.91 mV with doubled wire loads) against a divider 17 to 18 ps late. The loop at ss and ff was first run with this ring in a clean-clone `make check`, which locked in 153.8 and 265.8 ns with no slip. The power deck's open-loop start moved with the ring, so its preset vctrl is now 0.3709 V and its reference edge 2.744 ns.
 
 Noise by group at ss and 6.0 GHz, L at 1 MHz (1/f^2 part, 1/f^3 part) in dBc/Hz:
 
