@@ -53,27 +53,7 @@ proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name 
     append text "vdd vdd 0 {vdd}\n"
     append text [fenring::loopbench::control_sources $corner $preset $hiz_release]
     append text [fenring::loopbench::reference $ref_delay]
-    append text {xpfd ref_clk fdiv up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
-xlpf vctrl vc1 0 lpf
-xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset
-Nosc vctrl phased x y vdd 0 vcodiv_fit
-cx x 0 1f
-cy y 0 1f
-cphased phased 0 1f
-Nsq1p squared phased vdd vdd pmos_rvt l=21n nfin=1
-Nsq1n squared phased 0 0 nmos_rvt l=21n nfin=1
-csquared squared 0 {cwire}
-Nsq2p fdiv squared vdd vdd pmos_rvt l=21n nfin=2
-Nsq2n fdiv squared 0 0 nmos_rvt l=21n nfin=2
-cwup up 0 {cwire}
-cwupb upb 0 {cwire}
-cwdn dn 0 {cwire}
-cwdnb dnb 0 {cwire}
-cwvctrl vctrl 0 {cwire}
-cwvc1 vc1 0 {cwire}
-cfdiv fdiv 0 1f
-}
+    append text [fenring::loopbench::phase_loop vcodiv_fit "cx x 0 1f\ncy y 0 1f\n"]
     set vctrl [dict get $preset vctrl]
     append text [format ".ic v(vctrl)=%.5f v(vc1)=%.5f v(x)=%.6f v(y)=%.6f\n" $vctrl $vctrl [expr {cos($angle)}] [expr {sin($angle)}]]
     append text ".options method=trap\n.control\n"

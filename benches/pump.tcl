@@ -6,6 +6,8 @@ source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl vcoband.tcl]
 source [file join $root tcl pumpspur.tcl]
+source [file join $root tcl tuning.tcl]
+source [file join $root tcl loopbench.tcl]
 
 set fref 250e6
 set period [expr {1.0 / $fref}]
@@ -217,25 +219,7 @@ proc lock_deck {corner code point info osdi {vstart ""} {vc1start ""}} {
     append text [trim_sources $code]
     append text "vhiz hiz 0 0\nvsel_lo sel_lo 0 0\nvsel_mid sel_mid 0 0\nvsel_hi sel_hi 0 0\n"
     append text [reference ref_clk $edge]
-    append text {xpfd ref_clk fdiv up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
-xlpf vctrl vc1 0 lpf
-xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset
-Nosc vctrl phased x y vdd 0 oscillator
-cphased phased 0 1f
-Nsq1p squared phased vdd vdd pmos_rvt l=21n nfin=1
-Nsq1n squared phased 0 0 nmos_rvt l=21n nfin=1
-csquared squared 0 {cwire}
-Nsq2p fdiv squared vdd vdd pmos_rvt l=21n nfin=2
-Nsq2n fdiv squared 0 0 nmos_rvt l=21n nfin=2
-cwup up 0 {cwire}
-cwupb upb 0 {cwire}
-cwdn dn 0 {cwire}
-cwdnb dnb 0 {cwire}
-cwvctrl vctrl 0 {cwire}
-cwvc1 vc1 0 {cwire}
-cfdiv fdiv 0 1f
-}
+    append text [fenring::loopbench::phase_loop oscillator]
     if {$vstart eq ""} {
         set vstart $point
         set vc1start $point

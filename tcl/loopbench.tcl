@@ -117,6 +117,31 @@ proc ::fenring::loopbench::reference {ref_delay} {
     return $text
 }
 
+# detector, pump, filter and ladder around a phase-domain oscillator of the given model,
+# squared by two inverters like the divider's own output stage
+proc ::fenring::loopbench::phase_loop {model {state ""}} {
+    set text {xpfd ref_clk fdiv up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp
+xlpf vctrl vc1 0 lpf
+xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset
+}
+    append text "Nosc vctrl phased x y vdd 0 $model\n" $state "cphased phased 0 1f\n"
+    append text {Nsq1p squared phased vdd vdd pmos_rvt l=21n nfin=1
+Nsq1n squared phased 0 0 nmos_rvt l=21n nfin=1
+csquared squared 0 {cwire}
+Nsq2p fdiv squared vdd vdd pmos_rvt l=21n nfin=2
+Nsq2n fdiv squared 0 0 nmos_rvt l=21n nfin=2
+cwup up 0 {cwire}
+cwupb upb 0 {cwire}
+cwdn dn 0 {cwire}
+cwdnb dnb 0 {cwire}
+cwvctrl vctrl 0 {cwire}
+cwvc1 vc1 0 {cwire}
+cfdiv fdiv 0 1f
+}
+    return $text
+}
+
 # the whole IP on transistors; measures go into the control block before the waveforms.
 # The monitor's load inverter has a supply of its own, so that i(vdd) is the IP's alone.
 proc ::fenring::loopbench::whole_deck {corner preset ratio hiz_release ref_delay stop name {measures ""}} {

@@ -192,4 +192,12 @@ test window-reversed {a window that ends before it starts fails} -body {
     fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 40e-9 10e-9
 } -returnCodes error -result {window_frequency: no window from '40e-9' to '10e-9'}
 
+test phase-loop-model-and-state {the phase-domain loop names its model and carries the state lines only when given} -body {
+    set bare [fenring::loopbench::phase_loop first]
+    set loaded [fenring::loopbench::phase_loop second "cx x 0 1f\n"]
+    list [regexp -all {Nosc vctrl phased x y vdd 0 first\ncphased} $bare] [regexp -all {\ncx } $bare] \
+        [regexp -all {Nosc vctrl phased x y vdd 0 second\ncx x 0 1f\ncphased} $loaded] \
+        [regexp -all {\n(xpfd|xcp|xlpf|xvset|Nsq1p|Nsq2n|cfdiv) } "\n$bare"]
+} -result {1 0 1 7}
+
 cleanupTests
