@@ -174,7 +174,7 @@ The first closed loop was read at its landing, with an estimate of the ring's ph
      - A free-running start of the whole IP, run beside the check run, gives the model the mean offset over exactly the span of the check cycles (``doc/notes/loop-model-agreement.md``, attempt 3). The settling of the bank nodes itself stays open as ``sweep-settling``.
      - ``loop.step_error_pct`` at tt, ss and ff (row model_agreement); ``window-*`` cases of ``tests/loopbench.test``.
    * - 27
-     - The decks of one run folder start side by side, and every deck rewrote the folder's ``.spiceinit`` in place, so an ngspice that started during the rewrite read it empty and ran without the device models (seen once in the system bench at ss).
+     - The decks of one run folder start side by side, and every deck rewrote the folder's ``.spiceinit`` in place, so an ngspice that started during the rewrite read it empty and ran without the device models (seen once in the system bench at ss, ``doc/notes/spiceinit-race.md``).
      - medium
      - ``.spiceinit`` is written only when it changes, through a twin file renamed into place.
      - ``write-init-keeps-file`` in ``tests/spice.test``; the system bench at ss.
