@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
+.PHONY: setup lock check test cases signoff pending margins vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -32,6 +32,11 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# margins of the rows held at both wire loads, from the last sign-off run
+VALUES ?= build/signoff/fenring/spec/values.csv
+margins:
+	$(TCLSH) tools/margins.tcl $(VALUES)
 
 vco drift power loop model system pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

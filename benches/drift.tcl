@@ -103,6 +103,7 @@ proc main {argv} {
     puts "drift_mid_pct = [format %.2f $drift]"
     puts "vctrl_low_v = [format %.4f [lindex $low 0]]"
     puts "vctrl_high_v = [format %.4f [lindex $high 0]]"
+    puts [format "drift_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
 }
 
 if {[catch {main $argv} message]} {

@@ -56,7 +56,12 @@ proc power_main {} {
     puts [format "power_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
 }
 
-if {[catch power_main message]} {
+# the power row is held at the typical corner, and the whole-loop runs cost 11 CPU-minutes,
+# so the other corners report the area estimate alone
+set corner_name [dict get [fenring::spice::corner] name]
+if {$corner_name ne "tt"} {
+    puts "supply runs skipped at $corner_name: the power row holds at tt"
+} elseif {[catch power_main message]} {
     puts stderr "power bench failed: $message"
     exit 1
 }

@@ -444,7 +444,8 @@ proc main {argv} {
     puts [format "lock_us = %.4f" [expr {$cold_lock * 1e6}]]
     puts "ramp_drops = $drops"
     puts [format "ramp_margin_mv = %.2f" [expr {$margin * 1e3}]]
-    puts [format "wall time %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "system_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
+    puts [format "system_wall_s = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 if {[lindex $argv 0] eq "-job"} {

@@ -47,10 +47,11 @@ proc main {argv} {
     # dividers, held at the nominal wire load only
     if {[dict get $corner cwire] > 1.5e-16 * 1.01} {
         puts "doubled wire load: divider headroom not run"
-        return
+    } else {
+        set headroom [fenring::vcoband::divider_headroom $corner $dir $ring_max]
+        puts "div_headroom_pct = [format %.2f $headroom]"
     }
-    set headroom [fenring::vcoband::divider_headroom $corner $dir $ring_max]
-    puts "div_headroom_pct = [format %.2f $headroom]"
+    puts [format "vco_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
 }
 
 if {[catch {main $argv} message]} {
