@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
 
 setup:
 	tools/setup
@@ -37,6 +37,12 @@ signoff:
 VALUES ?= build/signoff/fenring/spec/values.csv
 margins:
 	$(TCLSH) tools/margins.tcl $(VALUES)
+
+# the closed loop with every wire load doubled at the corners that no row holds it at,
+# outside CI (lock_typ_2x holds tt)
+doubled:
+	signoff sim $(CONFIG) loop --corner ss --at cwire=3e-16
+	signoff sim $(CONFIG) loop --corner ff --at cwire=3e-16
 
 vco drift power loop model system pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

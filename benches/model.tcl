@@ -14,6 +14,10 @@ set python [file join $root build venv bin python3]
 # ngspice runs at once
 set workers 2
 
+# the oscillator's noise takes four of the bench's six CPU-minutes, so it is measured
+# where the jitter row is held, and elsewhere only when -noise asks for it
+set noise_corners {ss}
+
 # the pump's transfer near zero phase error, ps, for the dead zone. Steps of 1 ps move
 # the charge by about 30 aC, near the integration noise of the run, so the steps are wider.
 set transfer_offsets {-10 -5 -2 2 5 10}
@@ -55,7 +59,9 @@ proc json_object {pairs} {
 }
 
 proc main {argv} {
-    global root fref ratios jitter_ratio python workers transfer_offsets
+    global root fref ratios jitter_ratio python workers transfer_offsets noise_corners
+    set forced_noise [expr {[lsearch -exact $argv -noise] >= 0}]
+    set argv [lsearch -all -inline -not -exact $argv -noise]
     if {[lindex $argv 1] eq "-workers"} {
         set workers [lindex $argv 2]
     }
@@ -179,14 +185,15 @@ proc main {argv} {
     set scripts {}
     set ring_library [file join $root tcl ringnoise.tcl]
     set have_ring [file exists $ring_library]
-    if {$have_ring} {
+    set noise_wanted [expr {$forced_noise || [dict get $corner name] in $noise_corners}]
+    if {$have_ring && $noise_wanted} {
         lappend scripts [job $corner "source [list $ring_library]\nfenring::ringnoise::measure \$corner [list [file join $dir ring]] $ring_band $ring_vctrl"]
     }
     lappend scripts [job $corner "fenring::pumpcheck::measure \$corner $pulse_code $lock_vctrl [list [file join $dir pulse]]"]
     lappend scripts [job $corner "fenring::pumpcheck::transfer \$corner $pulse_code $lock_vctrl [list [file join $dir transfer]] [list $transfer_offsets]"]
     lappend scripts [job $corner "list \[fenring::blocks::static_currents \$corner $lock_vctrl [list [file join $dir static]]\] \[fenring::blocks::pump_noise \$corner $ring_vctrl $noise_code [list [file join $dir noise]]\]"]
     set results [fenring::blocks::parallel $scripts $workers [file join $dir jobs_blocks]]
-    if {$have_ring} {
+    if {$have_ring && $noise_wanted} {
         set results [lassign $results ring]
     }
     lassign $results pulse charges static_noise
@@ -215,7 +222,7 @@ proc main {argv} {
         zero_charge [dict get $pulse zero]]]
     set noise_json [json_object [list frequencies [json_list [lindex $pump_noise 0]] densities [json_list [lindex $pump_noise 1]]]]
     set ring_json null
-    if {$have_ring} {
+    if {$have_ring && $noise_wanted} {
         set sources {}
         dict for {name levels} [dict get $ring sources] {
             lappend sources $name [json_object [list white_dbc [dict get $levels white_dbc] flicker_dbc [dict get $levels flicker_dbc]]]
@@ -251,6 +258,8 @@ proc main {argv} {
     # the jitter row fails on its missing figure, and the other rows stand
     if {!$have_ring} {
         puts stderr "model bench: no oscillator noise library ($ring_library), so no jitter figure"
+    } elseif {!$noise_wanted} {
+        puts "oscillator noise not measured at [dict get $corner name]: the jitter row is held at [join $noise_corners {, }]"
     }
 }
 
