@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
+.PHONY: setup lock check test cases signoff pending vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise crossings clean
 
 setup:
 	tools/setup
@@ -54,6 +54,12 @@ noise-plot:
 
 ring-noise:
 	$(TCLSH) benches/ringnoise.tcl $(CORNER)
+
+# each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
+BLOCKS ?= model pump drift vco
+CROSSINGS ?= slow_cold fast_hot_low fast_cold_low passives_slow passives_fast
+crossings: setup
+	$(TCLSH) tools/crossings.tcl -blocks "$(BLOCKS)" -crossings "$(CROSSINGS)"
 
 clean:
 	rm -rf build

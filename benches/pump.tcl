@@ -15,7 +15,9 @@ set target 5e9
 set sigma 0.02
 set seeds {1 2 3 4 5 6 7 8 9 10}
 set orders 5
-set at_once 3
+
+# decks at once, as FENRING_JOBS sets for the other benches
+set at_once $::fenring::spice::jobs
 
 # reference edges fall a quarter period in, so that every run starts with both clocks
 # in the middle of their low halves and starts and ends between pulses
@@ -42,7 +44,7 @@ proc report {name value {format %.4g}} {
     flush stdout
 }
 
-# decks run side by side, at most three at once; returns the logs by name
+# decks run side by side, at most at_once of them; returns the logs by name
 proc run_parallel {dir jobs} {
     global at_once
     set pending $jobs
