@@ -119,7 +119,19 @@ test corner-unknown {an unknown corner fails} -body {
 
 test cpu-seconds-counts-children {the cpu time grows by a child's own time} -body {
     set before [fenring::spice::cpu_seconds]
-    exec [info nameofexecutable] << {set end [expr {[clock milliseconds] + 300}]; while {[clock milliseconds] < $end} {}}
+    # the child spins until it has used 0.3 s of its own cpu, because on a loaded machine
+    # 300 ms of wall time can give it less than 0.2 s
+    exec [info nameofexecutable] << {
+        proc used {} {
+            set channel [open /proc/self/stat]
+            set stat [read $channel]
+            close $channel
+            set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
+            return [expr {[lindex $fields 11] + [lindex $fields 12]}]
+        }
+        set ticks [exec getconf CLK_TCK]
+        while {[used] < 0.3 * $ticks} {}
+    }
     set spent [expr {[fenring::spice::cpu_seconds] - $before}]
     expr {$spent > 0.2 && $spent < 1.5}
 } -result 1
