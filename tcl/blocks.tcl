@@ -157,7 +157,7 @@ proc ::fenring::blocks::static_deck {corner vctrl} {
 
 # current into vctrl is the source's branch current with its sign turned
 proc ::fenring::blocks::static_currents {corner vctrl dir} {
-    set log [fenring::spice::run $dir static [static_deck $corner $vctrl]]
+    set log [fenring::spice::run_shunted $dir static [static_deck $corner $vctrl]]
     set names {}
     for {set code 0} {$code < 16} {incr code} {
         lappend names up$code dn$code
@@ -194,7 +194,7 @@ proc ::fenring::blocks::noise_deck {corner vctrl code} {
 # frequencies and one-sided current noise (A^2/Hz) of the pump
 proc ::fenring::blocks::pump_noise {corner vctrl code dir} {
     variable sense
-    set log [fenring::spice::run $dir pump_noise [noise_deck $corner $vctrl $code]]
+    set log [fenring::spice::run_shunted $dir pump_noise [noise_deck $corner $vctrl $code]]
     set operating [dict get [fenring::spice::values $log vctrl_op] vctrl_op]
     if {abs($operating - $vctrl) > 0.02} {
         error "pump noise bias moved vctrl to $operating V from $vctrl V"

@@ -211,7 +211,7 @@ proc ::fenring::pumpcheck::measure {corner code vctrl dir {hiz 0}} {
     variable start
     variable sequence
     file mkdir $dir
-    set log [fenring::spice::run $dir pump [deck $corner $code $vctrl $hiz]]
+    set log [fenring::spice::run_shunted $dir pump [deck $corner $code $vctrl $hiz]]
     set names {}
     for {set index 1} {$index < [llength $sequence]} {incr index} {
         lappend names q$index p$index
@@ -263,7 +263,7 @@ proc ::fenring::pumpcheck::measure {corner code vctrl dir {hiz 0}} {
 proc ::fenring::pumpcheck::transfer {corner code vctrl dir offsets} {
     file mkdir $dir
     set steps [linsert $offsets 0 0]
-    set log [fenring::spice::run $dir transfer [deck $corner $code $vctrl 0 $steps 1e-12]]
+    set log [fenring::spice::run_shunted $dir transfer [deck $corner $code $vctrl 0 $steps 1e-12]]
     set names {}
     for {set index 1} {$index < [llength $steps]} {incr index} {
         lappend names q$index

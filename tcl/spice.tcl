@@ -159,6 +159,30 @@ proc ::fenring::spice::run {dir name deck} {
     return [read_log $dir $name $status $message]
 }
 
+# the deck with a shunt from every node to ground, ahead of its control block
+proc ::fenring::spice::shunted {deck resistance} {
+    set index [string first "\n.control" $deck]
+    if {$index < 0} {
+        error "deck has no control block for the shunt option"
+    }
+    return "[string range $deck 0 $index].options rshunt=$resistance\n[string range $deck [expr {$index + 1}] end]"
+}
+
+# At ss and -40 C the pump's operating point fails for want of conductance on nodes that
+# only subthreshold devices hold, so a run that stops on a time step too small runs once
+# more with 100 Gohm from every node to ground. That draws 7 pA at most, against the pump's
+# leakage of about 1 nA. The first log is kept as NAME.first.log.
+proc ::fenring::spice::run_shunted {dir name deck} {
+    if {![catch {run $dir $name $deck} log]} {
+        return $log
+    }
+    if {![string match -nocase "*timestep too small*" $log]} {
+        error $log
+    }
+    file rename -force [file join $dir $name.log] [file join $dir $name.first.log]
+    return [run $dir $name [shunted $deck 1e11]]
+}
+
 proc ::fenring::spice::finished {name channel} {
     variable done
     append done($name,output) [read $channel]

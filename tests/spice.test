@@ -155,4 +155,12 @@ test write-init-keeps-file {a second write leaves the same file in place, and a 
     list $kept [regexp {^set num_threads=1\nosdi \S+bsimcmg.osdi\n$} $text] [llength [glob -nocomplain -directory $dir .spiceinit.*]]
 } -result {1 1 0}
 
+test shunted-before-control {the shunt option goes ahead of the control block, once} -body {
+    fenring::spice::shunted "* deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n" 1e11
+} -result "* deck\nr1 a 0 1k\n.options rshunt=1e11\n.control\nop\n.endc\n.end\n"
+
+test shunted-no-control {a deck without a control block fails} -body {
+    fenring::spice::shunted "* deck\nr1 a 0 1k\n.end\n" 1e11
+} -returnCodes error -result {deck has no control block for the shunt option}
+
 cleanupTests

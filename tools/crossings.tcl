@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/crossings.tcl ?-report? ?-blocks "vco drift"? ?-crossings "slow_cold ..."?
+# usage: tclsh tools/crossings.tcl ?-report? ?-blocks "vco drift"? ?-crossings "slow_cold ..."? ?-pairs "vco:slow_cold ..."?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl crossings.tcl]
@@ -93,7 +93,7 @@ proc start {block crossing} {
 proc finish {block crossing channel} {
     global running
     set key $block,$crossing
-    dict append running $key output [read $channel]
+    dict set running $key output "[dict get $running $key output][read $channel]"
     if {![eof $channel]} {
         return
     }
@@ -164,7 +164,7 @@ proc header_check {block crossing dir} {
 # temperatures that the run's ngspice logs report, for the record
 proc log_temperatures {dir} {
     set found {}
-    foreach log [glob -nocomplain -directory $dir -types f *.log */*.log] {
+    foreach log [glob -nocomplain -directory $dir -types f *.log */*.log */*/*.log] {
         if {[file tail $log] eq "command.log"} {
             continue
         }
@@ -326,6 +326,7 @@ proc main {argv} {
             -report {set report_only 1}
             -blocks {set argv [lassign $argv chosen_blocks]}
             -crossings {set argv [lassign $argv chosen_crossings]}
+            -pairs {set argv [lassign $argv pairs]}
             default {error "unknown argument '$word'"}
         }
     }
@@ -341,7 +342,7 @@ proc main {argv} {
     }
     set limits [fenring::crossings::limits [read_text [file join $root signoff fenring.limits.toml]]]
 
-    if {!$report_only} {
+    if {!$report_only && ![info exists pairs]} {
         set pairs {}
         foreach block [dict keys $blocks] {
             if {$block ni $chosen_blocks} {
@@ -349,11 +350,19 @@ proc main {argv} {
             }
             foreach crossing [dict keys $crossings] {
                 if {$crossing in $chosen_crossings} {
-                    lappend pairs [list $block $crossing]
+                    lappend pairs $block:$crossing
                 }
             }
         }
-        run_all $pairs
+    }
+    if {!$report_only} {
+        foreach pair $pairs {
+            lassign [split $pair :] block crossing
+            if {![dict exists $blocks $block] || ![dict exists $crossings $crossing]} {
+                error "unknown block or crossing in '$pair'"
+            }
+        }
+        run_all [lmap pair $pairs {split $pair :}]
     }
 
     # every block at every crossing goes into the document, run now or before
