@@ -231,17 +231,11 @@ proc examine {block crossing limits} {
 
 # the document
 
-proc margin_text {judgement limits} {
+proc figure_text {judgement unit} {
     if {[dict get $judgement status] eq "no figure"} {
-        return "| no figure | | [dict get $limits [dict get $judgement row] unit] | no figure |"
+        return "| no figure | | no figure |"
     }
-    set unit [dict get $limits [dict get $judgement row] unit]
-    return [format "| %.4g | %+.4g | %s | %s |" [dict get $judgement value] [dict get $judgement margin] $unit [dict get $judgement status]]
-}
-
-proc time_text {record} {
-    set cpu [dict get $record cpu_s]
-    return "[expr {$cpu eq "" ? "?" : $cpu}] / [dict get $record wall_s]"
+    return [format "| %.4g %s | %+.4g | %s |" [dict get $judgement value] $unit [dict get $judgement margin] [dict get $judgement status]]
 }
 
 # the hand-written findings of the last document, kept when the tables are rewritten
@@ -277,31 +271,35 @@ proc document {results limits} {
     }
     append text "\nEvery run is given all five settings, the typical ones too, so that the rows of a bench with an `at` of their own (the doubled wire loads of the oscillator rows, the fast corner at -40 C and 0.665 V) fall on the same point and the bench runs once. The header of every run folder was read back for its temperature, supply, passives, wire load and model card, and the ngspice logs for the temperature that they report.\n\n"
     append text "## Results\n\n"
-    append text "Margins are positive where the row is met. The vco, drift and pump figures are schematic (transistors, no layout), and the model figures come from the phase-domain model fitted at that crossing to the schematic blocks. CPU time is that of signoff and every process below it, wall time is the run's own, with two benches running side by side.\n\n"
-    append text "| crossing | block | row | limit | figure | margin | unit | status | CPU / wall (s) | run folder |\n|---|---|---|---|---|---|---|---|---|---|\n"
-    set notes {}
+    append text "Margins are positive where the row is met. The vco, drift and pump figures are schematic (transistors, no layout). The model figures come from the phase-domain model fitted at that crossing to the schematic blocks.\n\n"
+    append text "| crossing | block | figures | row | limit | figure | margin | status |\n|---|---|---|---|---|---|---|---|\n"
+    set runs {}
     foreach result $results {
         set block [dict get $result block]
         set crossing [dict get $result crossing]
         if {[dict get $result state] eq "not run"} {
-            append text "| $crossing | $block | | | | | | not run | | |\n"
+            append text "| $crossing | $block | | | | | | not run |\n"
             continue
         }
-        set record [dict get $result record]
-        set dir [expr {[dict exists $result dir] ? [string range [dict get $result dir] $relative end] : ""}]
         foreach judgement [dict get $result judgements] {
-            set row [dict get $judgement row]
-            append text "| $crossing | $block | $row | [fenring::crossings::limit_text [dict get $limits $row]] [margin_text $judgement $limits] [time_text $record] | $dir |\n"
+            set row [dict get $limits [dict get $judgement row]]
+            append text "| $crossing | $block | [expr {$block eq "model" ? "model" : "schematic"}] | [dict get $judgement row] | [fenring::crossings::limit_text $row] [figure_text $judgement [dict get $row unit]]\n"
         }
+        set record [dict get $result record]
+        set dir [expr {[dict exists $result dir] ? "`[string range [dict get $result dir] $relative end]`" : ""}]
         set line ""
         if {[dict exists $result reason]} {
-            append line "stopped: [dict get $result reason]. "
+            append line "Stopped: [string map {| /} [dict get $result reason]]. "
         }
-        if {[dict exists $result wrong] && [llength [dict get $result wrong]]} {
-            append line "header differs from the crossing in [join [dict get $result wrong] {, }]. "
+        if {[dict exists $result wrong]} {
+            if {[llength [dict get $result wrong]]} {
+                append line "The header differs from the crossing in [join [dict get $result wrong] {, }]. "
+            } else {
+                append line "Header as set. "
+            }
         }
         if {[dict exists $result temperatures]} {
-            append line "logs report TEMP [join [dict get $result temperatures] {, }]. "
+            append line "Logs report TEMP [join [lmap temp [dict get $result temperatures] {format %g $temp}] {, }]. "
         }
         if {[llength [dict get $result kept]]} {
             append line "[join [lmap {name value} [dict get $result kept] {format {%s = %s} $name $value}] {, }]. "
@@ -309,9 +307,12 @@ proc document {results limits} {
         if {[dict exists $result three_ghz]} {
             append line "3 GHz divider runs: [dict get $result three_ghz]. "
         }
-        lappend notes "| $crossing | $block | [string trim $line] |"
+        set cpu [dict get $record cpu_s]
+        lappend runs "| $crossing | $block | [expr {$cpu eq "" ? "unknown" : $cpu}] | [dict get $record wall_s] | [dict get $record status] | $dir | [string trim $line] |"
     }
-    append text "\n## Run notes\n\n| crossing | block | notes |\n|---|---|---|\n[join $notes \n]\n"
+    append text "\n## Runs\n\n"
+    append text "CPU time is that of signoff and every process below it, and wall time is the run's own, with two benches side by side and each at two ngspice runs at once (the model at two workers of one). The exit status is that of `signoff sim`, which is 1 when a row is missed or a run fails. Jitter is the model's estimate from simulated sensitivities and device noise.\n\n"
+    append text "| crossing | block | CPU (s) | wall (s) | exit | run folder | notes |\n|---|---|---|---|---|---|---|\n[join $runs \n]\n"
     return $text
 }
 
