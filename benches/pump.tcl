@@ -50,9 +50,12 @@ proc run_parallel {dir jobs} {
     set pending $jobs
     set running [dict create]
     set logs [dict create]
+    set decks [dict create]
+    set retried {}
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < $at_once} {
             set pending [lassign $pending name deck]
+            dict set decks $name $deck
             set sub [file join $dir $name]
             file mkdir $sub
             fenring::spice::write_init $sub
@@ -76,7 +79,17 @@ proc run_parallel {dir jobs} {
             set f [open $log]
             set text [read $f]
             close $f
-            fenring::spice::check_log $text $log
+
+            # a lost operating point runs once more with the node shunt of fenring::spice::run_shunted
+            if {[catch {fenring::spice::check_log $text $log} message]} {
+                if {![string match -nocase "*timestep too small*" $message] || $name in $retried} {
+                    error $message
+                }
+                file rename -force $log [file join $dir $name $name.first.log]
+                lappend retried $name
+                lappend pending $name [fenring::spice::shunted [dict get $decks $name] 1e11]
+                break
+            }
             if {$status ne "0"} {
                 error "ngspice exited with status $status on $name"
             }
