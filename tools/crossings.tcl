@@ -218,9 +218,10 @@ proc examine {block crossing limits} {
         }
     }
     dict set result kept $kept
-    if {[lsearch -exact [concat {*}[lmap judgement $judgements {dict get $judgement status}]] "no figure"] >= 0
+    if {"no figure" in [lmap judgement $judgements {dict get $judgement status}]
             || [dict get $record status] != 0 && ![regexp {row \S+, } $summary]} {
-        dict set result reason [fenring::crossings::reason "$text\n[string map {"Not a sign-off." ""} $summary]" 3]
+        set source [expr {[regexp -nocase {error|failed|abort|timestep too small} $text] ? $text : $summary}]
+        dict set result reason [string map [list $::root/ ""] [fenring::crossings::reason $source 2]]
     }
     if {$block eq "vco"} {
         dict set result three_ghz [expr {[regexp {fail[s]? at 3(\.000)? GHz} $text] ? "failed" :

@@ -20,8 +20,10 @@ Margins are positive where the row is met. The vco, drift and pump figures are s
 
 | crossing | block | figures | row | limit | figure | margin | status |
 |---|---|---|---|---|---|---|---|
-| slow_cold | model | | | | | | not run |
-| slow_cold | pump | | | | | | not run |
+| slow_cold | model | model | bandwidth_low | >= 6 MHz | 5.895 MHz | -0.1051 | missed |
+| slow_cold | model | model | bandwidth_high | <= 12 MHz | 11.3 MHz | +0.7028 | met |
+| slow_cold | model | model | peaking | <= 2 dB | 1.036 dB | +0.9636 | met |
+| slow_cold | pump | schematic | spur | <= -35 dBc | no figure | | no figure |
 | slow_cold | drift | | | | | | not run |
 | slow_cold | vco | | | | | | not run |
 | fast_hot_low | model | model | bandwidth_low | >= 6 MHz | 7.998 MHz | +1.998 | met |
@@ -29,7 +31,10 @@ Margins are positive where the row is met. The vco, drift and pump figures are s
 | fast_hot_low | model | model | peaking | <= 2 dB | 1.544 dB | +0.4562 | met |
 | fast_hot_low | pump | | | | | | not run |
 | fast_hot_low | drift | | | | | | not run |
-| fast_hot_low | vco | | | | | | not run |
+| fast_hot_low | vco | schematic | range_low | <= 4.0 GHz | 2.828 GHz | +1.172 | met |
+| fast_hot_low | vco | schematic | range_high | >= 6.0 GHz | 15.51 GHz | +9.512 | met |
+| fast_hot_low | vco | schematic | band_overlap | >= 30 % | 65.43 % | +35.43 | met |
+| fast_hot_low | vco | schematic | divider_headroom | >= 10 % | 10 % | +0 | met |
 | fast_cold_low | model | model | bandwidth_low | >= 6 MHz | 5.81 MHz | -0.1899 | missed |
 | fast_cold_low | model | model | bandwidth_high | <= 12 MHz | 10.52 MHz | +1.481 | met |
 | fast_cold_low | model | model | peaking | <= 2 dB | 1.927 dB | +0.0725 | met |
@@ -55,7 +60,10 @@ CPU time is that of signoff and every process below it, and wall time is the run
 
 | crossing | block | CPU (s) | wall (s) | exit | run folder | notes |
 |---|---|---|---|---|---|---|
+| slow_cold | model | 468 | 294 | 1 | `build/crossings/slow_cold/model/spec/model/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Header as set. Logs report TEMP -40. jitter_ps = 1.8520, dead_zone_residual_pct = 10.35, model_cpu_s = 464. |
+| slow_cold | pump | 258 | 228 | 1 | `build/crossings/slow_cold/pump/spec/pump/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Stopped: pump bench failed: ngspice run failed (build/crossings/slow_cold/pump/spec/pump/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665/leak/leak.log): Error: Transient op failed, timestep too small. Header as set. Logs report TEMP -40. |
 | fast_hot_low | model | 363 | 250 | 0 | `build/crossings/fast_hot_low/model/spec/model/ff_cscale_0.8_cwire_1.5e-16_rscale_0.8_temp_125.0_vdd_0.665` | Header as set. Logs report TEMP 125. jitter_ps = 1.3796, dead_zone_residual_pct = 3.76, model_cpu_s = 359. |
+| fast_hot_low | vco | 832 | 524 | 0 | `build/crossings/fast_hot_low/vco/spec/vco/ff_cscale_0.8_cwire_1.5e-16_rscale_0.8_temp_125.0_vdd_0.665` | Header as set. Logs report TEMP 125. ring_max_ghz = 8.9553, divider_pass_ghz = 9.8508. 3 GHz divider runs: divided correctly. |
 | fast_cold_low | model | 396 | 267 | 1 | `build/crossings/fast_cold_low/model/spec/model/ff_cscale_0.8_cwire_1.5e-16_rscale_0.8_temp_-40.0_vdd_0.665` | Header as set. Logs report TEMP -40. jitter_ps = 1.4966, dead_zone_residual_pct = 6.31, model_cpu_s = 392. |
 | passives_slow | model | 372 | 252 | 0 | `build/crossings/passives_slow/model/spec/model/ss_cscale_0.8_cwire_1.5e-16_rscale_0.8_temp_125.0_vdd_0.665` | Header as set. Logs report TEMP 125. jitter_ps = 1.6457, dead_zone_residual_pct = 2.16, model_cpu_s = 368. |
 | passives_fast | model | 393 | 267 | 0 | `build/crossings/passives_fast/model/spec/model/ff_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.735` | Header as set. Logs report TEMP -40. jitter_ps = 1.2938, dead_zone_residual_pct = 8.97, model_cpu_s = 390. |

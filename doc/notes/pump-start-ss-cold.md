@@ -17,4 +17,4 @@ Tried on copies of the failing decks from the run folder (schematic, one deck at
 
 The decks of the pump in the model bench (`fenring::spice::run_shunted` for the pulse, transfer, static and noise decks) now run once more with `.options rshunt=1e11` when ngspice stops on a time step too small, and keep the first log as NAME.first.log. 100 Gohm draws at most 7 pA from a node, against the pump's hiz leakage of about 0.5 to 7 nA and its 20 to 50 uA pulses. Runs that converge as they are, as at every nominal corner, are not changed. With the retry the model bench completed at the crossing (`make crossings`, 468 s of CPU), and its figures are in doc/crossings.md.
 
-The pump bench stopped the same way at the crossing, in its leakage deck (an operating point with the pump in hiz and vctrl and vc1 held at 0.15 V, VDD/2 and 0.55 V), after its band calibration. Its own runner now retries such a deck with the same shunt. A copy of that leakage deck with the shunt gave -0.014, -0.076 and -0.382 nA. The shunts on vctrl and vc1 carry up to 11 pA of that (at 0.55 V), so leakage figures from a retried deck read high by that much.
+The pump bench stopped the same way at the crossing, in its leakage deck (an operating point with the pump in hiz and vctrl and vc1 held at 0.15 V, VDD/2 and 0.55 V), after its band calibration. Its own runner now retries such a deck with the same shunt. A copy of that leakage deck with the shunt gave -0.014, -0.076 and -0.382 nA. The shunts on vctrl and vc1 carry up to 11 pA of that (at 0.55 V), so leakage figures from a retried deck are larger in magnitude by up to that much.
