@@ -12,7 +12,7 @@ The drift bench sets the temperature of every deck itself, from -40 to 125 C, so
 
 The model misses bandwidth_low at both crossings of -40 C with 0.665 V, 5.895 MHz at ss (N = 22) and 5.810 MHz at ff (N = 20), against 6 MHz. Cold and at the low supply the tuning curves flatten between 0.19 and 0.33 V, the lock points of several N fall there, and the gain trim, which counts the mean gain from 2/7 to 5/7 of VDD, does not see it (doc/notes/bandwidth-cold-low-supply.md). The pump bench's own calibration shows the same flat part: the gain at mid-window was 1.81 GHz/V at the slow and cold crossing and 2.16 GHz/V at the fast and cold one, against 3.4 to 3.6 GHz/V at 125 C. The peaking stays within 2 dB everywhere, with 0.07 dB to spare at the fast and cold crossing.
 
-The pump bench gives a spur only where every mismatch seed locks. At the fast and hot crossing the worst seed gives -57.33 dBc (seed 5 at 0.15 V, 562 ps off the reference). At the slow passives crossing seed 5 at 0.15 V is out of lock (177% residual), as at the nominal ss corner, and at the fast and cold crossing a seed is out of lock with 35% residual while the worst spur of all seeds, those out of lock included, is -37.91 dBc at 0.55 V, 2.9 dB inside the limit. At the fast passives crossing the bench stopped in its release check, because the replica amplifier settles pbias 15 to 20 ns after power-up there, later than the release at 12 ns (doc/notes/pump-release-ff-cold-passives.md). SLOW_COLD_PUMP
+The pump bench gives a spur only where every mismatch seed locks. At the fast and hot crossing the worst seed gives -57.33 dBc (seed 5 at 0.15 V, 562 ps off the reference). At the slow passives crossing seed 5 at 0.15 V is out of lock (177% residual), as at the nominal ss corner, and at the fast and cold crossing a seed is out of lock with 35% residual while the worst spur of all seeds, those out of lock included, is -37.91 dBc at 0.55 V, 2.9 dB inside the limit. At the fast passives crossing and at the slow and cold one, both at -40 C with the passives 20% high, the bench stopped in its release check, because the replica amplifier settles pbias 15 to 20 ns (ff) and 20 to 30 ns (ss) after power-up there, later than the release at 12 ns (doc/notes/pump-release-cold.md). So the spur was measured at one crossing of five.
 
 At ss and -40 C the operating points of the pump's decks failed in both the model bench and the pump bench. Those decks now run once more with a 100 Gohm shunt from every node to ground when ngspice stops on a time step too small (doc/notes/pump-start-ss-cold.md), and the slow and cold runs of both benches in the tables are the runs after that change.
 
@@ -77,7 +77,10 @@ Margins are positive where the row is met. The vco, drift and pump figures are s
 | passives_fast | pump | schematic | spur | <= -35 dBc | no figure | | no figure |
 | passives_fast | drift | schematic | drift_low | >= 0.15 V | 0.2985 V | +0.1485 | met |
 | passives_fast | drift | schematic | drift_high | <= 0.55 V | 0.4394 V | +0.1106 | met |
-| passives_fast | vco | | | | | | not run |
+| passives_fast | vco | schematic | range_low | <= 4.0 GHz | 2.086 GHz | +1.914 | met |
+| passives_fast | vco | schematic | range_high | >= 6.0 GHz | 13.93 GHz | +7.927 | met |
+| passives_fast | vco | schematic | band_overlap | >= 30 % | 69.46 % | +39.46 | met |
+| passives_fast | vco | schematic | divider_headroom | >= 10 % | 10 % | +0 | met |
 
 ## Runs
 
@@ -86,7 +89,7 @@ CPU time is that of signoff and every process below it, and wall time is the run
 | crossing | block | CPU (s) | wall (s) | exit | run folder | notes |
 |---|---|---|---|---|---|---|
 | slow_cold | model | 468 | 294 | 1 | `build/crossings/slow_cold/model/spec/model/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Header as set. Logs report TEMP -40. jitter_ps = 1.8520, dead_zone_residual_pct = 10.35, model_cpu_s = 464. |
-| slow_cold | pump | 258 | 228 | 1 | `build/crossings/slow_cold/pump/spec/pump/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Stopped: pump bench failed: ngspice run failed (build/crossings/slow_cold/pump/spec/pump/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665/leak/leak.log): Error: Transient op failed, timestep too small. Header as set. Logs report TEMP -40. |
+| slow_cold | pump | 264 | 220 | 1 | `build/crossings/slow_cold/pump/spec/pump/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Stopped: pump bench failed: the pump moves vctrl the wrong way after its release from hiz. Header as set. Logs report TEMP -40. leak_na = -0.3821. |
 | slow_cold | drift | 867 | 461 | 0 | `build/crossings/slow_cold/drift/spec/drift/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Header as set. Logs report TEMP -40, 0, 42.5, 85, 125. drift_mid_pct = 5.64. |
 | slow_cold | vco | 782 | 454 | 0 | `build/crossings/slow_cold/vco/spec/vco/ss_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.665` | Header as set. Logs report TEMP -40. ring_max_ghz = 8.4353, divider_pass_ghz = 9.2788. 3 GHz divider runs: divided correctly. |
 | fast_hot_low | model | 363 | 250 | 0 | `build/crossings/fast_hot_low/model/spec/model/ff_cscale_0.8_cwire_1.5e-16_rscale_0.8_temp_125.0_vdd_0.665` | Header as set. Logs report TEMP 125. jitter_ps = 1.3796, dead_zone_residual_pct = 3.76, model_cpu_s = 359. |
@@ -103,3 +106,4 @@ CPU time is that of signoff and every process below it, and wall time is the run
 | passives_fast | model | 393 | 267 | 0 | `build/crossings/passives_fast/model/spec/model/ff_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.735` | Header as set. Logs report TEMP -40. jitter_ps = 1.2938, dead_zone_residual_pct = 8.97, model_cpu_s = 390. |
 | passives_fast | pump | 93 | 73 | 1 | `build/crossings/passives_fast/pump/spec/pump/ff_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.735` | Stopped: pump bench failed: the pump moves vctrl the wrong way after its release from hiz. Header as set. Logs report TEMP -40. leak_na = -0.6395. |
 | passives_fast | drift | 574 | 320 | 0 | `build/crossings/passives_fast/drift/spec/drift/ff_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.735` | Header as set. Logs report TEMP -40, 0, 42.5, 85, 125. drift_mid_pct = 1.48. |
+| passives_fast | vco | 906 | 595 | 0 | `build/crossings/passives_fast/vco/spec/vco/ff_cscale_1.2_cwire_1.5e-16_rscale_1.2_temp_-40.0_vdd_0.735` | Header as set. Logs report TEMP -40. ring_max_ghz = 11.9593, divider_pass_ghz = 13.1553. 3 GHz divider runs: divided correctly. |
