@@ -122,3 +122,6 @@ The first harmonic of the ripple follows the product of the charge of a pulse an
 
 At 4.59 GHz/V and 250 MHz the -35 dBc limit allows 1.94 mV of first harmonic, about 7500 fC·ps, for example 5 fC at 1.5 ns. Every seed that locks within the search sits well inside it, and the worst seed at tt (-51.38 dBc) is 16 dB inside. The phase of the worst tt seed splits into -62 ps from its current ratio (the difference of its widths) and -143 ps of timing skew, so its detector and switch timing count more than its currents. The spur row is therefore not limited by the ripple of a seed in lock but by seeds whose lock point the bench cannot reach, such as seed 5 at ss, and the second attempt gives their cure.
 
+## At the corner crossings
+
+`make crossings` ran the bench at five crossings of process, supply, temperature and passives (doc/crossings.md, schematic). It gave a spur only at ff, 0.665 V and 125 °C with the passives 20% low: -57.33 dBc, the worst seed being seed 5 at 0.15 V, 562 ps off the reference with 7.2% residual. At ss, 0.665 V and 125 °C with the passives 20% low seed 5 at 0.15 V is out of lock again (177% residual). At ff, 0.665 V and -40 °C seed 8 at 0.3325 V is out of lock (34.6% residual, 0.84 uA up against 6.68 uA down, 339 ps late), the currents collapsed as for seed 5 at ss, and the worst spur of all seeds there is -37.91 dBc (0.55 V, seed 4). At the two crossings of -40 °C with the passives 20% high the bench stopped in its release check before the seeds (pump-release-cold.md).
