@@ -223,6 +223,9 @@ proc examine {block crossing limits} {
         set source [expr {[regexp -nocase {error|failed|abort|timestep too small} $text] ? $text : $summary}]
         dict set result reason [string map [list $::root/ ""] [fenring::crossings::reason $source 2]]
     }
+    if {[dict get $record status] == 124} {
+        dict set result reason "stopped by the outer guard after $::guard_minutes minutes"
+    }
     if {$block eq "vco"} {
         dict set result three_ghz [expr {[regexp {fail[s]? at 3(\.000)? GHz} $text] ? "failed" :
             [dict exists $found div_headroom_pct] ? "divided correctly" : "not reached"}]
