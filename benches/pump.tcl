@@ -15,7 +15,9 @@ set target 5e9
 set sigma 0.02
 set seeds {1 2 3 4 5 6 7 8 9 10}
 set orders 5
-set at_once 3
+
+# decks at once, as FENRING_JOBS sets for the other benches
+set at_once $::fenring::spice::jobs
 
 # reference edges fall a quarter period in, so that every run starts with both clocks
 # in the middle of their low halves and starts and ends between pulses
@@ -42,15 +44,18 @@ proc report {name value {format %.4g}} {
     flush stdout
 }
 
-# decks run side by side, at most three at once; returns the logs by name
+# decks run side by side, at most at_once of them; returns the logs by name
 proc run_parallel {dir jobs} {
     global at_once
     set pending $jobs
     set running [dict create]
     set logs [dict create]
+    set decks [dict create]
+    set retried {}
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < $at_once} {
             set pending [lassign $pending name deck]
+            dict set decks $name $deck
             set sub [file join $dir $name]
             file mkdir $sub
             fenring::spice::write_init $sub
@@ -74,7 +79,17 @@ proc run_parallel {dir jobs} {
             set f [open $log]
             set text [read $f]
             close $f
-            fenring::spice::check_log $text $log
+
+            # a lost operating point runs once more with the node shunt of fenring::spice::run_shunted
+            if {[catch {fenring::spice::check_log $text $log} message]} {
+                if {![string match -nocase "*timestep too small*" $message] || $name in $retried} {
+                    error $message
+                }
+                file rename -force $log [file join $dir $name $name.first.log]
+                lappend retried $name
+                lappend pending $name [fenring::spice::shunted [dict get $decks $name] 1e11]
+                break
+            }
             if {$status ne "0"} {
                 error "ngspice exited with status $status on $name"
             }

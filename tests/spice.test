@@ -119,7 +119,19 @@ test corner-unknown {an unknown corner fails} -body {
 
 test cpu-seconds-counts-children {the cpu time grows by a child's own time} -body {
     set before [fenring::spice::cpu_seconds]
-    exec [info nameofexecutable] << {set end [expr {[clock milliseconds] + 300}]; while {[clock milliseconds] < $end} {}}
+    # the child spins until it has used 0.3 s of its own cpu, because on a loaded machine
+    # 300 ms of wall time can give it less than 0.2 s
+    exec [info nameofexecutable] << {
+        proc used {} {
+            set channel [open /proc/self/stat]
+            set stat [read $channel]
+            close $channel
+            set fields [regexp -all -inline {\S+} [string range $stat [expr {[string last ")" $stat] + 1}] end]]
+            return [expr {[lindex $fields 11] + [lindex $fields 12]}]
+        }
+        set ticks [exec getconf CLK_TCK]
+        while {[used] < 0.3 * $ticks} {}
+    }
     set spent [expr {[fenring::spice::cpu_seconds] - $before}]
     expr {$spent > 0.2 && $spent < 1.5}
 } -result 1
@@ -142,5 +154,13 @@ test write-init-keeps-file {a second write leaves the same file in place, and a 
     close $f
     list $kept [regexp {^set num_threads=1\nosdi \S+bsimcmg.osdi\n$} $text] [llength [glob -nocomplain -directory $dir .spiceinit.*]]
 } -result {1 1 0}
+
+test shunted-before-control {the shunt option goes ahead of the control block, once} -body {
+    fenring::spice::shunted "* deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n" 1e11
+} -result "* deck\nr1 a 0 1k\n.options rshunt=1e11\n.control\nop\n.endc\n.end\n"
+
+test shunted-no-control {a deck without a control block fails} -body {
+    fenring::spice::shunted "* deck\nr1 a 0 1k\n.end\n" 1e11
+} -returnCodes error -result {deck has no control block for the shunt option}
 
 cleanupTests
