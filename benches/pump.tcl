@@ -8,12 +8,13 @@ source [file join $root tcl vcoband.tcl]
 source [file join $root tcl pumpspur.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl loopbench.tcl]
+source [file join $root tcl mismatch.tcl]
 
 set fref 250e6
 set period [expr {1.0 / $fref}]
 set target 5e9
-set sigma 0.02
-set seeds {1 2 3 4 5 6 7 8 9 10}
+set sigma $fenring::mismatch::sigma
+set seeds $fenring::mismatch::seeds
 set orders 5
 set at_once 3
 
@@ -239,14 +240,6 @@ proc limit_delay {delay step} {
     return [expr {max(-$max_delay, min($max_delay, $delay + $step))}]
 }
 
-proc seed_alters {devices draws} {
-    set text ""
-    foreach {instance device} $devices {
-        append text [format "alter @n.%s.%s\[delvtrand\]=%.6g\n" $instance $device [dict get $draws $instance.$device]]
-    }
-    return $text
-}
-
 proc run_lines {name stop delay} {
     return [format "alter @nosc\[delay\]=%.6g\ntran 3p %.6g 0 3p\nwrdata %s.txt v(vctrl) v(vc1) v(ref_clk) v(fdiv) @n.xcp.nsuo\[ids\] @n.xcp.nsdo\[ids\] @n.xcp.nsud\[ids\] @n.xcp.nsdd\[ids\]\n" \
         $delay $stop $name]
@@ -346,25 +339,8 @@ proc main {argv} {
     }
 
     # devices of the detector and pump, for the mismatch seeds
-    if {[fenring::spice::under_signoff]} {
-        set sources [list $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_NETLIST)]
-    } else {
-        set sources [list [file join $root ip pfd.sp] [file join $root ip cp.sp]]
-    }
-    set devices {}
-    foreach instance {xpfd xcp} cell {pfd cp} source $sources {
-        set found [fenring::pumpspur::devices $source $cell]
-        if {![llength $found]} {
-            error "no devices of $cell in $source"
-        }
-        foreach device $found {
-            lappend devices $instance $device
-        }
-    }
-    set names {}
-    foreach {instance device} $devices {
-        lappend names $instance.$device
-    }
+    set devices [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    set names [fenring::mismatch::names $devices]
 
     # ring gain and calibrated trim at this corner
     set gains [ring_gains $corner $dir $points]
@@ -465,7 +441,7 @@ proc main {argv} {
                 if {$pass == 1} {
                     dict set delays $point $seed [list [dict get $nominal $point]]
                 }
-                append deck [seed_alters $devices [fenring::pumpspur::draws $seed $names $sigma]]
+                append deck [fenring::mismatch::alters $devices [fenring::pumpspur::draws $seed $names $sigma]]
                 set stop [expr {$pass < 3 ? $first_pass : $period}]
                 append deck [run_lines seed$seed $stop [lindex [dict get $delays $point $seed] end]]
             }

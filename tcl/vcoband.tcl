@@ -67,8 +67,9 @@ xlpf vctrl hold 0 lpf
 # The lowest voltage of each band runs first for long enough at the slowest rate of any
 # corner; the band's other points then run for as long as that frequency needs. floors
 # may give a band's lowest frequency instead. A point that gives too few edges in its
-# shorter run is run again for the full time.
-proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} {floors {}}} {
+# shorter run is run again for the full time. setup goes at the head of every deck's
+# control block (mismatch alters).
+proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} {floors {}} {setup ""}} {
     set lowest [tcl::mathfunc::min {*}$voltages]
     set first {}
     set rest {}
@@ -81,7 +82,7 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} 
             }
         }
     }
-    set result [run_points $corner $dir ${name}_a $first $temperature]
+    set result [run_points $corner $dir ${name}_a $first $temperature $setup]
 
     set sized {}
     foreach point $rest {
@@ -94,7 +95,7 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} 
         }
         lappend sized [list $band $voltage $floor]
     }
-    set result [merge $result [run_points $corner $dir ${name}_b $sized $temperature]]
+    set result [merge $result [run_points $corner $dir ${name}_b $sized $temperature $setup]]
 
     set again {}
     foreach point $sized {
@@ -103,7 +104,7 @@ proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} 
             lappend again [list $band $voltage ""]
         }
     }
-    return [merge $result [run_points $corner $dir ${name}_c $again $temperature]]
+    return [merge $result [run_points $corner $dir ${name}_c $again $temperature $setup]]
 }
 
 # band, voltage and frequency dicts, the later winning point by point
@@ -127,7 +128,7 @@ proc ::fenring::vcoband::stop_time {band rate} {
 
 # points as {band voltage rate}, spread over parallel decks; returns band, voltage and
 # frequency as a nested dict
-proc ::fenring::vcoband::run_points {corner dir name points temperature} {
+proc ::fenring::vcoband::run_points {corner dir name points temperature {setup ""}} {
     if {![llength $points]} {
         return {}
     }
@@ -139,6 +140,7 @@ proc ::fenring::vcoband::run_points {corner dir name points temperature} {
         if {$temperature ne ""} {
             append control "option temp=$temperature\n"
         }
+        append control $setup
         lappend controls $control
     }
 

@@ -83,10 +83,12 @@ test running-missing {a point that was not swept fails} -body {
 
 # sweep phases with the simulations replaced: each point runs at 4 GHz times the band
 # plus the voltage, and a point given a rate gives no frequency when it is listed in short
-proc phases {bands voltages floors short} {
+proc phases {bands voltages floors short {setup ""}} {
     set ::calls {}
-    proc ::fenring::vcoband::run_points {corner dir name points temperature} [string map [list @short $short] {
+    set ::setups {}
+    proc ::fenring::vcoband::run_points {corner dir name points temperature {setup ""}} [string map [list @short $short] {
         lappend ::calls [list [lindex [split $name _] end] $points]
+        lappend ::setups $setup
         set result {}
         foreach point $points {
             lassign $point band voltage rate
@@ -98,7 +100,7 @@ proc phases {bands voltages floors short} {
         }
         return $result
     }]
-    set result [fenring::vcoband::sweep {} /nonexistent test $bands $voltages "" $floors]
+    set result [fenring::vcoband::sweep {} /nonexistent test $bands $voltages "" $floors $setup]
     rename ::fenring::vcoband::run_points {}
     list $result $::calls
 }
@@ -114,6 +116,11 @@ test sweep-floors {a band with a floor skips the first run} -body {
 test sweep-rerun {a point short of edges runs again for the full time} -body {
     phases {1 2} {0.15 0.55} {} {{2 0.55}}
 } -result {{1 {0.15 4.6e+09 0.55 6.2e+09} 2 {0.15 8.6e+09 0.55 1.02e+10}} {{a {{1 0.15 {}} {2 0.15 {}}}} {b {{1 0.55 4.6e+09} {2 0.55 8.6e+09}}} {c {{2 0.55 {}}}}}}
+
+test sweep-setup {the control text given reaches every phase} -body {
+    phases {1 2} {0.15 0.55} {} {{2 0.55}} "alter @n.xvco.xring.np1\[delvtrand\]=0.01\n"
+    set ::setups
+} -result [lrepeat 3 "alter @n.xvco.xring.np1\[delvtrand\]=0.01\n"]
 
 test merge-points {two sweeps of one band merge point by point} -body {
     fenring::vcoband::merge {3 {0.15 4.1e9 0.35 {}}} {3 {0.35 4.5e9 0.55 4.9e9} 4 {0.15 4.4e9}}
