@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise clean
+.PHONY: setup lock check test cases signoff pending vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise mismatch clean
 
 setup:
 	tools/setup
@@ -54,6 +54,10 @@ noise-plot:
 
 ring-noise:
 	$(TCLSH) benches/ringnoise.tcl $(CORNER)
+
+# ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI
+mismatch:
+	$(TCLSH) benches/mismatch.tcl $(CORNER)
 
 clean:
 	rm -rf build

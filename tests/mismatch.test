@@ -1,0 +1,293 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl pumpspur.tcl]
+source [file join $root tcl pumpcheck.tcl]
+source [file join $root tcl mismatch.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# charges of a pump of gain amperes and offset coulombs at the detector's offsets, with
+# the charge held at the offset inside +-flat seconds
+proc charges {gain offset {flat 0}} {
+    set result {}
+    foreach step $::fenring::mismatch::offsets {
+        set phase [expr {$step * 1e-12}]
+        if {abs($phase) <= $flat} {
+            set phase 0.0
+        } elseif {$phase > 0} {
+            set phase [expr {$phase - $flat}]
+        } else {
+            set phase [expr {$phase + $flat}]
+        }
+        lappend result [expr {$offset + $gain * $phase}]
+    }
+    return $result
+}
+
+proc seconds {} {
+    return [lmap step $::fenring::mismatch::offsets {expr {$step * 1e-12}}]
+}
+
+# signoff's netlist stands in for ip/ while a test runs
+proc with_netlist {path script} {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) $path
+    set code [catch {uplevel 1 $script} result options]
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    return -options $options $result
+}
+
+# seeds and alter lines
+
+test alters-known {each device gets its draw on one alter line, in the order given} -body {
+    fenring::mismatch::alters {xpfd nmp1 xcp nsw1} {xcp.nsw1 -0.02 xpfd.nmp1 0.0123456789}
+} -result "alter @n.xpfd.nmp1\[delvtrand\]=0.0123457\nalter @n.xcp.nsw1\[delvtrand\]=-0.02\n"
+
+test alters-missing {a device without a draw fails} -body {
+    fenring::mismatch::alters {xpfd nmp1 xcp nsw1} {xpfd.nmp1 0.01}
+} -returnCodes error -match glob -result {*xcp.nsw1*}
+
+test seed-nominal {seed 0 sets every offset to zero} -body {
+    fenring::mismatch::seed_alters {xvco.xring np1 xvco.xbias ntap1} 0
+} -result "alter @n.xvco.xring.np1\[delvtrand\]=0\nalter @n.xvco.xbias.ntap1\[delvtrand\]=0\n"
+
+test seed-draws {a seed gives the pump bench's draws of 20 mV for the same device order} -body {
+    set devices {xpfd nmp1 xcp nsw1 xcp nsw2}
+    set expected [fenring::mismatch::alters $devices [fenring::pumpspur::draws 7 {xpfd.nmp1 xcp.nsw1 xcp.nsw2} 0.02]]
+    list [expr {[fenring::mismatch::seed_alters $devices 7] eq $expected}] \
+        [expr {[fenring::mismatch::seed_alters $devices 8] ne $expected}]
+} -result {1 1}
+
+test seed-garbled {a seed that is not a whole number fails} -body {
+    fenring::mismatch::seed_alters {xpfd nmp1} 2.5
+} -returnCodes error -match glob -result {seed must be a positive integer*}
+
+test devices-instances {devices of each instance, from the netlist that signoff names} -body {
+    with_netlist [file join $cases pump_cells.spice] {
+        fenring::mismatch::devices {xpfd pfd xcp cp}
+    }
+} -result {xpfd nmp1 xcp nsw1 xcp nsw2}
+
+test devices-none {a cell with no devices in the netlist fails} -body {
+    with_netlist [file join $cases pump_cells.spice] {
+        fenring::mismatch::devices {xring ring}
+    }
+} -returnCodes error -match glob -result {no devices of ring in *}
+
+test names-known {device names joined to their instance} -body {
+    fenring::mismatch::names {xvco.xbank1 nsw0 xvco.xring nhead}
+} -result {xvco.xbank1.nsw0 xvco.xring.nhead}
+
+# worst of the seeds
+
+test worst-min {the least value and its seed, in either order} -body {
+    list [fenring::mismatch::worst_seed {3 31.5 7 28.2} min] [fenring::mismatch::worst_seed {7 28.2 3 31.5} min]
+} -result {{7 28.2} {7 28.2}}
+
+test worst-max {the largest value and its seed, in either order} -body {
+    list [fenring::mismatch::worst_seed {3 31.5 7 28.2} max] [fenring::mismatch::worst_seed {7 28.2 3 31.5} max]
+} -result {{3 31.5} {3 31.5}}
+
+test worst-empty {no seeds fail} -body {
+    fenring::mismatch::worst_seed {} min
+} -returnCodes error -match glob -result {worst_seed: no seeds*}
+
+test worst-garbled {a value that is not a number fails} -body {
+    fenring::mismatch::worst_seed {1 28.2 2 2o.1} min
+} -returnCodes error -match glob -result {*not a number*}
+
+# pulse widths at zero phase error
+
+test widths-known {a 41 ps up pulse and a 43 ps dn pulse} -body {
+    lassign [fenring::mismatch::zero_widths {1.000e-9} {1.041e-9} {1.002e-9} {1.045e-9}] up dn
+    list [near $up 41e-12 1e-16] [near $dn 43e-12 1e-16]
+} -result {1 1}
+
+test widths-leading-fall {a fall before the rise, the end of the previous pulse, is skipped} -body {
+    lassign [fenring::mismatch::zero_widths {1.000e-9} {0.9e-9 1.041e-9} {1.002e-9} {1.045e-9}] up dn
+    list [near $up 41e-12 1e-16] [near $dn 43e-12 1e-16]
+} -result {1 1}
+
+test widths-unended {a pulse that does not end in the cycle fails} -body {
+    fenring::mismatch::zero_widths {1.000e-9} {1.041e-9} {1.002e-9} {0.9e-9}
+} -returnCodes error -match glob -result {*dn pulse does not end*}
+
+test widths-two-rises {two rises in the zero-error cycle fail} -body {
+    fenring::mismatch::zero_widths {1.000e-9 2.0e-9} {1.041e-9 2.04e-9} {1.002e-9} {1.045e-9}
+} -returnCodes error -match glob -result {*2 rising edges of up*}
+
+test widths-missing {an output with no pulse fails} -body {
+    fenring::mismatch::zero_widths {1.000e-9} {1.041e-9} {} {}
+} -returnCodes error -match glob -result {*0 rising edges of dn*}
+
+test widths-garbled {an edge time that is not a number fails} -body {
+    fenring::mismatch::zero_widths {1.000e-9} {1.041e-9} {l.002e-9} {1.045e-9}
+} -returnCodes error -match glob -result {*not a number*}
+
+# dead zone
+
+test dead-none {a straight line of 18 uA with an offset has no dead zone} -body {
+    set result [fenring::mismatch::dead_zone [seconds] [charges 18e-6 2e-16]]
+    list [near [dict get $result gain] 18e-6 1e-12] [dict get $result dead]
+} -result {1 0.0}
+
+test dead-double {a pump of twice the current reads twice the gain} -body {
+    near [dict get [fenring::mismatch::dead_zone [seconds] [charges 36e-6 0]] gain] 36e-6 1e-12
+} -result 1
+
+test dead-flat {charge held within +-5 ps is a dead zone of the two 5 ps steps about zero} -body {
+    set result [fenring::mismatch::dead_zone [seconds] [charges 18e-6 1e-16 5e-12]]
+    near [dict get $result dead] 10e-12 1e-16
+} -result 1
+
+test dead-order {the offsets may come in any order} -body {
+    set pairs [lsort -real -index 0 -decreasing [lmap x [seconds] y [charges 18e-6 1e-16 5e-12] {list $x $y}]]
+    near [dict get [fenring::mismatch::dead_zone [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]] dead] 10e-12 1e-16
+} -result 1
+
+test dead-backward {the 5 ps step into a charge below the one at zero counts as dead} -body {
+    set charges [charges 18e-6 0]
+    lset charges 4 [expr {-2e-16}]
+    near [dict get [fenring::mismatch::dead_zone [seconds] $charges] dead] 5e-12 1e-16
+} -result 1
+
+test dead-sign {charge that falls as the reference leads fails} -body {
+    fenring::mismatch::dead_zone [seconds] [charges -18e-6 0]
+} -returnCodes error -match glob -result {*does not rise*}
+
+test dead-short {offsets and charges of unequal length fail} -body {
+    fenring::mismatch::dead_zone [seconds] [lrange [charges 18e-6 0] 1 end]
+} -returnCodes error -match glob -result {*offsets against*}
+
+test dead-garbled {a charge that is not a number fails} -body {
+    set charges [charges 18e-6 0]
+    lset charges 2 1.0e-l6
+    fenring::mismatch::dead_zone [seconds] $charges
+} -returnCodes error -match glob -result {*charge is not a number*}
+
+test dead-twice {an offset given twice fails} -body {
+    fenring::mismatch::dead_zone {0 5e-12 5e-12} {0 1e-16 1e-16}
+} -returnCodes error -match glob -result {*given twice*}
+
+# detector deck and its figures
+
+test detector-deck {every seed alters every device, runs and writes its own waveforms} -body {
+    set deck [fenring::mismatch::detector_deck part [fenring::spice::corner tt] 0 0.35 {xpfd nmp1 xcp nsw1} {0 4}]
+    list [regexp -all {alter @n\.\S+\[delvtrand\]} $deck] [regexp -all -line {^tran } $deck] \
+        [regexp -all -line {^meas tran q4_\d+ } $deck] [regexp -line {^wrdata part_4\.txt v\(up\) v\(dn\)$} $deck] \
+        [regexp {alter @n.xpfd.nmp1\[delvtrand\]=0\n} $deck]
+} -setup {
+    proc ::fenring::spice::header {corner} {return "* header\n"}
+    proc ::fenring::spice::netlist {names} {return "* netlist\n"}
+} -cleanup {
+    source [file join $root tcl spice.tcl]
+} -result {4 2 7 1 1}
+
+# a zero-error cycle with a 42 ps up pulse and a 45 ps dn pulse, crossings half way between samples
+proc figures_case {dir charges} {
+    set start [expr {$::fenring::pumpcheck::start + $::fenring::pumpcheck::period}]
+    set f [open [file join $dir part_3.txt] w]
+    foreach time [list 0 [expr {$start - 1e-12}] $start [expr {$start + 41e-12}] [expr {$start + 42e-12}] \
+            [expr {$start + 44e-12}] [expr {$start + 45e-12}] [expr {$start + 2e-9}]] \
+            up {0 0 0.7 0.7 0 0 0 0} dn {0 0 0.7 0.7 0.7 0.7 0 0} {
+        puts $f [format "%.8e %.6f %.8e %.6f" $time $up $time $dn]
+    }
+    close $f
+    set log [file join $dir part.log]
+    set f [open $log w]
+    set index 1
+    foreach charge $charges {
+        puts $f "q3_$index = $charge"
+        incr index
+    }
+    close $f
+    return $log
+}
+
+test figures-known {widths between the crossings of half supply, and the dead zone of the charges} -body {
+    set dir [makeDirectory figures]
+    set log [figures_case $dir [charges 18e-6 1e-16 5e-12]]
+    set result [fenring::mismatch::detector_figures part [fenring::spice::corner tt] $dir $log 3]
+    list [near [dict get $result up_width] 42e-12 1e-16] [near [dict get $result dn_width] 45e-12 1e-16] \
+        [near [dict get $result dead] 10e-12 1e-16]
+} -cleanup {
+    removeDirectory figures
+} -result {1 1 1}
+
+test figures-missing-charge {a log without a cycle's charge fails} -body {
+    set dir [makeDirectory figures]
+    set log [figures_case $dir [lrange [charges 18e-6 0] 0 end-1]]
+    fenring::mismatch::detector_figures part [fenring::spice::corner tt] $dir $log 3
+} -cleanup {
+    removeDirectory figures
+} -returnCodes error -match glob -result {no value of q3_7*}
+
+test figures-missing-waveform {a seed without its waveform file fails} -body {
+    set dir [makeDirectory figures]
+    set log [figures_case $dir [charges 18e-6 0]]
+    file delete [file join $dir part_3.txt]
+    fenring::mismatch::detector_figures part [fenring::spice::corner tt] $dir $log 3
+} -cleanup {
+    removeDirectory figures
+} -returnCodes error -match glob -result {*waveform file missing*}
+
+# band steps
+
+test steps-rising {sixteen rising bands have no step down, and the least step is 5 %} -body {
+    set frequencies {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend frequencies [expr {3.0e9 * pow(1.08, $band)}]
+    }
+    lset frequencies 9 [expr {[lindex $frequencies 8] * 1.05}]
+    list [fenring::mismatch::steps_down $frequencies] [format %.4f [fenring::mismatch::least_step $frequencies]]
+} -result {{} 1.0500}
+
+test steps-down {a band below the band beneath it is named} -body {
+    fenring::mismatch::steps_down {3.0e9 3.3e9 3.2e9 3.5e9 3.5e9}
+} -result {2 4}
+
+test steps-order {the least step is found whichever of two steps comes first} -body {
+    list [format %.4f [fenring::mismatch::least_step {1.0e9 1.05e9 1.155e9}]] \
+        [format %.4f [fenring::mismatch::least_step {1.0e9 1.1e9 1.155e9}]]
+} -result {1.0500 1.0500}
+
+test steps-dead {a band where the ring does not run fails} -body {
+    fenring::mismatch::steps_down {3.0e9 {} 3.5e9}
+} -returnCodes error -match glob -result {*band 1 has no frequency*}
+
+test steps-garbled {a frequency that is not a number fails} -body {
+    fenring::mismatch::least_step {3.0e9 3.3e9 3.5e9x}
+} -returnCodes error -match glob -result {*band 2 has no frequency*}
+
+# tuning gain
+
+test gain-known {200 MHz over +-20 mV is 5 GHz/V} -body {
+    near [fenring::mismatch::gain 4.9e9 5.1e9 0.02] 5e9 1
+} -result 1
+
+test gain-swapped {points given the wrong way round read a negative gain} -body {
+    near [fenring::mismatch::gain 5.1e9 4.9e9 0.02] -5e9 1
+} -result 1
+
+test gain-garbled {a frequency that is not a number fails} -body {
+    fenring::mismatch::gain 4.9e9 {} 0.02
+} -returnCodes error -match glob -result {*frequency above is not a number*}
+
+test spread-known {gains of 0.9 and 1.1 of the nominal, in either order} -body {
+    lmap spread [list [fenring::mismatch::spread_pct {4.5e9 5.5e9} 5e9] [fenring::mismatch::spread_pct {5.5e9 4.5e9} 5e9]] {
+        lmap value $spread {format %.3f $value}
+    }
+} -result {{-10.000 10.000} {-10.000 10.000}}
+
+test spread-zero {a zero nominal fails} -body {
+    fenring::mismatch::spread_pct {4.5e9} 0
+} -returnCodes error -match glob -result {*nominal is zero*}
+
+cleanupTests
