@@ -248,6 +248,9 @@ proc ::fenring::mismatch::detector_deck {name corner code vctrl devices seeds} {
     append text "vhiz hiz 0 0\nvvc vctrl 0 $vctrl\n"
     append text "xpfd ref div up upb dn dnb vdd 0 pfd\n"
     append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
+    # the detector starts idle, as in the pump bench. Its y nodes float at dc, and at
+    # seed 2 at tt the operating point went singular there, with a nodeset as well.
+    append text ".ic v(xpfd.yu)=$vdd v(xpfd.yd)=$vdd\n"
     append text ".options method=trap\n.control\n"
     foreach seed $seeds {
         append text [seed_alters $devices $seed]

@@ -178,17 +178,17 @@ test dead-twice {an offset given twice fails} -body {
 
 # detector deck and its figures
 
-test detector-deck {every seed alters every device, runs and writes its own waveforms} -body {
+test detector-deck {every seed alters every device, runs and writes its own waveforms, from an idle detector} -body {
     set deck [fenring::mismatch::detector_deck part [fenring::spice::corner tt] 0 0.35 {xpfd nmp1 xcp nsw1} {0 4}]
     list [regexp -all {alter @n\.\S+\[delvtrand\]} $deck] [regexp -all -line {^tran } $deck] \
         [regexp -all -line {^meas tran q4_\d+ } $deck] [regexp -line {^wrdata part_4\.txt v\(up\) v\(dn\)$} $deck] \
-        [regexp {alter @n.xpfd.nmp1\[delvtrand\]=0\n} $deck]
+        [regexp {alter @n.xpfd.nmp1\[delvtrand\]=0\n} $deck] [regexp -line {^\.ic v\(xpfd\.yu\)=0\.70 v\(xpfd\.yd\)=0\.70$} $deck]
 } -setup {
     proc ::fenring::spice::header {corner} {return "* header\n"}
     proc ::fenring::spice::netlist {names} {return "* netlist\n"}
 } -cleanup {
     source [file join $root tcl spice.tcl]
-} -result {4 2 7 1 1}
+} -result {4 2 7 1 1 1}
 
 # a zero-error cycle with a 42 ps up pulse and a 45 ps dn pulse, crossings half way between samples
 proc figures_case {dir charges} {
