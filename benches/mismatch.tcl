@@ -52,8 +52,9 @@ proc detector {corner dir seeds channel} {
     global detector_codes reset_low reset_high
     set vdd [dict get $corner vdd]
     set points [list [format %.4f [expr {$vdd / 2.0}]]]
-    set devices [fenring::mismatch::devices {xpfd pfd xcp cp}]
-    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd and cp"
+    # mismatch on the detector only: the pump's own offsets are the pump bench's
+    set devices [fenring::mismatch::devices {xpfd pfd}]
+    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd"
 
     set decks {}
     set where {}
@@ -72,22 +73,20 @@ proc detector {corner dir seeds channel} {
 
     set widths [dict create]
     set deads [dict create]
-    set gains [dict create]
     foreach item $where log $logs {
         lassign $item name code point group
         foreach seed $group {
             set found [fenring::mismatch::detector_figures $name $corner $dir $log $seed]
             set label c${code}_v[string map {. p} $point]
-            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, dead zone %.0f ps, gain %.2f uA" \
+            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, dead zone %.0f ps, up %.2f uA, dn %.2f uA" \
                 $seed $code $point [expr {[dict get $found up_width] * 1e12}] [expr {[dict get $found dn_width] * 1e12}] \
-                [expr {[dict get $found dead] * 1e12}] [expr {[dict get $found gain] * 1e6}]]
+                [expr {[dict get $found dead] * 1e12}] [expr {[dict get $found up_gain] * 1e6}] [expr {[dict get $found dn_gain] * 1e6}]]
             if {$seed == 0} {
                 continue
             }
             dict set widths $seed,$label,up [dict get $found up_width]
             dict set widths $seed,$label,dn [dict get $found dn_width]
             dict set deads $seed,$label [dict get $found dead]
-            dict set gains $seed,$label [dict get $found gain]
         }
     }
     lassign [fenring::mismatch::worst_seed $widths min] key narrow
@@ -227,14 +226,14 @@ proc main {argv} {
     }
     set corner [fenring::spice::corner $name]
     set dir [fenring::vcoband::run_dir mismatch $corner]
-    set channel [open [file join $dir figures.txt] w]
-    note $channel "corner [dict get $corner name], seeds [join $seeds { }], sigma [expr {$::fenring::mismatch::sigma * 1e3}] mV"
     foreach part $parts {
+        set channel [open [file join $dir figures_$part.txt] w]
+        note $channel "corner [dict get $corner name], seeds [join $seeds { }], sigma [expr {$::fenring::mismatch::sigma * 1e3}] mV"
         set before [fenring::spice::cpu_seconds]
         $part $corner $dir $seeds $channel
         report $channel cpu_s_$part [expr {[fenring::spice::cpu_seconds] - $before}] %.0f
+        close $channel
     }
-    close $channel
 }
 
 if {[catch {main $argv} message]} {

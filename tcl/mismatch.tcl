@@ -63,6 +63,37 @@ proc ::fenring::mismatch::alters {devices draws} {
     return $text
 }
 
+# next 64-bit output of a splitmix64 stream, and the stream's new state
+proc ::fenring::mismatch::next {state} {
+    set mask 0xFFFFFFFFFFFFFFFF
+    set state [expr {($state + 0x9E3779B97F4A7C15) & $mask}]
+    set z $state
+    set z [expr {(($z ^ ($z >> 30)) * 0xBF58476D1CE4E5B9) & $mask}]
+    set z [expr {(($z ^ ($z >> 27)) * 0x94D049BB133111EB) & $mask}]
+    return [list [expr {$z ^ ($z >> 31)}] $state]
+}
+
+# fixed-seed normal draws, one for each name, sigma in volts. Tcl's srand and rand
+# give the k-th uniform of seed s as s times a constant, modulo one, so over seeds 1
+# to 10 a device's draws fall on a lattice: with them the pfd's starving device (Nms)
+# draws +4 to +34 mV at all ten seeds. splitmix64 keeps the seeds apart.
+proc ::fenring::mismatch::draws {seed names sigma} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed must be a positive integer, not $seed"
+    }
+    number draws sigma $sigma
+    set state $seed
+    set result [dict create]
+    foreach name $names {
+        lassign [next $state] first state
+        lassign [next $state] second state
+        set u1 [expr {($first >> 11) / 9007199254740992.0}]
+        set u2 [expr {($second >> 11) / 9007199254740992.0}]
+        dict set result $name [expr {$sigma * sqrt(-2.0 * log(1.0 - $u1)) * cos(2.0 * acos(-1.0) * $u2)}]
+    }
+    return $result
+}
+
 # alter lines of one seed; seed 0 is the nominal and sets every offset to zero
 proc ::fenring::mismatch::seed_alters {devices seed} {
     variable sigma
@@ -73,7 +104,7 @@ proc ::fenring::mismatch::seed_alters {devices seed} {
         }
         return [alters $devices $draws]
     }
-    return [alters $devices [fenring::pumpspur::draws $seed [names $devices] $sigma]]
+    return [alters $devices [draws $seed [names $devices] $sigma]]
 }
 
 # value per seed as a dict: the worst by mode (min or max) and its seed
@@ -111,13 +142,14 @@ proc ::fenring::mismatch::zero_widths {up_rises up_falls dn_rises dn_falls} {
     return $widths
 }
 
-# charge per cycle against phase error (ref ahead positive): the gain of the straight
-# line through the outermost points, and the dead zone as the total width of the steps
-# over which the charge rises by less than half that gain. A step that moves charge the
-# wrong way also counts as dead.
+# charge per cycle against phase error (ref ahead positive), zero included. Each side's
+# gain is the slope of its two points farthest from zero, the up current for a leading
+# reference and the dn current for a lagging one. The dead zone is the total width of
+# the steps whose slope is under half their side's gain; a step that moves charge the
+# wrong way, and every step of a side whose gain is not positive, count as dead.
 proc ::fenring::mismatch::dead_zone {offsets charges} {
-    if {[llength $offsets] != [llength $charges] || [llength $offsets] < 3} {
-        error "dead_zone: [llength $offsets] offsets against [llength $charges] charges, three or more needed"
+    if {[llength $offsets] != [llength $charges]} {
+        error "dead_zone: [llength $offsets] offsets against [llength $charges] charges"
     }
     set pairs {}
     foreach offset $offsets charge $charges {
@@ -129,21 +161,25 @@ proc ::fenring::mismatch::dead_zone {offsets charges} {
             error "dead_zone: offset [lindex $pairs $index 0] given twice"
         }
     }
-    lassign [lindex $pairs 0] first_offset first_charge
-    lassign [lindex $pairs end] last_offset last_charge
-    set gain [expr {($last_charge - $first_charge) / ($last_offset - $first_offset)}]
-    if {$gain <= 0} {
-        error "dead_zone: the charge does not rise with the phase error (gain $gain)"
+    set zero [lsearch -exact -real -index 0 $pairs 0]
+    if {$zero < 2 || $zero > [llength $pairs] - 3} {
+        error "dead_zone: zero and two offsets on each side of it are needed"
+    }
+    set gains [dict create]
+    foreach side {dn up} pair [list [lrange $pairs 0 1] [lrange $pairs end-1 end]] {
+        lassign $pair lower upper
+        dict set gains $side [expr {([lindex $upper 1] - [lindex $lower 1]) / ([lindex $upper 0] - [lindex $lower 0])}]
     }
     set dead 0.0
     foreach lower [lrange $pairs 0 end-1] upper [lrange $pairs 1 end] {
         lassign $lower x0 y0
         lassign $upper x1 y1
-        if {($y1 - $y0) / ($x1 - $x0) < 0.5 * $gain} {
+        set gain [dict get $gains [expr {$x1 <= 0 ? "dn" : "up"}]]
+        if {$gain <= 0 || ($y1 - $y0) / ($x1 - $x0) < 0.5 * $gain} {
             set dead [expr {$dead + $x1 - $x0}]
         }
     }
-    return [dict create gain $gain dead $dead]
+    return [dict create up_gain [dict get $gains up] dn_gain [dict get $gains dn] dead $dead]
 }
 
 # bank

@@ -13,9 +13,12 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-# charges of a pump of gain amperes and offset coulombs at the detector's offsets, with
-# the charge held at the offset inside +-flat seconds
-proc charges {gain offset {flat 0}} {
+# charges of a pump of gain amperes (dn amperes for a lagging reference when given) and
+# offset coulombs at the detector's offsets, the charge held at the offset within +-flat
+proc charges {gain offset {flat 0} {dn ""}} {
+    if {$dn eq ""} {
+        set dn $gain
+    }
     set result {}
     foreach step $::fenring::mismatch::offsets {
         set phase [expr {$step * 1e-12}]
@@ -26,7 +29,7 @@ proc charges {gain offset {flat 0}} {
         } else {
             set phase [expr {$phase + $flat}]
         }
-        lappend result [expr {$offset + $gain * $phase}]
+        lappend result [expr {$offset + ($phase > 0 ? $gain : $dn) * $phase}]
     }
     return $result
 }
@@ -58,12 +61,69 @@ test seed-nominal {seed 0 sets every offset to zero} -body {
     fenring::mismatch::seed_alters {xvco.xring np1 xvco.xbias ntap1} 0
 } -result "alter @n.xvco.xring.np1\[delvtrand\]=0\nalter @n.xvco.xbias.ntap1\[delvtrand\]=0\n"
 
-test seed-draws {a seed gives the pump bench's draws of 20 mV for the same device order} -body {
+test seed-draws {a seed's alter lines carry its draws of 20 mV, another seed other draws} -body {
     set devices {xpfd nmp1 xcp nsw1 xcp nsw2}
-    set expected [fenring::mismatch::alters $devices [fenring::pumpspur::draws 7 {xpfd.nmp1 xcp.nsw1 xcp.nsw2} 0.02]]
+    set expected [fenring::mismatch::alters $devices [fenring::mismatch::draws 7 {xpfd.nmp1 xcp.nsw1 xcp.nsw2} 0.02]]
     list [expr {[fenring::mismatch::seed_alters $devices 7] eq $expected}] \
         [expr {[fenring::mismatch::seed_alters $devices 8] ne $expected}]
 } -result {1 1}
+
+test next-known {the first two outputs of splitmix64 from state zero} -body {
+    lassign [fenring::mismatch::next 0] first state
+    lassign [fenring::mismatch::next $state] second
+    list [format %llX $first] [format %llX $second]
+} -result {E220A8397B1DCDAF 6E789E6AA1B965F4}
+
+test draws-known {the first draws of seed 1, to the microvolt} -body {
+    lmap value [dict values [fenring::mismatch::draws 1 {a b c} 0.02]] {format %.6f $value}
+} -result {-0.000685 -0.050001 0.001754}
+
+test draws-seeds {each of the first devices spreads by 20 mV over 400 seeds, with a mean near zero} -body {
+    set names {d0 d1 d2 d3 d4}
+    set sums [dict create]
+    for {set seed 1} {$seed <= 400} {incr seed} {
+        dict for {name value} [fenring::mismatch::draws $seed $names 0.02] {
+            dict lappend sums $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        set values [dict get $sums $name]
+        set mean [expr {[tcl::mathop::+ {*}$values] / 400.0}]
+        set square [expr {[tcl::mathop::+ {*}[lmap value $values {expr {$value * $value}}]] / 400.0}]
+        lappend result [expr {abs($mean) < 0.003 && abs(sqrt($square) - 0.02) < 0.003}]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test draws-sigma {2000 devices of one seed spread by 20 mV} -body {
+    set names {}
+    for {set index 0} {$index < 2000} {incr index} {
+        lappend names n$index
+    }
+    set sum 0.0
+    foreach value [dict values [fenring::mismatch::draws 3 $names 0.02]] {
+        set sum [expr {$sum + $value * $value}]
+    }
+    near [expr {sqrt($sum / 2000)}] 0.02 0.002
+} -result 1
+
+test draws-sign {ten seeds do not all draw one sign for any of the first twenty devices} -body {
+    set names [lmap index [lrepeat 20 0] {incr ::count}]
+    set signs [dict create]
+    foreach seed {1 2 3 4 5 6 7 8 9 10} {
+        dict for {name value} [fenring::mismatch::draws $seed $names 0.02] {
+            dict lappend signs $name [expr {$value > 0}]
+        }
+    }
+    lsort -unique [lmap name $names {expr {[tcl::mathop::+ {*}[dict get $signs $name]] % 10 != 0}}]
+} -setup {
+    set ::count 0
+} -result 1
+
+test draws-garbled {a sigma that is not a number fails} -body {
+    fenring::mismatch::draws 1 {a} 20m
+} -returnCodes error -match glob -result {*sigma is not a number*}
 
 test seed-garbled {a seed that is not a whole number fails} -body {
     fenring::mismatch::seed_alters {xpfd nmp1} 2.5
@@ -133,14 +193,18 @@ test widths-garbled {an edge time that is not a number fails} -body {
 
 # dead zone
 
-test dead-none {a straight line of 18 uA with an offset has no dead zone} -body {
-    set result [fenring::mismatch::dead_zone [seconds] [charges 18e-6 2e-16]]
-    list [near [dict get $result gain] 18e-6 1e-12] [dict get $result dead]
-} -result {1 0.0}
+test dead-none {straight lines of 18 uA up and 12 uA down with an offset have no dead zone} -body {
+    set result [fenring::mismatch::dead_zone [seconds] [charges 18e-6 2e-16 0 12e-6]]
+    list [near [dict get $result up_gain] 18e-6 1e-12] [near [dict get $result dn_gain] 12e-6 1e-12] [dict get $result dead]
+} -result {1 1 0.0}
 
-test dead-double {a pump of twice the current reads twice the gain} -body {
-    near [dict get [fenring::mismatch::dead_zone [seconds] [charges 36e-6 0]] gain] 36e-6 1e-12
-} -result 1
+test dead-sides {the up and dn gains come from their own sides, in either order of size} -body {
+    set one [fenring::mismatch::dead_zone [seconds] [charges 36e-6 0 0 9e-6]]
+    set two [fenring::mismatch::dead_zone [seconds] [charges 9e-6 0 0 36e-6]]
+    list [near [dict get $one up_gain] 36e-6 1e-12] [near [dict get $one dn_gain] 9e-6 1e-12] \
+        [near [dict get $two up_gain] 9e-6 1e-12] [near [dict get $two dn_gain] 36e-6 1e-12] \
+        [dict get $one dead] [dict get $two dead]
+} -result {1 1 1 1 0.0 0.0}
 
 test dead-flat {charge held within +-5 ps is a dead zone of the two 5 ps steps about zero} -body {
     set result [fenring::mismatch::dead_zone [seconds] [charges 18e-6 1e-16 5e-12]]
@@ -158,9 +222,17 @@ test dead-backward {the 5 ps step into a charge below the one at zero counts as 
     near [dict get [fenring::mismatch::dead_zone [seconds] $charges] dead] 5e-12 1e-16
 } -result 1
 
-test dead-sign {charge that falls as the reference leads fails} -body {
-    fenring::mismatch::dead_zone [seconds] [charges -18e-6 0]
-} -returnCodes error -match glob -result {*does not rise*}
+test dead-side-off {a pump side with no current is dead over its whole side} -body {
+    near [dict get [fenring::mismatch::dead_zone [seconds] [charges 18e-6 0 0 0]] dead] 20e-12 1e-16
+} -result 1
+
+test dead-sign {charge that falls as the reference leads is dead throughout} -body {
+    near [dict get [fenring::mismatch::dead_zone [seconds] [charges -18e-6 0]] dead] 40e-12 1e-16
+} -result 1
+
+test dead-no-zero {a transfer without the zero-error cycle fails} -body {
+    fenring::mismatch::dead_zone {-20e-12 -10e-12 -5e-12 5e-12 10e-12 20e-12} {-4e-16 -2e-16 -1e-16 1e-16 2e-16 4e-16}
+} -returnCodes error -match glob -result {*zero and two offsets on each side*}
 
 test dead-short {offsets and charges of unequal length fail} -body {
     fenring::mismatch::dead_zone [seconds] [lrange [charges 18e-6 0] 1 end]
