@@ -243,7 +243,7 @@ proc ::fenring::mismatch::spread_pct {values nominal} {
     }
     set high [fenring::measure::worst_of $values max]
     set low [fenring::measure::worst_of $values min]
-    return [list [expr {100.0 * ($low / $nominal - 1.0)}] [expr {100.0 * ($high / $nominal - 1.0)}]]
+    return [list [expr {100.0 * (double($low) / $nominal - 1.0)}] [expr {100.0 * (double($high) / $nominal - 1.0)}]]
 }
 
 # detector decks

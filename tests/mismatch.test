@@ -358,6 +358,10 @@ test spread-known {gains of 0.9 and 1.1 of the nominal, in either order} -body {
     }
 } -result {{-10.000 10.000} {-10.000 10.000}}
 
+test spread-whole {whole numbers are divided as real numbers} -body {
+    lmap value [fenring::mismatch::spread_pct {9 11} 10] {format %.3f $value}
+} -result {-10.000 10.000}
+
 test spread-zero {a zero nominal fails} -body {
     fenring::mismatch::spread_pct {4.5e9} 0
 } -returnCodes error -match glob -result {*nominal is zero*}
