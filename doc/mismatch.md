@@ -1,0 +1,94 @@
+# Mismatch runs
+
+The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10, the seed numbers of the pump bench, and seed 0, which sets every offset to zero and gives the nominal. The draws come from `fenring::mismatch::draws`, not from the pump bench's generator, because Tcl's own generator puts a device's draws over consecutive seeds on a lattice (`doc/notes/mismatch-seed-draws.md`). The seed numbers are the same, but the offsets of a seed are not the pump bench's.
+
+Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net. Nothing is extracted. The bench runs outside CI and writes `figures_detector.txt` and `figures_bank.txt`, with one line a seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
+
+| bench part | devices offset | runs a seed |
+|---|---|---|
+| detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
+| bank | all 60 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
+
+## Detector
+
+The detector drives the pump, as in the loop. ref and div reach it through 200 Ω and a kit inverter, and vctrl is held at VDD/2 by a source, so the charge into it in each reference cycle is the pump's output. After one cycle of warm-up, the cycles run at phase errors of 0, -20, -10, -5, 5, 10 and 20 ps, the reference leading for a positive error. Only the detector's devices are offset, because the pump's own offsets belong to the pump bench.
+
+The reset delay of a seed is the width of each output's pulse in the zero-error cycle, between its crossings of VDD/2 (`fenring::mismatch::zero_widths`). Both widths of both codes count, and the worst is the narrowest and the widest of all.
+
+The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way, and the dead zone is the total width of the dead steps. The smallest step is 5 ps, because steps of 1 ps read as flat in the nominal at tt, where the charge of a cycle scatters by about 1 ps of pump current. A dead zone under 5 ps is therefore not seen.
+
+The design goal is no dead zone at any seed, so the narrowest pulse must still turn the pump fully on. The reset delay's window is 30 to 50 ps (the architecture's budget for the detector).
+
+## Bands
+
+Each seed runs `fenring::vcoband::sweep`, the vco bench's sweep, over all 16 bands at 0.15 V, VDD/2 and 0.55 V with the seed's alter lines at the head of every deck. The oscillator is loaded as in the vco bench. At each voltage, every band must run faster than the band below it (`fenring::mismatch::steps_down`), and the least ratio of neighbouring bands over the three voltages is the seed's band step. The overlap is the vco bench's `overlap_pct` of the 0.15 to 0.55 V intervals, at least 30% of a band's span, and the coverage is the vco bench's, which must reach from 4.0 to 6.0 GHz.
+
+## Tuning gain and gain trim
+
+The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
+
+The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
+
+## Results at tt
+
+Run by `make mismatch CORNER=tt` (`tclsh benches/mismatch.tcl tt`), run folder `build/bench/mismatch-tt-1.5e-16`, at tt, 0.70 V and 25 °C. Schematic figures.
+
+### Detector
+
+Pulse widths are up / dn at zero phase error. The gains are the charge slopes of the up and dn sides between 10 and 20 ps of error.
+
+| seed | pulses, code 0 (ps) | pulses, code 15 (ps) | dead zone, code 0 / 15 (ps) | up / dn gain, code 0 (uA) | up / dn gain, code 15 (uA) |
+|---|---|---|---|---|---|
+| nominal | 41.0 / 41.1 | 41.0 / 41.1 | 0 / 0 | 18.03 / 13.06 | 44.86 / 40.20 |
+| 1 | 41.9 / 41.7 | 41.9 / 41.7 | 0 / 0 | 18.90 / 13.59 | 45.59 / 40.88 |
+| 2 | 34.6 / 34.7 | 34.6 / 34.7 | 0 / 0 | 18.27 / 13.66 | 45.69 / 40.68 |
+| 3 | 49.3 / 48.5 | 49.3 / 48.5 | 0 / 0 | 18.17 / 13.87 | 45.51 / 42.37 |
+| 4 | 30.5 / 30.2 | 30.5 / 30.2 | 0 / 0 | 19.95 / 12.88 | 49.12 / 40.32 |
+| 5 | 54.1 / 55.2 | 54.1 / 55.2 | 0 / 0 | 18.52 / 13.98 | 44.57 / 40.96 |
+| 6 | 46.4 / 46.3 | 46.4 / 46.3 | 0 / 0 | 18.38 / 15.68 | 45.55 / 40.96 |
+| 7 | 37.8 / 38.5 | 37.8 / 38.5 | 0 / 0 | 19.06 / 13.94 | 48.18 / 41.29 |
+| 8 | 42.7 / 42.9 | 42.7 / 42.9 | 0 / 0 | 17.98 / 14.06 | 45.19 / 42.32 |
+| 9 | 37.5 / 38.4 | 37.5 / 38.4 | 0 / 0 | 20.37 / 13.21 | 49.88 / 40.24 |
+| 10 | 43.7 / 44.2 | 43.7 / 44.2 | 0 / 0 | 18.50 / 17.48 | 44.95 / 48.42 |
+
+No seed has a dead zone at either code, so the narrowest pulse, 30.2 ps at seed 4, still turns the pump fully on. The widths do not depend on the code. Seed 5 widens the pulses to 55.2 ps, over the 50 ps end of the detector's budget, through the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). The dn gain reads about 5 uA under the up gain at code 0 in the nominal as well, so that difference is the pump's and not the detector's.
+
+### Bands
+
+The step is the least ratio of neighbouring bands over the three voltages, less one. The coverage is from 0.15 V in the lowest band to 0.55 V in the highest.
+
+| seed | least band step (%) | overlap (%) | coverage (GHz) |
+|---|---|---|---|
+| nominal | 9.94 | 66.06 | 1.8482 to 11.5566 |
+| 1 | 9.70 | 67.40 | 1.9554 to 12.1761 |
+| 2 | 10.05 | 64.25 | 1.8132 to 11.1844 |
+| 3 | 9.21 | 60.92 | 2.2781 to 13.1160 |
+| 4 | 9.43 | 60.67 | 2.2513 to 12.9511 |
+| 5 | 10.24 | 72.68 | 1.4595 to 10.3844 |
+| 6 | 10.22 | 70.66 | 1.5252 to 10.4222 |
+| 7 | 10.14 | 71.30 | 1.4982 to 10.3100 |
+| 8 | 9.84 | 65.98 | 1.8629 to 11.5670 |
+| 9 | 9.95 | 65.55 | 1.8553 to 11.4961 |
+| 10 | 10.33 | 68.54 | 1.5634 to 10.4394 |
+
+Every band runs faster than the band below it at every voltage and seed, with at least 9.21% between neighbours (seed 3). The least overlap is 60.67% (seed 4) against the specification's 30%, and every seed covers 4.0 to 6.0 GHz with room (2.28 GHz at the highest bottom, 10.31 GHz at the lowest top). The range moves with the seed, its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest, and seeds 5, 6 and 7 (27.2, 38.8 and 19.1 mV below) slowest.
+
+### Tuning gain
+
+Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band. The count difference is the gain trim's, and the last column is Icp·Kvco/N after that trim, against the nominal's.
+
+| seed | band, 4.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) | band, 6.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 6 | 2.753 | +0.0 | 63 | 7 | +0.0 | 10 | 4.125 | +0.0 | 62 | 7 | +0.0 |
+| 1 | 6 | 2.903 | +5.4 | 67 | 6 | -0.8 | 10 | 4.277 | +3.7 | 67 | 6 | -2.5 |
+| 2 | 6 | 2.394 | -13.0 | 57 | 9 | -1.7 | 10 | 3.587 | -13.0 | 57 | 9 | -1.8 |
+| 3 | 4 | 2.392 | -13.1 | 51 | 10 | +4.4 | 8 | 3.657 | -11.3 | 52 | 10 | +6.5 |
+| 4 | 4 | 1.905 | -30.8 | 48 | 11 | -11.7 | 8 | 2.899 | -29.7 | 48 | 11 | -10.3 |
+| 5 | 8 | 3.541 | +28.6 | 86 | 2 | -5.2 | 12 | 5.235 | +26.9 | 84 | 2 | -6.5 |
+| 6 | 8 | 3.597 | +30.7 | 81 | 3 | +2.3 | 12 | 5.323 | +29.0 | 80 | 3 | +1.1 |
+| 7 | 8 | 3.469 | +26.0 | 82 | 3 | -1.3 | 12 | 5.105 | +23.8 | 80 | 3 | -3.1 |
+| 8 | 6 | 2.603 | -5.4 | 62 | 7 | -5.5 | 10 | 3.899 | -5.5 | 61 | 8 | +0.5 |
+| 9 | 6 | 2.794 | +1.5 | 62 | 7 | +1.5 | 10 | 4.182 | +1.4 | 62 | 7 | +1.4 |
+| 10 | 8 | 3.019 | +9.7 | 75 | 4 | -8.7 | 12 | 4.470 | +8.4 | 73 | 5 | -4.1 |
+
+The seeds move Kvco by -30.8 to +30.7% at 4.0 GHz and by -29.7 to +29.0% at 6.0 GHz, and at seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets 4.0 GHz in a lower band, where the gain is lower. The gain trim sees the same change in its count difference (48 to 86 counts against 62 and 63 in the nominal) and moves the pump current against it, so Icp·Kvco/N stays within -11.7 to +4.4% at 4.0 GHz and -10.3 to +6.5% at 6.0 GHz. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over. Every count difference stays inside the trim table (38 to 99), with 10 counts to spare at the low end (seed 4).
