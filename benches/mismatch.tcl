@@ -73,20 +73,23 @@ proc detector {corner dir seeds channel} {
 
     set widths [dict create]
     set deads [dict create]
+    set nears [dict create]
     foreach item $where log $logs {
         lassign $item name code point group
         foreach seed $group {
             set found [fenring::mismatch::detector_figures $name $corner $dir $log $seed]
             set label c${code}_v[string map {. p} $point]
-            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, dead zone %.0f ps, up %.2f uA, dn %.2f uA" \
+            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, dead zone %.0f ps, at zero %.2f, up %.2f uA, dn %.2f uA" \
                 $seed $code $point [expr {[dict get $found up_width] * 1e12}] [expr {[dict get $found dn_width] * 1e12}] \
-                [expr {[dict get $found dead] * 1e12}] [expr {[dict get $found up_gain] * 1e6}] [expr {[dict get $found dn_gain] * 1e6}]]
+                [expr {[dict get $found dead] * 1e12}] [dict get $found near] \
+                [expr {[dict get $found up_gain] * 1e6}] [expr {[dict get $found dn_gain] * 1e6}]]
             if {$seed == 0} {
                 continue
             }
             dict set widths $seed,$label,up [dict get $found up_width]
             dict set widths $seed,$label,dn [dict get $found dn_width]
             dict set deads $seed,$label [dict get $found dead]
+            dict set nears $seed,$label [dict get $found near]
         }
     }
     lassign [fenring::mismatch::worst_seed $widths min] key narrow
@@ -99,6 +102,9 @@ proc detector {corner dir seeds channel} {
     lassign [fenring::mismatch::worst_seed $deads max] key dead
     note $channel "widest dead zone: $key"
     report $channel dead_zone_ps [expr {$dead * 1e12}] %.1f
+    lassign [fenring::mismatch::worst_seed $nears min] key near
+    note $channel "least gain at zero: $key"
+    report $channel gain_at_zero_min $near %.3f
 }
 
 # band sweep of every seed, then the gain in the bands of the loop's end targets

@@ -144,9 +144,12 @@ proc ::fenring::mismatch::zero_widths {up_rises up_falls dn_rises dn_falls} {
 
 # charge per cycle against phase error (ref ahead positive), zero included. Each side's
 # gain is the slope of its two points farthest from zero, the up current for a leading
-# reference and the dn current for a lagging one. The dead zone is the total width of
-# the steps whose slope is under half their side's gain; a step that moves charge the
-# wrong way, and every step of a side whose gain is not positive, count as dead.
+# reference and the dn current for a lagging one. A step is dead when its slope is under
+# half its side's gain or moves charge the wrong way, and every step of a side whose gain
+# is not positive is dead. The dead zone is the width of the dead steps that run
+# outward from zero without a live step between; a dead step beyond a live one is a
+# bend of the curve and not a dead zone. near is the least slope of the two steps at
+# zero against its side's gain.
 proc ::fenring::mismatch::dead_zone {offsets charges} {
     if {[llength $offsets] != [llength $charges]} {
         error "dead_zone: [llength $offsets] offsets against [llength $charges] charges"
@@ -171,15 +174,23 @@ proc ::fenring::mismatch::dead_zone {offsets charges} {
         dict set gains $side [expr {([lindex $upper 1] - [lindex $lower 1]) / ([lindex $upper 0] - [lindex $lower 0])}]
     }
     set dead 0.0
-    foreach lower [lrange $pairs 0 end-1] upper [lrange $pairs 1 end] {
-        lassign $lower x0 y0
-        lassign $upper x1 y1
-        set gain [dict get $gains [expr {$x1 <= 0 ? "dn" : "up"}]]
-        if {$gain <= 0 || ($y1 - $y0) / ($x1 - $x0) < 0.5 * $gain} {
-            set dead [expr {$dead + $x1 - $x0}]
+    set near ""
+    foreach side {dn up} direction {-1 1} {
+        set gain [dict get $gains $side]
+        for {set index $zero} {$index + $direction >= 0 && $index + $direction < [llength $pairs]} {incr index $direction} {
+            lassign [lindex $pairs $index] x0 y0
+            lassign [lindex $pairs [expr {$index + $direction}]] x1 y1
+            set ratio [expr {$gain > 0 ? ($y1 - $y0) / ($x1 - $x0) / $gain : -1.0}]
+            if {$index == $zero && ($near eq "" || $ratio < $near)} {
+                set near $ratio
+            }
+            if {$ratio >= 0.5} {
+                break
+            }
+            set dead [expr {$dead + abs($x1 - $x0)}]
         }
     }
-    return [dict create up_gain [dict get $gains up] dn_gain [dict get $gains dn] dead $dead]
+    return [dict create up_gain [dict get $gains up] dn_gain [dict get $gains dn] dead $dead near $near]
 }
 
 # bank

@@ -222,6 +222,23 @@ test dead-backward {the 5 ps step into a charge below the one at zero counts as 
     near [dict get [fenring::mismatch::dead_zone [seconds] $charges] dead] 5e-12 1e-16
 } -result 1
 
+test dead-bend {a flat step beyond a full step at zero is a bend, not a dead zone} -body {
+    # -10 ps reads -0.12 fC in place of -0.18: the dn gain is 24 uA, the step to -5 ps is
+    # 6 uA and the step at zero 18 uA
+    set charges [charges 18e-6 0]
+    lset charges 2 [expr {-1.2e-16}]
+    set result [fenring::mismatch::dead_zone [seconds] $charges]
+    list [dict get $result dead] [format %.3f [dict get $result near]]
+} -result {0.0 0.750}
+
+test dead-near {the least of the two steps at zero against its side's gain, in either order} -body {
+    set one [charges 18e-6 0]
+    lset one 3 [expr {-0.6e-16}]
+    set two [charges 18e-6 0]
+    lset two 4 [expr {0.6e-16}]
+    lmap charges [list $one $two] {format %.3f [dict get [fenring::mismatch::dead_zone [seconds] $charges] near]}
+} -result {0.667 0.667}
+
 test dead-side-off {a pump side with no current is dead over its whole side} -body {
     near [dict get [fenring::mismatch::dead_zone [seconds] [charges 18e-6 0 0 0]] dead] 20e-12 1e-16
 } -result 1
