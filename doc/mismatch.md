@@ -29,31 +29,53 @@ The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `f
 
 The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
 
-## Results at tt
+## Detector results
 
-Run by `make mismatch CORNER=tt` (`tclsh benches/mismatch.tcl tt`), run folder `build/bench/mismatch-tt-1.5e-16`, at tt, 0.70 V and 25 °C. Schematic figures.
+The pulses are up / dn at zero phase error, the same at both codes unless given. The gain at zero is the lesser slope of the two 5 ps steps at zero error against its side's gain, at code 0 / code 15, and a step under 0.5 would be dead.
 
-### Detector
+| corner | seed | pulses (ps) | dead zone, code 0 / 15 (ps) | gain at zero, code 0 / 15 |
+|---|---|---|---|---|
+| tt | nominal | 41.0 / 41.1 | 0 / 0 | 0.590 / 0.962 |
+| tt | 1 | 41.9 / 41.7 | 0 / 0 | 0.874 / 0.948 |
+| tt | 2 | 34.6 / 34.7 | 0 / 0 | 1.134 / 1.139 |
+| tt | 3 | 49.3 / 48.5 | 0 / 0 | 0.815 / 1.001 |
+| tt | 4 | 30.5 / 30.2 | 0 / 0 | 0.765 / 0.914 |
+| tt | 5 | 54.1 / 55.2 | 0 / 0 | 0.791 / 1.034 |
+| tt | 6 | 46.4 / 46.3 | 0 / 0 | 0.755 / 0.993 |
+| tt | 7 | 37.8 / 38.5 | 0 / 0 | 0.718 / 0.920 |
+| tt | 8 | 42.7 / 42.9 | 0 / 0 | 0.772 / 0.946 |
+| tt | 9 | 37.5 / 38.4 | 0 / 0 | 1.137 / 1.053 |
+| tt | 10 | 43.7 / 44.2 | 0 / 0 | 0.949 / 1.090 |
+| ss | nominal | 40.8 / 41.2 | 0 / 0 | 0.730 / 0.940 |
+| ss | 1 | 41.6 / 41.4 | 0 / 0 | 0.579 / 0.831 |
+| ss | 2 | 38.4 / 38.6 | 0 / 0 | 0.636 / 0.937 |
+| ss | 3 | 45.0 / 44.8 | 0 / 0 | 0.622 / 0.813 |
+| ss | 4 | 35.0 / 34.6 | 0 / 0 | 0.836 / 1.003 |
+| ss | 5 | 47.4 / 49.1 | 0 / 0 | 0.577 / 0.789 |
+| ss | 6 | 44.7 / 43.9 | 0 / 0 | 0.871 / 0.923 |
+| ss | 7 | 39.0 / 40.3 | 0 / 0 | 0.556 / 0.887 |
+| ss | 8 | 42.2 / 43.3 | 0 / 0 | 0.895 / 0.927 |
+| ss | 9 | 38.3 / 40.0 | 0 / 0 | 0.798 / 0.923 |
+| ss | 10 | 43.0 / 43.3 | 0 / 0 | 0.896 / 0.915 |
+| ff | nominal | 39.1 / 39.3 | 0 / 0 | 1.272 / 1.118 |
+| ff | 1 | 39.8 / 39.7 | 0 / 0 | 0.891 / 0.968 |
+| ff | 2 | 30.4 / 30.5 | 0 / 0 | 1.031 / 1.138 |
+| ff | 3 | 50.3 / 49.4 | 0 / 0 | 1.631 / 1.329 |
+| ff | 4 | 26.3 / 25.7 | 0 / 0 | 0.750 / 0.838 |
+| ff | 5 | 58.3 / 59.4 | 0 / 0 | 0.841 / 1.043 |
+| ff | 6 | 45.7 / 45.5 | 0 / 0 | 1.066 / 1.023 |
+| ff | 7 | 34.8 / 35.2 (code 15: 34.7 / 35.2) | 0 / 0 | 1.159 / 0.953 |
+| ff | 8 | 41.4 / 41.5 | 0 / 0 | 1.146 / 1.225 |
+| ff | 9 | 35.1 / 35.6 | 0 / 0 | 1.019 / 1.027 |
+| ff | 10 | 42.6 / 42.9 | 0 / 0 | 1.111 / 1.067 |
 
-Pulse widths are up / dn at zero phase error. The gains are the charge slopes of the up and dn sides between 10 and 20 ps of error.
+No seed has a dead zone at any corner or code. The narrowest pulse is 30.2 ps at tt, 34.6 ps at ss and 25.7 ps at ff (seed 4 each time), and the steps at zero keep at least 0.556 of their side's gain (ss, seed 7, code 0), so the narrowest pulse still turns the pump fully on. The gain at zero scatters by about 0.3 between neighbouring seeds and reads 0.590 in the tt nominal, so it shows the scatter of a 5 ps step as much as the detector, and a loss of gain over less than 5 ps is not resolved.
 
-| seed | pulses, code 0 (ps) | pulses, code 15 (ps) | dead zone, code 0 / 15 (ps) | up / dn gain, code 0 (uA) | up / dn gain, code 15 (uA) |
-|---|---|---|---|---|---|
-| nominal | 41.0 / 41.1 | 41.0 / 41.1 | 0 / 0 | 18.03 / 13.06 | 44.86 / 40.20 |
-| 1 | 41.9 / 41.7 | 41.9 / 41.7 | 0 / 0 | 18.90 / 13.59 | 45.59 / 40.88 |
-| 2 | 34.6 / 34.7 | 34.6 / 34.7 | 0 / 0 | 18.27 / 13.66 | 45.69 / 40.68 |
-| 3 | 49.3 / 48.5 | 49.3 / 48.5 | 0 / 0 | 18.17 / 13.87 | 45.51 / 42.37 |
-| 4 | 30.5 / 30.2 | 30.5 / 30.2 | 0 / 0 | 19.95 / 12.88 | 49.12 / 40.32 |
-| 5 | 54.1 / 55.2 | 54.1 / 55.2 | 0 / 0 | 18.52 / 13.98 | 44.57 / 40.96 |
-| 6 | 46.4 / 46.3 | 46.4 / 46.3 | 0 / 0 | 18.38 / 15.68 | 45.55 / 40.96 |
-| 7 | 37.8 / 38.5 | 37.8 / 38.5 | 0 / 0 | 19.06 / 13.94 | 48.18 / 41.29 |
-| 8 | 42.7 / 42.9 | 42.7 / 42.9 | 0 / 0 | 17.98 / 14.06 | 45.19 / 42.32 |
-| 9 | 37.5 / 38.4 | 37.5 / 38.4 | 0 / 0 | 20.37 / 13.21 | 49.88 / 40.24 |
-| 10 | 43.7 / 44.2 | 43.7 / 44.2 | 0 / 0 | 18.50 / 17.48 | 44.95 / 48.42 |
+The pulse widths leave the detector's 30 to 50 ps budget at tt (55.2 ps, seed 5) and at ff (25.7 ps at seed 4 and 59.4 ps at seed 5), and stay inside it at ss (34.6 to 49.1 ps). The spread comes from the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). It is smallest at ss, which runs at 125 °C, and largest at ff, at -40 °C, as expected of a near-threshold current, whose sensitivity to its threshold falls as the temperature rises.
 
-No seed has a dead zone at either code, so the narrowest pulse, 30.2 ps at seed 4, still turns the pump fully on. The widths do not depend on the code. Seed 5 widens the pulses to 55.2 ps, over the 50 ps end of the detector's budget, through the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). The dn gain reads about 5 uA under the up gain at code 0 in the nominal as well, so that difference is the pump's and not the detector's.
+At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. The tt and ss figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms; under both rules they show no dead step.
 
-### Bands
+## Band results at tt
 
 The step is the least ratio of neighbouring bands over the three voltages, less one. The coverage is from 0.15 V in the lowest band to 0.55 V in the highest.
 
@@ -73,7 +95,7 @@ The step is the least ratio of neighbouring bands over the three voltages, less 
 
 Every band runs faster than the band below it at every voltage and seed, with at least 9.21% between neighbours (seed 3). The least overlap is 60.67% (seed 4) against the specification's 30%, and every seed covers 4.0 to 6.0 GHz with room (2.28 GHz at the highest bottom, 10.31 GHz at the lowest top). The range moves with the seed, its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest, and seeds 5, 6 and 7 (27.2, 38.8 and 19.1 mV below) slowest.
 
-### Tuning gain
+## Tuning gain results at tt
 
 Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band. The count difference is the gain trim's, and the last column is Icp·Kvco/N after that trim, against the nominal's.
 
