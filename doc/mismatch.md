@@ -75,42 +75,77 @@ The pulse widths leave the detector's 30 to 50 ps budget at tt (55.2 ps, seed 5)
 
 At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. The tt and ss figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms; under both rules they show no dead step.
 
-## Band results at tt
+## Band results
 
 The step is the least ratio of neighbouring bands over the three voltages, less one. The coverage is from 0.15 V in the lowest band to 0.55 V in the highest.
 
-| seed | least band step (%) | overlap (%) | coverage (GHz) |
-|---|---|---|---|
-| nominal | 9.94 | 66.06 | 1.8482 to 11.5566 |
-| 1 | 9.70 | 67.40 | 1.9554 to 12.1761 |
-| 2 | 10.05 | 64.25 | 1.8132 to 11.1844 |
-| 3 | 9.21 | 60.92 | 2.2781 to 13.1160 |
-| 4 | 9.43 | 60.67 | 2.2513 to 12.9511 |
-| 5 | 10.24 | 72.68 | 1.4595 to 10.3844 |
-| 6 | 10.22 | 70.66 | 1.5252 to 10.4222 |
-| 7 | 10.14 | 71.30 | 1.4982 to 10.3100 |
-| 8 | 9.84 | 65.98 | 1.8629 to 11.5670 |
-| 9 | 9.95 | 65.55 | 1.8553 to 11.4961 |
-| 10 | 10.33 | 68.54 | 1.5634 to 10.4394 |
+| corner | seed | least band step (%) | overlap (%) | coverage (GHz) |
+|---|---|---|---|---|
+| tt | nominal | 9.94 | 66.06 | 1.8482 to 11.5566 |
+| tt | 1 | 9.70 | 67.40 | 1.9554 to 12.1761 |
+| tt | 2 | 10.05 | 64.25 | 1.8132 to 11.1844 |
+| tt | 3 | 9.21 | 60.92 | 2.2781 to 13.1160 |
+| tt | 4 | 9.43 | 60.67 | 2.2513 to 12.9511 |
+| tt | 5 | 10.24 | 72.68 | 1.4595 to 10.3844 |
+| tt | 6 | 10.22 | 70.66 | 1.5252 to 10.4222 |
+| tt | 7 | 10.14 | 71.30 | 1.4982 to 10.3100 |
+| tt | 8 | 9.84 | 65.98 | 1.8629 to 11.5670 |
+| tt | 9 | 9.95 | 65.55 | 1.8553 to 11.4961 |
+| tt | 10 | 10.33 | 68.54 | 1.5634 to 10.4394 |
+| ss | nominal | 10.29 | 61.66 | 1.1918 to 7.5426 |
+| ss | 1 | 10.00 | 63.72 | 1.2478 to 7.9359 |
+| ss | 2 | 10.39 | 59.75 | 1.1677 to 7.3183 |
+| ss | 3 | 9.64 | 56.66 | 1.4082 to 8.3608 |
+| ss | 4 | 9.81 | 57.39 | 1.3817 to 8.2527 |
+| ss | 5 | 10.48 | 68.41 | 1.0275 to 7.1246 |
+| ss | 6 | 10.49 | 65.92 | 1.0600 to 7.1067 |
+| ss | 7 | 10.46 | 67.74 | 1.0074 to 6.9161 |
+| ss | 8 | 10.17 | 62.30 | 1.1855 to 7.5073 |
+| ss | 9 | 10.29 | 60.21 | 1.2090 to 7.5221 |
+| ss | 10 | 10.51 | 64.05 | 1.0617 to 7.0463 |
 
-Every band runs faster than the band below it at every voltage and seed, with at least 9.21% between neighbours (seed 3). The least overlap is 60.67% (seed 4) against the specification's 30%, and every seed covers 4.0 to 6.0 GHz with room (2.28 GHz at the highest bottom, 10.31 GHz at the lowest top). The range moves with the seed, its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest, and seeds 5, 6 and 7 (27.2, 38.8 and 19.1 mV below) slowest.
+Every band runs faster than the band below it at every voltage, seed and corner run, with at least 9.21% between neighbours (tt, seed 3). The least overlap is 60.67% at tt (seed 4) and 56.66% at ss (seed 3) against the specification's 30%. Every seed covers 4.0 to 6.0 GHz: the highest bottom of the range is 2.28 GHz (tt) and 1.41 GHz (ss), and the lowest top 10.31 GHz (tt) and 6.92 GHz (ss, seed 7, 0.92 GHz above 6.0).
 
-## Tuning gain results at tt
+The range moves with the seed, at tt its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at both corners, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its replica carry the same offset as a minimum device.
 
-Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band. The count difference is the gain trim's, and the last column is Icp·Kvco/N after that trim, against the nominal's.
+## Tuning gain results
 
-| seed | band, 4.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) | band, 6.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nominal | 6 | 2.753 | +0.0 | 63 | 7 | +0.0 | 10 | 4.125 | +0.0 | 62 | 7 | +0.0 |
-| 1 | 6 | 2.903 | +5.4 | 67 | 6 | -0.8 | 10 | 4.277 | +3.7 | 67 | 6 | -2.5 |
-| 2 | 6 | 2.394 | -13.0 | 57 | 9 | -1.7 | 10 | 3.587 | -13.0 | 57 | 9 | -1.8 |
-| 3 | 4 | 2.392 | -13.1 | 51 | 10 | +4.4 | 8 | 3.657 | -11.3 | 52 | 10 | +6.5 |
-| 4 | 4 | 1.905 | -30.8 | 48 | 11 | -11.7 | 8 | 2.899 | -29.7 | 48 | 11 | -10.3 |
-| 5 | 8 | 3.541 | +28.6 | 86 | 2 | -5.2 | 12 | 5.235 | +26.9 | 84 | 2 | -6.5 |
-| 6 | 8 | 3.597 | +30.7 | 81 | 3 | +2.3 | 12 | 5.323 | +29.0 | 80 | 3 | +1.1 |
-| 7 | 8 | 3.469 | +26.0 | 82 | 3 | -1.3 | 12 | 5.105 | +23.8 | 80 | 3 | -3.1 |
-| 8 | 6 | 2.603 | -5.4 | 62 | 7 | -5.5 | 10 | 3.899 | -5.5 | 61 | 8 | +0.5 |
-| 9 | 6 | 2.794 | +1.5 | 62 | 7 | +1.5 | 10 | 4.182 | +1.4 | 62 | 7 | +1.4 |
-| 10 | 8 | 3.019 | +9.7 | 75 | 4 | -8.7 | 12 | 4.470 | +8.4 | 73 | 5 | -4.1 |
+Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band at the same corner. The counts are the gain trim's count difference, and the last column of each target is Icp·Kvco/N after that trim, against the nominal's.
 
-The seeds move Kvco by -30.8 to +30.7% at 4.0 GHz and by -29.7 to +29.0% at 6.0 GHz, and at seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets 4.0 GHz in a lower band, where the gain is lower. The gain trim sees the same change in its count difference (48 to 86 counts against 62 and 63 in the nominal) and moves the pump current against it, so Icp·Kvco/N stays within -11.7 to +4.4% at 4.0 GHz and -10.3 to +6.5% at 6.0 GHz. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over. Every count difference stays inside the trim table (38 to 99), with 10 counts to spare at the low end (seed 4).
+| corner | seed | band, 4.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) | band, 6.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 6 | 2.753 | +0.0 | 63 | 7 | +0.0 | 10 | 4.125 | +0.0 | 62 | 7 | +0.0 |
+| tt | 1 | 6 | 2.903 | +5.4 | 67 | 6 | -0.8 | 10 | 4.277 | +3.7 | 67 | 6 | -2.5 |
+| tt | 2 | 6 | 2.394 | -13.0 | 57 | 9 | -1.7 | 10 | 3.587 | -13.0 | 57 | 9 | -1.8 |
+| tt | 3 | 4 | 2.392 | -13.1 | 51 | 10 | +4.4 | 8 | 3.657 | -11.3 | 52 | 10 | +6.5 |
+| tt | 4 | 4 | 1.905 | -30.8 | 48 | 11 | -11.7 | 8 | 2.899 | -29.7 | 48 | 11 | -10.3 |
+| tt | 5 | 8 | 3.541 | +28.6 | 86 | 2 | -5.2 | 12 | 5.235 | +26.9 | 84 | 2 | -6.5 |
+| tt | 6 | 8 | 3.597 | +30.7 | 81 | 3 | +2.3 | 12 | 5.323 | +29.0 | 80 | 3 | +1.1 |
+| tt | 7 | 8 | 3.469 | +26.0 | 82 | 3 | -1.3 | 12 | 5.105 | +23.8 | 80 | 3 | -3.1 |
+| tt | 8 | 6 | 2.603 | -5.4 | 62 | 7 | -5.5 | 10 | 3.899 | -5.5 | 61 | 8 | +0.5 |
+| tt | 9 | 6 | 2.794 | +1.5 | 62 | 7 | +1.5 | 10 | 4.182 | +1.4 | 62 | 7 | +1.4 |
+| tt | 10 | 8 | 3.019 | +9.7 | 75 | 4 | -8.7 | 12 | 4.470 | +8.4 | 73 | 5 | -4.1 |
+| ss | nominal | 10 | 2.721 | +0.0 | 54 | 10 | +0.0 | 14 | 3.874 | +0.0 | 51 | 10 | +0.0 |
+| ss | 1 | 10 | 2.947 | +8.3 | 59 | 8 | -4.1 | 14 | 4.163 | +7.5 | 55 | 9 | +1.1 |
+| ss | 2 | 11 | 2.685 | -1.3 | 54 | 10 | -1.3 | 15 | 3.703 | -4.4 | 50 | 11 | +1.6 |
+| ss | 3 | 9 | 2.570 | -5.5 | 49 | 11 | +0.4 | 13 | 3.703 | -4.4 | 46 | 12 | +8.0 |
+| ss | 4 | 9 | 2.261 | -16.9 | 47 | 12 | -6.1 | 13 | 3.234 | -16.5 | 45 | 13 | +0.3 |
+| ss | 5 | 12 | 3.705 | +36.2 | 75 | 4 | -5.6 | 15 | 4.653 | +20.1 | 63 | 7 | +0.0 |
+| ss | 6 | 11 | 3.204 | +17.8 | 63 | 7 | -2.0 | 15 | 4.513 | +16.5 | 59 | 8 | +3.1 |
+| ss | 7 | 12 | 3.590 | +31.9 | 71 | 5 | -2.8 | 15 | 4.553 | +17.5 | 61 | 8 | +4.0 |
+| ss | 8 | 11 | 2.994 | +10.0 | 59 | 8 | -2.6 | 14 | 3.797 | -2.0 | 51 | 10 | -2.0 |
+| ss | 9 | 10 | 2.683 | -1.4 | 52 | 10 | -1.4 | 14 | 3.806 | -1.8 | 49 | 11 | +4.5 |
+| ss | 10 | 11 | 2.827 | +3.9 | 59 | 8 | -8.0 | 15 | 4.000 | +3.3 | 55 | 9 | -2.9 |
+
+At tt the seeds move Kvco by -30.8 to +30.7% at 4.0 GHz and by -29.7 to +29.0% at 6.0 GHz, and at ss by -16.9 to +36.2% and -16.5 to +20.1%. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
+
+The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt and -8.0 to +8.0% at ss. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over. Every count difference stays inside the trim table (38 to 99): from 48 to 86 at tt and 45 to 75 at ss, 7 counts above the table's end at ss seed 4.
+
+## Runs
+
+| corner | command | run folder | detector CPU (s) | bank CPU (s) |
+|---|---|---|---|---|
+| tt | `make mismatch CORNER=tt` | build/bench/mismatch-tt-1.5e-16 | 765 | 1811 |
+| ss | `tclsh benches/mismatch.tcl ss detector`, then `... ss bank` | build/bench/mismatch-ss-1.5e-16 | 725 | 1966 |
+
+The detector takes about 35 s of CPU a seed at each code and the bank about 170 s a seed, with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs.
