@@ -125,6 +125,7 @@ proc bank {corner dir seeds channel} {
     set steps [dict create]
     set kvco [dict create]
     set loop_gain [dict create]
+    set failed {}
     foreach seed [linsert $seeds 0 0] {
         set setup [fenring::mismatch::seed_alters $devices $seed]
         set sweep [fenring::vcoband::sweep $corner $dir seed${seed} $bands $voltages "" {} $setup]
@@ -168,9 +169,20 @@ proc bank {corner dir seeds channel} {
             lassign [fenring::vcoband::running $curve [list $band] $near] below above f_low f_high
             set gain [fenring::mismatch::gain $below $above $gain_step]
             lassign [fenring::tuning::calibration_counts $f_low $f_high $ratio] count_low count_high
-            set code [fenring::tuning::trim_from_counts $count_low $count_high]
-            set current [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, $code)}]
             set label [format %.1f [expr {$target / 1e9}]]
+
+            # a count difference outside the trim table fails the calibration; the seed's
+            # other figures still count, and the bench fails at its end
+            if {[catch {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
+                note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
+                    $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code]
+                lappend failed "seed $seed at $label GHz"
+                if {$seed != 0} {
+                    dict set kvco $label $seed $gain
+                }
+                continue
+            }
+            set current [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, $code)}]
             note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
                 $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
             if {$seed == 0} {
@@ -212,6 +224,10 @@ proc bank {corner dir seeds channel} {
         lassign [fenring::mismatch::spread_pct [dict values [dict get $loop_gain $label]] [dict get $nominal $label loop]] below above
         report $channel trimmed_spread_pct_${name}_low $below %.2f
         report $channel trimmed_spread_pct_${name}_high $above %.2f
+    }
+    report $channel calibration_failures [llength $failed] %d
+    if {[llength $failed]} {
+        error "the gain trim's count difference lies outside the trim table at [join $failed {, }]"
     }
 }
 
