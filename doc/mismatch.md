@@ -15,7 +15,7 @@ The detector drives the pump, as in the loop. ref and div reach it through 200 Î
 
 The reset delay of a seed is the width of each output's pulse in the zero-error cycle, between its crossings of VDD/2 (`fenring::mismatch::zero_widths`). Both widths of both codes count, and the worst is the narrowest and the widest of all.
 
-The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way, and the dead zone is the total width of the dead steps. The smallest step is 5 ps, because steps of 1 ps read as flat in the nominal at tt, where the charge of a cycle scatters by about 1 ps of pump current. A dead zone under 5 ps is therefore not seen.
+The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way. The dead zone is the width of the dead steps that run outward from zero with no live step between them, and a dead step beyond a live one is a bend of the curve. The smallest step is 5 ps, because steps of 1 ps read as flat in the nominal at tt, where the charge of a cycle scatters by about 1 ps of pump current. A dead zone under 5 ps is therefore not seen.
 
 The design goal is no dead zone at any seed, so the narrowest pulse must still turn the pump fully on. The reset delay's window is 30 to 50 ps (the architecture's budget for the detector).
 
