@@ -9,6 +9,23 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 | detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
 | bank | all 60 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
 
+## Summary
+
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page.
+
+| block | figure | limit or goal | tt | ss | ff | least margin |
+|---|---|---|---|---|---|---|
+| detector | dead zone | none (goal) | 0 ps | 0 ps | 0 ps | met, to the 5 ps resolution |
+| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.718 | 0.556 | 0.750 | 0.056 (ss, seed 7) |
+| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 30.2 / 55.2 ps | 34.6 / 49.1 ps | 25.7 / 59.4 ps | -9.4 ps (ff, seed 5) |
+| bank | band not above the band below | none (goal) | none | none | none | met |
+| bank | least band step | none set | 9.21% | 9.64% | 8.24% | |
+| bank | overlap | at least 30% (spec) | 60.67% | 56.66% | 64.49% | 26.66% (ss, seed 3) |
+| bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.41 / 6.92 GHz | 3.905 / 15.73 GHz | 0.095 GHz (ff, seed 3) |
+| gain | Kvco against the nominal | none set | -30.8 to +30.7% | -16.9 to +36.2% | -32.7 to +42.4% | |
+| gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -8.0 to +8.0% | -13.7 to +14.5% | 9.5% (ff, seed 3) |
+| gain | count difference in the trim table | 38 to 99 | 48 to 86 | 45 to 75 | 57 to 101 | fails (ff, seed 5) |
+
 ## Detector
 
 The detector drives the pump, as in the loop. ref and div reach it through 200 Ω and a kit inverter, and vctrl is held at VDD/2 by a source, so the charge into it in each reference cycle is the pump's output. After one cycle of warm-up, the cycles run at phase errors of 0, -20, -10, -5, 5, 10 and 20 ps, the reference leading for a positive error. Only the detector's devices are offset, because the pump's own offsets belong to the pump bench.
@@ -73,7 +90,7 @@ No seed has a dead zone at any corner or code. The narrowest pulse is 30.2 ps at
 
 The pulse widths leave the detector's 30 to 50 ps budget at tt (55.2 ps, seed 5) and at ff (25.7 ps at seed 4 and 59.4 ps at seed 5), and stay inside it at ss (34.6 to 49.1 ps). The spread comes from the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). It is smallest at ss, which runs at 125 °C, and largest at ff, at -40 °C, as expected of a near-threshold current, whose sensitivity to its threshold falls as the temperature rises.
 
-At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. The tt and ss figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms; under both rules they show no dead step.
+At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. All the detector figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms. The rule changes no figure at tt and ss, where no step was dead.
 
 ## Band results
 
@@ -103,10 +120,21 @@ The step is the least ratio of neighbouring bands over the three voltages, less 
 | ss | 8 | 10.17 | 62.30 | 1.1855 to 7.5073 |
 | ss | 9 | 10.29 | 60.21 | 1.2090 to 7.5221 |
 | ss | 10 | 10.51 | 64.05 | 1.0617 to 7.0463 |
+| ff | nominal | 9.03 | 71.29 | 3.0630 to 18.4163 |
+| ff | 1 | 8.78 | 70.99 | 3.2562 to 19.3333 |
+| ff | 2 | 9.16 | 70.05 | 3.0090 to 17.8201 |
+| ff | 3 | 8.24 | 65.06 | 3.9054 to 21.1584 |
+| ff | 4 | 8.39 | 64.49 | 3.8694 to 20.8894 |
+| ff | 5 | 9.54 | 77.44 | 2.1953 to 15.7306 |
+| ff | 6 | 9.48 | 75.81 | 2.3430 to 15.9247 |
+| ff | 7 | 9.36 | 75.94 | 2.4005 to 16.1804 |
+| ff | 8 | 8.92 | 70.39 | 3.1400 to 18.5596 |
+| ff | 9 | 9.04 | 71.23 | 3.0434 to 18.2737 |
+| ff | 10 | 9.53 | 73.86 | 2.4744 to 16.2132 |
 
-Every band runs faster than the band below it at every voltage, seed and corner run, with at least 9.21% between neighbours (tt, seed 3). The least overlap is 60.67% at tt (seed 4) and 56.66% at ss (seed 3) against the specification's 30%. Every seed covers 4.0 to 6.0 GHz: the highest bottom of the range is 2.28 GHz (tt) and 1.41 GHz (ss), and the lowest top 10.31 GHz (tt) and 6.92 GHz (ss, seed 7, 0.92 GHz above 6.0).
+Every band runs faster than the band below it at every voltage, seed and corner, with at least 8.24% between neighbours (ff, seed 3). The least overlap is 60.67% at tt (seed 4), 56.66% at ss (seed 3) and 64.49% at ff (seed 4), against the specification's 30%. Every seed covers 4.0 to 6.0 GHz. The tightest end is the bottom at ff, 3.905 GHz at seed 3 and 3.869 GHz at seed 4, 0.095 GHz under 4.0 GHz, where the nominal has 0.94 GHz to spare. At ss the lowest top is 6.92 GHz (seed 7).
 
-The range moves with the seed, at tt its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at both corners, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its replica carry the same offset as a minimum device.
+The range moves with the seed, at tt its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at every corner, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its replica carry the same offset as a minimum device.
 
 ## Tuning gain results
 
@@ -136,10 +164,23 @@ Kvco is at VDD/2 in the band that the search picks, and its change is against th
 | ss | 8 | 11 | 2.994 | +10.0 | 59 | 8 | -2.6 | 14 | 3.797 | -2.0 | 51 | 10 | -2.0 |
 | ss | 9 | 10 | 2.683 | -1.4 | 52 | 10 | -1.4 | 14 | 3.806 | -1.8 | 49 | 11 | +4.5 |
 | ss | 10 | 11 | 2.827 | +3.9 | 59 | 8 | -8.0 | 15 | 4.000 | +3.3 | 55 | 9 | -2.9 |
+| ff | nominal | 0 | 2.698 | +0.0 | 69 | 6 | +0.0 | 5 | 4.371 | +0.0 | 75 | 4 | +0.0 |
+| ff | 1 | 0 | 2.785 | +3.2 | 72 | 5 | -2.9 | 4 | 4.124 | -5.7 | 71 | 5 | +0.3 |
+| ff | 2 | 1 | 2.554 | -5.3 | 69 | 6 | -5.3 | 5 | 3.776 | -13.6 | 69 | 6 | -2.4 |
+| ff | 3 | 0 | 2.911 | +7.9 | 68 | 6 | +7.9 | 3 | 3.920 | -10.3 | 60 | 8 | +14.5 |
+| ff | 4 | 0 | 2.191 | -18.8 | 63 | 7 | -13.7 | 3 | 2.943 | -32.7 | 57 | 9 | -8.6 |
+| ff | 5 | 3 | 3.696 | +37.0 | 101 | fails | | 7 | 5.436 | +24.4 | 99 | 0 | -2.6 |
+| ff | 6 | 3 | 3.842 | +42.4 | 97 | 0 | -1.3 | 7 | 5.651 | +29.3 | 95 | 0 | +1.3 |
+| ff | 7 | 2 | 3.324 | +23.2 | 88 | 2 | -3.5 | 7 | 5.373 | +22.9 | 94 | 0 | -3.7 |
+| ff | 8 | 0 | 2.476 | -8.2 | 67 | 6 | -8.2 | 4 | 3.666 | -16.1 | 66 | 6 | -5.2 |
+| ff | 9 | 1 | 3.086 | +14.4 | 75 | 4 | +1.3 | 5 | 4.545 | +4.0 | 75 | 4 | +4.0 |
+| ff | 10 | 2 | 2.845 | +5.4 | 81 | 3 | -12.2 | 7 | 4.580 | +4.8 | 87 | 2 | -7.3 |
 
-At tt the seeds move Kvco by -30.8 to +30.7% at 4.0 GHz and by -29.7 to +29.0% at 6.0 GHz, and at ss by -16.9 to +36.2% and -16.5 to +20.1%. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
+The seeds move Kvco by -30.8 to +30.7% at tt, -16.9 to +36.2% at ss and -32.7 to +42.4% at ff, over both targets. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
 
-The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt and -8.0 to +8.0% at ss. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over. Every count difference stays inside the trim table (38 to 99): from 48 to 86 at tt and 45 to 75 at ss, 7 counts above the table's end at ss seed 4.
+The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt, -8.0 to +8.0% at ss and -13.7 to +14.5% at ff, inside the ±24% that the design review budgets for count, rounding and curvature. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over.
+
+At tt and ss every count difference stays inside the trim table (38 to 99): 48 to 86 at tt and 45 to 75 at ss. At ff the nominal counts 69 and 75 already, and seed 5 counts 101 for 4.0 GHz, so the calibration of that seed fails and fenring_ctrl would raise cal_fail. Seeds 6 and 7 count 94 to 97, within five counts of the same end (`doc/notes/trim-range-mismatch.md`).
 
 ## Runs
 
@@ -147,5 +188,8 @@ The gain trim sees the same change in its count difference and moves the pump cu
 |---|---|---|---|---|
 | tt | `make mismatch CORNER=tt` | build/bench/mismatch-tt-1.5e-16 | 765 | 1811 |
 | ss | `tclsh benches/mismatch.tcl ss detector`, then `... ss bank` | build/bench/mismatch-ss-1.5e-16 | 725 | 1966 |
+| ff | `tclsh benches/mismatch.tcl ff detector`, then `... ff bank` | build/bench/mismatch-ff-1.5e-16 | 800 | 885 + 1406 |
+
+The first ff bank run stopped at seed 5, whose count difference leaves the trim table. Seeds 0 to 4 come from that run, and seeds 0 and 5 to 10 from `tclsh benches/mismatch.tcl ff bank -seeds "5 6 7 8 9 10"`, after the bench learned to record a failed calibration and fail at its end (1406 s of CPU, and 885 s for the nominal and seeds 1 to 4 of the first run). Both runs give the same nominal. That run ends with `mismatch bench failed`, as it must while a seed fails its calibration.
 
 The detector takes about 35 s of CPU a seed at each code and the bank about 170 s a seed, with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs.
