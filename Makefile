@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise crossings clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise crossings mismatch clean
 
 setup:
 	tools/setup
@@ -71,6 +71,10 @@ BLOCKS ?= model pump drift vco
 CROSSINGS ?= slow_cold fast_hot_low fast_cold_low passives_slow passives_fast
 crossings: setup
 	$(TCLSH) tools/crossings.tcl -blocks "$(BLOCKS)" -crossings "$(CROSSINGS)"
+
+# ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI
+mismatch:
+	$(TCLSH) benches/mismatch.tcl $(CORNER)
 
 clean:
 	rm -rf build

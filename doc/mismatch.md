@@ -1,0 +1,195 @@
+# Mismatch runs
+
+The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10, the seed numbers of the pump bench, and seed 0, which sets every offset to zero and gives the nominal. The draws come from `fenring::mismatch::draws`, not from the pump bench's generator, because Tcl's own generator puts a device's draws over consecutive seeds on a lattice (`doc/notes/mismatch-seed-draws.md`). The seed numbers are the same, but the offsets of a seed are not the pump bench's.
+
+Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net. Nothing is extracted. The bench runs outside CI and writes `figures_detector.txt` and `figures_bank.txt`, with one line a seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
+
+| bench part | devices offset | runs a seed |
+|---|---|---|
+| detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
+| bank | all 60 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
+
+## Summary
+
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page.
+
+| block | figure | limit or goal | tt | ss | ff | least margin |
+|---|---|---|---|---|---|---|
+| detector | dead zone | none (goal) | 0 ps | 0 ps | 0 ps | met, to the 5 ps resolution |
+| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.718 | 0.556 | 0.750 | 0.056 (ss, seed 7) |
+| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 30.2 / 55.2 ps | 34.6 / 49.1 ps | 25.7 / 59.4 ps | -9.4 ps (ff, seed 5) |
+| bank | band not above the band below | none (goal) | none | none | none | met |
+| bank | least band step | none set | 9.21% | 9.64% | 8.24% | |
+| bank | overlap | at least 30% (spec) | 60.67% | 56.66% | 64.49% | 26.66% (ss, seed 3) |
+| bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.41 / 6.92 GHz | 3.905 / 15.73 GHz | 0.095 GHz (ff, seed 3) |
+| gain | Kvco against the nominal | none set | -30.8 to +30.7% | -16.9 to +36.2% | -32.7 to +42.4% | |
+| gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -8.0 to +8.0% | -13.7 to +14.5% | 9.5% (ff, seed 3) |
+| gain | count difference in the trim table | 38 to 99 | 48 to 86 | 45 to 75 | 57 to 101 | fails (ff, seed 5) |
+
+## Detector
+
+The detector drives the pump, as in the loop. ref and div reach it through 200 Ω and a kit inverter, and vctrl is held at VDD/2 by a source, so the charge into it in each reference cycle is the pump's output. After one cycle of warm-up, the cycles run at phase errors of 0, -20, -10, -5, 5, 10 and 20 ps, the reference leading for a positive error. Only the detector's devices are offset, because the pump's own offsets belong to the pump bench.
+
+The reset delay of a seed is the width of each output's pulse in the zero-error cycle, between its crossings of VDD/2 (`fenring::mismatch::zero_widths`). Both widths of both codes count, and the worst is the narrowest and the widest of all.
+
+The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way. The dead zone is the width of the dead steps that run outward from zero with no live step between them, and a dead step beyond a live one is a bend of the curve. The smallest step is 5 ps, because steps of 1 ps read as flat in the nominal at tt, where the charge of a cycle scatters by about 1 ps of pump current. A dead zone under 5 ps is therefore not seen.
+
+The design goal is no dead zone at any seed, so the narrowest pulse must still turn the pump fully on. The reset delay's window is 30 to 50 ps (the architecture's budget for the detector).
+
+## Bands
+
+Each seed runs `fenring::vcoband::sweep`, the vco bench's sweep, over all 16 bands at 0.15 V, VDD/2 and 0.55 V with the seed's alter lines at the head of every deck. The oscillator is loaded as in the vco bench. At each voltage, every band must run faster than the band below it (`fenring::mismatch::steps_down`), and the least ratio of neighbouring bands over the three voltages is the seed's band step. The overlap is the vco bench's `overlap_pct` of the 0.15 to 0.55 V intervals, at least 30% of a band's span, and the coverage is the vco bench's, which must reach from 4.0 to 6.0 GHz.
+
+## Tuning gain and gain trim
+
+The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
+
+The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
+
+## Detector results
+
+The pulses are up / dn at zero phase error, the same at both codes unless given. The gain at zero is the lesser slope of the two 5 ps steps at zero error against its side's gain, at code 0 / code 15, and a step under 0.5 would be dead.
+
+| corner | seed | pulses (ps) | dead zone, code 0 / 15 (ps) | gain at zero, code 0 / 15 |
+|---|---|---|---|---|
+| tt | nominal | 41.0 / 41.1 | 0 / 0 | 0.590 / 0.962 |
+| tt | 1 | 41.9 / 41.7 | 0 / 0 | 0.874 / 0.948 |
+| tt | 2 | 34.6 / 34.7 | 0 / 0 | 1.134 / 1.139 |
+| tt | 3 | 49.3 / 48.5 | 0 / 0 | 0.815 / 1.001 |
+| tt | 4 | 30.5 / 30.2 | 0 / 0 | 0.765 / 0.914 |
+| tt | 5 | 54.1 / 55.2 | 0 / 0 | 0.791 / 1.034 |
+| tt | 6 | 46.4 / 46.3 | 0 / 0 | 0.755 / 0.993 |
+| tt | 7 | 37.8 / 38.5 | 0 / 0 | 0.718 / 0.920 |
+| tt | 8 | 42.7 / 42.9 | 0 / 0 | 0.772 / 0.946 |
+| tt | 9 | 37.5 / 38.4 | 0 / 0 | 1.137 / 1.053 |
+| tt | 10 | 43.7 / 44.2 | 0 / 0 | 0.949 / 1.090 |
+| ss | nominal | 40.8 / 41.2 | 0 / 0 | 0.730 / 0.940 |
+| ss | 1 | 41.6 / 41.4 | 0 / 0 | 0.579 / 0.831 |
+| ss | 2 | 38.4 / 38.6 | 0 / 0 | 0.636 / 0.937 |
+| ss | 3 | 45.0 / 44.8 | 0 / 0 | 0.622 / 0.813 |
+| ss | 4 | 35.0 / 34.6 | 0 / 0 | 0.836 / 1.003 |
+| ss | 5 | 47.4 / 49.1 | 0 / 0 | 0.577 / 0.789 |
+| ss | 6 | 44.7 / 43.9 | 0 / 0 | 0.871 / 0.923 |
+| ss | 7 | 39.0 / 40.3 | 0 / 0 | 0.556 / 0.887 |
+| ss | 8 | 42.2 / 43.3 | 0 / 0 | 0.895 / 0.927 |
+| ss | 9 | 38.3 / 40.0 | 0 / 0 | 0.798 / 0.923 |
+| ss | 10 | 43.0 / 43.3 | 0 / 0 | 0.896 / 0.915 |
+| ff | nominal | 39.1 / 39.3 | 0 / 0 | 1.272 / 1.118 |
+| ff | 1 | 39.8 / 39.7 | 0 / 0 | 0.891 / 0.968 |
+| ff | 2 | 30.4 / 30.5 | 0 / 0 | 1.031 / 1.138 |
+| ff | 3 | 50.3 / 49.4 | 0 / 0 | 1.631 / 1.329 |
+| ff | 4 | 26.3 / 25.7 | 0 / 0 | 0.750 / 0.838 |
+| ff | 5 | 58.3 / 59.4 | 0 / 0 | 0.841 / 1.043 |
+| ff | 6 | 45.7 / 45.5 | 0 / 0 | 1.066 / 1.023 |
+| ff | 7 | 34.8 / 35.2 (code 15: 34.7 / 35.2) | 0 / 0 | 1.159 / 0.953 |
+| ff | 8 | 41.4 / 41.5 | 0 / 0 | 1.146 / 1.225 |
+| ff | 9 | 35.1 / 35.6 | 0 / 0 | 1.019 / 1.027 |
+| ff | 10 | 42.6 / 42.9 | 0 / 0 | 1.111 / 1.067 |
+
+No seed has a dead zone at any corner or code. The narrowest pulse is 30.2 ps at tt, 34.6 ps at ss and 25.7 ps at ff (seed 4 each time), and the steps at zero keep at least 0.556 of their side's gain (ss, seed 7, code 0), so the narrowest pulse still turns the pump fully on. The gain at zero scatters by about 0.3 between neighbouring seeds and reads 0.590 in the tt nominal, so it shows the scatter of a 5 ps step as much as the detector, and a loss of gain over less than 5 ps is not resolved.
+
+The pulse widths leave the detector's 30 to 50 ps budget at tt (55.2 ps, seed 5) and at ff (25.7 ps at seed 4 and 59.4 ps at seed 5), and stay inside it at ss (34.6 to 49.1 ps). The spread comes from the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). It is smallest at ss, which runs at 125 °C, and largest at ff, at -40 °C, as expected of a near-threshold current, whose sensitivity to its threshold falls as the temperature rises.
+
+At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. All the detector figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms. The rule changes no figure at tt and ss, where no step was dead.
+
+## Band results
+
+The step is the least ratio of neighbouring bands over the three voltages, less one. The coverage is from 0.15 V in the lowest band to 0.55 V in the highest.
+
+| corner | seed | least band step (%) | overlap (%) | coverage (GHz) |
+|---|---|---|---|---|
+| tt | nominal | 9.94 | 66.06 | 1.8482 to 11.5566 |
+| tt | 1 | 9.70 | 67.40 | 1.9554 to 12.1761 |
+| tt | 2 | 10.05 | 64.25 | 1.8132 to 11.1844 |
+| tt | 3 | 9.21 | 60.92 | 2.2781 to 13.1160 |
+| tt | 4 | 9.43 | 60.67 | 2.2513 to 12.9511 |
+| tt | 5 | 10.24 | 72.68 | 1.4595 to 10.3844 |
+| tt | 6 | 10.22 | 70.66 | 1.5252 to 10.4222 |
+| tt | 7 | 10.14 | 71.30 | 1.4982 to 10.3100 |
+| tt | 8 | 9.84 | 65.98 | 1.8629 to 11.5670 |
+| tt | 9 | 9.95 | 65.55 | 1.8553 to 11.4961 |
+| tt | 10 | 10.33 | 68.54 | 1.5634 to 10.4394 |
+| ss | nominal | 10.29 | 61.66 | 1.1918 to 7.5426 |
+| ss | 1 | 10.00 | 63.72 | 1.2478 to 7.9359 |
+| ss | 2 | 10.39 | 59.75 | 1.1677 to 7.3183 |
+| ss | 3 | 9.64 | 56.66 | 1.4082 to 8.3608 |
+| ss | 4 | 9.81 | 57.39 | 1.3817 to 8.2527 |
+| ss | 5 | 10.48 | 68.41 | 1.0275 to 7.1246 |
+| ss | 6 | 10.49 | 65.92 | 1.0600 to 7.1067 |
+| ss | 7 | 10.46 | 67.74 | 1.0074 to 6.9161 |
+| ss | 8 | 10.17 | 62.30 | 1.1855 to 7.5073 |
+| ss | 9 | 10.29 | 60.21 | 1.2090 to 7.5221 |
+| ss | 10 | 10.51 | 64.05 | 1.0617 to 7.0463 |
+| ff | nominal | 9.03 | 71.29 | 3.0630 to 18.4163 |
+| ff | 1 | 8.78 | 70.99 | 3.2562 to 19.3333 |
+| ff | 2 | 9.16 | 70.05 | 3.0090 to 17.8201 |
+| ff | 3 | 8.24 | 65.06 | 3.9054 to 21.1584 |
+| ff | 4 | 8.39 | 64.49 | 3.8694 to 20.8894 |
+| ff | 5 | 9.54 | 77.44 | 2.1953 to 15.7306 |
+| ff | 6 | 9.48 | 75.81 | 2.3430 to 15.9247 |
+| ff | 7 | 9.36 | 75.94 | 2.4005 to 16.1804 |
+| ff | 8 | 8.92 | 70.39 | 3.1400 to 18.5596 |
+| ff | 9 | 9.04 | 71.23 | 3.0434 to 18.2737 |
+| ff | 10 | 9.53 | 73.86 | 2.4744 to 16.2132 |
+
+Every band runs faster than the band below it at every voltage, seed and corner, with at least 8.24% between neighbours (ff, seed 3). The least overlap is 60.67% at tt (seed 4), 56.66% at ss (seed 3) and 64.49% at ff (seed 4), against the specification's 30%. Every seed covers 4.0 to 6.0 GHz. The tightest end is the bottom at ff, 3.905 GHz at seed 3 and 3.869 GHz at seed 4, 0.095 GHz under 4.0 GHz, where the nominal has 0.94 GHz to spare. At ss the lowest top is 6.92 GHz (seed 7).
+
+The range moves with the seed, at tt its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at every corner, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its replica carry the same offset as a minimum device.
+
+## Tuning gain results
+
+Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band at the same corner. The counts are the gain trim's count difference, and the last column of each target is Icp·Kvco/N after that trim, against the nominal's.
+
+| corner | seed | band, 4.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) | band, 6.0 GHz | Kvco (GHz/V) | change (%) | counts | trim | after trim (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 6 | 2.753 | +0.0 | 63 | 7 | +0.0 | 10 | 4.125 | +0.0 | 62 | 7 | +0.0 |
+| tt | 1 | 6 | 2.903 | +5.4 | 67 | 6 | -0.8 | 10 | 4.277 | +3.7 | 67 | 6 | -2.5 |
+| tt | 2 | 6 | 2.394 | -13.0 | 57 | 9 | -1.7 | 10 | 3.587 | -13.0 | 57 | 9 | -1.8 |
+| tt | 3 | 4 | 2.392 | -13.1 | 51 | 10 | +4.4 | 8 | 3.657 | -11.3 | 52 | 10 | +6.5 |
+| tt | 4 | 4 | 1.905 | -30.8 | 48 | 11 | -11.7 | 8 | 2.899 | -29.7 | 48 | 11 | -10.3 |
+| tt | 5 | 8 | 3.541 | +28.6 | 86 | 2 | -5.2 | 12 | 5.235 | +26.9 | 84 | 2 | -6.5 |
+| tt | 6 | 8 | 3.597 | +30.7 | 81 | 3 | +2.3 | 12 | 5.323 | +29.0 | 80 | 3 | +1.1 |
+| tt | 7 | 8 | 3.469 | +26.0 | 82 | 3 | -1.3 | 12 | 5.105 | +23.8 | 80 | 3 | -3.1 |
+| tt | 8 | 6 | 2.603 | -5.4 | 62 | 7 | -5.5 | 10 | 3.899 | -5.5 | 61 | 8 | +0.5 |
+| tt | 9 | 6 | 2.794 | +1.5 | 62 | 7 | +1.5 | 10 | 4.182 | +1.4 | 62 | 7 | +1.4 |
+| tt | 10 | 8 | 3.019 | +9.7 | 75 | 4 | -8.7 | 12 | 4.470 | +8.4 | 73 | 5 | -4.1 |
+| ss | nominal | 10 | 2.721 | +0.0 | 54 | 10 | +0.0 | 14 | 3.874 | +0.0 | 51 | 10 | +0.0 |
+| ss | 1 | 10 | 2.947 | +8.3 | 59 | 8 | -4.1 | 14 | 4.163 | +7.5 | 55 | 9 | +1.1 |
+| ss | 2 | 11 | 2.685 | -1.3 | 54 | 10 | -1.3 | 15 | 3.703 | -4.4 | 50 | 11 | +1.6 |
+| ss | 3 | 9 | 2.570 | -5.5 | 49 | 11 | +0.4 | 13 | 3.703 | -4.4 | 46 | 12 | +8.0 |
+| ss | 4 | 9 | 2.261 | -16.9 | 47 | 12 | -6.1 | 13 | 3.234 | -16.5 | 45 | 13 | +0.3 |
+| ss | 5 | 12 | 3.705 | +36.2 | 75 | 4 | -5.6 | 15 | 4.653 | +20.1 | 63 | 7 | +0.0 |
+| ss | 6 | 11 | 3.204 | +17.8 | 63 | 7 | -2.0 | 15 | 4.513 | +16.5 | 59 | 8 | +3.1 |
+| ss | 7 | 12 | 3.590 | +31.9 | 71 | 5 | -2.8 | 15 | 4.553 | +17.5 | 61 | 8 | +4.0 |
+| ss | 8 | 11 | 2.994 | +10.0 | 59 | 8 | -2.6 | 14 | 3.797 | -2.0 | 51 | 10 | -2.0 |
+| ss | 9 | 10 | 2.683 | -1.4 | 52 | 10 | -1.4 | 14 | 3.806 | -1.8 | 49 | 11 | +4.5 |
+| ss | 10 | 11 | 2.827 | +3.9 | 59 | 8 | -8.0 | 15 | 4.000 | +3.3 | 55 | 9 | -2.9 |
+| ff | nominal | 0 | 2.698 | +0.0 | 69 | 6 | +0.0 | 5 | 4.371 | +0.0 | 75 | 4 | +0.0 |
+| ff | 1 | 0 | 2.785 | +3.2 | 72 | 5 | -2.9 | 4 | 4.124 | -5.7 | 71 | 5 | +0.3 |
+| ff | 2 | 1 | 2.554 | -5.3 | 69 | 6 | -5.3 | 5 | 3.776 | -13.6 | 69 | 6 | -2.4 |
+| ff | 3 | 0 | 2.911 | +7.9 | 68 | 6 | +7.9 | 3 | 3.920 | -10.3 | 60 | 8 | +14.5 |
+| ff | 4 | 0 | 2.191 | -18.8 | 63 | 7 | -13.7 | 3 | 2.943 | -32.7 | 57 | 9 | -8.6 |
+| ff | 5 | 3 | 3.696 | +37.0 | 101 | fails | | 7 | 5.436 | +24.4 | 99 | 0 | -2.6 |
+| ff | 6 | 3 | 3.842 | +42.4 | 97 | 0 | -1.3 | 7 | 5.651 | +29.3 | 95 | 0 | +1.3 |
+| ff | 7 | 2 | 3.324 | +23.2 | 88 | 2 | -3.5 | 7 | 5.373 | +22.9 | 94 | 0 | -3.7 |
+| ff | 8 | 0 | 2.476 | -8.2 | 67 | 6 | -8.2 | 4 | 3.666 | -16.1 | 66 | 6 | -5.2 |
+| ff | 9 | 1 | 3.086 | +14.4 | 75 | 4 | +1.3 | 5 | 4.545 | +4.0 | 75 | 4 | +4.0 |
+| ff | 10 | 2 | 2.845 | +5.4 | 81 | 3 | -12.2 | 7 | 4.580 | +4.8 | 87 | 2 | -7.3 |
+
+The seeds move Kvco by -30.8 to +30.7% at tt, -16.9 to +36.2% at ss and -32.7 to +42.4% at ff, over both targets. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
+
+The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt, -8.0 to +8.0% at ss and -13.7 to +14.5% at ff, inside the ±24% that the design review budgets for count, rounding and curvature. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over.
+
+At tt and ss every count difference stays inside the trim table (38 to 99): 48 to 86 at tt and 45 to 75 at ss. At ff the nominal counts 69 and 75 already, and seed 5 counts 101 for 4.0 GHz, so the calibration of that seed fails and fenring_ctrl would raise cal_fail. Seeds 6 and 7 count 94 to 97, within five counts of the same end (`doc/notes/trim-range-mismatch.md`).
+
+## Runs
+
+| corner | command | run folder | detector CPU (s) | bank CPU (s) |
+|---|---|---|---|---|
+| tt | `make mismatch CORNER=tt` | build/bench/mismatch-tt-1.5e-16 | 765 | 1811 |
+| ss | `tclsh benches/mismatch.tcl ss detector`, then `... ss bank` | build/bench/mismatch-ss-1.5e-16 | 725 | 1966 |
+| ff | `tclsh benches/mismatch.tcl ff detector`, then `... ff bank` | build/bench/mismatch-ff-1.5e-16 | 800 | 885 + 1406 |
+
+The first ff bank run stopped at seed 5, whose count difference leaves the trim table. Seeds 0 to 4 come from that run, and seeds 0 and 5 to 10 from `tclsh benches/mismatch.tcl ff bank -seeds "5 6 7 8 9 10"`, after the bench learned to record a failed calibration and fail at its end (1406 s of CPU, and 885 s for the nominal and seeds 1 to 4 of the first run). Both runs give the same nominal. That run ends with `mismatch bench failed`, as it must while a seed fails its calibration.
+
+The detector takes about 35 s of CPU a seed at each code and the bank about 170 s a seed, with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs.
