@@ -456,7 +456,7 @@ proc main {argv} {
                 if {$pass == 1} {
                     dict set delays $point $seed [list [dict get $nominal $point]]
                 }
-                append deck [fenring::mismatch::alters $devices [fenring::pumpspur::draws $seed $names $sigma]]
+                append deck [fenring::mismatch::alters $devices [fenring::mismatch::draws $seed $names $sigma]]
                 set stop [expr {$pass < 3 ? $first_pass : $period}]
                 append deck [run_lines seed$seed $stop [lindex [dict get $delays $point $seed] end]]
             }

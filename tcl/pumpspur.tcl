@@ -159,21 +159,6 @@ proc ::fenring::pumpspur::phase {ref_edges div_edges period} {
     return [expr {$sum / $count}]
 }
 
-# fixed-seed normal draws, one for each name, sigma in volts
-proc ::fenring::pumpspur::draws {seed names sigma} {
-    if {![string is integer -strict $seed] || $seed < 1} {
-        error "seed must be a positive integer, not $seed"
-    }
-    expr {srand($seed)}
-    set result [dict create]
-    foreach name $names {
-        set u1 [expr {1.0 - rand()}]
-        set u2 [expr {rand()}]
-        dict set result $name [expr {$sigma * sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1.0) * $u2)}]
-    }
-    return $result
-}
-
 # device names of one subcircuit, following the include lines from a netlist file
 proc ::fenring::pumpspur::devices {path cell} {
     set found {}

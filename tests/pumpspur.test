@@ -159,29 +159,6 @@ test mismatch-dead {a dead side fails} -body {
 
 # mismatch seeds and device lists
 
-test draws-fixed {a seed gives the same draws every time, another seed other draws} -body {
-    set one [fenring::pumpspur::draws 3 {a b c} 0.02]
-    set two [fenring::pumpspur::draws 3 {a b c} 0.02]
-    set other [fenring::pumpspur::draws 4 {a b c} 0.02]
-    list [expr {$one eq $two}] [expr {$one ne $other}]
-} -result {1 1}
-
-test draws-sigma {2000 draws have a spread near 20 mV} -body {
-    set names {}
-    for {set index 0} {$index < 2000} {incr index} {
-        lappend names n$index
-    }
-    set sum 0.0
-    foreach value [dict values [fenring::pumpspur::draws 1 $names 0.02]] {
-        set sum [expr {$sum + $value * $value}]
-    }
-    near [expr {sqrt($sum / 2000)}] 0.02 0.002
-} -result 1
-
-test draws-garbled {a seed that is not a positive integer fails} -body {
-    fenring::pumpspur::draws 1.5 {a} 0.02
-} -returnCodes error -match glob -result {seed must be a positive integer*}
-
 test devices-include {devices of each cell through an include} -body {
     list [fenring::pumpspur::devices [file join $cases pump_cells.spice] cp] \
         [fenring::pumpspur::devices [file join $cases pump_cells.spice] pfd]
