@@ -178,3 +178,53 @@ The first closed loop was read at its landing, with an estimate of the ring's ph
      - medium
      - ``.spiceinit`` is written only when it changes, through a twin file renamed into place.
      - ``write-init-keeps-file`` in ``tests/spice.test``; the system bench at ss.
+
+Corner crossings, doubled loads and matching
+--------------------------------------------
+
+The blocks were run at the five crossings of process, supply, temperature and passive spread (``doc/crossings.md``), with ten fixed seeds of 20 mV threshold mismatch (``doc/mismatch.md``), and the rows held at the nominal wire load were held again at 0.3 fF. Figures are schematic, and the bandwidth figures come from the model fitted to the schematic blocks at that point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - At ss, 0.665 V and -40 °C the operating points of the detector and pump decks failed in the model and pump benches, on nodes held only by devices far below threshold, although the neighbouring trim codes solved to sensible currents.
+     - low
+     - A deck whose operating point fails is run once more with a 100 GΩ shunt on every node (at most 7 pA a node). A deck that converges as it is does not change (``doc/notes/pump-start-ss-cold.md``).
+     - ``shunted-*`` in ``tests/spice.test``; ``make crossings`` at slow_cold.
+   * - 29
+     - At -40 °C and 0.665 V the lowest bandwidth after gain trim is 5.81 MHz at ff (N = 20) and 5.90 MHz at ss (N = 22). The cold tuning curves flatten in the middle of the window, where these N lock, while the trim counts the mean gain between 2/7 and 5/7 of VDD.
+     - medium
+     - Not fixed. The cure belongs to the gain trim, for example counts taken about the lock point (``doc/notes/bandwidth-cold-low-supply.md``).
+     - ``make crossings``; ``bandwidth-cold-low-supply`` in ``signoff/pending``.
+   * - 30
+     - At -40 °C with the passives 20% high the pump bench's release check fails, because the replica amplifier settles pbias 20 to 40 ns after power-up and the bench releases the pump at 12 ns.
+     - low
+     - Not fixed. In the IP the pump leaves hiz only after calibration, microseconds after power-up (``doc/notes/pump-release-cold.md``).
+     - ``make crossings`` at slow_cold and passives_fast; ``pump-release-cold`` in ``signoff/pending``.
+   * - 31
+     - The pump bench's mismatch seeds came from Tcl's seeded generator, whose draws over seeds 1 to 10 lie on a lattice. The detector's starving device drew +4 to +34 mV at all ten seeds, so the seeds were not independent.
+     - medium
+     - Draws come from a seeded splitmix64 generator, shared by the pump and mismatch benches (``doc/notes/mismatch-seed-draws.md``).
+     - ``next-known``, ``draws-seeds`` and ``draws-sign`` in ``tests/mismatch.test``; ``pump`` bench.
+   * - 32
+     - Under ten seeds the detector's pulses at zero error span 25.7 to 59.4 ps at ff and 30.2 to 55.2 ps at tt, outside the 30 to 50 ps budget, from the offset of the reset path's near-threshold starving device. No seed gives a dead zone.
+     - low
+     - Not fixed. More overdrive on the starving device is proposed (``doc/notes/pfd-reset-delay-mismatch.md``).
+     - ``make mismatch``; ``pfd-reset-mismatch`` in ``signoff/pending``.
+   * - 33
+     - At ff one seed's gain-trim count difference is 101 for 4.0 GHz, above the trim table's 99, so its calibration would end in cal_fail.
+     - medium
+     - Not fixed. A code-0 row of the table for count differences above 93 is proposed (``doc/notes/trim-range-mismatch.md``).
+     - ``make mismatch CORNER=ff``; ``trim-range-mismatch`` in ``signoff/pending``.
+   * - 34
+     - The doubled-load rows add about 130 CPU-minutes to CI, which would have taken it past 60 minutes on 8 cores.
+     - medium
+     - The power bench runs its supply runs only at tt, where the power row is held, and the model bench measures the oscillator's noise only at ss, where the jitter row is held (``-noise`` forces it elsewhere).
+     - Bench CPU times in the README from the clean-clone sign-off run.

@@ -125,3 +125,15 @@ At 4.59 GHz/V and 250 MHz the -35 dBc limit allows 1.94 mV of first harmonic, ab
 ## At the corner crossings
 
 `make crossings` ran the bench at five crossings of process, supply, temperature and passives (doc/crossings.md, schematic). It gave a spur only at ff, 0.665 V and 125 °C with the passives 20% low: -57.33 dBc, the worst seed being seed 5 at 0.15 V, 562 ps off the reference with 7.2% residual. At ss, 0.665 V and 125 °C with the passives 20% low seed 5 at 0.15 V is out of lock again (177% residual). At ff, 0.665 V and -40 °C seed 8 at 0.3325 V is out of lock (34.6% residual, 0.84 uA up against 6.68 uA down, 339 ps late), the currents collapsed as for seed 5 at ss, and the worst spur of all seeds there is -37.91 dBc (0.55 V, seed 4). At the two crossings of -40 °C with the passives 20% high the bench stopped in its release check before the seeds (pump-release-cold.md).
+
+## Independent seeds
+
+The seeds above were drawn with Tcl's seeded generator, whose draws over seeds 1 to 10 lie on a lattice (`mismatch-seed-draws.md`), so they were not independent. The bench now draws with the seeded splitmix64 generator of `tcl/mismatch.tcl`. With those draws (`signoff sim signoff/fenring.toml pump --corner C`, schematic, run folders under `build/pumpdraws/`) the pump bench refuses a seed at every corner and load:
+
+| corner | worst current mismatch of the seeds (%), 0.15 / mid / 0.55 V | refused seed's net charge against its up charge |
+|---|---|---|
+| tt | -198.5 / -112.0 / -114.3 | 8599 % (9467 % with doubled wire loads) |
+| ss | -153.7 / -80.1 / -78.3 | 292 % (353 %) |
+| ff | not reached | a run of the third pass stopped with a time step too small (321478 % with doubled wire loads) |
+
+Seed 7 at 0.15 V and tt leaves the up source nearly off against its sink, so no phase of the divider can balance the charge of a period. The spread of the currents, not the bench's search, keeps the row open, and the cure stays more overdrive in the pump's mirrors and the replica amplifier's loads.
