@@ -81,22 +81,29 @@ proc ::fenring::crossings::judge {row found} {
     set worst ""
     set margin ""
     foreach value $values {
-        set least Inf
-        if {[dict exists $row min]} {
-            set least [expr {min($least, $value - [dict get $row min])}]
-        }
-        if {[dict exists $row max]} {
-            set least [expr {min($least, [dict get $row max] - $value)}]
-        }
-        if {$least == Inf} {
-            error "row [dict get $row name] has no limit"
-        }
+        set least [margin $row $value]
         if {$margin eq "" || $least < $margin} {
             set margin $least
             set worst $value
         }
     }
     return [dict create status [expr {$margin >= 0 ? "met" : "missed"}] value $worst margin $margin]
+}
+
+# distance of a value from a row's bounds, positive when met; with both bounds the
+# nearer counts
+proc ::fenring::crossings::margin {row value} {
+    set least Inf
+    if {[dict exists $row min]} {
+        set least [expr {min($least, $value - [dict get $row min])}]
+    }
+    if {[dict exists $row max]} {
+        set least [expr {min($least, [dict get $row max] - $value)}]
+    }
+    if {$least == Inf} {
+        error "row [dict get $row name] has no limit"
+    }
+    return $least
 }
 
 # the limit as the specification writes it

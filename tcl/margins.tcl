@@ -2,64 +2,32 @@
 package provide fenring::margins 1.0
 
 namespace eval ::fenring::margins {
+    variable here [file dirname [file normalize [info script]]]
     variable suffix _2x
     variable corners {tt ss ff}
 }
 
-# min, max, unit and stretch of every [[spec]] row of the configuration files
+if {[catch {package present fenring::crossings}]} {
+    source [file join $::fenring::margins::here crossings.tcl]
+}
+
+
+# [[spec]] rows of the configuration files, later files adding rows; corners as a list
 proc ::fenring::margins::read_limits {paths} {
     set limits [dict create]
     foreach path $paths {
         set channel [open $path]
-        set lines [split [read $channel] \n]
+        set text [read $channel]
         close $channel
-        set in_spec 0
-        set number 0
-        foreach line $lines {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} {
-                continue
-            }
-            if {[string index $line 0] eq "\["} {
-                set in_spec [expr {$line eq {[[spec]]}}]
-                set row [dict create]
-                continue
-            }
-            if {!$in_spec} {
-                continue
-            }
-            if {![regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
-                error "$path:$number: unreadable line in a spec row: $line"
-            }
-            switch -- $key {
-                name - unit {
-                    if {![regexp {^"([^"]*)"$} $value -> text]} {
-                        error "$path:$number: $key must be a quoted string: $value"
-                    }
-                    dict set row $key $text
+        dict for {name row} [fenring::crossings::limits $text] {
+            if {[dict exists $row corners]} {
+                set value [dict get $row corners]
+                if {![regexp {^\[(\s*"[a-z]+"\s*(,\s*"[a-z]+"\s*)*)\]$} $value -> inner]} {
+                    error "$path: corners of $name must be a list of quoted names: $value"
                 }
-                min - max {
-                    if {![string is double -strict $value]} {
-                        error "$path:$number: $key must be a number: $value"
-                    }
-                    dict set row $key $value
-                }
-                stretch {
-                    dict set row stretch [expr {$value eq "true"}]
-                }
-                corners {
-                    if {![regexp {^\[(\s*"[a-z]+"\s*(,\s*"[a-z]+"\s*)*)\]$} $value -> inner]} {
-                        error "$path:$number: corners must be a list of quoted names: $value"
-                    }
-                    dict set row corners [regexp -all -inline {[a-z]+} $inner]
-                }
+                dict set row corners [regexp -all -inline {[a-z]+} $inner]
             }
-            if {[dict exists $row name]} {
-                set name [dict get $row name]
-                set entry [expr {[dict exists $limits $name] ? [dict get $limits $name] : {}}]
-                dict set limits $name [dict merge $entry [dict remove $row name]]
-            }
+            dict set limits $name $row
         }
     }
     return $limits
@@ -94,33 +62,6 @@ proc ::fenring::margins::read_values {path} {
     return $values
 }
 
-# distance from the limit, positive when met; with both bounds the nearer counts
-proc ::fenring::margins::margin {limit value} {
-    set margins {}
-    if {[dict exists $limit min]} {
-        lappend margins [expr {$value - [dict get $limit min]}]
-    }
-    if {[dict exists $limit max]} {
-        lappend margins [expr {[dict get $limit max] - $value}]
-    }
-    if {![llength $margins]} {
-        error "row has no limit"
-    }
-    return [tcl::mathfunc::min {*}$margins]
-}
-
-proc ::fenring::margins::limit_text {limit} {
-    set unit [expr {[dict exists $limit unit] ? " [dict get $limit unit]" : ""}]
-    set parts {}
-    if {[dict exists $limit min]} {
-        lappend parts ">= [dict get $limit min]"
-    }
-    if {[dict exists $limit max]} {
-        lappend parts "<= [dict get $limit max]"
-    }
-    return "[join $parts { and }]$unit"
-}
-
 proc ::fenring::margins::number {value} {
     return [string trimright [string trimright [format %.4f $value] 0] .]
 }
@@ -145,7 +86,7 @@ proc ::fenring::margins::table {limits values} {
         if {![dict exists $limit min] && ![dict exists $limit max]} {
             continue
         }
-        set line "| $name | [limit_text $limit] |"
+        set line "| $name | [fenring::crossings::limit_text $limit] |"
         foreach corner $corners {
             if {[dict exists $limit corners] && $corner ni [dict get $limit corners]} {
                 append line " not held | not held | |"
@@ -155,7 +96,7 @@ proc ::fenring::margins::table {limits values} {
             foreach row [list $name $name$suffix] {
                 if {[dict exists $values $row $corner]} {
                     set value [dict get $values $row $corner]
-                    set margin [margin $limit $value]
+                    set margin [fenring::crossings::margin $limit $value]
                     lappend margins $margin
                     append line " [number $value] ([number $margin]) |"
                 } else {

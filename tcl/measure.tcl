@@ -578,3 +578,24 @@ proc ::fenring::measure::worst_of {values mode} {
     check_numbers worst_of value $values
     return [tcl::mathfunc::$mode {*}$values]
 }
+
+# rising and then falling crossings of each wave strictly inside a window, as a list of
+# lists in the order of the waves
+proc ::fenring::measure::window_edges {times waves threshold from to} {
+    if {$to <= $from} {
+        error "window_edges: the window ends at $to, not after its start $from"
+    }
+    set result {}
+    foreach wave $waves {
+        foreach direction {rise fall} {
+            set kept {}
+            foreach time [edges $times $wave $threshold $direction] {
+                if {$time > $from && $time < $to} {
+                    lappend kept $time
+                }
+            }
+            lappend result $kept
+        }
+    }
+    return $result
+}

@@ -332,18 +332,7 @@ proc ::fenring::mismatch::detector_figures {name corner dir log seed} {
     lassign [fenring::measure::read_wrdata [file join $dir ${name}_$seed.txt] 2] times up dn
     set from [expr {$start + 0.75 * $period}]
     set to [expr {$from + $period}]
-    set edges {}
-    foreach wave [list $up $dn] {
-        foreach direction {rise fall} {
-            set kept {}
-            foreach time [fenring::measure::edges $times $wave [expr {$vdd / 2}] $direction] {
-                if {$time > $from && $time < $to} {
-                    lappend kept $time
-                }
-            }
-            lappend edges $kept
-        }
-    }
+    set edges [fenring::measure::window_edges $times [list $up $dn] [expr {$vdd / 2}] $from $to]
     lassign [zero_widths {*}$edges] up_width dn_width
     set result [dead_zone [lmap offset $offsets {expr {$offset * 1e-12}}] $charges]
     dict set result up_width $up_width

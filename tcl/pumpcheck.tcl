@@ -240,18 +240,7 @@ proc ::fenring::pumpcheck::measure {corner code vctrl dir {hiz 0}} {
     lassign [fenring::measure::read_wrdata [file join $dir pulses.txt] 4] times up dn upb dnb
     set window_from [expr {$start + 0.75 * $period}]
     set window_to [expr {$start + 1.75 * $period}]
-    set edges {}
-    foreach wave [list $up $dn $upb $dnb] {
-        foreach direction {rise fall} {
-            set kept {}
-            foreach time [fenring::measure::edges $times $wave [expr {$vdd / 2}] $direction] {
-                if {$time > $window_from && $time < $window_to} {
-                    lappend kept $time
-                }
-            }
-            lappend edges $kept
-        }
-    }
+    set edges [fenring::measure::window_edges $times [list $up $dn $upb $dnb] [expr {$vdd / 2}] $window_from $window_to]
     lassign $edges up_rises up_falls dn_rises dn_falls upb_rises upb_falls dnb_rises dnb_falls
     dict set result skew [expr {max([skew $up_rises $upb_falls], [skew $up_falls $upb_rises],
                                     [skew $dn_rises $dnb_falls], [skew $dn_falls $dnb_rises])}]

@@ -9,9 +9,14 @@ proc case_file {name text} {
     return [makeFile $text $name]
 }
 
-test margins-limits-known {min, max, unit and corners of each spec row, other sections ignored} -body {
+test margins-limits-known {bounds, unit and corners of each spec row, other sections ignored} -body {
     set limits [fenring::margins::read_limits [list [file join $cases margins_limits.toml]]]
-    list [dict keys $limits] [dict get $limits width] [dict get $limits ripple] [dict get $limits window]
+    set picked {}
+    foreach name {width ripple window} {
+        set row [dict get $limits $name]
+        lappend picked [dict filter $row key min max unit corners]
+    }
+    list [dict keys $limits] {*}$picked
 } -result {{width width_2x ripple ripple_2x window alone} {min 6 unit MHz} {max 2 unit dB corners {ss ff}} {min 0.15 max 0.55 unit V}}
 
 test margins-values-known {values by row and corner, the at settings dropped} -body {
@@ -20,17 +25,21 @@ test margins-values-known {values by row and corner, the at settings dropped} -b
 } -result {{tt 7 ss 9.25} 0.5}
 
 test margins-margin-min-max {a lower bound counts up from it, an upper bound down to it} -body {
-    list [fenring::margins::margin {min 6} 7.5] [fenring::margins::margin {max 2} 1.5] \
-        [fenring::margins::margin {min 6} 5] [fenring::margins::margin {max 0} 1]
+    list [fenring::crossings::margin {name a min 6} 7.5] [fenring::crossings::margin {name a max 2} 1.5] \
+        [fenring::crossings::margin {name a min 6} 5] [fenring::crossings::margin {name a max 0} 1]
 } -result {1.5 0.5 -1 -1}
 
 test margins-margin-nearer-bound {with both bounds the nearer one counts, from either side} -body {
-    list [fenring::margins::margin {min 0.15 max 0.55} 0.2] [fenring::margins::margin {min 0.15 max 0.55} 0.5]
+    list [fenring::crossings::margin {name a min 0.15 max 0.55} 0.2] [fenring::crossings::margin {name a min 0.15 max 0.55} 0.5]
 } -match glob -result {0.05* 0.05*}
 
 test margins-margin-no-limit {a row without a bound is refused} -body {
-    fenring::margins::margin {unit V} 0.3
-} -returnCodes error -result {row has no limit}
+    fenring::crossings::margin {name a unit V} 0.3
+} -returnCodes error -result {row a has no limit}
+
+test margins-limits-corners-garbled {corners that are not a list of quoted names fail} -body {
+    fenring::margins::read_limits [list [case_file corners.toml "\[\[spec\]\]\nname = \"width\"\nfigure = \"bench.width\"\nmin = 6\ncorners = \[ss, ff\]\n"]]
+} -returnCodes error -match glob -result {*corners of width must be a list of quoted names*}
 
 test margins-table-known {pairs with their doubled twin, margin change signed, corners not held marked} -body {
     set limits [fenring::margins::read_limits [list [file join $cases margins_limits.toml]]]
@@ -61,7 +70,7 @@ test margins-values-missing {a missing file fails} -body {
 } -returnCodes error -match glob -result {*no_such_values.csv*}
 
 test margins-limits-garbled {a limit that is not a number fails} -body {
-    fenring::margins::read_limits [list [case_file garbled.toml "\[\[spec\]\]\nname = \"width\"\nmin = six\n"]]
-} -returnCodes error -match glob -result {*min must be a number*}
+    fenring::margins::read_limits [list [case_file garbled.toml "\[\[spec\]\]\nname = \"width\"\nfigure = \"bench.width\"\nmin = six\n"]]
+} -returnCodes error -match glob -result {*min is not a number*}
 
 cleanupTests

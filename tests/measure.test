@@ -164,6 +164,19 @@ test edges-1.3 {both directions interleave} -body {
     edges $clock_times $clock_values 0.35 both
 } -match near -result {60e-12 160e-12 260e-12 360e-12 460e-12 560e-12 660e-12 760e-12 860e-12 960e-12}
 
+test window-edges-known {rises then falls of each wave inside the window, the inverse second} -body {
+    set inverse [lmap value $clock_values {expr {0.7 - $value}}]
+    window_edges $clock_times [list $clock_values $inverse] 0.35 200e-12 500e-12
+} -match near -result {{260e-12 460e-12} {360e-12} {360e-12} {260e-12 460e-12}}
+
+test window-edges-open {an edge on the window's end is left out} -body {
+    window_edges $clock_times [list $clock_values] 0.35 60e-12 260e-12
+} -match near -result {{} {160e-12}}
+
+test window-edges-backwards {a window that ends before it starts fails} -body {
+    window_edges $clock_times [list $clock_values] 0.35 500e-12 200e-12
+} -returnCodes error -match glob -result {window_edges: the window ends*}
+
 test edges-1.4 {direction defaults to rise} -body {
     edges $clock_times $clock_values 0.35
 } -match near -result {60e-12 260e-12 460e-12 660e-12 860e-12}
