@@ -109,9 +109,32 @@ proc area {subcircuits name} {
     return $total
 }
 
-proc main {} {
+# leaf netlists from signoff's list of includes, parents from ip/; else every file of ip/
+proc netlist_paths {} {
     global root
-    set paths [glob -directory [file join $root ip] *.sp]
+    if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq ""} {
+        return [glob -directory [file join $root ip] *.sp]
+    }
+    set f [open $::env(SIGNOFF_NETLIST)]
+    set text [read $f]
+    close $f
+    set paths {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
+            lappend paths $path
+        }
+    }
+    if {![llength $paths]} {
+        error "no .include line in $::env(SIGNOFF_NETLIST)"
+    }
+    foreach parent {vco divider fenring} {
+        lappend paths [file join $root ip $parent.sp]
+    }
+    return $paths
+}
+
+proc main {} {
+    set paths [netlist_paths]
     set subcircuits [read_subcircuits $paths]
     set total [area $subcircuits fenring]
     set sum 0.0
