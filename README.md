@@ -37,16 +37,13 @@ The analog top level is the subcircuit `fenring` in `ip/fenring.sp`. The logic d
 
 ## Results
 
-Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone, and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), and "2x" doubles every wire load.
+Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone, and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net. The same rows with every wire load doubled are tabled under "Doubled wire loads".
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 4.0 | 1.848 | 1.192 | 3.063 | vco, schematic |
 | range_high (GHz) | at least 6.0 | 11.56 | 7.543 | 18.42 | vco, schematic |
 | band_overlap (%) | at least 30 | 66.06 | 61.66 | 71.29 | vco, schematic |
-| range_low_2x (GHz) | at most 4.0 | 1.848 | 1.192 | 3.062 | vco, schematic, 2x |
-| range_high_2x (GHz) | at least 6.0 | 11.34 | 7.416 | 18.04 | vco, schematic, 2x |
-| band_overlap_2x (%) | at least 30 | 66.84 | 62.35 | 71.40 | vco, schematic, 2x |
 | divider_headroom (%) | at least 10 | ≥ 10.00 | ≥ 10.00 | ≥ 10.00 | vco, schematic, feedback divider and div16 |
 | range_low, range_high, band_overlap, divider_headroom at -40 °C and 0.665 V | as above | | | 2.713, 16.06, 68.52, ≥ 10.00 | vco, schematic, the project's own rows |
 | drift_low (V) | at least 0.15 | | 0.195 | 0.303 | drift, schematic |
@@ -55,12 +52,11 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | bandwidth_low (MHz) | at least 6 | 6.88 | 7.196 | 7.239 | model, model |
 | bandwidth_high (MHz) | at most 12 | 9.877 | 11.21 | 10.02 | model, model |
 | peaking (dB) | at most 2 | 1.216 | 0.916 | 1.65 | model, model |
-| jitter (ps rms) | at most 4, ss | | 1.713 | | model, an estimate from simulated sensitivities and device noise |
+| jitter (ps rms) | at most 4, ss | | 1.711 | | model, an estimate from simulated sensitivities and device noise |
 | spur (dBc) | at most -35 | not measured | not measured | not measured | pump, schematic, ten mismatch seeds, open |
 | power (mW) | at most 20, tt | 2.385 | | | power, schematic, locked at 6.0 GHz |
 | lock_typ, lock_corners (ns) | at most 500 | 281.8 | 153.8 | 265.8 | loop, settling run |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
-| lock_typ_2x (ns) | at most 500 | 285.8 | | | loop, settling run, 2x |
 | model_agreement (%) | at most 20 | 1.62 | 10.70 | 8.08 | loop, check run on transistors against the model |
 | logic_bench (failures) | 0 | 0 | | | logic, Verilator around a behavioural loop |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset, Icarus |
@@ -68,11 +64,49 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | ramp_margin (mV), stretch | | 161.5 | 79.10 | 106.5 | system, model |
 | peaking_trim_off (dB), stretch | at most 2 | 1.268 | 0.952 | 1.72 | model, model |
 | static_phase (ps), stretch | at most 15 | 6.527 | 3.631 | 0.329 | loop, settling run |
-| area (µm²), no limit | | 18398 | | | power, an estimate from the netlists |
+| area (µm²), no limit | | 18398 | | | power, an estimate from the netlists; the sign-off run printed it at tt only and judged it not measured, since at ss and ff the estimate did not yet read signoff's netlist list (mended after the run) |
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
 The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 5.64% at ss and 1.69% at ff against the plan's 3% budget, and the drift rows still hold. The ring moves about 12.5 GHz/V with its supply against a tuning gain near 4.5 GHz/V at ss, because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`).
+
+### Doubled wire loads
+
+Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. The oscillator rows and lock_typ_2x are rows of the specification. Drift, ramp drops, bandwidth, peaking, jitter and spur at 0.3 fF are the project's own rows (the `_2x` rows of `signoff/fenring.toml`) with the specification's limits. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of the sign-off run above. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one.
+
+| row | limit | tt nominal | tt doubled | tt moved | ss nominal | ss doubled | ss moved | ff nominal | ff doubled | ff moved |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | <= 4.0 GHz | 1.8482 (2.1518) | 1.8477 (2.1523) | 0.0005 | 1.1918 (2.8082) | 1.1915 (2.8085) | 0.0003 | 3.063 (0.937) | 3.062 (0.938) | 0.001 |
+| range_high | >= 6.0 GHz | 11.5566 (5.5566) | 11.3412 (5.3412) | -0.2154 | 7.5426 (1.5426) | 7.4161 (1.4161) | -0.1265 | 18.4163 (12.4163) | 18.0379 (12.0379) | -0.3784 |
+| band_overlap | >= 30 % | 66.06 (36.06) | 66.84 (36.84) | 0.78 | 61.66 (31.66) | 62.35 (32.35) | 0.69 | 71.29 (41.29) | 71.4 (41.4) | 0.11 |
+| drift_low | >= 0.15 V | not held | not held | | 0.1949 (0.0449) | 0.2046 (0.0546) | 0.0097 | 0.303 (0.153) | 0.3039 (0.1539) | 0.0009 |
+| drift_high | <= 0.55 V | not held | not held | | 0.4663 (0.0837) | 0.4607 (0.0893) | 0.0056 | 0.4445 (0.1055) | 0.4449 (0.1051) | -0.0004 |
+| ramp_lock | <= 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 |
+| bandwidth_low | >= 6 MHz | 6.8805 (0.8805) | 7.4471 (1.4471) | 0.5666 | 7.1957 (1.1957) | 7.1199 (1.1199) | -0.0758 | 7.2391 (1.2391) | 7.14 (1.14) | -0.0991 |
+| bandwidth_high | <= 12 MHz | 9.8769 (2.1231) | 9.8548 (2.1452) | 0.0221 | 11.2092 (0.7908) | 10.2307 (1.7693) | 0.9785 | 10.0185 (1.9815) | 8.9254 (3.0746) | 1.0931 |
+| peaking | <= 2 dB | 1.2164 (0.7836) | 1.1586 (0.8414) | 0.0578 | 0.916 (1.084) | 0.922 (1.078) | -0.006 | 1.6502 (0.3498) | 1.666 (0.334) | -0.0158 |
+| jitter | <= 4 ps | not held | not held | | 1.7106 (2.2894) | 1.9496 (2.0504) | -0.239 | not held | not held | |
+| spur | <= -35 dBc | no figure | no figure | | no figure | no figure | | no figure | no figure | |
+| lock_typ | <= 500 ns | 281.83 (218.17) | 285.83 (214.17) | -4 | not held | not held | | not held | not held | |
+
+The bandwidth rows moved most, by up to 1.09 MHz, and they follow the gain trim's codes more than the load. The doubled load slows the ring by about 2% (range_high), so each N locks a little higher on its band's curve or in the next band up. At ss and ff, N = 16 moves from the top of band 10 (ss, 0.40 V) or band 0 (ff, 0.43 V) to the lower part of the next band, where the gain is lower and its count difference five to seven counts higher, and its bandwidth falls from 11.21 to 7.15 MHz at ss and from 10.02 to 7.18 MHz at ff. The bandwidth_high margin therefore grows by about 1 MHz at both corners. At tt, N = 23 counts one less, takes trim 7 instead of 6, and rises from 6.88 to 7.51 MHz. Of the margins that shrank, jitter lost most, 0.24 ps of its 2.29 ps at ss, because N = 24 at 6.0 GHz now locks in band 15 at 0.25 V instead of band 14 at 0.39 V, where the ring runs on less current and its phase noise at 1 MHz rises from -82.2 to -81.5 dBc/Hz (model estimate). range_high lost 0.13 GHz at ss, 8% of its margin, and the drift, peaking and lock margins moved by under 0.02 V, 0.02 dB and 4 ns. The ramps kept every lock, and their least distance from the vctrl window grew at ss from 79.1 to 107.9 mV (ramp_margin, a stretch figure of the same system runs).
+
+The closed loop at ss and ff with doubled wire loads is not a row of its own, and `make doubled` ran both of its runs outside CI (`signoff sim signoff/fenring.toml loop --corner C --at cwire=3e-16`, schematic settling run and check run against the model fitted in the same run):
+
+| corner | settle_ns | slips | static_phase_ps | model_agreement (%) | loop CPU (s) |
+|---|---|---|---|---|---|
+| ss, 2x | 89.85 | 0 | 0.035 | 12.09 | 1729 |
+| ss, nominal (sign-off run) | 153.8 | 0 | 3.631 | 10.70 | |
+| ff, 2x | 265.8 | 0 | 1.352 | 9.19 | 1544 |
+| ff, nominal (sign-off run) | 265.8 | 0 | 0.329 | 8.08 | |
+
+### Corner crossings
+
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low misses at -40 °C and 0.665 V, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counts the mean gain between 2/7 and 5/7 of VDD (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the seeds drawn before the change described under Mismatch). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node.
+
+### Mismatch
+
+Ten fixed seeds of 20 mV threshold mismatch ran outside CI on the detector and on the oscillator's bands and gain (`make mismatch CORNER=C`, `doc/mismatch.md`, schematic). No seed gives the detector a dead zone at tt, ss or ff, but its pulses at zero error spread to 25.7 to 59.4 ps at ff against the plan's 30 to 50 ps. Every band stays above the one below it at every seed, the least overlap is 56.66% (ss), and every seed covers 4.0 to 6.0 GHz, the closest being a bottom of 3.905 GHz at ff. Kvco moves by up to +42% with the seed, and the gain trim holds Icp·Kvco/N within -13.7 to +14.5% of nominal. At ff one seed's trim count difference (101) leaves the trim table, so its calibration would end in cal_fail. The seeds of the pump bench were drawn with Tcl's seeded generator, whose draws over seeds 1 to 10 lie on a lattice, and both benches now draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
 
 ### Jitter by source
 
@@ -89,7 +123,7 @@ At ss, 6.0 GHz (N = 24), the model bench gives these contributions, integrated f
 | buffer | 0.05 |
 | total | 1.71 |
 
-The ring reaches -82.2 dBc/Hz at 1 MHz from 6.0 GHz with a figure of merit of 156.2 dB. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the same model run at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
+The ring reaches -82.2 dBc/Hz at 1 MHz from 6.0 GHz with a figure of merit of 156.2 dB. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of a model run at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
 
 ### Calibration and lock
 
@@ -97,23 +131,23 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The spur bench refuses a mismatch seed that is not in lock, and at every corner one of its ten seeds of 20 mV is not. At ss one seed has no lock point within the bench's phase search at all, because the offsets of the replica amplifier's near-threshold mirror loads leave its up source at 0.42 uA against 2.20 uA down. A wider search that locked every seed at tt gave -51.4 dBc there, and the cure (more overdrive in the replica amplifier and the pump's mirrors) is recorded with three attempts in `doc/notes/pump-spur-bench.md`. The model's agreement with the transistors is met since the model is given the free-running offset of the whole IP over the span of the check cycles, because that frequency still falls for about 35 ns after an open-loop start while the nodes behind the bank's switched-off units settle by leakage (`doc/notes/loop-model-agreement.md`). The same settling makes the oscillator sweeps read up to about 1% fast in the upper bands at ss, and stays open. The monitor counter, the logic's flow and the datasheet come in a later step, and the README's results table stands in for the datasheet.
+`signoff/pending` lists what is not met. No spur figure is made at any corner. With independent seeds the pump bench meets a seed whose up and dn currents differ by up to 198% of their mean (tt, 0.15 V), because the pump's mirrors and the replica amplifier's loads work near threshold, and no phase of the divider balances that seed's charge. The cure, more overdrive in those mirrors, is recorded beside the three attempts at the bench in `doc/notes/pump-spur-bench.md`. The gain trim misses bandwidth_low at -40 °C and 0.665 V, and at ff one mismatch seed's count difference leaves its table. Under mismatch the detector's pulse width leaves the plan's budget without a dead zone. The pump bench's release check fails at the cold crossings with the passives 20% high, where the bias settles only after the bench's release at 12 ns, although in the IP the pump is released microseconds after power-up. The model's agreement with the transistors is met since the model is given the free-running offset of the whole IP over the span of the check cycles, because that frequency still falls for about 35 ns after an open-loop start while the nodes behind the bank's switched-off units settle by leakage (`doc/notes/loop-model-agreement.md`). The same settling makes the oscillator sweeps read up to about 1% fast in the upper bands at ss, and stays open. The monitor counter, the logic's flow and the datasheet come in a later step, and the README's results table stands in for the datasheet.
 
 ### Run time
 
-The whole `make check` took 53 minutes on 8 cores on a clean clone: 46 minutes for the rows and 7 for the three faults. The table gives each bench's CPU time where the bench prints it, and otherwise its wall time from the run folders of the same run, in which the load reached 22 on the 8 cores. signoff starts the benches in the order of the locked rows, so the loop bench, the longest, started 21 minutes into the run and set its length. The power bench runs at every corner because the area row has no corner of its own.
+The whole `make check` took 69 minutes on 8 cores on a clean clone, over the 60 minutes that CI aims for: 1 minute for set-up and tests, 63.5 for the rows and 4.3 for the three faults. The doubled-load rows added three system runs, three pump runs, three model runs and two drift runs, about 150 CPU-minutes, of which the power bench (now run at tt only) and the model bench (the oscillator's noise now measured at ss only) gave back about 40. signoff starts the benches in the order of the locked rows with eight at a time, so the loop bench started 21 minutes into the run, and under a load of 14 to 23 processes on the 8 cores it took 37 minutes of wall time and about 1950 s of CPU a corner against 1500 s in the earlier run. The pump runs of the doubled-load spur row started last and ended at 63.5 minutes, and they give no figure until the pump is redesigned. The overrun stands as `ci-time` in `signoff/pending`. The table gives each bench's CPU time as the bench prints it, and the pump bench's wall time, because it stops at the refused seed before it prints its CPU.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
-| vco | 15 min wall | 15 min wall | 19 min wall | 2 / 3 / 2 min wall |
-| vco at -40 °C and 0.665 V | | | 9 min wall | |
-| drift | | 14 min wall | 10 min wall | |
-| model | 352 s | 366 s | 374 s | |
-| pump, stopped at the seed out of lock | 8 min wall | 8 min wall | 9 min wall | |
-| system | 16 min wall | 17 min wall | 18 min wall | |
-| power | 658 s | 654 s | 690 s | |
-| loop | 1500 s | 1605 s | 1466 s | 1405 s at tt |
-| logic, reset | 1 min wall, no corner | | | |
+| vco | 896 s | 914 s | 1020 s | 190 / 217 / 172 s |
+| vco at -40 °C and 0.665 V | | | 1020 s | |
+| drift | | 951 s | 767 s | — / 898 / 785 s |
+| model | 171 s | 426 s (with noise) | 254 s | 213 / 425 / 216 s |
+| pump, stopped at the seed out of lock | 10.4 min wall | 10.2 min wall | 12.9 min wall | 7.9 / 8.1 / 8.5 min wall |
+| system | 1001 s | 1034 s | 1067 s | 931 / 868 / 1052 s |
+| power | 769 s | area only | area only | |
+| loop | 1883 s | 2055 s | 1953 s | 1897 s at tt |
+| logic, reset | 2.5 min wall, no corner | | | |
 
 ## Using it
 
@@ -132,17 +166,20 @@ On a fresh machine two commands do all the set-up and work:
 |---|---|
 | `make vco` | band coverage and overlap from 0.15 to 0.55 V, then the feedback divider and div16 up to the ring's top frequency |
 | `make drift` | tuning curves at five temperatures, the vctrl that each band chosen at -40 or 125 °C needs at every other temperature |
-| `make model` | tuning curves, pump currents, detector delay and filter at the corner, the trim the logic would pick at every N, bandwidth, peaking and the jitter budget |
+| `make model` | tuning curves, pump currents, detector delay and filter at the corner, the trim the logic would pick at every N, bandwidth, peaking, and at ss the jitter budget (elsewhere with `tclsh benches/model.tcl C -noise`) |
 | `make pump` | detector, pump and filter with the ring's gain at three vctrl points and ten mismatch seeds, reference spur and leakage |
 | `make system` | the behavioural loop with `fenring_ctrl` through d_cosim, cold start and four temperature ramps |
-| `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24, supply power and area estimate |
+| `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24 and its supply power (tt only), and the area estimate |
 | `make loop` | the closed loop at 5.0 GHz from preset band, trim and vctrl, the settling run and the check run against the model |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus |
 | `make ring-noise` | the ring's phase noise by device at 6.0 GHz, outside CI |
 | `make noise-plot` | phase noise by source from the last model run, outside CI |
 | `make divider-char`, `make pump-char` | block characterisation of the dividers and of the detector and pump |
+| `make margins` | the margin table of the rows held at both wire loads, from the last sign-off run's values |
+| `make doubled` | the closed loop at ss and ff with doubled wire loads, outside CI |
+| `make crossings` | each block's shortest bench at the five corner crossings, outside CI, into `doc/crossings.md` |
+| `make mismatch` | ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI (`doc/mismatch.md`) |
 | `make test` | the tcltest suite, with the model's Python tests |
-| `make cases` | rewrites the generated waveform cases of the tests |
 
 ## The loop bench
 
@@ -159,6 +196,6 @@ The whole transistor loop takes about 50 minutes of CPU for one corner (`doc/not
 | `model/` | the phase-domain model and noise budget, the gain-trim table, and the Verilog-A oscillators of the settling and spur runs |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the fault patches |
-| `tools/` | setup and the trim table's generator |
-| `doc/` | design review, logic, model and measurement pages, and the design notes |
+| `tools/` | setup, the trim table's generator, the crossings runner and the margin table |
+| `doc/` | design review, logic, model, crossings, mismatch and measurement pages, and the design notes |
 
