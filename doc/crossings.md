@@ -14,6 +14,8 @@ The model misses bandwidth_low at both crossings of -40 C with 0.665 V, 5.895 MH
 
 The pump bench gives a spur only where every mismatch seed locks. At the fast and hot crossing the worst seed gives -57.33 dBc (seed 5 at 0.15 V, 562 ps off the reference). At the slow passives crossing seed 5 at 0.15 V is out of lock (177% residual), as at the nominal ss corner, and at the fast and cold crossing seed 8 at 0.3325 V is out of lock with 35% residual (0.84 uA up against 6.68 uA down, 339 ps late, read again from that seed's waveforms in the run folder) while the worst spur of all seeds, those out of lock included, is -37.91 dBc at 0.55 V, 2.9 dB inside the limit. At the fast passives crossing and at the slow and cold one, both at -40 C with the passives 20% high, the bench stopped in its release check, because the replica amplifier settles pbias 15 to 20 ns (ff) and 20 to 30 ns (ss) after power-up there, later than the release at 12 ns (doc/notes/pump-release-cold.md). So the spur was measured at one crossing of five.
 
+The pump runs of this page drew their mismatch seeds with Tcl's seeded generator, before the pump bench moved to independent draws (doc/notes/mismatch-seed-draws.md), so their spur figures belong to those draws.
+
 At ss and -40 C the operating points of the pump's decks failed in both the model bench and the pump bench. Those decks now run once more with a 100 Gohm shunt from every node to ground when ngspice stops on a time step too small (doc/notes/pump-start-ss-cold.md), and the slow and cold runs of both benches in the tables are the runs after that change.
 
 ## Crossings
