@@ -274,25 +274,9 @@ proc ::fenring::mismatch::detector_deck {name corner code vctrl devices seeds} {
     set period $::fenring::pumpcheck::period
     set start $::fenring::pumpcheck::start
     set vdd [dict get $corner vdd]
-    set steps [linsert $offsets 0 0]
-    set ref_edges {}
-    set div_edges {}
-    set cycle 0
-    foreach step $steps {
-        set edge [expr {$start + $cycle * $period}]
-        lappend ref_edges $edge
-        lappend div_edges [expr {$edge + $step * 1e-12}]
-        incr cycle
-    }
-    set stop [expr {$start + $cycle * $period - $period / 4}]
+    lassign [fenring::pumpcheck::sources $corner $code $vctrl 0 [linsert $offsets 0 0] 1e-12] sources stop cycle
     set text "* detector and pump mismatch, code $code, vctrl $vctrl\n"
-    append text [fenring::spice::header $corner]
-    append text [fenring::spice::netlist {pfd cp}]
-    append text "vdd vdd 0 $vdd\nvdrv vdrv 0 $vdd\n"
-    append text [fenring::pumpcheck::driver ref [fenring::pumpcheck::clock_pwl $ref_edges $vdd [expr {$period / 2}]]]
-    append text [fenring::pumpcheck::driver div [fenring::pumpcheck::clock_pwl $div_edges $vdd $::fenring::pumpcheck::div_high]]
-    append text [fenring::pumpcheck::trim_sources $code $vdd]
-    append text "vhiz hiz 0 0\nvvc vctrl 0 $vctrl\n"
+    append text $sources
     append text "xpfd ref div up upb dn dnb vdd 0 pfd\n"
     append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
     # the detector starts idle, as in the pump bench. Its y nodes float at dc, and at

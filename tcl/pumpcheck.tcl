@@ -159,32 +159,15 @@ proc ::fenring::pumpcheck::deck {corner code vctrl {hiz 0} {steps ""} {unit ""}}
     variable offset
     variable start
     variable sequence
-    variable div_high
     if {$steps eq ""} {
         set steps $sequence
     }
     if {$unit eq ""} {
         set unit $offset
     }
-    set vdd [dict get $corner vdd]
-    set ref_edges {}
-    set div_edges {}
-    set cycle 0
-    foreach step $steps {
-        set edge [expr {$start + $cycle * $period}]
-        lappend ref_edges $edge
-        lappend div_edges [expr {$edge + $step * $unit}]
-        incr cycle
-    }
-    set stop [expr {$start + $cycle * $period - $period / 4}]
+    lassign [sources $corner $code $vctrl $hiz $steps $unit] sources stop cycle
     set text "* fenring pump bench, code $code, vctrl $vctrl, hiz $hiz\n"
-    append text [fenring::spice::header $corner]
-    append text [fenring::spice::netlist {pfd cp}]
-    append text "vdd vdd 0 $vdd\nvdrv vdrv 0 $vdd\n"
-    append text [driver ref [clock_pwl $ref_edges $vdd [expr {$period / 2}]]]
-    append text [driver div [clock_pwl $div_edges $vdd $div_high]]
-    append text [trim_sources $code $vdd]
-    append text "vhiz hiz 0 [expr {$hiz * $vdd}]\nvvc vctrl 0 $vctrl\n"
+    append text $sources
     append text "x1 ref div up upb dn dnb vdd 0 pfd\n"
     append text "x2 up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
     append text ".options method=trap\n"
@@ -202,6 +185,34 @@ proc ::fenring::pumpcheck::deck {corner code vctrl {hiz 0} {steps ""} {unit ""}}
     }
     append text "wrdata pulses.txt v(up) v(dn) v(upb) v(dnb)\necho run_complete\n.endc\n.end\n"
     return $text
+}
+
+# models, cells, supplies, the two clocks through their drivers, trim, hiz and the held
+# vctrl: one cycle a step, div behind ref by step times unit. Returns the text, the stop
+# time and the number of cycles.
+proc ::fenring::pumpcheck::sources {corner code vctrl hiz steps unit} {
+    variable period
+    variable start
+    variable div_high
+    set vdd [dict get $corner vdd]
+    set ref_edges {}
+    set div_edges {}
+    set cycle 0
+    foreach step $steps {
+        set edge [expr {$start + $cycle * $period}]
+        lappend ref_edges $edge
+        lappend div_edges [expr {$edge + $step * $unit}]
+        incr cycle
+    }
+    set stop [expr {$start + $cycle * $period - $period / 4}]
+    set text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {pfd cp}]
+    append text "vdd vdd 0 $vdd\nvdrv vdrv 0 $vdd\n"
+    append text [driver ref [clock_pwl $ref_edges $vdd [expr {$period / 2}]]]
+    append text [driver div [clock_pwl $div_edges $vdd $div_high]]
+    append text [trim_sources $code $vdd]
+    append text "vhiz hiz 0 [expr {$hiz * $vdd}]\nvvc vctrl 0 $vctrl\n"
+    return [list $text $stop $cycle]
 }
 
 # one bench run: charges, currents, reset delay and supply current
