@@ -522,11 +522,11 @@ proc main {argv} {
     # a seed whose net charge in its period is not small against its up charge was not in lock
     set residual [fenring::measure::worst_of $residuals max]
     report lock_residual_pct [expr {100.0 * $residual}]
+    report cpu_s [fenring::spice::cpu_seconds] %.0f
     if {$residual > 0.2} {
         error "a seed was not in lock: its net charge is [format %.0f [expr {100.0 * $residual}]]% of its up charge"
     }
     report spur_dbc [fenring::measure::worst_of $spurs max] %.2f
-    report cpu_s [fenring::spice::cpu_seconds] %.0f
 }
 
 # charges, currents and the two parts of the phase error of one run
