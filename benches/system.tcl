@@ -69,23 +69,14 @@ proc job {argv} {
             set points [read_file $points_file]
             write_file $result_file [fenring::system::sweep $corner $dir $name $points $temperature]
         }
-        estimate {
-            # mid-window of every band: bands 0 and 15 first, which bound the others
+        ends {
             lassign $argv dir name temperature result_file
             set mid [expr {[dict get $corner vdd] / 2.0}]
-            set ends [fenring::system::sweep $corner $dir ${name}_ends [list [list 0 $mid 0.8e9] [list 15 $mid 2.5e9]] $temperature]
-            set low [lindex $ends 0 2]
-            set high [lindex $ends 1 2]
-            if {$low eq "" || $high eq ""} {
+            set ends [fenring::system::sweep $corner $dir $name [list [list 0 $mid 0.8e9] [list 15 $mid 2.5e9]] $temperature]
+            if {[lindex $ends 0 2] eq "" || [lindex $ends 1 2] eq ""} {
                 error "band 0 or 15 does not run at mid-window, $temperature C"
             }
-            set step [expr {pow($high / $low, 1.0 / 15.0)}]
-            set points {}
-            for {set band 1} {$band < 15} {incr band} {
-                lappend points [list $band $mid [expr {0.85 * $low * pow($step, $band)}]]
-            }
-            set others [fenring::system::sweep $corner $dir $name $points $temperature]
-            write_file $result_file [list [lindex $ends 0] {*}$others [lindex $ends 1]]
+            write_file $result_file $ends
         }
         pump {
             lassign $argv dir code result_file
@@ -95,6 +86,10 @@ proc job {argv} {
         build {
             lassign $argv dir result_file
             write_file $result_file [fenring::system::build_logic $::root $dir]
+        }
+        order {
+            lassign $argv dir logic
+            fenring::system::order_check $logic $dir
         }
         loop {
             lassign $argv dir name deck_file
@@ -110,19 +105,25 @@ proc self {} {
     return [list [info nameofexecutable] [file join $::root benches system.tcl]]
 }
 
-# runs jobs and fails on the first that failed, naming it
-proc run_all {names commands} {
+# runs jobs {name priority command}, with done as in run_queue, and fails naming
+# every job that failed
+proc run_all {jobs {done ""}} {
     global parallel
-    set results [fenring::system::run_jobs $commands $parallel]
+    set results [fenring::system::run_queue $jobs $parallel $done]
     set failed {}
-    foreach index [lsort -integer [dict keys $results]] {
-        lassign [dict get $results $index] status output
+    foreach name [dict keys $results] {
+        lassign [dict get $results $name] status output
         if {$status} {
-            lappend failed "[lindex $names $index]: [string trim $output]"
+            lappend failed "$name: [string trim $output]"
         }
     }
     if {[llength $failed]} {
         error "[llength $failed] job(s) failed:\n[join $failed \n]"
+    }
+    foreach job $jobs {
+        if {![dict exists $results [lindex $job 0]]} {
+            error "job [lindex $job 0] did not run"
+        }
     }
 }
 
@@ -137,9 +138,203 @@ proc mids_at {mids temperature} {
     return $result
 }
 
+# sweep state: measured mid-window frequencies and tuning curves by grid temperature
+# and band, and the grid temperatures whose bands 0 and 15 are in
+namespace eval sweeps {
+    variable measured [dict create]
+    variable curves [dict create]
+    variable ends {}
+    variable round 0
+    variable planned {}
+}
+
+# mid-window frequency of every band: measured, else geometric between bands 0 and 15
+proc full_mids {} {
+    set result [dict create]
+    foreach temperature $fenring::system::temperatures {
+        set known [dict get $sweeps::measured $temperature]
+        set estimate [fenring::system::geometric_bands [dict get $known 0] [dict get $known 15]]
+        for {set band 0} {$band < 16} {incr band} {
+            if {[dict exists $known $band]} {
+                dict set result $temperature $band [dict get $known $band]
+            } else {
+                dict set result $temperature $band [lindex $estimate $band]
+            }
+        }
+    }
+    return $result
+}
+
+# the band search at every temperature where calibration runs: the bands chosen and
+# their neighbours within 1/128 of the target, whose tuning curves are measured, and
+# the bands whose mid-window frequency the search and that choice read
+proc choose {mids} {
+    global targets calibrations
+    set chosen {}
+    set read {}
+    foreach temperature $calibrations {
+        set middle [mids_at $mids $temperature]
+        foreach target $targets {
+            set frequency [lindex $target 0]
+            lassign [fenring::vcoband::search $middle $frequency] code tried
+            lappend chosen $code
+            lappend read {*}$tried
+            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
+                if {$other >= 0 && $other <= 15} {
+                    lappend read $other
+                    if {abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
+                        lappend chosen $other
+                    }
+                }
+            }
+        }
+    }
+    return [list [lsort -integer -unique $chosen] [lsort -integer -unique $read]]
+}
+
+# bands whose mid-window frequency is wanted at each grid temperature: those the
+# search reads at the grid points around each calibration temperature, and the chosen
+# bands everywhere; as a dict from grid temperature to the bands not yet measured
+proc missing_mids {chosen read} {
+    global calibrations
+    set grid $fenring::system::temperatures
+    set wanted [dict create]
+    foreach temperature $grid {
+        dict set wanted $temperature $chosen
+    }
+    foreach temperature $calibrations {
+        foreach point [fenring::system::brackets $grid $temperature] {
+            dict lappend wanted $point {*}$read
+        }
+    }
+    set missing [dict create]
+    foreach temperature $grid {
+        set bands {}
+        foreach band [lsort -integer -unique [dict get $wanted $temperature]] {
+            if {![dict exists $sweeps::measured $temperature $band]} {
+                lappend bands $band
+            }
+        }
+        dict set missing $temperature $bands
+    }
+    return $missing
+}
+
+proc missing_curves {chosen} {
+    set missing [dict create]
+    foreach temperature $fenring::system::temperatures {
+        dict set missing $temperature [lmap band $chosen {
+            expr {[dict exists $sweeps::curves $temperature $band] ? [continue] : $band}
+        }]
+    }
+    return $missing
+}
+
+# sweep jobs of one grid temperature: mid-window points of the given bands, with five
+# periods of 0.85 times their geometric estimate, or the tuning curves of the given
+# bands from their measured mid-window frequency
+proc sweep_job {kind temperature bands} {
+    global dir corner_name vdd
+    set index [lsearch -exact $fenring::system::temperatures $temperature]
+    set name $kind$index[expr {$sweeps::round ? "_r$sweeps::round" : ""}]
+    set mid [expr {$vdd / 2.0}]
+    set points {}
+    if {$kind eq "mid"} {
+        set low [dict get $sweeps::measured $temperature 0]
+        set high [dict get $sweeps::measured $temperature 15]
+        set step [expr {pow($high / $low, 1.0 / 15.0)}]
+        foreach band $bands {
+            lappend points [list $band $mid [expr {0.85 * $low * pow($step, $band)}]]
+        }
+        set what "mid-window sweep"
+    } else {
+        foreach band $bands {
+            set frequency [dict get $sweeps::measured $temperature $band]
+            foreach voltage [curve_voltages $vdd] {
+                lappend points [list $band $voltage [expr {$voltage < $mid ? 0.7 * $frequency : $frequency}]]
+            }
+        }
+        set what "tuning curves"
+    }
+    write_file [file join $dir $name.points] $points
+    return [list "$what $name at $temperature C" 3 [list {*}[self] -job sweep $corner_name $dir $name $temperature \
+        [file join $dir $name.points] [file join $dir $name.result]]]
+}
+
+proc sweep_jobs {kind missing} {
+    set jobs {}
+    dict for {temperature bands} $missing {
+        set bands [lmap band $bands {expr {$band == 0 || $band == 15 ? [continue] : $band}}]
+        if {[llength $bands]} {
+            lappend jobs [sweep_job $kind $temperature $bands]
+        }
+    }
+    return $jobs
+}
+
+# results of a sweep job into the state
+proc record {name} {
+    global dir vdd
+    set mid [expr {$vdd / 2.0}]
+    regexp {(mid|curve)(\d)} $name -> kind index
+    set temperature [lindex $fenring::system::temperatures $index]
+    foreach point [read_file [file join $dir $name.result]] {
+        lassign $point band voltage frequency
+        if {$kind eq "mid"} {
+            if {$frequency eq ""} {
+                error "band $band does not run at mid-window, $temperature C"
+            }
+            dict set sweeps::measured $temperature $band $frequency
+        } else {
+            dict set sweeps::curves $temperature $band \
+                [list {*}[expr {[dict exists $sweeps::curves $temperature $band] ? [dict get $sweeps::curves $temperature $band] : {}}] \
+                [list $voltage $frequency]]
+        }
+    }
+}
+
+# first round: once bands 0 and 15 are in at every temperature, the search on their
+# geometric estimate picks the mid-window points; each temperature's tuning curves
+# follow its mid-window sweep. The choice is checked on the measured values after.
+proc sweep_done {job status output} {
+    global dir corner_name
+    if {[regexp {^ends (\S+) C$} $job -> temperature]} {
+        set index [lsearch -exact $fenring::system::temperatures $temperature]
+        foreach point [read_file [file join $dir mid${index}_ends.result]] {
+            dict set sweeps::measured $temperature [lindex $point 0] [lindex $point 2]
+        }
+        lappend sweeps::ends $temperature
+        if {[llength $sweeps::ends] < [llength $fenring::system::temperatures]} {
+            return {}
+        }
+        lassign [choose [full_mids]] chosen read
+        set sweeps::planned $chosen
+        set jobs [sweep_jobs mid [missing_mids $chosen $read]]
+        set waiting [lmap job $jobs {lindex [regexp -inline {at \S+ C$} [lindex $job 0]] 0}]
+        foreach temperature $fenring::system::temperatures {
+            if {"at $temperature C" ni $waiting} {
+                lappend jobs {*}[sweep_jobs curve [dict create $temperature $chosen]]
+            }
+        }
+        return $jobs
+    }
+    if {[regexp {^mid-window sweep (\S+) at (\S+) C$} $job -> name temperature]} {
+        record $name
+        return [sweep_jobs curve [dict create $temperature $sweeps::planned]]
+    }
+    if {[regexp {^tuning curves (\S+)} $job -> name]} {
+        record $name
+        return {}
+    }
+    if {$job eq "build"} {
+        return [list [list order 2 [list {*}[self] -job order $corner_name $dir [read_file [file join $dir build.result]]]]]
+    }
+    return {}
+}
+
 proc main {argv} {
     global root targets cold_target ramp_ends pump_codes release ndiv_write ramp_start ramp_time ramp_hold
-    global cold_stop flop_delay gate_delay parallel
+    global cold_stop flop_delay gate_delay parallel dir corner_name vdd calibrations
     set started [clock milliseconds]
     foreach tool {ngspice openvaf verilator g++} {
         if {[auto_execok $tool] eq ""} {
@@ -155,37 +350,50 @@ proc main {argv} {
     set home [dict get $corner temp]
     puts "corner $corner_name: [dict get $corner process], $vdd V, $home C, rscale [dict get $corner rscale], cscale [dict get $corner cscale]"
 
-    # first wave: logic build, pump codes, mid-window of every band at every temperature
-    set names {}
-    set commands {}
-    lappend names build
-    lappend commands [list {*}[self] -job build $corner_name [file join $dir logic] [file join $dir build.result]]
-    file mkdir [file join $dir logic]
-    foreach code $pump_codes {
-        lappend names "pump code $code"
-        lappend commands [list {*}[self] -job pump $corner_name [file join $dir pump$code] $code [file join $dir pump$code.result]]
-    }
+    # bands 0 and 15 at every temperature first, as the other sweeps wait on them; the
+    # logic build and the pump codes fill the slots. The build counts as one of the
+    # parallel jobs.
+    set calibrations [lsort -real -unique [list {*}$ramp_ends $home]]
+    set jobs {}
     set index 0
     foreach temperature $grid {
-        lappend names "mid-window sweep at $temperature C"
-        lappend commands [list {*}[self] -job estimate $corner_name $dir mid$index $temperature [file join $dir mid$index.result]]
+        lappend jobs [list "ends $temperature C" 4 [list {*}[self] -job ends $corner_name $dir mid${index}_ends $temperature \
+            [file join $dir mid${index}_ends.result]]]
         incr index
     }
-    run_all $names $commands
+    file mkdir [file join $dir logic]
+    lappend jobs [list build 2 [list {*}[self] -job build $corner_name [file join $dir logic] [file join $dir build.result]]]
+    foreach code $pump_codes {
+        lappend jobs [list "pump code $code" 2 [list {*}[self] -job pump $corner_name [file join $dir pump$code] $code \
+            [file join $dir pump$code.result]]]
+    }
+    run_all $jobs sweep_done
     set logic [read_file [file join $dir build.result]]
 
-    set mids [dict create]
-    set index 0
-    foreach temperature $grid {
-        foreach point [read_file [file join $dir mid$index.result]] {
-            lassign $point band voltage frequency
-            if {$frequency eq ""} {
-                error "band $band does not run at mid-window, $temperature C"
-            }
-            dict set mids $temperature $band $frequency
+    # further rounds while the search on measured values reads a band that was not
+    # measured, or chooses a band whose curves are missing
+    while 1 {
+        lassign [choose [full_mids]] chosen read
+        set missing [missing_mids $chosen $read]
+        set jobs [sweep_jobs mid $missing]
+        if {![llength $jobs]} {
+            set jobs [sweep_jobs curve [missing_curves $chosen]]
         }
-        incr index
+        if {![llength $jobs]} {
+            break
+        }
+        incr sweeps::round
+        if {$sweeps::round > 4} {
+            error "the band choice did not settle after four further sweep rounds"
+        }
+        puts "sweep round $sweeps::round: [join [lmap job $jobs {lindex $job 0}] {, }]"
+        run_all $jobs
+        foreach job $jobs {
+            record [lindex [lindex $job 0] end-3]
+        }
     }
+    set mids [full_mids]
+
     set pump [dict create]
     set delays {}
     foreach code $pump_codes {
@@ -205,57 +413,14 @@ proc main {argv} {
         }
     }
 
-    # bands that calibration can choose at the temperatures where it runs
-    set calibrations [lsort -real -unique [list {*}$ramp_ends $home]]
-    set chosen {}
-    foreach temperature $calibrations {
-        set middle [mids_at $mids $temperature]
-        foreach target $targets {
-            set frequency [lindex $target 0]
-            lassign [fenring::vcoband::search $middle $frequency] code
-            lappend chosen $code
-            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
-                if {$other >= 0 && $other <= 15
-                        && abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
-                    lappend chosen $other
-                }
-            }
-        }
-    }
-    set chosen [lsort -integer -unique $chosen]
     puts "bands measured across the window: [join $chosen {, }]"
-
-    # second wave: whole tuning curves of those bands at every temperature
     set voltages [curve_voltages $vdd]
-    set names {}
-    set commands {}
-    set index 0
-    foreach temperature $grid {
-        set points {}
-        foreach band $chosen {
-            set frequency [dict get $mids $temperature $band]
-            foreach voltage $voltages {
-                lappend points [list $band $voltage [expr {$voltage < $mid ? 0.7 * $frequency : $frequency}]]
-            }
-        }
-        write_file [file join $dir curve$index.points] $points
-        lappend names "tuning curves at $temperature C"
-        lappend commands [list {*}[self] -job sweep $corner_name $dir curve$index $temperature \
-            [file join $dir curve$index.points] [file join $dir curve$index.result]]
-        incr index
-    }
-    run_all $names $commands
 
     # cubic of every measured curve; other bands take the shape of the nearest measured one
     set table [dict create]
     set rows {}
-    set index 0
     foreach temperature $grid {
-        set curves [dict create]
-        foreach point [read_file [file join $dir curve$index.result]] {
-            lassign $point band voltage frequency
-            dict lappend curves $band [list $voltage $frequency]
-        }
+        set curves [dict get $sweeps::curves $temperature]
         foreach band $chosen {
             set xs [list $mid]
             set ys [list [dict get $mids $temperature $band]]
@@ -288,7 +453,8 @@ proc main {argv} {
                 }
                 set scale [expr {[dict get $mids $temperature $band] / [lindex [dict get $curves $nearest] 0]}]
                 set coefficients [lmap value [dict get $curves $nearest] {expr {$value * $scale}}]
-                lappend rows [list $band $temperature $mid [dict get $mids $temperature $band] measured]
+                set source [expr {[dict exists $sweeps::measured $temperature $band] ? "measured" : "estimated"}]
+                lappend rows [list $band $temperature $mid [dict get $mids $temperature $band] $source]
                 foreach voltage $voltages {
                     lappend rows [list $band $temperature $voltage \
                         [fenring::system::cubic $coefficients [expr {$voltage - $mid}]] filled]
@@ -296,7 +462,6 @@ proc main {argv} {
             }
             dict lappend table $band $coefficients
         }
-        incr index
     }
     write_file [file join $dir ring_table.txt] [fenring::system::table_text $rows]
     foreach band $chosen {
@@ -315,7 +480,6 @@ proc main {argv} {
         error "openvaf did not build the ring model: $message"
     }
 
-    fenring::system::order_check $logic $dir
     puts "d_cosim bit order: p, band_t and trim read back as written"
 
     # runs: the ramps, and at tt a cold start of its own; at ss and ff the ramp that
@@ -349,8 +513,7 @@ proc main {argv} {
             from $home to $home temperature [list [list 0 $home] [list $cold_stop $home]] stop $cold_stop ramp 0]
     }
 
-    set names {}
-    set commands {}
+    set jobs {}
     foreach run $runs {
         set name [dict get $run name]
         set frequency [dict get $run frequency]
@@ -374,12 +537,18 @@ proc main {argv} {
             gate_delay $gate_delay logic $logic osdi $osdi bus $bus max_step [format %.4g $step] \
             ladder_vctrl [expr {760.0 * $rscale + 1500.0}] ladder_vc1 [expr {760.0 * $rscale + 200.0}]]
         write_file [file join $dir $name.deck] [fenring::system::deck $header $netlist $settings]
-        lappend names "run $name"
-        lappend commands [list {*}[self] -job loop $corner_name $dir $name [file join $dir $name.deck]]
+
+        # longest first, by its count of time steps
+        lappend jobs [list "run $name" [expr {round([dict get $run stop] / $step)}] \
+            [list {*}[self] -job loop $corner_name $dir $name [file join $dir $name.deck]]]
     }
-    run_all $names $commands
+    run_all $jobs
 
     # figures
+    set coverage [dict create]
+    dict for {point bands} $sweeps::measured {
+        dict set coverage $point [dict keys $bands]
+    }
     set window $fenring::system::window
     set drops 0
     set margin ""
@@ -391,6 +560,11 @@ proc main {argv} {
             times vctrl lock cal_done cal_fail temperature trim band phase
         if {[lindex $cal_fail end] > 0.5} {
             error "calibration failed in run $name"
+        }
+        set visits [fenring::system::unmeasured_visits $times $band \
+            [lmap value $temperature {expr {$value / $fenring::system::volts_per_degree}}] $coverage $grid]
+        if {[llength $visits]} {
+            error "run $name settles in bands whose mid-window frequency was estimated, not measured: [join [lmap visit $visits {format "band %d at %g C" {*}$visit}] {, }]"
         }
         set final_band [expr {round([lindex $band end])}]
         if {$final_band ni $chosen} {

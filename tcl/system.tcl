@@ -313,45 +313,78 @@ proc ::fenring::system::deck {header netlist settings} {
 # run shell command lists with at most limit at once; returns a dict from index to
 # {status output}, status 0 for success
 proc ::fenring::system::run_jobs {commands limit} {
-    variable jobs
+    set jobs {}
+    set index 0
+    foreach command $commands {
+        lappend jobs [list $index 0 $command]
+        incr index
+    }
+    return [run_queue $jobs $limit]
+}
+
+# jobs as {name priority command}, the highest priority first and ties in order. done,
+# when given, is called with a finished job's name, status and output and returns more
+# jobs. After a failure no job starts. Returns a dict from name to {status output}.
+proc ::fenring::system::run_queue {jobs limit {done ""}} {
+    variable queue
     if {![string is integer -strict $limit] || $limit < 1} {
         error "run_jobs: limit must be a positive integer, not '$limit'"
     }
-    set jobs [dict create results {} running 0 queue {} output {}]
-    set index 0
-    foreach command $commands {
-        dict lappend jobs queue [list $index $command]
-        incr index
-    }
+    set queue [dict create results {} running 0 waiting {} output {} failed 0 done $done]
+    add_jobs $jobs
     start_jobs $limit
-    while {[dict get $jobs running] > 0} {
-        vwait ::fenring::system::jobs
+    while {[dict get $queue running] > 0} {
+        vwait ::fenring::system::queue
         start_jobs $limit
     }
-    return [dict get $jobs results]
+    return [dict get $queue results]
+}
+
+proc ::fenring::system::add_jobs {jobs} {
+    variable queue
+    set waiting [dict get $queue waiting]
+    foreach job $jobs {
+        if {[llength $job] != 3 || ![string is integer -strict [lindex $job 1]]} {
+            error "run_queue: job '$job' is not {name priority command}"
+        }
+        set name [lindex $job 0]
+        if {[dict exists $queue results $name] || [dict exists $queue output $name]
+                || [lsearch -exact -index 0 $waiting $name] >= 0} {
+            error "run_queue: job name '$name' is used twice"
+        }
+        set at [llength $waiting]
+        for {set index 0} {$index < [llength $waiting]} {incr index} {
+            if {[lindex $waiting $index 1] < [lindex $job 1]} {
+                set at $index
+                break
+            }
+        }
+        set waiting [linsert $waiting $at $job]
+    }
+    dict set queue waiting $waiting
 }
 
 proc ::fenring::system::start_jobs {limit} {
-    variable jobs
-    while {[dict get $jobs running] < $limit && [llength [dict get $jobs queue]] > 0} {
-        set queue [dict get $jobs queue]
-        lassign [lindex $queue 0] index command
-        dict set jobs queue [lrange $queue 1 end]
+    variable queue
+    while {[dict get $queue running] < $limit && ![dict get $queue failed] && [llength [dict get $queue waiting]] > 0} {
+        set waiting [dict get $queue waiting]
+        lassign [lindex $waiting 0] name priority command
+        dict set queue waiting [lrange $waiting 1 end]
         set channel [open |[list {*}$command 2>@1] r]
         fconfigure $channel -blocking 0
-        dict set jobs output $index ""
-        dict incr jobs running
-        fileevent $channel readable [list ::fenring::system::job_output $channel $index]
+        dict set queue output $name ""
+        dict incr queue running
+        fileevent $channel readable [list ::fenring::system::job_output $channel $name]
     }
 }
 
-proc ::fenring::system::job_output {channel index} {
-    variable jobs
+proc ::fenring::system::job_output {channel name} {
+    variable queue
     set text [read $channel]
-    set output [dict get $jobs output $index]
+    set output [dict get $queue output $name]
     append output $text
     if {![eof $channel]} {
-        dict set jobs output $index $output
+        dict set queue output $name $output
         return
     }
     fconfigure $channel -blocking 1
@@ -359,9 +392,22 @@ proc ::fenring::system::job_output {channel index} {
     if {$status && $message ne ""} {
         append output "\n$message"
     }
-    dict set jobs output $index $output
-    dict set jobs results $index [list $status $output]
-    dict incr jobs running -1
+    dict unset queue output $name
+    set done [dict get $queue done]
+    if {!$status && $done ne ""} {
+        if {[catch {uplevel #0 [list {*}$done $name $status $output]} more]} {
+            set status 1
+            append output "\n$more"
+        } elseif {[catch {add_jobs $more} message]} {
+            set status 1
+            append output "\n$message"
+        }
+    }
+    if {$status} {
+        dict set queue failed 1
+    }
+    dict set queue results $name [list $status $output]
+    dict incr queue running -1
 }
 
 # short oscillator sweep on the vco bench's testbench. points is a list of
@@ -535,7 +581,8 @@ proc ::fenring::system::window_margin {times values start stop low high} {
 }
 
 # frequency table as text: one row a band, temperature and vctrl, with its source
-# (measured, or filled from the mid-window point and a measured band's shape)
+# (measured; filled from the mid-window point and a measured band's shape; or
+# estimated, geometric between bands 0 and 15)
 proc ::fenring::system::table_text {rows} {
     set text "# band  temp_c  vctrl_v  freq_ghz  source\n"
     if {[llength $rows] == 0} {
@@ -555,8 +602,8 @@ proc ::fenring::system::table_text {rows} {
         if {$frequency <= 0} {
             error "table_text: frequency $frequency is not positive"
         }
-        if {$source ni {measured filled}} {
-            error "table_text: source '$source' is neither measured nor filled"
+        if {$source ni {measured filled estimated}} {
+            error "table_text: source '$source' is not measured, filled or estimated"
         }
         append text [format "%-5d %7.1f  %7.4f  %8.4f  %s\n" $band $temperature $voltage [expr {$frequency / 1e9}] $source]
     }
@@ -756,4 +803,65 @@ proc ::fenring::system::code_currents {measured which} {
         }
     }
     return $currents
+}
+
+# mid-window frequency of every band, geometric between bands 0 and 15
+proc ::fenring::system::geometric_bands {low high} {
+    foreach value [list $low $high] {
+        number geometric_bands frequency $value
+        if {$value <= 0} {
+            error "geometric_bands: frequency $value is not positive"
+        }
+    }
+    set step [expr {pow($high / $low, 1.0 / 15.0)}]
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend result [expr {$low * pow($step, $band)}]
+    }
+    return $result
+}
+
+# grid points whose values on_grid weighs at x: one on or beyond the grid's ends and
+# at a point, else the two around it
+proc ::fenring::system::brackets {grid x} {
+    number brackets position $x
+    set tolerance 1e-3
+    if {$x <= [lindex $grid 0] + $tolerance} {
+        return [list [lindex $grid 0]]
+    }
+    if {$x >= [lindex $grid end] - $tolerance} {
+        return [list [lindex $grid end]]
+    }
+    for {set i 1} {$i < [llength $grid]} {incr i} {
+        set point [lindex $grid $i]
+        if {abs($x - $point) <= $tolerance} {
+            return [list $point]
+        }
+        if {$x < $point} {
+            return [list [lindex $grid $i-1] $point]
+        }
+    }
+}
+
+# bands that a run settles in at temperatures where their mid-window frequency was not
+# measured, as {band grid_point}; measured is a dict from grid point to bands.
+# Samples between bands are passed over.
+proc ::fenring::system::unmeasured_visits {times bands temperatures measured grid} {
+    series unmeasured_visits $times $bands
+    series unmeasured_visits $times $temperatures
+    set result {}
+    foreach band $bands temperature $temperatures {
+        set nearest [expr {round($band)}]
+        if {abs($band - $nearest) > 0.05} {
+            continue
+        }
+        foreach point [brackets $grid $temperature] {
+            if {![dict exists $measured $point] || $nearest ni [dict get $measured $point]} {
+                if {[list $nearest $point] ni $result} {
+                    lappend result [list $nearest $point]
+                }
+            }
+        }
+    }
+    return $result
 }

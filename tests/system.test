@@ -147,7 +147,7 @@ test table-garbled-frequency {a frequency that is no number fails} -body {
 
 test table-unknown-source {a source other than measured or filled fails} -body {
     fenring::system::table_text {{8 25 0.35 5e9 guessed}}
-} -returnCodes error -match glob -result {*neither measured nor filled*}
+} -returnCodes error -match glob -result {*not measured, filled or estimated*}
 
 test table-empty {an empty table fails} -body {
     fenring::system::table_text {}
@@ -306,5 +306,95 @@ test jobs-status {a failing job reports its status and output} -body {
 test jobs-limit {a limit of zero fails} -body {
     fenring::system::run_jobs {{true}} 0
 } -returnCodes error -match glob -result {*positive integer*}
+
+test jobs-priority {the higher priority starts first, ties in order} -body {
+    set order {}
+    proc note {name status output} {
+        lappend ::order $name
+        return {}
+    }
+    fenring::system::run_queue {{low 1 true} {first 5 true} {second 5 true}} 1 note
+    set order
+} -result {first second low}
+
+test jobs-added {a job added on completion runs, and its own additions too} -body {
+    set order {}
+    proc chain {name status output} {
+        lappend ::order $name
+        switch -- $name {
+            start {return {{middle 0 true}}}
+            middle {return {{end 9 true}}}
+        }
+        return {}
+    }
+    set results [fenring::system::run_queue {{start 0 true} {other 0 true}} 1 chain]
+    list $order [lsort [dict keys $results]]
+} -result {{start other middle end} {end middle other start}}
+
+test jobs-stop-after-failure {after a failure no further job starts} -body {
+    set results [fenring::system::run_queue {{bad 2 {sh -c "exit 1"}} {later 1 true}} 1]
+    list [dict keys $results] [lindex [dict get $results bad] 0]
+} -result {bad 1}
+
+test jobs-callback-error {an error of the completion call fails its job} -body {
+    proc broken {name status output} {
+        error "no result file"
+    }
+    set results [fenring::system::run_queue {{only 0 true}} 1 broken]
+    lassign [dict get $results only] status output
+    list $status [string match "*no result file*" $output]
+} -result {1 1}
+
+test jobs-twice {a name used twice fails} -body {
+    fenring::system::run_queue {{same 0 true} {same 0 true}} 1
+} -returnCodes error -match glob -result {*used twice*}
+
+# band estimates and coverage
+
+test geometric-known {2 GHz to 8 GHz in fifteen equal ratios} -body {
+    set bands [fenring::system::geometric_bands 2e9 8e9]
+    list [llength $bands] [near [lindex $bands 0] 2e9 1] [near [lindex $bands 15] 8e9 1] \
+        [near [lindex $bands 5] [expr {2e9 * pow(4.0, 1.0 / 3.0)}] 1] [expr {[lindex $bands 9] < [lindex $bands 10]}]
+} -result {16 1 1 1 1}
+
+test geometric-garbled {a frequency that is no number fails} -body {
+    fenring::system::geometric_bands 2e9 eightGHz
+} -returnCodes error -match glob -result {*not a number*}
+
+test geometric-negative {a negative frequency fails} -body {
+    fenring::system::geometric_bands -2e9 8e9
+} -returnCodes error -match glob -result {*not positive*}
+
+test brackets-between {25 C weighs 0 and 42.5 C} -body {
+    fenring::system::brackets {-40 0 42.5 85 125} 25
+} -result {0 42.5}
+
+test brackets-on-point {85 C weighs itself only} -body {
+    fenring::system::brackets {-40 0 42.5 85 125} 85.0000001
+} -result 85
+
+test brackets-ends {both ends and beyond weigh the end point} -body {
+    list [fenring::system::brackets {-40 0 42.5 85 125} -40] [fenring::system::brackets {-40 0 42.5 85 125} 130]
+} -result {-40 125}
+
+test visits-unmeasured {band 9 at 25 C needs 0 and 42.5 C; 42.5 C lacks it} -body {
+    set measured [dict create -40 {0 15} 0 {0 8 9 15} 42.5 {0 8 15} 85 {0 15} 125 {0 15}]
+    fenring::system::unmeasured_visits {0 1e-9 2e-9 3e-9} {8 8.5 9 9} {25 25 25 25} $measured {-40 0 42.5 85 125}
+} -result {{9 42.5}}
+
+test visits-covered {a ramp in a band measured everywhere passes} -body {
+    set measured [dict create -40 {0 6 15} 0 {6} 42.5 {6} 85 {6} 125 {0 6 15}]
+    fenring::system::unmeasured_visits {0 1e-9 2e-9 3e-9} {6 6 6 6} {-40 0 100 125} $measured {-40 0 42.5 85 125}
+} -result {}
+
+test visits-both-orders {the ramp down finds band 7 at 125 C as the ramp up does} -body {
+    set measured [dict create -40 {7} 0 {7} 42.5 {7} 85 {7} 125 {6}]
+    list [fenring::system::unmeasured_visits {0 1e-9 2e-9} {7 7 7} {-40 42.5 125} $measured {-40 0 42.5 85 125}] \
+        [fenring::system::unmeasured_visits {0 1e-9 2e-9} {7 7 7} {125 42.5 -40} $measured {-40 0 42.5 85 125}]
+} -result {{{7 125}} {{7 125}}}
+
+test visits-garbled {a band value that is no number fails} -body {
+    fenring::system::unmeasured_visits {0 1e-9} {6 six} {25 25} {} {-40 125}
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
