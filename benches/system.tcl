@@ -480,7 +480,7 @@ proc main {argv} {
         error "openvaf did not build the ring model: $message"
     }
 
-    puts "d_cosim bit order: p, band_t and trim read back as written"
+    puts "d_cosim bit order: p, band_t, trim and the count of units read back as written"
 
     # runs: the ramps, and at tt a cold start of its own; at ss and ff the ramp that
     # starts at the corner's temperature at 6.0 GHz is the cold start

@@ -48,7 +48,8 @@ proc ::fenring::system::cubic {coefficients dv} {
 
 # ring table as Verilog-A: a cubic in (vctrl - vmid) for every band and temperature,
 # interpolated linearly between bands and between temperatures. table is a dict from
-# band to one coefficient list per temperature of the grid.
+# band to one coefficient list per temperature of the grid. The band comes in as the
+# count of units on, in four binary levels (c3 to c0).
 proc ::fenring::system::ring_va {table vmid} {
     variable temperatures
     variable volts_per_degree
@@ -73,10 +74,7 @@ proc ::fenring::system::ring_va {table vmid} {
             }
         }
     }
-    set units {}
-    for {set unit 0} {$unit < 15} {incr unit} {
-        lappend units t$unit
-    }
+    set units {c3 c2 c1 c0}
     set ports [join $units ", "]
     set text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
     append text "module fenring_ring(vctrl, temp, $ports, clk, ph, vss);\n"
@@ -93,7 +91,7 @@ proc ::fenring::system::ring_va {table vmid} {
     }
     append text "    real count, band, dv, tc, f, wb, phase, [join $weights {, }];\n\n"
     append text "    analog begin\n"
-    append text "        count = [join [lmap unit $units {format "V(%s, vss)" $unit}] { + }];\n"
+    append text "        count = 8 * V(c3, vss) + 4 * V(c2, vss) + 2 * V(c1, vss) + V(c0, vss);\n"
     append text "        band = 15 - count;\n"
     append text [format "        dv = V(vctrl, vss) - %.6g;\n" $vmid]
     append text [format "        tc = min(max(V(temp, vss) / %.6g, %g), %g);\n\n" $volts_per_degree \
@@ -232,21 +230,13 @@ proc ::fenring::system::deck {header netlist settings} {
     # die temperature
     append text "vtemp temp 0 $temperature_pwl\n"
 
-    # ring, and the thermometer units as levels from 0 to 1
-    set units {}
-    set analog_units {}
-    for {set unit 14} {$unit >= 0} {incr unit -1} {
-        lappend units t$unit
-    }
-    for {set unit 0} {$unit < 15} {incr unit} {
-        lappend analog_units ta$unit
-    }
-    append text "aunits \[[join [lsort -dictionary $units]]\] \[[join $analog_units]\] level\n"
+    # ring, and the count of units on as levels from 0 to 1
+    append text "acount \[count3 count2 count1 count0\] \[ca3 ca2 ca1 ca0\] level\n"
     append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
-    append text "Nring vctrl temp [join $analog_units] clk_ring phase 0 ring\n"
+    append text "Nring vctrl temp ca3 ca2 ca1 ca0 clk_ring phase 0 ring\n"
     # no capacitor on the clock: its edges would cut the time step at every crossing
     append text "rring clk_ring 0 1meg\ncphase phase 0 1f\n"
-    append text "bband band 0 v=15 - ([join [lmap unit $analog_units {string cat v( $unit )}] { + }])\n"
+    append text "bband band 0 v=15 - (8 * v(ca3) + 4 * v(ca2) + 2 * v(ca1) + v(ca0))\n"
     append text "aring \[clk_ring\] \[clk_d\] ring_in\n"
     append text ".model ring_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"
 
@@ -277,7 +267,7 @@ proc ::fenring::system::deck {header netlist settings} {
 
     # logic
     set inputs [list ref_d reset_n mod0 mon_d we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
-    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    set outputs [output_nodes [logic_ports $logic]]
     append text "abus \[reset_n we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] bus\n"
     append text ".model bus d_source(input_file=\"$bus\")\n"
     append text "alogic \[[join $inputs]\] \[[join $outputs]\] logic\n"
@@ -671,15 +661,11 @@ proc ::fenring::system::build_logic {root dir} {
 # trim the manual band 5 and trim 11 (0101 and 1011, unequal when reversed).
 namespace eval ::fenring::system {
     variable order_writes {{19e-9 1 17} {51e-9 1 22} {91e-9 1 24} {131e-9 0 25} {139e-9 2 5} {147e-9 3 11}}
-    variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11}}
+    variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11} {190e-9 count 10}}
 }
 
 proc ::fenring::system::order_deck {logic bus} {
-    set units {}
-    for {set unit 14} {$unit >= 0} {incr unit -1} {
-        lappend units t$unit
-    }
-    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    set outputs [output_nodes [logic_ports $logic]]
     set levels [lmap output $outputs {string cat ${output}_a}]
     set text "* d_cosim bit order\n"
     append text "vrefsrc refsrc 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)\nrref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
@@ -701,9 +687,12 @@ proc ::fenring::system::order_deck {logic bus} {
     return $text
 }
 
-# p, band and trim read from the levels at one time; band from the thermometer,
-# which must be one
+# p, band, trim and the count of units read from the levels at one time, in the
+# order of output_nodes with pins_out first; band from the thermometer, which must be one
 proc ::fenring::system::order_values {times columns time} {
+    if {[llength $columns] != 35} {
+        error "order check: [llength $columns] columns, 35 needed"
+    }
     set index -1
     foreach sample $times {
         incr index
@@ -719,7 +708,8 @@ proc ::fenring::system::order_values {times columns time} {
         error "order check: band_t is no thermometer at $time s ([join $units {}], unit 0 first)"
     }
     set trim [expr {[lindex $bits 19] * 8 + [lindex $bits 20] * 4 + [lindex $bits 21] * 2 + [lindex $bits 22]}]
-    return [dict create p $p band [expr {15 - $on}] trim $trim]
+    set count [expr {[lindex $bits 31] * 8 + [lindex $bits 32] * 4 + [lindex $bits 33] * 2 + [lindex $bits 34]}]
+    return [dict create p $p band [expr {15 - $on}] trim $trim count $count]
 }
 
 proc ::fenring::system::order_check {logic dir} {
@@ -730,9 +720,13 @@ proc ::fenring::system::order_check {logic dir} {
     puts -nonewline $channel [bus_source 7e-9 $order_writes]
     close $channel
     fenring::spice::run $dir order [order_deck $logic $bus]
-    set data [fenring::measure::read_wrdata [file join $dir order.txt] 31]
+    set nodes [output_nodes [logic_ports $logic]]
+    set data [fenring::measure::read_wrdata [file join $dir order.txt] [llength $nodes]]
     set times [lindex $data 0]
-    set columns [lrange $data 1 end]
+    set columns {}
+    foreach node [output_nodes {{pins_out 30 0} {band_count 3 0}}] {
+        lappend columns [lindex $data [expr {[lsearch -exact $nodes $node] + 1}]]
+    }
     foreach sample $order_samples {
         lassign $sample time name expected
         set found [dict get [order_values $times $columns $time] $name]
@@ -740,6 +734,46 @@ proc ::fenring::system::order_check {logic dir} {
             error "order check: $name reads $found at $time s, $expected expected"
         }
     }
+}
+
+# output ports of the d_cosim library in vlnggen's order, each as {name msb lsb}, from
+# the port list it leaves beside the library
+proc ::fenring::system::logic_ports {library} {
+    set list [file join [file dirname $library] fenring_cosim_obj_dir outputs.h]
+    if {![file exists $list]} {
+        error "logic_ports: no port list $list"
+    }
+    set channel [open $list]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    foreach {line name msb lsb} [regexp -all -inline {VL_DATA\([^,]*,(\w+),(\d+),(\d+)\)} $text] {
+        lappend ports [list $name $msb $lsb]
+    }
+    if {[lsort [lmap port $ports {lindex $port 0}]] ne {band_count pins_out}} {
+        error "logic_ports: $list lists '[join [lmap port $ports {lindex $port 0}] {, }]', not pins_out and band_count"
+    }
+    return $ports
+}
+
+# d_cosim output nodes of the ports, most significant bit first
+proc ::fenring::system::output_nodes {ports} {
+    set units {}
+    for {set unit 14} {$unit >= 0} {incr unit -1} {
+        lappend units t$unit
+    }
+    set bits [dict create \
+        pins_out [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag] \
+        band_count {count3 count2 count1 count0}]
+    set nodes {}
+    foreach port $ports {
+        lassign $port name msb lsb
+        if {![dict exists $bits $name] || $msb - $lsb + 1 != [llength [dict get $bits $name]] || $lsb != 0} {
+            error "output_nodes: port $name\[$msb:$lsb\] is not one of the wrapper's"
+        }
+        lappend nodes {*}[dict get $bits $name]
+    }
+    return $nodes
 }
 
 # linear interpolation of values on an increasing grid, clamped at its ends

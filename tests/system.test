@@ -224,13 +224,47 @@ proc levels {p band trim} {
     foreach other {1 2 3 4 5 6 7 8} {
         lappend columns 0
     }
+    foreach bit {3 2 1 0} {
+        lappend columns [list [expr {((15 - $band) >> $bit) & 1}]]
+    }
     return $columns
 }
 
-test order-known {p 6, band 5 and trim 11 read back} -body {
+test order-known {p 6, band 5, trim 11 and ten units read back} -body {
     set values [fenring::system::order_values {0} [levels 6 5 11] 0]
-    list [dict get $values p] [dict get $values band] [dict get $values trim]
-} -result {6 5 11}
+    list [dict get $values p] [dict get $values band] [dict get $values trim] [dict get $values count]
+} -result {6 5 11 10}
+
+test order-no-count {levels without the count of units fail} -body {
+    fenring::system::order_values {0} [lrange [levels 6 5 11] 0 30] 0
+} -returnCodes error -match glob -result {*31 columns, 35 needed*}
+
+test nodes-order {the ports in vlnggen's order give their nodes in that order} -body {
+    set nodes [fenring::system::output_nodes {{band_count 3 0} {pins_out 30 0}}]
+    list [llength $nodes] [lrange $nodes 0 4] [lindex $nodes end]
+} -result {35 {count3 count2 count1 count0 p3} mon_flag}
+
+test nodes-width {a count port of the wrong width fails} -body {
+    fenring::system::output_nodes {{pins_out 30 0} {band_count 4 0}}
+} -returnCodes error -match glob -result {*not one of the wrapper's*}
+
+test ports-list {vlnggen's port list read in its order} -body {
+    set dir [makeDirectory logic_ports]
+    file mkdir [file join $dir fenring_cosim_obj_dir]
+    set channel [open [file join $dir fenring_cosim_obj_dir outputs.h] w]
+    puts $channel "/* Generated code: do not edit. */\nVL_DATA(8,band_count,3,0)\nVL_DATA(,pins_out,30,0)"
+    close $channel
+    fenring::system::logic_ports [file join $dir fenring_cosim.so]
+} -result {{band_count 3 0} {pins_out 30 0}}
+
+test ports-missing-count {a port list without band_count fails} -body {
+    set dir [makeDirectory logic_ports_old]
+    file mkdir [file join $dir fenring_cosim_obj_dir]
+    set channel [open [file join $dir fenring_cosim_obj_dir outputs.h] w]
+    puts $channel "VL_DATA(,pins_out,30,0)"
+    close $channel
+    fenring::system::logic_ports [file join $dir fenring_cosim.so]
+} -returnCodes error -match glob -result {*not pins_out and band_count*}
 
 test order-reversed-band {a thermometer read in the wrong order fails} -body {
     set columns [levels 6 5 11]
@@ -266,9 +300,10 @@ test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body
     puts $channel [fenring::system::ring_va $table 0.35]
     close $channel
     exec openvaf [file join $dir ring.va] -o [file join $dir ring.osdi] 2>@1
+    # band 9 is six units on, 0110
     set units ""
-    for {set unit 0} {$unit < 15} {incr unit} {
-        append units "vt$unit t$unit 0 [expr {9 < 15 - $unit ? 1 : 0}]\n"
+    foreach bit {3 2 1 0} {
+        append units "vc$bit c$bit 0 [expr {(6 >> $bit) & 1}]\n"
     }
     set channel [open [file join $dir ring.sp] w]
     puts $channel "* ring model known answer
@@ -276,7 +311,7 @@ test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body
 vctrl vctrl 0 0.45
 vtemp temp 0 0.6375
 $units
-Nring vctrl temp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clk phase 0 ring
+Nring vctrl temp c3 c2 c1 c0 clk phase 0 ring
 cclk clk 0 1f
 cphase phase 0 1f
 .ic v(phase)=0
