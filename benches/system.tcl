@@ -127,17 +127,6 @@ proc run_all {jobs {done ""}} {
     }
 }
 
-# frequency at mid-window of every band at one temperature, interpolated on the grid
-proc mids_at {mids temperature} {
-    set grid $fenring::system::temperatures
-    set result {}
-    for {set band 0} {$band < 16} {incr band} {
-        set values [lmap point $grid {dict get $mids $point $band}]
-        lappend result [fenring::system::on_grid $grid $values $temperature]
-    }
-    return $result
-}
-
 # sweep state: measured mid-window frequencies and tuning curves by grid temperature
 # and band, and the grid temperatures whose bands 0 and 15 are in
 namespace eval sweeps {
@@ -148,86 +137,14 @@ namespace eval sweeps {
     variable planned {}
 }
 
-# mid-window frequency of every band: measured, else geometric between bands 0 and 15
-proc full_mids {} {
-    set result [dict create]
-    foreach temperature $fenring::system::temperatures {
-        set known [dict get $sweeps::measured $temperature]
-        set estimate [fenring::system::geometric_bands [dict get $known 0] [dict get $known 15]]
-        for {set band 0} {$band < 16} {incr band} {
-            if {[dict exists $known $band]} {
-                dict set result $temperature $band [dict get $known $band]
-            } else {
-                dict set result $temperature $band [lindex $estimate $band]
-            }
-        }
-    }
-    return $result
+proc choose {} {
+    global calibrations targets
+    return [fenring::system::choose [fenring::system::full_mids $sweeps::measured] $calibrations $targets]
 }
 
-# the band search at every temperature where calibration runs: the bands chosen and
-# their neighbours within 1/128 of the target, whose tuning curves are measured, and
-# the bands whose mid-window frequency the search and that choice read
-proc choose {mids} {
-    global targets calibrations
-    set chosen {}
-    set read {}
-    foreach temperature $calibrations {
-        set middle [mids_at $mids $temperature]
-        foreach target $targets {
-            set frequency [lindex $target 0]
-            lassign [fenring::vcoband::search $middle $frequency] code tried
-            lappend chosen $code
-            lappend read {*}$tried
-            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
-                if {$other >= 0 && $other <= 15} {
-                    lappend read $other
-                    if {abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
-                        lappend chosen $other
-                    }
-                }
-            }
-        }
-    }
-    return [list [lsort -integer -unique $chosen] [lsort -integer -unique $read]]
-}
-
-# bands whose mid-window frequency is wanted at each grid temperature: those the
-# search reads at the grid points around each calibration temperature, and the chosen
-# bands everywhere; as a dict from grid temperature to the bands not yet measured
 proc missing_mids {chosen read} {
     global calibrations
-    set grid $fenring::system::temperatures
-    set wanted [dict create]
-    foreach temperature $grid {
-        dict set wanted $temperature $chosen
-    }
-    foreach temperature $calibrations {
-        foreach point [fenring::system::brackets $grid $temperature] {
-            dict lappend wanted $point {*}$read
-        }
-    }
-    set missing [dict create]
-    foreach temperature $grid {
-        set bands {}
-        foreach band [lsort -integer -unique [dict get $wanted $temperature]] {
-            if {![dict exists $sweeps::measured $temperature $band]} {
-                lappend bands $band
-            }
-        }
-        dict set missing $temperature $bands
-    }
-    return $missing
-}
-
-proc missing_curves {chosen} {
-    set missing [dict create]
-    foreach temperature $fenring::system::temperatures {
-        dict set missing $temperature [lmap band $chosen {
-            expr {[dict exists $sweeps::curves $temperature $band] ? [continue] : $band}
-        }]
-    }
-    return $missing
+    return [fenring::system::missing_mids $sweeps::measured $chosen $read $calibrations]
 }
 
 # sweep jobs of one grid temperature: mid-window points of the given bands, with five
@@ -261,10 +178,13 @@ proc sweep_job {kind temperature bands} {
         [file join $dir $name.points] [file join $dir $name.result]]]
 }
 
+# bands 0 and 15 are measured at mid-window before any other sweep
 proc sweep_jobs {kind missing} {
     set jobs {}
     dict for {temperature bands} $missing {
-        set bands [lmap band $bands {expr {$band == 0 || $band == 15 ? [continue] : $band}}]
+        if {$kind eq "mid"} {
+            set bands [lmap band $bands {expr {$band == 0 || $band == 15 ? [continue] : $band}}]
+        }
         if {[llength $bands]} {
             lappend jobs [sweep_job $kind $temperature $bands]
         }
@@ -307,7 +227,7 @@ proc sweep_done {job status output} {
         if {[llength $sweeps::ends] < [llength $fenring::system::temperatures]} {
             return {}
         }
-        lassign [choose [full_mids]] chosen read
+        lassign [choose] chosen read
         set sweeps::planned $chosen
         set jobs [sweep_jobs mid [missing_mids $chosen $read]]
         set waiting [lmap job $jobs {lindex [regexp -inline {at \S+ C$} [lindex $job 0]] 0}]
@@ -373,14 +293,14 @@ proc main {argv} {
     # further rounds while the search on measured values reads a band that was not
     # measured, or chooses a band whose curves are missing
     while 1 {
-        lassign [choose [full_mids]] chosen read
-        set missing [missing_mids $chosen $read]
-        set jobs [sweep_jobs mid $missing]
+        lassign [choose] chosen read
+        set jobs [sweep_jobs mid [missing_mids $chosen $read]]
         if {![llength $jobs]} {
-            set jobs [sweep_jobs curve [missing_curves $chosen]]
-        }
-        if {![llength $jobs]} {
-            break
+            set missing [fenring::system::missing_curves $sweeps::curves $chosen]
+            if {![llength [concat {*}[dict values $missing]]]} {
+                break
+            }
+            set jobs [sweep_jobs curve $missing]
         }
         incr sweeps::round
         if {$sweeps::round > 4} {
@@ -392,7 +312,7 @@ proc main {argv} {
             record [lindex [lindex $job 0] end-3]
         }
     }
-    set mids [full_mids]
+    set mids [fenring::system::full_mids $sweeps::measured]
 
     set pump [dict create]
     set delays {}
@@ -522,7 +442,7 @@ proc main {argv} {
         # the time step resolves the fastest clock of the run, six points a period: the
         # bands the search tries at mid-window, and the chosen band at the gain trim's
         # upper level, taken as 20% above its mid-window
-        set middle [mids_at $mids [dict get $run from]]
+        set middle [fenring::system::mids_at $mids [dict get $run from]]
         lassign [fenring::vcoband::search $middle $frequency] code tried
         set fastest [expr {1.2 * [lindex $middle $code]}]
         foreach band $tried {

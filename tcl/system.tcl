@@ -899,3 +899,103 @@ proc ::fenring::system::unmeasured_visits {times bands temperatures measured gri
     }
     return $result
 }
+
+# frequency at mid-window of every band at one temperature, interpolated on the grid;
+# mids is a dict from grid temperature and band to frequency
+proc ::fenring::system::mids_at {mids temperature} {
+    variable temperatures
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        set values [lmap point $temperatures {dict get $mids $point $band}]
+        lappend result [on_grid $temperatures $values $temperature]
+    }
+    return $result
+}
+
+# mid-window frequency of every band at every grid temperature: measured, else
+# geometric between bands 0 and 15, which must be measured
+proc ::fenring::system::full_mids {measured} {
+    variable temperatures
+    set result [dict create]
+    foreach temperature $temperatures {
+        if {![dict exists $measured $temperature 0] || ![dict exists $measured $temperature 15]} {
+            error "full_mids: band 0 or 15 not measured at $temperature C"
+        }
+        set known [dict get $measured $temperature]
+        set estimate [geometric_bands [dict get $known 0] [dict get $known 15]]
+        for {set band 0} {$band < 16} {incr band} {
+            if {[dict exists $known $band]} {
+                dict set result $temperature $band [dict get $known $band]
+            } else {
+                dict set result $temperature $band [lindex $estimate $band]
+            }
+        }
+    }
+    return $result
+}
+
+# the band search at every temperature where calibration runs, for every target
+# {frequency ratio}: the bands chosen and their neighbours within 1/128 of the target,
+# whose tuning curves are measured, and every band whose mid-window frequency the
+# search and that choice read
+proc ::fenring::system::choose {mids calibrations targets} {
+    set chosen {}
+    set read {}
+    foreach temperature $calibrations {
+        set middle [mids_at $mids $temperature]
+        foreach target $targets {
+            set frequency [lindex $target 0]
+            lassign [fenring::vcoband::search $middle $frequency] code tried
+            lappend chosen $code
+            lappend read {*}$tried
+            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
+                if {$other >= 0 && $other <= 15} {
+                    lappend read $other
+                    if {abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
+                        lappend chosen $other
+                    }
+                }
+            }
+        }
+    }
+    return [list [lsort -integer -unique $chosen] [lsort -integer -unique $read]]
+}
+
+# bands still to sweep at mid-window, as a dict from grid temperature to bands: those
+# that the search reads, at the grid points around each calibration temperature, and
+# the chosen bands everywhere
+proc ::fenring::system::missing_mids {measured chosen read calibrations} {
+    variable temperatures
+    set wanted [dict create]
+    foreach temperature $temperatures {
+        dict set wanted $temperature $chosen
+    }
+    foreach temperature $calibrations {
+        foreach point [brackets $temperatures $temperature] {
+            dict lappend wanted $point {*}$read
+        }
+    }
+    set missing [dict create]
+    foreach temperature $temperatures {
+        set bands {}
+        foreach band [lsort -integer -unique [dict get $wanted $temperature]] {
+            if {![dict exists $measured $temperature $band]} {
+                lappend bands $band
+            }
+        }
+        dict set missing $temperature $bands
+    }
+    return $missing
+}
+
+# chosen bands without tuning curves, by grid temperature
+proc ::fenring::system::missing_curves {curves chosen} {
+    variable temperatures
+    set missing [dict create]
+    foreach temperature $temperatures {
+        dict set missing $temperature [lmap band $chosen {
+            expr {[dict exists $curves $temperature $band] ? [continue] : $band}
+        }]
+    }
+    return $missing
+}

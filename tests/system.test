@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl vcoband.tcl]
 source [file join $root tcl system.tcl]
 set cases [file join $root tests cases]
 
@@ -431,5 +432,69 @@ test visits-both-orders {the ramp down finds band 7 at 125 C as the ramp up does
 test visits-garbled {a band value that is no number fails} -body {
     fenring::system::unmeasured_visits {0 1e-9} {6 six} {25 25} {} {-40 125}
 } -returnCodes error -match glob -result {*not a number*}
+
+# band choice and the sweeps it needs
+
+proc geometric_table {low high} {
+    set mids [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        set band 0
+        foreach frequency [fenring::system::geometric_bands $low $high] {
+            dict set mids $temperature $band $frequency
+            incr band
+        }
+    }
+    return $mids
+}
+
+test choose-known {4 and 6 GHz on bands 2.2 to 9.97 GHz pick bands 6 and 10} -body {
+    fenring::system::choose [geometric_table 2.2e9 9.97e9] {-40 25 125} {{4.0e9 16} {6.0e9 24}}
+} -result {{6 10} {4 5 6 7 8 9 10 11 12}}
+
+test choose-neighbour {a neighbour within 1/128 of the target is chosen too, from either side} -body {
+    # band 6 at 4.02 GHz and band 7 at 3.99 GHz in one order, swapped in the other
+    set mids [geometric_table 2.2e9 9.97e9]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set mids $temperature 6 3.99e9
+        dict set mids $temperature 7 4.02e9
+    }
+    set first [lindex [fenring::system::choose $mids {25} {{4.0e9 16}}] 0]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set mids $temperature 6 3.97e9
+        dict set mids $temperature 7 4.0e9
+    }
+    list $first [lindex [fenring::system::choose $mids {25} {{4.0e9 16}}] 0]
+} -result {{6 7} {6 7}}
+
+test full-mids-estimate {unmeasured bands take the geometric estimate, measured ones stay} -body {
+    set measured [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set measured $temperature 0 2e9
+        dict set measured $temperature 15 8e9
+    }
+    dict set measured 0 5 3.5e9
+    set mids [fenring::system::full_mids $measured]
+    list [dict get $mids 0 5] [near [dict get $mids 42.5 5] [expr {2e9 * pow(4.0, 1.0 / 3.0)}] 1]
+} -result {3.5e9 1}
+
+test full-mids-no-end {a temperature without band 15 fails} -body {
+    set measured [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set measured $temperature 0 2e9
+        dict set measured $temperature 15 8e9
+    }
+    dict unset measured 85 15
+    fenring::system::full_mids $measured
+} -returnCodes error -match glob -result {*not measured at 85 C*}
+
+test missing-mids-known {read bands around 25 C and at the ends, chosen bands everywhere} -body {
+    set measured [dict create -40 {0 1 15 1 6 1} 0 {0 1 15 1} 42.5 {0 1 15 1} 85 {0 1 15 1} 125 {0 1 15 1 6 1 7 1}]
+    fenring::system::missing_mids $measured {6} {6 7} {-40 25 125}
+} -result {-40 7 0 {6 7} 42.5 {6 7} 85 6 125 {}}
+
+test missing-curves-known {chosen bands without curves} -body {
+    set curves [dict create -40 {6 x 10 x} 0 {6 x} 42.5 {} 85 {10 x} 125 {6 x 10 x}]
+    fenring::system::missing_curves $curves {6 10}
+} -result {-40 {} 0 10 42.5 {6 10} 85 6 125 {}}
 
 cleanupTests
