@@ -1,0 +1,54 @@
+# System bench CPU time
+
+The system bench took 868 to 1067 s of CPU a corner in the clean-clone sign-off run. A run of `benches/system.tcl tt` before the changes below, on the same machine as the runs after them, took 1001 s of CPU and 524 s of wall time. Its CPU went to four parts:
+
+| Part | Runs | CPU |
+|---|---|---|
+| Temperature ramps and cold start | 5 transients of 30 or 10 us | about 600 s |
+| Mid-window sweeps | 80 ring points at 5 temperatures, 10 decks | about 230 s |
+| Tuning curves | 40 ring points, 5 decks | about 100 s |
+| Pump codes and the logic build | 3 pump decks, one vlnggen build | about 60 s |
+
+The figures were read from ngspice's own times and from runs of single decks on a quiet machine, and CPU time on this shared machine moves by up to 25% with its load, so the split is approximate.
+
+## Sweeps
+
+The mid-window sweep measured every band at every temperature, but the runs only read a band's mid-window frequency where calibration's band search reads it: at the grid temperatures around each temperature where calibration runs (-40 and 125 C, and the corner's own), for the bands that the search tries and the neighbours of the band it picks. The chosen bands are measured at every temperature, as their whole tuning curves are. At tt that is 38 of the 80 points, and at ss and ff (whose own temperatures are on the grid) fewer. The other bands keep the geometric estimate between bands 0 and 15 in the ring table, marked `estimated`.
+
+The search runs first on the estimate, to pick the points, and again on the measured values, and further rounds sweep any band that it then reads without a measurement. Every run then fails if it settles in a band at a temperature where that band was not measured. A band only passes through the unmeasured bands between two of its own during a 20 ps thermometer edge in calibration.
+
+## Scheduling
+
+The sweeps ran in waves (all mid-window sweeps, then all curves, then the ramps), and each wave waited for its slowest deck. The bench now starts a sweep as soon as its inputs are in: bands 0 and 15 at every temperature first, then each temperature's mid-window sweep, and each temperature's curves as soon as its own mid-window sweep ends. The pump decks, the logic build and the bit-order check fill the free slots. The ramps start longest first, by their count of time steps, so the 6.0 GHz ramps start first and the cold start at tt, the shortest run, last.
+
+## Ramps
+
+In the ramp decks 70% of ngspice's time is device load, and each analog port of an XSPICE bridge costs time at every iteration. The logic itself (the Verilator library) took 0.5% of a ramp's time and the Verilog-A ring model 2%, while ngspice's OpenMP calls around the Verilog-A load (a futex call and a clock read at every iteration, with one thread) took about 15%, which a deck cannot change. Replacing the bridge of the 15 thermometer units by fixed sources took 17% off a 1 us piece of a ramp. The wrapper of the logic (`benches/system/fenring_cosim.v`) now also gives the count of units on as a 4-bit output, and the ring model takes that count in four levels instead of the 15 units. The ring model already summed the units, so the band it sees is the same, and during a band change the levels move linearly from the old count to the new one as the units did. The bit-order check reads the count back as well (band 5 is 10 units on). A 3 us piece of the 6.0 GHz ramp at tt took exactly the same 157197 time steps and 586984 iterations with the count as with the units, in 11.6 s instead of 13.8 s.
+
+The bench reads the order of the wrapper's two output ports from the port list that vlnggen writes, because vlnggen does not keep the module's port order.
+
+## Figures before and after
+
+Runs of `signoff sim signoff/fenring.toml system` at tt and ff against the clean-clone run. Every other printed line (pump currents, chosen bands, mid-window frequencies, bands, trims and lock times of every run, ramp_drops and lock_us) is unchanged.
+
+| Figure | tt, clean-clone run | tt, after | ff, clean-clone run | ff, after |
+|---|---|---|---|---|
+| ramp_40_up vctrl (V) | 0.3115 to 0.3534 | 0.3116 to 0.3534 | 0.4207 to 0.4435 | 0.4209 to 0.4435 |
+| ramp_40_down vctrl (V) | 0.3115 to 0.3533 | 0.3115 to 0.3533 | 0.3025 to 0.3251 | 0.3024 to 0.3251 |
+| ramp_60_up vctrl (V) | 0.3179 to 0.3597 | 0.3179 to 0.3597 | 0.3243 to 0.3469 | 0.3240 to 0.3469 |
+| ramp_60_down vctrl (V) | 0.3182 to 0.3598 | 0.3182 to 0.3597 | 0.3244 to 0.3470 | 0.3244 to 0.3470 |
+| ramp_margin_mv | 161.49 | 161.51 | 106.51 | 106.49 |
+| system_cpu_s | 1001 | 767 | 1067 | 772 |
+| system_wall_s | 1067 | 319 | 1147 | 351 |
+
+The clean-clone times were taken under the load of the whole sign-off run. A run of the earlier bench at tt on its own took 1001 s of CPU and 524 s of wall time, with the same figures as the clean-clone run.
+
+The vctrl extremes moved by up to 0.3 mV. The ring model differs only in bands that the runs pass through during 20 ps thermometer edges in calibration, which shifts the ring's phase by a small fraction of a cycle and so where the detector's edges fall on the time step. The figures' numerical noise was measured on the 6.0 GHz ramp up at ff: with the time step 0.2% longer or shorter, its least vctrl moved from 0.32404 V to 0.32435 and 0.32429 V (the clean-clone run had 0.32427 V), and its largest by 0.1 mV. The two 6.0 GHz ramps at tt, which mirror each other, differ by 0.3 mV in their least vctrl in every run.
+
+An earlier version of the sweeps left bands 0 and 15 out of the tuning curves as well as out of the mid-window sweeps. At ff band 0 is chosen, and the bench stopped when it fitted band 0's curve. Only the mid-window sweeps leave them out now.
+
+## Not done
+
+The ramps resolve every ring period (six time steps a period of the fastest band that the search tries) because the divider's first cell is digital and runs on the ring's edges. Counting the ring's phase inside the ring model and giving the divided clock as its output would let the step follow the 250 MHz reference and cut most of the ramps' time steps. That changes the model and its figures and needs its own comparison at all corners. A longer time step was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, four points 27% of the steps and about 15% of the time, and both kept the figures within the noise above (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six). The step stays at six points, because the detector's edges then fall up to a fifth of a ring period from the ring's own crossings instead of a sixth, and the saving is small.
+
+An earlier run's 4.0 GHz ramp in band 0 at ff ran four times longer than the others. In the clean-clone run the ff ramps took 271 to 391 s of ngspice time, none of them four times another, and the cause was not found.
