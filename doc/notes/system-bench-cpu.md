@@ -29,7 +29,7 @@ The bench reads the order of the wrapper's two output ports from the port list t
 
 ## Figures before and after
 
-Runs of `signoff sim signoff/fenring.toml system` at tt and ff against the clean-clone run. Every other printed line (pump currents, chosen bands, mid-window frequencies, bands, trims and lock times of every run, ramp_drops and lock_us) is unchanged.
+Runs of `signoff sim signoff/fenring.toml system` at tt, ss and ff against the clean-clone run. At ss every printed figure is unchanged, with 773 s of CPU (1034 s in the clean-clone run) and 344 s of wall time (1113 s). At tt and ff every other printed line (pump currents, chosen bands, mid-window frequencies, bands, trims and lock times of every run, ramp_drops and lock_us) is unchanged.
 
 | Figure | tt, clean-clone run | tt, after | ff, clean-clone run | ff, after |
 |---|---|---|---|---|
@@ -38,8 +38,8 @@ Runs of `signoff sim signoff/fenring.toml system` at tt and ff against the clean
 | ramp_60_up vctrl (V) | 0.3179 to 0.3597 | 0.3179 to 0.3597 | 0.3243 to 0.3469 | 0.3240 to 0.3469 |
 | ramp_60_down vctrl (V) | 0.3182 to 0.3598 | 0.3182 to 0.3597 | 0.3244 to 0.3470 | 0.3244 to 0.3470 |
 | ramp_margin_mv | 161.49 | 161.51 | 106.51 | 106.49 |
-| system_cpu_s | 1001 | 767 | 1067 | 772 |
-| system_wall_s | 1067 | 319 | 1147 | 351 |
+| system_cpu_s | 1001 | 761 | 1067 | 772 |
+| system_wall_s | 1067 | 311 | 1147 | 351 |
 
 The clean-clone times were taken under the load of the whole sign-off run. A run of the earlier bench at tt on its own took 1001 s of CPU and 524 s of wall time, with the same figures as the clean-clone run.
 
