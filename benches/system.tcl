@@ -194,9 +194,10 @@ proc sweep_jobs {kind missing} {
 
 # results of a sweep job into the state
 proc record {name} {
-    global dir vdd
-    set mid [expr {$vdd / 2.0}]
-    regexp {(mid|curve)(\d)} $name -> kind index
+    global dir
+    if {![regexp {^(mid|curve)(\d)} $name -> kind index]} {
+        error "record: no sweep named $name"
+    }
     set temperature [lindex $fenring::system::temperatures $index]
     foreach point [read_file [file join $dir $name.result]] {
         lassign $point band voltage frequency
@@ -206,9 +207,11 @@ proc record {name} {
             }
             dict set sweeps::measured $temperature $band $frequency
         } else {
-            dict set sweeps::curves $temperature $band \
-                [list {*}[expr {[dict exists $sweeps::curves $temperature $band] ? [dict get $sweeps::curves $temperature $band] : {}}] \
-                [list $voltage $frequency]]
+            set pairs {}
+            if {[dict exists $sweeps::curves $temperature $band]} {
+                set pairs [dict get $sweeps::curves $temperature $band]
+            }
+            dict set sweeps::curves $temperature $band [list {*}$pairs [list $voltage $frequency]]
         }
     }
 }
