@@ -49,6 +49,6 @@ An earlier version of the sweeps left bands 0 and 15 out of the tuning curves as
 
 ## Not done
 
-The ramps resolve every ring period (six time steps a period of the fastest band that the search tries) because the divider's first cell is digital and runs on the ring's edges. Counting the ring's phase inside the ring model and giving the divided clock as its output would let the step follow the 250 MHz reference and cut most of the ramps' time steps. That changes the model and its figures and needs its own comparison at all corners. A longer time step was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, four points 27% of the steps and about 15% of the time, and both kept the figures within the noise above (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six). The step stays at six points, because the detector's edges then fall up to a fifth of a ring period from the ring's own crossings instead of a sixth, and the saving is small.
+The ramps resolve every ring period (six time steps a period of the fastest band that the search tries) because the divider's first cell is digital and runs on the ring's edges. Counting the ring's phase inside the ring model and giving the divided clock as its output would let the step follow the 250 MHz reference and cut most of the ramps' time steps. That changes the model and its figures and needs its own comparison at all corners. A longer time step was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, four points 27% of the steps and about 15% of the time, and both kept the figures within the noise above (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six). The step stays at six points, because the divider's edges then fall up to a quarter of the fastest period after the ring's own crossings instead of a sixth, and the saving is small.
 
 An earlier run's 4.0 GHz ramp in band 0 at ff ran four times longer than the others. In the clean-clone run the ff ramps took 271 to 391 s of ngspice time, none of them four times another, and the cause was not found.
