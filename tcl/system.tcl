@@ -48,7 +48,8 @@ proc ::fenring::system::cubic {coefficients dv} {
 
 # ring table as Verilog-A: a cubic in (vctrl - vmid) for every band and temperature,
 # interpolated linearly between bands and between temperatures. table is a dict from
-# band to one coefficient list per temperature of the grid.
+# band to one coefficient list per temperature of the grid. The band comes in as the
+# count of units on, in four binary levels (c3 to c0).
 proc ::fenring::system::ring_va {table vmid} {
     variable temperatures
     variable volts_per_degree
@@ -73,10 +74,7 @@ proc ::fenring::system::ring_va {table vmid} {
             }
         }
     }
-    set units {}
-    for {set unit 0} {$unit < 15} {incr unit} {
-        lappend units t$unit
-    }
+    set units {c3 c2 c1 c0}
     set ports [join $units ", "]
     set text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
     append text "module fenring_ring(vctrl, temp, $ports, clk, ph, vss);\n"
@@ -93,7 +91,7 @@ proc ::fenring::system::ring_va {table vmid} {
     }
     append text "    real count, band, dv, tc, f, wb, phase, [join $weights {, }];\n\n"
     append text "    analog begin\n"
-    append text "        count = [join [lmap unit $units {format "V(%s, vss)" $unit}] { + }];\n"
+    append text "        count = 8 * V(c3, vss) + 4 * V(c2, vss) + 2 * V(c1, vss) + V(c0, vss);\n"
     append text "        band = 15 - count;\n"
     append text [format "        dv = V(vctrl, vss) - %.6g;\n" $vmid]
     append text [format "        tc = min(max(V(temp, vss) / %.6g, %g), %g);\n\n" $volts_per_degree \
@@ -232,21 +230,13 @@ proc ::fenring::system::deck {header netlist settings} {
     # die temperature
     append text "vtemp temp 0 $temperature_pwl\n"
 
-    # ring, and the thermometer units as levels from 0 to 1
-    set units {}
-    set analog_units {}
-    for {set unit 14} {$unit >= 0} {incr unit -1} {
-        lappend units t$unit
-    }
-    for {set unit 0} {$unit < 15} {incr unit} {
-        lappend analog_units ta$unit
-    }
-    append text "aunits \[[join [lsort -dictionary $units]]\] \[[join $analog_units]\] level\n"
+    # ring, and the count of units on as levels from 0 to 1
+    append text "acount \[count3 count2 count1 count0\] \[ca3 ca2 ca1 ca0\] level\n"
     append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
-    append text "Nring vctrl temp [join $analog_units] clk_ring phase 0 ring\n"
+    append text "Nring vctrl temp ca3 ca2 ca1 ca0 clk_ring phase 0 ring\n"
     # no capacitor on the clock: its edges would cut the time step at every crossing
     append text "rring clk_ring 0 1meg\ncphase phase 0 1f\n"
-    append text "bband band 0 v=15 - ([join [lmap unit $analog_units {string cat v( $unit )}] { + }])\n"
+    append text "bband band 0 v=15 - (8 * v(ca3) + 4 * v(ca2) + 2 * v(ca1) + v(ca0))\n"
     append text "aring \[clk_ring\] \[clk_d\] ring_in\n"
     append text ".model ring_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"
 
@@ -277,7 +267,7 @@ proc ::fenring::system::deck {header netlist settings} {
 
     # logic
     set inputs [list ref_d reset_n mod0 mon_d we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
-    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    set outputs [output_nodes [logic_ports $logic]]
     append text "abus \[reset_n we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] bus\n"
     append text ".model bus d_source(input_file=\"$bus\")\n"
     append text "alogic \[[join $inputs]\] \[[join $outputs]\] logic\n"
@@ -313,45 +303,78 @@ proc ::fenring::system::deck {header netlist settings} {
 # run shell command lists with at most limit at once; returns a dict from index to
 # {status output}, status 0 for success
 proc ::fenring::system::run_jobs {commands limit} {
-    variable jobs
+    set jobs {}
+    set index 0
+    foreach command $commands {
+        lappend jobs [list $index 0 $command]
+        incr index
+    }
+    return [run_queue $jobs $limit]
+}
+
+# jobs as {name priority command}, the highest priority first and ties in order. done,
+# when given, is called with a finished job's name, status and output and returns more
+# jobs. After a failure no job starts. Returns a dict from name to {status output}.
+proc ::fenring::system::run_queue {jobs limit {done ""}} {
+    variable queue
     if {![string is integer -strict $limit] || $limit < 1} {
         error "run_jobs: limit must be a positive integer, not '$limit'"
     }
-    set jobs [dict create results {} running 0 queue {} output {}]
-    set index 0
-    foreach command $commands {
-        dict lappend jobs queue [list $index $command]
-        incr index
-    }
+    set queue [dict create results {} running 0 waiting {} output {} failed 0 done $done]
+    add_jobs $jobs
     start_jobs $limit
-    while {[dict get $jobs running] > 0} {
-        vwait ::fenring::system::jobs
+    while {[dict get $queue running] > 0} {
+        vwait ::fenring::system::queue
         start_jobs $limit
     }
-    return [dict get $jobs results]
+    return [dict get $queue results]
+}
+
+proc ::fenring::system::add_jobs {jobs} {
+    variable queue
+    set waiting [dict get $queue waiting]
+    foreach job $jobs {
+        if {[llength $job] != 3 || ![string is integer -strict [lindex $job 1]]} {
+            error "run_queue: job '$job' is not {name priority command}"
+        }
+        set name [lindex $job 0]
+        if {[dict exists $queue results $name] || [dict exists $queue output $name]
+                || [lsearch -exact -index 0 $waiting $name] >= 0} {
+            error "run_queue: job name '$name' is used twice"
+        }
+        set at [llength $waiting]
+        for {set index 0} {$index < [llength $waiting]} {incr index} {
+            if {[lindex $waiting $index 1] < [lindex $job 1]} {
+                set at $index
+                break
+            }
+        }
+        set waiting [linsert $waiting $at $job]
+    }
+    dict set queue waiting $waiting
 }
 
 proc ::fenring::system::start_jobs {limit} {
-    variable jobs
-    while {[dict get $jobs running] < $limit && [llength [dict get $jobs queue]] > 0} {
-        set queue [dict get $jobs queue]
-        lassign [lindex $queue 0] index command
-        dict set jobs queue [lrange $queue 1 end]
+    variable queue
+    while {[dict get $queue running] < $limit && ![dict get $queue failed] && [llength [dict get $queue waiting]] > 0} {
+        set waiting [dict get $queue waiting]
+        lassign [lindex $waiting 0] name priority command
+        dict set queue waiting [lrange $waiting 1 end]
         set channel [open |[list {*}$command 2>@1] r]
         fconfigure $channel -blocking 0
-        dict set jobs output $index ""
-        dict incr jobs running
-        fileevent $channel readable [list ::fenring::system::job_output $channel $index]
+        dict set queue output $name ""
+        dict incr queue running
+        fileevent $channel readable [list ::fenring::system::job_output $channel $name]
     }
 }
 
-proc ::fenring::system::job_output {channel index} {
-    variable jobs
+proc ::fenring::system::job_output {channel name} {
+    variable queue
     set text [read $channel]
-    set output [dict get $jobs output $index]
+    set output [dict get $queue output $name]
     append output $text
     if {![eof $channel]} {
-        dict set jobs output $index $output
+        dict set queue output $name $output
         return
     }
     fconfigure $channel -blocking 1
@@ -359,9 +382,22 @@ proc ::fenring::system::job_output {channel index} {
     if {$status && $message ne ""} {
         append output "\n$message"
     }
-    dict set jobs output $index $output
-    dict set jobs results $index [list $status $output]
-    dict incr jobs running -1
+    dict unset queue output $name
+    set done [dict get $queue done]
+    if {!$status && $done ne ""} {
+        if {[catch {uplevel #0 [list {*}$done $name $status $output]} more]} {
+            set status 1
+            append output "\n$more"
+        } elseif {[catch {add_jobs $more} message]} {
+            set status 1
+            append output "\n$message"
+        }
+    }
+    if {$status} {
+        dict set queue failed 1
+    }
+    dict set queue results $name [list $status $output]
+    dict incr queue running -1
 }
 
 # short oscillator sweep on the vco bench's testbench. points is a list of
@@ -535,7 +571,8 @@ proc ::fenring::system::window_margin {times values start stop low high} {
 }
 
 # frequency table as text: one row a band, temperature and vctrl, with its source
-# (measured, or filled from the mid-window point and a measured band's shape)
+# (measured; filled from the mid-window point and a measured band's shape; or
+# estimated, geometric between bands 0 and 15)
 proc ::fenring::system::table_text {rows} {
     set text "# band  temp_c  vctrl_v  freq_ghz  source\n"
     if {[llength $rows] == 0} {
@@ -555,8 +592,8 @@ proc ::fenring::system::table_text {rows} {
         if {$frequency <= 0} {
             error "table_text: frequency $frequency is not positive"
         }
-        if {$source ni {measured filled}} {
-            error "table_text: source '$source' is neither measured nor filled"
+        if {$source ni {measured filled estimated}} {
+            error "table_text: source '$source' is not measured, filled or estimated"
         }
         append text [format "%-5d %7.1f  %7.4f  %8.4f  %s\n" $band $temperature $voltage [expr {$frequency / 1e9}] $source]
     }
@@ -624,15 +661,11 @@ proc ::fenring::system::build_logic {root dir} {
 # trim the manual band 5 and trim 11 (0101 and 1011, unequal when reversed).
 namespace eval ::fenring::system {
     variable order_writes {{19e-9 1 17} {51e-9 1 22} {91e-9 1 24} {131e-9 0 25} {139e-9 2 5} {147e-9 3 11}}
-    variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11}}
+    variable order_samples {{40e-9 p 1} {80e-9 p 6} {120e-9 p 8} {190e-9 band 5} {190e-9 trim 11} {190e-9 count 10}}
 }
 
 proc ::fenring::system::order_deck {logic bus} {
-    set units {}
-    for {set unit 14} {$unit >= 0} {incr unit -1} {
-        lappend units t$unit
-    }
-    set outputs [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag]
+    set outputs [output_nodes [logic_ports $logic]]
     set levels [lmap output $outputs {string cat ${output}_a}]
     set text "* d_cosim bit order\n"
     append text "vrefsrc refsrc 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)\nrref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
@@ -654,9 +687,12 @@ proc ::fenring::system::order_deck {logic bus} {
     return $text
 }
 
-# p, band and trim read from the levels at one time; band from the thermometer,
-# which must be one
+# p, band, trim and the count of units read from the levels at one time, in the
+# order of output_nodes with pins_out first; band from the thermometer, which must be one
 proc ::fenring::system::order_values {times columns time} {
+    if {[llength $columns] != 35} {
+        error "order check: [llength $columns] columns, 35 needed"
+    }
     set index -1
     foreach sample $times {
         incr index
@@ -672,7 +708,8 @@ proc ::fenring::system::order_values {times columns time} {
         error "order check: band_t is no thermometer at $time s ([join $units {}], unit 0 first)"
     }
     set trim [expr {[lindex $bits 19] * 8 + [lindex $bits 20] * 4 + [lindex $bits 21] * 2 + [lindex $bits 22]}]
-    return [dict create p $p band [expr {15 - $on}] trim $trim]
+    set count [expr {[lindex $bits 31] * 8 + [lindex $bits 32] * 4 + [lindex $bits 33] * 2 + [lindex $bits 34]}]
+    return [dict create p $p band [expr {15 - $on}] trim $trim count $count]
 }
 
 proc ::fenring::system::order_check {logic dir} {
@@ -683,9 +720,13 @@ proc ::fenring::system::order_check {logic dir} {
     puts -nonewline $channel [bus_source 7e-9 $order_writes]
     close $channel
     fenring::spice::run $dir order [order_deck $logic $bus]
-    set data [fenring::measure::read_wrdata [file join $dir order.txt] 31]
+    set nodes [output_nodes [logic_ports $logic]]
+    set data [fenring::measure::read_wrdata [file join $dir order.txt] [llength $nodes]]
     set times [lindex $data 0]
-    set columns [lrange $data 1 end]
+    set columns {}
+    foreach node [output_nodes {{pins_out 30 0} {band_count 3 0}}] {
+        lappend columns [lindex $data [expr {[lsearch -exact $nodes $node] + 1}]]
+    }
     foreach sample $order_samples {
         lassign $sample time name expected
         set found [dict get [order_values $times $columns $time] $name]
@@ -693,6 +734,46 @@ proc ::fenring::system::order_check {logic dir} {
             error "order check: $name reads $found at $time s, $expected expected"
         }
     }
+}
+
+# output ports of the d_cosim library in vlnggen's order, each as {name msb lsb}, from
+# the port list it leaves beside the library
+proc ::fenring::system::logic_ports {library} {
+    set list [file join [file dirname $library] fenring_cosim_obj_dir outputs.h]
+    if {![file exists $list]} {
+        error "logic_ports: no port list $list"
+    }
+    set channel [open $list]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    foreach {line name msb lsb} [regexp -all -inline {VL_DATA\([^,]*,(\w+),(\d+),(\d+)\)} $text] {
+        lappend ports [list $name $msb $lsb]
+    }
+    if {[lsort [lmap port $ports {lindex $port 0}]] ne {band_count pins_out}} {
+        error "logic_ports: $list lists '[join [lmap port $ports {lindex $port 0}] {, }]', not pins_out and band_count"
+    }
+    return $ports
+}
+
+# d_cosim output nodes of the ports, most significant bit first
+proc ::fenring::system::output_nodes {ports} {
+    set units {}
+    for {set unit 14} {$unit >= 0} {incr unit -1} {
+        lappend units t$unit
+    }
+    set bits [dict create \
+        pins_out [list p3 p2 p1 p0 {*}$units trim3 trim2 trim1 trim0 hiz sel_lo sel_mid sel_hi lock cal_done cal_fail mon_flag] \
+        band_count {count3 count2 count1 count0}]
+    set nodes {}
+    foreach port $ports {
+        lassign $port name msb lsb
+        if {![dict exists $bits $name] || $msb - $lsb + 1 != [llength [dict get $bits $name]] || $lsb != 0} {
+            error "output_nodes: port $name\[$msb:$lsb\] is not one of the wrapper's"
+        }
+        lappend nodes {*}[dict get $bits $name]
+    }
+    return $nodes
 }
 
 # linear interpolation of values on an increasing grid, clamped at its ends
@@ -756,4 +837,165 @@ proc ::fenring::system::code_currents {measured which} {
         }
     }
     return $currents
+}
+
+# mid-window frequency of every band, geometric between bands 0 and 15
+proc ::fenring::system::geometric_bands {low high} {
+    foreach value [list $low $high] {
+        number geometric_bands frequency $value
+        if {$value <= 0} {
+            error "geometric_bands: frequency $value is not positive"
+        }
+    }
+    set step [expr {pow($high / $low, 1.0 / 15.0)}]
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend result [expr {$low * pow($step, $band)}]
+    }
+    return $result
+}
+
+# grid points whose values on_grid weighs at x: one on or beyond the grid's ends and
+# at a point, else the two around it
+proc ::fenring::system::brackets {grid x} {
+    number brackets position $x
+    set tolerance 1e-3
+    if {$x <= [lindex $grid 0] + $tolerance} {
+        return [list [lindex $grid 0]]
+    }
+    if {$x >= [lindex $grid end] - $tolerance} {
+        return [list [lindex $grid end]]
+    }
+    for {set i 1} {$i < [llength $grid]} {incr i} {
+        set point [lindex $grid $i]
+        if {abs($x - $point) <= $tolerance} {
+            return [list $point]
+        }
+        if {$x < $point} {
+            return [list [lindex $grid $i-1] $point]
+        }
+    }
+}
+
+# bands that a run settles in at temperatures where their mid-window frequency was not
+# measured, as {band grid_point}; measured is a dict from grid point to bands.
+# Samples between bands are passed over.
+proc ::fenring::system::unmeasured_visits {times bands temperatures measured grid} {
+    series unmeasured_visits $times $bands
+    series unmeasured_visits $times $temperatures
+    set result {}
+    foreach band $bands temperature $temperatures {
+        set nearest [expr {round($band)}]
+        if {abs($band - $nearest) > 0.05} {
+            continue
+        }
+        foreach point [brackets $grid $temperature] {
+            if {![dict exists $measured $point] || $nearest ni [dict get $measured $point]} {
+                if {[list $nearest $point] ni $result} {
+                    lappend result [list $nearest $point]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# frequency at mid-window of every band at one temperature, interpolated on the grid;
+# mids is a dict from grid temperature and band to frequency
+proc ::fenring::system::mids_at {mids temperature} {
+    variable temperatures
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        set values [lmap point $temperatures {dict get $mids $point $band}]
+        lappend result [on_grid $temperatures $values $temperature]
+    }
+    return $result
+}
+
+# mid-window frequency of every band at every grid temperature: measured, else
+# geometric between bands 0 and 15, which must be measured
+proc ::fenring::system::full_mids {measured} {
+    variable temperatures
+    set result [dict create]
+    foreach temperature $temperatures {
+        if {![dict exists $measured $temperature 0] || ![dict exists $measured $temperature 15]} {
+            error "full_mids: band 0 or 15 not measured at $temperature C"
+        }
+        set known [dict get $measured $temperature]
+        set estimate [geometric_bands [dict get $known 0] [dict get $known 15]]
+        for {set band 0} {$band < 16} {incr band} {
+            if {[dict exists $known $band]} {
+                dict set result $temperature $band [dict get $known $band]
+            } else {
+                dict set result $temperature $band [lindex $estimate $band]
+            }
+        }
+    }
+    return $result
+}
+
+# the band search at every temperature where calibration runs, for every target
+# {frequency ratio}: the bands chosen and their neighbours within 1/128 of the target,
+# whose tuning curves are measured, and every band whose mid-window frequency the
+# search and that choice read
+proc ::fenring::system::choose {mids calibrations targets} {
+    set chosen {}
+    set read {}
+    foreach temperature $calibrations {
+        set middle [mids_at $mids $temperature]
+        foreach target $targets {
+            set frequency [lindex $target 0]
+            lassign [fenring::vcoband::search $middle $frequency] code tried
+            lappend chosen $code
+            lappend read {*}$tried
+            foreach other [list [expr {$code - 1}] [expr {$code + 1}]] {
+                if {$other >= 0 && $other <= 15} {
+                    lappend read $other
+                    if {abs([lindex $middle $other] - $frequency) - abs([lindex $middle $code] - $frequency) <= $frequency / 128.0} {
+                        lappend chosen $other
+                    }
+                }
+            }
+        }
+    }
+    return [list [lsort -integer -unique $chosen] [lsort -integer -unique $read]]
+}
+
+# bands still to sweep at mid-window, as a dict from grid temperature to bands: those
+# that the search reads, at the grid points around each calibration temperature, and
+# the chosen bands everywhere
+proc ::fenring::system::missing_mids {measured chosen read calibrations} {
+    variable temperatures
+    set wanted [dict create]
+    foreach temperature $temperatures {
+        dict set wanted $temperature $chosen
+    }
+    foreach temperature $calibrations {
+        foreach point [brackets $temperatures $temperature] {
+            dict lappend wanted $point {*}$read
+        }
+    }
+    set missing [dict create]
+    foreach temperature $temperatures {
+        set bands {}
+        foreach band [lsort -integer -unique [dict get $wanted $temperature]] {
+            if {![dict exists $measured $temperature $band]} {
+                lappend bands $band
+            }
+        }
+        dict set missing $temperature $bands
+    }
+    return $missing
+}
+
+# chosen bands without tuning curves, by grid temperature
+proc ::fenring::system::missing_curves {curves chosen} {
+    variable temperatures
+    set missing [dict create]
+    foreach temperature $temperatures {
+        dict set missing $temperature [lmap band $chosen {
+            expr {[dict exists $curves $temperature $band] ? [continue] : $band}
+        }]
+    }
+    return $missing
 }

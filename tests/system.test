@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl vcoband.tcl]
 source [file join $root tcl system.tcl]
 set cases [file join $root tests cases]
 
@@ -147,7 +148,7 @@ test table-garbled-frequency {a frequency that is no number fails} -body {
 
 test table-unknown-source {a source other than measured or filled fails} -body {
     fenring::system::table_text {{8 25 0.35 5e9 guessed}}
-} -returnCodes error -match glob -result {*neither measured nor filled*}
+} -returnCodes error -match glob -result {*not measured, filled or estimated*}
 
 test table-empty {an empty table fails} -body {
     fenring::system::table_text {}
@@ -224,13 +225,47 @@ proc levels {p band trim} {
     foreach other {1 2 3 4 5 6 7 8} {
         lappend columns 0
     }
+    foreach bit {3 2 1 0} {
+        lappend columns [list [expr {((15 - $band) >> $bit) & 1}]]
+    }
     return $columns
 }
 
-test order-known {p 6, band 5 and trim 11 read back} -body {
+test order-known {p 6, band 5, trim 11 and ten units read back} -body {
     set values [fenring::system::order_values {0} [levels 6 5 11] 0]
-    list [dict get $values p] [dict get $values band] [dict get $values trim]
-} -result {6 5 11}
+    list [dict get $values p] [dict get $values band] [dict get $values trim] [dict get $values count]
+} -result {6 5 11 10}
+
+test order-no-count {levels without the count of units fail} -body {
+    fenring::system::order_values {0} [lrange [levels 6 5 11] 0 30] 0
+} -returnCodes error -match glob -result {*31 columns, 35 needed*}
+
+test nodes-order {the ports in vlnggen's order give their nodes in that order} -body {
+    set nodes [fenring::system::output_nodes {{band_count 3 0} {pins_out 30 0}}]
+    list [llength $nodes] [lrange $nodes 0 4] [lindex $nodes end]
+} -result {35 {count3 count2 count1 count0 p3} mon_flag}
+
+test nodes-width {a count port of the wrong width fails} -body {
+    fenring::system::output_nodes {{pins_out 30 0} {band_count 4 0}}
+} -returnCodes error -match glob -result {*not one of the wrapper's*}
+
+test ports-list {vlnggen's port list read in its order} -body {
+    set dir [makeDirectory logic_ports]
+    file mkdir [file join $dir fenring_cosim_obj_dir]
+    set channel [open [file join $dir fenring_cosim_obj_dir outputs.h] w]
+    puts $channel "/* Generated code: do not edit. */\nVL_DATA(8,band_count,3,0)\nVL_DATA(,pins_out,30,0)"
+    close $channel
+    fenring::system::logic_ports [file join $dir fenring_cosim.so]
+} -result {{band_count 3 0} {pins_out 30 0}}
+
+test ports-missing-count {a port list without band_count fails} -body {
+    set dir [makeDirectory logic_ports_old]
+    file mkdir [file join $dir fenring_cosim_obj_dir]
+    set channel [open [file join $dir fenring_cosim_obj_dir outputs.h] w]
+    puts $channel "VL_DATA(,pins_out,30,0)"
+    close $channel
+    fenring::system::logic_ports [file join $dir fenring_cosim.so]
+} -returnCodes error -match glob -result {*not pins_out and band_count*}
 
 test order-reversed-band {a thermometer read in the wrong order fails} -body {
     set columns [levels 6 5 11]
@@ -266,9 +301,10 @@ test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body
     puts $channel [fenring::system::ring_va $table 0.35]
     close $channel
     exec openvaf [file join $dir ring.va] -o [file join $dir ring.osdi] 2>@1
+    # band 9 is six units on, 0110
     set units ""
-    for {set unit 0} {$unit < 15} {incr unit} {
-        append units "vt$unit t$unit 0 [expr {9 < 15 - $unit ? 1 : 0}]\n"
+    foreach bit {3 2 1 0} {
+        append units "vc$bit c$bit 0 [expr {(6 >> $bit) & 1}]\n"
     }
     set channel [open [file join $dir ring.sp] w]
     puts $channel "* ring model known answer
@@ -276,7 +312,7 @@ test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body
 vctrl vctrl 0 0.45
 vtemp temp 0 0.6375
 $units
-Nring vctrl temp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clk phase 0 ring
+Nring vctrl temp c3 c2 c1 c0 clk phase 0 ring
 cclk clk 0 1f
 cphase phase 0 1f
 .ic v(phase)=0
@@ -306,5 +342,159 @@ test jobs-status {a failing job reports its status and output} -body {
 test jobs-limit {a limit of zero fails} -body {
     fenring::system::run_jobs {{true}} 0
 } -returnCodes error -match glob -result {*positive integer*}
+
+test jobs-priority {the higher priority starts first, ties in order} -body {
+    set order {}
+    proc note {name status output} {
+        lappend ::order $name
+        return {}
+    }
+    fenring::system::run_queue {{low 1 true} {first 5 true} {second 5 true}} 1 note
+    set order
+} -result {first second low}
+
+test jobs-added {a job added on completion runs, and its own additions too} -body {
+    set order {}
+    proc chain {name status output} {
+        lappend ::order $name
+        switch -- $name {
+            start {return {{middle 0 true}}}
+            middle {return {{end 9 true}}}
+        }
+        return {}
+    }
+    set results [fenring::system::run_queue {{start 0 true} {other 0 true}} 1 chain]
+    list $order [lsort [dict keys $results]]
+} -result {{start other middle end} {end middle other start}}
+
+test jobs-stop-after-failure {after a failure no further job starts} -body {
+    set results [fenring::system::run_queue {{bad 2 {sh -c "exit 1"}} {later 1 true}} 1]
+    list [dict keys $results] [lindex [dict get $results bad] 0]
+} -result {bad 1}
+
+test jobs-callback-error {an error of the completion call fails its job} -body {
+    proc broken {name status output} {
+        error "no result file"
+    }
+    set results [fenring::system::run_queue {{only 0 true}} 1 broken]
+    lassign [dict get $results only] status output
+    list $status [string match "*no result file*" $output]
+} -result {1 1}
+
+test jobs-twice {a name used twice fails} -body {
+    fenring::system::run_queue {{same 0 true} {same 0 true}} 1
+} -returnCodes error -match glob -result {*used twice*}
+
+# band estimates and coverage
+
+test geometric-known {2 GHz to 8 GHz in fifteen equal ratios} -body {
+    set bands [fenring::system::geometric_bands 2e9 8e9]
+    list [llength $bands] [near [lindex $bands 0] 2e9 1] [near [lindex $bands 15] 8e9 1] \
+        [near [lindex $bands 5] [expr {2e9 * pow(4.0, 1.0 / 3.0)}] 1] [expr {[lindex $bands 9] < [lindex $bands 10]}]
+} -result {16 1 1 1 1}
+
+test geometric-garbled {a frequency that is no number fails} -body {
+    fenring::system::geometric_bands 2e9 eightGHz
+} -returnCodes error -match glob -result {*not a number*}
+
+test geometric-negative {a negative frequency fails} -body {
+    fenring::system::geometric_bands -2e9 8e9
+} -returnCodes error -match glob -result {*not positive*}
+
+test brackets-between {25 C weighs 0 and 42.5 C} -body {
+    fenring::system::brackets {-40 0 42.5 85 125} 25
+} -result {0 42.5}
+
+test brackets-on-point {85 C weighs itself only} -body {
+    fenring::system::brackets {-40 0 42.5 85 125} 85.0000001
+} -result 85
+
+test brackets-ends {both ends and beyond weigh the end point} -body {
+    list [fenring::system::brackets {-40 0 42.5 85 125} -40] [fenring::system::brackets {-40 0 42.5 85 125} 130]
+} -result {-40 125}
+
+test visits-unmeasured {band 9 at 25 C needs 0 and 42.5 C; 42.5 C lacks it} -body {
+    set measured [dict create -40 {0 15} 0 {0 8 9 15} 42.5 {0 8 15} 85 {0 15} 125 {0 15}]
+    fenring::system::unmeasured_visits {0 1e-9 2e-9 3e-9} {8 8.5 9 9} {25 25 25 25} $measured {-40 0 42.5 85 125}
+} -result {{9 42.5}}
+
+test visits-covered {a ramp in a band measured everywhere passes} -body {
+    set measured [dict create -40 {0 6 15} 0 {6} 42.5 {6} 85 {6} 125 {0 6 15}]
+    fenring::system::unmeasured_visits {0 1e-9 2e-9 3e-9} {6 6 6 6} {-40 0 100 125} $measured {-40 0 42.5 85 125}
+} -result {}
+
+test visits-both-orders {the ramp down finds band 7 at 125 C as the ramp up does} -body {
+    set measured [dict create -40 {7} 0 {7} 42.5 {7} 85 {7} 125 {6}]
+    list [fenring::system::unmeasured_visits {0 1e-9 2e-9} {7 7 7} {-40 42.5 125} $measured {-40 0 42.5 85 125}] \
+        [fenring::system::unmeasured_visits {0 1e-9 2e-9} {7 7 7} {125 42.5 -40} $measured {-40 0 42.5 85 125}]
+} -result {{{7 125}} {{7 125}}}
+
+test visits-garbled {a band value that is no number fails} -body {
+    fenring::system::unmeasured_visits {0 1e-9} {6 six} {25 25} {} {-40 125}
+} -returnCodes error -match glob -result {*not a number*}
+
+# band choice and the sweeps it needs
+
+proc geometric_table {low high} {
+    set mids [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        set band 0
+        foreach frequency [fenring::system::geometric_bands $low $high] {
+            dict set mids $temperature $band $frequency
+            incr band
+        }
+    }
+    return $mids
+}
+
+test choose-known {4 and 6 GHz on bands 2.2 to 9.97 GHz pick bands 6 and 10} -body {
+    fenring::system::choose [geometric_table 2.2e9 9.97e9] {-40 25 125} {{4.0e9 16} {6.0e9 24}}
+} -result {{6 10} {4 5 6 7 8 9 10 11 12}}
+
+test choose-neighbour {a neighbour within 1/128 of the target is chosen too, from either side} -body {
+    # band 6 at 4.02 GHz and band 7 at 3.99 GHz in one order, swapped in the other
+    set mids [geometric_table 2.2e9 9.97e9]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set mids $temperature 6 3.99e9
+        dict set mids $temperature 7 4.02e9
+    }
+    set first [lindex [fenring::system::choose $mids {25} {{4.0e9 16}}] 0]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set mids $temperature 6 3.97e9
+        dict set mids $temperature 7 4.0e9
+    }
+    list $first [lindex [fenring::system::choose $mids {25} {{4.0e9 16}}] 0]
+} -result {{6 7} {6 7}}
+
+test full-mids-estimate {unmeasured bands take the geometric estimate, measured ones stay} -body {
+    set measured [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set measured $temperature 0 2e9
+        dict set measured $temperature 15 8e9
+    }
+    dict set measured 0 5 3.5e9
+    set mids [fenring::system::full_mids $measured]
+    list [dict get $mids 0 5] [near [dict get $mids 42.5 5] [expr {2e9 * pow(4.0, 1.0 / 3.0)}] 1]
+} -result {3.5e9 1}
+
+test full-mids-no-end {a temperature without band 15 fails} -body {
+    set measured [dict create]
+    foreach temperature {-40 0 42.5 85 125} {
+        dict set measured $temperature 0 2e9
+        dict set measured $temperature 15 8e9
+    }
+    dict unset measured 85 15
+    fenring::system::full_mids $measured
+} -returnCodes error -match glob -result {*not measured at 85 C*}
+
+test missing-mids-known {read bands around 25 C and at the ends, chosen bands everywhere} -body {
+    set measured [dict create -40 {0 1 15 1 6 1} 0 {0 1 15 1} 42.5 {0 1 15 1} 85 {0 1 15 1} 125 {0 1 15 1 6 1 7 1}]
+    fenring::system::missing_mids $measured {6} {6 7} {-40 25 125}
+} -result {-40 7 0 {6 7} 42.5 {6 7} 85 6 125 {}}
+
+test missing-curves-known {chosen bands without curves} -body {
+    set curves [dict create -40 {6 x 10 x} 0 {6 x} 42.5 {} 85 {10 x} 125 {6 x 10 x}]
+    fenring::system::missing_curves $curves {6 10}
+} -result {-40 {} 0 10 42.5 {6 10} 85 6 125 {}}
 
 cleanupTests
