@@ -217,25 +217,26 @@ proc model_step {dir parameters} {
 }
 
 # check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
-# ahead as the pump is released. The aligned start comes first, then a free-running start
-# at the same vctrl runs in the background past the check window while the check run and
-# the pump bench run in the foreground. The settling run is finished before the free run
-# starts, so that no more than two ngspice run at once.
-proc check_lane {corner preset dir settling} {
+# ahead as the pump is released. The aligned start comes first and stays paused, then it
+# runs on in the background past the check window as the free-running start, while the
+# check run and the pump bench run in the foreground. Both run beside the settling run,
+# so that up to three ngspice run at once.
+proc check_lane {corner preset dir} {
     global ratio check_cycles check_step ref_period
-    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
-    lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
-    set stop [expr {$release + $check_cycles * $ref_period}]
-    fenring::loopbench::finish $settling
-    set free [fenring::loopbench::start_free $corner $preset $ratio $dir check_free [expr {$stop + $ref_period}]]
+    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check 1] preset start
+    set held [dict get $start job]
     if {[catch {
+        lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
+        set stop [expr {$release + $check_cycles * $ref_period}]
+        set free [fenring::loopbench::continue_held $held check_free [expr {$stop + $ref_period}] \
+            "v(ref_clk) v(fdiv) v(xip.vctrl) v(xip.vc1) v(clk_out)"]
         fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
         set parameters [model_parameters $corner $preset $dir]
     } message options]} {
-        fenring::loopbench::abandon $free
+        fenring::loopbench::abandon $held
         return -options $options $message
     }
-    fenring::loopbench::finish $free
+    fenring::loopbench::finish_held $free
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
 
     # the model's offset is the free run's mean over the check window, because the IP's
@@ -372,10 +373,11 @@ proc judge_check {corner dir preset release parameters} {
 
 proc two_runs {corner preset dir} {
     lassign [start_settling $corner $preset $dir] job release
-    if {[catch {check_lane $corner $preset $dir $job} check options]} {
+    if {[catch {check_lane $corner $preset $dir} check options]} {
         catch {fenring::loopbench::abandon $job}
         return -options $options $check
     }
+    fenring::loopbench::finish $job
     set failures {}
     set failure [judge_settling $corner $dir $release]
     if {$failure ne ""} {

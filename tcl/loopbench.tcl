@@ -209,16 +209,40 @@ proc ::fenring::loopbench::first_steady {edges} {
 }
 
 # open-loop start with the pump parked at the preset vctrl: divider edges, index of the
-# first steady one, first reference edge and the output frequency
-proc ::fenring::loopbench::open_start {corner preset ratio dir name} {
+# first steady one, first reference edge and the output frequency. A held start stays
+# paused after its span, so that it can run on as the free-running start (job).
+proc ::fenring::loopbench::open_start {corner preset ratio dir name {hold 0}} {
     variable ref_period
     variable release_edge
     variable probe_delay
     variable open_periods
     set vdd [dict get $corner vdd]
     set stop [expr {($open_periods + 2) * $ref_period + 2e-9}]
-    fenring::spice::run $dir $name [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]
-    lassign [waveforms [file join $dir $name.txt]] times ref fdiv
+    set deck [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]
+    set job ""
+    if {$hold} {
+        set job [start_held $dir $name [held_deck $deck $stop]]
+        if {[catch {wait_held $job $stop} message options]} {
+            abandon $job
+            return -options $options $message
+        }
+    } else {
+        fenring::spice::run $dir $name $deck
+    }
+    if {[catch {open_edges $vdd $ratio [file join $dir $name.txt]} start options]} {
+        if {$job ne ""} {
+            abandon $job
+        }
+        return -options $options $start
+    }
+    dict set start job $job
+    return $start
+}
+
+proc ::fenring::loopbench::open_edges {vdd ratio path} {
+    variable release_edge
+    variable open_periods
+    lassign [waveforms $path] times ref fdiv
     set divider [rising $times $fdiv $vdd]
     set index [first_steady $divider]
     if {[llength $divider] < $index + max($release_edge, $open_periods) + 1} {
@@ -234,24 +258,28 @@ proc ::fenring::loopbench::open_start {corner preset ratio dir name} {
 # start, and a second start at that voltage gives the divider edges to align to. Where
 # that start is still more than retry_pct off, as at ss where the IP's gain lies well
 # below the sweep's, the gain between the two starts sets a third. Returns the preset
-# with its corrected vctrl and the last start.
-proc ::fenring::loopbench::aligned_start {corner preset ratio dir name} {
+# with its corrected vctrl and the last start. With hold, the corrected starts are held
+# and the last one is returned paused, with its job.
+proc ::fenring::loopbench::aligned_start {corner preset ratio dir name {hold 0}} {
     variable retry_pct
     set target [dict get $preset target]
     set probe [open_start $corner $preset $ratio $dir ${name}_probe]
     set first [dict get $preset vctrl]
     set shift [expr {($target - [dict get $probe frequency]) / ([dict get $preset gain] * $target)}]
     dict set preset vctrl [expr {$first + $shift}]
-    set start [open_start $corner $preset $ratio $dir ${name}_open]
+    set start [open_start $corner $preset $ratio $dir ${name}_open $hold]
 
     set offset [expr {[dict get $start frequency] / $target - 1.0}]
     if {abs($offset) * 100.0 > $retry_pct && $shift != 0} {
+        if {[dict exists $start job] && [dict get $start job] ne ""} {
+            abandon [dict get $start job]
+        }
         set slope [expr {([dict get $start frequency] - [dict get $probe frequency]) / $shift}]
         if {$slope <= 0} {
             error "the whole IP's frequency did not rise with vctrl between its open-loop starts"
         }
         dict set preset vctrl [expr {[dict get $preset vctrl] - $offset * $target / $slope}]
-        set start [open_start $corner $preset $ratio $dir ${name}_retry]
+        set start [open_start $corner $preset $ratio $dir ${name}_retry $hold]
     }
     return [list $preset $start]
 }
@@ -292,12 +320,13 @@ proc ::fenring::loopbench::finish {job} {
     return [fenring::spice::read_log $dir $name $status [string trim "$output $message"]]
 }
 
-# stops a background run after the other lane failed
+# stops a background run; the blocking close reaps it, so that its CPU time is counted
 proc ::fenring::loopbench::abandon {job} {
     set channel [lindex $job 0]
     foreach id [pid $channel] {
         catch {exec kill $id}
     }
+    catch {fconfigure $channel -blocking 1}
     catch {close $channel}
 }
 
@@ -356,4 +385,84 @@ proc ::fenring::loopbench::window_frequency {edges ratio from to} {
 proc ::fenring::loopbench::start_free {corner preset ratio dir name stop} {
     variable probe_delay
     return [start $dir $name [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]]
+}
+
+# A held run pauses at stop, writes its waveforms, leaves NAME.held and waits for commands
+# on its input. The pause watches a source equal to time, because 'stop when time' adds a
+# breakpoint that the uninterrupted run does not have and moves every later step. The
+# transient itself runs to bound, far past any later stop.
+proc ::fenring::loopbench::held_deck {deck stop {bound 2e-7}} {
+    set tran [format "tran 3p %.6g 0 3p uic\n" $stop]
+    set tail "rusage totaltime\necho run_complete\n"
+    set ic [string first "\n.ic " $deck]
+    if {$ic < 0 || [string first $tran $deck] < 0 || [string first $tail $deck] < 0} {
+        error "held_deck: the deck lacks its .ic line, its transient or its closing lines"
+    }
+    if {$bound <= $stop} {
+        error "held_deck: bound $bound does not lie past the stop $stop"
+    }
+    set deck "[string range $deck 0 $ic]vclock clock 0 pwl(0 0 1 1)\n[string range $deck [expr {$ic + 1}] end]"
+    set deck [string map [list $tran [format "stop when v(clock) > %.6g\ntran 3p %.6g 0 3p uic\n" $stop $bound]] $deck]
+    return [string map [list $tail "delete all\nshell touch held\n"] $deck]
+}
+
+proc ::fenring::loopbench::start_held {dir name deck} {
+    set marker [file join $dir $name.held]
+    file delete $marker
+    set deck [string map [list "shell touch held\n" "shell touch $name.held\n"] $deck]
+    fenring::spice::write_deck $dir $name $deck
+    set channel [open |[list sh -c "cd '$dir' && exec ngspice -p '$name.sp' 2>&1"] r+]
+    fconfigure $channel -blocking 0 -buffering line
+    return [list $channel $dir $name]
+}
+
+# waits for the pause; the waveforms must reach stop, because a transient that aborts
+# also ends in the commands after it
+proc ::fenring::loopbench::wait_held {job stop} {
+    lassign $job channel dir name
+    set output ""
+    while {![file exists [file join $dir $name.held]]} {
+        append output [read $channel]
+        if {[eof $channel]} {
+            error "the held run $name ended before its pause: [string trim $output]"
+        }
+        after 200
+    }
+    set last [lindex [fenring::measure::read_wrdata [file join $dir $name.txt] 1] 0 end]
+    if {![string is double -strict $last] || $last < $stop} {
+        error [format "the held run %s stopped at %s ns, before its pause at %.4g ns" $name \
+            [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
+    }
+}
+
+# runs a held run on to stop and writes its waveforms as name; finish_held waits for it
+proc ::fenring::loopbench::continue_held {job name stop vectors} {
+    set channel [lindex $job 0]
+    puts $channel [format "stop when v(clock) > %.6g\nresume\nwrdata %s.txt %s\nrusage totaltime\necho run_complete\nquit" \
+        $stop $name $vectors]
+    flush $channel
+    return [linsert $job end $name $stop]
+}
+
+# the run's output becomes its log, with the pause lines taken out, because the log check
+# fails any doAnalyses line
+proc ::fenring::loopbench::finish_held {job} {
+    lassign $job channel dir name free stop
+    fconfigure $channel -blocking 1
+    set output [read $channel]
+    set status [catch {close $channel} message]
+    set log [file join $dir $name.log]
+    set f [open $log w]
+    puts -nonewline $f $output
+    close $f
+    fenring::spice::check_log [regsub -all -line {^doAnalyses: pause requested\s*$} $output ""] $log
+    if {$status} {
+        error "ngspice failed on [file join $dir $name.sp]: $message"
+    }
+    set last [lindex [fenring::measure::read_wrdata [file join $dir $free.txt] 1] 0 end]
+    if {![string is double -strict $last] || $last < $stop} {
+        error [format "the held run %s stopped at %s ns, before %.4g ns" $name \
+            [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
+    }
+    return $log
 }

@@ -5,3 +5,5 @@ The first transients of the whole loop stopped with "timestep too small" after 2
 Two causes were found. Bench nets with no capacitor at all (the output of the stand-in monitor load) or a 0.4 ps time constant (200 ohm into 2 fF at the reference pin) were stiff enough to stall the step control, and a largest step of 4 to 5 ps let the solver step across detector and divider edges it could not then resolve. Every bench net now carries a capacitor (10 fF on the reference pin, 1 fF on fdiv and mon_clk), the reference comes straight from its 200 ohm source with no bench inverters, and both loop runs use a 3 ps largest step. With these, every slice and loop run has completed.
 
 A 6 ps largest step in the settling run, tried to shorten CI, stopped in the same way at the pump's release (3.84 ns, naming `ref_clk`, settling deck at tt), and a 10 ps step did too. The settling run keeps its 3 ps step.
+
+A 4 ps largest step in the settling run, with nothing else changed (settling decks of the clean-clone sign-off run at tt, ss and ff), stopped at ff after 1.88 ns, before the pump's release, with "timestep too small" naming `ref_clk` at the first reference edge. The runs at tt and ss were stopped when ff had failed. The settling run keeps its 3 ps step at every corner.
