@@ -428,11 +428,24 @@ proc ::fenring::loopbench::wait_held {job stop} {
         }
         after 200
     }
-    set last [lindex [fenring::measure::read_wrdata [file join $dir $name.txt] 1] 0 end]
-    if {![string is double -strict $last] || $last < $stop} {
+    set last [last_time [file join $dir $name.txt]]
+    if {$last < $stop} {
         error [format "the held run %s stopped at %s ns, before its pause at %.4g ns" $name \
             [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
     }
+}
+
+# time of the last row of wrdata text, whatever the number of vectors
+proc ::fenring::loopbench::last_time {path} {
+    if {[catch {open $path} channel]} {
+        error "last_time: cannot open $path"
+    }
+    set fields [llength [regexp -all -inline {\S+} [gets $channel]]]
+    close $channel
+    if {$fields < 2 || $fields % 2} {
+        error "last_time: $path starts with $fields fields, not time and value pairs"
+    }
+    return [lindex [fenring::measure::read_wrdata $path [expr {$fields / 2}]] 0 end]
 }
 
 # runs a held run on to stop and writes its waveforms as name; finish_held waits for it
@@ -459,8 +472,8 @@ proc ::fenring::loopbench::finish_held {job} {
     if {$status} {
         error "ngspice failed on [file join $dir $name.sp]: $message"
     }
-    set last [lindex [fenring::measure::read_wrdata [file join $dir $free.txt] 1] 0 end]
-    if {![string is double -strict $last] || $last < $stop} {
+    set last [last_time [file join $dir $free.txt]]
+    if {$last < $stop} {
         error [format "the held run %s stopped at %s ns, before %.4g ns" $name \
             [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
     }

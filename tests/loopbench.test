@@ -206,14 +206,14 @@ proc rc_deck {name stop} {
     set text "* held $name\nv1 a 0 pulse(0 1 1n 20p 20p 2n 4n)\nr1 a b 1k\nc1 b 0 1p\n"
     append text ".ic v(b)=0\n.options method=trap\n.control\n"
     append text [format "tran 3p %.6g 0 3p uic\n" $stop]
-    append text "wrdata $name.txt v(b)\nrusage totaltime\necho run_complete\n.endc\n.end\n"
+    append text "wrdata $name.txt v(a) v(b)\nrusage totaltime\necho run_complete\n.endc\n.end\n"
     return $text
 }
 
 test held-deck-text {the held deck pauses on a time source placed before its .ic line and runs on to the bound} -body {
     set text [fenring::loopbench::held_deck [rc_deck start 2.2e-08] 2.2e-08 7e-08]
     list [regexp {c1 b 0 1p\nvclock clock 0 pwl\(0 0 1 1\)\n\.ic v\(b\)=0} $text] \
-        [regexp {\nstop when v\(clock\) > 2\.2e-08\ntran 3p 7e-08 0 3p uic\nwrdata start\.txt v\(b\)\ndelete all\nshell touch held\n\.endc} $text] \
+        [regexp {\nstop when v\(clock\) > 2\.2e-08\ntran 3p 7e-08 0 3p uic\nwrdata start\.txt v\(a\) v\(b\)\ndelete all\nshell touch held\n\.endc} $text] \
         [regexp {run_complete|stop when time} $text]
 } -result {1 1 0}
 
@@ -230,11 +230,11 @@ test held-run-on {a held run continued to 30 ns matches the uninterrupted run, a
     fenring::spice::run $dir whole [rc_deck whole 3e-08]
     set job [fenring::loopbench::start_held $dir start [fenring::loopbench::held_deck [rc_deck start 1.05e-08] 1.05e-08 4e-08]]
     fenring::loopbench::wait_held $job 1.05e-08
-    lassign [fenring::measure::read_wrdata [file join $dir start.txt] 1] early
-    set job [fenring::loopbench::continue_held $job rest 3e-08 v(b)]
+    lassign [fenring::measure::read_wrdata [file join $dir start.txt] 2] early
+    set job [fenring::loopbench::continue_held $job rest 3e-08 "v(a) v(b)"]
     set log [fenring::loopbench::finish_held $job]
-    lassign [fenring::measure::read_wrdata [file join $dir whole.txt] 1] times values
-    lassign [fenring::measure::read_wrdata [file join $dir rest.txt] 1] later others
+    lassign [fenring::measure::read_wrdata [file join $dir whole.txt] 2] times drive values
+    lassign [fenring::measure::read_wrdata [file join $dir rest.txt] 2] later driven others
     set count [expr {[llength $times] - 1}]
     list [expr {[lindex $early end] >= 1.05e-08 && [lindex $early end] < 1.06e-08}] \
         [expr {[lrange $times 0 end-1] eq [lrange $later 0 $count-1]}] \
@@ -243,6 +243,21 @@ test held-run-on {a held run continued to 30 ns matches the uninterrupted run, a
 } -cleanup {
     removeDirectory held
 } -result {1 1 1 1 start.log}
+
+test held-last-time {the last time of a two-vector file, and a garbled first line fails} -body {
+    set dir [makeDirectory held]
+    set path [file join $dir two.txt]
+    set f [open $path w]
+    puts $f " 0.0 0.1 0.0 0.2\n 1e-9 0.3 1e-9 0.4\n 2.5e-9 0.5 2.5e-9 0.6"
+    close $f
+    set good [fenring::loopbench::last_time $path]
+    set f [open $path w]
+    puts $f " 0.0 0.1 0.0\n 1e-9 0.3 1e-9"
+    close $f
+    list $good [catch {fenring::loopbench::last_time $path} message] $message
+} -cleanup {
+    removeDirectory held
+} -match glob -result {2.5e-9 1 {last_time: * starts with 3 fields, not time and value pairs}}
 
 test held-short {a held transient that ends before its pause fails} -body {
     set dir [makeDirectory held]
