@@ -24,3 +24,26 @@ The free-running start that gives the model its offset (`loop-model-agreement.md
 The free run covers about 58 ns of the whole IP, so it adds about 350 s of CPU at a corner by the 20 ns slices above. The check lane now waits for the settling run before its check run starts, which adds the settling run's excess over the aligned start to the wall time.
 
 CPU counts the bench and every ngspice it ran. The machine's 8 cores were shared with other work at a load near 11 during these runs, and at tt and ss a second loop bench ran beside it for part of the time, so the wall times are upper bounds.
+
+## Three runs at once and the held start
+
+The check run and the free run no longer wait for the settling run. They start as soon as the check lane has its aligned start, so the settling run, the free run and the check run (then the pump bench) run side by side, three ngspice processes at most. In the clean-clone sign-off run at ss the check lane was ready at 15.6 minutes and waited until the settling run ended at 24.3 minutes.
+
+The free run repeated the last open-loop start. Its deck differed from that start's only in the stop time, and ngspice took the same steps: in the clean-clone sign-off run the first 7419 of the 7420 rows of `check_retry.txt` at ss, and of `check_open.txt` at tt and ff, equal the rows of `check_free.txt`. The last row differs because the shorter run ends on its stop. The corrected starts of the check lane are therefore held runs (ngspice in pipe mode). Each pauses at the end of its 22 ns span, writes its waveforms and waits. The start that is kept runs on to the end of the free window as `check_free`, and a start that needs a retry is stopped at its pause. The free run now adds 36 ns of the whole IP at ss instead of 58 ns.
+
+The pause watches a source equal to time (`vclock`), because `stop when time > t` makes ngspice set a breakpoint at t, which the uninterrupted run does not have and which moves every later step. The extra source changes the order of the sparse matrix, so the held run's node voltages differ from the plain deck's in the ninth or tenth digit. A held run of the ss free-run deck of the sign-off run, paused at 22 ns, gave every divider edge of `check_retry` and `check_free` to 1 fs and a free-running offset of -4878554.36 Hz against -4878554.46 Hz (schematic, ss).
+
+## The retry at ss
+
+The first correction divides the probe's frequency error by the preset gain, which the band sweep measures between 2/7 and 5/7 of vdd (0.778 per volt at ss, 3.89 GHz/V at 5 GHz). Near the lock vctrl the whole IP's slope is 3.25 GHz/V at ss (check_probe 4.96304 GHz at 0.27504 V, check_open 4.99389 GHz at 0.28454 V, clean-clone sign-off run), so the first correction leaves the start 0.122% slow, past the 0.1% limit, and the retry at 0.28642 V lands 0.0004% fast. At tt and ff the first correction is enough. A first slope closer to the IP's would save the retry at ss, but it moves the start vctrl and with it every figure of the check run, so the retry stays. It costs one 22 ns start of the whole IP, and its waveforms are no longer computed a second time by the free run.
+
+## Settling run
+
+Nearly all of the settling run's CPU goes into device evaluation: the first 40 ns of the ss deck took 62.5 s, of which 55.4 s were matrix loads, at 2.3 iterations for each of 13484 time points. The 3 ps largest step sets the number of time points, so the run's CPU follows its length and its step. These changes were tried on settling decks of the clean-clone sign-off run, and none is kept.
+
+| change | outcome |
+|---|---|
+| 4 ps largest step | stopped at ff after 1.88 ns on a time step too small (`loop-timestep-stall.md`) |
+| KLU in place of Sparse | 59.8 s against 60.5 s for the first 40 ns at ss, values not identical |
+| only the four written vectors saved | identical values, about 1 s less of output handling for the first 40 ns at ss, none measurable on 8 ns of the whole IP |
+| shorter closed run | not run, because the error still moves in the final window (tt: from -8.9 to -4.4 ps over the last 25 cycles), so static_phase_ps would move with the window |
