@@ -380,13 +380,6 @@ proc ::fenring::loopbench::window_frequency {edges ratio from to} {
     return [list [expr {$ratio * $periods / $span}] [lindex $kept 0] [lindex $kept end]]
 }
 
-# free-running start with the pump parked at the corrected vctrl, run past the end of the
-# check window, in the background
-proc ::fenring::loopbench::start_free {corner preset ratio dir name stop} {
-    variable probe_delay
-    return [start $dir $name [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]]
-}
-
 # A held run pauses at stop, writes its waveforms, leaves NAME.held and waits for commands
 # on its input. The pause watches a source equal to time, because 'stop when time' adds a
 # breakpoint that the uninterrupted run does not have and moves every later step. The
@@ -407,13 +400,22 @@ proc ::fenring::loopbench::held_deck {deck stop {bound 2e-7}} {
 }
 
 proc ::fenring::loopbench::start_held {dir name deck} {
-    set marker [file join $dir $name.held]
-    file delete $marker
+    file delete [file join $dir $name.held] [file join $dir $name.log]
     set deck [string map [list "shell touch held\n" "shell touch $name.held\n"] $deck]
     fenring::spice::write_deck $dir $name $deck
     set channel [open |[list sh -c "cd '$dir' && exec ngspice -p '$name.sp' 2>&1"] r+]
     fconfigure $channel -blocking 0 -buffering line
     return [list $channel $dir $name]
+}
+
+# the run's output so far, added to its log
+proc ::fenring::loopbench::held_output {job} {
+    lassign $job channel dir name
+    set output [read $channel]
+    set f [open [file join $dir $name.log] a]
+    puts -nonewline $f $output
+    close $f
+    return $output
 }
 
 # waits for the pause; the waveforms must reach stop, because a transient that aborts
@@ -422,7 +424,7 @@ proc ::fenring::loopbench::wait_held {job stop} {
     lassign $job channel dir name
     set output ""
     while {![file exists [file join $dir $name.held]]} {
-        append output [read $channel]
+        append output [held_output $job]
         if {[eof $channel]} {
             error "the held run $name ended before its pause: [string trim $output]"
         }
@@ -430,8 +432,7 @@ proc ::fenring::loopbench::wait_held {job stop} {
     }
     set last [last_time [file join $dir $name.txt]]
     if {$last < $stop} {
-        error [format "the held run %s stopped at %s ns, before its pause at %.4g ns" $name \
-            [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
+        error [format "the held run %s stopped at %.4g ns, before its pause at %.4g ns" $name [expr {$last * 1e9}] [expr {$stop * 1e9}]]
     }
 }
 
@@ -457,16 +458,16 @@ proc ::fenring::loopbench::continue_held {job name stop vectors} {
     return [linsert $job end $name $stop]
 }
 
-# the run's output becomes its log, with the pause lines taken out, because the log check
-# fails any doAnalyses line
+# the log is checked with the pause lines taken out, because the check fails any
+# doAnalyses line
 proc ::fenring::loopbench::finish_held {job} {
     lassign $job channel dir name free stop
     fconfigure $channel -blocking 1
-    set output [read $channel]
+    held_output $job
     set status [catch {close $channel} message]
     set log [file join $dir $name.log]
-    set f [open $log w]
-    puts -nonewline $f $output
+    set f [open $log]
+    set output [read $f]
     close $f
     fenring::spice::check_log [regsub -all -line {^doAnalyses: pause requested\s*$} $output ""] $log
     if {$status} {
@@ -474,8 +475,7 @@ proc ::fenring::loopbench::finish_held {job} {
     }
     set last [last_time [file join $dir $free.txt]]
     if {$last < $stop} {
-        error [format "the held run %s stopped at %s ns, before %.4g ns" $name \
-            [expr {[string is double -strict $last] ? [format %.4g [expr {$last * 1e9}]] : "'$last'"}] [expr {$stop * 1e9}]]
+        error [format "the held run %s stopped at %.4g ns, before %.4g ns" $name [expr {$last * 1e9}] [expr {$stop * 1e9}]]
     }
     return $log
 }

@@ -239,10 +239,10 @@ test held-run-on {a held run continued to 30 ns matches the uninterrupted run, a
     list [expr {[lindex $early end] >= 1.05e-08 && [lindex $early end] < 1.06e-08}] \
         [expr {[lrange $times 0 end-1] eq [lrange $later 0 $count-1]}] \
         [expr {[lrange $values 0 end-1] eq [lrange $others 0 $count-1]}] \
-        [expr {[lindex $later end] >= 3e-08}] [file tail $log]
+        [expr {[lindex $later end] >= 3e-08}] [file tail $log] [regexp -all {pause requested} [viewFile $log]]
 } -cleanup {
     removeDirectory held
-} -result {1 1 1 1 start.log}
+} -result {1 1 1 1 start.log 2}
 
 test held-last-time {the last time of a two-vector file, and a garbled first line fails} -body {
     set dir [makeDirectory held]
