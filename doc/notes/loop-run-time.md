@@ -47,3 +47,17 @@ Nearly all of the settling run's CPU goes into device evaluation: the first 40 n
 | KLU in place of Sparse | 59.8 s against 60.5 s for the first 40 ns at ss, values not identical |
 | only the four written vectors saved | identical values, about 1 s less of output handling for the first 40 ns at ss, none measurable on 8 ns of the whole IP |
 | shorter closed run | not run, because the error still moves in the final window (tt: from -8.9 to -4.4 ps over the last 25 cycles), so static_phase_ps would move with the window |
+
+## Before and after
+
+Both ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the same machine within an hour, with a load of 5 to 8 on its 8 cores. Every figure that the bench prints, but for its CPU and wall time, is identical to the clean-clone sign-off run at ss, before and after, and at tt after.
+
+| run | loop_cpu_s | loop_wall_s | settling run ends | check lane ready | bench ends |
+|---|---|---|---|---|---|
+| ss, clean-clone sign-off run, load 14 to 23 | 2055 s | 2246 s | 24.3 min | 15.6 min | 37.4 min |
+| ss, before | 1840 s | 1086 s | 12.0 min | 7.8 min | 18.1 min |
+| ss, three runs at once and the held start | 1757 s | 830 s | 11.8 min | 7.3 min | 13.8 min |
+| tt, clean-clone sign-off run | 1883 s | 2223 s | | | |
+| tt, three runs at once and the held start | 1554 s | 693 s | | | |
+
+The check lane now ends the bench, about 2 minutes after the settling run at ss. The CPU falls by less than the 22 ns of the whole IP that the free run no longer repeats, because each run is slower with three of the bench's runs at once than with two.
