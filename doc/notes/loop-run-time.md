@@ -60,4 +60,4 @@ Both ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the s
 | tt, clean-clone sign-off run | 1883 s | 2223 s | | | |
 | tt, three runs at once and the held start | 1554 s | 693 s | | | |
 
-The check lane now ends the bench, about 2 minutes after the settling run at ss. The CPU falls by less than the 22 ns of the whole IP that the free run no longer repeats, because each run is slower with three of the bench's runs at once than with two.
+The check lane now ends the bench, about 2 minutes after the settling run at ss. The CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. The free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
