@@ -50,14 +50,15 @@ Nearly all of the settling run's CPU goes into device evaluation: the first 40 n
 
 ## Before and after
 
-Both ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the same machine within an hour, with a load of 5 to 8 on its 8 cores. Every figure that the bench prints, but for its CPU and wall time, is identical to the clean-clone sign-off run at ss, before and after, and at tt after.
+The ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the same machine within an hour, with a load of 5 to 8 on its 8 cores. Every figure that the bench prints, but for its CPU and wall time, is identical to the clean-clone sign-off run at ss, before and after, and at tt after.
 
 | run | loop_cpu_s | loop_wall_s | settling run ends | check lane ready | bench ends |
 |---|---|---|---|---|---|
 | ss, clean-clone sign-off run, load 14 to 23 | 2055 s | 2246 s | 24.3 min | 15.6 min | 37.4 min |
 | ss, before | 1840 s | 1086 s | 12.0 min | 7.8 min | 18.1 min |
 | ss, three runs at once and the held start | 1757 s | 830 s | 11.8 min | 7.3 min | 13.8 min |
+| ss, the same, second run | 1637 s | 750 s | 11.6 min | 7.2 min | 12.5 min |
 | tt, clean-clone sign-off run | 1883 s | 2223 s | | | |
 | tt, three runs at once and the held start | 1554 s | 693 s | | | |
 
-The check lane now ends the bench, about 2 minutes after the settling run at ss. The CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. The free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
+The check lane now ends the bench, about 2 minutes after the settling run at ss. Two runs of the same bench differed by 120 s of CPU, so the CPU figures carry about 7% of noise from the machine's load, and the CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. The free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
