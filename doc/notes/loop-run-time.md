@@ -61,4 +61,4 @@ The ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the sa
 | tt, clean-clone sign-off run | 1883 s | 2223 s | | | |
 | tt, three runs at once and the held start | 1554 s | 693 s | | | |
 
-The check lane now ends the bench, about 2 minutes after the settling run at ss. Two runs of the same bench differed by 120 s of CPU, so the CPU figures carry about 7% of noise from the machine's load, and the CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. The free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
+The check lane now ends the bench, 1 to 2 minutes after the settling run at ss. Two runs of the same bench differed by 120 s of CPU, so the CPU figures carry about 7% of noise from the machine's load, and the CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. In the first of those runs the free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
