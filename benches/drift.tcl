@@ -23,10 +23,13 @@ proc main {argv} {
     set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
     # band choice at each end of the range
+    set requests {}
+    foreach end $ends {
+        lappend requests [list [format "middle_%g" $end] $bands [list $mid] $end {} ""]
+    }
     set pairs {}
     set ends_swept {}
-    foreach end $ends {
-        set sweep [fenring::vcoband::sweep $corner $dir [format "middle_%g" $end] $bands [list $mid] $end]
+    foreach end $ends sweep [fenring::vcoband::sweeps $corner $dir $requests] {
         dict set ends_swept $end $sweep
         set middle [fenring::vcoband::running $sweep $bands [list $mid] $end]
         foreach target [fenring::tuning::targets $middle] {
@@ -39,13 +42,16 @@ proc main {argv} {
     puts "bands chosen = [join $used {, }]"
 
     # tuning curves of the chosen bands at five temperatures; the ends reuse their mid-window runs
-    set curves [dict create]
+    set requests {}
     foreach temperature $temperatures {
         set sampled $voltages
         if {$temperature in $ends} {
             set sampled [lsearch -all -inline -not -exact $voltages $mid]
         }
-        set sweep [fenring::vcoband::sweep $corner $dir [format "curve_%g" $temperature] $used $sampled $temperature]
+        lappend requests [list [format "curve_%g" $temperature] $used $sampled $temperature {} ""]
+    }
+    set curves [dict create]
+    foreach temperature $temperatures sweep [fenring::vcoband::sweeps $corner $dir $requests] {
         if {$temperature in $ends} {
             foreach band $used {
                 dict set sweep $band $mid [dict get $ends_swept $temperature $band $mid]

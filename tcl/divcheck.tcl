@@ -10,6 +10,10 @@ namespace eval ::fenring::divcheck {
     # startup skipped and output periods judged, in output periods
     variable skip_periods 1.25
     variable judged_periods 6
+
+    # the largest step is the input period over this, never above 5 ps
+    # (doc/notes/divider-max-step.md)
+    variable step_divisor 50.0
 }
 
 foreach {package file} {fenring::spice spice.tcl fenring::measure measure.tcl} {
@@ -218,15 +222,32 @@ proc ::fenring::divcheck::loads {node count} {
     return $text
 }
 
-proc ::fenring::divcheck::deck {kind corner n freq name {divisor 50.0}} {
+# start, stop and largest step of a run
+proc ::fenring::divcheck::span {n freq {divisor ""}} {
     variable skip_periods
     variable judged_periods
+    variable step_divisor
+    if {$divisor eq ""} {
+        set divisor $step_divisor
+    }
     set period [expr {1.0 / $freq}]
     set start 50e-12
-    
+
     # the last judged output edge comes at most skip + judged + 1 periods after the start
     set stop [expr {$start + ($skip_periods + $judged_periods + 1.5) * $n * $period}]
     set step [expr {min($period / $divisor, 5e-12)}]
+    return [list $start $stop $step]
+}
+
+# time steps times transistors, to start the longest runs first
+proc ::fenring::divcheck::cost {kind n freq} {
+    lassign [span $n $freq] start stop step
+    set devices [expr {$kind eq "divider" ? 154 : 54}]
+    return [expr {$devices * $stop / $step}]
+}
+
+proc ::fenring::divcheck::deck {kind corner n freq name {divisor ""}} {
+    lassign [span $n $freq $divisor] start stop step
 
     set text "* $kind bench, n=$n, [format %.4g [expr {$freq / 1e9}]] GHz\n"
     append text [::fenring::spice::header $corner]
@@ -293,7 +314,7 @@ proc ::fenring::divcheck::run_check {kind corner n freq dir} {
 proc ::fenring::divcheck::run_checks {corner dir checks} {
     variable last
     set corner [corner_dict $corner]
-    set decks {}
+    set queue {}
     set starts {}
     foreach check $checks {
         lassign $check kind n freq
@@ -303,8 +324,12 @@ proc ::fenring::divcheck::run_checks {corner dir checks} {
         }
         set name [run_name $kind $corner $n $freq]
         lassign [deck $kind $corner $n $freq $name] text start
-        lappend decks $name $text
+        lappend queue [list [cost $kind $n $freq] $name $text]
         dict set starts $name $start
+    }
+    set decks {}
+    foreach item [lsort -real -decreasing -index 0 $queue] {
+        lappend decks {*}[lrange $item 1 2]
     }
     set results [::fenring::spice::run_each $dir $decks]
 

@@ -70,41 +70,76 @@ xlpf vctrl hold 0 lpf
 # shorter run is run again for the full time. setup goes at the head of every deck's
 # control block (mismatch alters).
 proc ::fenring::vcoband::sweep {corner dir name bands voltages {temperature ""} {floors {}} {setup ""}} {
-    set lowest [tcl::mathfunc::min {*}$voltages]
-    set first {}
-    set rest {}
-    foreach band $bands {
-        foreach voltage $voltages {
-            if {$voltage == $lowest && ![dict exists $floors $band]} {
-                lappend first [list $band $voltage ""]
-            } else {
-                lappend rest [list $band $voltage]
+    return [lindex [sweeps $corner $dir [list [list $name $bands $voltages $temperature $floors $setup]]] 0]
+}
+
+# several sweeps as {name bands voltages temperature floors setup}, each phase of all of
+# them in one queue; returns their results in order
+proc ::fenring::vcoband::sweeps {corner dir requests} {
+    set results {}
+    set plans {}
+    set firsts {}
+    foreach request $requests {
+        lassign $request name bands voltages temperature floors setup
+        set lowest [tcl::mathfunc::min {*}$voltages]
+        set first {}
+        set rest {}
+        foreach band $bands {
+            foreach voltage $voltages {
+                if {$voltage == $lowest && ![dict exists $floors $band]} {
+                    lappend first [list $band $voltage ""]
+                } else {
+                    lappend rest [list $band $voltage]
+                }
             }
         }
+        lappend plans [list $lowest $rest]
+        lappend firsts [list ${name}_a $first $temperature $setup]
     }
-    set result [run_points $corner $dir ${name}_a $first $temperature $setup]
+    set results [run_groups $corner $dir $firsts]
 
-    set sized {}
-    foreach point $rest {
-        lassign $point band voltage
-        set floor ""
-        if {[dict exists $floors $band]} {
-            set floor [dict get $floors $band]
-        } elseif {[dict exists $result $band $lowest]} {
-            set floor [dict get $result $band $lowest]
+    set seconds {}
+    set sizes {}
+    foreach request $requests plan $plans result $results {
+        lassign $request name bands voltages temperature floors setup
+        lassign $plan lowest rest
+        set sized {}
+        foreach point $rest {
+            lassign $point band voltage
+            set floor ""
+            if {[dict exists $floors $band]} {
+                set floor [dict get $floors $band]
+            } elseif {[dict exists $result $band $lowest]} {
+                set floor [dict get $result $band $lowest]
+            }
+            lappend sized [list $band $voltage $floor]
         }
-        lappend sized [list $band $voltage $floor]
+        lappend sizes $sized
+        lappend seconds [list ${name}_b $sized $temperature $setup]
     }
-    set result [merge $result [run_points $corner $dir ${name}_b $sized $temperature $setup]]
+    set merged {}
+    foreach result $results later [run_groups $corner $dir $seconds] {
+        lappend merged [merge $result $later]
+    }
+    set results $merged
 
-    set again {}
-    foreach point $sized {
-        lassign $point band voltage floor
-        if {$floor ne "" && [dict get $result $band $voltage] eq ""} {
-            lappend again [list $band $voltage ""]
+    set thirds {}
+    foreach request $requests sized $sizes result $results {
+        lassign $request name bands voltages temperature floors setup
+        set again {}
+        foreach point $sized {
+            lassign $point band voltage floor
+            if {$floor ne "" && [dict get $result $band $voltage] eq ""} {
+                lappend again [list $band $voltage ""]
+            }
         }
+        lappend thirds [list ${name}_c $again $temperature $setup]
     }
-    return [merge $result [run_points $corner $dir ${name}_c $again $temperature $setup]]
+    set merged {}
+    foreach result $results later [run_groups $corner $dir $thirds] {
+        lappend merged [merge $result $later]
+    }
+    return $merged
 }
 
 # band, voltage and frequency dicts, the later winning point by point
@@ -129,8 +164,42 @@ proc ::fenring::vcoband::stop_time {band rate} {
 # points as {band voltage rate}, spread over parallel decks; returns band, voltage and
 # frequency as a nested dict
 proc ::fenring::vcoband::run_points {corner dir name points temperature {setup ""}} {
+    return [lindex [run_groups $corner $dir [list [list $name $points $temperature $setup]]] 0]
+}
+
+# groups of points as {name points temperature setup}, each spread over its own decks as
+# run_points does, and every deck of every group in one queue; returns a dict for each
+proc ::fenring::vcoband::run_groups {corner dir groups} {
+    set decks {}
+    set lists {}
+    foreach group $groups {
+        lassign $group name points temperature setup
+        lassign [point_decks $corner $name $points $temperature $setup] named files
+        lappend decks {*}$named
+        lappend lists $files
+    }
+    if {[llength $decks]} {
+        fenring::spice::run_all $dir $decks
+    }
+
+    set vdd [dict get $corner vdd]
+    set results {}
+    foreach files $lists {
+        set result [dict create]
+        foreach item $files {
+            lassign $item band voltage file
+            lassign [fenring::measure::read_wrdata [file join $dir $file] 1] times values
+            dict set result $band $voltage [clock_frequency $times $values $vdd]
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+# decks of one group as name and text pairs, and its points as {band voltage file}
+proc ::fenring::vcoband::point_decks {corner name points temperature setup} {
     if {![llength $points]} {
-        return {}
+        return {{} {}}
     }
     set vdd [dict get $corner vdd]
     set count [expr {min($::fenring::spice::jobs, [llength $points])}]
@@ -171,15 +240,7 @@ proc ::fenring::vcoband::run_points {corner dir name points temperature {setup "
     for {set deck 0} {$deck < $count} {incr deck} {
         lappend decks ${name}$deck "* oscillator sweep ${name}$deck\n[testbench $corner][lindex $controls $deck]echo run_complete\n.endc\n.end\n"
     }
-    fenring::spice::run_all $dir $decks
-
-    set result [dict create]
-    foreach item $files {
-        lassign $item band voltage file
-        lassign [fenring::measure::read_wrdata [file join $dir $file] 1] times values
-        dict set result $band $voltage [clock_frequency $times $values $vdd]
-    }
-    return $result
+    return [list $decks $files]
 }
 
 # frequencies of a sweep, band by band and voltage by voltage; a point where the ring
@@ -267,12 +328,22 @@ proc ::fenring::vcoband::search {middle target} {
 # requirement, so 10 means at least 10; below that the figure is the highest of 5, 0,
 # -5 and -10 that passes. Both dividers must also work at 3 GHz, the bottom of their
 # range, or the figure is -100.
+#
+# The 3 GHz runs are the longest, so they share one queue with the runs at 10% above
+# ring_max; the failures at 10% are printed only when both pass at 3 GHz.
 proc ::fenring::vcoband::divider_headroom {corner dir ring_max} {
-    if {![all_pass $corner $dir {{divider 24 3e9} {div16 16 3e9}}]} {
+    set slow {{divider 24 3e9} {div16 16 3e9}}
+    set fast [ratio_checks [expr {$ring_max * 1.10}]]
+    set oks [fenring::divcheck::run_checks $corner $dir [concat $slow $fast]]
+    if {![report $slow [lrange $oks 0 1]]} {
         puts "dividers fail at 3 GHz"
         return -100
     }
-    foreach step {1.10 1.05 1.00 0.95 0.90} {
+    if {[report $fast [lrange $oks 2 end]]} {
+        puts [format "divider_pass_ghz = %.4f" [expr {$ring_max * 1.10 / 1e9}]]
+        return 10.0
+    }
+    foreach step {1.05 1.00 0.95 0.90} {
         if {[every_ratio $corner $dir [expr {$ring_max * $step}]]} {
             puts [format "divider_pass_ghz = %.4f" [expr {$ring_max * $step / 1e9}]]
             return [expr {100.0 * ($step - 1.0)}]
@@ -284,8 +355,13 @@ proc ::fenring::vcoband::divider_headroom {corner dir ring_max} {
 
 # checks as {kind n freq}, run side by side; every failure is printed
 proc ::fenring::vcoband::all_pass {corner dir checks} {
+    return [report $checks [fenring::divcheck::run_checks $corner $dir $checks]]
+}
+
+# prints each failed check; 1 when all passed
+proc ::fenring::vcoband::report {checks oks} {
     set all 1
-    foreach check $checks ok [fenring::divcheck::run_checks $corner $dir $checks] {
+    foreach check $checks ok $oks {
         if {!$ok} {
             lassign $check kind n freq
             if {$kind eq "div16"} {
@@ -299,11 +375,16 @@ proc ::fenring::vcoband::all_pass {corner dir checks} {
     return $all
 }
 
-proc ::fenring::vcoband::every_ratio {corner dir freq} {
+# every ratio of the divider and div16 at one frequency
+proc ::fenring::vcoband::ratio_checks {freq} {
     set checks {}
     for {set ratio 16} {$ratio <= 24} {incr ratio} {
         lappend checks [list divider $ratio $freq]
     }
     lappend checks [list div16 16 $freq]
-    return [all_pass $corner $dir $checks]
+    return $checks
+}
+
+proc ::fenring::vcoband::every_ratio {corner dir freq} {
+    return [all_pass $corner $dir [ratio_checks $freq]]
 }

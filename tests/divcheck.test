@@ -223,4 +223,62 @@ test deck-bits {p inputs follow n} -body {
     regexp -all -inline -line {^vp[0-3] .*$} $text
 } -result {{vp0 p0 0 pwl(0 0 20p {vdd})} {vp1 p1 0 pwl(0 0 20p 0)} {vp2 p2 0 pwl(0 0 20p {vdd})} {vp3 p3 0 pwl(0 0 20p 0)}}
 
+# run length, step and order
+
+test span-fast {1/50 of a 10 GHz period, 8.75 output periods after the start} -body {
+    lassign [fenring::divcheck::span 16 10e9] start stop step
+    format "%.3g %.4g %.3g" $start $stop $step
+} -result {5e-11 1.405e-08 2e-12}
+
+test span-slow {the step stays at 5 ps below 5 GHz} -body {
+    lindex [fenring::divcheck::span 24 3e9] 2
+} -result 5e-12
+
+test span-retry {the retry divisor overrides the default} -body {
+    lindex [fenring::divcheck::span 16 10e9 200.0] 2
+} -result 5e-13
+
+test cost-divider {steps times the divider's transistors} -body {
+    expr {round([fenring::divcheck::cost divider 16 10e9])}
+} -result 1081850
+
+test cost-order {the 24 divider at 3 GHz outweighs every run at 10 GHz} -body {
+    set costs [list [fenring::divcheck::cost divider 24 3e9] [fenring::divcheck::cost divider 24 10e9] \
+        [fenring::divcheck::cost divider 16 10e9] [fenring::divcheck::cost div16 16 3e9] \
+        [fenring::divcheck::cost div16 16 10e9]]
+    expr {$costs eq [lsort -real -decreasing $costs]}
+} -result 1
+
+# simulations replaced: run_each records the order, judge passes all but one ratio
+proc queued {checks} {
+    set ::queued {}
+    rename ::fenring::spice::run_each ::saved_run_each
+    rename ::fenring::divcheck::judge ::saved_judge
+    proc ::fenring::spice::run_each {dir decks} {
+        set results {}
+        foreach {name deck} $decks {
+            lappend ::queued $name
+            lappend results $name [list 1 log]
+        }
+        return $results
+    }
+    proc ::fenring::divcheck::judge {path vdd n freq start} {
+        return [expr {$n != 17}]
+    }
+    try {
+        set oks [fenring::divcheck::run_checks tt /nonexistent $checks]
+    } finally {
+        rename ::fenring::spice::run_each {}
+        rename ::fenring::divcheck::judge {}
+        rename ::saved_run_each ::fenring::spice::run_each
+        rename ::saved_judge ::fenring::divcheck::judge
+    }
+    return $oks
+}
+
+test run-longest-first {runs start longest first, results keep the order of the checks} -body {
+    set oks [queued {{div16 16 10e9} {divider 17 10e9} {divider 24 3e9} {divider 20 10e9}}]
+    list $oks $::queued
+} -result {{1 0 1 1} {divider_tt_25_n24_3000mhz divider_tt_25_n20_10000mhz divider_tt_25_n17_10000mhz div16_tt_25_n16_10000mhz}}
+
 cleanupTests

@@ -84,25 +84,38 @@ test running-missing {a point that was not swept fails} -body {
 # sweep phases with the simulations replaced: each point runs at 4 GHz times the band
 # plus the voltage, and a point given a rate gives no frequency when it is listed in short
 proc phases {bands voltages floors short {setup ""}} {
+    stub_groups $short
+    set result [fenring::vcoband::sweep {} /nonexistent test $bands $voltages "" $floors $setup]
+    rename ::fenring::vcoband::run_groups {}
+    rename ::saved_run_groups ::fenring::vcoband::run_groups
+    list $result $::calls
+}
+
+proc stub_groups {short} {
     set ::calls {}
     set ::setups {}
-    proc ::fenring::vcoband::run_points {corner dir name points temperature {setup ""}} [string map [list @short $short] {
-        lappend ::calls [list [lindex [split $name _] end] $points]
-        lappend ::setups $setup
-        set result {}
-        foreach point $points {
-            lassign $point band voltage rate
-            set frequency [format %.4g [expr {4.0e9 * ($band + $voltage)}]]
-            if {$rate ne "" && [list $band $voltage] in {@short}} {
-                set frequency ""
+    set ::queues {}
+    rename ::fenring::vcoband::run_groups ::saved_run_groups
+    proc ::fenring::vcoband::run_groups {corner dir groups} [string map [list @short $short] {
+        lappend ::queues [lmap group $groups {lindex $group 0}]
+        set results {}
+        foreach group $groups {
+            lassign $group name points temperature setup
+            lappend ::calls [list [lindex [split $name _] end] $points]
+            lappend ::setups $setup
+            set result {}
+            foreach point $points {
+                lassign $point band voltage rate
+                set frequency [format %.4g [expr {4.0e9 * ($band + $voltage)}]]
+                if {$rate ne "" && [list $band $voltage] in {@short}} {
+                    set frequency ""
+                }
+                dict set result $band $voltage $frequency
             }
-            dict set result $band $voltage $frequency
+            lappend results $result
         }
-        return $result
+        return $results
     }]
-    set result [fenring::vcoband::sweep {} /nonexistent test $bands $voltages "" $floors $setup]
-    rename ::fenring::vcoband::run_points {}
-    list $result $::calls
 }
 
 test sweep-phases {the lowest voltage runs first, the rest at its rate} -body {
@@ -121,6 +134,14 @@ test sweep-setup {the control text given reaches every phase} -body {
     phases {1 2} {0.15 0.55} {} {{2 0.55}} "alter @n.xvco.xring.np1\[delvtrand\]=0.01\n"
     set ::setups
 } -result [lrepeat 3 "alter @n.xvco.xring.np1\[delvtrand\]=0.01\n"]
+
+test sweeps-queues {each phase of two sweeps goes in one queue, the results in order} -body {
+    stub_groups {}
+    set results [fenring::vcoband::sweeps {} /nonexistent {{hot {1} {0.15 0.55} 125 {} {}} {cold {2} {0.35} -40 {} {}}}]
+    rename ::fenring::vcoband::run_groups {}
+    rename ::saved_run_groups ::fenring::vcoband::run_groups
+    list $results $::queues
+} -result {{{1 {0.15 4.6e+09 0.55 6.2e+09}} {2 {0.35 9.4e+09}}} {{hot_a cold_a} {hot_b cold_b} {hot_c cold_c}}}
 
 test merge-points {two sweeps of one band merge point by point} -body {
     fenring::vcoband::merge {3 {0.15 4.1e9 0.35 {}}} {3 {0.35 4.5e9 0.55 4.9e9} 4 {0.15 4.4e9}}
@@ -168,8 +189,10 @@ test clock-frequency-stopped {a flat trace is no frequency} -body {
 proc headroom {divider_limit div16_limit {weak_ratio 0} {weak_limit 0}} {
     set ::periods {}
     set ::checked {}
+    set ::calls {}
     proc ::fenring::divcheck::run_checks {corner dir checks} [string map \
             [list @divider $divider_limit @weak $weak_ratio @limit $weak_limit @div16 $div16_limit] {
+        lappend ::calls [llength $checks]
         set oks {}
         foreach check $checks {
             lassign $check kind n freq
@@ -225,5 +248,19 @@ test headroom-periods {every check judges six or more output periods} -body {
     headroom 20e9 20e9
     expr {[tcl::mathfunc::min {*}$::periods] >= 6}
 } -result 1 -match glob -output "*"
+
+test headroom-one-queue {the 3 GHz runs and those at 10% above the ring go in one queue} -body {
+    headroom 20e9 20e9
+    set ::calls
+} -result 12 -output "divider_pass_ghz = 6.6000\n"
+
+test headroom-bottom-silent {at a 3 GHz failure the runs at 10% print nothing} -body {
+    headroom 2.9e9 2.9e9
+} -result -100.0 -output "divider fails at ratio 24, 3.000 GHz\ndiv16 fails at 3.000 GHz\ndividers fail at 3 GHz\n"
+
+test headroom-step-down {a failure at 10% runs every ratio again at 5%} -body {
+    headroom 20e9 6.5e9
+    set ::calls
+} -result {12 10} -output "div16 fails at 6.600 GHz\ndivider_pass_ghz = 6.3000\n"
 
 cleanupTests
