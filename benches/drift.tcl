@@ -10,11 +10,13 @@ source [file join $root tcl tuning.tcl]
 set temperatures {-40 0 42.5 85 125}
 set ends {-40 125}
 
-# control voltages sampled for the tuning curves; the window is 0.15 to 0.55 V
-set curve_points {0.10 0.15 0.25 mid 0.45 0.55 0.60}
+# control voltages sampled for the tuning curves; the window is 0.15 to 0.55 V. The
+# point above it runs only for a curve on which a target lies beyond the 0.55 V point.
+set curve_points {0.10 0.15 0.25 mid 0.45 0.55}
+set beyond 0.60
 
 proc main {argv} {
-    global temperatures ends curve_points
+    global temperatures ends curve_points beyond
     set corner [fenring::spice::corner [lindex $argv 0]]
     set dir [fenring::vcoband::run_dir drift $corner]
     set vdd [dict get $corner vdd]
@@ -51,6 +53,7 @@ proc main {argv} {
         lappend requests [list [format "curve_%g" $temperature] $used $sampled $temperature {} ""]
     }
     set curves [dict create]
+    set floors [dict create]
     foreach temperature $temperatures sweep [fenring::vcoband::sweeps $corner $dir $requests] {
         if {$temperature in $ends} {
             foreach band $used {
@@ -62,8 +65,36 @@ proc main {argv} {
             foreach voltage $voltages {
                 lappend frequencies [dict get $sweep $band $voltage]
             }
-            dict set curves $band $temperature $frequencies
+            dict set curves $band $temperature [list $voltages $frequencies]
+            if {[lindex $frequencies 0] ne ""} {
+                dict set floors $temperature $band [lindex $frequencies 0]
+            }
         }
+    }
+
+    # the point above the window where a curve does not reach a target, run for as long
+    # as the curve's other points
+    set short [fenring::tuning::short_curves $curves $pairs]
+    set requests {}
+    set extended {}
+    foreach temperature $temperatures {
+        if {[dict exists $short $temperature]} {
+            set bands [dict get $short $temperature]
+            set sizes [expr {[dict exists $floors $temperature] ? [dict get $floors $temperature] : {}}]
+            lappend requests [list [format "beyond_%g" $temperature] $bands [list $beyond] $temperature $sizes ""]
+            lappend extended $temperature
+        }
+    }
+    foreach temperature $extended sweep [fenring::vcoband::sweeps $corner $dir $requests] {
+        dict for {band frequencies} $sweep {
+            lassign [dict get $curves $band $temperature] sampled values
+            lappend sampled $beyond
+            lappend values [dict get $frequencies $beyond]
+            dict set curves $band $temperature [list $sampled $values]
+        }
+    }
+    if {[llength $extended]} {
+        puts "curves run to $beyond V at [join $extended {, }] C"
     }
 
     # every pair at every temperature
@@ -73,7 +104,7 @@ proc main {argv} {
         foreach pair [dict get $pairs $band] {
             lassign $pair end target
             foreach temperature $temperatures {
-                if {[catch {fenring::tuning::needed $voltages [dict get $curves $band $temperature] $target} voltage]} {
+                if {[catch {fenring::tuning::needed {*}[dict get $curves $band $temperature] $target} voltage]} {
                     lappend failures [format "band %d at %g C, target %.4f GHz chosen at %g C: %s" \
                         $band $temperature [expr {$target / 1e9}] $end $voltage]
                     continue
@@ -101,7 +132,7 @@ proc main {argv} {
     foreach band $used {
         set values {}
         foreach temperature $temperatures {
-            lappend values [lindex [dict get $curves $band $temperature] $mid_index]
+            lappend values [lindex [dict get $curves $band $temperature] 1 $mid_index]
         }
         set ratio [expr {[fenring::measure::worst_of $values max] / [fenring::measure::worst_of $values min]}]
         set drift [expr {max($drift, 100.0 * ($ratio - 1.0))}]

@@ -112,6 +112,30 @@ proc ::fenring::tuning::needed {voltages frequencies target} {
     return [::fenring::measure::interp_x $xs $ys $target]
 }
 
+# curves as band, temperature and {voltages frequencies}, pairs as band and {end target}
+# records; returns the bands of each temperature on which some target cannot be found
+proc ::fenring::tuning::short_curves {curves pairs} {
+    set short [dict create]
+    dict for {band temperatures} $curves {
+        if {![dict exists $pairs $band]} {
+            continue
+        }
+        dict for {temperature curve} $temperatures {
+            foreach pair [dict get $pairs $band] {
+                lassign $pair end target
+                if {[catch {needed {*}$curve $target}]} {
+                    dict lappend short $temperature $band
+                    break
+                }
+            }
+        }
+    }
+    dict for {temperature bands} $short {
+        dict set short $temperature [lsort -integer -unique $bands]
+    }
+    return $short
+}
+
 # lowest and highest of records whose first element is the voltage; the first of equal
 # records wins
 proc ::fenring::tuning::extremes {records} {

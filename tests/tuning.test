@@ -247,4 +247,37 @@ test trim-table-generated {the committed table equals a fresh generation} -body 
     expr {$fresh eq $committed}
 } -result 1
 
+# curves of two bands at two temperatures, 4 to 5 GHz and 5 to 6 GHz from 0.10 to 0.55 V
+proc two_curves {} {
+    set voltages {0.10 0.15 0.25 0.35 0.45 0.55}
+    set curves [dict create]
+    foreach temperature {-40 125} shift {0.0 0.2e9} {
+        dict set curves 4 $temperature [list $voltages [lmap f {4.0 4.2 4.4 4.6 4.8 5.0} {expr {$f * 1e9 - $shift}}]]
+        dict set curves 5 $temperature [list $voltages [lmap f {5.0 5.2 5.4 5.6 5.8 6.0} {expr {$f * 1e9 - $shift}}]]
+    }
+    return $curves
+}
+
+test short-none {every target on its curves needs no point above the window} -body {
+    fenring::tuning::short_curves [two_curves] {4 {{-40 4.5e9}} 5 {{125 5.5e9}}}
+} -result {}
+
+test short-above {a target above one curve's top lists that band and temperature only} -body {
+    fenring::tuning::short_curves [two_curves] {4 {{-40 4.5e9} {125 4.9e9}} 5 {{125 5.5e9}}}
+} -result {125 4}
+
+test short-order {bands come out sorted whatever the order of the records} -body {
+    fenring::tuning::short_curves [two_curves] {5 {{-40 5.9e9}} 4 {{-40 4.95e9}}}
+} -result {125 {4 5}}
+
+test short-below {a target below the cold curve only lists the cold curve} -body {
+    fenring::tuning::short_curves [two_curves] {4 {{-40 3.9e9}}}
+} -result {-40 4}
+
+test short-dead-inside {a curve that stops inside the window is listed} -body {
+    set curves [two_curves]
+    dict set curves 4 -40 [list {0.10 0.15 0.25 0.35 0.45 0.55} {4.0e9 4.2e9 {} 4.6e9 4.8e9 5.0e9}]
+    fenring::tuning::short_curves $curves {4 {{125 4.5e9}}}
+} -result {-40 4}
+
 cleanupTests
