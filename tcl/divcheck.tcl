@@ -13,7 +13,7 @@ namespace eval ::fenring::divcheck {
 
     # the largest step is the input period over this, never above 5 ps
     # (doc/notes/divider-max-step.md)
-    variable step_divisor 50.0
+    variable step_divisor 25.0
 }
 
 foreach {package file} {fenring::spice spice.tcl fenring::measure measure.tcl} {

@@ -225,10 +225,10 @@ test deck-bits {p inputs follow n} -body {
 
 # run length, step and order
 
-test span-fast {1/50 of a 10 GHz period, 8.75 output periods after the start} -body {
+test span-fast {1/25 of a 10 GHz period, 8.75 output periods after the start} -body {
     lassign [fenring::divcheck::span 16 10e9] start stop step
     format "%.3g %.4g %.3g" $start $stop $step
-} -result {5e-11 1.405e-08 2e-12}
+} -result {5e-11 1.405e-08 4e-12}
 
 test span-slow {the step stays at 5 ps below 5 GHz} -body {
     lindex [fenring::divcheck::span 24 3e9] 2
@@ -240,7 +240,7 @@ test span-retry {the retry divisor overrides the default} -body {
 
 test cost-divider {steps times the divider's transistors} -body {
     expr {round([fenring::divcheck::cost divider 16 10e9])}
-} -result 1081850
+} -result 540925
 
 test cost-order {the 24 divider at 3 GHz outweighs every run at 10 GHz} -body {
     set costs [list [fenring::divcheck::cost divider 24 3e9] [fenring::divcheck::cost divider 24 10e9] \

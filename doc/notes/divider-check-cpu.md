@@ -1,0 +1,28 @@
+# CPU of the divider checks
+
+The vco bench checks every ratio from 16 to 24 and div16 at 10% above the ring's top frequency, and the 24 divider and div16 at 3 GHz. In the clean-clone sign-off run these checks took about 700 s of the bench's 896 s of CPU at tt. Nearly all of it is the evaluation of the BSIM-CMG devices: at tt the 24 divider at 10.6 GHz spent 68.7 s of its 74.6 s in the device load, over 13064 time points at 3.6 Newton iterations each, with no point rejected. The divider has 144 transistors and the driver and the two loads another 10, and div16 has 46 and 8. The time points are set by the largest step, 1/50 of the input period (1.89 ps at 10.6 GHz), not by the truncation error.
+
+| run at tt, 10.6 GHz, N = 24 | largest step | time points | CPU |
+|---|---|---|---|
+| 1/50 of the period | 1.89 ps | 13064 | 73.4 s |
+| 1/35 | 2.69 ps | 9695 | 54.3 s |
+| 1/25 | 3.77 ps | 7590 | 48.5 s |
+| 5 ps | 5 ps | 6328 | 37.6 s |
+
+These are the tt deck of the clean-clone run, run again alone at each setting (schematic). Every run divided correctly over seven judged periods. Against the run at 1/50, the output edges moved by 0.28 ps at 1/35, 0.53 ps at 1/25 and 1.03 ps at 5 ps, of a clock-to-output delay of 32 ps. Each run lasts 8.75 output periods after a 50 ps start, of which the first 1.25 are skipped and at least 6 are judged, and the last judged edge can come as late as 8.25 periods, so the run length leaves less than half an output period to spare and was kept.
+
+The largest step is now 1/25 of the input period, never above 5 ps, so every run at or below 4 GHz, the 3 GHz runs among them, keeps its 5 ps step, and runs from 4 to 8 GHz take 5 ps. The power and input capacitance of `divider-design.md` were measured at 6 GHz with the earlier 3.3 ps step and have not been measured again. The comparison below checks the highest frequency of `benches/divider_char.tcl` (`divider-design.md`) with `fenring::divcheck::run_checks` at both step settings: N = 31 at the highest passing point of the 5 % list and the next point up, every N from 16 to 24 at the highest point, and div16 at its highest point and the next one. The highest passing frequency and every pass and fail are the same at both settings and agree with the characterisation. ff was not run again, since its limits (26.96 and 34.40 GHz) lie furthest above the checks.
+
+| corner | check | 1/50 | 1/25 |
+|---|---|---|---|
+| tt | divider N = 31, 20.11 / 21.12 GHz | pass / fail | pass / fail |
+| tt | divider N = 16 to 24, 20.11 GHz | all pass | all pass |
+| tt | div16, 24.45 / 25.67 GHz | pass / fail | pass / fail |
+| ss | divider N = 31, 14.29 / 15.01 GHz | pass / fail | pass / fail |
+| ss | divider N = 16 to 24, 14.29 GHz | all pass | all pass |
+| ss | div16, 17.38 / 18.24 GHz | pass / fail | pass / fail |
+| ss | divider N = 24 and div16, 3 GHz | pass, pass | pass, pass |
+
+At 14 GHz and above the step is mostly set by the truncation error: the tt set took 518 s at 1/50 and 503 s at 1/25, and the ss set, whose 3 GHz runs are the same at both settings, 783 s and 657 s.
+
+The 3 GHz runs and the runs at 10% above the ring's top now share one queue, longest first, so the 24 divider at 3 GHz (70 ns at 5 ps, about 90 s at tt) no longer runs ahead of the others with a core idle.
