@@ -26,3 +26,10 @@ The largest step is now 1/25 of the input period, never above 5 ps, so every run
 At 14 GHz and above the step is mostly set by the truncation error: the tt set took 518 s at 1/50 and 503 s at 1/25, and the ss set, whose 3 GHz runs are the same at both settings, 783 s and 657 s.
 
 The 3 GHz runs and the runs at 10% above the ring's top now share one queue, longest first, so the 24 divider at 3 GHz (70 ns at 5 ps, about 90 s at tt) no longer runs ahead of the others with a core idle.
+
+The vco bench at tt gave the same figures as the clean-clone run, every band edge, coverage, overlap, ring_max_ghz = 9.6411, divider_pass_ghz = 10.6052 and div_headroom_pct = 10.00, with the divider checks at 1/25 and in one queue (`tclsh benches/vco.tcl tt`, three ngspice at once, on a machine shared with other runs).
+
+| vco bench at tt | CPU | wall |
+|---|---|---|
+| before, the same machine | 866 s | 362 s |
+| 1/25 and one queue | 682 s | 284 s |

@@ -1,0 +1,22 @@
+# CPU of the drift bench
+
+The drift bench sweeps all 16 bands at mid-window at -40 and 125 C, then the tuning curves of the chosen bands (six at ss and ff) at five temperatures. In the clean-clone sign-off run it took 951 s of CPU at ss and 767 s at ff. At ss about 425000 time points were simulated: 75000 in the mid-window sweeps, 60000 at 0.10 V, where each curve starts with a run long enough for the slowest corner, and 290000 at the other voltages.
+
+A deck of twelve curve points at 85 C (ss) took 42.8 s. Its twelve operating points alone took 1.8 s, and saving only v(clk_out) cut the deck by 2%. The rest is the transient, whose time points are set by the sweep's largest step (60 steps a period at 3.5 GHz times the band ratio) with no point rejected, at 3.3 Newton iterations a point. That step is shared with the vco, loop, pump, system and model benches and was kept.
+
+Two changes leave every deck that runs as it was:
+
+- The mid-window sweeps of both ends run in one queue, and so does each phase of the five curve sweeps, so three ngspice run until the phase ends instead of waiting at each temperature.
+- The point at 0.60 V, above the window, only matters to a target beyond the 0.55 V point of its curve, where the row fails anyway. It runs only for such a curve (`fenring::tuning::short_curves`), with the run length that the curve's other points have, and the bench then prints the temperatures where it ran. This removes about 12% of the time points.
+
+| figure | clean-clone run, ss | after, ss |
+|---|---|---|
+| bands chosen | 10 to 15 | 10 to 15 |
+| lowest | 0.1949 V, band 12, 4.2500 GHz, chosen at -40 C, run at 125 C | the same |
+| highest | 0.4663 V, band 10, 4.0000 GHz, chosen at 125 C, run at 0 C | the same |
+| drift_mid_pct | 5.64 | 5.64 |
+| vctrl_low_v | 0.1949 | 0.1949 |
+| vctrl_high_v | 0.4663 | 0.4663 |
+| drift_cpu_s | 951 | 764 |
+
+The after column is `tclsh benches/drift.tcl ss` with three ngspice at once (schematic). On the same machine the bench before these changes took 920 s of CPU and 323 s of wall time, and after them 764 s and 282 s.
