@@ -33,3 +33,6 @@ The vco bench at tt gave the same figures as the clean-clone run, every band edg
 |---|---|---|
 | before, the same machine | 866 s | 362 s |
 | 1/25 and one queue | 682 s | 284 s |
+| 1/25 and one queue, `signoff sim signoff/fenring.toml vco --corner tt` with FENRING_JOBS=1 | 614 s | 624 s |
+
+At ss the checks at 10% above the ring's top (8.82 GHz) now take a 4.5 ps step instead of 2.3 ps. The vco bench at ss (`tclsh benches/vco.tcl ss`) gave the clean-clone run's figures, ring_max_ghz = 8.0172, divider_pass_ghz = 8.8189 and div_headroom_pct = 10.00, with every band edge the same, no run repeated at the retry step, and 694 s of CPU against 914 s in the clean-clone run.

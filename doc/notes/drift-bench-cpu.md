@@ -1,6 +1,6 @@
 # CPU of the drift bench
 
-The drift bench sweeps all 16 bands at mid-window at -40 and 125 C, then the tuning curves of the chosen bands (six at ss and ff) at five temperatures. In the clean-clone sign-off run it took 951 s of CPU at ss and 767 s at ff. At ss about 425000 time points were simulated: 75000 in the mid-window sweeps, 60000 at 0.10 V, where each curve starts with a run long enough for the slowest corner, and 290000 at the other voltages.
+The drift bench sweeps all 16 bands at mid-window at -40 and 125 C, then the tuning curves of the chosen bands (six at ss and ff) at five temperatures. In the clean-clone sign-off run it took 951 s of CPU at ss and 767 s at ff. At ss about 391000 time points were simulated: 65000 in the mid-window sweeps, 61000 at 0.10 V, where each curve starts with a run long enough for the slowest corner, and 265000 at the other voltages.
 
 A deck of twelve curve points at 85 C (ss) took 42.8 s. Its twelve operating points alone took 1.8 s, and saving only v(clk_out) cut the deck by 2%. The rest is the transient, whose time points are set by the sweep's largest step (60 steps a period at 3.5 GHz times the band ratio) with no point rejected, at 3.3 Newton iterations a point. That step is shared with the vco, loop, pump, system and model benches and was kept.
 
