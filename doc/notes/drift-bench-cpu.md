@@ -20,3 +20,5 @@ Two changes leave every deck that runs as it was:
 | drift_cpu_s | 951 | 764 |
 
 The after column is `tclsh benches/drift.tcl ss` with three ngspice at once (schematic). On the same machine the bench before these changes took 920 s of CPU and 323 s of wall time, and after them 764 s and 282 s.
+
+`signoff sim signoff/fenring.toml drift --corner ss` with FENRING_JOBS=1 gave the same figures at both wire loads as the clean-clone run, with 773 s of CPU at the nominal load (951 s there) and 676 s with every wire load doubled (898 s there): drift_mid_pct = 5.48, vctrl_low_v = 0.2046 and vctrl_high_v = 0.4607 at the doubled load.
