@@ -36,3 +36,5 @@ The vco bench at tt gave the same figures as the clean-clone run, every band edg
 | 1/25 and one queue, `signoff sim signoff/fenring.toml vco --corner tt` with FENRING_JOBS=1 | 614 s | 624 s |
 
 At ss the checks at 10% above the ring's top (8.82 GHz) now take a 4.5 ps step instead of 2.3 ps. The vco bench at ss (`tclsh benches/vco.tcl ss`) gave the clean-clone run's figures, ring_max_ghz = 8.0172, divider_pass_ghz = 8.8189 and div_headroom_pct = 10.00, with every band edge the same, no run repeated at the retry step, and 694 s of CPU against 914 s in the clean-clone run.
+
+At ff the checks at 12.32 GHz take 3.2 ps instead of 1.6 ps. The vco bench at ff (`tclsh benches/vco.tcl ff`) gave the clean-clone run's figures, ring_max_ghz = 11.2018, divider_pass_ghz = 12.3220 and div_headroom_pct = 10.00, with no run repeated, and 766 s of CPU against 1020 s there.
