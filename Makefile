@@ -38,11 +38,12 @@ VALUES ?= build/signoff/fenring/spec/values.csv
 margins:
 	$(TCLSH) tools/margins.tcl $(VALUES)
 
-# the closed loop with every wire load doubled at the corners that no row holds it at,
-# outside CI (lock_typ_2x holds tt)
+# both runs of the closed loop with every wire load doubled, outside CI; sign-off's
+# lock_typ_2x reads the settling run alone
 doubled:
-	signoff sim $(CONFIG) loop --corner ss --at cwire=3e-16
-	signoff sim $(CONFIG) loop --corner ff --at cwire=3e-16
+	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner tt --at cwire=3e-16 --out build/doubled_tt
+	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner ss --at cwire=3e-16 --out build/doubled_ss
+	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner ff --at cwire=3e-16 --out build/doubled_ff
 
 vco drift power loop model system pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -371,7 +371,27 @@ proc judge_check {corner dir preset release parameters} {
     return $failures
 }
 
+# with doubled wire loads sign-off judges the settling run alone (lock_typ_2x), so the check
+# run is made there only when FENRING_LOOP_CHECK is set, as make doubled does
+proc check_wanted {corner} {
+    if {[info exists ::env(FENRING_LOOP_CHECK)] && $::env(FENRING_LOOP_CHECK) ni {"" 0}} {
+        return 1
+    }
+    return [expr {[dict get $corner cwire] <= 1.5e-16 * 1.01}]
+}
+
+proc settling_only {corner preset dir} {
+    lassign [start_settling $corner $preset $dir] job release
+    fenring::loopbench::finish $job
+    puts "check run not made with these wire loads: set FENRING_LOOP_CHECK=1 (make doubled) for it"
+    set failure [judge_settling $corner $dir $release]
+    return [expr {$failure eq "" ? {} : [list $failure]}]
+}
+
 proc two_runs {corner preset dir} {
+    if {![check_wanted $corner]} {
+        return [settling_only $corner $preset $dir]
+    }
     lassign [start_settling $corner $preset $dir] job release
     if {[catch {check_lane $corner $preset $dir} check options]} {
         catch {fenring::loopbench::abandon $job}
