@@ -17,7 +17,6 @@ set beyond 0.60
 
 proc main {argv} {
     global temperatures ends curve_points beyond
-    fenring::spice::lower_priority
     set corner [fenring::spice::corner [lindex $argv 0]]
     set dir [fenring::vcoband::run_dir drift $corner]
     set vdd [dict get $corner vdd]

@@ -258,7 +258,6 @@ proc sweep_done {job status output} {
 proc main {argv} {
     global root targets cold_target ramp_ends pump_codes release ndiv_write ramp_start ramp_time ramp_hold
     global cold_stop flop_delay gate_delay parallel dir corner_name vdd calibrations
-    fenring::spice::lower_priority
     set started [clock milliseconds]
     foreach tool {ngspice openvaf verilator g++} {
         if {[auto_execok $tool] eq ""} {

@@ -7,7 +7,6 @@ source [file join $root tcl divcheck.tcl]
 source [file join $root tcl vcoband.tcl]
 
 proc main {argv} {
-    fenring::spice::lower_priority
     set corner [fenring::spice::corner [lindex $argv 0]]
     if {[llength $argv] > 1} {
         dict set corner cwire [lindex $argv 1]

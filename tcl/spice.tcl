@@ -298,13 +298,6 @@ proc ::fenring::spice::values {log names} {
     return $result
 }
 
-# benches off the loop's path run their simulators five steps nicer, so that the loop and
-# power benches' serial whole-IP runs keep their cores while every bench of a sign-off run
-# is busy; children inherit the priority
-proc ::fenring::spice::lower_priority {} {
-    exec renice -n 5 -p [pid]
-}
-
 # own and reaped children's cpu time, from /proc
 proc ::fenring::spice::cpu_seconds {} {
     set channel [open /proc/[pid]/stat]

@@ -163,14 +163,4 @@ test shunted-no-control {a deck without a control block fails} -body {
     fenring::spice::shunted "* deck\nr1 a 0 1k\n.end\n" 1e11
 } -returnCodes error -result {deck has no control block for the shunt option}
 
-# priority
-
-test lower-priority-five {a bench that lowers its priority runs five steps nicer} -body {
-    set script "source [list [file join $here .. tcl spice.tcl]]\n"
-    append script {set before [exec ps -o ni= -p [pid]]} \n
-    append script {fenring::spice::lower_priority} \n
-    append script {puts [expr {[exec ps -o ni= -p [pid]] - $before}]} \n
-    exec tclsh << $script
-} -result 5
-
 cleanupTests
