@@ -228,3 +228,8 @@ The blocks were run at the five crossings of process, supply, temperature and pa
      - medium
      - The power bench runs its supply runs only at tt, where the power row is held, and the model bench measures the oscillator's noise only at ss, where the jitter row is held (``-noise`` forces it elsewhere).
      - Bench CPU times in the README from the clean-clone sign-off run.
+   * - 35
+     - The clean-clone sign-off run took 69 minutes on 8 cores. The loop bench started 21 minutes in and its check run waited for the settling run, the free run repeated the last open-loop start, the vco bench ran its 3 GHz divider checks ahead of the others with a core idle, and the system bench swept every band at five temperatures although calibration reads a few.
+     - medium
+     - The loop bench runs its settling, check and free runs side by side and continues the held open-loop start as the free run; the divider checks take a largest step of 1/25 of the input period above 4 GHz, in one queue, longest first; the drift curves run to 0.60 V only where a target needs it; the system bench sweeps only the bands that calibration reads and gives the ring model a band count; with doubled loads the loop bench makes its check run only in ``make doubled``, since lock_typ_2x reads the settling run (``doc/notes/ci-time.md``).
+     - ``held-*`` in ``tests/loopbench.test``, ``headroom-one-queue`` and ``sweeps-queues`` in ``tests/vcoband.test``, ``run-longest-first`` in ``tests/divcheck.test``, ``short-*`` in ``tests/tuning.test``, ``choose-*``, ``visits-*`` and ``missing-*`` in ``tests/system.test``; bench CPU times in the README from the clean-clone sign-off run.

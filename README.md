@@ -91,10 +91,12 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 
 The bandwidth rows moved most, by up to 1.09 MHz, and they follow the gain trim's codes more than the load. The doubled load slows the ring by about 2% (range_high), so each N locks a little higher on its band's curve or in the next band up. At ss and ff, N = 16 moves from the top of band 10 (ss, 0.40 V) or band 0 (ff, 0.43 V) to the lower part of the next band, where the gain is lower and its count difference five to seven counts higher, and its bandwidth falls from 11.21 to 7.15 MHz at ss and from 10.02 to 7.18 MHz at ff. The bandwidth_high margin therefore grows by about 1 MHz at both corners. At tt, N = 23 counts one less, takes trim 7 instead of 6, and rises from 6.88 to 7.51 MHz. Of the margins that shrank, jitter lost most, 0.24 ps of its 2.29 ps at ss, because N = 24 at 6.0 GHz now locks in band 15 at 0.25 V instead of band 14 at 0.39 V, where the ring runs on less current and its phase noise at 1 MHz rises from -82.2 to -81.5 dBc/Hz (model estimate). range_high lost 0.13 GHz at ss, 8% of its margin, and the drift, peaking and lock margins moved by under 0.02 V, 0.02 dB and 4 ns. The ramps kept every lock, and their least distance from the vctrl window grew at ss from 79.1 to 107.9 mV (ramp_margin, a stretch figure of the same system runs).
 
-The closed loop at ss and ff with doubled wire loads is not a row of its own, and `make doubled` ran both of its runs outside CI (`signoff sim signoff/fenring.toml loop --corner C --at cwire=3e-16`, schematic settling run and check run against the model fitted in the same run):
+With doubled wire loads sign-off judges the loop's settling run alone, at tt (lock_typ_2x), so the bench makes its check run there only when `FENRING_LOOP_CHECK` is set. `make doubled` runs both runs at tt, ss and ff outside CI (`signoff sim signoff/fenring.toml loop --corner C --at cwire=3e-16`, schematic settling run and check run against the model fitted in the same run):
 
 | corner | settle_ns | slips | static_phase_ps | model_agreement (%) | loop CPU (s) |
 |---|---|---|---|---|---|
+| tt, 2x | 285.83 | 0 | 4.546 | 5.25 | 1506 |
+| tt, nominal (sign-off run) | 281.83 | 0 | 6.527 | 1.62 | |
 | ss, 2x | 89.85 | 0 | 0.035 | 12.09 | 1729 |
 | ss, nominal (sign-off run) | 153.8 | 0 | 3.631 | 10.70 | |
 | ff, 2x | 265.8 | 0 | 1.352 | 9.19 | 1544 |
@@ -135,19 +137,19 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Run time
 
-The whole `make check` took 69 minutes on 8 cores on a clean clone, over the 60 minutes that CI aims for: 1 minute for set-up and tests, 63.5 for the rows and 4.3 for the three faults. The doubled-load rows added three system runs, three pump runs, three model runs and two drift runs, about 150 CPU-minutes, of which the power bench (now run at tt only) and the model bench (the oscillator's noise now measured at ss only) gave back about 40. signoff starts the benches in the order of the locked rows with eight at a time, so the loop bench started 21 minutes into the run, and under a load of 14 to 23 processes on the 8 cores it took 37 minutes of wall time and about 1950 s of CPU a corner against 1500 s in the earlier run. The pump runs of the doubled-load spur row started last and ended at 63.5 minutes, and they give no figure until the pump is redesigned. The overrun stands as `ci-time` in `signoff/pending`. The table gives each bench's CPU time as the bench prints it, and the pump bench's wall time, because it stops at the refused seed before it prints its CPU.
+The whole `make check` took 49.5 minutes on 8 cores on a clean clone (2967 s): under a minute for set-up and tests, 45.7 minutes for the rows and 3 for the three faults. signoff starts the benches in the order of the locked rows, eight at a time, so the loop bench starts once the vco, drift, system, model, pump and power runs have started. It started 15 minutes in (21 before) and its four runs ended by 41 minutes, and the three doubled-load pump runs ended the rows at 45.7 minutes. The benches used about 357 CPU-minutes against about 470 in the run before. The cuts (`doc/notes/ci-time.md`) change no figure: every row reads the same as in the run before, but for the ramp margin, which moved by 0.02 mV at tt and ff (161.49 to 161.51 and 106.51 to 106.49 mV) within its numerical noise (`doc/notes/system-bench-cpu.md`). The table gives each bench's CPU time as the bench prints it, from the same run.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
-| vco | 896 s | 914 s | 1020 s | 190 / 217 / 172 s |
-| vco at -40 °C and 0.665 V | | | 1020 s | |
-| drift | | 951 s | 767 s | — / 898 / 785 s |
-| model | 171 s | 426 s (with noise) | 254 s | 213 / 425 / 216 s |
-| pump, stopped at the seed out of lock | 10.4 min wall | 10.2 min wall | 12.9 min wall | 7.9 / 8.1 / 8.5 min wall |
-| system | 1001 s | 1034 s | 1067 s | 931 / 868 / 1052 s |
-| power | 769 s | area only | area only | |
-| loop | 1883 s | 2055 s | 1953 s | 1897 s at tt |
-| logic, reset | 2.5 min wall, no corner | | | |
+| vco | 633 s | 673 s | 747 s | 164 / 176 / 141 s |
+| vco at -40 °C and 0.665 V | | | 722 s | |
+| drift | | 790 s | 636 s | — / 676 / 590 s |
+| model | 190 s | 358 s (with noise) | 193 s | 165 / 352 / 179 s |
+| pump, stopped at the seed out of lock | 657 s | 639 s | 646 s wall, stopped on a time step too small | 537 / 484 / 518 s |
+| system | 753 s | 737 s | 764 s | 674 / 562 / 678 s |
+| power | 712 s | area only | area only | |
+| loop | 1562 s | 1659 s | 1561 s | 702 s at tt, settling run only |
+| logic, reset | 2 min wall, no corner | | | |
 
 ## Using it
 

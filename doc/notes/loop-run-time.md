@@ -62,3 +62,7 @@ The ss runs below ran the bench directly (`tclsh benches/loop.tcl ss`) on the sa
 | tt, three runs at once and the held start | 1554 s | 693 s | | | |
 
 The check lane now ends the bench, 1 to 2 minutes after the settling run at ss. Two runs of the same bench differed by 120 s of CPU, so the CPU figures carry about 7% of noise from the machine's load, and the CPU fell by less than the 22 ns of the whole IP that the free run no longer repeats. In the first of those runs the free run's last 36 ns took 6.2 minutes beside the check run and the settling run, against 2.5 minutes for its first 22 ns beside the settling run alone, so the runs slow each other when three run at once.
+
+## Doubled wire loads
+
+With every wire load doubled, sign-off holds only lock_typ_2x, at tt, and that row reads settle_ns of the settling run. The bench therefore makes the check lane (open-loop starts, check run and free run) at doubled loads only when `FENRING_LOOP_CHECK` is set, and `make doubled` sets it for tt, ss and ff. At tt the settling run alone took 677 s of CPU against 1506 s for both runs, with settle_ns 285.83, no slips and static_phase_ps 4.546 in both, the same as the clean-clone sign-off run (`signoff sim signoff/fenring.toml loop --corner tt --at cwire=3e-16`, with and without the variable, run side by side on a machine otherwise idle).

@@ -1,0 +1,23 @@
+# CI time with the doubled-load rows
+
+With the doubled-load rows the clean-clone `make check` took 69 minutes on 8 cores, past the 60 minutes that CI must stay under. The benches used about 470 CPU-minutes, so even with every core busy the rows could not have finished in under an hour. signoff starts the benches in the order of the locked rows, eight at a time, and the loop bench, whose settling run is a serial 12 to 24 minutes, started 21 minutes in because the vco runs that held the first slots took 17 to 21 minutes.
+
+## Cuts
+
+Each cut leaves the decks whose figures the rows read as they were, or was compared figure by figure before it was kept.
+
+| bench | change | note |
+|---|---|---|
+| vco | divider checks above 4 GHz at a largest step of 1/25 of the input period, all in one queue, longest first | `divider-check-cpu.md` |
+| drift | curve phases of all temperatures in one queue; the 0.60 V point only where a target lies past 0.55 V | `drift-bench-cpu.md` |
+| system | mid-window sweeps only for the bands that calibration reads; the ring model takes a band count; runs start as their inputs come in | `system-bench-cpu.md` |
+| loop | settling, check and free runs side by side; the free run continues the held open-loop start | `loop-run-time.md` |
+| loop, doubled loads | the settling run alone in sign-off, which lock_typ_2x reads; `make doubled` makes both runs | `loop-run-time.md` |
+
+Running the benches off the loop's path at a lower priority was also tried, and dropped before a sign-off run. A model of the schedule showed the run bound by its CPU, so priority moves little, and during the loop benches' runs the other benches would then wait near their 30-minute time-outs.
+
+## Result
+
+The clean-clone `make check` after the cuts took 49.5 minutes (2967 s): 45.7 minutes for the rows and 3 for the faults. The benches used about 357 CPU-minutes. The loop bench started 15 minutes in and its four runs ended by 41 minutes. Every row reads as before, but for the ramp margin at tt and ff, which moved by 0.02 mV.
+
+The settling run stays the longest serial run (3 ps largest step, `loop-timestep-stall.md`), and the system bench's ramps still resolve every ring period, so these two set the floor of the run time for now.
