@@ -377,23 +377,15 @@ proc check_wanted {corner} {
     if {[info exists ::env(FENRING_LOOP_CHECK)] && $::env(FENRING_LOOP_CHECK) ni {"" 0}} {
         return 1
     }
-    return [expr {[dict get $corner cwire] <= 1.5e-16 * 1.01}]
-}
-
-proc settling_only {corner preset dir} {
-    lassign [start_settling $corner $preset $dir] job release
-    fenring::loopbench::finish $job
-    puts "check run not made with these wire loads: set FENRING_LOOP_CHECK=1 (make doubled) for it"
-    set failure [judge_settling $corner $dir $release]
-    return [expr {$failure eq "" ? {} : [list $failure]}]
+    return [expr {![fenring::spice::loaded $corner]}]
 }
 
 proc two_runs {corner preset dir} {
-    if {![check_wanted $corner]} {
-        return [settling_only $corner $preset $dir]
-    }
+    set checked [check_wanted $corner]
     lassign [start_settling $corner $preset $dir] job release
-    if {[catch {check_lane $corner $preset $dir} check options]} {
+    if {!$checked} {
+        puts "check run not made with these wire loads: set FENRING_LOOP_CHECK=1 (make doubled) for it"
+    } elseif {[catch {check_lane $corner $preset $dir} check options]} {
         catch {fenring::loopbench::abandon $job}
         return -options $options $check
     }
@@ -403,8 +395,10 @@ proc two_runs {corner preset dir} {
     if {$failure ne ""} {
         lappend failures $failure
     }
-    lassign $check preset check_release parameters
-    lappend failures {*}[judge_check $corner $dir $preset $check_release $parameters]
+    if {$checked} {
+        lassign $check preset check_release parameters
+        lappend failures {*}[judge_check $corner $dir $preset $check_release $parameters]
+    }
     return $failures
 }
 

@@ -45,7 +45,7 @@ proc main {argv} {
     puts "ring_max_ghz = [format %.4f [expr {$ring_max / 1e9}]]"
 
     # dividers, held at the nominal wire load only
-    if {[dict get $corner cwire] > 1.5e-16 * 1.01} {
+    if {[fenring::spice::loaded $corner]} {
         puts "doubled wire load: divider headroom not run"
     } else {
         set headroom [fenring::vcoband::divider_headroom $corner $dir $ring_max]

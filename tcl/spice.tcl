@@ -47,6 +47,16 @@ proc ::fenring::spice::corner {{name ""}} {
     return [dict merge [dict create name $name] [dict get $corners $name]]
 }
 
+# 1 when the corner carries more than the nominal wire load of its table row
+proc ::fenring::spice::loaded {corner} {
+    variable corners
+    set process [dict get $corner process]
+    if {![dict exists $corners $process]} {
+        error "no nominal wire load for process '$process'"
+    }
+    return [expr {[dict get $corner cwire] > 1.01 * [dict get $corners $process cwire]}]
+}
+
 # header lines: models, temperature and parameters of the corner
 proc ::fenring::spice::header {corner} {
     variable models

@@ -163,4 +163,18 @@ test shunted-no-control {a deck without a control block fails} -body {
     fenring::spice::shunted "* deck\nr1 a 0 1k\n.end\n" 1e11
 } -returnCodes error -result {deck has no control block for the shunt option}
 
+# wire load
+
+test loaded-doubled {twice the nominal wire load counts as loaded} -body {
+    fenring::spice::loaded {name ff process ff cwire 3e-16}
+} -result 1
+
+test loaded-nominal {the nominal wire load, at another supply and temperature, does not} -body {
+    fenring::spice::loaded {name ff process ff vdd 0.665 temp -40 cwire 1.5e-16}
+} -result 0
+
+test loaded-unknown {a process outside the table fails} -body {
+    fenring::spice::loaded {name nokit process nokit cwire 3e-16}
+} -returnCodes error -result {no nominal wire load for process 'nokit'}
+
 cleanupTests
