@@ -33,14 +33,18 @@ set ramp_time 20e-6
 set ramp_hold 0.5e-6
 set cold_stop 10e-6
 
+# no ring-rate signal leaves the ring model, so the step follows the reference; fdiv's
+# edges shorten it where needed
+set max_step 250e-12
+
 # the divider's TSPC cells were not characterised for delay; 15 ps a flop and 5 ps a
 # gate are estimates that only shift the static phase. The detector's reset delay is
 # measured by the pump runs.
 set flop_delay 15e-12
 set gate_delay 5e-12
 
-# ngspice processes at once
-set parallel 3
+# ngspice processes at once, FENRING_JOBS unless SYSTEM_JOBS is set
+set parallel $fenring::spice::jobs
 if {[info exists ::env(SYSTEM_JOBS)] && [string is integer -strict $::env(SYSTEM_JOBS)] && $::env(SYSTEM_JOBS) > 0} {
     set parallel $::env(SYSTEM_JOBS)
 }
@@ -257,7 +261,7 @@ proc sweep_done {job status output} {
 
 proc main {argv} {
     global root targets cold_target ramp_ends pump_codes release ndiv_write ramp_start ramp_time ramp_hold
-    global cold_stop flop_delay gate_delay parallel dir corner_name vdd calibrations
+    global cold_stop flop_delay gate_delay max_step parallel dir corner_name vdd calibrations
     set started [clock milliseconds]
     foreach tool {ngspice openvaf verilator g++} {
         if {[auto_execok $tool] eq ""} {
@@ -442,27 +446,16 @@ proc main {argv} {
         set frequency [dict get $run frequency]
         set ratio [dict get $run ratio]
 
-        # the time step resolves the fastest clock of the run, six points a period: the
-        # bands the search tries at mid-window, and the chosen band at the gain trim's
-        # upper level, taken as 20% above its mid-window
-        set middle [fenring::system::mids_at $mids [dict get $run from]]
-        lassign [fenring::vcoband::search $middle $frequency] code tried
-        set fastest [expr {1.2 * [lindex $middle $code]}]
-        foreach band $tried {
-            set fastest [expr {max($fastest, [lindex $middle $band])}]
-        }
-        set step [expr {min(25e-12, 1.0 / (6.0 * $fastest))}]
-
         set bus $name.bus
         write_file [file join $dir $bus] [fenring::system::bus_source $release [list [list $ndiv_write 1 $ratio]]]
         set settings [dict create name $name fnom $frequency temperature [dict get $run temperature] \
             stop [dict get $run stop] up $up down $down reset_delay $reset_delay flop_delay $flop_delay \
-            gate_delay $gate_delay logic $logic osdi $osdi bus $bus max_step [format %.4g $step] \
+            gate_delay $gate_delay logic $logic osdi $osdi bus $bus max_step $max_step \
             ladder_vctrl [expr {760.0 * $rscale + 1500.0}] ladder_vc1 [expr {760.0 * $rscale + 200.0}]]
         write_file [file join $dir $name.deck] [fenring::system::deck $header $netlist $settings]
 
         # longest first, by its count of time steps
-        lappend jobs [list "run $name" [expr {round([dict get $run stop] / $step)}] \
+        lappend jobs [list "run $name" [expr {round([dict get $run stop] / $max_step)}] \
             [list {*}[self] -job loop $corner_name $dir $name [file join $dir $name.deck]]]
     }
     run_all $jobs

@@ -49,10 +49,13 @@ proc ::fenring::system::cubic {coefficients dv} {
 # ring table as Verilog-A: a cubic in (vctrl - vmid) for every band and temperature,
 # interpolated linearly between bands and between temperatures. table is a dict from
 # band to one coefficient list per temperature of the grid. The band comes in as the
-# count of units on, in four binary levels (c3 to c0).
+# count of units on (c3 to c0) and the divider setting as p3 to p0, all as levels from 0
+# to 1. The outputs are the divided clock (fdiv, N = 16 + p) and the monitor clock (mon,
+# divided by 16); no ring-rate signal leaves the model.
 proc ::fenring::system::ring_va {table vmid} {
     variable temperatures
     variable volts_per_degree
+    variable ref_period
     foreach band [dict keys $table] {
         if {![string is integer -strict $band] || $band < 0 || $band > 15} {
             error "ring_va: band '$band' is not 0 to 15"
@@ -74,25 +77,27 @@ proc ::fenring::system::ring_va {table vmid} {
             }
         }
     }
-    set units {c3 c2 c1 c0}
-    set ports [join $units ", "]
+    set ports "vctrl, temp, c3, c2, c1, c0, p3, p2, p1, p0, fdiv, mon, ph, pd, vss"
     set text "`include \"disciplines.vams\"\n`include \"constants.vams\"\n\n"
-    append text "module fenring_ring(vctrl, temp, $ports, clk, ph, vss);\n"
-    append text "    inout vctrl, temp, $ports, clk, ph, vss;\n"
-    append text "    electrical vctrl, temp, $ports, clk, ph, vss, out;\n\n"
+    append text "module fenring_ring($ports);\n"
+    append text "    inout $ports;\n"
+    append text "    electrical $ports, mout;\n\n"
     append text "    parameter real level = 0.7;\n"
     append text "    parameter real fnom = 6e9;\n"
-    append text "    parameter real sharpness = 4;\n"
+    append text [format "    parameter real fref = %.6g;\n" [expr {1.0 / $ref_period}]]
+    append text "    parameter real sharpness = 50;\n"
+    append text "    parameter real soft = 2;\n"
     append text "    parameter real rout = 1e3;\n"
     append text "    parameter real cstate = 1e-12;\n\n"
     set weights {}
     for {set index 0} {$index < [llength $temperatures]} {incr index} {
         lappend weights w$index
     }
-    append text "    real count, band, dv, tc, f, wb, phase, [join $weights {, }];\n\n"
+    append text "    real count, band, ratio, dv, tc, f, wb, ring, divided, rising, slope, [join $weights {, }];\n\n"
     append text "    analog begin\n"
     append text "        count = 8 * V(c3, vss) + 4 * V(c2, vss) + 2 * V(c1, vss) + V(c0, vss);\n"
     append text "        band = 15 - count;\n"
+    append text "        ratio = 16 + 8 * V(p3, vss) + 4 * V(p2, vss) + 2 * V(p1, vss) + V(p0, vss);\n"
     append text [format "        dv = V(vctrl, vss) - %.6g;\n" $vmid]
     append text [format "        tc = min(max(V(temp, vss) / %.6g, %g), %g);\n\n" $volts_per_degree \
         [lindex $temperatures 0] [lindex $temperatures end]]
@@ -130,14 +135,28 @@ proc ::fenring::system::ring_va {table vmid} {
         append text "            f = f + wb * ([join $sums "\n                + "]);\n"
     }
 
-    # the phase is held as its excess over fnom in kilocycles, which stays small in lock
+    # Both phases are held as their excess in kilocycles, the ring's over fnom and the
+    # divider's over fref, so that the states stay small in lock. The divided phase is
+    # integrated on its own because N changes while the ring runs.
+    #
+    # fdiv rises steeply where the divided phase passes a whole cycle and falls gently half
+    # a cycle later, since only its rising edge is read. Its second term, ten times wider,
+    # shortens the time step ahead of the edge, so that the step is already small when the
+    # steep part comes. fdiv has no source resistance, so that the capacitor on it in the
+    # deck does not delay the edge.
     append text {
         I(ph, vss) <+ cstate * ddt(V(ph, vss));
         I(ph, vss) <+ -cstate * 1e-3 * (f - fnom);
+        I(pd, vss) <+ cstate * ddt(V(pd, vss));
+        I(pd, vss) <+ -cstate * 1e-3 * (f / ratio - fref);
 
-        phase = fnom * $abstime + 1e3 * V(ph, vss);
-        V(out, vss) <+ 0.5 * level * (1 + tanh(sharpness * sin(2 * `M_PI * phase)));
-        I(out, clk) <+ V(out, clk) / rout;
+        ring = fnom * $abstime + 1e3 * V(ph, vss);
+        divided = fref * $abstime + 1e3 * V(pd, vss);
+        rising = 0.5 + 0.5 * cos(2 * `M_PI * divided);
+        slope = (soft + (sharpness - soft) * pow(rising, 4)) * sin(2 * `M_PI * divided);
+        V(fdiv, vss) <+ 0.5 * level * (1 + 0.5 * tanh(slope) + 0.5 * tanh(slope / 10));
+        V(mout, vss) <+ 0.5 * level * (1 + tanh(4 * sin(2 * `M_PI * ring / 16)));
+        I(mout, mon) <+ V(mout, mon) / rout;
     end
 endmodule
 }
@@ -218,7 +237,7 @@ proc ::fenring::system::deck {header netlist settings} {
     set text "* behavioural loop $name\n"
     append text $header
     append text $netlist
-    append text [format ".model ring fenring_ring level=1 fnom=%.6g sharpness=4 rout=1e3 cstate=1e-12\n" $fnom]
+    append text [format ".model ring fenring_ring level=1 fnom=%.6g rout=1e3 cstate=1e-12\n" $fnom]
 
     # reference: 20 ps edges through 200 ohm into the pin's 10 fF
     append text "vdd vdd 0 {vdd}\n"
@@ -230,43 +249,33 @@ proc ::fenring::system::deck {header netlist settings} {
     # die temperature
     append text "vtemp temp 0 $temperature_pwl\n"
 
-    # ring, and the count of units on as levels from 0 to 1
-    append text "acount \[count3 count2 count1 count0\] \[ca3 ca2 ca1 ca0\] level\n"
+    # ring and dividers, with the count of units on and p as levels from 0 to 1
+    append text "acount \[count3 count2 count1 count0 p3 p2 p1 p0\] \[ca3 ca2 ca1 ca0 pa3 pa2 pa1 pa0\] level\n"
     append text ".model level dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n"
-    append text "Nring vctrl temp ca3 ca2 ca1 ca0 clk_ring phase 0 ring\n"
-    # no capacitor on the clock: its edges would cut the time step at every crossing
-    append text "rring clk_ring 0 1meg\ncphase phase 0 1f\n"
+    append text "Nring vctrl temp ca3 ca2 ca1 ca0 pa3 pa2 pa1 pa0 fdiv_a mon_a phase divided 0 ring\n"
+    append text "cphase phase 0 1f\ncdivided divided 0 1f\nrmon mon_a 0 1meg\n"
     append text "bband band 0 v=15 - (8 * v(ca3) + 4 * v(ca2) + 2 * v(ca1) + v(ca0))\n"
-    append text "aring \[clk_ring\] \[clk_d\] ring_in\n"
-    append text ".model ring_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n"
 
-    # feedback divider: four 2/3 cells as in ip/div23.sp, fdiv is the modout of cell 0
+    # The capacitor on fdiv makes the time step follow its edges, so that the bridge
+    # sees the crossing within a few ps. mon_clk has none because nothing in the loop
+    # reads it. The bridges' delays are those of the divider's output flop and gate.
+    append text "cfdiv fdiv_a 0 1p\n"
+    append text "afdiv \[fdiv_a\] \[fdiv_d\] fdiv_in\n"
+    append text ".model fdiv_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=[expr {1e-12 + $flop_delay + $gate_delay}] fall_delay=1p)\n"
+    append text "amon \[mon_a\] \[mon_d\] mon_in\n"
+    append text ".model mon_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=[expr {1e-12 + $flop_delay}] fall_delay=[expr {1e-12 + $flop_delay}])\n"
     append text ".model flop d_dff(clk_delay=$flop_delay set_delay=$flop_delay reset_delay=$flop_delay rise_delay=1p fall_delay=1p)\n"
-    append text ".model gate_nor d_nor(rise_delay=$gate_delay fall_delay=$gate_delay)\n"
-    append text ".model gate_and d_and(rise_delay=$gate_delay fall_delay=$gate_delay)\n"
     append text ".model tie_high d_pullup\n"
     append text "ahigh high tie_high\n"
-    set input clk_d
-    for {set cell 0} {$cell < 4} {incr cell} {
-        set modin [expr {$cell < 3 ? "mod[expr {$cell + 1}]" : "high"}]
-        append text "aswallow$cell \[mod$cell p$cell\] swallow$cell gate_and\n"
-        append text "anext$cell \[a$cell swallow$cell\] next$cell gate_nor\n"
-        append text "aflopa$cell next$cell $input NULL NULL a$cell ab$cell flop\n"
-        append text "aflopc$cell a$cell $input NULL NULL c$cell NULL flop\n"
-        append text "amod$cell \[$modin c$cell\] mod$cell gate_and\n"
-        set input a$cell
-    }
-    append text "amon clk_d mon_d divide16\n"
-    append text ".model divide16 d_fdiv(div_factor=16 high_cycles=8 rise_delay=$flop_delay fall_delay=$flop_delay)\n"
 
     # detector: two flops cleared by their AND after the reset delay
     append text "aup high ref_d NULL reset up NULL flop\n"
-    append text "adn high mod0 NULL reset dn NULL flop\n"
+    append text "adn high fdiv_d NULL reset dn NULL flop\n"
     append text "areset \[up dn\] reset detector_reset\n"
     append text ".model detector_reset d_and(rise_delay=[expr {max(1e-12, $reset_delay - $flop_delay)}] fall_delay=$gate_delay)\n"
 
     # logic
-    set inputs [list ref_d reset_n mod0 mon_d we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
+    set inputs [list ref_d reset_n fdiv_d mon_d we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0]
     set outputs [output_nodes [logic_ports $logic]]
     append text "abus \[reset_n we addr2 addr1 addr0 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0\] bus\n"
     append text ".model bus d_source(input_file=\"$bus\")\n"
@@ -290,7 +299,7 @@ proc ::fenring::system::deck {header netlist settings} {
     append text "bset1 0 vc1 i=($tap - $on * v(vc1)) / $ladder_vc1\n"
     append text "cwvctrl vctrl 0 {cwire}\ncwvc1 vc1 0 {cwire}\n"
 
-    append text ".ic v(phase)=0 v(vctrl)=0 v(vc1)=0\n"
+    append text ".ic v(phase)=0 v(divided)=0 v(vctrl)=0 v(vc1)=0\n"
     append text ".options method=trap interp\n"
     append text ".control\n"
     append text "pre_osdi $osdi\n"

@@ -285,7 +285,7 @@ test ring-va-missing-band {a table without band 7 fails} -body {
     fenring::system::ring_va $table 0.35
 } -returnCodes error -match glob -result {*band 7 missing*}
 
-test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body {
+test ring-va-known {band 9, 0.45 V, 63.75 C and N = 21 give the table's frequency divided by N and by 16} -body {
     # f = (4 + 0.1 band + 0.05 index) GHz + 2 GHz/V above mid-window, index of the temperature;
     # 63.75 C lies half-way between indices 2 and 3, so 4.9 + 0.125 + 0.2 = 5.225 GHz
     set table [dict create]
@@ -301,36 +301,40 @@ test ring-va-known {band 9, 0.45 V, 63.75 C runs at the table's frequency} -body
     puts $channel [fenring::system::ring_va $table 0.35]
     close $channel
     exec openvaf [file join $dir ring.va] -o [file join $dir ring.osdi] 2>@1
-    # band 9 is six units on, 0110
-    set units ""
+
+    # band 9 is six units on (0110) and N = 21 is p = 5 (0101), which read reversed
+    # would be band 6 and N = 26
+    set levels ""
     foreach bit {3 2 1 0} {
-        append units "vc$bit c$bit 0 [expr {(6 >> $bit) & 1}]\n"
+        append levels "vc$bit c$bit 0 [expr {(6 >> $bit) & 1}]\n"
+        append levels "vp$bit p$bit 0 [expr {(5 >> $bit) & 1}]\n"
     }
     set channel [open [file join $dir ring.sp] w]
     puts $channel "* ring model known answer
-.model ring fenring_ring level=1 fnom=5e9 sharpness=4 rout=1e3 cstate=1e-12
+.model ring fenring_ring level=1 fnom=5e9 rout=1e3 cstate=1e-12
 vctrl vctrl 0 0.45
 vtemp temp 0 0.6375
-$units
-Nring vctrl temp c3 c2 c1 c0 clk phase 0 ring
-cclk clk 0 1f
-cphase phase 0 1f
-.ic v(phase)=0
+$levels
+Nring vctrl temp c3 c2 c1 c0 p3 p2 p1 p0 fdiv mon phase divided 0 ring
+cfdiv fdiv 0 1p
+rmon mon 0 1meg
+.ic v(phase)=0 v(divided)=0
 .options method=trap
 .control
 set num_threads=1
 pre_osdi [file join $dir ring.osdi]
-tran 1p 10n 0 2p uic
-wrdata [file join $dir clk.txt] v(clk)
+tran 1p 41n 0 5p uic
+wrdata [file join $dir clock.txt] v(fdiv) v(mon)
 echo run_complete
 .endc
 .end"
     close $channel
     exec ngspice -b [file join $dir ring.sp] -o [file join $dir ring.log]
-    lassign [fenring::measure::read_wrdata [file join $dir clk.txt] 1] times values
-    set edges [fenring::measure::edges $times $values 0.5 rise]
-    near [fenring::measure::frequency $edges] 5.225e9 5e6
-} -result 1
+    lassign [fenring::measure::read_wrdata [file join $dir clock.txt] 2] times fdiv mon
+    set divided [fenring::measure::frequency [fenring::measure::edges $times $fdiv 0.5 rise]]
+    set monitor [fenring::measure::frequency [fenring::measure::edges $times $mon 0.5 rise]]
+    list [near $divided [expr {5.225e9 / 21}] 0.1e6] [near $monitor [expr {5.225e9 / 16}] 0.3e6]
+} -result {1 1}
 
 # jobs
 
