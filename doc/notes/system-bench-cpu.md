@@ -47,8 +47,39 @@ The vctrl extremes moved by up to 0.3 mV. The ring model differs only in bands t
 
 An earlier version of the sweeps left bands 0 and 15 out of the tuning curves as well as out of the mid-window sweeps. At ff band 0 is chosen, and the bench stopped when it fitted band 0's curve. Only the mid-window sweeps leave them out now.
 
-## Not done
+## Ring phase in the model
 
-The ramps resolve every ring period (six time steps a period of the fastest band that the search tries) because the divider's first cell is digital and runs on the ring's edges. Counting the ring's phase inside the ring model and giving the divided clock as its output would let the step follow the 250 MHz reference and cut most of the ramps' time steps. That changes the model and its figures and needs its own comparison at all corners. A longer time step was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, four points 27% of the steps and about 15% of the time, and both kept the figures within the noise above (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six). The step stays at six points, because the divider's edges then fall up to a quarter of the fastest period after the ring's own crossings instead of a sixth, and the saving is small.
+The ramps resolved every ring period, six time steps a period of the fastest band that the search tries, because the divider's first cell was digital and ran on the ring's edges. The ring model now counts the divided phase itself and gives fdiv and mon_clk as its outputs, so no ring-rate signal crosses a bridge (`system-cosim.md`). N = 16 + p comes from the logic's p outputs, and the delay of the divider's output flop and gate is kept in fdiv's bridge. The largest step is 250 ps, and fdiv's rising edge shortens the step where it falls. The cold start at tt took about 100 time points a reference period against about 215 before, and most of them now sit at the edges of the reference and of the pump pulses.
+
+Before this, a longer step on the old model was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, and four points 27% of the steps and about 15% of the time, both with the figures within their noise (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six).
+
+Runs of `FENRING_JOBS=2 tclsh benches/system.tcl CORNER` before and after the change, one corner at a time (model, ring table and pump currents from the schematic at that corner). The runs before used the bench of commit 76df485, whose figures at tt and ff equal the runs after the cuts above.
+
+| corner | run | vctrl before (V) | vctrl after (V) |
+|---|---|---|---|
+| tt | ramp_40_up | 0.3116 to 0.3534 | 0.3116 to 0.3532 |
+| tt | ramp_40_down | 0.3115 to 0.3533 | 0.3117 to 0.3533 |
+| tt | ramp_60_up | 0.3179 to 0.3597 | 0.3182 to 0.3597 |
+| tt | ramp_60_down | 0.3182 to 0.3597 | 0.3182 to 0.3597 |
+| ss | ramp_40_up | 0.2595 to 0.3286 | 0.2597 to 0.3285 |
+| ss | ramp_40_down | 0.3952 to 0.4709 | 0.3954 to 0.4708 |
+| ss | ramp_60_up | 0.2336 to 0.2740 | 0.2338 to 0.2740 |
+| ss | ramp_60_down | 0.3837 to 0.4454 | 0.3838 to 0.4455 |
+| ff | ramp_40_up | 0.4209 to 0.4435 | 0.4213 to 0.4435 |
+| ff | ramp_40_down | 0.3024 to 0.3251 | 0.3024 to 0.3250 |
+| ff | ramp_60_up | 0.3240 to 0.3469 | 0.3246 to 0.3469 |
+| ff | ramp_60_down | 0.3244 to 0.3470 | 0.3244 to 0.3469 |
+
+| corner | ramp_margin_mv before | after | system_cpu_s before | after | system_wall_s before | after |
+|---|---|---|---|---|---|---|
+| tt | 161.51 | 161.65 | 764 | 486 | 412 | 270 |
+| ss | 79.10 | 79.20 | 759 | 495 | 408 | 263 |
+| ff | 106.49 | 106.52 | 742 | 530 | 407 | 287 |
+
+Every other printed line is unchanged at every corner: pump currents, chosen bands and their mid-window frequencies, the band, trim and lock time of every run (7.067 us, and 7.067 us from the cold start), ramp_drops = 0, and the excess-phase check of every run that ends in lock. A ramp now takes 35 to 43 s of ngspice time against 84 to 122 s, with 0.75 million time points against 1.5 to 1.8 million.
+
+The vctrl extremes moved by up to 0.6 mV (ff, ramp_60_up), and only inward. Averaged over 200 ns, vctrl is the same before and after to 0.06 mV at eight points of each ramp that sets a margin (ramp_40_down at tt and ss, ramp_40_up and ramp_60_up at ff). What changed is how far vctrl wanders from one cycle to the next within those 200 ns, 0.5 to 1.0 mV peak to peak before and at most 0.4 mV after near the extremes. That wander came from where the divider's edges fell on the time step of the ring's clock, and it moved the old model's least vctrl by 0.3 mV for a 0.2% change of its step (above). The old model with half its step at tt gave 0.43 mV of wander and the same least vctrl on ramp_40_down (0.31153 against 0.31151 V), and the new model with a 125 ps step gave 0.31175 V against 0.31171 V. The extremes after the change therefore lie nearer the mean vctrl, by less than the old model's own numerical noise, and no figure moved for a cause in the loop.
+
+The CPU is now 486 to 530 s a corner, under the 600 s planned. The five runs take about 170 s of it, and the ring table's sweeps, the pump codes and the logic build the remaining 320 to 360 s.
 
 An earlier run's 4.0 GHz ramp in band 0 at ff ran four times longer than the others. In the clean-clone run the ff ramps took 271 to 391 s of ngspice time, none of them four times another, and the cause was not found.

@@ -28,8 +28,12 @@ Before the loop runs, the bench checks the bit order with known answers on the l
 
 ## Time steps
 
-Every XSPICE gate, flop and bridge is given its delay, because the code models default to 1 ns. The logic's outputs come 50 ps after its inputs. The ring's clock reaches the digital divider through an adc_bridge, which sees a crossing only at the next analog time point. The maximum time step is therefore set to one sixth of the shortest period that the band search can produce, and no more than 25 ps. The divider edges then carry up to one step of quantisation, which the lock detector's counts do not see.
+Every XSPICE gate, flop and bridge is given its delay, because the code models default to 1 ns. The logic's outputs come 50 ps after its inputs. An adc_bridge sees a crossing only at the next analog time point, so an edge that reaches the logic through one is late by up to one time step. No ring-rate signal crosses a bridge. The ring model gives the divided clock fdiv, whose edges set their own time steps through a 1 pF capacitor on its node, and the largest step is 250 ps.
 
 ## Phase of the ring model
 
-The Verilog-A ring integrates only the excess of its frequency over the target, in kilocycles, on a capacitor-like state, and adds the target's phase from `$abstime`. The state stays near a few kilocycles in lock and during the ramps, so neither the relative tolerance nor the integration error grows with the run's length. A whole-phase state would reach 180 000 cycles in a 30 us run at 6 GHz. The clock is a tanh of the sine of the phase, so it crosses half level exactly where the phase passes a whole cycle.
+The Verilog-A ring integrates only the excess of its frequency over the target, in kilocycles, on a capacitor-like state, and adds the target's phase from `$abstime`. The state stays near a few kilocycles in lock and during the ramps, so neither the relative tolerance nor the integration error grows with the run's length. A whole-phase state would reach 180 000 cycles in a 30 us run at 6 GHz.
+
+The divided phase has a state of its own, the excess of f/N over 250 MHz, with N = 16 + p read from the logic's p outputs as levels. A divided phase taken as the ring's phase over N would jump when N is written. Both states carry the same 1 fF bench capacitor, so in lock the divided phase is the ring's phase over N to the same 0.1% of the excess as before.
+
+fdiv rises where the divided phase passes a whole cycle. Its steep part is a tanh of the sine with a slope of 50, and a second term ten times wider makes the time step shrink before the steep part arrives. Near the falling crossing, which nothing reads, the slope drops to 2. With a constant frequency the adc_bridge saw the rising crossings 2 to 5 ps late on average and 10 ps late at most, against up to 23 ps with the bridge on the ring's own clock. The edge then passes the delay of the divider's output flop and gate (15 and 5 ps) and 1 ps of the bridge, 21 ps in all, as the digital divider's output did. mon_clk is the ring's phase over 16 with no capacitor, because nothing in the loop reads it yet.

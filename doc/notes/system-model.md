@@ -7,8 +7,8 @@ The system bench (`benches/system.tcl`) closes the loop around the control logic
 | block | model | source of its figures |
 |---|---|---|
 | ring, bank, bias, buffer | Verilog-A table (`fenring_ring`, generated per corner and compiled by OpenVAF), phase integrated as its excess over the target | transistor sweeps of the vco bench's testbench at -40, 0, 42.5, 85 and 125 C |
-| feedback divider | four XSPICE 2/3 cells with the state machine of `div23`, fdiv from cell 0 | 15 ps a flop and 5 ps a gate, estimates |
-| monitor divider | XSPICE divide-by-16 | as above |
+| feedback divider | the ring model's own divided phase, N = 16 + p from the logic, and the delay of the output flop and gate of `div23` | 15 ps a flop and 5 ps a gate, estimates |
+| monitor divider | the ring model's phase over 16, with a flop's delay | as above |
 | detector | two XSPICE flops cleared by their AND | reset delay from the pump runs (41.1 ps at tt) |
 | pump | current into vctrl from up and dn, off in hiz | up and dn currents of codes 0, 8 and 15 at mid-window, log-linear between |
 | filter | the `lpf` subcircuit of the netlist | the netlist |
