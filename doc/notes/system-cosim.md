@@ -36,4 +36,4 @@ The Verilog-A ring integrates only the excess of its frequency over the target, 
 
 The divided phase has a state of its own, the excess of f/N over 250 MHz, with N = 16 + p read from the logic's p outputs as levels. A divided phase taken as the ring's phase over N would jump when N is written. Both states carry the same 1 fF bench capacitor, so in lock the divided phase is the ring's phase over N to the same 0.1% of the excess as before.
 
-fdiv rises where the divided phase passes a whole cycle. Its steep part is a tanh of the sine with a slope of 50, and a second term ten times wider makes the time step shrink before the steep part arrives. Near the falling crossing, which nothing reads, the slope drops to 2. With a constant frequency the adc_bridge saw the rising crossings 2 to 5 ps late on average and 10 ps late at most, against up to 23 ps with the bridge on the ring's own clock. The edge then passes the delay of the divider's output flop and gate (15 and 5 ps) and 1 ps of the bridge, 21 ps in all, as the digital divider's output did. mon_clk is the ring's phase over 16 with no capacitor, because nothing in the loop reads it yet.
+fdiv rises where the divided phase passes a whole cycle. Its steep part is a tanh of the sine with a slope of 50, and a second term ten times wider makes the time step shrink before the steep part arrives. Near the falling crossing, which nothing reads, the slope drops to 2. With a constant frequency and the 250 ps step, the adc_bridge saw the rising crossings 2.5 to 5 ps late (3.8 ps on average) and only the first one after the start 10 ps late, against up to 23 ps with the bridge on the ring's own clock. The edge then passes the delay of the divider's output flop and gate (15 and 5 ps) and 1 ps of the bridge, 21 ps in all, as the digital divider's output did. mon_clk is the ring's phase over 16 with no capacitor, because nothing in the loop reads it yet.
