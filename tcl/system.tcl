@@ -135,15 +135,11 @@ proc ::fenring::system::ring_va {table vmid} {
         append text "            f = f + wb * ([join $sums "\n                + "]);\n"
     }
 
-    # Both phases are held as their excess in kilocycles, the ring's over fnom and the
-    # divider's over fref, so that the states stay small in lock. The divided phase is
-    # integrated on its own because N changes while the ring runs.
-    #
-    # fdiv rises steeply where the divided phase passes a whole cycle and falls gently half
-    # a cycle later, since only its rising edge is read. Its second term, ten times wider,
-    # shortens the time step ahead of the edge, so that the step is already small when the
-    # steep part comes. fdiv has no source resistance, so that the capacitor on it in the
-    # deck does not delay the edge.
+    # Both phases are held as their excess in kilocycles, so that the states stay small in
+    # lock, and the divided phase has its own state because N changes while the ring runs.
+    # fdiv rises steeply at each whole divided cycle and falls gently, since only its rising
+    # edge is read, and its ten times wider second term shortens the time step before the
+    # edge. It has no source resistance, so the capacitor on it does not delay the edge.
     append text {
         I(ph, vss) <+ cstate * ddt(V(ph, vss));
         I(ph, vss) <+ -cstate * 1e-3 * (f - fnom);

@@ -80,6 +80,6 @@ Every other printed line is unchanged at every corner: pump currents, chosen ban
 
 The vctrl extremes moved by up to 0.6 mV (ff, ramp_60_up), and only inward. Averaged over 200 ns, vctrl is the same before and after to 0.06 mV at eight points of each ramp that sets a margin (ramp_40_down at tt and ss, ramp_40_up and ramp_60_up at ff). What changed is how far vctrl wanders from one cycle to the next within those 200 ns, 0.5 to 1.0 mV peak to peak before and at most 0.4 mV after near the extremes. That wander came from where the divider's edges fell on the time step of the ring's clock, and it moved the old model's least vctrl by 0.3 mV for a 0.2% change of its step (above). The old model with half its step at tt gave 0.43 mV of wander and the same least vctrl on ramp_40_down (0.31153 against 0.31151 V), and the new model with a 125 ps step gave 0.31175 V against 0.31171 V. The extremes after the change therefore lie nearer the mean vctrl, by less than the old model's own numerical noise, and no figure moved for a cause in the loop.
 
-The CPU is now 486 to 530 s a corner, under the 600 s planned. The five runs take about 170 s of it, and the ring table's sweeps, the pump codes and the logic build the remaining 320 to 360 s.
+The CPU is now 486 to 530 s a corner, under the 600 s planned. With every wire load doubled, `signoff sim signoff/fenring.toml system --corner tt --at cwire=3e-16` gave 525 s (674 s in the clean-clone run), no drop, lock at 7.067 us and ramp_margin_mv = 166.14. The five runs take about 170 s of it, and the ring table's sweeps, the pump codes and the logic build the remaining 320 to 360 s.
 
 An earlier run's 4.0 GHz ramp in band 0 at ff ran four times longer than the others. In the clean-clone run the ff ramps took 271 to 391 s of ngspice time, none of them four times another, and the cause was not found.
