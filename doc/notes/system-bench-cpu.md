@@ -53,7 +53,7 @@ The ramps resolved every ring period, six time steps a period of the fastest ban
 
 Before this, a longer step on the old model was tried on the whole 6.0 GHz ramp up at ff. Five points a period took 14% of the time steps and about 6% of the time off, and four points 27% of the steps and about 15% of the time, both with the figures within their noise (least vctrl 0.32433 and 0.32411 V, against 0.32404 V with six).
 
-Runs of `FENRING_JOBS=2 tclsh benches/system.tcl CORNER` before and after the change, one corner at a time (model, ring table and pump currents from the schematic at that corner). The runs before used the bench of commit 76df485, whose figures at tt and ff equal the runs after the cuts above.
+Runs of `FENRING_JOBS=2 tclsh benches/system.tcl CORNER` before and after the change, one corner at a time (model, ring table and pump currents from the schematic at that corner). The runs before used the bench as it stood before this change, and its figures at tt and ff equal those of the runs after the cuts above.
 
 | corner | run | vctrl before (V) | vctrl after (V) |
 |---|---|---|---|
