@@ -25,4 +25,4 @@ The first version waited eight cycles and used a 40 ps bound, from the loop mode
 | bench as it stands | 32.97 falling to 22.87 | 24 in all ten | locked |
 | same deck, hiz held high for the whole run (dead pump) | 110.68 rising to 152.48 | 24 in all ten | fails the bound |
 
-The locked run gave power_mw = 2.3862 at 6.00166 GHz over the window (freq_offset_pct = 0.0277, as the loop still pulls the error in) and power_cpu_s = 972, against 2.385 mW and 712 s in the clean-clone sign-off run with the old window. The longer wait adds 40 ns of the whole IP on transistors to the run, which accounts for most of the difference. The dead-pump run is the first version's power deck, which up to its stop equals the present one, with `vhiz` held at VDD and run on to the end of the present window. Both runs count 24 output cycles in every divider period, so the count alone would not have caught the dead pump either.
+The locked run gave power_mw = 2.3862 at 6.00166 GHz over the window (freq_offset_pct = 0.0277, as the loop still pulls the error in) and power_cpu_s = 923 and 972 in two runs of the same decks, against 2.385 mW and 712 s in the clean-clone sign-off run with the old window. The longer wait adds 40 ns of the whole IP on transistors to the run, which accounts for most of the difference. The dead-pump run is the first version's power deck, which up to its stop equals the present one, with `vhiz` held at VDD and run on to the end of the present window. Both runs count 24 output cycles in every divider period, so the count alone would not have caught the dead pump either.
