@@ -8,6 +8,7 @@ source [file join $root tcl vcoband.tcl]
 source [file join $root tcl pumpspur.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl loopbench.tcl]
+source [file join $root tcl loopcheck.tcl]
 source [file join $root tcl mismatch.tcl]
 
 set fref 250e6
@@ -28,6 +29,7 @@ set edge [expr {$period / 4}]
 set settle_periods 3
 set first_pass 2.0e-9
 set max_delay 800e-12
+set search_passes 3
 
 # pump release in the kick check, mid-way between reference edges as in the loop bench
 set release 12e-9
@@ -260,17 +262,30 @@ proc run_lines {name stop delay} {
         $delay $stop $name]
 }
 
+# C1 and C2 of the netlist's filter at this corner, each with the wire load the decks
+# put on vctrl and vc1
+proc filter_capacitors {corner} {
+    set text [fenring::loopbench::expand_includes [fenring::spice::netlist {lpf}]]
+    set filter [fenring::loopcheck::filter_values $text [dict get $corner rscale] [dict get $corner cscale]]
+    set cwire [dict get $corner cwire]
+    return [dict create c1 [expr {[dict get $filter c1] + $cwire}] c2 [expr {[dict get $filter c2] + $cwire}]]
+}
+
+# charge held by the filter at time
+proc filter_charge {filter times vctrl vc1 time} {
+    return [expr {[dict get $filter c2] * [fenring::pumpspur::sample $times $vctrl $time]
+                  + [dict get $filter c1] * [fenring::pumpspur::sample $times $vc1 $time]}]
+}
+
 # one run's waveforms: net charge into the filter over start to stop, and with whole
 # periods the phase, charges, currents and ripple
-proc examine {corner dir name start stop} {
+proc examine {corner filter dir name start stop} {
     global period orders
     set vdd [dict get $corner vdd]
-    set cscale [dict get $corner cscale]
     lassign [fenring::measure::read_wrdata [file join $dir $name.txt] 8] times vctrl vc1 ref fdiv up dn up_dump dn_dump
     set charge {}
     foreach time [list $start $stop] {
-        lappend charge [expr {$cscale * (1e-12 * [fenring::pumpspur::sample $times $vctrl $time]
-                                         + 30e-12 * [fenring::pumpspur::sample $times $vc1 $time])}]
+        lappend charge [filter_charge $filter $times $vctrl $vc1 $time]
     }
     set result [dict create net [expr {[lindex $charge 1] - [lindex $charge 0]}]]
     set ref_edges {}
@@ -341,11 +356,14 @@ proc kick_deck {corner point} {
 }
 
 proc main {argv} {
-    global root period fref edge sigma seeds settle_periods first_pass release orders
+    global root period fref edge sigma seeds settle_periods first_pass release orders search_passes
     set corner [fenring::spice::corner [lindex $argv 0]]
     set dir [fenring::vcoband::run_dir pump $corner]
     set vdd [dict get $corner vdd]
     set points [list 0.15 [format %.4f [expr {$vdd / 2.0}]] 0.55]
+    set filter [filter_capacitors $corner]
+    puts [format "filter: C1 %.4g pF, C2 %.4g pF with the wire loads" [expr {[dict get $filter c1] * 1e12}] \
+        [expr {[dict get $filter c2] * 1e12}]]
 
     set osdi [file join $dir vcoshift.osdi]
     file delete $osdi
@@ -397,15 +415,13 @@ proc main {argv} {
     report leak_na $worst_leak
 
     lassign [fenring::measure::read_wrdata [file join $dir kick kick.txt] 2] times vctrl vc1
-    set cscale [dict get $corner cscale]
     set kick_ok 1
     foreach cycle {0 1} {
         set from [expr {$release + $cycle * $period}]
         set to [expr {$from + $period}]
         set charge {}
         foreach time [list $from $to] {
-            lappend charge [expr {$cscale * (1e-12 * [fenring::pumpspur::sample $times $vctrl $time]
-                                             + 30e-12 * [fenring::pumpspur::sample $times $vc1 $time])}]
+            lappend charge [filter_charge $filter $times $vctrl $vc1 $time]
         }
         set kick [expr {[lindex $charge 1] - [lindex $charge 0]}]
         report release_charge_fc_$cycle [expr {$kick * 1e15}]
@@ -422,7 +438,7 @@ proc main {argv} {
     # current to the charge of a cycle, so the divider delay that brings it to zero follows
     set nominal [dict create]
     foreach point $points {
-        set first [examine $corner [file join $dir first$point] nominal 0 $first_pass]
+        set first [examine $corner $filter [file join $dir first$point] nominal 0 $first_pass]
         dict set nominal $point [expr {-[dict get $first net] / [dict get $first up_current]}]
     }
 
@@ -437,17 +453,18 @@ proc main {argv} {
     run_parallel $dir $jobs
     set states [dict create]
     foreach point $points {
-        dict set states $point [examine $corner [file join $dir settle$point] nominal \
+        dict set states $point [examine $corner $filter [file join $dir settle$point] nominal \
             [expr {($settle_periods - 1) * $period}] [expr {$settle_periods * $period}]]
     }
 
-    # every seed from the settled state: two short passes find the phase at which its
-    # cycle carries no net charge, by a Newton step on the up current and then a secant,
-    # and the last pass is one whole period in lock
+    # every seed from the settled state: short passes find the phase at which its cycle
+    # carries no net charge, by a Newton step on its mean current and then secants, and
+    # the last pass is one whole period in lock
     set delays [dict create]
     set charges [dict create]
     set results [dict create]
-    foreach pass {1 2 3} {
+    set final [expr {$search_passes + 1}]
+    for {set pass 1} {$pass <= $final} {incr pass} {
         set jobs {}
         foreach point $points {
             set state [dict get $states $point]
@@ -457,7 +474,7 @@ proc main {argv} {
                     dict set delays $point $seed [list [dict get $nominal $point]]
                 }
                 append deck [fenring::mismatch::alters $devices [fenring::mismatch::draws $seed $names $sigma]]
-                set stop [expr {$pass < 3 ? $first_pass : $period}]
+                set stop [expr {$pass < $final ? $first_pass : $period}]
                 append deck [run_lines seed$seed $stop [lindex [dict get $delays $point $seed] end]]
             }
             append deck "echo run_complete\n.endc\n.end\n"
@@ -467,11 +484,11 @@ proc main {argv} {
         foreach point $points {
             foreach seed $seeds {
                 set tried [dict get $delays $point $seed]
-                if {$pass == 3} {
-                    dict set results $point $seed [examine $corner [file join $dir pass3-$point] seed$seed 0 $period]
+                if {$pass == $final} {
+                    dict set results $point $seed [examine $corner $filter [file join $dir pass$pass-$point] seed$seed 0 $period]
                     continue
                 }
-                set result [examine $corner [file join $dir pass$pass-$point] seed$seed 0 $first_pass]
+                set result [examine $corner $filter [file join $dir pass$pass-$point] seed$seed 0 $first_pass]
                 set net [dict get $result net]
                 if {$pass == 1} {
                     set slope [expr {max(1e-6, 0.5 * ([dict get $result up_current] + [dict get $result dn_current]))}]
@@ -500,8 +517,10 @@ proc main {argv} {
         set point_spurs {}
         set phases {}
         set mismatches {}
+        set currents [dict create]
         foreach seed $seeds {
             set result [dict get $results $point $seed]
+            dict set currents $seed [dict create up [dict get $result up_current] dn [dict get $result dn_current]]
             lappend point_spurs [fenring::pumpspur::ripple_spur $gain [dict get $result harmonics] $fref]
             lappend phases [dict get $result phase]
             lappend mismatches [fenring::pumpspur::mismatch_pct [dict get $result up_current] [dict get $result dn_current]]
@@ -516,6 +535,15 @@ proc main {argv} {
         describe $result ${label}_seed
         report static_phase_ps_${label}_seeds_worst [expr {[fenring::pumpspur::worst_magnitude $phases] * 1e12}]
         report current_mismatch_pct_${label}_seeds_worst [fenring::pumpspur::worst_magnitude $mismatches]
+
+        # the seed whose weaker current falls furthest under the nominal pump's
+        set weakest [fenring::pumpspur::weakest [dict create up [dict get $state up_current] dn [dict get $state dn_current]] $currents]
+        set seed [dict get $weakest seed]
+        puts "weakest seed at $point V: $seed"
+        foreach side {up dn} {
+            report ${side}_ua_${label}_weakest [expr {[dict get $currents $seed $side] * 1e6}]
+            report ${side}_share_pct_${label}_weakest [expr {100.0 * [dict get $currents $seed $side] / [dict get $state ${side}_current]}]
+        }
         lappend spurs $worst
     }
 

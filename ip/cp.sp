@@ -3,7 +3,7 @@
 * switch drivers, hiz parks both currents in the dump
 Nhz1 hizb hiz vdd vdd pmos_lvt l=21n nfin=1          $ static control, minimum
 Nhz2 hizb hiz vss vss nmos_lvt l=21n nfin=1          $ static control, minimum
-Ngu1 gupb up vdd vdd pmos_lvt l=21n nfin=3           $ nand, turns the 8-fin output switch on in a few ps
+Ngu1 gupb up vdd vdd pmos_lvt l=21n nfin=3           $ nand into the 32-fin output switch
 Ngu2 gupb hizb vdd vdd pmos_lvt l=21n nfin=3         $ nand, same as its partner
 Ngu3 gupb up su1 vss nmos_lvt l=21n nfin=4           $ nand stack, fast input next to the output
 Ngu4 su1 hizb vss vss nmos_lvt l=21n nfin=4          $ nand stack, same as its partner
@@ -21,18 +21,23 @@ Ngd7 gdnb dn sd2 vss nmos_lvt l=21n nfin=4           $ nand stack, fast input ne
 Ngd8 sd2 hizb vss vss nmos_lvt l=21n nfin=4          $ nand stack, same as its partner
 
 * steered current cells
-Nmup px pbias vdd vdd pmos_lvt l=42n nfin=32         $ 32 fins at twice minimum length keep 50 ua in weak inversion, saturated with 60 mv across it
-Nsuo vctrl gupb px vdd pmos_rvt l=21n nfin=16        $ rvt because px idles 70 mv under vdd at vctrl 0.55 v and ss, 16 fins for a small drop
-Nsud dump gup px vdd pmos_rvt l=21n nfin=16          $ same as the output switch so px does not move
+Nmup px pbias vdd vdd pmos_slvt l=21n nfin=4         $ 5 to 12 ua a fin, so 20 mv moves it by a quarter at most; slvt leaves room for nrfp under pmain
+Nsuo vctrl gupb px vdd pmos_rvt l=21n nfin=32        $ rvt because px idles 70 mv under vdd at vctrl 0.55 v and ss, 32 fins leave the source 40 mv more
+Nsud dump gup px vdd pmos_rvt l=21n nfin=32          $ same as the output switch so px does not move
 Nsdo vctrl gdn nx vss nmos_lvt l=21n nfin=6          $ 6 fins keep the drop small at vctrl 0.15 v
 Nsdd dump gdnb nx vss nmos_lvt l=21n nfin=6          $ same as the output switch so nx does not move
-Nmdn nx nbias vss vss nmos_lvt l=42n nfin=16         $ twice the reference diode, twice minimum length for output resistance
+Nmdn nx nbias vss vss nmos_lvt l=42n nfin=4          $ twice nref at the same density
 
 * replica at half current, its midpoint held at vctrl
-Nrup prp pbias vdd vdd pmos_lvt l=42n nfin=16        $ half of the up source
-Nrsu xr vss prp vdd pmos_rvt l=21n nfin=8            $ half of an up switch, always on
+Nrup prp pbias vdd vdd pmos_slvt l=21n nfin=2        $ half of the up source
+Nrsu xr vss prp vdd pmos_rvt l=21n nfin=16           $ half of an up switch, always on
 Nrsd xr vdd nrp vss nmos_lvt l=21n nfin=3            $ half of a dn switch, always on
-Nrdn nrp nbias vss vss nmos_lvt l=42n nfin=8         $ half of the dn source
+Nrdn nrp nbias vss vss nmos_lvt l=42n nfin=2         $ half of the dn source
+
+* up bias copied from the reference
+Nrfp pmain nbias vss vss nmos_lvt l=42n nfin=2       $ copy of the reference current
+Npm pmain pmain vdd vdd pmos_slvt l=21n nfin=2       $ diode, same density as the up source
+Rtrim pmain pbias {50k*rscale}                       $ the amplifier only steers pbias about pmain, by at most its 2 to 4 ua times rtrim, so its offset cannot starve the up source
 
 * replica amplifier, rail-to-rail in and out, drives pbias
 Nartn artn nba vss vss nmos_lvt l=42n nfin=2         $ tail, 2 ua
@@ -75,78 +80,77 @@ Nba nba nba vss vss nmos_lvt l=42n nfin=2            $ bias diode, matches the t
 Nbb pba nba vss vss nmos_lvt l=42n nfin=2            $ feeds the p bias diode
 Nbp pba pba vdd vdd pmos_lvt l=42n nfin=2            $ p bias diode, matches the tails
 
-* v/r reference: the selected tap is forced across rref
-Rref vdd rr {6k*rscale}                              $ same kind as the filter resistor, so icp*r holds
-Nafa afp tap afn vss nmos_rvt l=42n nfin=2           $ regular threshold keeps the tail low for a wide output swing
-Nafb afo rr afn vss nmos_rvt l=42n nfin=2            $ matches its partner
-Naft afn nba vss vss nmos_lvt l=42n nfin=2           $ tail, 2 ua
-Nafl afp afp vdd vdd pmos_lvt l=42n nfin=2           $ mirror diode
-Nafm afo afp vdd vdd pmos_lvt l=42n nfin=2           $ output, matches its diode
-Npas nbias afo rr vdd pmos_slvt l=42n nfin=32        $ pass device, low threshold so afo stays above the pair tail
-Nref nbias nbias vss vss nmos_lvt l=42n nfin=8       $ reference diode, half of the dn source
-Caf afo vdd {25f*cscale}                             $ dominant pole of the reference loop, small so afo slews down from vdd within 10 ns of power-up
-Cnb nbias vss {200f*cscale}                          $ holds nbias against switching kicks
+* v/r reference, the amplifier drives the reference sink directly
+Rref vdd refnode {12k*rscale}                        $ same kind as the filter resistor, so icp*r holds; 120 to 300 mv across it against the pair offset
+Nafa refload refnode reftail vss nmos_lvt l=42n nfin=2 $ lvt puts the tail under nbias at code 0 and above ground at code 15
+Nafb nbias tap reftail vss nmos_lvt l=42n nfin=2     $ matches its partner
+Naft reftail nba vss vss nmos_lvt l=42n nfin=2       $ tail, 2 ua
+Nafl refload refload vdd vdd pmos_slvt l=42n nfin=1  $ slvt leaves room for the pair with the tap at 0.58 v
+Nafm nbias refload vdd vdd pmos_slvt l=42n nfin=1    $ output, matches its diode
+Nref refnode nbias vss vss nmos_lvt l=42n nfin=2     $ 10 to 25 ua, 80 to 190 mv above threshold at tt
+Cnbh nbias vdd {60f*cscale}                          $ dominant pole of the reference loop, split with cnbl
+Cnbl nbias vss {40f*cscale}                          $ starts nbias at 0.6 vdd, near its settled value, so the sinks are on before the release
 
-* trim ladder, taps at vdd*(1-x) with x = 0.0857*2.5^(code/15) for 20 ua * 2.5^(code/15);
-* each x is then stretched by the error of the reference and mirrors measured at tt,
-* from -1.8 % at code 0 to +5.6 % at code 15
-Rl0 vdd t0 {5.895k*rscale}                           $ sets code 0 at 59 mv, 20 ua
-Rl1 t0 t1 {0.414k*rscale}                            $ one step
-Rl2 t1 t2 {0.44k*rscale}                             $ one step
-Rl3 t2 t3 {0.4676k*rscale}                           $ one step
-Rl4 t3 t4 {0.4971k*rscale}                           $ one step
-Rl5 t4 t5 {0.5286k*rscale}                           $ one step
-Rl6 t5 t6 {0.5622k*rscale}                           $ one step
-Rl7 t6 t7 {0.5981k*rscale}                           $ one step
-Rl8 t7 t8 {0.6366k*rscale}                           $ one step
-Rl9 t8 t9 {0.6777k*rscale}                           $ one step
-Rl10 t9 t10 {0.7218k*rscale}                         $ one step
-Rl11 t10 t11 {0.7691k*rscale}                        $ one step
-Rl12 t11 t12 {0.82k*rscale}                          $ one step
-Rl13 t12 t13 {0.8748k*rscale}                        $ one step
-Rl14 t13 t14 {0.9337k*rscale}                        $ one step
-Rl15 t14 t15 {0.9974k*rscale}                        $ one step
-Rl16 t15 vss {54.17k*rscale}                         $ rest of the 70 kohm ladder, 10 ua
+* trim ladder, taps at vdd*(1-x) with x = 0.1714*2.5^(code/15) for 20 ua * 2.5^(code/15),
+* each x stretched by the error of the reference and mirrors measured at tt, from -0.3 % at
+* code 0 to +7.2 % at code 15
+Rl0 vdd t0 {11.96k*rscale}                           $ code 0, 120 mv across rref
+Rl1 t0 t1 {0.9551k*rscale}
+Rl2 t1 t2 {0.9751k*rscale}
+Rl3 t2 t3 {1.003k*rscale}
+Rl4 t3 t4 {1.039k*rscale}
+Rl5 t4 t5 {1.085k*rscale}
+Rl6 t5 t6 {1.138k*rscale}
+Rl7 t6 t7 {1.201k*rscale}
+Rl8 t7 t8 {1.272k*rscale}
+Rl9 t8 t9 {1.347k*rscale}
+Rl10 t9 t10 {1.435k*rscale}
+Rl11 t10 t11 {1.527k*rscale}
+Rl12 t11 t12 {1.629k*rscale}
+Rl13 t12 t13 {1.74k*rscale}
+Rl14 t13 t14 {1.862k*rscale}
+Rl15 t14 t15 {1.994k*rscale}
+Rl16 t15 vss {37.83k*rscale}                         $ rest of the 70 kohm ladder, 10 ua
 
-* tap select tree, trim3 last
-Ntp0 tb0 trim0 vdd vdd pmos_lvt l=21n nfin=1         $ static control, minimum
-Ntn0 tb0 trim0 vss vss nmos_lvt l=21n nfin=1         $ static control, minimum
-Ntp1 tb1 trim1 vdd vdd pmos_lvt l=21n nfin=1         $ static control, minimum
-Ntn1 tb1 trim1 vss vss nmos_lvt l=21n nfin=1         $ static control, minimum
-Ntp2 tb2 trim2 vdd vdd pmos_lvt l=21n nfin=1         $ static control, minimum
-Ntn2 tb2 trim2 vss vss nmos_lvt l=21n nfin=1         $ static control, minimum
-Ntp3 tb3 trim3 vdd vdd pmos_lvt l=21n nfin=1         $ static control, minimum
-Ntn3 tb3 trim3 vss vss nmos_lvt l=21n nfin=1         $ static control, minimum
-Nx00a m10 trim0 t0 vdd pmos_lvt l=21n nfin=1         $ dc path into a gate, minimum
-Nx00b m10 tb0 t1 vdd pmos_lvt l=21n nfin=1           $ dc path into a gate, minimum
-Nx01a m11 trim0 t2 vdd pmos_lvt l=21n nfin=1         $ dc path into a gate, minimum
-Nx01b m11 tb0 t3 vdd pmos_lvt l=21n nfin=1           $ dc path into a gate, minimum
-Nx02a m12 trim0 t4 vdd pmos_lvt l=21n nfin=1         $ dc path into a gate, minimum
-Nx02b m12 tb0 t5 vdd pmos_lvt l=21n nfin=1           $ dc path into a gate, minimum
-Nx03a m13 trim0 t6 vdd pmos_lvt l=21n nfin=1         $ dc path into a gate, minimum
-Nx03b m13 tb0 t7 vdd pmos_lvt l=21n nfin=1           $ dc path into a gate, minimum
-Nx04a m14 trim0 t8 vdd pmos_lvt l=21n nfin=1         $ dc path into a gate, minimum
-Nx04b m14 tb0 t9 vdd pmos_lvt l=21n nfin=1           $ dc path into a gate, minimum
-Nx05a m15 trim0 t10 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx05b m15 tb0 t11 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx06a m16 trim0 t12 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx06b m16 tb0 t13 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx07a m17 trim0 t14 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx07b m17 tb0 t15 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx10a m20 trim1 m10 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx10b m20 tb1 m11 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx11a m21 trim1 m12 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx11b m21 tb1 m13 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx12a m22 trim1 m14 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx12b m22 tb1 m15 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx13a m23 trim1 m16 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx13b m23 tb1 m17 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx20a m30 trim2 m20 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx20b m30 tb2 m21 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx21a m31 trim2 m22 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx21b m31 tb2 m23 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
-Nx30a tap trim3 m30 vdd pmos_lvt l=21n nfin=1        $ dc path into a gate, minimum
-Nx30b tap tb3 m31 vdd pmos_lvt l=21n nfin=1          $ dc path into a gate, minimum
+* trim inverters and tap select tree, trim3 last, minimum devices that only carry gate current
+Ntp0 tb0 trim0 vdd vdd pmos_lvt l=21n nfin=1
+Ntn0 tb0 trim0 vss vss nmos_lvt l=21n nfin=1
+Ntp1 tb1 trim1 vdd vdd pmos_lvt l=21n nfin=1
+Ntn1 tb1 trim1 vss vss nmos_lvt l=21n nfin=1
+Ntp2 tb2 trim2 vdd vdd pmos_lvt l=21n nfin=1
+Ntn2 tb2 trim2 vss vss nmos_lvt l=21n nfin=1
+Ntp3 tb3 trim3 vdd vdd pmos_lvt l=21n nfin=1
+Ntn3 tb3 trim3 vss vss nmos_lvt l=21n nfin=1
+Nx00a m10 trim0 t0 vdd pmos_lvt l=21n nfin=1
+Nx00b m10 tb0 t1 vdd pmos_lvt l=21n nfin=1
+Nx01a m11 trim0 t2 vdd pmos_lvt l=21n nfin=1
+Nx01b m11 tb0 t3 vdd pmos_lvt l=21n nfin=1
+Nx02a m12 trim0 t4 vdd pmos_lvt l=21n nfin=1
+Nx02b m12 tb0 t5 vdd pmos_lvt l=21n nfin=1
+Nx03a m13 trim0 t6 vdd pmos_lvt l=21n nfin=1
+Nx03b m13 tb0 t7 vdd pmos_lvt l=21n nfin=1
+Nx04a m14 trim0 t8 vdd pmos_lvt l=21n nfin=1
+Nx04b m14 tb0 t9 vdd pmos_lvt l=21n nfin=1
+Nx05a m15 trim0 t10 vdd pmos_lvt l=21n nfin=1
+Nx05b m15 tb0 t11 vdd pmos_lvt l=21n nfin=1
+Nx06a m16 trim0 t12 vdd pmos_lvt l=21n nfin=1
+Nx06b m16 tb0 t13 vdd pmos_lvt l=21n nfin=1
+Nx07a m17 trim0 t14 vdd pmos_lvt l=21n nfin=1
+Nx07b m17 tb0 t15 vdd pmos_lvt l=21n nfin=1
+Nx10a m20 trim1 m10 vdd pmos_lvt l=21n nfin=1
+Nx10b m20 tb1 m11 vdd pmos_lvt l=21n nfin=1
+Nx11a m21 trim1 m12 vdd pmos_lvt l=21n nfin=1
+Nx11b m21 tb1 m13 vdd pmos_lvt l=21n nfin=1
+Nx12a m22 trim1 m14 vdd pmos_lvt l=21n nfin=1
+Nx12b m22 tb1 m15 vdd pmos_lvt l=21n nfin=1
+Nx13a m23 trim1 m16 vdd pmos_lvt l=21n nfin=1
+Nx13b m23 tb1 m17 vdd pmos_lvt l=21n nfin=1
+Nx20a m30 trim2 m20 vdd pmos_lvt l=21n nfin=1
+Nx20b m30 tb2 m21 vdd pmos_lvt l=21n nfin=1
+Nx21a m31 trim2 m22 vdd pmos_lvt l=21n nfin=1
+Nx21b m31 tb2 m23 vdd pmos_lvt l=21n nfin=1
+Nx30a tap trim3 m30 vdd pmos_lvt l=21n nfin=1
+Nx30b tap tb3 m31 vdd pmos_lvt l=21n nfin=1
 
 * wiring
 Cw_hizb hizb vss {cwire}
@@ -165,13 +169,13 @@ Cw_prp prp vss {cwire}
 Cw_xr xr vss {cwire}
 Cw_nrp nrp vss {cwire}
 Cw_pbias pbias vss {cwire}
+Cw_pmain pmain vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_nba nba vss {cwire}
 Cw_pba pba vss {cwire}
-Cw_rr rr vss {cwire}
-Cw_afp afp vss {cwire}
-Cw_afn afn vss {cwire}
-Cw_afo afo vss {cwire}
+Cw_refnode refnode vss {cwire}
+Cw_refload refload vss {cwire}
+Cw_reftail reftail vss {cwire}
 Cw_tap tap vss {cwire}
 Cw_artn artn vss {cwire}
 Cw_arpa arpa vss {cwire}

@@ -31,16 +31,18 @@ Nmn4 both yu vss vss nmos_lvt l=21n nfin=2           $ pull-down only ends the r
 Nmn5 both yd vss vss nmos_lvt l=21n nfin=2           $ same as nmn4
 Nmp6 late both vdd vdd pmos_lvt l=21n nfin=2         $ ends the reset, small
 Nmn6 late both ss vss nmos_lvt l=21n nfin=4          $ switch above the starving device, shares late onto ss
-Nms ss vb vss vss nmos_lvt l=21n nfin=20             $ starving device biased near threshold, its delay falls when hot
+Nms ss vb sdeg vss nmos_lvt l=21n nfin=20           $ starving device, wide so that rdeg rather than its threshold sets most of the current
+Rdeg sdeg vss {4k*rscale}                            $ degeneration, the pulses at zero error spread over 32 to 44 ps at ff instead of 26 to 59
 Nmp7 rst late vdd vdd pmos_lvt l=21n nfin=6          $ drives four reset gates
 Nmn7 rst late vss vss nmos_lvt l=21n nfin=6          $ drives four reset gates
-Rb1 vdd vb {130k*rscale}                             $ starving bias divider, vb = 0.35 vdd
-Rb2 vb vss {70k*rscale}                              $ starving bias divider, 3.5 ua
+Rb1 vdd vb {116k*rscale}                             $ starving bias divider, vb = 0.42 vdd keeps the device near threshold, so its delay still falls when hot
+Rb2 vb vss {84k*rscale}                              $ starving bias divider, 3.5 ua
 Cvbh vb vss {20f*cscale}                             $ keeps vb still when ss jumps
 Cw_sn sn vss {cwire}
 Cw_both both vss {cwire}
 Cw_late late vss {cwire}
 Cw_ss ss vss {cwire}
+Cw_sdeg sdeg vss {cwire}
 Cw_vb vb vss {cwire}
 Cw_rst rst vss {cwire}
 

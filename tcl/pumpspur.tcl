@@ -4,7 +4,7 @@ package require fenring::measure
 namespace eval ::fenring::pumpspur {}
 
 proc ::fenring::pumpspur::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$what is not a number ($value)"
     }
     return $value
@@ -208,4 +208,30 @@ proc ::fenring::pumpspur::worst_magnitude {values} {
         }
     }
     return $worst
+}
+
+# seed whose up or dn current is the least share of the nominal pump's own; nominal is
+# a dict of up and dn, currents a dict of seed to such dicts
+proc ::fenring::pumpspur::weakest {nominal currents} {
+    if {![dict size $currents]} {
+        error "weakest: no seeds"
+    }
+    foreach side {up dn} {
+        if {![dict exists $nominal $side] || [number [dict get $nominal $side] "nominal $side current"] <= 0} {
+            error "weakest: the nominal $side current must be positive"
+        }
+    }
+    set found {}
+    dict for {seed pair} $currents {
+        foreach side {up dn} {
+            if {![dict exists $pair $side]} {
+                error "weakest: seed $seed has no $side current"
+            }
+            set share [expr {[number [dict get $pair $side] "$side current of seed $seed"] / [dict get $nominal $side]}]
+            if {![llength $found] || $share < [dict get $found share]} {
+                set found [dict create seed $seed side $side share $share]
+            }
+        }
+    }
+    return $found
 }

@@ -168,4 +168,42 @@ test devices-missing {a missing netlist fails} -body {
     fenring::pumpspur::devices [file join $cases no_such_cells.spice] cp
 } -returnCodes error -match glob -result {couldn't open*}
 
+# weakest seed against the nominal pump
+
+test weakest-known {the dn current of seed 3 at 5 uA is a quarter of the nominal 20 uA} -body {
+    set found [fenring::pumpspur::weakest {up 20e-6 dn 20e-6} {1 {up 18e-6 dn 22e-6} 3 {up 30e-6 dn 5e-6} 7 {up 12e-6 dn 25e-6}}]
+    list [dict get $found seed] [dict get $found side] [near [dict get $found share] 0.25 1e-12]
+} -result {3 dn 1}
+
+test weakest-order {the same seeds in the other order give the same seed} -body {
+    set found [fenring::pumpspur::weakest {up 20e-6 dn 20e-6} {7 {up 12e-6 dn 25e-6} 3 {up 30e-6 dn 5e-6} 1 {up 18e-6 dn 22e-6}}]
+    list [dict get $found seed] [dict get $found side]
+} -result {3 dn}
+
+test weakest-up-side {an up current far under its nominal is found on the up side} -body {
+    set found [fenring::pumpspur::weakest {up 40e-6 dn 20e-6} {1 {up 10e-6 dn 12e-6} 2 {up 30e-6 dn 15e-6}}]
+    list [dict get $found seed] [dict get $found side] [near [dict get $found share] 0.25 1e-12]
+} -result {1 up 1}
+
+test weakest-own-nominal {each side is taken against its own nominal, so 10 uA of 20 beats 12 uA of 40} -body {
+    set found [fenring::pumpspur::weakest {up 40e-6 dn 20e-6} {1 {up 12e-6 dn 30e-6} 2 {up 40e-6 dn 10e-6}}]
+    list [dict get $found seed] [dict get $found side] [near [dict get $found share] 0.3 1e-12]
+} -result {1 up 1}
+
+test weakest-missing {a seed without its dn current fails} -body {
+    fenring::pumpspur::weakest {up 20e-6 dn 20e-6} {1 {up 18e-6}}
+} -returnCodes error -match glob -result {*seed 1 has no dn current*}
+
+test weakest-garbled {a current that is not a number fails} -body {
+    fenring::pumpspur::weakest {up 20e-6 dn 20e-6} {1 {up 18e-6 dn nan}}
+} -returnCodes error -match glob -result {*dn current of seed 1 is not a number*}
+
+test weakest-no-seeds {no seeds fail} -body {
+    fenring::pumpspur::weakest {up 20e-6 dn 20e-6} {}
+} -returnCodes error -match glob -result {*no seeds*}
+
+test weakest-zero-nominal {a nominal current of zero fails} -body {
+    fenring::pumpspur::weakest {up 0 dn 20e-6} {1 {up 18e-6 dn 22e-6}}
+} -returnCodes error -match glob -result {*nominal up current must be positive*}
+
 cleanupTests
