@@ -271,12 +271,6 @@ proc filter_capacitors {corner} {
     return [dict create c1 [expr {[dict get $filter c1] + $cwire}] c2 [expr {[dict get $filter c2] + $cwire}]]
 }
 
-# charge held by the filter at time
-proc filter_charge {filter times vctrl vc1 time} {
-    return [expr {[dict get $filter c2] * [fenring::pumpspur::sample $times $vctrl $time]
-                  + [dict get $filter c1] * [fenring::pumpspur::sample $times $vc1 $time]}]
-}
-
 # one run's waveforms: net charge into the filter over start to stop, and with whole
 # periods the phase, charges, currents and ripple
 proc examine {corner filter dir name start stop} {
@@ -285,7 +279,7 @@ proc examine {corner filter dir name start stop} {
     lassign [fenring::measure::read_wrdata [file join $dir $name.txt] 8] times vctrl vc1 ref fdiv up dn up_dump dn_dump
     set charge {}
     foreach time [list $start $stop] {
-        lappend charge [filter_charge $filter $times $vctrl $vc1 $time]
+        lappend charge [fenring::pumpspur::filter_charge $filter $times $vctrl $vc1 $time]
     }
     set result [dict create net [expr {[lindex $charge 1] - [lindex $charge 0]}]]
     set ref_edges {}
@@ -421,7 +415,7 @@ proc main {argv} {
         set to [expr {$from + $period}]
         set charge {}
         foreach time [list $from $to] {
-            lappend charge [filter_charge $filter $times $vctrl $vc1 $time]
+            lappend charge [fenring::pumpspur::filter_charge $filter $times $vctrl $vc1 $time]
         }
         set kick [expr {[lindex $charge 1] - [lindex $charge 0]}]
         report release_charge_fc_$cycle [expr {$kick * 1e15}]

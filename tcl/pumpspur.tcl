@@ -235,3 +235,13 @@ proc ::fenring::pumpspur::weakest {nominal currents} {
     }
     return $found
 }
+
+# charge held by the filter at time: C2 at vctrl and C1 at vc1, filter a dict of c1 and c2
+proc ::fenring::pumpspur::filter_charge {filter times vctrl vc1 time} {
+    foreach key {c1 c2} {
+        if {![dict exists $filter $key] || [number [dict get $filter $key] "filter $key"] <= 0} {
+            error "filter_charge: $key must be a positive capacitance"
+        }
+    }
+    return [expr {[dict get $filter c2] * [sample $times $vctrl $time] + [dict get $filter c1] * [sample $times $vc1 $time]}]
+}

@@ -206,4 +206,24 @@ test weakest-zero-nominal {a nominal current of zero fails} -body {
     fenring::pumpspur::weakest {up 0 dn 20e-6} {1 {up 18e-6 dn 22e-6}}
 } -returnCodes error -match glob -result {*nominal up current must be positive*}
 
+# charge held by the filter
+
+test filter-charge-known {1 pF at 0.40 V and 30 pF at 0.35 V hold 10.9 pC, halfway between samples} -body {
+    set charge [fenring::pumpspur::filter_charge {c1 30e-12 c2 1e-12} {0 1e-9} {0.38 0.42} {0.34 0.36} 0.5e-9]
+    near $charge 10.9e-12 1e-18
+} -result 1
+
+test filter-charge-swapped {c1 and c2 given the other way round change the charge} -body {
+    set charge [fenring::pumpspur::filter_charge {c1 1e-12 c2 30e-12} {0 1e-9} {0.38 0.42} {0.34 0.36} 0.5e-9]
+    near $charge 10.9e-12 1e-15
+} -result 0
+
+test filter-charge-missing {a filter without c1 fails} -body {
+    fenring::pumpspur::filter_charge {c2 1e-12} {0 1e-9} {0.38 0.42} {0.34 0.36} 0.5e-9
+} -returnCodes error -match glob -result {*c1 must be a positive capacitance*}
+
+test filter-charge-garbled {a capacitance that is not a number fails} -body {
+    fenring::pumpspur::filter_charge {c1 30p c2 1e-12} {0 1e-9} {0.38 0.42} {0.34 0.36} 0.5e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -31,4 +31,13 @@ That is about 0.5 ps a millivolt, or about 10 ps for one sigma, on a 41 ps delay
 
 ## Fix
 
-The lower end is what guards against a dead zone, and even the 25.7 ps of ff seed 4 still turns the pump fully on. The upper end is exceeded by one seed in ten at tt and ff, which lengthens the coincident pulses and so the charge that pump mismatch leaves in each cycle. The cure is less sensitivity of the starving current to its threshold, which means more overdrive on `Nms` and a smaller share of the delay in its current, with the temperature shaping that the near-threshold bias gives kept by another means. ip/pfd.sp is left unchanged here, and the budget miss stays open as the project item `pfd-reset-mismatch`.
+The cure is less sensitivity of the starving current to its threshold, with the temperature shaping of a near-threshold bias kept. `Nms` now has a 4 kohm resistor (times rscale) in its source, and its gate sits at 0.42 VDD instead of 0.35 VDD, so the resistor rather than the threshold sets most of its current while the device stays close enough to threshold that its current still rises when hot. Three settings were compared on a scratch copy of the mismatch bench's detector deck (`fenring::mismatch::detector_deck`, code 10, vctrl 0.35 V, schematic), nominal first:
+
+| starving bias | tt (ps) | ss (ps) | ff (ps) | ff, seeds 1 to 10 (ps) |
+|---|---|---|---|---|
+| 0.35 VDD, no resistor (before) | 41.0 | 40.8 | 39.1 | 25.7 to 59.4 |
+| 0.55 VDD, 2 fins, no resistor | 41.5 | 52.0 | 32.7 | not run |
+| 0.50 VDD, 10 kohm | 42.1 | 46.7 | 36.9 | 33.0 to 41.5 |
+| 0.42 VDD, 4 kohm (kept) | 42.1 | 45.2 | 37.9 | 31.7 to 44.2 |
+
+A bias well above threshold without a resistor loses the temperature shaping, and the pulse then spreads from 33 to 52 ps over the corners before any mismatch. The 10 kohm setting spreads least over the seeds, but it runs 47 ps at ss, where the doubled wire load adds about 4 ps, so the 4 kohm setting is kept. The corner spread grew from 2 ps to 7 ps, the price of the lower threshold sensitivity.

@@ -24,7 +24,7 @@ Every subcircuit except lpf ends its port list with vdd and vss, and lpf ends wi
 
 Each side is a true single-phase flip-flop with its data input tied high. Node x is precharged while the clock is low and reset is low. The rising clock edge then pulls y low through a two-high NMOS stack, and an inverter makes up (or dn) high. Reset pulls x low, x pulls y high and the output falls. x and y are dynamic in parts of the cycle, for up to 3.8 ns with the 200 ps high time of the divider output, and they hold that long at 125 C. An operating point leaves them undefined, so a static check through the PFD needs a reset edge first (see pump-idle-operating-point.md).
 
-Reset is the NOR of the two y nodes followed by a starved inverter and a driver. The starving NMOS is biased at 0.35 VDD by a 130 kohm/70 kohm divider (times rscale). Near threshold its current rises with temperature, which cancels most of the gate-delay spread between the slow, hot corner and the fast, cold one (see pfd-reset-delay-spread.md). The resulting coincident pulse is 39 to 41 ps at the three corners (43 to 47 ps with 0.3 fF wiring), which covers the switching time of the pump, so there is no dead zone.
+Reset is the NOR of the two y nodes followed by a starved inverter and a driver. The starving NMOS has a 4 kohm resistor (times rscale) in its source and its gate at 0.42 VDD from a 116 kohm/84 kohm divider (times rscale). The resistor sets most of its current, so a threshold offset moves the delay far less than it did with the device alone near threshold (pfd-reset-delay-mismatch.md). The device still works close to threshold, where its current rises with temperature, and this cancels most of the gate-delay spread between the slow, hot corner and the fast, cold one (see pfd-reset-delay-spread.md). The coincident pulse is 42 ps at tt, 45 ps at ss and 38 ps at ff, which covers the switching time of the pump, so there is no dead zone.
 
 up comes from y through an inverter and an always-on pass gate, and upb through two inverters, so both paths are two stages deep. Their crossings differ by 3.5 to 6.1 ps, the most at ss. dn and dnb are built the same way.
 
@@ -34,7 +34,7 @@ up comes from y through an inverter and an always-on pass gate, and upb through 
 | reset pull-down of x | 6 | little of the reset delay is spent here |
 | y pull-up, y pull-down stack | 6; 6, 6 | fast clock-to-output and reset-to-output edges |
 | NOR pull-up stack, pull-downs | 4, 4; 2, 2 | starts the reset fast, the end of reset is not critical |
-| starved inverter: PMOS, switch, starving NMOS | 2, 4, 20 | the starving device sets the delay |
+| starved inverter: PMOS, switch, starving NMOS | 2, 4, 20 | the starving device and its 4 kohm source resistor set the delay |
 | reset driver | 6, 6 | four gates of 6 and 4 fins |
 | output inverters and pass gate | 6 | drive the NAND and NOR of the pump |
 | first upb inverter | 2 | light load on y |
@@ -43,7 +43,7 @@ The bias divider draws 3.5 uA, and the bias node carries 20 fF (times cscale).
 
 ## Charge pump
 
-Each current cell is steered between vctrl and a dump node. The up source (32 fins, 42 nm) feeds two equal rvt PMOS switches (16 fins), and the dn sink (16 fins, 42 nm) is fed by two equal NMOS switches (6 fins). The up switches are rvt because px idles within 70 mV of vdd at vctrl 0.55 V (see cp-idle-leakage.md). A unity-gain buffer holds the dump node at vctrl, so the source and sink drains do not move when a current is steered, and no charge is shared with vctrl at the switching instants. The dump node carries 1 pF (times cscale) because the buffer delivers only its 4 uA tail current while one current is steered away (see cp-dump-static-current.md).
+Each current cell is steered between vctrl and a dump node. The up source (slvt, 4 fins, 21 nm) feeds two equal rvt PMOS switches (32 fins), and the dn sink (4 fins, 42 nm) is fed by two equal NMOS switches (6 fins). Both run at 5 to 12 uA a fin over the trim, so that a 20 mV threshold offset moves their current by a quarter at most (pump-mismatch-redesign.md). The up switches are rvt because px idles within 70 mV of vdd at vctrl 0.55 V (see cp-idle-leakage.md), and 32 fins keep their drop small enough for the source to deliver its current there at ss. A unity-gain buffer holds the dump node at vctrl, so the source and sink drains do not move when a current is steered, and no charge is shared with vctrl at the switching instants. The dump node carries 1 pF (times cscale) because the buffer delivers only its 4 uA tail current while one current is steered away (see cp-dump-static-current.md).
 
 The switch gates come from a NAND and a NOR per side, which also take hiz. With hiz high both output switches are held off and both dump switches on, so the currents keep flowing into the dump and the pump resumes without a settling transient.
 
@@ -56,9 +56,9 @@ The switch gates come from a NAND and a NOR per side, which also take hiz. With 
 
 ### Current reference and trim
 
-A five-transistor amplifier with an rvt input pair forces the selected tap of a 70 kohm ladder across Rref = 6 kohm through a 32-fin slvt PMOS pass device. Rref and the ladder are resistors of the same kind as the filter resistor, so the reference current is a VDD ratio divided by Rref. It follows VDD/rscale, and Icp times the filter resistance does not follow the resistor spread. The pass device drains into an 8-fin NMOS diode, and the dn sink is twice that diode.
+A five-transistor amplifier with an lvt input pair forces the selected tap of a 70 kohm ladder onto the foot of Rref = 12 kohm. Its output is nbias, the gate of the reference sink (Nref, 2 fins, 42 nm) that draws the current through Rref, so no pass device and no diode stand between Rref and the sinks. Rref and the ladder are resistors of the same kind as the filter resistor, so the reference current is a VDD ratio divided by Rref. It follows VDD/rscale, and Icp times the filter resistance does not follow the resistor spread. The dn sink is twice Nref, and the replica dn sink and the copy that feeds the up bias (Nrfp) equal it.
 
-The taps sit at VDD(1 - x) with x = 0.0857 times 2.5^(code/15), which gives 20 uA at code 0 and 50 uA at code 15 in 6.3 % steps. The amplifier and the mirrors leave a systematic error from +1.8 % at code 0 to -5.2 % at code 15 (tt), so each x is stretched by that error. A four-level tree of minimum PMOS switches selects the tap, driven by the trim bits and their inverses, and it carries no DC current because it feeds a gate.
+The taps sit at VDD(1 - x) with x = 0.1714 times 2.5^(code/15), which gives 20 uA at code 0 and 50 uA at code 15 in 6.3 % steps. Rref carries 120 mV at code 0 and 300 mV at code 15 at tt, twice the drop of the first design, because the offset of the amplifier's pair adds straight to it. The amplifier and the mirrors leave a systematic error from -0.3 % at code 0 to +7.2 % at code 15 (tt), so each x is stretched by that error. A four-level tree of minimum PMOS switches selects the tap, driven by the trim bits and their inverses, and it carries no DC current because it feeds a gate.
 
 | code | nominal current at tt |
 |---|---|
@@ -71,12 +71,13 @@ Each code n gives 20 uA times 2.5^(n/15) at tt, VDD_corner/0.7 V/rscale times th
 
 ### Up/dn matching
 
-A half-size replica of one up cell and one dn cell, with its switches always on, is held at vctrl by a replica amplifier that drives the gate of both PMOS sources. The up current therefore equals the dn current at the actual vctrl, including the triode region of the PMOS source near 0.55 V at ss. The replica amplifier and the dump buffer have complementary slvt input pairs that share a folded output, so their inputs work from 0.15 to 0.55 V at 0.665 V supply and their outputs swing close to both rails. The replica loop is compensated by 200 fF on the PMOS gate, 120 fF of it to vdd and 80 fF to vss, so that pbias starts at 0.6 VDD with the supply, near its settled value. The reference loop is compensated by 25 fF from the pass-device gate to vdd. The bias settles within 11 ns of power-up at tt and 14 ns at ss (see cp-bias-start.md).
+The gate of both PMOS sources (pbias) is the gate voltage of a PMOS diode (pmain, 2 fins) that carries a copy of the reference current, moved by the replica amplifier. The amplifier's output current flows through the 50 kohm resistor (times rscale) between pmain and pbias, so it can move pbias by at most its 2 to 4 uA times that resistor, 100 to 200 mV. A half-size replica of one up cell and one dn cell, with its switches always on, is held at vctrl by the amplifier, so the up current equals the dn current at the actual vctrl, including the triode region of the PMOS source near 0.55 V at ss. The bound keeps an offset of the amplifier from starving the up source, as a seed of the first design did with its output driven to the rail. The replica amplifier and the dump buffer have complementary slvt input pairs that share a folded output, so their inputs work from 0.15 to 0.55 V at 0.665 V supply and their outputs swing close to both rails. The replica loop is compensated by 200 fF on pbias, 120 fF of it to vdd and 80 fF to vss. The reference loop is compensated by 100 fF on nbias, 60 fF of it to vdd and 40 fF to vss, so that nbias starts at 0.6 VDD with the supply, near its settled 0.53 to 0.69 VDD.
 
 | block | devices (nfin, length) | reason |
 |---|---|---|
 | bias | 180 kohm into a 2-fin diode, 2-fin mirrors | about 2 uA, independent of the trim so the reference always starts |
-| reference amplifier | rvt pair 2 fins, lvt mirror 2 fins, tail 2 fins, all 42 nm | low tail for a wide output swing |
+| reference amplifier | lvt pair 2 fins, slvt mirror 1 fin, tail 2 fins, all 42 nm | the tail stays under nbias at code 0 and above ground at code 15 |
+| up bias | 2-fin lvt copy of nbias into a 2-fin slvt diode, 50 kohm to pbias | bounds the replica amplifier's reach |
 | replica amplifier | slvt pairs 4 fins, lvt mirrors 2 fins, tails 2 fins, all 42 nm | rail-to-rail input and output |
 | dump buffer | as the replica amplifier with 4-fin tails | twice the slew for the dump node |
 | tap selection | 30 PMOS, 1 fin | carry only gate current |

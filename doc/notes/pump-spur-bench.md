@@ -6,8 +6,8 @@
 
 1. The band of the calibration search is found at mid-window for 5.0 GHz, one band a run, and the trim code follows from its gain between 2/7 and 5/7 of VDD, as the calibration sets it.
 2. At each point (vctrl 0.15 V, VDD/2 and 0.55 V) the band whose curve meets 5.0 GHz nearest that point is predicted from the ratio of neighbouring bands. Its frequency, gain and curvature come from a sweep at the point and 20 mV either side. The model runs at that frequency at the point, with the divider ratio set to the frequency over 250 MHz, so the loop locks exactly there.
-3. A short run of one reference edge from vctrl = vc1 = the point gives the net charge of one cycle, and a Newton step on the up current gives the divider delay at which the cycle carries no charge. Three whole periods at that delay give the nominal state in lock (vctrl and vc1 between pulses) and the nominal figures.
-4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, Tcl's generator). It starts from the nominal state. Two short runs find its own zero-charge delay, a Newton step on the mean of its up and dn currents and then a secant, with the divider kept within 0.8 ns of the reference. One whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
+3. A short run of one reference edge from vctrl = vc1 = the point gives the net charge of one cycle (C2 times the change of vctrl plus C1 times that of vc1, with C1 and C2 read from the netlist's lpf at the corner's cscale and each with the wire load cwire of its node), and a Newton step on the up current gives the divider delay at which the cycle carries no charge. Three whole periods at that delay give the nominal state in lock (vctrl and vc1 between pulses) and the nominal figures.
+4. Each seed sets delvtrand on every device of pfd and cp from a normal draw with 20 mV sigma (seeds 1 to 10, splitmix64 draws of `tcl/mismatch.tcl`). It starts from the nominal state. Three short runs find its own zero-charge delay, a Newton step on the mean of its up and dn currents and then two secant steps, with the divider kept within 0.8 ns of the reference. One whole period at that delay is its run in lock. A seed whose net charge in that period exceeds 20 % of its up charge fails the bench.
 5. The ripple of vctrl over the whole period gives harmonics 1 to 5 by a Fourier sum, and each gives the narrowband FM sideband 20 log10(Kvco V_k / (2 k fref)). The worst over harmonics, seeds and points is `spur_dbc`.
 
 The bench also runs the leakage and the release check. The leakage is the current into vctrl and vc1 at an operating point with hiz high, the ladder off and both nodes held at each point (`leak_na`, the worst). The release check starts pfd, cp and lpf from zero supply with `uic`, releases the pump at 12 ns with the divider 20 ps late, and fails unless both following cycles put positive charge into the filter (see cp-bias-start.md).
@@ -25,11 +25,12 @@ The up and dn charges are the integrals of the drain currents of the two output 
 | spur_dbc_nominal_vP, spur_dbc_vP | spur without mismatch, and the worst seed |
 | ..._vP_seed | the same figures for the worst seed |
 | static_phase_ps_vP_seeds_worst, current_mismatch_pct_vP_seeds_worst | largest magnitude over the seeds |
+| up_ua_vP_weakest, dn_ua_vP_weakest, up_share_pct_vP_weakest, dn_share_pct_vP_weakest | currents of the seed whose up or dn current is the least share of the nominal's, and both shares in percent |
 | lock_residual_pct | largest net charge of a seed's period against its up charge |
 
 ## Results
 
-Figures from `signoff sim signoff/fenring.toml pump --corner C` (schematic, transistors, no layout). Static phase is the divider behind the reference (positive late), mismatch is (up - dn) over their mean.
+The figures of this section and the next two come from the first pump, before its redesign for mismatch (pump-mismatch-redesign.md, which gives the figures of the present pump). Figures from `signoff sim signoff/fenring.toml pump --corner C` (schematic, transistors, no layout). Static phase is the divider behind the reference (positive late), mismatch is (up - dn) over their mean.
 
 | corner | point | spur, worst seed (dBc) | spur, no mismatch (dBc) | static phase, nominal (ps) | current mismatch, nominal (%) | skew, nominal (ps) | up / dn charge a cycle (fC) |
 |---|---|---|---|---|---|---|---|
@@ -136,4 +137,4 @@ The seeds above were drawn with Tcl's seeded generator, whose draws over seeds 1
 | ss | -153.7 / -80.1 / -78.3 | 292 % (353 %) |
 | ff | not reached | a run of the third pass stopped with a time step too small (321478 % with doubled wire loads) |
 
-Seed 7 at 0.15 V and tt leaves the up source nearly off against its sink, so no phase of the divider can balance the charge of a period. The spread of the currents, not the bench's search, keeps the row open, and the cure stays more overdrive in the pump's mirrors and the replica amplifier's loads.
+Seed 7 at 0.15 V and tt leaves the up source nearly off against its sink, so no phase of the divider can balance the charge of a period. The spread of the currents, not the bench's search, kept the row open. The pump was then redesigned for mismatch, and every seed now locks at every corner (pump-mismatch-redesign.md).
