@@ -20,3 +20,5 @@ In the check run of `signoff sim signoff/fenring.toml loop --corner tt` (whole I
 The pump bench keeps this case as a check: the detector, pump and filter start from zero supply, the pump is released at 12 ns with the divider 20 ps late, and the charge of each of the next two cycles (release_charge_fc_0 and _1) must be positive, or the bench fails.
 
 Seen on a scratch deck of pfd, cp and lpf with 200 ohm sources and 20 ps edges, code 10, vctrl 0.35 V, supply from zero with `uic`, tt and ss, schematic.
+
+Since the redesign for mismatch (pump-mismatch-redesign.md) the reference amplifier drives nbias, which starts at 0.6 VDD from its own split capacitor, and pbias is tied through 50 kohm to the diode voltage pmain, so it follows the reference as soon as nbias is up. The release check at 12 ns passes at tt, ss and ff with 0.55 to 1.01 fC in each of the two cycles.

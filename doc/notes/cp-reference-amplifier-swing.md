@@ -5,3 +5,5 @@ The V/R reference forces the selected ladder tap across Rref through a PMOS pass
 The input pair is now rvt, which lowers the tail, and the pass device is a 32-fin slvt device, which raises the gate voltage it needs. The remaining error is under 1 mV at code 0 and 4 mV at code 15 over the three corners. It comes from the finite gain of the amplifier against the 0.12 V swing its output needs across the codes. Together with the mirror error it left code 15 at 47.4 uA (tt), so the ladder taps are now stretched by the error measured at tt, and code 15 gives 49.8 uA.
 
 Seen with a DC operating point of the pump at tt, codes 0, 10 and 15, schematic.
+
+The pass device and Caf have since been removed: the reference amplifier now drives the gate of the reference sink directly, with twice the drop across Rref (pump-mismatch-redesign.md).

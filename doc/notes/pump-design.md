@@ -100,7 +100,7 @@ With no select high every switch is off, and the ladder floats to within a few m
 
 ## Measured performance
 
-Figures come from `tclsh benches/pump_char.tcl CORNER` (schematic, transistors). The pump currents come from the charge per reference cycle at three phase offsets, with up = (Q(+100 ps) - Q(0))/100 ps and dn = (Q(0) - Q(-100 ps))/100 ps, where a positive offset puts ref ahead. The reference runs at 250 MHz, ref and div reach the PFD through 200 ohm and a kit inverter with 20 ps source edges, div has a 200 ps high time, and vctrl is held at 0.35 V by a source unless a row says otherwise. Mismatch is (up - dn) divided by their mean. Power is the supply of the PFD and pump at zero phase offset, which is the locked state.
+The figures of this section were taken on the first pump and detector, before the redesign for mismatch, and have not been taken again on the present ones. The pump bench's figures of the present design are in pump-mismatch-redesign.md. Figures come from `tclsh benches/pump_char.tcl CORNER` (schematic, transistors). The pump currents come from the charge per reference cycle at three phase offsets, with up = (Q(+100 ps) - Q(0))/100 ps and dn = (Q(0) - Q(-100 ps))/100 ps, where a positive offset puts ref ahead. The reference runs at 250 MHz, ref and div reach the PFD through 200 ohm and a kit inverter with 20 ps source edges, div has a 200 ps high time, and vctrl is held at 0.35 V by a source unless a row says otherwise. Mismatch is (up - dn) divided by their mean. Power is the supply of the PFD and pump at zero phase offset, which is the locked state.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
