@@ -60,3 +60,25 @@ Figures of the pump bench (`FENRING_JOBS=2 tclsh benches/pump.tcl C`, schematic,
 Every seed locks at every corner, and no current of any seed falls under 53 % of the nominal's. The worst spur is -56.88 dBc at ff, 21.9 dB inside the limit, from seed 9 at 0.15 V, 100 ps off the reference. As in the third attempt of pump-spur-bench.md, the worst seeds are those with the largest phase, and seed 9's phase comes mostly from timing skew between its up and dn paths (53 ps at tt and 77 ps at ff, 0.15 V) rather than from its currents (+13 % there). The nominal static phase is within 11 ps at every point, the most at ss and 0.55 V, where the up source works in triode.
 
 The release check puts more charge into the filter than before at ss (0.55 and 0.58 fC against 0.36 and 0.44) and at ff (0.99 and 1.01 against 0.82 and 0.86). The leakage in hiz is the sum of the pump's and the preset ladder's. At ss and 0.55 V it reads -8.80 nA against -7.2 nA before, although the pump's own share fell from 1.04 nA to 0.54 nA (operating point of the pump alone in hiz, code 15), because that share now flows the same way as the ladder's -8.3 nA instead of against it.
+
+With every wire load doubled (`FENRING_JOBS=2 signoff sim signoff/fenring.toml pump --corner C --at cwire=3e-16 --out build/pump2x_C`, schematic):
+
+| corner | point | spur, worst seed (dBc) | spur, no mismatch (dBc) | static phase, nominal (ps) | static phase, worst seed (ps) |
+|---|---|---|---|---|---|
+| tt | 0.15 V | -66.01 (seed 9) | -86.47 | -4.36 | -71.3 |
+| tt | 0.35 V | -71.43 (seed 9) | -88.47 | -1.67 | -58.5 |
+| tt | 0.55 V | -65.73 (seed 5) | -76.76 | -0.61 | -62.7 |
+| ss | 0.15 V | -75.13 (seed 9) | -89.12 | -7.97 | -56.8 |
+| ss | 0.3325 V | -75.92 (seed 9) | -89.06 | -3.41 | -46.6 |
+| ss | 0.55 V | -79.96 (seed 5) | -71.57 | +14.24 | -31.7 |
+| ff | 0.15 V | -57.10 (seed 9) | -75.38 | -2.37 | -96.3 |
+| ff | 0.3675 V | -64.40 (seed 9) | -87.97 | +0.07 | -77.8 |
+| ff | 0.55 V | -61.80 (seed 5) | -74.10 | -1.82 | -76.1 |
+
+| corner | spur_dbc | lock_residual_pct | release_charge_fc_0, _1 | cpu_s |
+|---|---|---|---|---|
+| tt | -65.73 | 0.58 | 0.67, 0.69 | 769 |
+| ss | -75.13 | 1.71 | 0.51, 0.54 | 744 |
+| ff | -57.10 | 2.53 | 0.97, 0.98 | 739 |
+
+The doubled load moves no spur by more than 1.3 dB. The nominal static phase at ss and 0.55 V grows to +14.24 ps, 0.8 ps inside the 15 ps of the plan. There the up source works in triode, the up pulse of the nominal is 7 ps wider than its dn pulse, and the nominal's last period still carries 0.06 fC (4.6 % of its up charge), so that phase is read on a state that has not quite settled.
