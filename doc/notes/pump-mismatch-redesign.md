@@ -82,3 +82,7 @@ With every wire load doubled (`FENRING_JOBS=2 signoff sim signoff/fenring.toml p
 | ff | -57.10 | 2.53 | 0.97, 0.98 | 739 |
 
 The doubled load moves no spur by more than 1.3 dB. The nominal static phase at ss and 0.55 V grows to +14.24 ps, 0.8 ps inside the 15 ps of the plan. There the up source works in triode, the up pulse of the nominal is 7 ps wider than its dn pulse, and the nominal's last period still carries 0.06 fC (4.6 % of its up charge), so that phase is read on a state that has not quite settled.
+
+## Noise
+
+The model bench at ss after the change (`FENRING_JOBS=2 tclsh benches/model.tcl ss`, run folder build/bench/model-ss-1.5e-16) estimates 1.728 ps of jitter from simulated sensitivities and device noise, of which the pump gives 0.317 ps, against 1.711 and 0.30 ps before. The pump's output noise with both currents on (the model bench's noise deck at ss, code 9, vctrl 0.3445 V, schematic) fell at 10 MHz from 5.7 to 4.7 pA/√Hz, but at 10 kHz it rose from 22 to 49 pA/√Hz. The denser mirrors have a sixteenth (up source) to a quarter (dn sink, reference sink) of their former gate area, and their flicker noise grows as the area shrinks. The reset pulse at ss is also longer, 45.4 ps against 41.0 ps, and the pump's noise is weighted by its on-time. Because the kit's mismatch does not depend on a device's size, longer and wider mirrors at the same W/L would take the flicker noise back without giving up the overdrive. That change was not made here, and the pump's share stays 0.02 ps above its former figure.
