@@ -41,3 +41,6 @@ The cure is less sensitivity of the starving current to its threshold, with the 
 | 0.42 VDD, 4 kohm (kept) | 42.1 | 45.2 | 37.9 | 31.7 to 44.2 |
 
 A bias well above threshold without a resistor loses the temperature shaping, and the pulse then spreads from 33 to 52 ps over the corners before any mismatch. The 10 kohm setting spreads least over the seeds, but it runs 47 ps at ss, where the doubled wire load adds about 4 ps, so the 4 kohm setting is kept. The corner spread grew from 2 ps to 7 ps, the price of the lower threshold sensitivity.
+
+With the change the mismatch bench's detector part at ff (`FENRING_JOBS=2 tclsh benches/mismatch.tcl ff detector`, run folder build/bench/mismatch-ff-1.5e-16, schematic, the same draws as before) gives pulses at zero error of 31.7 to 44.2 ps over the ten seeds at both trim codes, nominal 38.0 ps, inside the plan's 30 to 50 ps. The narrowest is seed 4 and the widest seed 5, as before. The bench itself stopped with "Timestep too small" on the driver node gref in the run of seed 5 at code 15, 21 ns in, after the zero-error cycle, so it printed no dead-zone figures, and its widths were read from the waveforms it had written. tt and ss were not run again.
+

@@ -34,3 +34,8 @@ At the fast crossing the dn side (nbias) has settled by 10 ns, but pbias first r
 ## Proposal
 
 The logic releases the pump only after the band search and gain trim, microseconds after reset, so the IP itself has time for the bias. The check at 12 ns stands for the loop bench's check run, which releases the pump about 14 ns after an open start, and it is not moved here. A faster start of the replica amplifier (a larger share of Cpb to vss, or a start-up current into its tail) is a change to ip/cp.sp that every bench would have to rerun, and it is not made here. Until then the spur of both crossings stays unmeasured, under the open row `fenring:spec:spur`, with a project row in pending: `pump-release-cold`, the replica amplifier settles pbias 15 to 20 ns after power-up at ff and 20 to 30 ns at ss, at -40 °C with the passives 20% high, later than the pump bench's release at 12 ns, so the cycles after the release take up to 4.0 fC out of the filter.
+
+## After the redesign for mismatch
+
+Since the redesign (pump-mismatch-redesign.md) pbias is tied through 50 kohm to the diode voltage pmain and follows the reference as soon as nbias is up, instead of waiting for the replica amplifier to slew its capacitors. The pump bench's release deck (`kick_deck` of benches/pump.tcl, code 10, vctrl 0.35 V, released at 12 ns with the divider 20 ps late) was run alone at both cold crossings with the passives 20% high (schematic). Both cycles now put charge into the filter: 0.605 and 0.632 fC at ff, 0.735 V and -40 °C, and 0.534 and 0.557 fC at ss, 0.665 V and -40 °C. The whole pump bench was not run at these crossings.
+
