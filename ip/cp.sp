@@ -22,7 +22,7 @@ Ngd8 sd2 hizb vss vss nmos_lvt l=21n nfin=4          $ nand stack, same as its p
 
 * steered current cells
 Nmup px pbias vdd vdd pmos_slvt l=21n nfin=4         $ 5 to 12 ua a fin, so 20 mv moves it by a quarter at most; slvt leaves room for nrfp under pmain
-Nsuo vctrl gupb px vdd pmos_rvt l=21n nfin=32        $ rvt because px idles 70 mv under vdd at vctrl 0.55 v and ss, 32 fins leave the source 40 mv more
+Nsuo vctrl gupb px vdd pmos_rvt l=21n nfin=32        $ rvt because px idles 70 mv under vdd at vctrl 0.55 v and ss, 32 fins halve the drop in front of the source
 Nsud dump gup px vdd pmos_rvt l=21n nfin=32          $ same as the output switch so px does not move
 Nsdo vctrl gdn nx vss nmos_lvt l=21n nfin=6          $ 6 fins keep the drop small at vctrl 0.15 v
 Nsdd dump gdnb nx vss nmos_lvt l=21n nfin=6          $ same as the output switch so nx does not move

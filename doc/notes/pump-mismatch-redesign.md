@@ -23,13 +23,13 @@ The sources, replica sources and reference diode were resized to 5 to 12 uA a fi
 
 ## Second attempt: a bounded replica amplifier
 
-The gate of the up sources (pbias) was tied through 30 kohm to the gate of a PMOS diode (pmain) that carries a copy of the reference current, so the replica amplifier steers pbias by at most its output current times the resistor. No offset of the amplifier can then turn the up source off. The worst seed was still far out, 2.02 / 10.81 uA at 0.15 V (seed 3 of the new draws), because its reference amplifier's pair drew +27.9 and -9.8 mV against 60 mV across Rref, so the whole pump ran on about 40 % of its reference current and the mirrors fell back towards threshold.
+The gate of the up sources (pbias) was tied through 30 kohm to the gate of a PMOS diode (pmain) that carries a copy of the reference current, so the replica amplifier steers pbias by at most its output current times the resistor. No offset of the amplifier can then turn the up source off. The worst seed was still far out, 2.02 / 10.81 uA at 0.15 V (seed 3 of the new draws), because its reference amplifier's pair drew +27.9 and -9.8 mV against 60 mV across Rref, so the whole pump ran on about 60 % of the nominal reference current and its mirrors nearer threshold.
 
 ## Third attempt: a larger reference drop
 
 The reference amplifier now drives nbias, the gate of the reference sink, whose drain is the foot of Rref, so the drop no longer has to leave room for a pass device and a diode below it. Rref is 12 kohm and carries 120 to 300 mV over the codes, twice the former drop. The amplifier's lvt pair keeps its tail under nbias at code 0 (tap at 0.58 V) and above ground at code 15 (0.38 V), and its one-fin slvt loads leave room for the pair at the top of that range.
 
-Two changes followed from the corners. At ss and 0.55 V the up source works in triode with about 0.1 V across it, and with 4 fins at 42 nm it fell 30 % short of the sink at code 10 although the amplifier pulled pbias to 56 mV. The up sources are now slvt at 21 nm, whose doubled W/L gives more current in triode at the same gate voltage, and the up switches have 32 fins instead of 16, which gives the source about 40 mV more. The bound was raised to 50 kohm, 100 to 200 mV of reach.
+Two changes followed from the corners. At ss and 0.55 V the up source works in triode with about 0.1 V across it, and with 4 fins at 42 nm it fell 15 % short of the sink at code 10 even with pbias pulled down to 56 mV and no bound. The up sources are now slvt at 21 nm, whose doubled W/L gives more current in triode at the same gate voltage, and the up switches have 32 fins instead of 16, which halves the drop in front of the source. The bound was raised to 50 kohm, 100 to 200 mV of reach.
 
 The operating points at code 7 over ten seeds then gave no current under 8 uA at tt and ss, and the largest ratio of up to dn current was 3.2 (seed 4, tt, 0.35 V: 50.10 / 15.75 uA). That seed's output devices differ from their replicas by 57 mV on the up side and 67 mV on the dn side, both about 2.5 sigma, which no bias can hide.
 
@@ -81,7 +81,7 @@ With every wire load doubled (`FENRING_JOBS=2 signoff sim signoff/fenring.toml p
 | ss | -75.13 | 1.71 | 0.51, 0.54 | 744 |
 | ff | -57.10 | 2.53 | 0.97, 0.98 | 739 |
 
-The doubled load moves no spur by more than 1.3 dB. The nominal static phase at ss and 0.55 V grows to +14.24 ps, 0.8 ps inside the 15 ps of the plan. There the up source works in triode, the up pulse of the nominal is 7 ps wider than its dn pulse, and the nominal's last period still carries 0.06 fC (4.6 % of its up charge), so that phase is read on a state that has not quite settled.
+The doubled load moves no spur by more than 1.3 dB. The nominal static phase at ss and 0.55 V grows to +14.24 ps, 0.8 ps inside the 15 ps limit. There the up source works in triode and the up pulse of the nominal is 7 ps wider than its dn pulse. In the run at the nominal load the nominal's last period there still carries 0.06 fC (4.6 % of its up charge), so that phase is read on a state that has not quite settled.
 
 ## Noise
 
