@@ -153,6 +153,29 @@ Up/dn mismatch, (up - dn) over their mean, for the same command:
 
 One corner takes 660 to 770 s of CPU, almost all of it in 30 transients of the PFD and pump of 20 to 30 s each.
 
+The present pump and detector at tt (`FENRING_JOBS=2 tclsh benches/pump_char.tcl tt`, schematic, the same definitions as above):
+
+| figure | tt |
+|---|---|
+| up / dn current, code 0 (uA) | 19.9 / 20.1 |
+| up / dn current, code 10 (uA) | 36.7 / 37.0 |
+| up / dn current, code 15 (uA) | 50.0 / 50.4 |
+| up/dn mismatch at 0.15 V, codes 0, 10, 15 (%) | +1.5, +3.8, +6.4 |
+| up/dn mismatch at 0.35 V, codes 0, 10, 15 (%) | -0.8, -0.7, -0.9 |
+| up/dn mismatch at 0.55 V, codes 0, 10, 15 (%) | -0.5, -6.8, -13.1 |
+| reset delay (ps) | 42.2 |
+| reset delay, 0.3 fF wiring (ps) | 46.4 |
+| up/upb and dn/dnb skew (ps) | 4.4 |
+| charge slope over +-20 ps, code 10 (uA) | 37.1 |
+| worst deviation from a line over +-20 ps (%) | 4.6 |
+| charge monotonic over +-20 ps (1 = yes) | 1 |
+| leakage into vctrl, hiz high (nA) | 2.10 |
+| leakage into vctrl, pump idle (nA) | -0.017 |
+| PFD and pump power in lock, code 10 (uW) | 100.7 |
+| CPU time of the corner (s) | 715 |
+
+The mismatch at the ends of the window grows with the code, to -13.1 % at 0.55 V and code 15, against +0.7 % before. There the up source works in triode and the replica amplifier reaches the end of its bounded reach about pmain, so the bound that keeps a seed's up source on also limits how far the nominal can be corrected. ss and ff were not run again.
+
 ## Bench procedures
 
 The package fenring::pumpcheck (tcl/pumpcheck.tcl) holds the pump bench for later loop benches.
