@@ -4,7 +4,7 @@ package require fenring::measure
 namespace eval ::fenring::pumpspur {}
 
 proc ::fenring::pumpspur::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$what is not a number ($value)"
     }
     return $value
@@ -208,4 +208,40 @@ proc ::fenring::pumpspur::worst_magnitude {values} {
         }
     }
     return $worst
+}
+
+# seed whose up or dn current is the least share of the nominal pump's own; nominal is
+# a dict of up and dn, currents a dict of seed to such dicts
+proc ::fenring::pumpspur::weakest {nominal currents} {
+    if {![dict size $currents]} {
+        error "weakest: no seeds"
+    }
+    foreach side {up dn} {
+        if {![dict exists $nominal $side] || [number [dict get $nominal $side] "nominal $side current"] <= 0} {
+            error "weakest: the nominal $side current must be positive"
+        }
+    }
+    set found {}
+    dict for {seed pair} $currents {
+        foreach side {up dn} {
+            if {![dict exists $pair $side]} {
+                error "weakest: seed $seed has no $side current"
+            }
+            set share [expr {[number [dict get $pair $side] "$side current of seed $seed"] / [dict get $nominal $side]}]
+            if {![llength $found] || $share < [dict get $found share]} {
+                set found [dict create seed $seed side $side share $share]
+            }
+        }
+    }
+    return $found
+}
+
+# charge held by the filter at time: C2 at vctrl and C1 at vc1, filter a dict of c1 and c2
+proc ::fenring::pumpspur::filter_charge {filter times vctrl vc1 time} {
+    foreach key {c1 c2} {
+        if {![dict exists $filter $key] || [number [dict get $filter $key] "filter $key"] <= 0} {
+            error "filter_charge: $key must be a positive capacitance"
+        }
+    }
+    return [expr {[dict get $filter c2] * [sample $times $vctrl $time] + [dict get $filter c1] * [sample $times $vc1 $time]}]
 }
