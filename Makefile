@@ -25,6 +25,7 @@ test:
 # rewrites the waveform cases of the tests, which tests/cases.test compares
 cases:
 	$(TCLSH) tests/cases/generate.tcl
+	$(TCLSH) tests/cases/pulses.tcl
 
 # every configuration runs whole, and one failure fails the target after all have run
 signoff:
