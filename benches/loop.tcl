@@ -24,13 +24,18 @@ set closed 460e-9
 set final_window 100e-9
 set tolerance 10e-12
 
-# check run: a 50 ps reference phase step at the release, then ten reference cycles
-set check_cycles 10
+# check run: a 50 ps reference phase step at the release, then twenty reference cycles.
+# Over ten cycles the model with half its C1 still agreed within 20% at every corner.
+set check_cycles 20
 set check_step 50e-12
 
 # the settling probe and the alignment of the check run set a step within 5%, and a
 # step more than 10% off its nominal value fails the bench
 set step_limit_pct 10
+
+# the model with R or Kvco halved must differ from the check run by more than the 20%
+# that model_agreement allows
+set discern_pct 20
 
 # cycles whose error lies within this of the pump's zero are not judged for their kick;
 # the pump bench's zero and the loop's differ by the edges that drive the detector
@@ -192,9 +197,9 @@ proc model_parameters {corner preset dir} {
 }
 
 # the model's step response, one error a reference cycle
-proc model_step {dir parameters} {
+proc model_step {dir parameters {name model_step}} {
     global root
-    set path [file join $dir model_step.json]
+    set path [file join $dir $name.json]
     set fields {}
     foreach key {fref_hz n kvco_hz_per_v icp_a r_ohm c1_f c2_f reset_delay_s step_s start_offset_hz cycles} {
         lappend fields [format "\"%s\": %.10g" $key [dict get $parameters $key]]
@@ -217,40 +222,27 @@ proc model_step {dir parameters} {
 }
 
 # check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
-# ahead as the pump is released. The aligned start comes first and stays paused, then it
-# runs on in the background past the check window as the free-running start, while the
-# check run and the pump bench run in the foreground. Both run beside the settling run,
-# so that up to three ngspice run at once.
+# ahead as the pump is released; it runs beside the settling run. The model's frequency
+# offset comes from the aligned start's divider periods before the release, so that no
+# figure of the compared window goes into the model.
 proc check_lane {corner preset dir} {
     global ratio check_cycles check_step ref_period
-    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check 1] preset start
-    set held [dict get $start job]
-    if {[catch {
-        lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
-        set stop [expr {$release + $check_cycles * $ref_period}]
-        set free [fenring::loopbench::continue_held $held check_free [expr {$stop + $ref_period}] \
-            "v(ref_clk) v(fdiv) v(xip.vctrl) v(xip.vc1) v(clk_out)"]
-        fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
-        set parameters [model_parameters $corner $preset $dir]
-    } message options]} {
-        fenring::loopbench::abandon $held
-        return -options $options $message
-    }
-    fenring::loopbench::finish_held $free
+    lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
+    lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
+    set stop [expr {$release + $check_cycles * $ref_period}]
+    fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
+    set parameters [model_parameters $corner $preset $dir]
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
 
-    # the model's offset is the free run's mean over the check window, because the IP's
-    # frequency still falls for tens of ns after its start (doc/notes/loop-model-agreement.md)
-    set vdd [dict get $corner vdd]
-    lassign [fenring::loopbench::waveforms [file join $dir check_free.txt]] times ref fdiv
-    lassign [fenring::loopbench::window_frequency [rising $times $fdiv $vdd] $ratio $release $stop] frequency first last
+    set divider [lrange [dict get $start divider] [dict get $start index] end]
+    lassign [fenring::loopbench::window_frequency $divider $ratio [lindex $divider 0] $release] frequency first last
     dict set parameters start_offset_hz [expr {$frequency - $ratio / $ref_period}]
-    dict set parameters free_window [list $release $stop $first $last]
+    dict set parameters offset_edges [list $first $last]
     return [list $preset $release $parameters]
 }
 
 proc judge_check {corner dir preset release parameters} {
-    global ratio check_cycles check_step kick_margin kick_cycles_min
+    global ratio check_cycles check_step kick_margin kick_cycles_min discern_pct
     set vdd [dict get $corner vdd]
     set failures {}
     lassign [fenring::loopbench::waveforms [file join $dir check.txt]] times ref fdiv vctrl vc1 clock
@@ -258,14 +250,13 @@ proc judge_check {corner dir preset release parameters} {
     set div_edges [rising $times $fdiv $vdd]
     set clock_edges [rising $times $clock $vdd]
     set vctrl_start [dict get $preset vctrl]
-    puts "check run: whole loop on transistors, ten reference cycles from lock, a 50 ps reference step at the release"
+    puts "check run: whole loop on transistors, $check_cycles reference cycles from lock, a 50 ps reference step at the release"
     puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
     puts [format "check_start_offset_pct = %.4f" \
         [expr {100.0 * [dict get $parameters aligned_offset_hz] / ($ratio * [dict get $parameters fref_hz])}]]
-    lassign [dict get $parameters free_window] window_from window_to first last
-    puts [format "check_free_window_ns = %.3f to %.3f" [expr {$window_from * 1e9}] [expr {$window_to * 1e9}]]
-    puts [format "check_free_edges_ns = %.3f to %.3f" [expr {$first * 1e9}] [expr {$last * 1e9}]]
-    puts [format "check_free_offset_hz = %.4g" [dict get $parameters start_offset_hz]]
+    lassign [dict get $parameters offset_edges] first last
+    puts [format "check_offset_edges_ns = %.3f to %.3f" [expr {$first * 1e9}] [expr {$last * 1e9}]]
+    puts [format "check_offset_hz = %.4g" [dict get $parameters start_offset_hz]]
 
     # counts
     set kept {}
@@ -368,23 +359,39 @@ proc judge_check {corner dir preset release parameters} {
         puts [format "step_error_pct = %.2f" $share]
         puts "step_error_cycle = $worst"
     }
+
+    # the same comparison with R or Kvco halved in the model must miss the limit by far,
+    # or the run is too short to tell a wrong model from a right one
+    foreach {key label} {r_ohm r_half kvco_hz_per_v kvco_half} {
+        set halved [dict replace $parameters $key [expr {[dict get $parameters $key] / 2.0}]]
+        if {[catch {model_step $dir $halved model_step_$label} other]} {
+            lappend failures "the model with $key halved gave no step response: $other"
+            continue
+        }
+        lassign [fenring::loopcheck::step_error_pct $other $errors $check_step] share worst
+        puts [format "step_error_%s_pct = %.2f" $label $share]
+        if {$share <= $discern_pct} {
+            lappend failures [format "the check run does not tell the model with %s halved (%.2f%%) from the transistors" $key $share]
+        }
+    }
     return $failures
 }
 
-# with doubled wire loads sign-off judges the settling run alone (lock_typ_2x), so the check
-# run is made there only when FENRING_LOOP_CHECK is set, as make doubled does
+# with doubled wire loads sign-off holds lock_typ_2x at tt, so the check run is made there
+# as at the nominal load; at ss and ff it is made only when FENRING_LOOP_CHECK is set, as
+# make doubled does, to keep CI within its time
 proc check_wanted {corner} {
     if {[info exists ::env(FENRING_LOOP_CHECK)] && $::env(FENRING_LOOP_CHECK) ni {"" 0}} {
         return 1
     }
-    return [expr {![fenring::spice::loaded $corner]}]
+    return [expr {![fenring::spice::loaded $corner] || [dict get $corner process] eq "tt"}]
 }
 
 proc two_runs {corner preset dir} {
     set checked [check_wanted $corner]
     lassign [start_settling $corner $preset $dir] job release
     if {!$checked} {
-        puts "check run not made with these wire loads: set FENRING_LOOP_CHECK=1 (make doubled) for it"
+        puts "check run not made with these wire loads at this corner: set FENRING_LOOP_CHECK=1 (make doubled) for it"
     } elseif {[catch {check_lane $corner $preset $dir} check options]} {
         catch {fenring::loopbench::abandon $job}
         return -options $options $check

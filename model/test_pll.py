@@ -25,6 +25,31 @@ def step_params(**changes):
     return params
 
 
+def known_step(params):
+    """errors of the first cycles without C2 or reset delay, by hand: in an up pulse the
+    frequency jumps by Kvco Icp R and ramps by Kvco Icp / C1, so each pulse is the root
+    of a quadratic, and between pulses the frequency holds"""
+    base = params["n"] * params["fref_hz"]
+    period = 1 / params["fref_hz"]
+    jump = params["kvco_hz_per_v"] * params["icp_a"] * params["r_ohm"]
+    ramp = params["kvco_hz_per_v"] * params["icp_a"] / params["c1_f"]
+
+    def pulse(rate, phase):
+        return (-(rate + jump) + math.sqrt((rate + jump) ** 2 + 2 * ramp * phase)) / ramp
+
+    errors = []
+    rate = base
+    phase = base * params["step_s"]
+    for _ in range(params["cycles"]):
+        width = pulse(rate, phase)
+        errors.append(width)
+        rate += ramp * width
+        phase = params["n"] - rate * (period - width)
+        if phase <= 0:
+            raise ValueError("the divider comes first, which this hand answer does not follow")
+    return errors
+
+
 class TextbookLoop(unittest.TestCase):
     """type-2 loop without C2 or delay against its closed forms"""
 
@@ -151,6 +176,21 @@ class StepResponse(unittest.TestCase):
         small = pll.step_response(step_params(step_s=30e-12, c2_f=1e-17, cycles=20))
         for a, b in zip(bare, small):
             self.assertAlmostEqual(a, b, delta=5e-14)
+
+    def test_known_answer_without_c2(self):
+        params = step_params(c2_f=0.0, reset_delay_s=0.0, step_s=50e-12, cycles=3)
+        model = pll.step_response(params)
+        known = known_step(params)
+        for got, expected in zip(model, known):
+            self.assertAlmostEqual(got, expected, delta=1e-17)
+        self.assertAlmostEqual(known[0], 43.43e-12, delta=0.01e-12)
+
+    def test_known_answer_tells_doubled_gains(self):
+        params = step_params(c2_f=0.0, reset_delay_s=0.0, step_s=50e-12, cycles=3)
+        known = known_step(params)
+        for key in ("icp_a", "kvco_hz_per_v"):
+            doubled = pll.step_response(dict(params, **{key: 2 * params[key]}))
+            self.assertGreater(max(abs(a - b) for a, b in zip(doubled, known)), 2e-12, key)
 
     def test_expm(self):
         matrix = np.array([[0.0, 1.0], [-4.0, 0.0]])

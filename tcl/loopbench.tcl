@@ -209,34 +209,15 @@ proc ::fenring::loopbench::first_steady {edges} {
 }
 
 # open-loop start with the pump parked at the preset vctrl: divider edges, index of the
-# first steady one, first reference edge and the output frequency. A held start stays
-# paused after its span, so that it can run on as the free-running start (job).
-proc ::fenring::loopbench::open_start {corner preset ratio dir name {hold 0}} {
+# first steady one, first reference edge and the output frequency
+proc ::fenring::loopbench::open_start {corner preset ratio dir name} {
     variable ref_period
-    variable release_edge
-    variable probe_delay
     variable open_periods
+    variable probe_delay
     set vdd [dict get $corner vdd]
     set stop [expr {($open_periods + 2) * $ref_period + 2e-9}]
-    set deck [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]
-    set job ""
-    if {$hold} {
-        set job [start_held $dir $name [held_deck $deck $stop]]
-        if {[catch {wait_held $job $stop} message options]} {
-            abandon $job
-            return -options $options $message
-        }
-    } else {
-        fenring::spice::run $dir $name $deck
-    }
-    if {[catch {open_edges $vdd $ratio [file join $dir $name.txt]} start options]} {
-        if {$job ne ""} {
-            abandon $job
-        }
-        return -options $options $start
-    }
-    dict set start job $job
-    return $start
+    fenring::spice::run $dir $name [whole_deck $corner $preset $ratio "" $probe_delay $stop $name]
+    return [open_edges $vdd $ratio [file join $dir $name.txt]]
 }
 
 proc ::fenring::loopbench::open_edges {vdd ratio path} {
@@ -258,28 +239,24 @@ proc ::fenring::loopbench::open_edges {vdd ratio path} {
 # start, and a second start at that voltage gives the divider edges to align to. Where
 # that start is still more than retry_pct off, as at ss where the IP's gain lies well
 # below the sweep's, the gain between the two starts sets a third. Returns the preset
-# with its corrected vctrl and the last start. With hold, the corrected starts are held
-# and the last one is returned paused, with its job.
-proc ::fenring::loopbench::aligned_start {corner preset ratio dir name {hold 0}} {
+# with its corrected vctrl and the last start.
+proc ::fenring::loopbench::aligned_start {corner preset ratio dir name} {
     variable retry_pct
     set target [dict get $preset target]
     set probe [open_start $corner $preset $ratio $dir ${name}_probe]
     set first [dict get $preset vctrl]
     set shift [expr {($target - [dict get $probe frequency]) / ([dict get $preset gain] * $target)}]
     dict set preset vctrl [expr {$first + $shift}]
-    set start [open_start $corner $preset $ratio $dir ${name}_open $hold]
+    set start [open_start $corner $preset $ratio $dir ${name}_open]
 
     set offset [expr {[dict get $start frequency] / $target - 1.0}]
     if {abs($offset) * 100.0 > $retry_pct && $shift != 0} {
-        if {[dict exists $start job] && [dict get $start job] ne ""} {
-            abandon [dict get $start job]
-        }
         set slope [expr {([dict get $start frequency] - [dict get $probe frequency]) / $shift}]
         if {$slope <= 0} {
             error "the whole IP's frequency did not rise with vctrl between its open-loop starts"
         }
         dict set preset vctrl [expr {[dict get $preset vctrl] - $offset * $target / $slope}]
-        set start [open_start $corner $preset $ratio $dir ${name}_retry $hold]
+        set start [open_start $corner $preset $ratio $dir ${name}_retry]
     }
     return [list $preset $start]
 }
@@ -352,7 +329,7 @@ proc ::fenring::loopbench::expand_includes {text {depth 0}} {
     return $result
 }
 
-# output frequency of a free-running start over a window, from the whole divider periods
+# output frequency of an open-loop start over a window, from the whole divider periods
 # that lie within it
 proc ::fenring::loopbench::window_frequency {edges ratio from to} {
     if {![string is double -strict $from] || ![string is double -strict $to] || $to <= $from} {
@@ -378,104 +355,4 @@ proc ::fenring::loopbench::window_frequency {edges ratio from to} {
     set periods [expr {[llength $kept] - 1}]
     set span [expr {[lindex $kept end] - [lindex $kept 0]}]
     return [list [expr {$ratio * $periods / $span}] [lindex $kept 0] [lindex $kept end]]
-}
-
-# A held run pauses at stop, writes its waveforms, leaves NAME.held and waits for commands
-# on its input. The pause watches a source equal to time, because 'stop when time' adds a
-# breakpoint that the uninterrupted run does not have and moves every later step. The
-# transient itself runs to bound, far past any later stop.
-proc ::fenring::loopbench::held_deck {deck stop {bound 2e-7}} {
-    set tran [format "tran 3p %.6g 0 3p uic\n" $stop]
-    set tail "rusage totaltime\necho run_complete\n"
-    set ic [string first "\n.ic " $deck]
-    if {$ic < 0 || [string first $tran $deck] < 0 || [string first $tail $deck] < 0} {
-        error "held_deck: the deck lacks its .ic line, its transient or its closing lines"
-    }
-    if {$bound <= $stop} {
-        error "held_deck: bound $bound does not lie past the stop $stop"
-    }
-    set deck "[string range $deck 0 $ic]vclock clock 0 pwl(0 0 1 1)\n[string range $deck [expr {$ic + 1}] end]"
-    set deck [string map [list $tran [format "stop when v(clock) > %.6g\ntran 3p %.6g 0 3p uic\n" $stop $bound]] $deck]
-    return [string map [list $tail "delete all\nshell touch held\n"] $deck]
-}
-
-proc ::fenring::loopbench::start_held {dir name deck} {
-    file delete [file join $dir $name.held] [file join $dir $name.log]
-    set deck [string map [list "shell touch held\n" "shell touch $name.held\n"] $deck]
-    fenring::spice::write_deck $dir $name $deck
-    set channel [open |[list sh -c "cd '$dir' && exec ngspice -p '$name.sp' 2>&1"] r+]
-    fconfigure $channel -blocking 0 -buffering line
-    return [list $channel $dir $name]
-}
-
-# the run's output so far, added to its log
-proc ::fenring::loopbench::held_output {job} {
-    lassign $job channel dir name
-    set output [read $channel]
-    set f [open [file join $dir $name.log] a]
-    puts -nonewline $f $output
-    close $f
-    return $output
-}
-
-# waits for the pause; the waveforms must reach stop, because a transient that aborts
-# also ends in the commands after it
-proc ::fenring::loopbench::wait_held {job stop} {
-    lassign $job channel dir name
-    set output ""
-    while {![file exists [file join $dir $name.held]]} {
-        append output [held_output $job]
-        if {[eof $channel]} {
-            error "the held run $name ended before its pause: [string trim $output]"
-        }
-        after 200
-    }
-    set last [last_time [file join $dir $name.txt]]
-    if {$last < $stop} {
-        error [format "the held run %s stopped at %.4g ns, before its pause at %.4g ns" $name [expr {$last * 1e9}] [expr {$stop * 1e9}]]
-    }
-}
-
-# time of the last row of wrdata text, whatever the number of vectors
-proc ::fenring::loopbench::last_time {path} {
-    if {[catch {open $path} channel]} {
-        error "last_time: cannot open $path"
-    }
-    set fields [llength [regexp -all -inline {\S+} [gets $channel]]]
-    close $channel
-    if {$fields < 2 || $fields % 2} {
-        error "last_time: $path starts with $fields fields, not time and value pairs"
-    }
-    return [lindex [fenring::measure::read_wrdata $path [expr {$fields / 2}]] 0 end]
-}
-
-# runs a held run on to stop and writes its waveforms as name; finish_held waits for it
-proc ::fenring::loopbench::continue_held {job name stop vectors} {
-    set channel [lindex $job 0]
-    puts $channel [format "stop when v(clock) > %.6g\nresume\nwrdata %s.txt %s\nrusage totaltime\necho run_complete\nquit" \
-        $stop $name $vectors]
-    flush $channel
-    return [linsert $job end $name $stop]
-}
-
-# the log is checked with the pause lines taken out, because the check fails any
-# doAnalyses line
-proc ::fenring::loopbench::finish_held {job} {
-    lassign $job channel dir name free stop
-    fconfigure $channel -blocking 1
-    held_output $job
-    set status [catch {close $channel} message]
-    set log [file join $dir $name.log]
-    set f [open $log]
-    set output [read $f]
-    close $f
-    fenring::spice::check_log [regsub -all -line {^doAnalyses: pause requested\s*$} $output ""] $log
-    if {$status} {
-        error "ngspice failed on [file join $dir $name.sp]: $message"
-    }
-    set last [last_time [file join $dir $free.txt]]
-    if {$last < $stop} {
-        error [format "the held run %s stopped at %.4g ns, before %.4g ns" $name [expr {$last * 1e9}] [expr {$stop * 1e9}]]
-    }
-    return $log
 }

@@ -413,7 +413,7 @@ proc ::fenring::ringnoise::oscillator {corner band vctrl {buffer 1}} {
     append text "xbias vctrl vbp vdd 0 vco_bias\n"
     append text "xring vbp o1 o2 o3 vddring 0 ring\n"
     foreach node {o1 o2 o3} number {1 2 3} {
-        append text "xbank$number $node $units 0 bank\n"
+        append text "xbank$number $node $units vdd 0 bank\n"
         append text "cw$node $node 0 {cwire}\n"
     }
     append text "cwvbp vbp 0 {cwire}\n"

@@ -200,107 +200,20 @@ test phase-loop-model-and-state {the phase-domain loop names its model and carri
         [regexp -all {\n(xpfd|xcp|xlpf|xvset|Nsq1p|Nsq2n|cfdiv) } "\n$bare"]
 } -result {1 0 1 7}
 
-# held runs: an RC low-pass on a 4 ns clock, paused at 10.5 ns and run on to 30 ns
-
-proc rc_deck {name stop} {
-    set text "* held $name\nv1 a 0 pulse(0 1 1n 20p 20p 2n 4n)\nr1 a b 1k\nc1 b 0 1p\n"
-    append text ".ic v(b)=0\n.options method=trap\n.control\n"
-    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
-    append text "wrdata $name.txt v(a) v(b)\nrusage totaltime\necho run_complete\n.endc\n.end\n"
-    return $text
-}
-
-test held-deck-text {the held deck pauses on a time source placed before its .ic line and runs on to the bound} -body {
-    set text [fenring::loopbench::held_deck [rc_deck start 2.2e-08] 2.2e-08 7e-08]
-    list [regexp {c1 b 0 1p\nvclock clock 0 pwl\(0 0 1 1\)\n\.ic v\(b\)=0} $text] \
-        [regexp {\nstop when v\(clock\) > 2\.2e-08\ntran 3p 7e-08 0 3p uic\nwrdata start\.txt v\(a\) v\(b\)\ndelete all\nshell touch held\n\.endc} $text] \
-        [regexp {run_complete|stop when time} $text]
-} -result {1 1 0}
-
-test held-deck-unknown {a deck without the transient it is held on fails} -body {
-    fenring::loopbench::held_deck [rc_deck start 3e-08] 2.2e-08
-} -returnCodes error -result {held_deck: the deck lacks its .ic line, its transient or its closing lines}
-
-test held-deck-bound {a bound before the stop fails} -body {
-    fenring::loopbench::held_deck [rc_deck start 2.2e-08] 2.2e-08 2e-08
-} -returnCodes error -result {held_deck: bound 2e-08 does not lie past the stop 2.2e-08}
-
-test held-run-on {a held run continued to 30 ns matches the uninterrupted run, and its start reaches the pause} -body {
-    set dir [makeDirectory held]
-    fenring::spice::run $dir whole [rc_deck whole 3e-08]
-    set job [fenring::loopbench::start_held $dir start [fenring::loopbench::held_deck [rc_deck start 1.05e-08] 1.05e-08 4e-08]]
-    fenring::loopbench::wait_held $job 1.05e-08
-    lassign [fenring::measure::read_wrdata [file join $dir start.txt] 2] early
-    set job [fenring::loopbench::continue_held $job rest 3e-08 "v(a) v(b)"]
-    set log [fenring::loopbench::finish_held $job]
-    lassign [fenring::measure::read_wrdata [file join $dir whole.txt] 2] times drive values
-    lassign [fenring::measure::read_wrdata [file join $dir rest.txt] 2] later driven others
-    set count [expr {[llength $times] - 1}]
-    list [expr {[lindex $early end] >= 1.05e-08 && [lindex $early end] < 1.06e-08}] \
-        [expr {[lrange $times 0 end-1] eq [lrange $later 0 $count-1]}] \
-        [expr {[lrange $values 0 end-1] eq [lrange $others 0 $count-1]}] \
-        [expr {[lindex $later end] >= 3e-08}] [file tail $log] [regexp -all {pause requested} [viewFile $log]]
-} -cleanup {
-    removeDirectory held
-} -result {1 1 1 1 start.log 2}
-
-test held-last-time {the last time of a two-vector file, and a garbled first line fails} -body {
-    set dir [makeDirectory held]
-    set path [file join $dir two.txt]
-    set f [open $path w]
-    puts $f " 0.0 0.1 0.0 0.2\n 1e-9 0.3 1e-9 0.4\n 2.5e-9 0.5 2.5e-9 0.6"
-    close $f
-    set good [fenring::loopbench::last_time $path]
-    set f [open $path w]
-    puts $f " 0.0 0.1 0.0\n 1e-9 0.3 1e-9"
-    close $f
-    list $good [catch {fenring::loopbench::last_time $path} message] $message
-} -cleanup {
-    removeDirectory held
-} -match glob -result {2.5e-9 1 {last_time: * starts with 3 fields, not time and value pairs}}
-
-test held-short {a held transient that ends before its pause fails} -body {
-    set dir [makeDirectory held]
-    set deck [fenring::loopbench::held_deck [rc_deck start 2e-08] 2e-08 4e-08]
-    set job [fenring::loopbench::start_held $dir start [string map {"tran 3p 4e-08" "tran 3p 1e-08"} $deck]]
-    set failed [catch {fenring::loopbench::wait_held $job 2e-08} message]
-    fenring::loopbench::abandon $job
-    list $failed $message
-} -cleanup {
-    removeDirectory held
-} -match glob -result {1 {the held run start stopped at 10 ns, before its pause at 20 ns}}
-
-test held-ended {a held run whose ngspice ends before the pause fails} -body {
-    set dir [makeDirectory held]
-    set deck [fenring::loopbench::held_deck [rc_deck start 2e-08] 2e-08 4e-08]
-    set job [fenring::loopbench::start_held $dir start [string map {"stop when" "quit\nstop when"} $deck]]
-    catch {fenring::loopbench::wait_held $job 2e-08} message
-    set message
-} -cleanup {
-    removeDirectory held
-} -match glob -result {the held run start ended before its pause*}
-
-test held-retry-abandons {a held start that needs a retry is stopped, and the retry is returned held} -setup {
+test aligned-retry {a corrected start still more than 0.1% off calls for a third start at the slope between the two} -setup {
     rename fenring::loopbench::open_start real_open_start
-    rename fenring::loopbench::abandon real_abandon
-    proc fenring::loopbench::open_start {corner preset ratio dir name {hold 0}} {
-        lappend ::starts $name $hold
+    proc fenring::loopbench::open_start {corner preset ratio dir name} {
+        lappend ::starts $name
         set frequency [expr {5e9 * (0.99 + 0.6 * 0.8 * ([dict get $preset vctrl] - 0.35))}]
-        return [dict create divider {} index 0 ref_first 0 frequency $frequency job [expr {$hold ? "job_$name" : ""}]]
-    }
-    proc fenring::loopbench::abandon {job} {
-        lappend ::abandoned $job
+        return [dict create divider {} index 0 ref_first 0 frequency $frequency]
     }
 } -body {
     set ::starts {}
-    set ::abandoned {}
-    lassign [fenring::loopbench::aligned_start {} [dict create target 5e9 gain 0.8 vctrl 0.35] 20 . check 1] preset start
-    list $::starts $::abandoned [dict get $start job] [format %.5f [dict get $preset vctrl]]
+    lassign [fenring::loopbench::aligned_start {} [dict create target 5e9 gain 0.8 vctrl 0.35] 20 . check] preset start
+    list $::starts [format %.5f [dict get $preset vctrl]] [format %.6g [dict get $start frequency]]
 } -cleanup {
     rename fenring::loopbench::open_start {}
     rename real_open_start fenring::loopbench::open_start
-    rename fenring::loopbench::abandon {}
-    rename real_abandon fenring::loopbench::abandon
-} -result {{check_probe 0 check_open 1 check_retry 1} job_check_open job_check_retry 0.37083}
+} -result {{check_probe check_open check_retry} 0.37083 5e+09}
 
 cleanupTests
