@@ -55,12 +55,21 @@ proc main {argv} {
     set dir [fenring::vcoband::run_dir bankstep $corner]
     set wall [clock milliseconds]
     set mid [expr {[dict get $corner vdd] / 2.0}]
-    set held [list "vhold hold 0 0.35" "vhold hold 0 $mid" "v(vctrl)=0.35" "v(vctrl)=$mid"]
-    set decks [list change [string map $held [fenring::bankstep::deck $corner $from $to $change [expr {$change + $span}] change]] \
-        start [string map $held [start_deck $corner $to $span start]]]
+    set mapping [list "vhold hold 0 0.35" "vhold hold 0 $mid" "v(vctrl)=0.35" "v(vctrl)=$mid"]
+
+    # with one band given twice the first run holds it from the operating point, as the
+    # sweeps start
+    set first change
+    set at $change
+    if {$from == $to} {
+        set first held
+        set at 0.0
+    }
+    set decks [list $first [string map $mapping [fenring::bankstep::deck $corner $from $to $at [expr {$at + $span}] $first]] \
+        start [string map $mapping [start_deck $corner $to $span start]]]
     fenring::spice::run_all $dir $decks
     puts "band $from to $to at vctrl $mid V, corner [dict get $corner name]"
-    report $corner $dir change $change
+    report $corner $dir $first $at
     report $corner $dir start 0.0
     puts [format "bankstep_cpu_s = %.0f" [fenring::spice::cpu_seconds]]
     puts [format "bankstep_wall_s = %.0f" [expr {([clock milliseconds] - $wall) / 1000.0}]]

@@ -417,6 +417,9 @@ proc main {argv} {
         set argv [lrange $argv 0 end-1]
     }
     set corner [fenring::spice::corner [lindex $argv 0]]
+    if {[llength $argv] > 1} {
+        dict set corner cwire [lindex $argv 1]
+    }
     set dir [fenring::vcoband::run_dir loop $corner]
     set preset [fenring::loopbench::presets $corner $dir $target]
     puts [format "preset: band %d, trim %d, vctrl %.4f V, gain %.3f per volt" \

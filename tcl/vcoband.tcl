@@ -264,8 +264,9 @@ proc ::fenring::vcoband::running {sweep bands voltages {temperature ""}} {
 }
 
 # frequency after the ring's start, or empty when fewer than 5 rising edges fall there.
-# The ring starts in its first period, but the floating nodes of the bank's off units
-# settle for nanoseconds (doc/notes/sweep-settling.md), so the start is a fixed time.
+# The ring starts in its first period from the operating point, where the pull-ups
+# already hold the off units' plates at vdd; the first 0.6 ns are still left out, so
+# that the sweeps stay comparable with earlier runs (doc/notes/sweep-settling.md).
 proc ::fenring::vcoband::clock_frequency {times values vdd} {
     set edges {}
     foreach edge [fenring::measure::edges $times $values [expr {$vdd / 2.0}] rise] {

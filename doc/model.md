@@ -70,6 +70,10 @@ The error is t(divider edge) − t(reference edge) in seconds, positive when the
 
 Between events the filter states and the oscillator phase move exactly (matrix exponential of the filter's state space, with the phase integrating N·fref + offset + Kvco·Δvctrl). The earlier of the two edges turns its current on, the later one turns the other on, and both turn off one reset delay after the later edge. The divider edge is where the phase reaches N whole output cycles, found inside the pump pulse when the reference leads. An error of a whole reference period is a cycle slip, which the model does not follow, and it stops with an error.
 
+With C2 and the reset delay at zero, the filter voltage jumps by Icp·R when an up pulse starts and then ramps at Icp/C1, so each pulse width is the root of a quadratic in the phase still to go, and the frequency holds between pulses. The unit tests compare the first three cycles of a 50 ps step with this hand answer within 0.01 fs (43.43 ps at cycle 0 with Kvco 3.5 GHz/V, Icp 36 uA, R 6 kohm and C1 30 pF), and the model with Icp or Kvco doubled misses it by more than 2 ps.
+
+The loop bench compares this response with its check run, the whole IP on transistors for 20 reference cycles after a 50 ps step. The model's start_offset_hz is the IP's free-running offset over the divider periods of its open-loop start before the release, so no figure of the compared cycles enters the model. Beside step_error_pct the bench prints the same comparison with R halved (step_error_r_half_pct) and with Kvco halved (step_error_kvco_half_pct). Both must exceed 20%, the limit of model_agreement, or the bench fails, because a comparison that cannot tell a factor of 2 in the loop's gain or its zero cannot judge the model.
+
 ## Results
 
 These figures come from the model on the schematic block measurements, in the model bench of one `signoff run signoff/fenring.toml` on a clean clone (`make check`). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
