@@ -224,7 +224,8 @@ proc model_step {dir parameters {name model_step}} {
 # check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
 # ahead as the pump is released; it runs beside the settling run. The model's frequency
 # offset comes from the aligned start's divider periods before the release, so that no
-# figure of the compared window goes into the model.
+# figure of the compared window goes into the model. The first steady period is left
+# out, because the IP's frequency still settles for about 8 ns after the supply ramp.
 proc check_lane {corner preset dir} {
     global ratio check_cycles check_step ref_period
     lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
@@ -235,7 +236,7 @@ proc check_lane {corner preset dir} {
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
 
     set divider [lrange [dict get $start divider] [dict get $start index] end]
-    lassign [fenring::loopbench::window_frequency $divider $ratio [lindex $divider 0] $release] frequency first last
+    lassign [fenring::loopbench::window_frequency $divider $ratio [lindex $divider 1] $release] frequency first last
     dict set parameters start_offset_hz [expr {$frequency - $ratio / $ref_period}]
     dict set parameters offset_edges [list $first $last]
     return [list $preset $release $parameters]

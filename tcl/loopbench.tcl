@@ -349,8 +349,8 @@ proc ::fenring::loopbench::window_frequency {edges ratio from to} {
             lappend kept $edge
         }
     }
-    if {[llength $kept] < 3} {
-        error "window_frequency: [llength $kept] divider edges from $from to $to, at least 3 needed"
+    if {[llength $kept] < 2} {
+        error "window_frequency: [llength $kept] divider edges from $from to $to, at least 2 needed"
     }
     set periods [expr {[llength $kept] - 1}]
     set span [expr {[lindex $kept end] - [lindex $kept 0]}]

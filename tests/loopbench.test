@@ -176,9 +176,13 @@ test window-drift {a falling frequency is averaged over the window alone} -body 
     expr {$late < $early}
 } -result 1
 
-test window-short {a window with fewer than two whole periods fails} -body {
-    fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 10e-9 19e-9
-} -returnCodes error -result {window_frequency: 2 divider edges from 10e-9 to 19e-9, at least 3 needed}
+test window-one-period {one whole period in the window is enough} -body {
+    format %.6g [lindex [fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 10e-9 19e-9] 0]
+} -result 5e+09
+
+test window-short {a window without a whole period fails} -body {
+    fenring::loopbench::window_frequency [divider_edges 1e-9 4e-9 12] 20 10e-9 16e-9
+} -returnCodes error -result {window_frequency: 1 divider edges from 10e-9 to 16e-9, at least 2 needed}
 
 test window-garbled {a divider edge that is not a number fails} -body {
     fenring::loopbench::window_frequency {1e-9 5e-9 nan? 13e-9} 20 0 20e-9
