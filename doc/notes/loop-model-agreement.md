@@ -1,8 +1,8 @@
 # Model and transistors on the phase step
 
-The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of the ten reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the free-running frequency offset of the whole IP over the check cycles, which a separate open-loop run of the whole IP measures (attempt 3 below).
+The check run of the loop bench applies a 50 ps reference step as the pump is released and compares the phase error at each of 20 reference cycles with the step response of `model/pll.py`. The bench measures the model's parameters at the same corner: Kvco as the slope of the cubic fitted to its own sweep of the chosen band at the lock vctrl, the pump current (mean of up and dn) and the detector's reset delay from the pump bench at the chosen trim and the lock vctrl, and R, C1 and C2 from the netlist with rscale and cscale. The model also gets the measured step and the whole IP's frequency offset over the last whole divider period of the open-loop start before the release. No figure of the compared cycles goes into the model. The bench prints the same comparison with R halved and with Kvco halved, and both must exceed 20% (attempt 4).
 
-The model and the transistors differed by up to 57.3% of the step at ss with the offset of the open-loop start. The second attempt found the cause in a slow fall of the IP's frequency after its start, and the third measures the offset over the check cycles, which brings every corner within the 20% limit.
+The first three attempts compared ten cycles. The model and the transistors differed by up to 57.3% of the step at ss with the offset of the open-loop start. The second attempt found the cause in a slow fall of the IP's frequency after its start, and the third measured the offset over the check cycles. The fourth removed the cause in the bank and takes nothing from the compared window.
 
 ## Attempt 1: Kvco from the band sweep
 
@@ -81,3 +81,22 @@ The model ran with the sweep's Kvco (3.825, 3.6 and 3.668 GHz/V at tt, ss and ff
 | ff | 265.82 | 0 | 0.329 | 0 | 10 | 20 in all 9 periods |
 
 The row passes at every corner with this bench. The free run adds about 350 s of CPU at a corner (see `loop-run-time.md`).
+
+## Attempt 4: defined plates, twenty cycles, no figure from the window
+
+Attempt 3 passed, but its model took the free-running offset over the same cycles it was compared on, and over ten cycles the comparison could not tell a factor of 2. With C1 halved the model still agreed within 6.5, 13.6 and 15.1% at tt, ss and ff. The cause of the offset was removed in the bank instead: pull-ups now hold the off units' plates near vdd (`bank-off-units.md`). The check run covers 20 reference cycles, the free run is gone, and the bench prints the comparison with R and with Kvco halved, which must both exceed 20% or the bench fails.
+
+The first run at ss (`tclsh benches/loop.tcl ss`, schematic) took the model's offset from the aligned start's divider periods from the first steady edge to the release (4.05 to 12.05 ns), +81 kHz. It gave step_error_pct = 36.39, and only 19.00% with R halved and 11.70% with Kvco halved, so the bench failed. The open-loop start shows why. Its periods ran at 5.00300, 4.99716, 4.99704 and 4.99693 GHz from 4, 8, 12 and 16 ns, because the IP still settles for about 8 ns after the supply ramp (the bank settling bench's start run takes 8.0 ns to come within 100 ppm at ss). The first steady period is therefore left out, and the offset is taken over the last whole period before the release (8.05 to 12.05 ns).
+
+Loop bench at each corner with that offset (`tclsh benches/loop.tcl C`, FENRING_JOBS=3, check run on transistors against the model, schematic):
+
+| corner | offset (MHz) | step_error_pct | cycle | R halved (%) | Kvco halved (%) |
+|---|---|---|---|---|---|
+| ss | -2.837 | 7.49 | 8 | 28.83 | 39.07 |
+
+| cycle | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 16 | 18 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, transistors (ps) | 49.98 | 48.73 | 43.34 | 36.52 | 30.28 | 24.88 | 20.74 | 17.42 | 14.94 | 13.10 | 12.45 |
+| ss, model (ps) | 49.96 | 47.31 | 40.54 | 33.12 | 26.53 | 21.25 | 17.25 | 14.33 | 12.25 | 10.78 | 10.22 |
+
+The aligned start corrects vctrl by the mean frequency of all its steady periods, the first included, so it leaves the IP about 2.8 MHz slow at ss once the start has settled (check_start_offset_pct -0.0294), and the model follows that offset. At ss the model ran with Kvco 3.902 GHz/V, Icp 26.21 uA, R 7.2 kohm, C1 36 pF, C2 1.2 pF and a 41 ps reset delay. The bands moved up with the pull-ups, so the bench now locks at ss in band 12 with trim 8 at 0.3700 V (band 13 before).
