@@ -26,8 +26,11 @@ set tolerance 10e-12
 
 # check run: a 50 ps reference phase step at the release, then twenty reference cycles.
 # Over ten cycles the model with half its C1 still agreed within 20% at every corner.
+# The reference also runs 0.1% fast (5 MHz at the output), because after the phase step
+# alone the model with R halved came within 20% of the transistors at tt.
 set check_cycles 20
 set check_step 50e-12
+set check_ref_period [expr {$ref_period / 1.001}]
 
 # the settling probe and the alignment of the check run set a step within 5%, and a
 # step more than 10% off its nominal value fails the bench
@@ -201,7 +204,7 @@ proc model_step {dir parameters {name model_step}} {
     global root
     set path [file join $dir $name.json]
     set fields {}
-    foreach key {fref_hz n kvco_hz_per_v icp_a r_ohm c1_f c2_f reset_delay_s step_s start_offset_hz cycles} {
+    foreach key {fref_hz n kvco_hz_per_v icp_a r_ohm c1_f c2_f reset_delay_s step_s start_offset_hz start_vctrl_v cycles} {
         lappend fields [format "\"%s\": %.10g" $key [dict get $parameters $key]]
     }
     set f [open $path w]
@@ -222,24 +225,42 @@ proc model_step {dir parameters {name model_step}} {
 }
 
 # check run: the whole IP on transistors, started in lock, with the reference moved 50 ps
-# ahead as the pump is released; it runs beside the settling run. The model's frequency
-# offset comes from the aligned start's divider periods before the release, so that no
-# figure of the compared window goes into the model. The first steady period is left
-# out, because the IP's frequency still settles for about 8 ns after the supply ramp.
+# ahead as the pump is released; it runs beside the settling run
 proc check_lane {corner preset dir} {
-    global ratio check_cycles check_step ref_period
+    global ratio check_cycles check_step ref_period check_ref_period
     lassign [fenring::loopbench::aligned_start $corner $preset $ratio $dir check] preset start
     lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
+    set ref_delay [expr {$ref_delay + $fenring::loopbench::release_edge * ($ref_period - $check_ref_period)}]
     set stop [expr {$release + $check_cycles * $ref_period}]
-    fenring::spice::run $dir check [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
+    set deck [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
+    set nominal "20p 20p 1.98n 4n)"
+    if {[string first $nominal $deck] < 0} {
+        error "the check deck has no 4 ns reference pulse to shorten"
+    }
+    set deck [string map [list $nominal [format "20p 20p %.10g %.10g)" [expr {$check_ref_period / 2.0 - 20e-12}] $check_ref_period]] $deck]
+    fenring::spice::run $dir check $deck
     set parameters [model_parameters $corner $preset $dir]
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
-
-    set divider [lrange [dict get $start divider] [dict get $start index] end]
-    lassign [fenring::loopbench::window_frequency $divider $ratio [lindex $divider 1] $release] frequency first last
-    dict set parameters start_offset_hz [expr {$frequency - $ratio / $ref_period}]
-    dict set parameters offset_edges [list $first $last]
+    dict set parameters fref_hz [expr {1.0 / $check_ref_period}]
     return [list $preset $release $parameters]
+}
+
+# The model starts from the check run's own state before the release, so that no figure
+# of the compared cycles goes into it: vctrl above the C1 node at the release, and the
+# free-running offset with vctrl at the C1 node, over the last whole divider period before
+# the release. The first steady period is left out, because the IP's frequency still
+# settles for about 8 ns after the supply ramp.
+proc start_state {times div_edges vctrl vc1 release kvco} {
+    global ratio check_ref_period
+    set steady [lrange $div_edges [fenring::loopbench::first_steady $div_edges] end]
+    lassign [fenring::loopbench::window_frequency $steady $ratio [lindex $steady 1] $release] frequency first last
+    set excess {}
+    foreach high $vctrl low $vc1 {
+        lappend excess [expr {$high - $low}]
+    }
+    set mean [fenring::loopcheck::mean_between $times $excess $first $last]
+    return [dict create start_offset_hz [expr {$frequency - $ratio / $check_ref_period - $kvco * $mean}] \
+        start_vctrl_v [fenring::loopcheck::sample $times $excess $release] offset_edges [list $first $last]]
 }
 
 proc judge_check {corner dir preset release parameters} {
@@ -251,13 +272,15 @@ proc judge_check {corner dir preset release parameters} {
     set div_edges [rising $times $fdiv $vdd]
     set clock_edges [rising $times $clock $vdd]
     set vctrl_start [dict get $preset vctrl]
-    puts "check run: whole loop on transistors, $check_cycles reference cycles from lock, a 50 ps reference step at the release"
+    puts "check run: whole loop on transistors, $check_cycles reference cycles from lock, a 50 ps reference step and the reference 0.1% fast from the release"
     puts [format "check_start_vctrl_v = %.5f" $vctrl_start]
     puts [format "check_start_offset_pct = %.4f" \
         [expr {100.0 * [dict get $parameters aligned_offset_hz] / ($ratio * [dict get $parameters fref_hz])}]]
+    set parameters [dict merge $parameters [start_state $times $div_edges $vctrl $vc1 $release [dict get $parameters kvco_hz_per_v]]]
     lassign [dict get $parameters offset_edges] first last
     puts [format "check_offset_edges_ns = %.3f to %.3f" [expr {$first * 1e9}] [expr {$last * 1e9}]]
     puts [format "check_offset_hz = %.4g" [dict get $parameters start_offset_hz]]
+    puts [format "check_start_vctrl_excess_mv = %.4f" [expr {[dict get $parameters start_vctrl_v] * 1e3}]]
 
     # counts
     set kept {}
@@ -320,10 +343,10 @@ proc judge_check {corner dir preset release parameters} {
     # model against transistors
     dict set parameters step_s $step
     dict set parameters cycles $check_cycles
-    puts [format "model parameters: kvco %.4g Hz/V, icp %.4g A, r %.4g ohm, c1 %.4g F, c2 %.4g F, reset delay %.4g s, step %.4g s, start offset %.4g Hz" \
+    puts [format "model parameters: kvco %.4g Hz/V, icp %.4g A, r %.4g ohm, c1 %.4g F, c2 %.4g F, reset delay %.4g s, step %.4g s, start offset %.4g Hz, start vctrl %.4g V above C1" \
         [dict get $parameters kvco_hz_per_v] [dict get $parameters icp_a] [dict get $parameters r_ohm] \
         [dict get $parameters c1_f] [dict get $parameters c2_f] [dict get $parameters reset_delay_s] \
-        [dict get $parameters step_s] [dict get $parameters start_offset_hz]]
+        [dict get $parameters step_s] [dict get $parameters start_offset_hz] [dict get $parameters start_vctrl_v]]
     if {[catch {model_step $dir $parameters} model]} {
         puts "model step response not available, so step_error_pct is not measured: $model"
         set model {}

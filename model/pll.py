@@ -279,7 +279,7 @@ def expm(matrix):
 
 
 STEP_KEYS = ("fref_hz", "n", "kvco_hz_per_v", "icp_a", "r_ohm", "c1_f", "c2_f",
-             "reset_delay_s", "step_s", "start_offset_hz", "cycles")
+             "reset_delay_s", "step_s", "start_offset_hz", "start_vctrl_v", "cycles")
 
 
 def step_parameters(params):
@@ -302,10 +302,13 @@ def step_parameters(params):
         "reset_delay_s": number(params["reset_delay_s"], "reset_delay_s", 0),
         "step_s": number(params["step_s"], "step_s"),
         "start_offset_hz": number(params["start_offset_hz"], "start_offset_hz"),
+        "start_vctrl_v": number(params["start_vctrl_v"], "start_vctrl_v"),
         "cycles": whole(params["cycles"], "cycles", 1),
     }
     if abs(checked["step_s"]) >= 0.5 / checked["fref_hz"]:
         raise ModelError("step_s must be under half a reference period")
+    if checked["c2_f"] == 0 and checked["start_vctrl_v"] != 0:
+        raise ModelError("without C2, vctrl cannot start apart from the C1 node")
     return checked
 
 
@@ -343,6 +346,8 @@ class StepModel:
         state = np.zeros(size)
         state[-1] = 1
         state[-2] = self.base * time
+        if size == 4:
+            state[1] = self.p["start_vctrl_v"]
         return state
 
     def advance(self, state, current, duration):

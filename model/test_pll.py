@@ -20,7 +20,7 @@ def first_filter(delay=0.0, c2=0.75e-12):
 def step_params(**changes):
     params = {"fref_hz": 250e6, "n": 20, "kvco_hz_per_v": 3.5e9, "icp_a": 36e-6,
               "r_ohm": 6e3, "c1_f": 30e-12, "c2_f": 1e-12, "reset_delay_s": 40e-12,
-              "step_s": 0.0, "start_offset_hz": 0.0, "cycles": 40}
+              "step_s": 0.0, "start_offset_hz": 0.0, "start_vctrl_v": 0.0, "cycles": 40}
     params.update(changes)
     return params
 
@@ -170,6 +170,16 @@ class StepResponse(unittest.TestCase):
         errors = pll.step_response(step_params(start_offset_hz=5e6, cycles=6))
         self.assertLess(errors[1], 0)
         self.assertLess(errors[2], errors[1])
+
+    def test_vctrl_above_c1_starts_fast(self):
+        # 0.1 mV on C2 above C1 runs the oscillator 350 kHz fast until R and C2 share it out
+        errors = pll.step_response(step_params(start_vctrl_v=1e-4, cycles=4))
+        self.assertLess(errors[0], 0)
+        self.assertLess(errors[1], errors[0])
+
+    def test_vctrl_start_without_c2(self):
+        with self.assertRaises(pll.ModelError):
+            pll.step_response(step_params(c2_f=0.0, start_vctrl_v=1e-4))
 
     def test_without_c2_matches_small_c2(self):
         bare = pll.step_response(step_params(step_s=30e-12, c2_f=0.0, cycles=20))

@@ -257,3 +257,30 @@ proc ::fenring::loopcheck::element_value {text rscale cscale} {
     set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6} $suffix]
     return [expr {$number * $scale * $factor}]
 }
+
+# mean of a sampled waveform from one time to another, by the trapezoid rule on its own
+# points and the values interpolated at both ends
+proc ::fenring::loopcheck::mean_between {times values from to} {
+    number mean_between start $from
+    number mean_between end $to
+    if {$to <= $from} {
+        error "mean_between: the window from $from to $to is empty"
+    }
+    set previous_time $from
+    set previous_value [sample $times $values $from]
+    set area 0.0
+    foreach time $times value $values {
+        if {$time <= $from} {
+            continue
+        }
+        if {$time >= $to} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [sample $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous_value) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}

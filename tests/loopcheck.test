@@ -201,4 +201,22 @@ test filter-missing {a filter without c2 fails} -body {
     fenring::loopcheck::filter_values [read_case lpf_no_c2.sp] 1.0 1.0
 } -returnCodes error -result {filter_values: no C2 found in subcircuit lpf}
 
+# mean over a window
+
+test mean-ramp {the mean of a ramp over a window is its value at the window's middle} -body {
+    format %.6g [fenring::loopcheck::mean_between {0 1e-9 2e-9 3e-9 4e-9} {0 1 2 3 4} 0.5e-9 3e-9]
+} -result 1.75
+
+test mean-step {a step halfway through the window gives the mean of both levels} -body {
+    format %.6g [fenring::loopcheck::mean_between {0 1e-9 1e-9 2e-9} {1 1 3 3} 0 2e-9]
+} -result 2
+
+test mean-order {a window that ends before it starts fails} -body {
+    fenring::loopcheck::mean_between {0 1e-9 2e-9} {0 1 2} 2e-9 1e-9
+} -returnCodes error -result {mean_between: the window from 2e-9 to 1e-9 is empty}
+
+test mean-outside {a window past the run fails} -body {
+    fenring::loopcheck::mean_between {0 1e-9 2e-9} {0 1 2} 1e-9 3e-9
+} -returnCodes error -match glob -result {sample: 3e-9 lies outside the run*}
+
 cleanupTests

@@ -64,15 +64,15 @@ The spur estimate (spur_dbc) treats the pump's net charge in a cycle at zero pha
 
 ## Step response
 
-`python3 model/pll.py step PARAMS.json` runs the loop cycle by cycle and prints one line per reference cycle, `cycle error_s`. It needs numpy only. The keys are fref_hz, n, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, reset_delay_s, step_s, start_offset_hz and cycles, all required, and a missing, unknown or non-numeric key fails with exit status 1.
+`python3 model/pll.py step PARAMS.json` runs the loop cycle by cycle and prints one line per reference cycle, `cycle error_s`. It needs numpy only. The keys are fref_hz, n, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f, reset_delay_s, step_s, start_offset_hz, start_vctrl_v and cycles, all required, and a missing, unknown or non-numeric key fails with exit status 1.
 
-The error is t(divider edge) − t(reference edge) in seconds, positive when the divider is late. A step of step_s moves every reference edge from cycle 0 on earlier by step_s, so a positive step makes the divider late. start_offset_hz is the output frequency minus N·fref at the start, and a positive offset makes the divider early. The loop starts in lock with the filter at rest and the divider's edge 0 at t = 0.
+The error is t(divider edge) − t(reference edge) in seconds, positive when the divider is late. A step of step_s moves every reference edge from cycle 0 on earlier by step_s, so a positive step makes the divider late. start_offset_hz is the output frequency minus N·fref with vctrl at the C1 node, and a positive offset makes the divider early. start_vctrl_v is vctrl above the C1 node at the start, which needs C2. The loop starts in lock with C1 at rest and the divider's edge 0 at t = 0.
 
 Between events the filter states and the oscillator phase move exactly (matrix exponential of the filter's state space, with the phase integrating N·fref + offset + Kvco·Δvctrl). The earlier of the two edges turns its current on, the later one turns the other on, and both turn off one reset delay after the later edge. The divider edge is where the phase reaches N whole output cycles, found inside the pump pulse when the reference leads. An error of a whole reference period is a cycle slip, which the model does not follow, and it stops with an error.
 
 With C2 and the reset delay at zero, the filter voltage jumps by Icp·R when an up pulse starts and then ramps at Icp/C1, so each pulse width is the root of a quadratic in the phase still to go, and the frequency holds between pulses. The unit tests compare the first three cycles of a 50 ps step with this hand answer within 0.01 fs (43.43 ps at cycle 0 with Kvco 3.5 GHz/V, Icp 36 uA, R 6 kohm and C1 30 pF), and the model with Icp or Kvco doubled misses it by more than 2 ps.
 
-The loop bench compares this response with its check run, the whole IP on transistors for 20 reference cycles after a 50 ps step. The model's start_offset_hz is the IP's free-running offset over the divider periods of its open-loop start before the release, so no figure of the compared cycles enters the model. Beside step_error_pct the bench prints the same comparison with R halved (step_error_r_half_pct) and with Kvco halved (step_error_kvco_half_pct). Both must exceed 20%, the limit of model_agreement, or the bench fails, because a comparison that cannot tell a factor of 2 in the loop's gain or its zero cannot judge the model.
+The loop bench compares this response with its check run, the whole IP on transistors for 20 reference cycles after a 50 ps step, with the reference 0.1% fast from the release. The model starts from the check run's own state before the release, so no figure of the compared cycles enters the model. start_vctrl_v is read at the release, and start_offset_hz is the output frequency over the last whole divider period before the release, less Kvco times the mean of vctrl above C1 over that period, less N times the faster reference. Beside step_error_pct the bench prints the same comparison with R halved (step_error_r_half_pct) and with Kvco halved (step_error_kvco_half_pct). Both must exceed 20%, the limit of model_agreement, or the bench fails, because a comparison that cannot tell a factor of 2 in the loop's gain or its zero cannot judge the model.
 
 ## Results
 
