@@ -84,19 +84,30 @@ The row passes at every corner with this bench. The free run adds about 350 s of
 
 ## Attempt 4: defined plates, twenty cycles, no figure from the window
 
-Attempt 3 passed, but its model took the free-running offset over the same cycles it was compared on, and over ten cycles the comparison could not tell a factor of 2. With C1 halved the model still agreed within 6.5, 13.6 and 15.1% at tt, ss and ff. The cause of the offset was removed in the bank instead: pull-ups now hold the off units' plates near vdd (`bank-off-units.md`). The check run covers 20 reference cycles, the free run is gone, and the bench prints the comparison with R and with Kvco halved, which must both exceed 20% or the bench fails.
+Attempt 3 passed, but its model took the free-running offset over the same cycles it was compared on, and over ten cycles the comparison could not tell a factor of 2. With C1 halved the model still agreed within 6.5, 13.6 and 15.1% at tt, ss and ff. The cause of the offset was removed in the bank instead: pull-ups now hold the off units' plates near vdd (`bank-off-units.md`). The check run covers 20 reference cycles, the free run is gone, and the bench prints the comparison with R and with Kvco halved, which must both exceed 20% or the bench fails. Three runs of the loop bench came before the present form (`tclsh benches/loop.tcl C`, FENRING_JOBS=3, check run on transistors against the model, schematic).
 
-The first run at ss (`tclsh benches/loop.tcl ss`, schematic) took the model's offset from the aligned start's divider periods from the first steady edge to the release (4.05 to 12.05 ns), +81 kHz. It gave step_error_pct = 36.39, and only 19.00% with R halved and 11.70% with Kvco halved, so the bench failed. The open-loop start shows why. Its periods ran at 5.00300, 4.99716, 4.99704 and 4.99693 GHz from 4, 8, 12 and 16 ns, because the IP still settles for about 8 ns after the supply ramp (the bank settling bench's start run takes 8.0 ns to come within 100 ppm at ss). The first steady period is therefore left out, and the offset is taken over the last whole period before the release (8.05 to 12.05 ns).
+The first run, at ss, took the model's offset from the aligned start's divider periods from the first steady edge to the release (4.05 to 12.05 ns), +81 kHz. It gave step_error_pct = 36.39, and only 19.00% with R halved and 11.70% with Kvco halved. The open-loop start shows why. Its periods ran at 5.00300, 4.99716, 4.99704 and 4.99693 GHz from 4, 8, 12 and 16 ns, because the IP still settles for about 8 ns after the supply ramp (the bank settling bench's start run takes 8.0 ns to come within 100 ppm at ss). The aligned start corrects vctrl by the mean of all these periods, so it leaves the settled IP about 2.8 MHz slow at ss.
 
-Loop bench at each corner with that offset (`tclsh benches/loop.tcl C`, FENRING_JOBS=3, check run on transistors against the model, schematic):
+The second form left the first steady period out and took the offset over the last whole period before the release (8.05 to 12.05 ns). At ss it gave -2.837 MHz and step_error_pct = 7.49, with 28.83% for R halved and 39.07% for Kvco halved. At tt it gave +0.689 MHz and 9.81%, but only 13.76% for R halved and 19.81% for Kvco halved, so the bench failed. Two things were missing. The start leaves vctrl above the C1 node, by 0.405 mV at 4 ns and 0.091 mV at 12 ns at tt, and that excess decays through R into C2 while the model starts with its filter at rest. The period before the release therefore runs fast by Kvco times the excess (0.55 MHz at tt), which the model took as a lasting offset. And with an offset near zero, the phase step alone is too weak a test: in the model itself, R halved moves the response by only 23.5% of the step at tt.
 
-| corner | offset (MHz) | step_error_pct | cycle | R halved (%) | Kvco halved (%) |
-|---|---|---|---|---|---|
-| ss | -2.837 | 7.49 | 8 | 28.83 | 39.07 |
+## Present form
+
+The model now starts from the check run's own state before the release. start_vctrl_v is vctrl above C1 at the release, and start_offset_hz is the frequency of the last whole divider period before the release, less Kvco times the mean excess over that period. The reference runs 0.1% fast from the start of the check run, which the parked pump ignores until the release, so the loop meets a 5 MHz frequency step together with the 50 ps phase step. In the model at the tt parameters of the second form, that step raises the change from R halved to 39.9% of the phase step and from Kvco halved to 57.1%, with errors of 51 ps at most. The first reference edge after the release is placed by the shorter period, so the phase step stays at 50 ps.
+
+Loop bench in the present form (`tclsh benches/loop.tcl C`, FENRING_JOBS=3, check run on transistors against the model, schematic):
+
+| corner | offset (MHz) | excess at the release (mV) | step_error_pct | cycle | R halved (%) | Kvco halved (%) |
+|---|---|---|---|---|---|---|
+| tt | -4.848 | 0.0799 | 6.06 | 7 | 35.40 | 51.97 |
+| ss | -8.454 | 0.0846 | 3.21 | 5 | 61.56 | 83.34 |
 
 | cycle | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 16 | 18 | 19 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss, transistors (ps) | 49.98 | 48.73 | 43.34 | 36.52 | 30.28 | 24.88 | 20.74 | 17.42 | 14.94 | 13.10 | 12.45 |
-| ss, model (ps) | 49.96 | 47.31 | 40.54 | 33.12 | 26.53 | 21.25 | 17.25 | 14.33 | 12.25 | 10.78 | 10.22 |
+| tt, transistors (ps) | 50.10 | 50.48 | 46.84 | 42.09 | 37.74 | 33.73 | 30.22 | 27.27 | 24.74 | 22.70 | 22.03 |
+| tt, model (ps) | 49.97 | 49.06 | 44.42 | 39.32 | 34.75 | 30.87 | 27.65 | 24.96 | 22.70 | 20.79 | 19.94 |
+| ss, transistors (ps) | 49.99 | 56.64 | 57.46 | 55.69 | 52.51 | 49.12 | 45.92 | 43.00 | 40.35 | 38.17 | 37.27 |
+| ss, model (ps) | 49.85 | 55.68 | 56.10 | 54.09 | 51.19 | 48.18 | 45.37 | 42.88 | 40.71 | 38.82 | 37.95 |
 
-The aligned start corrects vctrl by the mean frequency of all its steady periods, the first included, so it leaves the IP about 2.8 MHz slow at ss once the start has settled (check_start_offset_pct -0.0294), and the model follows that offset. At ss the model ran with Kvco 3.902 GHz/V, Icp 26.21 uA, R 7.2 kohm, C1 36 pF, C2 1.2 pF and a 41 ps reset delay. The bands moved up with the pull-ups, so the bench now locks at ss in band 12 with trim 8 at 0.3700 V (band 13 before).
+The model ran with the sweep's Kvco (3.716 and 3.902 GHz/V at tt and ss), the pump bench's Icp (30.69 and 26.21 uA) and its 41 ps reset delay, and R, C1 and C2 of 6 kohm, 30 pF and 1 pF at tt, scaled by 1.2 at ss. The bands moved up with the pull-ups, so the bench now locks at ss in band 12 with trim 8 at 0.3700 V (band 13 before) and at tt in band 8 with trim 7 at 0.3571 V. Every divider period counts 20 output cycles, and every kick has the sign of its error.
+
+The settling runs of the same benches gave settle_ns 285.82 at tt and 249.84 at ss, no slips, and static_phase_ps 6.838 and 10.310 (281.83 and 153.85 ns, 6.527 and 3.631 ps before). They moved with the band, trim and vctrl that the presets now pick.

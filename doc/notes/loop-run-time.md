@@ -66,3 +66,16 @@ The check lane now ends the bench, 1 to 2 minutes after the settling run at ss. 
 ## Doubled wire loads
 
 With every wire load doubled, sign-off holds only lock_typ_2x, at tt, and that row reads settle_ns of the settling run. The bench therefore makes the check lane (open-loop starts, check run and free run) at doubled loads only when `FENRING_LOOP_CHECK` is set, and `make doubled` sets it for tt, ss and ff. At tt the settling run alone took 677 s of CPU against 1506 s for both runs, with settle_ns 285.83, no slips and static_phase_ps 4.546 in both, the same as the clean-clone sign-off run (`signoff sim signoff/fenring.toml loop --corner tt --at cwire=3e-16`, with and without the variable, run side by side on a machine otherwise idle).
+
+## Twenty check cycles without the free run
+
+The check run now covers 20 reference cycles (`loop-model-agreement.md`, attempt 4), and the free run is gone, because the model no longer takes the IP's offset over the check window. The open-loop starts are plain runs again, as nothing continues them. The check lane runs its starts, the check run of about 94 ns of the whole IP and the pump bench one after the other, beside the settling run, so two ngspice processes run at once for most of the bench. The pull-ups add 45 devices to the whole IP.
+
+| corner | loop_cpu_s | loop_wall_s | load at the start | run |
+|---|---|---|---|---|
+| ss | 1738 s | 1050 s | 6.8 | `tclsh benches/loop.tcl ss`, offset over the last period before the release |
+| tt | 1779 s | 1067 s | 7.4 | `tclsh benches/loop.tcl tt`, the same |
+| tt | 1641 s | 982 s | 7.5 | `tclsh benches/loop.tcl tt`, with the frequency step |
+| ss | 1518 s | 918 s | 5.5 | `tclsh benches/loop.tcl ss`, with the frequency step |
+
+Every run had FENRING_JOBS=3, and the load is the one-minute load average of the machine's 8 cores as the bench started. In the first ss run the settling run ended 11 minutes in, and the check lane ended the bench. With doubled wire loads the check run is now made at tt in CI as well, so that lock_typ_2x rests on both runs, and that bench costs about as much as the nominal one instead of the 702 s of its settling run alone.
