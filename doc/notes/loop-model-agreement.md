@@ -111,3 +111,5 @@ Loop bench in the present form (`tclsh benches/loop.tcl C`, FENRING_JOBS=3, chec
 The model ran with the sweep's Kvco (3.716 and 3.902 GHz/V at tt and ss), the pump bench's Icp (30.69 and 26.21 uA) and its 41 ps reset delay, and R, C1 and C2 of 6 kohm, 30 pF and 1 pF at tt, scaled by 1.2 at ss. The bands moved up with the pull-ups, so the bench now locks at ss in band 12 with trim 8 at 0.3700 V (band 13 before) and at tt in band 8 with trim 7 at 0.3571 V. Every divider period counts 20 output cycles, and every kick has the sign of its error.
 
 The settling runs of the same benches gave settle_ns 285.82 at tt and 249.84 at ss, no slips, and static_phase_ps 6.838 and 10.310 (281.83 and 153.85 ns, 6.527 and 3.631 ps before). They moved with the band, trim and vctrl that the presets now pick.
+
+At ff the bench of the present form stopped in its settling run on a time step too small (`loop-timestep-stall.md`), so it gave no step_error_pct there, and model_agreement at ff stays to be shown. The doubled-load run at tt, whose check run CI now makes, was not run.

@@ -7,3 +7,7 @@ Two causes were found. Bench nets with no capacitor at all (the output of the st
 A 6 ps largest step in the settling run, tried to shorten CI, stopped in the same way at the pump's release (3.84 ns, naming `ref_clk`, settling deck at tt), and a 10 ps step did too. The settling run keeps its 3 ps step.
 
 A 4 ps largest step in the settling run, with nothing else changed (settling decks of the clean-clone sign-off run at tt, ss and ff), stopped at ff after 1.88 ns, before the pump's release, with "timestep too small" naming `ref_clk` at the first reference edge. The runs at tt and ss were stopped when ff had failed. The settling run keeps its 3 ps step at every corner.
+
+## ff after the bank's pull-ups
+
+With the pull-ups on the bank's off units (`bank-off-units.md`) the presets at ff moved to band 3, trim 5 and 0.3355 V, and the settling run at ff stopped at 227.6 ns of its 463.8 ns with "timestep too small" naming `ref_clk` (`tclsh benches/loop.tcl ff`, FENRING_JOBS=3). The bench then failed, so its check run, which had finished, was not judged. The runs at tt and ss completed with the same 3 ps step. Two copies of the failed deck were started to find a cure, one with a 100 Gohm shunt on every node and one with a 2.5 ps largest step.
