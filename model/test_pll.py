@@ -20,9 +20,34 @@ def first_filter(delay=0.0, c2=0.75e-12):
 def step_params(**changes):
     params = {"fref_hz": 250e6, "n": 20, "kvco_hz_per_v": 3.5e9, "icp_a": 36e-6,
               "r_ohm": 6e3, "c1_f": 30e-12, "c2_f": 1e-12, "reset_delay_s": 40e-12,
-              "step_s": 0.0, "start_offset_hz": 0.0, "cycles": 40}
+              "step_s": 0.0, "start_offset_hz": 0.0, "start_vctrl_v": 0.0, "cycles": 40}
     params.update(changes)
     return params
+
+
+def known_step(params):
+    """errors of the first cycles without C2 or reset delay, by hand: in an up pulse the
+    frequency jumps by Kvco Icp R and ramps by Kvco Icp / C1, so each pulse is the root
+    of a quadratic, and between pulses the frequency holds"""
+    base = params["n"] * params["fref_hz"]
+    period = 1 / params["fref_hz"]
+    jump = params["kvco_hz_per_v"] * params["icp_a"] * params["r_ohm"]
+    ramp = params["kvco_hz_per_v"] * params["icp_a"] / params["c1_f"]
+
+    def pulse(rate, phase):
+        return (-(rate + jump) + math.sqrt((rate + jump) ** 2 + 2 * ramp * phase)) / ramp
+
+    errors = []
+    rate = base
+    phase = base * params["step_s"]
+    for _ in range(params["cycles"]):
+        width = pulse(rate, phase)
+        errors.append(width)
+        rate += ramp * width
+        phase = params["n"] - rate * (period - width)
+        if phase <= 0:
+            raise ValueError("the divider comes first, which this hand answer does not follow")
+    return errors
 
 
 class TextbookLoop(unittest.TestCase):
@@ -146,11 +171,36 @@ class StepResponse(unittest.TestCase):
         self.assertLess(errors[1], 0)
         self.assertLess(errors[2], errors[1])
 
+    def test_vctrl_above_c1_starts_fast(self):
+        # 0.1 mV on C2 above C1 runs the oscillator 350 kHz fast until R and C2 share it out
+        errors = pll.step_response(step_params(start_vctrl_v=1e-4, cycles=4))
+        self.assertLess(errors[0], 0)
+        self.assertLess(errors[1], errors[0])
+
+    def test_vctrl_start_without_c2(self):
+        with self.assertRaises(pll.ModelError):
+            pll.step_response(step_params(c2_f=0.0, start_vctrl_v=1e-4))
+
     def test_without_c2_matches_small_c2(self):
         bare = pll.step_response(step_params(step_s=30e-12, c2_f=0.0, cycles=20))
         small = pll.step_response(step_params(step_s=30e-12, c2_f=1e-17, cycles=20))
         for a, b in zip(bare, small):
             self.assertAlmostEqual(a, b, delta=5e-14)
+
+    def test_known_answer_without_c2(self):
+        params = step_params(c2_f=0.0, reset_delay_s=0.0, step_s=50e-12, cycles=3)
+        model = pll.step_response(params)
+        known = known_step(params)
+        for got, expected in zip(model, known):
+            self.assertAlmostEqual(got, expected, delta=1e-17)
+        self.assertAlmostEqual(known[0], 43.43e-12, delta=0.01e-12)
+
+    def test_known_answer_tells_doubled_gains(self):
+        params = step_params(c2_f=0.0, reset_delay_s=0.0, step_s=50e-12, cycles=3)
+        known = known_step(params)
+        for key in ("icp_a", "kvco_hz_per_v"):
+            doubled = pll.step_response(dict(params, **{key: 2 * params[key]}))
+            self.assertGreater(max(abs(a - b) for a, b in zip(doubled, known)), 2e-12, key)
 
     def test_expm(self):
         matrix = np.array([[0.0, 1.0], [-4.0, 0.0]])
