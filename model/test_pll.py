@@ -320,9 +320,10 @@ class Trim(unittest.TestCase):
         self.assertEqual(pll.trim_code(self.rows, 55), 9)
         self.assertEqual(pll.trim_code(self.rows, 38), 15)
         self.assertEqual(pll.trim_code(self.rows, 99), 0)
+        self.assertEqual(pll.trim_code(self.rows, 108), 0)
 
     def test_outside(self):
-        for difference in (37, 100, -54):
+        for difference in (37, 109, -54):
             with self.assertRaisesRegex(pll.ModelError, "calibration failure"):
                 pll.trim_code(self.rows, difference)
 

@@ -18,7 +18,7 @@ package fenring_trim_table;
         if (difference >= 13'sd79 && difference <= 13'sd83) return {1'b1, 4'd3};
         if (difference >= 13'sd84 && difference <= 13'sd88) return {1'b1, 4'd2};
         if (difference >= 13'sd89 && difference <= 13'sd93) return {1'b1, 4'd1};
-        if (difference >= 13'sd94 && difference <= 13'sd99) return {1'b1, 4'd0};
+        if (difference >= 13'sd94 && difference <= 13'sd108) return {1'b1, 4'd0};
         return 5'b0_0000;
     endfunction
 

@@ -143,9 +143,22 @@ test trim-order {a higher gain gives a lower code} -body {
     list [fenring::tuning::trim_code 0.6] [fenring::tuning::trim_code 0.8]
 } -result {12 7}
 
-test trim-clamped {gains out of the trim range clamp at the ends} -body {
-    list [fenring::tuning::trim_code 1.4] [fenring::tuning::trim_code 0.35]
-} -result {0 15}
+test trim-top-row {a gain of 1.4 per volt counts 108, the top of code 0's row} -body {
+    list [format %.2f [fenring::tuning::gain_counts 1.4]] [fenring::tuning::trim_code 1.4]
+} -result {107.52 0}
+
+test trim-above-table {a gain of 1.42 per volt counts 109 and fails as the calibration does} -body {
+    catch {fenring::tuning::trim_code 1.42} message options
+    list $message [dict get $options -errorcode]
+} -result {{cal_fail: count difference 109 lies outside the trim table (38 to 108)} {FENRING CAL_FAIL}}
+
+test trim-below-table {a gain of 0.35 per volt counts 27, below the table} -body {
+    fenring::tuning::trim_code 0.35
+} -returnCodes error -result {cal_fail: count difference 27 lies outside the trim table (38 to 108)}
+
+test trim-lowest-row {a gain of 0.5 per volt counts 38 and takes code 15} -body {
+    fenring::tuning::trim_code 0.5
+} -result 15
 
 test trim-negative {a gain of the wrong sign fails} -body {
     fenring::tuning::trim_code -0.7
@@ -196,16 +209,17 @@ test trim-from-counts-neighbour {one count more gives code 9} -body {
 } -result 9
 
 test trim-from-counts-ends {the ends of the table} -body {
-    list [fenring::tuning::trim_from_counts 200 238] [fenring::tuning::trim_from_counts 200 299]
-} -result {15 0}
+    list [fenring::tuning::trim_from_counts 200 238] [fenring::tuning::trim_from_counts 200 299] \
+        [fenring::tuning::trim_from_counts 200 308]
+} -result {15 0 0}
 
 test trim-from-counts-below {a difference below the table fails} -body {
     fenring::tuning::trim_from_counts 200 237
 } -returnCodes error -match glob -result {count difference 37 lies outside the trim table}
 
 test trim-from-counts-above {a difference above the table fails} -body {
-    fenring::tuning::trim_from_counts 200 300
-} -returnCodes error -match glob -result {count difference 100 lies outside the trim table}
+    fenring::tuning::trim_from_counts 200 309
+} -returnCodes error -match glob -result {count difference 109 lies outside the trim table}
 
 test trim-from-counts-swapped {counts given in the wrong order fail} -body {
     fenring::tuning::trim_from_counts 1295 1241

@@ -24,10 +24,19 @@ proc count_at {x} {
     return [expr {$design_current * $design_count / ($unit * pow($step, $x))}]
 }
 
+# code 0 also takes the differences above its own row up to the one that leaves the loop
+# gain 12% high, half the budget of count, rounding and curvature. Mismatch of the ring's
+# header pair carries a fast ring's difference past the row at ff.
+set top_excess 0.12
+
 set rows {}
 for {set code 15} {$code >= 0} {incr code -1} {
     set least [expr {int(ceil([count_at [expr {$code + 0.5}]]))}]
-    set most [expr {int(ceil([count_at [expr {$code - 0.5}]])) - 1}]
+    if {$code == 0} {
+        set most [expr {int(floor([count_at 0] * (1.0 + $top_excess)))}]
+    } else {
+        set most [expr {int(ceil([count_at [expr {$code - 0.5}]])) - 1}]
+    }
     lappend rows $code $least $most
 }
 

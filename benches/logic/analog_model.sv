@@ -76,6 +76,14 @@ module fenring_analog_model (
                 f_base = 5.20e9; band_step = 1.100; gain = 0.78; drift = 1.8e-4;
                 temperature = -40.0; vdd = 0.735;
             end
+            "high_gain": begin
+                f_base = 3.40e9; band_step = 1.100; gain = 1.34; drift = 0.0;
+                temperature = 25.0; vdd = 0.70;
+            end
+            "too_high_gain": begin
+                f_base = 3.40e9; band_step = 1.100; gain = 1.60; drift = 0.0;
+                temperature = 25.0; vdd = 0.70;
+            end
             "low_gain": begin
                 f_base = 2.40e9; band_step = 1.100; gain = 0.25; drift = 0.0;
                 temperature = 25.0; vdd = 0.70;

@@ -325,10 +325,14 @@ module tb_logic;
             end
         end
 
+        // a gain that only the top row of the trim table takes (102 counts)
+        cold_start("cold_high_gain_n20", "high_gain", 20, kvco);
+
         // targets that calibration cannot meet
         unreachable("fail_above_band_15", "slow", 31);
         unreachable("fail_below_band_0", "too_fast", 16);
         unreachable("fail_gain_outside_table", "low_gain", 20);
+        unreachable("fail_gain_above_table", "too_high_gain", 20);
 
         // one-count errors in each trim count, slow ring at N = 20
         count_error("count_error_low_plus", "sel_lo", 1, baseline);
