@@ -125,7 +125,8 @@ proc bank {corner dir seeds channel} {
     set steps [dict create]
     set kvco [dict create]
     set loop_gain [dict create]
-    set failed {}
+    set nominal [dict create]
+    set failed [dict create]
     foreach seed [linsert $seeds 0 0] {
         set setup [fenring::mismatch::seed_alters $devices $seed]
         set sweep [fenring::vcoband::sweep $corner $dir seed${seed} $bands $voltages "" {} $setup]
@@ -153,30 +154,40 @@ proc bank {corner dir seeds channel} {
         note $channel [format "seed %2d: least step %.2f%%, overlap %.2f%%, cover %.4f to %.4f GHz" $seed \
             [expr {100.0 * ($step - 1.0)}] $overlap [expr {$cover_low / 1e9}] [expr {$cover_high / 1e9}]]
 
-        # bands the search picks for the end targets, and their gain and calibration chord
+        # bands the search picks for the end targets, and their gain and calibration chord.
+        # A failed calibration, by the end-band rule or the trim table, is counted at its N;
+        # the seed's other figures still count, and the bench fails at its end.
         set middle [fenring::vcoband::running $sweep $bands [list $mid]]
         set floors {}
         set points [dict create]
         foreach {target ratio} $targets {
-            lassign [fenring::vcoband::search $middle $target] band
+            if {[fenring::mismatch::calibration_failed {fenring::vcoband::search $middle $target} found]} {
+                note $channel [format "seed %2d N = %d: %s" $seed $ratio $found]
+                dict lappend failed $ratio $seed
+                continue
+            }
+            set band [lindex $found 0]
             dict set points $target $band
             dict set floors $band [dict get $sweep $band 0.15]
         }
         set near [list [expr {$mid - $gain_step}] [expr {$mid + $gain_step}] $low $high]
-        set curve [fenring::vcoband::sweep $corner $dir gain${seed} [lsort -unique -integer [dict values $points]] $near "" $floors $setup]
+        set curve {}
+        if {[dict size $points]} {
+            set curve [fenring::vcoband::sweep $corner $dir gain${seed} [lsort -unique -integer [dict values $points]] $near "" $floors $setup]
+        }
         foreach {target ratio} $targets {
+            if {![dict exists $points $target]} {
+                continue
+            }
             set band [dict get $points $target]
             lassign [fenring::vcoband::running $curve [list $band] $near] below above f_low f_high
             set gain [fenring::mismatch::gain $below $above $gain_step]
             lassign [fenring::tuning::calibration_counts $f_low $f_high $ratio] count_low count_high
             set label [format %.1f [expr {$target / 1e9}]]
-
-            # a count difference outside the trim table fails the calibration; the seed's
-            # other figures still count, and the bench fails at its end
-            if {[catch {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
-                note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
-                    $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code]
-                lappend failed "seed $seed at $label GHz"
+            if {[fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
+                note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
+                    $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code]
+                dict lappend failed $ratio $seed
                 if {$seed != 0} {
                     dict set kvco $label $seed $gain
                 }
@@ -217,6 +228,10 @@ proc bank {corner dir seeds channel} {
     report $channel cover_high_ghz [expr {$cover_high / 1e9}] %.4f
     foreach label {4.0 6.0} {
         set name [string map {. p} $label]
+        if {![dict exists $nominal $label] || ![dict exists $loop_gain $label]} {
+            note $channel "no gain spread at $label GHz: the nominal or every seed failed its calibration"
+            continue
+        }
         report $channel kvco_ghz_v_${name}_nominal [expr {[dict get $nominal $label kvco] / 1e9}] %.4f
         lassign [fenring::mismatch::spread_pct [dict values [dict get $kvco $label]] [dict get $nominal $label kvco]] below above
         report $channel kvco_spread_pct_${name}_low $below %.2f
@@ -225,9 +240,19 @@ proc bank {corner dir seeds channel} {
         report $channel trimmed_spread_pct_${name}_low $below %.2f
         report $channel trimmed_spread_pct_${name}_high $above %.2f
     }
-    report $channel calibration_failures [llength $failed] %d
-    if {[llength $failed]} {
-        error "the gain trim's count difference lies outside the trim table at [join $failed {, }]"
+    set failures {}
+    foreach {target ratio} $targets {
+        lassign [fenring::mismatch::cal_fail_count $failed $ratio] count nominal_failed
+        report $channel cal_fail_seeds_n$ratio $count %d
+        if {$nominal_failed} {
+            note $channel "the nominal fails its calibration at N = $ratio"
+        }
+        if {$count || $nominal_failed} {
+            lappend failures "N = $ratio (seeds [join [dict get $failed $ratio] {, }])"
+        }
+    }
+    if {[llength $failures]} {
+        error "calibration fails at [join $failures {; }]"
     }
 }
 

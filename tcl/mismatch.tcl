@@ -323,3 +323,32 @@ proc ::fenring::mismatch::detector_figures {name corner dir log seed} {
     dict set result dn_width $dn_width
     return $result
 }
+
+# runs script in the caller; 1 when it fails as a calibration does (error code FENRING
+# CAL_FAIL), with the message in the named variable. Any other error passes on.
+proc ::fenring::mismatch::calibration_failed {script name} {
+    upvar 1 $name result
+    if {![catch {uplevel 1 $script} result options]} {
+        return 0
+    }
+    if {[dict get $options -errorcode] eq {FENRING CAL_FAIL}} {
+        return 1
+    }
+    return -options $options $result
+}
+
+# seeds whose calibration fails at one ratio, from a dict of ratio and failed seeds:
+# the number of seeds other than the nominal (seed 0), and 1 when the nominal fails
+proc ::fenring::mismatch::cal_fail_count {failed ratio} {
+    if {![dict exists $failed $ratio]} {
+        return {0 0}
+    }
+    set seeds [lsort -unique [dict get $failed $ratio]]
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 0} {
+            error "cal_fail_count: '$seed' is not a seed"
+        }
+    }
+    set others [lsearch -all -inline -not -exact $seeds 0]
+    return [list [llength $others] [expr {0 in $seeds}]]
+}

@@ -168,7 +168,37 @@ proc ::fenring::tuning::trim_code {gain} {
     }
     set current [expr {$loop_gain_product / $gain}]
     set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
+    table_range [expr {int(round([gain_counts $gain]))}]
     return [expr {max(0, min(15, $code))}]
+}
+
+# count difference of a relative gain per volt between 2/7 and 5/7 of 0.7 V
+proc ::fenring::tuning::gain_counts {gain} {
+    variable count_cycles
+    return [expr {$count_cycles * $gain * 0.7 * 3.0 / 7.0}]
+}
+
+# a count difference outside every row of the table fails as the logic's calibration does
+proc ::fenring::tuning::table_range {difference {path ""}} {
+    variable trim_table
+    if {$path eq ""} {
+        set path $trim_table
+    }
+    set least ""
+    set most ""
+    foreach row [read_trim_table $path] {
+        lassign $row code low high
+        if {$least eq "" || $low < $least} {
+            set least $low
+        }
+        if {$most eq "" || $high > $most} {
+            set most $high
+        }
+    }
+    if {$difference < $least || $difference > $most} {
+        return -code error -errorcode {FENRING CAL_FAIL} \
+            "cal_fail: count difference $difference lies outside the trim table ($least to $most)"
+    }
 }
 
 # cubic through the sweep about mid-window, by least squares
@@ -265,7 +295,7 @@ proc ::fenring::tuning::trim_from_counts {count_low count_high {path ""}} {
         error "trim table $path gives codes [join $found {, }] for a count difference of $difference"
     }
     if {![llength $found]} {
-        error "count difference $difference lies outside the trim table"
+        return -code error -errorcode {FENRING CAL_FAIL} "count difference $difference lies outside the trim table"
     }
     return [lindex $found 0]
 }

@@ -8,6 +8,11 @@ namespace eval ::fenring::vcoband {
     # (benches/divider_char.tcl). The buffer isolates the ring from this load: the real
     # first cell and div16 on fb moved band 8 at tt by 0.0002% and doubled the run time.
     variable divider_input 1.1f
+
+    # the logic's final comparison counts 128 reference cycles, and it refuses an end band
+    # whose count lies more than 7 beyond the 128 expected
+    variable compare_cycles 128
+    variable end_margin 7
 }
 
 # run folder: signoff's, else one under build/bench
@@ -297,8 +302,12 @@ proc ::fenring::vcoband::visited_bands {middle low high step} {
     return [lsort -integer $visited]
 }
 
-# binary search from the top bit, then the closer of the result and the band above
+# binary search from the top bit, then the closer of the result and the band above.
+# An end band that the logic would refuse fails with the error code FENRING CAL_FAIL.
 proc ::fenring::vcoband::search {middle target} {
+    if {[llength $middle] != 16} {
+        error "search: 16 mid-window frequencies needed, [llength $middle] given"
+    }
     set code 0
     set tried {}
     foreach bit {8 4 2 1} {
@@ -311,6 +320,7 @@ proc ::fenring::vcoband::search {middle target} {
     if {$code ni $tried} {
         lappend tried $code
     }
+    end_band $middle $target $code
     if {$code < 15} {
         set above [expr {$code + 1}]
         if {$above ni $tried} {
@@ -321,6 +331,34 @@ proc ::fenring::vcoband::search {middle target} {
         }
     }
     return [list $code $tried]
+}
+
+# divider count of the final comparison for a band at frequency against a target
+proc ::fenring::vcoband::compare_count {frequency target} {
+    variable compare_cycles
+    return [expr {int(floor($compare_cycles * $frequency / $target))}]
+}
+
+# the logic's end-band rule on the band that the binary search leaves. A frequency of zero
+# is a band not measured yet, as a partial search passes it, and is not judged.
+proc ::fenring::vcoband::end_band {middle target code} {
+    variable compare_cycles
+    variable end_margin
+    set frequency [lindex $middle $code]
+    if {($code != 0 && $code != 15) || $frequency == 0} {
+        return
+    }
+    set count [compare_count $frequency $target]
+    if {$code == 0 && $count > $compare_cycles + $end_margin} {
+        set side above
+    } elseif {$code == 15 && $count + $end_margin < $compare_cycles} {
+        set side below
+    } else {
+        return
+    }
+    return -code error -errorcode {FENRING CAL_FAIL} [format \
+        "cal_fail: band %d counts %d for %.4f GHz, more than %d %s %d, and the logic refuses it" \
+        $code $count [expr {$target / 1e9}] $end_margin $side $compare_cycles]
 }
 
 # headroom in percent of the dividers' highest correct input frequency over ring_max.

@@ -383,4 +383,41 @@ test spread-zero {a zero nominal fails} -body {
     fenring::mismatch::spread_pct {4.5e9} 0
 } -returnCodes error -match glob -result {*nominal is zero*}
 
+# failed calibrations
+
+test cal-fail-count-known {three seeds and the nominal fail at N = 16, one at N = 24} -body {
+    set failed {16 {3 0 4 7} 24 {5}}
+    list [fenring::mismatch::cal_fail_count $failed 16] [fenring::mismatch::cal_fail_count $failed 24]
+} -result {{3 1} {1 0}}
+
+test cal-fail-count-none {a ratio with no failed seed counts none} -body {
+    fenring::mismatch::cal_fail_count {16 {3}} 24
+} -result {0 0}
+
+test cal-fail-count-twice {a seed that fails twice at one ratio counts once} -body {
+    fenring::mismatch::cal_fail_count {16 {3 3 4}} 16
+} -result {2 0}
+
+test cal-fail-count-garbled {a seed that is no number fails} -body {
+    fenring::mismatch::cal_fail_count {16 {3 x}} 16
+} -returnCodes error -match glob -result {*'x' is not a seed*}
+
+test calibration-failed-caught {a refused end band counts as a failed calibration} -body {
+    proc refuse {} {
+        return -code error -errorcode {FENRING CAL_FAIL} "cal_fail: band 0 counts 145"
+    }
+    list [fenring::mismatch::calibration_failed refuse message] $message
+} -cleanup {
+    rename refuse {}
+} -result {1 {cal_fail: band 0 counts 145}}
+
+test calibration-failed-passes {a calibration that works returns its result} -body {
+    set target 4.0e9
+    list [fenring::mismatch::calibration_failed {expr {$target / 1e9}} value] $value
+} -result {0 4.0}
+
+test calibration-failed-other {any other error passes on} -body {
+    fenring::mismatch::calibration_failed {error "band 3 does not run at 0.15 V"} message
+} -returnCodes error -result {band 3 does not run at 0.15 V}
+
 cleanupTests

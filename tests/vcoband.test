@@ -47,13 +47,56 @@ test search-lower {a target just above a band stays there} -body {
     fenring::vcoband::search $middle 4.45e9
 } -result {8 {8 12 10 9}}
 
-test search-below-all {a target below every band ends in band 0} -body {
-    fenring::vcoband::search $middle 1.0e9
+test search-below-all {a target below every band, band 0 counting 134, ends in band 0} -body {
+    fenring::vcoband::search $middle 1.9e9
 } -result {0 {8 4 2 1 0}}
 
-test search-above-all {a target above every band ends in band 15} -body {
-    fenring::vcoband::search $middle 9.0e9
+test search-above-all {a target above every band, band 15 counting 122, ends in band 15} -body {
+    fenring::vcoband::search $middle 6.8e9
 } -result {15 {8 12 14 15}}
+
+# the logic's end-band rule
+
+test end-band-low-refused {band 0 counting 256 for a target far below is refused} -body {
+    fenring::vcoband::search $middle 1.0e9
+} -returnCodes error -result {cal_fail: band 0 counts 256 for 1.0000 GHz, more than 7 above 128, and the logic refuses it}
+
+test end-band-high-refused {band 15 counting 92 for a target far above is refused} -body {
+    fenring::vcoband::search $middle 9.0e9
+} -returnCodes error -result {cal_fail: band 15 counts 92 for 9.0000 GHz, more than 7 below 128, and the logic refuses it}
+
+test end-band-code {a refused end band carries the error code of a failed calibration} -body {
+    catch {fenring::vcoband::search $middle 1.0e9} message options
+    dict get $options -errorcode
+} -result {FENRING CAL_FAIL}
+
+test end-band-low-135 {band 0 counting 135 is kept} -body {
+    list [fenring::vcoband::compare_count 2.0e9 1.8893e9] [lindex [fenring::vcoband::search $middle 1.8893e9] 0]
+} -result {135 0}
+
+test end-band-low-136 {band 0 counting 136 is refused} -body {
+    list [fenring::vcoband::compare_count 2.0e9 1.8755e9] [catch {fenring::vcoband::search $middle 1.8755e9}]
+} -result {136 1}
+
+test end-band-high-121 {band 15 counting 121 is kept} -body {
+    list [fenring::vcoband::compare_count 6.5e9 6.8477e9] [lindex [fenring::vcoband::search $middle 6.8477e9] 0]
+} -result {121 15}
+
+test end-band-high-120 {band 15 counting 120 is refused} -body {
+    list [fenring::vcoband::compare_count 6.5e9 6.9046e9] [catch {fenring::vcoband::search $middle 6.9046e9}]
+} -result {120 1}
+
+test end-band-low-slow {band 0 counting 116, slow against its target, is kept and loses to band 1} -body {
+    fenring::vcoband::search $middle 2.2e9
+} -result {1 {8 4 2 1 0}}
+
+test end-band-unmeasured {a band 15 not measured yet, given as zero, is not judged} -body {
+    fenring::vcoband::search [lrepeat 16 0.0] 5.0e9
+} -result {15 {8 12 14 15}}
+
+test search-short {fifteen frequencies fail} -body {
+    fenring::vcoband::search [lrange $middle 1 end] 4.0e9
+} -returnCodes error -match glob -result {*16 mid-window frequencies needed, 15 given*}
 
 test visited-known {bands the search tries from 4.0 to 6.0 GHz} -body {
     fenring::vcoband::visited_bands $middle 4.0e9 6.0e9 10e6
