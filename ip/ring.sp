@@ -1,7 +1,7 @@
 * three-stage ring on a current-fed rail
 .subckt ring vbp o1 o2 o3 vdd vss
 * header, mirrors vco_bias at 1 to 1
-Nhead rail vbp vdd vdd pmos_lvt l=42n nfin=312 $ long for a flat mirror at 0.2 V headroom
+Nhead rail vbp vdd vdd pmos_slvt l=84n nfin=312 $ slvt at 84n keeps vbp but adds overdrive, so an offset to Nrefhead moves the ring a quarter less
 crail rail vss {400f*cscale} $ holds the rail between edges so the header sees a dc load
 cwrail rail vss {cwire}
 

@@ -7,7 +7,7 @@ chalf half vss {600f*cscale} $ quiet gate for the shaped share
 cwhalf half vss {cwire}
 
 * replica of one ring stage: header, then an on pull-up
-Nrefhead replica vbp vdd vdd pmos_lvt l=42n nfin=312 $ header copy at 1 to 1, as 3 to 1 added 4.8 dB of bias noise to the ring
+Nrefhead replica vbp vdd vdd pmos_slvt l=84n nfin=312 $ as Nhead, at 1 to 1 because 3 to 1 added 4.8 dB of bias noise to the ring
 Nrefup vbp vss replica vdd pmos_slvt l=21n nfin=96 $ ring pull-up copy at the mirror ratio, gate held on
 cwrep replica vss {cwire}
 
