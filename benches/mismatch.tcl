@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?-seeds list?
+# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?-seeds list?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -256,6 +256,50 @@ proc bank {corner dir seeds channel} {
     }
 }
 
+# end bands of every seed at mid-window under the logic's end-band rule: band 0 for 4.0 GHz
+# (N = 16) and band 15 for 6.0 GHz (N = 24). While the bands rise with the code, as the bank
+# part checks, the search ends in an end band whenever the rule would refuse it.
+proc ends {corner dir seeds channel} {
+    global targets
+    set mid [format %.4f [expr {[dict get $corner vdd] / 2.0}]]
+    set devices [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}]
+    set all [linsert $seeds 0 0]
+    set groups {}
+    foreach seed $all {
+        lappend groups [list ends$seed [list [list 0 $mid ""] [list 15 $mid ""]] "" [fenring::mismatch::seed_alters $devices $seed]]
+    }
+
+    set failed [dict create]
+    foreach seed $all result [fenring::vcoband::run_groups $corner $dir $groups] {
+        foreach {target ratio} $targets band {0 15} {
+            set frequency [dict get $result $band $mid]
+            if {$frequency eq ""} {
+                error "seed $seed: band $band does not run at mid-window"
+            }
+            set middle [lrepeat 16 0.0]
+            lset middle $band $frequency
+            set count [fenring::vcoband::compare_count $frequency $target]
+            note $channel [format "seed %2d N = %d: band %d at %.4f GHz counts %d" $seed $ratio $band [expr {$frequency / 1e9}] $count]
+            if {[fenring::mismatch::calibration_failed {fenring::vcoband::end_band $middle $target $band} message]} {
+                note $channel "seed $seed N = $ratio: $message"
+                dict lappend failed $ratio $seed
+            }
+        }
+    }
+
+    set failures {}
+    foreach {target ratio} $targets {
+        lassign [fenring::mismatch::cal_fail_count $failed $ratio] count nominal_failed
+        report $channel end_band_fail_seeds_n$ratio $count %d
+        if {$count || $nominal_failed} {
+            lappend failures "N = $ratio (seeds [join [dict get $failed $ratio] {, }])"
+        }
+    }
+    if {[llength $failures]} {
+        error "the logic refuses an end band at [join $failures {; }]"
+    }
+}
+
 proc main {argv} {
     set parts {}
     set seeds $::fenring::mismatch::seeds
@@ -263,7 +307,7 @@ proc main {argv} {
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
-            detector - bank {lappend parts $word}
+            detector - bank - ends {lappend parts $word}
             -seeds {set argv [lassign $argv seeds]}
             default {set name $word}
         }
