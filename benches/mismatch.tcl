@@ -194,8 +194,8 @@ proc bank {corner dir seeds channel} {
                 continue
             }
             set current [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, $code)}]
-            note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
-                $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
+            note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
+                $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
             if {$seed == 0} {
                 dict set nominal $label kvco $gain
                 dict set nominal $label loop [expr {$current * $gain / $ratio}]
