@@ -184,7 +184,7 @@ proc ::fenring::vcoband::run_groups {corner dir groups} {
         lappend lists $files
     }
     if {[llength $decks]} {
-        fenring::spice::run_all $dir $decks
+        run_decks $dir $decks
     }
 
     set vdd [dict get $corner vdd]
@@ -199,6 +199,28 @@ proc ::fenring::vcoband::run_groups {corner dir groups} {
         lappend results $result
     }
     return $results
+}
+
+# decks side by side. A deck whose operating point fails on a time step too small runs once
+# more with 100 Gohm from every node to ground, as the pump decks do: at ff one seed's start
+# of band 1 lost its operating point in a ring pull-down. The first log is kept as
+# NAME.first.log.
+proc ::fenring::vcoband::run_decks {dir decks} {
+    set again {}
+    foreach {name result} [fenring::spice::run_each $dir $decks] {
+        lassign $result ok log
+        if {$ok} {
+            continue
+        }
+        if {![string match -nocase "*timestep too small*" $log]} {
+            error $log
+        }
+        file rename -force [file join $dir $name.log] [file join $dir $name.first.log]
+        lappend again $name [fenring::spice::shunted [dict get $decks $name] 1e11]
+    }
+    if {[llength $again]} {
+        fenring::spice::run_all $dir $again
+    }
 }
 
 # decks of one group as name and text pairs, and its points as {band voltage file}

@@ -124,6 +124,62 @@ test running-missing {a point that was not swept fails} -body {
     fenring::vcoband::running {3 {0.15 4.1e9}} {3} {0.15 0.35}
 } -returnCodes error -result {band 3 was not swept at 0.35 V}
 
+# decks that lose their operating point run once more with a shunt
+
+proc stub_runs {failure} {
+    set ::runs {}
+    rename ::fenring::spice::run_each ::saved_run_each
+    rename ::fenring::spice::run_all ::saved_run_all
+    proc ::fenring::spice::run_each {dir decks} [string map [list @failure [list $failure]] {
+        set result {}
+        foreach {name deck} $decks {
+            lappend ::runs $name [string match "*rshunt=1e11*" $deck]
+            if {$name eq "b"} {
+                set channel [open [file join $dir b.log] w]
+                close $channel
+                lappend result $name [list 0 @failure]
+            } else {
+                lappend result $name [list 1 $dir/$name.log]
+            }
+        }
+        return $result
+    }]
+    proc ::fenring::spice::run_all {dir decks} {
+        set logs {}
+        foreach {name deck} $decks {
+            lappend ::runs $name [string match "*rshunt=1e11*" $deck]
+            lappend logs $dir/$name.log
+        }
+        return $logs
+    }
+}
+
+proc unstub_runs {} {
+    rename ::fenring::spice::run_each {}
+    rename ::fenring::spice::run_all {}
+    rename ::saved_run_each ::fenring::spice::run_each
+    rename ::saved_run_all ::fenring::spice::run_all
+}
+
+test run-decks-retry {a deck stopped on a time step too small runs again with the shunt alone} -setup {
+    stub_runs "ngspice run failed (b.log): Error: Transient op failed, timestep too small"
+    set dir [makeDirectory run_decks_retry]
+} -body {
+    fenring::vcoband::run_decks $dir [list a "* a\n.control\n.endc\n" b "* b\n.control\n.endc\n"]
+    list $::runs [file exists [file join $dir b.first.log]]
+} -cleanup {
+    unstub_runs
+} -result {{a 0 b 0 b 1} 1}
+
+test run-decks-other-error {a deck that fails otherwise fails the run} -setup {
+    stub_runs "ngspice run failed (b.log): Error: no such vector v(clk_out)"
+    set dir [makeDirectory run_decks_other]
+} -body {
+    fenring::vcoband::run_decks $dir [list a "* a\n.control\n.endc\n" b "* b\n.control\n.endc\n"]
+} -cleanup {
+    unstub_runs
+} -returnCodes error -result {ngspice run failed (b.log): Error: no such vector v(clk_out)}
+
 # sweep phases with the simulations replaced: each point runs at 4 GHz times the band
 # plus the voltage, and a point given a rate gives no frequency when it is listed in short
 proc phases {bands voltages floors short {setup ""}} {
