@@ -321,9 +321,12 @@ proc main {argv} {
         set channel [open [file join $dir figures_$part.txt] w]
         note $channel "corner [dict get $corner name], seeds [join $seeds { }], sigma [expr {$::fenring::mismatch::sigma * 1e3}] mV"
         set before [fenring::spice::cpu_seconds]
-        $part $corner $dir $seeds $channel
+        set failed [catch {$part $corner $dir $seeds $channel} message options]
         report $channel cpu_s_$part [expr {[fenring::spice::cpu_seconds] - $before}] %.0f
         close $channel
+        if {$failed} {
+            return -options $options $message
+        }
     }
 }
 
