@@ -8,10 +8,12 @@ The count difference is Kvco/N over the 2/7 to 5/7 chord, and the table maps 38 
 
 ## Fix
 
-Three ways are open, none of them made here:
+Three ways were open:
 
-1. Let the table's top row take every difference above 93 up to a bound that a working ring cannot reach, so that code 0 is used with the loop gain a few percent high. At 101 counts code 0 leaves Icp·Kvco/N about 4% above the design point (96.8 counts), well inside the ±24% that the model's rows budget for count, rounding and curvature. This changes `tools/trim_table.tcl`, its two generated tables and a logic bench case.
+1. Let the table's top row take every difference above 93 up to a bound, so that code 0 is used with the loop gain a few percent high.
 2. Widen the pump's trim range at the low-current end.
 3. Give the header mirror more overdrive, which lowers the ring's sensitivity to the pair's offset and also narrows the spread of coverage and gain.
 
-The first is the smallest and is proposed. Until one is made, the item stays open as `trim-range-mismatch`.
+The first is made. Code 0 now takes differences from 94 to 108 (`tools/trim_table.tcl`, `model/trim_table.txt`, `rtl/fenring_trim_table.sv`). At 108 counts code 0 leaves Icp·Kvco/N 12% above the design point of 96.8 counts, half of the ±24% that the model's rows budget for count, rounding and curvature, and a difference above 108 still ends in cal_fail. At 101 counts the excess is 4%. The logic bench holds a ring of 1.34 per volt, which counts 102 at N = 20 and must calibrate to code 0 and lock (cold_high_gain_n20), and one of 1.60 per volt, which counts 122 and must end in cal_fail (fail_gain_above_table).
+
+The third is made in part. The header pair is now slvt at 84 nm, which moves the ring about a quarter less for the same offset (`doc/notes/ring-header-offset.md`).

@@ -1,0 +1,45 @@
+# Ring frequency against the header pair's offset
+
+The ring's current is the bias current mirrored 1 to 1 from the replica header `Nrefhead` in vco_bias to the ring header `Nhead`. Both carry the specification's 20 mV of threshold offset whatever their size, so the mirror error of a seed is the pair's offset times gm/I of the header. With the first pair (lvt, 42 nm, 312 fins, near threshold) an offset of 30 mV on `Nhead` moved band 0 at ff and mid-window by +20.7% and -22.0% (3.807 GHz nominal).
+
+That spread meets the logic's end-band rule (`doc/logic.md`). At N = 16 the search ends in band 0 whenever band 0 runs above 4.0 GHz at mid-window, and the final comparison then refuses band 0 when it counts more than 135 in 128 reference cycles, that is above 4.250 GHz. At ff, seeds 3 and 4 put band 0 at 4.640 and 4.584 GHz (counts 148 and 146), so their calibration ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window. The benches chose bands with `fenring::vcoband::search`, which lacked the rule, so no bench saw it. The search now applies the rule and fails with the error code FENRING CAL_FAIL, so a bench that would choose a band the logic refuses fails, and the mismatch bench counts such seeds at N = 16 and N = 24.
+
+The same rule at N = 24 refuses band 15 when it counts fewer than 121, below 5.672 GHz. Before the bank's off units were pulled up to VDD, seed 7 at ss put band 15 at 5.618 GHz and failed there too. The pull-ups raised band 15 at ss by about 3.4% and left band 0 unchanged, because every unit of band 0 is switched in.
+
+## Sensitivity by device
+
+Change of band 0 at ff and mid-window for +20 mV on one device of vco_bias or ring, with the header pair of attempt 2 below (3.862 GHz nominal):
+
+| device | change (%) |
+|---|---|
+| Nhead | +10.6 |
+| Nrefhead | -9.1 |
+| Nshape_pos | +3.4 |
+| Ntap1, Ntap2 | -1.6, +1.7 |
+| Nshape_neg, Ntune_n, Ntune_p, Nrefup | +1.2, +1.0, -0.6, -0.6 |
+| each ring stage device | +0.9 to +1.1 |
+
+Weighted by the seeds' draws, the pair gives +11.4% of seed 3's +17.5% and +14.8% of seed 4's +14.5%. A perfect pair would still leave about ±5% from the other devices.
+
+## Attempts
+
+Every figure is a schematic figure from the vco bench's loaded oscillator (`fenring::vcoband::run_groups`), one transient point at mid-window, with the seeds' alter lines of `fenring::mismatch::seed_alters` on all 60 devices of vco_bias, ring and the three banks. The probe runs are under build/probe of the working tree and were not kept as benches. The end-band part of the mismatch bench (`tclsh benches/mismatch.tcl C ends`) makes the same runs for the committed netlists. The limit columns are band 0 at ff at most 4.250 GHz for N = 16 and band 15 at ss at least 5.672 GHz for N = 24. Runs marked "before pull-ups" were made before the bank's pull-ups were merged, which changes only the ss band 15 figures.
+
+| attempt | header pair | ff band 0, nominal | ±30 mV on Nhead | ss band 15, nominal | ff band 0, worst seed | ss band 15, worst seed | outcome |
+|---|---|---|---|---|---|---|---|
+| 0 | lvt, 42 nm | 3.807 GHz | +20.7 / -22.0% | 6.631 GHz | 4.640 GHz (seed 3) | 5.869 GHz (seed 7) | first design, seeds 3 and 4 fail at ff |
+| 1 | lvt, 84 nm | 3.612 GHz | +17.0 / -18.2% | | | | vbp 46 mV lower, the ss sinks lose headroom |
+| 1b | lvt, 168 nm | 3.288 GHz | +13.5 / -14.4% | 5.138 GHz before pull-ups | | | too slow at ss |
+| 2 | slvt, 84 nm | 3.862 GHz | +15.5 / -17.0% | 6.579 GHz | 4.548 GHz (seed 3), 4.462 GHz (seed 4) | 5.990 GHz (seed 7) | kept, seeds 3 and 4 still fail at ff |
+| 2b | slvt, 168 nm | 3.574 GHz | +12.1 / -13.1% | 5.624 GHz before pull-ups | | | too slow at ss |
+| 3 | slvt, 84 nm, replica diode without Nrefup | 3.625 GHz | | 6.101 GHz | | | slower at both corners |
+| 3b | slvt, 168 nm, replica diode without Nrefup | 3.380 GHz | | 5.544 GHz | | | too slow at ss |
+| 4 | slvt, 84 nm, Nshape_pos 64 and Nshape_neg 28 fins | 3.690 GHz | | 6.140 GHz before pull-ups | 4.391 GHz (seed 3) | 5.520 GHz (seed 5) before pull-ups | both ends worse against their limits |
+
+Attempt 2 keeps vbp within 6 mV of the first pair's (0.309 V at ff, band 0, mid-window), so the sinks of the transconductor keep their headroom and the tuning curves move by under 2%. It lowers the pair's share of a seed's error by about a quarter. Longer pairs (1, 1b, 2b) lower it further but need more gate drive, which pulls vbp down and starves the sinks at ss, and the replica without its pull-up copy (3, 3b) sets vbp at a header's gate voltage with a drain voltage unlike the ring header's, which lowers the mirror ratio at every corner.
+
+Scaling one bias device by 1.25 moved the ratio of ss band 15 to ff band 0 (1.704 in attempt 2) to 1.704 (Ntune_n), 1.698 (Ntune_p), 1.684 (Nshape_pos), 1.656 (Nshape_neg) and 1.697 (Nrefup). With attempt 2's spreads of +17.8% at ff and -9.0% at ss, both end rules hold only above a ratio of 1.726, so no resizing of the bias alone clears both corners.
+
+## Status
+
+The ring's sensitivity to the pair's offset is a quarter lower, and ff at N = 16 still fails at seeds 3 and 4. The spread between ff and ss at mid-window comes in large part from the supply, because the bias current moves by about 3.0 per volt of its value with VDD (`doc/notes/ring-noise-redesign.md`) and ff runs 70 mV above ss. A bias whose shaped shares do not follow VDD would lower band 0 at ff and raise band 15 at ss together, and would also cure the supply pushing. A smaller step is in the bank: a last unit (unit 14, switched in for band 0 alone) about 8% of band 0's load larger would bring seed 3 under 4.25 GHz at ff without moving any other band.
