@@ -8,10 +8,11 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 |---|---|---|
 | detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
 | bank | all 60 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
+| ends | all 60 of vco_bias, ring and the three banks | bands 0 and 15 at VDD/2 |
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The oscillator's figures at ss and ff come from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD. Those at tt come from the first header pair (lvt, 42 nm) and the bank before its pull-ups, and were not run again. The detector's figures do not depend on either.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
@@ -19,12 +20,13 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.718 | 0.556 | 0.750 | 0.056 (ss, seed 7) |
 | detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 30.2 / 55.2 ps | 34.6 / 49.1 ps | 25.7 / 59.4 ps | -9.4 ps (ff, seed 5) |
 | bank | band not above the band below | none (goal) | none | none | none | met |
-| bank | least band step | none set | 9.21% | 9.64% | 8.24% | |
-| bank | overlap | at least 30% (spec) | 60.67% | 56.66% | 64.49% | 26.66% (ss, seed 3) |
-| bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.41 / 6.92 GHz | 3.905 / 15.73 GHz | 0.095 GHz (ff, seed 3) |
-| gain | Kvco against the nominal | none set | -30.8 to +30.7% | -16.9 to +36.2% | -32.7 to +42.4% | |
-| gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -8.0 to +8.0% | -13.7 to +14.5% | 9.5% (ff, seed 3) |
-| gain | count difference in the trim table | 38 to 99 | 48 to 86 | 45 to 75 | 57 to 101 | fails (ff, seed 5) |
+| bank | least band step | none set | 9.21% | 9.72% | 8.25% | |
+| bank | overlap | at least 30% (spec) | 60.67% | 51.86% | 63.81% | 21.86% (ss, seed 3) |
+| bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
+| calibration | seeds ending in cal_fail at N = 16 / 24 | none (goal) | not judged | 0 / 0 | 2 / 0 | fails (ff, seeds 3 and 4, end-band rule) |
+| gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
+| gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
+| gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
 
 ## Detector
 
@@ -42,9 +44,15 @@ Each seed runs `fenring::vcoband::sweep`, the vco bench's sweep, over all 16 ban
 
 ## Tuning gain and gain trim
 
-The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
+The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. The search applies the logic's end-band rule: band 0 is refused when its count over the 128 reference cycles of the final comparison exceeds 135, and band 15 when its count is below 121. A refused band ends the seed's calibration at that N in cal_fail. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
 
-The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
+The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`, whose rows run from 38 to 108 counts. A difference outside them also ends in cal_fail. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
+
+The bench prints the number of seeds whose calibration ends in cal_fail at each ratio (cal_fail_seeds_n16 and cal_fail_seeds_n24). The goal is none, and the bench fails at its end when a seed or the nominal fails.
+
+## End bands
+
+The ends part (`tclsh benches/mismatch.tcl C ends`) runs only band 0 and band 15 of each seed at VDD/2 and judges them by the end-band rule, band 0 for 4.0 GHz and band 15 for 6.0 GHz. While the bands rise with the code, which the bank part checks, the search ends in band 0 whenever band 0 would be refused at N = 16, and in band 15 whenever band 15 would be refused at N = 24, so these two points decide the rule without a sweep. It prints end_band_fail_seeds_n16 and end_band_fail_seeds_n24 and takes a few CPU-minutes a corner.
 
 ## Detector results
 
@@ -109,32 +117,32 @@ The step is the least ratio of neighbouring bands over the three voltages, less 
 | tt | 8 | 9.84 | 65.98 | 1.8629 to 11.5670 |
 | tt | 9 | 9.95 | 65.55 | 1.8553 to 11.4961 |
 | tt | 10 | 10.33 | 68.54 | 1.5634 to 10.4394 |
-| ss | nominal | 10.29 | 61.66 | 1.1918 to 7.5426 |
-| ss | 1 | 10.00 | 63.72 | 1.2478 to 7.9359 |
-| ss | 2 | 10.39 | 59.75 | 1.1677 to 7.3183 |
-| ss | 3 | 9.64 | 56.66 | 1.4082 to 8.3608 |
-| ss | 4 | 9.81 | 57.39 | 1.3817 to 8.2527 |
-| ss | 5 | 10.48 | 68.41 | 1.0275 to 7.1246 |
-| ss | 6 | 10.49 | 65.92 | 1.0600 to 7.1067 |
-| ss | 7 | 10.46 | 67.74 | 1.0074 to 6.9161 |
-| ss | 8 | 10.17 | 62.30 | 1.1855 to 7.5073 |
-| ss | 9 | 10.29 | 60.21 | 1.2090 to 7.5221 |
-| ss | 10 | 10.51 | 64.05 | 1.0617 to 7.0463 |
-| ff | nominal | 9.03 | 71.29 | 3.0630 to 18.4163 |
-| ff | 1 | 8.78 | 70.99 | 3.2562 to 19.3333 |
-| ff | 2 | 9.16 | 70.05 | 3.0090 to 17.8201 |
-| ff | 3 | 8.24 | 65.06 | 3.9054 to 21.1584 |
-| ff | 4 | 8.39 | 64.49 | 3.8694 to 20.8894 |
-| ff | 5 | 9.54 | 77.44 | 2.1953 to 15.7306 |
-| ff | 6 | 9.48 | 75.81 | 2.3430 to 15.9247 |
-| ff | 7 | 9.36 | 75.94 | 2.4005 to 16.1804 |
-| ff | 8 | 8.92 | 70.39 | 3.1400 to 18.5596 |
-| ff | 9 | 9.04 | 71.23 | 3.0434 to 18.2737 |
-| ff | 10 | 9.53 | 73.86 | 2.4744 to 16.2132 |
+| ss | nominal | 10.37 | 57.16 | 1.1912 to 7.5499 |
+| ss | 1 | 9.91 | 59.65 | 1.2384 to 7.9055 |
+| ss | 2 | 10.50 | 55.07 | 1.1647 to 7.3280 |
+| ss | 3 | 9.72 | 51.86 | 1.3694 to 8.2814 |
+| ss | 4 | 9.91 | 53.71 | 1.3381 to 8.1396 |
+| ss | 5 | 10.44 | 64.27 | 1.0722 to 7.2757 |
+| ss | 6 | 10.42 | 59.72 | 1.1133 to 7.2506 |
+| ss | 7 | 10.39 | 63.99 | 1.0408 to 7.1242 |
+| ss | 8 | 10.29 | 57.70 | 1.1777 to 7.5178 |
+| ss | 9 | 10.32 | 54.74 | 1.2084 to 7.5528 |
+| ss | 10 | 10.55 | 59.16 | 1.0993 to 7.1415 |
+| ff | nominal | 9.08 | 69.84 | 3.1285 to 19.3759 |
+| ff | 1 | 8.74 | 69.99 | 3.2735 to 20.1962 |
+| ff | 2 | 9.21 | 68.51 | 3.0674 to 18.7388 |
+| ff | 3 | 8.25 | 63.81 | 3.8356 to 21.7595 |
+| ff | 4 | 8.45 | 63.96 | 3.7643 to 21.3539 |
+| ff | 5 | 9.48 | 76.16 | 2.4088 to 17.4882 |
+| ff | 6 | 9.35 | 74.06 | 2.6176 to 17.7740 |
+| ff | 7 | 9.33 | 74.29 | 2.5623 to 17.6801 |
+| ff | 8 | 8.99 | 69.02 | 3.1674 to 19.4290 |
+| ff | 9 | 9.05 | 69.40 | 3.1257 to 19.2891 |
+| ff | 10 | 9.49 | 72.37 | 2.6743 to 17.6658 |
 
-Every band runs faster than the band below it at every voltage, seed and corner, with at least 8.24% between neighbours (ff, seed 3). The least overlap is 60.67% at tt (seed 4), 56.66% at ss (seed 3) and 64.49% at ff (seed 4), against the specification's 30%. Every seed covers 4.0 to 6.0 GHz. The tightest end is the bottom at ff, 3.905 GHz at seed 3 and 3.869 GHz at seed 4, 0.095 GHz under 4.0 GHz, where the nominal has 0.94 GHz to spare. At ss the lowest top is 6.92 GHz (seed 7).
+Every band runs faster than the band below it at every voltage, seed and corner, with at least 8.25% between neighbours (ff, seed 3). The least overlap is 60.67% at tt (seed 4), 51.86% at ss (seed 3) and 63.81% at ff (seed 3), against the specification's 30%. Every seed covers 4.0 to 6.0 GHz. The tightest end is the bottom at ff, 3.836 GHz at seed 3 and 3.764 GHz at seed 4, where the nominal has 0.87 GHz to spare. At ss the lowest top is 7.12 GHz (seed 7).
 
-The range moves with the seed, at tt its top from 10.31 to 13.12 GHz against 11.56 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its replica in the bias `Nrefhead`, a 1 to 1 mirror at 0.2 V of headroom: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at every corner, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its replica carry the same offset as a minimum device.
+The range moves with the seed, at ff its bottom from 2.41 to 3.84 GHz against 3.13 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its copy in the bias `Nrefhead`, a 1 to 1 mirror: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at every corner, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its copy carry the same offset as a minimum device. With the first pair, an lvt device at 42 nm, the bottom at ff spread from 2.20 to 3.91 GHz. The slvt pair at 84 nm has more overdrive at the same gate voltage and moves the ring about a quarter less for the same offset (`doc/notes/ring-header-offset.md`).
 
 ## Tuning gain results
 
@@ -153,43 +161,45 @@ Kvco is at VDD/2 in the band that the search picks, and its change is against th
 | tt | 8 | 6 | 2.603 | -5.4 | 62 | 7 | -5.5 | 10 | 3.899 | -5.5 | 61 | 8 | +0.5 |
 | tt | 9 | 6 | 2.794 | +1.5 | 62 | 7 | +1.5 | 10 | 4.182 | +1.4 | 62 | 7 | +1.4 |
 | tt | 10 | 8 | 3.019 | +9.7 | 75 | 4 | -8.7 | 12 | 4.470 | +8.4 | 73 | 5 | -4.1 |
-| ss | nominal | 10 | 2.721 | +0.0 | 54 | 10 | +0.0 | 14 | 3.874 | +0.0 | 51 | 10 | +0.0 |
-| ss | 1 | 10 | 2.947 | +8.3 | 59 | 8 | -4.1 | 14 | 4.163 | +7.5 | 55 | 9 | +1.1 |
-| ss | 2 | 11 | 2.685 | -1.3 | 54 | 10 | -1.3 | 15 | 3.703 | -4.4 | 50 | 11 | +1.6 |
-| ss | 3 | 9 | 2.570 | -5.5 | 49 | 11 | +0.4 | 13 | 3.703 | -4.4 | 46 | 12 | +8.0 |
-| ss | 4 | 9 | 2.261 | -16.9 | 47 | 12 | -6.1 | 13 | 3.234 | -16.5 | 45 | 13 | +0.3 |
-| ss | 5 | 12 | 3.705 | +36.2 | 75 | 4 | -5.6 | 15 | 4.653 | +20.1 | 63 | 7 | +0.0 |
-| ss | 6 | 11 | 3.204 | +17.8 | 63 | 7 | -2.0 | 15 | 4.513 | +16.5 | 59 | 8 | +3.1 |
-| ss | 7 | 12 | 3.590 | +31.9 | 71 | 5 | -2.8 | 15 | 4.553 | +17.5 | 61 | 8 | +4.0 |
-| ss | 8 | 11 | 2.994 | +10.0 | 59 | 8 | -2.6 | 14 | 3.797 | -2.0 | 51 | 10 | -2.0 |
-| ss | 9 | 10 | 2.683 | -1.4 | 52 | 10 | -1.4 | 14 | 3.806 | -1.8 | 49 | 11 | +4.5 |
-| ss | 10 | 11 | 2.827 | +3.9 | 59 | 8 | -8.0 | 15 | 4.000 | +3.3 | 55 | 9 | -2.9 |
-| ff | nominal | 0 | 2.698 | +0.0 | 69 | 6 | +0.0 | 5 | 4.371 | +0.0 | 75 | 4 | +0.0 |
-| ff | 1 | 0 | 2.785 | +3.2 | 72 | 5 | -2.9 | 4 | 4.124 | -5.7 | 71 | 5 | +0.3 |
-| ff | 2 | 1 | 2.554 | -5.3 | 69 | 6 | -5.3 | 5 | 3.776 | -13.6 | 69 | 6 | -2.4 |
-| ff | 3 | 0 | 2.911 | +7.9 | 68 | 6 | +7.9 | 3 | 3.920 | -10.3 | 60 | 8 | +14.5 |
-| ff | 4 | 0 | 2.191 | -18.8 | 63 | 7 | -13.7 | 3 | 2.943 | -32.7 | 57 | 9 | -8.6 |
-| ff | 5 | 3 | 3.696 | +37.0 | 101 | fails | | 7 | 5.436 | +24.4 | 99 | 0 | -2.6 |
-| ff | 6 | 3 | 3.842 | +42.4 | 97 | 0 | -1.3 | 7 | 5.651 | +29.3 | 95 | 0 | +1.3 |
-| ff | 7 | 2 | 3.324 | +23.2 | 88 | 2 | -3.5 | 7 | 5.373 | +22.9 | 94 | 0 | -3.7 |
-| ff | 8 | 0 | 2.476 | -8.2 | 67 | 6 | -8.2 | 4 | 3.666 | -16.1 | 66 | 6 | -5.2 |
-| ff | 9 | 1 | 3.086 | +14.4 | 75 | 4 | +1.3 | 5 | 4.545 | +4.0 | 75 | 4 | +4.0 |
-| ff | 10 | 2 | 2.845 | +5.4 | 81 | 3 | -12.2 | 7 | 4.580 | +4.8 | 87 | 2 | -7.3 |
+| ss | nominal | 10 | 2.564 | +0.0 | 50 | 11 | +0.0 | 14 | 3.637 | +0.0 | 47 | 12 | +0.0 |
+| ss | 1 | 10 | 2.805 | +9.4 | 55 | 9 | -3.2 | 14 | 3.943 | +8.4 | 51 | 10 | -4.1 |
+| ss | 2 | 11 | 2.543 | -0.8 | 51 | 10 | -6.7 | 14 | 3.275 | -10.0 | 44 | 13 | -4.3 |
+| ss | 3 | 9 | 2.404 | -6.2 | 45 | 13 | +5.9 | 13 | 3.495 | -3.9 | 44 | 13 | +2.2 |
+| ss | 4 | 9 | 2.126 | -17.1 | 43 | 13 | -6.3 | 13 | 3.101 | -14.7 | 42 | 14 | -3.6 |
+| ss | 5 | 11 | 3.200 | +24.8 | 63 | 7 | -2.3 | 15 | 4.458 | +22.6 | 58 | 8 | -4.0 |
+| ss | 6 | 11 | 2.953 | +15.2 | 56 | 9 | +1.9 | 15 | 4.030 | +10.8 | 52 | 10 | -1.9 |
+| ss | 7 | 11 | 3.148 | +22.8 | 62 | 7 | -3.9 | 15 | 4.276 | +17.6 | 57 | 9 | -2.1 |
+| ss | 8 | 10 | 2.526 | -1.5 | 50 | 11 | -1.5 | 14 | 3.576 | -1.7 | 48 | 11 | -7.5 |
+| ss | 9 | 10 | 2.484 | -3.1 | 48 | 11 | -3.1 | 14 | 3.515 | -3.4 | 45 | 13 | +2.7 |
+| ss | 10 | 11 | 2.626 | +2.4 | 53 | 10 | -3.7 | 15 | 3.659 | +0.6 | 50 | 11 | -5.3 |
+| ff | nominal | 0 | 2.660 | +0.0 | 67 | 6 | +0.0 | 4 | 4.007 | +0.0 | 68 | 6 | +0.0 |
+| ff | 1 | 0 | 2.774 | +4.3 | 71 | 5 | -1.9 | 4 | 4.195 | +4.7 | 72 | 5 | -1.5 |
+| ff | 2 | 1 | 2.524 | -5.1 | 68 | 6 | -5.1 | 5 | 3.803 | -5.1 | 68 | 6 | -5.1 |
+| ff | 3 | 0, refused (count 145) |  |  |  | fails |  | 3 | 3.890 | -2.9 | 60 | 8 | +9.7 |
+| ff | 4 | 0, refused (count 142) |  |  |  | fails |  | 3 | 2.943 | -26.6 | 56 | 9 | -11.8 |
+| ff | 5 | 2 | 3.528 | +32.6 | 96 | 0 | -8.1 | 6 | 5.300 | +32.3 | 96 | 0 | -8.3 |
+| ff | 6 | 2 | 3.617 | +36.0 | 90 | 1 | +0.2 | 6 | 5.435 | +35.6 | 90 | 1 | -0.1 |
+| ff | 7 | 2 | 3.413 | +28.3 | 89 | 1 | -5.5 | 6 | 5.122 | +27.8 | 90 | 1 | -5.8 |
+| ff | 8 | 0 | 2.441 | -8.2 | 66 | 6 | -8.2 | 4 | 3.690 | -7.9 | 66 | 6 | -7.9 |
+| ff | 9 | 0 | 2.733 | +2.7 | 67 | 6 | +2.7 | 4 | 4.123 | +2.9 | 67 | 6 | +2.9 |
+| ff | 10 | 2 | 2.922 | +9.8 | 83 | 3 | -8.5 | 6 | 4.389 | +9.5 | 83 | 3 | -8.8 |
 
-The seeds move Kvco by -30.8 to +30.7% at tt, -16.9 to +36.2% at ss and -32.7 to +42.4% at ff, over both targets. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
+The seeds move Kvco by -30.8 to +30.7% at tt, -17.1 to +24.8% at ss and -26.6 to +36.0% at ff, over both targets, against -16.9 to +36.2% at ss and -32.7 to +42.4% at ff with the first header pair. At seeds 3 to 7 they follow the same header offset, which scales the ring's current and so the frequency of every band. A faster ring meets a target in a lower band, where the gain is lower.
 
-The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt, -8.0 to +8.0% at ss and -13.7 to +14.5% at ff, inside the ±24% that the design review budgets for count, rounding and curvature. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over.
+The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt, -7.5 to +6.0% at ss and -11.8 to +9.7% at ff, inside the ±24% that the design review budgets for count, rounding and curvature. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over.
 
-At tt and ss every count difference stays inside the trim table (38 to 99): 48 to 86 at tt and 45 to 75 at ss. At ff the nominal counts 69 and 75 already, and seed 5 counts 101 for 4.0 GHz, so the calibration of that seed fails and fenring_ctrl would raise cal_fail. Seeds 6 and 7 count 94 to 97, within five counts of the same end (`doc/notes/trim-range-mismatch.md`).
+Every count difference stays inside the trim table, whose code 0 row now reaches 108 (`doc/notes/trim-range-mismatch.md`): 48 to 86 at tt, 42 to 63 at ss and 56 to 96 at ff. With the first header pair seed 5 counted 101 at ff, beyond the table's former end at 99.
+
+At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 counts 145 and 142 for 4.0 GHz and the end-band rule refuses it (more than 135). Their calibration at N = 16 ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window, and the bench fails. No seed fails at N = 24 at ff, and none at ss. The ends part agrees: at ss band 15 counts at least 127 for 6.0 GHz (seed 7, 5.990 GHz), 6 counts above the rule's 121, and at ff band 0 counts 104 to 128 at every other seed (`doc/notes/ring-header-offset.md`).
 
 ## Runs
 
-| corner | command | run folder | detector CPU (s) | bank CPU (s) |
-|---|---|---|---|---|
-| tt | `make mismatch CORNER=tt` | build/bench/mismatch-tt-1.5e-16 | 765 | 1811 |
-| ss | `tclsh benches/mismatch.tcl ss detector`, then `... ss bank` | build/bench/mismatch-ss-1.5e-16 | 725 | 1966 |
-| ff | `tclsh benches/mismatch.tcl ff detector`, then `... ff bank` | build/bench/mismatch-ff-1.5e-16 | 800 | 885 + 1406 |
+| corner | command | run folder | detector CPU (s) | bank CPU (s) | ends CPU (s) |
+|---|---|---|---|---|---|
+| tt | `make mismatch CORNER=tt` | build/bench/mismatch-tt-1.5e-16 | 765 | 1811 (first header pair) | |
+| ss | `tclsh benches/mismatch.tcl ss detector`, `... ss bank`, `... ss ends` | build/bench/mismatch-ss-1.5e-16 | 725 | 3920 | 195 |
+| ff | `tclsh benches/mismatch.tcl ff detector`, `... ff bank`, `... ff ends` | build/bench/mismatch-ff-1.5e-16 | 800 | 2708 | 107 s wall |
 
-The first ff bank run stopped at seed 5, whose count difference leaves the trim table. Seeds 0 to 4 come from that run, and seeds 0 and 5 to 10 from `tclsh benches/mismatch.tcl ff bank -seeds "5 6 7 8 9 10"`, after the bench learned to record a failed calibration and fail at its end (1406 s of CPU, and 885 s for the nominal and seeds 1 to 4 of the first run). Both runs give the same nominal. That run ends with `mismatch bench failed`, as it must while a seed fails its calibration.
+The detector runs come from the first header pair, which they do not include. The ff bank figures come from the second ff bank run with the slvt pair. The first stopped at seed 2, where one sweep deck lost its operating point (`doc/notes/ring-sweep-operating-point.md`), and gave the same nominal and seed 1. The ff bank and ends runs end with `mismatch bench failed`, as they must while seeds 3 and 4 fail their calibration. The ff ends run failed before the bench printed a part's CPU time on failure, so its time is the wall time with two decks at a time.
 
-The detector takes about 35 s of CPU a seed at each code and the bank about 170 s a seed, with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs.
+The detector takes about 35 s of CPU a seed at each code, and the bank 250 to 360 s a seed with the pulled-up bank (about 170 s before), with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs. The ends part takes about 200 s of CPU a corner.
