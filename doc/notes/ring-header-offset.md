@@ -40,6 +40,24 @@ Attempt 2 keeps vbp within 6 mV of the first pair's (0.309 V at ff, band 0, mid-
 
 Scaling one bias device by 1.25 moved the ratio of ss band 15 to ff band 0 (1.704 in attempt 2) to 1.704 (Ntune_n), 1.698 (Ntune_p), 1.684 (Nshape_pos), 1.656 (Nshape_neg) and 1.697 (Nrefup). With attempt 2's spreads of +17.8% at ff and -9.0% at ss, both end rules hold only above a ratio of 1.726, so no resizing of the bias alone clears both corners.
 
+## Rows with the slvt pair
+
+Schematic figures with the bank's off units pulled up to VDD, from `FENRING_JOBS=2 signoff sim signoff/fenring.toml BENCH --corner C --out build/try_BENCH_C`, which also runs the doubled wire load and the ff crossing at -40 °C and 0.665 V. The README's figures were made with the first pair and floating off units, so the change of a row is not the pair's alone.
+
+| row | limit | ss | ss, 2x | ff | ff, 2x | ff, -40 °C, 0.665 V |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 4.0 | 1.191 | 1.191 | 3.129 | 3.128 | 2.784 |
+| range_high (GHz) | at least 6.0 | 7.550 | 7.423 | 19.38 | 18.96 | 16.94 |
+| band_overlap (%) | at least 30 | 57.16 | 57.96 | 69.84 | 70.01 | 66.69 |
+| divider_headroom (%) | at least 10 | ≥ 10 | | ≥ 10 | | ≥ 10 |
+| drift_low (V) | at least 0.15 | 0.2221 | 0.2313 | 0.2697 | 0.2700 | |
+| drift_high (V) | at most 0.55 | 0.4506 | 0.4550 | 0.4854 | 0.4700 | |
+| jitter (ps), an estimate | at most 4 | 1.707 | 1.672 | | | |
+
+The drift at mid-window is 3.98% at ss and 3.34% at ff, against 5.64% and 1.69% in the README's run, so ff now exceeds the plan's 3% budget while its drift rows keep 120 and 65 mV. The model bench at ss gives a ring phase noise of -82.49 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.7 dB), bandwidth 8.41 to 10.19 MHz and peaking 0.84 dB, and the supply pushing is 12.51 GHz/V, as before, because the pair does not change how the bias current follows VDD. The CPU of the vco bench was 791 s at ss and 766 s at ff, of the drift bench 1007 s at ss and 736 s at ff, and of the model bench 616 s at ss, as the benches print it.
+
+The bank part of the mismatch bench with this pair counts no failed calibration at ss and two at ff, both at N = 16 by the end-band rule (`doc/mismatch.md`).
+
 ## Status
 
 The ring's sensitivity to the pair's offset is a quarter lower, and ff at N = 16 still fails at seeds 3 and 4. The spread between ff and ss at mid-window comes in large part from the supply, because the bias current moves by about 3.0 per volt of its value with VDD (`doc/notes/ring-noise-redesign.md`) and ff runs 70 mV above ss. A bias whose shaped shares do not follow VDD would lower band 0 at ff and raise band 15 at ss together, and would also cure the supply pushing. A smaller step is in the bank: a last unit (unit 14, switched in for band 0 alone) about 8% of band 0's load larger would bring seed 3 under 4.25 GHz at ff without moving any other band.
