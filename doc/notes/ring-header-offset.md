@@ -56,7 +56,7 @@ Schematic figures with the bank's off units pulled up to VDD, from `FENRING_JOBS
 
 The drift at mid-window is 3.98% at ss and 3.34% at ff, against 5.64% and 1.69% in the README's run, so ff now exceeds the plan's 3% budget while its drift rows keep 120 and 65 mV. The model bench at ss gives a ring phase noise of -82.49 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.7 dB), bandwidth 8.41 to 10.19 MHz and peaking 0.84 dB, and the supply pushing is 12.51 GHz/V, as before, because the pair does not change how the bias current follows VDD. The CPU of the vco bench was 791 s at ss and 766 s at ff, of the drift bench 1007 s at ss and 736 s at ff, and of the model bench 616 s at ss, as the benches print it.
 
-The model bench gives bandwidth 7.37 to 9.69 MHz and peaking 1.17 dB at tt, and 7.14 to 9.71 MHz and 1.67 dB at ff (7.07 to 9.67 MHz and 1.68 dB with doubled wire loads), with 214 and 234 s of CPU.
+At tt the vco bench gives 1.870 to 11.94 GHz with 63.86% overlap and at least 10% of divider headroom (618 s of CPU), and 1.869 to 11.71 GHz and 64.66% with doubled wire loads. The model bench gives bandwidth 7.37 to 9.69 MHz and peaking 1.17 dB at tt, and 7.14 to 9.71 MHz and 1.67 dB at ff (7.07 to 9.67 MHz and 1.68 dB with doubled wire loads), with 214 and 234 s of CPU.
 
 The bank part of the mismatch bench with this pair counts no failed calibration at ss and two at ff, both at N = 16 by the end-band rule (`doc/mismatch.md`).
 
