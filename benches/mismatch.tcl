@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?-seeds list?
+# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?-seeds list?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -125,7 +125,8 @@ proc bank {corner dir seeds channel} {
     set steps [dict create]
     set kvco [dict create]
     set loop_gain [dict create]
-    set failed {}
+    set nominal [dict create]
+    set failed [dict create]
     foreach seed [linsert $seeds 0 0] {
         set setup [fenring::mismatch::seed_alters $devices $seed]
         set sweep [fenring::vcoband::sweep $corner $dir seed${seed} $bands $voltages "" {} $setup]
@@ -153,38 +154,48 @@ proc bank {corner dir seeds channel} {
         note $channel [format "seed %2d: least step %.2f%%, overlap %.2f%%, cover %.4f to %.4f GHz" $seed \
             [expr {100.0 * ($step - 1.0)}] $overlap [expr {$cover_low / 1e9}] [expr {$cover_high / 1e9}]]
 
-        # bands the search picks for the end targets, and their gain and calibration chord
+        # bands the search picks for the end targets, and their gain and calibration chord.
+        # A failed calibration, by the end-band rule or the trim table, is counted at its N;
+        # the seed's other figures still count, and the bench fails at its end.
         set middle [fenring::vcoband::running $sweep $bands [list $mid]]
         set floors {}
         set points [dict create]
         foreach {target ratio} $targets {
-            lassign [fenring::vcoband::search $middle $target] band
+            if {[fenring::mismatch::calibration_failed {fenring::vcoband::search $middle $target} found]} {
+                note $channel [format "seed %2d N = %d: %s" $seed $ratio $found]
+                dict lappend failed $ratio $seed
+                continue
+            }
+            set band [lindex $found 0]
             dict set points $target $band
             dict set floors $band [dict get $sweep $band 0.15]
         }
         set near [list [expr {$mid - $gain_step}] [expr {$mid + $gain_step}] $low $high]
-        set curve [fenring::vcoband::sweep $corner $dir gain${seed} [lsort -unique -integer [dict values $points]] $near "" $floors $setup]
+        set curve {}
+        if {[dict size $points]} {
+            set curve [fenring::vcoband::sweep $corner $dir gain${seed} [lsort -unique -integer [dict values $points]] $near "" $floors $setup]
+        }
         foreach {target ratio} $targets {
+            if {![dict exists $points $target]} {
+                continue
+            }
             set band [dict get $points $target]
             lassign [fenring::vcoband::running $curve [list $band] $near] below above f_low f_high
             set gain [fenring::mismatch::gain $below $above $gain_step]
             lassign [fenring::tuning::calibration_counts $f_low $f_high $ratio] count_low count_high
             set label [format %.1f [expr {$target / 1e9}]]
-
-            # a count difference outside the trim table fails the calibration; the seed's
-            # other figures still count, and the bench fails at its end
-            if {[catch {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
-                note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
-                    $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code]
-                lappend failed "seed $seed at $label GHz"
+            if {[fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
+                note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
+                    $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code]
+                dict lappend failed $ratio $seed
                 if {$seed != 0} {
                     dict set kvco $label $seed $gain
                 }
                 continue
             }
             set current [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, $code)}]
-            note $channel [format "seed %2d %s GHz: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
-                $seed $label $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
+            note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
+                $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
             if {$seed == 0} {
                 dict set nominal $label kvco $gain
                 dict set nominal $label loop [expr {$current * $gain / $ratio}]
@@ -217,6 +228,10 @@ proc bank {corner dir seeds channel} {
     report $channel cover_high_ghz [expr {$cover_high / 1e9}] %.4f
     foreach label {4.0 6.0} {
         set name [string map {. p} $label]
+        if {![dict exists $nominal $label] || ![dict exists $loop_gain $label]} {
+            note $channel "no gain spread at $label GHz: the nominal or every seed failed its calibration"
+            continue
+        }
         report $channel kvco_ghz_v_${name}_nominal [expr {[dict get $nominal $label kvco] / 1e9}] %.4f
         lassign [fenring::mismatch::spread_pct [dict values [dict get $kvco $label]] [dict get $nominal $label kvco]] below above
         report $channel kvco_spread_pct_${name}_low $below %.2f
@@ -225,9 +240,63 @@ proc bank {corner dir seeds channel} {
         report $channel trimmed_spread_pct_${name}_low $below %.2f
         report $channel trimmed_spread_pct_${name}_high $above %.2f
     }
-    report $channel calibration_failures [llength $failed] %d
-    if {[llength $failed]} {
-        error "the gain trim's count difference lies outside the trim table at [join $failed {, }]"
+    set failures {}
+    foreach {target ratio} $targets {
+        lassign [fenring::mismatch::cal_fail_count $failed $ratio] count nominal_failed
+        report $channel cal_fail_seeds_n$ratio $count %d
+        if {$nominal_failed} {
+            note $channel "the nominal fails its calibration at N = $ratio"
+        }
+        if {$count || $nominal_failed} {
+            lappend failures "N = $ratio (seeds [join [dict get $failed $ratio] {, }])"
+        }
+    }
+    if {[llength $failures]} {
+        error "calibration fails at [join $failures {; }]"
+    }
+}
+
+# end bands of every seed at mid-window under the logic's end-band rule: band 0 for 4.0 GHz
+# (N = 16) and band 15 for 6.0 GHz (N = 24). While the bands rise with the code, as the bank
+# part checks, the search ends in an end band whenever the rule would refuse it.
+proc ends {corner dir seeds channel} {
+    global targets
+    set mid [format %.4f [expr {[dict get $corner vdd] / 2.0}]]
+    set devices [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}]
+    set all [linsert $seeds 0 0]
+    set groups {}
+    foreach seed $all {
+        lappend groups [list ends$seed [list [list 0 $mid ""] [list 15 $mid ""]] "" [fenring::mismatch::seed_alters $devices $seed]]
+    }
+
+    set failed [dict create]
+    foreach seed $all result [fenring::vcoband::run_groups $corner $dir $groups] {
+        foreach {target ratio} $targets band {0 15} {
+            set frequency [dict get $result $band $mid]
+            if {$frequency eq ""} {
+                error "seed $seed: band $band does not run at mid-window"
+            }
+            set middle [lrepeat 16 0.0]
+            lset middle $band $frequency
+            set count [fenring::vcoband::compare_count $frequency $target]
+            note $channel [format "seed %2d N = %d: band %d at %.4f GHz counts %d" $seed $ratio $band [expr {$frequency / 1e9}] $count]
+            if {[fenring::mismatch::calibration_failed {fenring::vcoband::end_band $middle $target $band} message]} {
+                note $channel "seed $seed N = $ratio: $message"
+                dict lappend failed $ratio $seed
+            }
+        }
+    }
+
+    set failures {}
+    foreach {target ratio} $targets {
+        lassign [fenring::mismatch::cal_fail_count $failed $ratio] count nominal_failed
+        report $channel end_band_fail_seeds_n$ratio $count %d
+        if {$count || $nominal_failed} {
+            lappend failures "N = $ratio (seeds [join [dict get $failed $ratio] {, }])"
+        }
+    }
+    if {[llength $failures]} {
+        error "the logic refuses an end band at [join $failures {; }]"
     }
 }
 
@@ -238,7 +307,7 @@ proc main {argv} {
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
-            detector - bank {lappend parts $word}
+            detector - bank - ends {lappend parts $word}
             -seeds {set argv [lassign $argv seeds]}
             default {set name $word}
         }
@@ -252,9 +321,12 @@ proc main {argv} {
         set channel [open [file join $dir figures_$part.txt] w]
         note $channel "corner [dict get $corner name], seeds [join $seeds { }], sigma [expr {$::fenring::mismatch::sigma * 1e3}] mV"
         set before [fenring::spice::cpu_seconds]
-        $part $corner $dir $seeds $channel
+        set failed [catch {$part $corner $dir $seeds $channel} message options]
         report $channel cpu_s_$part [expr {[fenring::spice::cpu_seconds] - $before}] %.0f
         close $channel
+        if {$failed} {
+            return -options $options $message
+        }
     }
 }
 
