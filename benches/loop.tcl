@@ -30,6 +30,7 @@ set tolerance 10e-12
 # alone the model with R halved came within 20% of the transistors at tt.
 set check_cycles 20
 set check_step 50e-12
+set settling_retry_step 2.5e-12
 set check_ref_period [expr {$ref_period / 1.001}]
 
 # the settling probe and the alignment of the check run set a step within 5%, and a
@@ -48,7 +49,7 @@ set kick_cycles_min 3
 # detector, pump, filter and ladder on transistors; oscillator and divider in the phase
 # domain, whose first rising edge comes at first_div, squared by two inverters like the
 # divider's own output stage
-proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name osdi} {
+proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name osdi {largest 3e-12}} {
     global ratio ref_period
     set coefficients [fit_cubic [dict get $preset voltages] [dict get $preset frequencies] [dict get $preset mid]]
     lassign $coefficients f0 f1 f2 f3
@@ -66,7 +67,7 @@ proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name 
     append text [format ".ic v(vctrl)=%.5f v(vc1)=%.5f v(x)=%.6f v(y)=%.6f\n" $vctrl $vctrl [expr {cos($angle)}] [expr {sin($angle)}]]
     append text ".options method=trap\n.control\n"
     append text "pre_osdi $osdi\n"
-    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
+    append text [format "tran %.3g %.6g 0 %.3g uic\n" $largest $stop $largest]
     append text "wrdata $name.txt v(ref_clk) v(fdiv) v(vctrl) v(vc1)\n"
     append text "rusage totaltime\necho run_complete\n.endc\n.end\n"
     return $text
@@ -147,7 +148,7 @@ proc single_run {corner preset dir} {
 # and the reference is moved by its excess over 200 ps, which the squaring inverters and
 # the fitted frequency add.
 proc start_settling {corner preset dir} {
-    global root initial_error closed ref_period
+    global root initial_error closed ref_period settling_retry_step
     set vdd [dict get $corner vdd]
     set osdi [file join $dir vcodiv.osdi]
     file delete $osdi
@@ -170,7 +171,26 @@ proc start_settling {corner preset dir} {
     set ref_delay [expr {$ref_delay + $probe_step - $initial_error}]
 
     set deck [phase_domain_deck $corner $preset $release $ref_delay $first_div [expr {$release + $closed}] settling $osdi]
-    return [list [fenring::loopbench::start $dir settling $deck] $release]
+    set retry [phase_domain_deck $corner $preset $release $ref_delay $first_div [expr {$release + $closed}] settling $osdi \
+        $settling_retry_step]
+    return [list [fenring::loopbench::start $dir settling $deck] $release $retry]
+}
+
+# The step control can stall at a reference edge, as at ff after the bank's pull-ups moved
+# the presets (doc/notes/loop-timestep-stall.md), so a settling run that stops on a time
+# step too small runs once more with a shorter largest step. The first log is kept as
+# settling.first.log.
+proc finish_settling {dir job retry} {
+    if {![catch {fenring::loopbench::finish $job} log]} {
+        return $log
+    }
+    if {![string match -nocase "*timestep too small*" $log]} {
+        error $log
+    }
+    file rename -force [file join $dir settling.log] [file join $dir settling.first.log]
+    puts [format "settling run stopped on a time step too small; run again with a largest step of %.2g ps" \
+        [expr {$::settling_retry_step * 1e12}]]
+    return [fenring::spice::run $dir settling $retry]
 }
 
 proc judge_settling {corner dir release} {
@@ -413,14 +433,14 @@ proc check_wanted {corner} {
 
 proc two_runs {corner preset dir} {
     set checked [check_wanted $corner]
-    lassign [start_settling $corner $preset $dir] job release
+    lassign [start_settling $corner $preset $dir] job release retry
     if {!$checked} {
         puts "check run not made with these wire loads at this corner: set FENRING_LOOP_CHECK=1 (make doubled) for it"
     } elseif {[catch {check_lane $corner $preset $dir} check options]} {
         catch {fenring::loopbench::abandon $job}
         return -options $options $check
     }
-    fenring::loopbench::finish $job
+    finish_settling $dir $job $retry
     set failures {}
     set failure [judge_settling $corner $dir $release]
     if {$failure ne ""} {

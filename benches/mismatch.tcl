@@ -287,16 +287,13 @@ proc ends {corner dir seeds channel} {
         }
     }
 
-    set failures {}
+    # the seed counts are figures that sign-off judges, so only a refused nominal stops the part
     foreach {target ratio} $targets {
         lassign [fenring::mismatch::cal_fail_count $failed $ratio] count nominal_failed
         report $channel end_band_fail_seeds_n$ratio $count %d
-        if {$count || $nominal_failed} {
-            lappend failures "N = $ratio (seeds [join [dict get $failed $ratio] {, }])"
+        if {$nominal_failed} {
+            error "the logic refuses the nominal's end band at N = $ratio"
         }
-    }
-    if {[llength $failures]} {
-        error "the logic refuses an end band at [join $failures {; }]"
     }
 }
 

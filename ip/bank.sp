@@ -58,28 +58,30 @@ Nsw9 x9 t9 vss vss nmos_lvt l=21n nfin=32
 Npu9 x9 t9 vdd vdd pmos_rvt l=21n nfin=1
 cwx9 x9 vss {cwire}
 
-cu10 node x10 {35.2f*cscale} $ 10% of the load of the band above
-Nsw10 x10 t10 vss vss nmos_lvt l=21n nfin=36
+* units 10 to 14 take 11.7% of the band above instead of 10%, which puts band 0 8% lower,
+* so that the fastest mismatch seeds at ff keep band 0 under the end-band rule at 4.0 GHz
+cu10 node x10 {41.6f*cscale}
+Nsw10 x10 t10 vss vss nmos_lvt l=21n nfin=42
 Npu10 x10 t10 vdd vdd pmos_rvt l=21n nfin=1
 cwx10 x10 vss {cwire}
 
-cu11 node x11 {38.8f*cscale} $ 10% of the load of the band above
-Nsw11 x11 t11 vss vss nmos_lvt l=21n nfin=40
+cu11 node x11 {46.8f*cscale}
+Nsw11 x11 t11 vss vss nmos_lvt l=21n nfin=48
 Npu11 x11 t11 vdd vdd pmos_rvt l=21n nfin=1
 cwx11 x11 vss {cwire}
 
-cu12 node x12 {42.4f*cscale} $ 10% of the load of the band above
-Nsw12 x12 t12 vss vss nmos_lvt l=21n nfin=44
+cu12 node x12 {52f*cscale}
+Nsw12 x12 t12 vss vss nmos_lvt l=21n nfin=52
 Npu12 x12 t12 vdd vdd pmos_rvt l=21n nfin=1
 cwx12 x12 vss {cwire}
 
-cu13 node x13 {46.8f*cscale} $ 10% of the load of the band above
-Nsw13 x13 t13 vss vss nmos_lvt l=21n nfin=48
+cu13 node x13 {58.4f*cscale}
+Nsw13 x13 t13 vss vss nmos_lvt l=21n nfin=58
 Npu13 x13 t13 vdd vdd pmos_rvt l=21n nfin=1
 cwx13 x13 vss {cwire}
 
-cu14 node x14 {51.6f*cscale} $ 10% of the load of the band above
-Nsw14 x14 t14 vss vss nmos_lvt l=21n nfin=52
+cu14 node x14 {65.4f*cscale}
+Nsw14 x14 t14 vss vss nmos_lvt l=21n nfin=66
 Npu14 x14 t14 vdd vdd pmos_rvt l=21n nfin=1
 cwx14 x14 vss {cwire}
 .ends

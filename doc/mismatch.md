@@ -23,7 +23,7 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | least band step | none set | 9.21% | 9.72% | 8.25% | |
 | bank | overlap | at least 30% (spec) | 60.67% | 51.86% | 63.81% | 21.86% (ss, seed 3) |
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
-| calibration | seeds ending in cal_fail at N = 16 / 24 | none (goal) | not judged | 0 / 0 | 2 / 0 | fails (ff, seeds 3 and 4, end-band rule) |
+| calibration | seeds ending in cal_fail at N = 16 / 24 | none (rows end_band_mismatch_n16 and _n24) | not judged | 0 / 0 | 0 / 0 with band 0 lowered (2 / 0 before) | 2 counts (ff, seed 3, end-band rule) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
@@ -52,7 +52,7 @@ The bench prints the number of seeds whose calibration ends in cal_fail at each 
 
 ## End bands
 
-The ends part (`tclsh benches/mismatch.tcl C ends`) runs only band 0 and band 15 of each seed at VDD/2 and judges them by the end-band rule, band 0 for 4.0 GHz and band 15 for 6.0 GHz. While the bands rise with the code, which the bank part checks, the search ends in band 0 whenever band 0 would be refused at N = 16, and in band 15 whenever band 15 would be refused at N = 24, so these two points decide the rule without a sweep. It prints end_band_fail_seeds_n16 and end_band_fail_seeds_n24 and takes a few CPU-minutes a corner.
+The ends part (`tclsh benches/mismatch.tcl C ends`) runs only band 0 and band 15 of each seed at VDD/2 and judges them by the end-band rule, band 0 for 4.0 GHz and band 15 for 6.0 GHz. While the bands rise with the code, which the bank part checks, the search ends in band 0 whenever band 0 would be refused at N = 16, and in band 15 whenever band 15 would be refused at N = 24, so these two points decide the rule without a sweep. It prints end_band_fail_seeds_n16 and end_band_fail_seeds_n24 and takes a few CPU-minutes a corner, so sign-off runs it at ss and ff as the bench `mismatch`, whose two rows of the project's own (end_band_mismatch_n16 and end_band_mismatch_n24) allow no seed. The part stops only when the nominal's end band is refused, and leaves the seeds' counts to those rows.
 
 ## Detector results
 
@@ -190,7 +190,7 @@ The gain trim sees the same change in its count difference and moves the pump cu
 
 Every count difference stays inside the trim table, whose code 0 row now reaches 108 (`doc/notes/trim-range-mismatch.md`): 48 to 86 at tt, 42 to 63 at ss and 56 to 96 at ff. With the first header pair seed 5 counted 101 at ff, beyond the table's former end at 99.
 
-At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 counts 145 and 142 for 4.0 GHz and the end-band rule refuses it (more than 135). Their calibration at N = 16 ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window, and the bench fails. No seed fails at N = 24 at ff, and none at ss. The ends part agrees: at ss band 15 counts at least 127 for 6.0 GHz (seed 7, 5.990 GHz), 6 counts above the rule's 121, and at ff band 0 counts 104 to 128 at every other seed (`doc/notes/ring-header-offset.md`).
+At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 counts 145 and 142 for 4.0 GHz and the end-band rule refuses it (more than 135). Their calibration at N = 16 ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window, and the bench fails. No seed fails at N = 24 at ff, and none at ss. Units 10 to 14 of the bank were then enlarged, which lowers band 0 by about 8% and moves no band from 5 up, and the ends part at ff gives band 0 at most 4.172 GHz (seed 3, 133 counts), so no seed fails (`doc/notes/ring-header-offset.md`). The bank part was not run again with the enlarged units. The ends part agrees: at ss band 15 counts at least 127 for 6.0 GHz (seed 7, 5.990 GHz), 6 counts above the rule's 121, and at ff band 0 counts 104 to 128 at every other seed (`doc/notes/ring-header-offset.md`).
 
 ## Runs
 
@@ -202,4 +202,4 @@ At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 
 
 The detector runs come from the first header pair, which they do not include. The ff bank figures come from the second ff bank run with the slvt pair. The first stopped at seed 2, where one sweep deck lost its operating point (`doc/notes/ring-sweep-operating-point.md`), and gave the same nominal and seed 1. The ff bank and ends runs end with `mismatch bench failed`, as they must while seeds 3 and 4 fail their calibration. The ff ends run failed before the bench printed a part's CPU time on failure, so its time is the wall time with two decks at a time.
 
-The detector takes about 35 s of CPU a seed at each code, and the bank 250 to 360 s a seed with the pulled-up bank (about 170 s before), with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs. The ends part takes about 200 s of CPU a corner.
+The detector takes about 35 s of CPU a seed at each code, and the bank 250 to 360 s a seed with the pulled-up bank (about 170 s before), with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs. The ends part takes about 200 s of CPU a corner and runs in CI.

@@ -60,6 +60,12 @@ At tt the vco bench gives 1.870 to 11.94 GHz with 63.86% overlap and at least 10
 
 The bank part of the mismatch bench with this pair counts no failed calibration at ss and two at ff, both at N = 16 by the end-band rule (`doc/mismatch.md`).
 
+## Band 0 lowered in the bank
+
+Enlarging unit 14 alone would widen the step from band 1 to band 0 to about 17%, and with a band's span of about 0.23 in ln f at ss the overlap of those two bands would fall to about 27%, under the specification's 30%. The extra load is therefore spread over the five units that only the lowest bands switch in: units 10 to 14 take 11.7% of the band above instead of 10% (41.6, 46.8, 52.0, 58.4 and 65.4 fF, with one switch fin a femtofarad), so bands 4 to 0 each step about 1.7% wider and band 0 sits about 8% lower. The bands from 5 up, which hold the loop's presets at tt and ss, and band 15 do not move. The overlap of the widened steps at ss is about 50% by the same estimate.
+
+The ends part of the mismatch bench at ff (`FENRING_JOBS=2 tclsh benches/mismatch.tcl ff ends`, schematic, 203 s of CPU) then gives band 0 at 3.543 GHz for the nominal and at most 4.172 GHz (seed 3, 133 counts) and 4.094 GHz (seed 4, 131 counts), so no seed is refused at N = 16 or N = 24, against seeds 3 and 4 at 145 and 142 counts before. Seed 3 keeps 2 counts (1.6%) to the rule.
+
 ## Status
 
-The ring's sensitivity to the pair's offset is a quarter lower, and ff at N = 16 still fails at seeds 3 and 4. The spread between ff and ss at mid-window comes in large part from the supply, because the bias current moves by about 3.0 per volt of its value with VDD (`doc/notes/ring-noise-redesign.md`) and ff runs 70 mV above ss. A bias whose shaped shares do not follow VDD would lower band 0 at ff and raise band 15 at ss together, and would also cure the supply pushing. A smaller step is in the bank: a last unit (unit 14, switched in for band 0 alone) about 8% of band 0's load larger would bring seed 3 under 4.25 GHz at ff without moving any other band.
+The ring's sensitivity to the pair's offset is a quarter lower, and with band 0 lowered in the bank no seed of ten ends in cal_fail at ff, seed 3 with 2 counts to spare. The spread between ff and ss at mid-window comes in large part from the supply, because the bias current moves by about 3.0 per volt of its value with VDD (`doc/notes/ring-noise-redesign.md`) and ff runs 70 mV above ss. A bias whose shaped shares do not follow VDD would lower band 0 at ff and raise band 15 at ss together, and would also cure the supply pushing.
