@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise crossings mismatch clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
 
 setup:
 	tools/setup
@@ -39,8 +39,8 @@ VALUES ?= build/signoff/fenring/spec/values.csv
 margins:
 	$(TCLSH) tools/margins.tcl $(VALUES)
 
-# both runs of the closed loop with every wire load doubled, outside CI; sign-off's
-# lock_typ_2x reads the settling run alone
+# both runs of the closed loop with every wire load doubled at every corner, outside CI;
+# sign-off makes them at tt alone
 doubled:
 	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner tt --at cwire=3e-16 --out build/doubled_tt
 	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner ss --at cwire=3e-16 --out build/doubled_ss
@@ -68,13 +68,18 @@ noise-plot:
 ring-noise:
 	$(TCLSH) benches/ringnoise.tcl $(CORNER)
 
+# the ring's frequency against time after a band change and after a start, outside CI
+bank-step:
+	$(TCLSH) benches/bankstep.tcl $(CORNER)
+
 # each block's shortest bench at the corner crossings, outside CI; writes doc/crossings.md
 BLOCKS ?= model pump drift vco
 CROSSINGS ?= slow_cold fast_hot_low fast_cold_low passives_slow passives_fast
 crossings: setup
 	$(TCLSH) tools/crossings.tcl -blocks "$(BLOCKS)" -crossings "$(CROSSINGS)"
 
-# ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI
+# ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI;
+# sign-off runs only their end bands (tclsh benches/mismatch.tcl C ends)
 mismatch:
 	$(TCLSH) benches/mismatch.tcl $(CORNER)
 

@@ -82,7 +82,7 @@ The ladder gets 128 reference cycles (512 ns) to settle at mid-window and again 
 
 The band search is a binary search over the 16 bands. Each step tries the bit under test set, counts the divider over 64 reference cycles, and keeps the bit while the count is at or below the target of 64. The band left by the search and the band above it are then counted over 128 cycles each, and whichever count lies closer to 128 is chosen, the lower band on a tie.
 
-The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. The difference ΔC = count_high − count_low is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. ΔC is kept in KVCO.
+The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. The difference ΔC = count_high − count_low is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. Its rows run from 38 to 108 counts, and the code 0 row takes the differences from 94 up, where the loop gain is at most 12% high, so that a mismatch seed of high gain still calibrates. ΔC is kept in KVCO.
 
 After the trim, the pump is released (hiz low, every sel low), cal_done rises and the lock detector starts.
 
@@ -114,13 +114,16 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 | fast | 3.40 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
 | too fast | 5.20 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
 | low gain | 2.40 GHz | 1.100 | 0.25 /V | none | 25 °C | 0.70 V |
+| high gain | 3.40 GHz | 1.100 | 1.34 /V | none | 25 °C | 0.70 V |
+| too high gain | 3.40 GHz | 1.100 | 1.60 /V | none | 25 °C | 0.70 V |
 
 Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
 
 | case | what it checks |
 |---|---|
 | cold_slow_n16 to cold_slow_n24, cold_fast_n16 to cold_fast_n24 | cold start at every N on the slow and the fast ring |
-| fail_above_band_15, fail_below_band_0, fail_gain_outside_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring: cal_fail, lock low, hiz and sel_mid high |
+| cold_high_gain_n20 | cold start at N = 20 on the high-gain ring, whose count difference (about 102) lies in the table's code 0 row |
+| fail_above_band_15, fail_below_band_0, fail_gain_outside_table, fail_gain_above_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring, the too-high-gain ring at N = 20 (about 122 counts): cal_fail, lock low, hiz and sel_mid high |
 | count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by one the right way and the trim stays within one code |
 | offset_0p9pct_n24 | output forced 0.9% low after lock at N = 24: lock drops |
 | temperature_ramp_n24 | slow ring locked at N = 24 and taken from 125 to −40 °C in 20 µs (3% of drift): lock holds |
