@@ -104,11 +104,13 @@ With doubled wire loads sign-off judges the loop's settling run alone, at tt (lo
 
 ### Corner crossings
 
-Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low misses at -40 °C and 0.665 V, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counts the mean gain between 2/7 and 5/7 of VDD (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the seeds drawn before the change described under Mismatch). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node.
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low misses at -40 °C and 0.665 V, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counts the mean gain between 2/7 and 5/7 of VDD (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
 
 ### Mismatch
 
-Ten fixed seeds of 20 mV threshold mismatch ran outside CI on the detector and on the oscillator's bands and gain (`make mismatch CORNER=C`, `doc/mismatch.md`, schematic). No seed gives the detector a dead zone at tt, ss or ff, but its pulses at zero error spread to 25.7 to 59.4 ps at ff against the plan's 30 to 50 ps. Every band stays above the one below it at every seed, the least overlap is 56.66% (ss), and every seed covers 4.0 to 6.0 GHz, the closest being a bottom of 3.905 GHz at ff. Kvco moves by up to +42% with the seed, and the gain trim holds Icp·Kvco/N within -13.7 to +14.5% of nominal. At ff one seed's trim count difference (101) leaves the trim table, so its calibration would end in cal_fail. The seeds of the pump bench were drawn with Tcl's seeded generator, whose draws over seeds 1 to 10 lie on a lattice, and both benches now draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
+Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 53% of the nominal's at any corner (pump bench, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row.
+
+The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. At ss and ff no seed ends in cal_fail with the slvt header pair and the pulled-up bank (ends part at ff after bank units 10 to 14 were enlarged, band 0 at most 4.172 GHz against the rule's 4.25 GHz; bank part at ss), the least overlap is 51.86% (ss), Kvco moves by -26.6 to +36.0% with the seed at ff, and the gain trim holds Icp·Kvco/N within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. The detector's pulses at zero error span 31.7 to 44.2 ps at ff after its reset device was degenerated (25.7 to 59.4 ps before), inside the plan's 30 to 50 ps, with no dead zone. The bank part at tt and the detector part at tt and ss were not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
 
 ### Jitter by source
 
@@ -133,7 +135,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. No spur figure is made at any corner. With independent seeds the pump bench meets a seed whose up and dn currents differ by up to 198% of their mean (tt, 0.15 V), because the pump's mirrors and the replica amplifier's loads work near threshold, and no phase of the divider balances that seed's charge. The cure, more overdrive in those mirrors, is recorded beside the three attempts at the bench in `doc/notes/pump-spur-bench.md`. The gain trim misses bandwidth_low at -40 °C and 0.665 V, and at ff one mismatch seed's count difference leaves its table. Under mismatch the detector's pulse width leaves the plan's budget without a dead zone. The pump bench's release check fails at the cold crossings with the passives 20% high, where the bias settles only after the bench's release at 12 ns, although in the IP the pump is released microseconds after power-up. The model's agreement with the transistors is met since the model is given the free-running offset of the whole IP over the span of the check cycles, because that frequency still falls for about 35 ns after an open-loop start while the nodes behind the bank's switched-off units settle by leakage (`doc/notes/loop-model-agreement.md`). The same settling makes the oscillator sweeps read up to about 1% fast in the upper bands at ss, and stays open. The monitor counter, the logic's flow and the datasheet come in a later step, and the README's results table stands in for the datasheet.
+`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's share of the jitter rose from 0.30 to 0.32 ps at ss, and its leakage in hiz at ss now adds to the preset ladder's. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 
@@ -171,21 +173,22 @@ On a fresh machine two commands do all the set-up and work:
 | `make model` | tuning curves, pump currents, detector delay and filter at the corner, the trim the logic would pick at every N, bandwidth, peaking, and at ss the jitter budget (elsewhere with `tclsh benches/model.tcl C -noise`) |
 | `make pump` | detector, pump and filter with the ring's gain at three vctrl points and ten mismatch seeds, reference spur and leakage |
 | `make system` | the behavioural loop with `fenring_ctrl` through d_cosim, cold start and four temperature ramps |
-| `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24 and its supply power (tt only), and the area estimate |
-| `make loop` | the closed loop at 5.0 GHz from preset band, trim and vctrl, the settling run and the check run against the model |
+| `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24, judged by its divider count and phase error, and its supply power (tt only), and the area estimate |
+| `make loop` | the closed loop at 5.0 GHz from preset band, trim and vctrl, the settling run and the check run against the model, with R and Kvco halved beside it |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus |
 | `make ring-noise` | the ring's phase noise by device at 6.0 GHz, outside CI |
 | `make noise-plot` | phase noise by source from the last model run, outside CI |
 | `make divider-char`, `make pump-char` | block characterisation of the dividers and of the detector and pump |
 | `make margins` | the margin table of the rows held at both wire loads, from the last sign-off run's values |
-| `make doubled` | the closed loop at ss and ff with doubled wire loads, outside CI |
+| `make doubled` | both runs of the closed loop at tt, ss and ff with doubled wire loads, outside CI (sign-off makes them at tt) |
+| `make bank-step` | the ring's frequency against time after a band change and after a start, outside CI |
 | `make crossings` | each block's shortest bench at the five corner crossings, outside CI, into `doc/crossings.md` |
-| `make mismatch` | ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI (`doc/mismatch.md`) |
+| `make mismatch` | ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI (`doc/mismatch.md`); sign-off runs their end bands at ss and ff (`signoff sim signoff/fenring.toml mismatch --corner ff`) |
 | `make test` | the tcltest suite, with the model's Python tests |
 
 ## The loop bench
 
-The whole transistor loop takes about 50 minutes of CPU for one corner (`doc/notes/loop-run-time.md`), so the loop bench uses the two-run form at every corner. The settling run keeps the detector, pump, filter and ladder on transistors and replaces the oscillator and feedback divider by a phase-domain model (`model/vcodiv.va`) whose tuning curve is fitted to the same bench's sweep of the chosen band at that corner, and gives settle_ns, slips and static_phase_ps after a 200 ps step. The check run is the whole IP on transistors for ten reference cycles, started in lock, with a 50 ps reference step as the pump is released. It must count exactly 20 output cycles in every divider period, correct with the right sign over the run, and put charge into the filter with the sign of the error, measured from the pump's zero, in every cycle after the release. Its errors are compared cycle by cycle with the model's step response (step_error_pct). The two runs go side by side. `tclsh benches/loop.tcl tt -whole` runs the whole transistor loop for the full settling time, outside CI.
+The whole transistor loop takes about 50 minutes of CPU for one corner (`doc/notes/loop-run-time.md`), so the loop bench uses the two-run form at every corner. The settling run keeps the detector, pump, filter and ladder on transistors and replaces the oscillator and feedback divider by a phase-domain model (`model/vcodiv.va`) whose tuning curve is fitted to the same bench's sweep of the chosen band at that corner, and gives settle_ns, slips and static_phase_ps after a 200 ps step. A settling run that stops on a time step too small runs once more with a 2.5 ps largest step instead of 3 ps (`doc/notes/loop-timestep-stall.md`). The check run is the whole IP on transistors for twenty reference cycles, started in lock, with a 50 ps reference step as the pump is released and the reference 0.1% fast from then on. It must count exactly 20 output cycles in every divider period, correct with the right sign over the run, and put charge into the filter with the sign of the error, measured from the pump's zero, in every cycle after the release. Its errors are compared cycle by cycle with the model's response (step_error_pct), which starts from the check run's own frequency offset and vctrl above C1 over the last divider period before the release and takes nothing from the compared cycles. The same comparison with R halved and with Kvco halved in the model (step_error_r_half_pct, step_error_kvco_half_pct) must exceed 20%, or the bench fails because the run could not tell a wrong model from a right one. The two runs go side by side. `tclsh benches/loop.tcl tt -whole` runs the whole transistor loop for the full settling time, outside CI.
 
 ## Repository
 
