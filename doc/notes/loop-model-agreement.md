@@ -113,3 +113,15 @@ The model ran with the sweep's Kvco (3.716 and 3.902 GHz/V at tt and ss), the pu
 The settling runs of the same benches gave settle_ns 285.82 at tt and 249.84 at ss, no slips, and static_phase_ps 6.838 and 10.310 (281.83 and 153.85 ns, 6.527 and 3.631 ps before). They moved with the band, trim and vctrl that the presets now pick.
 
 At ff the bench of the present form stopped in its settling run on a time step too small (`loop-timestep-stall.md`), so it gave no step_error_pct there, and model_agreement at ff stays to be shown. The doubled-load run at tt, whose check run CI now makes, was not run.
+
+## With the redesigned pump and band 0 lowered
+
+After the pump's redesign (`pump-mismatch-redesign.md`) and the enlargement of bank units 10 to 14 (`ring-header-offset.md`) were merged with the pulled-up bank, the loop bench ran at each corner on the merged netlists (`FENRING_JOBS=3 tclsh benches/loop.tcl C`, three corners side by side with other benches, schematic check run against the model):
+
+| corner | preset band, trim, vctrl | settle_ns | slips | static_phase_ps | step_error_pct | R halved (%) | Kvco halved (%) | loop CPU (s) | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8, 8, 0.3518 V | 297.82 | 0 | 10.861 | 2.84 | 59.81 | 87.77 | 1574 | 1019 |
+| ss | 12, 10, 0.3949 V | 281.83 | 0 | 17.515 | 9.87 | 84.66 | 111.05 | 1682 | 1116 |
+| ff | 3, 6, 0.3627 V | 261.82 | 0 | 3.395 | 9.05 | 44.54 | 68.32 | 1548 | 987 |
+
+The settling run at ff completed with its 3 ps step at these presets. The static phase at ss exceeds the stretch row's 15 ps and stands in `signoff/pending`.
