@@ -83,14 +83,23 @@ proc run_parallel {dir jobs} {
             set text [read $f]
             close $f
 
-            # a lost operating point runs once more with the node shunt of fenring::spice::run_shunted
+            # a lost operating point runs once more with the node shunt of fenring::spice::run_shunted.
+            # A step control that stalls at the reference's falling edge, as one search pass at ff
+            # did with the shunt as well, runs a third time with a 2.5 ps largest step.
             if {[catch {fenring::spice::check_log $text $log} message]} {
-                if {![string match -nocase "*timestep too small*" $message] || $name in $retried} {
+                set tries [llength [lsearch -all -exact $retried $name]]
+                if {![string match -nocase "*timestep too small*" $message] || $tries > 1} {
                     error $message
                 }
-                file rename -force $log [file join $dir $name $name.first.log]
+                file rename -force $log [file join $dir $name $name.first$tries.log]
                 lappend retried $name
-                lappend pending $name [fenring::spice::shunted [dict get $decks $name] 1e11]
+                set deck [dict get $decks $name]
+                if {$tries == 0} {
+                    set deck [fenring::spice::shunted $deck 1e11]
+                } else {
+                    set deck [fenring::spice::shorter_step $deck 2.5e-12]
+                }
+                lappend pending $name $deck
                 break
             }
             if {$status ne "0"} {

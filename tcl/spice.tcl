@@ -178,6 +178,17 @@ proc ::fenring::spice::shunted {deck resistance} {
     return "[string range $deck 0 $index].options rshunt=$resistance\n[string range $deck [expr {$index + 1}] end]"
 }
 
+# the deck with the largest step of every transient cut to the one given; a deck with no
+# transient whose step equals its largest step fails
+proc ::fenring::spice::shorter_step {deck step} {
+    set text [format %.3gp [expr {$step * 1e12}]]
+    set count [regsub -all -line {^tran (\S+) (\S+) 0 \1(.*)$} $deck "tran $text \\2 0 $text\\3" deck]
+    if {!$count} {
+        error "deck has no transient with its largest step to shorten"
+    }
+    return $deck
+}
+
 # At ss and -40 C the pump's operating point fails for want of conductance on nodes that
 # only subthreshold devices hold, so a run that stops on a time step too small runs once
 # more with 100 Gohm from every node to ground. That draws 7 pA at most, against the pump's

@@ -177,4 +177,20 @@ test loaded-unknown {a process outside the table fails} -body {
     fenring::spice::loaded {name nokit process nokit cwire 3e-16}
 } -returnCodes error -result {no nominal wire load for process 'nokit'}
 
+test shorter-step-known {every transient takes the shorter largest step, its options kept} -body {
+    fenring::spice::shorter_step "* deck\ntran 3p 4e-09 0 3p\ntran 3p 1e-08 0 3p uic\n.end\n" 2.5e-12
+} -result "* deck\ntran 2.5p 4e-09 0 2.5p\ntran 2.5p 1e-08 0 2.5p uic\n.end\n"
+
+test shorter-step-other-size {the step given, not a fixed one, is written} -body {
+    fenring::spice::shorter_step "tran 3p 4e-09 0 3p\n" 1e-12
+} -result "tran 1p 4e-09 0 1p\n"
+
+test shorter-step-no-transient {a deck without a transient fails} -body {
+    fenring::spice::shorter_step "op\n.end\n" 2.5e-12
+} -returnCodes error -match glob -result {*no transient*}
+
+test shorter-step-unequal {a transient whose print step differs from its largest step is not matched} -body {
+    fenring::spice::shorter_step "tran 1p 4e-09 0 3p\n" 2.5e-12
+} -returnCodes error -match glob -result {*no transient*}
+
 cleanupTests
