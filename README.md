@@ -41,34 +41,38 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.848 | 1.192 | 3.063 | vco, schematic |
-| range_high (GHz) | at least 6.0 | 11.56 | 7.543 | 18.42 | vco, schematic |
-| band_overlap (%) | at least 30 | 66.06 | 61.66 | 71.29 | vco, schematic |
+| range_low (GHz) | at most 4.0 | 1.714 | 1.091 | 2.871 | vco, schematic |
+| range_high (GHz) | at least 6.0 | 11.88 | 7.516 | 19.28 | vco, schematic |
+| band_overlap (%) | at least 30 | 59.26 | 52.02 | 64.84 | vco, schematic |
 | divider_headroom (%) | at least 10 | ≥ 10.00 | ≥ 10.00 | ≥ 10.00 | vco, schematic, feedback divider and div16 |
-| range_low, range_high, band_overlap, divider_headroom at -40 °C and 0.665 V | as above | | | 2.713, 16.06, 68.52, ≥ 10.00 | vco, schematic, the project's own rows |
-| drift_low (V) | at least 0.15 | | 0.195 | 0.303 | drift, schematic |
-| drift_high (V) | at most 0.55 | | 0.466 | 0.445 | drift, schematic |
+| range_low, range_high, band_overlap, divider_headroom at -40 °C and 0.665 V | as above | | | 2.555, 16.86, 62.47, ≥ 10.00 | vco, schematic, the project's own rows |
+| drift_low (V) | at least 0.15 | | 0.2267 | 0.2586 | drift, schematic |
+| drift_high (V) | at most 0.55 | | 0.4504 | 0.4940 | drift, schematic |
 | ramp_lock (lock drops) | 0 | 0 | 0 | 0 | system, model |
-| bandwidth_low (MHz) | at least 6 | 6.88 | 7.196 | 7.239 | model, model |
-| bandwidth_high (MHz) | at most 12 | 9.877 | 11.21 | 10.02 | model, model |
-| peaking (dB) | at most 2 | 1.216 | 0.916 | 1.65 | model, model |
-| jitter (ps rms) | at most 4, ss | | 1.711 | | model, an estimate from simulated sensitivities and device noise |
-| spur (dBc) | at most -35 | not measured | not measured | not measured | pump, schematic, ten mismatch seeds, open |
-| power (mW) | at most 20, tt | 2.385 | | | power, schematic, locked at 6.0 GHz |
-| lock_typ, lock_corners (ns) | at most 500 | 281.8 | 153.8 | 265.8 | loop, settling run |
+| bandwidth_low (MHz) | at least 6 | 7.428 | 8.344 | 7.083 | model, model |
+| bandwidth_high (MHz) | at most 12 | 10.28 | 9.984 | 9.507 | model, model |
+| peaking (dB) | at most 2 | 1.160 | 0.842 | 1.675 | model, model |
+| jitter (ps rms) | at most 4, ss | | 1.712 | | model, an estimate from simulated sensitivities and device noise |
+| spur (dBc) | at most -35 | -63.50 | -79.63 | -57.47 | pump, schematic, ten mismatch seeds, every seed in lock, ff from the mended bench |
+| power (mW) | at most 20, tt | POWERTT | | | power, schematic, locked at 6.0 GHz |
+| lock_typ, lock_corners (ns) | at most 500 | 289.8 | 289.8 | 261.8 | loop, settling run |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
-| model_agreement (%) | at most 20 | 1.62 | 10.70 | 8.08 | loop, check run on transistors against the model |
+| model_agreement (%) | at most 20 | 5.74 | 10.25 | 9.05 | loop, check run on transistors against the model, over 20 cycles |
+| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 42.55, 58.65 | 91.72, 120.2 | 44.54, 68.32 | loop, the bench's own check |
+| end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 0, 0 | mismatch, schematic, ten seeds, the project's own rows |
 | logic_bench (failures) | 0 | 0 | | | logic, Verilator around a behavioural loop |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset, Icarus |
 | cold_lock (us), stretch | at most 8 | 7.067 | 7.067 | 7.067 | system, model |
-| ramp_margin (mV), stretch | | 161.5 | 79.10 | 106.5 | system, model |
-| peaking_trim_off (dB), stretch | at most 2 | 1.268 | 0.952 | 1.72 | model, model |
-| static_phase (ps), stretch | at most 15 | 6.527 | 3.631 | 0.329 | loop, settling run |
-| area (µm²), no limit | | 18398 | | | power, an estimate from the netlists; the sign-off run printed it at tt only and judged it not measured, since at ss and ff the estimate did not yet read signoff's netlist list (mended after the run) |
+| ramp_margin (mV), stretch | | 135.8 | 116.7 | 59.46 | system, model |
+| peaking_trim_off (dB), stretch | at most 2 | 1.210 | 0.874 | 1.748 | model, model |
+| static_phase (ps), stretch | at most 15 | 10.38 | 18.38, missed | 3.395 | loop, settling run |
+| area (µm²), no limit | | AREATT | | | power, an estimate from the netlists |
+
+The sign-off run ended in SIGNOFF FAIL on two benches that gave no figure. The pump bench at ff stopped on a time step too small in its fourth search pass, where the node shunt did not help, and the power bench at tt was stopped by its 30-minute time-out. A stalled search deck now runs once more with a 2.5 ps largest step, and the power bench has 60 minutes. The spur at ff and the power and area at tt therefore come from direct runs of the mended benches on the same netlists (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`), and every other figure from the sign-off run.
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
-The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 5.64% at ss and 1.69% at ff against the plan's 3% budget, and the drift rows still hold. The ring moves about 12.5 GHz/V with its supply against a tuning gain near 4.5 GHz/V at ss, because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`).
+The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 3.97% at ss and 3.24% at ff against the plan's 3% budget, and the drift rows still hold. The ring moves 12.53 GHz/V with its supply against a tuning gain near 4.5 GHz/V at ss (ring_pushing_ghz_per_v of the model bench at ss), because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`). The least ramp margin at ff fell from 106.5 to 59.46 mV in this run, with the wider steps of bands 0 to 4 among its changes, and the ramps still keep every lock.
 
 ### Doubled wire loads
 
@@ -76,31 +80,22 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 
 | row | limit | tt nominal | tt doubled | tt moved | ss nominal | ss doubled | ss moved | ff nominal | ff doubled | ff moved |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 4.0 GHz | 1.8482 (2.1518) | 1.8477 (2.1523) | 0.0005 | 1.1918 (2.8082) | 1.1915 (2.8085) | 0.0003 | 3.063 (0.937) | 3.062 (0.938) | 0.001 |
-| range_high | >= 6.0 GHz | 11.5566 (5.5566) | 11.3412 (5.3412) | -0.2154 | 7.5426 (1.5426) | 7.4161 (1.4161) | -0.1265 | 18.4163 (12.4163) | 18.0379 (12.0379) | -0.3784 |
-| band_overlap | >= 30 % | 66.06 (36.06) | 66.84 (36.84) | 0.78 | 61.66 (31.66) | 62.35 (32.35) | 0.69 | 71.29 (41.29) | 71.4 (41.4) | 0.11 |
-| drift_low | >= 0.15 V | not held | not held | | 0.1949 (0.0449) | 0.2046 (0.0546) | 0.0097 | 0.303 (0.153) | 0.3039 (0.1539) | 0.0009 |
-| drift_high | <= 0.55 V | not held | not held | | 0.4663 (0.0837) | 0.4607 (0.0893) | 0.0056 | 0.4445 (0.1055) | 0.4449 (0.1051) | -0.0004 |
+| range_low | <= 4.0 GHz | 1.7137 (2.2863) | 1.7133 (2.2867) | 0.0004 | 1.0908 (2.9092) | 1.0906 (2.9094) | 0.0002 | 2.8708 (1.1292) | 2.8699 (1.1301) | 0.0009 |
+| range_high | >= 6.0 GHz | 11.8784 (5.8784) | 11.6536 (5.6536) | -0.2248 | 7.516 (1.516) | 7.3898 (1.3898) | -0.1262 | 19.2796 (13.2796) | 18.8668 (12.8668) | -0.4128 |
+| band_overlap | >= 30 % | 59.26 (29.26) | 59.46 (29.46) | 0.2 | 52.02 (22.02) | 52.21 (22.21) | 0.19 | 64.84 (34.84) | 65.05 (35.05) | 0.21 |
+| drift_low | >= 0.15 V | not held | not held | | 0.2267 (0.0767) | 0.2326 (0.0826) | 0.0059 | 0.2586 (0.1086) | 0.259 (0.109) | 0.0004 |
+| drift_high | <= 0.55 V | not held | not held | | 0.4504 (0.0996) | 0.4577 (0.0923) | -0.0073 | 0.494 (0.056) | 0.4958 (0.0542) | -0.0018 |
 | ramp_lock | <= 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 |
-| bandwidth_low | >= 6 MHz | 6.8805 (0.8805) | 7.4471 (1.4471) | 0.5666 | 7.1957 (1.1957) | 7.1199 (1.1199) | -0.0758 | 7.2391 (1.2391) | 7.14 (1.14) | -0.0991 |
-| bandwidth_high | <= 12 MHz | 9.8769 (2.1231) | 9.8548 (2.1452) | 0.0221 | 11.2092 (0.7908) | 10.2307 (1.7693) | 0.9785 | 10.0185 (1.9815) | 8.9254 (3.0746) | 1.0931 |
-| peaking | <= 2 dB | 1.2164 (0.7836) | 1.1586 (0.8414) | 0.0578 | 0.916 (1.084) | 0.922 (1.078) | -0.006 | 1.6502 (0.3498) | 1.666 (0.334) | -0.0158 |
-| jitter | <= 4 ps | not held | not held | | 1.7106 (2.2894) | 1.9496 (2.0504) | -0.239 | not held | not held | |
-| spur | <= -35 dBc | no figure | no figure | | no figure | no figure | | no figure | no figure | |
-| lock_typ | <= 500 ns | 281.83 (218.17) | 285.83 (214.17) | -4 | not held | not held | | not held | not held | |
+| bandwidth_low | >= 6 MHz | 7.4279 (1.4279) | 7.4546 (1.4546) | 0.0267 | 8.344 (2.344) | 8.0298 (2.0298) | -0.3142 | 7.083 (1.083) | 7.0257 (1.0257) | -0.0573 |
+| bandwidth_high | <= 12 MHz | 10.2758 (1.7242) | 10.2754 (1.7246) | 0.0004 | 9.9841 (2.0159) | 10.0275 (1.9725) | -0.0434 | 9.5069 (2.4931) | 9.4786 (2.5214) | 0.0283 |
+| peaking | <= 2 dB | 1.1602 (0.8398) | 1.1579 (0.8421) | 0.0023 | 0.8418 (1.1582) | 0.8604 (1.1396) | -0.0186 | 1.6747 (0.3253) | 1.6843 (0.3157) | -0.0096 |
+| jitter | <= 4 ps | not held | not held | | 1.7117 (2.2883) | 1.6863 (2.3137) | 0.0254 | not held | not held | |
+| spur | <= -35 dBc | -63.5 (28.5) | -67.33 (32.33) | 3.83 | -79.63 (44.63) | -76.84 (41.84) | -2.79 | -57.47 (22.47) | -57.98 (22.98) | 0.51 |
+| lock_typ | <= 500 ns | 289.82 (210.18) | 285.83 (214.17) | 3.99 | not held | not held | | not held | not held | |
 
-The bandwidth rows moved most, by up to 1.09 MHz, and they follow the gain trim's codes more than the load. The doubled load slows the ring by about 2% (range_high), so each N locks a little higher on its band's curve or in the next band up. At ss and ff, N = 16 moves from the top of band 10 (ss, 0.40 V) or band 0 (ff, 0.43 V) to the lower part of the next band, where the gain is lower and its count difference five to seven counts higher, and its bandwidth falls from 11.21 to 7.15 MHz at ss and from 10.02 to 7.18 MHz at ff. The bandwidth_high margin therefore grows by about 1 MHz at both corners. At tt, N = 23 counts one less, takes trim 7 instead of 6, and rises from 6.88 to 7.51 MHz. Of the margins that shrank, jitter lost most, 0.24 ps of its 2.29 ps at ss, because N = 24 at 6.0 GHz now locks in band 15 at 0.25 V instead of band 14 at 0.39 V, where the ring runs on less current and its phase noise at 1 MHz rises from -82.2 to -81.5 dBc/Hz (model estimate). range_high lost 0.13 GHz at ss, 8% of its margin, and the drift, peaking and lock margins moved by under 0.02 V, 0.02 dB and 4 ns. The ramps kept every lock, and their least distance from the vctrl window grew at ss from 79.1 to 107.9 mV (ramp_margin, a stretch figure of the same system runs).
+Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.31 MHz at ss and keeps 2.03 MHz. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, and the jitter margin grew by 0.03 ps. The nominal spur at tt and ss comes from the pump bench's own output in the sign-off run, whose spur row gave no value because its ff run stopped (below), and the nominal spur at ff comes from a run of the pump bench at ff on the same netlists after its mending (`tclsh benches/pump.tcl ff`, schematic).
 
-With doubled wire loads sign-off judges the loop's settling run alone, at tt (lock_typ_2x), so the bench makes its check run there only when `FENRING_LOOP_CHECK` is set. `make doubled` runs both runs at tt, ss and ff outside CI (`signoff sim signoff/fenring.toml loop --corner C --at cwire=3e-16`, schematic settling run and check run against the model fitted in the same run):
-
-| corner | settle_ns | slips | static_phase_ps | model_agreement (%) | loop CPU (s) |
-|---|---|---|---|---|---|
-| tt, 2x | 285.83 | 0 | 4.546 | 5.25 | 1506 |
-| tt, nominal (sign-off run) | 281.83 | 0 | 6.527 | 1.62 | |
-| ss, 2x | 89.85 | 0 | 0.035 | 12.09 | 1729 |
-| ss, nominal (sign-off run) | 153.8 | 0 | 3.631 | 10.70 | |
-| ff, 2x | 265.8 | 0 | 1.352 | 9.19 | 1544 |
-| ff, nominal (sign-off run) | 265.8 | 0 | 0.329 | 8.08 | |
+With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 285.83, no slips, static_phase_ps 8.413 and step_error_pct 1.60 (R halved 38.99%, Kvco halved 55.50%), against 289.82, 0, 10.38 and 5.74 at the nominal load, with 1543 s of CPU. `make doubled` was not run again at ss and ff after the pump's redesign and the bank's changes.
 
 ### Corner crossings
 
@@ -118,20 +113,20 @@ At ss, 6.0 GHz (N = 24), the model bench gives these contributions, integrated f
 
 | source | jitter (ps rms) |
 |---|---|
-| ring oscillator | 1.46 |
-| filter resistor | 0.81 |
-| pump | 0.30 |
+| ring oscillator | 1.52 |
+| filter resistor | 0.70 |
+| pump | 0.29 |
 | divider | 0.15 |
 | reference | 0.10 |
-| detector | 0.09 |
+| detector | 0.08 |
 | buffer | 0.05 |
 | total | 1.71 |
 
-The ring reaches -82.2 dBc/Hz at 1 MHz from 6.0 GHz with a figure of merit of 156.2 dB. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of a model run at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
+The ring reaches -82.5 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at ss. The four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 79.10 mV from the ends of its 0.15 to 0.55 V window at ss, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), one-count errors in each trim count, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), an N = 16 to 17 write in lock, refused values of N and manual band and trim.
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at ss. The four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), an N = 16 to 17 write in lock, refused values of N and manual band and trim.
 
 ### Open items
 
@@ -139,19 +134,22 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Run time
 
-The whole `make check` took 49.5 minutes on 8 cores on a clean clone (2967 s): under a minute for set-up and tests, 45.7 minutes for the rows and 3 for the three faults. signoff starts the benches in the order of the locked rows, eight at a time, so the loop bench starts once the vco, drift, system, model, pump and power runs have started. It started 15 minutes in (21 before) and its four runs ended by 41 minutes, and the three doubled-load pump runs ended the rows at 45.7 minutes. The benches used about 357 CPU-minutes against about 470 in the run before. The cuts (`doc/notes/ci-time.md`) change no figure: every row reads the same as in the run before, but for the ramp margin, which moved by 0.02 mV at tt and ff (161.49 to 161.51 and 106.51 to 106.49 mV) within its numerical noise (`doc/notes/system-bench-cpu.md`). The table gives each bench's CPU time as the bench prints it, from the same run.
+The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:23 of one run): about a minute for set-up and tests, 54.5 minutes for the rows (3267 s) and 5.6 minutes for the three faults (336 s), past the 60 minutes that CI must stay under. The loop bench started about 20 minutes in and its four runs, the check run at tt with doubled loads now among them, ran 26 to 31 minutes of wall time under the full load. The power bench started 19 minutes in and was stopped by its 30-minute time-out before it printed, and the pump bench at ff stopped on a time step too small in its fourth search pass. Both are mended after the run (below), and the power bench's time-out is now 60 minutes, so the next run will be longer by about the time the power bench still needs. The table gives each bench's CPU time as the bench prints it, from the same run.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
-| vco | 633 s | 673 s | 747 s | 164 / 176 / 141 s |
-| vco at -40 °C and 0.665 V | | | 722 s | |
-| drift | | 790 s | 636 s | — / 676 / 590 s |
-| model | 190 s | 358 s (with noise) | 193 s | 165 / 352 / 179 s |
-| pump, stopped at the seed out of lock | 657 s | 639 s | 646 s wall, stopped on a time step too small | 537 / 484 / 518 s |
-| system | 753 s | 737 s | 764 s | 674 / 562 / 678 s |
-| power | 712 s | area only | area only | |
-| loop | 1562 s | 1659 s | 1561 s | 702 s at tt, settling run only |
+| vco | 769 s | 817 s | 875 s | 281 / 313 / 244 s |
+| vco at -40 °C and 0.665 V | | | 777 s | |
+| drift | | 1182 s | 869 s | — / 1038 / 799 s |
+| model | 309 s | 572 s (with noise) | 327 s | 255 / 460 / 262 s |
+| pump | 734 s | 731 s | stopped, see below | 547 / 536 / 532 s |
+| system | 688 s | 682 s | 871 s | 595 / 587 / 655 s |
+| mismatch, end bands | | 182 s | 190 s | |
+| power | stopped by its 30-minute time-out | area only | area only | |
+| loop | 1600 s | 1567 s | 1638 s | 1543 s at tt, both runs |
 | logic, reset | 2 min wall, no corner | | | |
+
+AFTERRUN
 
 ## Using it
 

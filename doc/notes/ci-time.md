@@ -21,3 +21,9 @@ Running the benches off the loop's path at a lower priority was also tried, and 
 The clean-clone `make check` after the cuts took 49.5 minutes (2967 s): 45.7 minutes for the rows and 3 for the faults. The benches used about 357 CPU-minutes. The loop bench started 15 minutes in and its four runs ended by 41 minutes. Every row reads as before, but for the ramp margin at tt and ff, which moved by 0.02 mV.
 
 The settling run stays the longest serial run (3 ps largest step, `loop-timestep-stall.md`), and the system bench's ramps still resolve every ring period, so these two set the floor of the run time for now.
+
+## After the redesigns of the pump, the bank and the bias
+
+The clean-clone `.ci/run` with the twenty-cycle check runs, the doubled-load check run at tt, the power bench's longer lock check, the end-band mismatch bench and the system bench's ring-phase model took 61.5 minutes on 8 cores: 54.5 minutes for the rows (3267 s) and 5.6 minutes for the faults (336 s). The system bench's cut (about 250 s of CPU a run, `system-bench-cpu.md`) did not cover what the other changes added. The load stood near 16 on the 8 cores through most of the rows, because signoff runs eight benches at once and most of them run two or three decks side by side.
+
+The power bench started 19 minutes in and its whole-IP run was still going when its 30-minute time-out stopped it. The run itself takes about 16 CPU-minutes with one deck, so under that load it needs well over 30 minutes of wall time, and its time-out is now 60 minutes. CI time stays open as `ci-time` in `signoff/pending`.

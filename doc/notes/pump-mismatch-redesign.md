@@ -86,3 +86,7 @@ The doubled load moves no spur by more than 1.3 dB. The nominal static phase at 
 ## Noise
 
 The model bench at ss after the change (`FENRING_JOBS=2 tclsh benches/model.tcl ss`, run folder build/bench/model-ss-1.5e-16) estimates 1.728 ps of jitter from simulated sensitivities and device noise, of which the pump gives 0.317 ps, against 1.711 and 0.30 ps before. The pump's output noise with both currents on (the model bench's noise deck at ss, code 9, vctrl 0.3445 V, schematic) fell at 10 MHz from 5.7 to 4.7 pA/√Hz, but at 10 kHz it rose from 22 to 49 pA/√Hz. The denser mirrors have a sixteenth (up source) to a quarter (dn sink, reference sink) of their former gate area, and their flicker noise grows as the area shrinks. The reset pulse at ss is also longer, 45.4 ps against 41.0 ps, and the pump's noise is weighted by its on-time. Because the kit's mismatch does not depend on a device's size, longer and wider mirrors at the same W/L would take the flicker noise back without giving up the overdrive. That change was not made here, and the pump's share stays 0.02 ps above its former figure.
+
+## Search pass stalled at ff
+
+In the clean-clone sign-off run on the merged netlists, with bank units 10 to 14 enlarged, the pump bench at ff stopped in its fourth search pass at 0.15 V with "timestep too small" at 3.0245 ns, naming `ref_clk`, the reference's falling edge. Its rerun with the 100 Gohm node shunt stopped at the same time, as the first attempt of `pump-spur-bench.md` had seen at 0.3675 V. The same deck with a 2.5 ps or a 2 ps largest step in place of 3 ps completed. A search deck that stalls with the shunt as well now runs a third time with a 2.5 ps largest step (`fenring::spice::shorter_step`, `tests/spice.test`). The bench at ff then completed (`FENRING_JOBS=3 tclsh benches/pump.tcl ff`, schematic, 555 s of CPU), with the pass stalling twice and completing at 2.5 ps, spur_dbc -57.47 dBc (0.15 V, the worst seed 92 ps off the reference) and every seed in lock (largest residual 7.70%).
