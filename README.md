@@ -54,7 +54,7 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | peaking (dB) | at most 2 | 1.160 | 0.842 | 1.675 | model, model |
 | jitter (ps rms) | at most 4, ss | | 1.712 | | model, an estimate from simulated sensitivities and device noise |
 | spur (dBc) | at most -35 | -63.50 | -79.63 | -57.47 | pump, schematic, ten mismatch seeds, every seed in lock, ff from the mended bench |
-| power (mW) | at most 20, tt | POWERTT | | | power, schematic, locked at 6.0 GHz |
+| power (mW) | at most 20, tt | 2.319 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 24.4 ps), from the mended bench |
 | lock_typ, lock_corners (ns) | at most 500 | 289.8 | 289.8 | 261.8 | loop, settling run |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
 | model_agreement (%) | at most 20 | 5.74 | 10.25 | 9.05 | loop, check run on transistors against the model, over 20 cycles |
@@ -66,7 +66,7 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | ramp_margin (mV), stretch | | 135.8 | 116.7 | 59.46 | system, model |
 | peaking_trim_off (dB), stretch | at most 2 | 1.210 | 0.874 | 1.748 | model, model |
 | static_phase (ps), stretch | at most 15 | 10.38 | 18.38, missed | 3.395 | loop, settling run |
-| area (µm²), no limit | | AREATT | | | power, an estimate from the netlists |
+| area (µm²), no limit | | 18474 | | | power, an estimate from the netlists, from the mended bench |
 
 The sign-off run ended in SIGNOFF FAIL on two benches that gave no figure. The pump bench at ff stopped on a time step too small in its fourth search pass, where the node shunt did not help, and the power bench at tt was stopped by its 30-minute time-out. A stalled search deck now runs once more with a 2.5 ps largest step, and the power bench has 60 minutes. The spur at ff and the power and area at tt therefore come from direct runs of the mended benches on the same netlists (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`), and every other figure from the sign-off run.
 
@@ -130,7 +130,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's share of the jitter rose from 0.30 to 0.32 ps at ss, and its leakage in hiz at ss now adds to the preset ladder's. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 
@@ -149,7 +149,7 @@ The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:
 | loop | 1600 s | 1567 s | 1638 s | 1543 s at tt, both runs |
 | logic, reset | 2 min wall, no corner | | | |
 
-AFTERRUN
+After the run the mended pump bench at ff took 555 s of CPU with three decks at a time, its stalled pass completing at 2.5 ps, and the power bench at tt took 609 s of CPU with little else running on the machine (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`).
 
 ## Using it
 
