@@ -105,11 +105,11 @@ Each block's shortest bench ran once at the five crossings of process, supply, t
 
 Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 53% of the nominal's at any corner (pump bench, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row.
 
-The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. At ss and ff no seed ends in cal_fail with the slvt header pair and the pulled-up bank (ends part at ff after bank units 10 to 14 were enlarged, band 0 at most 4.172 GHz against the rule's 4.25 GHz; bank part at ss), the least overlap is 51.86% (ss), Kvco moves by -26.6 to +36.0% with the seed at ff, and the gain trim holds Icp·Kvco/N within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. The detector's pulses at zero error span 31.7 to 44.2 ps at ff after its reset device was degenerated (25.7 to 59.4 ps before), inside the plan's 30 to 50 ps, with no dead zone. The bank part at tt and the detector part at tt and ss were not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
+The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. With the slvt header pair and the pulled-up bank, but before bank units 10 to 14 were enlarged, the bank part gave no seed ending in cal_fail at ss and two at ff (band 0 of seeds 3 and 4), a least overlap of 51.86% (ss), Kvco moving by -26.6 to +36.0% with the seed at ff, and Icp·Kvco/N after trim within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. After the units were enlarged, the ends part at ff put band 0 at most at 4.172 GHz against the rule's 4.25 GHz, so no seed fails there, and the sign-off run's end-band rows count no failing seed at ss or ff. The bank part was not run again after the enlargement. The detector's pulses at zero error span 31.7 to 44.2 ps at ff after its reset device was degenerated (25.7 to 59.4 ps before), inside the plan's 30 to 50 ps, with no dead zone. The bank part at tt and the detector part at tt and ss were not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
 
 ### Jitter by source
 
-At ss, 6.0 GHz (N = 24), the model bench gives these contributions, integrated from 10 kHz to 100 MHz. They are estimates from simulated sensitivities and device noise: the ring's from its impulse sensitivity function (kicks in one transient) and `.noise` of every device of ring, header and bias at the cycle's bias points, with the kit's default noise parameters (`doc/notes/asap7-device-noise.md`), the pump's from `.noise` at the lock bias weighted by its on-time, and the filter resistor's as 4kTR. The detector, divider and buffer are counted as gate jitter from their gate counts (1 fF and 10 ps a gate), not from `.noise`, and the reference as a -150 dBc/Hz floor.
+At ss, 6.0 GHz (N = 24), the model bench of the clean-clone sign-off run gives these contributions, integrated from 10 kHz to 100 MHz. They are estimates from simulated sensitivities and device noise: the ring's from its impulse sensitivity function (kicks in one transient) and `.noise` of every device of ring, header and bias at the cycle's bias points, with the kit's default noise parameters (`doc/notes/asap7-device-noise.md`), the pump's from `.noise` at the lock bias weighted by its on-time, and the filter resistor's as 4kTR. The detector, divider and buffer are counted as gate jitter from their gate counts (1 fF and 10 ps a gate), not from `.noise`, and the reference as a -150 dBc/Hz floor.
 
 | source | jitter (ps rms) |
 |---|---|
@@ -126,7 +126,7 @@ The ring reaches -82.5 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a 
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at ss. The four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), an N = 16 to 17 write in lock, refused values of N and manual band and trim.
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), an N = 16 to 17 write in lock, refused values of N and manual band and trim.
 
 ### Open items
 
