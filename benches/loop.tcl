@@ -49,7 +49,7 @@ set kick_cycles_min 3
 # detector, pump, filter and ladder on transistors; oscillator and divider in the phase
 # domain, whose first rising edge comes at first_div, squared by two inverters like the
 # divider's own output stage
-proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name osdi {largest 3e-12}} {
+proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name osdi} {
     global ratio ref_period
     set coefficients [fit_cubic [dict get $preset voltages] [dict get $preset frequencies] [dict get $preset mid]]
     lassign $coefficients f0 f1 f2 f3
@@ -67,7 +67,7 @@ proc phase_domain_deck {corner preset hiz_release ref_delay first_div stop name 
     append text [format ".ic v(vctrl)=%.5f v(vc1)=%.5f v(x)=%.6f v(y)=%.6f\n" $vctrl $vctrl [expr {cos($angle)}] [expr {sin($angle)}]]
     append text ".options method=trap\n.control\n"
     append text "pre_osdi $osdi\n"
-    append text [format "tran %.3g %.6g 0 %.3g uic\n" $largest $stop $largest]
+    append text [format "tran 3p %.6g 0 3p uic\n" $stop]
     append text "wrdata $name.txt v(ref_clk) v(fdiv) v(vctrl) v(vc1)\n"
     append text "rusage totaltime\necho run_complete\n.endc\n.end\n"
     return $text
@@ -171,8 +171,7 @@ proc start_settling {corner preset dir} {
     set ref_delay [expr {$ref_delay + $probe_step - $initial_error}]
 
     set deck [phase_domain_deck $corner $preset $release $ref_delay $first_div [expr {$release + $closed}] settling $osdi]
-    set retry [phase_domain_deck $corner $preset $release $ref_delay $first_div [expr {$release + $closed}] settling $osdi \
-        $settling_retry_step]
+    set retry [fenring::spice::shorter_step $deck $settling_retry_step]
     return [list [fenring::loopbench::start $dir settling $deck] $release $retry]
 }
 
@@ -252,13 +251,8 @@ proc check_lane {corner preset dir} {
     lassign [fenring::loopbench::alignment $start $check_step] ref_delay release
     set ref_delay [expr {$ref_delay + $fenring::loopbench::release_edge * ($ref_period - $check_ref_period)}]
     set stop [expr {$release + $check_cycles * $ref_period}]
-    set deck [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check]
-    set nominal "20p 20p 1.98n 4n)"
-    if {[string first $nominal $deck] < 0} {
-        error "the check deck has no 4 ns reference pulse to shorten"
-    }
-    set deck [string map [list $nominal [format "20p 20p %.10g %.10g)" [expr {$check_ref_period / 2.0 - 20e-12}] $check_ref_period]] $deck]
-    fenring::spice::run $dir check $deck
+    fenring::spice::run $dir check \
+        [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check "" $check_ref_period]
     set parameters [model_parameters $corner $preset $dir]
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
     dict set parameters fref_hz [expr {1.0 / $check_ref_period}]

@@ -111,8 +111,14 @@ proc ::fenring::loopbench::control_sources {corner preset hiz_release} {
 # reference: 20 ps edges through 200 ohm into the 10 fF of the input pin and its routing.
 # Every bench net carries a capacitor, and no bench inverter drives the pin: with either,
 # the transient stalled with "timestep too small" (doc/notes/loop-timestep-stall.md)
-proc ::fenring::loopbench::reference {ref_delay} {
-    set text [format "vrefsrc refsrc 0 pulse(0 {vdd} %.6g 20p 20p 1.98n 4n)\n" $ref_delay]
+# A period other than the 4 ns of 250 MHz keeps the 20 ps edges and a half-period high time.
+proc ::fenring::loopbench::reference {ref_delay {period ""}} {
+    if {$period eq ""} {
+        set text [format "vrefsrc refsrc 0 pulse(0 {vdd} %.6g 20p 20p 1.98n 4n)\n" $ref_delay]
+    } else {
+        set text [format "vrefsrc refsrc 0 pulse(0 {vdd} %.6g 20p 20p %.10g %.10g)\n" $ref_delay \
+            [expr {$period / 2.0 - 20e-12}] $period]
+    }
     append text "rref refsrc ref_clk 200\ncref ref_clk 0 10f\n"
     return $text
 }
@@ -144,7 +150,7 @@ cfdiv fdiv 0 1f
 
 # the whole IP on transistors; measures go into the control block before the waveforms.
 # The monitor's load inverter has a supply of its own, so that i(vdd) is the IP's alone.
-proc ::fenring::loopbench::whole_deck {corner preset ratio hiz_release ref_delay stop name {measures ""}} {
+proc ::fenring::loopbench::whole_deck {corner preset ratio hiz_release ref_delay stop name {measures ""} {ref_period ""}} {
     variable leaves
     set vdd [dict get $corner vdd]
     set text "* whole IP $name\n"
@@ -165,7 +171,7 @@ proc ::fenring::loopbench::whole_deck {corner preset ratio hiz_release ref_delay
         incr index
     }
     append text [control_sources $corner $preset $hiz_release]
-    append text [reference $ref_delay]
+    append text [reference $ref_delay $ref_period]
     append text "xip ref_clk p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14"
     append text " trim0 trim1 trim2 trim3 hiz sel_lo sel_mid sel_hi clk_out fdiv mon_clk vdd 0 fenring\n"
     append text {ctree clk_out 0 50f
