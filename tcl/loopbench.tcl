@@ -88,7 +88,7 @@ proc ::fenring::loopbench::presets {corner dir target} {
             $band [lindex $frequencies 0] [lindex $frequencies end] $target]
     }
     set vctrl [fenring::measure::interp_x $voltages $frequencies $target]
-    return [dict create band $band trim [fenring::tuning::trim_code $gain] vctrl $vctrl gain $gain \
+    return [dict create band $band trim [fenring::tuning::trim_code $gain [dict get $corner vdd]] vctrl $vctrl gain $gain \
         voltages $voltages frequencies $frequencies mid $mid target $target]
 }
 

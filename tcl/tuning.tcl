@@ -159,7 +159,7 @@ proc ::fenring::tuning::extremes {records} {
     return [list $low $high]
 }
 
-proc ::fenring::tuning::trim_code {gain} {
+proc ::fenring::tuning::trim_code {gain {vdd 0.7}} {
     variable trim_base
     variable trim_step
     variable loop_gain_product
@@ -168,14 +168,17 @@ proc ::fenring::tuning::trim_code {gain} {
     }
     set current [expr {$loop_gain_product / $gain}]
     set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
-    table_range [expr {int(round([gain_counts $gain]))}]
+    table_range [expr {int(round([gain_counts $gain $vdd]))}]
     return [expr {max(0, min(15, $code))}]
 }
 
-# count difference of a relative gain per volt between 2/7 and 5/7 of 0.7 V
-proc ::fenring::tuning::gain_counts {gain} {
+# count difference of a relative gain per volt between 2/7 and 5/7 of the supply
+proc ::fenring::tuning::gain_counts {gain {vdd 0.7}} {
     variable count_cycles
-    return [expr {$count_cycles * $gain * 0.7 * 3.0 / 7.0}]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "gain_counts: supply must be a positive voltage, not '$vdd'"
+    }
+    return [expr {$count_cycles * $gain * $vdd * 3.0 / 7.0}]
 }
 
 # a count difference outside every row of the table fails as the logic's calibration does

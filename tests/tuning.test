@@ -152,6 +152,20 @@ test trim-above-table {a gain of 1.42 per volt counts 109 and fails as the calib
     list $message [dict get $options -errorcode]
 } -result {{cal_fail: count difference 109 lies outside the trim table (38 to 108)} {FENRING CAL_FAIL}}
 
+test trim-supply {the same gain counts in proportion to the supply, both ways} -body {
+    list [format %.2f [fenring::tuning::gain_counts 1.0 0.665]] [format %.2f [fenring::tuning::gain_counts 1.0 0.735]]
+} -result {72.96 80.64}
+
+test trim-supply-fails-above {1.42 per volt fits the table at 0.665 V (103 counts) and fails at 0.735 V (114)} -body {
+    set low [fenring::tuning::trim_code 1.42 0.665]
+    set high [catch {fenring::tuning::trim_code 1.42 0.735}]
+    list $low $high
+} -result {0 1}
+
+test trim-supply-garbled {a supply that is not a voltage fails} -body {
+    fenring::tuning::gain_counts 1.0 0.7V
+} -returnCodes error -match glob -result {*positive voltage*}
+
 test trim-below-table {a gain of 0.35 per volt counts 27, below the table} -body {
     fenring::tuning::trim_code 0.35
 } -returnCodes error -result {cal_fail: count difference 27 lies outside the trim table (38 to 108)}
