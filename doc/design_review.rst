@@ -256,7 +256,7 @@ The self-calibrating loop was read at its landing with its clean-clone sign-off 
    * - 37
      - At ff seeds 3 and 4 put band 0 at 4.54 to 4.64 GHz at mid-window, so the final comparison counts 145 to 148 against the end-band rule's 135 and the logic raises cal_fail at N = 16. Seed 5's count difference (101) leaves the trim table. The benches chose bands without the rule.
      - high
-     - The benches' band search applies the logic's end-band rule and the trim table's range, and fails where the logic would. The ring's header pair is slvt at 84 nm, which moves the ring about a quarter less for the pair's offset. Bank units 10 to 14 step 11.7% instead of 10%, so band 0 sits about 8% lower and no band from 5 up moves. The trim table's code 0 row takes count differences up to 108 (``doc/notes/ring-header-offset.md``, ``doc/notes/trim-range-mismatch.md``).
+     - The benches' band search applies the logic's end-band rule and the trim table's range, and fails where the logic would. The ring's header pair is slvt at 84 nm, which moves the ring about a quarter less for the pair's offset. Bank units 10 to 14 step 11.7% instead of 10%, so band 0 sits about 8% lower, while the bands from 5 up move only through the larger off switches (about 0.2% for band 8 at tt). The trim table's code 0 row takes count differences up to 108 (``doc/notes/ring-header-offset.md``, ``doc/notes/trim-range-mismatch.md``).
      - Rows end_band_mismatch_n16 and end_band_mismatch_n24 of the ``mismatch`` bench at ss and ff (ten seeds, band 0 at most 133 counts at ff); ``make mismatch``; logic bench cases ``cold_high_gain_n20`` and ``fail_gain_above_table``.
    * - 38
      - The check run's model was given the whole IP's free-running offset over the same ten cycles it was compared on. With no offset the step error is 58% at ss and 21% at tt. The nodes behind the bank's off units float and settle by leakage for tens of nanoseconds after a start or a band change.

@@ -116,7 +116,7 @@ At ff the bench of the present form stopped in its settling run on a time step t
 
 ## With the redesigned pump and band 0 lowered
 
-After the pump's redesign (`pump-mismatch-redesign.md`) and the enlargement of bank units 10 to 14 (`ring-header-offset.md`) were merged with the pulled-up bank, the loop bench ran at each corner on the merged netlists (`FENRING_JOBS=3 tclsh benches/loop.tcl C`, three corners side by side with other benches, schematic check run against the model):
+After the pump's redesign (`pump-mismatch-redesign.md`) was merged with the pulled-up bank, the loop bench ran at each corner (`FENRING_JOBS=3 tclsh benches/loop.tcl C`, three corners side by side with other benches, schematic check run against the model). The runs at tt and ss were started before bank units 10 to 14 were enlarged (`ring-header-offset.md`), and the run at ff after it. The clean-clone sign-off run, with the enlarged units at every corner, follows the table.
 
 | corner | preset band, trim, vctrl | settle_ns | slips | static_phase_ps | step_error_pct | R halved (%) | Kvco halved (%) | loop CPU (s) | wall (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -124,4 +124,13 @@ After the pump's redesign (`pump-mismatch-redesign.md`) and the enlargement of b
 | ss | 12, 10, 0.3949 V | 281.83 | 0 | 17.515 | 9.87 | 84.66 | 111.05 | 1682 | 1116 |
 | ff | 3, 6, 0.3627 V | 261.82 | 0 | 3.395 | 9.05 | 44.54 | 68.32 | 1548 | 987 |
 
-The settling run at ff completed with its 3 ps step at these presets. The static phase at ss exceeds the stretch row's 15 ps and stands in `signoff/pending`.
+The settling run at ff completed with its 3 ps step at these presets. The enlarged units move band 8 at tt and band 12 at ss a little through their off-state load, so the sign-off run's presets differ slightly (tt: band 8, trim 8, 0.3543 V):
+
+| corner | settle_ns | slips | static_phase_ps | step_error_pct | R halved (%) | Kvco halved (%) | loop CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 289.82 | 0 | 10.380 | 5.74 | 42.55 | 58.65 | 1600 |
+| ss | 289.83 | 0 | 18.376 | 10.25 | 91.72 | 120.20 | 1567 |
+| ff | 261.82 | 0 | 3.395 | 9.05 | 44.54 | 68.32 | 1638 |
+| tt, doubled loads | 285.83 | 0 | 8.413 | 1.60 | 38.99 | 55.50 | 1543 |
+
+The static phase at ss exceeds the stretch row's 15 ps and stands in `signoff/pending`.

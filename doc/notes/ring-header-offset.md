@@ -62,7 +62,7 @@ The bank part of the mismatch bench with this pair counts no failed calibration 
 
 ## Band 0 lowered in the bank
 
-Enlarging unit 14 alone would widen the step from band 1 to band 0 to about 17%, and with a band's span of about 0.23 in ln f at ss the overlap of those two bands would fall to about 27%, under the specification's 30%. The extra load is therefore spread over the five units that only the lowest bands switch in: units 10 to 14 take 11.7% of the band above instead of 10% (41.6, 46.8, 52.0, 58.4 and 65.4 fF, with one switch fin a femtofarad), so bands 4 to 0 each step about 1.7% wider and band 0 sits about 8% lower. The bands from 5 up, which hold the loop's presets at tt and ss, and band 15 do not move. The overlap of the widened steps at ss is about 50% by the same estimate.
+Enlarging unit 14 alone would widen the step from band 1 to band 0 to about 17%, and with a band's span of about 0.23 in ln f at ss the overlap of those two bands would fall to about 27%, under the specification's 30%. The extra load is therefore spread over the five units that only the lowest bands switch in: units 10 to 14 take 11.7% of the band above instead of 10% (41.6, 46.8, 52.0, 58.4 and 65.4 fF, with one switch fin a femtofarad), so bands 4 to 0 each step about 1.7% wider and band 0 sits about 8% lower. The bands from 5 up, which hold the loop's presets at tt and ss, move only through the larger off switches of those units, by about 0.2% (band 8 at tt, where the loop's preset vctrl moved from 0.3518 to 0.3543 V at 0.79 per volt). The overlap of the widened steps at ss is about 50% by the same estimate.
 
 The ends part of the mismatch bench at ff (`FENRING_JOBS=2 tclsh benches/mismatch.tcl ff ends`, schematic, 203 s of CPU) then gives band 0 at 3.543 GHz for the nominal and at most 4.172 GHz (seed 3, 133 counts) and 4.094 GHz (seed 4, 131 counts), so no seed is refused at N = 16 or N = 24, against seeds 3 and 4 at 145 and 142 counts before. Seed 3 keeps 2 counts (1.6%) to the rule.
 
