@@ -38,8 +38,8 @@ module fenring_ctrl (
     logic        ndiv_changed;
     logic        running;
     logic        busy;
-    logic        lock_seen;
     logic        lock_lost;
+    logic        restart_write;
     logic        restart;
     logic        overflow;
     logic        rst_ref_n;
@@ -87,12 +87,14 @@ module fenring_ctrl (
         .mon_flag        (mon_flag),
         .overflow        (overflow),
         .busy            (busy),
+        .lock_lost       (lock_lost),
         .enable          (enable),
         .recalibrate     (recalibrate),
         .auto_recalibrate(auto_recalibrate),
         .manual_band     (manual_band),
         .manual_trim     (manual_trim),
         .ndiv_changed    (ndiv_changed),
+        .restart_write   (restart_write),
         .p               (p),
         .band_manual     (band_manual),
         .trim_manual     (trim_manual),
@@ -100,12 +102,6 @@ module fenring_ctrl (
     );
 
     // loss of lock restarts calibration when CTRL asks for it
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) lock_seen <= 1'b0;
-        else        lock_seen <= lock;
-    end
-
-    assign lock_lost = lock_seen && !lock && running;
     assign restart = recalibrate || ndiv_changed || (auto_recalibrate && lock_lost);
 
     fenring_sequencer sequencer (
@@ -133,8 +129,10 @@ module fenring_ctrl (
         .clk      (clk_ref),
         .rst_n    (rst_ref_n),
         .enable   (running),
+        .clear    (restart_write),
         .div_count(div_count),
-        .lock     (lock)
+        .lock     (lock),
+        .lost     (lock_lost)
     );
 
     assign band_in_use = manual_band ? band_manual : band_found;

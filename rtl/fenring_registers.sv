@@ -15,12 +15,14 @@ module fenring_registers (
     input  logic       mon_flag,
     input  logic       overflow,
     input  logic       busy,
+    input  logic       lock_lost,
     output logic       enable,
     output logic       recalibrate,
     output logic       auto_recalibrate,
     output logic       manual_band,
     output logic       manual_trim,
     output logic       ndiv_changed,
+    output logic       restart_write,
     output logic [3:0] p,
     output logic [3:0] band_manual,
     output logic [3:0] trim_manual,
@@ -36,8 +38,13 @@ module fenring_registers (
 
     logic accepted;
     logic err;
+    logic lost;
 
     assign accepted = wdata >= 8'd16 && wdata <= 8'd31;
+
+    // a write that restarts or stops the sequence, seen before the edge that takes it
+    assign restart_write = we && ((addr == CTRL && (wdata[1] || !wdata[0]))
+        || (addr == NDIV && accepted && wdata[3:0] != p));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,6 +58,7 @@ module fenring_registers (
             band_manual      <= 4'd8;
             trim_manual      <= 4'd8;
             err              <= 1'b0;
+            lost             <= 1'b0;
         end else begin
             recalibrate  <= 1'b0;
             ndiv_changed <= 1'b0;
@@ -78,10 +86,16 @@ module fenring_registers (
                     end
                     BAND:    if (manual_band) band_manual <= wdata[3:0];
                     TRIM:    if (manual_trim) trim_manual <= wdata[3:0];
-                    STATUS:  if (wdata[5]) err <= 1'b0;
+                    STATUS: begin
+                        if (wdata[5]) err <= 1'b0;
+                        if (wdata[7]) lost <= 1'b0;
+                    end
                     default: ;
                 endcase
             end
+
+            // a loss in the cycle of the clearing write still sets the bit
+            if (lock_lost) lost <= 1'b1;
         end
     end
 
@@ -95,7 +109,7 @@ module fenring_registers (
                 NDIV:    rdata <= {4'b0001, p};
                 BAND:    rdata <= {4'b0000, band_in_use};
                 TRIM:    rdata <= {4'b0000, trim_in_use};
-                STATUS:  rdata <= {1'b0, busy, err, overflow, mon_flag, cal_fail, cal_done, lock};
+                STATUS:  rdata <= {lost, busy, err, overflow, mon_flag, cal_fail, cal_done, lock};
                 KVCO:    rdata <= kvco;
                 default: rdata <= '0;
             endcase

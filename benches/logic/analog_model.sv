@@ -84,6 +84,10 @@ module fenring_analog_model (
                 f_base = 3.40e9; band_step = 1.100; gain = 1.60; drift = 0.0;
                 temperature = 25.0; vdd = 0.70;
             end
+            "end_band": begin
+                f_base = 3.40e9; band_step = 1.100; gain = 0.78; drift = 0.0;
+                temperature = 25.0; vdd = 0.70;
+            end
             "low_gain": begin
                 f_base = 2.40e9; band_step = 1.100; gain = 0.25; drift = 0.0;
                 temperature = 25.0; vdd = 0.70;
@@ -126,9 +130,18 @@ module fenring_analog_model (
         return value < 0.0 ? -value : value;
     endfunction
 
-    // distance from the target in counts over 128 reference cycles, as the final comparison sees it
+    // divider count over 128 reference cycles at mid-window, as the final comparison sees it
+    function automatic real comparison_count(input int band, input int n);
+        return 128.0 * mid_frequency(band) / (n * F_REF);
+    endfunction
+
     function automatic real count_error(input int band, input int n);
-        return magnitude(128.0 * mid_frequency(band) / (n * F_REF) - 128.0);
+        return magnitude(comparison_count(band, n) - 128.0);
+    endfunction
+
+    // scales the whole ring so that one band counts exactly count in the final comparison
+    function automatic void place_band(input int band, input int n, input real count);
+        f_base = f_base * count / comparison_count(band, n);
     endfunction
 
     function automatic int expected_band(input int n);

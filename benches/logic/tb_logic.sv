@@ -84,6 +84,7 @@ module tb_logic;
             if (!hiz && (sel_lo || sel_mid || sel_hi)) bad_controls++;
             if (int'(sel_lo) + int'(sel_mid) + int'(sel_hi) > 1) bad_controls++;
             if (mon_flag) bad_controls++;
+            if (lock && (hiz || sel_lo || sel_mid || sel_hi)) bad_controls++;
         end
         if (sel_lo) saw_sel_lo = 1'b1;
         if (sel_hi) saw_sel_hi = 1'b1;
@@ -201,7 +202,8 @@ module tb_logic;
     endfunction
 
     // cold start, calibration and lock; kvco is the KVCO register afterwards
-    task automatic cold_start(input string name, input string ring, input int n, output int kvco);
+    task automatic cold_start(input string name, input string ring, input int n, output int kvco,
+            input int place_band = -1, input real place_count = 0.0);
         real        calibrated;
         real        locked;
         real        exact;
@@ -214,6 +216,7 @@ module tb_logic;
         string      detail;
 
         start(ring);
+        if (place_band >= 0) model.place_band(place_band, n, place_count);
         if (n != 20) write_register(NDIV, 8'(n));
         wait_for("settled", 4000, calibrated);
         wait_for("lock", 4000, locked);
@@ -242,12 +245,14 @@ module tb_logic;
     endtask
 
     // no band reaches the target, or the gain lies outside the trim table
-    task automatic unreachable(input string name, input string ring, input int n);
+    task automatic unreachable(input string name, input string ring, input int n,
+            input int place_band = -1, input real place_count = 0.0);
         real   settled;
         bit    ok;
         string detail;
 
         start(ring);
+        if (place_band >= 0) model.place_band(place_band, n, place_count);
         if (n != 20) write_register(NDIV, 8'(n));
         wait_for("settled", 4000, settled);
         repeat (500) @(posedge clk_ref);
@@ -287,6 +292,61 @@ module tb_logic;
         report(name, ok, detail);
     endtask
 
+    // output forced low after lock at N = 24 for 20,000 reference cycles
+    task automatic slipping(input string name, input real offset);
+        real        settled;
+        real        locked;
+        int         dropped;
+        int         high_after;
+        logic [7:0] loss_before;
+        logic [7:0] loss_after;
+        logic [7:0] loss_cleared;
+        bit         ok;
+        string      detail;
+
+        start("slow");
+        write_register(NDIV, 8'd24);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (256) @(posedge clk_ref);
+        read_register(STATUS, loss_before);
+        clear_watch();
+        ok = locked > 0.0 && lock && !loss_before[7];
+
+        model.forced_frequency = 24.0 * F_REF * (1.0 - offset);
+        dropped = -1;
+        high_after = 0;
+        for (int cycle = 0; cycle < 20000; cycle++) begin
+            @(posedge clk_ref);
+            #1;
+            if (dropped < 0 && !lock) dropped = cycle;
+            if (dropped >= 0 && lock) high_after++;
+        end
+
+        read_register(STATUS, loss_after);
+        write_register(STATUS, 8'h80);
+        read_register(STATUS, loss_cleared);
+        ok = ok && dropped >= 0 && high_after == 0 && loss_after[7] && !loss_cleared[7] && !saw_hiz && bad_controls == 0;
+        $sformat(detail, "lock dropped %0d reference cycles after the offset, high for %0d cycles of the %0d after, loss bit %0d before, %0d after, %0d after a write of 1",
+            dropped, high_after, dropped >= 0 ? 20000 - dropped : 0, loss_before[7], loss_after[7], loss_cleared[7]);
+        report(name, ok, detail);
+    endtask
+
+    // a write in lock; fell is set when lock is low just after the edge that takes it
+    task automatic write_in_lock(input logic [2:0] where, input logic [7:0] value, output bit high_before,
+            output bit fell);
+        @(negedge clk_ref);
+        high_before = lock;
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(posedge clk_ref);
+        #1;
+        fell = !lock;
+        @(negedge clk_ref);
+        we = 1'b0;
+    endtask
+
     initial begin
         int kvco;
         int baseline;
@@ -299,6 +359,8 @@ module tb_logic;
         real settled;
         real locked;
         real at;
+        bit high_before;
+        bit fell;
         logic [7:0] value;
         logic [7:0] status;
         logic [7:0] status_before;
@@ -334,6 +396,12 @@ module tb_logic;
         unreachable("fail_gain_outside_table", "low_gain", 20);
         unreachable("fail_gain_above_table", "too_high_gain", 20);
 
+        // end bands just inside and just outside the 7-count margin
+        cold_start("band_0_above_6", "end_band", 16, kvco, 0, 134.0);
+        unreachable("band_0_above_8", "end_band", 16, 0, 136.0);
+        cold_start("band_15_below_6", "end_band", 31, kvco, 15, 122.0);
+        unreachable("band_15_below_8", "end_band", 31, 15, 120.0);
+
         // one-count errors in each trim count, slow ring at N = 20
         count_error("count_error_low_plus", "sel_lo", 1, baseline);
         count_error("count_error_low_minus", "sel_lo", -1, baseline);
@@ -351,6 +419,57 @@ module tb_logic;
         for (cycle = 0; cycle < 1024 && lock; cycle++) @(posedge clk_ref);
         $sformat(detail, "lock dropped %0d reference cycles after the offset", cycle);
         report("offset_0p9pct_n24", ok && !lock, detail);
+
+        // steady slips too small for the first loss to come soon
+        slipping("offset_0p3pct_n24", 0.003);
+        slipping("offset_0p1pct_n24", 0.001);
+
+        // a real recovery: lock returns without a recalibration, after the long span
+        start("slow");
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        model.forced_frequency = 20.0 * F_REF * 0.99;
+        wait_for("unlock", 1024, at);
+        model.forced_frequency = 0.0;
+        cycle = 0;
+        while (cycle < 12000 && !lock) begin
+            @(posedge clk_ref);
+            #1;
+            cycle++;
+        end
+        read_register(STATUS, status);
+        ok = locked > 0.0 && at > 0.0 && lock && cycle >= 4096 && !saw_hiz && status[7] && bad_controls == 0;
+        $sformat(detail, "lock back %0d reference cycles after the loss, pump released throughout %0d, loss bit %0d",
+            cycle, !saw_hiz, status[7]);
+        report("relock_after_recovery", ok, detail);
+
+        // lock falls at the edge that takes an NDIV write or a recalibrate write
+        start("slow");
+        write_register(NDIV, 8'd24);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        repeat (64) @(posedge clk_ref);
+        write_in_lock(NDIV, 8'd23, high_before, fell);
+        ok = locked > 0.0 && high_before && fell && p == 4'd7;
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        ok = ok && locked > 0.0 && cal_done && bad_controls == 0;
+        $sformat(detail, "lock %0d before the write, low after its edge %0d, p %0d, lock back %0d", high_before, fell, p,
+            locked > 0.0);
+        report("lock_falls_ndiv_write", ok, detail);
+
+        repeat (64) @(posedge clk_ref);
+        clear_watch();
+        write_in_lock(CTRL, 8'h03, high_before, fell);
+        ok = high_before && fell;
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        ok = ok && locked > 0.0 && cal_done && saw_sel_lo && saw_sel_hi && bad_controls == 0;
+        $sformat(detail, "lock %0d before the write, low after its edge %0d, calibrated again %0d, lock back %0d",
+            high_before, fell, saw_sel_lo && saw_sel_hi, locked > 0.0);
+        report("lock_falls_recalibrate", ok, detail);
 
         // lock held through a 20 us ramp from 125 to -40 C, which the loop follows
         start("slow");
