@@ -271,18 +271,18 @@ The self-calibrating loop was read at its landing with its clean-clone sign-off 
    * - 40
      - At N = 24 with the output 0.3% low lock drops after about 667 cycles and is declared again four windows later, over and over (high 63% of 20,000 cycles, 89% at 0.1%).
      - high
-     - Not fixed yet. A sticky loss-of-lock bit, and no new lock after a loss without a recalibration or a much longer qualifying span.
-     - ``lock-relock-slipping`` in ``signoff/pending``.
+     - A loss sets the sticky bit lost (STATUS bit 7, cleared by a write of 1). After a loss, lock is declared again only when the running difference holds within one count for 64 windows (4096 reference cycles) instead of four, which no steady error of 0.073% or more can do, and a start of calibration restores the four-window rule (``doc/logic.md``, ``doc/notes/lock-relock-slipping.md``). Met.
+     - Logic bench (row logic_bench) cases ``offset_0p3pct_n24`` and ``offset_0p1pct_n24``, in which lock stays low for the rest of 20,000 reference cycles after the first loss, and ``relock_after_recovery``; ``auto_recalibrate``.
    * - 41
      - Copies of the logic with the end-band margin at 0 and at 20 counts pass every case of the logic bench.
      - medium
-     - Not fixed yet. Cases 6 and 8 counts beyond band 0 and beyond band 15.
-     - ``logic-end-band-cases`` in ``signoff/pending``.
+     - The behavioural model has a ring scaled so that its end band counts exactly 134 or 136 at band 0 (N = 16) and 122 or 120 at band 15 (N = 31). The 6-count cases must calibrate and lock, the 8-count cases must end in cal_fail. Copies of the logic with the margin at 0 and at 20 counts each fail two of these cases. Met.
+     - Logic bench (row logic_bench) cases ``band_0_above_6``, ``band_0_above_8``, ``band_15_below_6`` and ``band_15_below_8``.
    * - 42
      - After an NDIV write from 24 to 23 in lock, lock stays high for three cycles beside hiz, sel_mid and busy.
      - low
-     - Not fixed yet. Lock is to be cleared in the cycle of an accepted write or a restart.
-     - ``lock-after-ndiv-write`` in ``signoff/pending``.
+     - Lock falls at the edge that takes a write of recalibrate, a write that clears enable or an accepted NDIV write that changes N, and the bench fails a cycle in which lock is high beside hiz or a vset level (``doc/notes/lock-after-restart-write.md``). Met.
+     - Logic bench (row logic_bench) cases ``lock_falls_ndiv_write`` and ``lock_falls_recalibrate``, and the check of every case.
    * - 43
      - With doubled wire loads CI judged lock on the phase-domain settling run alone.
      - medium

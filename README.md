@@ -126,11 +126,11 @@ The ring reaches -82.5 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a 
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), an N = 16 to 17 write in lock, refused values of N and manual band and trim.
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low, a recovery after which lock returns on its own, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim.
 
 ### Open items
 
-`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 

@@ -59,6 +59,7 @@ Writes take effect on the clk_ref edge at which we is high. rdata is registered,
 | | | 4 overflow | 0 | monitor count saturated |
 | | | 5 err | 0 | a refused NDIV write; a write of 1 to this bit clears it |
 | | | 6 busy | 0 | calibration in progress |
+| | | 7 lost | 0 | lock was lost since the bit was last cleared; a write of 1 to this bit clears it |
 | 5 | MON low | 7:0 | 0 | reserved for the monitor, reads 0 |
 | 6 | MON high | 3:0 | 0 | reserved for the monitor, reads 0 |
 | 7 | KVCO | 7:0 | 0 | count difference of the last gain trim, clipped to 0 to 255 |
@@ -92,9 +93,17 @@ The search fails when it ends at band 15 with the band's 128-cycle count more th
 
 ## Lock detection
 
-The lock detector compares divider and reference counts over 64-cycle windows, but it keeps the count difference running from one window to the next instead of restarting it. Lock is declared after four windows in which the running difference has moved by at most one count, and lock is lost as soon as the running difference has moved by two or more since lock was declared. A steady frequency error therefore drops lock within a few hundred reference cycles however small it is, while the one-count quantisation of a locked loop does not. The logic bench holds the output 0.9% low at N = 24 and requires lock to drop.
+The lock detector compares divider and reference counts over 64-cycle windows, but it keeps the count difference running from one window to the next instead of restarting it. Lock is declared after four windows in which the running difference has moved by at most one count, and lock is lost as soon as the running difference has moved by two or more since lock was declared. A steady frequency error therefore drops lock however small it is, while the one-count quantisation of a locked loop does not.
 
-The first window after release only sets the reference value of the running difference, so lock rises 320 reference cycles (1.28 µs) after release at the earliest. Lock detection stops and lock falls at every start of calibration.
+The first window after release only sets the reference value of the running difference, so lock rises 320 reference cycles (1.28 µs) after release at the earliest.
+
+In lock the divider advances one count for each reference cycle, so a steady relative error e moves the running difference by 64·e counts a window, and lock is lost after about 2/(64·e) windows. That is 3.5 windows at 0.9%, 10.4 windows (667 cycles) at 0.3% and 31 windows (2000 cycles, 8 µs) at 0.1%. Four windows move the difference by only 0.26 counts at 0.1% and 0.77 counts at 0.3%, so the four-window rule would declare lock again soon after each loss.
+
+After a loss, lock is therefore declared again only when the running difference has held within one count of its reference value for 64 consecutive windows (4096 reference cycles, 16.4 µs). Each sample of the divider count can be one edge off, so a window is certain to break the span once the error has moved the difference by three counts. A steady error of at least 3/4096 (0.073%) can never complete the span, and the detector restarts it after at most 47 windows at 0.1% and 16 windows at 0.3%, so lock stays low for as long as such an error lasts. A span of 32 windows would move the difference by only 2.05 counts at 0.1%, which the span can survive when a sample is one edge off. Below 1/4096 (0.024%) the difference moves by less than one count over the span and the counter cannot tell the error from lock. When the loop really recovers, lock returns on its own 64 windows after the last window that moved the difference.
+
+Every loss sets the sticky bit lost (STATUS bit 7), which stays set until a write of 1 to it. When a loss and a clearing write fall in the same cycle, the bit stays set. Only a start of calibration returns the detector to the four-window rule, and with auto_recalibrate set a loss starts calibration in the next cycle.
+
+Lock falls at the clock edge that takes a write of recalibrate, a write that clears enable or an accepted NDIV write that changes N, so that edge is the last one at which lock is high and lock is never high beside busy, hiz or a vset level. The detector is held cleared in that cycle, and it stops while calibration runs.
 
 ## Monitor reading
 
@@ -102,7 +111,7 @@ MON is 12 bits wide and is read as two bytes, at address 5 (low byte) and addres
 
 ## Changing N
 
-An accepted write to NDIV that changes N clears lock and runs the band search and the gain trim again, unless CTRL selects manual band and trim. With both manual bits set, the write still restarts the sequence, which settles vctrl at mid-window and releases the pump without a search or trim. A write of the value already held changes nothing. The logic bench changes N from 16 to 17 in lock and requires the band search to run and lock to return.
+An accepted write to NDIV that changes N clears lock at the edge that takes it and runs the band search and the gain trim again, unless CTRL selects manual band and trim. With both manual bits set, the write still restarts the sequence, which settles vctrl at mid-window and releases the pump without a search or trim. A write of the value already held changes nothing. The logic bench changes N from 16 to 17 in lock and requires the band search to run and lock to return.
 
 ## Verification
 
@@ -116,16 +125,24 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 | low gain | 2.40 GHz | 1.100 | 0.25 /V | none | 25 °C | 0.70 V |
 | high gain | 3.40 GHz | 1.100 | 1.34 /V | none | 25 °C | 0.70 V |
 | too high gain | 3.40 GHz | 1.100 | 1.60 /V | none | 25 °C | 0.70 V |
+| end band | scaled for each case | 1.100 | 0.78 /V | none | 25 °C | 0.70 V |
 
-Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
+The end-band ring is scaled as a whole so that its band 0 counts exactly 134 or 136 at N = 16, or its band 15 exactly 122 or 120 at N = 31, over the 128-cycle comparison at mid-window.
+
+Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, that lock is never high while hiz or a level is on, and that band_t is a thermometer code.
 
 | case | what it checks |
 |---|---|
 | cold_slow_n16 to cold_slow_n24, cold_fast_n16 to cold_fast_n24 | cold start at every N on the slow and the fast ring |
 | cold_high_gain_n20 | cold start at N = 20 on the high-gain ring, whose count difference (about 102) lies in the table's code 0 row |
 | fail_above_band_15, fail_below_band_0, fail_gain_outside_table, fail_gain_above_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring, the too-high-gain ring at N = 20 (about 122 counts): cal_fail, lock low, hiz and sel_mid high |
+| band_0_above_6, band_15_below_6 | end band 6 counts beyond the target (band 0 at N = 16, band 15 at N = 31): a cold start that passes |
+| band_0_above_8, band_15_below_8 | end band 8 counts beyond the target: cal_fail, lock low, hiz and sel_mid high |
 | count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by one the right way and the trim stays within one code |
 | offset_0p9pct_n24 | output forced 0.9% low after lock at N = 24: lock drops |
+| offset_0p3pct_n24, offset_0p1pct_n24 | output forced 0.3% or 0.1% low after lock at N = 24: lock drops and stays low for the rest of 20,000 reference cycles, lost reads 0 before and 1 after, and a write of 1 clears it |
+| relock_after_recovery | output forced 1% low until lock drops, then released: lock returns without a recalibration, no sooner than 4096 cycles after the loss, and lost stays set |
+| lock_falls_ndiv_write, lock_falls_recalibrate | N 24 to 23 and then a write of recalibrate, both in lock: lock is low just after the edge that takes the write, and lock returns |
 | temperature_ramp_n24 | slow ring locked at N = 24 and taken from 125 to −40 °C in 20 µs (3% of drift): lock holds |
 | auto_recalibrate | with auto_recalibrate set, an output forced 1% low until lock drops: calibration runs again and lock returns |
 | ndiv_16_to_17, ndiv_same_value | N changed in lock: search and trim run and lock returns; the same N again changes nothing |
