@@ -149,13 +149,17 @@ Each case prints one line and the bench prints `failures = N`, so its figure is 
 | refused_n15, refused_n32, refused_n40 | refused, err set, N and lock unchanged |
 | manual_band_trim | a band one above the search's and a trim two codes off are used as written, with no search and no trim |
 
-The run below comes from `signoff sim signoff/fenring.toml logic` on the behavioural model, not from the schematic. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
+The run below comes from `signoff sim signoff/fenring.toml logic --out build/lock-logic` on the behavioural model, not from the schematic, and all 45 cases passed. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
 | slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 | fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 60 s of CPU in that run.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 75 s of CPU in that run.
+
+Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
+
+The system bench reads lock from the same logic through d_cosim. Its run at tt with this detector (`FENRING_JOBS=2 tclsh benches/system.tcl tt`, behavioural ring and pump characterised on the schematic) flagged lock at 7.067 µs on the cold start, and its four temperature ramps dropped no lock (ramp_drops = 0, ramp_margin_mv = 135.80).
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
