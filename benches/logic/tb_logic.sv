@@ -420,7 +420,7 @@ module tb_logic;
         $sformat(detail, "lock dropped %0d reference cycles after the offset", cycle);
         report("offset_0p9pct_n24", ok && !lock, detail);
 
-        // steady slips too small for the first loss to come soon
+        // slow steady slips, after which lock must stay low
         slipping("offset_0p3pct_n24", 0.003);
         slipping("offset_0p1pct_n24", 0.001);
 
