@@ -6,4 +6,5 @@ rtl/fenring_gray_sampler.sv
 rtl/fenring_registers.sv
 rtl/fenring_sequencer.sv
 rtl/fenring_lock_detect.sv
+rtl/fenring_monitor.sv
 rtl/fenring_ctrl.sv

@@ -2,9 +2,7 @@ module fenring_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        fdiv,
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic        mon_clk,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic [2:0]  addr,
     input  logic [7:0]  wdata,
     input  logic        we,
@@ -42,11 +40,8 @@ module fenring_ctrl (
     logic        lock_lost;
     logic        restart;
     logic        overflow;
+    logic [11:0] mon;
     logic        rst_ref_n;
-
-    // the monitor counter is not built yet; mon_clk stays unconnected
-    assign mon_flag = 1'b0;
-    assign overflow = 1'b0;
 
     // reset asserts at once and is released on clk_ref; the divider's own counter takes
     // rst_n directly, since only differences of its count are used
@@ -86,6 +81,7 @@ module fenring_ctrl (
         .cal_fail        (cal_fail),
         .mon_flag        (mon_flag),
         .overflow        (overflow),
+        .mon             (mon),
         .busy            (busy),
         .enable          (enable),
         .recalibrate     (recalibrate),
@@ -135,6 +131,19 @@ module fenring_ctrl (
         .enable   (running),
         .div_count(div_count),
         .lock     (lock)
+    );
+
+    // the monitor's counter, like the divider's, takes rst_n directly
+    fenring_monitor monitor (
+        .clk         (clk_ref),
+        .rst_n       (rst_ref_n),
+        .mon_clk     (mon_clk),
+        .mon_rst_n   (rst_n),
+        .p           (p),
+        .ndiv_changed(ndiv_changed),
+        .mon         (mon),
+        .mon_flag    (mon_flag),
+        .overflow    (overflow)
     );
 
     assign band_in_use = manual_band ? band_manual : band_found;

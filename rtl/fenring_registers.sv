@@ -14,6 +14,7 @@ module fenring_registers (
     input  logic       cal_fail,
     input  logic       mon_flag,
     input  logic       overflow,
+    input  logic [11:0] mon,
     input  logic       busy,
     output logic       enable,
     output logic       recalibrate,
@@ -32,10 +33,13 @@ module fenring_registers (
     localparam logic [2:0] BAND   = 3'd2;
     localparam logic [2:0] TRIM   = 3'd3;
     localparam logic [2:0] STATUS = 3'd4;
+    localparam logic [2:0] MON_LOW  = 3'd5;
+    localparam logic [2:0] MON_HIGH = 3'd6;
     localparam logic [2:0] KVCO   = 3'd7;
 
     logic accepted;
     logic err;
+    logic [3:0] mon_high;
 
     assign accepted = wdata >= 8'd16 && wdata <= 8'd31;
 
@@ -85,6 +89,13 @@ module fenring_registers (
         end
     end
 
+    // the high byte is held from the last cycle at address 5, so that a read of 5 and then 6
+    // returns one count even when a window ends between the two
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)               mon_high <= '0;
+        else if (addr == MON_LOW) mon_high <= mon[11:8];
+    end
+
     // rdata follows addr one reference cycle later
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -96,6 +107,8 @@ module fenring_registers (
                 BAND:    rdata <= {4'b0000, band_in_use};
                 TRIM:    rdata <= {4'b0000, trim_in_use};
                 STATUS:  rdata <= {1'b0, busy, err, overflow, mon_flag, cal_fail, cal_done, lock};
+                MON_LOW:  rdata <= mon[7:0];
+                MON_HIGH: rdata <= {4'b0000, mon_high};
                 KVCO:    rdata <= kvco;
                 default: rdata <= '0;
             endcase

@@ -9,7 +9,8 @@ module fenring_analog_model (
     input  logic        sel_mid,
     input  logic        sel_hi,
     output logic        clk_ref,
-    output logic        fdiv_logic
+    output logic        fdiv_logic,
+    output logic        mon_clk
 );
 
     localparam int  STEP_PS = 10;
@@ -39,6 +40,7 @@ module fenring_analog_model (
     real vctrl;
     real vc1;
     real div_phase;
+    real mon_phase;
     real forced_frequency;
     logic fdiv;
     logic up;
@@ -96,6 +98,8 @@ module fenring_analog_model (
         vctrl = 0.0;
         vc1 = 0.0;
         div_phase = 0.0;
+        mon_phase = 0.0;
+        mon_clk = 1'b0;
         forced_frequency = 0.0;
         fdiv = 1'b0;
         up = 1'b0;
@@ -178,13 +182,18 @@ module fenring_analog_model (
 
             if (!thermometer_valid()) bad_thermometer++;
 
-            // ring and divider
+            // ring and dividers
             if (forced_frequency > 0.0) f = forced_frequency;
             else f = frequency(band_code(), vctrl);
             div_phase += f * STEP;
             if (div_phase >= (16.0 + p) / 2.0) begin
                 div_phase -= (16.0 + p) / 2.0;
                 fdiv = ~fdiv;
+            end
+            mon_phase += f * STEP;
+            if (mon_phase >= 8.0) begin
+                mon_phase -= 8.0;
+                mon_clk = ~mon_clk;
             end
 
             // tri-state detector with its reset delay

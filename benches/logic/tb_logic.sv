@@ -29,6 +29,7 @@ module tb_logic;
     logic        mon_flag;
     logic        clk_ref;
     logic        fdiv_logic;
+    logic        mon_clk;
 
     fenring_analog_model model (
         .p         (p),
@@ -39,14 +40,15 @@ module tb_logic;
         .sel_mid   (sel_mid),
         .sel_hi    (sel_hi),
         .clk_ref   (clk_ref),
-        .fdiv_logic(fdiv_logic)
+        .fdiv_logic(fdiv_logic),
+        .mon_clk   (mon_clk)
     );
 
     fenring_ctrl dut (
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
         .fdiv    (fdiv_logic),
-        .mon_clk (1'b0),
+        .mon_clk (mon_clk),
         .addr    (addr),
         .wdata   (wdata),
         .we      (we),
