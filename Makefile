@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset monitor noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
 
 setup:
 	tools/setup
@@ -50,7 +50,7 @@ vco drift power loop model system pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic benches run at one corner only
-logic reset:
+logic reset monitor:
 	signoff sim $(CONFIG) $@
 
 divider-char:

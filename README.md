@@ -130,7 +130,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 
@@ -173,7 +173,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make system` | the behavioural loop with `fenring_ctrl` through d_cosim, cold start and four temperature ramps |
 | `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24, judged by its divider count and phase error, and its supply power (tt only), and the area estimate |
 | `make loop` | the closed loop at 5.0 GHz from preset band, trim and vctrl, the settling run and the check run against the model, with R and Kvco halved beside it |
-| `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus |
+| `make logic`, `make reset`, `make monitor` | the logic bench in Verilator, the reset test in Icarus and the monitor bench in Verilator |
 | `make ring-noise` | the ring's phase noise by device at 6.0 GHz, outside CI |
 | `make noise-plot` | phase noise by source from the last model run, outside CI |
 | `make divider-char`, `make pump-char` | block characterisation of the dividers and of the detector and pump |
