@@ -44,12 +44,12 @@ Plan review
      - At N = 16 a 1% offset is 20.48 counts and a window can read 20, so the flag can take three windows.
      - medium
      - Flag at floor(1.28 N) counts or more.
-     - Monitor bench at +-1.00%, pending with the monitor counter.
+     - ``monitor`` bench cases at +1.00% and -1.00% for N = 16, 20 and 24, each from 16 starts across a window (row monitor_flag).
    * - 7
      - A 12-bit monitor count wraps, so a loop stuck at 13 GHz with N = 20 reads 2560 and raises no flag.
      - medium
      - 14-bit Gray counter, MON saturates at 4095 and an overflow bit sets mon_flag.
-     - Monitor bench at 9, 13 and 14 GHz, pending with the monitor counter.
+     - ``monitor`` bench cases at 9, 13 and 14 GHz, where MON reads 4095 and STATUS shows overflow and mon_flag.
    * - 8
      - The planned bench times add to about 211 CPU minutes, and a transistor loop may take 12 to 50 minutes a corner.
      - medium
@@ -82,7 +82,7 @@ Second reading of the plan
      - MON at addresses 5 and 6 can tear between its two byte reads. At N = 16 the counts 0x7FF and 0x800 read as 0x8FF or 0x700, 12% off.
      - high
      - While the address is 5 the other byte is copied into a holding register every cycle, and address 6 returns that register. Software reads address 5 first (``doc/logic.md``).
-     - Monitor bench reading MON over the bus, pending with the monitor counter. The holding register is not built yet, and MON reads zero.
+     - ``monitor`` bench, which reads MON over the bus at address 5 and then 6, and reads across a window end from 3 cycles before to 4 after it. The low byte must be taken after the last cycle at address 5 (``doc/notes/monitor-read-order.md``).
    * - 12
      - An NDIV write in lock from 16 to 17 can leave the loop in a band whose window no longer reaches the target, with lock still high.
      - high

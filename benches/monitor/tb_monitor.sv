@@ -52,8 +52,8 @@ module tb_monitor;
         .mon_flag(mon_flag)
     );
 
-    // the ring's output is given as a frequency; mon_clk is that output over 16 and fdiv
-    // over N, each edge placed to the picosecond from its own running phase
+    // the ring's output as a set frequency, divided by 16 into mon_clk and by N into fdiv,
+    // each edge placed to the picosecond from its own running phase
     real output_frequency = 5.0e9;
     real mon_edge;
     real div_edge;
@@ -196,6 +196,7 @@ module tb_monitor;
         string      detail;
 
         for (int step = 0; step <= 22; step++) outputs.push_back(3.5e9 + 0.2e9 * step);
+        // the grid moves by 0.01% from one N to the next, so that each N meets other fractions of a count
         foreach (outputs[index]) outputs[index] = outputs[index] * (1.0 + 1.0e-4 * real'(n - 20));
         outputs[0] = 3.5e9;
         outputs[22] = 7.9e9;
