@@ -62,8 +62,11 @@ proc ::fenring::monitor::figures {text} {
             if {![regexp {^flag: ([A-Za-z0-9_]+), windows (-?\d+)$} $line -> name windows]} {
                 error "unreadable flag line: $line"
             }
-            if {$windows < 1} {
+            if {$windows < 0} {
                 error "the flag did not rise in $name"
+            }
+            if {$windows == 0} {
+                error "the flag rose before a window ended in $name"
             }
             lappend flags $windows
         } elseif {[regexp {^monitor bench complete} $line]} {

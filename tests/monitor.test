@@ -70,6 +70,10 @@ test monitor-flag-never {a flag that did not rise within the bench's limit} -bod
     fenring::monitor::figures [string map {"start15, windows 2" "start15, windows -1"} $run]
 } -returnCodes error -match glob -result {the flag did not rise in plus_1pct_n16_start15}
 
+test monitor-flag-no-window {a flag seen before any window end, which a window out of step gives} -body {
+    fenring::monitor::figures [string map {"start0, windows 1" "start0, windows 0"} $run]
+} -returnCodes error -match glob -result {the flag rose before a window ended in plus_1pct_n16_start0}
+
 test monitor-garbled-flag {a flag line without its count} -body {
     fenring::monitor::figures [string map {"start15, windows 2" "start15, two windows"} $run]
 } -returnCodes error -match glob -result {unreadable flag line*}
