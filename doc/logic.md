@@ -189,6 +189,6 @@ The run below comes from `signoff sim signoff/fenring.toml monitor --out build/m
 | windows to the flag at 9, 13 and 14 GHz | 2 |
 | MON at ±0.9%, N = 16 | 2066 against 2066.43 and 2029 against 2029.57 |
 
-Every case passed. The bench, build included, took 23 s of CPU, of which about 15 s is the Verilator build.
+Every case passed, and a second run of the same command printed the same figures. The bench, build included, took 23 s of CPU in the first run and 31 s in the second on a busier machine, about two thirds of it in the Verilator build.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
