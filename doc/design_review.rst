@@ -81,8 +81,8 @@ Second reading of the plan
    * - 11
      - MON at addresses 5 and 6 can tear between its two byte reads. At N = 16 the counts 0x7FF and 0x800 read as 0x8FF or 0x700, 12% off.
      - high
-     - While the address is 5 the other byte is copied into a holding register every cycle, and address 6 returns that register. Software reads address 5 first (``doc/logic.md``).
-     - ``monitor`` bench, which reads MON over the bus at address 5 and then 6, and reads across a window end from 3 cycles before to 4 after it. The low byte must be taken after the last cycle at address 5 (``doc/notes/monitor-read-order.md``).
+     - The first cycle at address 5 copies the whole count into a holding register, whose bytes addresses 5 and 6 then return. Software reads address 5 first (``doc/logic.md``).
+     - ``monitor`` bench, which reads MON over the bus at address 5 and then 6, and reads across a window end from 4 cycles before to 3 after it, with address 5 held for 2 and for 6 cycles (``doc/notes/monitor-read-order.md``).
    * - 12
      - An NDIV write in lock from 16 to 17 can leave the loop in a band whose window no longer reaches the target, with lock still high.
      - high

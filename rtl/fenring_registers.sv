@@ -42,7 +42,8 @@ module fenring_registers (
     logic accepted;
     logic err;
     logic lost;
-    logic [3:0] mon_high;
+    logic [11:0] mon_held;
+    logic        at_mon_low;
 
     assign accepted = wdata >= 8'd16 && wdata <= 8'd31;
 
@@ -103,11 +104,16 @@ module fenring_registers (
         end
     end
 
-    // the high byte is held from the last cycle at address 5, so that a read of 5 and then 6
-    // returns one count even when a window ends between the two
+    // the whole count is held from the first cycle at address 5, so that a read of 5 and then
+    // 6 returns one count however long address 5 stays on the bus and wherever a window ends
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)               mon_high <= '0;
-        else if (addr == MON_LOW) mon_high <= mon[11:8];
+        if (!rst_n) begin
+            mon_held   <= '0;
+            at_mon_low <= 1'b0;
+        end else begin
+            at_mon_low <= addr == MON_LOW;
+            if (addr == MON_LOW && !at_mon_low) mon_held <= mon;
+        end
     end
 
     // rdata follows addr one reference cycle later
@@ -121,8 +127,8 @@ module fenring_registers (
                 BAND:    rdata <= {4'b0000, band_in_use};
                 TRIM:    rdata <= {4'b0000, trim_in_use};
                 STATUS:  rdata <= {lost, busy, err, overflow, mon_flag, cal_fail, cal_done, lock};
-                MON_LOW:  rdata <= mon[7:0];
-                MON_HIGH: rdata <= {4'b0000, mon_high};
+                MON_LOW:  rdata <= at_mon_low ? mon_held[7:0] : mon[7:0];
+                MON_HIGH: rdata <= {4'b0000, mon_held[11:8]};
                 KVCO:    rdata <= kvco;
                 default: rdata <= '0;
             endcase

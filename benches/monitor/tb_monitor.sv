@@ -132,17 +132,20 @@ module tb_monitor;
         value = rdata;
     endtask
 
-    // MON as software reads it: address 5 for two cycles, then address 6 from the cycle in
-    // which the low byte is taken, since the high byte is held from the last cycle at 5
-    task automatic read_mon(output int value);
+    // MON as software reads it: address 5 for some cycles, then address 6
+    task automatic read_mon_held(input int cycles, output int value);
         logic [7:0] low;
         @(negedge clk_ref);
         addr = MON_LOW;
-        repeat (2) @(negedge clk_ref);
+        repeat (cycles) @(negedge clk_ref);
         low = rdata;
         addr = MON_HIGH;
         repeat (2) @(negedge clk_ref);
         value = rdata[7:4] == 4'd0 ? int'({rdata[3:0], low}) : -1;
+    endtask
+
+    task automatic read_mon(output int value);
+        read_mon_held(2, value);
     endtask
 
     task automatic start();
@@ -321,37 +324,44 @@ module tb_monitor;
             $sformatf("no flag over 4 windows %0d, mon %0d against %.2f, status 0x%02h", windows < 0, value, exact, status));
     endtask
 
-    // reads whose last cycle at address 5 lies from 3 cycles before to 4 after a window end
+    // reads whose first cycle at address 5 lies from 4 cycles before to 3 after a window end,
+    // with address 5 held for 2 cycles and for 6
     task automatic straddle_case();
         int  earlier;
         int  later;
         int  value;
         int  torn;
         int  flat;
+        int  cycles[2];
         real counts[2];
 
         // whole windows of 2302.5 and 2305.5 counts, whose high bytes differ, in turn
         counts[0] = 2302.5;
         counts[1] = 2305.5;
+        cycles[0] = 2;
+        cycles[1] = 6;
         set_n(20);
         torn = 0;
         flat = 0;
-        for (int offset = -3; offset <= 4; offset++) begin
-            output_frequency = counts[offset & 1] * 16.0 * F_REF / real'(WINDOW);
-            wait_windows(2);
-            output_frequency = counts[(offset + 1) & 1] * 16.0 * F_REF / real'(WINDOW);
-            wait_timer(WINDOW / 2);
-            read_mon(earlier);
-            wait_timer((WINDOW - 3 + offset) % WINDOW);
-            read_mon(value);
-            wait_timer(WINDOW / 2);
-            read_mon(later);
-            if (earlier >> 8 == later >> 8) flat++;
-            if (value != (offset <= 0 ? earlier : later)) torn++;
-            $display("straddle: offset %0d, before 0x%03h, read 0x%03h, after 0x%03h", offset, earlier, value, later);
+        foreach (cycles[hold]) begin
+            for (int offset = -3; offset <= 4; offset++) begin
+                output_frequency = counts[offset & 1] * 16.0 * F_REF / real'(WINDOW);
+                wait_windows(2);
+                output_frequency = counts[(offset + 1) & 1] * 16.0 * F_REF / real'(WINDOW);
+                wait_timer(WINDOW / 2);
+                read_mon(earlier);
+                wait_timer((WINDOW - 3 + offset) % WINDOW);
+                read_mon_held(cycles[hold], value);
+                wait_timer(WINDOW / 2);
+                read_mon(later);
+                if (earlier >> 8 == later >> 8) flat++;
+                if (value != (offset <= 1 ? earlier : later)) torn++;
+                $display("straddle: address 5 for %0d cycles, offset %0d, before 0x%03h, read 0x%03h, after 0x%03h",
+                    cycles[hold], offset, earlier, value, later);
+            end
         end
         report("straddle_read", torn == 0 && flat == 0,
-            $sformatf("8 reads across a window end, %0d torn or from the wrong window, %0d without a change of high byte", torn, flat));
+            $sformatf("16 reads across a window end, %0d torn or from the wrong window, %0d without a change of high byte", torn, flat));
     endtask
 
     initial begin

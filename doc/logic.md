@@ -61,7 +61,7 @@ Writes take effect on the clk_ref edge at which we is high. rdata is registered,
 | | | 5 err | 0 | a refused NDIV write; a write of 1 to this bit clears it |
 | | | 6 busy | 0 | calibration in progress |
 | | | 7 lost | 0 | lock was lost since the bit was last cleared; a write of 1 to this bit clears it |
-| 5 | MON low | 7:0 | 0 | MON bits 7:0, and every cycle at this address copies bits 11:8 into the holding register |
+| 5 | MON low | 7:0 | 0 | MON bits 7:0; the first cycle at this address copies the whole of MON into the holding register |
 | 6 | MON high | 3:0 | 0 | MON bits 11:8 from the holding register |
 | 7 | KVCO | 7:0 | 0 | count difference of the last gain trim, clipped to 0 to 255 |
 
@@ -130,7 +130,7 @@ After the release of reset, and after every accepted NDIV write that changes N, 
 
 ### Reading MON
 
-MON is 12 bits wide and is read as two bytes, at address 5 (low byte) and address 6 (high byte). The bus has no read strobe, so on every reference cycle at address 5 the logic copies the high byte into a holding register, and address 6 returns the holding register. Software must read address 5 and then address 6, and must take the low byte from rdata after the last cycle at address 5, that is, present address 6 in the cycle in which it takes the low byte. The two bytes then belong to the same count even when a window ends between the reads. A bus that keeps address 5 for a cycle after the low byte is taken can return the high byte of the next count (doc/notes/monitor-read-order.md).
+MON is 12 bits wide and is read as two bytes, at address 5 (low byte) and address 6 (high byte). The bus has no read strobe, so on the first reference cycle at address 5 the logic copies the whole of MON into a holding register. While the address stays at 5, rdata gives the held low byte, and address 6 returns the held high byte. Software reads address 5 and then address 6, and the two bytes then belong to the count that stood in the first cycle at address 5, however long address 5 stays on the bus and wherever a window ends. The first design copied only the high byte, on every cycle at address 5, and a bus that kept address 5 for a cycle after taking the low byte could return the high byte of the next count (doc/notes/monitor-read-order.md).
 
 ## Changing N
 
@@ -179,13 +179,13 @@ The run below comes from `signoff sim signoff/fenring.toml logic --out build/loc
 | slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 | fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 75 s of CPU in that run.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 75 s of CPU in that run. With the monitor added to the logic and mon_clk driven by the model, `tclsh benches/logic.tcl` gave the same figures in all 45 cases, and mon_flag stayed low in every case.
 
 Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
 
 The system bench reads lock from the same logic through d_cosim. Its run at tt with this detector (`FENRING_JOBS=2 tclsh benches/system.tcl tt`, behavioural ring and pump characterised on the schematic) flagged lock at 7.067 µs on the cold start, and its four temperature ramps dropped no lock (ramp_drops = 0, ramp_margin_mv = 135.80).
 
-The monitor bench (`benches/monitor.tcl`, `make monitor`) builds `benches/monitor/tb_monitor.sv` with Verilator. In place of the ring it has a source whose output frequency the bench sets, and it gives mon_clk at f/16 and fdiv at f/N, each edge placed to the picosecond from its own running phase. The loop is not closed, because no case needs it. Every reading is taken over the bus as software takes it, address 5 for two cycles and then address 6, and the flags are read both in STATUS and on mon_flag. The bench watches the monitor's window timer only to place frequency steps and reads within a window and to count the windows from a step to the flag.
+The monitor bench (`benches/monitor.tcl`, `make monitor`) builds `benches/monitor/tb_monitor.sv` with Verilator. In place of the ring it has a source whose output frequency the bench sets, and it gives mon_clk at f/16 and fdiv at f/N, each edge placed to the picosecond from its own running phase. The loop is not closed, because no case needs it. Every reading is taken over the bus as software takes it, address 5 for two cycles and then address 6 (six cycles in half of the straddling reads), and the flags are read both in STATUS and on mon_flag. The bench watches the monitor's window timer only to place frequency steps and reads within a window and to count the windows from a step to the flag.
 
 | case | what it checks |
 |---|---|
@@ -195,7 +195,7 @@ The monitor bench (`benches/monitor.tcl`, `make monitor`) builds `benches/monito
 | plus_1pct_n16, minus_1pct_n16, plus_1pct_n20, minus_1pct_n20, plus_1pct_n24, minus_1pct_n24 | an offset of exactly 1.00% starting at 16 points spread from the first to the last cycle of a window: the flag rises within four windows of each start, low before it, and falls within two windows of the return |
 | plus_0p9pct_n16, minus_0p9pct_n16 | an offset of 0.9% at N = 16: no flag in four windows, MON within one count |
 | overflow_9ghz, overflow_13ghz, overflow_14ghz | the output stepped from 5 GHz in the last cycle of a window: mon_flag rises, MON reads 4095 with overflow set, and both clear within two windows of the return |
-| straddle_read | reads whose last cycle at address 5 lies from 3 cycles before to 4 after a window end, with counts of 2302.5 and 2305.5 in turn: every read returns exactly the count before or after the end, as its timing gives it |
+| straddle_read | reads whose first cycle at address 5 lies from 4 cycles before to 3 after a window end, with address 5 held for 2 cycles and for 6, and counts of 2302.5 and 2305.5 in turn: every read returns exactly the count before or after the end, as its first cycle gives it |
 
 Each case prints one line. The bench also prints every reading and every count of windows to the flag, which `tcl/monitor.tcl` turns into two figures. monitor.error_pct is the largest error of f read from MON against the true output frequency over the reading cases, and monitor.flag_windows is the most windows from the start of an offset or overflow to the flag, counting the window in which it starts. The bench prints `failures = N` as well, and when a case fails, or the run stops before its closing line, it prints neither figure and exits non-zero. A run that hangs is ended by the testbench after 30 ms of simulated time, about four times what the cases need.
 
