@@ -138,7 +138,7 @@ module fenring_ctrl (
         .mon_clk     (mon_clk),
         .mon_rst_n   (rst_n),
         .p           (p),
-        .ndiv_changed(ndiv_changed),
+        .restart     (restart),
         .mon         (mon),
         .mon_flag    (mon_flag),
         .overflow    (overflow)

@@ -4,7 +4,7 @@ module fenring_monitor (
     input  logic        mon_clk,
     input  logic        mon_rst_n,
     input  logic [3:0]  p,
-    input  logic        ndiv_changed,
+    input  logic        restart,
     output logic [11:0] mon,
     output logic        mon_flag,
     output logic        overflow
@@ -49,8 +49,8 @@ module fenring_monitor (
     // threshold of floor(1.28 N) counts needs no divider
     assign off_target = (20'(error) + 20'd1) * 20'd25 > 20'({1'b1, p}) * 20'd32;
 
-    // the window that starts at release or at a change of N only takes the starting count,
-    // so the first reading covers a whole window after calibration at the new N
+    // the window that starts at release or at a start of calibration only takes the starting count,
+    // so the first reading covers a whole window after the calibration
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             timer    <= '0;
@@ -59,7 +59,7 @@ module fenring_monitor (
             mon      <= '0;
             mon_flag <= 1'b0;
             overflow <= 1'b0;
-        end else if (ndiv_changed) begin
+        end else if (restart) begin
             timer  <= '0;
             start  <= sample;
             primed <= 1'b0;

@@ -2,6 +2,7 @@
 
 module tb_monitor;
 
+    localparam logic [2:0] CTRL = 3'd0;
     localparam logic [2:0] NDIV = 3'd1;
     localparam logic [2:0] STATUS = 3'd4;
     localparam logic [2:0] MON_LOW = 3'd5;
@@ -414,6 +415,23 @@ module tb_monitor;
         report("ndiv_change", quiet && magnitude(real'(first) - 2560.0) < 1.0 && !status[3] && magnitude(real'(value) - 3072.0) < 1.0,
             $sformatf("no flag %0d, mon %0d before the second window end after the write and %0d after, status 0x%02h",
                 quiet, first, value, status));
+
+        // recalibration at N = 24 with the output 10% low for 7 us, as during the band search
+        wait_timer(700);
+        write_register(CTRL, 8'h03);
+        output_frequency = 5.4e9;
+        quiet = 1'b1;
+        for (int cycle = 0; cycle < 2 * WINDOW - 16; cycle++) begin
+            @(negedge clk_ref);
+            if (cycle == 1750) output_frequency = 6.0e9;
+            if (mon_flag) quiet = 1'b0;
+        end
+        repeat (64) @(negedge clk_ref);
+        read_mon(value);
+        read_register(STATUS, status);
+        report("recalibrate", quiet && !status[3] && magnitude(real'(value) - 3072.0) < 1.0,
+            $sformatf("no flag %0d, mon %0d after the second window end after the write, status 0x%02h",
+                quiet, value, status));
 
         for (int n = 16; n <= 24; n++) reading_case(n);
 

@@ -126,7 +126,7 @@ A count above 4095 saturates MON at 4095 (7.998 GHz) and sets overflow and mon_f
 
 MON, mon_flag and overflow hold the result of the last complete window and change only at window ends. The flags are not sticky. They fall at the end of the first whole window back in range, so software that polls STATUS less often than once a window can miss a short excursion. An offset that starts within a window may or may not flag that window, and it is flagged at the latest at the end of the next one, within 16.4 µs of its start.
 
-After the release of reset, and after every accepted NDIV write that changes N, the window restarts and its first window only takes the starting count. The first reading therefore comes 4096 reference cycles (16.4 µs) after the release or the write, with the calibration at the new N (lock near 7.06 µs) behind it, and neither a partial window nor the band search raises the flag. Until then MON and both flags keep their values, which are 0 after reset and the last reading at the old N after a write. A start by enable, by recalibrate or by loss of lock with auto_recalibrate does not restart the window, so a window that contains a band search can raise the flag once, because the output does leave its target then.
+After the release of reset, and at every start of calibration (an accepted NDIV write that changes N, a write of recalibrate, or a loss of lock with auto_recalibrate set), the window restarts and its first window only takes the starting count. The first reading therefore comes 4096 reference cycles (16.4 µs) after the release or the start, with the calibration (lock near 7.06 µs) behind it, and neither a partial window nor the band search raises the flag. Until then MON and both flags keep their values, which are 0 after reset and the last reading before the start otherwise. A write of enable after the logic was disabled starts calibration without restarting the window, so its first window can raise the flag once, because the output leaves its target during the search.
 
 ### Reading MON
 
@@ -191,6 +191,7 @@ The monitor bench (`benches/monitor.tcl`, `make monitor`) builds `benches/monito
 |---|---|
 | first_window_after_reset | output 10% low for 7 µs after reset and then at N = 20: no flag, MON 0 until the second window end and within one count of 2560 after it |
 | ndiv_change | N from 20 to 24 with the output at the new target 7 µs after the write: no flag, MON at 2560 until the second window end after the write and within one count of 3072 after it |
+| recalibrate | a write of recalibrate at N = 24 with the output 10% low for 7 µs after it: no flag, and MON within one count of 3072 after the second window end |
 | reading_n16 to reading_n24 | 23 outputs from 3.5 to 7.9 GHz and four half a count either side of each threshold: MON within one count of the exact count, and mon_flag exactly as the threshold rule gives it for the count read |
 | plus_1pct_n16, minus_1pct_n16, plus_1pct_n20, minus_1pct_n20, plus_1pct_n24, minus_1pct_n24 | an offset of exactly 1.00% starting at 16 points spread from the first to the last cycle of a window: the flag rises within four windows of each start, low before it, and falls within two windows of the return |
 | plus_0p9pct_n16, minus_0p9pct_n16 | an offset of 0.9% at N = 16: no flag in four windows, MON within one count |
@@ -203,13 +204,13 @@ The run below comes from `signoff sim signoff/fenring.toml monitor --out build/m
 
 | figure | value |
 |---|---|
-| monitor.error_pct | 0.0401% |
+| monitor.error_pct | 0.0444% |
 | monitor.flag_windows | 2 |
-| largest count error of the readings | 0.740 to 0.960 counts over the nine N |
+| largest count error of the readings | 0.722 to 0.905 counts over the nine N |
 | windows to the flag, ±1.00% at N = 16, 20 and 24 | 1 or 2 from every start |
 | windows to the flag at 9, 13 and 14 GHz | 2 |
-| MON at ±0.9%, N = 16 | 2066 against 2066.43 and 2029 against 2029.57 |
+| MON at ±0.9%, N = 16 | 2066 against 2066.43 and 2030 against 2029.57 |
 
-Every case passed, and a second run of the same command printed the same figures. The bench, build included, took 23 s of CPU in the first run and 31 s in the second on a busier machine, about two thirds of it in the Verilator build.
+Every case passed. The bench, build included, takes 23 to 31 s of CPU, about two thirds of it in the Verilator build. The count errors of single readings move by up to 0.1 count from one build to the next (0.740 to 0.960 in an earlier run of the same cases), and the two figures did not.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.

@@ -1,0 +1,69 @@
+# fenring datasheet
+
+fenring is an integer-N PLL clock generator for the root of an SoC clock tree on ASAP7 at 0.7 V. It multiplies a 250 MHz reference by N = 16 to 24 into a 4.0 to 6.0 GHz clock in steps of 250 MHz, calibrates its oscillator band and loop gain by itself after reset, flags lock, and measures its own output frequency with a built-in monitor. The IP is a pre-layout design on the kit's predictive models, so no figure below comes from a drawn layout. Doubled wire loads stand in for layout.
+
+The IP is two parts. The analog macro `fenring` (`ip/fenring.sp`) holds the phase-frequency detector, the charge pump with its 4-bit current trim, the second-order passive filter, the preset ladder, the three-stage ring oscillator with its 15-unit band bank and replica bias, the output buffer, the feedback divider (four TSPC 2/3 cells) and the monitor's divide-by-16. The control logic `fenring_ctrl` (`rtl/`) runs on the reference clock and holds the band search, the gain trim, the lock detector, the monitor counter and the register bus.
+
+## Pins
+
+| signal | direction | domain | function |
+|---|---|---|---|
+| ref_clk | in | | 250 MHz reference, rising edge, to the detector and to fenring_ctrl |
+| rst_n | in | async | fenring_ctrl reset, active low |
+| addr[2:0], wdata[7:0], we | in | ref_clk | register bus, one write for each cycle that we is high |
+| rdata[7:0] | out | ref_clk | register selected by addr, one cycle after addr |
+| lock | out | ref_clk | lock flag |
+| cal_done, cal_fail | out | ref_clk | calibration finished, calibration failed |
+| mon_flag | out | ref_clk | output frequency off by 1% or more, or above the monitor's range |
+| clk_out | out | | output clock, drives 50 fF of clock tree |
+| vdd, vss | supply | | 0.7 V ± 5% |
+
+The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fdiv and mon_clk outputs connect only to fenring_ctrl. They are tabled in the README, and the logic's ports and registers in `doc/logic.md`.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | -40 | | 125 | °C |
+| reference frequency | | 250 | | MHz |
+| divider ratio N | 16 | | 24 | |
+| output frequency | 4.0 | | 6.0 | GHz |
+| output load | | 50 | | fF |
+
+## Characteristics
+
+Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run whose per-corner table is in the README. The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
+
+| parameter | condition | limit | figure | source |
+|---|---|---|---|---|
+| lowest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≤ 4.0 GHz | 2.871 GHz (ff) | schematic |
+| highest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≥ 6.0 GHz | 7.516 GHz (ss) | schematic |
+| overlap of adjacent bands | share of a band's span | ≥ 30% | 52.02% (ss) | schematic |
+| divider headroom | both dividers, above the ring's top frequency | ≥ 10% | ≥ 10% | schematic |
+| vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2267 to 0.4940 V | schematic |
+| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.083 to 10.28 MHz | model |
+| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.675 dB (ff) | model |
+| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.712 ps rms | model, an estimate from simulated sensitivities and device noise |
+| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -57.47 dBc (ff) | schematic |
+| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 289.8 ns (tt, ss) | schematic |
+| lock from cold start | reset to lock flag, search and trim included | ≤ 8 µs | 7.067 µs | model |
+| static phase error | before any trim | ≤ 15 ps | 18.38 ps (ss), missed | schematic |
+| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.319 mW | schematic |
+| area | transistors and capacitors, no layout | | 18474 µm² | estimate from the netlists |
+
+## Plots
+
+![Tuning curves of the 16 bands at tt, ss and ff](tuning_curves.png)
+
+![Lock transient at tt from the loop presets](lock_transient_tt.png)
+
+![Phase noise by source at ss and 6.0 GHz](phase_noise_ss.png)
+
+The tuning curves give each band's frequency at 0.15 V, mid-window and 0.55 V from the vco bench of the sign-off run (schematic). The lock transient is the loop bench's settling run at tt (schematic), with vctrl, the C1 node and the phase of each divider edge against the reference. The phase noise by source comes from the model bench at ss in the same run, and its jitter is an estimate from simulated sensitivities and device noise. `model/plot_datasheet.py` and `model/plot_noise.py` draw them from the run folders.
+
+## Start-up and programming
+
+After rst_n is released the logic calibrates at N = 20 without any bus access. It settles vctrl at mid-window, searches the 16 bands, trims the pump current to the counted oscillator gain and releases the pump, and cal_done rises. Lock follows within 8 µs of reset. A write of a new N to NDIV (address 1) runs the same sequence again and clears lock at once. When the search cannot reach the target within its end bands, or the counted gain lies outside the trim table, cal_fail rises and the pump is held in high impedance at mid-window.
+
+The monitor counts mon_clk (the output divided by 16) over windows of 2048 reference cycles, so a window at the expected frequency counts 128·N. MON is read at address 5 and then address 6, and the output frequency is MON · 16 · 250 MHz / 2048. mon_flag rises when a window is off by 1% or more, and the overflow bit marks a count past 4095.
