@@ -211,6 +211,6 @@ The run below comes from `signoff sim signoff/fenring.toml monitor --out build/m
 | windows to the flag at 9, 13 and 14 GHz | 2 |
 | MON at ±0.9%, N = 16 | 2066 against 2066.43 and 2030 against 2029.57 |
 
-Every case passed. The bench, build included, takes 23 to 31 s of CPU, about two thirds of it in the Verilator build. The count errors of single readings move by up to 0.1 count from one build to the next (0.740 to 0.960 in an earlier run of the same cases), and the two figures did not.
+Every case passed. The bench, build included, takes 23 to 31 s of CPU, about two thirds of it in the Verilator build. The single readings depend on the phase that the earlier cases leave, so the count errors moved (0.740 to 0.960 before the recalibrate case was added) while both figures held.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
