@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset flow flow-image noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
 
 setup:
 	tools/setup
@@ -50,8 +50,14 @@ vco drift power loop model system pump:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic benches run at one corner only
-logic reset:
+logic reset flow:
 	signoff sim $(CONFIG) $@
+
+# picture of the routed logic from the GDS of a flow run, by default a direct run of benches/flow.tcl
+FLOW_RUN ?= build/flow
+PYTHON_EXE ?= python3
+flow-image:
+	$(PYTHON_EXE) tools/flow_image.py $(FLOW_RUN)/orfs/results/asap7/fenring_ctrl/base/6_final.gds doc/flow_routed.png
 
 divider-char:
 	$(TCLSH) benches/divider_char.tcl $(CORNER)
