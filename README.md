@@ -14,7 +14,7 @@ ref_clk ─► pfd ─up,dn─► cp ─┬─► lpf (vctrl, vc1)              
 fenring_ctrl (ref_clk): sequencer, band search, gain trim, lock detect, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file. The control logic is SystemVerilog in `rtl/`, and `doc/logic.md` is its reference page with the register map. The phase-domain model and its noise budget are in `model/`, and `doc/model.md` gives their equations.
+Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file. The control logic is SystemVerilog in `rtl/`, and `doc/logic.md` is its reference page with the register map. `doc/flow.md` describes its layout through the stock OpenROAD flow on ASAP7. The phase-domain model and its noise budget are in `model/`, and `doc/model.md` gives their equations.
 
 ## Pins
 
@@ -69,6 +69,8 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | area (µm²), no limit | | 18474 | | | power, an estimate from the netlists, from the mended bench |
 
 The sign-off run ended in SIGNOFF FAIL on two benches that gave no figure. The pump bench at ff stopped on a time step too small in its fourth search pass, where the node shunt did not help, and the power bench at tt was stopped by its 30-minute time-out. A stalled search deck now runs once more with a 2.5 ps largest step, and the power bench has 60 minutes. The spur at ff and the power and area at tt therefore come from direct runs of the mended benches on the same netlists (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`), and every other figure from the sign-off run.
+
+The logic's layout rows were not part of that run. The flow bench run alone (`signoff sim signoff/fenring.toml flow`, routed layout) gives setup_slack 1.650 ns at the slow corner and hold_slack 0.0174 ns at the fast corner, both with a 5% derate, and route_violations 0 (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
@@ -130,7 +132,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The monitor counter and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 
@@ -151,9 +153,11 @@ The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:
 
 After the run the mended pump bench at ff took 555 s of CPU with three decks at a time, its stalled pass completing at 2.5 ps, and the power bench at tt took 609 s of CPU with little else running on the machine (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`).
 
+The flow bench and its layout fault came after that run. Run alone, the flow bench took 12.8 CPU-minutes and 8.5 minutes of wall time on two threads, and its fault 18.9 and 11.7 minutes (`doc/flow.md`).
+
 ## Using it
 
-The benches need ngspice 45 with the ASAP7 models under `PDK_ROOT` (default `/opt/pdk`), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, tclsh with tcllib, Python 3 with venv, and the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/fenring.limits.toml`. `tools/setup` checks them and installs numpy, scipy and matplotlib from PyPI into `build/venv`. Only the last line of the sign-off report, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The benches need ngspice 45 with the ASAP7 models under `PDK_ROOT` (default `/opt/pdk`), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts at `FLOW_HOME`, g++, tclsh with tcllib, Python 3 with venv, and the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/fenring.limits.toml`. `tools/setup` checks them and installs numpy, scipy and matplotlib from PyPI into `build/venv`. Only the last line of the sign-off report, `SIGNOFF PASS`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up and work:
 
@@ -174,6 +178,8 @@ On a fresh machine two commands do all the set-up and work:
 | `make power` | the whole IP locked at 6.0 GHz from the loop presets at N = 24, judged by its divider count and phase error, and its supply power (tt only), and the area estimate |
 | `make loop` | the closed loop at 5.0 GHz from preset band, trim and vctrl, the settling run and the check run against the model, with R and Kvco halved beside it |
 | `make logic`, `make reset` | the logic bench in Verilator and the reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow on asap7, its routed slack at the slow and fast corners and the router's violations (`doc/flow.md`) |
+| `make flow-image` | the picture of the routed logic in `doc/flow_routed.png` from a flow run's GDS |
 | `make ring-noise` | the ring's phase noise by device at 6.0 GHz, outside CI |
 | `make noise-plot` | phase noise by source from the last model run, outside CI |
 | `make divider-char`, `make pump-char` | block characterisation of the dividers and of the detector and pump |
@@ -194,11 +200,12 @@ The whole transistor loop takes about 50 minutes of CPU for one corner (`doc/not
 |---|---|
 | `ip/` | the subcircuits: leaves vco_bias, ring, bank, outbuf, div23, div16, pfd, cp, lpf, vset, and the parents vco, divider, fenring |
 | `rtl/` | the control logic fenring_ctrl and its generated trim table package |
+| `flow/` | the logic's OpenROAD flow configuration and its constraints |
 | `benches/` | the Tcl benches, and the SystemVerilog testbenches of the logic |
 | `tcl/` | ngspice runner, measurement libraries, oscillator sweeps, divider, pump, spur, loop and ring noise procedures |
 | `model/` | the phase-domain model and noise budget, the gain-trim table, and the Verilog-A oscillators of the settling and spur runs |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the fault patches |
 | `tools/` | setup, the trim table's generator, the crossings runner and the margin table |
-| `doc/` | design review, logic, model, crossings, mismatch and measurement pages, and the design notes |
+| `doc/` | design review, logic, flow, model, crossings, mismatch and measurement pages, and the design notes |
 

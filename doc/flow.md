@@ -1,0 +1,60 @@
+# Logic flow
+
+fenring_ctrl is taken from RTL to a routed layout by the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the asap7 platform. The design is described by `flow/config.mk` and `flow/constraint.sdc` alone, and the flow bench (`benches/flow.tcl`, `make flow`) runs the stock Makefile with its WORK_HOME in the run folder, so the stock tree is never written. The sources are read from `rtl/fenring_ctrl.f` in compile order and passed to slang all at once, so logic added to that list is picked up without a change to the flow.
+
+![routed fenring_ctrl, M1 to M5](flow_routed.png)
+
+The picture shows M1 (grey), M2 (blue), M3 (red), M4 (green) and M5 (yellow) of the routed block from the GDS of the run tabled under Results. It is written by `make flow-image FLOW_RUN=<run folder>` (`tools/flow_image.py`, KLayout through `$PYTHON_EXE`).
+
+## Settings
+
+| variable | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog sources |
+| CORNER | WC | synthesis against the slow libraries |
+| CORNERS | slow fast | repair at both corners, with `$(WC_NLDM_LIB_FILES)` and `$(BC_NLDM_LIB_FILES)` |
+| HOLD_SLACK_MARGIN | 20 ps | hold repair target of the flow |
+| CORE_UTILIZATION | 40% | leaves room for the monitor counter and the lock detector's changes |
+| CORE_MARGIN | 2 µm | |
+| PLACE_DENSITY | 0.60 | platform default |
+| NUM_CORES | 2 | |
+
+Everything else is the platform's default, including the RVT cells and the routing layers M2 to M7.
+
+## Clocks and constraints
+
+The SDC is written in ps and fF, as the asap7 libraries are.
+
+| clock | port | period | frequency | source |
+|---|---|---|---|---|
+| clk_ref | clk_ref | 4000 ps | 250 MHz | reference input |
+| fdiv | fdiv | 2667 ps | 375 MHz | feedback divider at 6 GHz and N = 16 |
+| mon_clk | mon_clk | 2000 ps | 500 MHz | monitor clock |
+
+Each clock carries a setup uncertainty of 10% of its own period and a hold uncertainty of 20 ps. The 10% is the design margin for reference jitter and for the logic still to be added. A timing derate of 5% is applied early and late to every cell and net, so the slow corner is timed 5% slow and the fast corner 5% fast.
+
+Every input other than a clock is driven by a BUFx2 and has an input delay of 20% of the reference period on clk_ref. Every output carries 2 fF and an output delay of 20% of the reference period on clk_ref. rst_n is timed as an ordinary input, so its release is checked against the reset synchroniser on clk_ref.
+
+The divider count, and later the monitor count, cross into the reference domain as Gray code through two-flop synchronisers. The crossings are not cut. Every path between two different clocks has a maximum delay of one period of its launching clock (set_max_delay with -ignore_clock_latency) and no hold check. This keeps the skew across a Gray bus below one count, which a false path or an asynchronous clock group would leave unbounded. No path within one clock domain has an exception.
+
+## Measurement
+
+The figures are not taken from the flow's logs. After the flow has finished, the bench opens the final ODB with the flow's SPEF twice in OpenROAD, once with the slow libraries alone for setup and once with the fast libraries alone for hold, reads `flow/constraint.sdc` with the clocks propagated and reports the worst path of every path group (`benches/flow/timing.tcl`). The worst of those is the figure. The violation count is the last count of the detailed router's log, and it must equal the number of markers in the router's final report. A failed flow step, a missing file, a report that does not complete or a count that does not match stops the bench with a non-zero exit and no figure. The parsing is in `tcl/flow.tcl` and its tests in `tests/flow.test`.
+
+## Results
+
+The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-run` (routed layout, extracted by the flow's OpenRCX).
+
+| figure | row | limit | value |
+|---|---|---|---|
+| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 1.650 ns |
+| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0174 ns |
+| flow.route_violations | route_violations | at most 0 | 0 |
+
+The worst setup path is the increment of the 12-bit divider counter on fdiv (div_counter.count[11]). The worst reference-domain path, from the sampled count to the trim register, has 2.07 ns of slack. The worst hold path is sequencer.start_count[7] on clk_ref, which the flow repaired to its 20 ps margin in its two-corner session.
+
+The routed block has 206 flip-flops and 1,261 other logic cells, the clock tree and 103 repair buffers among them, besides 208 tie cells, nearly all on the flip-flops' unused set or reset pins. They take 213 µm² of a core of 21.7 × 21.3 µm (46%). The run took 12.8 CPU-minutes and 8.5 minutes of wall time. Detailed routing took 7.7 CPU-minutes of it, in four iterations (276, 20, 11 and 0 violations).
+
+## Layout fault
+
+`tests/faults/flow_reference_period_ns.patch` types the reference period as 4, in ns, where the SDC counts in ps, and is registered against setup_slack. The flow then constrains clk_ref to 4 ps and repairs in vain. Applied to a copy of the project and run once with `tclsh benches/flow.tcl`, it printed a setup slack of -1.324 ns and a hold slack of -0.0719 ns with no route violation, so it fails setup_slack (and hold_slack). That run took 18.9 CPU-minutes and 11.7 minutes of wall time, most of it in timing repair after global routing.
