@@ -5,16 +5,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl svbench.tcl]
 source [file join $root tcl flow.tcl]
 
-proc read_file {path} {
-    if {![file isfile $path]} {
-        error "the flow left no [file tail $path]"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {} {
     global root env
     if {![info exists env(FLOW_HOME)] || ![file isfile [file join $env(FLOW_HOME) Makefile]]} {
@@ -54,8 +44,9 @@ proc main {} {
         set slack($check) [fenring::flow::worst_slack $text $check]
     }
 
-    set violations [fenring::flow::route_violations [read_file [file join $logs 5_2_route.log]] \
-        [read_file [file join $reports 5_route_drc.rpt]]]
+    set violations [fenring::flow::route_violations \
+        [fenring::flow::read_report [file join $logs 5_2_route.log]] \
+        [fenring::flow::read_report [file join $reports 5_route_drc.rpt]]]
 
     puts [format "setup_slack_ns = %.4f" $slack(setup)]
     puts [format "hold_slack_ns = %.4f" $slack(hold)]

@@ -19,6 +19,6 @@ export HOLD_SLACK_MARGIN = 20
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
 
 export NUM_CORES = 2

@@ -5,6 +5,17 @@ namespace eval ::fenring::flow {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# text of a file that the flow must have written
+proc ::fenring::flow::read_report {path} {
+    if {![file isfile $path]} {
+        error "the flow left no [file tail $path]"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # worst slack in ns of one check (setup or hold) from the output of benches/flow/timing.tcl;
 # every path line and the closing line must agree
 proc ::fenring::flow::worst_slack {text check} {

@@ -86,6 +86,10 @@ test flow-route-no-count {a log without a violation count} -body {
     fenring::flow::route_violations [string map {"Number of violations" "Number of vias"} $route_log] $route_report
 } -returnCodes error -match glob -result {*no violation count*}
 
+test flow-route-report-missing {a route report that the flow did not write} -body {
+    fenring::flow::read_report [file join [temporaryDirectory] 5_route_drc.rpt]
+} -returnCodes error -result {the flow left no 5_route_drc.rpt}
+
 # make's lists
 
 test flow-lists-read {two lists read from make's print lines} -body {

@@ -70,7 +70,7 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 
 The sign-off run ended in SIGNOFF FAIL on two benches that gave no figure. The pump bench at ff stopped on a time step too small in its fourth search pass, where the node shunt did not help, and the power bench at tt was stopped by its 30-minute time-out. A stalled search deck now runs once more with a 2.5 ps largest step, and the power bench has 60 minutes. The spur at ff and the power and area at tt therefore come from direct runs of the mended benches on the same netlists (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`), and every other figure from the sign-off run.
 
-The logic's layout rows were not part of that run. The flow bench run alone (`signoff sim signoff/fenring.toml flow`, routed layout) gives setup_slack 1.650 ns at the slow corner and hold_slack 0.0174 ns at the fast corner, both with a 5% derate, and route_violations 0 (`doc/flow.md`).
+The logic's layout rows were not part of that run. The flow bench run alone (`signoff sim signoff/fenring.toml flow`, routed layout) gives setup_slack 1.661 ns at the slow corner and hold_slack 0.0196 ns at the fast corner, both with a 5% derate, and route_violations 0 (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
@@ -153,7 +153,7 @@ The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:
 
 After the run the mended pump bench at ff took 555 s of CPU with three decks at a time, its stalled pass completing at 2.5 ps, and the power bench at tt took 609 s of CPU with little else running on the machine (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`).
 
-The flow bench and its layout fault came after that run. Run alone, the flow bench took 12.8 CPU-minutes and 8.5 minutes of wall time on two threads, and its fault 18.9 and 11.7 minutes (`doc/flow.md`).
+The flow bench and its layout fault came after that run. Run alone, the flow bench took 10.2 CPU-minutes and 6.8 minutes of wall time on two threads, and its fault 18.9 and 11.7 minutes (`doc/flow.md`).
 
 ## Using it
 

@@ -16,7 +16,7 @@ The picture shows M1 (grey), M2 (blue), M3 (red), M4 (green) and M5 (yellow) of 
 | HOLD_SLACK_MARGIN | 20 ps | hold repair target of the flow |
 | CORE_UTILIZATION | 40% | leaves room for the monitor counter and the lock detector's changes |
 | CORE_MARGIN | 2 µm | |
-| PLACE_DENSITY | 0.60 | platform default |
+| PLACE_DENSITY | 0.45 | spreads the cells over the core, which took about a fifth off the detailed router's CPU against the platform's 0.60 |
 | NUM_CORES | 2 | |
 
 Everything else is the platform's default, including the RVT cells and the routing layers M2 to M7.
@@ -28,7 +28,7 @@ The SDC is written in ps and fF, as the asap7 libraries are.
 | clock | port | period | frequency | source |
 |---|---|---|---|---|
 | clk_ref | clk_ref | 4000 ps | 250 MHz | reference input |
-| fdiv | fdiv | 2667 ps | 375 MHz | feedback divider at 6 GHz and N = 16 |
+| fdiv | fdiv | 2667 ps | 375 MHz | feedback divider, 6 GHz divided by 16 |
 | mon_clk | mon_clk | 2000 ps | 500 MHz | monitor clock |
 
 Each clock carries a setup uncertainty of 10% of its own period and a hold uncertainty of 20 ps. The 10% is the design margin for reference jitter and for the logic still to be added. A timing derate of 5% is applied early and late to every cell and net, so the slow corner is timed 5% slow and the fast corner 5% fast.
@@ -47,13 +47,13 @@ The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-ru
 
 | figure | row | limit | value |
 |---|---|---|---|
-| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 1.650 ns |
-| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0174 ns |
+| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 1.661 ns |
+| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0196 ns |
 | flow.route_violations | route_violations | at most 0 | 0 |
 
-The worst setup path is the increment of the 12-bit divider counter on fdiv (div_counter.count[11]). The worst reference-domain path, from the sampled count to the trim register, has 2.07 ns of slack. The worst hold path is sequencer.start_count[7] on clk_ref, which the flow repaired to its 20 ps margin in its two-corner session.
+The worst setup path is the increment of the 12-bit divider counter on fdiv (div_counter.count[11]). The worst reference-domain path, from the sampled count to the trim register, has 2.070 ns of slack. The worst hold path is the second synchroniser stage of the divider count (div_sampler.sync.out[0]) on clk_ref. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`).
 
-The routed block has 206 flip-flops and 1,261 other logic cells, the clock tree and 103 repair buffers among them, besides 208 tie cells, nearly all on the flip-flops' unused set or reset pins. They take 213 µm² of a core of 21.7 × 21.3 µm (46%). The run took 12.8 CPU-minutes and 8.5 minutes of wall time. Detailed routing took 7.7 CPU-minutes of it, in four iterations (276, 20, 11 and 0 violations).
+The routed block has 206 flip-flops and 1,258 other logic cells, the clock tree and 100 repair buffers among them, besides 208 tie cells, nearly all on the flip-flops' unused set or reset pins. They take 213 µm² of a core of 21.7 × 21.3 µm (46%). The run took 10.2 CPU-minutes and 6.8 minutes of wall time. Detailed routing took 5.9 CPU-minutes of it, in three iterations (247, 17 and 0 violations).
 
 ## Layout fault
 
