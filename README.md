@@ -153,7 +153,7 @@ The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:
 
 After the run the mended pump bench at ff took 555 s of CPU with three decks at a time, its stalled pass completing at 2.5 ps, and the power bench at tt took 609 s of CPU with little else running on the machine (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`).
 
-The flow bench and its layout fault came after that run. Run alone, the flow bench took 10.2 CPU-minutes and 6.8 minutes of wall time on two threads, and its fault 18.9 and 11.7 minutes (`doc/flow.md`).
+The flow bench and its layout fault came after that run. Run alone, the flow bench took 10.2 CPU-minutes and 6.8 minutes of wall time on two threads, and its fault 14.6 and 9.1 minutes (`doc/flow.md`).
 
 ## Using it
 

@@ -57,4 +57,4 @@ The routed block has 206 flip-flops and 1,258 other logic cells, the clock tree 
 
 ## Layout fault
 
-`tests/faults/flow_reference_period_ns.patch` types the reference period as 4, in ns, where the SDC counts in ps, and is registered against setup_slack. The flow then constrains clk_ref to 4 ps and repairs in vain. Applied to a copy of the project and run once with `tclsh benches/flow.tcl`, it printed a setup slack of -1.324 ns and a hold slack of -0.0719 ns with no route violation, so it fails setup_slack (and hold_slack). That run took 18.9 CPU-minutes and 11.7 minutes of wall time, most of it in timing repair after global routing.
+`tests/faults/flow_reference_period_ns.patch` types the reference period as 4, in ns, where the SDC counts in ps, and is registered against setup_slack. The flow then constrains clk_ref to 4 ps and repairs in vain. The port delays, a fraction of that period, shrink to 0.8 ps as well, so the inputs also miss hold. Applied to a copy of the project and run once with `tclsh benches/flow.tcl`, it printed a setup slack of -1.318 ns and a hold slack of -0.0756 ns with no route violation, so it fails setup_slack and hold_slack. That run took 14.6 CPU-minutes and 9.1 minutes of wall time, the extra time against the clean run going to timing repair.
