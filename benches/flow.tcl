@@ -32,7 +32,7 @@ proc main {} {
         }
     }
 
-    # one corner in each session
+    # one corner for each openroad run
     set env(FLOW_ODB) [file join $results 6_final.odb]
     set env(FLOW_SPEF) [file join $results 6_final.spef]
     set env(FLOW_SDC) [file join $root flow constraint.sdc]
