@@ -43,17 +43,23 @@ The figures are not taken from the flow's logs. After the flow has finished, the
 
 ## Results
 
-The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-run` (routed layout, extracted by the flow's OpenRCX).
+The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-merged` on the logic with the frequency monitor and the lock detector's loss bit (routed layout, extracted by the flow's OpenRCX).
 
 | figure | row | limit | value |
 |---|---|---|---|
-| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 1.661 ns |
-| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0196 ns |
+| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 0.943 ns |
+| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0189 ns |
 | flow.route_violations | route_violations | at most 0 | 0 |
 
-The worst setup path is the increment of the 12-bit divider counter on fdiv (div_counter.count[11]). The worst reference-domain path, from the sampled count to the trim register, has 2.070 ns of slack. The worst hold path is the second synchroniser stage of the divider count (div_sampler.sync.out[0]) on clk_ref. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`).
+| clock | worst setup path (end) | setup slack | worst hold path (end) | hold slack |
+|---|---|---|---|---|
+| mon_clk | monitor Gray counter, bit 13 | 0.943 ns | monitor Gray counter, bit 0 | 20.6 ps |
+| clk_ref | monitor flag | 1.331 ns | reset synchroniser output | 18.9 ps |
+| fdiv | divider counter, bit 11 | 1.651 ns | divider Gray counter, bit 0 | 20.3 ps |
 
-The routed block has 206 flip-flops and 1,258 other logic cells, the clock tree and 100 repair buffers among them, besides 208 tie cells, nearly all on the flip-flops' unused set or reset pins. They take 213 µm² of a core of 21.7 × 21.3 µm (46%). The run took 10.2 CPU-minutes and 6.8 minutes of wall time. Detailed routing took 5.9 CPU-minutes of it, in three iterations (247, 17 and 0 violations).
+The monitor's 14-bit increment on mon_clk (500 MHz, its fastest) sets the worst setup slack, and its flag compare in the reference domain comes next. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`). The timing runs report 60 drivers without parasitics in the SPEF, which were not traced further.
+
+Synthesis gives 2,216 cells (334 flip-flops) and 301 µm², and the routed design takes 338 µm² of a 746.6 µm² core (45%), with 71 hold buffers from the repair. The detailed router ended with 0 violations, and its report holds no marker. The run took 14.9 CPU-minutes and 9.6 minutes of wall time on two threads. Before the monitor was added the same flow gave 1.661 ns of setup slack and 19.6 ps of hold slack in 10.2 CPU-minutes (206 flip-flops, 46% of a 21.7 × 21.3 µm core).
 
 ## Layout fault
 
