@@ -21,4 +21,4 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.45
 
-export NUM_CORES = 2
+export NUM_CORES = 4

@@ -17,7 +17,7 @@ The picture shows M1 (grey), M2 (blue), M3 (red), M4 (green) and M5 (yellow) of 
 | CORE_UTILIZATION | 40% | leaves room for the monitor counter and the lock detector's changes |
 | CORE_MARGIN | 2 µm | |
 | PLACE_DENSITY | 0.45 | spreads the cells over the core, which took about a fifth off the detailed router's CPU against the platform's 0.60 |
-| NUM_CORES | 2 | |
+| NUM_CORES | 4 | the detailed router, which takes most of the run, scales with threads; the figures are the same with 2 and 4 |
 
 Everything else is the platform's default, including the RVT cells and the routing layers M2 to M7.
 
@@ -59,8 +59,8 @@ The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-me
 
 The monitor's 14-bit increment on mon_clk (500 MHz, its fastest) sets the worst setup slack, and its flag compare in the reference domain comes next. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`). The timing runs report 60 drivers without parasitics in the SPEF, which were not traced further.
 
-Synthesis gives 2,216 cells (334 flip-flops) and 301 µm², and the routed design takes 338 µm² of a 746.6 µm² core (45%), with 71 hold buffers from the repair. The detailed router ended with 0 violations, and its report holds no marker. The run took 14.9 CPU-minutes and 9.6 minutes of wall time on two threads. Before the monitor was added the same flow gave 1.661 ns of setup slack and 19.6 ps of hold slack in 10.2 CPU-minutes (206 flip-flops, 46% of a 21.7 × 21.3 µm core).
+Synthesis gives 2,216 cells (334 flip-flops) and 301 µm², and the routed design takes 338 µm² of a 746.6 µm² core (45%), with 71 hold buffers from the repair. The detailed router ended with 0 violations, and its report holds no marker. The run took 14.9 CPU-minutes and 9.6 minutes of wall time with NUM_CORES at 2, and the same flow with 4 gave the same three figures in 15.5 CPU-minutes and 7.2 minutes of wall time (`tclsh benches/flow.tcl` on a copy of the project). Before the monitor was added the same flow gave 1.661 ns of setup slack and 19.6 ps of hold slack in 10.2 CPU-minutes (206 flip-flops, 46% of a 21.7 × 21.3 µm core).
 
 ## Layout fault
 
-`tests/faults/flow_reference_period_ns.patch` types the reference period as 4, in ns, where the SDC counts in ps, and is registered against setup_slack. The flow then constrains clk_ref to 4 ps and repairs in vain. The port delays, a fraction of that period, shrink to 0.8 ps as well, so the inputs also miss hold. Applied to a copy of the project and run once with `tclsh benches/flow.tcl`, it printed a setup slack of -1.318 ns and a hold slack of -0.0756 ns with no route violation, so it fails setup_slack and hold_slack. That run took 14.6 CPU-minutes and 9.1 minutes of wall time, the extra time against the clean run going to timing repair.
+`tests/faults/flow_reference_period_ns.patch` types the reference period as 4, in ns, where the SDC counts in ps, and is registered against setup_slack. The flow then constrains clk_ref to 4 ps and repairs in vain. The port delays, a fraction of that period, shrink to 0.8 ps as well, so the inputs also miss hold. Applied to a copy of the project and run once with `tclsh benches/flow.tcl`, it printed a setup slack of -1.318 ns and a hold slack of -0.0756 ns with no route violation, so it fails setup_slack and hold_slack. That run took 14.6 CPU-minutes and 9.1 minutes of wall time on two threads. On the logic with the monitor and with NUM_CORES at 4 it printed -2.010 ns, -0.0759 ns and 0 violations in 19.3 CPU-minutes and 9.4 minutes of wall time, most of the extra time against the clean run going to timing repair after the clock tree and after global routing.
