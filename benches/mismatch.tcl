@@ -182,11 +182,12 @@ proc bank {corner dir seeds channel} {
             set band [dict get $points $target]
             lassign [fenring::vcoband::running $curve [list $band] $near] below above f_low f_high
             set gain [fenring::mismatch::gain $below $above $gain_step]
-            lassign [fenring::tuning::calibration_counts $f_low $f_high $ratio] count_low count_high
+            set f_mid [dict get $sweep $band $mid]
+            lassign [fenring::tuning::calibration_counts $f_low $f_mid $f_high $ratio] count_low count_mid count_high
             set label [format %.1f [expr {$target / 1e9}]]
-            if {[fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts $count_low $count_high} code]} {
-                note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, calibration fails (%s)" \
-                    $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code]
+            if {[fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts $count_low $count_mid $count_high} code]} {
+                note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d, %d and %d, calibration fails (%s)" \
+                    $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_mid $count_high $code]
                 dict lappend failed $ratio $seed
                 if {$seed != 0} {
                     dict set kvco $label $seed $gain
@@ -194,8 +195,8 @@ proc bank {corner dir seeds channel} {
                 continue
             }
             set current [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, $code)}]
-            note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d to %d, trim %d, icp*kvco/n %.4g" \
-                $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_high $code [expr {$current * $gain / $ratio}]]
+            note $channel [format "seed %2d N = %d: band %d, kvco %.4g GHz/V, counts %d, %d and %d, trim %d, icp*kvco/n %.4g" \
+                $seed $ratio $band [expr {$gain / 1e9}] $count_low $count_mid $count_high $code [expr {$current * $gain / $ratio}]]
             if {$seed == 0} {
                 dict set nominal $label kvco $gain
                 dict set nominal $label loop [expr {$current * $gain / $ratio}]

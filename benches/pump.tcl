@@ -37,11 +37,6 @@ set kick_edge 2e-9
 set kick_lag 20e-12
 set kick_code 10
 
-# pump trim: 20 uA at code 0, 2.5^(1/15) a step, set for 36 uA at 0.7 per volt
-set trim_base 20e-6
-set trim_step [expr {pow(2.5, 1.0 / 15.0)}]
-set loop_gain_product [expr {36e-6 * 0.7}]
-
 proc report {name value {format %.4g}} {
     puts [format "%s = $format" $name $value]
     flush stdout
@@ -112,13 +107,6 @@ proc run_parallel {dir jobs} {
     return $logs
 }
 
-proc trim_code {gain} {
-    global trim_base trim_step loop_gain_product
-    set current [expr {$loop_gain_product / $gain}]
-    set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
-    return [expr {max(0, min(15, $code))}]
-}
-
 # band of the calibration search at mid-window, one band a run; returns the band and
 # the ratio of neighbouring bands there
 proc find_band {corner dir} {
@@ -182,23 +170,26 @@ proc band_points {corner dir name band points} {
     return $result
 }
 
-# trim from the calibration's 2/7 to 5/7 chord of the mid band; at each point the band
-# whose curve meets the target nearest that point, predicted from the band ratio
+# trim from the calibration's counts of the mid band; at each point the band whose curve
+# meets the target nearest that point, predicted from the band ratio
 proc ring_gains {corner dir points} {
-    global target
+    global target fref
     lassign [find_band $corner $dir] band ratio
     set vdd [dict get $corner vdd]
     set low [expr {2.0 * $vdd / 7.0}]
+    set mid [expr {$vdd / 2.0}]
     set high [expr {5.0 * $vdd / 7.0}]
-    set chord [fenring::vcoband::sweep $corner $dir chord [list $band] [list $low $high]]
-    foreach voltage [list $low $high] {
+    set levels [list $low $mid $high]
+    set chord [fenring::vcoband::sweep $corner $dir chord [list $band] $levels]
+    set frequencies {}
+    foreach voltage $levels {
         if {[dict get $chord $band $voltage] eq ""} {
             error "band $band does not run at $voltage V"
         }
+        lappend frequencies [dict get $chord $band $voltage]
     }
-    set gain [expr {([dict get $chord $band $high] - [dict get $chord $band $low]) / ($high - $low) / $target}]
     set result [band_points $corner $dir gain $band $points]
-    dict set result trim [trim_code $gain]
+    dict set result trim [fenring::tuning::trim_code {*}$frequencies [expr {int(round($target / $fref))}]]
     dict set result band $band
     set moved {}
     foreach point $points {

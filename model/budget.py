@@ -62,11 +62,13 @@ def select(data):
         vctrl = brentq(lambda v: float(spline(v)) - target, voltages[0], voltages[-1], xtol=1e-9)
         kvco = float(spline(vctrl, 1))
         count_low = pll.divider_count(frequency_at(voltages, frequencies, low), n, fref)
+        count_mid = pll.divider_count(frequency_at(voltages, frequencies, vdd / 2), n, fref, 128)
         count_high = pll.divider_count(frequency_at(voltages, frequencies, high), n, fref)
-        difference = count_high - count_low
+        difference = pll.trim_difference(count_low, count_mid, count_high)
         code = pll.trim_code(rows, difference)
         result[str(n)] = {"band": int(band), "vctrl": vctrl, "kvco": kvco, "count_low": count_low,
-                          "count_high": count_high, "difference": difference, "code": code}
+                          "count_mid": count_mid, "count_high": count_high, "difference": difference,
+                          "code": code}
     return result
 
 

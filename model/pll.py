@@ -181,6 +181,25 @@ def read_trim_table(path):
     return rows
 
 
+def trim_difference(count_low, count_mid, count_high):
+    """count difference at the lock point, on the scale of 256 cycles over 3/7 of VDD,
+    from the parabola through the counts at 2/7, 1/2 and 5/7 of VDD (count_mid over 128
+    cycles, the others over 256). The lock lies 16*offset/swing eighths of the half swing
+    above mid-window, rounded and limited to 8; the bend tilts the swing by that much."""
+    for name, value in (("count_low", count_low), ("count_mid", count_mid), ("count_high", count_high)):
+        whole(value, name, 0)
+    swing = count_high - count_low
+    bend = count_high + count_low - 4 * count_mid
+    offset = 256 - 2 * count_mid
+    eighths = 0
+    if swing > 0:
+        eighths = sum(1 for k in range(1, 9) if 32 * abs(offset) >= (2 * k - 1) * swing)
+    correction = (abs(bend) * eighths + 2) // 4
+    if (bend < 0) != (offset < 0):
+        correction = -correction
+    return swing + correction
+
+
 def trim_code(rows, difference):
     for code, least, most in rows:
         if least <= difference <= most:

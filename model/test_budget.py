@@ -54,6 +54,19 @@ class Select(unittest.TestCase):
         self.assertLess(selected["22"]["vctrl"], VDD / 2)
         self.assertAlmostEqual(5.5e9 * (1 + 0.5 * (selected["22"]["vctrl"] - VDD / 2)) / target, 1, places=6)
 
+    def test_trim_at_the_lock_point(self):
+        # 5.1 GHz at mid-window, 0.7 per volt and a bend of 1.5 per volt squared: counts 242,
+        # 130 and 297. The lock lies below mid, where the curve is flatter than the full
+        # swing (55, code 9); the halves alone would read 36 and 74.
+        data = selection_data()
+        voltages = [0.15, 2 * VDD / 7, VDD / 2, 5 * VDD / 7, 0.55]
+        frequencies = [5.1e9 * (1 + 0.7 * (v - VDD / 2) + 1.5 * (v - VDD / 2) ** 2) for v in voltages]
+        data["bands"]["8"] = {"voltages": voltages, "frequencies": frequencies}
+        entry = budget.select(data)["20"]
+        self.assertEqual((entry["count_low"], entry["count_mid"], entry["count_high"]), (242, 130, 297))
+        self.assertEqual(entry["difference"], 50)
+        self.assertEqual(entry["code"], 11)
+
     def test_target_outside_band(self):
         data = selection_data()
         data["selection"]["16"] = 9

@@ -341,6 +341,37 @@ class Trim(unittest.TestCase):
         with self.assertRaises(pll.ModelError):
             pll.read_trim_table(os.path.join(CASES, "model_trim_garbled.txt"))
 
+    def test_difference_at_mid(self):
+        # a mid count of 128 keeps the full swing
+        self.assertEqual(pll.trim_difference(229, 128, 282), 53)
+
+    def test_difference_lock_point(self):
+        # same bend, lock above and below mid: the halves alone would read 64 and 46,
+        # a swapped side 47 and 61
+        self.assertEqual(pll.trim_difference(229, 125, 282), 59)
+        self.assertEqual(pll.trim_difference(243, 133, 300), 49)
+        self.assertEqual(pll.trim_difference(230, 133, 284), 68)
+        self.assertEqual(pll.trim_difference(230, 124, 284), 63)
+
+    def test_difference_limit(self):
+        # beyond the half swing the slope at its end is kept
+        self.assertEqual(pll.trim_difference(207, 115, 257), 58)
+        self.assertEqual(pll.trim_difference(197, 110, 247), 58)
+
+    def test_difference_agrees_with_the_tcl_side(self):
+        grid = [(low, mid, low + swing) for low in range(200, 262, 7) for mid in range(110, 148, 3)
+                for swing in range(-5, 120, 9)]
+        script = (f"source {os.path.join(ROOT, 'tcl', 'tuning.tcl')}\n"
+                  "foreach {l m h} {" + " ".join(f"{l} {m} {h}" for l, m, h in grid) + "} {\n"
+                  "    puts [fenring::tuning::trim_difference $l $m $h]\n}\n")
+        output = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout
+        self.assertEqual([int(line) for line in output.split()], [pll.trim_difference(*counts) for counts in grid])
+
+    def test_difference_garbled(self):
+        for counts in ((229, 12.5, 282), (229, -1, 282), (229, True, 282)):
+            with self.assertRaises(pll.ModelError):
+                pll.trim_difference(*counts)
+
     def test_count(self):
         self.assertEqual(pll.divider_count(5.0e9, 20, 250e6), 256)
         self.assertEqual(pll.divider_count(4.99e9, 20, 250e6), 255)

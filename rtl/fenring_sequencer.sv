@@ -53,11 +53,20 @@ module fenring_sequencer
     logic [3:0]  result;
     logic [3:0]  trial_bit;
     logic [11:0] count_low;
+    logic [11:0] count_mid;
     logic [3:0]  kept;
     logic [4:0]  lookup;
 
     logic signed [12:0] error_low;
     logic signed [12:0] error_high;
+    logic signed [12:0] swing;
+    logic signed [15:0] bend;
+    logic signed [13:0] offset;
+    logic [15:0]        bend_size;
+    logic [13:0]        offset_size;
+    logic [3:0]         eighths;
+    logic [16:0]        correction;
+    logic signed [17:0] adjusted;
     logic signed [12:0] difference;
 
     assign count = div_count - start_count;
@@ -73,7 +82,30 @@ module fenring_sequencer
         if (error_high < 0) error_high = -error_high;
     end
 
-    assign difference = $signed({1'b0, count}) - $signed({1'b0, count_low});
+    // gain at the lock point from the parabola through the three counts. The lock lies
+    // 16*offset/swing eighths of the half swing above mid-window, limited to 8.
+    always_comb begin
+        swing  = $signed({1'b0, count}) - $signed({1'b0, count_low});
+        bend   = $signed({4'b0000, count}) + $signed({4'b0000, count_low}) - $signed({2'b00, count_mid, 2'b00});
+        offset = 14'sd256 - $signed({1'b0, count_mid, 1'b0});
+        bend_size   = bend < 0 ? 16'(-bend) : 16'(bend);
+        offset_size = offset < 0 ? 14'(-offset) : 14'(offset);
+
+        eighths = 4'd0;
+        for (int k = 1; k <= 8; k++) begin
+            if (swing > 0 && {offset_size, 5'b00000} >= 19'((2 * k - 1) * swing)) eighths = 4'(k);
+        end
+
+        correction = 17'((20'(bend_size) * eighths + 20'd2) >> 2);
+        if ((bend < 0) != (offset < 0)) adjusted = 18'(swing) - $signed({1'b0, correction});
+        else                            adjusted = 18'(swing) + $signed({1'b0, correction});
+
+        // clipped so that a wild count cannot wrap into the table
+        if (adjusted > 18'sd4095)       difference = 13'sd4095;
+        else if (adjusted < -18'sd4096) difference = -13'sd4096;
+        else                            difference = adjusted[12:0];
+    end
+
     assign lookup = trim_lookup(difference);
 
     // state, band and trim
@@ -86,6 +118,7 @@ module fenring_sequencer
             result      <= '0;
             trial_bit   <= '0;
             count_low   <= '0;
+            count_mid   <= '0;
             band        <= 4'd8;
             trim        <= 4'd8;
             kvco        <= '0;
@@ -100,18 +133,20 @@ module fenring_sequencer
         end else if (state != RUN && state != FAIL) begin
             if (timer != 0) begin
                 timer <= timer - 1'b1;
-            end else if (!counting && state != SETTLE) begin
+            end else if (!counting && (state != SETTLE || (manual_band && !manual_trim))) begin
+                // a manual band has no final comparison, so the settle step takes its mid count
                 start_count <= div_count;
                 counting    <= 1'b1;
                 case (state)
-                    SEARCH:                    timer <= SEARCH_WINDOW - 1'b1;
-                    COMPARE_LOW, COMPARE_HIGH: timer <= COMPARE_WINDOW - 1'b1;
-                    default:                   timer <= TRIM_WINDOW - 1'b1;
+                    SEARCH:                            timer <= SEARCH_WINDOW - 1'b1;
+                    SETTLE, COMPARE_LOW, COMPARE_HIGH: timer <= COMPARE_WINDOW - 1'b1;
+                    default:                           timer <= TRIM_WINDOW - 1'b1;
                 endcase
             end else begin
                 counting <= 1'b0;
                 case (state)
                     SETTLE: begin
+                        count_mid <= count;
                         if (!manual_band) begin
                             state     <= SEARCH;
                             timer     <= BAND_GUARD;
@@ -140,6 +175,7 @@ module fenring_sequencer
 
                     COMPARE_LOW: begin
                         count_low <= count;
+                        count_mid <= count;
                         if (result == 4'd15) begin
                             if (count + END_MARGIN < 12'd128) begin
                                 state <= FAIL;
@@ -159,8 +195,12 @@ module fenring_sequencer
                     end
 
                     COMPARE_HIGH: begin
-                        if (error_high < error_low) band <= result + 1'b1;
-                        else                        band <= result;
+                        if (error_high < error_low) begin
+                            band      <= result + 1'b1;
+                            count_mid <= count;
+                        end else begin
+                            band      <= result;
+                        end
                         if (!manual_trim) begin
                             state <= TRIM_LOW;
                             timer <= LEVEL_SETTLE;

@@ -64,7 +64,7 @@ proc ::fenring::loopbench::search_band {corner dir target} {
 }
 
 # presets as the calibration would leave them: band by the search at mid-window, trim from
-# the gain between 2/7 and 5/7 of vdd, vctrl where the band meets the target
+# the counts at 2/7, 1/2 and 5/7 of vdd, vctrl where the band meets the target
 proc ::fenring::loopbench::presets {corner dir target} {
     set vdd [dict get $corner vdd]
     set mid [expr {$vdd / 2.0}]
@@ -82,13 +82,17 @@ proc ::fenring::loopbench::presets {corner dir target} {
         }
         lappend frequencies $frequency
     }
-    set gain [expr {([dict get $curve $band $high] - [dict get $curve $band $low]) / ($high - $low) / $target}]
+    set ratio [expr {int(round($target / 250e6))}]
+    set counts [fenring::tuning::calibration_counts [dict get $curve $band $low] [dict get $curve $band $mid] \
+        [dict get $curve $band $high] $ratio]
+    set trim [fenring::tuning::trim_from_counts {*}$counts]
+    set gain [expr {[fenring::tuning::trim_difference {*}$counts] / [fenring::tuning::gain_counts 1.0 $vdd]}]
     if {$target < [lindex $frequencies 0] || $target > [lindex $frequencies end]} {
         error [format "band %d spans %.4g to %.4g Hz and misses the target %.4g Hz" \
             $band [lindex $frequencies 0] [lindex $frequencies end] $target]
     }
     set vctrl [fenring::measure::interp_x $voltages $frequencies $target]
-    return [dict create band $band trim [fenring::tuning::trim_code $gain [dict get $corner vdd]] vctrl $vctrl gain $gain \
+    return [dict create band $band trim $trim vctrl $vctrl gain $gain \
         voltages $voltages frequencies $frequencies mid $mid target $target]
 }
 

@@ -11,10 +11,9 @@ namespace eval ::fenring::tuning {
     variable window_high 0.55
     variable compare_cycles 128
 
-    # pump trim: 20 uA at code 0, 2.5^(1/15) a step; the loop is set for 36 uA at 0.7 per volt
+    # pump trim: 20 uA at code 0, 2.5^(1/15) a step
     variable trim_base 20e-6
     variable trim_step [expr {pow(2.5, 1.0 / 15.0)}]
-    variable loop_gain_product [expr {36e-6 * 0.7}]
 
     # gain-trim counts: divider edges in 256 reference cycles of 4 ns
     variable count_cycles 256
@@ -159,17 +158,10 @@ proc ::fenring::tuning::extremes {records} {
     return [list $low $high]
 }
 
-proc ::fenring::tuning::trim_code {gain {vdd 0.7}} {
-    variable trim_base
-    variable trim_step
-    variable loop_gain_product
-    if {![string is double -strict $gain] || $gain <= 0} {
-        error "trim_code: gain must be a positive number per volt, not '$gain'"
-    }
-    set current [expr {$loop_gain_product / $gain}]
-    set code [expr {int(round(log($current / $trim_base) / log($trim_step)))}]
-    table_range [expr {int(round([gain_counts $gain $vdd]))}]
-    return [expr {max(0, min(15, $code))}]
+# code the calibration picks for a band running at f_low, f_mid and f_high at 2/7, 1/2 and
+# 5/7 of vdd; a count difference outside the table fails as the logic does
+proc ::fenring::tuning::trim_code {f_low f_mid f_high n {path ""}} {
+    return [trim_from_counts {*}[calibration_counts $f_low $f_mid $f_high $n] $path]
 }
 
 # count difference of a relative gain per volt between 2/7 and 5/7 of the supply
@@ -179,29 +171,6 @@ proc ::fenring::tuning::gain_counts {gain {vdd 0.7}} {
         error "gain_counts: supply must be a positive voltage, not '$vdd'"
     }
     return [expr {$count_cycles * $gain * $vdd * 3.0 / 7.0}]
-}
-
-# a count difference outside every row of the table fails as the logic's calibration does
-proc ::fenring::tuning::table_range {difference {path ""}} {
-    variable trim_table
-    if {$path eq ""} {
-        set path $trim_table
-    }
-    set least ""
-    set most ""
-    foreach row [read_trim_table $path] {
-        lassign $row code low high
-        if {$least eq "" || $low < $least} {
-            set least $low
-        }
-        if {$most eq "" || $high > $most} {
-            set most $high
-        }
-    }
-    if {$difference < $least || $difference > $most} {
-        return -code error -errorcode {FENRING CAL_FAIL} \
-            "cal_fail: count difference $difference lies outside the trim table ($least to $most)"
-    }
 }
 
 # cubic through the sweep about mid-window, by least squares
@@ -227,11 +196,13 @@ proc ::fenring::tuning::fit_cubic {voltages frequencies mid} {
     return [math::linearalgebra::solveGauss $a $b]
 }
 
-# divider edges counted in the two calibration windows, at 2/7 and 5/7 of vdd
-proc ::fenring::tuning::calibration_counts {f_low f_high n} {
+# divider edges counted at 2/7 of vdd, at mid-window and at 5/7 of vdd; the mid count
+# spans the 128 cycles of the final band comparison, the others 256
+proc ::fenring::tuning::calibration_counts {f_low f_mid f_high n} {
     variable count_cycles
+    variable compare_cycles
     variable reference_ns
-    foreach {what value} [list "low frequency" $f_low "high frequency" $f_high] {
+    foreach {what value} [list "low frequency" $f_low "mid frequency" $f_mid "high frequency" $f_high] {
         if {![string is double -strict $value] || $value <= 0} {
             error "calibration_counts: $what must be a positive number, not '$value'"
         }
@@ -242,10 +213,37 @@ proc ::fenring::tuning::calibration_counts {f_low f_high n} {
 
     # whole nanoseconds keep the product exact where the count is a whole number
     set counts {}
-    foreach frequency [list $f_low $f_high] {
-        lappend counts [expr {int(floor($frequency * $count_cycles * $reference_ns / ($n * 1e9)))}]
+    foreach frequency [list $f_low $f_mid $f_high] cycles [list $count_cycles $compare_cycles $count_cycles] {
+        lappend counts [expr {int(floor($frequency * $cycles * $reference_ns / ($n * 1e9)))}]
     }
     return $counts
+}
+
+# count difference at the lock point on the scale of 256 cycles over 3/7 of vdd, from the
+# parabola through the three counts. The lock lies 16*offset/swing eighths of the half
+# swing above mid-window, rounded and limited to 8, and the bend tilts the swing by that much.
+proc ::fenring::tuning::trim_difference {count_low count_mid count_high} {
+    foreach {what value} [list "low count" $count_low "mid count" $count_mid "high count" $count_high] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "trim_difference: $what must be a whole number, not '$value'"
+        }
+    }
+    set swing [expr {$count_high - $count_low}]
+    set bend [expr {$count_high + $count_low - 4 * $count_mid}]
+    set offset [expr {256 - 2 * $count_mid}]
+    set eighths 0
+    if {$swing > 0} {
+        for {set k 1} {$k <= 8} {incr k} {
+            if {32 * abs($offset) >= (2 * $k - 1) * $swing} {
+                set eighths $k
+            }
+        }
+    }
+    set correction [expr {(abs($bend) * $eighths + 2) / 4}]
+    if {($bend < 0) != ($offset < 0)} {
+        set correction [expr {-$correction}]
+    }
+    return [expr {$swing + $correction}]
 }
 
 # rows of the gain-trim table as {code least most}
@@ -275,18 +273,13 @@ proc ::fenring::tuning::read_trim_table {path} {
     return $rows
 }
 
-# trim code for the two calibration counts; a difference outside the table fails
-proc ::fenring::tuning::trim_from_counts {count_low count_high {path ""}} {
+# trim code for the three calibration counts; a difference outside the table fails
+proc ::fenring::tuning::trim_from_counts {count_low count_mid count_high {path ""}} {
     variable trim_table
     if {$path eq ""} {
         set path $trim_table
     }
-    foreach {what value} [list "low count" $count_low "high count" $count_high] {
-        if {![string is integer -strict $value] || $value < 0} {
-            error "trim_from_counts: $what must be a whole number, not '$value'"
-        }
-    }
-    set difference [expr {$count_high - $count_low}]
+    set difference [trim_difference $count_low $count_mid $count_high]
     set found {}
     foreach row [read_trim_table $path] {
         lassign $row code least most

@@ -131,52 +131,59 @@ test extremes-garbled {a record without a voltage fails} -body {
 
 # gain trim
 
-test trim-design {the design gain of 0.7 per volt gives code 10} -body {
-    fenring::tuning::trim_code 0.7
-} -result 10
-
-test trim-code-5 {the gain for 20 uA times 2.5^(5/15) gives code 5} -body {
-    fenring::tuning::trim_code [expr {36e-6 * 0.7 / (20e-6 * pow(2.5, 5.0 / 15.0))}]
-} -result 5
-
-test trim-order {a higher gain gives a lower code} -body {
-    list [fenring::tuning::trim_code 0.6] [fenring::tuning::trim_code 0.8]
-} -result {12 7}
-
-test trim-top-row {a gain of 1.4 per volt counts 108, the top of code 0's row} -body {
-    list [format %.2f [fenring::tuning::gain_counts 1.4]] [fenring::tuning::trim_code 1.4]
-} -result {107.52 0}
-
-test trim-above-table {a gain of 1.42 per volt counts 109 and fails as the calibration does} -body {
-    catch {fenring::tuning::trim_code 1.42} message options
-    list $message [dict get $options -errorcode]
-} -result {{cal_fail: count difference 109 lies outside the trim table (38 to 108)} {FENRING CAL_FAIL}}
-
 test trim-supply {the same gain counts in proportion to the supply, both ways} -body {
     list [format %.2f [fenring::tuning::gain_counts 1.0 0.665]] [format %.2f [fenring::tuning::gain_counts 1.0 0.735]]
 } -result {72.96 80.64}
 
-test trim-supply-fails-above {1.42 per volt fits the table at 0.665 V (103 counts) and fails at 0.735 V (114)} -body {
-    set low [fenring::tuning::trim_code 1.42 0.665]
-    set high [catch {fenring::tuning::trim_code 1.42 0.735}]
-    list $low $high
-} -result {0 1}
+test trim-design-counts {0.7 per volt counts 53.76 at 0.7 V} -body {
+    format %.2f [fenring::tuning::gain_counts 0.7]
+} -result 53.76
 
 test trim-supply-garbled {a supply that is not a voltage fails} -body {
     fenring::tuning::gain_counts 1.0 0.7V
 } -returnCodes error -match glob -result {*positive voltage*}
 
-test trim-below-table {a gain of 0.35 per volt counts 27, below the table} -body {
-    fenring::tuning::trim_code 0.35
-} -returnCodes error -result {cal_fail: count difference 27 lies outside the trim table (38 to 108)}
+test trim-difference-at-mid {a mid count of 128 keeps the full swing} -body {
+    fenring::tuning::trim_difference 229 128 282
+} -result 53
 
-test trim-lowest-row {a gain of 0.5 per volt counts 38 and takes code 15} -body {
-    fenring::tuning::trim_code 0.5
-} -result 15
+test trim-difference-above {lock above mid on a bending curve: 59, where the lower half reads 42 and the mirror 47} -body {
+    fenring::tuning::trim_difference 229 125 282
+} -result 59
 
-test trim-negative {a gain of the wrong sign fails} -body {
-    fenring::tuning::trim_code -0.7
-} -returnCodes error -match glob -result {*positive*}
+test trim-difference-below {lock below mid on the same bend: 49, where the upper half reads 68} -body {
+    fenring::tuning::trim_difference 243 133 300
+} -result 49
+
+test trim-difference-bend-sign {a curve that flattens upward turns both corrections round} -body {
+    list [fenring::tuning::trim_difference 230 133 284] [fenring::tuning::trim_difference 230 124 284]
+} -result {68 63}
+
+test trim-difference-limit {a lock point beyond the half swing takes the slope at its end} -body {
+    list [fenring::tuning::trim_difference 207 115 257] [fenring::tuning::trim_difference 197 110 247]
+} -result {58 58}
+
+test trim-difference-no-swing {counts that do not rise keep their difference} -body {
+    fenring::tuning::trim_difference 282 125 229
+} -result -53
+
+test trim-difference-garbled {a mid count that is no whole number fails} -body {
+    fenring::tuning::trim_difference 229 12.5 282
+} -returnCodes error -match glob -result {*mid count must be a whole number*}
+
+test trim-code-design {0.7 per volt at 5 GHz over 0.3 V gives the design code} -body {
+    fenring::tuning::trim_code 4.475e9 5.0e9 5.525e9 20
+} -result 10
+
+test trim-code-above-table {a gain of 1.42 per volt counts 109 and fails as the calibration does} -body {
+    catch {fenring::tuning::trim_code [expr {5e9 * (1 - 0.15 * 1.42)}] 5e9 [expr {5e9 * (1 + 0.15 * 1.42)}] 20} message options
+    list $message [dict get $options -errorcode]
+} -result {{count difference 109 lies outside the trim table} {FENRING CAL_FAIL}}
+
+test trim-code-order {a higher gain gives a lower code} -body {
+    list [fenring::tuning::trim_code [expr {5e9 * (1 - 0.15 * 0.6)}] 5e9 [expr {5e9 * (1 + 0.15 * 0.6)}] 20] \
+        [fenring::tuning::trim_code [expr {5e9 * (1 - 0.15 * 0.8)}] 5e9 [expr {5e9 * (1 + 0.15 * 0.8)}] 20]
+} -result {12 8}
 
 test fit-cubic-known {coefficients of a known cubic about mid-window} -body {
     set points {0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55}
@@ -194,70 +201,79 @@ test fit-cubic-short {three points cannot set a cubic} -body {
 
 # calibration counts
 
-test counts-known {divider edges over 1.024 us, rounded down} -body {
-    fenring::tuning::calibration_counts 4.85e9 5.2e9 20
-} -result {248 266}
+test counts-known {divider edges over 1.024 us at the levels and 0.512 us at mid-window, rounded down} -body {
+    fenring::tuning::calibration_counts 4.85e9 5.03e9 5.2e9 20
+} -result {248 128 266}
 
 test counts-exact {a whole count is not lost to rounding} -body {
-    fenring::tuning::calibration_counts 5.0e9 6.0e9 20
-} -result {256 307}
+    fenring::tuning::calibration_counts 5.0e9 5.0e9 6.0e9 20
+} -result {256 128 307}
 
 test counts-ratio {the ratio divides the count} -body {
-    fenring::tuning::calibration_counts 5.0e9 6.0e9 16
-} -result {320 384}
+    fenring::tuning::calibration_counts 5.0e9 5.0e9 6.0e9 16
+} -result {320 160 384}
 
 test counts-bad-ratio {a ratio outside the divider fails} -body {
-    fenring::tuning::calibration_counts 5.0e9 6.0e9 15
+    fenring::tuning::calibration_counts 5.0e9 5.5e9 6.0e9 15
 } -returnCodes error -match glob -result {*ratio must be an integer from 16 to 31*}
 
 test counts-garbled {a frequency that is no number fails} -body {
-    fenring::tuning::calibration_counts 5.0e9 six 20
+    fenring::tuning::calibration_counts 5.0e9 5.5e9 six 20
 } -returnCodes error -match glob -result {*high frequency must be a positive number*}
 
-test trim-from-counts-design {a difference of 54 counts gives code 10} -body {
-    fenring::tuning::trim_from_counts 1241 1295
+test counts-mid-garbled {a missing mid frequency fails} -body {
+    fenring::tuning::calibration_counts 5.0e9 {} 6.0e9 20
+} -returnCodes error -match glob -result {*mid frequency must be a positive number*}
+
+test trim-from-counts-design {a difference of 54 counts at mid-window gives code 10} -body {
+    fenring::tuning::trim_from_counts 1241 128 1295
 } -result 10
 
 test trim-from-counts-neighbour {one count more gives code 9} -body {
-    fenring::tuning::trim_from_counts 1241 1296
+    fenring::tuning::trim_from_counts 1241 128 1296
 } -result 9
 
 test trim-from-counts-ends {the ends of the table} -body {
-    list [fenring::tuning::trim_from_counts 200 238] [fenring::tuning::trim_from_counts 200 299] \
-        [fenring::tuning::trim_from_counts 200 308]
+    list [fenring::tuning::trim_from_counts 200 128 238] [fenring::tuning::trim_from_counts 200 128 299] \
+        [fenring::tuning::trim_from_counts 200 128 308]
 } -result {15 0 0}
 
 test trim-from-counts-below {a difference below the table fails} -body {
-    fenring::tuning::trim_from_counts 200 237
+    fenring::tuning::trim_from_counts 200 128 237
 } -returnCodes error -match glob -result {count difference 37 lies outside the trim table}
 
 test trim-from-counts-above {a difference above the table fails} -body {
-    fenring::tuning::trim_from_counts 200 309
+    fenring::tuning::trim_from_counts 200 128 309
 } -returnCodes error -match glob -result {count difference 109 lies outside the trim table}
 
 test trim-from-counts-swapped {counts given in the wrong order fail} -body {
-    fenring::tuning::trim_from_counts 1295 1241
+    fenring::tuning::trim_from_counts 1295 128 1241
 } -returnCodes error -match glob -result {count difference -54 lies outside the trim table}
 
+test trim-from-counts-lock-point {the lock point moves the code both ways from the full swing's 10} -body {
+    list [fenring::tuning::trim_from_counts 229 125 282] [fenring::tuning::trim_from_counts 243 133 300] \
+        [fenring::tuning::trim_from_counts 243 128 300]
+} -result {8 11 9}
+
 test trim-from-counts-chain {0.7 per volt at 5 GHz over 0.3 V gives the design code} -body {
-    lassign [fenring::tuning::calibration_counts 4.475e9 5.525e9 20] low high
-    list $low $high [fenring::tuning::trim_from_counts $low $high]
-} -result {229 282 10}
+    set counts [fenring::tuning::calibration_counts 4.475e9 5.0e9 5.525e9 20]
+    list {*}$counts [fenring::tuning::trim_from_counts {*}$counts]
+} -result {229 128 282 10}
 
 test trim-from-counts-not-integer {a count that is no whole number fails} -body {
-    fenring::tuning::trim_from_counts 1241.5 1295
+    fenring::tuning::trim_from_counts 1241.5 128 1295
 } -returnCodes error -match glob -result {*low count must be a whole number*}
 
 test trim-table-missing {a missing table fails} -body {
-    fenring::tuning::trim_from_counts 1241 1295 [file join $cases no_such_table.txt]
+    fenring::tuning::trim_from_counts 1241 128 1295 [file join $cases no_such_table.txt]
 } -returnCodes error -match glob -result {trim table missing*}
 
 test trim-table-garbled {a garbled row fails} -body {
-    fenring::tuning::trim_from_counts 1241 1295 [file join $cases trim_table_garbled.txt]
+    fenring::tuning::trim_from_counts 1241 128 1295 [file join $cases trim_table_garbled.txt]
 } -returnCodes error -match glob -result {*line 3 is not 'code least_count most_count'*}
 
 test trim-table-overlap {rows that overlap fail where they do} -body {
-    fenring::tuning::trim_from_counts 1241 1292 [file join $cases trim_table_overlap.txt]
+    fenring::tuning::trim_from_counts 1241 128 1292 [file join $cases trim_table_overlap.txt]
 } -returnCodes error -match glob -result {*gives codes 11, 10*}
 
 test trim-table-generated {the committed table equals a fresh generation} -body {

@@ -189,25 +189,80 @@ module tb_logic;
         return model.count_error(found, n) <= 0.5 * (model.count_error(found, n) + model.count_error(expected, n)) + 1.0;
     endfunction
 
-    // code of the table at the exact count difference; -1 outside the table
+    // the trim difference from the counts at 2/7, 1/2 and 5/7 of vdd, written apart
+    // from the logic's own
+    function automatic int lock_difference(input int low, input int mid, input int high);
+        int swing;
+        int bend;
+        int offset;
+        int eighths;
+        int correction;
+        swing = high - low;
+        bend = high + low - 4 * mid;
+        offset = 256 - 2 * mid;
+        eighths = 0;
+        for (int k = 1; k <= 8; k++) begin
+            if (swing > 0 && 32 * (offset < 0 ? -offset : offset) >= (2 * k - 1) * swing) eighths = k;
+        end
+        correction = ((bend < 0 ? -bend : bend) * eighths + 2) / 4;
+        return (bend < 0) != (offset < 0) ? swing - correction : swing + correction;
+    endfunction
+
+    // exact counts of a band at N: 256 cycles at 2/7 and 5/7 of vdd, 128 at mid-window
+    function automatic real exact_count(input int band, input int n, input int level);
+        real fraction;
+        fraction = level == 0 ? 2.0 / 7.0 : level == 1 ? 0.5 : 5.0 / 7.0;
+        return (level == 1 ? 128.0 : 256.0) * model.frequency(band, model.vdd * fraction) / (n * F_REF);
+    endfunction
+
+    function automatic int nearest_count(input int band, input int n, input int level);
+        return $rtoi(exact_count(band, n, level) + 0.5);
+    endfunction
+
+    // least and most difference over counts that each lie within one edge of exact
+    function automatic void difference_range(input int band, input int n, output int least, output int most);
+        int value;
+        least = 1 << 20;
+        most = -(1 << 20);
+        for (int combination = 0; combination < 8; combination++) begin
+            value = lock_difference($rtoi(exact_count(band, n, 0)) + combination % 2,
+                $rtoi(exact_count(band, n, 1)) + (combination / 2) % 2,
+                $rtoi(exact_count(band, n, 2)) + combination / 4);
+            if (value < least) least = value;
+            if (value > most) most = value;
+        end
+    endfunction
+
+    // code of the table at the difference of the nearest counts; -1 outside the table
     function automatic int ideal_trim(input int band, input int n);
         logic [4:0] row;
-        row = trim_lookup(13'($rtoi(model.trim_difference(band, n) + 0.5)));
+        row = trim_lookup(13'(lock_difference(nearest_count(band, n, 0), nearest_count(band, n, 1),
+            nearest_count(band, n, 2))));
         return row[4] ? int'(row[3:0]) : -1;
     endfunction
 
-    function automatic bit within_one(input int code, input int ideal);
-        return ideal >= 0 && code - ideal <= 1 && ideal - code <= 1;
+    // a code that the table gives for some difference the counts can yield
+    function automatic bit trim_acceptable(input int code, input int band, input int n);
+        int         least;
+        int         most;
+        logic [4:0] row;
+        difference_range(band, n, least, most);
+        for (int difference = least; difference <= most; difference++) begin
+            row = trim_lookup(13'(difference));
+            if (row[4] && int'(row[3:0]) == code) return 1'b1;
+        end
+        return 1'b0;
     endfunction
 
     // cold start, calibration and lock; kvco is the KVCO register afterwards
     task automatic cold_start(input string name, input string ring, input int n, output int kvco);
         real        calibrated;
         real        locked;
-        real        exact;
         int         band;
         int         ideal;
         int         expected;
+        int         least;
+        int         most;
         logic [7:0] value;
         bit         ok;
         bit         held;
@@ -220,7 +275,7 @@ module tb_logic;
         band = model.band_code();
         expected = model.expected_band(n);
         ideal = ideal_trim(band, n);
-        exact = model.trim_difference(band, n);
+        difference_range(band, n, least, most);
         read_register(KVCO, value);
         kvco = int'(value);
         lock_dropped = 1'b0;
@@ -230,11 +285,11 @@ module tb_logic;
 
         ok = calibrated > 0.0 && cal_done && !cal_fail && locked > 0.0 && held
             && band_acceptable(band, n) && int'(value) == band
-            && within_one(int'(trim), ideal)
-            && magnitude(real'(kvco) - exact) < 2.0
+            && trim_acceptable(int'(trim), band, n)
+            && kvco >= least && kvco <= most
             && p == 4'(n - 16) && bad_controls == 0 && model.bad_thermometer == 0;
-        $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (exact %.2f), vctrl %.3f V, cal %.3f us, lock %.3f us",
-            band, expected, trim, ideal, kvco, exact, model.vctrl,
+        $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (%0d to %0d), vctrl %.3f V, cal %.3f us, lock %.3f us",
+            band, expected, trim, ideal, kvco, least, most, model.vctrl,
             calibrated > 0.0 ? microseconds(calibrated) : -1.0,
             locked > 0.0 ? microseconds(locked) : -1.0);
         if (!held) detail = {detail, ", lock not held"};
@@ -258,7 +313,9 @@ module tb_logic;
         report(name, ok, detail);
     endtask
 
-    // one count added to or taken from one trim count through the divider input
+    // one count added to or taken from one trim count through the divider input. KVCO
+    // must move by what the rule gives for that count at one of the counts the baseline
+    // can have seen, and away from zero where every one of them moves it.
     task automatic count_error(input string name, input string level, input int error, input int baseline);
         real        settled;
         real        locked;
@@ -266,6 +323,12 @@ module tb_logic;
         int         band;
         int         ideal;
         int         shift;
+        int         low;
+        int         mid;
+        int         high;
+        int         moved;
+        bit         allowed;
+        bit         always_moves;
         logic [7:0] value;
         bit         ok;
         string      detail;
@@ -279,9 +342,20 @@ module tb_logic;
         band = model.band_code();
         ideal = ideal_trim(band, 20);
         read_register(KVCO, value);
-        shift = level == "sel_hi" ? error : -error;
+        shift = int'(value) - baseline;
+        allowed = 1'b0;
+        always_moves = 1'b1;
+        for (int combination = 0; combination < 8; combination++) begin
+            low = $rtoi(exact_count(band, 20, 0)) + combination % 2;
+            mid = $rtoi(exact_count(band, 20, 1)) + (combination / 2) % 2;
+            high = $rtoi(exact_count(band, 20, 2)) + combination / 4;
+            if (level == "sel_hi") moved = lock_difference(low, mid, high + error) - lock_difference(low, mid, high);
+            else                   moved = lock_difference(low + error, mid, high) - lock_difference(low, mid, high);
+            if (moved == shift) allowed = 1'b1;
+            if (moved == 0) always_moves = 1'b0;
+        end
         ok = forced > 0.0 && settled > 0.0 && cal_done && locked > 0.0
-            && within_one(int'(trim), ideal) && int'(value) - baseline == shift;
+            && trim_acceptable(int'(trim), band, 20) && allowed && (shift != 0 || !always_moves);
         $sformat(detail, "kvco %0d against %0d without the error, trim %0d (ideal %0d)",
             value, baseline, trim, ideal);
         report(name, ok, detail);
@@ -296,6 +370,8 @@ module tb_logic;
         int ideal;
         int manual_band;
         int manual_trim;
+        int least;
+        int most;
         real settled;
         real locked;
         real at;
@@ -406,7 +482,7 @@ module tb_logic;
         expected = model.expected_band(17);
         ideal = ideal_trim(band, 17);
         ok = locked > 0.0 && at > 0.0 && cal_done && band_moves >= 4 && saw_sel_lo && saw_sel_hi
-            && band_acceptable(band, 17) && within_one(int'(trim), ideal) && p == 4'd1 && bad_controls == 0;
+            && band_acceptable(band, 17) && trim_acceptable(int'(trim), band, 17) && p == 4'd1 && bad_controls == 0;
         $sformat(detail, "search and trim ran (%0d band moves), band %0d (expected %0d), trim %0d (ideal %0d), cal %.3f us, lock %.3f us after the write",
             band_moves, band, expected, trim, ideal, settled > 0.0 ? microseconds(settled) : -1.0,
             locked > 0.0 ? microseconds(locked) : -1.0);
@@ -466,6 +542,28 @@ module tb_logic;
         $sformat(detail, "band %0d and trim %0d written, bank at %0d, trim %0d, band moves %0d, lock %.3f us after enable",
             manual_band, manual_trim, model.band_code(), trim, band_moves, locked > 0.0 ? microseconds(locked) : -1.0);
         report("manual_band_trim", ok, detail);
+
+        // manual band with the trim calibrated, which takes its mid count in the settle step
+        start("slow");
+        write_register(CTRL, 8'h00);
+        expected = model.expected_band(20);
+        write_register(CTRL, 8'h08);
+        write_register(BAND, 8'(expected));
+        repeat (4) @(posedge clk_ref);
+        clear_watch();
+        started = $realtime;
+        write_register(CTRL, 8'h09);
+        wait_for("settled", 4000, settled);
+        wait_for("lock", 4000, locked);
+        ideal = ideal_trim(expected, 20);
+        difference_range(expected, 20, least, most);
+        read_register(KVCO, value);
+        ok = locked > 0.0 && cal_done && band_moves == 0 && saw_sel_lo && saw_sel_hi && model.band_code() == expected
+            && trim_acceptable(int'(trim), expected, 20) && int'(value) >= least && int'(value) <= most && bad_controls == 0;
+        $sformat(detail, "band %0d written, trim %0d (ideal %0d), kvco %0d (%0d to %0d), cal %.3f us, lock %.3f us after enable",
+            expected, trim, ideal, value, least, most, settled > 0.0 ? microseconds(settled) : -1.0,
+            locked > 0.0 ? microseconds(locked) : -1.0);
+        report("manual_band_auto_trim", ok, detail);
 
         $display("logic bench complete: %0d cases, %0d failed", cases, failures);
         $finish;
