@@ -15,7 +15,8 @@ set python [file join $root build venv bin python3]
 set workers 2
 
 # the oscillator's noise takes four of the bench's six CPU-minutes, so it is measured
-# where the jitter row is held, and elsewhere only when -noise asks for it
+# where the jitter row is held, at that corner's own supply and temperature, and elsewhere
+# only when -noise asks for it
 set noise_corners {ss}
 
 # the pump's transfer near zero phase error, ps, for the dead zone. Steps of 1 ps move
@@ -185,7 +186,10 @@ proc main {argv} {
     set scripts {}
     set ring_library [file join $root tcl ringnoise.tcl]
     set have_ring [file exists $ring_library]
-    set noise_wanted [expr {$forced_noise || [dict get $corner name] in $noise_corners}]
+    set nominal [dict get $fenring::spice::corners [dict get $corner process]]
+    set at_nominal [expr {[dict get $corner temp] == [dict get $nominal temp]
+        && abs([dict get $corner vdd] - [dict get $nominal vdd]) < 1e-6}]
+    set noise_wanted [expr {$forced_noise || ([dict get $corner name] in $noise_corners && $at_nominal)}]
     if {$have_ring && $noise_wanted} {
         lappend scripts [job $corner "source [list $ring_library]\nfenring::ringnoise::measure \$corner [list [file join $dir ring]] $ring_band $ring_vctrl"]
     }
@@ -259,7 +263,8 @@ proc main {argv} {
     if {!$have_ring} {
         puts stderr "model bench: no oscillator noise library ($ring_library), so no jitter figure"
     } elseif {!$noise_wanted} {
-        puts "oscillator noise not measured at [dict get $corner name]: the jitter row is held at [join $noise_corners {, }]"
+        puts [format "oscillator noise not measured at %s, %g C and %g V: the jitter row is held at %s" \
+            [dict get $corner name] [dict get $corner temp] [dict get $corner vdd] [join $noise_corners {, }]]
     }
 }
 

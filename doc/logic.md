@@ -61,7 +61,7 @@ Writes take effect on the clk_ref edge at which we is high. rdata is registered,
 | | | 6 busy | 0 | calibration in progress |
 | 5 | MON low | 7:0 | 0 | reserved for the monitor, reads 0 |
 | 6 | MON high | 3:0 | 0 | reserved for the monitor, reads 0 |
-| 7 | KVCO | 7:0 | 0 | count difference of the last gain trim, clipped to 0 to 255 |
+| 7 | KVCO | 7:0 | 0 | trim difference ΔC of the last gain trim, clipped to 0 to 255 |
 
 While manual_band or manual_trim is clear, the manual code follows the one in use, so setting the bit keeps the bank or pump where calibration left it. The manual bits should be set before a start, because a change during calibration moves the bank or the pump at once and the calibration then counts with the codes in use. Unused bits read 0.
 
@@ -78,11 +78,25 @@ Calibration starts when the logic is enabled (after reset, or on a write of enab
 | gain trim, high level | hiz, sel_hi | 128 + 1 + 256 | 5.78 µs |
 | release, lock detection | none | at least 320 | 7.06 µs |
 
+With manual_band set and manual_trim clear there is no search and no final comparison, so the written band is counted over 128 cycles at mid-window after its settle step (129 more cycles), and the trim follows.
+
 The ladder gets 128 reference cycles (512 ns) to settle at mid-window and again at each trim level. Its source resistance of about 1.2 kΩ into C1 (36 pF at ss) gives a time constant near 43 ns, so 512 ns is about 12 time constants.
 
 The band search is a binary search over the 16 bands. Each step tries the bit under test set, counts the divider over 64 reference cycles, and keeps the bit while the count is at or below the target of 64. The band left by the search and the band above it are then counted over 128 cycles each, and whichever count lies closer to 128 is chosen, the lower band on a tie.
 
-The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. The difference ΔC = count_high − count_low is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. Its rows run from 38 to 108 counts, and the code 0 row takes the differences from 94 up, where the loop gain is at most 12% high, so that a mismatch seed of high gain still calibrates. ΔC is kept in KVCO.
+The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. With the chosen band's count over 128 cycles at mid-window, kept from the final comparison, the logic has three points of the tuning curve. It reads the gain at the lock point from the parabola through them, because the mean gain over the swing can lie up to 40% above the gain where the loop locks when the cold curves flatten in the middle of the window (`doc/notes/bandwidth-cold-low-supply.md`).
+
+| term | value |
+|---|---|
+| swing S | count_high − count_low |
+| bend B | count_high + count_low − 4·count_mid |
+| offset E | 256 − 2·count_mid, positive when the lock lies above mid-window |
+| lock position u | 16·E/S rounded to the nearest whole number (halves away from zero), limited to ±8, and 0 when S ≤ 0 |
+| trim difference ΔC | S + B·u/4, the magnitude of B·u/4 rounded in the same way |
+
+u is the lock point's distance from mid-window in eighths of the half swing (3/14 VDD), taken from the mid count's distance to the target, and S + B·u/4 is the parabola's slope there on the scale of S. ΔC therefore keeps the meaning of the plain count difference, 256 cycles over 3/7 of VDD, and the same table serves. A mid count of exactly 128 gives the plain difference, and a lock beyond the half swing takes the slope at its end. Each count can be one edge off. Through B an edge of count_mid moves ΔC by up to |u| counts, so a lock near mid-window reads as sharply as the plain difference and one near 2/7 or 5/7 of VDD can read up to about 8 counts apart.
+
+ΔC is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. Its rows run from 38 to 108 counts, and the code 0 row takes the differences from 94 up, where the loop gain is at most 12% high, so that a mismatch seed of high gain still calibrates. ΔC is kept in KVCO.
 
 After the trim, the pump is released (hiz low, every sel low), cal_done rises and the lock detector starts.
 
@@ -117,28 +131,29 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 | high gain | 3.40 GHz | 1.100 | 1.34 /V | none | 25 °C | 0.70 V |
 | too high gain | 3.40 GHz | 1.100 | 1.60 /V | none | 25 °C | 0.70 V |
 
-Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
+Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when KVCO lies within the range of ΔC over the counts that the model's exact counts allow (each rounded down or up), when the trim is the table's code for some ΔC in that range, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, and that band_t is a thermometer code.
 
 | case | what it checks |
 |---|---|
 | cold_slow_n16 to cold_slow_n24, cold_fast_n16 to cold_fast_n24 | cold start at every N on the slow and the fast ring |
 | cold_high_gain_n20 | cold start at N = 20 on the high-gain ring, whose count difference (about 102) lies in the table's code 0 row |
 | fail_above_band_15, fail_below_band_0, fail_gain_outside_table, fail_gain_above_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring, the too-high-gain ring at N = 20 (about 122 counts): cal_fail, lock low, hiz and sel_mid high |
-| count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by one the right way and the trim stays within one code |
+| count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by what ΔC gives for that edge at one of the allowed counts, and not at all only where one of them allows it |
 | offset_0p9pct_n24 | output forced 0.9% low after lock at N = 24: lock drops |
 | temperature_ramp_n24 | slow ring locked at N = 24 and taken from 125 to −40 °C in 20 µs (3% of drift): lock holds |
 | auto_recalibrate | with auto_recalibrate set, an output forced 1% low until lock drops: calibration runs again and lock returns |
 | ndiv_16_to_17, ndiv_same_value | N changed in lock: search and trim run and lock returns; the same N again changes nothing |
 | refused_n15, refused_n32, refused_n40 | refused, err set, N and lock unchanged |
 | manual_band_trim | a band one above the search's and a trim two codes off are used as written, with no search and no trim |
+| manual_band_auto_trim | the search's band written with manual_band: no band moves, the trim runs on the settle step's mid count, and KVCO and the trim are accepted as in a cold start |
 
-The run below comes from `signoff sim signoff/fenring.toml logic` on the behavioural model, not from the schematic. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
+The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on the behavioural model, not from the schematic. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
-| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
-| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 14, 13, 14, 13, 13, 12, 13, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 7, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 60 s of CPU in that run.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.120 µs and lock rose 5.400 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. The whole bench, build included, took 67 s of CPU in that run.
 
 The reset test (`benches/reset.tcl`, `make reset`) runs `benches/reset/tb_reset.sv` in Icarus with every clock running, checks every output bit for X or Z in reset and four cycles after release, names any that is unknown and prints `unknown_outputs = N`. The synthesis check in `tests/logic.test` runs Yosys (read_slang, synth, check -assert) on the sources and fails on any latch or reported problem, and on a missing Yosys.
