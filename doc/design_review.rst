@@ -201,8 +201,8 @@ The blocks were run at the five crossings of process, supply, temperature and pa
    * - 29
      - At -40 °C and 0.665 V the lowest bandwidth after gain trim is 5.81 MHz at ff (N = 20) and 5.90 MHz at ss (N = 22). The cold tuning curves flatten in the middle of the window, where these N lock, while the trim counts the mean gain between 2/7 and 5/7 of VDD.
      - medium
-     - Not fixed. The cure belongs to the gain trim, for example counts taken about the lock point (``doc/notes/bandwidth-cold-low-supply.md``).
-     - ``make crossings``; ``bandwidth-cold-low-supply`` in ``signoff/pending``.
+     - The gain trim reads the gain at the lock point from the parabola through the counts at 2/7, 1/2 and 5/7 of VDD, the mid count coming from the final band comparison. The model now gives 6.516 MHz at ss and 6.571 MHz at ff there (``doc/notes/bandwidth-cold-low-supply.md``). Met.
+     - Row bandwidth_low_cold_low_supply of the ``model`` bench at ss and ff; ``trim-difference-*`` and ``trim-from-counts-lock-point`` in ``tests/tuning.test``, the trim tests of ``model/test_pll.py`` and ``model/test_budget.py``; logic bench cold starts and ``manual_band_auto_trim``.
    * - 30
      - At -40 °C with the passives 20% high the pump bench's release check fails, because the replica amplifier settles pbias 20 to 40 ns after power-up and the bench releases the pump at 12 ns.
      - low
@@ -296,5 +296,5 @@ The self-calibrating loop was read at its landing with its clean-clone sign-off 
    * - 45
      - At -40 °C and 0.665 V the gain trim leaves bandwidth_low at 5.90 MHz (ss, N = 22) and 5.81 MHz (ff, N = 20).
      - medium
-     - Not fixed yet. The trim is to count nearer the lock point or follow the curvature, with the crossing kept as a row.
-     - ``bandwidth-cold-low-supply`` in ``signoff/pending``.
+     - The trim takes the slope at the lock point of the parabola through the counts at 2/7, 1/2 and 5/7 of VDD, the lock point placed by the final comparison's mid count, and the table keeps its meaning. The chord of the half swing that holds the lock point was tried first and lowered the slow cold figure to 5.944 MHz, because a lock just above mid-window still lies in the flat part. The model now gives 6.516 MHz at ss (N = 23) and 6.571 MHz at ff (N = 21), and bandwidth_high, peaking and peaking_trim_off hold at both crossings and at tt, ss and ff (``doc/notes/bandwidth-cold-low-supply.md``). Met.
+     - Row bandwidth_low_cold_low_supply of the ``model`` bench at ss and ff; ``trim-difference-*`` in ``tests/tuning.test``, ``Trim`` in ``model/test_pll.py``, ``test_trim_at_the_lock_point`` in ``model/test_budget.py``; logic bench cold starts, ``count_error_*`` and ``manual_band_auto_trim``.

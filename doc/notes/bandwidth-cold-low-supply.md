@@ -1,48 +1,35 @@
 # Loop bandwidth at -40 °C and 0.665 V
 
-At both crossings of the coldest junction with the lowest supply the model bench misses bandwidth_low, the lowest closed-loop bandwidth after the gain trim over N = 16 to 24. The figures are the model's, fitted at each crossing to the schematic blocks, from `make crossings` (run folders under `build/crossings/slow_cold/model` and `build/crossings/fast_cold_low/model`).
-
-| crossing | settings | bandwidth, lowest (MHz) | at N | bandwidth, highest (MHz) | peaking (dB) |
-|---|---|---|---|---|---|
-| slow and cold | ss, 0.665 V, -40 °C, passives +20% | 5.895 | 22 | 11.30 | 1.04 |
-| fast and cold at low supply | ff, 0.665 V, -40 °C, passives -20% | 5.810 | 20 | 10.52 | 1.93 |
-
-The specification asks for at least 6 MHz. The other three crossings meet it, the least being 7.46 MHz (ss, 125 °C, passives -20%), and the nominal ff corner, which differs from the fast cold crossing only in its supply of 0.735 V, gave 7.24 MHz in the clean-clone sign-off run of the README.
+At both crossings of the coldest junction with the lowest supply the model bench missed bandwidth_low, the lowest closed-loop bandwidth after the gain trim over N = 16 to 24. The first figures came from `make crossings`, before the pump's redesign and the bank's changes: 5.895 MHz at ss (N = 22) and 5.810 MHz at ff (N = 20) against the specification's 6 MHz. All figures in this note are the model's, fitted at each crossing to the schematic blocks of the same run.
 
 ## Cause
 
-The trim is chosen from the count difference between vctrl at 2/7 and 5/7 of VDD (0.19 and 0.475 V at 0.665 V), which measures a band's mean gain over that swing. Cold and at the low supply the tuning curves are steep at the bottom of the window, flatten between 0.19 and 0.33 V and steepen again above. Band 5 at the fast cold crossing runs at 4.398, 4.648, 5.110, 5.769 and 6.307 GHz at 0.15, 0.19, 0.3325, 0.475 and 0.55 V, a slope of 6.3 GHz/V over the first span, 3.2 over the second and 4.6 over the third, while the counts see a mean of 3.9 GHz/V. Band 14 at the slow cold crossing has the same shape (4.842, 5.101, 5.577, 6.232 and 6.814 GHz). Where the loop locks in the flat part, the gain at the lock point is well below the mean that the counts report and the trim does not make it up.
+The trim was chosen from the count difference between vctrl at 2/7 and 5/7 of VDD (0.19 and 0.475 V at 0.665 V), which measures a band's mean gain over that swing. Cold and at the low supply the tuning curves are steep at the bottom of the window, flatten between 0.19 and 0.33 V and steepen again above. Band 5 at the fast cold crossing of `build/trim-model-ff-cold` runs at 4.554, 4.801, 5.272, 5.929 and 6.460 GHz at 0.15, 0.19, 0.3325, 0.475 and 0.55 V, a slope of 6.2 GHz/V over the first span, 3.3 over the second, 4.6 over the third and 7.1 over the last. Where the loop locks in the flat part, the gain at the lock point lies well below the mean that the counts report, and the trim leaves the pump current too low. Over the nine N of the four cold runs below, the plain difference read up to 36 to 40% more gain than the spline's slope at the lock point.
 
-At the fast cold crossing N = 18, 20, 22 and 24 lock between 0.27 and 0.29 V:
+## Fix
 
-| N | band | lock vctrl (V) | trim | Icp (uA) | Kvco at lock (GHz/V) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|---|---|
-| 16 | 2 | 0.3957 | 10 | 44.06 | 3.299 | 10.519 | 1.307 |
-| 17 | 3 | 0.3473 | 9 | 41.45 | 2.772 | 7.657 | 1.592 |
-| 18 | 4 | 0.2761 | 9 | 41.45 | 2.408 | 6.301 | 1.819 |
-| 19 | 4 | 0.3681 | 9 | 41.45 | 3.464 | 8.599 | 1.477 |
-| 20 | 5 | 0.2929 | 8 | 38.99 | 2.607 | 5.810 | 1.928 |
-| 21 | 5 | 0.3728 | 9 | 41.45 | 3.923 | 8.825 | 1.454 |
-| 22 | 6 | 0.2907 | 9 | 41.45 | 2.860 | 6.133 | 1.854 |
-| 23 | 6 | 0.3655 | 9 | 41.45 | 4.140 | 8.483 | 1.490 |
-| 24 | 7 | 0.2732 | 8 | 38.99 | 3.219 | 5.964 | 1.891 |
+The trim now reads the gain at the lock point. The final band comparison already counts the chosen band over 128 cycles at mid-window, and that count places the lock point: above 128 the band runs fast at mid-window and locks below it. With the counts at 2/7 and 5/7 of VDD the logic has three points of the curve, and it takes the slope of the parabola through them at the lock point, on the scale of the old difference so that the trim table keeps its meaning (`doc/logic.md`, gain trim). The cold-start schedule is unchanged (calibration 5.786 µs, lock 7.066 µs in the logic bench).
 
-At the slow cold crossing N = 22 locks at 0.305 V in band 14 with 2.675 GHz/V and trim 10 (29.04 uA), and gives 5.895 MHz. Its neighbours N = 21 and 23 lock higher on the curve (0.41 and 0.38 V, 4.3 and 4.0 GHz/V) and take trim 11. The same effect, milder, makes the bandwidth swing between neighbouring N at the nominal corners (doc/model.md).
+A first proposal took the chord of the half swing that holds the lock point, 2·(2·count_mid − count_low) or 2·(count_high − 2·count_mid). On the blocks of the slow cold run it lowered bandwidth_low from 6.516 to 5.944 MHz (N = 21), because N = 21 locks at 0.338 V, just above mid-window, where the curve is still flat, and the upper half's chord read more gain than the full swing did. At tt it spread the bandwidth from 6.90 to 9.25 MHz. The parabola moves smoothly from one half to the other with the lock point and did better at every one of the runs below, so it was made. Both were evaluated with `model/budget.py` on the blocks of the runs before the change.
 
-## Proposal
+The doubled edge uncertainty of the half-swing proposal also falls away near mid-window. An edge of count_mid moves the new difference by at most the lock position in eighths of the half swing, so by nothing at mid-window and by up to 8 counts at 2/7 or 5/7 of VDD.
 
-The cure belongs to the gain trim, for example counts taken about the lock point or a trim table that allows for the curve's shape, and it is not attempted here. Until then the miss is held by a project row on the model bench, which is cheap (468 and 396 s of CPU, 294 and 267 s of wall time at the two crossings with two workers):
+## Results
 
-```
-[[spec]]
-name = "bandwidth_low_cold_low_supply"
-figure = "model.bw_low_mhz"
-min = 6
-unit = "MHz"
-at = {temp = -40, vdd = 0.665}
-corners = ["ss", "ff"]
-reason = "the specification allows 0.665 V at -40 C, where the lock points fall in the flat part of the tuning curves"
-about = "bandwidth_low at -40 C and 0.665 V (model)"
-```
+Model bench, before and after the change. The cold runs are `signoff sim -j 1 signoff/fenring.toml model --corner C --at temp=-40 --at vdd=0.665 --out build/trim-model-C-cold` (after) and the same into `build/trim-before-C-cold` on the previous commit (before), both with the nominal and the doubled wire load. The nominal runs are `tclsh benches/model.tcl C`.
 
-with the pending row `fenring:spec:bandwidth_low_cold_low_supply`, 5.81 MHz at ff (N = 20) and 5.90 MHz at ss (N = 22) against 6 MHz, because at -40 °C and 0.665 V the trim's counts average a gain that the lock point does not see.
+| corner | wire load | bandwidth_low (MHz) | bandwidth_high (MHz) | peaking (dB) | peaking_trim_off (dB) |
+|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V | nominal | 6.516 → 6.516 | 10.195 → 8.956 | 0.973 → 0.973 | 1.015 → 1.015 |
+| ss, -40 °C, 0.665 V | doubled | 6.456 → 6.926 | 9.111 → 9.058 | 0.978 → 0.938 | 1.021 → 0.979 |
+| ff, -40 °C, 0.665 V | nominal | 6.232 → 6.571 | 9.937 → 8.815 | 1.831 → 1.764 | 1.910 → 1.840 |
+| ff, -40 °C, 0.665 V | doubled | 6.434 → 6.811 | 10.206 → 8.501 | 1.791 → 1.722 | 1.868 → 1.796 |
+| tt | nominal | 7.428 → 7.912 | 10.276 → 9.564 | 1.160 → 1.117 | 1.210 → 1.165 |
+| ss | nominal | 8.344 → 8.612 | 9.984 → 9.356 | 0.842 → 0.827 | 0.874 → 0.858 |
+| ff | nominal | 7.083 → 7.481 | 9.507 → 8.879 | 1.675 → 1.614 | 1.748 → 1.684 |
+
+The jitter at ss (nominal) moved from 1.712 to 1.750 ps against the row's 4 ps, because N = 24 takes trim 11 in place of 12 (model estimate from simulated sensitivities and device noise). The nominal runs' folders are build/bench/model-C-1.5e-16. The highest bandwidth fell in every run, and the lowest rose in every run but the slow cold one at the nominal wire load.
+
+The cold crossings already met the row before the change, by 0.23 MHz at ff, because the pump's redesign and the bank's changes had moved them since `make crossings`. The slow cold run's lowest bandwidth stays at N = 23, which locks at 0.295 V. The spline's slope there corresponds to 36.7 counts, while the parabola reads 48 and the plain difference 50, both code 11. The deepest part of the flat middle lies between the points the logic counts, and no reading of three points finds it.
+
+The project's row `bandwidth_low_cold_low_supply` holds the crossing on the model bench at ss and ff in CI. The run folder's header.spice of the fast cold run holds `.temp -40.0` and `.param vdd=0.665`, and its ngspice logs report analysis at -40 °C. The row costs 216 s of CPU at ff (model_cpu_s of the run above). The slow cold run above still measured the ring's noise and took 384 s, and the bench now measures that noise only at the corner's own supply and temperature, where the jitter row is held, which saves about 4 CPU-minutes at the slow crossing.
