@@ -99,7 +99,7 @@ With doubled wire loads the loop bench makes both its runs at tt in CI, and `mak
 
 ### Corner crossings
 
-Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low misses at -40 °C and 0.665 V, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counts the mean gain between 2/7 and 5/7 of VDD (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counted the mean gain between 2/7 and 5/7 of VDD. The trim now reads the gain at the lock point, and the model bench gives 6.516 MHz at ss and 6.571 MHz at ff there, held by the project's row bandwidth_low_cold_low_supply (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
 
 ### Mismatch
 
@@ -130,7 +130,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The gain trim misses bandwidth_low at -40 °C and 0.665 V. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The monitor counter, the logic's flow with its layout fault and the datasheet are not built yet, and the README's results table stands in for the datasheet. The lock detector declares lock again while the loop slips, the logic bench has no case at the end-band margin, and lock stays high for three cycles after an NDIV write. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
 
 ### Run time
 

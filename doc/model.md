@@ -27,7 +27,7 @@ The plan's figure for the first filter (9.8 MHz and 1.39 dB) is the loop with C2
 
 ## Gain trim
 
-For every N from 16 to 24 the band is the one that the logic's search (`fenring::vcoband::search` on the mid-window frequencies) selects for N·250 MHz. The bench sweeps each selected band at 0.15 V, 2/7 of VDD, VDD/2, 5/7 of VDD and 0.55 V. The logic's two counts over 256 reference cycles are taken from the swept frequencies at 2/7 and 5/7 of VDD as floor(256·f/(N·fref)), and their difference selects the code from `model/trim_table.txt`. A difference outside every row is a calibration failure and fails the bench. The lock vctrl is where a cubic spline through the sweep meets N·fref, and Kvco is the spline's slope there.
+For every N from 16 to 24 the band is the one that the logic's search (`fenring::vcoband::search` on the mid-window frequencies) selects for N·250 MHz. The bench sweeps each selected band at 0.15 V, 2/7 of VDD, VDD/2, 5/7 of VDD and 0.55 V. The logic's counts are taken from the swept frequencies as floor(cycles·f/(N·fref)), over 256 reference cycles at 2/7 and 5/7 of VDD and over the final comparison's 128 at VDD/2. The trim difference at the lock point, the parabola's slope of `doc/logic.md` (`pll.trim_difference`), selects the code from `model/trim_table.txt`. A difference outside every row is a calibration failure and fails the bench. The lock vctrl is where a cubic spline through the sweep meets N·fref, and Kvco is the spline's slope there.
 
 The peaking with the trim one code off takes the larger of the two neighbouring codes at every N (one neighbour at code 0 or 15).
 
@@ -76,54 +76,54 @@ The loop bench compares this response with its check run, the whole IP on transi
 
 ## Results
 
-These figures come from the model on the schematic block measurements, in the model bench of one `signoff run signoff/fenring.toml` on a clean clone (`make check`). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
+These figures come from the model on the schematic block measurements, in the model bench runs `tclsh benches/model.tcl C` at tt, ss and ff (run folders build/bench/model-C-1.5e-16). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
 
 | corner | N | band | trim | bandwidth (MHz) | peaking (dB) | trim off (dB) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 6 | 7 | 8.45 | 1.07 | 1.12 |
-| tt | 17 | 7 | 7 | 7.37 | 1.17 | 1.22 |
-| tt | 18 | 7 | 7 | 9.00 | 1.03 | 1.08 |
-| tt | 19 | 8 | 7 | 7.47 | 1.16 | 1.21 |
-| tt | 20 | 8 | 8 | 9.88 | 0.98 | 1.02 |
-| tt | 21 | 9 | 7 | 7.53 | 1.15 | 1.20 |
-| tt | 22 | 9 | 7 | 9.13 | 1.03 | 1.07 |
-| tt | 23 | 10 | 6 | 6.88 | 1.22 | 1.27 |
-| tt | 24 | 10 | 7 | 8.60 | 1.06 | 1.11 |
-| ss | 16 | 10 | 10 | 11.21 | 0.72 | 0.74 |
-| ss | 17 | 11 | 9 | 9.27 | 0.79 | 0.82 |
-| ss | 18 | 12 | 8 | 7.20 | 0.92 | 0.95 |
-| ss | 19 | 12 | 9 | 9.45 | 0.79 | 0.81 |
-| ss | 20 | 13 | 9 | 7.35 | 0.91 | 0.94 |
-| ss | 21 | 13 | 10 | 9.75 | 0.77 | 0.80 |
-| ss | 22 | 14 | 9 | 7.20 | 0.92 | 0.95 |
-| ss | 23 | 14 | 10 | 8.83 | 0.82 | 0.85 |
-| ss | 24 | 14 | 10 | 10.35 | 0.75 | 0.78 |
-| ff | 16 | 0 | 6 | 10.02 | 1.34 | 1.40 |
-| ff | 17 | 1 | 5 | 8.56 | 1.48 | 1.54 |
-| ff | 18 | 2 | 4 | 7.25 | 1.65 | 1.72 |
-| ff | 19 | 2 | 5 | 8.95 | 1.44 | 1.50 |
-| ff | 20 | 3 | 5 | 7.82 | 1.57 | 1.63 |
-| ff | 21 | 3 | 5 | 9.05 | 1.43 | 1.49 |
-| ff | 22 | 4 | 4 | 7.33 | 1.64 | 1.71 |
-| ff | 23 | 4 | 5 | 8.90 | 1.44 | 1.50 |
-| ff | 24 | 5 | 4 | 7.24 | 1.65 | 1.72 |
+| tt | 16 | 6 | 8 | 8.04 | 1.11 | 1.15 |
+| tt | 17 | 6 | 8 | 9.56 | 1.00 | 1.04 |
+| tt | 18 | 7 | 7 | 7.91 | 1.12 | 1.17 |
+| tt | 19 | 8 | 8 | 8.14 | 1.10 | 1.15 |
+| tt | 20 | 8 | 7 | 7.98 | 1.11 | 1.16 |
+| tt | 21 | 8 | 6 | 8.38 | 1.08 | 1.12 |
+| tt | 22 | 9 | 8 | 8.24 | 1.09 | 1.14 |
+| tt | 23 | 9 | 7 | 8.72 | 1.05 | 1.10 |
+| tt | 24 | 10 | 8 | 7.96 | 1.11 | 1.16 |
+| ss | 16 | 10 | 10 | 9.34 | 0.79 | 0.82 |
+| ss | 17 | 11 | 11 | 9.06 | 0.80 | 0.83 |
+| ss | 18 | 11 | 10 | 9.36 | 0.79 | 0.82 |
+| ss | 19 | 12 | 10 | 8.61 | 0.83 | 0.86 |
+| ss | 20 | 12 | 10 | 9.34 | 0.79 | 0.82 |
+| ss | 21 | 13 | 11 | 8.98 | 0.81 | 0.84 |
+| ss | 22 | 13 | 10 | 8.86 | 0.81 | 0.84 |
+| ss | 23 | 14 | 12 | 8.91 | 0.81 | 0.84 |
+| ss | 24 | 14 | 11 | 8.89 | 0.81 | 0.84 |
+| ff | 16 | 1 | 5 | 7.98 | 1.55 | 1.61 |
+| ff | 17 | 2 | 6 | 8.05 | 1.54 | 1.60 |
+| ff | 18 | 2 | 6 | 8.62 | 1.47 | 1.53 |
+| ff | 19 | 3 | 6 | 8.19 | 1.52 | 1.59 |
+| ff | 20 | 3 | 5 | 7.81 | 1.57 | 1.64 |
+| ff | 21 | 3 | 5 | 8.88 | 1.45 | 1.51 |
+| ff | 22 | 4 | 5 | 7.48 | 1.61 | 1.68 |
+| ff | 23 | 4 | 5 | 8.38 | 1.50 | 1.56 |
+| ff | 24 | 5 | 6 | 8.24 | 1.51 | 1.58 |
 
-The bandwidth swings by up to 40% between neighbouring N at tt and ss. The count difference lies near a boundary of the trim table, so neighbouring N take codes one apart, and the gain at the lock vctrl differs from the gain that the counts average over the 2/7 to 5/7 swing.
+The bandwidth spans 7.91 to 9.56 MHz at tt, 8.61 to 9.36 MHz at ss and 7.48 to 8.88 MHz at ff. With the mean gain over the 2/7 to 5/7 swing it spanned 7.43 to 10.28 MHz at tt, because the gain at the lock vctrl differs from that mean by up to 40% cold. What is left comes from the table's steps of 6.3% in current and from the curve's shape between the counted points (`doc/notes/bandwidth-cold-low-supply.md`).
 
-The jitter at ss is 1.71 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
+The jitter at ss is 1.75 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
-| source at ss, 6.0 GHz, N = 24, trim 10 | jitter (ps) |
+| source at ss, 6.0 GHz, N = 24, trim 11 | jitter (ps) |
 |---|---|
-| oscillator | 1.46 |
-| filter resistor | 0.81 |
+| oscillator | 1.55 |
+| filter resistor | 0.72 |
 | pump | 0.30 |
-| dividers | 0.15 |
-| reference | 0.10 |
-| detector | 0.09 |
+| dividers | 0.14 |
+| reference | 0.09 |
+| detector | 0.08 |
 | buffer | 0.05 |
-| total | 1.71 |
+| total | 1.75 |
 
-The oscillator at ss reaches -82.2 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.2 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
+The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
 
 ![Phase noise by source at ss](phase_noise_ss.png)
 
