@@ -46,7 +46,7 @@ Each seed runs `fenring::vcoband::sweep`, the vco bench's sweep, over all 16 ban
 
 The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. The search applies the logic's end-band rule: band 0 is refused when its count over the 128 reference cycles of the final comparison exceeds 135, and band 15 when its count is below 121. A refused band ends the seed's calibration at that N in cal_fail. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
 
-The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and looks the count difference up in `model/trim_table.txt`, whose rows run from 38 to 108 counts. A difference outside them also ends in cal_fail. The pump current is 20 uA times 2.5^(code/15). The bench takes the two frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
+The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and with the band's 128-cycle count at mid-window forms the trim difference at the lock point (`doc/logic.md`), which it looks up in `model/trim_table.txt`, whose rows run from 38 to 108 counts. A difference outside them also ends in cal_fail. The pump current is 20 uA times 2.5^(code/15). The bench takes the three frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
 
 The bench prints the number of seeds whose calibration ends in cal_fail at each ratio (cal_fail_seeds_n16 and cal_fail_seeds_n24). The goal is none, and the bench fails at its end when a seed or the nominal fails.
 

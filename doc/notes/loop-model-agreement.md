@@ -134,3 +134,5 @@ The settling run at ff completed with its 3 ps step at these presets. The enlarg
 | tt, doubled loads | 285.83 | 0 | 8.413 | 1.60 | 38.99 | 55.50 | 1543 |
 
 The static phase at ss exceeds the stretch row's 15 ps and stands in `signoff/pending`.
+
+With the gain trim read at the lock point (`doc/notes/bandwidth-cold-low-supply.md`) the presets at tt take trim 7 in place of 8 (band 8, 0.3543 V, 0.820 per volt at the lock point). The loop bench at tt (`FENRING_JOBS=2 tclsh benches/loop.tcl tt`, run folder build/bench/loop-tt-1.5e-16) then gave settle_ns 297.82 with no slip, static_phase_ps 11.165, step_error_pct 8.56, and 45.59 and 62.37% with R and Kvco halved, in 1108 s of CPU and 659 s of wall time. The presets at ss and ff were not run again.
