@@ -188,7 +188,7 @@ The seeds move Kvco by -30.8 to +30.7% at tt, -17.1 to +24.8% at ss and -26.6 to
 
 The gain trim sees the same change in its count difference and moves the pump current against it. After the trim, Icp·Kvco/N stays within -11.7 to +6.5% of the nominal at tt, -7.5 to +6.0% at ss and -11.8 to +9.7% at ff, inside the ±24% that the design review budgets for count, rounding and curvature. What the trim leaves is its own step of 6.3% and the difference between the gain at VDD/2 and the 2/7 to 5/7 chord that it counts over.
 
-Every count difference stays inside the trim table, whose code 0 row now reaches 108 (`doc/notes/trim-range-mismatch.md`): 48 to 86 at tt, 42 to 63 at ss and 56 to 96 at ff. With the first header pair seed 5 counted 101 at ff, beyond the table's former end at 99.
+Every count difference stays inside the trim table, whose code 0 row now reaches 108 (`doc/notes/trim-range-mismatch.md`): 48 to 86 at tt, 42 to 63 at ss and 56 to 96 at ff. With the first header pair seed 5 counted 101 at ff, beyond the table's former end at 99. These are plain count differences, taken before the trim read the gain at the lock point (`doc/logic.md`). With that trim and the enlarged bank units, the bank part at ff was run again for the three seeds of highest gain (`tclsh benches/mismatch.tcl ff bank -seeds "5 6 7"`, 655 s of CPU). Their trim differences were 88 to 99 (seed 5 at N = 24 the highest, where the plain difference is 96), and the nominal's 70 and 68, so every one stays inside the table and no seed ends in cal_fail.
 
 At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 counts 145 and 142 for 4.0 GHz and the end-band rule refuses it (more than 135). Their calibration at N = 16 ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window, and the bench fails. No seed fails at N = 24 at ff, and none at ss. Units 10 to 14 of the bank were then enlarged, which lowers band 0 by about 8% and moves the bands from 5 up by about 0.2% through the larger off switches, and the ends part at ff gives band 0 at most 4.172 GHz (seed 3, 133 counts), so no seed fails (`doc/notes/ring-header-offset.md`). The bank part was not run again with the enlarged units. The ends part agrees: at ss band 15 counts at least 127 for 6.0 GHz (seed 7, 5.990 GHz), 6 counts above the rule's 121, and at ff band 0 counts 104 to 128 at every other seed (`doc/notes/ring-header-offset.md`).
 
