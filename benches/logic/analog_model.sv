@@ -140,11 +140,6 @@ module fenring_analog_model (
         return found;
     endfunction
 
-    // exact count difference of the gain trim, 256 cycles at 2/7 and 5/7 of vdd
-    function automatic real trim_difference(input int band, input int n);
-        return 256.0 * (frequency(band, vdd * 5.0 / 7.0) - frequency(band, vdd * 2.0 / 7.0)) / (n * F_REF);
-    endfunction
-
     function automatic int band_code();
         int units;
         units = 0;

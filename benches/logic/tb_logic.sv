@@ -175,10 +175,6 @@ module tb_logic;
         end
     endtask
 
-    function automatic real magnitude(input real value);
-        return value < 0.0 ? -value : value;
-    endfunction
-
     // the expected band, or a neighbour whose 128-cycle count lies within one count of
     // the mean distance of the two, since each count of the comparison can be one edge off
     function automatic bit band_acceptable(input int found, input int n);

@@ -32,4 +32,4 @@ The jitter at ss (nominal) moved from 1.712 to 1.750 ps against the row's 4 ps, 
 
 The cold crossings already met the row before the change, by 0.23 MHz at ff, because the pump's redesign and the bank's changes had moved them since `make crossings`. The slow cold run's lowest bandwidth stays at N = 23, which locks at 0.295 V. The spline's slope there corresponds to 36.7 counts, while the parabola reads 48 and the plain difference 50, both code 11. The deepest part of the flat middle lies between the points the logic counts, and no reading of three points finds it.
 
-The project's row `bandwidth_low_cold_low_supply` holds the crossing on the model bench at ss and ff in CI. The run folder's header.spice of the fast cold run holds `.temp -40.0` and `.param vdd=0.665`, and its ngspice logs report analysis at -40 °C. The row costs 216 s of CPU at ff (model_cpu_s of the run above). The slow cold run above still measured the ring's noise and took 384 s, and the bench now measures that noise only at the corner's own supply and temperature, where the jitter row is held, which saves about 4 CPU-minutes at the slow crossing.
+The project's row `bandwidth_low_cold_low_supply` holds the crossing on the model bench at ss and ff in CI. The run folder's header.spice of the fast cold run holds `.temp -40.0` and `.param vdd=0.665`, and its ngspice logs report analysis at -40 °C. The slow cold run above still measured the ring's noise and took 384 s of CPU (model_cpu_s). The bench now measures that noise only at the corner's own supply and temperature, where the jitter row is held, and a second run at the slow crossing with the row in place (`--out build/trim-model-ss-cold-row`) gave the same figures in 178 s. The row therefore costs about 178 s of CPU at ss and 216 s at ff.
