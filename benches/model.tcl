@@ -166,8 +166,12 @@ proc main {argv} {
     set locks {}
     set codes {}
     foreach line [split [string trim $lines] \n] {
-        lassign $line ratio band vctrl difference code
-        puts [format "N %d: band %d, lock vctrl %.4f V, count difference %d, trim %d" $ratio $band $vctrl $difference $code]
+        if {[llength $line] != 8} {
+            error "unreadable trim choice: '$line'"
+        }
+        lassign $line ratio band vctrl count_low count_mid count_high difference code
+        puts [format "N %d: band %d, lock vctrl %.4f V, counts %d, %d and %d, trim difference %d, trim %d" \
+            $ratio $band $vctrl $count_low $count_mid $count_high $difference $code]
         lappend locks $vctrl
         lappend codes $code
         if {$ratio == $jitter_ratio} {

@@ -219,7 +219,8 @@ def main(argv):
             with open(argv[3], "w") as out:
                 json.dump(selected, out)
             for n, entry in sorted(selected.items(), key=lambda item: int(item[0])):
-                print(n, entry["band"], f"{entry['vctrl']:.6f}", entry["difference"], entry["code"])
+                print(n, entry["band"], f"{entry['vctrl']:.6f}", entry["count_low"], entry["count_mid"],
+                      entry["count_high"], entry["difference"], entry["code"])
         else:
             for line in report(data):
                 print(line, flush=True)
