@@ -108,7 +108,7 @@ These figures come from the model on the schematic block measurements, in the mo
 | ff | 23 | 4 | 5 | 8.38 | 1.50 | 1.56 |
 | ff | 24 | 5 | 6 | 8.24 | 1.51 | 1.58 |
 
-The bandwidth spans 7.91 to 9.56 MHz at tt, 8.61 to 9.36 MHz at ss and 7.48 to 8.88 MHz at ff. With the mean gain over the 2/7 to 5/7 swing it spanned 7.43 to 10.28 MHz at tt, because the gain at the lock vctrl differs from that mean by up to 40% cold. What is left comes from the table's steps of 6.3% in current and from the curve's shape between the counted points (`doc/notes/bandwidth-cold-low-supply.md`).
+The bandwidth spans 7.91 to 9.56 MHz at tt, 8.61 to 9.36 MHz at ss and 7.48 to 8.88 MHz at ff. With the mean gain over the 2/7 to 5/7 swing it spanned 7.43 to 10.28 MHz at tt, because the gain at the lock vctrl differs from that mean, by up to 40% at the cold crossings. What is left comes from the table's steps of 6.3% in current and from the curve's shape between the counted points (`doc/notes/bandwidth-cold-low-supply.md`).
 
 The jitter at ss is 1.75 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
