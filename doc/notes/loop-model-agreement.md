@@ -135,4 +135,4 @@ The settling run at ff completed with its 3 ps step at these presets. The enlarg
 
 The static phase at ss exceeds the stretch row's 15 ps and stands in `signoff/pending`.
 
-With the gain trim read at the lock point (`doc/notes/bandwidth-cold-low-supply.md`) the presets at tt take trim 7 in place of 8 (band 8, 0.3543 V, 0.820 per volt at the lock point). The loop bench at tt (`FENRING_JOBS=2 tclsh benches/loop.tcl tt`, run folder build/bench/loop-tt-1.5e-16) then gave settle_ns 297.82 with no slip, static_phase_ps 11.165, step_error_pct 8.56, and 45.59 and 62.37% with R and Kvco halved, in 1108 s of CPU and 659 s of wall time. From the model bench's sweeps of the same bands at N = 20 the preset trim stays 10 at ss and moves from 6 to 5 at ff, where the loop bench was not run again.
+With the gain trim read at the lock point (`doc/notes/bandwidth-cold-low-supply.md`) the presets at tt take trim 7 in place of 8 (band 8, 0.3543 V, 0.820 per volt at the lock point). The loop bench at tt (`FENRING_JOBS=2 tclsh benches/loop.tcl tt`, run folder build/bench/loop-tt-1.5e-16) then gave settle_ns 297.82 with no slip, static_phase_ps 11.165, step_error_pct 8.56, and 45.59 and 62.37% with R and Kvco halved, in 1108 s of CPU and 659 s of wall time. At ff the preset trim moves from 6 to 5 (band 3, 0.3627 V, 0.880 per volt), and the loop bench at ff (`FENRING_JOBS=2 tclsh benches/loop.tcl ff`, build/bench/loop-ff-1.5e-16) gave settle_ns 269.82 with no slip, static_phase_ps 3.532, step_error_pct 9.34, and 46.13 and 70.39% with R and Kvco halved, in 1085 s of CPU and 645 s of wall time. From the model bench's sweep of the same band at N = 20 the preset trim stays 10 at ss, where the loop bench was not run again.
