@@ -10,9 +10,9 @@ The trim was chosen from the count difference between vctrl at 2/7 and 5/7 of VD
 
 The trim now reads the gain at the lock point. The final band comparison already counts the chosen band over 128 cycles at mid-window, and that count places the lock point: above 128 the band runs fast at mid-window and locks below it. With the counts at 2/7 and 5/7 of VDD the logic has three points of the curve, and it takes the slope of the parabola through them at the lock point, on the scale of the old difference so that the trim table keeps its meaning (`doc/logic.md`, gain trim). The cold-start schedule is unchanged (calibration 5.786 µs, lock 7.066 µs in the logic bench). The system bench at tt, which runs fenring_ctrl itself through d_cosim, gave lock at 7.067 µs in every run, no drop in the ramps and a ramp margin of 135.82 mV, as before (`FENRING_JOBS=2 tclsh benches/system.tcl tt`, 460 s of CPU).
 
-A first proposal took the chord of the half swing that holds the lock point, 2·(2·count_mid − count_low) or 2·(count_high − 2·count_mid). On the blocks of the slow cold run it lowered bandwidth_low from 6.516 to 5.944 MHz (N = 21), because N = 21 locks at 0.338 V, just above mid-window, where the curve is still flat, and the upper half's chord read more gain than the full swing did. At tt it spread the bandwidth from 6.90 to 9.25 MHz. The parabola moves smoothly from one half to the other with the lock point and did better at every one of the runs below, so it was made. Both were evaluated with `model/budget.py` on the blocks of the runs before the change.
+The first candidate took the chord of the half swing that holds the lock point, 2·(2·count_mid − count_low) or 2·(count_high − 2·count_mid). On the blocks of the slow cold run it lowered bandwidth_low from 6.516 to 5.944 MHz (N = 21), because N = 21 locks at 0.338 V, just above mid-window, where the curve is still flat, and the upper half's chord read more gain than the full swing did. At tt it spread the bandwidth from 6.90 to 9.25 MHz. The parabola moves smoothly from one half to the other with the lock point and did as well or better in every one of the runs below, so it was made. Both were evaluated with `model/budget.py` on the blocks of the runs before the change.
 
-The doubled edge uncertainty of the half-swing proposal also falls away near mid-window. An edge of count_mid moves the new difference by at most the lock position in eighths of the half swing, so by nothing at mid-window and by up to 8 counts at 2/7 or 5/7 of VDD.
+The doubled edge uncertainty of the half-swing chord also falls away near mid-window. An edge of count_mid moves the new difference by at most the lock position in eighths of the half swing, so by nothing at mid-window and by up to 8 counts at 2/7 or 5/7 of VDD.
 
 ## Results
 
