@@ -62,11 +62,13 @@ def select(data):
         vctrl = brentq(lambda v: float(spline(v)) - target, voltages[0], voltages[-1], xtol=1e-9)
         kvco = float(spline(vctrl, 1))
         count_low = pll.divider_count(frequency_at(voltages, frequencies, low), n, fref)
+        count_mid = pll.divider_count(frequency_at(voltages, frequencies, vdd / 2), n, fref, 128)
         count_high = pll.divider_count(frequency_at(voltages, frequencies, high), n, fref)
-        difference = count_high - count_low
+        difference = pll.trim_difference(count_low, count_mid, count_high)
         code = pll.trim_code(rows, difference)
         result[str(n)] = {"band": int(band), "vctrl": vctrl, "kvco": kvco, "count_low": count_low,
-                          "count_high": count_high, "difference": difference, "code": code}
+                          "count_mid": count_mid, "count_high": count_high, "difference": difference,
+                          "code": code}
     return result
 
 
@@ -217,7 +219,8 @@ def main(argv):
             with open(argv[3], "w") as out:
                 json.dump(selected, out)
             for n, entry in sorted(selected.items(), key=lambda item: int(item[0])):
-                print(n, entry["band"], f"{entry['vctrl']:.6f}", entry["difference"], entry["code"])
+                print(n, entry["band"], f"{entry['vctrl']:.6f}", entry["count_low"], entry["count_mid"],
+                      entry["count_high"], entry["difference"], entry["code"])
         else:
             for line in report(data):
                 print(line, flush=True)

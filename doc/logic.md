@@ -63,7 +63,7 @@ Writes take effect on the clk_ref edge at which we is high. rdata is registered,
 | | | 7 lost | 0 | lock was lost since the bit was last cleared; a write of 1 to this bit clears it |
 | 5 | MON low | 7:0 | 0 | MON bits 7:0; the first cycle at this address copies the whole of MON into the holding register |
 | 6 | MON high | 3:0 | 0 | MON bits 11:8 from the holding register |
-| 7 | KVCO | 7:0 | 0 | count difference of the last gain trim, clipped to 0 to 255 |
+| 7 | KVCO | 7:0 | 0 | trim difference ΔC of the last gain trim, clipped to 0 to 255 |
 
 While manual_band or manual_trim is clear, the manual code follows the one in use, so setting the bit keeps the bank or pump where calibration left it. The manual bits should be set before a start, because a change during calibration moves the bank or the pump at once and the calibration then counts with the codes in use. Unused bits read 0.
 
@@ -80,11 +80,25 @@ Calibration starts when the logic is enabled (after reset, or on a write of enab
 | gain trim, high level | hiz, sel_hi | 128 + 1 + 256 | 5.78 µs |
 | release, lock detection | none | at least 320 | 7.06 µs |
 
+With manual_band set and manual_trim clear there is no search and no final comparison, so the written band is counted over 128 cycles at mid-window after its settle step (129 more cycles), and the trim follows.
+
 The ladder gets 128 reference cycles (512 ns) to settle at mid-window and again at each trim level. Its source resistance of about 1.2 kΩ into C1 (36 pF at ss) gives a time constant near 43 ns, so 512 ns is about 12 time constants.
 
 The band search is a binary search over the 16 bands. Each step tries the bit under test set, counts the divider over 64 reference cycles, and keeps the bit while the count is at or below the target of 64. The band left by the search and the band above it are then counted over 128 cycles each, and whichever count lies closer to 128 is chosen, the lower band on a tie.
 
-The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. The difference ΔC = count_high − count_low is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. Its rows run from 38 to 108 counts, and the code 0 row takes the differences from 94 up, where the loop gain is at most 12% high, so that a mismatch seed of high gain still calibrates. ΔC is kept in KVCO.
+The gain trim forces vctrl to sel_lo (2/7 VDD) and then sel_hi (5/7 VDD) and counts the divider over 256 reference cycles at each. With the chosen band's count over 128 cycles at mid-window, kept from the final comparison, the logic has three points of the tuning curve. It reads the gain at the lock point from the parabola through them, because the mean gain over the swing can lie up to 40% above the gain where the loop locks when the cold curves flatten in the middle of the window (`doc/notes/bandwidth-cold-low-supply.md`).
+
+| term | value |
+|---|---|
+| swing S | count_high − count_low |
+| bend B | count_high + count_low − 4·count_mid |
+| offset E | 256 − 2·count_mid, positive when the lock lies above mid-window |
+| lock position u | 16·E/S rounded to the nearest whole number (halves away from zero), limited to ±8, and 0 when S ≤ 0 |
+| trim difference ΔC | S + B·u/4, the magnitude of B·u/4 rounded in the same way |
+
+u is the lock point's distance from mid-window in eighths of the half swing (3/14 VDD), taken from the mid count's distance to the target, and S + B·u/4 is the parabola's slope there on the scale of S. ΔC therefore keeps the meaning of the plain count difference, 256 cycles over 3/7 of VDD, and the same table serves. A mid count of exactly 128 gives the plain difference, and a lock beyond the half swing takes the slope at its end. Each count can be one edge off. Through B an edge of count_mid moves ΔC by up to |u| counts, so a lock near mid-window reads as sharply as the plain difference and one near 2/7 or 5/7 of VDD can read up to about 8 counts apart.
+
+ΔC is looked up in the trim table. `model/trim_table.txt` is the one source of the table, and `tools/trim_table.tcl` writes it together with the logic's package `rtl/fenring_trim_table.sv`. A test regenerates both and compares them with the committed files. Its rows run from 38 to 108 counts, and the code 0 row takes the differences from 94 up, where the loop gain is at most 12% high, so that a mismatch seed of high gain still calibrates. ΔC is kept in KVCO.
 
 After the trim, the pump is released (hiz low, every sel low), cal_done rises and the lock detector starts.
 
@@ -152,7 +166,7 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 
 The end-band ring is scaled as a whole so that its band 0 counts exactly 134 or 136 at N = 16, or its band 15 exactly 122 or 120 at N = 31, over the 128-cycle comparison at mid-window.
 
-Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when the trim is within one code of the table's code for the exact count difference, when KVCO is within 2 counts of that difference, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, that lock is never high while hiz or a level is on, that band_t is a thermometer code, and that mon_flag stays low.
+Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when KVCO lies within the range of ΔC over the counts that the model's exact counts allow (each rounded down or up), when the trim is the table's code for some ΔC in that range, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, that lock is never high while hiz or a level is on, that band_t is a thermometer code, and that mon_flag stays low.
 
 | case | what it checks |
 |---|---|
@@ -161,7 +175,7 @@ Each case prints one line and the bench prints `failures = N`, so its figure is 
 | fail_above_band_15, fail_below_band_0, fail_gain_outside_table, fail_gain_above_table | N = 31 on the slow ring, N = 16 on the too-fast ring, the low-gain ring, the too-high-gain ring at N = 20 (about 122 counts): cal_fail, lock low, hiz and sel_mid high |
 | band_0_above_6, band_15_below_6 | end band 6 counts beyond the target (band 0 at N = 16, band 15 at N = 31): a cold start that passes |
 | band_0_above_8, band_15_below_8 | end band 8 counts beyond the target: cal_fail, lock low, hiz and sel_mid high |
-| count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by one the right way and the trim stays within one code |
+| count_error_low_plus, _low_minus, _high_plus, _high_minus | one divider edge added to or removed from each trim count: KVCO moves by what ΔC gives for that edge at one of the allowed counts, and not at all only where one of them allows it |
 | offset_0p9pct_n24 | output forced 0.9% low after lock at N = 24: lock drops |
 | offset_0p3pct_n24, offset_0p1pct_n24 | output forced 0.3% or 0.1% low after lock at N = 24: lock drops and stays low for the rest of 20,000 reference cycles, lost reads 0 before and 1 after, and a write of 1 clears it |
 | relock_after_recovery | output forced 1% low until lock drops, then released: lock returns without a recalibration, no sooner than 4096 cycles after the loss, and lost stays set |
@@ -171,15 +185,16 @@ Each case prints one line and the bench prints `failures = N`, so its figure is 
 | ndiv_16_to_17, ndiv_same_value | N changed in lock: search and trim run and lock returns; the same N again changes nothing |
 | refused_n15, refused_n32, refused_n40 | refused, err set, N and lock unchanged |
 | manual_band_trim | a band one above the search's and a trim two codes off are used as written, with no search and no trim |
+| manual_band_auto_trim | the search's band written with manual_band: no band moves, the trim runs on the settle step's mid count, and KVCO and the trim are accepted as in a cold start |
 
-The run below comes from `signoff sim signoff/fenring.toml logic --out build/lock-logic` on the behavioural model, not from the schematic, and all 45 cases passed. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
+The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on the behavioural model, not from the schematic. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
-| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 13, 13, 14, 13, 12, 13, 12, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
-| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 6, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 14, 13, 14, 13, 13, 12, 13, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
+| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 7, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every trim is the table's code for the exact count difference or one code from it, and so are the trims of the four count-error cases. vctrl settled between 0.274 and 0.434 V in lock. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 75 s of CPU in that run. With the monitor added to the logic and mon_clk driven by the model, `tclsh benches/logic.tcl` gave the same figures in all 45 cases, and mon_flag stayed low in every case.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.120 µs and lock rose 5.400 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 67 s of CPU in that run.
 
 Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
 
