@@ -72,6 +72,7 @@ module tb_logic;
 
     // watched events, cleared by each case
     int          bad_controls;
+    int          flag_cycles;
     int          band_moves;
     bit          saw_sel_lo;
     bit          saw_sel_hi;
@@ -85,7 +86,7 @@ module tb_logic;
         if (rst_n) begin
             if (!hiz && (sel_lo || sel_mid || sel_hi)) bad_controls++;
             if (int'(sel_lo) + int'(sel_mid) + int'(sel_hi) > 1) bad_controls++;
-            if (mon_flag) bad_controls++;
+            if (mon_flag) flag_cycles++;
             if (lock && (hiz || sel_lo || sel_mid || sel_hi)) bad_controls++;
         end
         if (sel_lo) saw_sel_lo = 1'b1;
@@ -100,6 +101,7 @@ module tb_logic;
 
     function automatic void clear_watch();
         bad_controls = 0;
+        flag_cycles = 0;
         band_moves = 0;
         saw_sel_lo = 1'b0;
         saw_sel_hi = 1'b0;
@@ -288,7 +290,7 @@ module tb_logic;
             && band_acceptable(band, n) && int'(value) == band
             && trim_acceptable(int'(trim), band, n)
             && kvco >= least && kvco <= most
-            && p == 4'(n - 16) && bad_controls == 0 && model.bad_thermometer == 0;
+            && p == 4'(n - 16) && bad_controls == 0 && flag_cycles == 0 && model.bad_thermometer == 0;
         $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (%0d to %0d), vctrl %.3f V, cal %.3f us, lock %.3f us",
             band, expected, trim, ideal, kvco, least, most, model.vctrl,
             calibrated > 0.0 ? microseconds(calibrated) : -1.0,
@@ -310,7 +312,7 @@ module tb_logic;
         wait_for("settled", 4000, settled);
         repeat (500) @(posedge clk_ref);
         ok = settled > 0.0 && cal_fail && !cal_done && !lock && !saw_lock && hiz && sel_mid && !sel_lo && !sel_hi
-            && bad_controls == 0;
+            && bad_controls == 0 && flag_cycles == 0;
         $sformat(detail, "cal_fail %0d, lock %0d, hiz %0d, sel_mid %0d, band %0d, after %.3f us",
             cal_fail, lock, hiz, sel_mid, model.band_code(), settled > 0.0 ? microseconds(settled) : -1.0);
         report(name, ok, detail);
@@ -398,7 +400,7 @@ module tb_logic;
         read_register(STATUS, loss_after);
         write_register(STATUS, 8'h80);
         read_register(STATUS, loss_cleared);
-        ok = ok && dropped >= 0 && high_after == 0 && loss_after[7] && !loss_cleared[7] && !saw_hiz && bad_controls == 0;
+        ok = ok && dropped >= 0 && high_after == 0 && loss_after[7] && !loss_cleared[7] && !saw_hiz && bad_controls == 0 && flag_cycles == 0;
         $sformat(detail, "lock dropped %0d reference cycles after the offset, high for %0d cycles of the %0d after, loss bit %0d before, %0d after, %0d after a write of 1",
             dropped, high_after, dropped >= 0 ? 20000 - dropped : 0, loss_before[7], loss_after[7], loss_cleared[7]);
         report(name, ok, detail);
@@ -515,8 +517,10 @@ module tb_logic;
         end
         read_register(STATUS, status);
         ok = locked > 0.0 && at > 0.0 && lock && cycle >= 4096 && !saw_hiz && status[7] && bad_controls == 0;
-        $sformat(detail, "lock back %0d reference cycles after the loss, pump released throughout %0d, loss bit %0d",
-            cycle, !saw_hiz, status[7]);
+        // the forced offset and the reacquisition after it move the output by 1% or more, so
+        // mon_flag may rise here and is only reported
+        $sformat(detail, "lock back %0d reference cycles after the loss, pump released throughout %0d, loss bit %0d, mon_flag high %0d cycles",
+            cycle, !saw_hiz, status[7], flag_cycles);
         report("relock_after_recovery", ok, detail);
 
         // lock falls at the edge that takes an NDIV write or a recalibrate write

@@ -166,7 +166,7 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 
 The end-band ring is scaled as a whole so that its band 0 counts exactly 134 or 136 at N = 16, or its band 15 exactly 122 or 120 at N = 31, over the 128-cycle comparison at mid-window.
 
-Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when KVCO lies within the range of ΔC over the counts that the model's exact counts allow (each rounded down or up), when the trim is the table's code for some ΔC in that range, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, that lock is never high while hiz or a level is on, that band_t is a thermometer code, and that mon_flag stays low.
+Each case prints one line and the bench prints `failures = N`, so its figure is logic.failures. A cold start passes when the band found is the one whose mid-window count over 128 cycles lies nearest 128 in the model, or a neighbour whose distance lies within one count of the mean distance of the two (each count of the comparison can be one edge off), when KVCO lies within the range of ΔC over the counts that the model's exact counts allow (each rounded down or up), when the trim is the table's code for some ΔC in that range, and when lock rises and holds for 500 cycles. Throughout, the bench checks that the pump is never released while a vset level is on, that at most one level is on, that lock is never high while hiz or a level is on and that band_t is a thermometer code. Every case but relock_after_recovery also requires mon_flag to stay low. That case forces the output 1% low and lets the loop reacquire, so the output is off by 1% or more for a while, and the flag is only reported there.
 
 | case | what it checks |
 |---|---|
@@ -187,14 +187,14 @@ Each case prints one line and the bench prints `failures = N`, so its figure is 
 | manual_band_trim | a band one above the search's and a trim two codes off are used as written, with no search and no trim |
 | manual_band_auto_trim | the search's band written with manual_band: no band moves, the trim runs on the settle step's mid count, and KVCO and the trim are accepted as in a cold start |
 
-The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on the behavioural model, not from the schematic. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
+The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on the behavioural model with the gain trim at the lock point, the lock detector's loss bit and the monitor, not from the schematic, and all 46 cases passed. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
 | slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 14, 13, 14, 13, 13, 12, 13, 13, 13 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 | fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 7, 7, 7, 7, 7, 7, 7, 7 | 5.786 µs (5.778 at N = 20) | 7.066 µs (7.058 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.120 µs and lock rose 5.400 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4160 cycles (16.6 µs) after the loss. The end-band cases at 6 counts chose band 0 and band 15 with trims 7 and 8 and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 67 s of CPU in that run.
+Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.120 µs and lock rose 5.400 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4224 cycles (16.9 µs) after the loss, with mon_flag high for one window during the reacquisition. The end-band cases at 6 counts chose band 0 and band 15, both with trim 8, and locked at 7.066 and 6.534 µs, since at band 15 the second comparison is skipped. The whole bench, build included, took 67 s of CPU in that run.
 
 Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
 
