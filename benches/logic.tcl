@@ -12,7 +12,7 @@ proc main {} {
 
     # one build job, since benches of every corner run side by side
     file delete -force [file join $dir obj]
-    fenring::svbench::run [file join $dir build.log] verilator --binary --timing --timescale 1ps/1ps \
+    fenring::svbench::run [file join $dir build.log] verilator --binary --timing --timescale 1ps/1ps +incdir+[file join $root benches logic] \
         -Wno-fatal --build-jobs 1 -Mdir [file join $dir obj] --top-module tb_logic -o tb_logic {*}$sources
     set text [fenring::svbench::run [file join $dir run.log] [file join $dir obj tb_logic]]
 

@@ -11,7 +11,7 @@ proc main {} {
     set sources [concat [fenring::svbench::rtl_files] [file join $root benches monitor tb_monitor.sv]]
 
     file delete -force [file join $dir obj]
-    fenring::svbench::run [file join $dir build.log] verilator --binary --timing --timescale 1ps/1ps \
+    fenring::svbench::run [file join $dir build.log] verilator --binary --timing --timescale 1ps/1ps +incdir+[file join $root benches logic] \
         -Wno-fatal --build-jobs 1 -Mdir [file join $dir obj] --top-module tb_monitor -o tb_monitor {*}$sources
     set text [fenring::svbench::run [file join $dir run.log] [file join $dir obj tb_monitor]]
 

@@ -31,27 +31,7 @@ module tb_monitor;
     logic        cal_fail;
     logic        mon_flag;
 
-    fenring_ctrl dut (
-        .clk_ref (clk_ref),
-        .rst_n   (rst_n),
-        .fdiv    (fdiv),
-        .mon_clk (mon_clk),
-        .addr    (addr),
-        .wdata   (wdata),
-        .we      (we),
-        .rdata   (rdata),
-        .p       (p),
-        .band_t  (band_t),
-        .trim    (trim),
-        .hiz     (hiz),
-        .sel_lo  (sel_lo),
-        .sel_mid (sel_mid),
-        .sel_hi  (sel_hi),
-        .lock    (lock),
-        .cal_done(cal_done),
-        .cal_fail(cal_fail),
-        .mon_flag(mon_flag)
-    );
+    fenring_ctrl dut (.*);
 
     // the ring's output as a set frequency, divided by 16 into mon_clk and by N into fdiv,
     // each edge placed to the picosecond from its own running phase
@@ -89,12 +69,6 @@ module tb_monitor;
     int readings;
     int flag_counts;
 
-    function automatic void report(input string name, input bit ok, input string detail);
-        cases++;
-        if (!ok) failures++;
-        $display("case %s: %s, %s", name, ok ? "pass" : "FAIL", detail);
-    endfunction
-
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
@@ -115,23 +89,7 @@ module tb_monitor;
         return count >= 4095 || error >= threshold(n);
     endfunction
 
-    // bus, driven on the falling edge
-    task automatic write_register(input logic [2:0] where, input logic [7:0] value);
-        @(negedge clk_ref);
-        addr = where;
-        wdata = value;
-        we = 1'b1;
-        @(negedge clk_ref);
-        we = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [2:0] where, output logic [7:0] value);
-        @(negedge clk_ref);
-        addr = where;
-        @(negedge clk_ref);
-        @(negedge clk_ref);
-        value = rdata;
-    endtask
+    `include "bus.svh"
 
     // MON as software reads it: address 5 for some cycles, then address 6
     task automatic read_mon_held(input int cycles, output int value);
