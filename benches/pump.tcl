@@ -53,7 +53,9 @@ proc run_parallel {dir jobs} {
     while {[llength $pending] || [dict size $running]} {
         while {[llength $pending] && [dict size $running] < $at_once} {
             set pending [lassign $pending name deck]
-            dict set decks $name $deck
+            if {![dict exists $decks $name]} {
+                dict set decks $name $deck
+            }
             set sub [file join $dir $name]
             file mkdir $sub
             fenring::spice::write_init $sub
@@ -78,22 +80,13 @@ proc run_parallel {dir jobs} {
             set text [read $f]
             close $f
 
-            # a lost operating point runs once more with the node shunt of fenring::spice::run_shunted.
-            # A step control that stalls at the reference's falling edge, as one search pass at ff
-            # did with the shunt as well, runs a third time with a 2.5 ps largest step.
+            # a run that stops on a time step too small runs again as fenring::spice::retry_deck
+            # gives it, at most twice, from the deck as first written
             if {[catch {fenring::spice::check_log $text $log} message]} {
                 set tries [llength [lsearch -all -exact $retried $name]]
-                if {![string match -nocase "*timestep too small*" $message] || $tries > 1} {
-                    error $message
-                }
+                set deck [fenring::spice::retry_deck [dict get $decks $name] $message $tries 2.5e-12]
                 file rename -force $log [file join $dir $name $name.first$tries.log]
                 lappend retried $name
-                set deck [dict get $decks $name]
-                if {$tries == 0} {
-                    set deck [fenring::spice::shunted $deck 1e11]
-                } else {
-                    set deck [fenring::spice::shorter_step $deck 2.5e-12]
-                }
                 lappend pending $name $deck
                 break
             }

@@ -189,6 +189,36 @@ proc ::fenring::spice::shorter_step {deck step} {
     return $deck
 }
 
+# the deck to try after a run that stopped on a time step too small, or an error once two
+# retries have failed. A lost operating point gets the node shunt first and a transient that
+# stalls part way gets the shorter step first, because at ff a seed whose operating point
+# holds without the shunt loses it with the shunt at the shorter step; the second retry
+# takes both.
+proc ::fenring::spice::retry_deck {deck message tries step {resistance 1e11}} {
+    if {![string match -nocase "*timestep too small*" $message]} {
+        error $message
+    }
+    if {![string is integer -strict $tries] || $tries < 0} {
+        error "retry_deck: tries must be a count, not '$tries'"
+    }
+    set lost [expr {[string match -nocase "*initial timepoint*" $message]
+        || [string match -nocase "*op failed*" $message]}]
+    switch -- $tries {
+        0 {
+            if {$lost} {
+                return [shunted $deck $resistance]
+            }
+            return [shorter_step $deck $step]
+        }
+        1 {
+            return [shorter_step [shunted $deck $resistance] $step]
+        }
+        default {
+            error $message
+        }
+    }
+}
+
 # At ss and -40 C the pump's operating point fails for want of conductance on nodes that
 # only subthreshold devices hold, so a run that stops on a time step too small runs once
 # more with 100 Gohm from every node to ground. That draws 7 pA at most, against the pump's

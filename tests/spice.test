@@ -193,4 +193,42 @@ test shorter-step-unequal {a transient whose print step differs from its largest
     fenring::spice::shorter_step "tran 1p 4e-09 0 3p\n" 2.5e-12
 } -returnCodes error -match glob -result {*no transient*}
 
+set retry_deck "* deck\nr1 a 0 1k\n.control\ntran 3p 4e-09 0 3p\n.endc\n.end\n"
+set stall_message {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; time = 3.0515e-09, timestep = 3.75e-24: trouble with node "ref_clk"}
+set lost_message {ngspice run failed (x.log): Error: Transient op failed, timestep too small}
+set initial_message {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "ref_clk"}
+
+test retry-stall-shorter-step {a transient that stalls part way runs first with the shorter step and no shunt} -body {
+    set deck [fenring::spice::retry_deck $retry_deck $stall_message 0 2.5e-12]
+    list [regexp {tran 2.5p 4e-09 0 2.5p} $deck] [string match *rshunt* $deck]
+} -result {1 0}
+
+test retry-lost-shunt {a lost operating point runs first with the shunt at the step as written} -body {
+    set deck [fenring::spice::retry_deck $retry_deck $lost_message 0 2.5e-12]
+    list [regexp {tran 3p 4e-09 0 3p} $deck] [regexp {\.options rshunt=1e11\n\.control} $deck]
+} -result {1 1}
+
+test retry-initial-timepoint-shunt {a stop at the initial time point counts as a lost operating point} -body {
+    set deck [fenring::spice::retry_deck $retry_deck $initial_message 0 2.5e-12]
+    list [regexp {tran 3p} $deck] [string match *rshunt=1e11* $deck]
+} -result {1 1}
+
+test retry-second-both {the second retry takes the shunt and the shorter step, whichever came first} -body {
+    set first [fenring::spice::retry_deck $retry_deck $stall_message 1 2.5e-12]
+    set second [fenring::spice::retry_deck $retry_deck $lost_message 1 2.5e-12]
+    list [expr {$first eq $second}] [regexp {tran 2.5p 4e-09 0 2.5p} $first] [regexp -all {rshunt} $first]
+} -result {1 1 1}
+
+test retry-third-fails {a third stop on a time step too small fails with its message} -body {
+    fenring::spice::retry_deck $retry_deck $stall_message 2 2.5e-12
+} -returnCodes error -match glob -result {*time = 3.0515e-09*}
+
+test retry-other-error-fails {an error other than a time step too small is not retried} -body {
+    fenring::spice::retry_deck $retry_deck {ngspice run failed (x.log): no such vector vctrl} 0 2.5e-12
+} -returnCodes error -match glob -result {*no such vector*}
+
+test retry-garbled-tries {a count of tries that is not a whole number fails} -body {
+    fenring::spice::retry_deck $retry_deck $stall_message one 2.5e-12
+} -returnCodes error -match glob -result {*tries must be a count*}
+
 cleanupTests
