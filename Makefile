@@ -5,7 +5,7 @@ CONFIG := signoff/fenring.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset monitor flow flow-image noise-plot divider-char pump-char ring-noise bank-step crossings mismatch clean
+.PHONY: setup lock check test cases signoff pending margins doubled vco drift power loop model system pump logic reset monitor flow flow-image noise-plot datasheet-plots divider-char pump-char ring-noise bank-step crossings mismatch clean
 
 setup:
 	tools/setup
@@ -58,6 +58,16 @@ FLOW_RUN ?= build/flow
 PYTHON_EXE ?= python3
 flow-image:
 	$(PYTHON_EXE) tools/flow_image.py $(FLOW_RUN)/orfs/results/asap7/fenring_ctrl/base/6_final.gds doc/flow_routed.png
+
+# tuning curves and lock transient of the datasheet, from the folders of a sign-off run, outside CI
+SPEC ?= build/signoff/fenring/spec
+datasheet-plots:
+	build/venv/bin/python3 model/plot_datasheet.py tuning doc/tuning_curves.png \
+		"vco bench, bands 0 (dark) to 15 (light); the shaded span is 4.0 to 6.0 GHz (schematic)" \
+		"$(SPEC)/vco/tt/command.log:0.7:tt, 0.70 V, 25 C" "$(SPEC)/vco/ss/command.log:0.665:ss, 0.665 V, 125 C" \
+		"$(SPEC)/vco/ff/command.log:0.735:ff, 0.735 V, -40 C"
+	build/venv/bin/python3 model/plot_datasheet.py lock doc/lock_transient_tt.png \
+		"loop bench, tt, settling run from the presets, 5.0 GHz (schematic)" $(SPEC)/loop/tt/settling.txt 0.7
 
 divider-char:
 	$(TCLSH) benches/divider_char.tcl $(CORNER)

@@ -77,21 +77,22 @@ def plot_tuning(out, title, runs):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    styles = ["-", "--", ":"]
-    for number, (path, vdd, label) in enumerate(runs):
+    figure, panels = plt.subplots(1, len(runs), figsize=(3 * len(runs), 3.6), dpi=100, sharey=True,
+                                  squeeze=False)
+    colours = plt.get_cmap("viridis")
+    for axes, (path, vdd, label) in zip(panels[0], runs):
         with open(path) as stream:
             edges = band_edges(stream.read())
         voltages = [0.15, vdd / 2.0, 0.55]
         for band, frequencies in sorted(edges.items()):
-            axes.plot(voltages, frequencies, styles[number % len(styles)], color=f"C{band % 10}",
-                      label=label if band == 0 else None, linewidth=1)
-    axes.axhspan(4.0, 6.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("output frequency (GHz)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
+            axes.plot(voltages, frequencies, color=colours(band / (BANDS - 1)), linewidth=1)
+        axes.axhspan(4.0, 6.0, color="0.88", zorder=0)
+        axes.set_yscale("log")
+        axes.set_title(label, fontsize=9)
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(True, which="both", alpha=0.3)
+    panels[0][0].set_ylabel("output frequency (GHz)")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
