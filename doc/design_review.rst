@@ -221,8 +221,8 @@ The blocks were run at the five crossings of process, supply, temperature and pa
    * - 33
      - At ff one seed's gain-trim count difference is 101 for 4.0 GHz, above the trim table's 99, so its calibration would end in cal_fail.
      - medium
-     - Not fixed. A code-0 row of the table for count differences above 93 is proposed (``doc/notes/trim-range-mismatch.md``).
-     - ``make mismatch CORNER=ff``; ``trim-range-mismatch`` in ``signoff/pending``.
+     - The trim table's code 0 row takes the differences from 94 to 108 (``doc/notes/trim-range-mismatch.md``).
+     - ``make mismatch CORNER=ff``, bank part: every difference inside the table, and with the trim at the lock point the three seeds of highest gain read 88 to 99 (``doc/mismatch.md``).
    * - 34
      - The doubled-load rows add about 130 CPU-minutes to CI, which would have taken it past 60 minutes on 8 cores.
      - medium

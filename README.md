@@ -14,7 +14,7 @@ ref_clk ─► pfd ─up,dn─► cp ─┬─► lpf (vctrl, vc1)              
 fenring_ctrl (ref_clk): sequencer, band search, gain trim, lock detect, registers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file. The control logic is SystemVerilog in `rtl/`, and `doc/logic.md` is its reference page with the register map. `doc/flow.md` describes its layout through the stock OpenROAD flow on ASAP7. The phase-domain model and its noise budget are in `model/`, and `doc/model.md` gives their equations.
+The datasheet is `doc/datasheet.md`. Every analog block is a hand-written SPICE subcircuit in `ip/`, one block a file. The control logic is SystemVerilog in `rtl/`, and `doc/logic.md` is its reference page with the register map. `doc/flow.md` describes its layout through the stock OpenROAD flow on ASAP7. The phase-domain model and its noise budget are in `model/`, and `doc/model.md` gives their equations.
 
 ## Pins
 
@@ -49,28 +49,32 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | drift_low (V) | at least 0.15 | | 0.2267 | 0.2586 | drift, schematic |
 | drift_high (V) | at most 0.55 | | 0.4504 | 0.4940 | drift, schematic |
 | ramp_lock (lock drops) | 0 | 0 | 0 | 0 | system, model |
-| bandwidth_low (MHz) | at least 6 | 7.428 | 8.344 | 7.083 | model, model |
-| bandwidth_high (MHz) | at most 12 | 10.28 | 9.984 | 9.507 | model, model |
-| peaking (dB) | at most 2 | 1.160 | 0.842 | 1.675 | model, model |
-| jitter (ps rms) | at most 4, ss | | 1.712 | | model, an estimate from simulated sensitivities and device noise |
-| spur (dBc) | at most -35 | -63.50 | -79.63 | -57.47 | pump, schematic, ten mismatch seeds, every seed in lock, ff from the mended bench |
-| power (mW) | at most 20, tt | 2.319 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 24.4 ps), from the mended bench |
-| lock_typ, lock_corners (ns) | at most 500 | 289.8 | 289.8 | 261.8 | loop, settling run |
+| bandwidth_low (MHz) | at least 6 | 7.912 | 8.612 | 7.481 | model, model |
+| bandwidth_low at -40 °C and 0.665 V (MHz) | at least 6 | | 6.516 | 6.571 | model, model, the project's own row |
+| bandwidth_high (MHz) | at most 12 | 9.564 | 9.356 | 8.879 | model, model |
+| peaking (dB) | at most 2 | 1.117 | 0.827 | 1.614 | model, model |
+| jitter (ps rms) | at most 4, ss | | 1.750 | | model, an estimate from simulated sensitivities and device noise |
+| spur (dBc) | at most -35 | -67.44 | -77.79 | -57.15 | pump, schematic, ten mismatch seeds, every seed in lock |
+| power (mW) | at most 20, tt | 2.323 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 18.5 ps) |
+| lock_typ, lock_corners (ns) | at most 500 | 297.8 | 289.8 | 269.8 | loop, settling run |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
-| model_agreement (%) | at most 20 | 5.74 | 10.25 | 9.05 | loop, check run on transistors against the model, over 20 cycles |
-| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 42.55, 58.65 | 91.72, 120.2 | 44.54, 68.32 | loop, the bench's own check |
+| model_agreement (%) | at most 20 | 8.56 | 10.97 | 9.34 | loop, check run on transistors against the model, over 20 cycles |
+| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 45.59, 62.37 | 70.81, 92.49 | 46.13, 70.39 | loop, the bench's own check |
 | end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 0, 0 | mismatch, schematic, ten seeds, the project's own rows |
 | logic_bench (failures) | 0 | 0 | | | logic, Verilator around a behavioural loop |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset, Icarus |
+| monitor_error (%) | at most 0.1 | 0.0444 | | | monitor, Verilator, logic with a set output frequency |
+| monitor_flag (windows) | at most 2 | 2 | | | monitor, Verilator, logic with a set output frequency |
+| setup_slack (ns) | at least 0 | 0.0304 | | | flow, routed logic at the slow corner, 5% derate |
+| hold_slack (ns) | at least 0 | 0.0145 | | | flow, routed logic at the fast corner, 5% derate |
+| route_violations | 0 | 0 | | | flow, routed logic |
 | cold_lock (us), stretch | at most 8 | 7.067 | 7.067 | 7.067 | system, model |
 | ramp_margin (mV), stretch | | 135.8 | 116.7 | 59.46 | system, model |
-| peaking_trim_off (dB), stretch | at most 2 | 1.210 | 0.874 | 1.748 | model, model |
-| static_phase (ps), stretch | at most 15 | 10.38 | 18.38, missed | 3.395 | loop, settling run |
-| area (µm²), no limit | | 18474 | | | power, an estimate from the netlists, from the mended bench |
+| peaking_trim_off (dB), stretch | at most 2 | 1.165 | 0.858 | 1.684 | model, model |
+| static_phase (ps), stretch | at most 15 | 11.17 | 18.38, missed | 3.532 | loop, settling run |
+| area (µm²), no limit | | 18474 | | | power, an estimate from the netlists |
 
-The sign-off run ended in SIGNOFF FAIL on two benches that gave no figure. The pump bench at ff stopped on a time step too small in its fourth search pass, where the node shunt did not help, and the power bench at tt was stopped by its 30-minute time-out. A stalled search deck now runs once more with a 2.5 ps largest step, and the power bench has 60 minutes. The spur at ff and the power and area at tt therefore come from direct runs of the mended benches on the same netlists (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`), and every other figure from the sign-off run.
-
-The logic's layout rows were not part of that run. The flow bench run alone (`signoff sim signoff/fenring.toml flow`, routed layout) gives setup_slack 1.661 ns at the slow corner and hold_slack 0.0196 ns at the fast corner, both with a 5% derate, and route_violations 0 (`doc/flow.md`).
+The sign-off run ended in SIGNOFF OPEN: every row above was met but the stretch row static_phase at ss, and the three faults of the specification and the layout fault each failed their rows on the patched copy. In the pump bench at ff the fourth search pass stopped once on a time step too small and completed on its first retry, at a 2.5 ps largest step (`doc/notes/pump-bench-convergence.md`). The logic's setup slack of 30 ps lies beyond the flow's 10% clock uncertainty, and its worst path is the gain trim's arithmetic in the reference domain (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
@@ -88,16 +92,16 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 | drift_low | >= 0.15 V | not held | not held | | 0.2267 (0.0767) | 0.2326 (0.0826) | 0.0059 | 0.2586 (0.1086) | 0.259 (0.109) | 0.0004 |
 | drift_high | <= 0.55 V | not held | not held | | 0.4504 (0.0996) | 0.4577 (0.0923) | -0.0073 | 0.494 (0.056) | 0.4958 (0.0542) | -0.0018 |
 | ramp_lock | <= 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 |
-| bandwidth_low | >= 6 MHz | 7.4279 (1.4279) | 7.4546 (1.4546) | 0.0267 | 8.344 (2.344) | 8.0298 (2.0298) | -0.3142 | 7.083 (1.083) | 7.0257 (1.0257) | -0.0573 |
-| bandwidth_high | <= 12 MHz | 10.2758 (1.7242) | 10.2754 (1.7246) | 0.0004 | 9.9841 (2.0159) | 10.0275 (1.9725) | -0.0434 | 9.5069 (2.4931) | 9.4786 (2.5214) | 0.0283 |
-| peaking | <= 2 dB | 1.1602 (0.8398) | 1.1579 (0.8421) | 0.0023 | 0.8418 (1.1582) | 0.8604 (1.1396) | -0.0186 | 1.6747 (0.3253) | 1.6843 (0.3157) | -0.0096 |
-| jitter | <= 4 ps | not held | not held | | 1.7117 (2.2883) | 1.6863 (2.3137) | 0.0254 | not held | not held | |
-| spur | <= -35 dBc | -63.5 (28.5) | -67.33 (32.33) | 3.83 | -79.63 (44.63) | -76.84 (41.84) | -2.79 | -57.47 (22.47) | -57.98 (22.98) | 0.51 |
-| lock_typ | <= 500 ns | 289.82 (210.18) | 285.83 (214.17) | 3.99 | not held | not held | | not held | not held | |
+| bandwidth_low | >= 6 MHz | 7.9115 (1.9115) | 7.887 (1.887) | -0.0245 | 8.6118 (2.6118) | 8.2568 (2.2568) | -0.355 | 7.4811 (1.4811) | 7.4584 (1.4584) | -0.0227 |
+| bandwidth_high | <= 12 MHz | 9.5644 (2.4356) | 8.8994 (3.1006) | 0.665 | 9.3561 (2.6439) | 9.291 (2.709) | 0.0651 | 8.8793 (3.1207) | 8.8533 (3.1467) | 0.026 |
+| peaking | <= 2 dB | 1.1167 (0.8833) | 1.1191 (0.8809) | -0.0024 | 0.8271 (1.1729) | 0.847 (1.153) | -0.0199 | 1.6141 (0.3859) | 1.6178 (0.3822) | -0.0037 |
+| jitter | <= 4 ps | not held | not held | | 1.7504 (2.2496) | 1.7628 (2.2372) | -0.0124 | not held | not held | |
+| spur | <= -35 dBc | -67.44 (32.44) | -66.58 (31.58) | -0.86 | -77.79 (42.79) | -78.94 (43.94) | 1.15 | -57.15 (22.15) | -57.22 (22.22) | 0.07 |
+| lock_typ | <= 500 ns | 297.82 (202.18) | 293.83 (206.17) | 3.99 | not held | not held | | not held | not held | |
 
-Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.31 MHz at ss and keeps 2.03 MHz. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, and the jitter margin grew by 0.03 ps. The nominal spur at tt and ss comes from the pump bench's own output in the sign-off run, whose spur row gave no value because its ff run stopped (below), and the nominal spur at ff comes from a run of the pump bench at ff on the same netlists after its mending (`tclsh benches/pump.tcl ff`, schematic).
+Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 2.26 MHz, and bandwidth_high gained 0.67 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, the jitter margin fell by 0.01 ps and the spur margins moved by about 1 dB.
 
-With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 285.83, no slips, static_phase_ps 8.413 and step_error_pct 1.60 (R halved 38.99%, Kvco halved 55.50%), against 289.82, 0, 10.38 and 5.74 at the nominal load, with 1543 s of CPU. `make doubled` was not run again at ss and ff after the pump's redesign and the bank's changes.
+With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 293.83, no slips, static_phase_ps 9.080 and step_error_pct 1.76 (R halved 38.01%, Kvco halved 54.82%), against 297.82, 0, 11.17 and 8.56 at the nominal load, with 1347 s of CPU. `make doubled` was not run again at ss and ff after the pump's redesign, the bank's changes and the trim at the lock point.
 
 ### Corner crossings
 
@@ -115,45 +119,43 @@ At ss, 6.0 GHz (N = 24), the model bench of the clean-clone sign-off run gives t
 
 | source | jitter (ps rms) |
 |---|---|
-| ring oscillator | 1.52 |
-| filter resistor | 0.70 |
-| pump | 0.29 |
-| divider | 0.15 |
-| reference | 0.10 |
+| ring oscillator | 1.55 |
+| filter resistor | 0.72 |
+| pump | 0.30 |
+| divider | 0.14 |
+| reference | 0.09 |
 | detector | 0.08 |
 | buffer | 0.05 |
-| total | 1.71 |
+| total | 1.75 |
 
-The ring reaches -82.5 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
+The ring reaches -82.6 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. With the trim at the lock point N = 24 takes trim 11 (30.53 uA) instead of 12, and the loop's bandwidth there is 8.89 MHz. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low, a recovery after which lock returns on its own, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim.
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low and the sticky loss bit is set, a recovery after which lock returns on its own after 64 windows, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim. The gain trim reads the oscillator gain at the lock point, from the slope of the parabola through its counts at 2/7, 1/2 and 5/7 of VDD tilted by the lock's offset from mid-window (`doc/logic.md`, `doc/notes/bandwidth-cold-low-supply.md`). The monitor bench reads MON over the bus at every N from 16 to 24 and outputs from 3.5 to 7.9 GHz, within 0.0444% of the true frequency, and flags offsets of 1% either way, and outputs past the count range, within two windows (`doc/logic.md`).
 
 ### Open items
 
-`signoff/pending` lists what is not met. The datasheet is not built yet, and the README's results table stands in for the datasheet. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 61.5 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign.
+`signoff/pending` lists what is not met. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, the loop's static phase error at ss (18.4 ps) misses its stretch row, and the clean-clone CI run took 73.0 minutes against 60. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign. The logic meets timing with 30 ps of setup slack beyond its 10% clock uncertainty, on the gain trim's arithmetic, which is done in one cycle (`doc/flow.md`).
 
 ### Run time
 
-The whole clean-clone `.ci/run` took 61.5 minutes on 8 cores (12:37:50 to 13:39:23 of one run): about a minute for set-up and tests, 54.5 minutes for the rows (3267 s) and 5.6 minutes for the three faults (336 s), past the 60 minutes that CI must stay under. The loop bench started about 20 minutes in and its four runs, the check run at tt with doubled loads now among them, ran 26 to 31 minutes of wall time under the full load. The power bench started 19 minutes in and was stopped by its 30-minute time-out before it printed, and the pump bench at ff stopped on a time step too small in its fourth search pass. Both are mended after the run (below), and the power bench's time-out is now 60 minutes, so the next run will be longer by about the time the power bench still needs. The table gives each bench's CPU time as the bench prints it, from the same run.
+The whole clean-clone `.ci/run` took 73.0 minutes on 8 cores (17:48:08 to 19:01:06 of one run), past the 60 minutes that CI must stay under: about a minute for set-up and 809 unit tests, 51.2 minutes for the rows (3069 s) and 21.2 minutes for the four faults (1272 s). The benches used about 402 CPU-minutes. The loop bench started 14.5 minutes in and its four runs took 24 to 26 minutes of wall time under the full load. Three of the faults ended within 6 minutes, and the layout fault took the other 15 alone: the flow with the reference period at 4 ps repairs timing in vain on every path of the gain trim's arithmetic before it routes (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
-| vco | 769 s | 817 s | 875 s | 281 / 313 / 244 s |
-| vco at -40 °C and 0.665 V | | | 777 s | |
-| drift | | 1182 s | 869 s | — / 1038 / 799 s |
-| model | 309 s | 572 s (with noise) | 327 s | 255 / 460 / 262 s |
-| pump | 734 s | 731 s | stopped, see below | 547 / 536 / 532 s |
-| system | 688 s | 682 s | 871 s | 595 / 587 / 655 s |
-| mismatch, end bands | | 182 s | 190 s | |
-| power | stopped by its 30-minute time-out | area only | area only | |
-| loop | 1600 s | 1567 s | 1638 s | 1543 s at tt, both runs |
-| logic, reset | 2 min wall, no corner | | | |
-
-After the run the mended pump bench at ff took 555 s of CPU with three decks at a time, its stalled pass completing at 2.5 ps, and the power bench at tt took 609 s of CPU with little else running on the machine (`tclsh benches/pump.tcl ff`, `tclsh benches/power.tcl tt`).
-
-The flow bench and its layout fault came after that run. Run alone, the flow bench took 10.2 CPU-minutes and 6.8 minutes of wall time on two threads, and its fault 14.6 and 9.1 minutes (`doc/flow.md`).
+| vco | 568 s | 624 s | 647 s | 228 / 258 / 201 s |
+| vco at -40 °C and 0.665 V | | | 603 s | |
+| drift | | 848 s | 655 s | — / 926 / 739 s |
+| model | 229 s | 467 s (with noise) | 234 s | 272 / 465 / 257 s |
+| model at -40 °C and 0.665 V | | 205 s | 191 s | |
+| pump | 673 s | 672 s | 720 s | 546 / 528 / 543 s |
+| system | 504 s | 495 s | 639 s | 592 / 574 / 622 s |
+| mismatch, end bands | | 143 s | 138 s | |
+| power | 902 s | area only | area only | |
+| loop | 1369 s | 1381 s | 1430 s | 1347 s at tt, both runs |
+| flow | about 26 CPU-minutes (23 minutes of wall time), no corner | | | |
+| logic, reset, monitor | 3 minutes of wall time, no corner | | | |
 
 ## Using it
 
@@ -182,6 +184,7 @@ On a fresh machine two commands do all the set-up and work:
 | `make flow-image` | the picture of the routed logic in `doc/flow_routed.png` from a flow run's GDS |
 | `make ring-noise` | the ring's phase noise by device at 6.0 GHz, outside CI |
 | `make noise-plot` | phase noise by source from the last model run, outside CI |
+| `make datasheet-plots` | the datasheet's tuning curves and lock transient from a sign-off run's folders (`SPEC=`), outside CI |
 | `make divider-char`, `make pump-char` | block characterisation of the dividers and of the detector and pump |
 | `make margins` | the margin table of the rows held at both wire loads, from the last sign-off run's values |
 | `make doubled` | both runs of the closed loop at tt, ss and ff with doubled wire loads, outside CI (sign-off makes them at tt) |
@@ -207,5 +210,5 @@ The whole transistor loop takes about 50 minutes of CPU for one corner (`doc/not
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, and the fault patches |
 | `tools/` | setup, the trim table's generator, the crossings runner and the margin table |
-| `doc/` | design review, logic, flow, model, crossings, mismatch and measurement pages, and the design notes |
+| `doc/` | datasheet, design review, logic, flow, model, crossings, mismatch and measurement pages, plots, and the design notes |
 

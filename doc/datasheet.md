@@ -14,7 +14,7 @@ The IP is two parts. The analog macro `fenring` (`ip/fenring.sp`) holds the phas
 | rdata[7:0] | out | ref_clk | register selected by addr, one cycle after addr |
 | lock | out | ref_clk | lock flag |
 | cal_done, cal_fail | out | ref_clk | calibration finished, calibration failed |
-| mon_flag | out | ref_clk | output frequency off by 1% or more, or above the monitor's range |
+| mon_flag | out | ref_clk | last monitor window off by 1% or more, or above the monitor's range |
 | clk_out | out | | output clock, drives 50 fF of clock tree |
 | vdd, vss | supply | | 0.7 V ± 5% |
 
@@ -33,7 +33,7 @@ The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fd
 
 ## Characteristics
 
-Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run whose per-corner table is in the README. The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
+Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run whose per-corner table is in the README (`make check`, every row met but the stretch row static_phase at ss). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
@@ -42,14 +42,18 @@ Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.
 | overlap of adjacent bands | share of a band's span | ≥ 30% | 52.02% (ss) | schematic |
 | divider headroom | both dividers, above the ring's top frequency | ≥ 10% | ≥ 10% | schematic |
 | vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2267 to 0.4940 V | schematic |
-| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.083 to 10.28 MHz | model |
-| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.675 dB (ff) | model |
-| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.712 ps rms | model, an estimate from simulated sensitivities and device noise |
-| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -57.47 dBc (ff) | schematic |
-| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 289.8 ns (tt, ss) | schematic |
+| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.481 to 9.564 MHz | model |
+| closed-loop bandwidth at -40 °C and 0.665 V | ss and ff, after gain trim | ≥ 6 MHz | 6.516 MHz (ss) | model |
+| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.614 dB (ff) | model |
+| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.750 ps rms | model, an estimate from simulated sensitivities and device noise |
+| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -57.15 dBc (ff) | schematic |
+| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 297.8 ns (tt) | schematic |
 | lock from cold start | reset to lock flag, search and trim included | ≤ 8 µs | 7.067 µs | model |
 | static phase error | before any trim | ≤ 15 ps | 18.38 ps (ss), missed | schematic |
-| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.319 mW | schematic |
+| monitor reading error | N = 16 to 24, 3.5 to 7.9 GHz | ≤ 0.1% | 0.0444% | logic on a set output frequency |
+| monitor flag delay | offset of 1% either way, or past 4095 counts | ≤ 2 windows | 2 windows | logic on a set output frequency |
+| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.323 mW | schematic |
+| control logic timing | routed, slow corner setup and fast corner hold, 5% derate | ≥ 0 | 30 ps setup, 14.5 ps hold | routed layout of the logic |
 | area | transistors and capacitors, no layout | | 18474 µm² | estimate from the netlists |
 
 ## Plots
@@ -66,4 +70,6 @@ The tuning curves give each band's frequency at 0.15 V, mid-window and 0.55 V fr
 
 After rst_n is released the logic calibrates at N = 20 without any bus access. It settles vctrl at mid-window, searches the 16 bands, trims the pump current to the counted oscillator gain and releases the pump, and cal_done rises. Lock follows within 8 µs of reset. A write of a new N to NDIV (address 1) runs the same sequence again and clears lock at once. When the search cannot reach the target within its end bands, or the counted gain lies outside the trim table, cal_fail rises and the pump is held in high impedance at mid-window.
 
-The monitor counts mon_clk (the output divided by 16) over windows of 2048 reference cycles, so a window at the expected frequency counts 128·N. MON is read at address 5 and then address 6, and the output frequency is MON · 16 · 250 MHz / 2048. mon_flag rises when a window is off by 1% or more, and the overflow bit marks a count past 4095.
+Lock is declared after four steady windows of 64 reference cycles. After a loss, the sticky bit lost (STATUS bit 7) is set, and lock is declared again only after 64 steady windows, so a loop that slips slowly never shows lock. With auto_recalibrate set, a loss starts calibration again.
+
+The monitor counts mon_clk (the output divided by 16) over windows of 2048 reference cycles, so a window at the expected frequency counts 128·N. MON is read at address 5 and then address 6, and the output frequency is MON · 16 · 250 MHz / 2048. The first cycle at address 5 holds the whole count, so the two bytes always belong to one window. mon_flag rises when a window is off by 1% or more either way, and the overflow bit marks a count past 4095. The window restarts at every start of calibration, so the band search never raises the flag.

@@ -17,7 +17,7 @@ The picture shows M1 (grey), M2 (blue), M3 (red), M4 (green) and M5 (yellow) of 
 | CORE_UTILIZATION | 40% | leaves room for the monitor counter and the lock detector's changes |
 | CORE_MARGIN | 2 µm | |
 | PLACE_DENSITY | 0.45 | spreads the cells over the core, which took about a fifth off the detailed router's CPU against the platform's 0.60 |
-| NUM_CORES | 4 | the detailed router, which takes most of the run, scales with threads; the figures are the same with 2 and 4 |
+| NUM_CORES | 4 | the detailed router, which takes most of the run, scales with threads; the figures were the same with 2 and 4 |
 
 Everything else is the platform's default, including the RVT cells and the routing layers M2 to M7.
 
@@ -43,23 +43,23 @@ The figures are not taken from the flow's logs. After the flow has finished, the
 
 ## Results
 
-The figures come from `signoff sim signoff/fenring.toml flow --out build/flow-merged` on the logic with the frequency monitor and the lock detector's loss bit (routed layout, extracted by the flow's OpenRCX).
+The figures come from the flow bench of the clean-clone sign-off run (`make check`), on the logic with the frequency monitor, the lock detector's loss bit and the gain trim at the lock point (routed layout, extracted by the flow's OpenRCX).
 
 | figure | row | limit | value |
 |---|---|---|---|
-| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 0.943 ns |
-| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0189 ns |
+| flow.setup_slack_ns, slow corner, 5% derate | setup_slack | at least 0 | 0.0304 ns |
+| flow.hold_slack_ns, fast corner, 5% derate | hold_slack | at least 0 | 0.0145 ns |
 | flow.route_violations | route_violations | at most 0 | 0 |
 
 | clock | worst setup path (end) | setup slack | worst hold path (end) | hold slack |
 |---|---|---|---|---|
-| mon_clk | monitor Gray counter, bit 13 | 0.943 ns | monitor Gray counter, bit 0 | 20.6 ps |
-| clk_ref | monitor flag | 1.331 ns | reset synchroniser output | 18.9 ps |
-| fdiv | divider counter, bit 11 | 1.651 ns | divider Gray counter, bit 0 | 20.3 ps |
+| clk_ref | gain trim code, bit 1 | 0.030 ns | divider count synchroniser, reset pin | 14.5 ps |
+| mon_clk | monitor Gray counter, bit 11 | 0.923 ns | monitor counter, bit 0 | 20.7 ps |
+| fdiv | divider counter, bit 11 | 1.651 ns | divider counter, bit 0 | 22.0 ps |
 
-The monitor's 14-bit increment on mon_clk (500 MHz, its fastest) sets the worst setup slack, and its flag compare in the reference domain comes next. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`). The timing runs report 60 drivers without parasitics in the SPEF, which were not traced further.
+The gain trim's arithmetic sets the worst setup slack. It forms the lock offset u = round(16E/S) and the difference S + B·u/4 from the three counts in one reference cycle, a divider and a multiplier in series, and it meets the 4 ns period with 30 ps to spare beyond the 10% clock uncertainty. Spreading that arithmetic over a few cycles of the trim step, which has hundreds of cycles to spare, would restore the margin, and is not done yet. The flow repairs hold to its 20 ps margin before routing, and routing takes a few ps of it. A larger margin stopped the flow (`doc/notes/flow-hold-margin.md`). The timing runs report drivers without parasitics in the SPEF (60 in the run before the trim was added), which were not traced further.
 
-Synthesis gives 2,216 cells (334 flip-flops) and 301 µm², and the routed design takes 338 µm² of a 746.6 µm² core (45%), with 71 hold buffers from the repair. The detailed router ended with 0 violations, and its report holds no marker. The run took 14.9 CPU-minutes and 9.6 minutes of wall time with NUM_CORES at 2, and the same flow with 4 gave the same three figures in 15.5 CPU-minutes and 7.2 minutes of wall time (`tclsh benches/flow.tcl` on a copy of the project). Before the monitor was added the same flow gave 1.661 ns of setup slack and 19.6 ps of hold slack in 10.2 CPU-minutes (206 flip-flops, 46% of a 21.7 × 21.3 µm core).
+Synthesis gives 3,394 cells (346 flip-flops) and 424 µm², and the routed design takes 473 µm² of a 1,053 µm² core (45%), with 88 hold buffers from the repair. The detailed router ended with 0 violations, and its report holds no marker. In the sign-off run, with every core busy, the flow's steps took 23 minutes of wall time and 26 CPU-minutes. Before the gain trim moved to the lock point the same flow gave 0.943 ns of setup slack (2,216 cells, 334 flip-flops) in 14.9 CPU-minutes and 9.6 minutes of wall time with NUM_CORES at 2, and 7.2 minutes with 4 (`tclsh benches/flow.tcl` on a copy of the project), with the same three figures at both thread counts. Before the monitor was added it gave 1.661 ns of setup slack and 19.6 ps of hold slack (206 flip-flops).
 
 ## Layout fault
 

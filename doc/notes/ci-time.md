@@ -27,3 +27,11 @@ The settling run stays the longest serial run (3 ps largest step, `loop-timestep
 The clean-clone `.ci/run` with the twenty-cycle check runs, the doubled-load check run at tt, the power bench's longer lock check, the end-band mismatch bench and the system bench's ring-phase model took 61.5 minutes on 8 cores: 54.5 minutes for the rows (3267 s) and 5.6 minutes for the faults (336 s). The system bench's cut (about 250 s of CPU a run, `system-bench-cpu.md`) did not cover what the other changes added. The load stood near 16 on the 8 cores through most of the rows, because signoff runs eight benches at once and most of them run two or three decks side by side.
 
 The power bench started 19 minutes in and its whole-IP run was still going when its 30-minute time-out stopped it. The run itself takes about 16 CPU-minutes with one deck, so under that load it needs well over 30 minutes of wall time, and its time-out is now 60 minutes. CI time stays open as `ci-time` in `signoff/pending`.
+
+## With the monitor, the flow and the trim at the lock point
+
+The clean-clone `.ci/run` after the monitor, the logic's flow with its layout fault, the lock detector's repairs and the gain trim at the lock point took 73.0 minutes on 8 cores: a minute for set-up and tests, 51.2 minutes for the rows (3069 s) and 21.2 minutes for the four faults (1272 s). The benches used about 402 CPU-minutes, of which the flow bench took about 26 and the two model runs at -40 °C and 0.665 V about 7. The rows ended about 3 minutes earlier than the 54.5 of the run before, because the model bench no longer measures the ring's noise away from ss and the loop bench started 14.5 minutes in.
+
+The faults set the excess. Three of them ended within 6 minutes, and the layout fault ran 15 minutes more on its own. With clk_ref at 4 ps every path of the reference domain violates setup, and the flow repairs each of them in vain after the clock tree and after global routing before it routes. The gain trim's arithmetic, a divider and a multiplier in one reference cycle, added about 1,200 cells and many such paths, and the same fault took 9.4 minutes alone before it (NUM_CORES 4, `doc/flow.md`).
+
+Two changes are proposed and not made yet. Spreading the trim's arithmetic over a few cycles of the trim step shrinks the logic and its paths, and gives back the setup margin. A layout fault that the flow shows as fast, such as a core too small for the router, could replace the period typed in ns, provided it fails its row by value. Neither was run in a clean-clone CI run, and CI time stays open as `ci-time` in `signoff/pending`.
