@@ -1,6 +1,8 @@
 # reads the run of the monitor bench
 package provide fenring::monitor 1.0
 
+source [file join [file dirname [info script]] svbench.tcl]
+
 namespace eval ::fenring::monitor {
     variable f_ref 250.0e6
     variable window 2048
@@ -29,12 +31,7 @@ proc ::fenring::monitor::figures {text} {
     set complete {}
     foreach line [split $text \n] {
         if {[regexp {^case } $line]} {
-            if {![regexp {^case ([A-Za-z0-9_]+): (pass|FAIL), \S} $line -> name verdict]} {
-                error "unreadable case line: $line"
-            }
-            if {$name in $names} {
-                error "case $name is reported twice"
-            }
+            lassign [fenring::svbench::case_line $line $names] name verdict
             lappend names $name
             lappend lines $line
             if {$verdict eq "FAIL"} {

@@ -57,6 +57,17 @@ proc ::fenring::svbench::run {log args} {
     return $text
 }
 
+# name and verdict of one case line of a Verilator bench; a name seen before fails
+proc ::fenring::svbench::case_line {line seen} {
+    if {![regexp {^case ([A-Za-z0-9_]+): (pass|FAIL), \S} $line -> name verdict]} {
+        error "unreadable case line: $line"
+    }
+    if {$name in $seen} {
+        error "case $name is reported twice"
+    }
+    return [list $name $verdict]
+}
+
 # failed cases of the logic bench's output; every case line and the closing line must agree
 proc ::fenring::svbench::logic_failures {text} {
     set names {}
@@ -64,12 +75,7 @@ proc ::fenring::svbench::logic_failures {text} {
     set complete {}
     foreach line [split $text \n] {
         if {[regexp {^case } $line]} {
-            if {![regexp {^case ([A-Za-z0-9_]+): (pass|FAIL), \S} $line -> name verdict]} {
-                error "unreadable case line: $line"
-            }
-            if {$name in $names} {
-                error "case $name is reported twice"
-            }
+            lassign [case_line $line $names] name verdict
             lappend names $name
             if {$verdict eq "FAIL"} {
                 incr failed
