@@ -4,7 +4,7 @@ The loop's bandwidth follows Icp·R·Kvco/N, and at a lock point with a static p
 
 ## Forced currents (chosen)
 
-vset holds the C1 node alone at mid-window while the pump's up current, and then its dn current, flows steadily through R. vctrl then settles at +Iup·R′ and −Idn·R′ from the C1 node, where R′ is R with the ladder's source resistance (16.5 to 17.2% more than R over the corners). Each point is counted over the gain trim's own window, and the logic turns the count into a voltage through the same three-point curve from which it reads Kvco, so the forced counts give the current against the ladder's volts and not a second, coarser Kvco. The counts are made at a fixed trim code. Because the pump's reference holds one fixed drop and the code selects a tap of the reference resistor, the reference amplifier's offset scales every code by the same factor, and the current counted at one code carries to the code that the trim then picks. The side is the sign of the lock offset. With zero net charge, Iup·(td + φ) = Idn·td for a reset pulse td and an offset φ, so the weaker side leads by td times the currents' difference, and the detector's skew adds to that. The forced counts give the difference, but not the skew, which reaches 72 ps under mismatch against a reset pulse of 30 to 50 ps. The side is therefore read by a sense flip-flop at lock, or taken from the currents alone once the detector's skew is small against td times their difference (finding 40).
+vset holds the C1 node alone at mid-window while the pump's up current, and then its dn current, flows steadily through R. vctrl then settles at +Iup·R′ and −Idn·R′ from the C1 node, where R′ is R with the ladder's source resistance (16.5 to 17.2% more than R over the corners). Each point is counted over the gain trim's own window, and the logic turns the count into a voltage through the same three-point curve from which it reads Kvco, so the forced counts give the current against the ladder's volts and not a second, coarser Kvco. The counts are made at a fixed trim code. Because the pump's reference holds one fixed drop and the code selects a tap of the reference resistor, the reference amplifier's offset scales every code by the same factor, and the current counted at one code carries to the code that the trim then picks. The side is the sign of the lock offset. With zero net charge, Iup·(td + φ) = Idn·td for a reset pulse td and an offset φ, so the weaker side leads by td times the currents' difference, and the detector's skew adds to that. The forced counts give the difference, but not the skew, which reaches 72 ps under mismatch against a reset pulse of 30 to 50 ps. The side is therefore read at lock by a flip-flop that samples the divider's output at the reference edge. It needs no offset trim, because it reads the sign of the offset itself, and where the offset is near zero either side gives nearly the same gain.
 
 This method uses the ladder, the pump and the counter that the IP already holds. It needs no sampling block, it acts before the loop is closed, and its figures are counts that the logic bench can give known answers for.
 
