@@ -39,6 +39,9 @@ module fenring_ctrl (
     logic        lock_lost;
     logic        restart_write;
     logic        restart;
+    logic        window_restart;
+    logic        calibrating;
+    logic        recovering;
     logic        overflow;
     logic [11:0] mon;
     logic        rst_ref_n;
@@ -116,6 +119,7 @@ module fenring_ctrl (
         .sel_hi     (sel_hi),
         .running    (running),
         .busy       (busy),
+        .calibrating(calibrating),
         .cal_done   (cal_done),
         .cal_fail   (cal_fail),
         .kvco       (kvco)
@@ -131,6 +135,23 @@ module fenring_ctrl (
         .lost     (lock_lost)
     );
 
+    // a calibration that software starts restarts the monitor's window, so that its search
+    // raises no flag. One started by a loss of lock keeps the window running, and since its
+    // search and trim levels move the output on purpose, by enough to pull a window's count
+    // back inside the threshold, every window in which it runs raises the flag. The offset
+    // that lost lock is so flagged within two windows of its start.
+    assign window_restart = recalibrate || ndiv_changed;
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            recovering <= 1'b0;
+        end else if (restart) begin
+            recovering <= !window_restart;
+        end else if (!calibrating) begin
+            recovering <= 1'b0;
+        end
+    end
+
     // the monitor's counter, like the divider's, takes rst_n directly
     fenring_monitor monitor (
         .clk         (clk_ref),
@@ -138,7 +159,8 @@ module fenring_ctrl (
         .mon_clk     (mon_clk),
         .mon_rst_n   (rst_n),
         .p           (p),
-        .restart     (restart),
+        .restart     (window_restart),
+        .disturb     (recovering),
         .mon         (mon),
         .mon_flag    (mon_flag),
         .overflow    (overflow)

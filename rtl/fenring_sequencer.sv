@@ -16,6 +16,7 @@ module fenring_sequencer
     output logic        sel_hi,
     output logic        running,
     output logic        busy,
+    output logic        calibrating,
     output logic        cal_done,
     output logic        cal_fail,
     output logic [7:0]  kvco
@@ -256,6 +257,10 @@ module fenring_sequencer
             end
         end
     end
+
+    // calibration under way, from the state itself, so that it is high from the cycle after
+    // a start to the cycle in which the sequence reaches RUN or FAIL
+    assign calibrating = state != IDLE && state != RUN && state != FAIL;
 
     // controls, registered from the state
     always_ff @(posedge clk or negedge rst_n) begin

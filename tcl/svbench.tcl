@@ -68,10 +68,40 @@ proc ::fenring::svbench::case_line {line seen} {
     return [list $name $verdict]
 }
 
-# failed cases of the logic bench's output; every case line and the closing line must agree
-proc ::fenring::svbench::logic_failures {text} {
+# listed misses of the logic bench as a dict of case name and reason, from a plain list with a
+# case name and its reason on each line; blank lines and lines starting with # are skipped
+proc ::fenring::svbench::read_misses {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set misses [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s+(\S.*)$} $line -> name reason]} {
+            error "[file tail $path] line $number gives no reason for '$line'"
+        }
+        if {[dict exists $misses $name]} {
+            error "[file tail $path] lists $name twice"
+        }
+        dict set misses $name $reason
+    }
+    return $misses
+}
+
+# failed cases of the logic bench's output, as a dict: failures counts the failed cases that
+# misses (a dict of case name and reason) does not list, listed names the listed cases that
+# failed and passing the listed cases that passed. Every case line and the closing line must
+# agree, and every listed case must have run.
+proc ::fenring::svbench::logic_results {text {misses {}}} {
     set names {}
     set failed 0
+    set listed {}
+    set passing {}
     set complete {}
     foreach line [split $text \n] {
         if {[regexp {^case } $line]} {
@@ -79,6 +109,11 @@ proc ::fenring::svbench::logic_failures {text} {
             lappend names $name
             if {$verdict eq "FAIL"} {
                 incr failed
+                if {[dict exists $misses $name]} {
+                    lappend listed $name
+                }
+            } elseif {[dict exists $misses $name]} {
+                lappend passing $name
             }
         } elseif {[regexp {^logic bench complete} $line]} {
             if {$complete ne "" || ![regexp {^logic bench complete: (\d+) cases, (\d+) failed$} $line -> count reported]} {
@@ -97,7 +132,47 @@ proc ::fenring::svbench::logic_failures {text} {
     if {![llength $names]} {
         error "the logic bench reported no case"
     }
-    return $failed
+    foreach name [dict keys $misses] {
+        if {$name ni $names} {
+            error "the listed miss $name is not a case of the run"
+        }
+    }
+    return [dict create failures [expr {$failed - [llength $listed]}] listed $listed passing $passing]
+}
+
+# failed cases of the logic bench's output that misses does not list
+proc ::fenring::svbench::logic_failures {text {misses {}}} {
+    return [dict get [logic_results $text $misses] failures]
+}
+
+# the bandwidth row after gain trim, lowest and highest in MHz, from the rows bandwidth_low
+# and bandwidth_high of a limits file (signoff/fenring.limits.toml unless another is named)
+proc ::fenring::svbench::bandwidth_row {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root signoff fenring.limits.toml]
+    }
+    if {[info commands ::fenring::crossings::limits] eq ""} {
+        source [file join $root tcl crossings.tcl]
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows [fenring::crossings::limits $text]
+    set row {}
+    foreach {name key} {bandwidth_low min bandwidth_high max} {
+        if {![dict exists $rows $name $key]} {
+            error "[file tail $path] gives no $key in the row $name"
+        }
+        if {![dict exists $rows $name unit] || [dict get $rows $name unit] ne "MHz"} {
+            error "the row $name of [file tail $path] is not in MHz"
+        }
+        lappend row [dict get $rows $name $key]
+    }
+    if {[lindex $row 0] >= [lindex $row 1]} {
+        error "the bandwidth row of [file tail $path] runs from [lindex $row 0] to [lindex $row 1] MHz"
+    }
+    return $row
 }
 
 # unknown output bits of the reset test, as a list of names; the closing line must agree

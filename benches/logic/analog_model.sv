@@ -29,6 +29,9 @@ module fenring_analog_model (
     localparam real I_UNIT = 20.0e-6;
     localparam real I_RATIO = 2.5;
 
+    // both pulses carry current from the step of the later edge for RESET_STEPS - 1 steps
+    localparam real RESET_DELAY = real'(RESET_STEPS - 1) * STEP;
+
     // ring: band 0 at mid-window and 25 C, band step, relative gain per volt, drift per kelvin
     real f_base;
     real band_step;
@@ -46,7 +49,21 @@ module fenring_analog_model (
     logic up;
     logic dn;
     int reset_count;
+    bit resetting;
     longint tick;
+
+    // pump mismatch: the up and dn currents as shares of the trim law's current, and the
+    // detector's skew in steps, by which the up pulse (above zero) or the dn pulse (below)
+    // outlasts the other once both are high
+    real up_scale;
+    real dn_scale;
+    int skew_steps;
+
+    // detector cycles since clear_leads() in which the reference edge came first, the
+    // divider edge came first, or both came in one step
+    int reference_first;
+    int divider_first;
+    int edges_together;
 
     // count errors injected into the logic's divider input
     int inject_request;
@@ -109,11 +126,75 @@ module fenring_analog_model (
         up = 1'b0;
         dn = 1'b0;
         reset_count = 0;
+        resetting = 1'b0;
+        up_scale = 1.0;
+        dn_scale = 1.0;
+        skew_steps = 0;
+        clear_leads();
         inject_request = 0;
         inject_state = 0;
         mask = 1'b0;
         pulse = 1'b0;
         fdiv_logic = 1'b0;
+    endfunction
+
+    function automatic void clear_leads();
+        reference_first = 0;
+        divider_first = 0;
+        edges_together = 0;
+    endfunction
+
+    // the pump's trim law, the current of either side before mismatch
+    function automatic real trim_current(input int code);
+        return I_UNIT * (I_RATIO ** (real'(code) / 15.0));
+    endfunction
+
+    function automatic real up_current(input int code);
+        return up_scale * trim_current(code);
+    endfunction
+
+    function automatic real dn_current(input int code);
+        return dn_scale * trim_current(code);
+    endfunction
+
+    // widths of the up and dn pulses at zero phase error
+    function automatic real up_width();
+        return RESET_DELAY + real'(skew_steps > 0 ? skew_steps : 0) * STEP;
+    endfunction
+
+    function automatic real dn_width();
+        return RESET_DELAY + real'(skew_steps < 0 ? -skew_steps : 0) * STEP;
+    endfunction
+
+    // static phase by which the reference leads the divider in lock (negative when the divider
+    // leads): the leading pulse lengthens until the up and dn charges of a cycle are equal
+    function automatic real static_lead();
+        real up_charge;
+        real dn_charge;
+        up_charge = up_scale * up_width();
+        dn_charge = dn_scale * dn_width();
+        if (up_charge < dn_charge) return (dn_charge - up_charge) / up_scale;
+        return -(up_charge - dn_charge) / dn_scale;
+    endfunction
+
+    // at a lock point with a static phase only the leading pulse's width moves with phase, so
+    // the loop's gain takes the up current when the reference leads and the dn current when
+    // the divider leads; with no static phase both move, and the gain takes their mean
+    function automatic real leading_current(input int code);
+        real lead;
+        lead = static_lead();
+        if (lead > 0.0) return up_current(code);
+        if (lead < 0.0) return dn_current(code);
+        return 0.5 * (up_current(code) + dn_current(code));
+    endfunction
+
+    // the detector's sampling delay: half a reference period and the leading pulse at zero phase
+    function automatic real sampling_delay();
+        real lead;
+        lead = static_lead();
+        if (lead > 0.0) return 0.5 / F_REF + up_width();
+        if (lead < 0.0) return 0.5 / F_REF + dn_width();
+        return 0.5 / F_REF + 0.5 * (up_width() + dn_width());
     endfunction
 
     // the band steps are uneven by 1% either way, as a graded bank is
@@ -128,6 +209,11 @@ module fenring_analog_model (
 
     function automatic real frequency(input int band, input real voltage);
         return mid_frequency(band) * $exp(gain * (voltage - vdd / 2.0));
+    endfunction
+
+    // tuning gain in Hz/V; the curve is exponential, so it is the relative gain times f
+    function automatic real kvco(input int band, input real voltage);
+        return gain * frequency(band, voltage);
     endfunction
 
     function automatic real magnitude(input real value);
@@ -180,6 +266,8 @@ module fenring_analog_model (
         real into_c2;
         logic ref_before;
         logic fdiv_before;
+        logic ref_rise;
+        logic div_rise;
         logic driven;
         forever begin
             #(STEP_PS);
@@ -204,20 +292,27 @@ module fenring_analog_model (
                 mon_clk = ~mon_clk;
             end
 
-            // tri-state detector with its reset delay
-            if (clk_ref && !ref_before) up = 1'b1;
-            if (fdiv && !fdiv_before) dn = 1'b1;
-            if (up && dn) begin
+            // tri-state detector with its reset delay, which the skew lengthens on one side
+            ref_rise = clk_ref && !ref_before;
+            div_rise = fdiv && !fdiv_before;
+            if (ref_rise && div_rise && !up && !dn) edges_together++;
+            else if (ref_rise && dn && !up) divider_first++;
+            else if (div_rise && up && !dn) reference_first++;
+            if (ref_rise) up = 1'b1;
+            if (div_rise) dn = 1'b1;
+            if (up && dn) resetting = 1'b1;
+            if (resetting) begin
                 reset_count++;
-                if (reset_count >= RESET_STEPS) begin
-                    up = 1'b0;
-                    dn = 1'b0;
+                if (reset_count >= RESET_STEPS + (skew_steps > 0 ? skew_steps : 0)) up = 1'b0;
+                if (reset_count >= RESET_STEPS + (skew_steps < 0 ? -skew_steps : 0)) dn = 1'b0;
+                if (!up && !dn) begin
+                    resetting = 1'b0;
                     reset_count = 0;
                 end
             end
 
             // pump, ladder and filter
-            current = hiz ? 0.0 : I_UNIT * (I_RATIO ** (real'(trim) / 15.0)) * (real'(up) - real'(dn));
+            current = hiz ? 0.0 : trim_current(int'(trim)) * (up_scale * real'(up) - dn_scale * real'(dn));
             driven = 1'b1;
             if (sel_lo) level = vdd * 2.0 / 7.0;
             else if (sel_mid) level = vdd / 2.0;

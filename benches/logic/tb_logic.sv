@@ -70,6 +70,10 @@ module tb_logic;
     int  failures;
     real started;
 
+    // the bandwidth row after gain trim, from the limits file through benches/logic.tcl
+    real bandwidth_low;
+    real bandwidth_high;
+
     // watched events, cleared by each case
     int          bad_controls;
     int          flag_cycles;
@@ -116,6 +120,21 @@ module tb_logic;
     endfunction
 
     `include "bus.svh"
+    `include "loop_bandwidth.svh"
+
+    // closed-loop bandwidth of the loop as it stands, from the current of the leading side at
+    // the trim in use, the filter, the gain at the lock point (vc1, which carries the mean of
+    // vctrl) and N
+    function automatic real trimmed_bandwidth(input int n);
+        return loop_bandwidth(F_REF, model.leading_current(int'(trim)), model.kvco(model.band_code(), model.vc1),
+            real'(n), model.R_FILTER, model.C1, model.C2, model.sampling_delay());
+    endfunction
+
+    // the same loop with both pump currents at the trim law's value
+    function automatic real nominal_bandwidth(input int n);
+        return loop_bandwidth(F_REF, model.trim_current(int'(trim)), model.kvco(model.band_code(), model.vc1),
+            real'(n), model.R_FILTER, model.C1, model.C2, 0.5 / F_REF + model.RESET_DELAY);
+    endfunction
 
     task automatic start(input string ring);
         // every case starts at the same reference phase, so that runs repeat to the count
@@ -246,6 +265,7 @@ module tb_logic;
         logic [7:0] value;
         bit         ok;
         bit         held;
+        real        bandwidth;
         string      detail;
 
         start(ring);
@@ -263,16 +283,74 @@ module tb_logic;
         repeat (500) @(posedge clk_ref);
         held = lock && !lock_dropped;
         read_register(BAND, value);
+        bandwidth = trimmed_bandwidth(n);
 
         ok = calibrated > 0.0 && cal_done && !cal_fail && locked > 0.0 && held
             && band_acceptable(band, n) && int'(value) == band
             && trim_acceptable(int'(trim), band, n)
             && kvco >= least && kvco <= most
+            && bandwidth >= bandwidth_low * 1.0e6 && bandwidth <= bandwidth_high * 1.0e6
             && p == 4'(n - 16) && bad_controls == 0 && flag_cycles == 0 && model.bad_thermometer == 0;
-        $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (%0d to %0d), vctrl %.3f V, cal %.3f us, lock %.3f us",
+        $sformat(detail, "band %0d (expected %0d), trim %0d (ideal %0d), kvco %0d (%0d to %0d), vctrl %.3f V, cal %.3f us, lock %.3f us, bandwidth %.3f MHz",
             band, expected, trim, ideal, kvco, least, most, model.vctrl,
             calibrated > 0.0 ? microseconds(calibrated) : -1.0,
-            locked > 0.0 ? microseconds(locked) : -1.0);
+            locked > 0.0 ? microseconds(locked) : -1.0, bandwidth * 1.0e-6);
+        if (!held) detail = {detail, ", lock not held"};
+        report(name, ok, detail);
+    endtask
+
+    // a cold start with the up or dn current low and the detector skewed. The side that leads in
+    // lock follows from the currents and the skew, and must be the one the case names both in
+    // the model's balance of charge and in the edges of the last 500 cycles. The gain trim counts
+    // the ring's gain only, so the trim is judged as in a cold start, and the bandwidth of the
+    // trimmed loop, from the leading side's current, must lie within the bandwidth row.
+    task automatic pump_mismatch(input string name, input string ring, input int n, input real up_scale,
+            input real dn_scale, input int skew_steps, input bit reference_leads);
+        real   calibrated;
+        real   locked;
+        real   bandwidth;
+        real   nominal;
+        real   lead;
+        int    band;
+        int    led;
+        int    cycles;
+        bit    held;
+        bit    ok;
+        string leader;
+        string side;
+        string detail;
+
+        start(ring);
+        model.up_scale = up_scale;
+        model.dn_scale = dn_scale;
+        model.skew_steps = skew_steps;
+        if (n != 20) write_register(NDIV, 8'(n));
+        wait_for("settled", 4000, calibrated);
+        wait_for("lock", 4000, locked);
+        lock_dropped = 1'b0;
+        repeat (250) @(posedge clk_ref);
+        model.clear_leads();
+        repeat (500) @(posedge clk_ref);
+        held = lock && !lock_dropped;
+        band = model.band_code();
+        lead = model.static_lead();
+        cycles = model.reference_first + model.divider_first + model.edges_together;
+        led = reference_leads ? model.reference_first : model.divider_first;
+        bandwidth = trimmed_bandwidth(n);
+        nominal = nominal_bandwidth(n);
+        leader = lead > 0.0 ? "reference" : "divider";
+        side = lead > 0.0 ? "up" : "dn";
+
+        ok = calibrated > 0.0 && cal_done && !cal_fail && locked > 0.0 && held
+            && band_acceptable(band, n) && trim_acceptable(int'(trim), band, n)
+            && (lead > 0.0) == reference_leads && lead != 0.0 && cycles >= 490 && led * 10 >= cycles * 9
+            && bandwidth >= bandwidth_low * 1.0e6 && bandwidth <= bandwidth_high * 1.0e6
+            && bad_controls == 0 && flag_cycles == 0 && model.bad_thermometer == 0;
+        $sformat(detail, "up %.2f uA, dn %.2f uA at trim %0d (ideal %0d), skew %0d ps, %s leads by %.1f ps in the model and first in %0d of %0d cycles, kvco %.3f GHz/V at %.3f V, band %0d, bandwidth %.3f MHz from the %s current against %.1f to %.1f (%.3f MHz with both at the trim law's), lock %.3f us",
+            model.up_current(int'(trim)) * 1.0e6, model.dn_current(int'(trim)) * 1.0e6, trim, ideal_trim(band, n),
+            skew_steps * 10, leader, (lead > 0.0 ? lead : -lead) * 1.0e12, led, cycles,
+            model.kvco(band, model.vc1) * 1.0e-9, model.vc1, band, bandwidth * 1.0e-6, side,
+            bandwidth_low, bandwidth_high, nominal * 1.0e-6, locked > 0.0 ? microseconds(locked) : -1.0);
         if (!held) detail = {detail, ", lock not held"};
         report(name, ok, detail);
     endtask
@@ -430,6 +508,8 @@ module tb_logic;
         wdata = 8'd0;
         lock_before = 1'b0;
         band_before = '0;
+        if (!$value$plusargs("bandwidth_low_mhz=%f", bandwidth_low) || !$value$plusargs("bandwidth_high_mhz=%f", bandwidth_high))
+            $fatal(1, "the bandwidth row needs +bandwidth_low_mhz= and +bandwidth_high_mhz=");
 
         // cold start at every N on both rings
         baseline = -1;
@@ -455,6 +535,15 @@ module tb_logic;
         unreachable("band_0_above_8", "end_band", 16, 0, 136.0);
         cold_start("band_15_below_6", "end_band", 31, kvco, 15, 122.0);
         unreachable("band_15_below_8", "end_band", 31, 15, 120.0);
+
+        // up or dn current 30% low, with the reference and then the divider leading in lock, on the
+        // fast ring, whose trimmed loop has the lowest bandwidth of the bench's rings, at N = 22.
+        // The leading side needs no skew where the low current leads, and 50 ps of skew on the
+        // other side's pulse where the full current leads.
+        pump_mismatch("pump_up_low_reference_leads", "fast", 22, 0.7, 1.0, 0, 1'b1);
+        pump_mismatch("pump_up_low_divider_leads", "fast", 22, 0.7, 1.0, 5, 1'b0);
+        pump_mismatch("pump_dn_low_divider_leads", "fast", 22, 1.0, 0.7, 0, 1'b0);
+        pump_mismatch("pump_dn_low_reference_leads", "fast", 22, 1.0, 0.7, -5, 1'b1);
 
         // one-count errors in each trim count, slow ring at N = 20
         count_error("count_error_low_plus", "sel_lo", 1, baseline);
@@ -560,9 +649,11 @@ module tb_logic;
         wait_for("lock", 4000, locked);
         band = model.band_code();
         ok = ok && locked > 0.0 && cal_done && saw_sel_lo && saw_sel_hi && band_acceptable(band, 20) && bad_controls == 0;
-        $sformat(detail, "lock lost at %.3f us, calibrated again by %.3f us, lock back at %.3f us, band %0d",
+        // a calibration after a loss of lock raises mon_flag for each window in which it runs,
+        // so the flag is only reported here
+        $sformat(detail, "lock lost at %.3f us, calibrated again by %.3f us, lock back at %.3f us, band %0d, mon_flag high %0d cycles",
             at > 0.0 ? microseconds(at) : -1.0, settled > 0.0 ? microseconds(settled) : -1.0,
-            locked > 0.0 ? microseconds(locked) : -1.0, band);
+            locked > 0.0 ? microseconds(locked) : -1.0, band, flag_cycles);
         report("auto_recalibrate", ok, detail);
 
         // N from 16 to 17 in lock, then the same N again

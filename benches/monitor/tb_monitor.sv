@@ -11,6 +11,15 @@ module tb_monitor;
     localparam int WINDOW = 2048;
     localparam int FLAG_LIMIT = 4;
 
+    // the monitor_flag row: windows from the start of an offset to the flag
+    localparam int FLAG_DEADLINE = 2;
+
+    // output moved by 10% at the trim levels, which the trim table takes (a difference near 51)
+    localparam real VSET_RESPONSE = 0.1;
+
+    // reference cycles allowed for a calibration and lock, about twice what they take
+    localparam int LOCK_LIMIT = 4096;
+
     logic        clk_ref;
     logic        rst_n;
     logic        fdiv;
@@ -34,10 +43,20 @@ module tb_monitor;
     fenring_ctrl dut (.*);
 
     // the ring's output as a set frequency, divided by 16 into mon_clk and by N into fdiv,
-    // each edge placed to the picosecond from its own running phase
+    // each edge placed to the picosecond from its own running phase. With vset_response above
+    // zero the output moves by that share down at sel_lo and up at sel_hi, so that a gain trim
+    // can succeed and lock can rise; stopped holds both dividers, as a dead oscillator does.
     real output_frequency = 5.0e9;
+    real vset_response = 0.0;
+    bit  stopped = 1'b0;
     real mon_edge;
     real div_edge;
+
+    function automatic real running_frequency();
+        if (sel_lo) return output_frequency * (1.0 - vset_response);
+        if (sel_hi) return output_frequency * (1.0 + vset_response);
+        return output_frequency;
+    endfunction
 
     initial begin
         clk_ref = 1'b0;
@@ -48,9 +67,13 @@ module tb_monitor;
         mon_clk = 1'b0;
         mon_edge = 311.0;
         forever begin
-            mon_edge += 8.0e12 / output_frequency;
+            if (stopped) begin
+                wait (!stopped);
+                mon_edge = $realtime;
+            end
+            mon_edge += 8.0e12 / running_frequency();
             #(mon_edge - $realtime);
-            mon_clk = ~mon_clk;
+            if (!stopped) mon_clk = ~mon_clk;
         end
     end
 
@@ -58,9 +81,13 @@ module tb_monitor;
         fdiv = 1'b0;
         div_edge = 577.0;
         forever begin
-            div_edge += (16.0 + real'(p)) * 0.5e12 / output_frequency;
+            if (stopped) begin
+                wait (!stopped);
+                div_edge = $realtime;
+            end
+            div_edge += (16.0 + real'(p)) * 0.5e12 / running_frequency();
             #(div_edge - $realtime);
-            fdiv = ~fdiv;
+            if (!stopped) fdiv = ~fdiv;
         end
     end
 
@@ -283,6 +310,100 @@ module tb_monitor;
             $sformatf("no flag over 4 windows %0d, mon %0d against %.2f, status 0x%02h", windows < 0, value, exact, status));
     endtask
 
+    // lock, after a calibration that runs by itself after a loss of lock or, once one has
+    // failed, after a write of recalibrate with auto_recalibrate kept set
+    task automatic relock(output bit locked);
+        bit written;
+        written = 1'b0;
+        for (int cycle = 0; cycle < LOCK_LIMIT && !lock; cycle++) begin
+            if (cal_fail && !written) begin
+                write_register(CTRL, 8'h07);
+                written = 1'b1;
+            end
+            @(negedge clk_ref);
+        end
+        locked = lock;
+    endtask
+
+    // with auto_recalibrate set and lock held, an offset of the output (or, with stop, a dead
+    // oscillator) starting at 16 points spread across a window. Lock is lost and calibration
+    // starts again, and the flag must still rise within two windows of the start. The windows
+    // are counted from the reference cycles between the start and the flag, 2048 to a window,
+    // because a window that restarts in between no longer ends where the counting started.
+    task automatic auto_recalibrate_case(input string name, input int n, input real offset, input bit stop);
+        real        nominal;
+        int         cycles;
+        int         windows;
+        int         lost_at;
+        int         calibrating_at;
+        int         fall;
+        int         fewest;
+        int         most;
+        int         longest;
+        int         missed;
+        int         late;
+        int         unrestarted;
+        int         unlocked;
+        bit         locked;
+        logic [7:0] status;
+
+        nominal = real'(n) * F_REF;
+        output_frequency = nominal;
+        vset_response = VSET_RESPONSE;
+        set_n(n);
+        write_register(CTRL, 8'h07);
+        fewest = FLAG_LIMIT + 1;
+        most = 0;
+        longest = 0;
+        missed = 0;
+        late = 0;
+        unrestarted = 0;
+        unlocked = 0;
+        for (int point = 0; point < 16; point++) begin
+            relock(locked);
+            windows_to(1'b0, 3, fall);
+            if (!locked || fall < 0) begin
+                unlocked++;
+                continue;
+            end
+            wait_timer((point * (WINDOW - 1)) / 15);
+            if (mon_flag || !lock) missed++;
+            if (stop) stopped = 1'b1;
+            else output_frequency = nominal * (1.0 + offset);
+            cycles = 0;
+            lost_at = -1;
+            calibrating_at = -1;
+            while (!mon_flag && cycles <= (FLAG_LIMIT + 1) * WINDOW) begin
+                @(negedge clk_ref);
+                cycles++;
+                if (lost_at < 0 && !lock) lost_at = cycles;
+                if (calibrating_at < 0 && hiz) calibrating_at = cycles;
+            end
+            windows = mon_flag ? (cycles + WINDOW - 1) / WINDOW : -1;
+            read_register(STATUS, status);
+            stopped = 1'b0;
+            output_frequency = nominal;
+            flag_counts++;
+            $display("flag: %s_start%0d, windows %0d", name, point, windows);
+            if (windows < 0 || !status[3] || status[4]) missed++;
+            else if (windows > FLAG_DEADLINE) late++;
+            if (lost_at < 0 || calibrating_at < 0 || calibrating_at >= cycles) unrestarted++;
+            if (windows >= 0 && windows < fewest) fewest = windows;
+            if (windows > most) most = windows;
+            if (windows >= 0 && cycles > longest) longest = cycles;
+            // after an offset the flag falls by itself; after a dead oscillator only once
+            // a recalibration has run
+            if (!stop) begin
+                windows_to(1'b0, 2, fall);
+                if (fall < 0) missed++;
+            end
+        end
+        vset_response = 0.0;
+        report(name, missed == 0 && late == 0 && unrestarted == 0 && unlocked == 0,
+            $sformatf("flag after %0d to %0d windows from 16 starts in lock (at most %.3f us), %0d misses, %0d later than %0d windows, %0d without a loss of lock and a start of calibration before the flag, %0d starts without lock",
+                fewest, most, real'(longest) / F_REF * 1.0e6, missed, late, FLAG_DEADLINE, unrestarted, unlocked));
+    endtask
+
     // reads whose first cycle at address 5 lies from 4 cycles before to 3 after a window end,
     // with address 5 held for 2 cycles and for 6
     task automatic straddle_case();
@@ -407,6 +528,11 @@ module tb_monitor;
 
         straddle_case();
 
+        // with auto_recalibrate set, a loss of lock starts calibration, which must not delay the flag
+        auto_recalibrate_case("auto_recalibrate_plus_1pct_n16", 16, 0.01, 1'b0);
+        auto_recalibrate_case("auto_recalibrate_minus_1pct_n16", 16, -0.01, 1'b0);
+        auto_recalibrate_case("auto_recalibrate_dead_n16", 16, 0.0, 1'b1);
+
         $display("monitor bench complete: %0d cases, %0d failed, %0d readings, %0d flag counts",
             cases, failures, readings, flag_counts);
         $finish;
@@ -414,8 +540,8 @@ module tb_monitor;
 
     // a hung case ends the run without a figure
     initial begin
-        #(30.0e9);
-        $fatal(1, "monitor bench did not finish within 30 ms of simulated time");
+        #(40.0e9);
+        $fatal(1, "monitor bench did not finish within 40 ms of simulated time");
     end
 
 endmodule
