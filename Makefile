@@ -42,7 +42,7 @@ margins:
 # the project's doubled-load rows, and both runs of the closed loop
 # with every wire load doubled at every corner, outside CI; sign-off makes the loop at tt alone
 doubled:
-	signoff run signoff/doubled/fenring-doubled.toml --only spec
+	signoff run doubled/fenring-doubled.toml --only spec
 	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner tt --at cwire=3e-16 --out build/doubled_tt
 	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner ss --at cwire=3e-16 --out build/doubled_ss
 	FENRING_LOOP_CHECK=1 signoff sim $(CONFIG) loop --corner ff --at cwire=3e-16 --out build/doubled_ff

@@ -131,3 +131,45 @@ proc ::fenring::margins::table {limits values} {
     }
     return [join $lines \n]
 }
+
+# differences between the doubled-load rows and the locked limits: each row must be the
+# twin of a nominal row with its figure, bounds, unit and corners, at the wire load of
+# the locked doubled-load rows
+proc ::fenring::margins::twin_problems {locked rows} {
+    variable suffix
+    set loads [lsort -unique [lmap {name row} $locked {
+        expr {[string match *$suffix $name] && [dict exists $row at] ? [string map {" " ""} [dict get $row at]] : [continue]}
+    }]]
+    if {[llength $loads] != 1} {
+        error "the locked doubled-load rows give [llength $loads] wire loads, one expected: $loads"
+    }
+    set load [lindex $loads 0]
+    set problems {}
+    dict for {name row} $rows {
+        set nominal [string range $name 0 end-[string length $suffix]]
+        if {![string match *$suffix $name] || ![dict exists $locked $nominal]} {
+            lappend problems "$name has no nominal row in the locked limits"
+            continue
+        }
+        set twin [dict get $locked $nominal]
+        foreach key {figure min max unit corners} {
+            set mine [expr {[dict exists $row $key] ? [dict get $row $key] : "none"}]
+            set theirs [expr {[dict exists $twin $key] ? [dict get $twin $key] : "none"}]
+            if {$key eq "corners"} {
+                set same [expr {[lsort $mine] eq [lsort $theirs]}]
+            } elseif {$key in {min max} && $mine ne "none" && $theirs ne "none"} {
+                set same [expr {$mine == $theirs}]
+            } else {
+                set same [expr {$mine eq $theirs}]
+            }
+            if {!$same} {
+                lappend problems "$name has $key $mine, $nominal has $theirs"
+            }
+        }
+        set at [expr {[dict exists $row at] ? [string map {" " ""} [dict get $row at]] : "none"}]
+        if {$at ne $load} {
+            lappend problems "$name is run at $at, the locked doubled-load rows at $load"
+        }
+    }
+    return $problems
+}
