@@ -14,7 +14,8 @@ set power_target [expr {$power_ratio * 250e6}]
 # The reference is released 60 ps off the divider, in the direction in which the
 # free-running divider drifts, so that without a working pump the error only grows.
 # The bound of 45 ps lies 15 ps inside that, and at tt the loop takes the error from
-# 60 to 33 ps in the twelve cycles before the supply is averaged (power-lock-check.md).
+# 60 to 19 ps in the twelve cycles before the supply is averaged, while a dead pump
+# drifts to 75 ps (power-lock-check.md, power-dead-pump.md).
 set release_step 60e-12
 set phase_bound 45e-12
 set settle_cycles 12
@@ -33,10 +34,11 @@ proc power_main {} {
         [dict get $preset band] [dict get $preset trim] [dict get $preset vctrl] [dict get $preset gain]]
 
     # reference stepped against the divider, pump released after the open-loop start
-    set drift [expr {[dict get $start frequency] > $power_target ? -1 : 1}]
+    lassign [fenring::powercheck::drift [dict get $start divider] [dict get $start index] $period] drift steady
     lassign [fenring::loopbench::alignment $start [expr {$drift * $release_step}]] ref_delay release
-    puts [format "free-running offset %.4f%%, reference step %.0f ps at the release" \
-        [expr {100.0 * ([dict get $start frequency] / $power_target - 1.0)}] [expr {$drift * $release_step * 1e12}]]
+    puts [format "free-running offset %.4f%%, %.4f%% after the first steady period, reference step %.0f ps at the release" \
+        [expr {100.0 * ([dict get $start frequency] / $power_target - 1.0)}] [expr {100.0 * ($period / $steady - 1.0)}] \
+        [expr {$drift * $release_step * 1e12}]]
     set from [expr {$release + $settle_cycles * $period}]
     set to [expr {$from + $average_cycles * $period}]
     set stop [expr {$to + 0.1e-9}]

@@ -70,3 +70,26 @@ proc ::fenring::powercheck::judge {ref_edges div_edges clock_edges ratio from to
     }
     return [dict create ok [expr {![llength $failures]}] counts $counts errors $errors worst $worst failures $failures]
 }
+
+# Side to which a free-running divider drifts from the reference: -1 when its periods run
+# shorter than the reference period, 1 otherwise, with their mean period. The period after
+# the first steady edge is left out, because the ring's start shortens it by about 5 ps at
+# tt. In a mean of four periods that reads about 0.03% fast, as much as the whole offset
+# of a start near the target.
+proc ::fenring::powercheck::drift {divider index period} {
+    set caller powercheck::drift
+    fenring::measure::check_edges $caller divider $divider 2
+    if {![regexp {^(0|[1-9][0-9]*)$} $index]} {
+        error "$caller: index must be a whole number, not '$index'"
+    }
+    fenring::measure::check_number $caller period $period
+    if {$period <= 0} {
+        error "$caller: period must be positive, not $period"
+    }
+    set steady [lrange $divider [expr {$index + 1}] end]
+    if {[llength $steady] < 3} {
+        error "$caller: [llength $steady] divider edges after the first steady one, at least 3 needed"
+    }
+    set mean [expr {([lindex $steady end] - [lindex $steady 0]) / ([llength $steady] - 1)}]
+    return [list [expr {$mean < $period ? -1 : 1}] $mean]
+}

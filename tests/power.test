@@ -184,4 +184,55 @@ test lock-ratio-garbled {a ratio that is no whole number fails} -body {
     fenring::powercheck::judge $ref $div $clock 24.5 31e-9 71e-9 40e-12
 } -returnCodes error -match glob -result {*ratio must be a positive integer*}
 
+# side of the free-running drift
+
+# divider edges from 1 ns: two start-up edges, then the given periods in ps
+proc start_edges {periods} {
+    set edges {1e-9 1.6e-9}
+    set time 2.9e-9
+    lappend edges $time
+    foreach period $periods {
+        set time [expr {$time + $period * 1e-12}]
+        lappend edges $time
+    }
+    return $edges
+}
+
+test drift-fast {a divider whose periods run short drifts early} -body {
+    lassign [fenring::powercheck::drift [start_edges {3993.4 3998.3 3998.4 3998.7}] 2 4e-9] sign mean
+    list $sign [format %.2f [expr {$mean * 1e12}]]
+} -result {-1 3998.47}
+
+test drift-slow {a divider whose periods run long drifts late} -body {
+    lassign [fenring::powercheck::drift [start_edges {4006.6 4001.7 4001.6 4001.3}] 2 4e-9] sign mean
+    list $sign [format %.2f [expr {$mean * 1e12}]]
+} -result {1 4001.53}
+
+test drift-start-period-left-out {a short period at the start does not turn a slow divider fast} -body {
+    set edges [start_edges {3993.4 4001.2 4001.2 4001.2}]
+    set mean_all [expr {([lindex $edges end] - [lindex $edges 2]) / 4.0}]
+    list [expr {$mean_all < 4e-9}] [lindex [fenring::powercheck::drift $edges 2 4e-9] 0]
+} -result {1 1}
+
+test drift-index {the periods counted start after the given first steady edge} -body {
+    set edges [start_edges {3980.0 3980.0 3980.0 4010.0 4010.0 4010.0}]
+    list [lindex [fenring::powercheck::drift $edges 2 4e-9] 0] [lindex [fenring::powercheck::drift $edges 4 4e-9] 0]
+} -result {-1 1}
+
+test drift-too-few {fewer than two periods after the first steady one fail} -body {
+    fenring::powercheck::drift [start_edges {3993.4 3998.3}] 2 4e-9
+} -returnCodes error -match glob -result {*2 divider edges after the first steady one, at least 3 needed*}
+
+test drift-garbled {a divider edge that is no number fails} -body {
+    fenring::powercheck::drift [lreplace [start_edges {3993.4 3998.3 3998.4}] 4 4 6.9e-9x] 2 4e-9
+} -returnCodes error -match glob -result {*divider edge 4*not a number*}
+
+test drift-index-garbled {an index that is no whole number fails} -body {
+    fenring::powercheck::drift [start_edges {3993.4 3998.3 3998.4}] 1.5 4e-9
+} -returnCodes error -match glob -result {*index must be a whole number*}
+
+test drift-period-zero {a reference period of zero fails} -body {
+    fenring::powercheck::drift [start_edges {3993.4 3998.3 3998.4}] 2 0
+} -returnCodes error -match glob -result {*period must be positive*}
+
 cleanupTests
