@@ -298,3 +298,118 @@ The self-calibrating loop was read at its landing with its clean-clone sign-off 
      - medium
      - The trim takes the slope at the lock point of the parabola through the counts at 2/7, 1/2 and 5/7 of VDD, the lock point placed by the final comparison's mid count, and the table keeps its meaning. The chord of the half swing that holds the lock point was tried first and lowered the slow cold figure to 5.944 MHz, because a lock just above mid-window still lies in the flat part. The model now gives 6.516 MHz at ss (N = 23) and 6.571 MHz at ff (N = 21), and bandwidth_high, peaking and peaking_trim_off hold at both crossings and at tt, ss and ff (``doc/notes/bandwidth-cold-low-supply.md``). Met.
      - Row bandwidth_low_cold_low_supply of the ``model`` bench at ss and ff; ``trim-difference-*`` in ``tests/tuning.test``, ``Trim`` in ``model/test_pll.py``, ``test_trim_at_the_lock_point`` in ``model/test_budget.py``; logic bench cold starts, ``count_error_*`` and ``manual_band_auto_trim``.
+
+Review of the matched loop
+--------------------------
+
+The loop was read again at the landing of its matching, monitor and flow work, when the sign-off run first passed. The reading covered a clean-clone sign-off run, small decks of the oscillator, bias and pump at ss and ff, the benches and their measuring code, probe testbenches of the lock detector and the monitor, and the tt settling run carried on to 1.3 us. Rows 46 to 57 are that review's findings 33 to 44 in order. Figures are schematic unless they are marked as the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The settling run stopped at 460 ns and took its final value from the last 100 ns, so a slow tail that moved less than 20 ps in that span counted as settled. Carried on to 1.3 us, the sign-off decks settle at 381.8, 473.8 and 273.8 ns at tt, ss and ff against the 297.8, 289.8 and 269.8 ns reported, with static phases of -2.65, -4.62 and -1.44 ps against 10.88, 17.87 and 2.56 ps. At ss the tail follows R C1 and leaves 26 ns of the 500 ns limit.
+     - high
+     - The settling run lasts 1.2 us and its final window starts after 500 ns. The lock time and the static phase are both taken against that window.
+     - ``loop`` bench, rows lock_typ, lock_corners, lock_typ_2x and static_phase.
+   * - 47
+     - The model took its step from the first phase error after the release, so the first compared cycle agreed by construction, and a step up to 10% off nominal pulled the model's early cycles along with it.
+     - medium
+     - The model's step is the applied step plus the mean phase error over the divider periods before the release.
+     - ``loop`` bench, row model_agreement at tt, ss and ff.
+   * - 48
+     - The end-band rows counted floor(128 f/target), while the logic subtracts two samples 128 cycles apart and reads that count or one more, depending on phase. Band 0 at 4.23 GHz (135.36 edges) passed the bench and would fail the logic on about a third of starts. The CI run did not apply the trim table's range.
+     - medium
+     - The count is judged at the phase that reads it worst, and the CI run applies the trim table's range.
+     - ``mismatch`` bench, rows end_band_mismatch_n16 and end_band_mismatch_n24 at ss and ff.
+   * - 49
+     - The gain trim corrects Kvco only, while 20 mV on each device moves the pump's current by 21 to 42% (one sigma) at ss and ff. The weakest ff seed gives 29.6 uA up and 19.4 uA dn against 35.6 uA nominal, and in the model at ff and N = 22 (7.48 MHz, 1.61 dB) the dn current alone gives 4.31 MHz and 2.41 dB. No row ran the bandwidth under mismatch.
+     - high
+     - The ``mismatch`` bench holds bandwidth and peaking for every seed of ten at every corner, with the model given each seed's measured currents, gain and delays. A trim of the whole product Icp R Kvco is the revised plan's (rows 58 to 62).
+     - ``mismatch`` bench, bandwidth and peaking rows for every seed. Open until the trim of rows 58 to 62 lands.
+   * - 50
+     - The ring moves 6.9 to 12.9 GHz/V with its supply against 2.4 to 3.9 GHz/V of tuning gain. At ff, band 2 calibrated at -40 C and 0.735 V, then heated to 125 C with the supply at 0.70 V, needs vctrl 0.565 V. At ss, band 13 calibrated at -40 C and 0.665 V, heated and raised to 0.70 V, needs 0.139 V. 10 mV of ripple at 10 MHz gives about 850 ps peak to peak of deterministic jitter.
+     - high
+     - A quiet supply for the ring's bias and header, with pushing at most a quarter of the tuning gain, a supply ramp of 5% after calibration beside the temperature ramps, and the ripple sensitivity in the datasheet. The ring stays current-fed (row 61).
+     - Open. This belongs to the next work on the oscillator's supply (``ring-supply-pushing`` in ``signoff/pending``).
+   * - 51
+     - 20 mV on the ring's header moves the ring's drift from -40 to 125 C from +1.9% to -3.0 and +8.4% (ss, band 13) and from -3.2% to -7.2 and +2.2% (ff, band 2). Estimated from points at mid-window, that takes the drift rows near 0.137 V at ss and 0.554 V at ff. No bench ran the drift under mismatch.
+     - high
+     - The 1-to-1 mirror leaves the ring's current path, and the drift rows hold for every seed of ten at ss and ff.
+     - Open. This belongs to the next work on the oscillator's supply.
+   * - 52
+     - At ss, 0.665 V and vctrl 0.55 V the up source and its switch share 115 mV, and at code 11 the up current is 24.0 uA against 31.6 uA dn. The replica's steering is clamped and cannot make up the difference, and the static phase at ss is 17.9 ps.
+     - medium
+     - The pump's up source gets headroom at 0.55 V and ss.
+     - ``pump`` bench at ss, currents and static phase at 0.55 V; stretch row static_phase of the ``loop`` bench at ss.
+   * - 53
+     - At ff, seed 9 skews the detector's paths by 71.6 ps and gives a static phase of -94.9 ps at 0.15 V. The integer spur stays at -57 dBc, but a sign detector that must find the lock point has to span the skew.
+     - medium
+     - The ``mismatch`` bench prints the detector's skew for every seed. Less skew in the detector itself is not attempted, because the integer loop's spur holds. The sense range of a future sign detector must cover what the bench prints.
+     - ``mismatch`` bench, detector part, skew for every seed.
+   * - 54
+     - ``make check`` runs only the configurations directly in ``signoff/``, so ``signoff/doubled/fenring-doubled.toml`` never ran in CI while the README described its rows as held. Divider headroom, power, model agreement and the loop at ss and ff have no doubled-load row, ``tests/doubled.test`` passed a copy with spur_2x loosened to -20 dBc, and ``make doubled`` at ss and ff predates the pump's redesign.
+     - medium
+     - The doubled-load configuration is ``doubled/fenring-doubled.toml``, outside ``signoff/``, and the README names the rows held at 0.3 fF in sign-off and under ``make doubled``. Each doubled-load row must have the figure, bounds, unit and corners of its locked twin at 0.3 fF, and ``make margins`` refuses a configuration that differs. ``make doubled`` must be run again before a release.
+     - ``doubled-limits-locked``, ``doubled-limit-loosened``, ``doubled-limit-tightened`` and the other copies in ``tests/doubled.test``. The rerun of ``make doubled`` is open.
+   * - 55
+     - Since the reset device was degenerated the detector part of the ``mismatch`` bench ran only at ff and stopped before it printed a dead zone, while the README said there is none.
+     - medium
+     - The detector part prints a dead-zone figure at every corner.
+     - ``mismatch`` bench, detector part, at tt, ss and ff (``pfd-reset-mismatch`` in ``signoff/pending`` until it has run).
+   * - 56
+     - With auto_recalibrate set, a loss of lock starts calibration, which restarted the monitor's window. A 1% offset then flagged 17.3 us after it began and a dead oscillator 16.5 us, against two windows (16.384 us).
+     - medium
+     - A calibration started by a loss of lock keeps the monitor's window running. The logic bench also gains cases with unequal pump currents.
+     - ``monitor`` and ``logic`` benches, cases with auto_recalibrate set (rows monitor_flag and logic_bench).
+   * - 57
+     - If the open-loop start read a little fast, a pump held in hiz would sit about 0.4 ps inside the power bench's 45 ps bound at the start of the window. The estimate came from a dead-pump run made before the bank's pull-ups.
+     - low
+     - On the present netlists at tt the dead pump stays 30.22 ps outside the bound at its nearest and the locked run 26.48 ps inside it. The start's first steady period runs about 5 ps short, which made this start read +0.069% against +0.032% over the run, so the bench now takes the side of the step from the periods after it (``doc/notes/power-dead-pump.md``).
+     - ``power`` bench at tt; ``lock-*`` and ``drift-*`` in ``tests/power.test``.
+
+Review of the revised plan
+--------------------------
+
+The revised plan (loop gain under mismatch, the oscillator's supply and the fractional mode) was read by two reviewers with the specification and the whole plan, by reading and arithmetic, and the plan was fixed as the table says. Rows 58 to 62 are that review's findings 45 to 49 in order, the part of it that bears on the integer loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - With a static phase offset only the leading pulse moves with phase, so the loop's gain follows Iup or Idn, not their mean. The weakest ff seed (29.55 uA up, 19.44 uA dn) trimmed to its mean leaves the loop at 0.79 or 1.21 of nominal. Forced points at +Iup R' and -Idn R' would read the asymmetry as curvature and take the gain to 0.63 or 1.63 of nominal.
+     - high
+     - Kvco is counted over the ladder's fixed swing as now, and the current of the leading side is measured and trimmed with it.
+     - Open. The measurement of the leading side's current is not built. The bandwidth and peaking rows for every seed (row 49) will cover it.
+   * - 59
+     - The reference amplifier's offset adds to the drop across the reference resistor, which is a larger share at code 0 (114 mV at ss) than at code 12 (237 mV), so a 37.7 mV offset gives 26%. Counting at code 12 puts the forced points at 0.05 and 0.61 V.
+     - high
+     - The count is made at a fixed drop across a tap of the reference resistor.
+     - ``pump`` bench, trim under mismatch.
+   * - 60
+     - The Kvco count alone fills the 2.5 to 1 trim table (42 to 96 counts against 38 to 108). At ss and N = 24 the weakest pump seed needs code 16.8, and at ff a strong pump with ring seed 6 counts above 108. Both would end in cal_fail, where the present trim calibrates them.
+     - high
+     - 16 codes over about 5 to 1, steps near 11%, and a trim that saturates within a bound instead of failing.
+     - ``logic`` bench cases at the ends of the table; ``mismatch`` bench with the trim table's range.
+   * - 61
+     - A voltage-fed ring multiplies the drift's sensitivity to offset. With dlnI/dlnV near 2.4, 10 mV on the rail moves the drift by 1.15%, and the worst of ten regulator offsets (42 mV) adds 4.8%, about 75 mV of vctrl past the window at the lowest gain.
+     - high
+     - The ring stays current-fed, and the supply of the bias and header is made quiet by a local regulated supply or a cancelling share.
+     - Open. This belongs to the next work on the oscillator's supply, whose drift rows must hold for every seed at ss and ff.
+   * - 62
+     - Forced points shrink the count's swing. With the weakest ff pump seed the half swing is 101 mV and the count difference about 34, so one edge of the mid count times the lock offset gives 22% either way against 9% for the ladder's swing.
+     - medium
+     - Kvco stays counted over the ladder's fixed swing, at 2/7, 1/2 and 5/7 of VDD, as built.
+     - ``trim-difference-*`` in ``tests/tuning.test`` and logic bench cases ``count_error_*`` for the ladder as built. The trim resolution with the leading side's current is open with row 58.
