@@ -22,4 +22,4 @@ The locked run gave power_mw = 2.3226 and power_cpu_s = 562, and repeats the wor
 
 With the pull-ups the free-running divider holds its rate. After its first steady edge the dead-pump run's divider periods are 3993.4 ps, then 3998.3 to 3999.0 ps for the rest of the run (mean 3998.72 ps, 1.28 ps a cycle early). The first period is 4.5 to 4.9 ps shorter than the next in the probe start, the corrected start and the dead-pump run alike, because the ring is still coming up. The start's frequency counts it, so this start read +0.069% against +0.032% over the run. That is the fast read the estimate assumed. A start whose offset lay between about -0.03% and zero would have been read fast, and a dead pump 1.2 ps a cycle late would have been near 45 ps at the window's start.
 
-The bench now takes the side from the mean period after the first steady one (`fenring::powercheck::drift`). For this start that mean is 3998.49 ps, 0.24 ps from the dead-pump run's mean over 90 ns. The side can thus be misread only for a divider whose offset is below about 0.01% (0.4 ps a cycle). Such a divider moves by less than 9 ps between the release and the window's end, so a dead pump stays more than 51 ps off, whichever side the step falls on. The decks of this run are unchanged by the new rule, since both readings give a fast divider and a step of -60 ps. The bound stays at 45 ps, which leaves the locked run and the dead pump similar margins.
+The bench now takes the side from the mean period after the first steady one (`fenring::powercheck::drift`). For this start that mean is 3998.49 ps, 0.24 ps from the dead-pump run's mean over 90 ns. The side can thus be misread only for a divider whose offset is below about 0.01% (0.4 ps a cycle). Such a divider moves by less than 9 ps between the release and the window's end, so a dead pump stays more than 51 ps off, whichever side the step falls on. The decks of this run are unchanged by the new rule, since both readings give a fast divider and a step of -60 ps, and the bench as changed repeated every figure of the locked run above (power_cpu_s = 457). The bound stays at 45 ps, which leaves the locked run and the dead pump similar margins.
