@@ -19,9 +19,12 @@ set initial_error 200e-12
 # loop-run-time.md), so it runs only when asked for with -whole, outside sign-off
 set whole_run 0
 
-# closed-loop time after the release, and the final window that defines lock
-set closed 460e-9
-set final_window 100e-9
+# closed-loop time after the release, and the final window that defines lock. The window
+# must start after the 500 ns of the lock rows, or a tail slower than the run is taken as
+# the final mean (doc/notes/loop-lock-window.md).
+set closed 1.2e-6
+set final_window 200e-9
+set lock_limit 500e-9
 set tolerance 10e-12
 
 # check run: a 50 ps reference phase step at the release, then twenty reference cycles.
@@ -95,13 +98,13 @@ proc split_errors {ref fdiv release} {
         if {$time > $release} {
             lappend after [list [expr {$time - $release}] $error]
         } else {
-            lappend before $error
+            lappend before $pair
         }
     }
     return [list $before $after]
 }
 
-# the step as the first error after the release, against its nominal value
+# a step against its nominal value
 proc judge_step {name step nominal} {
     global step_limit_pct
     set deviation [fenring::loopcheck::step_deviation $step $nominal]
@@ -115,13 +118,18 @@ proc judge_step {name step nominal} {
 }
 
 proc report_settling {ref fdiv release run} {
-    global final_window tolerance initial_error
+    global final_window tolerance initial_error lock_limit
     lassign [split_errors $ref $fdiv $release] before errors
+    if {![llength $errors]} {
+        error "the settling run gave no phase error after the release"
+    }
     set step [lindex $errors 0 1]
-    set settle [fenring::measure::settle_time $errors $final_window $tolerance]
-    set static [fenring::measure::final_mean $errors $final_window]
+    set settle [fenring::measure::settle_time $errors $final_window $tolerance $lock_limit]
+    set static [fenring::measure::final_mean $errors $final_window $lock_limit]
     set slips [fenring::measure::slips $ref $fdiv [expr {$release + $settle}]]
     puts "settling run: $run"
+    set last [lindex $errors end 0]
+    puts [format "settling_window_ns = %.2f to %.2f" [expr {($last - $final_window) * 1e9}] [expr {$last * 1e9}]]
     set failure [judge_step initial_error $step $initial_error]
     puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
     puts "slips = $slips"
@@ -141,7 +149,8 @@ proc transistor_loop {corner preset dir error closed_time name} {
 }
 
 proc single_run {corner preset dir} {
-    global initial_error closed
+    global initial_error closed final_window lock_limit
+    fenring::loopbench::window_start $closed $final_window $lock_limit
     set vdd [dict get $corner vdd]
     lassign [transistor_loop $corner $preset $dir $initial_error $closed closed] data release
     lassign $data times ref fdiv
@@ -157,7 +166,8 @@ proc single_run {corner preset dir} {
 # and the reference is moved by its excess over 200 ps, which the squaring inverters and
 # the fitted frequency add.
 proc start_settling {corner preset dir} {
-    global root initial_error closed ref_period settling_step settling_charge settling_retry_step
+    global root initial_error closed ref_period settling_step settling_charge settling_retry_step final_window lock_limit
+    fenring::loopbench::window_start $closed $final_window $lock_limit
     set vdd [dict get $corner vdd]
     set osdi [file join $dir vcodiv.osdi]
     file delete $osdi
@@ -267,6 +277,9 @@ proc check_lane {corner preset dir} {
         [fenring::loopbench::whole_deck $corner $preset $ratio $release $ref_delay $stop check "" $check_ref_period]
     set parameters [model_parameters $corner $preset $dir]
     dict set parameters aligned_offset_hz [expr {[dict get $start frequency] - $ratio / $ref_period}]
+    set index [dict get $start index]
+    dict set parameters aligned_edges \
+        [lrange [dict get $start divider] $index [expr {$index + $fenring::loopbench::release_edge}]]
     dict set parameters fref_hz [expr {1.0 / $check_ref_period}]
     return [list $preset $release $parameters]
 }
@@ -332,12 +345,11 @@ proc judge_check {corner dir preset release parameters} {
     }
     set after [lrange $after 0 [expr {$check_cycles - 1}]]
     set errors [lmap pair $after {lindex $pair 1}]
-    set step [lindex $errors 0]
-    set failure [judge_step check_step $step $check_step]
+    set failure [judge_step check_step [lindex $errors 0] $check_step]
     if {$failure ne ""} {
         lappend failures $failure
     }
-    set open_step [expr {[lindex $before end] - [lindex $before end-1]}]
+    set open_step [expr {[lindex $before end 1] - [lindex $before end-1 1]}]
     set rise [expr {[lindex $vctrl end] - $vctrl_start}]
     set correction_ok [fenring::measure::corrects $after $rise $open_step]
     puts [format "check_open_step_ps = %.3f" [expr {$open_step * 1e12}]]
@@ -366,7 +378,15 @@ proc judge_check {corner dir preset release parameters} {
     set verdicts [fenring::loopcheck::kicks $errors [lmap pair $charges {lindex $pair 1}] $zero $kick_margin]
     puts [format "check_pump_zero_ps = %.2f" [expr {$zero * 1e12}]]
 
-    # model against transistors
+    # model against transistors, from cycle 0. The model's step comes from the periods
+    # before the release, so that the first compared cycle is not fitted.
+    lassign [fenring::loopcheck::carried_step $check_step $before [dict get $parameters aligned_edges] \
+        [expr {1.0 / [dict get $parameters fref_hz]}]] step departure
+    puts [format "check_departure_ps = %.3f" [expr {$departure * 1e12}]]
+    set failure [judge_step check_model_step $step $check_step]
+    if {$failure ne ""} {
+        lappend failures $failure
+    }
     dict set parameters step_s $step
     dict set parameters cycles $check_cycles
     puts [format "model parameters: kvco %.4g Hz/V, icp %.4g A, r %.4g ohm, c1 %.4g F, c2 %.4g F, reset delay %.4g s, step %.4g s, start offset %.4g Hz, start vctrl %.4g V above C1" \
@@ -446,7 +466,10 @@ proc two_runs {corner preset dir} {
         catch {fenring::loopbench::abandon $job}
         return -options $options $check
     }
+    # the check lane has ended, so the children's CPU gained from here is the settling run's
+    set cpu [fenring::spice::cpu_seconds]
     finish_settling $dir $job $retry
+    puts [format "settling_cpu_s = %.0f" [expr {[fenring::spice::cpu_seconds] - $cpu}]]
     set failures {}
     set failure [judge_settling $corner $dir $release]
     if {$failure ne ""} {

@@ -291,6 +291,24 @@ proc ::fenring::loopbench::alignment {start error} {
     return [list $ref_delay $release]
 }
 
+# start of the final window of a closed-loop run, which must not lie before the limit
+proc ::fenring::loopbench::window_start {closed final_window limit} {
+    foreach {what value} [list "closed-loop time" $closed "final window" $final_window limit $limit] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "window_start: $what '$value' is not a number"
+        }
+    }
+    if {$final_window <= 0 || $final_window > $closed} {
+        error "window_start: a final window of $final_window s does not fit a closed-loop time of $closed s"
+    }
+    set start [expr {$closed - $final_window}]
+    if {$start < $limit} {
+        error [format "the final window starts %.4g ns after the release, before the %.4g ns limit of the lock rows" \
+            [expr {$start * 1e9}] [expr {$limit * 1e9}]]
+    }
+    return $start
+}
+
 # ngspice in the background, for two runs side by side; finish waits and reads the log
 proc ::fenring::loopbench::start {dir name deck} {
     fenring::spice::write_deck $dir $name $deck

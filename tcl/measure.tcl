@@ -112,12 +112,20 @@ proc ::fenring::measure::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-proc ::fenring::measure::window_mean {caller times values final_window} {
+# A final window that starts before earliest, the end of the time being judged, is
+# refused, because a slow tail then sets its own final mean.
+proc ::fenring::measure::window_mean {caller times values final_window {earliest ""}} {
     check_number $caller "final window" $final_window
     if {$final_window <= 0} {
         error "$caller: final window must be positive, not $final_window"
     }
     set start [expr {[lindex $times end] - $final_window}]
+    if {$earliest ne ""} {
+        check_number $caller "earliest window start" $earliest
+        if {$start < $earliest} {
+            error "$caller: final window starts at [format %.6g $start] s, before $earliest s"
+        }
+    }
     set sum 0.0
     set count 0
     foreach time $times value $values {
@@ -382,14 +390,14 @@ proc ::fenring::measure::phase_errors {ref_edges div_edges} {
     return $result
 }
 
-proc ::fenring::measure::final_mean {errors final_window} {
+proc ::fenring::measure::final_mean {errors final_window {earliest ""}} {
     lassign [check_series final_mean $errors] times values
-    return [window_mean final_mean $times $values $final_window]
+    return [window_mean final_mean $times $values $final_window $earliest]
 }
 
-proc ::fenring::measure::settle_time {errors final_window tolerance} {
+proc ::fenring::measure::settle_time {errors final_window tolerance {earliest ""}} {
     lassign [check_series settle_time $errors] times values
-    set mean [window_mean settle_time $times $values $final_window]
+    set mean [window_mean settle_time $times $values $final_window $earliest]
     check_number settle_time tolerance $tolerance
     if {$tolerance <= 0} {
         error "settle_time: tolerance must be positive, not $tolerance"

@@ -220,4 +220,30 @@ test aligned-retry {a corrected start still more than 0.1% off calls for a third
     rename real_open_start fenring::loopbench::open_start
 } -result {{check_probe check_open check_retry} 0.37083 5e+09}
 
+# final window of the settling run against the 500 ns of the lock rows
+
+test window-start-known {a 1.2 us run judged by its last 200 ns starts its window at 1.0 us} -body {
+    format %.4g [fenring::loopbench::window_start 1.2e-6 200e-9 500e-9]
+} -result 1e-06
+
+test window-start-at-limit {a window starting at the limit is kept} -body {
+    format %.4g [fenring::loopbench::window_start 700e-9 200e-9 500e-9]
+} -result 5e-07
+
+test window-start-early {the run of 460 ns with its last 100 ns is refused} -body {
+    fenring::loopbench::window_start 460e-9 100e-9 500e-9
+} -returnCodes error -result {the final window starts 360 ns after the release, before the 500 ns limit of the lock rows}
+
+test window-start-too-long {a window longer than the run fails} -body {
+    fenring::loopbench::window_start 460e-9 600e-9 0
+} -returnCodes error -match glob -result {window_start: a final window of 600e-9 s does not fit*}
+
+test window-start-garbled {a garbled closed-loop time fails} -body {
+    fenring::loopbench::window_start 1.2u 200e-9 500e-9
+} -returnCodes error -result {window_start: closed-loop time '1.2u' is not a number}
+
+test window-start-missing {a missing limit fails} -body {
+    fenring::loopbench::window_start 1.2e-6 200e-9 {}
+} -returnCodes error -result {window_start: limit '' is not a number}
+
 cleanupTests

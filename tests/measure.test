@@ -520,6 +520,56 @@ test settle_time-2.5 {unsorted sample times} -body {
     settle_time {{0 1} {2 1} {1 1} {3 1} {4 1}} 10 0.1
 } -returnCodes error -match glob -result {settle_time: sample times out of time order at index 2*}
 
+# A 200 ps step whose error then falls by 0.05 ps a nanosecond to zero at 800 ns, sampled
+# at the reference edges from 2 ns on. Cut at 460 ns, the last 100 ns hold a mean of
+# 19.6 ps and only the errors before 208 ns lie 10 ps from it; run to 1.2 us, the mean of
+# the last 200 ns is zero and the error last exceeds 10 ps at 598 ns.
+proc slow_tail {stop} {
+    set result {}
+    for {set edge 0} {2e-9 + 4e-9 * $edge < $stop} {incr edge} {
+        set time [expr {2e-9 + 4e-9 * $edge}]
+        if {$time < 3e-9} {
+            set error 200e-12
+        } else {
+            set error [expr {max(40e-12 - 0.05e-3 * $time, 0.0)}]
+        }
+        lappend result [list $time $error]
+    }
+    return $result
+}
+
+test settle_time-3.1 {a slow tail passes a short run judged by its own last 100 ns} -body {
+    list [settle_time [slow_tail 460e-9] 100e-9 10e-12] [final_mean [slow_tail 460e-9] 100e-9]
+} -match near -result {210e-9 19.6e-12}
+
+test settle_time-3.2 {the same tail run to 1.2 us and judged by its last 200 ns settles later} -body {
+    list [settle_time [slow_tail 1.2e-6] 200e-9 10e-12 500e-9] [final_mean [slow_tail 1.2e-6] 200e-9 500e-9]
+} -match near -result {602e-9 0.0}
+
+test settle_time-3.3 {a final window before the end of the judged time is refused} -body {
+    settle_time [slow_tail 460e-9] 100e-9 10e-12 500e-9
+} -returnCodes error -match glob -result {settle_time: final window starts at 3.58e-07 s, before 500e-9 s}
+
+test settle_time-3.4 {the final mean refuses the same window} -body {
+    final_mean [slow_tail 460e-9] 100e-9 500e-9
+} -returnCodes error -match glob -result {final_mean: final window starts at 3.58e-07 s, before 500e-9 s}
+
+test settle_time-3.5 {a window starting exactly at the limit is judged} -body {
+    settle_time [series 0 1.0 {5 1 1 1 1 1}] 4.0 0.5 1.0
+} -match near -result 1.0
+
+test settle_time-3.6 {garbled window start} -body {
+    settle_time [slow_tail 1.2e-6] 200e-9 10e-12 500e-9x
+} -returnCodes error -match glob -result {settle_time: earliest window start '500e-9x' is not a number}
+
+test settle_time-3.7 {empty series with a window start} -body {
+    settle_time {} 200e-9 10e-12 500e-9
+} -returnCodes error -match glob -result {settle_time: no error samples given}
+
+test settle_time-3.8 {garbled window start of the final mean} -body {
+    final_mean [slow_tail 1.2e-6] 200e-9 nan
+} -returnCodes error -match glob -result {final_mean: earliest window start 'nan' is not a number}
+
 # slips
 
 set lock_ref [ramp 0 100 4e-9]
