@@ -127,6 +127,55 @@ proc ::fenring::loopcheck::step_deviation {measured nominal} {
     return [expr {100.0 * ($measured - $nominal) / $nominal}]
 }
 
+# The model's step: the applied step plus the mean error of the divider periods before
+# the release, each taken against the lead that the alignment gave its reference edge.
+# before holds {reference_edge error} pairs, open_edges the open-loop start's divider
+# edges up to the one the first edge after the release was aligned to, and period the
+# reference period. Returns the step and the mean error against the alignment.
+proc ::fenring::loopcheck::carried_step {step before open_edges period} {
+    number carried_step "applied step" $step
+    number carried_step period $period
+    if {$period <= 0} {
+        error "carried_step: the reference period must be positive, not $period"
+    }
+    if {[llength $open_edges] < 2} {
+        error "carried_step: [llength $open_edges] divider edges of the open-loop start, at least 2 needed"
+    }
+    foreach edge $open_edges {
+        number carried_step "open-loop divider edge" $edge
+    }
+    set aligned [lindex $open_edges end]
+    set sum 0.0
+    set count 0
+    foreach pair $before {
+        if {[llength $pair] != 2} {
+            error "carried_step: '$pair' is not a {reference_edge error} pair"
+        }
+        lassign $pair reference error
+        number carried_step "reference edge" $reference
+        number carried_step error $error
+        set divider [expr {$reference + $error}]
+        set open ""
+        foreach edge [lrange $open_edges 0 end-1] {
+            if {abs($edge - $divider) < $period / 4.0} {
+                set open $edge
+            }
+        }
+        if {$open eq ""} {
+            continue
+        }
+        set cycles [expr {round(($aligned - $open) / $period)}]
+        set lead [expr {$step + $open - $aligned + $cycles * $period}]
+        set sum [expr {$sum + $error - $lead}]
+        incr count
+    }
+    if {!$count} {
+        error "carried_step: no error before the release lies on a divider edge of the open-loop start"
+    }
+    set departure [expr {$sum / $count}]
+    return [list [expr {$step + $departure}] $departure]
+}
+
 # lines 'cycle error_s' of the model's step response, cycles counted from 0 without a gap
 proc ::fenring::loopcheck::read_step {text} {
     set errors {}

@@ -142,6 +142,67 @@ test deviation-zero {a zero nominal step fails} -body {
     fenring::loopcheck::step_deviation 50e-12 0
 } -returnCodes error -match glob -result {step_deviation: the nominal step is zero}
 
+# model step from the periods before the release: an open-loop start with 4.002 ns divider
+# periods, a reference 0.1% fast aligned 50 ps ahead of its edge at 16.506 ns
+
+set open_edges {4.5e-9 8.502e-9 12.504e-9 16.506e-9}
+set fast_period [expr {4e-9 / 1.001}]
+
+# {reference_edge error} pairs of the edges before the release, the divider moved by
+# the given amounts against the open-loop start and the reference by late
+proc pre_release {moved {late 0.0}} {
+    set result {}
+    foreach edge [lrange $::open_edges 0 end-1] shift $moved cycles {3 2 1} {
+        set reference [expr {16.506e-9 - 50e-12 - $cycles * $::fast_period + $late}]
+        lappend result [list $reference [expr {$edge + $shift - $reference}]]
+    }
+    return $result
+}
+
+test carried-step-known {a divider 1 ps behind its open-loop start carries a 51 ps step} -body {
+    lassign [fenring::loopcheck::carried_step 50e-12 [pre_release {1e-12 1e-12 1e-12}] $open_edges $fast_period] step departure
+    list [format %.3f [expr {$step * 1e12}]] [format %.3f [expr {$departure * 1e12}]]
+} -result {51.000 1.000}
+
+test carried-step-aligned {errors that keep the aligned leads give the applied step} -body {
+    set before [pre_release {0 0 0}]
+    list [format %.3f [expr {[lindex $before 0 1] * 1e12}]] \
+        [format %.3f [expr {[lindex [fenring::loopcheck::carried_step 50e-12 $before $open_edges $fast_period] 0] * 1e12}]]
+} -result {32.012 50.000}
+
+test carried-step-late-reference {a reference 0.5 ps late shortens the step} -body {
+    format %.3f [expr {[lindex [fenring::loopcheck::carried_step 50e-12 [pre_release {0 0 0} 0.5e-12] $open_edges $fast_period] 0] * 1e12}]
+} -result 49.500
+
+test carried-step-mean {the departures are averaged} -body {
+    format %.3f [expr {[lindex [fenring::loopcheck::carried_step 50e-12 [pre_release {-1e-12 1e-12 3e-12}] $open_edges $fast_period] 0] * 1e12}]
+} -result 51.000
+
+test carried-step-glitch {an error on no edge of the open-loop start is left out} -body {
+    set before [lreplace [pre_release {0 1e-12 3e-12}] 0 0 {2.0e-9 -1.3e-9}]
+    format %.3f [expr {[lindex [fenring::loopcheck::carried_step 50e-12 $before $open_edges $fast_period] 0] * 1e12}]
+} -result 52.000
+
+test carried-step-none {no error on an edge of the open-loop start fails} -body {
+    fenring::loopcheck::carried_step 50e-12 {{2.0e-9 -1.3e-9}} $open_edges $fast_period
+} -returnCodes error -match glob -result {carried_step: no error before the release lies on a divider edge*}
+
+test carried-step-empty {no error before the release fails} -body {
+    fenring::loopcheck::carried_step 50e-12 {} $open_edges $fast_period
+} -returnCodes error -match glob -result {carried_step: no error before the release*}
+
+test carried-step-garbled {a garbled error fails} -body {
+    fenring::loopcheck::carried_step 50e-12 {{4.45e-9 5x}} $open_edges $fast_period
+} -returnCodes error -result {carried_step: error '5x' is not a number}
+
+test carried-step-pair {a sample that is not a pair fails} -body {
+    fenring::loopcheck::carried_step 50e-12 {{4.45e-9}} $open_edges $fast_period
+} -returnCodes error -result {carried_step: '4.45e-9' is not a {reference_edge error} pair}
+
+test carried-step-short-start {one open-loop edge fails} -body {
+    fenring::loopcheck::carried_step 50e-12 [pre_release {0 0 0}] {16.506e-9} $fast_period
+} -returnCodes error -result {carried_step: 1 divider edges of the open-loop start, at least 2 needed}
+
 test read-step-known {three cycles} -body {
     fenring::loopcheck::read_step "0 5.0e-11\n1 4.1e-11\n2 -3.0e-12\n"
 } -result {5.0e-11 4.1e-11 -3.0e-12}
