@@ -541,8 +541,15 @@ proc main {argv} {
         set phases {}
         set mismatches {}
         set currents [dict create]
+        set skews {}
         foreach seed $seeds {
             set result [dict get $results $point $seed]
+            set skew [fenring::pumpspur::skew [dict get $result up_current] [dict get $result dn_current] \
+                [dict get $result up_charge] [dict get $result dn_charge] [dict get $result phase]]
+            lappend skews $skew
+            puts [format "seed %2d at %s V: up %.2f uA, dn %.2f uA, static phase %.1f ps, skew %.1f ps" $seed $point \
+                [expr {[dict get $result up_current] * 1e6}] [expr {[dict get $result dn_current] * 1e6}] \
+                [expr {[dict get $result phase] * 1e12}] [expr {$skew * 1e12}]]
             dict set currents $seed [dict create up [dict get $result up_current] dn [dict get $result dn_current]]
             lappend point_spurs [fenring::pumpspur::ripple_spur $gain [dict get $result harmonics] $fref]
             lappend phases [dict get $result phase]
@@ -558,6 +565,7 @@ proc main {argv} {
         describe $result ${label}_seed
         report static_phase_ps_${label}_seeds_worst [expr {[fenring::pumpspur::worst_magnitude $phases] * 1e12}]
         report current_mismatch_pct_${label}_seeds_worst [fenring::pumpspur::worst_magnitude $mismatches]
+        report skew_ps_${label}_seeds_worst [expr {[fenring::pumpspur::worst_magnitude $skews] * 1e12}]
 
         # the seed whose weaker current falls furthest under the nominal pump's
         set weakest [fenring::pumpspur::weakest [dict create up [dict get $state up_current] dn [dict get $state dn_current]] $currents]
@@ -588,6 +596,7 @@ proc describe {result label} {
     set dn_charge [dict get $result dn_charge]
     set up_width [expr {$up_charge / $up}]
     set dn_width [expr {$dn_charge / $dn}]
+    set skew [fenring::pumpspur::skew $up $dn $up_charge $dn_charge [dict get $result phase]]
     report up_charge_fc_$label [expr {$up_charge * 1e15}]
     report dn_charge_fc_$label [expr {$dn_charge * 1e15}]
     report charge_mismatch_fc_$label [expr {($up_charge - $dn_charge) * 1e15}]
@@ -596,8 +605,7 @@ proc describe {result label} {
     report current_mismatch_pct_$label [fenring::pumpspur::mismatch_pct $up $dn]
     report up_width_ps_$label [expr {$up_width * 1e12}]
     report dn_width_ps_$label [expr {$dn_width * 1e12}]
-    # a late divider lengthens the up pulse by the phase error; what is left is the pump's own skew
-    report skew_ps_$label [expr {($up_width - $dn_width - [dict get $result phase]) * 1e12}]
+    report skew_ps_$label [expr {$skew * 1e12}]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {

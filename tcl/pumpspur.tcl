@@ -245,3 +245,15 @@ proc ::fenring::pumpspur::filter_charge {filter times vctrl vc1 time} {
     }
     return [expr {[dict get $filter c2] * [sample $times $vctrl $time] + [dict get $filter c1] * [sample $times $vc1 $time]}]
 }
+
+# the pump's own skew of its up and dn pulses: the width of each charge at its current,
+# less the phase error, by which a late divider lengthens the up pulse
+proc ::fenring::pumpspur::skew {up dn up_charge dn_charge phase} {
+    foreach {value what} [list $up "up current" $dn "dn current" $up_charge "up charge" $dn_charge "dn charge" $phase "phase"] {
+        number $value $what
+    }
+    if {$up <= 0 || $dn <= 0} {
+        error "pump currents must be positive (up $up, dn $dn)"
+    }
+    return [expr {double($up_charge) / $up - double($dn_charge) / $dn - $phase}]
+}

@@ -226,4 +226,22 @@ test filter-charge-garbled {a capacitance that is not a number fails} -body {
     fenring::pumpspur::filter_charge {c1 30p c2 1e-12} {0 1e-9} {0.38 0.42} {0.34 0.36} 0.5e-9
 } -returnCodes error -match glob -result {*not a number*}
 
+# skew of the pump's pulses
+
+test skew-known {42 ps of up and 40 ps of dn charge with the divider 5 ps late leave -3 ps of skew} -body {
+    near [fenring::pumpspur::skew 30e-6 20e-6 [expr {30e-6 * 42e-12}] [expr {20e-6 * 40e-12}] 5e-12] -3e-12 1e-18
+} -result 1
+
+test skew-swapped {up and dn given the other way round turn the skew's sign} -body {
+    near [fenring::pumpspur::skew 20e-6 30e-6 [expr {20e-6 * 40e-12}] [expr {30e-6 * 42e-12}] -5e-12] 3e-12 1e-18
+} -result 1
+
+test skew-zero-current {a pump side without current fails} -body {
+    fenring::pumpspur::skew 30e-6 0 1e-15 1e-15 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test skew-garbled {a charge that is not a number fails} -body {
+    fenring::pumpspur::skew 30e-6 20e-6 1fC 1e-15 0
+} -returnCodes error -match glob -result {*up charge is not a number*}
+
 cleanupTests
