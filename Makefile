@@ -96,9 +96,10 @@ crossings: setup
 	$(TCLSH) tools/crossings.tcl -blocks "$(BLOCKS)" -crossings "$(CROSSINGS)"
 
 # ten fixed mismatch seeds on the detector and on the oscillator's bands and gain, outside CI;
-# sign-off runs only their end bands (tclsh benches/mismatch.tcl C ends)
+# sign-off runs their end bands and the loop gain of every seed (PARTS="ends gain")
+PARTS ?=
 mismatch:
-	$(TCLSH) benches/mismatch.tcl $(CORNER)
+	$(TCLSH) benches/mismatch.tcl $(CORNER) $(PARTS)
 
 clean:
 	rm -rf build

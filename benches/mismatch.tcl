@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?-seeds list?
+# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?gain? ?-seeds list?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -7,6 +7,7 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl pumpspur.tcl]
 source [file join $root tcl pumpcheck.tcl]
 source [file join $root tcl vcoband.tcl]
+source [file join $root tcl blocks.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl mismatch.tcl]
 
@@ -18,6 +19,16 @@ set reset_high 50e-12
 # loop targets, their divider ratios, and the half step of the gain's central difference
 set targets {4.0e9 16 6.0e9 24}
 set gain_step 0.02
+
+# loop gain: every ratio, the reference, and the model's python
+set fref 250e6
+set ratios {16 17 18 19 20 21 22 23 24}
+set python [file join $root build venv bin python3]
+
+# seeds' sweeps are sized by this share of the nominal's frequency in each band, and every
+# sized point takes the vco bench's step at twice its rate
+set floor_share 0.9
+set gain_rate_margin 2.0
 
 proc report {channel name value {format %.4g}} {
     set line [format "%s = $format" $name $value]
@@ -69,23 +80,26 @@ proc detector {corner dir seeds channel} {
             }
         }
     }
-    set logs [fenring::spice::run_all $dir $decks]
+    set logs [fenring::mismatch::run_decks $dir $decks]
 
     set widths [dict create]
     set deads [dict create]
     set nears [dict create]
+    set skews [dict create]
     foreach item $where log $logs {
         lassign $item name code point group
         foreach seed $group {
             set found [fenring::mismatch::detector_figures $name $corner $dir $log $seed]
             set label c${code}_v[string map {. p} $point]
-            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, dead zone %.0f ps, at zero %.2f, up %.2f uA, dn %.2f uA" \
+            set skew [expr {[dict get $found up_width] - [dict get $found dn_width]}]
+            note $channel [format "seed %2d code %2d vctrl %s: up %.1f ps, dn %.1f ps, skew %.1f ps, dead zone %.0f ps, at zero %.2f, up %.2f uA, dn %.2f uA" \
                 $seed $code $point [expr {[dict get $found up_width] * 1e12}] [expr {[dict get $found dn_width] * 1e12}] \
-                [expr {[dict get $found dead] * 1e12}] [dict get $found near] \
+                [expr {$skew * 1e12}] [expr {[dict get $found dead] * 1e12}] [dict get $found near] \
                 [expr {[dict get $found up_gain] * 1e6}] [expr {[dict get $found dn_gain] * 1e6}]]
             if {$seed == 0} {
                 continue
             }
+            dict set skews $seed,$label [expr {abs($skew)}]
             dict set widths $seed,$label,up [dict get $found up_width]
             dict set widths $seed,$label,dn [dict get $found dn_width]
             dict set deads $seed,$label [dict get $found dead]
@@ -99,6 +113,9 @@ proc detector {corner dir seeds channel} {
     note $channel "widest pulse: $key"
     report $channel reset_max_ps [expr {$wide * 1e12}] %.2f
     report $channel reset_margin_ps [expr {min($narrow - $reset_low, $reset_high - $wide) * 1e12}] %.2f
+    lassign [fenring::mismatch::worst_seed $skews max] key skew
+    note $channel "largest skew of up and dn: $key"
+    report $channel skew_max_ps [expr {$skew * 1e12}] %.1f
     lassign [fenring::mismatch::worst_seed $deads max] key dead
     note $channel "widest dead zone: $key"
     report $channel dead_zone_ps [expr {$dead * 1e12}] %.1f
@@ -161,7 +178,7 @@ proc bank {corner dir seeds channel} {
         set floors {}
         set points [dict create]
         foreach {target ratio} $targets {
-            if {[fenring::mismatch::calibration_failed {fenring::vcoband::search $middle $target} found]} {
+            if {[fenring::mismatch::calibration_failed {fenring::mismatch::search $middle $target} found]} {
                 note $channel [format "seed %2d N = %d: %s" $seed $ratio $found]
                 dict lappend failed $ratio $seed
                 continue
@@ -257,9 +274,10 @@ proc bank {corner dir seeds channel} {
     }
 }
 
-# end bands of every seed at mid-window under the logic's end-band rule: band 0 for 4.0 GHz
-# (N = 16) and band 15 for 6.0 GHz (N = 24). While the bands rise with the code, as the bank
-# part checks, the search ends in an end band whenever the rule would refuse it.
+# end bands of every seed at mid-window under the logic's end-band rule at the final
+# comparison's worst start: band 0 for 4.0 GHz (N = 16) and band 15 for 6.0 GHz (N = 24).
+# While the bands rise with the code, as the bank part checks, the search ends in an end
+# band whenever the rule would refuse it.
 proc ends {corner dir seeds channel} {
     global targets
     set mid [format %.4f [expr {[dict get $corner vdd] / 2.0}]]
@@ -279,9 +297,9 @@ proc ends {corner dir seeds channel} {
             }
             set middle [lrepeat 16 0.0]
             lset middle $band $frequency
-            set count [fenring::vcoband::compare_count $frequency $target]
-            note $channel [format "seed %2d N = %d: band %d at %.4f GHz counts %d" $seed $ratio $band [expr {$frequency / 1e9}] $count]
-            if {[fenring::mismatch::calibration_failed {fenring::vcoband::end_band $middle $target $band} message]} {
+            lassign [fenring::mismatch::compare_counts $frequency $target] low high
+            note $channel [format "seed %2d N = %d: band %d at %.4f GHz counts %d or %d" $seed $ratio $band [expr {$frequency / 1e9}] $low $high]
+            if {[fenring::mismatch::calibration_failed {fenring::mismatch::end_band $middle $target $band} message]} {
                 note $channel "seed $seed N = $ratio: $message"
                 dict lappend failed $ratio $seed
             }
@@ -298,6 +316,305 @@ proc ends {corner dir seeds channel} {
     }
 }
 
+# mid-window frequencies of the bands that the search reads for every ratio, in rounds, at
+# each seed's own mid level; returns seed to band to frequency
+proc gain_middles {corner dir seeds levels setups floors} {
+    global fref ratios
+    set targets [lmap ratio $ratios {expr {$ratio * $fref}}]
+    set measured [dict create]
+    foreach seed $seeds {
+        dict set measured $seed [dict create]
+    }
+    for {set round 0} {1} {incr round} {
+        set requests {}
+        set asked {}
+        foreach seed $seeds {
+            # a target whose search ends in a refused end band has read every band it needs
+            set wanted {}
+            foreach target $targets {
+                if {[fenring::mismatch::calibration_failed {fenring::vcoband::unread_bands [dict get $measured $seed] [list $target]} bands]} {
+                    continue
+                }
+                foreach band $bands {
+                    if {$band ni $wanted} {
+                        lappend wanted $band
+                    }
+                }
+            }
+            if {![llength $wanted]} {
+                continue
+            }
+            set mid [lindex [dict get $levels $seed] 1]
+            lappend requests [list mid${seed}_$round $wanted [list $mid] "" [dict get $floors $seed] [dict get $setups $seed]]
+            lappend asked $seed $wanted
+        }
+        if {![llength $requests]} {
+            return $measured
+        }
+        foreach {seed wanted} $asked result [fenring::vcoband::sweeps $corner $dir $requests] {
+            set mid [lindex [dict get $levels $seed] 1]
+            foreach band $wanted {
+                set frequency [dict get $result $band $mid]
+                if {$frequency eq ""} {
+                    error "seed $seed: band $band does not run at mid-window ($mid V)"
+                }
+                dict set measured $seed $band $frequency
+            }
+        }
+    }
+}
+
+# the loop of every seed at every ratio: ladder levels, the band and trim that calibration
+# picks on the seed's ring and bank, the lock point and gain there, the pump's pulsed
+# currents at that trim and vctrl, the side that leads, and the model's bandwidth and peaking
+proc gain {corner dir seeds channel} {
+    global fref ratios python floor_share gain_rate_margin
+    if {![file executable $python]} {
+        error "no python venv at $python; run tools/setup"
+    }
+    set ::fenring::vcoband::rate_margin $gain_rate_margin
+    set vdd [dict get $corner vdd]
+    set all [linsert $seeds 0 0]
+    set ladder [fenring::mismatch::devices {xvset vset}]
+    set oscillator [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}]
+    set pump [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    set held [fenring::mismatch::devices {xcp cp}]
+    note $channel "gain: [expr {[llength $ladder] / 2}] devices of vset, [expr {[llength $oscillator] / 2}] of vco_bias, ring and banks, [expr {[llength $pump] / 2}] of pfd and cp"
+
+    set filter [fenring::blocks::filter_values [fenring::blocks::filter_netlist] $corner]
+    set cwire [dict get $corner cwire]
+    dict set filter c1 [expr {[dict get $filter c1] + $cwire}]
+    dict set filter c2 [expr {[dict get $filter c2] + $cwire}]
+
+    # preset ladder levels
+    set decks {}
+    set groups [chunks $all $::fenring::spice::jobs]
+    set part 0
+    foreach group $groups {
+        lappend decks ladder$part [fenring::mismatch::ladder_deck $corner $ladder $group]
+        incr part
+    }
+    set levels [dict create]
+    foreach group $groups log [fenring::mismatch::run_decks $dir $decks] {
+        foreach seed $group {
+            set names [lmap level {lo mid hi} {format l%s_%s $seed $level}]
+            set found [fenring::spice::values $log $names]
+            dict set levels $seed [lmap name $names {dict get $found $name}]
+            note $channel [format "seed %2d ladder: %.4f, %.4f and %.4f V" $seed {*}[dict get $levels $seed]]
+        }
+    }
+
+    # bands at mid-window, the nominal first so that the seeds' runs can be sized by it
+    set setups [dict create]
+    foreach seed $all {
+        dict set setups $seed [fenring::mismatch::seed_alters $oscillator $seed]
+    }
+    set middles [gain_middles $corner $dir 0 $levels $setups [dict create 0 {}]]
+    set floors [dict create]
+    foreach seed $seeds {
+        dict set floors $seed [dict create]
+        dict for {band frequency} [dict get $middles 0] {
+            dict set floors $seed $band [expr {$floor_share * $frequency}]
+        }
+    }
+    set middles [dict merge $middles [gain_middles $corner $dir $seeds $levels $setups $floors]]
+
+    # band search of every ratio, then the chosen bands at the ladder's low and high levels
+    set failed [dict create]
+    set chosen [dict create]
+    set requests {}
+    foreach seed $all {
+        set middle {}
+        for {set band 0} {$band < 16} {incr band} {
+            lappend middle [expr {[dict exists $middles $seed $band] ? [dict get $middles $seed $band] : 0.0}]
+        }
+        set bands {}
+        foreach ratio $ratios {
+            if {[fenring::mismatch::calibration_failed {fenring::mismatch::search $middle [expr {$ratio * $fref}]} found]} {
+                note $channel [format "seed %2d N = %d: %s" $seed $ratio $found]
+                dict lappend failed $seed $ratio
+                continue
+            }
+            set band [lindex $found 0]
+            dict set chosen $seed $ratio $band
+            if {$band ni $bands} {
+                lappend bands $band
+            }
+        }
+        if {![llength $bands]} {
+            continue
+        }
+        set band_floors [dict create]
+        foreach band $bands {
+            dict set band_floors $band [expr {$floor_share * [dict get $middles $seed $band]}]
+        }
+        lassign [dict get $levels $seed] low mid high
+        lappend requests [list chord$seed [lsort -integer $bands] [list $low $high] "" $band_floors [dict get $setups $seed]]
+    }
+    set curves [dict create]
+    foreach request $requests result [fenring::vcoband::sweeps $corner $dir $requests] {
+        dict set curves [string range [lindex $request 0] 5 end] $result
+    }
+
+    # trim from the counts as the logic forms them, and the lock point on the seed's curve
+    set points [dict create]
+    set loops [dict create]
+    foreach seed $all {
+        if {![dict exists $chosen $seed]} {
+            continue
+        }
+        lassign [dict get $levels $seed] low mid high
+        dict for {ratio band} [dict get $chosen $seed] {
+            set frequencies [list [dict get $curves $seed $band $low] [dict get $middles $seed $band] [dict get $curves $seed $band $high]]
+            if {"" in $frequencies} {
+                error "seed $seed: band $band does not run at a ladder level"
+            }
+            lassign [fenring::tuning::calibration_counts {*}$frequencies $ratio] count_low count_mid count_high
+            if {[fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts $count_low $count_mid $count_high} code]} {
+                note $channel [format "seed %2d N = %d: band %d, counts %d, %d and %d, %s" $seed $ratio $band \
+                    $count_low $count_mid $count_high $code]
+                dict lappend failed $seed $ratio
+                continue
+            }
+            set difference [fenring::tuning::trim_difference $count_low $count_mid $count_high]
+            lassign [fenring::mismatch::lock_point [list $low $mid $high] $frequencies [expr {$ratio * $fref}]] vctrl kvco
+            dict set loops $seed $ratio [dict create band $band counts [list $count_low $count_mid $count_high] \
+                difference $difference code $code vctrl $vctrl kvco $kvco]
+            dict lappend points $seed [list $code $vctrl]
+        }
+    }
+    if {[dict exists $failed 0]} {
+        error "the nominal's calibration fails at N = [join [dict get $failed 0] {, }]"
+    }
+
+    # held currents at every point, and the pulsed pump at each seed's median point
+    set references [dict create]
+    dict for {seed list} $points {
+        set codes [lsort -integer [lmap point $list {lindex $point 0}]]
+        set code [lindex $codes [expr {([llength $codes] - 1) / 2}]]
+        set vctrl [fenring::measure::median [lmap point $list {lindex $point 1}]]
+        dict set references $seed [list $code $vctrl]
+        dict lappend points $seed [list $code $vctrl]
+    }
+    set decks {}
+    set held_groups {}
+    set pulsed_groups {}
+    set part 0
+    foreach group [chunks [dict keys $points] $::fenring::spice::jobs] {
+        lappend decks held$part [fenring::mismatch::held_deck $corner $held [dict filter $points script {seed list} {expr {$seed in $group}}]]
+        lappend held_groups $group
+        lappend decks pulsed$part [fenring::mismatch::pulsed_deck pulsed$part $corner $pump \
+            [dict filter $references script {seed point} {expr {$seed in $group}}]]
+        lappend pulsed_groups pulsed$part $group
+        incr part
+    }
+    set logs [fenring::mismatch::run_decks $dir $decks 2.5e-12]
+    set currents [dict create]
+    set pulses [dict create]
+    foreach {held_log pulsed_log} $logs group $held_groups {name pulsed_group} $pulsed_groups {
+        foreach seed $group {
+            dict set currents $seed [fenring::mismatch::held_currents $held_log $seed [llength [dict get $points $seed]]]
+            dict set pulses $seed [fenring::mismatch::pulsed_figures $name $corner $dir $pulsed_log $seed]
+        }
+    }
+
+    # each point's pulsed currents, from the held ones by the seed's pulsed share of each side
+    set inputs {}
+    foreach seed [dict keys $loops] {
+        set pulse [dict get $pulses $seed]
+        lassign [lindex [dict get $currents $seed] end] up_held dn_held
+        set up_share [expr {[dict get $pulse up] / $up_held}]
+        set dn_share [expr {[dict get $pulse dn] / $dn_held}]
+        set up_width [dict get $pulse up_width]
+        set dn_width [dict get $pulse dn_width]
+        lassign [dict get $references $seed] code vctrl
+        note $channel [format "seed %2d pump at trim %d, %.4f V: up %.2f uA, dn %.2f uA pulsed (%.3f and %.3f of held), pulses up %.1f ps, dn %.1f ps, skew %.1f ps, zero-error charge %.2f fC" \
+            $seed $code $vctrl [expr {[dict get $pulse up] * 1e6}] [expr {[dict get $pulse dn] * 1e6}] $up_share $dn_share \
+            [expr {$up_width * 1e12}] [expr {$dn_width * 1e12}] [expr {($up_width - $dn_width) * 1e12}] [expr {[dict get $pulse zero] * 1e15}]]
+        set index 0
+        dict for {ratio loop} [dict get $loops $seed] {
+            lassign [lindex [dict get $currents $seed] $index] up dn
+            set up [expr {$up * $up_share}]
+            set dn [expr {$dn * $dn_share}]
+            set charge [fenring::mismatch::zero_charge [dict get $pulse zero] [dict get $pulse up] [dict get $pulse dn] \
+                $up $dn $up_width $dn_width]
+            lassign [fenring::mismatch::leading $charge $up $dn] side phase
+            set current [expr {$side eq "up" ? $up : $dn}]
+            dict set loops $seed $ratio [dict merge $loop [dict create up $up dn $dn side $side phase $phase icp $current]]
+            lappend inputs [list $seed:$ratio $ratio [dict get $loop kvco] $current [expr {($up_width + $dn_width) / 2.0}]]
+            incr index
+        }
+    }
+    set figures [fenring::mismatch::loop_figures $python $inputs $filter $fref [file join $dir gain_loops.json]]
+
+    # every seed and ratio, then the worst seeds beside the nominal
+    set unstable {}
+    set lows [dict create]
+    set highs [dict create]
+    set peaks [dict create]
+    foreach seed [dict keys $loops] {
+        dict for {ratio loop} [dict get $loops $seed] {
+            lassign [dict get $figures $seed:$ratio] bandwidth peaking margin
+            set text [format "seed %2d N = %d: band %d, counts %s, difference %d, trim %d (%.2f uA by the trim law), lock %.4f V, kvco %.3f GHz/V, up %.2f uA, dn %.2f uA, %s leads, static phase %.1f ps, margin %.1f deg" \
+                $seed $ratio [dict get $loop band] [join [dict get $loop counts] /] [dict get $loop difference] [dict get $loop code] \
+                [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, [dict get $loop code]) * 1e6}] \
+                [dict get $loop vctrl] [expr {[dict get $loop kvco] / 1e9}] [expr {[dict get $loop up] * 1e6}] \
+                [expr {[dict get $loop dn] * 1e6}] [dict get $loop side] [expr {[dict get $loop phase] * 1e12}] $margin]
+            set vctrl [dict get $loop vctrl]
+            if {$vctrl < $::fenring::tuning::window_low || $vctrl > $::fenring::tuning::window_high} {
+                append text ", lock outside the window"
+            }
+            if {$bandwidth eq "none"} {
+                note $channel "$text, unstable"
+                lappend unstable $seed:$ratio
+                continue
+            }
+            note $channel [format "%s, bandwidth %.3f MHz, peaking %.3f dB" $text [expr {$bandwidth / 1e6}] $peaking]
+            dict set lows $seed:$ratio $bandwidth
+            dict set highs $seed:$ratio $bandwidth
+            dict set peaks $seed:$ratio $peaking
+        }
+    }
+    set nominal [dict filter $lows key 0:*]
+    set nominal_peaks [dict filter $peaks key 0:*]
+    foreach key [dict keys $nominal] {
+        dict unset lows $key
+        dict unset highs $key
+        dict unset peaks $key
+    }
+    if {[llength [lsearch -all -glob $unstable 0:*]]} {
+        error "the nominal loop is unstable at [join $unstable {, }]"
+    }
+    set failures 0
+    foreach seed $seeds {
+        if {[dict exists $failed $seed]} {
+            incr failures
+            note $channel "seed $seed: calibration fails at N = [join [lsort -integer -unique [dict get $failed $seed]] {, }]"
+        }
+    }
+    report $channel cal_fail_seeds $failures %d
+
+    foreach {name values mode scale nominal_values} [list bw_low_mhz $lows min 1e-6 $nominal bw_high_mhz $highs max 1e-6 $nominal \
+            peaking_db $peaks max 1.0 $nominal_peaks] {
+        report $channel ${name}_nominal [expr {[fenring::measure::worst_of [dict values $nominal_values] $mode] * $scale}] %.4f
+        if {[llength $unstable]} {
+            note $channel "$name not made: the loop is unstable at [join $unstable {, }]"
+            continue
+        }
+        if {![dict size $values]} {
+            note $channel "$name not made: no seed calibrates"
+            continue
+        }
+        lassign [fenring::mismatch::worst_seed $values $mode] key value
+        lassign [split $key :] seed ratio
+        set loop [dict get $loops $seed $ratio]
+        note $channel [format "%s: seed %d at N = %d, trim %d, kvco %.3f GHz/V, up %.2f uA, dn %.2f uA, %s leads" $name $seed $ratio \
+            [dict get $loop code] [expr {[dict get $loop kvco] / 1e9}] [expr {[dict get $loop up] * 1e6}] [expr {[dict get $loop dn] * 1e6}] \
+            [dict get $loop side]]
+        report $channel $name [expr {$value * $scale}] %.4f
+    }
+}
+
 proc main {argv} {
     fenring::spice::lend_priority
     set parts {}
@@ -306,7 +623,7 @@ proc main {argv} {
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
-            detector - bank - ends {lappend parts $word}
+            detector - bank - ends - gain {lappend parts $word}
             -seeds {set argv [lassign $argv seeds]}
             default {set name $word}
         }

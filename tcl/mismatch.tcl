@@ -7,10 +7,16 @@ namespace eval ::fenring::mismatch {
     # one sigma of threshold offset on every device, and the seeds that every bench draws
     variable sigma 0.02
     variable seeds {1 2 3 4 5 6 7 8 9 10}
+
+    # every drawn device of the loop in one stream, so that a seed gives a device the same
+    # offset in every bench. The detector and pump come first, as the pump bench draws them.
+    variable blocks {xpfd pfd xcp cp xvset vset xvco.xbias vco_bias xvco.xring ring
+        xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}
+    variable streams [dict create]
 }
 
 foreach {package file} {fenring::spice spice.tcl fenring::measure measure.tcl fenring::pumpspur pumpspur.tcl
-        fenring::pumpcheck pumpcheck.tcl} {
+        fenring::pumpcheck pumpcheck.tcl fenring::blocks blocks.tcl fenring::vcoband vcoband.tcl} {
     if {[catch {package present $package}]} {
         source [file join $::fenring::mismatch::root tcl $file]
     }
@@ -94,9 +100,21 @@ proc ::fenring::mismatch::draws {seed names sigma} {
     return $result
 }
 
+# draws of one seed over every device of the loop, by name; the stream of a seed is drawn
+# once a netlist
+proc ::fenring::mismatch::stream {seed} {
+    variable blocks
+    variable sigma
+    variable streams
+    set source [expr {[fenring::spice::under_signoff] ? $::env(SIGNOFF_NETLIST) : ""}]
+    if {![dict exists $streams $source $seed]} {
+        dict set streams $source $seed [draws $seed [names [devices $blocks]] $sigma]
+    }
+    return [dict get $streams $source $seed]
+}
+
 # alter lines of one seed; seed 0 is the nominal and sets every offset to zero
 proc ::fenring::mismatch::seed_alters {devices seed} {
-    variable sigma
     if {$seed eq "0"} {
         set draws [dict create]
         foreach name [names $devices] {
@@ -104,7 +122,18 @@ proc ::fenring::mismatch::seed_alters {devices seed} {
         }
         return [alters $devices $draws]
     }
-    return [alters $devices [draws $seed [names $devices] $sigma]]
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "seed must be a positive integer, not $seed"
+    }
+    set all [stream $seed]
+    set draws [dict create]
+    foreach name [names $devices] {
+        if {![dict exists $all $name]} {
+            error "seed_alters: $name is not a drawn device of the loop"
+        }
+        dict set draws $name [dict get $all $name]
+    }
+    return [alters $devices $draws]
 }
 
 # value per seed as a dict: the worst by mode (min or max) and its seed
@@ -351,4 +380,342 @@ proc ::fenring::mismatch::cal_fail_count {failed ratio} {
     }
     set others [lsearch -all -inline -not -exact $seeds 0]
     return [list [llength $others] [expr {0 in $seeds}]]
+}
+
+# end bands
+
+# counts that the final comparison can give a band at frequency against a target: the
+# difference of two samples 128 reference cycles apart holds floor or floor + 1 edges by
+# the phase of the start, and one count only when the edges fit exactly
+proc ::fenring::mismatch::compare_counts {frequency target} {
+    number compare_counts frequency $frequency
+    number compare_counts target $target
+    if {$frequency <= 0 || $target <= 0} {
+        error "compare_counts: frequency and target must be positive ($frequency, $target)"
+    }
+    set edges [expr {$::fenring::vcoband::compare_cycles * double($frequency) / $target}]
+    set low [expr {int(floor($edges))}]
+    if {$low == $edges} {
+        return [list $low $low]
+    }
+    return [list $low [expr {$low + 1}]]
+}
+
+# mid-window frequencies with band 0 moved to the frequency whose floor count is its highest
+# possible count. The end-band rule refuses band 0 on a high count and band 15 on a low one,
+# so band 0 is judged at its higher count and band 15 already at its lower.
+proc ::fenring::mismatch::worst_middle {middle target} {
+    set first [lindex $middle 0]
+    if {![string is double -strict $first] || $first <= 0} {
+        return $middle
+    }
+    lassign [compare_counts $first $target] low high
+    lset middle 0 [expr {($high + 0.5) * $target / $::fenring::vcoband::compare_cycles}]
+    return $middle
+}
+
+# the logic's end-band rule on a band, at the comparison's worst start
+proc ::fenring::mismatch::end_band {middle target code} {
+    fenring::vcoband::end_band [worst_middle $middle $target] $target $code
+}
+
+# the band search, with the end band judged at the comparison's worst start. Band 0 is never
+# a trial of the binary search, so moving it changes no step of the search but its rule.
+proc ::fenring::mismatch::search {middle target} {
+    set found [fenring::vcoband::search $middle $target]
+    fenring::vcoband::search [worst_middle $middle $target] $target
+    return $found
+}
+
+# loop gain
+
+# lock voltage and gain (Hz/V) on the parabola through three points of a tuning curve: the
+# rising root nearest the middle point
+proc ::fenring::mismatch::lock_point {voltages frequencies target} {
+    if {[llength $voltages] != 3 || [llength $frequencies] != 3} {
+        error "lock_point: three voltages and three frequencies needed ([llength $voltages] and [llength $frequencies])"
+    }
+    foreach voltage $voltages frequency $frequencies {
+        number lock_point voltage $voltage
+        number lock_point frequency $frequency
+    }
+    number lock_point target $target
+    lassign $voltages x0 x1 x2
+    lassign $frequencies y0 y1 y2
+    if {$x0 == $x1 || $x1 == $x2 || $x0 == $x2} {
+        error "lock_point: the voltages must differ ($voltages)"
+    }
+    set d0 [expr {$y0 / (($x0 - $x1) * ($x0 - $x2))}]
+    set d1 [expr {$y1 / (($x1 - $x0) * ($x1 - $x2))}]
+    set d2 [expr {$y2 / (($x2 - $x0) * ($x2 - $x1))}]
+    set a [expr {$d0 + $d1 + $d2}]
+    set b [expr {-$d0 * ($x1 + $x2) - $d1 * ($x0 + $x2) - $d2 * ($x0 + $x1)}]
+    set c [expr {$d0 * $x1 * $x2 + $d1 * $x0 * $x2 + $d2 * $x0 * $x1 - $target}]
+    set roots {}
+    if {abs($a) * ($x2 - $x0) ** 2 < 1e-9 * abs($b * ($x2 - $x0))} {
+        if {$b != 0} {
+            lappend roots [expr {-$c / $b}]
+        }
+    } else {
+        set discriminant [expr {$b * $b - 4.0 * $a * $c}]
+        if {$discriminant >= 0} {
+            set root [expr {sqrt($discriminant)}]
+            lappend roots [expr {(-$b + $root) / (2.0 * $a)}] [expr {(-$b - $root) / (2.0 * $a)}]
+        }
+    }
+    set best ""
+    foreach root $roots {
+        set slope [expr {2.0 * $a * $root + $b}]
+        if {$slope > 0 && ($best eq "" || abs($root - $x1) < abs([lindex $best 0] - $x1))} {
+            set best [list $root $slope]
+        }
+    }
+    if {$best eq ""} {
+        error [format "lock_point: the curve through %s V does not rise through %.4f GHz" [join $voltages {, }] [expr {$target / 1e9}]]
+    }
+    return $best
+}
+
+# charge of a cycle at zero phase error with the currents moved from the reference point's,
+# each side's change over its own pulse width
+proc ::fenring::mismatch::zero_charge {charge up_reference dn_reference up dn up_width dn_width} {
+    foreach {what value} [list charge $charge "reference up current" $up_reference "reference dn current" $dn_reference \
+            "up current" $up "dn current" $dn "up width" $up_width "dn width" $dn_width] {
+        number zero_charge $what $value
+    }
+    return [expr {$charge + ($up - $up_reference) * $up_width - ($dn - $dn_reference) * $dn_width}]
+}
+
+# side whose pulse leads at lock, and the static phase (reference ahead positive). A pump
+# that adds charge at zero error settles with the divider ahead, where only the dn pulse
+# moves with phase, and one that removes charge with the reference ahead.
+proc ::fenring::mismatch::leading {charge up dn} {
+    number leading charge $charge
+    number leading "up current" $up
+    number leading "dn current" $dn
+    if {$up <= 0 || $dn <= 0} {
+        error "leading: pump currents must be positive (up $up, dn $dn)"
+    }
+    if {$charge > 0} {
+        return [list dn [expr {-$charge / $dn}]]
+    }
+    return [list up [expr {-double($charge) / $up}]]
+}
+
+# decks run side by side; one that stops on a time step too small runs again as
+# fenring::spice::retry_deck gives it, at most twice. Returns the logs in order.
+proc ::fenring::mismatch::run_decks {dir decks {step 1e-12}} {
+    set logs [dict create]
+    set pending $decks
+    set tries [dict create]
+    while {[llength $pending]} {
+        set again {}
+        foreach {name result} [fenring::spice::run_each $dir $pending] {
+            lassign $result ok log
+            if {$ok} {
+                dict set logs $name $log
+                continue
+            }
+            set count [expr {[dict exists $tries $name] ? [dict get $tries $name] : 0}]
+            set deck [fenring::spice::retry_deck [dict get $decks $name] $log $count $step]
+            file rename -force [file join $dir $name.log] [file join $dir $name.first$count.log]
+            dict set tries $name [expr {$count + 1}]
+            puts "deck $name runs again ([expr {$count + 1}]): [string trim $log]"
+            lappend again $name $deck
+        }
+        set pending $again
+    }
+    set result {}
+    foreach {name deck} $decks {
+        lappend result [dict get $logs $name]
+    }
+    return $result
+}
+
+# preset ladder's level at vctrl for each select in turn, every seed; values l<seed>_<level>
+proc ::fenring::mismatch::ladder_deck {corner devices seeds} {
+    set vdd [dict get $corner vdd]
+    set text "* preset ladder levels\n"
+    append text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {vset lpf}]
+    append text "vdd vdd 0 $vdd\nvsel_lo sel_lo 0 0\nvsel_mid sel_mid 0 0\nvsel_hi sel_hi 0 0\n"
+    append text "xvset sel_lo sel_mid sel_hi vctrl vc1 vdd 0 vset\nxlpf vctrl vc1 0 lpf\n"
+    append text "cwvctrl vctrl 0 {cwire}\ncwvc1 vc1 0 {cwire}\n.control\n"
+    foreach seed $seeds {
+        append text [seed_alters $devices $seed]
+        foreach level {lo mid hi} {
+            foreach other {lo mid hi} {
+                append text "alter vsel_$other dc=[expr {$other eq $level ? $vdd : 0}]\n"
+            }
+            append text "op\nlet l${seed}_$level = v(vctrl)\nprint l${seed}_$level\n"
+        }
+    }
+    append text "echo run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# held pump currents of each seed at its points {code vctrl}; values u<seed>_<index> and
+# d<seed>_<index> are the branch current of the vctrl source
+proc ::fenring::mismatch::held_deck {corner devices points} {
+    set vdd [dict get $corner vdd]
+    set text "* pump currents held on\n"
+    append text [fenring::spice::header $corner]
+    append text [fenring::spice::netlist {cp}]
+    append text "vdd vdd 0 $vdd\nvvc vctrl 0 [expr {$vdd / 2.0}]\n"
+    append text [fenring::blocks::pump_controls $vdd 0 0 0]
+    append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n.control\n"
+    dict for {seed list} $points {
+        append text [seed_alters $devices $seed]
+        set index 0
+        foreach point $list {
+            lassign $point code vctrl
+            for {set bit 0} {$bit < 4} {incr bit} {
+                append text "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * $vdd}]\n"
+            }
+            append text [format "alter vvc dc=%.6f\n" $vctrl]
+            foreach {name up dn} {u 1 0 d 0 1} {
+                append text "alter vup dc=[expr {$up * $vdd}]\nalter vupb dc=[expr {(1 - $up) * $vdd}]\n"
+                append text "alter vdn dc=[expr {$dn * $vdd}]\nalter vdnb dc=[expr {(1 - $dn) * $vdd}]\n"
+                append text "op\nlet ${name}${seed}_$index = vvc#branch\nprint ${name}${seed}_$index\n"
+            }
+            incr index
+        }
+    }
+    append text "echo run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# held up and dn currents (into vctrl, both positive) of one seed's points
+proc ::fenring::mismatch::held_currents {log seed count} {
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names u${seed}_$index d${seed}_$index
+    }
+    set found [fenring::spice::values $log $names]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        set up [dict get $found u${seed}_$index]
+        set dn [expr {-[dict get $found d${seed}_$index]}]
+        if {$up <= 0 || $dn <= 0} {
+            error "seed $seed point $index: held currents up $up A and dn $dn A"
+        }
+        lappend result [list $up $dn]
+    }
+    return $result
+}
+
+namespace eval ::fenring::mismatch {
+    # cycles of the pulsed pump deck after warm-up: zero error, reference ahead, behind
+    variable pulsed_steps {0 0 1 -1}
+    variable pulsed_unit 100e-12
+}
+
+# detector into the pump with vctrl held, each seed at its own point {code vctrl}; per seed
+# the charge of each cycle (p<seed>_<cycle>) and the up and dn waveforms (<name>_<seed>.txt).
+# The largest step and charge tolerance are the pump bench's lock decks'.
+proc ::fenring::mismatch::pulsed_deck {name corner devices points} {
+    variable pulsed_steps
+    variable pulsed_unit
+    set period $::fenring::pumpcheck::period
+    set start $::fenring::pumpcheck::start
+    set vdd [dict get $corner vdd]
+    lassign [fenring::pumpcheck::sources $corner 0 [expr {$vdd / 2.0}] 0 $pulsed_steps $pulsed_unit] sources stop cycles
+    set text "* detector and pump of each seed at its own trim and vctrl\n"
+    append text $sources
+    append text "xpfd ref div up upb dn dnb vdd 0 pfd\n"
+    append text "xcp up upb dn dnb trim0 trim1 trim2 trim3 hiz vctrl vdd 0 cp\n"
+    append text ".ic v(xpfd.yu)=$vdd v(xpfd.yd)=$vdd\n"
+    append text ".options method=trap chgtol=1e-18\n.control\n"
+    dict for {seed point} $points {
+        lassign $point code vctrl
+        append text [seed_alters $devices $seed]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            append text "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) * $vdd}]\n"
+        }
+        append text [format "alter vvc dc=%.6f\n" $vctrl]
+        append text [format "tran 1p %.4e 0 8p\n" $stop]
+        for {set index 1} {$index < $cycles} {incr index} {
+            set from [expr {$start + ($index - 0.25) * $period}]
+            append text [format "meas tran p%d_%d integ i(vvc) from=%.4e to=%.4e\n" $seed $index $from [expr {$from + $period}]]
+        }
+        append text "wrdata ${name}_$seed.txt v(up) v(dn)\n"
+    }
+    append text "echo run_complete\n.endc\n.end\n"
+    return $text
+}
+
+# pulsed currents, zero-error charge and pulse widths of one seed
+proc ::fenring::mismatch::pulsed_figures {name corner dir log seed} {
+    variable pulsed_steps
+    variable pulsed_unit
+    set period $::fenring::pumpcheck::period
+    set start $::fenring::pumpcheck::start
+    set cycles {}
+    for {set index 1} {$index < [llength $pulsed_steps]} {incr index} {
+        lappend cycles p${seed}_$index
+    }
+    set found [fenring::spice::values $log $cycles]
+    lassign [lmap cycle $cycles {dict get $found $cycle}] zero ahead behind
+    set result [fenring::pumpcheck::charge_to_current $ahead $zero $behind $pulsed_unit]
+    dict set result zero $zero
+    if {[dict get $result up] <= 0 || [dict get $result dn] <= 0} {
+        error [format "seed %s: pulsed currents up %.3g A and dn %.3g A" $seed [dict get $result up] [dict get $result dn]]
+    }
+    set vdd [dict get $corner vdd]
+    lassign [fenring::measure::read_wrdata [file join $dir ${name}_$seed.txt] 2] times up dn
+    set from [expr {$start + 0.75 * $period}]
+    set edges [fenring::measure::window_edges $times [list $up $dn] [expr {$vdd / 2}] $from [expr {$from + $period}]]
+    lassign [zero_widths {*}$edges] up_width dn_width
+    dict set result up_width $up_width
+    dict set result dn_width $dn_width
+    return $result
+}
+
+# bandwidth, peaking and phase margin of each loop {key n kvco icp reset} in the phase-domain
+# model; an unstable loop has margin alone. Returns key and {bandwidth peaking margin}.
+proc ::fenring::mismatch::loop_figures {python loops filter fref path} {
+    variable root
+    set items {}
+    foreach loop $loops {
+        lassign $loop key n kvco icp reset
+        foreach {what value} [list kvco $kvco icp $icp reset $reset] {
+            number loop_figures $what $value
+        }
+        lappend items [format {{"key": "%s", "n": %d, "kvco": %.10g, "icp": %.10g, "reset": %.10g}} $key $n $kvco $icp $reset]
+    }
+    set f [open $path w]
+    puts $f [format {{"fref": %.10g, "r": %.10g, "c1": %.10g, "c2": %.10g, "loops": [%s]}} $fref \
+        [dict get $filter r] [dict get $filter c1] [dict get $filter c2] [join $items ,]]
+    close $f
+    set script {
+import json, sys
+sys.path.insert(0, sys.argv[1])
+import pll
+data = json.load(open(sys.argv[2]))
+for item in data["loops"]:
+    loop = pll.Loop(data["fref"], item["n"], item["kvco"], item["icp"], data["r"], data["c1"], data["c2"],
+                    pll.sampling_delay(data["fref"], item["reset"]))
+    margin, _ = pll.phase_margin(loop)
+    if margin > 0:
+        print(item["key"], repr(pll.bandwidth(loop)), repr(pll.peaking(loop)), repr(margin))
+    else:
+        print(item["key"], "none", "none", repr(margin))
+}
+    if {[catch {exec $python -c $script [file join $root model] $path 2>@1} output]} {
+        error "the loop model failed: $output"
+    }
+    set result [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {[llength $line] != 4} {
+            error "unread line of the loop model: '$line'"
+        }
+        lassign $line key bandwidth peaking margin
+        dict set result $key [list $bandwidth $peaking $margin]
+    }
+    foreach loop $loops {
+        if {![dict exists $result [lindex $loop 0]]} {
+            error "the loop model gave no figures for [lindex $loop 0]"
+        }
+    }
+    return $result
 }

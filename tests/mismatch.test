@@ -61,12 +61,37 @@ test seed-nominal {seed 0 sets every offset to zero} -body {
     fenring::mismatch::seed_alters {xvco.xring np1 xvco.xbias ntap1} 0
 } -result "alter @n.xvco.xring.np1\[delvtrand\]=0\nalter @n.xvco.xbias.ntap1\[delvtrand\]=0\n"
 
-test seed-draws {a seed's alter lines carry its draws of 20 mV, another seed other draws} -body {
-    set devices {xpfd nmp1 xcp nsw1 xcp nsw2}
-    set expected [fenring::mismatch::alters $devices [fenring::mismatch::draws 7 {xpfd.nmp1 xcp.nsw1 xcp.nsw2} 0.02]]
+test seed-draws {a seed's alter lines carry its draws of 20 mV in the pump bench's order, another seed other draws} -body {
+    set devices [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    set expected [fenring::mismatch::alters $devices [fenring::mismatch::draws 7 [fenring::mismatch::names $devices] 0.02]]
     list [expr {[fenring::mismatch::seed_alters $devices 7] eq $expected}] \
         [expr {[fenring::mismatch::seed_alters $devices 8] ne $expected}]
 } -result {1 1}
+
+test seed-same-device {a device draws the same offset alone, in another list and in either order} -body {
+    set ring [fenring::mismatch::devices {xvco.xring ring}]
+    set ladder [fenring::mismatch::devices {xvset vset}]
+    set alone [fenring::mismatch::seed_alters [lrange $ring 0 1] 3]
+    set first [lindex [split [fenring::mismatch::seed_alters [concat $ring $ladder] 3] \n] 0]
+    set last [lindex [split [fenring::mismatch::seed_alters [concat $ladder $ring] 3] \n] [expr {[llength $ladder] / 2}]]
+    list [expr {$alone eq "$first\n"}] [expr {$alone eq "$last\n"}]
+} -result {1 1}
+
+test seed-independent {the first devices of the oscillator and of the detector draw apart} -body {
+    set pfd [fenring::mismatch::devices {xpfd pfd}]
+    set bias [fenring::mismatch::devices {xvco.xbias vco_bias}]
+    set result {}
+    foreach seed {1 2 3} {
+        set a [lindex [regexp -inline {=(\S+)} [fenring::mismatch::seed_alters [lrange $pfd 0 1] $seed]] 1]
+        set b [lindex [regexp -inline {=(\S+)} [fenring::mismatch::seed_alters [lrange $bias 0 1] $seed]] 1]
+        lappend result [expr {$a != $b}]
+    }
+    set result
+} -result {1 1 1}
+
+test seed-unknown-device {a device outside the loop's drawn blocks fails} -body {
+    fenring::mismatch::seed_alters {xdiv nff1} 2
+} -returnCodes error -match glob -result {*xdiv.nff1 is not a drawn device*}
 
 test next-known {the first two outputs of splitmix64 from state zero} -body {
     lassign [fenring::mismatch::next 0] first state
@@ -275,7 +300,11 @@ test detector-deck {every seed alters every device, runs and writes its own wave
 } -setup {
     proc ::fenring::spice::header {corner} {return "* header\n"}
     proc ::fenring::spice::netlist {names} {return "* netlist\n"}
+    rename ::fenring::mismatch::stream ::fenring::mismatch::stream_kept
+    proc ::fenring::mismatch::stream {seed} {return {xpfd.nmp1 0.01 xcp.nsw1 -0.01}}
 } -cleanup {
+    rename ::fenring::mismatch::stream {}
+    rename ::fenring::mismatch::stream_kept ::fenring::mismatch::stream
     source [file join $root tcl spice.tcl]
 } -result {4 2 7 1 1 1}
 
@@ -419,5 +448,217 @@ test calibration-failed-passes {a calibration that works returns its result} -bo
 test calibration-failed-other {any other error passes on} -body {
     fenring::mismatch::calibration_failed {error "band 3 does not run at 0.15 V"} message
 } -returnCodes error -result {band 3 does not run at 0.15 V}
+
+# end bands at the final comparison's worst start
+
+proc middle_with {first last} {
+    set middle [list $first]
+    for {set band 1} {$band < 15} {incr band} {
+        lappend middle [expr {$first * pow(1.09, $band)}]
+    }
+    lappend middle $last
+    return $middle
+}
+
+test counts-known {135.36 edges count 135 or 136, and exactly 135 edges count 135 alone} -body {
+    list [fenring::mismatch::compare_counts 4.23e9 4.0e9] [fenring::mismatch::compare_counts 4.21875e9 4.0e9]
+} -result {{135 136} {135 135}}
+
+test counts-garbled {a frequency that is not a number fails, and so does a zero target} -body {
+    list [catch {fenring::mismatch::compare_counts 4.2G 4e9}] [catch {fenring::mismatch::compare_counts 4.2e9 0}]
+} -result {1 1}
+
+test end-band-worst-phase {band 0 at 4.23 GHz passes on its floor count and fails on the count of its worst start} -body {
+    set middle [middle_with 4.23e9 15e9]
+    list [catch {fenring::vcoband::end_band $middle 4.0e9 0}] \
+        [fenring::mismatch::calibration_failed {fenring::mismatch::end_band $middle 4.0e9 0} message] $message
+} -result {0 1 {cal_fail: band 0 counts 136 for 4.0000 GHz, more than 7 above 128, and the logic refuses it}}
+
+test end-band-exact {band 0 whose edges fit 135 exactly in the window passes at every start} -body {
+    fenring::mismatch::calibration_failed {fenring::mismatch::end_band [middle_with 4.21875e9 15e9] 4.0e9 0} message
+} -result 0
+
+test end-band-top {band 15 is judged at its floor count: 120.96 edges fail, 121.0 pass} -body {
+    list [fenring::mismatch::calibration_failed {fenring::mismatch::end_band [middle_with 1e9 5.67e9] 6.0e9 15} message] \
+        [fenring::mismatch::calibration_failed {fenring::mismatch::end_band [middle_with 1e9 5.671875e9] 6.0e9 15} message]
+} -result {1 0}
+
+test end-band-order {the worst start refuses band 0 whichever end of the counts is given first} -body {
+    set result {}
+    foreach frequency {4.23e9 4.2e9} {
+        lappend result [fenring::mismatch::calibration_failed {fenring::mismatch::end_band [middle_with $frequency 15e9] 4.0e9 0} message]
+    }
+    foreach frequency {4.2e9 4.23e9} {
+        lappend result [fenring::mismatch::calibration_failed {fenring::mismatch::end_band [middle_with $frequency 15e9] 4.0e9 0} message]
+    }
+    set result
+} -result {1 0 0 1}
+
+test search-worst-phase {the search refuses band 0 at 4.23 GHz for 4.0 GHz, and returns the band the plain search gives otherwise} -body {
+    set refused [fenring::mismatch::calibration_failed {fenring::mismatch::search [middle_with 4.23e9 15e9] 4.0e9} found]
+    set kept [fenring::mismatch::search [middle_with 4.0e9 15e9] 4.5e9]
+    list $refused [expr {$kept eq [fenring::vcoband::search [middle_with 4.0e9 15e9] 4.5e9]}] [lindex $kept 0]
+} -result {1 1 1}
+
+# lock point on the tuning parabola
+
+test lock-known {f = 4 GHz + 5 GHz/V (v - 0.35) + 2 GHz/V^2 (v - 0.35)^2 meets 4.5 GHz at 0.448 V with 5.39 GHz/V} -body {
+    set voltages {0.2 0.35 0.5}
+    set frequencies [lmap v $voltages {expr {4e9 + 5e9 * ($v - 0.35) + 2e9 * ($v - 0.35) ** 2}}]
+    lassign [fenring::mismatch::lock_point $voltages $frequencies 4.5e9] vctrl gain
+    set expected [expr {0.35 + (-5e9 + sqrt(25e18 + 8e9 * 0.5e9)) / 4e9}]
+    list [near $vctrl $expected 1e-9] [near $gain [expr {5e9 + 4e9 * ($expected - 0.35)}] 1.0]
+} -result {1 1}
+
+test lock-straight {a straight curve of 3 GHz/V meets 4.3 GHz 0.1 V above the middle, the points in any order} -body {
+    lassign [fenring::mismatch::lock_point {0.5 0.2 0.35} {4.45e9 3.55e9 4e9} 4.3e9] vctrl gain
+    list [near $vctrl 0.45 1e-9] [near $gain 3e9 1.0]
+} -result {1 1}
+
+test lock-falling {a curve that does not rise through the target fails} -body {
+    fenring::mismatch::lock_point {0.2 0.35 0.5} {4.45e9 4e9 3.55e9} 4.3e9
+} -returnCodes error -match glob -result {*does not rise through 4.3000 GHz*}
+
+test lock-garbled {a frequency that is not a number fails, and so do two equal voltages} -body {
+    list [catch {fenring::mismatch::lock_point {0.2 0.35 0.5} {4e9 x 5e9} 4.3e9}] \
+        [catch {fenring::mismatch::lock_point {0.2 0.2 0.5} {4e9 4.2e9 5e9} 4.3e9}]
+} -result {1 1}
+
+# leading side
+
+test zero-charge-known {1 uA more up over 40 ps and 2 uA less dn over 50 ps add 0.14 fC} -body {
+    near [fenring::mismatch::zero_charge 0.5e-15 30e-6 30e-6 31e-6 28e-6 40e-12 50e-12] 0.64e-15 1e-21
+} -result 1
+
+test zero-charge-garbled {a width that is not a number fails} -body {
+    fenring::mismatch::zero_charge 0 30e-6 30e-6 31e-6 28e-6 40p 50e-12
+} -returnCodes error -match glob -result {*up width is not a number*}
+
+test leading-sides {charge added at zero error leads with dn, charge removed with up, each at its own current} -body {
+    lassign [fenring::mismatch::leading 0.6e-15 30e-6 20e-6] side phase
+    lassign [fenring::mismatch::leading -0.6e-15 30e-6 20e-6] other other_phase
+    list $side [near $phase -30e-12 1e-18] $other [near $other_phase 20e-12 1e-18]
+} -result {dn 1 up 1}
+
+test leading-zero-current {a side without current fails} -body {
+    fenring::mismatch::leading 0.6e-15 30e-6 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+# gain decks and their figures
+
+test ladder-deck {every seed alters the ladder and reads each level in turn} -body {
+    set deck [fenring::mismatch::ladder_deck [fenring::spice::corner tt] {xvset nsl1 xvset ntl} {0 5}]
+    list [regexp -all {alter @n\.xvset\.\S+\[delvtrand\]} $deck] [regexp -all -line {^op$} $deck] \
+        [regexp -line {^print l5_hi$} $deck] [regexp {alter vsel_lo dc=0\nalter vsel_mid dc=0.7\nalter vsel_hi dc=0\nop\nlet l0_mid} $deck]
+} -setup {
+    proc ::fenring::spice::header {corner} {return "* header\n"}
+    proc ::fenring::spice::netlist {names} {return "* netlist\n"}
+    rename ::fenring::mismatch::stream ::fenring::mismatch::stream_kept
+    proc ::fenring::mismatch::stream {seed} {return {xvset.nsl1 0.01 xvset.ntl -0.01}}
+} -cleanup {
+    rename ::fenring::mismatch::stream {}
+    rename ::fenring::mismatch::stream_kept ::fenring::mismatch::stream
+    source [file join $root tcl spice.tcl]
+} -result {4 6 1 1}
+
+test held-currents-known {up from the branch current, dn with its sign turned} -body {
+    set dir [makeDirectory held]
+    set log [file join $dir held.log]
+    set f [open $log w]
+    puts $f "u3_0 = 3.0e-05\nd3_0 = -2.0e-05\nu3_1 = 3.1e-05\nd3_1 = -2.2e-05"
+    close $f
+    lmap pair [fenring::mismatch::held_currents $log 3 2] {lmap value $pair {format %.3g $value}}
+} -cleanup {
+    removeDirectory held
+} -result {{3e-05 2e-05} {3.1e-05 2.2e-05}}
+
+test held-currents-reversed {a dn current that flows out of the pump's up side fails} -body {
+    set dir [makeDirectory held]
+    set log [file join $dir held.log]
+    set f [open $log w]
+    puts $f "u3_0 = 3.0e-05\nd3_0 = 2.0e-05"
+    close $f
+    fenring::mismatch::held_currents $log 3 1
+} -cleanup {
+    removeDirectory held
+} -returnCodes error -match glob -result {*held currents*}
+
+test held-currents-missing {a point without its currents fails} -body {
+    set dir [makeDirectory held]
+    set log [file join $dir held.log]
+    set f [open $log w]
+    puts $f "u3_0 = 3.0e-05\nd3_0 = -2.0e-05"
+    close $f
+    fenring::mismatch::held_currents $log 3 2
+} -cleanup {
+    removeDirectory held
+} -returnCodes error -match glob -result {no value of u3_1*}
+
+test pulsed-deck {each seed runs at its own trim and vctrl after its alters} -body {
+    set deck [fenring::mismatch::pulsed_deck part [fenring::spice::corner tt] {xpfd nmp1} {0 {5 0.3} 4 {12 0.41}}]
+    list [regexp -all -line {^tran 1p \S+ 0 8p$} $deck] [regexp -all -line {^meas tran p4_\d+ } $deck] \
+        [regexp {alter vtrim0 dc=0.7\nalter vtrim1 dc=0.0\nalter vtrim2 dc=0.7\nalter vtrim3 dc=0.0\nalter vvc dc=0.300000} $deck] \
+        [regexp {alter vtrim0 dc=0.0\nalter vtrim1 dc=0.0\nalter vtrim2 dc=0.7\nalter vtrim3 dc=0.7\nalter vvc dc=0.410000} $deck] \
+        [regexp -line {^wrdata part_4\.txt v\(up\) v\(dn\)$} $deck]
+} -setup {
+    proc ::fenring::spice::header {corner} {return "* header\n"}
+    proc ::fenring::spice::netlist {names} {return "* netlist\n"}
+    rename ::fenring::mismatch::stream ::fenring::mismatch::stream_kept
+    proc ::fenring::mismatch::stream {seed} {return {xpfd.nmp1 0.01}}
+} -cleanup {
+    rename ::fenring::mismatch::stream {}
+    rename ::fenring::mismatch::stream_kept ::fenring::mismatch::stream
+    source [file join $root tcl spice.tcl]
+} -result {2 3 1 1 1}
+
+test pulsed-figures-known {30 uA up and 20 uA dn from 100 ps steps, 42 and 45 ps pulses} -body {
+    set dir [makeDirectory pulsed]
+    figures_case $dir {}
+    set f [open [file join $dir part.log] w]
+    puts $f "p3_1 = 1e-16\np3_2 = [expr {1e-16 + 30e-6 * 100e-12}]\np3_3 = [expr {1e-16 - 20e-6 * 100e-12}]"
+    close $f
+    set result [fenring::mismatch::pulsed_figures part [fenring::spice::corner tt] $dir [file join $dir part.log] 3]
+    list [near [dict get $result up] 30e-6 1e-12] [near [dict get $result dn] 20e-6 1e-12] [near [dict get $result zero] 1e-16 1e-24] \
+        [near [dict get $result up_width] 42e-12 1e-16] [near [dict get $result dn_width] 45e-12 1e-16]
+} -cleanup {
+    removeDirectory pulsed
+} -result {1 1 1 1 1}
+
+test pulsed-figures-swapped {cycles with the reference ahead and behind swapped give no positive current, and fail} -body {
+    set dir [makeDirectory pulsed]
+    figures_case $dir {}
+    set f [open [file join $dir part.log] w]
+    puts $f "p3_1 = 1e-16\np3_2 = [expr {1e-16 - 20e-6 * 100e-12}]\np3_3 = [expr {1e-16 + 30e-6 * 100e-12}]"
+    close $f
+    fenring::mismatch::pulsed_figures part [fenring::spice::corner tt] $dir [file join $dir part.log] 3
+} -cleanup {
+    removeDirectory pulsed
+} -returnCodes error -match glob -result {*pulsed currents*}
+
+set python [file join $root build venv bin python3]
+testConstraint venv [file executable $python]
+
+test loop-figures-known {the first filter with half a period of sampling delay: 10.87 MHz and 1.51 dB; twice the current moves both} -constraints venv -body {
+    set dir [makeDirectory loops]
+    set filter {r 7e3 c1 15e-12 c2 0.75e-12}
+    set found [fenring::mismatch::loop_figures $python {{a 20 2.5e9 50e-6 0} {b 20 2.5e9 100e-6 0}} $filter 250e6 [file join $dir loops.json]]
+    lassign [dict get $found a] bandwidth peaking margin
+    lassign [dict get $found b] doubled
+    list [near $bandwidth 10.87e6 0.03e6] [near $peaking 1.51 0.01] [expr {$margin > 0}] [expr {$doubled > 1.5 * $bandwidth}]
+} -cleanup {
+    removeDirectory loops
+} -result {1 1 1 1}
+
+test loop-figures-unstable {twenty times the first filter's current leaves no phase margin, so no bandwidth or peaking} -constraints venv -body {
+    set dir [makeDirectory loops]
+    set found [fenring::mismatch::loop_figures $python {{a 20 2.5e9 1e-3 0}} {r 7e3 c1 15e-12 c2 0.75e-12} 250e6 [file join $dir loops.json]]
+    lrange [dict get $found a] 0 1
+} -cleanup {
+    removeDirectory loops
+} -result {none none}
+
+test loop-figures-garbled {a gain that is not a number fails} -body {
+    fenring::mismatch::loop_figures python3 {{a 20 2.5G 50e-6 0}} {r 7e3 c1 15e-12 c2 0.75e-12} 250e6 unused.json
+} -returnCodes error -match glob -result {*kvco is not a number*}
 
 cleanupTests
