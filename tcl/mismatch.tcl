@@ -502,8 +502,40 @@ proc ::fenring::mismatch::leading {charge up dn} {
     return [list up [expr {-double($charge) / $up}]]
 }
 
-# decks run side by side; one that stops on a time step too small runs again as
-# fenring::spice::retry_deck gives it, at most twice. Returns the logs in order.
+# the deck with the largest step of every transient cut to step; a deck with no transient
+# fails
+proc ::fenring::mismatch::shorter_step {deck step} {
+    set text [format %.3gp [expr {$step * 1e12}]]
+    if {![regsub -all -line {^tran (\S+) (\S+) 0 \S+$} $deck "tran \\1 \\2 0 $text" deck]} {
+        error "deck has no transient whose largest step could be cut"
+    }
+    return $deck
+}
+
+# the deck to try after a run that stopped on a time step too small: a lost operating point
+# gets the node shunt first and a transient that stalls part way the shorter step first, and
+# the second retry takes both, as fenring::spice::retry_deck does for decks whose first step
+# is their largest
+proc ::fenring::mismatch::retry_deck {deck message tries step} {
+    if {![string match -nocase "*timestep too small*" $message]} {
+        error $message
+    }
+    set lost [expr {[string match -nocase "*initial timepoint*" $message] || [string match -nocase "*op failed*" $message]}]
+    switch -- $tries {
+        0 {
+            return [expr {$lost ? [fenring::spice::shunted $deck 1e11] : [shorter_step $deck $step]}]
+        }
+        1 {
+            return [shorter_step [fenring::spice::shunted $deck 1e11] $step]
+        }
+        default {
+            error $message
+        }
+    }
+}
+
+# decks run side by side; one that stops on a time step too small runs again as retry_deck
+# gives it, at most twice. Returns the logs in order.
 proc ::fenring::mismatch::run_decks {dir decks {step 1e-12}} {
     set logs [dict create]
     set pending $decks
@@ -517,7 +549,7 @@ proc ::fenring::mismatch::run_decks {dir decks {step 1e-12}} {
                 continue
             }
             set count [expr {[dict exists $tries $name] ? [dict get $tries $name] : 0}]
-            set deck [fenring::spice::retry_deck [dict get $decks $name] $log $count $step]
+            set deck [retry_deck [dict get $decks $name] $log $count $step]
             file rename -force [file join $dir $name.log] [file join $dir $name.first$count.log]
             dict set tries $name [expr {$count + 1}]
             puts "deck $name runs again ([expr {$count + 1}]): [string trim $log]"

@@ -500,6 +500,12 @@ test search-worst-phase {the search refuses band 0 at 4.23 GHz for 4.0 GHz, and 
     list $refused [expr {$kept eq [fenring::vcoband::search [middle_with 4.0e9 15e9] 4.5e9]}] [lindex $kept 0]
 } -result {1 1 1}
 
+test search-unmeasured {a band 0 not measured yet, as a partial search leaves it, is not judged} -body {
+    set middle [middle_with 4.23e9 15e9]
+    lset middle 0 0.0
+    lindex [fenring::mismatch::search $middle 5.0e9] 0
+} -result 2
+
 # lock point on the tuning parabola
 
 test lock-known {f = 4 GHz + 5 GHz/V (v - 0.35) + 2 GHz/V^2 (v - 0.35)^2 meets 4.5 GHz at 0.448 V with 5.39 GHz/V} -body {
@@ -660,5 +666,34 @@ test loop-figures-unstable {twenty times the first filter's current leaves no ph
 test loop-figures-garbled {a gain that is not a number fails} -body {
     fenring::mismatch::loop_figures python3 {{a 20 2.5G 50e-6 0}} {r 7e3 c1 15e-12 c2 0.75e-12} 250e6 unused.json
 } -returnCodes error -match glob -result {*kvco is not a number*}
+
+# retries of a stalled deck
+
+test shorter-step-known {every transient's largest step is cut, its first step and stop kept} -body {
+    fenring::mismatch::shorter_step "* t\ntran 1p 3.2e-08 0 3p\nmeas tran q\ntran 1p 1e-08 0 8p\n" 1.5e-12
+} -result "* t\ntran 1p 3.2e-08 0 1.5p\nmeas tran q\ntran 1p 1e-08 0 1.5p\n"
+
+test shorter-step-none {a deck without a transient fails} -body {
+    fenring::mismatch::shorter_step "* t\nop\n" 1e-12
+} -returnCodes error -match glob -result {*no transient*}
+
+test retry-order {a stall mid-run gets the shorter step first and a lost start the shunt, the second retry both} -body {
+    set deck "* t\n.control\ntran 1p 3n 0 3p\n"
+    set stall "doAnalyses: TRAN:  Timestep too small; time = 2.1e-08"
+    set start "doAnalyses: TRAN:  Timestep too small; initial timepoint"
+    list [regexp {rshunt} [fenring::mismatch::retry_deck $deck $stall 0 1e-12]] \
+        [regexp -line {^tran 1p 3n 0 1p$} [fenring::mismatch::retry_deck $deck $stall 0 1e-12]] \
+        [regexp {rshunt} [fenring::mismatch::retry_deck $deck $start 0 1e-12]] \
+        [regexp -line {^tran 1p 3n 0 3p$} [fenring::mismatch::retry_deck $deck $start 0 1e-12]] \
+        [regexp {rshunt=1e\+?11.*tran 1p 3n 0 1p} [fenring::mismatch::retry_deck $deck $start 1 1e-12]]
+} -result {0 1 1 1 1}
+
+test retry-third {a third stall fails with its message} -body {
+    fenring::mismatch::retry_deck "* t\n.control\ntran 1p 3n 0 3p\n" "Timestep too small; time = 2e-8" 2 1e-12
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test retry-other-error {an error other than a stall is not retried} -body {
+    fenring::mismatch::retry_deck "* t\n.control\ntran 1p 3n 0 3p\n" "singular matrix" 0 1e-12
+} -returnCodes error -result {singular matrix}
 
 cleanupTests
