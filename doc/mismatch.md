@@ -1,29 +1,37 @@
 # Mismatch runs
 
-The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10, the seed numbers of the pump bench, and seed 0, which sets every offset to zero and gives the nominal. The draws come from `fenring::mismatch::draws`, not from the pump bench's generator, because Tcl's own generator puts a device's draws over consecutive seeds on a lattice (`doc/notes/mismatch-seed-draws.md`). The seed numbers are the same, but the offsets of a seed are not the pump bench's.
+The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10 and seed 0, which sets every offset to zero and gives the nominal.
 
-Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net. Nothing is extracted. The bench runs outside CI and writes `figures_detector.txt` and `figures_bank.txt`, with one line a seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
+A seed draws one splitmix64 stream (`fenring::mismatch::draws`, `doc/notes/mismatch-seed-draws.md`) over every drawn device of the loop in a fixed order: pfd, cp, vset, vco_bias, ring and the three banks (`fenring::mismatch::stream`). A bench or part takes the draws of the devices it runs from that stream, so seed k gives a device the same offset wherever it appears. The detector and pump come first in the order in which the pump bench draws them, so the pump bench's seeds are the same seeds. Before the loop-gain part each block group drew its own stream from the seed, so the first device of the oscillator drew what the first device of the detector drew, and the bank and ends results below that predate the change come from those earlier draws.
+
+Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net, except bandwidth and peaking, which the phase-domain model (`model/pll.py`) computes from the schematic measurements. Nothing is extracted. Each part writes `figures_PART.txt`, with its lines for each seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
 
 | bench part | devices offset | runs a seed |
 |---|---|---|
 | detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
-| bank | all 60 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
-| ends | all 60 of vco_bias, ring and the three banks | bands 0 and 15 at VDD/2 |
+| bank | all 105 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 ± 20 mV, 2/7 and 5/7 of VDD |
+| ends | all 105 of vco_bias, ring and the three banks | bands 0 and 15 at VDD/2 |
+| gain | all 273 of pfd, cp, vset, vco_bias, ring and the three banks | the ladder's three levels, the bands that the search reads at the ladder's mid level, the chosen bands at its low and high levels, the pump's held currents at each lock point and trim, and pfd into cp pulsed at the seed's median trim and lock point |
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The oscillator's figures at ss and ff come from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD. Those at tt come from the first header pair (lvt, 42 nm) and the bank before its pull-ups, and were not run again. The detector's figures do not depend on either.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
-| detector | dead zone | none (goal) | 0 ps | 0 ps | 0 ps | met, to the 5 ps resolution |
-| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.718 | 0.556 | 0.750 | 0.056 (ss, seed 7) |
-| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 30.2 / 55.2 ps | 34.6 / 49.1 ps | 25.7 / 59.4 ps | -9.4 ps (ff, seed 5) |
+| detector | dead zone | none (goal) | 0 ps | 0 ps | 5 ps (seed 2, code 0) | 5 ps at ff, the bench's resolution |
+| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.549 | 0.550 | 0.403 | -0.097 (ff, seed 2) |
+| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 36.61 / 48.05 ps | 41.28 / 50.36 ps | 31.69 / 44.19 ps | -0.36 ps (ss, seed 5) |
+| detector | skew of up and dn pulses | none set | 1.1 ps | 1.9 ps | 0.8 ps | |
 | bank | band not above the band below | none (goal) | none | none | none | met |
 | bank | least band step | none set | 9.21% | 9.72% | 8.25% | |
 | bank | overlap | at least 30% (spec) | 60.67% | 51.86% | 63.81% | 21.86% (ss, seed 3) |
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
-| calibration | seeds ending in cal_fail at N = 16 / 24 | none (rows end_band_mismatch_n16 and _n24) | not judged | 0 / 0 | 0 / 0 with band 0 lowered (2 / 0 before) | 2 counts (ff, seed 3, end-band rule) |
+| calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
+| calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.854 MHz | 5.843 MHz | 4.647 MHz | -1.353 MHz (ff, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 11.083 MHz | 10.238 MHz | 11.587 MHz | 0.413 MHz (ff, seed 2) |
+| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.533 dB | 1.038 dB | 2.275 dB | -0.275 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
@@ -44,7 +52,7 @@ Each seed runs `fenring::vcoband::sweep`, the vco bench's sweep, over all 16 ban
 
 ## Tuning gain and gain trim
 
-The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. The search applies the logic's end-band rule: band 0 is refused when its count over the 128 reference cycles of the final comparison exceeds 135, and band 15 when its count is below 121. A refused band ends the seed's calibration at that N in cal_fail. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
+The loop's band for 4.0 GHz (N = 16) and for 6.0 GHz (N = 24) is the one that `fenring::vcoband::search` picks from the seed's own mid-window frequencies. The search applies the logic's end-band rule: band 0 is refused when its count over the 128 reference cycles of the final comparison exceeds 135, and band 15 when its count is below 121, each at the comparison's worst start (see End bands). A refused band ends the seed's calibration at that N in cal_fail. In that band the gain Kvco is the central difference over VDD/2 ± 20 mV (`fenring::mismatch::gain`). Its spread is the lowest and highest Kvco of the seeds against the nominal, in percent (`fenring::mismatch::spread_pct`).
 
 The gain trim of fenring_ctrl forces vctrl to 2/7 and then 5/7 of VDD, counts divider edges over 256 reference cycles at each, and with the band's 128-cycle count at mid-window forms the trim difference at the lock point (`doc/logic.md`), which it looks up in `model/trim_table.txt`, whose rows run from 38 to 108 counts. A difference outside them also ends in cal_fail. The pump current is 20 uA times 2.5^(code/15). The bench takes the three frequencies of the seed's band at those voltages, forms the counts as the logic would (`fenring::tuning::calibration_counts`), and reads the code from the table (`fenring::tuning::trim_from_counts`). The loop gain after trim is taken as Icp·Kvco/N with Kvco at VDD/2, and its spread over the seeds against the nominal shows what the trim leaves.
 
@@ -52,55 +60,81 @@ The bench prints the number of seeds whose calibration ends in cal_fail at each 
 
 ## End bands
 
-The ends part (`tclsh benches/mismatch.tcl C ends`) runs only band 0 and band 15 of each seed at VDD/2 and judges them by the end-band rule, band 0 for 4.0 GHz and band 15 for 6.0 GHz. While the bands rise with the code, which the bank part checks, the search ends in band 0 whenever band 0 would be refused at N = 16, and in band 15 whenever band 15 would be refused at N = 24, so these two points decide the rule without a sweep. It prints end_band_fail_seeds_n16 and end_band_fail_seeds_n24 and takes a few CPU-minutes a corner, so sign-off runs it at ss and ff as the bench `mismatch`, whose two rows of the project's own (end_band_mismatch_n16 and end_band_mismatch_n24) allow no seed. The part stops only when the nominal's end band is refused, and leaves the seeds' counts to those rows.
+The logic's final comparison counts divider edges as the difference of two samples of a free-running counter, 128 reference cycles apart. A band whose edges number x in that window therefore counts floor(x) or floor(x) + 1 by the phase of the start, and exactly x only when the edges fit the window exactly. The rule refuses band 0 on a high count and band 15 on a low one, so the bench judges band 0 at its higher count and band 15 at its lower (`fenring::mismatch::compare_counts`, `fenring::mismatch::end_band`). Band 0 at 4.23 GHz holds 135.36 edges for 4.0 GHz: it counts 135 on about two thirds of starts and 136 on the rest, and the bench refuses it, as the logic does on those starts. The band search of the bank and gain parts applies the same rule (`fenring::mismatch::search`).
+
+The ends part (`tclsh benches/mismatch.tcl C ends`) runs only band 0 and band 15 of each seed at VDD/2 and judges them by the end-band rule, band 0 for 4.0 GHz and band 15 for 6.0 GHz. While the bands rise with the code, which the bank part checks, the search ends in band 0 whenever band 0 would be refused at N = 16, and in band 15 whenever band 15 would be refused at N = 24, so these two points decide the rule without a sweep. It prints both counts of each band, and end_band_fail_seeds_n16 and end_band_fail_seeds_n24. Sign-off runs it at ss and ff as the bench `mismatch`, whose two rows of the project's own (end_band_mismatch_n16 and end_band_mismatch_n24) allow no seed. The part stops only when the nominal's end band is refused, and leaves the seeds' counts to those rows. The trim table's range is judged in sign-off by the gain part (row calibration_mismatch).
+
+With the loop's single draw stream and the worst start, the ends part (branch h-mismatch, `FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C ends`, schematic) refuses no seed at ss, where band 15 counts at least 131 or 132 for 6.0 GHz (seed 9, 6.148 GHz), 10 counts above the rule's 121 (78 s of CPU). At ff it refuses band 0 of seeds 6 and 7 for 4.0 GHz, at 4.325 and 4.627 GHz at mid-window (138 or 139 and 148 or 149 counts against the rule's 135), so end_band_mismatch_n16 misses at ff by two seeds (90 s of CPU). Both seeds refuse on their lower count as well, so the worst start is not what fails them. Their rings run fast with the new draws, and the gain part finds the same two seeds outside the trim table at most N. At every other seed band 0 counts 96 to 134 at ff (seed 8, 4.184 GHz, 133 or 134).
+
+## Loop gain
+
+The gain part (`tclsh benches/mismatch.tcl C gain`) follows each seed through its own calibration and gives the model the loop that calibration leaves at every N from 16 to 24. Every device of the detector, pump, ladder, ring, bias and bank carries the seed's offset, each block in its own decks.
+
+1. The preset ladder (vset with the filter) is solved at each of its three selects, which gives the seed's low, mid and high levels, near 2/7, 1/2 and 5/7 of VDD.
+2. The bands that the search reads for the nine targets are run at the seed's mid level, in rounds as in the model bench, and the search with the end-band rule at its worst start picks each N's band.
+3. Each chosen band is run at the low and high levels. The three frequencies give the logic's counts (`fenring::tuning::calibration_counts`) and its code (`fenring::tuning::trim_from_counts`), both taken from `tcl/tuning.tcl` so that the trim law and the trim rule are the logic's. A refused end band or a count difference outside the trim table is a calibration that ends in cal_fail.
+4. The lock point is where the parabola through the three points meets N times 250 MHz, and Kvco is its slope there (`fenring::mismatch::lock_point`). The model bench fits a spline through five points, 0.15 V and 0.55 V included, so the two agree closely only where the lock falls between the low and high levels, as every lock of these runs does.
+5. The pump's up and dn currents are solved with each switch held on, at each N's code and lock point. The detector and pump then run pulsed at the seed's median code and lock point: a warm-up cycle, a cycle at zero error, and cycles with the reference 100 ps ahead and behind. These give the pulsed up and dn currents, each side's ratio of pulsed to held current, the charge of the zero-error cycle and the width of each detector output's pulse there. Each N's currents are its held currents times the seed's ratios.
+6. At a lock point with a static offset only the leading pulse's width moves with phase, so the loop's gain is Iup when the reference leads and Idn when the divider leads. The zero-error charge at each N is the measured one moved by each side's change of current over its own pulse width (`fenring::mismatch::zero_charge`). A positive charge settles with the divider ahead, where dn leads, and a negative one with the reference ahead, where up leads, and the static phase is the charge over the leading current (`fenring::mismatch::leading`).
+7. The model (`pll.Loop`, as the model bench builds it) takes the seed's Kvco at the lock, the leading side's current, the filter of the corner with its wire loads, and the sampling delay of half a reference period plus the mean of the seed's two pulse widths. It gives bandwidth, peaking and phase margin at every N.
+
+The part prints every seed's ladder levels, its pump at the median point (currents, pulses and skew, zero-error charge), and at every N the band, counts, trim, the trim law's current, lock point, Kvco, up and dn currents, the leading side, the static phase, bandwidth and peaking. It ends with the nominal's lowest bandwidth, highest bandwidth and highest peaking over N beside the worst seed's (bw_low_mhz, bw_high_mhz and peaking_db), and the number of seeds whose calibration fails at some N (cal_fail_seeds). Sign-off runs the part at tt, ss and ff as the bench `mismatch_gain`, whose rows of the project's own (bandwidth_low_mismatch, bandwidth_high_mismatch, peaking_mismatch and calibration_mismatch) take the specification's 6 to 12 MHz and 2 dB and allow no failing seed.
 
 ## Detector results
 
-The pulses are up / dn at zero phase error, the same at both codes unless given. The gain at zero is the lesser slope of the two 5 ps steps at zero error against its side's gain, at code 0 / code 15, and a step under 0.5 would be dead.
+The detector part at each corner with the reset path's degenerated starving device (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C detector`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_detector.txt, schematic). The pulses are up / dn at zero phase error, the same at both codes unless given. The skew is the up pulse's width less the dn pulse's. The dead zone and the gain at zero are at code 0 / code 15, the gain being the lesser slope of the two 5 ps steps at zero error against its side's gain, where a step under 0.5 is dead.
 
-| corner | seed | pulses (ps) | dead zone, code 0 / 15 (ps) | gain at zero, code 0 / 15 |
-|---|---|---|---|---|
-| tt | nominal | 41.0 / 41.1 | 0 / 0 | 0.590 / 0.962 |
-| tt | 1 | 41.9 / 41.7 | 0 / 0 | 0.874 / 0.948 |
-| tt | 2 | 34.6 / 34.7 | 0 / 0 | 1.134 / 1.139 |
-| tt | 3 | 49.3 / 48.5 | 0 / 0 | 0.815 / 1.001 |
-| tt | 4 | 30.5 / 30.2 | 0 / 0 | 0.765 / 0.914 |
-| tt | 5 | 54.1 / 55.2 | 0 / 0 | 0.791 / 1.034 |
-| tt | 6 | 46.4 / 46.3 | 0 / 0 | 0.755 / 0.993 |
-| tt | 7 | 37.8 / 38.5 | 0 / 0 | 0.718 / 0.920 |
-| tt | 8 | 42.7 / 42.9 | 0 / 0 | 0.772 / 0.946 |
-| tt | 9 | 37.5 / 38.4 | 0 / 0 | 1.137 / 1.053 |
-| tt | 10 | 43.7 / 44.2 | 0 / 0 | 0.949 / 1.090 |
-| ss | nominal | 40.8 / 41.2 | 0 / 0 | 0.730 / 0.940 |
-| ss | 1 | 41.6 / 41.4 | 0 / 0 | 0.579 / 0.831 |
-| ss | 2 | 38.4 / 38.6 | 0 / 0 | 0.636 / 0.937 |
-| ss | 3 | 45.0 / 44.8 | 0 / 0 | 0.622 / 0.813 |
-| ss | 4 | 35.0 / 34.6 | 0 / 0 | 0.836 / 1.003 |
-| ss | 5 | 47.4 / 49.1 | 0 / 0 | 0.577 / 0.789 |
-| ss | 6 | 44.7 / 43.9 | 0 / 0 | 0.871 / 0.923 |
-| ss | 7 | 39.0 / 40.3 | 0 / 0 | 0.556 / 0.887 |
-| ss | 8 | 42.2 / 43.3 | 0 / 0 | 0.895 / 0.927 |
-| ss | 9 | 38.3 / 40.0 | 0 / 0 | 0.798 / 0.923 |
-| ss | 10 | 43.0 / 43.3 | 0 / 0 | 0.896 / 0.915 |
-| ff | nominal | 39.1 / 39.3 | 0 / 0 | 1.272 / 1.118 |
-| ff | 1 | 39.8 / 39.7 | 0 / 0 | 0.891 / 0.968 |
-| ff | 2 | 30.4 / 30.5 | 0 / 0 | 1.031 / 1.138 |
-| ff | 3 | 50.3 / 49.4 | 0 / 0 | 1.631 / 1.329 |
-| ff | 4 | 26.3 / 25.7 | 0 / 0 | 0.750 / 0.838 |
-| ff | 5 | 58.3 / 59.4 | 0 / 0 | 0.841 / 1.043 |
-| ff | 6 | 45.7 / 45.5 | 0 / 0 | 1.066 / 1.023 |
-| ff | 7 | 34.8 / 35.2 (code 15: 34.7 / 35.2) | 0 / 0 | 1.159 / 0.953 |
-| ff | 8 | 41.4 / 41.5 | 0 / 0 | 1.146 / 1.225 |
-| ff | 9 | 35.1 / 35.6 | 0 / 0 | 1.019 / 1.027 |
-| ff | 10 | 42.6 / 42.9 | 0 / 0 | 1.111 / 1.067 |
+| corner | seed | pulses (ps) | skew, code 0 / 15 (ps) | dead zone, code 0 / 15 (ps) | gain at zero, code 0 / 15 |
+|---|---|---|---|---|---|
+| tt | nominal | 42.1 / 42.3 | -0.2 / -0.2 | 0 / 0 | 1.02 / 1.07 |
+| tt | 1 | 42.7 / 42.6 | 0.2 / 0.2 | 0 / 0 | 0.93 / 1.08 |
+| tt | 2 | 39.5 / 39.6 | -0.1 / -0.1 | 0 / 0 | 0.55 / 0.90 |
+| tt | 3 | 46.0 / 45.3 | 0.7 / 0.7 | 0 / 0 | 0.90 / 0.95 |
+| tt | 4 | 37.1 / 36.6 | 0.4 / 0.4 | 0 / 0 | 0.84 / 1.00 |
+| tt | 5 | 47.0 / 48.0 | -1.1 / -1.1 | 0 / 0 | 0.76 / 0.97 |
+| tt | 6 | 46.3 / 46.2 | 0.1 / 0.1 | 0 / 0 | 0.97 / 1.09 |
+| tt | 7 | 41.0 / 41.8 | -0.7 / -0.7 | 0 / 0 | 1.05 / 1.11 |
+| tt | 8 | 42.2 / 42.5 | -0.3 / -0.3 | 0 / 0 | 0.74 / 0.96 |
+| tt | 9 | 39.6 / 40.4 | -0.7 / -0.7 | 0 / 0 | 0.60 / 0.87 |
+| tt | 10 | 43.3 / 43.9 | -0.6 / -0.6 | 0 / 0 | 1.20 / 1.15 |
+| ss | nominal | 45.2 / 45.5 | -0.3 / -0.3 | 0 / 0 | 0.85 / 0.97 |
+| ss | 1 | 46.0 / 45.7 | 0.3 / 0.3 | 0 / 0 | 0.82 / 0.91 |
+| ss | 2 | 44.2 / 44.4 | -0.2 / -0.2 | 0 / 0 | 0.88 / 0.95 |
+| ss | 3 | 47.9 / 47.5 | 0.4 / 0.4 | 0 / 0 | 0.89 / 0.98 |
+| ss | 4 | 41.8 / 41.3 | 0.6 / 0.6 | 0 / 0 | 0.92 / 1.01 |
+| ss | 5 | 48.6 / 50.4 | -1.8 / -1.8 | 0 / 0 | 0.58 / 0.86 |
+| ss | 6 | 49.2 / 48.6 | 0.6 / 0.6 | 0 / 0 | 0.55 / 0.86 |
+| ss | 7 | 44.4 / 45.7 | -1.3 / -1.3 | 0 / 0 | 0.79 / 0.91 |
+| ss | 8 | 45.5 / 46.6 | -1.1 / -1.1 | 0 / 0 | 0.68 / 0.87 |
+| ss | 9 | 42.8 / 44.7 | -1.9 / -1.9 | 0 / 0 | 0.88 / 0.97 |
+| ss | 10 | 46.5 / 47.0 | -0.4 / -0.4 | 0 / 0 | 0.82 / 0.96 |
+| ff | nominal | 38.0 / 38.0 (code 15: 37.9 / 38.0) | -0.1 / -0.1 | 0 / 0 | 1.18 / 0.98 |
+| ff | 1 | 38.4 / 38.2 (code 15: 38.4 / 38.1) | 0.2 / 0.3 | 0 / 0 | 1.29 / 0.88 |
+| ff | 2 | 34.6 / 34.6 | -0.0 / -0.0 | 5 / 0 | 0.40 / 0.59 |
+| ff | 3 | 42.3 / 41.5 (code 15: 42.0 / 41.3) | 0.8 / 0.7 | 0 / 0 | 1.27 / 0.99 |
+| ff | 4 | 32.5 / 31.7 | 0.8 / 0.8 | 0 / 0 | 0.69 / 0.94 |
+| ff | 5 | 43.3 / 44.2 (code 15: 43.1 / 44.0) | -0.8 / -0.8 | 0 / 0 | 0.60 / 0.98 |
+| ff | 6 | 42.4 / 42.0 | 0.4 / 0.4 | 0 / 0 | 0.96 / 0.79 |
+| ff | 7 | 36.5 / 36.9 (code 15: 36.4 / 36.9) | -0.4 / -0.5 | 0 / 0 | 0.87 / 0.90 |
+| ff | 8 | 38.0 / 38.0 | -0.1 / -0.1 | 0 / 0 | 0.90 / 0.82 |
+| ff | 9 | 35.7 / 36.2 (code 15: 35.4 / 35.9) | -0.5 / -0.5 | 0 / 0 | 0.86 / 0.94 |
+| ff | 10 | 39.2 / 39.5 | -0.3 / -0.3 | 0 / 0 | 0.56 / 0.90 |
 
-No seed has a dead zone at any corner or code. The narrowest pulse is 30.2 ps at tt, 34.6 ps at ss and 25.7 ps at ff (seed 4 each time), and the steps at zero keep at least 0.556 of their side's gain (ss, seed 7, code 0), so the narrowest pulse still turns the pump fully on. The gain at zero scatters by about 0.3 between neighbouring seeds and reads 0.590 in the tt nominal, so it shows the scatter of a 5 ps step as much as the detector, and a loss of gain over less than 5 ps is not resolved.
+| corner | narrowest pulse | widest pulse | largest skew | dead zone | least gain at zero | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 36.61 ps (seed 4) | 48.05 ps (seed 5) | 1.1 ps (seed 5) | 0 ps | 0.549 (seed 2, code 0) | 343 |
+| ss | 41.28 ps (seed 4) | 50.36 ps (seed 5) | 1.9 ps (seed 9) | 0 ps | 0.550 (seed 6, code 0) | 363 |
+| ff | 31.69 ps (seed 4) | 44.19 ps (seed 5) | 0.8 ps (seed 5) | 5 ps (seed 2, code 0) | 0.403 (seed 2, code 0) | 468 |
 
-The pulse widths leave the detector's 30 to 50 ps budget at tt (55.2 ps, seed 5) and at ff (25.7 ps at seed 4 and 59.4 ps at seed 5), and stay inside it at ss (34.6 to 49.1 ps). The spread comes from the offset of the reset path's starving device (`doc/notes/pfd-reset-delay-mismatch.md`). It is smallest at ss, which runs at 125 °C, and largest at ff, at -40 °C, as expected of a near-threshold current, whose sensitivity to its threshold falls as the temperature rises.
+The pulses stay inside the detector's 30 to 50 ps budget at tt and ff, and leave it by 0.36 ps at ss (seed 5). The skew between the detector's outputs stays under 2 ps at every seed and corner, so the detector is not what moves the pump's lock point: the pump bench's skew of up to 72 ps at ff is the pump's own (its current mismatch and switching), which the loop-gain part takes in through the measured zero-error charge.
 
-At ff three seeds read 5 ps of dead zone under the bench's first rule, which counted every dead step. The dead step was the one from -10 to -5 ps, with the steps either side of zero at full gain, a bend of the charge curve and not a flat region about zero. The rule now counts only dead steps that run outward from zero. All the detector figures above come from the runs made under the first rule, judged again with the committed `fenring::mismatch::dead_zone` from their own logs and waveforms. The rule changes no figure at tt and ss, where no step was dead.
+At ff the deck of seeds 1, 3, 5, 7 and 9 at code 15 stopped with a time step too small on the driver node gref, 21.0 ns into one seed's run, as in the earlier run at ff. The part now runs such a deck again with a largest step of 1.5 ps (and with a shunt of 100 Gohm on every node at a second stall, `fenring::mismatch::retry_deck`), and that run completed.
+
+At tt and ss no step at zero is dead. At ff seed 2 at code 0 reads a dead zone of 5 ps: the step from 0 to +5 ps holds 0.40 of the up side's gain, while the step from -5 to 0 ps holds 1.9 of the dn side's, and the 10 ps from -5 to +5 ps hold 1.12 of the mean of the two sides' gains. The zero-error cycle's charge lies about 0.1 fC, 4 ps of the pump's current, above the line through its neighbours. That is the scatter of one cycle's charge that the 5 ps step was chosen to stand above, and the bench cannot tell it from a dead region of 5 ps. The detector's figure is therefore no dead zone wider than 5 ps at any seed and corner, and a dead zone of up to 5 ps at ff cannot be ruled out.
 
 ## Band results
+
+These runs predate the loop's single draw stream. Each block group then drew its own stream from the seed, so their seed k carries other offsets on the oscillator than seed k of the ends and gain parts.
 
 The step is the least ratio of neighbouring bands over the three voltages, less one. The coverage is from 0.15 V in the lowest band to 0.55 V in the highest.
 
@@ -145,6 +179,8 @@ Every band runs faster than the band below it at every voltage, seed and corner,
 The range moves with the seed, at ff its bottom from 2.41 to 3.84 GHz against 3.13 GHz in the nominal. It follows the offset between the ring's header `Nhead` and its copy in the bias `Nrefhead`, a 1 to 1 mirror: seeds 3 and 4 (Nhead 22.8 and 30.4 mV above Nrefhead) are fastest at every corner, and seeds 5, 6, 7 and 10 (27.2, 38.8, 19.1 and 25.0 mV below) slowest. The 20 mV of the specification applies to every device whatever its size, so the ring's header (312 fins) and its copy carry the same offset as a minimum device. With the first pair, an lvt device at 42 nm, the bottom at ff spread from 2.20 to 3.91 GHz. The slvt pair at 84 nm has more overdrive at the same gate voltage and moves the ring about a quarter less for the same offset (`doc/notes/ring-header-offset.md`).
 
 ## Tuning gain results
+
+These runs predate the loop's single draw stream. Each block group then drew its own stream from the seed, so their seed k carries other offsets on the oscillator than seed k of the ends and gain parts.
 
 Kvco is at VDD/2 in the band that the search picks, and its change is against the nominal's Kvco in the nominal's band at the same corner. The counts are the gain trim's count difference, and the last column of each target is Icp·Kvco/N after that trim, against the nominal's.
 
@@ -192,7 +228,87 @@ Every count difference stays inside the trim table, whose code 0 row now reaches
 
 At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 counts 145 and 142 for 4.0 GHz and the end-band rule refuses it (more than 135). Their calibration at N = 16 ends in cal_fail, although band 0 reaches 4.0 GHz lower in the window, and the bench fails. No seed fails at N = 24 at ff, and none at ss. Units 10 to 14 of the bank were then enlarged, which lowers band 0 by about 8% and moves the bands from 5 up by about 0.2% through the larger off switches, and the ends part at ff gives band 0 at most 4.172 GHz (seed 3, 133 counts), so no seed fails (`doc/notes/ring-header-offset.md`). The bank part was not run again with the enlarged units. The ends part agrees: at ss band 15 counts at least 127 for 6.0 GHz (seed 7, 5.990 GHz), 6 counts above the rule's 121, and at ff band 0 counts 104 to 128 at every other seed (`doc/notes/ring-header-offset.md`).
 
+## Loop gain results
+
+The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_gain.txt). The figures are the model's, fed with each seed's schematic block measurements. Over N = 16 to 24 each row gives the bands and trim codes that calibration chose, Kvco at the lock points, the range of the up and dn currents at those points, the side that leads, the static phase, the pulses of the detector's outputs at zero error (median point), and the range of bandwidth and the highest peaking. A seed that ends in cal_fail at some N has figures only at the others.
+
+| rows of the project's own | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.854 (seed 1, N = 16), nominal 8.507 | 5.843 (seed 1, N = 17), nominal 8.686 | 4.647 (seed 1, N = 20), nominal 8.552 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 11.083 (seed 2, N = 22), nominal 9.784 | 10.238 (seed 2, N = 22), nominal 9.388 | 11.587 (seed 2, N = 19), nominal 9.488 |
+| peaking_mismatch (dB) | at most 2 | 1.533 (seed 1, N = 16), nominal 1.070 | 1.038 (seed 1, N = 17), nominal 0.823 | 2.275 (seed 1, N = 20), nominal 1.479 |
+| calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
+| CPU of the part (s) | | 555 | 456 | 464 |
+
+### tt
+
+| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 6 to 10 | 6 to 8 | 3.11 to 4.64 | 29.2-33.0 / 29.2-33.1 | dn | -1.8 to -1.5 | 41.9 / 42.0 | 8.51 to 9.78 | 1.07 |
+| 1 | 6 to 10 | 4 to 6 | 3.75 to 5.58 | 27.2-30.4 / 15.1-17.3 | dn | -55.3 to -50.5 | 42.6 / 42.3 | 4.85 to 5.39 | 1.53 |
+| 2 | 6 to 10 | 6 to 8 | 3.21 to 4.76 | 33.9-38.4 / 33.6-37.2 | dn | -2.8 to -1.6 | 39.2 / 39.3 | 10.03 to 11.08 | 0.97 |
+| 3 | 5 to 9 | 8 to 10 | 2.83 to 4.23 | 27.4-29.6 / 40.8-44.4 | up | 17.1 to 19.8 | 45.7 / 44.9 | 6.58 to 7.24 | 1.25 |
+| 4 | 6 to 10 | 6 to 7 | 3.42 to 5.11 | 22.5-24.1 / 24.1-25.9 | dn, up | -0.8 to 0.2 | 36.9 / 36.2 | 6.88 to 7.67 | 1.22 |
+| 5 | 5 to 9 | 9 to 10 | 2.73 to 4.12 | 41.6-43.9 / 26.4-28.4 | dn | -34.0 to -31.2 | 46.7 / 47.8 | 6.29 to 6.75 | 1.29 |
+| 6 | | | | | | | | cal_fail at every N | |
+| 7 | 4 to 6 | 15 to 15 | 1.90 to 2.40 | 43.5-43.7 / 38.2-38.4 | dn | -6.6 to -6.5 | 40.7 / 41.4 | 5.92 to 6.01 (cal_fail at N = 16, 18, 19, 20, 22, 23, 24) | 1.34 |
+| 8 | 4 to 8 | 11 to 14 | 2.18 to 3.27 | 46.5-54.7 / 41.1-48.4 | dn | -5.8 to -4.9 | 42.0 / 42.2 | 7.93 to 9.40 | 1.11 |
+| 9 | 7 to 11 | 3 to 7 | 3.56 to 6.00 | 41.0-46.7 / 20.8-25.6 | dn | -74.0 to -61.1 | 39.4 / 40.2 | 7.20 to 7.73 | 1.18 |
+| 10 | 5 to 8 | 9 to 10 | 2.65 to 4.17 | 54.7-58.0 / 35.1-37.3 | dn | -26.7 to -24.3 | 43.1 / 43.6 | 8.38 to 9.21 | 1.08 |
+
+### ss
+
+| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 10 to 14 | 10 to 12 | 2.90 to 3.98 | 28.4-31.3 / 28.5-31.4 | dn | -2.4 to -1.9 | 45.0 / 45.3 | 8.69 to 9.39 | 0.82 |
+| 1 | 11 to 15 | 7 to 10 | 3.19 to 4.46 | 23.9-28.0 / 16.9-20.3 | dn | -27.7 to -24.5 | 45.8 / 45.4 | 5.84 to 6.41 | 1.04 |
+| 2 | 10 to 14 | 9 to 12 | 2.89 to 3.94 | 29.8-35.0 / 29.8-33.2 | dn | -4.8 to -1.6 | 44.0 / 44.2 | 8.83 to 10.24 | 0.82 |
+| 3 | 10 to 14 | 11 to 15 | 2.31 to 3.40 | 30.3-34.2 / 36.1-39.9 | up | 5.3 to 7.6 | 47.7 / 47.3 | 7.64 to 9.26 | 0.89 |
+| 4 | 11 to 15 | 7 to 11 | 3.04 to 4.24 | 20.2-24.4 / 20.7-25.8 | dn, up | -1.5 to 1.1 | 41.7 / 41.0 | 6.76 to 8.11 | 0.95 |
+| 5 | 10 to 14 | 11 to 14 | 2.55 to 3.65 | 34.9-40.2 / 24.6-30.1 | dn | -24.3 to -19.1 | 48.4 / 50.1 | 6.34 to 7.58 | 0.99 |
+| 6 | | | | | | | | cal_fail at every N | |
+| 7 | | | | | | | | cal_fail at every N | |
+| 8 | 10 to 12 | 14 to 15 | 2.31 to 2.77 | 41.7-44.0 / 38.1-40.3 | dn | -4.4 to -4.0 | 45.3 / 46.4 | 8.52 to 9.08 (cal_fail at N = 16, 17, 19, 21, 23, 24) | 0.83 |
+| 9 | 11 to 15 | 7 to 11 | 3.04 to 4.72 | 35.0-40.0 / 21.1-25.8 | dn | -43.8 to -36.2 | 42.6 / 44.4 | 7.26 to 7.93 | 0.91 |
+| 10 | 9 to 13 | 11 to 14 | 2.53 to 3.62 | 40.6-45.8 / 31.2-34.8 | dn | -17.5 to -14.5 | 46.3 / 46.7 | 8.62 to 9.42 | 0.83 |
+
+### ff
+
+| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | 1 to 5 | 4 to 6 | 3.48 to 5.09 | 33.9-38.1 / 33.7-37.9 | dn | -1.6 to -1.4 | 37.6 / 37.7 | 8.55 to 9.49 | 1.48 |
+| 1 | 2 to 5 | 2 to 3 | 4.13 to 6.22 | 33.2-35.1 / 15.2-16.6 | dn | -92.3 to -85.6 | 38.2 / 37.9 | 4.65 to 5.00 | 2.27 |
+| 2 | 1 to 5 | 4 to 5 | 3.71 to 5.56 | 42.1-45.0 / 40.1-43.0 | dn | -3.6 to -2.8 | 34.3 / 34.4 | 10.69 to 11.59 | 1.29 |
+| 3 | 1 to 4 | 5 to 8 | 2.77 to 4.62 | 25.9-30.2 / 47.2-54.1 | up | 30.2 to 31.6 | 41.8 / 41.0 | 5.74 to 6.42 | 1.94 |
+| 4 | 1 to 5 | 4 to 5 | 3.66 to 5.56 | 24.5-26.8 / 27.2-29.7 | up | 0.3 to 1.1 | 32.2 / 31.6 | 6.42 to 7.01 | 1.79 |
+| 5 | 0 to 4 | 8 to 9 | 2.88 to 4.38 | 51.3-54.4 / 30.2-32.8 | dn | -40.8 to -37.7 | 43.0 / 43.8 | 6.21 to 6.69 | 1.83 |
+| 6 | 2 to 2 | 15 to 15 | 2.45 to 2.45 | 56.3-56.3 / 59.2-59.2 | up | 3.0 to 3.0 | 41.7 / 41.5 | 7.42 to 7.42 (cal_fail at N = 16, 17, 18, 19, 20, 22, 23, 24) | 1.62 |
+| 7 | 0 to 2 | 14 to 15 | 2.18 to 2.80 | 50.3-57.1 / 42.9-49.0 | dn | -5.9 to -5.4 | 36.3 / 36.7 | 5.97 to 6.51 (cal_fail at N = 16, 17, 22) | 1.89 |
+| 8 | 0 to 3 | 11 to 13 | 2.28 to 3.53 | 62.3-67.6 / 53.3-57.9 | dn | -6.2 to -5.4 | 37.6 / 37.7 | 8.76 to 9.50 | 1.46 |
+| 9 | 2 to 6 | 0 to 3 | 4.59 to 6.67 | 55.5-57.3 / 24.9-26.5 | dn | -96.0 to -90.5 | 35.3 / 35.8 | 7.26 to 8.47 | 1.65 |
+| 10 | 0 to 3 | 8 to 9 | 2.89 to 4.34 | 76.0-80.3 / 42.4-45.3 | dn | -33.2 to -29.9 | 38.9 / 39.2 | 8.74 to 9.46 | 1.46 |
+
+The lowest bandwidth comes at every corner from seed 1, whose dn current is about half its up current (15.1 against 27.3 uA at tt, 15.2 against 33.2 uA at ff). The pump then adds charge at zero error, the loop settles with the divider ahead by 50 to 92 ps, and only the dn pulse moves with phase, so the loop's gain is set by the weak side. The trim counted Kvco alone and chose codes 4 to 6 at tt and 2 to 3 at ff for this seed's high Kvco, which leaves its dn current lower still. At ff the same loop peaks 2.28 dB. Seed 9 has the same kind of pump (up 55.5 to 57.3 uA against dn 24.9 to 26.5 uA at ff, static phase -90.5 to -96.0 ps, the pump bench's weakest seed at ff) and stays near 7.3 MHz only because its trim is low and its Kvco high. Seed 3's dn source is the strong one, so its reference leads and its up current sets the loop (5.74 MHz at ff). The highest bandwidth is seed 2's, whose currents are both about 20% above the nominal's. The detector's own skew is small: the pulses of its two outputs differ by at most 1.8 ps (ss, seed 9), and what moves the lock point is the pump's current mismatch and its switching, which the zero-error charge holds.
+
+Seeds 6 and 7 end in cal_fail at every corner, and seed 8 at ss. With the loop's draws their rings run fast, so each target falls in a low band where Kvco is low (1.9 to 2.8 GHz/V), and the count difference falls to 31 to 37 against the trim table's lowest 38. At ff seeds 6 and 7 also put band 0 above the end-band rule for 4.0 GHz (138 and 148 counts at the worst start) and seed 7 for 4.25 GHz (139). Where seed 7 still calibrates, the table's last code (15) leaves it at 5.9 MHz at tt.
+
+The seeds' lock points lie between the ladder's low and high levels at every corner (0.258 to 0.455 V), so each Kvco is read inside its parabola. The pulsed currents stay within 3% of the held ones at every seed's median point, and the ladder's levels move by less than 1 mV with the seed.
+
 ## Runs
+
+The runs of branch h-mismatch, with the loop's single draw stream, each alone on the machine at a niceness of 10 with two decks at a time (FENRING_JOBS=2):
+
+| corner | command | run folder | detector CPU (s) | ends CPU (s) | gain CPU (s) |
+|---|---|---|---|---|---|
+| tt | `tclsh benches/mismatch.tcl tt detector`, `... tt gain` | build/bench/mismatch-tt-1.5e-16 | 343 | | 555 |
+| ss | `tclsh benches/mismatch.tcl ss detector`, `... ss ends`, `... ss gain` | build/bench/mismatch-ss-1.5e-16 | 363 | 78 | 456 |
+| ff | `tclsh benches/mismatch.tcl ff detector`, `... ff ends`, `... ff gain` | build/bench/mismatch-ff-1.5e-16 | 468, one deck run twice | 90 | 464 |
+
+The gain part's first run at ff stopped at the nominal's band search, because the model bench's round of unread bands fails on a refused end band; the part now reads the bands of each target on its own and leaves a refused target's search as it ended. The figures above come from the second run.
+
+The gain part takes 456 to 555 s of CPU a corner, above the 5 CPU-minutes a corner that its place in CI was meant to take. About three quarters of it is the oscillator: each seed reads 10 or 11 bands at mid-window for the nine targets and runs its 4 to 6 chosen bands at the two other levels, about 21 runs of 2 to 2.5 ns a seed. The pump's held currents and pulsed run take about 13 s a seed. A shorter run of each oscillator point would have to come from the shared sweep (`tcl/vcoband.tcl`), which every oscillator bench uses.
+
+The earlier runs, with each block group's own draw stream:
 
 | corner | command | run folder | detector CPU (s) | bank CPU (s) | ends CPU (s) |
 |---|---|---|---|---|---|
@@ -200,6 +316,6 @@ At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 
 | ss | `tclsh benches/mismatch.tcl ss detector`, `... ss bank`, `... ss ends` | build/bench/mismatch-ss-1.5e-16 | 725 | 3920 | 195 |
 | ff | `tclsh benches/mismatch.tcl ff detector`, `... ff bank`, `... ff ends` | build/bench/mismatch-ff-1.5e-16 | 800 | 2708 | 107 s wall |
 
-The detector runs come from the first header pair, which they do not include. The ff bank figures come from the second ff bank run with the slvt pair. The first stopped at seed 2, where one sweep deck lost its operating point (`doc/notes/ring-sweep-operating-point.md`), and gave the same nominal and seed 1. The ff bank and ends runs end with `mismatch bench failed`, as they must while seeds 3 and 4 fail their calibration. The ff ends run failed before the bench printed a part's CPU time on failure, so its time is the wall time with two decks at a time.
+Those detector runs came from the first header pair, which they do not include, and from the reset path before its starving device was degenerated. The ff bank figures come from the second ff bank run with the slvt pair. The first stopped at seed 2, where one sweep deck lost its operating point (`doc/notes/ring-sweep-operating-point.md`), and gave the same nominal and seed 1. The ff bank and ends runs end with `mismatch bench failed`, as they must while seeds 3 and 4 fail their calibration. The ff ends run failed before the bench printed a part's CPU time on failure, so its time is the wall time with two decks at a time.
 
-The detector takes about 35 s of CPU a seed at each code, and the bank 250 to 360 s a seed with the pulled-up bank (about 170 s before), with two decks at a time (FENRING_JOBS=2). Both parts are far over the 3 CPU-minutes a corner that a CI bench could take, so they stay recorded runs. The ends part takes about 200 s of CPU a corner and runs in CI.
+The bank part takes 250 to 360 s of CPU a seed with the pulled-up bank, with two decks at a time, far over what a CI bench could take, so it stays a recorded run, as does the detector part (about 35 s a seed at each code). The ends part and the gain part run in CI.
