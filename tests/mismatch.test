@@ -7,6 +7,7 @@ source [file join $root tcl measure.tcl]
 source [file join $root tcl pumpspur.tcl]
 source [file join $root tcl pumpcheck.tcl]
 source [file join $root tcl mismatch.tcl]
+source [file join $root tcl tuning.tcl]
 set cases [file join $root tests cases]
 
 proc near {value expected tolerance} {
@@ -505,6 +506,33 @@ test search-unmeasured {a band 0 not measured yet, as a partial search leaves it
     lset middle 0 0.0
     lindex [fenring::mismatch::search $middle 5.0e9] 0
 } -result 2
+
+# trim table's range, as the gain part applies it: counts at mid-window of exactly 128 leave
+# the count difference equal to the swing of the other two counts
+proc table_ends {} {
+    set rows [fenring::tuning::read_trim_table $::fenring::tuning::trim_table]
+    return [list [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 1}]] [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 2}]]]
+}
+
+test trim-range-ends {a count difference one below the table's first row or one above its last fails as a calibration, the ends themselves pass} -body {
+    lassign [table_ends] least most
+    set result {}
+    foreach swing [list [expr {$least - 1}] $least $most [expr {$most + 1}]] {
+        lappend result [fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts 200 128 [expr {200 + $swing}]} code]
+    }
+    set result
+} -result {1 0 0 1}
+
+test trim-range-order {the refused difference is caught whether it comes before or after one the table holds} -body {
+    lassign [table_ends] least most
+    set result {}
+    foreach swings [list [list [expr {$least - 1}] $least] [list $least [expr {$least - 1}]]] {
+        foreach swing $swings {
+            lappend result [fenring::mismatch::calibration_failed {fenring::tuning::trim_from_counts 200 128 [expr {200 + $swing}]} code]
+        }
+    }
+    set result
+} -result {1 0 0 1}
 
 # lock point on the tuning parabola
 
