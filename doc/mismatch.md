@@ -2,7 +2,7 @@
 
 The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10 and seed 0, which sets every offset to zero and gives the nominal.
 
-A seed draws one splitmix64 stream (`fenring::mismatch::draws`, `doc/notes/mismatch-seed-draws.md`) over every drawn device of the loop in a fixed order: pfd, cp, vset, vco_bias, ring and the three banks (`fenring::mismatch::stream`). A bench or part takes the draws of the devices it runs from that stream, so seed k gives a device the same offset wherever it appears. The detector and pump come first in the order in which the pump bench draws them, so the pump bench's seeds are the same seeds. Before the loop-gain part each block group drew its own stream from the seed, so the first device of the oscillator drew what the first device of the detector drew, and the bank and ends results below that predate the change come from those earlier draws.
+A seed draws one splitmix64 stream (`fenring::mismatch::draws`, `doc/notes/mismatch-seed-draws.md`) over every drawn device of the loop in a fixed order: pfd, cp, vset, vco_bias, ring and the three banks (`fenring::mismatch::stream`). A bench or part takes the draws of the devices it runs from that stream, so seed k gives a device the same offset wherever it appears. The detector and pump come first in the order in which the pump bench draws them, so the pump bench's seeds are the same seeds. Before the loop-gain part each block group drew its own stream from the seed, so the first device of the oscillator drew what the first device of the detector drew, and the bank and tuning-gain results below, which predate the change, come from those earlier draws.
 
 Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net, except bandwidth and peaking, which the phase-domain model (`model/pll.py`) computes from the schematic measurements. Nothing is extracted. Each part writes `figures_PART.txt`, with its lines for each seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
 
@@ -126,7 +126,7 @@ The detector part at each corner with the reset path's degenerated starving devi
 | ss | 41.28 ps (seed 4) | 50.36 ps (seed 5) | 1.9 ps (seed 9) | 0 ps | 0.550 (seed 6, code 0) | 363 |
 | ff | 31.69 ps (seed 4) | 44.19 ps (seed 5) | 0.8 ps (seed 5) | 5 ps (seed 2, code 0) | 0.403 (seed 2, code 0) | 468 |
 
-The pulses stay inside the detector's 30 to 50 ps budget at tt and ff, and leave it by 0.36 ps at ss (seed 5). The skew between the detector's outputs stays under 2 ps at every seed and corner, so the detector is not what moves the pump's lock point: the pump bench's skew of up to 72 ps at ff is the pump's own (its current mismatch and switching), which the loop-gain part takes in through the measured zero-error charge.
+The pulses stay inside the detector's 30 to 50 ps budget at tt and ff, and leave it by 0.36 ps at ss (seed 5). The skew between the detector's outputs stays under 2 ps at every seed and corner, so the detector is not what moves the pump's lock point. The pump bench now prints each seed's currents, static phase and skew at each of its three points (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, branch h-mismatch, schematic, 281 s of CPU, spur_dbc = -56.93 as before). At ff seed 9 reads a skew of 71.6, 67.7 and 70.3 ps at 0.15 V, 0.3675 V and 0.55 V, with static phases of -94.9, -76.9 and -70.8 ps, and seeds 1 and 5 read 28 to 57 ps. That skew is each side's charge in the locked cycle over the current its source sends into the dump before the pulse, less the phase, so it holds whatever the pump delivers apart from that current: the switching from dump to output, and any difference between the dumped and the delivered current. With seed 9's offsets the gain part finds the up source delivering 55.8 uA into vctrl at trim 1, both held and pulsed, against 25.2 uA on the dn side, where the pump bench reads 33.3 and 30.6 uA in the dump at trim 5. The loop-gain part takes the pump in through the measured zero-error charge and the currents delivered into vctrl, not through that skew.
 
 At ff the deck of seeds 1, 3, 5, 7 and 9 at code 15 stopped with a time step too small on the driver node gref, 21.0 ns into one seed's run, as in the earlier run at ff. The part now runs such a deck again with a largest step of 1.5 ps (and with a shunt of 100 Gohm on every node at a second stall, `fenring::mismatch::retry_deck`), and that run completed.
 
@@ -291,6 +291,8 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 The lowest bandwidth comes at every corner from seed 1, whose dn current is about half its up current (15.1 against 27.3 uA at tt, 15.2 against 33.2 uA at ff). The pump then adds charge at zero error, the loop settles with the divider ahead by 50 to 92 ps, and only the dn pulse moves with phase, so the loop's gain is set by the weak side. The trim counted Kvco alone and chose codes 4 to 6 at tt and 2 to 3 at ff for this seed's high Kvco, which leaves its dn current lower still. At ff the same loop peaks 2.28 dB. Seed 9 has the same kind of pump (up 55.5 to 57.3 uA against dn 24.9 to 26.5 uA at ff, static phase -90.5 to -96.0 ps, the pump bench's weakest seed at ff) and stays near 7.3 MHz only because its trim is low and its Kvco high. Seed 3's dn source is the strong one, so its reference leads and its up current sets the loop (5.74 MHz at ff). The highest bandwidth is seed 2's, whose currents are both about 20% above the nominal's. The detector's own skew is small: the pulses of its two outputs differ by at most 1.8 ps (ss, seed 9), and what moves the lock point is the pump's current mismatch and its switching, which the zero-error charge holds.
 
 Seeds 6 and 7 end in cal_fail at every corner, and seed 8 at ss. With the loop's draws their rings run fast, so each target falls in a low band where Kvco is low (1.9 to 2.8 GHz/V), and the count difference falls to 31 to 37 against the trim table's lowest 38. At ff seeds 6 and 7 also put band 0 above the end-band rule for 4.0 GHz (138 and 148 counts at the worst start) and seed 7 for 4.25 GHz (139). Where seed 7 still calibrates, the table's last code (15) leaves it at 5.9 MHz at tt.
+
+The pulsed currents are the mean over steps of 100 ps, as in the model bench. Over the detector part's steps from -20 to -10 ps the nominal's dn side gives 13.76 uA at code 0 and 42.75 uA at code 15 at tt, against 19.93 and 49.90 uA on the up side, so a dn pulse only a few picoseconds longer than the up pulse moves less charge per picosecond than the 100 ps steps show. For a loop that settles with the divider only a few picoseconds ahead, as the nominal's does, the model may therefore read the gain high. Seed 1, which sets the lowest bandwidth at every corner, settles 24 to 92 ps off, closer to the span of those steps.
 
 The seeds' lock points lie between the ladder's low and high levels at every corner (0.258 to 0.455 V), so each Kvco is read inside its parabola. The pulsed currents stay within 3% of the held ones at every seed's median point, and the ladder's levels move by less than 1 mV with the seed.
 
