@@ -73,7 +73,7 @@ The gain part (`tclsh benches/mismatch.tcl C gain`) follows each seed through it
 1. The preset ladder (vset with the filter) is solved at each of its three selects, which gives the seed's low, mid and high levels, near 2/7, 1/2 and 5/7 of VDD.
 2. The bands that the search reads for the nine targets are run at the seed's mid level, in rounds as in the model bench, and the search with the end-band rule at its worst start picks each N's band.
 3. Each chosen band is run at the low and high levels. The three frequencies give the logic's counts (`fenring::tuning::calibration_counts`) and its code (`fenring::tuning::trim_from_counts`), both taken from `tcl/tuning.tcl` so that the trim law and the trim rule are the logic's. A refused end band or a count difference outside the trim table is a calibration that ends in cal_fail.
-4. The lock point is where the parabola through the three points meets N times 250 MHz, and Kvco is its slope there (`fenring::mismatch::lock_point`). The model bench fits a spline through five points, 0.15 V and 0.55 V included, so the two agree closely only where the lock falls between the low and high levels, as every lock of these runs does.
+4. The lock point is where the parabola through the three points meets N times 250 MHz, and Kvco is its slope there (`fenring::mismatch::lock_point`). The model bench fits a spline through five points, 0.15 V and 0.55 V included. Where the tuning curve flattens in the middle of the window both read Kvco high at the lock (see Loop gain results).
 5. The pump's up and dn currents are solved with each switch held on, at each N's code and lock point. The detector and pump then run pulsed at the seed's median code and lock point: a warm-up cycle, a cycle at zero error, and cycles with the reference 100 ps ahead and behind. These give the pulsed up and dn currents, each side's ratio of pulsed to held current, the charge of the zero-error cycle and the width of each detector output's pulse there. Each N's currents are its held currents times the seed's ratios.
 6. At a lock point with a static offset only the leading pulse's width moves with phase, so the loop's gain is Iup when the reference leads and Idn when the divider leads. The zero-error charge at each N is the measured one moved by each side's change of current over its own pulse width (`fenring::mismatch::zero_charge`). A positive charge settles with the divider ahead, where dn leads, and a negative one with the reference ahead, where up leads, and the static phase is the charge over the leading current (`fenring::mismatch::leading`).
 7. The model (`pll.Loop`, as the model bench builds it) takes the seed's Kvco at the lock, the leading side's current, the filter of the corner with its wire loads, and the sampling delay of half a reference period plus the mean of the seed's two pulse widths. It gives bandwidth, peaking and phase margin at every N.
@@ -291,6 +291,16 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 The lowest bandwidth comes at every corner from seed 1, whose dn current is about half its up current (15.1 against 27.3 uA at tt, 15.2 against 33.2 uA at ff). The pump then adds charge at zero error, the loop settles with the divider ahead by 50 to 92 ps, and only the dn pulse moves with phase, so the loop's gain is set by the weak side. The trim counted Kvco alone and chose codes 4 to 6 at tt and 2 to 3 at ff for this seed's high Kvco, which leaves its dn current lower still. At ff the same loop peaks 2.28 dB. Seed 9 has the same kind of pump (up 55.5 to 57.3 uA against dn 24.9 to 26.5 uA at ff, static phase -90.5 to -96.0 ps, the pump bench's weakest seed at ff) and stays near 7.3 MHz only because its trim is low and its Kvco high. Seed 3's dn source is the strong one, so its reference leads and its up current sets the loop (5.74 MHz at ff). The highest bandwidth is seed 2's, whose currents are both about 20% above the nominal's. The detector's own skew is small: the pulses of its two outputs differ by at most 1.8 ps (ss, seed 9), and what moves the lock point is the pump's current mismatch and its switching, which the zero-error charge holds.
 
 Seeds 6 and 7 end in cal_fail at every corner, and seed 8 at ss. With the loop's draws their rings run fast, so each target falls in a low band where Kvco is low (1.9 to 2.8 GHz/V), and the count difference falls to 31 to 37 against the trim table's lowest 38. At ff seeds 6 and 7 also put band 0 above the end-band rule for 4.0 GHz (138 and 148 counts at the worst start) and seed 7 for 4.25 GHz (139). Where seed 7 still calibrates, the table's last code (15) leaves it at 5.9 MHz at tt.
+
+The parabola's Kvco was checked at the nominal's lock for N = 22 with three runs of equal length at the lock and 20 mV either side (`fenring::vcoband::sweep`, schematic, branch h-mismatch, run folders build/bench/kvco-check-C):
+
+| corner | band, lock | parabola (GHz/V) | model bench's spline (GHz/V) | central difference at the lock (GHz/V) |
+|---|---|---|---|---|
+| tt | 9, 0.342 V | 4.296 | | 3.612 |
+| ss | 13, 0.384 V | 3.823 | | 3.863 |
+| ff | 4, 0.334 V | 4.741 | 4.099 | 3.632 |
+
+At tt and ff the tuning curves flatten in the middle of the window, so the parabola through the ladder's levels reads Kvco 19% and 31% above the local slope there, and the model bench's spline 13% above it at ff. The nominal's bandwidths of the gain part therefore lie above the model bench's at tt and ff (8.51 to 9.78 MHz against 7.91 to 9.56 MHz at tt, 8.55 to 9.49 MHz against 7.48 to 8.88 MHz at ff), and agree at ss. The part's lowest bandwidths at tt and ff are high and its peaking low by a like share, so the rows that miss there miss by more than the table shows, and the highest bandwidth has more margin. A local slope at each lock point would take two more oscillator runs for each seed and N, about as much CPU again as the part takes now, and is not made yet.
 
 The pulsed currents are the mean over steps of 100 ps, as in the model bench. Over the detector part's steps from -20 to -10 ps the nominal's dn side gives 13.76 uA at code 0 and 42.75 uA at code 15 at tt, against 19.93 and 49.90 uA on the up side, so a dn pulse only a few picoseconds longer than the up pulse moves less charge per picosecond than the 100 ps steps show. For a loop that settles with the divider only a few picoseconds ahead, as the nominal's does, the model may therefore read the gain high. Seed 1, which sets the lowest bandwidth at every corner, settles 24 to 92 ps off, closer to the span of those steps.
 

@@ -10,6 +10,8 @@ The mismatch bench's gain part (`tclsh benches/mismatch.tcl C gain`, `doc/mismat
 | ss | 8.69 to 9.39 | 5.84 (seed 1) to 10.24 (seed 2) | 0.82 | 1.04 (seed 1) | 6, 7, 8 |
 | ff | 8.55 to 9.49 | 4.65 (seed 1) to 11.59 (seed 2) | 1.48 | 2.28 (seed 1) | 6, 7 |
 
+The gain part takes Kvco at each lock from the parabola through the ladder's three levels. At the nominal's lock for N = 22 a central difference of 20 mV gives 3.61, 3.86 and 3.63 GHz/V at tt, ss and ff against 4.30, 3.82 and 4.74 from the parabola, because the tuning curves flatten in the middle of the window at tt and ff. The bandwidths above are therefore high at tt and ff by up to about a fifth, and the peaking low.
+
 ## Cause
 
 Seed 1's dn source gives about half the current of its up source (15.2 against 33.2 uA at ff, N = 20). The pump adds charge at zero error, so the loop settles with the divider 92 ps ahead and only the dn pulse moves with phase. The trim read this seed's high Kvco (5.2 GHz/V) and chose code 2, which leaves the dn current at 15.2 uA, and the loop runs at 4.65 MHz with 2.28 dB of peaking. Seeds 3 and 9 show the same with the other side or a smaller margin (5.74 MHz at ff for seed 3, whose up source is the weak one).
