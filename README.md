@@ -82,7 +82,7 @@ The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 3.98% at
 
 ### Doubled wire loads
 
-Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. The oscillator rows and lock_typ_2x are rows of the specification and run in sign-off. Drift, ramp drops, bandwidth, peaking, jitter and spur at 0.3 fF are the project's own rows with the specification's limits in `signoff/doubled/fenring-doubled.toml`, which `make doubled` runs outside CI (`signoff run signoff/doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` checks both. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of the sign-off run above and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one.
+Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. Four of these rows are the specification's and run in sign-off: range_low_2x, range_high_2x and band_overlap_2x on the vco bench at every corner, and lock_typ_2x on the loop bench at tt. Eight are the project's own rows with the specification's limits, drift_low_2x, drift_high_2x, ramp_lock_2x, bandwidth_low_2x, bandwidth_high_2x, peaking_2x, spur_2x and jitter_2x. They stand in `doubled/fenring-doubled.toml`, outside `signoff/` so that `make check` does not run them, and `make doubled` runs them outside CI (`signoff run doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` holds its corners, row names and limits to the locked ones. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of a sign-off run and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one. The table is stale, because both of its runs predate the pump's redesign, the bank's pull-ups, the trim at the lock point and the settling run to 1.2 µs, and `signoff/pending` lists it until `make doubled` runs again.
 
 | row | limit | tt nominal | tt doubled | tt moved | ss nominal | ss doubled | ss moved | ff nominal | ff doubled | ff moved |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 | spur | <= -35 dBc | -67.05 (32.05) | -66.74 (31.74) | -0.31 | -77.52 (42.52) | -79.18 (44.18) | 1.66 | -56.93 (21.93) | -56.78 (21.78) | -0.15 |
 | lock_typ | <= 500 ns | 297.82 (202.18) | 293.83 (206.17) | 3.99 | not held | not held | | not held | not held | |
 
-The doubled-load figures of drift, ramp drops, bandwidth, peaking and jitter come from `signoff run signoff/doubled/fenring-doubled.toml --only spec` on commit e1acd4e (every row met, SIGNOFF PARTIAL as `--only` makes it), and those of the spur from the clean-clone sign-off run of commit cfce880, in which spur_2x was still a row of sign-off. The decks of the drift, system, model and pump benches in those runs are the decks of the sign-off run above, whose benches since then only lower their own priority.
+The doubled-load figures of drift, ramp drops, bandwidth, peaking and jitter come from `signoff run signoff/doubled/fenring-doubled.toml --only spec` on commit e1acd4e, when the file stood in `signoff/doubled/` (every row met, SIGNOFF PARTIAL as `--only` makes it), and those of the spur from the clean-clone sign-off run of commit cfce880, in which spur_2x was still a row of sign-off. The decks of the drift, system, model and pump benches in those runs are the decks of the sign-off run above, whose benches since then only lower their own priority.
 
 Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 2.26 MHz, and bandwidth_high gained 0.67 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, the jitter margin fell by 0.01 ps and the spur margins moved by 0.15 to 1.7 dB.
 

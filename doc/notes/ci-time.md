@@ -50,7 +50,7 @@ The benches were cut again with every row kept, each cut compared figure by figu
 
 The ngspice default charge tolerance (1e-14 C) lies far above the charge of any node of these decks, so their steps had been set by the largest step alone. With the tolerance at 1e-18 C the error control shortens the steps at the detector's and pump's edges and lengthens them between, and the same decks run at an 8 ps largest step without a stall. The whole-IP runs of the loop's check run and of the power bench ran slower at the tighter tolerance and keep their settings.
 
-The doubled-load rows of drift, ramp drops, bandwidth, peaking and jitter, the project's own rows, were moved to `signoff/doubled/fenring-doubled.toml`, which `make doubled` runs outside CI. In the sign-off run before the cuts their runs took about 80 CPU-minutes. The rows of the specification with doubled loads (range, overlap and lock_typ_2x) stay in sign-off.
+The doubled-load rows of drift, ramp drops, bandwidth, peaking and jitter, the project's own rows, were moved to `doubled/fenring-doubled.toml`, which `make doubled` runs outside CI (it first stood in `signoff/doubled/`, where `make check` never ran it). In the sign-off run before the cuts their runs took about 80 CPU-minutes. The rows of the specification with doubled loads (range, overlap and lock_typ_2x) stay in sign-off.
 
 The clean-clone `.ci/run` with these cuts (commit cfce880) ended in SIGNOFF PASS in 51.3 minutes: 1.2 minutes for set-up and tests, 38.7 minutes for the rows (2320 s) and 11.3 minutes for the faults (678 s). The benches used about 304 CPU-minutes, and the rows were bound by CPU, with the load near 16 until the last runs. The same decks printed 13 to 20% more CPU than in the run before (vco at tt 660 s against 568 s on the same decks), so the machine ran slower in this run. The loop and power benches' serial whole-IP lanes ran 21 to 24 minutes under that load, and the layout fault's flow took the last 6 minutes of the faults alone.
 
