@@ -16,7 +16,8 @@ set detector_codes {0 15}
 set reset_low 30e-12
 set reset_high 50e-12
 
-# loop targets, their divider ratios, and the half step of the gain's central difference
+# loop targets, their divider ratios, and the half step of the gain's central difference,
+# which the gain part also takes about each lock
 set targets {4.0e9 16 6.0e9 24}
 set gain_step 0.02
 
@@ -368,7 +369,7 @@ proc gain_middles {corner dir seeds levels setups floors} {
 # picks on the seed's ring and bank, the lock point and gain there, the pump's pulsed
 # currents at that trim and vctrl, the side that leads, and the model's bandwidth and peaking
 proc gain {corner dir seeds channel} {
-    global fref ratios python floor_share gain_rate_margin
+    global fref ratios python floor_share gain_rate_margin gain_step
     if {![file executable $python]} {
         error "no python venv at $python; run tools/setup"
     }
@@ -487,6 +488,36 @@ proc gain {corner dir seeds channel} {
         error "the nominal's calibration fails at N = [join [dict get $failed 0] {, }]"
     }
 
+    # the loop's own gain from two points about each lock on the seed's ring. The parabola
+    # through the ladder's levels reads up to 40% high where the curves flatten mid-window,
+    # so it stays the trim's estimate and no more.
+    set requests {}
+    foreach seed [dict keys $loops] {
+        dict for {ratio loop} [dict get $loops $seed] {
+            set vctrl [dict get $loop vctrl]
+            set band [dict get $loop band]
+            set pair [list [format %.4f [expr {$vctrl - $gain_step}]] [format %.4f [expr {$vctrl + $gain_step}]]]
+            lappend requests [list slope${seed}_$ratio [list $band] $pair "" \
+                [dict create $band [expr {$floor_share * $ratio * $fref}]] [dict get $setups $seed]]
+        }
+    }
+    set outside 0
+    foreach request $requests result [fenring::vcoband::sweeps $corner $dir $requests] {
+        lassign [split [string range [lindex $request 0] 5 end] _] seed ratio
+        set loop [dict get $loops $seed $ratio]
+        set band [dict get $loop band]
+        set pair [lindex $request 2]
+        set measured [lmap voltage $pair {list $voltage [lindex [fenring::vcoband::running $result [list $band] [list $voltage]] 0]}]
+        lassign [fenring::measure::local_slope $measured [expr {$ratio * $fref}]] kvco chord
+        if {$chord < [lindex $pair 0] || $chord > [lindex $pair 1]} {
+            note $channel [format "seed %2d N = %d: the lock lies at %.4f V on the chord of %s V, outside the pair" \
+                $seed $ratio $chord [join $pair " and "]]
+            incr outside
+        }
+        dict set loops $seed $ratio [dict merge $loop [dict create kvco $kvco parabola [dict get $loop kvco] chord $chord]]
+    }
+    note $channel "locks outside their slope's pair: $outside of [llength $requests]"
+
     # held currents at every point, and the pulsed pump at each seed's median point
     set references [dict create]
     dict for {seed list} $points {
@@ -555,10 +586,11 @@ proc gain {corner dir seeds channel} {
     foreach seed [dict keys $loops] {
         dict for {ratio loop} [dict get $loops $seed] {
             lassign [dict get $figures $seed:$ratio] bandwidth peaking margin
-            set text [format "seed %2d N = %d: band %d, counts %s, difference %d, trim %d (%.2f uA by the trim law), lock %.4f V, kvco %.3f GHz/V, up %.2f uA, dn %.2f uA, %s leads, static phase %.1f ps, margin %.1f deg" \
+            set text [format "seed %2d N = %d: band %d, counts %s, difference %d, trim %d (%.2f uA by the trim law), lock %.4f V, kvco %.3f GHz/V (parabola %.3f, lock %.4f V on the chord), up %.2f uA, dn %.2f uA, %s leads, static phase %.1f ps, margin %.1f deg" \
                 $seed $ratio [dict get $loop band] [join [dict get $loop counts] /] [dict get $loop difference] [dict get $loop code] \
                 [expr {$::fenring::tuning::trim_base * pow($::fenring::tuning::trim_step, [dict get $loop code]) * 1e6}] \
-                [dict get $loop vctrl] [expr {[dict get $loop kvco] / 1e9}] [expr {[dict get $loop up] * 1e6}] \
+                [dict get $loop vctrl] [expr {[dict get $loop kvco] / 1e9}] [expr {[dict get $loop parabola] / 1e9}] \
+                [dict get $loop chord] [expr {[dict get $loop up] * 1e6}] \
                 [expr {[dict get $loop dn] * 1e6}] [dict get $loop side] [expr {[dict get $loop phase] * 1e12}] $margin]
             set vctrl [dict get $loop vctrl]
             if {$vctrl < $::fenring::tuning::window_low || $vctrl > $::fenring::tuning::window_high} {

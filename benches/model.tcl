@@ -14,6 +14,9 @@ set python [file join $root build venv bin python3]
 # ngspice runs at once
 set workers 2
 
+# half the span of the two points that give the loop gain at each lock, V
+set slope_step 0.02
+
 # the oscillator's noise takes four of the bench's six CPU-minutes, so it is measured
 # where the jitter row is held, at that corner's own supply and temperature, and elsewhere
 # only when -noise asks for it
@@ -60,7 +63,7 @@ proc json_object {pairs} {
 }
 
 proc main {argv} {
-    global root fref ratios jitter_ratio python workers transfer_offsets noise_corners
+    global root fref ratios jitter_ratio python workers transfer_offsets noise_corners slope_step
     fenring::spice::lend_priority
     set forced_noise [expr {[lsearch -exact $argv -noise] >= 0}]
     set argv [lsearch -all -inline -not -exact $argv -noise]
@@ -179,15 +182,19 @@ proc main {argv} {
     close $f
     set locks {}
     set codes {}
+    set lock_points [dict create]
+    set spline_kvco [dict create]
     foreach line [split [string trim $lines] \n] {
-        if {[llength $line] != 8} {
+        if {[llength $line] != 9} {
             error "unreadable trim choice: '$line'"
         }
-        lassign $line ratio band vctrl count_low count_mid count_high difference code
+        lassign $line ratio band vctrl count_low count_mid count_high difference code kvco
+        dict set spline_kvco $ratio $kvco
         puts [format "N %d: band %d, lock vctrl %.4f V, counts %d, %d and %d, trim difference %d, trim %d" \
             $ratio $band $vctrl $count_low $count_mid $count_high $difference $code]
         lappend locks $vctrl
         lappend codes $code
+        dict set lock_points $ratio [list $band $vctrl]
         if {$ratio == $jitter_ratio} {
             set ring_band $band
             set ring_vctrl $vctrl
@@ -199,6 +206,43 @@ proc main {argv} {
     }
     set lock_vctrl [fenring::measure::median $locks]
     set pulse_code [fenring::measure::median $codes]
+
+    # loop gain from two points about each lock. The spline's slope reads up to 13% high
+    # where the curve flattens between its uneven points, and the bandwidth rows follow it.
+    set requests [dict create]
+    set index 0
+    dict for {ratio point} $lock_points {
+        lassign $point band vctrl
+        set pair [list [format %.4f [expr {$vctrl - $slope_step}]] [format %.4f [expr {$vctrl + $slope_step}]]]
+        dict lappend requests [expr {$index % $workers}] [list slope$ratio [list $band] $pair "" \
+            [dict create $band [dict get $curves $band 0.15]] ""]
+        dict set lock_points $ratio [list $band $vctrl $pair]
+        incr index
+    }
+    set scripts {}
+    dict for {key group} $requests {
+        lappend scripts [job $corner "fenring::vcoband::sweeps \$corner [list $dir] [list $group]"]
+    }
+    set pairs [dict create]
+    foreach group [dict values $requests] result [fenring::blocks::parallel $scripts $workers [file join $dir jobs_slope]] {
+        foreach request $group sweep $result {
+            dict set pairs [string range [lindex $request 0] 5 end] $sweep
+        }
+    }
+    set kvco_json {}
+    dict for {ratio point} $lock_points {
+        lassign $point band vctrl pair
+        set points [lmap voltage $pair {list $voltage [lindex [fenring::vcoband::running [dict get $pairs $ratio] [list $band] [list $voltage]] 0]}]
+        lassign [fenring::measure::local_slope $points [expr {$ratio * $fref}]] kvco chord
+        if {$chord < [lindex $pair 0] || $chord > [lindex $pair 1]} {
+            error [format "N %d: the lock lies at %.4f V on the chord of band %d, outside %s V about the spline's %.4f V" \
+                $ratio $chord $band [join $pair " to "] $vctrl]
+        }
+        puts [format "N %d: kvco %.4f GHz/V from %s V (%.4f and %.4f GHz), %.4f GHz/V on the spline, lock %.4f V on the chord" \
+            $ratio [expr {$kvco / 1e9}] [join $pair " and "] [expr {[lindex $points 0 1] / 1e9}] [expr {[lindex $points 1 1] / 1e9}] \
+            [expr {[dict get $spline_kvco $ratio] / 1e9}] $chord]
+        lappend kvco_json $ratio $kvco
+    }
 
     # oscillator's noise at 6.0 GHz, the longest job, then the detector and pump at the lock bias
     set scripts {}
@@ -264,7 +308,7 @@ proc main {argv} {
     }
 
     set data [json_object [list vdd $vdd fref $fref temp [dict get $corner temp] selected $selected \
-        filter [json_object [list r $r c1 $c1 c2 $c2]] pump $pump_json pump_noise $noise_json ring $ring_json]]
+        kvco [json_object $kvco_json] filter [json_object [list r $r c1 $c1 c2 $c2]] pump $pump_json pump_noise $noise_json ring $ring_json]]
     set path [file join $dir budget.json]
     set f [open $path w]
     puts $f $data

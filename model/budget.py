@@ -46,7 +46,8 @@ def frequency_at(voltages, frequencies, voltage):
 
 
 def select(data):
-    """band, lock vctrl, gain and trim code for every N"""
+    """band, lock vctrl, the spline's gain there and trim code for every N; the loop takes
+    its gain from data["kvco"], the bench's local slope at each lock"""
     vdd = pll.number(data["vdd"], "vdd", 0, False)
     fref = pll.number(data["fref"], "fref", 0, False)
     rows = pll.read_trim_table(data.get("trim_table", os.path.join(ROOT, "model", "trim_table.txt")))
@@ -66,7 +67,7 @@ def select(data):
         count_high = pll.divider_count(frequency_at(voltages, frequencies, high), n, fref)
         difference = pll.trim_difference(count_low, count_mid, count_high)
         code = pll.trim_code(rows, difference)
-        result[str(n)] = {"band": int(band), "vctrl": vctrl, "kvco": kvco, "count_low": count_low,
+        result[str(n)] = {"band": int(band), "vctrl": vctrl, "kvco_spline": kvco, "count_low": count_low,
                           "count_mid": count_mid, "count_high": count_high, "difference": difference,
                           "code": code}
     return result
@@ -79,9 +80,9 @@ def pump_current(pump, code):
 
 
 def loop_for(data, n, code):
-    entry = data["selected"][str(n)]
     filt = data["filter"]
-    return pll.Loop(data["fref"], n, entry["kvco"], pump_current(data["pump"], code),
+    kvco = pll.number(data["kvco"][str(n)], f"kvco at N = {n}", 0, False)
+    return pll.Loop(data["fref"], n, kvco, pump_current(data["pump"], code),
                     filt["r"], filt["c1"], filt["c2"],
                     pll.sampling_delay(data["fref"], data["pump"]["reset_delay"]))
 
@@ -220,7 +221,7 @@ def main(argv):
                 json.dump(selected, out)
             for n, entry in sorted(selected.items(), key=lambda item: int(item[0])):
                 print(n, entry["band"], f"{entry['vctrl']:.6f}", entry["count_low"], entry["count_mid"],
-                      entry["count_high"], entry["difference"], entry["code"])
+                      entry["count_high"], entry["difference"], entry["code"], f"{entry['kvco_spline']:.6g}")
         else:
             for line in report(data):
                 print(line, flush=True)

@@ -27,7 +27,8 @@ def selection_data():
 def full_data():
     data = selection_data()
     data["selected"] = budget.select(data)
-    data["selected"]["24"] = dict(data["selected"]["20"], kvco=0.7 * 6e9)
+    data["selected"]["24"] = dict(data["selected"]["20"])
+    data["kvco"] = {"20": 0.7 * 5e9, "22": 0.5 * 5.5e9, "24": 0.7 * 6e9}
     data["filter"] = {"r": 6e3, "c1": 30e-12, "c2": 1e-12}
     static = {str(code): {"up": 20e-6 * 2.5 ** (code / 15), "dn": 20e-6 * 2.5 ** (code / 15)} for code in range(16)}
     data["pump"] = {"static": static, "scale": 1.0, "reset_delay": 40e-12, "zero_charge": 1e-17}
@@ -43,7 +44,7 @@ class Select(unittest.TestCase):
         selected = budget.select(selection_data())
         entry = selected["20"]
         self.assertAlmostEqual(entry["vctrl"], VDD / 2, places=6)
-        self.assertAlmostEqual(entry["kvco"] / (0.7 * 5e9), 1, places=6)
+        self.assertAlmostEqual(entry["kvco_spline"] / (0.7 * 5e9), 1, places=6)
         # 256 cycles, 0.3 V at 0.7 per volt: 229.12 and 282.88 counts, rounded down
         self.assertEqual(entry["count_high"] - entry["count_low"], 53)
         self.assertEqual(entry["code"], 10)
@@ -66,6 +67,24 @@ class Select(unittest.TestCase):
         self.assertEqual((entry["count_low"], entry["count_mid"], entry["count_high"]), (242, 130, 297))
         self.assertEqual(entry["difference"], 50)
         self.assertEqual(entry["code"], 11)
+
+    def test_spline_reads_high_where_the_curve_flattens(self):
+        # 3.6 GHz/V with a steep start about 0.2 V that fades within 0.1 V, 5.5 GHz at 0.33 V:
+        # the spline through the five uneven points reads 14% high at the lock, while the
+        # bench's chord of +-20 mV (tests/measure.test, the same curve) is within 0.3%
+        data = selection_data()
+        voltages = [0.15, 2 * VDD / 7, VDD / 2, 5 * VDD / 7, 0.55]
+
+        def frequency(v):
+            bump = 0.06 * math.sqrt(math.pi) / 2 * (math.erf((v - 0.2) / 0.06) - math.erf(0.13 / 0.06))
+            return 5.5e9 + 3.6e9 * (v - 0.33 + bump)
+
+        data["bands"]["8"] = {"voltages": voltages, "frequencies": [frequency(v) for v in voltages]}
+        data["selection"] = {"22": 8}
+        entry = budget.select(data)["22"]
+        true_slope = 3.6e9 * (1 + math.exp(-((0.33 - 0.2) / 0.06) ** 2))
+        self.assertAlmostEqual(entry["vctrl"], 0.33, delta=0.005)
+        self.assertGreater(entry["kvco_spline"], 1.12 * true_slope)
 
     def test_target_outside_band(self):
         data = selection_data()
@@ -117,6 +136,26 @@ class Report(unittest.TestCase):
         wider = copy.deepcopy(data)
         wider["pump"]["scale"] = 2.0
         self.assertGreater(self.figures(wider)["bw_high_mhz"], 1.3 * self.figures(data)["bw_high_mhz"])
+
+    def test_loop_gain_from_the_local_slope(self):
+        data = full_data()
+        halved = copy.deepcopy(data)
+        halved["kvco"] = {n: value / 2 for n, value in data["kvco"].items()}
+        self.assertLess(self.figures(halved)["bw_low_mhz"], 0.75 * self.figures(data)["bw_low_mhz"])
+
+    def test_missing_or_garbled_local_slope(self):
+        data = full_data()
+        del data["kvco"]["22"]
+        with self.assertRaises(KeyError):
+            list(budget.report(data))
+        data = full_data()
+        data["kvco"]["22"] = "steep"
+        with self.assertRaises(pll.ModelError):
+            list(budget.report(data))
+        data = full_data()
+        data["kvco"]["22"] = -2.75e9
+        with self.assertRaises(pll.ModelError):
+            list(budget.report(data))
 
     def test_swapped_capacitors_unstable(self):
         data = full_data()

@@ -576,6 +576,38 @@ proc ::fenring::measure::interp_x {xs ys y} {
     error "interp_x: $y not bracketed by the samples"
 }
 
+# slope of a tuning curve from two points {voltage frequency} about a lock, in either
+# order, and the voltage where their chord meets the target; a curve that does not rise
+# between them fails
+proc ::fenring::measure::local_slope {points target} {
+    if {[llength $points] != 2} {
+        error "local_slope: two points needed, not [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "local_slope: a point is a voltage and a frequency, not '$point'"
+        }
+        lassign $point voltage frequency
+        check_number local_slope voltage $voltage
+        check_number local_slope frequency $frequency
+        if {$frequency <= 0} {
+            error "local_slope: frequency $frequency at $voltage V is not positive"
+        }
+    }
+    check_number local_slope target $target
+    lassign [lsort -real -index 0 $points] lower upper
+    lassign $lower v0 f0
+    lassign $upper v1 f1
+    if {$v1 == $v0} {
+        error "local_slope: both points are at $v0 V"
+    }
+    if {$f1 <= $f0} {
+        error "local_slope: the curve does not rise from $v0 to $v1 V ($f0 and $f1 Hz)"
+    }
+    set slope [expr {($f1 - $f0) / double($v1 - $v0)}]
+    return [list $slope [expr {$v0 + ($target - $f0) / $slope}]]
+}
+
 proc ::fenring::measure::worst_of {values mode} {
     if {$mode ni {min max}} {
         error "worst_of: mode must be min or max, not '$mode'"

@@ -865,6 +865,60 @@ test interp_x-2.9 {flat curve} -body {
     interp_x $tuning_x {5e9 5e9 5e9 5e9} 5e9
 } -returnCodes error -match glob -result {interp_x: curve is flat or not monotonic*}
 
+# local_slope
+
+test local_slope-1.1 {a straight curve of 3.5 GHz/V through 5 GHz at 0.35 V, and its lock at 5.07 GHz} -body {
+    local_slope {{0.33 4.93e9} {0.37 5.07e9}} 5.07e9
+} -match near -result {3.5e9 0.37}
+
+test local_slope-1.2 {the same pair given high first} -body {
+    local_slope {{0.37 5.07e9} {0.33 4.93e9}} 5.0e9
+} -match near -result {3.5e9 0.35}
+
+test local_slope-1.3 {a target outside the pair lies on the chord beyond it} -body {
+    local_slope {{0.33 4.93e9} {0.37 5.07e9}} 4.86e9
+} -match near -result {3.5e9 0.31}
+
+# 3.6 GHz/V with a steep start about 0.2 V that fades within 0.1 V, 5.5 GHz at 0.33 V, where
+# the slope is 3.633 GHz/V; the spline through the model bench's five points reads 14%
+# high there (model/test_budget.py) and the chord of +-20 mV 0.3%
+proc flattening {v} {
+    package require math::special
+    set bump [expr {0.06 * sqrt(acos(-1)) / 2 * ([math::special::erf [expr {($v - 0.2) / 0.06}]] - [math::special::erf [expr {0.13 / 0.06}]])}]
+    return [expr {5.5e9 + 3.6e9 * ($v - 0.33 + $bump)}]
+}
+
+test local_slope-1.4 {the chord of +-20 mV where the curve flattens} -body {
+    lassign [local_slope [list [list 0.31 [flattening 0.31]] [list 0.35 [flattening 0.35]]] 5.5e9] slope vctrl
+    set true [expr {3.6e9 * (1 + exp(-(((0.33 - 0.2) / 0.06) ** 2)))}]
+    list [expr {abs($slope / $true - 1) < 0.005}] [expr {abs($vctrl - 0.33) < 0.001}]
+} -result {1 1}
+
+test local_slope-2.1 {frequencies swapped between the voltages fail} -body {
+    local_slope {{0.33 5.07e9} {0.37 4.93e9}} 5.0e9
+} -returnCodes error -result {local_slope: the curve does not rise from 0.33 to 0.37 V (5.07e9 and 4.93e9 Hz)}
+
+test local_slope-2.2 {a point missing} -body {
+    local_slope {{0.33 4.93e9}} 5.0e9
+} -returnCodes error -result {local_slope: two points needed, not 1}
+
+test local_slope-2.3 {a ring that did not run} -body {
+    local_slope {{0.33 {}} {0.37 5.07e9}} 5.0e9
+} -returnCodes error -result {local_slope: frequency '' is not a number}
+
+test local_slope-2.4 {a garbled frequency, voltage or target} -body {
+    list [catch {local_slope {{0.33 4.9x9} {0.37 5.07e9}} 5.0e9}] [catch {local_slope {{0.33 4.93e9} {NaN 5.07e9}} 5.0e9}] \
+        [catch {local_slope {{0.33 4.93e9} {0.37 5.07e9}} five}]
+} -result {1 1 1}
+
+test local_slope-2.5 {both points at one voltage} -body {
+    local_slope {{0.35 4.93e9} {0.35 5.07e9}} 5.0e9
+} -returnCodes error -result {local_slope: both points are at 0.35 V}
+
+test local_slope-2.6 {a frequency that is not positive} -body {
+    local_slope {{0.33 -4.93e9} {0.37 5.07e9}} 5.0e9
+} -returnCodes error -result {local_slope: frequency -4.93e9 at 0.33 V is not positive}
+
 # worst_of
 
 test worst_of-1.1 {greatest first and last} -body {
