@@ -207,7 +207,7 @@ proc main {argv} {
     set lock_vctrl [fenring::measure::median $locks]
     set pulse_code [fenring::measure::median $codes]
 
-    # loop gain from two points about each lock. The spline's slope reads up to 13% high
+    # loop gain from two points about each lock. The spline's slope read up to 43% high
     # where the curve flattens between its uneven points, and the bandwidth rows follow it.
     set requests [dict create]
     set index 0
