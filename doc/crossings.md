@@ -12,7 +12,7 @@ The drift bench sets the temperature of every deck itself, from -40 to 125 C, so
 
 The model misses bandwidth_low at both crossings of -40 C with 0.665 V, 5.895 MHz at ss (N = 22) and 5.810 MHz at ff (N = 20), against 6 MHz. Cold and at the low supply the tuning curves flatten between 0.19 and 0.33 V, the lock points of several N fall there, and the gain trim, which counts the mean gain from 2/7 to 5/7 of VDD, does not see it (doc/notes/bandwidth-cold-low-supply.md). The pump bench's own calibration shows the same flat part: the gain at mid-window was 1.81 GHz/V at the slow and cold crossing and 2.16 GHz/V at the fast and cold one, against 3.4 to 3.6 GHz/V at 125 C. The peaking stays within 2 dB everywhere, with 0.07 dB to spare at the fast and cold crossing.
 
-Since then the pump was redesigned and the gain trim reads the gain at the lock point from three counts. The model bench at both cold crossings of 0.665 V, run through `signoff sim` with `--at temp=-40 --at vdd=0.665` and the corner's own passives, gives 6.516 MHz at ss and 6.571 MHz at ff, and the project's row bandwidth_low_cold_low_supply holds that point in CI (doc/notes/bandwidth-cold-low-supply.md). The model bench now measures the ring's noise only at the corner's own supply and temperature, so a new `make crossings` keeps no jitter figure at the slow and cold crossing.
+Since then the pump was redesigned and the gain trim reads the gain at the lock point from three counts. The model bench at both cold crossings of 0.665 V, run through `signoff sim` with `--at temp=-40 --at vdd=0.665` and the corner's own passives, gave 6.516 MHz at ss and 6.571 MHz at ff with Kvco from the spline through the sweep, and the project's row bandwidth_low_cold_low_supply holds that point in CI (doc/notes/bandwidth-cold-low-supply.md). With Kvco from the local slope at each lock it gives 4.737 MHz at ss and 4.752 MHz at ff (N = 21 at both), so the row misses at both crossings (doc/notes/kvco-local-slope.md). The model bench now measures the ring's noise only at the corner's own supply and temperature, so a new `make crossings` keeps no jitter figure at the slow and cold crossing.
 
 The pump bench gives a spur only where every mismatch seed locks. At the fast and hot crossing the worst seed gives -57.33 dBc (seed 5 at 0.15 V, 562 ps off the reference). At the slow passives crossing seed 5 at 0.15 V is out of lock (177% residual), as at the nominal ss corner, and at the fast and cold crossing seed 8 at 0.3325 V is out of lock with 35% residual (0.84 uA up against 6.68 uA down, 339 ps late, read again from that seed's waveforms in the run folder) while the worst spur of all seeds, those out of lock included, is -37.91 dBc at 0.55 V, 2.9 dB inside the limit. At the fast passives crossing and at the slow and cold one, both at -40 C with the passives 20% high, the bench stopped in its release check, because the replica amplifier settles pbias 15 to 20 ns (ff) and 20 to 30 ns (ss) after power-up there, later than the release at 12 ns (doc/notes/pump-release-cold.md). So the spur was measured at one crossing of five.
 

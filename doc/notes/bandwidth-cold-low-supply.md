@@ -33,3 +33,15 @@ The jitter at ss (nominal) moved from 1.712 to 1.750 ps against the row's 4 ps, 
 The cold crossings already met the row before the change, by 0.23 MHz at ff, because the pump's redesign and the bank's changes had moved them since `make crossings`. The slow cold run's lowest bandwidth stays at N = 23, which locks at 0.295 V. The spline's slope there corresponds to 36.7 counts, while the parabola reads 48 and the plain difference 50, both code 11. The deepest part of the flat middle lies between the points the logic counts, and no reading of three points finds it.
 
 The project's row `bandwidth_low_cold_low_supply` holds the crossing on the model bench at ss and ff in CI. The run folder's header.spice of the fast cold run holds `.temp -40.0` and `.param vdd=0.665`, and its ngspice logs report analysis at -40 °C. The slow cold run above still measured the ring's noise and took 384 s of CPU (model_cpu_s). The bench now measures that noise only at the corner's own supply and temperature, where the jitter row is held, and a second run at the slow crossing with the row in place (`--out build/trim-model-ss-cold-row`) gave the same figures in 178 s. The row therefore costs about 178 s of CPU at ss and 216 s at ff.
+
+## Local slope
+
+The figures above took Kvco from the spline through the five sweep points, which reads high in the flat middle of the cold curves. With Kvco from two runs 20 mV either side of each lock (`doc/notes/kvco-local-slope.md`) the same crossings give, at the nominal wire load (`FENRING_JOBS=1 nice -n 10 signoff sim -j 1 signoff/fenring.toml model --corner C --at temp=-40 --at vdd=0.665 --out build/kvco-model-C-cold`):
+
+| crossing | bandwidth_low (MHz) | bandwidth_high (MHz) | peaking (dB) | peaking_trim_off (dB) | model_cpu_s |
+|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V | 6.516 → 4.737 (N = 21) | 8.956 → 9.750 | 0.973 → 1.187 | 1.015 → 1.240 | 136 |
+| ff, -40 °C, 0.665 V | 6.571 → 4.752 (N = 21) | 8.815 → 10.187 | 1.764 → 2.238 | 1.840 → 2.332 | 122 |
+
+N = 17, 19, 21 and 23 lock between 0.30 and 0.38 V, where the local slope is 1.98 to 2.35 GHz/V against 2.59 to 3.13 GHz/V on the spline, and the row bandwidth_low_cold_low_supply misses at both crossings. The locks below the flat part (N = 16, 18 and 20) see more gain than the spline showed, which raises the highest bandwidth. A trim read from the three counts cannot find the flat part, as the section above shows, so the repair belongs to the trim's points or to the curve's shape, and this row stays open.
+
