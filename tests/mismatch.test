@@ -553,6 +553,18 @@ test lock-falling {a curve that does not rise through the target fails} -body {
     fenring::mismatch::lock_point {0.2 0.35 0.5} {4.45e9 4e9 3.55e9} 4.3e9
 } -returnCodes error -match glob -result {*does not rise through 4.3000 GHz*}
 
+# f = 5.5 GHz + 3.6 GHz/V * 0.1 V * sinh((v - 0.35 V) / 0.1 V), flattest at 0.35 V: the parabola
+# through 0.2, 0.35 and 0.5 V reads 3.6 * 1.42 GHz/V at the lock there, the chord of +-20 mV
+# 3.6 * 1.007
+test lock-parabola-high {the parabola reads high where the curve flattens, and the local slope does not} -body {
+    set voltages {0.2 0.35 0.5}
+    set frequencies [lmap v $voltages {expr {5.5e9 + 3.6e8 * sinh(($v - 0.35) / 0.1)}}]
+    lassign [fenring::mismatch::lock_point $voltages $frequencies 5.5e9] vctrl parabola
+    set pair [lmap v {0.33 0.37} {list $v [expr {5.5e9 + 3.6e8 * sinh(($v - 0.35) / 0.1)}]}]
+    lassign [fenring::measure::local_slope $pair 5.5e9] slope chord
+    list [near $vctrl 0.35 1e-9] [expr {$parabola > 1.4 * 3.6e9}] [expr {abs($slope / 3.6e9 - 1) < 0.01}] [near $chord 0.35 1e-9]
+} -result {1 1 1 1}
+
 test lock-garbled {a frequency that is not a number fails, and so do two equal voltages} -body {
     list [catch {fenring::mismatch::lock_point {0.2 0.35 0.5} {4e9 x 5e9} 4.3e9}] \
         [catch {fenring::mismatch::lock_point {0.2 0.2 0.5} {4e9 4.2e9 5e9} 4.3e9}]

@@ -43,5 +43,5 @@ The figures above took Kvco from the spline through the five sweep points, which
 | ss, -40 °C, 0.665 V | 6.516 → 4.737 (N = 21) | 8.956 → 9.750 | 0.973 → 1.187 | 1.015 → 1.240 | 136 |
 | ff, -40 °C, 0.665 V | 6.571 → 4.752 (N = 21) | 8.815 → 10.187 | 1.764 → 2.238 | 1.840 → 2.332 | 122 |
 
-N = 17, 19, 21 and 23 lock between 0.30 and 0.38 V, where the local slope is 1.98 to 2.35 GHz/V against 2.59 to 3.13 GHz/V on the spline, and the row bandwidth_low_cold_low_supply misses at both crossings. The locks below the flat part (N = 16, 18 and 20) see more gain than the spline showed, which raises the highest bandwidth. A trim read from the three counts cannot find the flat part, as the section above shows, so the repair belongs to the trim's points or to the curve's shape, and this row stays open.
+N = 17, 19, 21 and 23 lock between 0.295 and 0.361 V, where the local slope is 1.98 to 2.35 GHz/V against 2.59 to 3.13 GHz/V on the spline, and the row bandwidth_low_cold_low_supply misses at both crossings. The locks below the flat part (N = 16, 18 and 20) see more gain than the spline showed, which raises the highest bandwidth. A trim read from the three counts cannot find the flat part, as the section above shows, so the repair belongs to the trim's points or to the curve's shape, and this row stays open.
 

@@ -37,7 +37,7 @@ Model on schematic block measurements. The model bench runs are `FENRING_JOBS=1 
 | bandwidth_high_mismatch (MHz) | at most 12 | 11.08 → 10.36 | 10.24 → SSHIGH | 11.59 → 9.83 |
 | peaking_mismatch (dB) | at most 2 | 1.53 → 1.64 | 1.04 → SSPEAK | 2.28 → 2.56 |
 
-Every nominal row at tt, ss and ff is still met, with 0.62 MHz left at ff. The cold crossings miss bandwidth_low_cold_low_supply at both corners. Their tuning curves are flat between about 0.30 and 0.38 V, where the local slope falls to 2.0 to 2.3 GHz/V while the spline read 2.9 to 3.1 GHz/V, and N = 17, 19, 21 and 23 lock there. For those N the trim's difference is 48 to 59 counts, which stands for 3.1 to 4.1 GHz/V, and the pump is set for that gain. The lowest bandwidth is 4.74 MHz at ss (N = 21, 2.11 GHz/V) and 4.75 MHz at ff (N = 21, 2.09 GHz/V), with 2.24 dB of peaking at ff. At the slow and cold crossing the pair itself still reads 11% steep (above), so that row misses by more than the figure shows.
+Every nominal row at tt, ss and ff is still met, with 0.62 MHz left at ff. The cold crossings miss bandwidth_low_cold_low_supply at both corners. Their tuning curves are flat between about 0.29 and 0.38 V, where the local slope falls to 2.0 to 2.3 GHz/V while the spline read 2.9 to 3.1 GHz/V, and N = 17, 19, 21 and 23 lock there. For those N the trim's difference is 48 to 59 counts, which stands for 3.1 to 4.1 GHz/V, and the pump is set for that gain. The lowest bandwidth is 4.74 MHz at ss (N = 21, 2.11 GHz/V) and 4.75 MHz at ff (N = 21, 2.09 GHz/V), with 2.24 dB of peaking at ff. At the slow and cold crossing the pair itself still reads 11% steep (above), so that row misses by more than the figure shows.
 
 The lowest bandwidth under mismatch stays with seed 1, whose weak dn source leads at lock, and more seeds now fall below 6 MHz at ff (seeds 1, 3, 4, 5, 7, 8 and 9). The highest bandwidth falls by 0.7 to 1.8 MHz. The earlier estimate of 4.36, 5.54 and 3.99 MHz for the lowest bandwidth at tt, ss and ff agrees with these runs within about 0.1 MHz.
 
