@@ -29,9 +29,9 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
 | calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
 | calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.854 MHz | 5.843 MHz | 4.647 MHz | -1.353 MHz (ff, seed 1) |
-| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 11.083 MHz | 10.238 MHz | 11.587 MHz | 0.413 MHz (ff, seed 2) |
-| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.533 dB | 1.038 dB | 2.275 dB | -0.275 dB (ff, seed 1) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.413 MHz | 5.542 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.363 MHz | 9.990 MHz | 9.833 MHz | 1.637 MHz (tt, seed 8) |
+| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.640 dB | 1.073 dB | 2.559 dB | -0.559 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
@@ -230,81 +230,81 @@ At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 
 
 ## Loop gain results
 
-The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_gain.txt). The figures are the model's, fed with each seed's schematic block measurements. Over N = 16 to 24 each row gives the bands and trim codes that calibration chose, Kvco at the lock points, the range of the up and dn currents at those points, the side that leads, the static phase, the pulses of the detector's outputs at zero error (median point), and the range of bandwidth and the highest peaking. A seed that ends in cal_fail at some N has figures only at the others.
+The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, run folders build/bench/mismatch-C-1.5e-16, figures_gain.txt). The figures are the model's, fed with each seed's schematic block measurements. Over N = 16 to 24 each row gives the bands and trim codes that calibration chose, Kvco at the lock points from two runs of the seed's ring 20 mV either side of each lock, the parabola's Kvco that the trim reads, the range of the up and dn currents at those points, the side that leads, the static phase, the pulses of the detector's outputs at zero error (median point), and the range of bandwidth and the highest peaking. A seed that ends in cal_fail at some N has figures only at the others.
 
 | rows of the project's own | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.854 (seed 1, N = 16), nominal 8.507 | 5.843 (seed 1, N = 17), nominal 8.686 | 4.647 (seed 1, N = 20), nominal 8.552 |
-| bandwidth_high_mismatch (MHz) | at most 12 | 11.083 (seed 2, N = 22), nominal 9.784 | 10.238 (seed 2, N = 22), nominal 9.388 | 11.587 (seed 2, N = 19), nominal 9.488 |
-| peaking_mismatch (dB) | at most 2 | 1.533 (seed 1, N = 16), nominal 1.070 | 1.038 (seed 1, N = 17), nominal 0.823 | 2.275 (seed 1, N = 20), nominal 1.479 |
+| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.413 (seed 1, N = 18), nominal 7.060 | 5.542 (seed 1, N = 24), nominal 7.883 | 4.005 (seed 1, N = 23), nominal 6.593 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.363 (seed 8, N = 18), nominal 9.704 | 9.990 (seed 10, N = 20), nominal 9.941 | 9.833 (seed 8, N = 20), nominal 8.041 |
+| peaking_mismatch (dB) | at most 2 | 1.640 (seed 1, N = 18), nominal 1.197 | 1.073 (seed 1, N = 24), nominal 0.869 | 2.559 (seed 1, N = 23), nominal 1.759 |
 | calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
-| CPU of the part (s) | | 555 | 456 | 464 |
+| CPU of the part (s) | | 735 | 724 | 687 |
 
 ### tt
 
-| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| nominal | 6 to 10 | 6 to 8 | 3.11 to 4.64 | 29.2-33.0 / 29.2-33.1 | dn | -1.8 to -1.5 | 41.9 / 42.0 | 8.51 to 9.78 | 1.07 |
-| 1 | 6 to 10 | 4 to 6 | 3.75 to 5.58 | 27.2-30.4 / 15.1-17.3 | dn | -55.3 to -50.5 | 42.6 / 42.3 | 4.85 to 5.39 | 1.53 |
-| 2 | 6 to 10 | 6 to 8 | 3.21 to 4.76 | 33.9-38.4 / 33.6-37.2 | dn | -2.8 to -1.6 | 39.2 / 39.3 | 10.03 to 11.08 | 0.97 |
-| 3 | 5 to 9 | 8 to 10 | 2.83 to 4.23 | 27.4-29.6 / 40.8-44.4 | up | 17.1 to 19.8 | 45.7 / 44.9 | 6.58 to 7.24 | 1.25 |
-| 4 | 6 to 10 | 6 to 7 | 3.42 to 5.11 | 22.5-24.1 / 24.1-25.9 | dn, up | -0.8 to 0.2 | 36.9 / 36.2 | 6.88 to 7.67 | 1.22 |
-| 5 | 5 to 9 | 9 to 10 | 2.73 to 4.12 | 41.6-43.9 / 26.4-28.4 | dn | -34.0 to -31.2 | 46.7 / 47.8 | 6.29 to 6.75 | 1.29 |
+| seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 6 to 10 | 6 to 8 | 2.56 to 4.44 | 3.11 to 4.64 | 29.2-33.0 / 29.2-33.1 | dn | -1.8 to -1.5 | 41.9 / 42.0 | 7.06 to 9.70 | 1.20 |
+| 1 | 6 to 10 | 4 to 6 | 3.56 to 5.33 | 3.75 to 5.58 | 27.2-30.4 / 15.1-17.3 | dn | -55.3 to -50.5 | 42.6 / 42.3 | 4.41 to 4.97 | 1.64 |
+| 2 | 6 to 10 | 6 to 8 | 2.58 to 4.26 | 3.21 to 4.76 | 33.9-38.4 / 33.6-37.2 | dn | -2.8 to -1.6 | 39.2 / 39.3 | 7.96 to 10.27 | 1.11 |
+| 3 | 5 to 9 | 8 to 10 | 2.31 to 3.80 | 2.83 to 4.23 | 27.4-29.6 / 40.8-44.4 | up | 17.1 to 19.8 | 45.7 / 44.9 | 5.25 to 7.02 | 1.45 |
+| 4 | 6 to 10 | 6 to 7 | 3.16 to 4.66 | 3.42 to 5.11 | 22.5-24.1 / 24.1-25.9 | dn, up | -0.8 to 0.2 | 36.9 / 36.2 | 5.95 to 7.35 | 1.33 |
+| 5 | 5 to 9 | 9 to 10 | 2.34 to 3.48 | 2.73 to 4.12 | 41.6-43.9 / 26.4-28.4 | dn | -34.0 to -31.2 | 46.7 / 47.8 | 5.20 to 5.97 | 1.46 |
 | 6 | | | | | | | | cal_fail at every N | |
-| 7 | 4 to 6 | 15 to 15 | 1.90 to 2.40 | 43.5-43.7 / 38.2-38.4 | dn | -6.6 to -6.5 | 40.7 / 41.4 | 5.92 to 6.01 (cal_fail at N = 16, 18, 19, 20, 22, 23, 24) | 1.34 |
-| 8 | 4 to 8 | 11 to 14 | 2.18 to 3.27 | 46.5-54.7 / 41.1-48.4 | dn | -5.8 to -4.9 | 42.0 / 42.2 | 7.93 to 9.40 | 1.11 |
-| 9 | 7 to 11 | 3 to 7 | 3.56 to 6.00 | 41.0-46.7 / 20.8-25.6 | dn | -74.0 to -61.1 | 39.4 / 40.2 | 7.20 to 7.73 | 1.18 |
-| 10 | 5 to 8 | 9 to 10 | 2.65 to 4.17 | 54.7-58.0 / 35.1-37.3 | dn | -26.7 to -24.3 | 43.1 / 43.6 | 8.38 to 9.21 | 1.08 |
+| 7 | 4 to 6 | 15 to 15 | 2.02 to 2.32 | 1.90 to 2.40 | 43.5-43.7 / 38.2-38.4 | dn | -6.6 to -6.5 | 40.7 / 41.4 | 5.81 to 6.30 (cal_fail at N = 16, 18, 19, 20, 22, 23, 24) | 1.36 |
+| 8 | 4 to 8 | 11 to 14 | 1.65 to 3.09 | 2.18 to 3.27 | 46.5-54.7 / 41.1-48.4 | dn | -5.8 to -4.9 | 42.0 / 42.2 | 6.41 to 10.36 | 1.27 |
+| 9 | 7 to 11 | 3 to 7 | 2.90 to 5.89 | 3.56 to 6.00 | 41.0-46.7 / 20.8-25.6 | dn | -74.0 to -61.1 | 39.4 / 40.2 | 5.86 to 7.45 | 1.35 |
+| 10 | 5 to 8 | 9 to 10 | 2.52 to 4.30 | 2.65 to 4.17 | 54.7-58.0 / 35.1-37.3 | dn | -26.7 to -24.3 | 43.1 / 43.6 | 7.94 to 9.21 | 1.11 |
 
 ### ss
 
-| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| nominal | 10 to 14 | 10 to 12 | 2.90 to 3.98 | 28.4-31.3 / 28.5-31.4 | dn | -2.4 to -1.9 | 45.0 / 45.3 | 8.69 to 9.39 | 0.82 |
-| 1 | 11 to 15 | 7 to 10 | 3.19 to 4.46 | 23.9-28.0 / 16.9-20.3 | dn | -27.7 to -24.5 | 45.8 / 45.4 | 5.84 to 6.41 | 1.04 |
-| 2 | 10 to 14 | 9 to 12 | 2.89 to 3.94 | 29.8-35.0 / 29.8-33.2 | dn | -4.8 to -1.6 | 44.0 / 44.2 | 8.83 to 10.24 | 0.82 |
-| 3 | 10 to 14 | 11 to 15 | 2.31 to 3.40 | 30.3-34.2 / 36.1-39.9 | up | 5.3 to 7.6 | 47.7 / 47.3 | 7.64 to 9.26 | 0.89 |
-| 4 | 11 to 15 | 7 to 11 | 3.04 to 4.24 | 20.2-24.4 / 20.7-25.8 | dn, up | -1.5 to 1.1 | 41.7 / 41.0 | 6.76 to 8.11 | 0.95 |
-| 5 | 10 to 14 | 11 to 14 | 2.55 to 3.65 | 34.9-40.2 / 24.6-30.1 | dn | -24.3 to -19.1 | 48.4 / 50.1 | 6.34 to 7.58 | 0.99 |
+| seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 10 to 14 | 10 to 12 | 2.72 to 3.90 | 2.90 to 3.98 | 28.4-31.3 / 28.5-31.4 | dn | -2.4 to -1.9 | 45.0 / 45.3 | 7.88 to 9.94 | 0.87 |
+| 1 | 11 to 15 | 7 to 10 | 3.01 to 4.44 | 3.19 to 4.46 | 23.9-28.0 / 16.9-20.3 | dn | -27.7 to -24.5 | 45.8 / 45.4 | 5.54 to 6.29 | 1.07 |
+| 2 | 10 to 14 | 9 to 12 | 2.64 to 3.58 | 2.89 to 3.94 | 29.8-35.0 / 29.8-33.2 | dn | -4.8 to -1.6 | 44.0 / 44.2 | 8.22 to 9.86 | 0.85 |
+| 3 | 10 to 14 | 11 to 15 | 2.12 to 3.39 | 2.31 to 3.40 | 30.3-34.2 / 36.1-39.9 | up | 5.3 to 7.6 | 47.7 / 47.3 | 7.05 to 9.38 | 0.93 |
+| 4 | 11 to 15 | 7 to 11 | 2.87 to 4.29 | 3.04 to 4.24 | 20.2-24.4 / 20.7-25.8 | dn, up | -1.5 to 1.1 | 41.7 / 41.0 | 6.36 to 8.04 | 0.98 |
+| 5 | 10 to 14 | 11 to 14 | 2.34 to 3.69 | 2.55 to 3.65 | 34.9-40.2 / 24.6-30.1 | dn | -24.3 to -19.1 | 48.4 / 50.1 | 6.01 to 7.45 | 1.02 |
 | 6 | | | | | | | | cal_fail at every N | |
 | 7 | | | | | | | | cal_fail at every N | |
-| 8 | 10 to 12 | 14 to 15 | 2.31 to 2.77 | 41.7-44.0 / 38.1-40.3 | dn | -4.4 to -4.0 | 45.3 / 46.4 | 8.52 to 9.08 (cal_fail at N = 16, 17, 19, 21, 23, 24) | 0.83 |
-| 9 | 11 to 15 | 7 to 11 | 3.04 to 4.72 | 35.0-40.0 / 21.1-25.8 | dn | -43.8 to -36.2 | 42.6 / 44.4 | 7.26 to 7.93 | 0.91 |
-| 10 | 9 to 13 | 11 to 14 | 2.53 to 3.62 | 40.6-45.8 / 31.2-34.8 | dn | -17.5 to -14.5 | 46.3 / 46.7 | 8.62 to 9.42 | 0.83 |
+| 8 | 10 to 12 | 14 to 15 | 2.24 to 2.53 | 2.31 to 2.77 | 41.7-44.0 / 38.1-40.3 | dn | -4.4 to -4.0 | 45.3 / 46.4 | 7.57 to 8.92 (cal_fail at N = 16, 17, 19, 21, 23, 24) | 0.89 |
+| 9 | 11 to 15 | 7 to 11 | 2.81 to 4.74 | 3.04 to 4.72 | 35.0-40.0 / 21.1-25.8 | dn | -43.8 to -36.2 | 42.6 / 44.4 | 6.63 to 7.74 | 0.96 |
+| 10 | 9 to 13 | 11 to 14 | 2.65 to 3.76 | 2.53 to 3.62 | 40.6-45.8 / 31.2-34.8 | dn | -17.5 to -14.5 | 46.3 / 46.7 | 8.77 to 9.99 | 0.82 |
 
 ### ff
 
-| seed | bands | trims | Kvco (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| nominal | 1 to 5 | 4 to 6 | 3.48 to 5.09 | 33.9-38.1 / 33.7-37.9 | dn | -1.6 to -1.4 | 37.6 / 37.7 | 8.55 to 9.49 | 1.48 |
-| 1 | 2 to 5 | 2 to 3 | 4.13 to 6.22 | 33.2-35.1 / 15.2-16.6 | dn | -92.3 to -85.6 | 38.2 / 37.9 | 4.65 to 5.00 | 2.27 |
-| 2 | 1 to 5 | 4 to 5 | 3.71 to 5.56 | 42.1-45.0 / 40.1-43.0 | dn | -3.6 to -2.8 | 34.3 / 34.4 | 10.69 to 11.59 | 1.29 |
-| 3 | 1 to 4 | 5 to 8 | 2.77 to 4.62 | 25.9-30.2 / 47.2-54.1 | up | 30.2 to 31.6 | 41.8 / 41.0 | 5.74 to 6.42 | 1.94 |
-| 4 | 1 to 5 | 4 to 5 | 3.66 to 5.56 | 24.5-26.8 / 27.2-29.7 | up | 0.3 to 1.1 | 32.2 / 31.6 | 6.42 to 7.01 | 1.79 |
-| 5 | 0 to 4 | 8 to 9 | 2.88 to 4.38 | 51.3-54.4 / 30.2-32.8 | dn | -40.8 to -37.7 | 43.0 / 43.8 | 6.21 to 6.69 | 1.83 |
-| 6 | 2 to 2 | 15 to 15 | 2.45 to 2.45 | 56.3-56.3 / 59.2-59.2 | up | 3.0 to 3.0 | 41.7 / 41.5 | 7.42 to 7.42 (cal_fail at N = 16, 17, 18, 19, 20, 22, 23, 24) | 1.62 |
-| 7 | 0 to 2 | 14 to 15 | 2.18 to 2.80 | 50.3-57.1 / 42.9-49.0 | dn | -5.9 to -5.4 | 36.3 / 36.7 | 5.97 to 6.51 (cal_fail at N = 16, 17, 22) | 1.89 |
-| 8 | 0 to 3 | 11 to 13 | 2.28 to 3.53 | 62.3-67.6 / 53.3-57.9 | dn | -6.2 to -5.4 | 37.6 / 37.7 | 8.76 to 9.50 | 1.46 |
-| 9 | 2 to 6 | 0 to 3 | 4.59 to 6.67 | 55.5-57.3 / 24.9-26.5 | dn | -96.0 to -90.5 | 35.3 / 35.8 | 7.26 to 8.47 | 1.65 |
-| 10 | 0 to 3 | 8 to 9 | 2.89 to 4.34 | 76.0-80.3 / 42.4-45.3 | dn | -33.2 to -29.9 | 38.9 / 39.2 | 8.74 to 9.46 | 1.46 |
+| seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nominal | 1 to 5 | 4 to 6 | 2.83 to 4.42 | 3.48 to 5.09 | 33.9-38.1 / 33.7-37.9 | dn | -1.6 to -1.4 | 37.6 / 37.7 | 6.59 to 8.04 | 1.76 |
+| 1 | 2 to 5 | 2 to 3 | 3.47 to 5.47 | 4.13 to 6.22 | 33.2-35.1 / 15.2-16.6 | dn | -92.3 to -85.6 | 38.2 / 37.9 | 4.00 to 4.43 | 2.56 |
+| 2 | 1 to 5 | 4 to 5 | 2.99 to 4.63 | 3.71 to 5.56 | 42.1-45.0 / 40.1-43.0 | dn | -3.6 to -2.8 | 34.3 / 34.4 | 8.01 to 9.53 | 1.54 |
+| 3 | 1 to 4 | 5 to 8 | 2.52 to 4.02 | 2.77 to 4.62 | 25.9-30.2 / 47.2-54.1 | up | 30.2 to 31.6 | 41.8 / 41.0 | 4.89 to 5.94 | 2.19 |
+| 4 | 1 to 5 | 4 to 5 | 3.29 to 5.08 | 3.66 to 5.56 | 24.5-26.8 / 27.2-29.7 | up | 0.3 to 1.1 | 32.2 / 31.6 | 5.51 to 6.45 | 2.00 |
+| 5 | 0 to 4 | 8 to 9 | 2.35 to 3.95 | 2.88 to 4.38 | 51.3-54.4 / 30.2-32.8 | dn | -40.8 to -37.7 | 43.0 / 43.8 | 4.90 to 6.06 | 2.19 |
+| 6 | 2 to 2 | 15 to 15 | 2.50 to 2.50 | 2.45 to 2.45 | 56.3-56.3 / 59.2-59.2 | up | 3.0 to 3.0 | 41.7 / 41.5 | 7.60 to 7.60 (cal_fail at N = 16, 17, 18, 19, 20, 22, 23, 24) | 1.60 |
+| 7 | 0 to 2 | 14 to 15 | 1.85 to 2.64 | 2.18 to 2.80 | 50.3-57.1 / 42.9-49.0 | dn | -5.9 to -5.4 | 36.3 / 36.7 | 4.88 to 6.07 (cal_fail at N = 16, 17, 22) | 2.19 |
+| 8 | 0 to 3 | 11 to 13 | 1.76 to 3.19 | 2.28 to 3.53 | 62.3-67.6 / 53.3-57.9 | dn | -6.2 to -5.4 | 37.6 / 37.7 | 5.83 to 9.83 | 1.92 |
+| 9 | 2 to 6 | 0 to 3 | 3.73 to 5.66 | 4.59 to 6.67 | 55.5-57.3 / 24.9-26.5 | dn | -96.0 to -90.5 | 35.3 / 35.8 | 5.47 to 8.33 | 2.01 |
+| 10 | 0 to 3 | 8 to 9 | 2.65 to 4.29 | 2.89 to 4.34 | 76.0-80.3 / 42.4-45.3 | dn | -33.2 to -29.9 | 38.9 / 39.2 | 8.01 to 9.05 | 1.54 |
 
-The lowest bandwidth comes at every corner from seed 1, whose dn current is about half its up current (15.1 against 27.3 uA at tt, 15.2 against 33.2 uA at ff). The pump then adds charge at zero error, the loop settles with the divider ahead by 50 to 92 ps, and only the dn pulse moves with phase, so the loop's gain is set by the weak side. The trim counted Kvco alone and chose codes 4 to 6 at tt and 2 to 3 at ff for this seed's high Kvco, which leaves its dn current lower still. At ff the same loop peaks 2.28 dB. Seed 9 has the same kind of pump (up 55.5 to 57.3 uA against dn 24.9 to 26.5 uA at ff, static phase -90.5 to -96.0 ps, the pump bench's weakest seed at ff) and stays near 7.3 MHz only because its trim is low and its Kvco high. Seed 3's dn source is the strong one, so its reference leads and its up current sets the loop (5.74 MHz at ff). The highest bandwidth is seed 2's, whose currents are both about 20% above the nominal's. The detector's own skew is small: the pulses of its two outputs differ by at most 1.8 ps (ss, seed 9), and what moves the lock point is the pump's current mismatch and its switching, which the zero-error charge holds.
+The lowest bandwidth comes at every corner from seed 1, whose dn current is about half its up current (16.0 against 28.8 uA at tt, N = 18, 15.3 against 33.3 uA at ff, N = 23). The pump then adds charge at zero error, the loop settles with the divider ahead by 50 to 92 ps, and only the dn pulse moves with phase, so the loop's gain is set by the weak side. The trim counted Kvco alone and chose codes 4 to 6 at tt and 2 to 3 at ff for this seed's high Kvco, which leaves its dn current lower still. At ff the same loop peaks 2.56 dB. Seed 9 has the same kind of pump (up 55.5 to 57.3 uA against dn 24.9 to 26.5 uA at ff, static phase -90.5 to -96.0 ps, the pump bench's weakest seed at ff) and reaches 5.47 to 8.33 MHz at ff, because its trim is low and its Kvco high. Seed 3's dn source is the strong one, so its reference leads and its up current sets the loop (4.89 MHz at ff). The highest bandwidth is seed 8's at tt and ff, whose currents are both about 60% above the nominal's at its high trim, and seed 10's at ss. The detector's own skew is small: the pulses of its two outputs differ by at most 1.8 ps (ss, seed 9), and what moves the lock point is the pump's current mismatch and its switching, which the zero-error charge holds.
 
 Seeds 6 and 7 end in cal_fail at every corner, and seed 8 at ss. With the loop's draws their rings run fast, so each target falls in a low band where Kvco is low (1.9 to 2.8 GHz/V), and the count difference falls to 31 to 37 against the trim table's lowest 38. At ff seeds 6 and 7 also put band 0 above the end-band rule for 4.0 GHz (138 and 148 counts at the worst start) and seed 7 for 4.25 GHz (139). Where seed 7 still calibrates, the table's last code (15) leaves it at 5.9 MHz at tt.
 
-The parabola's Kvco was checked at the nominal's lock for N = 22 with three runs of equal length at the lock and 20 mV either side (`fenring::vcoband::sweep`, schematic, branch h-mismatch, run folders build/bench/kvco-check-C):
+The part reads Kvco at each lock from two runs of the seed's own ring 20 mV below and above it (`fenring::measure::local_slope`, `doc/notes/kvco-local-slope.md`), and the trim still reads the parabola through the ladder's levels, as the logic does. At the nominal's lock for N = 22 the two readings are:
 
-| corner | band, lock | parabola (GHz/V) | model bench's spline (GHz/V) | central difference at the lock (GHz/V) |
-|---|---|---|---|---|
-| tt | 9, 0.342 V | 4.296 | | 3.612 |
-| ss | 13, 0.384 V | 3.823 | | 3.863 |
-| ff | 4, 0.334 V | 4.741 | 4.099 | 3.632 |
+| corner | band, lock | parabola (GHz/V) | model bench's spline (GHz/V) | local slope of the part (GHz/V) | central difference of equal runs (GHz/V) |
+|---|---|---|---|---|---|
+| tt | 9, 0.342 V | 4.296 | 3.921 | 3.565 | 3.612 |
+| ss | 13, 0.384 V | 3.823 | 3.867 | 3.863 | 3.863 |
+| ff | 4, 0.338 V | 4.741 | 4.099 | 3.632 | 3.632 |
 
-At tt and ff the tuning curves flatten in the middle of the window, so the parabola through the ladder's levels reads Kvco 19% and 31% above the local slope there, and the model bench's spline 13% above it at ff. The nominal's bandwidths of the gain part therefore lie above the model bench's at tt and ff (8.51 to 9.78 MHz against 7.91 to 9.56 MHz at tt, 8.55 to 9.49 MHz against 7.48 to 8.88 MHz at ff), and agree at ss. The part's lowest bandwidths at tt and ff are high and its peaking low by a like share, so the rows that miss there miss by more than the table shows, and the highest bandwidth has more margin. A local slope at each lock point would take two more oscillator runs for each seed and N, about as much CPU again as the part takes now, and is not made yet.
+The last column comes from three runs of equal length at the lock and 20 mV either side (`fenring::vcoband::sweep`, schematic, run folders build/bench/kvco-check-C), made before the part took the local slope, at ff about the model bench's lock of 0.334 V. At tt and ff the tuning curves flatten in the middle of the window, so the parabola read Kvco 19% and 31% above the local slope there. The part's nominal bandwidths now lie within 0.06 MHz of the model bench's at the lowest N at tt and ff (7.06 against 7.11 MHz at tt, 6.59 against 6.62 MHz at ff). With the parabola's Kvco the lowest bandwidths were 4.854, 5.843 and 4.647 MHz at tt, ss and ff, the highest 11.083, 10.238 and 11.587 MHz and the highest peaking 1.533, 1.038 and 2.275 dB, in the part's runs before the change. The two runs at each lock add 0.3 to 0.5 of the part's CPU before the change (`doc/notes/kvco-local-slope.md`).
 
 The pulsed currents are the mean over steps of 100 ps, as in the model bench. Over the detector part's steps from -20 to -10 ps the nominal's dn side gives 13.76 uA at code 0 and 42.75 uA at code 15 at tt, against 19.93 and 49.90 uA on the up side, so a dn pulse only a few picoseconds longer than the up pulse moves less charge per picosecond than the 100 ps steps show. For a loop that settles with the divider only a few picoseconds ahead, as the nominal's does, the model may therefore read the gain high. Seed 1, which sets the lowest bandwidth at every corner, settles 24 to 92 ps off, closer to the span of those steps.
 
-The seeds' lock points lie between the ladder's low and high levels at every corner (0.258 to 0.455 V), so each Kvco is read inside its parabola. The pulsed currents stay within 3% of the held ones at every seed's median point, and the ladder's levels move by less than 1 mV with the seed.
+The seeds' lock points lie between the ladder's low and high levels at every corner (0.258 to 0.455 V), so each parabola is read inside its points. The chord of a seed's pair met N·fref outside the pair at 4 of 88 locks at ff, each within 3 mV of the pair, and at none at tt and ss. The pulsed currents stay within 3% of the held ones at every seed's median point, and the ladder's levels move by less than 1 mV with the seed.
 
 ## Runs
 
