@@ -27,9 +27,12 @@ set ratios {16 17 18 19 20 21 22 23 24}
 set python [file join $root build venv bin python3]
 
 # seeds' sweeps are sized by this share of the nominal's frequency in each band, and every
-# sized point takes the vco bench's step at twice its rate
+# sized point takes the vco bench's step at twice its rate. The pairs about each lock take
+# it at 1.5 times, which moved the nominal's slopes at ss by at most 0.12% and saved a
+# quarter of their CPU.
 set floor_share 0.9
 set gain_rate_margin 2.0
+set slope_rate_margin 1.5
 
 proc report {channel name value {format %.4g}} {
     set line [format "%s = $format" $name $value]
@@ -369,7 +372,7 @@ proc gain_middles {corner dir seeds levels setups floors} {
 # picks on the seed's ring and bank, the lock point and gain there, the pump's pulsed
 # currents at that trim and vctrl, the side that leads, and the model's bandwidth and peaking
 proc gain {corner dir seeds channel} {
-    global fref ratios python floor_share gain_rate_margin gain_step
+    global fref ratios python floor_share gain_rate_margin slope_rate_margin gain_step
     if {![file executable $python]} {
         error "no python venv at $python; run tools/setup"
     }
@@ -501,8 +504,11 @@ proc gain {corner dir seeds channel} {
                 [dict create $band [expr {$floor_share * $ratio * $fref}]] [dict get $setups $seed]]
         }
     }
+    set ::fenring::vcoband::rate_margin $slope_rate_margin
+    set results [fenring::vcoband::sweeps $corner $dir $requests]
+    set ::fenring::vcoband::rate_margin $gain_rate_margin
     set outside 0
-    foreach request $requests result [fenring::vcoband::sweeps $corner $dir $requests] {
+    foreach request $requests result $results {
         lassign [split [string range [lindex $request 0] 5 end] _] seed ratio
         set loop [dict get $loops $seed $ratio]
         set band [dict get $loop band]

@@ -29,8 +29,8 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
 | calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
 | calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.413 MHz | 5.542 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
-| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.363 MHz | 9.990 MHz | 9.833 MHz | 1.637 MHz (tt, seed 8) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.413 MHz | 5.539 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.363 MHz | 9.985 MHz | 9.833 MHz | 1.637 MHz (tt, seed 8) |
 | loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.640 dB | 1.073 dB | 2.559 dB | -0.559 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
@@ -234,43 +234,33 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 
 | rows of the project's own | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.413 (seed 1, N = 18), nominal 7.060 | 5.542 (seed 1, N = 24), nominal 7.883 | 4.005 (seed 1, N = 23), nominal 6.593 |
-| bandwidth_high_mismatch (MHz) | at most 12 | 10.363 (seed 8, N = 18), nominal 9.704 | 9.990 (seed 10, N = 20), nominal 9.941 | 9.833 (seed 8, N = 20), nominal 8.041 |
-| peaking_mismatch (dB) | at most 2 | 1.640 (seed 1, N = 18), nominal 1.197 | 1.073 (seed 1, N = 24), nominal 0.869 | 2.559 (seed 1, N = 23), nominal 1.759 |
+| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.413 (seed 1, N = 18), nominal 7.060 | 5.539 (seed 1, N = 24), nominal 7.878 | 4.005 (seed 1, N = 23), nominal 6.593 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.363 (seed 8, N = 18), nominal 9.704 | 9.985 (seed 10, N = 20), nominal 9.934 | 9.833 (seed 8, N = 20), nominal 8.041 |
+| peaking_mismatch (dB) | at most 2 | 1.640 (seed 1, N = 18), nominal 1.197 | 1.073 (seed 1, N = 24), nominal 0.870 | 2.559 (seed 1, N = 23), nominal 1.759 |
 | calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
-| CPU of the part (s) | | 735 | 724 | 687 |
+| CPU of the part (s) | | 735 | 725 | 687 |
 
 ### tt
 
 | seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nominal | 6 to 10 | 6 to 8 | 2.56 to 4.44 | 3.11 to 4.64 | 29.2-33.0 / 29.2-33.1 | dn | -1.8 to -1.5 | 41.9 / 42.0 | 7.06 to 9.70 | 1.20 |
-| 1 | 6 to 10 | 4 to 6 | 3.56 to 5.33 | 3.75 to 5.58 | 27.2-30.4 / 15.1-17.3 | dn | -55.3 to -50.5 | 42.6 / 42.3 | 4.41 to 4.97 | 1.64 |
-| 2 | 6 to 10 | 6 to 8 | 2.58 to 4.26 | 3.21 to 4.76 | 33.9-38.4 / 33.6-37.2 | dn | -2.8 to -1.6 | 39.2 / 39.3 | 7.96 to 10.27 | 1.11 |
-| 3 | 5 to 9 | 8 to 10 | 2.31 to 3.80 | 2.83 to 4.23 | 27.4-29.6 / 40.8-44.4 | up | 17.1 to 19.8 | 45.7 / 44.9 | 5.25 to 7.02 | 1.45 |
-| 4 | 6 to 10 | 6 to 7 | 3.16 to 4.66 | 3.42 to 5.11 | 22.5-24.1 / 24.1-25.9 | dn, up | -0.8 to 0.2 | 36.9 / 36.2 | 5.95 to 7.35 | 1.33 |
-| 5 | 5 to 9 | 9 to 10 | 2.34 to 3.48 | 2.73 to 4.12 | 41.6-43.9 / 26.4-28.4 | dn | -34.0 to -31.2 | 46.7 / 47.8 | 5.20 to 5.97 | 1.46 |
-| 6 | | | | | | | | cal_fail at every N | |
-| 7 | 4 to 6 | 15 to 15 | 2.02 to 2.32 | 1.90 to 2.40 | 43.5-43.7 / 38.2-38.4 | dn | -6.6 to -6.5 | 40.7 / 41.4 | 5.81 to 6.30 (cal_fail at N = 16, 18, 19, 20, 22, 23, 24) | 1.36 |
-| 8 | 4 to 8 | 11 to 14 | 1.65 to 3.09 | 2.18 to 3.27 | 46.5-54.7 / 41.1-48.4 | dn | -5.8 to -4.9 | 42.0 / 42.2 | 6.41 to 10.36 | 1.27 |
-| 9 | 7 to 11 | 3 to 7 | 2.90 to 5.89 | 3.56 to 6.00 | 41.0-46.7 / 20.8-25.6 | dn | -74.0 to -61.1 | 39.4 / 40.2 | 5.86 to 7.45 | 1.35 |
-| 10 | 5 to 8 | 9 to 10 | 2.52 to 4.30 | 2.65 to 4.17 | 54.7-58.0 / 35.1-37.3 | dn | -26.7 to -24.3 | 43.1 / 43.6 | 7.94 to 9.21 | 1.11 |
+
 
 ### ss
 
 | seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nominal | 10 to 14 | 10 to 12 | 2.72 to 3.90 | 2.90 to 3.98 | 28.4-31.3 / 28.5-31.4 | dn | -2.4 to -1.9 | 45.0 / 45.3 | 7.88 to 9.94 | 0.87 |
+| nominal | 10 to 14 | 10 to 12 | 2.72 to 3.90 | 2.90 to 3.98 | 28.4-31.3 / 28.5-31.4 | dn | -2.4 to -1.9 | 45.0 / 45.3 | 7.88 to 9.93 | 0.87 |
 | 1 | 11 to 15 | 7 to 10 | 3.01 to 4.44 | 3.19 to 4.46 | 23.9-28.0 / 16.9-20.3 | dn | -27.7 to -24.5 | 45.8 / 45.4 | 5.54 to 6.29 | 1.07 |
-| 2 | 10 to 14 | 9 to 12 | 2.64 to 3.58 | 2.89 to 3.94 | 29.8-35.0 / 29.8-33.2 | dn | -4.8 to -1.6 | 44.0 / 44.2 | 8.22 to 9.86 | 0.85 |
+| 2 | 10 to 14 | 9 to 12 | 2.63 to 3.58 | 2.89 to 3.94 | 29.8-35.0 / 29.8-33.2 | dn | -4.8 to -1.6 | 44.0 / 44.2 | 8.21 to 9.85 | 0.85 |
 | 3 | 10 to 14 | 11 to 15 | 2.12 to 3.39 | 2.31 to 3.40 | 30.3-34.2 / 36.1-39.9 | up | 5.3 to 7.6 | 47.7 / 47.3 | 7.05 to 9.38 | 0.93 |
-| 4 | 11 to 15 | 7 to 11 | 2.87 to 4.29 | 3.04 to 4.24 | 20.2-24.4 / 20.7-25.8 | dn, up | -1.5 to 1.1 | 41.7 / 41.0 | 6.36 to 8.04 | 0.98 |
-| 5 | 10 to 14 | 11 to 14 | 2.34 to 3.69 | 2.55 to 3.65 | 34.9-40.2 / 24.6-30.1 | dn | -24.3 to -19.1 | 48.4 / 50.1 | 6.01 to 7.45 | 1.02 |
+| 4 | 11 to 15 | 7 to 11 | 2.87 to 4.29 | 3.04 to 4.24 | 20.2-24.4 / 20.7-25.8 | dn, up | -1.5 to 1.1 | 41.7 / 41.0 | 6.36 to 8.03 | 0.99 |
+| 5 | 10 to 14 | 11 to 14 | 2.34 to 3.68 | 2.55 to 3.65 | 34.9-40.2 / 24.6-30.1 | dn | -24.3 to -19.1 | 48.4 / 50.1 | 6.01 to 7.45 | 1.02 |
 | 6 | | | | | | | | cal_fail at every N | |
 | 7 | | | | | | | | cal_fail at every N | |
-| 8 | 10 to 12 | 14 to 15 | 2.24 to 2.53 | 2.31 to 2.77 | 41.7-44.0 / 38.1-40.3 | dn | -4.4 to -4.0 | 45.3 / 46.4 | 7.57 to 8.92 (cal_fail at N = 16, 17, 19, 21, 23, 24) | 0.89 |
+| 8 | 10 to 12 | 14 to 15 | 2.24 to 2.52 | 2.31 to 2.77 | 41.7-44.0 / 38.1-40.3 | dn | -4.4 to -4.0 | 45.3 / 46.4 | 7.56 to 8.92 (cal_fail at N = 16, 17, 19, 21, 23, 24) | 0.89 |
 | 9 | 11 to 15 | 7 to 11 | 2.81 to 4.74 | 3.04 to 4.72 | 35.0-40.0 / 21.1-25.8 | dn | -43.8 to -36.2 | 42.6 / 44.4 | 6.63 to 7.74 | 0.96 |
-| 10 | 9 to 13 | 11 to 14 | 2.65 to 3.76 | 2.53 to 3.62 | 40.6-45.8 / 31.2-34.8 | dn | -17.5 to -14.5 | 46.3 / 46.7 | 8.77 to 9.99 | 0.82 |
+| 10 | 9 to 13 | 11 to 14 | 2.65 to 3.76 | 2.53 to 3.62 | 40.6-45.8 / 31.2-34.8 | dn | -17.5 to -14.5 | 46.3 / 46.7 | 8.76 to 9.98 | 0.82 |
 
 ### ff
 

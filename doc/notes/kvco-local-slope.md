@@ -33,9 +33,9 @@ Model on schematic block measurements. The model bench runs are `FENRING_JOBS=1 
 | peaking_trim_off (dB) | at most 2 | 1.16 → 1.24 | 0.86 → 0.89 | 1.68 → 1.83 |
 | jitter (ps, model estimate) | at most 4 | | 1.750 → 1.759 | |
 | bandwidth_low_cold_low_supply (MHz) | at least 6 | | 6.52 → 4.74 | 6.57 → 4.75 |
-| bandwidth_low_mismatch (MHz) | at least 6 | 4.85 → 4.41 | 5.84 → SSLOW | 4.65 → 4.01 |
-| bandwidth_high_mismatch (MHz) | at most 12 | 11.08 → 10.36 | 10.24 → SSHIGH | 11.59 → 9.83 |
-| peaking_mismatch (dB) | at most 2 | 1.53 → 1.64 | 1.04 → SSPEAK | 2.28 → 2.56 |
+| bandwidth_low_mismatch (MHz) | at least 6 | 4.85 → 4.41 | 5.84 → 5.54 | 4.65 → 4.01 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 11.08 → 10.36 | 10.24 → 9.98 | 11.59 → 9.83 |
+| peaking_mismatch (dB) | at most 2 | 1.53 → 1.64 | 1.04 → 1.07 | 2.28 → 2.56 |
 
 Every nominal row at tt, ss and ff is still met, with 0.62 MHz left at ff. The cold crossings miss bandwidth_low_cold_low_supply at both corners. Their tuning curves are flat between about 0.29 and 0.38 V, where the local slope falls to 2.0 to 2.3 GHz/V while the spline read 2.9 to 3.1 GHz/V, and N = 17, 19, 21 and 23 lock there. For those N the trim's difference is 48 to 59 counts, which stands for 3.1 to 4.1 GHz/V, and the pump is set for that gain. The lowest bandwidth is 4.74 MHz at ss (N = 21, 2.11 GHz/V) and 4.75 MHz at ff (N = 21, 2.09 GHz/V), with 2.24 dB of peaking at ff. At the slow and cold crossing the pair itself still reads 11% steep (above), so that row misses by more than the figure shows.
 

@@ -7,10 +7,10 @@ The mismatch bench's gain part (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatc
 | corner | nominal bandwidth (MHz) | seeds' bandwidth (MHz) | nominal peaking (dB) | seeds' peaking (dB) | seeds in cal_fail |
 |---|---|---|---|---|---|
 | tt | 7.06 to 9.70 (8.51 to 9.78) | 4.41 (seed 1) to 10.36 (seed 8); before 4.85 (seed 1) to 11.08 (seed 2) | 1.20 (1.07) | 1.64 (seed 1; 1.53) | 6, 7 |
-| ss | SSNOM | SSSEEDS | SSNOMPK | SSPK | 6, 7, 8 |
+| ss | 7.88 to 9.93 (8.69 to 9.39) | 5.54 (seed 1) to 9.98 (seed 10); before 5.84 (seed 1) to 10.24 (seed 2) | 0.87 (0.82) | 1.07 (seed 1; 1.04) | 6, 7, 8 |
 | ff | 6.59 to 8.04 (8.55 to 9.49) | 4.01 (seed 1) to 9.83 (seed 8); before 4.65 (seed 1) to 11.59 (seed 2) | 1.76 (1.48) | 2.56 (seed 1; 2.28) | 6, 7 |
 
-The parabola read Kvco up to 31% above the local slope at the nominal's locks at ff (4.74 against 3.63 GHz/V at N = 22), because the tuning curves flatten in the middle of the window, so the earlier figures were high by up to a fifth and the peaking low. The nominal's bandwidths now agree with the model bench's within about 0.06 MHz at the lowest N (7.06 against 7.11 MHz at tt, 6.59 against 6.62 MHz at ff). The trim still reads the parabola, as the logic does.
+The parabola read Kvco up to 31% above the local slope at the nominal's locks at ff (4.74 against 3.63 GHz/V at N = 22), because the tuning curves flatten in the middle of the window, so the earlier figures were high by up to a fifth and the peaking low. The nominal's lowest bandwidths now lie within 0.06 MHz of the model bench's at tt and ff (7.06 against 7.11 MHz, 6.59 against 6.62 MHz). At ss the nominal's lowest is 7.88 MHz at N = 17, where the model bench gives 8.51 MHz with the same Kvco (2.72 GHz/V), because the ladder's own levels give a count difference one higher (51 against 50) and the trim one code lower (10 against 11). The trim still reads the parabola, as the logic does.
 
 ## Cause
 
