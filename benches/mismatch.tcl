@@ -29,7 +29,7 @@ set python [file join $root build venv bin python3]
 # seeds' sweeps are sized by this share of the nominal's frequency in each band, and every
 # sized point takes the vco bench's step at twice its rate. The pairs about each lock take
 # it at 1.5 times, which moved the nominal's slopes at ss by at most 0.12% and saved a
-# quarter of their CPU.
+# fifth of their CPU.
 set floor_share 0.9
 set gain_rate_margin 2.0
 set slope_rate_margin 1.5

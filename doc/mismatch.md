@@ -29,7 +29,7 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
 | calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
 | calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.413 MHz | 5.539 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.411 MHz | 5.539 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
 | loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.363 MHz | 9.985 MHz | 9.833 MHz | 1.637 MHz (tt, seed 8) |
 | loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.640 dB | 1.073 dB | 2.559 dB | -0.559 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
@@ -234,17 +234,27 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 
 | rows of the project's own | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.413 (seed 1, N = 18), nominal 7.060 | 5.539 (seed 1, N = 24), nominal 7.878 | 4.005 (seed 1, N = 23), nominal 6.593 |
-| bandwidth_high_mismatch (MHz) | at most 12 | 10.363 (seed 8, N = 18), nominal 9.704 | 9.985 (seed 10, N = 20), nominal 9.934 | 9.833 (seed 8, N = 20), nominal 8.041 |
+| bandwidth_low_mismatch (MHz), nominal beside | at least 6 | 4.411 (seed 1, N = 18), nominal 7.059 | 5.539 (seed 1, N = 24), nominal 7.878 | 4.005 (seed 1, N = 23), nominal 6.593 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.363 (seed 8, N = 18), nominal 9.689 | 9.985 (seed 10, N = 20), nominal 9.934 | 9.833 (seed 8, N = 20), nominal 8.041 |
 | peaking_mismatch (dB) | at most 2 | 1.640 (seed 1, N = 18), nominal 1.197 | 1.073 (seed 1, N = 24), nominal 0.870 | 2.559 (seed 1, N = 23), nominal 1.759 |
 | calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
-| CPU of the part (s) | | 735 | 725 | 687 |
+| CPU of the part (s) | | 720 | 725 | 687 |
 
 ### tt
 
 | seed | bands | trims | Kvco (GHz/V) | parabola (GHz/V) | up / dn (uA) | leads | static phase (ps) | pulses up / dn (ps) | bandwidth (MHz) | peaking (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-
+| nominal | 6 to 10 | 6 to 8 | 2.56 to 4.44 | 3.11 to 4.64 | 29.2-33.0 / 29.2-33.1 | dn | -1.8 to -1.5 | 41.9 / 42.0 | 7.06 to 9.69 | 1.20 |
+| 1 | 6 to 10 | 4 to 6 | 3.55 to 5.33 | 3.75 to 5.58 | 27.2-30.4 / 15.1-17.3 | dn | -55.3 to -50.5 | 42.6 / 42.3 | 4.41 to 4.97 | 1.64 |
+| 2 | 6 to 10 | 6 to 8 | 2.58 to 4.26 | 3.21 to 4.76 | 33.9-38.4 / 33.6-37.2 | dn | -2.8 to -1.6 | 39.2 / 39.3 | 7.95 to 10.26 | 1.11 |
+| 3 | 5 to 9 | 8 to 10 | 2.30 to 3.81 | 2.83 to 4.23 | 27.4-29.6 / 40.8-44.4 | up | 17.1 to 19.8 | 45.7 / 44.9 | 5.25 to 7.02 | 1.45 |
+| 4 | 6 to 10 | 6 to 7 | 3.16 to 4.66 | 3.42 to 5.11 | 22.5-24.1 / 24.1-25.9 | dn, up | -0.8 to 0.2 | 36.9 / 36.2 | 5.95 to 7.36 | 1.33 |
+| 5 | 5 to 9 | 9 to 10 | 2.34 to 3.48 | 2.73 to 4.12 | 41.6-43.9 / 26.4-28.4 | dn | -34.0 to -31.2 | 46.7 / 47.8 | 5.20 to 5.97 | 1.46 |
+| 6 | | | | | | | | cal_fail at every N | |
+| 7 | 4 to 6 | 15 to 15 | 2.02 to 2.32 | 1.90 to 2.40 | 43.5-43.7 / 38.2-38.4 | dn | -6.6 to -6.5 | 40.7 / 41.4 | 5.81 to 6.30 (cal_fail at N = 16, 18, 19, 20, 22, 23, 24) | 1.36 |
+| 8 | 4 to 8 | 11 to 14 | 1.65 to 3.09 | 2.18 to 3.27 | 46.5-54.7 / 41.1-48.4 | dn | -5.8 to -4.9 | 42.0 / 42.2 | 6.41 to 10.36 | 1.27 |
+| 9 | 7 to 11 | 3 to 7 | 2.90 to 5.88 | 3.56 to 6.00 | 41.0-46.7 / 20.8-25.6 | dn | -74.0 to -61.1 | 39.4 / 40.2 | 5.85 to 7.45 | 1.35 |
+| 10 | 5 to 8 | 9 to 10 | 2.52 to 4.30 | 2.65 to 4.17 | 54.7-58.0 / 35.1-37.3 | dn | -26.7 to -24.3 | 43.1 / 43.6 | 7.93 to 9.21 | 1.11 |
 
 ### ss
 
@@ -287,7 +297,7 @@ The part reads Kvco at each lock from two runs of the seed's own ring 20 mV belo
 | corner | band, lock | parabola (GHz/V) | model bench's spline (GHz/V) | local slope of the part (GHz/V) | central difference of equal runs (GHz/V) |
 |---|---|---|---|---|---|
 | tt | 9, 0.342 V | 4.296 | 3.921 | 3.565 | 3.612 |
-| ss | 13, 0.384 V | 3.823 | 3.867 | 3.863 | 3.863 |
+| ss | 13, 0.384 V | 3.823 | 3.867 | 3.860 | 3.863 |
 | ff | 4, 0.338 V | 4.741 | 4.099 | 3.632 | 3.632 |
 
 The last column comes from three runs of equal length at the lock and 20 mV either side (`fenring::vcoband::sweep`, schematic, run folders build/bench/kvco-check-C), made before the part took the local slope, at ff about the model bench's lock of 0.334 V. At tt and ff the tuning curves flatten in the middle of the window, so the parabola read Kvco 19% and 31% above the local slope there. The part's nominal bandwidths now lie within 0.06 MHz of the model bench's at the lowest N at tt and ff (7.06 against 7.11 MHz at tt, 6.59 against 6.62 MHz at ff). With the parabola's Kvco the lowest bandwidths were 4.854, 5.843 and 4.647 MHz at tt, ss and ff, the highest 11.083, 10.238 and 11.587 MHz and the highest peaking 1.533, 1.038 and 2.275 dB, in the part's runs before the change. The two runs at each lock add 0.3 to 0.5 of the part's CPU before the change (`doc/notes/kvco-local-slope.md`).
@@ -308,7 +318,7 @@ The runs of branch h-mismatch, with the loop's single draw stream, each alone on
 
 The gain part's first run at ff stopped at the nominal's band search, because the model bench's round of unread bands fails on a refused end band; the part now reads the bands of each target on its own and leaves a refused target's search as it ended. The figures above come from the second run.
 
-The gain part takes 456 to 555 s of CPU a corner, above the 5 CPU-minutes a corner that its place in CI was meant to take. About three quarters of it is the oscillator: each seed reads 10 or 11 bands at mid-window for the nine targets and runs its 4 to 6 chosen bands at the two other levels, about 21 runs of 2 to 2.5 ns a seed. The pump's held currents and pulsed run take about 13 s a seed. A shorter run of each oscillator point would have to come from the shared sweep (`tcl/vcoband.tcl`), which every oscillator bench uses.
+The gain part with Kvco from the local slope ran on a machine shared with other runs (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, run folders as above) and took 720, 725 and 687 s of CPU at tt, ss and ff. The part before the change, run again at ss beside it, took 456 s as in the table. The pairs about each lock add 150 to 176 oscillator runs a corner, two for each seed and N that calibrates. Before the change the gain part took 456 to 555 s of CPU a corner, already above the 5 CPU-minutes a corner that its place in CI was meant to take. About three quarters of it is the oscillator: each seed reads 10 or 11 bands at mid-window for the nine targets and runs its 4 to 6 chosen bands at the two other levels, about 21 runs of 2 to 2.5 ns a seed. The pump's held currents and pulsed run take about 13 s a seed. A shorter run of each oscillator point would have to come from the shared sweep (`tcl/vcoband.tcl`), which every oscillator bench uses.
 
 The earlier runs, with each block group's own draw stream:
 

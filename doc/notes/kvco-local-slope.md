@@ -8,7 +8,7 @@ Both benches now run the chosen band once more at 20 mV below and above each loc
 
 The logic's gain trim still reads Kvco from its three counts, and the benches still pick the trim from those counts. The difference between that reading and the local slope is part of the loop's gain error, and the bandwidth rows now judge it.
 
-The pair points are ordinary sweep points, 0.6 ns of start and six and a half periods at the rate of the band, with the mismatch part's coarser step (`gain_rate_margin`). Runs of 12 ns of the same testbench, with the frequency taken over the last 8 ns, check them:
+The pair points are ordinary sweep points of `fenring::vcoband::sweeps`, 0.6 ns of start and six and a half periods at the rate of the band. In the mismatch part they take the sweep's step at 1.5 times their rate (`slope_rate_margin`), which moved the nominal's nine slopes at ss by at most 0.12% against the part's step for its other points and saved a fifth of their CPU. Runs of 12 ns of the same testbench, with the frequency taken over the last 8 ns, check them:
 
 | corner | band, pair (V) | bench's pair (GHz/V) | settled runs (GHz/V) | difference |
 |---|---|---|---|---|
@@ -45,10 +45,10 @@ The lowest bandwidth under mismatch stays with seed 1, whose weak dn source lead
 
 | run | before (s) | after (s) | ratio |
 |---|---|---|---|
+| model bench, tt | TTMODELBEFORE | 139 | TTMODELRATIO |
 | model bench, ff | 115 | 150 | 1.30 |
-| model bench, tt | TTBEFORE | 139 | TTRATIO |
-| mismatch gain part, tt | 555 | 735 | 1.32 |
-| mismatch gain part, ss | 456 | SSCPU | SSRATIO |
+| mismatch gain part, tt | 555 | 720 | 1.30 |
+| mismatch gain part, ss | 456 | 725 | 1.59 |
 | mismatch gain part, ff | 464 | 687 | 1.48 |
 
-The model bench's pair points take 18 sweep points, about 35 s. The gain part runs two points for each seed and N that calibrates, 166 to 198 a corner, about 1.1 s each. The earlier figures of the gain part come from runs on a quieter machine, so its ratio is a little high. Settled pairs, run to 4 ns and measured from 2 ns, would double the pairs' cost and take the model bench to about 1.6 times and the gain part to about 1.9 times its CPU before the change, so they are not made.
+The figures before come from the same commands on the commit before the change, run on the same machine during these runs (model bench at tt and ff, gain part at ss, which gave 456 s as in its earlier record) or taken from `doc/mismatch.md` (gain part at tt and ff). The machine was shared with other runs at a load of 5 to 8, and a short run of 18 oscillator points repeated there took 10% less CPU the second time. The model bench's pairs add 18 oscillator runs, about 35 s. The gain part's pairs add 150 to 176 runs a corner, two for each seed and N that calibrates, and at ss, where the bands above 10 take the finest steps, they take it to about 1.6 times its CPU before the change. Settled pairs, run to 4 ns and measured from 2 ns, would double the pairs' cost, so they are not made.

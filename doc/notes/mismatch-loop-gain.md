@@ -6,7 +6,7 @@ The mismatch bench's gain part (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatc
 
 | corner | nominal bandwidth (MHz) | seeds' bandwidth (MHz) | nominal peaking (dB) | seeds' peaking (dB) | seeds in cal_fail |
 |---|---|---|---|---|---|
-| tt | 7.06 to 9.70 (8.51 to 9.78) | 4.41 (seed 1) to 10.36 (seed 8); before 4.85 (seed 1) to 11.08 (seed 2) | 1.20 (1.07) | 1.64 (seed 1; 1.53) | 6, 7 |
+| tt | 7.06 to 9.69 (8.51 to 9.78) | 4.41 (seed 1) to 10.36 (seed 8); before 4.85 (seed 1) to 11.08 (seed 2) | 1.20 (1.07) | 1.64 (seed 1; 1.53) | 6, 7 |
 | ss | 7.88 to 9.93 (8.69 to 9.39) | 5.54 (seed 1) to 9.98 (seed 10); before 5.84 (seed 1) to 10.24 (seed 2) | 0.87 (0.82) | 1.07 (seed 1; 1.04) | 6, 7, 8 |
 | ff | 6.59 to 8.04 (8.55 to 9.49) | 4.01 (seed 1) to 9.83 (seed 8); before 4.65 (seed 1) to 11.59 (seed 2) | 1.76 (1.48) | 2.56 (seed 1; 2.28) | 6, 7 |
 
