@@ -108,7 +108,7 @@ These figures come from the model on the schematic block measurements, in the mo
 | ff | 23 | 4 | 5 | 4.36 | 4.79 | 7.61 (8.38) | 1.60 (1.50) | 1.67 (1.56) |
 | ff | 24 | 5 | 6 | 4.47 | 4.61 | 7.99 (8.24) | 1.55 (1.51) | 1.61 (1.58) |
 
-The bandwidth spans 7.11 to 9.53 MHz at tt, 8.16 to 9.52 MHz at ss and 6.62 to 8.61 MHz at ff, against 7.91 to 9.56, 8.61 to 9.36 and 7.48 to 8.88 MHz with the spline's slope. The highest peaking is 1.19, 0.85 and 1.75 dB (1.12, 0.83 and 1.61 dB before). Where a lock falls in the flat middle of a curve the spline read up to 14% more gain than the local slope at tt and ff, and the trim, which reads the same counts as the logic, does not see the difference either. With the mean gain over the 2/7 to 5/7 swing the bandwidth spanned 7.43 to 10.28 MHz at tt (`doc/notes/bandwidth-cold-low-supply.md`). At the cold crossings the local slope falls to 2.0 to 2.3 GHz/V in the middle of the window, and bandwidth_low there misses (`doc/notes/kvco-local-slope.md`).
+The bandwidth spans 7.11 to 9.53 MHz at tt, 8.16 to 9.52 MHz at ss and 6.62 to 8.61 MHz at ff, against 7.91 to 9.56, 8.61 to 9.36 and 7.48 to 8.88 MHz with the spline's slope. The highest peaking is 1.19, 0.85 and 1.75 dB (1.12, 0.83 and 1.61 dB before). Where a lock falls in the flat middle of a curve the spline read up to 14% more gain than the local slope at tt and ff, and the trim, which reads the same counts as the logic, does not see the difference either. With the mean gain over the 2/7 to 5/7 swing the bandwidth spanned 7.43 to 10.28 MHz at tt (`doc/notes/bandwidth-cold-low-supply.md`). At the cold crossings the local slope falls to 1.98 to 2.35 GHz/V in the middle of the window, and bandwidth_low_cold_low_supply misses there (`doc/notes/kvco-local-slope.md`).
 
 The jitter at ss is 1.76 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
