@@ -19,9 +19,9 @@ module fenring_analog_model (
     localparam real F_REF = 250.0e6;
 
     // filter and ladder
-    localparam real R_FILTER = 6.0e3;
-    localparam real C1 = 30.0e-12;
-    localparam real C2 = 1.0e-12;
+    localparam real R_FILTER = 6.7e3;
+    localparam real C1 = 22.25e-12;
+    localparam real C2 = 0.225e-12;
     localparam real R_LADDER = 1.2e3;
 
     // detector reset delay and pump

@@ -157,7 +157,7 @@ An accepted write to NDIV that changes N clears lock at the edge that takes it a
 
 ## Verification
 
-The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_logic.sv` with Verilator and closes the loop around a behavioural model of the analog blocks in `benches/logic/analog_model.sv`. The model steps every 10 ps. Its ring has a band table with steps near 10.5% that vary by 1% from band to band, an exponential tuning curve with the relative gain below, and a linear drift with temperature of 3% over the junction range. The ladder forces vctrl and the C1 node through 1.2 kΩ, a tri-state detector with a 40 ps reset delay drives a pump of 20 µA times I_RATIO^(trim/15) (I_RATIO is 2.5), and the filter is R 6 kΩ, C1 30 pF, C2 1 pF. The divider runs at f/N with N = 16 + p, and mon_clk at f/16. Once both pulses are high they carry current together for 3 of the model's 10 ps steps (30 ps) before the reset clears them. The trim law is written once in the model (trim_current), and the pump and the bench both take it from there. For the cases with an unequal pump the up and dn currents are set as shares of that current, and a detector skew of whole steps lets the up pulse (skew above zero) or the dn pulse (below zero) outlast the other once both are high.
+The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_logic.sv` with Verilator and closes the loop around a behavioural model of the analog blocks in `benches/logic/analog_model.sv`. The model steps every 10 ps. Its ring has a band table with steps near 10.5% that vary by 1% from band to band, an exponential tuning curve with the relative gain below, and a linear drift with temperature of 3% over the junction range. The ladder forces vctrl and the C1 node through 1.2 kΩ, a tri-state detector with a 40 ps reset delay drives a pump of 20 µA times I_RATIO^(trim/15) (I_RATIO is 2.5), and the filter is R 6.7 kΩ, C1 22.25 pF, C2 0.225 pF. The divider runs at f/N with N = 16 + p, and mon_clk at f/16. Once both pulses are high they carry current together for 3 of the model's 10 ps steps (30 ps) before the reset clears them. The trim law is written once in the model (trim_current), and the pump and the bench both take it from there. For the cases with an unequal pump the up and dn currents are set as shares of that current, and a detector skew of whole steps lets the up pulse (skew above zero) or the dn pulse (below zero) outlast the other once both are high.
 
 | ring | band 0 at 25 °C | band step | gain | drift | temperature | VDD |
 |---|---|---|---|---|---|---|
