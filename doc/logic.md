@@ -204,16 +204,16 @@ The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on t
 
 Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.132 µs and lock rose 5.412 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4224 cycles (16.9 µs) after the loss, with mon_flag high for one window during the reacquisition. The end-band cases at 6 counts chose band 0 and band 15, both with trim 8, and locked at 7.078 and 6.546 µs, since at band 15 the second comparison is skipped. Against the run before the calculation step, every band, trim and KVCO is the same and every time is 12 ns (3 cycles) later. The whole bench, build included, took 129 s of CPU in that run, beside a flow run, and 82 s with the pump cases, run alone.
 
-The trimmed loop's bandwidth was 9.297 to 10.722 MHz on the slow ring (trims 12 to 14), 8.518 MHz at every N on the fast ring (trim 7; with the gain at the lock point proportional to N the bandwidth does not move with N), 9.714 MHz on the high-gain ring and 9.139 MHz at both end bands. The fast ring's is the lowest, so the cases with an unequal pump run there, and at N = 22 as finding 36 of the design review does. At trim 7 the law gives 30.67 µA, and 30% low is 21.47 µA:
+The trimmed loop's bandwidth was 9.308 to 10.634 MHz on the slow ring (trims 12 to 14), 8.593 MHz at every N on the fast ring (trim 7; with the gain at the lock point proportional to N the bandwidth does not move with N), 9.693 MHz on the high-gain ring and 9.163 MHz at both end bands. The fast ring's is the lowest, so the cases with an unequal pump run there, and at N = 22 as finding 36 of the design review does. At trim 7 the law gives 30.67 µA, and 30% low is 21.47 µA:
 
 | case | leading side | static phase (model) | cycles led of 500 | current of the leading side | bandwidth | verdict |
 |---|---|---|---|---|---|---|
-| pump_up_low_reference_leads | reference | 12.9 ps | 500 | up, 21.47 µA | 5.761 MHz | listed miss, 0.239 MHz (4.0%) under 6 MHz |
-| pump_up_low_divider_leads | divider (50 ps skew on up) | 26.0 ps | 500 | dn, 30.67 µA | 8.518 MHz | pass |
-| pump_dn_low_divider_leads | divider | 12.9 ps | 500 | dn, 21.47 µA | 5.761 MHz | listed miss, 0.239 MHz (4.0%) under 6 MHz |
-| pump_dn_low_reference_leads | reference (50 ps skew on dn) | 26.0 ps | 500 | up, 30.67 µA | 8.518 MHz | pass |
+| pump_up_low_reference_leads | reference | 12.9 ps | 500 | up, 21.47 µA | 6.044 MHz | pass, 0.044 MHz (0.7%) over 6 MHz |
+| pump_up_low_divider_leads | divider (50 ps skew on up) | 26.0 ps | 500 | dn, 30.67 µA | 8.593 MHz | pass |
+| pump_dn_low_divider_leads | divider | 12.9 ps | 500 | dn, 21.47 µA | 6.044 MHz | pass, 0.044 MHz (0.7%) over 6 MHz |
+| pump_dn_low_reference_leads | reference (50 ps skew on dn) | 26.0 ps | 500 | up, 30.67 µA | 8.593 MHz | pass |
 
-All four calibrated to band 5 and trim 7, as the cold start at N = 22 does, and locked at 7.078 µs, since the gain trim counts the ring's gain alone and cannot see the pump. Where the low current leads, the loop's gain falls by 30% and the bandwidth by 32% from 8.518 MHz, below the row; where the full current leads, the low side only moves the static phase. The two misses stand until the trim takes the product that sets the bandwidth (finding 36), and are listed in `benches/logic/known_misses.txt` with that reason. On the slow ring the same 30% would leave 6.24 to 7.13 MHz (model/pll.py at trims 12 to 14), inside the row.
+All four calibrated to band 5 and trim 7, as the cold start at N = 22 does, and locked at 7.078 µs, since the gain trim counts the ring's gain alone and cannot see the pump. Where the low current leads, the loop's gain falls by 30% and the bandwidth by 30% from 8.593 MHz, to 0.7% above the row; where the full current leads, the low side only moves the static phase. With the filter of 6 kΩ, 30 pF and 1 pF the same two cases came to 5.761 MHz and were listed misses. The smaller C2 of the present filter lags less at the crossing, so they now pass, but only by 0.044 MHz, and the trim still cannot see the pump (finding 36). On the slow ring the same 30% would leave 6.24 to 7.13 MHz (model/pll.py at trims 12 to 14), inside the row.
 
 Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
 
