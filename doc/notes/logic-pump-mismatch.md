@@ -30,3 +30,7 @@ The loop's gain falls by the 30% of the leading current, and the bandwidth by 32
 logic.failures is the logic_bench row's figure, so a missed case would fail the row and CI. `benches/logic/known_misses.txt` lists each miss with its reason, and `benches/logic.tcl` prints a listed case that fails as `listed miss: NAME (reason)` and leaves it out of `failures = N`. A listed case that passes is named so that its line can be removed, and a listed name that is no case of the run stops the bench. The cases stay in the bench with their limits unchanged. When the gain trim takes the pump's current into account, or the trim law changes (another worker moves I_RATIO from 2.5 towards 5, with a table generated for it), the bench's figures follow from the model's I_RATIO and the limits file without any change here, and the list must then be checked against the run.
 
 The cold starts are now judged on the same bandwidth too, and all of them lie within the row.
+
+## With the filter of 6.7 kΩ, 22.25 pF and 0.225 pF
+
+After the filter change for the lock tail (`doc/notes/loop-lock-window.md`), the logic bench (`tclsh benches/logic.tcl`, logic bench's analog model with the new filter) gives 8.593 MHz on the fast ring at trim 7 and 6.044 MHz in both cases where the 30% low side leads, 0.044 MHz (0.7%) over the row. Both cases pass, so their lines left `benches/logic/known_misses.txt`. The cause is unchanged: the trim still cannot see the pump, and the margin comes only from the smaller ripple capacitor's lag at the crossing.
