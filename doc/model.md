@@ -76,52 +76,52 @@ The loop bench compares this response with its check run, the whole IP on transi
 
 ## Results
 
-These figures come from the model on the schematic block measurements, in the model bench runs `tclsh benches/model.tcl C` at tt, ss and ff (run folders build/bench/model-C-1.5e-16). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
+These figures come from the model on the schematic block measurements, in the model bench runs `tclsh benches/model.tcl C` at tt, ss and ff with the filter of 6.7 kΩ, 22.25 pF and 0.225 pF (run folders build/bench/model-C-1.5e-16). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off.
 
 | corner | N | band | trim | bandwidth (MHz) | peaking (dB) | trim off (dB) |
 |---|---|---|---|---|---|---|
-| tt | 16 | 6 | 8 | 8.04 | 1.11 | 1.15 |
-| tt | 17 | 6 | 8 | 9.56 | 1.00 | 1.04 |
-| tt | 18 | 7 | 7 | 7.91 | 1.12 | 1.17 |
-| tt | 19 | 8 | 8 | 8.14 | 1.10 | 1.15 |
-| tt | 20 | 8 | 7 | 7.98 | 1.11 | 1.16 |
-| tt | 21 | 8 | 6 | 8.38 | 1.08 | 1.12 |
-| tt | 22 | 9 | 8 | 8.24 | 1.09 | 1.14 |
-| tt | 23 | 9 | 7 | 8.72 | 1.05 | 1.10 |
-| tt | 24 | 10 | 8 | 7.96 | 1.11 | 1.16 |
-| ss | 16 | 10 | 10 | 9.34 | 0.79 | 0.82 |
-| ss | 17 | 11 | 11 | 9.06 | 0.80 | 0.83 |
-| ss | 18 | 11 | 10 | 9.36 | 0.79 | 0.82 |
-| ss | 19 | 12 | 10 | 8.61 | 0.83 | 0.86 |
-| ss | 20 | 12 | 10 | 9.34 | 0.79 | 0.82 |
-| ss | 21 | 13 | 11 | 8.98 | 0.81 | 0.84 |
-| ss | 22 | 13 | 10 | 8.86 | 0.81 | 0.84 |
-| ss | 23 | 14 | 12 | 8.91 | 0.81 | 0.84 |
-| ss | 24 | 14 | 11 | 8.89 | 0.81 | 0.84 |
-| ff | 16 | 1 | 5 | 7.98 | 1.55 | 1.61 |
-| ff | 17 | 2 | 6 | 8.05 | 1.54 | 1.60 |
-| ff | 18 | 2 | 6 | 8.62 | 1.47 | 1.53 |
-| ff | 19 | 3 | 6 | 8.19 | 1.52 | 1.59 |
-| ff | 20 | 3 | 5 | 7.81 | 1.57 | 1.64 |
-| ff | 21 | 3 | 5 | 8.88 | 1.45 | 1.51 |
-| ff | 22 | 4 | 5 | 7.48 | 1.61 | 1.68 |
-| ff | 23 | 4 | 5 | 8.38 | 1.50 | 1.56 |
-| ff | 24 | 5 | 6 | 8.24 | 1.51 | 1.58 |
+| tt | 16 | 6 | 8 | 8.15 | 1.05 | 1.10 |
+| tt | 17 | 6 | 8 | 9.56 | 0.94 | 0.98 |
+| tt | 18 | 7 | 7 | 8.04 | 1.06 | 1.11 |
+| tt | 19 | 8 | 8 | 8.25 | 1.04 | 1.09 |
+| tt | 20 | 8 | 7 | 8.10 | 1.05 | 1.10 |
+| tt | 21 | 8 | 6 | 8.46 | 1.02 | 1.07 |
+| tt | 22 | 9 | 8 | 8.34 | 1.03 | 1.08 |
+| tt | 23 | 9 | 7 | 8.78 | 0.99 | 1.04 |
+| tt | 24 | 10 | 8 | 8.08 | 1.05 | 1.10 |
+| ss | 16 | 10 | 10 | 9.13 | 0.71 | 0.75 |
+| ss | 17 | 11 | 11 | 8.86 | 0.73 | 0.76 |
+| ss | 18 | 11 | 10 | 9.15 | 0.71 | 0.74 |
+| ss | 19 | 12 | 10 | 8.42 | 0.75 | 0.79 |
+| ss | 20 | 12 | 10 | 9.13 | 0.71 | 0.75 |
+| ss | 21 | 13 | 11 | 8.78 | 0.73 | 0.77 |
+| ss | 22 | 13 | 10 | 8.66 | 0.74 | 0.77 |
+| ss | 23 | 14 | 12 | 8.71 | 0.74 | 0.77 |
+| ss | 24 | 14 | 11 | 8.69 | 0.74 | 0.77 |
+| ff | 16 | 1 | 5 | 8.50 | 1.50 | 1.57 |
+| ff | 17 | 2 | 6 | 8.57 | 1.50 | 1.56 |
+| ff | 18 | 2 | 6 | 9.13 | 1.43 | 1.49 |
+| ff | 19 | 3 | 6 | 8.71 | 1.48 | 1.55 |
+| ff | 20 | 3 | 5 | 8.35 | 1.53 | 1.60 |
+| ff | 21 | 3 | 5 | 9.37 | 1.40 | 1.46 |
+| ff | 22 | 4 | 5 | 8.02 | 1.57 | 1.65 |
+| ff | 23 | 4 | 5 | 8.89 | 1.46 | 1.52 |
+| ff | 24 | 5 | 6 | 8.76 | 1.47 | 1.54 |
 
-The bandwidth spans 7.91 to 9.56 MHz at tt, 8.61 to 9.36 MHz at ss and 7.48 to 8.88 MHz at ff. With the mean gain over the 2/7 to 5/7 swing it spanned 7.43 to 10.28 MHz at tt, because the gain at the lock vctrl differs from that mean, by up to 40% at the cold crossings. What is left comes from the table's steps of 6.3% in current and from the curve's shape between the counted points (`doc/notes/bandwidth-cold-low-supply.md`).
+The bandwidth spans 8.04 to 9.56 MHz at tt, 8.42 to 9.15 MHz at ss and 8.02 to 9.37 MHz at ff. With the mean gain over the 2/7 to 5/7 swing it spanned 7.43 to 10.28 MHz at tt, because the gain at the lock vctrl differs from that mean, by up to 40% at the cold crossings. What is left comes from the table's steps of 6.3% in current and from the curve's shape between the counted points (`doc/notes/bandwidth-cold-low-supply.md`).
 
-The jitter at ss is 1.75 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
+The jitter at ss is 1.54 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
 | source at ss, 6.0 GHz, N = 24, trim 11 | jitter (ps) |
 |---|---|
-| oscillator | 1.55 |
+| oscillator | 1.31 |
 | filter resistor | 0.72 |
 | pump | 0.30 |
-| dividers | 0.14 |
-| reference | 0.09 |
+| dividers | 0.15 |
+| reference | 0.10 |
 | detector | 0.08 |
 | buffer | 0.05 |
-| total | 1.75 |
+| total | 1.54 |
 
 The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
 
