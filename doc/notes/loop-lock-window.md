@@ -68,7 +68,54 @@ Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop 
 | ss | 365.83 | 0 | 4.393 | 10.52 | 59.42 | 78.41 | 391 | 816 |
 | ff | 221.82 | 0 | 1.446 | 6.47 | 36.69 | 56.19 | 441 | 924 |
 
-Every lock keeps more than a fifth of its 500 ns, and bandwidth, peaking and model_agreement hold at every corner. The values are not yet in `ip/lpf.sp`. The fault patch of the peaking row (`tests/faults/lpf_c1_decade_short.patch`) holds the present lines of that file as its context, so the two must change together, with the patch's C1 at 2 pF (the model's budgets at tt and ss then give a peaking of 8.1 and 6.4 dB). The spur, system, power and doubled-load runs read the same filter and were not run with it.
+Every lock keeps more than a fifth of its 500 ns, and bandwidth, peaking and model_agreement hold at every corner. The filter was not adopted, because it raises Icp·R by a fifth and the loop gain of the strongest mismatch seed with it. The loops of the mismatch bench's gain part at ff (`tclsh benches/mismatch.tcl ff gain` with the filter of 6 kohm, 30 pF and 1 pF, model fed with each seed's schematic measurements), evaluated again with this filter, give 13.57 MHz for bandwidth_high_mismatch (seed 2, N = 19) against 11.59 MHz before and the 12 MHz limit.
+
+## Lock tail against the loop gain under mismatch
+
+The tail's height is about the start error in vctrl times the reference period over Icp·R, and it decays with the loop's slow closed-loop pole. In the second-order terms of the loop, with ωn² = Icp·Kvco/(N·C1) (Kvco in rad/s per volt, Icp per radian) and ζ = R·C1·ωn/2, that pole lies at ωn·(ζ − sqrt(ζ² − 1)), which tends to 1/(R·C1) when the loop is well damped. With ζ near 1.5 at ss, a raise of R leaves the lock time almost where it is (lower tail, slower pole), and only a smaller C1 or a lower damping shortens it. In the step model at ss, C1 must come down to about 22.5 pF, at R near 6.7 kohm, for 400 ns.
+
+The mismatch rows pull the other way. The gain trim counts Kvco alone, so the seeds' loop gains after trim still spread by their pump's leading-side current, from seed 1 (dn 15.2 uA leading at ff) to seed 2 (43 to 45 uA at ff). ζ grows with the square root of the gain, so the weakest seed sets peaking_mismatch and bandwidth_low_mismatch, and holding them holds R·sqrt(C1). The strongest seed sets bandwidth_high_mismatch, which grows with ωn and ζ, and holding it holds C1 and R themselves. With both held, R·C1 = 2ζ/ωn is held, and the tail with it. What is left free is the phase that the crossing loses to other than R and C1: the sampling delay, which the filter does not set, and the ripple pole of C2. With C2 at 1 pF that pole lies at 43 MHz at ff. It lags about 10 degrees at the strongest seed's crossing (7.3 MHz, seed 2 at N = 19), which lifts its -3 dB bandwidth through the extra peaking, and 4 degrees at the weakest seed's (3.2 MHz, seed 1 at N = 20), which adds to its peaking. A smaller C2 gives that room back to R and C1, at the cost of the reference spur.
+
+The candidates were judged on the model with the loops of the gain part at tt, ss and ff (each seed's Kvco, leading current and pulse widths from the runs with the former filter) and with the step model at ss for the lock. Over R 6.4 to 7.6 kohm, C1 19 to 24 pF and C2 0.1 to 0.5 pF, every filter that settles in at most 400 ns at ss and keeps every mismatch row no worse than before has C2 at 0.25 pF or less. Each of them lies close to bandwidth_low_mismatch at ss (5.843 MHz) and bandwidth_high_mismatch at ff (12 MHz) at once, and on a finer grid around them no filter keeps more than 0.55% of room on both. A smaller C2 alone costs bandwidth at the weak seeds: R 6.7 kohm, C1 22 pF and C2 0.1 pF would settle in 388 ns and hold every row at ff and tt, but take bandwidth_low_mismatch at ss from 5.843 to 5.701 MHz.
+
+### Attempt 2: R 6.7 kohm, C1 22.25 pF, C2 0.225 pF (adopted)
+
+This is the point of that grid with the most room on both binding rows. The zero sits at 1.07 MHz at tt against 0.88 MHz before, and the ripple pole at 106 MHz against 27 MHz. The vctrl node carries 4.5 to 5.7 fF of device capacitance besides C2 (pump, preset ladder and oscillator bias, an ac run at ss, tt and ff), which the model leaves out. Added to C2 it would move bandwidth_high_mismatch at ff to 11.95 MHz and bandwidth_low_mismatch at ss to 5.882 MHz.
+
+Loop bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl ss`, branch h-loop-2, schematic with the phase-domain oscillator):
+
+| quantity | before | this filter |
+|---|---|---|
+| settle_ns | 465.83 | 389.83 |
+| slips | 0 | 0 |
+| static_phase_ps | 4.862 | 4.482 |
+| step_error_pct | | 10.49 |
+| step_error_r_half_pct | | 59.40 |
+| step_error_kvco_half_pct | | 78.21 |
+| settling_cpu_s | | 396 |
+| loop_cpu_s | 865 | 810 |
+
+The step model at ss gave 392 ns before the run. The lock at ss keeps 110 ns (22.0%) of its 500 ns.
+
+Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on schematic block measurements):
+
+| corner | bw_low_mhz | bw_high_mhz | peaking_db | peaking_trim_off_db | spur_dbc | min phase margin (deg) | model_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 8.0382 | 9.5562 | 1.0597 | 1.1097 | -58.18 | 72.28 | 127 |
+| ss | 8.4236 | 9.1475 | 0.7540 | 0.7886 | -63.91 | 73.55 | 218 |
+| ff | 8.0208 | 9.3727 | 1.5739 | 1.6462 | -55.62 | 67.72 | 106 |
+
+jitter_ps at ss is 1.5444 against 1.7504 (model, an estimate from simulated sensitivities and device noise).
+
+Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch, and tt with this filter is the model on the loops of that run with only the filter changed:
+
+| corner | bw_low_mhz before | now | bw_high_mhz before | now | peaking_db before | now | gain CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.8537 | 5.178 (loops of the run before) | 11.0829 | 10.977 | 1.5326 | 1.490 | 481 before |
+| ss | 5.8430 | 5.8762 | 10.2384 | 10.0432 | 1.0381 | 0.9800 | 436 before, 479 |
+| ff | 4.6471 | 5.1678 | 11.5872 | 11.9340 | 2.2754 | 2.2512 | 488 before, 542 |
+
+bandwidth_high_mismatch stays under 12 MHz at every corner, with 0.55% left at ff, and bandwidth_low_mismatch and peaking_mismatch improve at every corner. bandwidth_low_mismatch still misses its 6 MHz at every corner and peaking_mismatch its 2 dB at ff, for the reason of `doc/notes/mismatch-loop-gain.md`. Once the gain trim sets the leading side's current times Kvco, the seeds' spread of loop gain narrows, and the room that it leaves can go to a higher Icp·R or a smaller C1 and a shorter tail.
 
 ## CPU
 
