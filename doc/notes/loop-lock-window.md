@@ -107,6 +107,8 @@ Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on s
 
 jitter_ps at ss is 1.5444 against 1.7504 (model, an estimate from simulated sensitivities and device noise).
 
+The reference spur, the pump bench's figure with the ring's gain (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, schematic, cpu_s = 214), is -45.84 dBc at ff against -56.93 dBc with the former filter and the -35 dBc limit. Its worst case is still a mismatch seed at 0.15 V. The smaller C2 passes more of each cycle's net charge to vctrl as ripple, as the model's spur at ff (-55.62 against -67.11 dBc) shows too.
+
 Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch, and tt with this filter is the model on the loops of that run with only the filter changed:
 
 | corner | bw_low_mhz before | now | bw_high_mhz before | now | peaking_db before | now | gain CPU (s) |
