@@ -109,6 +109,8 @@ jitter_ps at ss is 1.5444 against 1.7504 (model, an estimate from simulated sens
 
 The reference spur, the pump bench's figure with the ring's gain (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, schematic, cpu_s = 214), is -45.84 dBc at ff against -56.93 dBc with the former filter and the -35 dBc limit. Its worst case is still a mismatch seed at 0.15 V. The smaller C2 passes more of each cycle's net charge to vctrl as ripple, as the model's spur at ff (-55.62 against -67.11 dBc) shows too.
 
+The model bench at the two crossings of -40 C with 0.665 V gives bandwidth_low_cold_low_supply = 6.4860 MHz at ss (6.5161 MHz before) and 7.124 MHz at ff (6.5710 MHz before), the ss figure from a run of the bench at that crossing (model_cpu_s = 115) and the ff figure from the budget of the run before with the filter changed. The system bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/system.tcl ss`, behavioural loop with the logic) locks every run at 7.079 us, with no drop in the four temperature ramps and 116.50 mV of vctrl margin (system_cpu_s = 270). The power bench at tt (`FENRING_JOBS=2 nice -n 10 tclsh benches/power.tcl tt`, schematic) gives 2.3227 mW at 5.99837 GHz, with a worst phase error of -15.93 ps in its window (power_cpu_s = 442). The smaller capacitors take the capacitor area estimate to 13659 um2.
+
 Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch, and tt with this filter is the model on the loops of that run with only the filter changed:
 
 | corner | bw_low_mhz before | now | bw_high_mhz before | now | peaking_db before | now | gain CPU (s) |
