@@ -15,7 +15,7 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The loop rows are those of the present filter (see Loop gain results), at tt on the loops of the earlier run. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
 | calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
 | calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.854 MHz | 5.843 MHz | 4.647 MHz | -1.353 MHz (ff, seed 1) |
-| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 11.083 MHz | 10.238 MHz | 11.587 MHz | 0.413 MHz (ff, seed 2) |
-| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.533 dB | 1.038 dB | 2.275 dB | -0.275 dB (ff, seed 1) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 5.178 MHz | 5.876 MHz | 5.168 MHz | -0.832 MHz (ff, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.977 MHz | 10.043 MHz | 11.934 MHz | 0.066 MHz (ff, seed 2) |
+| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.490 dB | 0.980 dB | 2.251 dB | -0.251 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
@@ -239,6 +239,14 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 | peaking_mismatch (dB) | at most 2 | 1.533 (seed 1, N = 16), nominal 1.070 | 1.038 (seed 1, N = 17), nominal 0.823 | 2.275 (seed 1, N = 20), nominal 1.479 |
 | calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
 | CPU of the part (s) | | 555 | 456 | 464 |
+
+These runs had the filter of 6 kΩ, 30 pF and 1 pF, as have the seed tables below. With the present filter of 6.7 kΩ, 22.25 pF and 0.225 pF (`doc/notes/loop-lock-window.md`), the gain part at ss and ff (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, 479 and 542 s of CPU) picks the same bands, trims and leading sides, and gives the rows below. At tt the part was not run with the present filter, and its figures are the model on the loops of a run at tt with the former filter (481 s of CPU), with only the filter changed.
+
+| rows with the present filter | limit | tt (loops of the earlier run) | ss | ff |
+|---|---|---|---|---|
+| bandwidth_low_mismatch (MHz) | at least 6 | 5.178 (seed 1, N = 16) | 5.876 (seed 1, N = 17), nominal 8.495 | 5.168 (seed 1, N = 20), nominal 9.059 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.977 (seed 2, N = 22) | 10.043 (seed 2, N = 22), nominal 9.179 | 11.934 (seed 2, N = 19), nominal 9.953 |
+| peaking_mismatch (dB) | at most 2 | 1.490 (seed 1, N = 16) | 0.980 (seed 1, N = 17), nominal 0.750 | 2.251 (seed 1, N = 20), nominal 1.435 |
 
 ### tt
 
