@@ -82,20 +82,20 @@ The candidates were judged on the model with the loops of the gain part at tt, s
 
 This is the point of that grid with the most room on both binding rows. The zero sits at 1.07 MHz at tt against 0.88 MHz before, and the ripple pole at 106 MHz against 27 MHz. The vctrl node carries 4.5 to 5.7 fF of device capacitance besides C2 (pump, preset ladder and oscillator bias, an ac run at ss, tt and ff), which the model leaves out. Added to C2 it would move bandwidth_high_mismatch at ff to 11.95 MHz and bandwidth_low_mismatch at ss to 5.882 MHz.
 
-Loop bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl ss`, branch h-loop-2, schematic with the phase-domain oscillator):
+Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop-2, schematic with the phase-domain oscillator), against the 1.2 us runs above with the former filter:
 
-| quantity | before | this filter |
-|---|---|---|
-| settle_ns | 465.83 | 389.83 |
-| slips | 0 | 0 |
-| static_phase_ps | 4.862 | 4.482 |
-| step_error_pct | | 10.49 |
-| step_error_r_half_pct | | 59.40 |
-| step_error_kvco_half_pct | | 78.21 |
-| settling_cpu_s | | 396 |
-| loop_cpu_s | 865 | 810 |
+| quantity | tt before | tt | ss before | ss |
+|---|---|---|---|---|
+| settle_ns | 381.82 | 321.82 | 465.83 | 389.83 |
+| slips | 0 | 0 | 0 | 0 |
+| static_phase_ps | 2.683 | 2.650 | 4.862 | 4.482 |
+| step_error_pct | | 7.95 | | 10.49 |
+| step_error_r_half_pct | | 38.92 | | 59.40 |
+| step_error_kvco_half_pct | | 52.35 | | 78.21 |
+| settling_cpu_s | | 436 | | 396 |
+| loop_cpu_s | 872 | 872 | 865 | 810 |
 
-The step model at ss gave 392 ns before the run. The lock at ss keeps 110 ns (22.0%) of its 500 ns.
+The step model gave 392 ns at ss and 320 ns at tt before the runs. The lock at ss keeps 110 ns (22.0%) of its 500 ns, and at tt 178 ns (35.6%). The bench was not run at ff or with the doubled wire loads, where the lock kept more room than at ss with the former filter, and a smaller R C1 shortens the tail there too.
 
 Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on schematic block measurements):
 
