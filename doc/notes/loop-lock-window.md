@@ -95,7 +95,7 @@ Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop-
 | settling_cpu_s | | 436 | | 396 |
 | loop_cpu_s | 872 | 872 | 865 | 810 |
 
-The step model gave 392 ns at ss and 320 ns at tt before the runs. The lock at ss keeps 110 ns (22.0%) of its 500 ns, and at tt 178 ns (35.6%). The bench was not run at ff or with the doubled wire loads, where the lock kept more room than at ss with the former filter, and a smaller R C1 shortens the tail there too.
+The step model gave 392 ns at ss and 320 ns at tt before the runs. The lock at ss keeps 110 ns (22.0%) of its 500 ns, and at tt 178 ns (35.6%). The bench was not run at ff or with the doubled wire loads. There the step model, given the frequency errors of the table above (4.5 MHz at ff with 3.60 GHz/V and 35.5 uA, 6.0 MHz at tt with 0.3 fF), settles in 232 and 312 ns with this filter against 276 and 372 ns with the former one, whose bench runs gave 273.82 and 369.83 ns.
 
 Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on schematic block measurements):
 
