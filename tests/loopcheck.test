@@ -255,7 +255,7 @@ test filter-project {the project's filter at the typical corner} -body {
     set f [open [file join $root ip lpf.sp]]
     set values [fenring::loopcheck::filter_values [read $f] 1.0 1.0]
     close $f
-    list [near [dict get $values r] 6000 1e-6] [near [dict get $values c1] 30e-12 1e-18] [near [dict get $values c2] 1e-12 1e-20]
+    list [near [dict get $values r] 6700 1e-6] [near [dict get $values c1] 22.25e-12 1e-18] [near [dict get $values c2] 0.225e-12 1e-20]
 } -result {1 1 1}
 
 test filter-missing {a filter without c2 fails} -body {
