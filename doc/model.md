@@ -129,7 +129,7 @@ The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). 
 
 ## Planted fault
 
-`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 2.225 pF in place of 22.25 pF. The zero moves from 1.1 MHz to about 11 MHz, next to the crossing, and the loop keeps only 20 to 35 degrees of phase margin. The budgets of the tt, ss and ff model runs, with C1 divided by ten, give a peaking of 7.0, 5.4 and 9.5 dB against the 2 dB limit, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
+`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 2.225 pF in place of 22.25 pF. The zero moves from 1.1 MHz to about 11 MHz, next to the crossing, and the loop keeps only 20 to 35 degrees of phase margin. The budgets of the tt, ss and ff model runs, with C1 divided by ten, give a peaking of 7.0, 5.4 and 9.5 dB against the 2 dB limit, and the model bench at ff on a copy with the patch applied prints peaking_db = 9.4510, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
 
 ## Figures
 
