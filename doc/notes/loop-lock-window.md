@@ -111,11 +111,11 @@ The reference spur, the pump bench's figure with the ring's gain (`FENRING_JOBS=
 
 The model bench at the two crossings of -40 C with 0.665 V gives bandwidth_low_cold_low_supply = 6.4860 MHz at ss (6.5161 MHz before) and 7.124 MHz at ff (6.5710 MHz before), the ss figure from a run of the bench at that crossing (model_cpu_s = 115) and the ff figure from the budget of the run before with the filter changed. The system bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/system.tcl ss`, behavioural loop with the logic) locks every run at 7.079 us, with no drop in the four temperature ramps and 116.50 mV of vctrl margin (system_cpu_s = 270). The power bench at tt (`FENRING_JOBS=2 nice -n 10 tclsh benches/power.tcl tt`, schematic) gives 2.3227 mW at 5.99837 GHz, with a worst phase error of -15.93 ps in its window (power_cpu_s = 442). The smaller capacitors take the capacitor area estimate to 13659 um2.
 
-Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch, and tt with this filter is the model on the loops of that run with only the filter changed:
+Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch:
 
 | corner | bw_low_mhz before | now | bw_high_mhz before | now | peaking_db before | now | gain CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 4.8537 | 5.178 (loops of the run before) | 11.0829 | 10.977 | 1.5326 | 1.490 | 481 before |
+| tt | 4.8537 | 5.1776 | 11.0829 | 10.9766 | 1.5326 | 1.4895 | 481 before, 509 |
 | ss | 5.8430 | 5.8762 | 10.2384 | 10.0432 | 1.0381 | 0.9800 | 436 before, 479 |
 | ff | 4.6471 | 5.1678 | 11.5872 | 11.9340 | 2.2754 | 2.2512 | 488 before, 542 |
 
