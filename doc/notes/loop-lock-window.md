@@ -84,18 +84,18 @@ This is the point of that grid with the most room on both binding rows. The zero
 
 Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop-2, schematic with the phase-domain oscillator), against the 1.2 us runs above with the former filter:
 
-| quantity | tt before | tt | ss before | ss |
-|---|---|---|---|---|
-| settle_ns | 381.82 | 321.82 | 465.83 | 389.83 |
-| slips | 0 | 0 | 0 | 0 |
-| static_phase_ps | 2.683 | 2.650 | 4.862 | 4.482 |
-| step_error_pct | | 7.95 | | 10.49 |
-| step_error_r_half_pct | | 38.92 | | 59.40 |
-| step_error_kvco_half_pct | | 52.35 | | 78.21 |
-| settling_cpu_s | | 436 | | 396 |
-| loop_cpu_s | 872 | 872 | 865 | 810 |
+| quantity | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| settle_ns | 381.82 | 321.82 | 465.83 | 389.83 | 273.82 | 233.82 |
+| slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| static_phase_ps | 2.683 | 2.650 | 4.862 | 4.482 | 1.438 | 1.460 |
+| step_error_pct | | 7.95 | | 10.49 | | 8.35 |
+| step_error_r_half_pct | | 38.92 | | 59.40 | | 39.28 |
+| step_error_kvco_half_pct | | 52.35 | | 78.21 | | 59.43 |
+| settling_cpu_s | | 436 | | 396 | | 453 |
+| loop_cpu_s | 872 | 872 | 865 | 810 | 896 | 916 |
 
-The step model gave 392 ns at ss and 320 ns at tt before the runs. The lock at ss keeps 110 ns (22.0%) of its 500 ns, and at tt 178 ns (35.6%). The bench was not run at ff or with the doubled wire loads. There the step model, given the frequency errors of the table above (4.5 MHz at ff with 3.60 GHz/V and 35.5 uA, 6.0 MHz at tt with 0.3 fF), settles in 232 and 312 ns with this filter against 276 and 372 ns with the former one, whose bench runs gave 273.82 and 369.83 ns.
+The step model gave 392, 320 and 232 ns at ss, tt and ff before the runs. The lock keeps 110 ns (22.0%) of its 500 ns at ss, 178 ns at tt and 266 ns at ff. ff ran with FENRING_JOBS=1. The bench was not run with the doubled wire loads. There the step model, given the frequency error of the table above (6.0 MHz at tt with 0.3 fF), settles in 312 ns with this filter against 372 ns with the former one, whose bench run gave 369.83 ns.
 
 Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on schematic block measurements):
 
@@ -109,7 +109,7 @@ jitter_ps at ss is 1.5444 against 1.7504 (model, an estimate from simulated sens
 
 The reference spur, the pump bench's figure with the ring's gain (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, schematic, cpu_s = 214), is -45.84 dBc at ff against -56.93 dBc with the former filter and the -35 dBc limit. Its worst case is still a mismatch seed at 0.15 V. The smaller C2 passes more of each cycle's net charge to vctrl as ripple, as the model's spur at ff (-55.62 against -67.11 dBc) shows too.
 
-The model bench at the two crossings of -40 C with 0.665 V gives bandwidth_low_cold_low_supply = 6.4860 MHz at ss (6.5161 MHz before) and 7.124 MHz at ff (6.5710 MHz before), the ss figure from a run of the bench at that crossing (model_cpu_s = 115) and the ff figure from the budget of the run before with the filter changed. The system bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/system.tcl ss`, behavioural loop with the logic) locks every run at 7.079 us, with no drop in the four temperature ramps and 116.50 mV of vctrl margin (system_cpu_s = 270). The power bench at tt (`FENRING_JOBS=2 nice -n 10 tclsh benches/power.tcl tt`, schematic) gives 2.3227 mW at 5.99837 GHz, with a worst phase error of -15.93 ps in its window (power_cpu_s = 442). The smaller capacitors take the capacitor area estimate to 13659 um2.
+The model bench at the two crossings of -40 C with 0.665 V gives bandwidth_low_cold_low_supply = 6.4860 MHz at ss (6.5161 MHz before) and 7.1240 MHz at ff (6.5710 MHz before), in runs of the bench at those crossings (model_cpu_s = 115 and 91). The system bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/system.tcl ss`, behavioural loop with the logic) locks every run at 7.079 us, with no drop in the four temperature ramps and 116.50 mV of vctrl margin (system_cpu_s = 270). The power bench at tt (`FENRING_JOBS=2 nice -n 10 tclsh benches/power.tcl tt`, schematic) gives 2.3227 mW at 5.99837 GHz, with a worst phase error of -15.93 ps in its window (power_cpu_s = 442). The smaller capacitors take the capacitor area estimate to 13659 um2.
 
 Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch:
 
