@@ -20,7 +20,7 @@ Loop bench on branch h-loop (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C
 | ff | 2.563 | 2.563 | 1.438 |
 | tt, 0.3 fF | 8.680 | 8.680 | 1.207 |
 
-Every corner still meets the 500 ns of lock_typ, lock_corners and lock_typ_2x, and static_phase_ps now meets the 15 ps of its stretch row at ss. At ss the margin to 500 ns is 34.2 ns (6.8%).
+Every corner still meets the 500 ns of lock_typ, lock_corners and lock_typ_2x, and static_phase_ps now meets the 15 ps of its stretch row at ss. At ss the margin to 500 ns is 34.2 ns (6.8%) with that filter, and 110.2 ns (22.0%) with the present one (Attempt 2 below).
 
 ## Tail
 
