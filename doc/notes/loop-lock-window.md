@@ -20,7 +20,7 @@ Loop bench on branch h-loop (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C
 | ff | 2.563 | 2.563 | 1.438 |
 | tt, 0.3 fF | 8.680 | 8.680 | 1.207 |
 
-Every corner still meets the 500 ns of lock_typ, lock_corners and lock_typ_2x, and static_phase_ps now meets the 15 ps of its stretch row at ss. At ss the margin to 500 ns is 34.2 ns (6.8%).
+Every corner still meets the 500 ns of lock_typ, lock_corners and lock_typ_2x, and static_phase_ps now meets the 15 ps of its stretch row at ss. At ss the margin to 500 ns is 34.2 ns (6.8%) with that filter, and 110.2 ns (22.0%) with the present one (Attempt 2 below).
 
 ## Tail
 
@@ -68,7 +68,58 @@ Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop 
 | ss | 365.83 | 0 | 4.393 | 10.52 | 59.42 | 78.41 | 391 | 816 |
 | ff | 221.82 | 0 | 1.446 | 6.47 | 36.69 | 56.19 | 441 | 924 |
 
-Every lock keeps more than a fifth of its 500 ns, and bandwidth, peaking and model_agreement hold at every corner. The values are not yet in `ip/lpf.sp`. The fault patch of the peaking row (`tests/faults/lpf_c1_decade_short.patch`) holds the present lines of that file as its context, so the two must change together, with the patch's C1 at 2 pF (the model's budgets at tt and ss then give a peaking of 8.1 and 6.4 dB). The spur, system, power and doubled-load runs read the same filter and were not run with it.
+Every lock keeps more than a fifth of its 500 ns, and bandwidth, peaking and model_agreement hold at every corner. The filter was not adopted, because it raises Icp·R by a fifth and the loop gain of the strongest mismatch seed with it. The loops of the mismatch bench's gain part at ff (`tclsh benches/mismatch.tcl ff gain` with the filter of 6 kohm, 30 pF and 1 pF, model fed with each seed's schematic measurements), evaluated again with this filter, give 13.57 MHz for bandwidth_high_mismatch (seed 2, N = 19) against 11.59 MHz before and the 12 MHz limit.
+
+## Lock tail against the loop gain under mismatch
+
+The tail's height is about the start error in vctrl times the reference period over Icp·R, and it decays with the loop's slow closed-loop pole. In the second-order terms of the loop, with ωn² = Icp·Kvco/(N·C1) (Kvco in rad/s per volt, Icp per radian) and ζ = R·C1·ωn/2, that pole lies at ωn·(ζ − sqrt(ζ² − 1)), which tends to 1/(R·C1) when the loop is well damped. With ζ near 1.5 at ss, a raise of R leaves the lock time almost where it is (lower tail, slower pole), and only a smaller C1 or a lower damping shortens it. In the step model at ss, C1 must come down to about 22.5 pF, at R near 6.7 kohm, for 400 ns.
+
+The mismatch rows pull the other way. The gain trim counts Kvco alone, so the seeds' loop gains after trim still spread by their pump's leading-side current, from seed 1 (dn 15.2 uA leading at ff) to seed 2 (43 to 45 uA at ff). ζ grows with the square root of the gain, so the weakest seed sets peaking_mismatch and bandwidth_low_mismatch, and holding them holds R·sqrt(C1). The strongest seed sets bandwidth_high_mismatch, which grows with ωn and ζ, and holding it holds C1 and R themselves. With both held, R·C1 = 2ζ/ωn is held, and the tail with it. What is left free is the phase that the crossing loses to other than R and C1: the sampling delay, which the filter does not set, and the ripple pole of C2. With C2 at 1 pF that pole lies at 43 MHz at ff. It lags about 10 degrees at the strongest seed's crossing (7.3 MHz, seed 2 at N = 19), which lifts its -3 dB bandwidth through the extra peaking, and 4 degrees at the weakest seed's (3.2 MHz, seed 1 at N = 20), which adds to its peaking. A smaller C2 gives that room back to R and C1, at the cost of the reference spur.
+
+The candidates were judged on the model with the loops of the gain part at tt, ss and ff (each seed's Kvco, leading current and pulse widths from the runs with the former filter) and with the step model at ss for the lock. Over R 6.4 to 7.6 kohm, C1 19 to 24 pF and C2 0.1 to 0.5 pF, every filter that settles in at most 400 ns at ss and keeps every mismatch row no worse than before has C2 at 0.25 pF or less. Each of them lies close to bandwidth_low_mismatch at ss (5.843 MHz) and bandwidth_high_mismatch at ff (12 MHz) at once, and on a finer grid around them no filter keeps more than 0.55% of room on both. A smaller C2 alone costs bandwidth at the weak seeds: R 6.7 kohm, C1 22 pF and C2 0.1 pF would settle in 388 ns and hold every row at ff and tt, but take bandwidth_low_mismatch at ss from 5.843 to 5.701 MHz.
+
+### Attempt 2: R 6.7 kohm, C1 22.25 pF, C2 0.225 pF (adopted)
+
+This is the point of that grid with the most room on both binding rows. The zero sits at 1.07 MHz at tt against 0.88 MHz before, and the ripple pole at 106 MHz against 27 MHz. The vctrl node carries 4.5 to 5.7 fF of device capacitance besides C2 (pump, preset ladder and oscillator bias, an ac run at ss, tt and ff), which the model leaves out. Added to C2 it would move bandwidth_high_mismatch at ff to 11.95 MHz and bandwidth_low_mismatch at ss to 5.882 MHz.
+
+Loop bench (`FENRING_JOBS=2 nice -n 10 tclsh benches/loop.tcl C`, branch h-loop-2, schematic with the phase-domain oscillator), against the 1.2 us runs above with the former filter:
+
+| quantity | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| settle_ns | 381.82 | 321.82 | 465.83 | 389.83 | 273.82 | 233.82 |
+| slips | 0 | 0 | 0 | 0 | 0 | 0 |
+| static_phase_ps | 2.683 | 2.650 | 4.862 | 4.482 | 1.438 | 1.460 |
+| step_error_pct | | 7.95 | | 10.49 | | 8.35 |
+| step_error_r_half_pct | | 38.92 | | 59.40 | | 39.28 |
+| step_error_kvco_half_pct | | 52.35 | | 78.21 | | 59.43 |
+| settling_cpu_s | | 436 | | 396 | | 453 |
+| loop_cpu_s | 872 | 872 | 865 | 810 | 896 | 916 |
+
+The step model gave 392, 320 and 232 ns at ss, tt and ff before the runs. The lock keeps 110 ns (22.0%) of its 500 ns at ss, 178 ns at tt and 266 ns at ff. ff ran with FENRING_JOBS=1. The bench was not run with the doubled wire loads. There the step model, given the frequency error of the table above (6.0 MHz at tt with 0.3 fF), settles in 312 ns with this filter against 372 ns with the former one, whose bench run gave 369.83 ns.
+
+Model bench (`nice -n 10 tclsh benches/model.tcl C`, branch h-loop-2, model on schematic block measurements):
+
+| corner | bw_low_mhz | bw_high_mhz | peaking_db | peaking_trim_off_db | spur_dbc | min phase margin (deg) | model_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 8.0382 | 9.5562 | 1.0597 | 1.1097 | -58.18 | 72.28 | 127 |
+| ss | 8.4236 | 9.1475 | 0.7540 | 0.7886 | -63.91 | 73.55 | 218 |
+| ff | 8.0208 | 9.3727 | 1.5739 | 1.6462 | -55.62 | 67.72 | 106 |
+
+jitter_ps at ss is 1.5444 against 1.7504 (model, an estimate from simulated sensitivities and device noise).
+
+The reference spur, the pump bench's figure with the ring's gain (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, schematic, cpu_s = 214), is -45.84 dBc at ff against -56.93 dBc with the former filter and the -35 dBc limit. Its worst case is still a mismatch seed at 0.15 V. The smaller C2 passes more of each cycle's net charge to vctrl as ripple, as the model's spur at ff (-55.62 against -67.11 dBc) shows too.
+
+The model bench at the two crossings of -40 C with 0.665 V gives bandwidth_low_cold_low_supply = 6.4860 MHz at ss (6.5161 MHz before) and 7.1240 MHz at ff (6.5710 MHz before), in runs of the bench at those crossings (model_cpu_s = 115 and 91). The system bench at ss (`FENRING_JOBS=2 nice -n 10 tclsh benches/system.tcl ss`, behavioural loop with the logic) locks every run at 7.079 us, with no drop in the four temperature ramps and 116.50 mV of vctrl margin (system_cpu_s = 270). The power bench at tt (`FENRING_JOBS=2 nice -n 10 tclsh benches/power.tcl tt`, schematic) gives 2.3227 mW at 5.99837 GHz, with a worst phase error of -15.93 ps in its window (power_cpu_s = 442). The smaller capacitors take the capacitor area estimate to 13659 um2.
+
+Mismatch bench, gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, model fed with each seed's schematic measurements). The column before is the same bench with the former filter on the same branch:
+
+| corner | bw_low_mhz before | now | bw_high_mhz before | now | peaking_db before | now | gain CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.8537 | 5.1776 | 11.0829 | 10.9766 | 1.5326 | 1.4895 | 481 before, 509 |
+| ss | 5.8430 | 5.8762 | 10.2384 | 10.0432 | 1.0381 | 0.9800 | 436 before, 479 |
+| ff | 4.6471 | 5.1678 | 11.5872 | 11.9340 | 2.2754 | 2.2512 | 488 before, 542 |
+
+bandwidth_high_mismatch stays under 12 MHz at every corner, with 0.55% left at ff, and bandwidth_low_mismatch and peaking_mismatch improve at every corner. bandwidth_low_mismatch still misses its 6 MHz at every corner and peaking_mismatch its 2 dB at ff, for the reason of `doc/notes/mismatch-loop-gain.md`. Once the gain trim sets the leading side's current times Kvco, the seeds' spread of loop gain narrows, and the room that it leaves can go to a higher Icp·R or a smaller C1 and a shorter tail.
 
 ## CPU
 
