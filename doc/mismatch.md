@@ -15,7 +15,7 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The loop rows are those of the present filter (see Loop gain results). The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
@@ -239,6 +239,14 @@ The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.
 | peaking_mismatch (dB) | at most 2 | 1.640 (seed 1, N = 18), nominal 1.197 | 1.073 (seed 1, N = 24), nominal 0.870 | 2.559 (seed 1, N = 23), nominal 1.759 |
 | calibration_mismatch (seeds) | 0 | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) |
 | CPU of the part (s) | | 720 | 725 | 687 |
+
+These runs had the filter of 6 kΩ, 30 pF and 1 pF, as have the seed tables below. With the present filter of 6.7 kΩ, 22.25 pF and 0.225 pF (`doc/notes/loop-lock-window.md`), the gain part (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-loop-2, 509, 479 and 542 s of CPU at tt, ss and ff) picks the same bands, trims and leading sides, and gives the rows below.
+
+| rows with the present filter | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_low_mismatch (MHz) | at least 6 | 5.178 (seed 1, N = 16), nominal 8.584 | 5.876 (seed 1, N = 17), nominal 8.495 | 5.168 (seed 1, N = 20), nominal 9.059 |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.977 (seed 2, N = 22), nominal 9.759 | 10.043 (seed 2, N = 22), nominal 9.179 | 11.934 (seed 2, N = 19), nominal 9.953 |
+| peaking_mismatch (dB) | at most 2 | 1.490 (seed 1, N = 16), nominal 1.010 | 0.980 (seed 1, N = 17), nominal 0.750 | 2.251 (seed 1, N = 20), nominal 1.435 |
 
 ### tt
 

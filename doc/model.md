@@ -21,7 +21,7 @@ The detector samples the phase once a reference period, which acts as a delay of
 | R 7 kΩ, C1 15 pF, 50 µA, 2.5 GHz/V, N = 20, no C2, no delay | 8.42 MHz | 1.12 dB |
 | the same with C2 0.75 pF | 9.79 MHz | 1.39 dB |
 | the same with C2 and a 2 ns sampling delay | 10.87 MHz | 1.51 dB |
-| R 6 kΩ, C1 30 pF, C2 1 pF, 36 µA, 3.5 GHz/V, N = 20, 2.04 ns | 9.03 MHz | 1.03 dB |
+| R 6.7 kΩ, C1 22.25 pF, C2 0.225 pF, 36 µA, 3.5 GHz/V, N = 20, 2.04 ns | 9.08 MHz | 0.97 dB |
 
 The plan's figure for the first filter (9.8 MHz and 1.39 dB) is the loop with C2 and without the sampling delay. The delay adds about 1 MHz and 0.12 dB. The unit tests (`model/test_pll.py`) hold the first three rows and the closed forms of the textbook loop without C2 (natural frequency, damping, bandwidth, peaking, phase margin).
 
@@ -129,7 +129,7 @@ The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). 
 
 ## Planted fault
 
-`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 3 pF in place of 30 pF. The zero moves from 0.9 MHz to about 9 MHz, next to the crossing, and the loop keeps only 20 to 25 degrees of phase margin. The budgets of the tt and ss model runs, with C1 divided by ten, give a peaking of 9.1 and 7.7 dB against the 2 dB limit, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
+`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 2.225 pF in place of 22.25 pF. The zero moves from 1.1 MHz to about 11 MHz, next to the crossing, and the loop keeps only 20 to 35 degrees of phase margin. The budgets of the tt, ss and ff model runs, with C1 divided by ten, give a peaking of 7.0, 5.4 and 9.5 dB against the 2 dB limit, and the model bench at ff on a copy with the patch applied prints peaking_db = 9.4510, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
 
 ## Figures
 
