@@ -32,12 +32,9 @@ Nmn5 both yd vss vss nmos_lvt l=21n nfin=2           $ same as nmn4
 Nmp6 late both vdd vdd pmos_lvt l=21n nfin=2         $ ends the reset, small
 Nmn6 late both ss vss nmos_lvt l=21n nfin=4          $ switch above the starving device, shares late onto ss
 Nms ss vb sdeg vss nmos_lvt l=21n nfin=20           $ starving device, wide so that rdeg rather than its threshold sets most of the current
-Rdeg sdeg vss {4k*rscale}                            $ degeneration, the pulses at zero error spread over 32 to 44 ps at ff instead of 26 to 59
+Rdeg sdeg vss {12k*rscale}                           $ degeneration, 20 mv on nms moves the pulse by 1 to 4 ps instead of 3 to 5
 Nmp7 rst late vdd vdd pmos_lvt l=21n nfin=6          $ drives four reset gates
 Nmn7 rst late vss vss nmos_lvt l=21n nfin=6          $ drives four reset gates
-Rb1 vdd vb {116k*rscale}                             $ starving bias divider, vb = 0.42 vdd keeps the device near threshold, so its delay still falls when hot
-Rb2 vb vss {84k*rscale}                              $ starving bias divider, 3.5 ua
-Cvbh vb vss {20f*cscale}                             $ keeps vb still when ss jumps
 Cw_sn sn vss {cwire}
 Cw_both both vss {cwire}
 Cw_late late vss {cwire}
@@ -69,5 +66,10 @@ Nmp11d dnb db vdd vdd pmos_lvt l=21n nfin=6          $ mirrors the up side
 Nmn11d dnb db vss vss nmos_lvt l=21n nfin=6          $ mirrors the up side
 Cw_da da vss {cwire}
 Cw_db db vss {cwire}
+
+* starving bias, follows the speed of the gates
+Rb1 vdd vb {8.2k*rscale}                             $ vb near 0.31 v at tt, about 45 ua
+Nb vb vdd vss vss nmos_lvt l=21n nfin=1              $ triode, its resistance rises where the gates are slow (hot, slow process, low supply), which lifts vb there instead of letting it follow vdd
+Cvbh vb vss {20f*cscale}                             $ keeps vb still when ss jumps
 
 .ends pfd
