@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?gain? ?-seeds list?
+# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?gain? ?-seeds list? ?-at name=value ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -620,18 +620,26 @@ proc main {argv} {
     set parts {}
     set seeds $::fenring::mismatch::seeds
     set name tt
+    set settings {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
             detector - bank - ends - gain {lappend parts $word}
             -seeds {set argv [lassign $argv seeds]}
+            -at {
+                if {![llength $argv]} {
+                    error "-at needs a setting such as temp=-40"
+                }
+                set argv [lassign $argv setting]
+                lappend settings $setting
+            }
             default {set name $word}
         }
     }
     if {![llength $parts]} {
         set parts {detector bank}
     }
-    set corner [fenring::spice::corner $name]
+    set corner [fenring::mismatch::crossing [fenring::spice::corner $name] $settings]
     set dir [fenring::vcoband::run_dir mismatch $corner]
     foreach part $parts {
         set channel [open [file join $dir figures_$part.txt] w]

@@ -149,6 +149,22 @@ proc ::fenring::mismatch::worst_seed {values mode} {
     }
 }
 
+# the corner moved to a crossing by name=value settings of supply, temperature, passives
+# or wire load; the name carries the settings, so that the run has a folder of its own
+proc ::fenring::mismatch::crossing {corner settings} {
+    set name [dict get $corner name]
+    foreach setting $settings {
+        if {![regexp {^(vdd|temp|rscale|cscale|cwire)=(.+)$} $setting -> key value]} {
+            error "crossing: '$setting' is not vdd, temp, rscale, cscale or cwire = a value"
+        }
+        number crossing $key $value
+        dict set corner $key $value
+        append name _$key$value
+    }
+    dict set corner name $name
+    return $corner
+}
+
 # detector
 
 # widths of the up and dn pulses of the one cycle at zero phase error: the rise of each

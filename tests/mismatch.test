@@ -189,6 +189,35 @@ test worst-garbled {a value that is not a number fails} -body {
     fenring::mismatch::worst_seed {1 28.2 2 2o.1} min
 } -returnCodes error -match glob -result {*not a number*}
 
+# crossings of the detector part
+
+test crossing-known {ss moved to -40 C and 0.665 V keeps its process and passives} -body {
+    set corner [fenring::mismatch::crossing [fenring::spice::corner ss] {temp=-40 vdd=0.665}]
+    list [dict get $corner name] [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
+        [dict get $corner rscale] [dict get $corner cwire]
+} -result {ss_temp-40_vdd0.665 ss -40 0.665 1.2 1.5e-16}
+
+test crossing-order {the later of two settings of one name holds} -body {
+    set corner [fenring::mismatch::crossing [fenring::spice::corner ff] {temp=125 temp=-40}]
+    dict get $corner temp
+} -result -40
+
+test crossing-none {no settings leave the corner as it is} -body {
+    expr {[fenring::mismatch::crossing [fenring::spice::corner tt] {}] eq [fenring::spice::corner tt]}
+} -result 1
+
+test crossing-unknown {a setting the corner does not have fails} -body {
+    fenring::mismatch::crossing [fenring::spice::corner tt] {process=nokit}
+} -returnCodes error -match glob -result {crossing: 'process=nokit' is not*}
+
+test crossing-garbled {a value that is not a number fails} -body {
+    fenring::mismatch::crossing [fenring::spice::corner tt] {vdd=0.6.5}
+} -returnCodes error -match glob -result {crossing: vdd is not a number*}
+
+test crossing-bare {a name without a value fails} -body {
+    fenring::mismatch::crossing [fenring::spice::corner tt] {temp}
+} -returnCodes error -match glob -result {crossing: 'temp' is not*}
+
 # pulse widths at zero phase error
 
 test widths-known {a 41 ps up pulse and a 43 ps dn pulse} -body {
