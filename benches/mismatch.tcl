@@ -80,7 +80,7 @@ proc detector {corner dir seeds channel} {
             }
         }
     }
-    set logs [fenring::mismatch::run_decks $dir $decks 1.5e-12]
+    set logs [fenring::mismatch::run_decks $dir $decks [expr {$::fenring::mismatch::detector_step / 2}]]
 
     set widths [dict create]
     set deads [dict create]

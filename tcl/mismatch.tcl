@@ -306,16 +306,21 @@ proc ::fenring::mismatch::spread_pct {values nominal} {
 
 namespace eval ::fenring::mismatch {
     # ref ahead of div in ps, one reference cycle each after a warm-up cycle; the first
-    # at zero gives the reset delay. Steps of 1 ps read as flat in the nominal at tt,
-    # where the charge of a cycle scatters by about 1 ps of pump current, so the
-    # smallest step is 5 ps.
+    # at zero gives the reset delay
     variable offsets {0 -20 -10 -5 5 10 20}
+
+    # largest step of the detector decks. At 3 ps the charge of a cycle moved by up to
+    # 0.1 fC (4 ps of pump current) with the edges' place on the step grid, which read
+    # as a dead step at ff; at 1 ps the charge against offset is straight to about
+    # 0.4 ps of current, well under the 5 ps steps.
+    variable detector_step 1e-12
 }
 
 # detector into the pump with vctrl held, every seed in turn; per seed the charge of
 # each cycle (q<seed>_<cycle>) and the up and dn waveforms (<name>_<seed>.txt)
 proc ::fenring::mismatch::detector_deck {name corner code vctrl devices seeds} {
     variable offsets
+    variable detector_step
     set period $::fenring::pumpcheck::period
     set start $::fenring::pumpcheck::start
     set vdd [dict get $corner vdd]
@@ -330,7 +335,7 @@ proc ::fenring::mismatch::detector_deck {name corner code vctrl devices seeds} {
     append text ".options method=trap\n.control\n"
     foreach seed $seeds {
         append text [seed_alters $devices $seed]
-        append text [format "tran 1p %.4e 0 3p\n" $stop]
+        append text [format "tran 0.5p %.4e 0 %.3gp\n" $stop [expr {$detector_step * 1e12}]]
         for {set index 1} {$index < $cycle} {incr index} {
             set from [expr {$start + ($index - 0.25) * $period}]
             append text [format "meas tran q%d_%d integ i(vvc) from=%.4e to=%.4e\n" $seed $index $from [expr {$from + $period}]]
