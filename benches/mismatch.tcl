@@ -64,8 +64,8 @@ proc detector {corner dir seeds channel} {
     set vdd [dict get $corner vdd]
     set points [list [format %.4f [expr {$vdd / 2.0}]]]
     # mismatch on the detector only: the pump's own offsets are the pump bench's
-    set devices [fenring::mismatch::devices {xpfd pfd}]
-    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd"
+    set devices [fenring::mismatch::devices {xpfd pfd xpfd.xbias pfd_bias}]
+    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd and its bias"
 
     set decks {}
     set where {}
@@ -377,7 +377,7 @@ proc gain {corner dir seeds channel} {
     set all [linsert $seeds 0 0]
     set ladder [fenring::mismatch::devices {xvset vset}]
     set oscillator [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}]
-    set pump [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    set pump [fenring::mismatch::devices {xpfd pfd xcp cp xpfd.xbias pfd_bias}]
     set held [fenring::mismatch::devices {xcp cp}]
     note $channel "gain: [expr {[llength $ladder] / 2}] devices of vset, [expr {[llength $oscillator] / 2}] of vco_bias, ring and banks, [expr {[llength $pump] / 2}] of pfd and cp"
 

@@ -372,8 +372,9 @@ proc main {argv} {
         error "openvaf did not build the phase-domain oscillator: $message"
     }
 
-    # devices of the detector and pump, for the mismatch seeds
-    set devices [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    # devices of the detector and pump, for the mismatch seeds; the detector's bias cell
+    # comes last so that the older devices keep their draws
+    set devices [fenring::mismatch::devices {xpfd pfd xcp cp xpfd.xbias pfd_bias}]
     set names [fenring::mismatch::names $devices]
 
     # ring gain and calibrated trim at this corner

@@ -1,3 +1,9 @@
+.subckt pfd_bias vb vdd vss
+Rb1 vdd vb {8.2k*rscale}                             $ vb near 0.39 v at tt, 38 ua
+Nb vb vdd vss vss nmos_lvt l=21n nfin=1              $ triode, its resistance rises where the gates are slow (hot, slow process, low supply), which lifts vb there instead of letting it follow vdd
+Cvbh vb vss {20f*cscale}                             $ keeps vb still when ss jumps
+.ends pfd_bias
+
 .subckt pfd ref div up upb dn dnb vdd vss
 
 * ref flip-flop
@@ -32,7 +38,7 @@ Nmn5 both yd vss vss nmos_lvt l=21n nfin=2           $ same as nmn4
 Nmp6 late both vdd vdd pmos_lvt l=21n nfin=2         $ ends the reset, small
 Nmn6 late both ss vss nmos_lvt l=21n nfin=4          $ switch above the starving device, shares late onto ss
 Nms ss vb sdeg vss nmos_lvt l=21n nfin=20           $ starving device, wide so that rdeg rather than its threshold sets most of the current
-Rdeg sdeg vss {12k*rscale}                           $ degeneration, 20 mv on nms moves the pulse by 1 to 4 ps instead of 3 to 5
+Rdeg sdeg vss {12k*rscale}                           $ degeneration, 20 mv on nms moves the pulse by 1.3 to 4 ps instead of 3.4 to 5.1
 Nmp7 rst late vdd vdd pmos_lvt l=21n nfin=6          $ drives four reset gates
 Nmn7 rst late vss vss nmos_lvt l=21n nfin=6          $ drives four reset gates
 Cw_sn sn vss {cwire}
@@ -66,10 +72,6 @@ Nmp11d dnb db vdd vdd pmos_lvt l=21n nfin=6          $ mirrors the up side
 Nmn11d dnb db vss vss nmos_lvt l=21n nfin=6          $ mirrors the up side
 Cw_da da vss {cwire}
 Cw_db db vss {cwire}
-
-* starving bias, follows the speed of the gates
-Rb1 vdd vb {8.2k*rscale}                             $ vb near 0.31 v at tt, about 45 ua
-Nb vb vdd vss vss nmos_lvt l=21n nfin=1              $ triode, its resistance rises where the gates are slow (hot, slow process, low supply), which lifts vb there instead of letting it follow vdd
-Cvbh vb vss {20f*cscale}                             $ keeps vb still when ss jumps
+xbias vb vdd vss pfd_bias                            $ own cell, drawn last in the mismatch stream so that the older devices keep their seeds
 
 .ends pfd

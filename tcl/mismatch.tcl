@@ -10,8 +10,12 @@ namespace eval ::fenring::mismatch {
 
     # every drawn device of the loop in one stream, so that a seed gives a device the same
     # offset in every bench. The detector and pump come first, as the pump bench draws them.
+    # A block added later goes at the end, so that the older devices keep their draws.
     variable blocks {xpfd pfd xcp cp xvset vset xvco.xbias vco_bias xvco.xring ring
-        xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}
+        xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xpfd.xbias pfd_bias}
+
+    # cells defined in another cell's netlist in ip/
+    variable hosts {pfd_bias pfd}
     variable streams [dict create]
 }
 
@@ -34,10 +38,13 @@ proc ::fenring::mismatch::number {caller what value} {
 # the netlist is signoff's, else the cell's own file in ip/
 proc ::fenring::mismatch::devices {instances} {
     variable root
+    variable hosts
     set result {}
     foreach {instance cell} $instances {
         if {[fenring::spice::under_signoff]} {
             set source $::env(SIGNOFF_NETLIST)
+        } elseif {[dict exists $hosts $cell]} {
+            set source [file join $root ip [dict get $hosts $cell].sp]
         } else {
             set source [file join $root ip $cell.sp]
         }

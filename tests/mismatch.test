@@ -189,6 +189,25 @@ test worst-garbled {a value that is not a number fails} -body {
     fenring::mismatch::worst_seed {1 28.2 2 2o.1} min
 } -returnCodes error -match glob -result {*not a number*}
 
+# the detector's bias cell, defined in the detector's netlist and drawn last
+
+test bias-cell-host {the bias cell's device is read from the detector's netlist} -body {
+    fenring::mismatch::devices {xpfd.xbias pfd_bias}
+} -result {xpfd.xbias nb}
+
+test bias-cell-last {the bias cell draws after every older device, which keep their draws} -body {
+    set older [fenring::mismatch::names [fenring::mismatch::devices {xpfd pfd xcp cp xvset vset}]]
+    set before [fenring::mismatch::draws 4 $older 0.02]
+    set stream [fenring::mismatch::stream 4]
+    set kept 1
+    foreach name $older {
+        if {[dict get $stream $name] != [dict get $before $name]} {
+            set kept 0
+        }
+    }
+    list $kept [lindex [dict keys $stream] end] [expr {abs([dict get $stream xpfd.nms] - 0.02746) < 1e-5}]
+} -result {1 xpfd.xbias.nb 1}
+
 # crossings of the detector part
 
 test crossing-known {ss moved to -40 C and 0.665 V keeps its process and passives} -body {
