@@ -2,27 +2,27 @@
 
 The specification's mismatch is a threshold offset of 20 mV, one sigma, on every device. The ASAP7 models carry no mismatch samples, so the mismatch bench (`benches/mismatch.tcl`, `make mismatch CORNER=tt`) sets each device's `delvtrand` by an `alter` line before each run, from a fixed-seed normal draw. It runs seeds 1 to 10 and seed 0, which sets every offset to zero and gives the nominal.
 
-A seed draws one splitmix64 stream (`fenring::mismatch::draws`, `doc/notes/mismatch-seed-draws.md`) over every drawn device of the loop in a fixed order: pfd, cp, vset, vco_bias, ring and the three banks (`fenring::mismatch::stream`). A bench or part takes the draws of the devices it runs from that stream, so seed k gives a device the same offset wherever it appears. The detector and pump come first in the order in which the pump bench draws them, so the pump bench's seeds are the same seeds. Before the loop-gain part each block group drew its own stream from the seed, so the first device of the oscillator drew what the first device of the detector drew, and the bank and tuning-gain results below, which predate the change, come from those earlier draws.
+A seed draws one splitmix64 stream (`fenring::mismatch::draws`, `doc/notes/mismatch-seed-draws.md`) over every drawn device of the loop in a fixed order: pfd, cp, vset, vco_bias, ring, the three banks and last the detector's bias cell pfd_bias (`fenring::mismatch::stream`). A block added later is drawn last, so that the older devices keep their draws. A bench or part takes the draws of the devices it runs from that stream, so seed k gives a device the same offset wherever it appears. The detector and pump come first in the order in which the pump bench draws them, so the pump bench's seeds are the same seeds. Before the loop-gain part each block group drew its own stream from the seed, so the first device of the oscillator drew what the first device of the detector drew, and the bank and tuning-gain results below, which predate the change, come from those earlier draws.
 
 Every figure here is a schematic (transistor) figure, from ngspice with the ASAP7 BSIM-CMG models at the corner's process, supply and temperature, with 0.15 fF on every local net, except bandwidth and peaking, which the phase-domain model (`model/pll.py`) computes from the schematic measurements. Nothing is extracted. Each part writes `figures_PART.txt`, with its lines for each seed and the worst over the seeds, into `build/bench/mismatch-CORNER-1.5e-16`.
 
 | bench part | devices offset | runs a seed |
 |---|---|---|
-| detector | all 37 of pfd | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
+| detector | all 38 of pfd and pfd_bias | pfd into cp at trim codes 0 and 15, vctrl at VDD/2 |
 | bank | all 105 of vco_bias, ring and the three banks | 16 bands at 0.15 V, VDD/2 and 0.55 V, then the bands of 4.0 and 6.0 GHz at VDD/2 Â± 20 mV, 2/7 and 5/7 of VDD |
 | ends | all 105 of vco_bias, ring and the three banks | bands 0 and 15 at VDD/2 |
 | gain | all 273 of pfd, cp, vset, vco_bias, ring and the three banks | the ladder's three levels, the bands that the search reads at the ladder's mid level, the chosen bands at its low and high levels, the pump's held currents at each lock point and trim, and pfd into cp pulsed at the seed's median trim and lock point |
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector, end-band and loop-gain figures come from the runs of branch h-mismatch with the loop's single draw stream. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector figures come from the runs with the speed-tracking starving bias, and the end-band and loop-gain figures from the runs of branch h-mismatch with the loop's single draw stream, before that change. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
-| detector | dead zone | none (goal) | 0 ps | 0 ps | 5 ps (seed 2, code 0) | 5 ps at ff, the bench's resolution |
-| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.549 | 0.550 | 0.403 | -0.097 (ff, seed 2) |
-| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 36.61 / 48.05 ps | 41.28 / 50.36 ps | 31.69 / 44.19 ps | -0.36 ps (ss, seed 5) |
-| detector | skew of up and dn pulses | none set | 1.1 ps | 1.9 ps | 0.8 ps | |
+| detector | dead zone | none (goal) | 0 ps | 0 ps | 0 ps | met |
+| detector | gain of the steps at zero | at least 0.5 of its side's (goal) | 0.933 | 1.006 | 0.833 | 0.333 (ff, seed 1) |
+| detector | narrowest / widest pulse | 30 to 50 ps (detector budget) | 35.67 / 43.91 ps | 38.37 / 44.64 ps | 34.22 / 43.68 ps | 4.22 ps (ff, seed 4) |
+| detector | skew of up and dn pulses | none set | 1.0 ps | 1.9 ps | 0.8 ps | |
 | bank | band not above the band below | none (goal) | none | none | none | met |
 | bank | least band step | none set | 9.21% | 9.72% | 8.25% | |
 | bank | overlap | at least 30% (spec) | 60.67% | 51.86% | 63.81% | 21.86% (ss, seed 3) |
@@ -42,7 +42,7 @@ The detector drives the pump, as in the loop. ref and div reach it through 200 Î
 
 The reset delay of a seed is the width of each output's pulse in the zero-error cycle, between its crossings of VDD/2 (`fenring::mismatch::zero_widths`). Both widths of both codes count, and the worst is the narrowest and the widest of all.
 
-The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way. The dead zone is the width of the dead steps that run outward from zero with no live step between them, and a dead step beyond a live one is a bend of the curve. The smallest step is 5 ps, because steps of 1 ps read as flat in the nominal at tt, where the charge of a cycle scatters by about 1 ps of pump current. A dead zone under 5 ps is therefore not seen.
+The dead zone comes from the charge against phase error (`fenring::mismatch::dead_zone`). Each side has its own gain, the slope between its two points farthest from zero, which is the up current for a leading reference and the dn current for a lagging one. A step between neighbouring errors is dead when its slope is under half its side's gain, or when it moves charge the wrong way. The dead zone is the width of the dead steps that run outward from zero with no live step between them, and a dead step beyond a live one is a bend of the curve. The smallest step is 5 ps, so a dead zone under 5 ps is not seen. The decks run with a largest step of 1 ps. At 3 ps a cycle's charge moved by up to 0.1 fC (4 ps of pump current) with the place of the clock edges on the step grid, which read as dead steps at ff (`doc/notes/pfd-dead-zone-step.md`).
 
 The design goal is no dead zone at any seed, so the narrowest pulse must still turn the pump fully on. The reset delay's window is 30 to 50 ps (the architecture's budget for the detector).
 
@@ -82,55 +82,68 @@ The part prints every seed's ladder levels, its pump at the median point (curren
 
 ## Detector results
 
-The detector part at each corner with the reset path's degenerated starving device (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C detector`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_detector.txt, schematic). The pulses are up / dn at zero phase error, the same at both codes unless given. The skew is the up pulse's width less the dn pulse's. The dead zone and the gain at zero are at code 0 / code 15, the gain being the lesser slope of the two 5 ps steps at zero error against its side's gain, where a step under 0.5 is dead.
+The detector part at each corner with the speed-tracking starving bias (`doc/notes/pfd-reset-bias-tracking.md`) and the decks at a largest step of 1 ps (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl C detector`, run folders build/bench/mismatch-C-1.5e-16, figures_detector.txt, schematic). The pulses are up / dn at zero phase error, the same at both codes unless given. The skew is the up pulse's width less the dn pulse's. The dead zone and the gain at zero are at code 0 / code 15, the gain being the lesser slope of the two 5 ps steps at zero error against its side's gain, where a step under 0.5 is dead.
 
 | corner | seed | pulses (ps) | skew, code 0 / 15 (ps) | dead zone, code 0 / 15 (ps) | gain at zero, code 0 / 15 |
 |---|---|---|---|---|---|
-| tt | nominal | 42.1 / 42.3 | -0.2 / -0.2 | 0 / 0 | 1.02 / 1.07 |
-| tt | 1 | 42.7 / 42.6 | 0.2 / 0.2 | 0 / 0 | 0.93 / 1.08 |
-| tt | 2 | 39.5 / 39.6 | -0.1 / -0.1 | 0 / 0 | 0.55 / 0.90 |
-| tt | 3 | 46.0 / 45.3 | 0.7 / 0.7 | 0 / 0 | 0.90 / 0.95 |
-| tt | 4 | 37.1 / 36.6 | 0.4 / 0.4 | 0 / 0 | 0.84 / 1.00 |
-| tt | 5 | 47.0 / 48.0 | -1.1 / -1.1 | 0 / 0 | 0.76 / 0.97 |
-| tt | 6 | 46.3 / 46.2 | 0.1 / 0.1 | 0 / 0 | 0.97 / 1.09 |
-| tt | 7 | 41.0 / 41.8 | -0.7 / -0.7 | 0 / 0 | 1.05 / 1.11 |
-| tt | 8 | 42.2 / 42.5 | -0.3 / -0.3 | 0 / 0 | 0.74 / 0.96 |
-| tt | 9 | 39.6 / 40.4 | -0.7 / -0.7 | 0 / 0 | 0.60 / 0.87 |
-| tt | 10 | 43.3 / 43.9 | -0.6 / -0.6 | 0 / 0 | 1.20 / 1.15 |
-| ss | nominal | 45.2 / 45.5 | -0.3 / -0.3 | 0 / 0 | 0.85 / 0.97 |
-| ss | 1 | 46.0 / 45.7 | 0.3 / 0.3 | 0 / 0 | 0.82 / 0.91 |
-| ss | 2 | 44.2 / 44.4 | -0.2 / -0.2 | 0 / 0 | 0.88 / 0.95 |
-| ss | 3 | 47.9 / 47.5 | 0.4 / 0.4 | 0 / 0 | 0.89 / 0.98 |
-| ss | 4 | 41.8 / 41.3 | 0.6 / 0.6 | 0 / 0 | 0.92 / 1.01 |
-| ss | 5 | 48.6 / 50.4 | -1.8 / -1.8 | 0 / 0 | 0.58 / 0.86 |
-| ss | 6 | 49.2 / 48.6 | 0.6 / 0.6 | 0 / 0 | 0.55 / 0.86 |
-| ss | 7 | 44.4 / 45.7 | -1.3 / -1.3 | 0 / 0 | 0.79 / 0.91 |
-| ss | 8 | 45.5 / 46.6 | -1.1 / -1.1 | 0 / 0 | 0.68 / 0.87 |
-| ss | 9 | 42.8 / 44.7 | -1.9 / -1.9 | 0 / 0 | 0.88 / 0.97 |
-| ss | 10 | 46.5 / 47.0 | -0.4 / -0.4 | 0 / 0 | 0.82 / 0.96 |
-| ff | nominal | 38.0 / 38.0 (code 15: 37.9 / 38.0) | -0.1 / -0.1 | 0 / 0 | 1.18 / 0.98 |
-| ff | 1 | 38.4 / 38.2 (code 15: 38.4 / 38.1) | 0.2 / 0.3 | 0 / 0 | 1.29 / 0.88 |
-| ff | 2 | 34.6 / 34.6 | -0.0 / -0.0 | 5 / 0 | 0.40 / 0.59 |
-| ff | 3 | 42.3 / 41.5 (code 15: 42.0 / 41.3) | 0.8 / 0.7 | 0 / 0 | 1.27 / 0.99 |
-| ff | 4 | 32.5 / 31.7 | 0.8 / 0.8 | 0 / 0 | 0.69 / 0.94 |
-| ff | 5 | 43.3 / 44.2 (code 15: 43.1 / 44.0) | -0.8 / -0.8 | 0 / 0 | 0.60 / 0.98 |
-| ff | 6 | 42.4 / 42.0 | 0.4 / 0.4 | 0 / 0 | 0.96 / 0.79 |
-| ff | 7 | 36.5 / 36.9 (code 15: 36.4 / 36.9) | -0.4 / -0.5 | 0 / 0 | 0.87 / 0.90 |
-| ff | 8 | 38.0 / 38.0 | -0.1 / -0.1 | 0 / 0 | 0.90 / 0.82 |
-| ff | 9 | 35.7 / 36.2 (code 15: 35.4 / 35.9) | -0.5 / -0.5 | 0 / 0 | 0.86 / 0.94 |
-| ff | 10 | 39.2 / 39.5 | -0.3 / -0.3 | 0 / 0 | 0.56 / 0.90 |
+| tt | nominal | 38.1 / 38.3 | -0.2 / -0.2 | 0 / 0 | 0.98 / 1.02 |
+| tt | 1 | 39.2 / 38.9 | 0.3 / 0.3 | 0 / 0 | 0.99 / 1.02 |
+| tt | 2 | 38.6 / 38.7 | -0.1 / -0.1 | 0 / 0 | 0.98 / 1.01 |
+| tt | 3 | 38.6 / 37.8 | 0.8 / 0.8 | 0 / 0 | 1.00 / 1.02 |
+| tt | 4 | 36.5 / 35.7 | 0.8 / 0.8 | 0 / 0 | 0.97 / 1.01 |
+| tt | 5 | 39.2 / 40.2 | -1.0 / -1.0 | 0 / 0 | 1.02 / 1.03 |
+| tt | 6 | 42.3 / 42.0 | 0.2 / 0.2 | 0 / 0 | 0.93 / 0.99 |
+| tt | 7 | 37.1 / 37.8 | -0.7 / -0.7 | 0 / 0 | 0.98 / 1.02 |
+| tt | 8 | 39.9 / 40.1 | -0.2 / -0.2 | 0 / 0 | 0.99 / 1.04 |
+| tt | 9 | 35.7 / 36.5 | -0.8 / -0.8 | 0 / 0 | 0.96 / 1.02 |
+| tt | 10 | 43.3 / 43.9 | -0.6 / -0.6 | 0 / 0 | 1.01 / 1.03 |
+| ss | nominal | 40.5 / 40.9 | -0.4 / -0.4 | 0 / 0 | 1.02 / 1.03 |
+| ss | 1 | 41.6 / 41.3 | 0.3 / 0.3 | 0 / 0 | 1.01 / 1.02 |
+| ss | 2 | 42.2 / 42.4 | -0.2 / -0.2 | 0 / 0 | 1.03 / 1.03 |
+| ss | 3 | 40.8 / 40.5 | 0.4 / 0.4 | 0 / 0 | 1.01 / 1.03 |
+| ss | 4 | 40.3 / 39.5 | 0.8 / 0.8 | 0 / 0 | 1.03 / 1.04 |
+| ss | 5 | 41.1 / 42.7 | -1.7 / -1.7 | 0 / 0 | 1.04 / 1.05 |
+| ss | 6 | 44.2 / 43.7 | 0.5 / 0.5 | 0 / 0 | 1.01 / 1.01 |
+| ss | 7 | 40.3 / 41.7 | -1.4 / -1.4 | 0 / 0 | 1.03 / 1.04 |
+| ss | 8 | 41.8 / 42.9 | -1.1 / -1.1 | 0 / 0 | 1.02 / 1.04 |
+| ss | 9 | 38.4 / 40.2 | -1.8 / -1.9 | 0 / 0 | 1.03 / 1.05 |
+| ss | 10 | 44.1 / 44.6 | -0.5 / -0.5 | 0 / 0 | 1.05 / 1.04 |
+| ff | nominal | 37.6 / 37.7 | -0.1 / -0.1 | 0 / 0 | 0.96 / 1.01 |
+| ff | 1 | 38.5 / 38.2 | 0.3 / 0.3 | 0 / 0 | 0.83 / 0.97 |
+| ff | 2 | 37.1 / 37.1 | -0.1 / -0.1 | 0 / 0 | 1.00 / 1.02 |
+| ff | 3 | 38.4 / 37.7 | 0.8 / 0.8 | 0 / 0 | 0.91 / 1.01 |
+| ff | 4 | 35.0 / 34.2 | 0.7 / 0.7 | 0 / 0 | 0.94 / 1.03 |
+| ff | 5 | 39.3 / 40.2 | -0.8 / -0.8 | 0 / 0 | 0.97 / 1.03 |
+| ff | 6 | 42.1 / 42.0 | 0.0 / 0.0 | 0 / 0 | 0.95 / 1.01 |
+| ff | 7 | 36.1 / 36.7 | -0.5 / -0.5 | 0 / 0 | 0.90 / 0.96 |
+| ff | 8 | 39.2 / 39.2 | -0.1 / -0.1 | 0 / 0 | 0.88 / 0.95 |
+| ff | 9 | 35.0 / 35.5 | -0.5 / -0.5 | 0 / 0 | 0.88 / 0.96 |
+| ff | 10 | 43.1 / 43.7 | -0.6 / -0.6 | 0 / 0 | 0.87 / 0.96 |
 
-| corner | narrowest pulse | widest pulse | largest skew | dead zone | least gain at zero | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 36.61 ps (seed 4) | 48.05 ps (seed 5) | 1.1 ps (seed 5) | 0 ps | 0.549 (seed 2, code 0) | 343 |
-| ss | 41.28 ps (seed 4) | 50.36 ps (seed 5) | 1.9 ps (seed 9) | 0 ps | 0.550 (seed 6, code 0) | 363 |
-| ff | 31.69 ps (seed 4) | 44.19 ps (seed 5) | 0.8 ps (seed 5) | 5 ps (seed 2, code 0) | 0.403 (seed 2, code 0) | 468 |
+| corner | narrowest pulse | widest pulse | margin to 30 and 50 ps | largest skew | dead zone | least gain at zero | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 35.67 ps (seed 4) | 43.91 ps (seed 10) | 5.67 ps | 1.0 ps (seed 5) | 0 ps | 0.933 (seed 6, code 0) | 1020 |
+| ss | 38.37 ps (seed 9) | 44.64 ps (seed 10) | 5.36 ps | 1.9 ps (seed 9) | 0 ps | 1.006 (seed 1, code 0) | 1039 |
+| ff | 34.22 ps (seed 4) | 43.68 ps (seed 10) | 4.22 ps | 0.8 ps (seed 5) | 0 ps | 0.833 (seed 1, code 0) | 980 |
 
-The pulses stay inside the detector's 30 to 50 ps budget at tt and ff, and leave it by 0.36 ps at ss (seed 5). The skew between the detector's outputs stays under 2 ps at every seed and corner, so the detector is not what moves the pump's lock point. The pump bench now prints each seed's currents, static phase and skew at each of its three points (`FENRING_JOBS=2 nice -n 10 tclsh benches/pump.tcl ff`, branch h-mismatch, schematic, 281 s of CPU, spur_dbc = -56.93 as before). At ff seed 9 reads a skew of 71.6, 67.7 and 70.3 ps at 0.15 V, 0.3675 V and 0.55 V, with static phases of -94.9, -76.9 and -70.8 ps, and seeds 1 and 5 read 28 to 57 ps. That skew is each side's charge in the locked cycle over the current its source sends into the dump before the pulse, less the phase, so it holds whatever the pump delivers apart from that current: the switching from dump to output, and any difference between the dumped and the delivered current. With seed 9's offsets the gain part finds the up source delivering 55.8 uA into vctrl at trim 1, both held and pulsed, against 25.2 uA on the dn side, where the pump bench reads 33.3 and 30.6 uA in the dump at trim 5. The loop-gain part takes the pump in through the measured zero-error charge and the currents delivered into vctrl, not through that skew.
+Every pulse of every seed lies inside the detector's 30 to 50 ps budget at every corner, with at least 4.22 ps to spare (ff, seed 4), and no step at zero is dead. Before the change the part gave 36.61 to 48.05 ps at tt, 41.28 to 50.36 ps at ss and 31.69 to 44.19 ps at ff, and a dead step of 5 ps at ff, which came from the decks' former largest step of 3 ps (`doc/notes/pfd-dead-zone-step.md`). The skew between the detector's outputs stays under 2 ps at every seed and corner, as before, so the detector is not what moves the pump's lock point.
 
-At ff the deck of seeds 1, 3, 5, 7 and 9 at code 15 stopped with a time step too small on the driver node gref, 21.0 ns into one seed's run, as in the earlier run at ff. The part now runs such a deck again with a largest step of 1.5 ps (and with a shunt of 100 Gohm on every node at a second stall, `fenring::mismatch::retry_deck`), and that run completed.
+At the crossings of slow and cold (ss, 0.665 V, -40 C, passives +20%) and fast and hot at low supply (ff, 0.665 V, 125 C, passives -20%), the part with seeds 4 and 5 and the nominal (`... ss detector -seeds "4 5" -at vdd=0.665 -at temp=-40 -at rscale=1.2 -at cscale=1.2` and its ff twin, 261 and 256 s of CPU) gave 44.92 to 53.56 ps and 30.95 to 33.40 ps, with no dead step. A scratch deck of every seed puts the widest pulse slow and cold at 64.5 ps (seed 10), against 92.9 ps with the former bias, and the narrowest fast and hot at 30.2 ps (seed 9), against 31.5 ps. The budget is therefore not held at the slow and cold crossing.
 
-At tt and ss no step at zero is dead. At ff seed 2 at code 0 reads a dead zone of 5 ps: the step from 0 to +5 ps holds 0.40 of the up side's gain, while the step from -5 to 0 ps holds 1.9 of the dn side's, and the 10 ps from -5 to +5 ps hold 1.12 of the mean of the two sides' gains. The zero-error cycle's charge lies about 0.1 fC, 4 ps of the pump's current, above the line through its neighbours. That is the scatter of one cycle's charge that the 5 ps step was chosen to stand above, and the bench cannot tell it from a dead region of 5 ps. The detector's figure is therefore no dead zone wider than 5 ps at any seed and corner, and a dead zone of up to 5 ps at ff cannot be ruled out.
+The pump bench prints each seed's currents, static phase and skew at each of its three points. Its skew is each side's charge in the locked cycle over the current its source sends into the dump before the pulse, less the phase, so it holds whatever the pump delivers apart from that current: the switching from dump to output, and any difference between the dumped and the delivered current. With seed 9's offsets at ff the gain part finds the up source delivering 55.8 uA into vctrl at trim 1, both held and pulsed, against 25.2 uA on the dn side, where the pump bench reads 33.3 and 30.6 uA in the dump at trim 5. The loop-gain part takes the pump in through the measured zero-error charge and the currents delivered into vctrl, not through that skew. A shorter coincident pulse gives the pump's mismatch less time, so the change moves the pump bench's skew and static phase a little, seed for seed with the same draws (`FENRING_JOBS=1 nice -n 10 tclsh benches/pump.tcl C`, schematic):
+
+| figure | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| spur_dbc | -77.52 | -79.11 | -56.93 | -57.47 |
+| nominal's static phase at 0.15 V / mid-window / 0.55 V (ps) | -8.89 / -4.69 / 11.10 | -8.54 / -4.87 / 10.16 | -3.57 / -1.48 / -3.36 | -3.41 / -1.46 / -3.37 |
+| worst seed's static phase at the three points (ps) | -53.35 / -44.01 / -30.43 | -49.05 / -40.69 / -27.98 | -94.85 / -76.88 / -73.64 | -93.26 / -74.90 / -71.37 |
+| worst seed's skew at the three points (ps) | 40.15 / 36.25 / 27.00 | 36.78 / 33.69 / 25.04 | 71.56 / 67.72 / 70.29 | 70.07 / 66.34 / 68.73 |
+| leak_na | -8.797 | -8.797 | -0.6394 | -0.6939 |
+| release_charge_fc_0, _1 | 0.5491, 0.5795 | 0.5499, 0.5815 | 0.9945, 1.009 | 0.9948, 1.009 |
+| lock_residual_pct | 1.966 | 2.11 | 0.3222 | 6.837 |
+| CPU (s) | 202 | 187 | 215 | 290 |
+
+The runs before the change are of the commit before it, in a copy of that tree. The worst seed at ff is seed 9 in both, whose pump carries the skew of about 70 ps, and the detector's own skew under the same offsets is under 1 ps. A detector change cannot remove that skew; it lies in the pump.
 
 ## Band results
 
@@ -230,7 +243,7 @@ At ff, seeds 3 and 4 put band 0 at 4.548 and 4.462 GHz at mid-window, so band 0 
 
 ## Loop gain results
 
-The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_gain.txt). The figures are the model's, fed with each seed's schematic block measurements. Over N = 16 to 24 each row gives the bands and trim codes that calibration chose, Kvco at the lock points, the range of the up and dn currents at those points, the side that leads, the static phase, the pulses of the detector's outputs at zero error (median point), and the range of bandwidth and the highest peaking. A seed that ends in cal_fail at some N has figures only at the others.
+The gain part was not run again after the detector's starving bias changed (`doc/notes/pfd-reset-bias-tracking.md`), so its pulses are those of the former bias, about 4 ps wider at tt and ss. The gain part at each corner (`FENRING_JOBS=2 nice -n 10 tclsh benches/mismatch.tcl C gain`, branch h-mismatch, run folders build/bench/mismatch-C-1.5e-16, figures_gain.txt). The figures are the model's, fed with each seed's schematic block measurements. Over N = 16 to 24 each row gives the bands and trim codes that calibration chose, Kvco at the lock points, the range of the up and dn currents at those points, the side that leads, the static phase, the pulses of the detector's outputs at zero error (median point), and the range of bandwidth and the highest peaking. A seed that ends in cal_fail at some N has figures only at the others.
 
 | rows of the project's own | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -330,4 +343,4 @@ The earlier runs, with each block group's own draw stream:
 
 Those detector runs came from the first header pair, which they do not include, and from the reset path before its starving device was degenerated. The ff bank figures come from the second ff bank run with the slvt pair. The first stopped at seed 2, where one sweep deck lost its operating point (`doc/notes/ring-sweep-operating-point.md`), and gave the same nominal and seed 1. The ff bank and ends runs end with `mismatch bench failed`, as they must while seeds 3 and 4 fail their calibration. The ff ends run failed before the bench printed a part's CPU time on failure, so its time is the wall time with two decks at a time.
 
-The bank part takes 250 to 360 s of CPU a seed with the pulled-up bank, with two decks at a time, far over what a CI bench could take, so it stays a recorded run, as does the detector part (about 35 s a seed at each code). The ends part and the gain part run in CI.
+The bank part takes 250 to 360 s of CPU a seed with the pulled-up bank, with two decks at a time, far over what a CI bench could take, so it stays a recorded run, as does the detector part (about 45 s a seed at each code at its largest step of 1 ps, 980 to 1039 s of CPU a corner with one deck at a time). The ends part and the gain part run in CI.
