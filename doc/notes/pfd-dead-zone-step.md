@@ -19,3 +19,5 @@ Both cycles at each error gave the same charge to 0.01, so the scatter is not no
 ## Fix
 
 The detector decks now run with a largest step of 1 ps (`fenring::mismatch::detector_step`), and a deck that stalls runs again at 0.5 ps. The part takes about three times its former CPU.
+
+With the 1 ps decks the part reads no dead step at any seed, code or corner, and the least gain of a step at zero is 0.933 at tt, 1.006 at ss and 0.833 at ff (seeds 6, 1 and 1, code 0), against 0.041 at ff with the same netlist at 3 ps (`doc/mismatch.md`). It took 1020, 1039 and 980 s of CPU at tt, ss and ff with one deck at a time, against 323 to 338 s at 3 ps with two.

@@ -4,7 +4,7 @@ With the degenerated starving device (`pfd-reset-delay-mismatch.md`) the mismatc
 
 ## Cause
 
-Two parts make up the spread, the corners' own spread of the nominal (42.1, 45.3 and 38.0 ps, 7.3 ps from ss to ff) and the seeds' spread about it (11 to 12 ps at each corner). Both were measured on a scratch deck made of the mismatch bench's detector deck (`fenring::pumpcheck::sources`, code 10, vctrl at VDD/2, three cycles at zero error, schematic), with each of the 37 devices offset by +20 mV alone:
+Two parts make up the spread, the corners' own spread of the nominal (42.1, 45.3 and 38.0 ps, 7.3 ps from ss to ff) and the seeds' spread about it (9.1 to 12.5 ps at each corner). Both were measured on a scratch deck made of the mismatch bench's detector deck (`fenring::pumpcheck::sources`, code 10, vctrl at VDD/2, three cycles at zero error, schematic), with each of the 37 devices offset by +20 mV alone:
 
 | device | tt (ps) | ss (ps) | ff (ps) |
 |---|---|---|---|
@@ -40,7 +40,7 @@ More degeneration lowers the offset's share but lets the corner spread grow, and
 | 12, 8.2 (kept) | 38.6, 35.8 to 43.5 | 41.0, 39.6 to 44.7 | 38.2, 34.0 to 43.9 |
 | 12, 12, device of 42 nm | 47.0, 42.5 to 54.9 | 43.9, 41.8 to 48.8 | 54.2, 46.0 to 66.8 |
 
-The first row had the new device in the middle of the netlist, which moved the draws of every later detector device. From the second row on it is the last device of the subcircuit, so the 37 devices of the old detector keep their draws and the seeds compare with the earlier runs. The device of 42 nm length tracks the corners about twice as strongly and overshoots, and was not pursued.
+The device of 42 nm length tracks the corners about twice as strongly and overshoots, and was not pursued.
 
 With Rdeg at 12 kohm and Rb1 at 8.2 kohm, vb sits at 0.385, 0.402 and 0.377 V at tt, ss and ff (0.294, 0.279 and 0.309 V before, from an operating point of the divider alone), and the divider draws 38 uA at tt and 55 uA at ff, about 27 and 40 uW, against 3.5 uA before. The same scratch deck gives, for +20 mV on one device:
 
@@ -53,7 +53,7 @@ With Rdeg at 12 kohm and Rb1 at 8.2 kohm, vb sits at 0.385, 0.402 and 0.377 V at
 
 The starving device's share fell by 41%, 62% and 22%, and the reset driver's rose a little, because late now falls more slowly through the trip point.
 
-The first row of the last table had the new device in the middle of the detector's netlist, and the rows after it had it as the detector's 38th device. Both moved the draws of every later device of the loop, the pump and oscillator included, because the seeds draw one stream over the loop in netlist order. The divider therefore became its own cell, pfd_bias in ip/pfd.sp, which is drawn last in the stream (`fenring::mismatch::blocks`), and the pump bench draws it after the pump. Every device that existed before keeps its draws, and only the new device's draw differs from the rows above.
+The first row of the table of Rdeg and Rb1 had the new device in the middle of the detector's netlist, and the rows after it had it as the detector's 38th device, whose draw was the one that the pump's first device had before. Both moved the draws of every later device of the loop, the pump and oscillator included, because the seeds draw one stream over the loop in netlist order. The divider therefore became its own cell, pfd_bias in ip/pfd.sp, which is drawn last in the stream (`fenring::mismatch::blocks`), and the pump bench draws it after the pump. Every device that existed before keeps its draws, and only the new device's draw differs from the rows above.
 
 ## Result
 
