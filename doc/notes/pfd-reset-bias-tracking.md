@@ -84,7 +84,7 @@ Every seed's currents are the same in both runs, and every static phase and skew
 
 At ff, where seed 9's pump skews by about 70 ps, the same comparison (`... pump.tcl ff`) gives spur_dbc -56.93 before and -57.47 after, seed 9's static phase -94.85, -76.88 and -73.64 ps before and -93.26, -74.90 and -71.37 ps after at 0.15 V, mid-window and 0.55 V, and its skew 71.56, 67.72 and 70.29 ps before and 70.07, 66.34 and 68.73 ps after. Leakage moved from -0.6394 to -0.6939 nA, the release charges stayed at 0.995 and 1.009 fC, and lock_residual_pct rose from 0.32 to 6.84% (215 and 290 s of CPU). The detector's own skew under seed 9's offsets is under 1 ps, so the 70 ps lie in the pump and no detector change can take them out.
 
-The model bench at ss (`FENRING_JOBS=1 nice -n 10 tclsh benches/model.tcl ss`, model fitted to the schematic blocks, 210 s of CPU, on the commit with the device as the detector's 38th, which is the same circuit without mismatch) reads reset_delay_ps = 40.962 and gives bw_low_mhz 8.740, bw_high_mhz 9.494, peaking_db 0.820 and jitter_ps 1.739, against 8.612, 9.356, 0.827 and 1.750 in the README's sign-off run, which predates the trim at the lock point.
+The model bench at ss (`FENRING_JOBS=1 nice -n 10 tclsh benches/model.tcl ss`, model fitted to the schematic blocks) reads the detector's delay as reset_delay_ps 45.359 before the change and 40.962 after, and gives bw_low_mhz 8.612 and 8.740, bw_high_mhz 9.356 and 9.494, peaking_db 0.827 and 0.820, and jitter_ps 1.750 and 1.739 (an estimate from simulated sensitivities and device noise), with 230 and 211 s of CPU. The run after the change was made both on the commit with the device as the detector's 38th and on the final cell, with the same figures.
 
 At the two crossings where the bias matters most, the part ran for seeds 4 and 5, the narrowest and widest at the corners before the change, with the nominal (`FENRING_JOBS=1 nice -n 10 tclsh benches/mismatch.tcl ss detector -seeds "4 5" -at vdd=0.665 -at temp=-40 -at rscale=1.2 -at cscale=1.2`, and the same at ff with `-at vdd=0.665 -at temp=125 -at rscale=0.8 -at cscale=0.8`, schematic). The scratch deck above (largest step 3 ps, code 10) gave every seed at both, before and after:
 
