@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?gain? ?-seeds list?
+# usage: tclsh benches/mismatch.tcl ?tt|ss|ff? ?detector? ?bank? ?ends? ?gain? ?-seeds list? ?-at name=value ...?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice.tcl]
@@ -68,8 +68,8 @@ proc detector {corner dir seeds channel} {
     set vdd [dict get $corner vdd]
     set points [list [format %.4f [expr {$vdd / 2.0}]]]
     # mismatch on the detector only: the pump's own offsets are the pump bench's
-    set devices [fenring::mismatch::devices {xpfd pfd}]
-    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd"
+    set devices [fenring::mismatch::devices {xpfd pfd xpfd.xbias pfd_bias}]
+    note $channel "detector: [expr {[llength $devices] / 2}] devices of pfd and its bias"
 
     set decks {}
     set where {}
@@ -84,7 +84,7 @@ proc detector {corner dir seeds channel} {
             }
         }
     }
-    set logs [fenring::mismatch::run_decks $dir $decks 1.5e-12]
+    set logs [fenring::mismatch::run_decks $dir $decks [expr {$::fenring::mismatch::detector_step / 2}]]
 
     set widths [dict create]
     set deads [dict create]
@@ -381,7 +381,7 @@ proc gain {corner dir seeds channel} {
     set all [linsert $seeds 0 0]
     set ladder [fenring::mismatch::devices {xvset vset}]
     set oscillator [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank}]
-    set pump [fenring::mismatch::devices {xpfd pfd xcp cp}]
+    set pump [fenring::mismatch::devices {xpfd pfd xcp cp xpfd.xbias pfd_bias}]
     set held [fenring::mismatch::devices {xcp cp}]
     note $channel "gain: [expr {[llength $ladder] / 2}] devices of vset, [expr {[llength $oscillator] / 2}] of vco_bias, ring and banks, [expr {[llength $pump] / 2}] of pfd and cp"
 
@@ -658,18 +658,26 @@ proc main {argv} {
     set parts {}
     set seeds $::fenring::mismatch::seeds
     set name tt
+    set settings {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
             detector - bank - ends - gain {lappend parts $word}
             -seeds {set argv [lassign $argv seeds]}
+            -at {
+                if {![llength $argv]} {
+                    error "-at needs a setting such as temp=-40"
+                }
+                set argv [lassign $argv setting]
+                lappend settings $setting
+            }
             default {set name $word}
         }
     }
     if {![llength $parts]} {
         set parts {detector bank}
     }
-    set corner [fenring::spice::corner $name]
+    set corner [fenring::mismatch::crossing [fenring::spice::corner $name] $settings]
     set dir [fenring::vcoband::run_dir mismatch $corner]
     foreach part $parts {
         set channel [open [file join $dir figures_$part.txt] w]
