@@ -23,7 +23,7 @@ Plan review
    * - 2
      - With R 7 kohm, C1 15 pF, C2 0.75 pF and 50 uA the loop reaches 13.9 MHz and 2.44 dB over the passive corners.
      - high
-     - R 6 kohm, C1 30 pF, C2 1 pF, 36 uA at 0.7 per volt, as built in ``ip/lpf.sp`` and ``ip/cp.sp``.
+     - R 6.7 kohm, C1 22.25 pF, C2 0.225 pF, 36 uA at 0.7 per volt, as built in ``ip/lpf.sp`` and ``ip/cp.sp``. The first filter, 6 kohm, 30 pF and 1 pF, left the lock at ss too little margin (row 46).
      - ``model`` bench rows bandwidth_low, bandwidth_high and peaking at every N and corner, and the test of the budget on the first filter in ``model/test_pll.py``.
    * - 3
      - A resistor-set ring current makes the frequency follow 1/(R C), and a 7% bank cannot then span the passive spread.
@@ -201,7 +201,7 @@ The blocks were run at the five crossings of process, supply, temperature and pa
    * - 29
      - At -40 °C and 0.665 V the lowest bandwidth after gain trim is 5.81 MHz at ff (N = 20) and 5.90 MHz at ss (N = 22). The cold tuning curves flatten in the middle of the window, where these N lock, while the trim counts the mean gain between 2/7 and 5/7 of VDD.
      - medium
-     - The gain trim reads the gain at the lock point from the parabola through the counts at 2/7, 1/2 and 5/7 of VDD, the mid count coming from the final band comparison. The model now gives 6.516 MHz at ss and 6.571 MHz at ff there (``doc/notes/bandwidth-cold-low-supply.md``). Met.
+     - The gain trim reads the gain at the lock point from the parabola through the counts at 2/7, 1/2 and 5/7 of VDD, the mid count coming from the final band comparison. The model gave 6.516 MHz at ss and 6.571 MHz at ff there with Kvco from a spline through the sweep (``doc/notes/bandwidth-cold-low-supply.md``). With Kvco read as the local slope at each lock it gives about 4.9 MHz at ss and 5.3 MHz at ff, because the parabola through the three counts reads 3.1 to 4.1 GHz/V where the local slope is 1.98 to 2.35 GHz/V (``doc/notes/kvco-local-slope.md``). Open again, in ``signoff/pending``.
      - Row bandwidth_low_cold_low_supply of the ``model`` bench at ss and ff; ``trim-difference-*`` and ``trim-from-counts-lock-point`` in ``tests/tuning.test``, the trim tests of ``model/test_pll.py`` and ``model/test_budget.py``; logic bench cold starts and ``manual_band_auto_trim``.
    * - 30
      - At -40 °C with the passives 20% high the pump bench's release check fails, because the replica amplifier settles pbias 20 to 40 ns after power-up and the bench releases the pump at 12 ns.
@@ -316,7 +316,7 @@ The loop was read again at the landing of its matching, monitor and flow work, w
    * - 46
      - The settling run stopped at 460 ns and took its final value from the last 100 ns, so a slow tail that moved less than 20 ps in that span counted as settled. Carried on to 1.3 us, the sign-off decks settle at 381.8, 473.8 and 273.8 ns at tt, ss and ff against the 297.8, 289.8 and 269.8 ns reported, with static phases of -2.65, -4.62 and -1.44 ps against 10.88, 17.87 and 2.56 ps. At ss the tail follows R C1 and leaves 26 ns of the 500 ns limit.
      - high
-     - The settling run lasts 1.2 us and its final window starts after 500 ns. The lock time and the static phase are both taken against that window.
+     - The settling run lasts 1.2 us and its final window starts after 500 ns. The lock time and the static phase are both taken against that window. The loop filter went from 6 kohm, 30 pF and 1 pF to 6.7 kohm, 22.25 pF and 0.225 pF, which shortens the tail at ss (389.8 ns at ss, 317.8 ns at tt and 237.8 ns at ff in the clean-clone sign-off run of commit d6958d4; ``doc/notes/loop-lock-window.md``).
      - ``loop`` bench, rows lock_typ, lock_corners, lock_typ_2x and static_phase.
    * - 47
      - The model took its step from the first phase error after the release, so the first compared cycle agreed by construction, and a step up to 10% off nominal pulled the model's early cycles along with it.
@@ -331,7 +331,7 @@ The loop was read again at the landing of its matching, monitor and flow work, w
    * - 49
      - The gain trim corrects Kvco only, while 20 mV on each device moves the pump's current by 21 to 42% (one sigma) at ss and ff. The weakest ff seed gives 29.6 uA up and 19.4 uA dn against 35.6 uA nominal, and in the model at ff and N = 22 (7.48 MHz, 1.61 dB) the dn current alone gives 4.31 MHz and 2.41 dB. No row ran the bandwidth under mismatch.
      - high
-     - The ``mismatch`` bench holds bandwidth and peaking for every seed of ten at every corner, with the model given each seed's measured currents, gain and delays. A trim of the whole product Icp R Kvco is the revised plan's (rows 58 to 62).
+     - The ``mismatch`` bench holds bandwidth and peaking for every seed of ten at every corner, with the model given each seed's measured currents, the local slope of its tuning curve at each lock and its delays (``doc/notes/kvco-local-slope.md``). A trim of the whole product Icp R Kvco is the revised plan's (rows 58 to 62).
      - ``mismatch`` bench, bandwidth and peaking rows for every seed. Open until the trim of rows 58 to 62 lands.
    * - 50
      - The ring moves 6.9 to 12.9 GHz/V with its supply against 2.4 to 3.9 GHz/V of tuning gain. At ff, band 2 calibrated at -40 C and 0.735 V, then heated to 125 C with the supply at 0.70 V, needs vctrl 0.565 V. At ss, band 13 calibrated at -40 C and 0.665 V, heated and raised to 0.70 V, needs 0.139 V. 10 mV of ripple at 10 MHz gives about 850 ps peak to peak of deterministic jitter.
@@ -351,7 +351,7 @@ The loop was read again at the landing of its matching, monitor and flow work, w
    * - 53
      - At ff, seed 9 skews the detector's paths by 71.6 ps and gives a static phase of -94.9 ps at 0.15 V. The integer spur stays at -57 dBc, but a sign detector that must find the lock point has to span the skew.
      - medium
-     - The ``mismatch`` bench prints the detector's skew for every seed. Less skew in the detector itself is not attempted, because the integer loop's spur holds. The sense range of a future sign detector must cover what the bench prints.
+     - The ``mismatch`` bench prints the detector's skew for every seed. The detector's starving bias now tracks its gates' speed (``doc/notes/pfd-reset-bias-tracking.md``), and under ten seeds the detector's own skew is at most 1.9 ps at every corner, so the 70 ps of seed 9 at ff lies in the pump. The sense range of a future sign detector must cover what the pump bench prints.
      - ``mismatch`` bench, detector part, skew for every seed.
    * - 54
      - ``make check`` runs only the configurations directly in ``signoff/``, so ``signoff/doubled/fenring-doubled.toml`` never ran in CI while the README described its rows as held. Divider headroom, power, model agreement and the loop at ss and ff have no doubled-load row, ``tests/doubled.test`` passed a copy with spur_2x loosened to -20 dBc, and ``make doubled`` at ss and ff predates the pump's redesign.
@@ -362,7 +362,7 @@ The loop was read again at the landing of its matching, monitor and flow work, w
      - Since the reset device was degenerated the detector part of the ``mismatch`` bench ran only at ff and stopped before it printed a dead zone, while the README said there is none.
      - medium
      - The detector part prints a dead-zone figure at every corner.
-     - ``mismatch`` bench, detector part, at tt, ss and ff (``pfd-reset-mismatch`` in ``signoff/pending`` until it has run).
+     - ``mismatch`` bench, detector part, at tt, ss and ff with 1 ps decks: no dead step at any corner. The 5 ps read at ff came from the 3 ps time step (``doc/notes/pfd-dead-zone-step.md``). The pulses still leave the 30 to 50 ps budget at the slow and cold crossing (``pfd-reset-mismatch`` in ``signoff/pending``).
    * - 56
      - With auto_recalibrate set, a loss of lock starts calibration, which restarted the monitor's window. A 1% offset then flagged 17.3 us after it began and a dead oscillator 16.5 us, against two windows (16.384 us).
      - medium
@@ -397,12 +397,12 @@ The revised plan (loop gain under mismatch, the oscillator's supply and the frac
      - The reference amplifier's offset adds to the drop across the reference resistor, which is a larger share at code 0 (114 mV at ss) than at code 12 (237 mV), so a 37.7 mV offset gives 26%. Counting at code 12 puts the forced points at 0.05 and 0.61 V.
      - high
      - The count is made at a fixed drop across a tap of the reference resistor.
-     - ``pump`` bench, trim under mismatch.
+     - ``pump`` bench, trim under mismatch. A fixed-drop tapped reference with a 5 to 1 trim was built and run but not adopted, because without the leading side's current it raised bandwidth_high_mismatch to 16.4 MHz at ff (``doc/notes/pump-trim-range.md``). Open.
    * - 60
      - The Kvco count alone fills the 2.5 to 1 trim table (42 to 96 counts against 38 to 108). At ss and N = 24 the weakest pump seed needs code 16.8, and at ff a strong pump with ring seed 6 counts above 108. Both would end in cal_fail, where the present trim calibrates them.
      - high
      - 16 codes over about 5 to 1, steps near 11%, and a trim that saturates within a bound instead of failing.
-     - ``logic`` bench cases at the ends of the table; ``mismatch`` bench with the trim table's range.
+     - ``logic`` bench cases at the ends of the table; ``mismatch`` bench with the trim table's range. Open with row 59 (``doc/notes/pump-trim-range.md``).
    * - 61
      - A voltage-fed ring multiplies the drift's sensitivity to offset. With dlnI/dlnV near 2.4, 10 mV on the rail moves the drift by 1.15%, and the worst of ten regulator offsets (42 mV) adds 4.8%, about 75 mV of vctrl past the window at the lowest gain.
      - high

@@ -37,7 +37,7 @@ The analog top level is the subcircuit `fenring` in `ip/fenring.sp`. The logic d
 
 ## Results
 
-Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone (commit 128bbbb, 23:37 to 00:23 of one run, the run of "Run time" below), and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net. The same rows with every wire load doubled are tabled under "Doubled wire loads".
+Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone (commit d6958d4, 18:18 to 18:48 of one run, the run of "Run time" below), and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net. The same rows with every wire load doubled are tabled under "Doubled wire loads".
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -49,32 +49,36 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | drift_low (V) | at least 0.15 | | 0.2269 | 0.2586 | drift, schematic |
 | drift_high (V) | at most 0.55 | | 0.4506 | 0.4940 | drift, schematic |
 | ramp_lock (lock drops) | 0 | 0 | 0 | 0 | system, model |
-| bandwidth_low (MHz) | at least 6 | 7.912 | 8.612 | 7.481 | model, model |
-| bandwidth_low at -40 °C and 0.665 V (MHz) | at least 6 | | 6.516 | 6.571 | model, model, the project's own row |
-| bandwidth_high (MHz) | at most 12 | 9.564 | 9.356 | 8.879 | model, model |
-| peaking (dB) | at most 2 | 1.117 | 0.827 | 1.614 | model, model |
-| jitter (ps rms) | at most 4, ss | | 1.750 | | model, an estimate from simulated sensitivities and device noise |
-| spur (dBc) | at most -35 | -67.05 | -77.52 | -56.93 | pump, schematic, ten mismatch seeds, every seed in lock |
-| power (mW) | at most 20, tt | 2.323 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 18.5 ps) |
-| lock_typ, lock_corners (ns) | at most 500 | 297.8 | 289.8 | 269.8 | loop, settling run |
+| bandwidth_low (MHz) | at least 6 | 7.297 | 8.109 | 7.158 | model, model |
+| bandwidth_low at -40 °C and 0.665 V (MHz) | at least 6 | | 4.896, missed | 5.273, missed | model, model, the project's own row |
+| bandwidth_high (MHz) | at most 12 | 9.516 | 9.450 | 9.098 | model, model |
+| peaking (dB) | at most 2 | 1.138 | 0.774 | 1.721 | model, model |
+| jitter (ps rms) | at most 4, ss | | 1.539 | | model, an estimate from simulated sensitivities and device noise |
+| spur (dBc) | at most -35 | -56.31 | -66.53 | -46.24 | pump, schematic, ten mismatch seeds, every seed in lock |
+| power (mW) | at most 20, tt | 2.347 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 15.7 ps) |
+| lock_typ, lock_corners (ns) | at most 500 | 317.8 | 389.8 | 237.8 | loop, settling run, final window 1.0 to 1.2 µs |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
-| model_agreement (%) | at most 20 | 8.56 | 10.97 | 9.34 | loop, check run on transistors against the model, over 20 cycles |
-| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 45.59, 62.37 | 70.81, 92.49 | 46.13, 70.39 | loop, the bench's own check |
-| end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 0, 0 | mismatch, schematic, ten seeds, the project's own rows |
+| model_agreement (%) | at most 20 | 8.00 | 9.62 | 7.74 | loop, check run on transistors against the model, over 20 cycles |
+| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 39.06, 52.45 | 58.23, 76.90 | 38.69, 59.11 | loop, the bench's own check |
+| end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 2 (missed), 0 | mismatch, schematic, ten seeds, the project's own rows |
+| bandwidth_low_mismatch (MHz) | at least 6 | 4.747, missed | 5.601, missed | 4.483, missed | mismatch_gain, model on each seed's schematic blocks, ten seeds, the project's own row |
+| bandwidth_high_mismatch (MHz) | at most 12 | 10.30 | 9.787 | 10.27 | mismatch_gain, as above |
+| peaking_mismatch (dB) | at most 2 | 1.599 | 1.016 | 2.546, missed | mismatch_gain, as above |
+| calibration_mismatch (seeds in cal_fail) | 0 | 2, missed | 3, missed | 2, missed | mismatch_gain, as above |
 | logic_bench (failures) | 0 | 0 | | | logic, Verilator around a behavioural loop |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset, Icarus |
 | monitor_error (%) | at most 0.1 | 0.0444 | | | monitor, Verilator, logic with a set output frequency |
 | monitor_flag (windows) | at most 2 | 2 | | | monitor, Verilator, logic with a set output frequency |
-| setup_slack (ns) | at least 0 | 0.7377 | | | flow, routed logic at the slow corner, 5% derate |
-| hold_slack (ns) | at least 0 | 0.0174 | | | flow, routed logic at the fast corner, 5% derate |
+| setup_slack (ns) | at least 0 | 0.8434 | | | flow, routed logic at the slow corner, 5% derate |
+| hold_slack (ns) | at least 0 | 0.0191 | | | flow, routed logic at the fast corner, 5% derate |
 | route_violations | 0 | 0 | | | flow, routed logic |
 | cold_lock (us), stretch | at most 8 | 7.079 | 7.079 | 7.079 | system, model |
-| ramp_margin (mV), stretch | | 135.8 | 116.7 | 59.46 | system, model |
-| peaking_trim_off (dB), stretch | at most 2 | 1.165 | 0.858 | 1.684 | model, model |
-| static_phase (ps), stretch | at most 15 | 10.88 | 17.87, missed | 2.563 | loop, settling run |
-| area (µm²), no limit | | 18474 | | | power, an estimate from the netlists |
+| ramp_margin (mV), stretch | | 135.5 | 116.4 | 59.39 | system, model |
+| peaking_trim_off (dB), stretch | at most 2 | 1.192 | 0.809 | 1.799 | model, model |
+| static_phase (ps), stretch | at most 15 | 2.644 | 4.459 | 1.454 | loop, settling run, mean of the final window |
+| area (µm²), no limit | | 14028 | | | power, an estimate from the netlists |
 
-The sign-off run ended in SIGNOFF PASS: every row above was met but the stretch row static_phase at ss, which gates nothing, and the three faults of the specification and the layout fault each failed their rows on the patched copy. No deck of the pump bench stopped on a time step too small: its lock decks now run with an 8 ps largest step at a charge tolerance of 1e-18 C, which the truncation-error control can see (`doc/notes/pump-cpu-lock-step.md`), and the loop's settling run does the same (`doc/notes/loop-cpu-settling-step.md`). The logic's worst setup path is the second cycle of the gain trim's calculation, 0.738 ns beyond the flow's 10% clock uncertainty (`doc/flow.md`).
+The sign-off run ended in SIGNOFF OPEN. Every row of the specification was met. Five rows of the project's own missed, each listed in `signoff/pending` with its reason: bandwidth_low_cold_low_supply, bandwidth_low_mismatch, peaking_mismatch, calibration_mismatch and end_band_mismatch_n16 at ff. The four faults each failed their rows on the patched copy. The first four of these misses share one cause. The gain trim counts the oscillator's gain alone, from a parabola through three counts, while the loop's gain follows the local slope of the tuning curve and the current of the pump's leading side. The model bench and the mismatch bench now read the loop's Kvco as the local slope at each lock, from two runs 20 mV either side of it (`doc/notes/kvco-local-slope.md`). The spline through the sweep that they used before read up to 14% high where the curves flatten, and it had hidden the miss at -40 °C and 0.665 V (6.516 and 6.571 MHz before, against 4.896 and 5.273 MHz now). The loop filter is now 6.7 kΩ, 22.25 pF and 0.225 pF (6 kΩ, 30 pF and 1 pF before), so the lock at ss keeps 22% of its 500 ns (465.8 ns before) and the spur rose by about 10 dB at each corner with the smaller C2 (`doc/notes/loop-lock-window.md`). The logic's worst setup path is the second cycle of the gain trim's calculation, 0.843 ns beyond the flow's 10% clock uncertainty (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
@@ -103,17 +107,17 @@ The doubled-load figures of drift, ramp drops, bandwidth, peaking and jitter com
 
 Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 2.26 MHz, and bandwidth_high gained 0.67 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, the jitter margin fell by 0.01 ps and the spur margins moved by 0.15 to 1.7 dB.
 
-With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 293.83, no slips, static_phase_ps 8.680 and step_error_pct 1.76 (R halved 38.01%, Kvco halved 54.82%), against 297.82, 0, 10.88 and 8.56 at the nominal load. `make doubled` was not run again at ss and ff after the pump's redesign, the bank's changes and the trim at the lock point.
+With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 309.83 (lock_typ_2x), no slips, static_phase_ps 1.165 and step_error_pct 1.64 (R halved 31.77%, Kvco halved 44.58%), against 317.82, 0, 2.644 and 8.00 at the nominal load. `make doubled` was not run again at ss and ff after the pump's redesign, the bank's changes, the trim at the lock point, the settling run to 1.2 µs and the present filter.
 
 ### Corner crossings
 
-Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counted the mean gain between 2/7 and 5/7 of VDD. The trim now reads the gain at the lock point, and the model bench gives 6.516 MHz at ss and 6.571 MHz at ff there, held by the project's row bandwidth_low_cold_low_supply (`doc/notes/bandwidth-cold-low-supply.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counted the mean gain between 2/7 and 5/7 of VDD. The trim now reads the gain at the lock point, and the project's row bandwidth_low_cold_low_supply holds that crossing in sign-off. With Kvco read as the local slope at each lock it misses there, with 4.896 MHz at ss and 5.273 MHz at ff, because the trim's parabola through its three counts still reads 3.1 to 4.1 GHz/V where the local slope is 1.98 to 2.35 GHz/V (`doc/notes/bandwidth-cold-low-supply.md`, `doc/notes/kvco-local-slope.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
 
 ### Mismatch
 
-Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 53% of the nominal's at any corner (pump bench, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row.
+Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 53% of the nominal's at any corner (pump bench, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row. The gain part (bench `mismatch_gain`) draws every device of the detector, pump, ladder, ring, bias and bank from one stream a seed, calibrates each seed at N = 16 to 24 as the logic would, and feeds the model with that seed's measured currents, leading side, Kvco at each lock and detector delays. Its rows are the table's bandwidth_low_mismatch, bandwidth_high_mismatch, peaking_mismatch and calibration_mismatch (`doc/mismatch.md`).
 
-The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. With the slvt header pair and the pulled-up bank, but before bank units 10 to 14 were enlarged, the bank part gave no seed ending in cal_fail at ss and two at ff (band 0 of seeds 3 and 4), a least overlap of 51.86% (ss), Kvco moving by -26.6 to +36.0% with the seed at ff, and Icp·Kvco/N after trim within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. After the units were enlarged, the ends part at ff put band 0 at most at 4.172 GHz against the rule's 4.25 GHz, so no seed fails there, and the sign-off run's end-band rows count no failing seed at ss or ff. The bank part was not run again after the enlargement. The detector's pulses at zero error span 31.7 to 44.2 ps at ff after its reset device was degenerated (25.7 to 59.4 ps before), inside the plan's 30 to 50 ps, with no dead zone. The bank part at tt and the detector part at tt and ss were not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
+The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. With the slvt header pair and the pulled-up bank, but before bank units 10 to 14 were enlarged, the bank part gave no seed ending in cal_fail at ss and two at ff (band 0 of seeds 3 and 4), a least overlap of 51.86% (ss), Kvco moving by -26.6 to +36.0% with the seed at ff, and Icp·Kvco/N after trim within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. After the units were enlarged, the ends part at ff put band 0 at most at 4.172 GHz against the rule's 4.25 GHz, so no seed fails there, and the sign-off run's end-band rows count no failing seed at ss or ff. The bank part was not run again after the enlargement. With its starving bias tracking the gates' speed, the detector's pulses at zero error span 35.67 to 43.91 ps at tt, 38.37 to 44.64 ps at ss and 34.22 to 43.68 ps at ff over ten seeds, inside the plan's 30 to 50 ps, and no step of the charge against phase error is dead at any corner (detector part, 1 ps decks, `doc/notes/pfd-reset-bias-tracking.md`). At the slow and cold crossing the widest seed still reaches 64.5 ps. The 5 ps of dead zone that the part read at ff before came from its 3 ps time step (`doc/notes/pfd-dead-zone-step.md`). The bank part at tt was not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
 
 ### Jitter by source
 
@@ -121,43 +125,43 @@ At ss, 6.0 GHz (N = 24), the model bench of the clean-clone sign-off run gives t
 
 | source | jitter (ps rms) |
 |---|---|
-| ring oscillator | 1.55 |
-| filter resistor | 0.72 |
-| pump | 0.30 |
-| divider | 0.14 |
-| reference | 0.09 |
+| ring oscillator | 1.32 |
+| filter resistor | 0.71 |
+| pump | 0.29 |
+| divider | 0.15 |
+| reference | 0.10 |
 | detector | 0.08 |
 | buffer | 0.05 |
-| total | 1.75 |
+| total | 1.54 |
 
-The ring reaches -82.6 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. With the trim at the lock point N = 24 takes trim 11 (30.53 uA) instead of 12, and the loop's bandwidth there is 8.89 MHz. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
+The ring reaches -82.6 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. With the trim at the lock point N = 24 takes trim 11 (30.93 uA), and the loop's bandwidth there is 8.59 MHz. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.067 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.46 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low and the sticky loss bit is set, a recovery after which lock returns on its own after 64 windows, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim. The gain trim reads the oscillator gain at the lock point, from the slope of the parabola through its counts at 2/7, 1/2 and 5/7 of VDD tilted by the lock's offset from mid-window (`doc/logic.md`, `doc/notes/bandwidth-cold-low-supply.md`). The monitor bench reads MON over the bus at every N from 16 to 24 and outputs from 3.5 to 7.9 GHz, within 0.0444% of the true frequency, and flags offsets of 1% either way, and outputs past the count range, within two windows (`doc/logic.md`).
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.079 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.39 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), a pump with its up or its dn current 30% low with the reference and then the divider leading, which must end within the bandwidth row (the weak side leading ends at 6.044 MHz), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low and the sticky loss bit is set, a recovery after which lock returns on its own after 64 windows, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim. The gain trim reads the oscillator gain at the lock point, from the slope of the parabola through its counts at 2/7, 1/2 and 5/7 of VDD tilted by the lock's offset from mid-window (`doc/logic.md`, `doc/notes/bandwidth-cold-low-supply.md`). The monitor bench reads MON over the bus at every N from 16 to 24 and outputs from 3.5 to 7.9 GHz, within 0.0444% of the true frequency, and flags offsets of 1% either way, and outputs past the count range, within two windows (`doc/logic.md`).
 
 ### Open items
 
-`signoff/pending` lists what is not met. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss, because the plates need about 5 ns after the sweep's static start. The redesigned pump's leakage in hiz at ss now adds to the preset ladder's, and the loop's static phase error at ss (17.9 ps) misses its stretch row. The pump bench's release check and the detector's spread under mismatch have not been run again at every corner and crossing since the redesign. The doubled-load rows of the project run under `make doubled`, not in CI.
+`signoff/pending` lists what is not met. The gain trim does not yet measure the current of the pump's leading side, which the plan's forced-current method would add (`doc/notes/trim-leading-side-method.md`), so the loop's bandwidth and peaking under mismatch, and calibration of the seeds whose fast rings count below the trim table, miss their rows. A 5 to 1 trim range on a fixed-drop tapped reference was built and run, but without that measurement it raised bandwidth_high_mismatch to 16.4 MHz at ff and was not adopted (`doc/notes/pump-trim-range.md`). The trim's parabola over-reads Kvco at -40 °C and 0.665 V, where bandwidth_low_cold_low_supply misses. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss. The detector's pulses leave their budget at the slow and cold crossing, the pump's leakage in hiz at ss adds to the preset ladder's, the pump bench's release check has not been run again at every crossing since the pump's redesign, and the doubled-load rows under `make doubled` are stale.
 
 ### Run time
 
-The whole clean-clone `.ci/run` took 45.9 minutes on 8 cores (23:37:23 to 00:23:16 of one run): 1.3 minutes for set-up and 846 unit tests, 35.3 minutes for the rows (2118 s) and 9.3 minutes for the four faults (559 s). The benches used about 268 CPU-minutes. The rows were bound by CPU, with the load near 16 until the last runs, and ended with the loop bench's run at tt with doubled loads, which started 22.5 minutes in. The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The layout fault's flow is the longest fault. The table gives each bench's CPU time as the bench prints it, from the same run, and the doubled-load runs from the run of the doubled-load configuration on commit e1acd4e and, for the pump, from the sign-off run of commit cfce880, with every core busy.
+The whole clean-clone `.ci/run` took 30.4 minutes on 8 cores (18:17:59 to 18:48:22 of one run): set-up and 959 unit tests, then 24.6 minutes for the rows (1476 s) and 5.0 minutes for the four faults (298 s). The benches used about 219 CPU-minutes. The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run, with every core busy, and the doubled-load runs of `make doubled` from the run of the doubled-load configuration on commit e1acd4e and, for the pump, from the sign-off run of commit cfce880.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
-| vco | 561 s | 623 s | 605 s | 240 / 241 / 192 s |
-| vco at -40 °C and 0.665 V | | | 543 s | |
-| drift | | 750 s | 666 s | make doubled: — / 1142 / 1044 s |
-| model | 242 s | 460 s (with noise) | 243 s | make doubled: 323 / 624 / 325 s |
-| model at -40 °C and 0.665 V | | 190 s | 153 s | |
-| pump | 438 s | 402 s | 446 s | make doubled: 348 / 386 / 377 s |
-| system | 549 s | 547 s | 555 s | make doubled: 805 / 802 / 730 s |
-| mismatch, end bands | | 133 s | 140 s | |
-| power | 876 s | area only | area only | |
-| loop | 1158 s | 1114 s | 1184 s | 1058 s at tt, both runs |
-| flow | 20 CPU-minutes (1211 s in the flow's steps, 10 minutes of wall time), no corner | | | |
-| logic, reset, monitor | 2.4 minutes of wall time, no corner | | | |
+| vco | 314 s | 332 s | 322 s | 118 / 132 / 106 s |
+| vco at -40 °C and 0.665 V | | | 337 s | |
+| drift | | 397 s | 359 s | make doubled: — / 1142 / 1044 s |
+| model | 141 s | 256 s (with noise) | 135 s | make doubled: 323 / 624 / 325 s |
+| model at -40 °C and 0.665 V | | 141 s | 119 s | |
+| pump | 198 s | 192 s | 236 s | make doubled: 348 / 386 / 377 s |
+| system | 285 s | 279 s | 296 s | make doubled: 805 / 802 / 730 s |
+| mismatch, end bands | | 79 s | 87 s | |
+| mismatch_gain | 701 s | 652 s | 692 s | |
+| power | 411 s | area only | area only | |
+| loop, settling run / both runs | 387 / 782 s | 367 / 750 s | 408 / 814 s | 398 / 820 s at tt |
+| flow, logic, reset, monitor | no corner | | | |
 
 ## Using it
 

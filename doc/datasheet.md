@@ -33,7 +33,7 @@ The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fd
 
 ## Characteristics
 
-Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit 128bbbb whose per-corner table is in the README (`make check`, every row met but the stretch row static_phase at ss). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
+Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit d6958d4 whose per-corner table is in the README (`make check`, every row of the specification met, and five rows of the project's own missed, each listed in `signoff/pending`). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
@@ -42,19 +42,21 @@ Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.
 | overlap of adjacent bands | share of a band's span | ≥ 30% | 52.02% (ss) | schematic |
 | divider headroom | both dividers, above the ring's top frequency | ≥ 10% | ≥ 10% | schematic |
 | vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2269 to 0.4940 V | schematic |
-| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.481 to 9.564 MHz | model |
-| closed-loop bandwidth at -40 °C and 0.665 V | ss and ff, after gain trim | ≥ 6 MHz | 6.516 MHz (ss) | model |
-| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.614 dB (ff) | model |
-| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.750 ps rms | model, an estimate from simulated sensitivities and device noise |
-| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -56.93 dBc (ff) | schematic |
-| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 297.8 ns (tt) | schematic |
+| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.158 to 9.516 MHz | model |
+| closed-loop bandwidth at -40 °C and 0.665 V | ss and ff, after gain trim | ≥ 6 MHz | 4.896 MHz (ss), missed | model |
+| closed-loop bandwidth under mismatch | ten seeds of 20 mV on every loop device, N = 16 to 24 | 6 to 12 MHz | 4.483 (ff) to 10.30 MHz (tt), missed | model on each seed's schematic blocks |
+| peaking under mismatch | as above | ≤ 2 dB | 2.546 dB (ff), missed | model on each seed's schematic blocks |
+| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.721 dB (ff) | model |
+| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.539 ps rms | model, an estimate from simulated sensitivities and device noise |
+| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -46.24 dBc (ff) | schematic |
+| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 389.8 ns (ss) | schematic, judged by the settling run's last 200 ns |
 | lock from cold start | reset to lock flag, search and trim included | ≤ 8 µs | 7.079 µs | model |
-| static phase error | before any trim | ≤ 15 ps | 17.87 ps (ss), missed | schematic |
+| static phase error | before any trim | ≤ 15 ps | 4.459 ps (ss) | schematic |
 | monitor reading error | N = 16 to 24, 3.5 to 7.9 GHz | ≤ 0.1% | 0.0444% | logic on a set output frequency |
 | monitor flag delay | offset of 1% either way, or past 4095 counts | ≤ 2 windows | 2 windows | logic on a set output frequency |
-| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.323 mW | schematic |
-| control logic timing | routed, slow corner setup and fast corner hold, 5% derate | ≥ 0 | 738 ps setup, 17.4 ps hold | routed layout of the logic |
-| area | transistors and capacitors, no layout | | 18474 µm² | estimate from the netlists |
+| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.347 mW | schematic |
+| control logic timing | routed, slow corner setup and fast corner hold, 5% derate | ≥ 0 | 843 ps setup, 19.1 ps hold | routed layout of the logic |
+| area | transistors and capacitors, no layout | | 14028 µm² | estimate from the netlists |
 
 ## Plots
 

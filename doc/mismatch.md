@@ -15,7 +15,7 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector figures come from the runs with the speed-tracking starving bias, and the end-band and loop-gain figures from the runs with the loop's single draw stream, before that change. The loop rows are those of the local slope with the filter of 6 kΩ, 30 pF and 1 pF (see Loop gain results). The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector figures come from the runs with the speed-tracking starving bias, and the end-band and loop-gain figures from the runs with the loop's single draw stream, before that change. The loop and calibration rows come from the gain part in the clean-clone sign-off run of commit d6958d4, with the local slope, the filter of 6.7 kΩ, 22.25 pF and 0.225 pF and the speed-tracking detector bias, and the seed tables under Loop gain results from the earlier runs named there. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
 | calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
 | calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.411 MHz | 5.539 MHz | 4.005 MHz | -1.995 MHz (ff, seed 1) |
-| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.363 MHz | 9.985 MHz | 9.833 MHz | 1.637 MHz (tt, seed 8) |
-| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.640 dB | 1.073 dB | 2.559 dB | -0.559 dB (ff, seed 1) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.747 MHz | 5.601 MHz | 4.483 MHz | -1.517 MHz (ff, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.303 MHz | 9.787 MHz | 10.274 MHz | 1.697 MHz (tt, seed 8) |
+| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.599 dB | 1.016 dB | 2.546 dB | -0.546 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |

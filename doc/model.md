@@ -76,52 +76,52 @@ The loop bench compares this response with its check run, the whole IP on transi
 
 ## Results
 
-These figures come from the model on the schematic block measurements, in the model bench runs `FENRING_JOBS=1 nice -n 10 tclsh benches/model.tcl C` at tt, ss and ff (run folders build/bench/model-C-1.5e-16). Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off. Kvco is the local slope that the loop uses, with the spline's slope beside it, and the figures in parentheses are those of the earlier runs, which took Kvco from the spline.
+These figures come from the model on the schematic block measurements, in the model bench runs of the clean-clone sign-off run of commit d6958d4 at tt, ss and ff, with the filter of 6.7 kΩ, 22.25 pF and 0.225 pF. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off. Kvco is the local slope that the loop uses, from two runs of the band 20 mV either side of the lock, with the spline's slope beside it.
 
 | corner | N | band | trim | Kvco (GHz/V) | spline (GHz/V) | bandwidth (MHz) | peaking (dB) | trim off (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 6 | 8 | 2.55 | 2.79 | 7.25 (8.04) | 1.18 (1.11) | 1.23 (1.15) |
-| tt | 17 | 6 | 8 | 3.44 | 3.45 | 9.53 (9.56) | 1.00 (1.00) | 1.04 (1.04) |
-| tt | 18 | 7 | 7 | 2.99 | 3.29 | 7.11 (7.91) | 1.19 (1.12) | 1.24 (1.17) |
-| tt | 19 | 8 | 8 | 3.20 | 3.35 | 7.73 (8.14) | 1.13 (1.10) | 1.18 (1.15) |
-| tt | 20 | 8 | 7 | 3.34 | 3.69 | 7.14 (7.98) | 1.19 (1.11) | 1.24 (1.16) |
-| tt | 21 | 8 | 6 | 4.29 | 4.30 | 8.37 (8.38) | 1.08 (1.08) | 1.13 (1.12) |
-| tt | 22 | 9 | 8 | 3.60 | 3.92 | 7.49 (8.24) | 1.15 (1.09) | 1.20 (1.14) |
-| tt | 23 | 9 | 7 | 4.48 | 4.58 | 8.49 (8.72) | 1.07 (1.05) | 1.12 (1.10) |
-| tt | 24 | 10 | 8 | 3.81 | 4.15 | 7.24 (7.96) | 1.18 (1.11) | 1.23 (1.16) |
-| ss | 16 | 10 | 10 | 3.00 | 2.95 | 9.52 (9.34) | 0.78 (0.79) | 0.81 (0.82) |
-| ss | 17 | 11 | 11 | 2.72 | 2.88 | 8.51 (9.06) | 0.83 (0.80) | 0.86 (0.83) |
-| ss | 18 | 11 | 10 | 3.35 | 3.32 | 9.45 (9.36) | 0.79 (0.79) | 0.81 (0.82) |
-| ss | 19 | 12 | 10 | 3.14 | 3.26 | 8.25 (8.61) | 0.85 (0.83) | 0.88 (0.86) |
-| ss | 20 | 12 | 10 | 3.67 | 3.68 | 9.30 (9.34) | 0.79 (0.79) | 0.82 (0.82) |
-| ss | 21 | 13 | 11 | 3.43 | 3.53 | 8.70 (8.98) | 0.82 (0.81) | 0.85 (0.84) |
-| ss | 22 | 13 | 10 | 3.86 | 3.87 | 8.85 (8.86) | 0.81 (0.81) | 0.84 (0.84) |
-| ss | 23 | 14 | 12 | 3.35 | 3.62 | 8.16 (8.91) | 0.85 (0.81) | 0.89 (0.84) |
-| ss | 24 | 14 | 11 | 3.90 | 3.99 | 8.66 (8.89) | 0.82 (0.81) | 0.86 (0.84) |
-| ff | 16 | 1 | 5 | 2.83 | 3.17 | 7.10 (7.98) | 1.67 (1.55) | 1.75 (1.61) |
-| ff | 17 | 2 | 6 | 3.04 | 3.19 | 7.66 (8.05) | 1.59 (1.54) | 1.66 (1.60) |
-| ff | 18 | 2 | 6 | 3.24 | 3.61 | 7.70 (8.62) | 1.58 (1.47) | 1.65 (1.53) |
-| ff | 19 | 3 | 6 | 3.52 | 3.63 | 7.93 (8.19) | 1.55 (1.52) | 1.62 (1.59) |
-| ff | 20 | 3 | 5 | 3.42 | 3.89 | 6.88 (7.81) | 1.71 (1.57) | 1.78 (1.64) |
-| ff | 21 | 3 | 5 | 4.48 | 4.61 | 8.61 (8.88) | 1.47 (1.45) | 1.54 (1.51) |
-| ff | 22 | 4 | 5 | 3.62 | 4.10 | 6.62 (7.48) | 1.75 (1.61) | 1.83 (1.68) |
-| ff | 23 | 4 | 5 | 4.36 | 4.79 | 7.61 (8.38) | 1.60 (1.50) | 1.67 (1.56) |
-| ff | 24 | 5 | 6 | 4.47 | 4.61 | 7.99 (8.24) | 1.55 (1.51) | 1.61 (1.58) |
+| tt | 16 | 6 | 8 | 2.55 | 2.79 | 7.42 | 1.12 | 1.18 |
+| tt | 17 | 6 | 8 | 3.44 | 3.45 | 9.52 | 0.94 | 0.98 |
+| tt | 18 | 7 | 7 | 2.99 | 3.29 | 7.30 | 1.14 | 1.19 |
+| tt | 19 | 8 | 8 | 3.20 | 3.35 | 7.86 | 1.08 | 1.13 |
+| tt | 20 | 8 | 7 | 3.34 | 3.69 | 7.32 | 1.14 | 1.19 |
+| tt | 21 | 8 | 6 | 4.29 | 4.30 | 8.45 | 1.02 | 1.07 |
+| tt | 22 | 9 | 8 | 3.60 | 3.92 | 7.64 | 1.10 | 1.15 |
+| tt | 23 | 9 | 7 | 4.48 | 4.58 | 8.56 | 1.01 | 1.06 |
+| tt | 24 | 10 | 8 | 3.81 | 4.15 | 7.42 | 1.12 | 1.18 |
+| ss | 16 | 10 | 10 | 3.00 | 2.95 | 9.45 | 0.70 | 0.73 |
+| ss | 17 | 11 | 11 | 2.72 | 2.88 | 8.45 | 0.75 | 0.79 |
+| ss | 18 | 11 | 10 | 3.35 | 3.32 | 9.38 | 0.70 | 0.73 |
+| ss | 19 | 12 | 10 | 3.14 | 3.26 | 8.20 | 0.77 | 0.80 |
+| ss | 20 | 12 | 10 | 3.67 | 3.68 | 9.23 | 0.71 | 0.74 |
+| ss | 21 | 13 | 11 | 3.43 | 3.53 | 8.63 | 0.74 | 0.78 |
+| ss | 22 | 13 | 10 | 3.86 | 3.87 | 8.77 | 0.73 | 0.77 |
+| ss | 23 | 14 | 12 | 3.35 | 3.62 | 8.11 | 0.77 | 0.81 |
+| ss | 24 | 14 | 11 | 3.90 | 3.99 | 8.59 | 0.74 | 0.78 |
+| ff | 16 | 1 | 5 | 2.83 | 3.17 | 7.63 | 1.64 | 1.71 |
+| ff | 17 | 2 | 6 | 3.04 | 3.19 | 8.18 | 1.55 | 1.62 |
+| ff | 18 | 2 | 6 | 3.24 | 3.61 | 8.21 | 1.54 | 1.62 |
+| ff | 19 | 3 | 6 | 3.52 | 3.63 | 8.44 | 1.51 | 1.58 |
+| ff | 20 | 3 | 5 | 3.42 | 3.89 | 7.41 | 1.67 | 1.75 |
+| ff | 21 | 3 | 5 | 4.48 | 4.61 | 9.10 | 1.43 | 1.50 |
+| ff | 22 | 4 | 5 | 3.62 | 4.10 | 7.16 | 1.72 | 1.80 |
+| ff | 23 | 4 | 5 | 4.36 | 4.79 | 8.13 | 1.56 | 1.63 |
+| ff | 24 | 5 | 6 | 4.47 | 4.61 | 8.49 | 1.51 | 1.58 |
 
-The bandwidth spans 7.11 to 9.53 MHz at tt, 8.16 to 9.52 MHz at ss and 6.62 to 8.61 MHz at ff, against 7.91 to 9.56, 8.61 to 9.36 and 7.48 to 8.88 MHz with the spline's slope. The highest peaking is 1.19, 0.85 and 1.75 dB (1.12, 0.83 and 1.61 dB before). Where a lock falls in the flat middle of a curve the spline read up to 14% more gain than the local slope at tt and ff, and the trim, which reads the same counts as the logic, does not see the difference either. With the mean gain over the 2/7 to 5/7 swing the bandwidth spanned 7.43 to 10.28 MHz at tt (`doc/notes/bandwidth-cold-low-supply.md`). At the cold crossings the local slope falls to 1.98 to 2.35 GHz/V in the middle of the window, and bandwidth_low_cold_low_supply misses there (`doc/notes/kvco-local-slope.md`).
+The bandwidth spans 7.30 to 9.52 MHz at tt, 8.11 to 9.45 MHz at ss and 7.16 to 9.10 MHz at ff, and the highest peaking is 1.14, 0.77 and 1.72 dB. With the spline's slope and the filter of 6 kΩ, 30 pF and 1 pF the sign-off run of commit 64184c1 gave 7.91 to 9.56, 8.61 to 9.36 and 7.48 to 8.88 MHz and 1.12, 0.83 and 1.61 dB. Where a lock falls in the flat middle of a curve the spline reads up to 14% more gain than the local slope, and the trim, which reads the same counts as the logic, does not see the difference either. At the cold crossings the local slope falls to 1.98 to 2.35 GHz/V in the middle of the window, and bandwidth_low_cold_low_supply misses there with 4.90 MHz at ss and 5.27 MHz at ff (`doc/notes/kvco-local-slope.md`).
 
-The jitter at ss is 1.76 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
+The jitter at ss is 1.54 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
 | source at ss, 6.0 GHz, N = 24, trim 11 | jitter (ps) |
 |---|---|
-| oscillator | 1.57 |
+| oscillator | 1.32 |
 | filter resistor | 0.71 |
 | pump | 0.29 |
-| dividers | 0.14 |
-| reference | 0.09 |
+| dividers | 0.15 |
+| reference | 0.10 |
 | detector | 0.08 |
 | buffer | 0.05 |
-| total | 1.76 |
+| total | 1.54 |
 
 The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
 
