@@ -86,7 +86,7 @@ The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 3.98% at
 
 ### Doubled wire loads
 
-Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. Four of these rows are the specification's and run in sign-off: range_low_2x, range_high_2x and band_overlap_2x on the vco bench at every corner, and lock_typ_2x on the loop bench at tt. Eight are the project's own rows with the specification's limits, drift_low_2x, drift_high_2x, ramp_lock_2x, bandwidth_low_2x, bandwidth_high_2x, peaking_2x, spur_2x and jitter_2x. They stand in `doubled/fenring-doubled.toml`, outside `signoff/` so that `make check` does not run them, and `make doubled` runs them outside CI (`signoff run doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` holds its corners, row names and limits to the locked ones. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of a sign-off run and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one. The table is stale, because both of its runs predate the pump's redesign, the bank's pull-ups, the trim at the lock point and the settling run to 1.2 µs, and `signoff/pending` lists it until `make doubled` runs again.
+Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. Four of these rows are the specification's and run in sign-off: range_low_2x, range_high_2x and band_overlap_2x on the vco bench at every corner, and lock_typ_2x on the loop bench at tt. Eight are the project's own rows with the specification's limits, drift_low_2x, drift_high_2x, ramp_lock_2x, bandwidth_low_2x, bandwidth_high_2x, peaking_2x, spur_2x and jitter_2x. They stand in `doubled/fenring-doubled.toml`, outside `signoff/` so that `make check` does not run them, and `make doubled` runs them outside CI (`signoff run doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` holds its corners, row names and limits to the locked ones. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of a sign-off run and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one.
 
 | row | limit | tt nominal | tt doubled | tt moved | ss nominal | ss doubled | ss moved | ff nominal | ff doubled | ff moved |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -95,19 +95,19 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 | band_overlap | >= 30 % | 59.26 (29.26) | 59.46 (29.46) | 0.2 | 52.02 (22.02) | 52.21 (22.21) | 0.19 | 64.84 (34.84) | 65.05 (35.05) | 0.21 |
 | drift_low | >= 0.15 V | not held | not held | | 0.2269 (0.0769) | 0.2327 (0.0827) | 0.0058 | 0.2586 (0.1086) | 0.259 (0.109) | 0.0004 |
 | drift_high | <= 0.55 V | not held | not held | | 0.4506 (0.0994) | 0.4579 (0.0921) | -0.0073 | 0.494 (0.056) | 0.4958 (0.0542) | -0.0018 |
-| ramp_lock | <= 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 | 0 (0) | 0 (0) | 0 |
-| bandwidth_low | >= 6 MHz | 7.9115 (1.9115) | 7.887 (1.887) | -0.0245 | 8.6118 (2.6118) | 8.2568 (2.2568) | -0.355 | 7.4811 (1.4811) | 7.4584 (1.4584) | -0.0227 |
-| bandwidth_high | <= 12 MHz | 9.5644 (2.4356) | 8.8994 (3.1006) | 0.665 | 9.3561 (2.6439) | 9.291 (2.709) | 0.0651 | 8.8793 (3.1207) | 8.8533 (3.1467) | 0.026 |
-| peaking | <= 2 dB | 1.1167 (0.8833) | 1.1191 (0.8809) | -0.0024 | 0.8271 (1.1729) | 0.847 (1.153) | -0.0199 | 1.6141 (0.3859) | 1.6178 (0.3822) | -0.0037 |
-| jitter | <= 4 ps | not held | not held | | 1.7504 (2.2496) | 1.7628 (2.2372) | -0.0124 | not held | not held | |
-| spur | <= -35 dBc | -67.05 (32.05) | -66.74 (31.74) | -0.31 | -77.52 (42.52) | -79.18 (44.18) | 1.66 | -56.93 (21.93) | -56.78 (21.78) | -0.15 |
-| lock_typ | <= 500 ns | 297.82 (202.18) | 293.83 (206.17) | 3.99 | not held | not held | | not held | not held | |
+| ramp_lock | <= 0 | 0 (0) | no figure | | 0 (0) | no figure | | 0 (0) | no figure | |
+| bandwidth_low | >= 6 MHz | 7.2974 (1.2974) | 7.4249 (1.4249) | 0.1275 | 8.1091 (2.1091) | 7.7531 (1.7531) | -0.356 | 7.1581 (1.1581) | 7.1824 (1.1824) | 0.0243 |
+| bandwidth_high | <= 12 MHz | 9.5155 (2.4845) | 9.1178 (2.8822) | 0.3977 | 9.4501 (2.5499) | 9.482 (2.518) | -0.0319 | 9.098 (2.902) | 9.1941 (2.8059) | -0.0961 |
+| peaking | <= 2 dB | 1.1384 (0.8616) | 1.1239 (0.8761) | 0.0145 | 0.7741 (1.2259) | 0.7994 (1.2006) | -0.0253 | 1.7207 (0.2793) | 1.7163 (0.2837) | 0.0044 |
+| jitter | <= 4 ps | not held | not held | | 1.5394 (2.4606) | 1.545 (2.455) | -0.0056 | not held | not held | |
+| spur | <= -35 dBc | -56.31 (21.31) | -56.07 (21.07) | -0.24 | -66.53 (31.53) | -68.25 (33.25) | 1.72 | -46.24 (11.24) | -46.1 (11.1) | -0.14 |
+| lock_typ | <= 500 ns | 317.82 (182.18) | 309.83 (190.17) | 7.99 | not held | not held | | not held | not held | |
 
-The doubled-load figures of drift, ramp drops, bandwidth, peaking and jitter come from `signoff run signoff/doubled/fenring-doubled.toml --only spec` on commit e1acd4e, when the file stood in `signoff/doubled/` (every row met, SIGNOFF PARTIAL as `--only` makes it), and those of the spur from the clean-clone sign-off run of commit cfce880, in which spur_2x was still a row of sign-off. The decks of the drift, system, model and pump benches in those runs are the decks of the sign-off run above, whose benches since then only lower their own priority.
+The nominal figures come from the sign-off run above, and the doubled-load figures from `make doubled` on a clean clone of the same commit d6958d4 after it (`signoff run doubled/fenring-doubled.toml --only spec`, then the loop bench at tt, ss and ff with 0.3 fF). Seven of its eight rows were met. ramp_lock_2x gave no figure at ff, because the system bench refused the run: its ramp at 6.0 GHz settled in band 4, whose mid-window frequency at 0, 42.5 and 85 °C the bench had estimated and not measured, and a ramp judged on estimated bands fails. The ramps at tt and ss dropped no lock, with least ramp margins of 147.1 and 89.19 mV, and the ramps at 4.0 GHz at ff dropped none either. This stands in `signoff/pending` as doubled-ramp-ff.
 
-Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 2.26 MHz, and bandwidth_high gained 0.67 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.02 dB, the jitter margin fell by 0.01 ps and the spur margins moved by 0.15 to 1.7 dB.
+Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 1.75 MHz, and bandwidth_high gained 0.40 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.03 dB, the jitter margin by 0.006 ps and the spur margins by 0.14 to 1.72 dB.
 
-With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 309.83 (lock_typ_2x), no slips, static_phase_ps 1.165 and step_error_pct 1.64 (R halved 31.77%, Kvco halved 44.58%), against 317.82, 0, 2.644 and 8.00 at the nominal load. `make doubled` was not run again at ss and ff after the pump's redesign, the bank's changes, the trim at the lock point, the settling run to 1.2 µs and the present filter.
+With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 309.83 (lock_typ_2x), no slips, static_phase_ps 1.165 and step_error_pct 1.64 (R halved 31.77%, Kvco halved 44.58%), against 317.82, 0, 2.644 and 8.00 at the nominal load. In `make doubled` the loop settled in 253.86 ns at ss and 237.82 ns at ff with no slips, static phases of 2.737 and 0.076 ps, and step errors of 4.63 and 2.45% (R halved 44.93 and 35.23%, Kvco halved 63.62 and 54.69%).
 
 ### Corner crossings
 
@@ -146,21 +146,21 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Run time
 
-The whole clean-clone `.ci/run` took 30.4 minutes on 8 cores (18:17:59 to 18:48:22 of one run): set-up and 959 unit tests, then 24.6 minutes for the rows (1476 s) and 5.0 minutes for the four faults (298 s). The benches used about 219 CPU-minutes. The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run, with every core busy, and the doubled-load runs of `make doubled` from the run of the doubled-load configuration on commit e1acd4e and, for the pump, from the sign-off run of commit cfce880.
+The whole clean-clone `.ci/run` took 30.4 minutes on 8 cores (18:17:59 to 18:48:22 of one run): set-up and 959 unit tests, then 24.6 minutes for the rows (1476 s) and 5.0 minutes for the four faults (298 s). The benches used about 219 CPU-minutes. The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run, with every core busy, and the doubled-load runs of `make doubled` from its run on the same commit after the sign-off run, with fewer cores busy.
 
 | bench | tt | ss | ff | 2x, tt / ss / ff |
 |---|---|---|---|---|
 | vco | 314 s | 332 s | 322 s | 118 / 132 / 106 s |
 | vco at -40 °C and 0.665 V | | | 337 s | |
-| drift | | 397 s | 359 s | make doubled: — / 1142 / 1044 s |
-| model | 141 s | 256 s (with noise) | 135 s | make doubled: 323 / 624 / 325 s |
+| drift | | 397 s | 359 s | make doubled: — / 444 / 414 s |
+| model | 141 s | 256 s (with noise) | 135 s | make doubled: 186 / 306 / 182 s |
 | model at -40 °C and 0.665 V | | 141 s | 119 s | |
-| pump | 198 s | 192 s | 236 s | make doubled: 348 / 386 / 377 s |
-| system | 285 s | 279 s | 296 s | make doubled: 805 / 802 / 730 s |
+| pump | 198 s | 192 s | 236 s | make doubled: 194 / 188 / 236 s |
+| system | 285 s | 279 s | 296 s | make doubled: 338 / 322 s / failed at ff |
 | mismatch, end bands | | 79 s | 87 s | |
 | mismatch_gain | 701 s | 652 s | 692 s | |
 | power | 411 s | area only | area only | |
-| loop, settling run / both runs | 387 / 782 s | 367 / 750 s | 408 / 814 s | 398 / 820 s at tt |
+| loop, settling run / both runs | 387 / 782 s | 367 / 750 s | 408 / 814 s | 398 / 820 s at tt; make doubled: 399 / 844, 375 / 777, 430 / 888 s |
 | flow, logic, reset, monitor | no corner | | | |
 
 ## Using it
