@@ -207,9 +207,8 @@ proc main {argv} {
     set lock_vctrl [fenring::measure::median $locks]
     set pulse_code [fenring::measure::median $codes]
 
-    # loop gain from two points about each lock. The spline's slope read up to 14% high
-    # at the corners, and more at the cold crossings, where the curve flattens between its
-    # uneven points, and the bandwidth rows follow it.
+    # loop gain from two points about each lock. The spline's slope reads up to 4% off at
+    # the corners and up to 13% high at the cold crossings, between its uneven points.
     set requests [dict create]
     set index 0
     dict for {ratio point} $lock_points {

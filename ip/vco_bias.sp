@@ -1,3 +1,8 @@
+* lvt half of the transconductor's nmos side
+.subckt vco_tune vctrl vbp vss
+Ntune_nl vbp vctrl vss vss nmos_lvt l=42n nfin=15 $ lvt turns on below mid-window, cold and at 0.665 V
+.ends
+
 * replica bias: complementary transconductor plus a temperature-shaped share
 .subckt vco_bias vctrl vbp vdd vss
 * half-supply tap for the shaped share
@@ -11,9 +16,11 @@ Nrefhead replica vbp vdd vdd pmos_slvt l=84n nfin=312 $ as Nhead, at 1 to 1 beca
 Nrefup vbp vss replica vdd pmos_slvt l=21n nfin=96 $ ring pull-up copy at the mirror ratio, gate held on
 cwrep replica vss {cwire}
 
-* transconductor, both halves at twice minimum length
-Ntune_n vbp vctrl vss vss nmos_rvt l=42n nfin=36 $ rvt puts the top-of-window bias near its zero-tc point
-Ntune_p vbp vctrl vdd vdd pmos_rvt l=42n nfin=36 $ subtracts less as vctrl rises, carries the gain at the low end
+* transconductor at twice minimum length. The lvt devices keep the two sides overlapping
+* at -40 C and 0.665 V, so the tuning curve has no flat middle for the gain trim to miss.
+Ntune_n vbp vctrl vss vss nmos_rvt l=42n nfin=15 $ rvt keeps the top-of-window bias near its zero-tc point
+Ntune_p vbp vctrl vdd vdd pmos_lvt l=42n nfin=26 $ lvt still subtracts at mid-window cold, carries the gain at the low end
+xtune vctrl vbp vss vco_tune $ own cell, drawn last in the mismatch stream so that the older devices keep their seeds
 
 * temperature-shaped share
 Nshape_pos vbp half vss vss nmos_slvt l=42n nfin=48 $ slvt near vdd/2 rises with temperature

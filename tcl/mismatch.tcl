@@ -12,10 +12,11 @@ namespace eval ::fenring::mismatch {
     # offset in every bench. The detector and pump come first, as the pump bench draws them.
     # A block added later goes at the end, so that the older devices keep their draws.
     variable blocks {xpfd pfd xcp cp xvset vset xvco.xbias vco_bias xvco.xring ring
-        xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xpfd.xbias pfd_bias}
+        xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xpfd.xbias pfd_bias
+        xvco.xbias.xtune vco_tune}
 
     # cells defined in another cell's netlist in ip/
-    variable hosts {pfd_bias pfd}
+    variable hosts {pfd_bias pfd vco_tune vco_bias}
     variable streams [dict create]
 }
 

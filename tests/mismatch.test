@@ -195,7 +195,7 @@ test bias-cell-host {the bias cell's device is read from the detector's netlist}
     fenring::mismatch::devices {xpfd.xbias pfd_bias}
 } -result {xpfd.xbias nb}
 
-test bias-cell-last {the bias cell draws after every older device, which keep their draws} -body {
+test bias-cell-last {the detector's bias cell draws after every older device, which keep their draws, and before the tune cell} -body {
     set older [fenring::mismatch::names [fenring::mismatch::devices {xpfd pfd xcp cp xvset vset}]]
     set before [fenring::mismatch::draws 4 $older 0.02]
     set stream [fenring::mismatch::stream 4]
@@ -205,8 +205,27 @@ test bias-cell-last {the bias cell draws after every older device, which keep th
             set kept 0
         }
     }
-    list $kept [lindex [dict keys $stream] end] [expr {abs([dict get $stream xpfd.nms] - 0.02746) < 1e-5}]
+    list $kept [lindex [dict keys $stream] end-1] [expr {abs([dict get $stream xpfd.nms] - 0.02746) < 1e-5}]
 } -result {1 xpfd.xbias.nb 1}
+
+test tune-cell-last {the transconductor's lvt cell draws last, and the devices before it keep their draws} -body {
+    set older [fenring::mismatch::names [fenring::mismatch::devices {xpfd pfd xcp cp xvset vset xvco.xbias vco_bias
+        xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xpfd.xbias pfd_bias}]]
+    set before [fenring::mismatch::draws 7 $older 0.02]
+    set stream [fenring::mismatch::stream 7]
+    set kept 1
+    foreach name $older {
+        if {[dict get $stream $name] != [dict get $before $name]} {
+            set kept 0
+        }
+    }
+    list $kept [expr {[dict size $stream] - [llength $older]}] [lindex [dict keys $stream] end] \
+        [expr {[dict get $stream xvco.xbias.xtune.ntune_nl] != [dict get $stream xpfd.xbias.nb]}]
+} -result {1 1 xvco.xbias.xtune.ntune_nl 1}
+
+test tune-cell-hosted {the lvt cell is read from the bias netlist, with its one device} -body {
+    fenring::mismatch::devices {xvco.xbias.xtune vco_tune}
+} -result {xvco.xbias.xtune ntune_nl}
 
 # crossings of the detector part
 

@@ -84,15 +84,15 @@ module fenring_analog_model (
     function automatic void set_ring(input string kind);
         case (kind)
             "slow": begin
-                f_base = 1.45e9; band_step = 1.105; gain = 0.62; drift = -1.8e-4;
+                f_base = 1.45e9; band_step = 1.105; gain = 0.75; drift = -1.8e-4;
                 temperature = 125.0; vdd = 0.665;
             end
             "fast": begin
-                f_base = 3.40e9; band_step = 1.100; gain = 0.78; drift = 1.8e-4;
+                f_base = 3.40e9; band_step = 1.100; gain = 0.97; drift = 1.8e-4;
                 temperature = -40.0; vdd = 0.735;
             end
             "too_fast": begin
-                f_base = 5.20e9; band_step = 1.100; gain = 0.78; drift = 1.8e-4;
+                f_base = 5.20e9; band_step = 1.100; gain = 0.97; drift = 1.8e-4;
                 temperature = -40.0; vdd = 0.735;
             end
             "high_gain": begin
@@ -104,7 +104,7 @@ module fenring_analog_model (
                 temperature = 25.0; vdd = 0.70;
             end
             "end_band": begin
-                f_base = 3.40e9; band_step = 1.100; gain = 0.78; drift = 0.0;
+                f_base = 3.40e9; band_step = 1.100; gain = 0.88; drift = 0.0;
                 temperature = 25.0; vdd = 0.70;
             end
             "low_gain": begin

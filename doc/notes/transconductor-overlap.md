@@ -1,0 +1,41 @@
+# Transconductor overlap at -40 °C and 0.665 V
+
+With Kvco read as the local slope at each lock, the trimmed loop missed the bandwidth row at -40 °C and 0.665 V at every process corner, and its peaking passed 2 dB at ff. The project's rows held only the lowest bandwidth at ss and ff there, so the peaking at ff and the whole typical corner at that point were judged by no row. The rows bandwidth_high_cold_low_supply, peaking_cold_low_supply (ss and ff) and bandwidth_low_tt_cold_low_supply, bandwidth_high_tt_cold_low_supply and peaking_tt_cold_low_supply (tt) now stand beside bandwidth_low_cold_low_supply, all at -40 °C and 0.665 V with the specification's limits.
+
+## Cause
+
+vco_bias turned vctrl into the ring's current through an rvt nmos that adds current as vctrl rises and an rvt pmos from VDD that subtracts less. Cold, both thresholds rise, and at 0.665 V the pmos was off before the nmos turned on, so the current barely moved between about 0.25 and 0.38 V. A DC sweep of the bias with its replica stage (current through Nrefhead against vctrl) shows it: the relative slope of that current at mid-window fell to 0.44 per volt at ss, -40 °C and 0.665 V, against 1.83 at 0.15 V and 1.39 at 0.55 V, and the slope of the current near mid-window was 0.48 of the slope that the parabola through 2/7, 1/2 and 5/7 of VDD gives there. The gain trim counts only those three points, so it read 3.1 to 4.1 GHz/V where the loop had 2.0 to 2.3 GHz/V, and set the pump two to three codes low.
+
+## Attempts
+
+1. The trim's reading. The trim takes the slope at the lock point of the parabola through its three counts, and the chord of the half swing was tried before it (`doc/notes/bandwidth-cold-low-supply.md`). Neither can see a flat part that lies between the points it counts, and the local slope at the cold locks is 0.64 of the parabola's.
+2. The curve's shape, with the full-size devices. The nmos side split into rvt and lvt halves of 18 fins and the pmos made lvt with 30 fins, so that the two sides overlap cold. At ss, -40 °C and 0.665 V the lowest bandwidth rose to 7.37 MHz and the drift window narrowed at both corners, but the relative gain rose by about 50%, and at ff the trim counted 89 to 94, codes 0 and 1 at the top of a table that ends at 108.
+3. The same shape with the transconductor scaled down. At 0.75 and 0.65 of attempt 2's fins the counts sat in the middle of the table, but drift_high at ff rose to 0.512 and 0.525 V (0.494 V before). At 0.85 (15, 15 and 26 fins) the counts at ff are 77 to 80 and drift_high at ff is 0.503 V. This one is built.
+
+A split of the nmos into rvt 20 and lvt 20 with the pmos split into rvt 18 and lvt 18 gave 6.86 MHz at the slow cold crossing, less than attempt 2, and was not taken further. Changing the shaped share's two devices moved the bias current's ratio between 125 and -40 °C by under 0.3% in the DC sweeps, too little to recentre the drift window.
+
+## Results
+
+Model on schematic block measurements. Before is the clean-clone sign-off run of commit d6958d4 at tt, ss and ff and, at -40 °C and 0.665 V, `FENRING_JOBS=1 signoff sim -j 1 signoff/fenring.toml model --corner C --at temp=-40 --at vdd=0.665` on the commit that added the rows. After is the same command, and `signoff sim ... model --corner C` at the nominal corners, on the built bias. Each cell gives the lowest bandwidth, the highest bandwidth and the highest peaking over N = 16 to 24.
+
+| point | before (MHz, MHz, dB) | after (MHz, MHz, dB) |
+|---|---|---|
+| tt | 7.297, 9.516, 1.138 | 8.877, 9.632, 0.986 |
+| ss | 8.109, 9.450, 0.774 | 8.889, 10.035, 0.726 |
+| ff | 7.158, 9.098, 1.721 | 9.210, 10.052, 1.417 |
+| tt, -40 °C, 0.665 V | 5.013, 9.282, 1.530 | 7.796, 8.866, 1.084 |
+| ss, -40 °C, 0.665 V | 4.896, 9.599, 1.129 | 7.426, 8.060, 0.825 |
+| ff, -40 °C, 0.665 V | 5.273, 10.603, 2.213 | 7.916, 9.143, 1.590 |
+
+The jitter at ss is 1.533 ps against 1.539 ps before (model estimate from simulated sensitivities and device noise). The trim's count differences are 67 to 70 at tt, 51 to 58 at ss and 77 to 80 at ff (codes 3 to 10), where they were 46 to 58 before, because the ring's relative gain at the trim's levels is now about 0.88 per volt at tt, 0.75 at ss and 0.97 at ff. The logic bench's slow and fast rings take these gains.
+
+Drift bench, schematic, `FENRING_JOBS=2 signoff sim -j 1 signoff/fenring.toml drift --corner C`:
+
+| corner | drift_low before → after (V) | drift_high before → after (V) | drift_mid_pct before → after |
+|---|---|---|---|
+| ss | 0.2269 → 0.2394 | 0.4506 → 0.4271 | 3.98 → 4.12 |
+| ff | 0.2586 → 0.2844 | 0.4940 → 0.5030 | 3.24 → 3.34 |
+
+drift_high at ff leaves 47 mV to the window's end at 0.55 V, 9 mV less than before, and every other drift margin grew. The ring's own drift at mid-window moved by about 0.1% and still exceeds the plan's 3%.
+
+The bias gained a device, so every device drawn after it in the mismatch benches takes another seed's draw than before, and their figures change for that reason as well as for the curve.
