@@ -39,3 +39,26 @@ Drift bench, schematic, `FENRING_JOBS=2 signoff sim -j 1 signoff/fenring.toml dr
 drift_high at ff leaves 47 mV to the window's end at 0.55 V, 9 mV less than before, and every other drift margin grew. The ring's own drift at mid-window moved by about 0.1% and still exceeds the plan's 3%.
 
 The bias gained a device, so every device drawn after it in the mismatch benches takes another seed's draw than before, and their figures change for that reason as well as for the curve.
+
+## Other benches
+
+Each bench below ran once on the built bias, `FENRING_JOBS=2 signoff sim -j 1 signoff/fenring.toml BENCH --corner C`, schematic unless marked. vco at ss: range 1.085 to 7.519 GHz and overlap 52.96% (1.091, 7.515 and 52.02 before). vco at ff: 2.843 to 19.35 GHz and 65.87%, and 2.469 to 16.90 GHz and 65.48% at -40 °C and 0.665 V. system at ff and ss (model): no lock drop, lock at 7.079 µs, least ramp margins 63.19 and 137.27 mV (59.39 and 116.4 before). loop at ss: settle_ns 297.84 (389.8 before), no slips, model agreement 8.96%. pump at ff: spur -47.45 dBc (-46.24 before). The logic bench with the new ring gains has no failure, and its weak-pump cases end at 6.245 MHz (6.044 before).
+
+## Mismatch
+
+The new device of the nmos side sits in its own cell, vco_tune, which the mismatch stream draws after every older device, so the older devices keep the offsets of their seeds. The gain part (`mismatch_gain`, model on each seed's schematic blocks):
+
+| row | tt before → after | ss before → after | ff before → after |
+|---|---|---|---|
+| bandwidth_low_mismatch (MHz) | 4.747 → 5.071 | 5.601 → 6.031 | 4.483 → 5.413 |
+| bandwidth_high_mismatch (MHz) | 10.30 → 11.52 | 9.787 → 10.40 | 10.27 → 12.10 |
+| peaking_mismatch (dB) | 1.599 → 1.515 | 1.016 → 0.961 | 2.546 → 2.164 |
+| calibration_mismatch (seeds) | 2 → 1 | 3 → 2 | 2 → 3 |
+
+The lows and the peaking improved at every corner, and bandwidth_high_mismatch now misses at ff. Its seed 2 has a pump that gives 1.68 times the trim law at trim 2, where the nominal seed gives 1.29 times it at trim 3. Before the change the flat middle had lowered the loop's gain at ff too (nominal bandwidth 7.16 to 9.10 MHz, now 9.21 to 10.05 MHz), and that had kept the seed at 10.27 MHz. Three ways to hold it were tried:
+
+1. The trim table's design point at 33 uA in place of 36 uA. The gain part at ff gave 11.50 MHz, but the logic bench's cases with a pump side 30% weak on the fast ring fell to 5.574 MHz, and one count-error case moved across a row boundary, so the logic bench failed three cases.
+2. The transconductor at 0.75 of attempt 2's fins (14, 14 and 22), which moves the trims two codes up at ff. The gain part at ff gave 12.31 MHz, because seed 2's pump stays about 1.66 times the law at trims 3 and 4.
+3. A scan of the design point from 33 to 36 uA over the three corners' counts, moving each seed's bandwidth by the trim step between its old and new code. The weak-pump cases need code 4 at the fast ring's count of 78, which only 36 uA gives, and seed 2 needs 35 uA or less.
+
+The table stays at 36 uA, so the logic bench holds, and bandwidth_high_mismatch is listed in `signoff/pending` with the leading side's current that it waits for. The ends part gives 0 refused seeds at ss for both ends, and at ff refuses band 0 of seeds 6, 7 and 8 (4.322, 4.626 and 4.224 GHz against the rule's 135 counts at the comparison's worst start). Seed 8 sat at the edge before.
