@@ -61,4 +61,4 @@ The lows and the peaking improved at every corner, and bandwidth_high_mismatch n
 2. The transconductor at 0.75 of attempt 2's fins (14, 14 and 22), which moves the trims two codes up at ff. The gain part at ff gave 12.31 MHz, because seed 2's pump stays about 1.66 times the law at trims 3 and 4.
 3. A scan of the design point from 33 to 36 uA over the three corners' counts, moving each seed's bandwidth by the trim step between its old and new code. The weak-pump cases need code 4 at the fast ring's count of 78, which only 36 uA gives, and seed 2 needs 35 uA or less.
 
-The table stays at 36 uA, so the logic bench holds, and bandwidth_high_mismatch is listed in `signoff/pending` with the leading side's current that it waits for. The ends part gives 0 refused seeds at ss for both ends, and at ff refuses band 0 of seeds 6, 7 and 8 (4.322, 4.626 and 4.224 GHz against the rule's 135 counts at the comparison's worst start). Seed 8 sat at the edge before.
+The table stays at 36 uA, so the logic bench holds, and bandwidth_high_mismatch is listed in `signoff/pending` with the leading side's current that it waits for. The ends part gives 0 refused seeds at ss for both ends, and at ff refuses band 0 of seeds 6, 7 and 8 (4.322, 4.626 and 4.224 GHz against the rule's 135 counts at the comparison's worst start). Seed 8 was not refused before.
