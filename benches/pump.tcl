@@ -514,13 +514,12 @@ proc main {argv} {
                 }
                 set result [examine $corner $filter [file join $dir pass$pass-$point] seed$seed 0 $first_pass]
                 set net [dict get $result net]
+                set current [expr {max(1e-6, 0.5 * ([dict get $result up_current] + [dict get $result dn_current]))}]
                 if {$pass == 1} {
-                    set slope [expr {max(1e-6, 0.5 * ([dict get $result up_current] + [dict get $result dn_current]))}]
-                    set step [expr {-$net / $slope}]
+                    set step [fenring::pumpspur::lock_step $net $current]
                 } else {
-                    set previous [dict get $charges $point $seed]
                     lassign [lrange $tried end-1 end] before last
-                    set step [expr {$net == $previous ? 0.0 : -$net * ($last - $before) / ($net - $previous)}]
+                    set step [fenring::pumpspur::lock_step $net $current [dict get $charges $point $seed] $before $last]
                 }
                 dict set charges $point $seed $net
                 dict set delays $point $seed [concat $tried [limit_delay [lindex $tried end] $step]]

@@ -257,3 +257,32 @@ proc ::fenring::pumpspur::skew {up dn up_charge dn_charge phase} {
     }
     return [expr {double($up_charge) / $up - double($dn_charge) / $dn - $phase}]
 }
+
+# next step of a seed's divider delay towards its zero of net charge. The net charge
+# rises by about the mean current for each second of delay, so the first step is a Newton
+# step on it. Later steps are secants through the last two trials, unless the secant's
+# slope lies outside a quarter to four times the mean current: two trials a fraction of a
+# picosecond apart carry a secant that the run's charge noise sets, and it can throw the
+# delay 87 ps past a seed that had already settled.
+proc ::fenring::pumpspur::lock_step {net current {previous ""} {before ""} {last ""}} {
+    number $net "net charge"
+    number $current "mean current"
+    if {$current <= 0} {
+        error "lock_step: the mean current must be positive, not $current"
+    }
+    set newton [expr {-$net / $current}]
+    if {$previous eq "" && $before eq "" && $last eq ""} {
+        return $newton
+    }
+    number $previous "previous net charge"
+    number $before "delay before the last"
+    number $last "last delay"
+    if {$last == $before} {
+        return $newton
+    }
+    set slope [expr {($net - $previous) / ($last - $before)}]
+    if {$slope < 0.25 * $current || $slope > 4.0 * $current} {
+        return $newton
+    }
+    return [expr {-$net / $slope}]
+}

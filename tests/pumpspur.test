@@ -244,4 +244,52 @@ test skew-garbled {a charge that is not a number fails} -body {
     fenring::pumpspur::skew 30e-6 20e-6 1fC 1e-15 0
 } -returnCodes error -match glob -result {*up charge is not a number*}
 
+# steps of the lock search
+
+test lock-step-newton {the first step is the net charge over the mean current: 0.5 fC at 25 uA is 20 ps back} -body {
+    near [fenring::pumpspur::lock_step 0.5e-15 25e-6] -20e-12 1e-18
+} -result 1
+
+test lock-step-secant {a straight charge curve of 30 uA a second of delay, zero at -50 ps, is reached from either side} -body {
+    set charge {{delay} {expr {30e-6 * ($delay + 50e-12)}}}
+    set a [fenring::pumpspur::lock_step [apply $charge -30e-12] 25e-6 [apply $charge -20e-12] -20e-12 -30e-12]
+    set b [fenring::pumpspur::lock_step [apply $charge -70e-12] 25e-6 [apply $charge -80e-12] -80e-12 -70e-12]
+    list [near [expr {-30e-12 + $a}] -50e-12 1e-18] [near [expr {-70e-12 + $b}] -50e-12 1e-18]
+} -result {1 1}
+
+test lock-step-close-trials {trials 0.03 ps apart whose charges differ by noise take the Newton step} -body {
+    near [fenring::pumpspur::lock_step 0.02e-15 25e-6 0.0199e-15 -21.83e-12 -21.80e-12] -0.8e-12 1e-18
+} -result 1
+
+test lock-step-wrong-sign {a secant that falls with delay takes the Newton step} -body {
+    near [fenring::pumpspur::lock_step 0.5e-15 25e-6 0.6e-15 -30e-12 -20e-12] -20e-12 1e-18
+} -result 1
+
+test lock-step-steep-kept {a secant at twice the mean current is kept, and halves the Newton step} -body {
+    near [fenring::pumpspur::lock_step 0.5e-15 25e-6 0.0 -30e-12 -20e-12] -10e-12 1e-18
+} -result 1
+
+test lock-step-bounds {secants at 0.2 and 5 times the mean current are refused, 0.3 and 3 times kept} -body {
+    lmap ratio {0.2 0.3 3.0 5.0} {
+        set previous [expr {1e-15 - $ratio * 25e-6 * 10e-12}]
+        expr {round([fenring::pumpspur::lock_step 1e-15 25e-6 $previous -30e-12 -20e-12] * 1e12)}
+    }
+} -result {-40 -133 -13 -40}
+
+test lock-step-same-delay {two trials at one delay take the Newton step} -body {
+    near [fenring::pumpspur::lock_step 0.5e-15 25e-6 0.4e-15 -20e-12 -20e-12] -20e-12 1e-18
+} -result 1
+
+test lock-step-garbled {a charge that is no number fails} -body {
+    fenring::pumpspur::lock_step 0.5fC 25e-6
+} -returnCodes error -match glob -result {*net charge is not a number*}
+
+test lock-step-no-current {a mean current of zero fails} -body {
+    fenring::pumpspur::lock_step 0.5e-15 0.0
+} -returnCodes error -match glob -result {*mean current must be positive*}
+
+test lock-step-half-trial {a previous charge without its delays fails} -body {
+    fenring::pumpspur::lock_step 0.5e-15 25e-6 0.4e-15
+} -returnCodes error -match glob -result {*delay before the last is not a number*}
+
 cleanupTests
