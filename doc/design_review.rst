@@ -413,3 +413,8 @@ The revised plan (loop gain under mismatch, the oscillator's supply and the frac
      - medium
      - Kvco stays counted over the ladder's fixed swing, at 2/7, 1/2 and 5/7 of VDD, as built.
      - ``trim-difference-*`` in ``tests/tuning.test`` and logic bench cases ``count_error_*`` for the ladder as built. The trim resolution with the leading side's current is open with row 58.
+   * - 63
+     - At -40 °C and 0.665 V the transconductor's rvt sides left a flat mid-window, where the trim over-read Kvco: 4.90 to 5.27 MHz.
+     - high
+     - lvt devices overlap the two sides.
+     - Rows ``*_cold_low_supply`` of ``model``.

@@ -2,7 +2,7 @@
 
 fenring is an integer-N ring-oscillator PLL clock generator IP on ASAP7 at 0.7 V. It multiplies a 250 MHz reference by N = 16 to 24 into a 4.0 to 6.0 GHz clock for the root of an SoC clock tree, and divides the output by 16 for a built-in frequency monitor. A three-stage ring with a 15-unit graded capacitor bank is steered by a tri-state PFD, a current-steering charge pump with a 4-bit trim and a second-order passive filter. A chain of four TSPC 2/3 cells closes the loop. The control logic `fenring_ctrl` picks the band by a binary search of divider counts, trims the pump current to the oscillator gain it counts, and flags lock.
 
-The ring's current comes from a replica bias whose temperature-shaped share reduces the ring's own drift, so that the band chosen at one end of the junction range still reaches its target at the other. No designed resistor sets the ring's frequency, and the pump's unit current is a voltage over a resistor of the filter's kind, so the loop gain does not follow the passive spread. The ring and its bias are sized for phase noise: the ring runs about 1.4 mW at ss, and its bias mirrors the ring current 1 to 1.
+The ring's current comes from a replica bias whose temperature-shaped share reduces the ring's own drift, so that the band chosen at one end of the junction range still reaches its target at the other. Its transconductor mixes rvt and lvt devices, so that the nmos side turns on before the pmos side turns off even at -40 °C and 0.665 V and the tuning curve keeps its slope in the middle of the window, where the gain trim reads it. No designed resistor sets the ring's frequency, and the pump's unit current is a voltage over a resistor of the filter's kind, so the loop gain does not follow the passive spread. The ring and its bias are sized for phase noise: the ring runs about 1.4 mW at ss, and its bias mirrors the ring current 1 to 1.
 
 ```
 ref_clk ─► pfd ─up,dn─► cp ─┬─► lpf (vctrl, vc1)                      t[14:0]
@@ -37,34 +37,34 @@ The analog top level is the subcircuit `fenring` in `ip/fenring.sp`. The logic d
 
 ## Results
 
-Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone (commit d6958d4, 18:18 to 18:48 of one run, the run of "Run time" below), and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net. The same rows with every wire load doubled are tabled under "Doubled wire loads".
+Figures of the schematic come from the netlists in `ip/` on transistors, with junction areas and estimated wire loads and no layout. Figures of the model come from the phase-domain model or the behavioural loop, whose parameters the same bench measures on the schematic at that corner. Every figure below comes from one `signoff run signoff/fenring.toml` as `make check` runs it on a clean clone (commit ef677c5, 06:09 to 06:46 of one run, the run of "Run time" below), and its run is the bench named in the last column. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net. The same rows with every wire load doubled are tabled under "Doubled wire loads".
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 4.0 | 1.714 | 1.091 | 2.871 | vco, schematic |
-| range_high (GHz) | at least 6.0 | 11.88 | 7.515 | 19.28 | vco, schematic |
-| band_overlap (%) | at least 30 | 59.26 | 52.02 | 64.84 | vco, schematic |
+| range_low (GHz) | at most 4.0 | 1.694 | 1.085 | 2.843 | vco, schematic |
+| range_high (GHz) | at least 6.0 | 11.91 | 7.519 | 19.35 | vco, schematic |
+| band_overlap (%) | at least 30 | 60.74 | 52.96 | 65.87 | vco, schematic |
 | divider_headroom (%) | at least 10 | ≥ 10.00 | ≥ 10.00 | ≥ 10.00 | vco, schematic, feedback divider and div16 |
-| range_low, range_high, band_overlap, divider_headroom at -40 °C and 0.665 V | as above | | | 2.555, 16.86, 62.47, ≥ 10.00 | vco, schematic, the project's own rows |
-| drift_low (V) | at least 0.15 | | 0.2269 | 0.2586 | drift, schematic |
-| drift_high (V) | at most 0.55 | | 0.4506 | 0.4940 | drift, schematic |
+| range_low, range_high, band_overlap, divider_headroom at -40 °C and 0.665 V | as above | | | 2.469, 16.90, 65.48, ≥ 10.00 | vco, schematic, the project's own rows |
+| drift_low (V) | at least 0.15 | | 0.2394 | 0.2844 | drift, schematic |
+| drift_high (V) | at most 0.55 | | 0.4271 | 0.5030 | drift, schematic |
 | ramp_lock (lock drops) | 0 | 0 | 0 | 0 | system, model |
-| bandwidth_low (MHz) | at least 6 | 7.297 | 8.109 | 7.158 | model, model |
-| bandwidth_low at -40 °C and 0.665 V (MHz) | at least 6 | | 4.896, missed | 5.273, missed | model, model, the project's own row |
-| bandwidth_high (MHz) | at most 12 | 9.516 | 9.450 | 9.098 | model, model |
-| peaking (dB) | at most 2 | 1.138 | 0.774 | 1.721 | model, model |
-| jitter (ps rms) | at most 4, ss | | 1.539 | | model, an estimate from simulated sensitivities and device noise |
-| spur (dBc) | at most -35 | -56.31 | -66.53 | -46.24 | pump, schematic, ten mismatch seeds, every seed in lock |
-| power (mW) | at most 20, tt | 2.347 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 15.7 ps) |
-| lock_typ, lock_corners (ns) | at most 500 | 317.8 | 389.8 | 237.8 | loop, settling run, final window 1.0 to 1.2 µs |
+| bandwidth_low (MHz) | at least 6 | 8.877 | 8.889 | 9.210 | model, model |
+| bandwidth_high (MHz) | at most 12 | 9.632 | 10.04 | 10.05 | model, model |
+| peaking (dB) | at most 2 | 0.986 | 0.726 | 1.417 | model, model |
+| bandwidth_low, bandwidth_high, peaking at -40 °C and 0.665 V (MHz, MHz, dB) | as above | 7.796, 8.866, 1.084 | 7.426, 8.060, 0.825 | 7.916, 9.143, 1.590 | model, model, the specification's bandwidth row held by rows of the project's own |
+| jitter (ps rms) | at most 4, ss | | 1.533 | | model, an estimate from simulated sensitivities and device noise |
+| spur (dBc) | at most -35 | -57.46 | -65.49 | -47.45 | pump, schematic, ten mismatch seeds, every seed in lock |
+| power (mW) | at most 20, tt | 2.362 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 4.30 ps) |
+| lock_typ, lock_corners (ns) | at most 500 | 273.8 | 297.8 | 209.8 | loop, settling run, final window 1.0 to 1.2 µs |
 | lock_typ_slips, lock_corners_slips | 0 | 0 | 0 | 0 | loop, settling run |
-| model_agreement (%) | at most 20 | 8.00 | 9.62 | 7.74 | loop, check run on transistors against the model, over 20 cycles |
-| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 39.06, 52.45 | 58.23, 76.90 | 38.69, 59.11 | loop, the bench's own check |
-| end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 2 (missed), 0 | mismatch, schematic, ten seeds, the project's own rows |
-| bandwidth_low_mismatch (MHz) | at least 6 | 4.747, missed | 5.601, missed | 4.483, missed | mismatch_gain, model on each seed's schematic blocks, ten seeds, the project's own row |
-| bandwidth_high_mismatch (MHz) | at most 12 | 10.30 | 9.787 | 10.27 | mismatch_gain, as above |
-| peaking_mismatch (dB) | at most 2 | 1.599 | 1.016 | 2.546, missed | mismatch_gain, as above |
-| calibration_mismatch (seeds in cal_fail) | 0 | 2, missed | 3, missed | 2, missed | mismatch_gain, as above |
+| model_agreement (%) | at most 20 | 2.57 | 8.96 | 5.38 | loop, check run on transistors against the model, over 20 cycles |
+| the same with R halved, Kvco halved in the model (%), must exceed 20 | | 35.39, 47.42 | 60.32, 80.53 | 35.36, 50.40 | loop, the bench's own check |
+| end_band_mismatch_n16, end_band_mismatch_n24 (seeds) | 0 | | 0, 0 | 3 (missed), 0 | mismatch, schematic, ten seeds, the project's own rows |
+| bandwidth_low_mismatch (MHz) | at least 6 | 5.071, missed | 6.031 | 5.413, missed | mismatch_gain, model on each seed's schematic blocks, ten seeds, the project's own row |
+| bandwidth_high_mismatch (MHz) | at most 12 | 11.52 | 10.40 | 12.10, missed | mismatch_gain, as above |
+| peaking_mismatch (dB) | at most 2 | 1.515 | 0.961 | 2.164, missed | mismatch_gain, as above |
+| calibration_mismatch (seeds in cal_fail) | 0 | 1, missed | 2, missed | 3, missed | mismatch_gain, as above |
 | logic_bench (failures) | 0 | 0 | | | logic, Verilator around a behavioural loop |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset, Icarus |
 | monitor_error (%) | at most 0.1 | 0.0444 | | | monitor, Verilator, logic with a set output frequency |
@@ -73,17 +73,18 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | hold_slack (ns) | at least 0 | 0.0191 | | | flow, routed logic at the fast corner, 5% derate |
 | route_violations | 0 | 0 | | | flow, routed logic |
 | cold_lock (us), stretch | at most 8 | 7.079 | 7.079 | 7.079 | system, model |
-| ramp_margin (mV), stretch | | 135.5 | 116.4 | 59.39 | system, model |
-| peaking_trim_off (dB), stretch | at most 2 | 1.192 | 0.809 | 1.799 | model, model |
-| static_phase (ps), stretch | at most 15 | 2.644 | 4.459 | 1.454 | loop, settling run, mean of the final window |
+| ramp_margin (mV), stretch | | 142.6 | 137.3 | 63.19 | system, model |
+| peaking_trim_off (dB), stretch | at most 2 | 1.033 | 0.760 | 1.483 | model, model |
+| static_phase (ps), stretch | at most 15 | 2.880 | 4.973 | 1.904 | loop, settling run, mean of the final window |
 | area (µm²), no limit | | 14028 | | | power, an estimate from the netlists |
 
-The sign-off run ended in SIGNOFF OPEN. Every row of the specification was met. Five rows of the project's own missed, each listed in `signoff/pending` with its reason: bandwidth_low_cold_low_supply, bandwidth_low_mismatch, peaking_mismatch, calibration_mismatch and end_band_mismatch_n16 at ff. The four faults each failed their rows on the patched copy. The first four of these misses share one cause. The gain trim counts the oscillator's gain alone, from a parabola through three counts, while the loop's gain follows the local slope of the tuning curve and the current of the pump's leading side. The model bench and the mismatch bench now read the loop's Kvco as the local slope at each lock, from two runs 20 mV either side of it (`doc/notes/kvco-local-slope.md`). The spline through the sweep that they used before read up to 14% high where the curves flatten, and it had hidden the miss at -40 °C and 0.665 V (6.516 and 6.571 MHz before, against 4.896 and 5.273 MHz now). The loop filter is now 6.7 kΩ, 22.25 pF and 0.225 pF (6 kΩ, 30 pF and 1 pF before), so the lock at ss keeps 22% of its 500 ns (465.8 ns before) and the spur rose by about 10 dB at each corner with the smaller C2 (`doc/notes/loop-lock-window.md`). The logic's worst setup path is the second cycle of the gain trim's calculation, 0.843 ns beyond the flow's 10% clock uncertainty (`doc/flow.md`).
+The sign-off run ended in SIGNOFF OPEN. Every row of the specification was met at tt, ss and ff, and at -40 °C and 0.665 V the project's own rows hold the specification's bandwidth row, bandwidth and peaking, at all three process corners. Five rows of the project's own missed, each listed in `signoff/pending` with its reason: bandwidth_low_mismatch, bandwidth_high_mismatch at ff, peaking_mismatch, calibration_mismatch and end_band_mismatch_n16 at ff. The four faults each failed their rows on the patched copy. The first four of these misses share one cause. The gain trim counts the oscillator's gain alone, while the loop's gain also follows the current of the pump's leading side, which under mismatch ranges from about half of the nominal seed's (seed 1's dn side) to 1.3 times it (seed 2).
+
+bandwidth_high_mismatch misses at ff. Its seed 2, whose pump gives 1.68 times the trim law at its trim, reaches 12.10 MHz, and no design point of the trim table holds that seed and the logic bench's pump with one side 30% weak together (`doc/notes/transconductor-overlap.md`), so the row waits for the leading side's current. The loop filter is 6.7 kΩ, 22.25 pF and 0.225 pF (`doc/notes/loop-lock-window.md`). The logic's worst setup path is the second cycle of the gain trim's calculation, 0.843 ns beyond the flow's 10% clock uncertainty (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
-The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 3.98% at ss and 3.24% at ff against the plan's 3% budget, and the drift rows still hold. The ring moves 12.53 GHz/V with its supply against a tuning gain near 4.5 GHz/V at ss (ring_pushing_ghz_per_v of the model bench at ss), because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`). The least ramp margin at ff fell from 106.5 to 59.46 mV in this run, with the wider steps of bands 0 to 4 among its changes, and the ramps still keep every lock.
-
+The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 4.12% at ss and 3.34% at ff against the plan's 3% budget, and the drift rows still hold, with 47 mV left at the top of the window at ff. The ring moves 12.17 GHz/V with its supply against a tuning gain of 4.65 GHz/V at ss and N = 24 (ring_pushing_ghz_per_v and the local slope of the model bench at ss), because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`). The ramps keep every lock, with the least ramp margin at ff.
 ### Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. Four of these rows are the specification's and run in sign-off: range_low_2x, range_high_2x and band_overlap_2x on the vco bench at every corner, and lock_typ_2x on the loop bench at tt. Eight are the project's own rows with the specification's limits, drift_low_2x, drift_high_2x, ramp_lock_2x, bandwidth_low_2x, bandwidth_high_2x, peaking_2x, spur_2x and jitter_2x. They stand in `doubled/fenring-doubled.toml`, outside `signoff/` so that `make check` does not run them, and `make doubled` runs them outside CI (`signoff run doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` holds its corners, row names and limits to the locked ones. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of a sign-off run and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one.
@@ -103,15 +104,15 @@ Nothing analog is drawn on ASAP7, so every row that the specification holds at t
 | spur | <= -35 dBc | -56.31 (21.31) | -56.07 (21.07) | -0.24 | -66.53 (31.53) | -68.25 (33.25) | 1.72 | -46.24 (11.24) | -46.1 (11.1) | -0.14 |
 | lock_typ | <= 500 ns | 317.82 (182.18) | 309.83 (190.17) | 7.99 | not held | not held | | not held | not held | |
 
-The nominal figures come from the sign-off run above, and the doubled-load figures from `make doubled` on a clean clone of the same commit d6958d4 after it (`signoff run doubled/fenring-doubled.toml --only spec`, then the loop bench at tt, ss and ff with 0.3 fF). Seven of its eight rows were met. ramp_lock_2x gave no figure at ff, because the system bench refused the run: its ramp at 6.0 GHz settled in band 4, whose mid-window frequency at 0, 42.5 and 85 °C the bench had estimated and not measured, and a ramp judged on estimated bands fails. The ramps at tt and ss dropped no lock, with least ramp margins of 147.1 and 89.19 mV, and the ramps at 4.0 GHz at ff dropped none either. This stands in `signoff/pending` as doubled-ramp-ff.
+The table's figures, nominal and doubled, were made before the lvt transconductor and have not been made again: the nominal ones come from the clean-clone sign-off run of commit d6958d4, and the doubled-load ones from `make doubled` on a clean clone of the same commit after it (`signoff run doubled/fenring-doubled.toml --only spec`, then the loop bench at tt, ss and ff with 0.3 fF). Seven of its eight rows were met. ramp_lock_2x gave no figure at ff, because the system bench refused the run: its ramp at 6.0 GHz settled in band 4, whose mid-window frequency at 0, 42.5 and 85 °C the bench had estimated and not measured, and a ramp judged on estimated bands fails. The ramps at tt and ss dropped no lock, with least ramp margins of 147.1 and 89.19 mV, and the ramps at 4.0 GHz at ff dropped none either. This stands in `signoff/pending` as doubled-ramp-ff.
 
 Of the margins, range_high moved most, by 0.13 to 0.41 GHz, because the doubled load slows the ring by about 2%, and it keeps at least 1.39 GHz at ss. bandwidth_low lost 0.36 MHz at ss and keeps 1.75 MHz, and bandwidth_high gained 0.40 MHz at tt, where the doubled-load run chose other trims. drift_high lost 7 mV at ss and 2 mV at ff, the peaking margins moved by under 0.03 dB, the jitter margin by 0.006 ps and the spur margins by 0.14 to 1.72 dB.
 
-With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run the doubled-load loop at tt gave settle_ns 309.83 (lock_typ_2x), no slips, static_phase_ps 1.165 and step_error_pct 1.64 (R halved 31.77%, Kvco halved 44.58%), against 317.82, 0, 2.644 and 8.00 at the nominal load. In `make doubled` the loop settled in 253.86 ns at ss and 237.82 ns at ff with no slips, static phases of 2.737 and 0.076 ps, and step errors of 4.63 and 2.45% (R halved 44.93 and 35.23%, Kvco halved 63.62 and 54.69%).
+With doubled wire loads the loop bench makes both its runs at tt in CI, and `make doubled` makes them at tt, ss and ff. In the sign-off run above the doubled-load loop at tt gave settle_ns 261.83 (lock_typ_2x), no slips, static_phase_ps 1.276 and step_error_pct 3.56 (R halved 38.66%, Kvco halved 52.20%), against 273.82, 0, 2.880 and 2.57 at the nominal load, and the sign-off rows range_low_2x, range_high_2x and band_overlap_2x gave 1.694, 1.084 and 2.842 GHz, 11.68, 7.392 and 18.93 GHz, and 60.93, 53.15 and 66.06% at tt, ss and ff. In `make doubled` on d6958d4 the loop settled in 253.86 ns at ss and 237.82 ns at ff with no slips, static phases of 2.737 and 0.076 ps, and step errors of 4.63 and 2.45% (R halved 44.93 and 35.23%, Kvco halved 63.62 and 54.69%).
 
 ### Corner crossings
 
-Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), because the cold tuning curves flatten in the middle of the window where some N lock, while the gain trim counted the mean gain between 2/7 and 5/7 of VDD. The trim now reads the gain at the lock point, and the project's row bandwidth_low_cold_low_supply holds that crossing in sign-off. With Kvco read as the local slope at each lock it misses there, with 4.896 MHz at ss and 5.273 MHz at ff, because the trim's parabola through its three counts still reads 3.1 to 4.1 GHz/V where the local slope is 1.98 to 2.35 GHz/V (`doc/notes/bandwidth-cold-low-supply.md`, `doc/notes/kvco-local-slope.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), where the cold tuning curves went flat in the middle of the window. The specification's bandwidth row at that point, bandwidth and peaking at tt, ss and ff, is now held in sign-off by rows of the project's own (`doc/notes/transconductor-overlap.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
 
 ### Mismatch
 
@@ -125,42 +126,42 @@ At ss, 6.0 GHz (N = 24), the model bench of the clean-clone sign-off run gives t
 
 | source | jitter (ps rms) |
 |---|---|
-| ring oscillator | 1.32 |
-| filter resistor | 0.71 |
-| pump | 0.29 |
-| divider | 0.15 |
-| reference | 0.10 |
-| detector | 0.08 |
+| ring oscillator | 1.25 |
+| filter resistor | 0.80 |
+| pump | 0.30 |
+| divider | 0.16 |
+| reference | 0.11 |
+| detector | 0.09 |
 | buffer | 0.05 |
-| total | 1.54 |
+| total | 1.53 |
 
-The ring reaches -82.6 dBc/Hz at 1 MHz from 6.03 GHz (band 14, 0.3602 V) with a figure of merit of 156.8 dB and 1.36 mW. With the trim at the lock point N = 24 takes trim 11 (30.93 uA), and the loop's bandwidth there is 8.59 MHz. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
+The ring reaches -82.5 dBc/Hz at 1 MHz from 6.04 GHz (band 14, 0.3554 V) with a figure of merit of 156.7 dB and 1.38 mW. N = 24 takes trim 10 (29.16 uA), and the loop's bandwidth there is 9.81 MHz. Before the ring and its bias were resized for noise (0.22 mW at ss), the oscillator alone integrated to 4.39 ps inside a 6 MHz loop. `doc/phase_noise_ss.png` plots the phase noise by source of the sign-off run's model bench at ss, and `make ring-noise CORNER=ss` prints the ring's noise by device.
 
 ### Calibration and lock
 
-On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.079 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 59.39 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), a pump with its up or its dn current 30% low with the reference and then the divider leading, which must end within the bandwidth row (the weak side leading ends at 6.044 MHz), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low and the sticky loss bit is set, a recovery after which lock returns on its own after 64 windows, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim. The gain trim reads the oscillator gain at the lock point, from the slope of the parabola through its counts at 2/7, 1/2 and 5/7 of VDD tilted by the lock's offset from mid-window (`doc/logic.md`, `doc/notes/bandwidth-cold-low-supply.md`). The monitor bench reads MON over the bus at every N from 16 to 24 and outputs from 3.5 to 7.9 GHz, within 0.0444% of the true frequency, and flags offsets of 1% either way, and outputs past the count range, within two windows (`doc/logic.md`).
+On the behavioural loop of the system bench, which runs `fenring_ctrl` through ngspice's d_cosim, the band search and gain trim end about 5.8 µs after reset and lock is flagged at 7.079 µs at every corner in the sign-off run. In the same run the four 20 µs temperature ramps between -40 and 125 °C at 4.0 and 6.0 GHz never drop the lock flag, and vctrl keeps at least 63.19 mV from the ends of its 0.15 to 0.55 V window at ff, the least of the three corners. The logic bench closes its own loops around a behavioural model in Verilator and checks cold start at every N on a slow and a fast ring, a target out of reach (cal_fail), a gain in the trim table's code 0 row and one above it (cal_fail), a pump with its up or its dn current 30% low with the reference and then the divider leading, which must end within the bandwidth row (the weak side leading ends at 6.245 MHz), one-count errors in each trim count, end bands 6 and 8 counts beyond the end-band margin, a 0.9% offset at N = 24 (lock drops after 257 reference cycles), 0.3% and 0.1% offsets after which lock stays low and the sticky loss bit is set, a recovery after which lock returns on its own after 64 windows, lock falling at the edge of an NDIV or recalibrate write, an N = 16 to 17 write in lock, refused values of N and manual band and trim. The gain trim reads the oscillator gain at the lock point, from the slope of the parabola through its counts at 2/7, 1/2 and 5/7 of VDD tilted by the lock's offset from mid-window (`doc/logic.md`, `doc/notes/bandwidth-cold-low-supply.md`). The monitor bench reads MON over the bus at every N from 16 to 24 and outputs from 3.5 to 7.9 GHz, within 0.0444% of the true frequency, and flags offsets of 1% either way, and outputs past the count range, within two windows (`doc/logic.md`).
 
 ### Open items
 
-`signoff/pending` lists what is not met. The gain trim does not yet measure the current of the pump's leading side, which the plan's forced-current method would add (`doc/notes/trim-leading-side-method.md`), so the loop's bandwidth and peaking under mismatch, and calibration of the seeds whose fast rings count below the trim table, miss their rows. A 5 to 1 trim range on a fixed-drop tapped reference was built and run, but without that measurement it raised bandwidth_high_mismatch to 16.4 MHz at ff and was not adopted (`doc/notes/pump-trim-range.md`). The trim's parabola over-reads Kvco at -40 °C and 0.665 V, where bandwidth_low_cold_low_supply misses. The ring still moves about 12.5 GHz/V with its supply at ss, near three times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss. The detector's pulses leave their budget at the slow and cold crossing, the pump's leakage in hiz at ss adds to the preset ladder's, the pump bench's release check has not been run again at every crossing since the pump's redesign, and the doubled-load rows under `make doubled` are stale.
+`signoff/pending` lists what is not met. The gain trim does not yet measure the current of the pump's leading side, which the plan's forced-current method would add (`doc/notes/trim-leading-side-method.md`), so the loop's bandwidth and peaking under mismatch, bandwidth_high_mismatch at ff among them, and calibration of the seeds whose fast rings count below the trim table, miss their rows. A 5 to 1 trim range on a fixed-drop tapped reference was built and run, but without that measurement it raised bandwidth_high_mismatch to 16.4 MHz at ff and was not adopted (`doc/notes/pump-trim-range.md`). The ring still moves about 12.2 GHz/V with its supply at ss, near 2.6 times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss. The detector's pulses leave their budget at the slow and cold crossing, the pump's leakage in hiz at ss adds to the preset ladder's, the pump bench's release check has not been run again at every crossing since the pump's redesign, and the doubled-load rows under `make doubled` are stale.
 
 ### Run time
 
-The whole clean-clone `.ci/run` took 30.4 minutes on 8 cores (18:17:59 to 18:48:22 of one run): set-up and 959 unit tests, then 24.6 minutes for the rows (1476 s) and 5.0 minutes for the four faults (298 s). The benches used about 219 CPU-minutes. The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run, with every core busy, and the doubled-load runs of `make doubled` from its run on the same commit after the sign-off run, with fewer cores busy.
+The whole clean-clone `.ci/run` took 37.7 minutes on 8 cores (06:08:51 to 06:46:32 of one run): set-up and 975 unit tests, then 30.2 minutes for the rows (1814 s) and 6.5 minutes for the four faults (389 s). The benches of the table used about 218 CPU-minutes, and the flow about 26 more (`doc/notes/flow-cpu.md`). The vco, drift, system, model, pump and mismatch benches run at a niceness of 5, so the serial whole-IP lanes of the loop and power benches keep their share (`doc/notes/ci-time.md`). The table gives each bench's CPU time as the bench prints it, from the same run, with every core busy. `make doubled` was not run on this commit.
 
-| bench | tt | ss | ff | 2x, tt / ss / ff |
+| bench | tt | ss | ff | 0.3 fF in sign-off |
 |---|---|---|---|---|
-| vco | 314 s | 332 s | 322 s | 118 / 132 / 106 s |
-| vco at -40 °C and 0.665 V | | | 337 s | |
-| drift | | 397 s | 359 s | make doubled: — / 444 / 414 s |
-| model | 141 s | 256 s (with noise) | 135 s | make doubled: 186 / 306 / 182 s |
-| model at -40 °C and 0.665 V | | 141 s | 119 s | |
-| pump | 198 s | 192 s | 236 s | make doubled: 194 / 188 / 236 s |
-| system | 285 s | 279 s | 296 s | make doubled: 338 / 322 s / failed at ff |
-| mismatch, end bands | | 79 s | 87 s | |
-| mismatch_gain | 701 s | 652 s | 692 s | |
-| power | 411 s | area only | area only | |
-| loop, settling run / both runs | 387 / 782 s | 367 / 750 s | 408 / 814 s | 398 / 820 s at tt; make doubled: 399 / 844, 375 / 777, 430 / 888 s |
+| vco | 375 s | 398 s | 399 s | 160 / 178 / 144 s at tt / ss / ff |
+| vco at -40 °C and 0.665 V | | | 391 s | |
+| drift | | 463 s | 421 s | |
+| model | 148 s | 294 s (with noise) | 152 s | |
+| model at -40 °C and 0.665 V | 147 s | 193 s | 128 s | |
+| pump | 234 s | 228 s | 295 s | |
+| system | 337 s | 299 s | 323 s | |
+| mismatch, end bands | | 87 s | 100 s | |
+| mismatch_gain | 898 s | 842 s | 835 s | |
+| power | 537 s | area only | area only | |
+| loop, settling run / both runs | 489 / 1027 s | 467 / 982 s | 514 / 1069 s | 470 / 997 s at tt |
 | flow, logic, reset, monitor | no corner | | | |
 
 ## Using it

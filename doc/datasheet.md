@@ -33,28 +33,29 @@ The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fd
 
 ## Characteristics
 
-Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit d6958d4 whose per-corner table is in the README (`make check`, every row of the specification met, and five rows of the project's own missed, each listed in `signoff/pending`). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
+Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit ef677c5 whose per-corner table is in the README (`make check`, every row of the specification met at tt, ss and ff and the bandwidth row also at -40 °C and 0.665 V on each, and five rows of the project's own missed, each listed in `signoff/pending`). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
-| lowest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≤ 4.0 GHz | 2.871 GHz (ff) | schematic |
-| highest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≥ 6.0 GHz | 7.515 GHz (ss) | schematic |
-| overlap of adjacent bands | share of a band's span | ≥ 30% | 52.02% (ss) | schematic |
+| lowest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≤ 4.0 GHz | 2.843 GHz (ff) | schematic |
+| highest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≥ 6.0 GHz | 7.519 GHz (ss) | schematic |
+| overlap of adjacent bands | share of a band's span | ≥ 30% | 52.96% (ss) | schematic |
 | divider headroom | both dividers, above the ring's top frequency | ≥ 10% | ≥ 10% | schematic |
-| vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2269 to 0.4940 V | schematic |
-| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.158 to 9.516 MHz | model |
-| closed-loop bandwidth at -40 °C and 0.665 V | ss and ff, after gain trim | ≥ 6 MHz | 4.896 MHz (ss), missed | model |
-| closed-loop bandwidth under mismatch | ten seeds of 20 mV on every loop device, N = 16 to 24 | 6 to 12 MHz | 4.483 (ff) to 10.30 MHz (tt), missed | model on each seed's schematic blocks |
-| peaking under mismatch | as above | ≤ 2 dB | 2.546 dB (ff), missed | model on each seed's schematic blocks |
-| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.721 dB (ff) | model |
-| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.539 ps rms | model, an estimate from simulated sensitivities and device noise |
-| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -46.24 dBc (ff) | schematic |
-| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 389.8 ns (ss) | schematic, judged by the settling run's last 200 ns |
+| vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2394 to 0.5030 V | schematic |
+| closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 8.877 to 10.05 MHz | model |
+| closed-loop bandwidth at -40 °C and 0.665 V | tt, ss and ff, after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.426 (ss) to 9.143 MHz (ff) | model |
+| peaking at -40 °C and 0.665 V | as above | ≤ 2 dB | 1.590 dB (ff) | model |
+| closed-loop bandwidth under mismatch | ten seeds of 20 mV on every loop device, N = 16 to 24 | 6 to 12 MHz | 5.071 (tt) to 12.10 MHz (ff), missed | model on each seed's schematic blocks |
+| peaking under mismatch | as above | ≤ 2 dB | 2.164 dB (ff), missed | model on each seed's schematic blocks |
+| peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.417 dB (ff) | model |
+| integrated jitter | 10 kHz to 100 MHz, 6.0 GHz, ss | ≤ 4 ps rms | 1.533 ps rms | model, an estimate from simulated sensitivities and device noise |
+| reference spur | over the vctrl window and ten mismatch seeds | ≤ -35 dBc | -47.45 dBc (ff) | schematic |
+| lock time | from preset band, trim and vctrl, 5.0 GHz | ≤ 500 ns | 297.8 ns (ss) | schematic, judged by the settling run's last 200 ns |
 | lock from cold start | reset to lock flag, search and trim included | ≤ 8 µs | 7.079 µs | model |
-| static phase error | before any trim | ≤ 15 ps | 4.459 ps (ss) | schematic |
+| static phase error | before any trim | ≤ 15 ps | 4.973 ps (ss) | schematic |
 | monitor reading error | N = 16 to 24, 3.5 to 7.9 GHz | ≤ 0.1% | 0.0444% | logic on a set output frequency |
 | monitor flag delay | offset of 1% either way, or past 4095 counts | ≤ 2 windows | 2 windows | logic on a set output frequency |
-| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.347 mW | schematic |
+| supply power | 6.0 GHz, tt | ≤ 20 mW | 2.362 mW | schematic |
 | control logic timing | routed, slow corner setup and fast corner hold, 5% derate | ≥ 0 | 843 ps setup, 19.1 ps hold | routed layout of the logic |
 | area | transistors and capacitors, no layout | | 14028 µm² | estimate from the netlists |
 

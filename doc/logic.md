@@ -161,13 +161,15 @@ The logic bench (`benches/logic.tcl`, `make logic`) builds `benches/logic/tb_log
 
 | ring | band 0 at 25 °C | band step | gain | drift | temperature | VDD |
 |---|---|---|---|---|---|---|
-| slow | 1.45 GHz | 1.105 | 0.62 /V | −0.018%/K | 125 °C | 0.665 V |
-| fast | 3.40 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
-| too fast | 5.20 GHz | 1.100 | 0.78 /V | +0.018%/K | −40 °C | 0.735 V |
+| slow | 1.45 GHz | 1.105 | 0.75 /V | −0.018%/K | 125 °C | 0.665 V |
+| fast | 3.40 GHz | 1.100 | 0.97 /V | +0.018%/K | −40 °C | 0.735 V |
+| too fast | 5.20 GHz | 1.100 | 0.97 /V | +0.018%/K | −40 °C | 0.735 V |
 | low gain | 2.40 GHz | 1.100 | 0.25 /V | none | 25 °C | 0.70 V |
 | high gain | 3.40 GHz | 1.100 | 1.34 /V | none | 25 °C | 0.70 V |
 | too high gain | 3.40 GHz | 1.100 | 1.60 /V | none | 25 °C | 0.70 V |
-| end band | scaled for each case | 1.100 | 0.78 /V | none | 25 °C | 0.70 V |
+| end band | scaled for each case | 1.100 | 0.88 /V | none | 25 °C | 0.70 V |
+
+The slow and fast rings take the relative gains over the gain trim's levels that the model bench measures at ss and ff (0.75 and 0.97 per volt on the bias with the lvt transconductor), and the end-band ring takes that of tt (0.88 per volt).
 
 The end-band ring is scaled as a whole so that its band 0 counts exactly 134 or 136 at N = 16, or its band 15 exactly 122 or 120 at N = 31, over the 128-cycle comparison at mid-window.
 
@@ -195,25 +197,25 @@ The bandwidth is that of `model/pll.py` (`bandwidth()`), written again in `bench
 | manual_band_trim | a band one above the search's and a trim two codes off are used as written, with no search and no trim |
 | manual_band_auto_trim | the search's band written with manual_band: no band moves, the trim runs on the settle step's mid count, and KVCO and the trim are accepted as in a cold start |
 
-The run below comes from `tclsh benches/logic.tcl` (run folder build/logic) on the behavioural model with the trim calculation step, the lock detector's loss bit, the monitor and the cases with an unequal pump, not from the schematic. Of its 50 cases 48 passed, and the two listed misses below failed, so logic.failures was 0. The cold starts' bands, trims and times are those of the run before the pump cases. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
+The run below comes from `signoff sim signoff/fenring.toml logic` (run folder build/logic-new) on the behavioural model, with the ring gains that the model bench measured on the bias with the lvt transconductor, not from the schematic. All 50 cases passed and none is listed as a miss, so logic.failures was 0. Times count from the release of rst_n. Every cold start took the same number of cycles. At N = 20 no NDIV write follows reset, and the sequence ends 2 cycles earlier than at the other N.
 
 | ring | N | band | trim | calibration | lock |
 |---|---|---|---|---|---|
-| slow | 16 to 24 | 10, 11, 11, 12, 13, 13, 14, 14, 14 | 14, 13, 14, 13, 13, 12, 13, 13, 13 | 5.798 µs (5.790 at N = 20) | 7.078 µs (7.070 at N = 20) |
-| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 7, 7, 7, 7, 7, 7, 7, 7, 7 | 5.798 µs (5.790 at N = 20) | 7.078 µs (7.070 at N = 20) |
+| slow | 16 to 24 | 10, 11, 12, 12, 13, 13, 14, 14, 14 | 10, 9, 9, 9, 10, 9, 10, 10, 10 | 5.798 µs (5.790 at N = 20) | 7.078 µs (7.070 at N = 20) |
+| fast | 16 to 24 | 2, 3, 3, 4, 4, 5, 5, 6, 6 | 3, 4, 3, 4, 3, 4, 4, 4, 4 | 5.798 µs (5.790 at N = 20) | 7.078 µs (7.070 at N = 20) |
 
-Every band found is the one the model expects except at N = 18 on the slow ring, where band 12 is nearer than band 11 by 1.6 counts and the comparison read a tie (doc/notes/logic-band-acceptance.md). Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 45.2 on the slow ring and 62.9 on the fast one. KVCO read 42 to 47 and 62 to 65. The widest range, 39 to 48 at N = 18 on the slow ring, belongs to the lock farthest from mid-window (0.434 V). vctrl settled between 0.274 and 0.434 V in lock. With manual_band the calibration ended 4.132 µs and lock rose 5.412 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4224 cycles (16.9 µs) after the loss, with mon_flag high for one window during the reacquisition. The end-band cases at 6 counts chose band 0 and band 15, both with trim 8, and locked at 7.078 and 6.546 µs, since at band 15 the second comparison is skipped. Against the run before the calculation step, every band, trim and KVCO is the same and every time is 12 ns (3 cycles) later. The whole bench, build included, took 129 s of CPU in that run, beside a flow run, and 82 s with the pump cases, run alone.
+Every band found is the one the model expects. Every KVCO lay within its allowed range and every trim was the table's code for it. The ring model's curve is exponential, so its gain at the lock point is exactly its relative gain, which counts 54.8 on the slow ring and 78.5 on the fast one. KVCO read 52 to 57 and 78 to 82. vctrl settled between 0.270 and 0.400 V in lock. With manual_band the calibration ended 4.132 µs and lock rose 5.412 µs after the enable. Lock dropped 257 reference cycles after the 0.9% offset and held through the temperature ramp. At 0.3% and 0.1% lock dropped 701 and 2045 cycles after the offset and stayed low for the remaining 19,299 and 17,955 cycles, and after the 1% offset was released lock returned 4224 cycles (16.9 µs) after the loss, with mon_flag high for one window during the reacquisition. The end-band cases at 6 counts chose band 0 and band 15, both with trim 6, and locked at 7.078 and 6.546 µs, since at band 15 the second comparison is skipped. The Verilator build took 52 s of wall time and the run 12 s of CPU.
 
-The trimmed loop's bandwidth was 9.308 to 10.634 MHz on the slow ring (trims 12 to 14), 8.593 MHz at every N on the fast ring (trim 7; with the gain at the lock point proportional to N the bandwidth does not move with N), 9.693 MHz on the high-gain ring and 9.163 MHz at both end bands. The fast ring's is the lowest, so the cases with an unequal pump run there, and at N = 22 as finding 36 of the design review does. At trim 7 the law gives 30.67 µA, and 30% low is 21.47 µA:
+The trimmed loop's bandwidth was 9.379 to 10.019 MHz on the slow ring (trims 9 and 10), 8.362 or 8.912 MHz on the fast ring (trims 3 and 4; with the gain at the lock point proportional to N the bandwidth moves only with the trim's rounding), 9.693 MHz on the high-gain ring and 9.148 MHz at both end bands. The fast ring's is the lowest, so the cases with an unequal pump run there, and at N = 22 as finding 36 of the design review does. At trim 4 the law gives 25.54 µA, and 30% low is 17.87 µA:
 
 | case | leading side | static phase (model) | cycles led of 500 | current of the leading side | bandwidth | verdict |
 |---|---|---|---|---|---|---|
-| pump_up_low_reference_leads | reference | 12.9 ps | 500 | up, 21.47 µA | 6.044 MHz | pass, 0.044 MHz (0.7%) over 6 MHz |
-| pump_up_low_divider_leads | divider (50 ps skew on up) | 26.0 ps | 500 | dn, 30.67 µA | 8.593 MHz | pass |
-| pump_dn_low_divider_leads | divider | 12.9 ps | 500 | dn, 21.47 µA | 6.044 MHz | pass, 0.044 MHz (0.7%) over 6 MHz |
-| pump_dn_low_reference_leads | reference (50 ps skew on dn) | 26.0 ps | 500 | up, 30.67 µA | 8.593 MHz | pass |
+| pump_up_low_reference_leads | reference | 12.9 ps | 500 | up, 17.87 µA | 6.245 MHz | pass, 0.245 MHz (4.1%) over 6 MHz |
+| pump_up_low_divider_leads | divider (50 ps skew on up) | 26.0 ps | 500 | dn, 25.54 µA | 8.912 MHz | pass |
+| pump_dn_low_divider_leads | divider | 12.9 ps | 500 | dn, 17.87 µA | 6.245 MHz | pass, 0.245 MHz (4.1%) over 6 MHz |
+| pump_dn_low_reference_leads | reference (50 ps skew on dn) | 26.0 ps | 500 | up, 25.54 µA | 8.912 MHz | pass |
 
-All four calibrated to band 5 and trim 7, as the cold start at N = 22 does, and locked at 7.078 µs, since the gain trim counts the ring's gain alone and cannot see the pump. Where the low current leads, the loop's gain falls by 30% and the bandwidth by 30% from 8.593 MHz, to 0.7% above the row; where the full current leads, the low side only moves the static phase. With the filter of 6 kΩ, 30 pF and 1 pF the same two cases came to 5.761 MHz and were listed misses. The smaller C2 of the present filter lags less at the crossing, so they now pass, but only by 0.044 MHz, and the trim still cannot see the pump (finding 36). On the slow ring the same 30% would leave 6.24 to 7.13 MHz (model/pll.py at trims 12 to 14), inside the row.
+All four calibrated to band 5 and trim 4, as the cold start at N = 22 does, and locked at 7.078 µs, since the gain trim counts the ring's gain alone and cannot see the pump. Where the low current leads, the loop's gain falls by 30% and the bandwidth by 30% from 8.912 MHz, to 4.1% above the row. Where the full current leads, the low side only moves the static phase. These cases also bound the trim table's design point from below. With the table set for 33 µA in place of 36 µA at 0.7 per volt the fast ring took trim 2 at N = 22 and the weak side ended at 5.574 MHz (`doc/notes/transconductor-overlap.md`).
 
 Copies of the logic with the end margin at 0 and at 20 counts were run through the bench once, outside the repository. The first failed band_0_above_6 and band_15_below_6, and the second failed band_0_above_8 and band_15_below_8, while every other case passed.
 

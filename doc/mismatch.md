@@ -15,7 +15,7 @@ Every figure here is a schematic (transistor) figure, from ngspice with the ASAP
 
 ## Summary
 
-Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector figures come from the runs with the speed-tracking starving bias, and the end-band and loop-gain figures from the runs with the loop's single draw stream, before that change. The loop and calibration rows come from the gain part in the clean-clone sign-off run of commit d6958d4, with the local slope, the filter of 6.7 kΩ, 22.25 pF and 0.225 pF and the speed-tracking detector bias, and the seed tables under Loop gain results from the earlier runs named there. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
+Worst over seeds 1 to 10 at each corner. The limits marked spec are the specification's, the others the design goals of this page. The detector figures come from the runs with the speed-tracking starving bias, and the end-band and loop-gain figures from the runs with the loop's single draw stream, before that change. The loop and calibration rows come from the gain and ends parts in the clean-clone sign-off run of commit ef677c5, with the bias's lvt transconductor, the local slope, the filter of 6.7 kΩ, 22.25 pF and 0.225 pF and the speed-tracking detector bias, and the seed tables under Loop gain results from the earlier runs named there. The bank and tuning-gain figures come from earlier runs with each block group's own stream: at ss and ff from the slvt header pair (`doc/notes/ring-header-offset.md`) with the bank's off units pulled up to VDD, and at tt from the first header pair (lvt, 42 nm) and the bank before its pull-ups.
 
 | block | figure | limit or goal | tt | ss | ff | least margin |
 |---|---|---|---|---|---|---|
@@ -27,14 +27,16 @@ Worst over seeds 1 to 10 at each corner. The limits marked spec are the specific
 | bank | least band step | none set | 9.21% | 9.72% | 8.25% | |
 | bank | overlap | at least 30% (spec) | 60.67% | 51.86% | 63.81% | 21.86% (ss, seed 3) |
 | bank | bottom / top of coverage | 4.0 / 6.0 GHz (spec) | 2.28 / 10.31 GHz | 1.37 / 7.12 GHz | 3.836 / 17.49 GHz | 0.164 GHz (ff, seed 3) |
-| calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 2 / 0 (seeds 6, 7) | -2 seeds (ff, N = 16) |
-| calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 2 (6, 7) | 3 (6, 7, 8) | 2 (6, 7) | -3 seeds (ss) |
-| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 4.747 MHz | 5.601 MHz | 4.483 MHz | -1.517 MHz (ff, seed 1) |
-| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 10.303 MHz | 9.787 MHz | 10.274 MHz | 1.697 MHz (tt, seed 8) |
-| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.599 dB | 1.016 dB | 2.546 dB | -0.546 dB (ff, seed 1) |
+| calibration | seeds whose end band the rule refuses at N = 16 / 24 (rows end_band_mismatch_n16 and _n24) | none | not judged | 0 / 0 | 3 / 0 (seeds 6, 7, 8) | -3 seeds (ff, N = 16) |
+| calibration | seeds ending in cal_fail at some N, by end band or trim table (row calibration_mismatch) | none | 1 (6) | 2 (6, 7) | 3 (6, 7, 8) | -3 seeds (ff) |
+| loop | lowest bandwidth, N = 16 to 24 (row bandwidth_low_mismatch) | at least 6 MHz (spec) | 5.071 MHz | 6.031 MHz | 5.413 MHz | -0.929 MHz (tt, seed 1) |
+| loop | highest bandwidth (row bandwidth_high_mismatch) | at most 12 MHz (spec) | 11.524 MHz | 10.398 MHz | 12.103 MHz | -0.103 MHz (ff, seed 2) |
+| loop | highest peaking (row peaking_mismatch) | at most 2 dB (spec) | 1.515 dB | 0.961 dB | 2.164 dB | -0.164 dB (ff, seed 1) |
 | gain | Kvco against the nominal | none set | -30.8 to +30.7% | -17.1 to +24.8% | -26.6 to +36.0% | |
 | gain | Icp·Kvco/N after trim | ±24% (design review budget) | -11.7 to +6.5% | -7.5 to +6.0% | -11.8 to +9.7% | 12.2% (ff, seed 4) |
 | gain | count difference in the trim table | 38 to 108 | 48 to 86 | 42 to 63 | 56 to 96 | 12 counts (ff, seed 5) |
+
+With the lvt transconductor the gain part's count differences span 36 to 83 at tt, 32 to 66 at ss and 37 to 98 at ff over every seed and N, the seeds in cal_fail included (sign-off run of commit ef677c5). The gain rows above come from the bank part, which has not been run on that bias.
 
 ## Detector
 

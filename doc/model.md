@@ -76,60 +76,87 @@ The loop bench compares this response with its check run, the whole IP on transi
 
 ## Results
 
-These figures come from the model on the schematic block measurements, in the model bench runs of the clean-clone sign-off run of commit d6958d4 at tt, ss and ff, with the filter of 6.7 kΩ, 22.25 pF and 0.225 pF. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off. Kvco is the local slope that the loop uses, from two runs of the band 20 mV either side of the lock, with the spline's slope beside it.
+These figures come from the model on the schematic block measurements, in the model bench runs of the clean-clone sign-off run of commit ef677c5 at tt, ss and ff and at -40 °C and 0.665 V on each, with the filter of 6.7 kΩ, 22.25 pF and 0.225 pF and the bias with the lvt transconductor. Bandwidth and peaking are at the trim picked from the counts, and the last column is the larger peaking with the trim one code off. Kvco is the local slope that the loop uses, from two runs of the band 20 mV either side of the lock, with the spline's slope beside it.
 
 | corner | N | band | trim | Kvco (GHz/V) | spline (GHz/V) | bandwidth (MHz) | peaking (dB) | trim off (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 16 | 6 | 8 | 2.55 | 2.79 | 7.42 | 1.12 | 1.18 |
-| tt | 17 | 6 | 8 | 3.44 | 3.45 | 9.52 | 0.94 | 0.98 |
-| tt | 18 | 7 | 7 | 2.99 | 3.29 | 7.30 | 1.14 | 1.19 |
-| tt | 19 | 8 | 8 | 3.20 | 3.35 | 7.86 | 1.08 | 1.13 |
-| tt | 20 | 8 | 7 | 3.34 | 3.69 | 7.32 | 1.14 | 1.19 |
-| tt | 21 | 8 | 6 | 4.29 | 4.30 | 8.45 | 1.02 | 1.07 |
-| tt | 22 | 9 | 8 | 3.60 | 3.92 | 7.64 | 1.10 | 1.15 |
-| tt | 23 | 9 | 7 | 4.48 | 4.58 | 8.56 | 1.01 | 1.06 |
-| tt | 24 | 10 | 8 | 3.81 | 4.15 | 7.42 | 1.12 | 1.18 |
-| ss | 16 | 10 | 10 | 3.00 | 2.95 | 9.45 | 0.70 | 0.73 |
-| ss | 17 | 11 | 11 | 2.72 | 2.88 | 8.45 | 0.75 | 0.79 |
-| ss | 18 | 11 | 10 | 3.35 | 3.32 | 9.38 | 0.70 | 0.73 |
-| ss | 19 | 12 | 10 | 3.14 | 3.26 | 8.20 | 0.77 | 0.80 |
-| ss | 20 | 12 | 10 | 3.67 | 3.68 | 9.23 | 0.71 | 0.74 |
-| ss | 21 | 13 | 11 | 3.43 | 3.53 | 8.63 | 0.74 | 0.78 |
-| ss | 22 | 13 | 10 | 3.86 | 3.87 | 8.77 | 0.73 | 0.77 |
-| ss | 23 | 14 | 12 | 3.35 | 3.62 | 8.11 | 0.77 | 0.81 |
-| ss | 24 | 14 | 11 | 3.90 | 3.99 | 8.59 | 0.74 | 0.78 |
-| ff | 16 | 1 | 5 | 2.83 | 3.17 | 7.63 | 1.64 | 1.71 |
-| ff | 17 | 2 | 6 | 3.04 | 3.19 | 8.18 | 1.55 | 1.62 |
-| ff | 18 | 2 | 6 | 3.24 | 3.61 | 8.21 | 1.54 | 1.62 |
-| ff | 19 | 3 | 6 | 3.52 | 3.63 | 8.44 | 1.51 | 1.58 |
-| ff | 20 | 3 | 5 | 3.42 | 3.89 | 7.41 | 1.67 | 1.75 |
-| ff | 21 | 3 | 5 | 4.48 | 4.61 | 9.10 | 1.43 | 1.50 |
-| ff | 22 | 4 | 5 | 3.62 | 4.10 | 7.16 | 1.72 | 1.80 |
-| ff | 23 | 4 | 5 | 4.36 | 4.79 | 8.13 | 1.56 | 1.63 |
-| ff | 24 | 5 | 6 | 4.47 | 4.61 | 8.49 | 1.51 | 1.58 |
+| tt | 16 | 6 | 6 | 3.57 | 3.57 | 9.25 | 0.96 | 1.00 |
+| tt | 17 | 6 | 6 | 3.94 | 3.87 | 9.63 | 0.93 | 0.97 |
+| tt | 18 | 7 | 6 | 4.07 | 4.10 | 9.40 | 0.95 | 0.99 |
+| tt | 19 | 8 | 6 | 4.08 | 4.21 | 8.88 | 0.99 | 1.03 |
+| tt | 20 | 8 | 6 | 4.57 | 4.57 | 9.50 | 0.94 | 0.98 |
+| tt | 21 | 8 | 5 | 4.84 | 4.81 | 8.97 | 0.98 | 1.02 |
+| tt | 22 | 9 | 6 | 4.98 | 5.00 | 9.40 | 0.95 | 0.99 |
+| tt | 23 | 9 | 6 | 5.30 | 5.27 | 9.59 | 0.93 | 0.98 |
+| tt | 24 | 10 | 6 | 5.31 | 5.34 | 9.18 | 0.96 | 1.01 |
+| ss | 16 | 10 | 9 | 3.34 | 3.24 | 10.00 | 0.67 | 0.70 |
+| ss | 17 | 11 | 9 | 3.40 | 3.40 | 9.52 | 0.69 | 0.72 |
+| ss | 18 | 11 | 8 | 3.65 | 3.60 | 9.04 | 0.72 | 0.75 |
+| ss | 19 | 12 | 9 | 3.80 | 3.78 | 9.51 | 0.69 | 0.73 |
+| ss | 20 | 12 | 8 | 4.02 | 4.01 | 8.95 | 0.72 | 0.76 |
+| ss | 21 | 13 | 10 | 4.15 | 4.11 | 10.04 | 0.67 | 0.70 |
+| ss | 22 | 13 | 9 | 4.32 | 4.27 | 9.31 | 0.70 | 0.74 |
+| ss | 23 | 14 | 10 | 4.09 | 4.24 | 8.89 | 0.73 | 0.76 |
+| ss | 24 | 14 | 10 | 4.65 | 4.50 | 9.81 | 0.68 | 0.71 |
+| ff | 16 | 1 | 4 | 3.99 | 3.95 | 9.96 | 1.34 | 1.40 |
+| ff | 17 | 2 | 3 | 4.17 | 4.19 | 9.22 | 1.42 | 1.48 |
+| ff | 18 | 2 | 4 | 4.53 | 4.47 | 10.05 | 1.33 | 1.39 |
+| ff | 19 | 2 | 4 | 4.63 | 4.63 | 9.73 | 1.36 | 1.42 |
+| ff | 20 | 3 | 3 | 5.01 | 4.97 | 9.41 | 1.40 | 1.46 |
+| ff | 21 | 3 | 3 | 5.22 | 5.19 | 9.34 | 1.40 | 1.47 |
+| ff | 22 | 4 | 3 | 5.48 | 5.46 | 9.34 | 1.40 | 1.47 |
+| ff | 23 | 4 | 3 | 5.81 | 5.76 | 9.47 | 1.39 | 1.45 |
+| ff | 24 | 4 | 3 | 5.89 | 5.89 | 9.21 | 1.42 | 1.48 |
+| tt, -40 °C, 0.665 V | 16 | 7 | 6 | 3.30 | 3.46 | 7.97 | 1.07 | 1.12 |
+| tt, -40 °C, 0.665 V | 17 | 7 | 6 | 3.70 | 3.89 | 8.43 | 1.02 | 1.07 |
+| tt, -40 °C, 0.665 V | 18 | 8 | 6 | 3.64 | 3.93 | 7.82 | 1.08 | 1.14 |
+| tt, -40 °C, 0.665 V | 19 | 8 | 6 | 4.34 | 4.42 | 8.87 | 0.99 | 1.04 |
+| tt, -40 °C, 0.665 V | 20 | 9 | 6 | 4.03 | 4.39 | 7.80 | 1.08 | 1.14 |
+| tt, -40 °C, 0.665 V | 21 | 9 | 6 | 4.63 | 4.83 | 8.54 | 1.01 | 1.06 |
+| tt, -40 °C, 0.665 V | 22 | 10 | 6 | 4.48 | 4.82 | 7.87 | 1.08 | 1.13 |
+| tt, -40 °C, 0.665 V | 23 | 10 | 6 | 4.84 | 5.19 | 8.15 | 1.05 | 1.10 |
+| tt, -40 °C, 0.665 V | 24 | 11 | 6 | 4.99 | 5.19 | 8.04 | 1.06 | 1.11 |
+| ss, -40 °C, 0.665 V | 16 | 11 | 6 | 3.23 | 3.40 | 7.70 | 0.80 | 0.84 |
+| ss, -40 °C, 0.665 V | 17 | 11 | 6 | 3.46 | 3.72 | 7.78 | 0.80 | 0.84 |
+| ss, -40 °C, 0.665 V | 18 | 12 | 6 | 3.63 | 3.80 | 7.69 | 0.80 | 0.84 |
+| ss, -40 °C, 0.665 V | 19 | 12 | 6 | 3.83 | 4.18 | 7.71 | 0.80 | 0.84 |
+| ss, -40 °C, 0.665 V | 20 | 13 | 7 | 3.90 | 4.26 | 7.95 | 0.79 | 0.82 |
+| ss, -40 °C, 0.665 V | 21 | 13 | 6 | 4.27 | 4.49 | 7.78 | 0.80 | 0.84 |
+| ss, -40 °C, 0.665 V | 22 | 13 | 5 | 4.82 | 4.89 | 7.85 | 0.79 | 0.83 |
+| ss, -40 °C, 0.665 V | 23 | 14 | 7 | 4.21 | 4.76 | 7.43 | 0.82 | 0.87 |
+| ss, -40 °C, 0.665 V | 24 | 14 | 7 | 4.74 | 5.05 | 8.06 | 0.78 | 0.82 |
+| ff, -40 °C, 0.665 V | 16 | 3 | 6 | 3.40 | 3.49 | 8.65 | 1.49 | 1.56 |
+| ff, -40 °C, 0.665 V | 17 | 3 | 6 | 3.64 | 3.88 | 8.70 | 1.48 | 1.55 |
+| ff, -40 °C, 0.665 V | 18 | 4 | 6 | 3.81 | 3.94 | 8.62 | 1.49 | 1.56 |
+| ff, -40 °C, 0.665 V | 19 | 4 | 5 | 4.03 | 4.31 | 8.13 | 1.56 | 1.63 |
+| ff, -40 °C, 0.665 V | 20 | 5 | 6 | 4.36 | 4.46 | 8.85 | 1.46 | 1.53 |
+| ff, -40 °C, 0.665 V | 21 | 5 | 6 | 4.37 | 4.66 | 8.47 | 1.51 | 1.58 |
+| ff, -40 °C, 0.665 V | 22 | 5 | 6 | 4.96 | 5.15 | 9.14 | 1.43 | 1.49 |
+| ff, -40 °C, 0.665 V | 23 | 6 | 5 | 4.74 | 5.04 | 7.92 | 1.59 | 1.67 |
+| ff, -40 °C, 0.665 V | 24 | 6 | 6 | 5.28 | 5.57 | 8.92 | 1.45 | 1.52 |
 
-The bandwidth spans 7.30 to 9.52 MHz at tt, 8.11 to 9.45 MHz at ss and 7.16 to 9.10 MHz at ff, and the highest peaking is 1.14, 0.77 and 1.72 dB. With the spline's slope and the filter of 6 kΩ, 30 pF and 1 pF the sign-off run of commit 64184c1 gave 7.91 to 9.56, 8.61 to 9.36 and 7.48 to 8.88 MHz and 1.12, 0.83 and 1.61 dB. Where a lock falls in the flat middle of a curve the spline reads up to 14% more gain than the local slope, and the trim, which reads the same counts as the logic, does not see the difference either. At the cold crossings the local slope falls to 1.98 to 2.35 GHz/V in the middle of the window, and bandwidth_low_cold_low_supply misses there with 4.90 MHz at ss and 5.27 MHz at ff (`doc/notes/kvco-local-slope.md`).
+The bandwidth spans 8.88 to 9.63 MHz at tt, 8.89 to 10.04 MHz at ss and 9.21 to 10.05 MHz at ff, and the highest peaking is 0.99, 0.73 and 1.42 dB. At -40 °C and 0.665 V it spans 7.80 to 8.87, 7.43 to 8.06 and 7.92 to 9.14 MHz, with at most 1.08, 0.83 and 1.59 dB. The spline's slope lies within 4% of the local slope at tt, ss and ff, and reads up to 13% high at the cold crossings, where the curves still bend between its uneven points. Before the transconductor's lvt devices the cold curves went flat in the middle of the window, the local slope fell to 1.98 to 2.35 GHz/V there, and the bandwidth at -40 °C and 0.665 V was 5.01, 4.90 and 5.27 MHz at tt, ss and ff (`doc/notes/transconductor-overlap.md`).
 
-The jitter at ss is 1.54 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
+The jitter at ss is 1.53 ps against the row's 4 ps, a model estimate from simulated sensitivities and device noise, not random jitter from a noisy run.
 
-| source at ss, 6.0 GHz, N = 24, trim 11 | jitter (ps) |
+| source at ss, 6.0 GHz, N = 24, trim 10 | jitter (ps) |
 |---|---|
-| oscillator | 1.32 |
-| filter resistor | 0.71 |
-| pump | 0.29 |
-| dividers | 0.15 |
-| reference | 0.10 |
-| detector | 0.08 |
+| oscillator | 1.25 |
+| filter resistor | 0.80 |
+| pump | 0.30 |
+| dividers | 0.16 |
+| reference | 0.11 |
+| detector | 0.09 |
 | buffer | 0.05 |
-| total | 1.54 |
+| total | 1.53 |
 
-The oscillator at ss reaches -82.6 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.8 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
+The oscillator at ss reaches -82.5 dBc/Hz at 1 MHz from 6.0 GHz (FoM 156.7 dB). The first ring, at 0.22 mW, gave 4.84 ps in all, 4.78 ps of it from the oscillator (`doc/notes/jitter-ring-noise.md`), before the ring and its bias were resized for noise (`doc/notes/ring-noise-redesign.md`). `doc/phase_noise_ss.png` shows the sources of the same model run at ss.
 
 ![Phase noise by source at ss](phase_noise_ss.png)
 
 ## Planted fault
 
-`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 2.225 pF in place of 22.25 pF. The zero moves from 1.1 MHz to about 11 MHz, next to the crossing, and the loop keeps only 20 to 35 degrees of phase margin. The budgets of the tt, ss and ff model runs, with C1 divided by ten, give a peaking of 7.0, 5.4 and 9.5 dB against the 2 dB limit, and the model bench at ff on a copy with the patch applied prints peaking_db = 9.4510, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
+`tests/faults/lpf_c1_decade_short.patch` enters the zero capacitor C1 as 2.225 pF in place of 22.25 pF. The zero moves from 1.1 MHz to about 11 MHz, next to the crossing, and the loop keeps only 20 to 35 degrees of phase margin. In the fault run of the clean-clone sign-off run of commit ef677c5 the model bench on the patched copy prints peaking_db = 6.6975, 5.2790 and 8.9752 at tt, ss and ff against the 2 dB limit, so the peaking row fails with a figure. Swapping C1 and C2 was tried first and leaves no phase margin at all, so the bench prints no bandwidth or peaking, and the row would fail only as not measured.
 
 ## Figures
 

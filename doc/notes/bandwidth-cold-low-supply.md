@@ -45,3 +45,5 @@ The figures above took Kvco from the spline through the five sweep points, which
 
 N = 17, 19, 21 and 23 lock between 0.295 and 0.361 V, where the local slope is 1.98 to 2.35 GHz/V against 2.59 to 3.13 GHz/V on the spline, and the row bandwidth_low_cold_low_supply misses at both crossings. The locks below the flat part (N = 16, 18 and 20) see more gain than the spline showed, which raises the highest bandwidth. A trim read from the three counts cannot find the flat part, as the section above shows, so the repair belongs to the trim's points or to the curve's shape, and this row stays open.
 
+
+The flat middle of the cold curves was removed in the bias, where the transconductor's sides now overlap (`doc/notes/transconductor-overlap.md`).
