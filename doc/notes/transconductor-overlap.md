@@ -27,7 +27,7 @@ Model on schematic block measurements. Before is the clean-clone sign-off run of
 | ss, -40 °C, 0.665 V | 4.896, 9.599, 1.129 | 7.426, 8.060, 0.825 |
 | ff, -40 °C, 0.665 V | 5.273, 10.603, 2.213 | 7.916, 9.143, 1.590 |
 
-The jitter at ss is 1.533 ps against 1.539 ps before (model estimate from simulated sensitivities and device noise). The trim's count differences are 67 to 70 at tt, 51 to 58 at ss and 77 to 80 at ff (codes 3 to 10), where they were 46 to 58 before, because the ring's relative gain at the trim's levels is now about 0.88 per volt at tt, 0.75 at ss and 0.97 at ff. The logic bench's slow and fast rings take these gains.
+The jitter at ss is 1.533 ps against 1.539 ps before (model estimate from simulated sensitivities and device noise). The trim's count differences are 67 to 70 at tt, 51 to 58 at ss and 77 to 80 at ff (codes 3 to 10), where they were 46 to 58 before, because the ring's relative gain at the trim's levels is now about 0.88 per volt at tt, 0.75 at ss and 0.97 at ff. The logic bench's slow and fast rings take these gains. The trim table keeps its design point of 36 uA at 0.7 per volt (Mismatch, below), and the system bench fits its ring model to its own sweeps in each run, so it follows the new curves without a change.
 
 Drift bench, schematic, `FENRING_JOBS=2 signoff sim -j 1 signoff/fenring.toml drift --corner C`:
 
