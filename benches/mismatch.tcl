@@ -137,7 +137,7 @@ proc bank {corner dir seeds channel} {
     set low [expr {2.0 * $vdd / 7.0}]
     set high [expr {5.0 * $vdd / 7.0}]
     set bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    set devices [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xvco.xbias.xtune vco_tune}]
+    set devices [fenring::mismatch::devices $fenring::mismatch::oscillator]
     note $channel "bank: [expr {[llength $devices] / 2}] devices of vco_bias, ring and three banks"
 
     set overlaps [dict create]
@@ -285,7 +285,7 @@ proc bank {corner dir seeds channel} {
 proc ends {corner dir seeds channel} {
     global targets
     set mid [format %.4f [expr {[dict get $corner vdd] / 2.0}]]
-    set devices [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xvco.xbias.xtune vco_tune}]
+    set devices [fenring::mismatch::devices $fenring::mismatch::oscillator]
     set all [linsert $seeds 0 0]
     set groups {}
     foreach seed $all {
@@ -380,7 +380,7 @@ proc gain {corner dir seeds channel} {
     set vdd [dict get $corner vdd]
     set all [linsert $seeds 0 0]
     set ladder [fenring::mismatch::devices {xvset vset}]
-    set oscillator [fenring::mismatch::devices {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xvco.xbias.xtune vco_tune}]
+    set oscillator [fenring::mismatch::devices $fenring::mismatch::oscillator]
     set pump [fenring::mismatch::devices {xpfd pfd xcp cp xpfd.xbias pfd_bias}]
     set held [fenring::mismatch::devices {xcp cp}]
     note $channel "gain: [expr {[llength $ladder] / 2}] devices of vset, [expr {[llength $oscillator] / 2}] of vco_bias, ring and banks, [expr {[llength $pump] / 2}] of pfd and cp"

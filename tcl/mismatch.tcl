@@ -15,6 +15,10 @@ namespace eval ::fenring::mismatch {
         xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xpfd.xbias pfd_bias
         xvco.xbias.xtune vco_tune}
 
+    # instances of the oscillator's cells, as the bank, ends and gain parts draw them
+    variable oscillator {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank
+        xvco.xbank3 bank xvco.xbias.xtune vco_tune}
+
     # cells defined in another cell's netlist in ip/
     variable hosts {pfd_bias pfd vco_tune vco_bias}
     variable streams [dict create]
@@ -549,7 +553,7 @@ proc ::fenring::mismatch::retry_deck {deck message tries step} {
     if {![string match -nocase "*timestep too small*" $message]} {
         error $message
     }
-    set lost [expr {[string match -nocase "*initial timepoint*" $message] || [string match -nocase "*op failed*" $message]}]
+    set lost [fenring::spice::start_lost $message]
     switch -- $tries {
         0 {
             return [expr {$lost ? [fenring::spice::shunted $deck 1e11] : [shorter_step $deck $step]}]

@@ -189,6 +189,13 @@ proc ::fenring::spice::shorter_step {deck step} {
     return $deck
 }
 
+# 1 when a run's error says that its start found no operating point: the transient's
+# initial timepoint, or the operating point before it
+proc ::fenring::spice::start_lost {message} {
+    return [expr {[string match -nocase "*initial timepoint*" $message]
+        || [string match -nocase "*op failed*" $message]}]
+}
+
 # the deck to try after a run that stopped on a time step too small, or an error once two
 # retries have failed. A lost operating point gets the node shunt first and a transient that
 # stalls part way gets the shorter step first, because at ff a seed whose operating point
@@ -201,8 +208,7 @@ proc ::fenring::spice::retry_deck {deck message tries step {resistance 1e11}} {
     if {![string is integer -strict $tries] || $tries < 0} {
         error "retry_deck: tries must be a count, not '$tries'"
     }
-    set lost [expr {[string match -nocase "*initial timepoint*" $message]
-        || [string match -nocase "*op failed*" $message]}]
+    set lost [start_lost $message]
     switch -- $tries {
         0 {
             if {$lost} {

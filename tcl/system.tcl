@@ -405,13 +405,6 @@ proc ::fenring::system::job_output {channel name} {
     dict incr queue running -1
 }
 
-# 1 when a run's error says that its start found no operating point: the transient's
-# initial timepoint, or the operating point before it
-proc ::fenring::system::start_lost {message} {
-    return [expr {[string match -nocase "*initial timepoint*" $message]
-        || [string match -nocase "*op failed*" $message]}]
-}
-
 # short oscillator sweep on the vco bench's testbench. points is a list of
 # {band voltage slowest} with slowest a lower bound of the frequency there; each point
 # runs 0.9 ns and five periods of that bound, and the last four periods are measured.
@@ -423,7 +416,7 @@ proc ::fenring::system::sweep {corner dir name points temperature} {
     if {![catch {sweep_run $corner $dir $name $points $temperature 1} result]} {
         return $result
     }
-    if {![start_lost $result]} {
+    if {![fenring::spice::start_lost $result]} {
         error $result
     }
     set result {}
@@ -431,7 +424,7 @@ proc ::fenring::system::sweep {corner dir name points temperature} {
     foreach point $points {
         set single [format "%s_single%03d" $name $index]
         if {[catch {sweep_run $corner $dir $single [list $point] $temperature 1} one]} {
-            if {![start_lost $one]} {
+            if {![fenring::spice::start_lost $one]} {
                 error $one
             }
             set one [sweep_run $corner $dir ${single}_free [list $point] $temperature 0]

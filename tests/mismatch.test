@@ -223,6 +223,12 @@ test tune-cell-last {the transconductor's lvt cell draws last, and the devices b
         [expr {[dict get $stream xvco.xbias.xtune.ntune_nl] != [dict get $stream xpfd.xbias.nb]}]
 } -result {1 1 xvco.xbias.xtune.ntune_nl 1}
 
+test oscillator-blocks {the oscillator's instances are all drawn, the tune cell among them} -body {
+    set devices [fenring::mismatch::devices $fenring::mismatch::oscillator]
+    set alters [fenring::mismatch::seed_alters $devices 3]
+    list [expr {[llength [split [string trim $alters] \n]] == [llength $devices] / 2}] [string match *xvco.xbias.xtune.ntune_nl* $alters]
+} -result {1 1}
+
 test tune-cell-hosted {the lvt cell is read from the bias netlist, with its one device} -body {
     fenring::mismatch::devices {xvco.xbias.xtune vco_tune}
 } -result {xvco.xbias.xtune ntune_nl}

@@ -290,4 +290,22 @@ test niceness-no-process {a process that does not exist fails} -body {
     fenring::spice::niceness 999999999
 } -returnCodes error -match glob -result {*no such file*}
 
+# a run's lost start
+
+test start-lost-timepoint {a transient that stops at its initial timepoint lost its start} -body {
+    fenring::spice::start_lost {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xvco.o1"}
+} -result 1
+
+test start-lost-op {an operating point that failed before the transient lost its start} -body {
+    fenring::spice::start_lost {ngspice run failed (curve0.log): Error: Transient op failed, timestep too small}
+} -result 1
+
+test start-lost-later {a time step too small later in the run is no lost start} -body {
+    fenring::spice::start_lost {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; time = 1.2e-09}
+} -result 0
+
+test start-lost-other {another error and an empty message are no lost start} -body {
+    list [fenring::spice::start_lost {no data rows in curve0_003.txt}] [fenring::spice::start_lost {}]
+} -result {0 0}
+
 cleanupTests

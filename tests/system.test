@@ -32,24 +32,6 @@ proc flag {changes stop} {
 
 # lock time
 
-# a sweep's lost start
-
-test start-lost-timepoint {a transient that stops at its initial timepoint lost its start} -body {
-    fenring::system::start_lost {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xvco.o1"}
-} -result 1
-
-test start-lost-op {an operating point that failed before the transient lost its start} -body {
-    fenring::system::start_lost {ngspice run failed (curve0.log): Error: Transient op failed, timestep too small}
-} -result 1
-
-test start-lost-later {a time step too small later in the run is no lost start} -body {
-    fenring::system::start_lost {ngspice run failed (x.log): doAnalyses: TRAN:  Timestep too small; time = 1.2e-09}
-} -result 0
-
-test start-lost-other {another error and an empty message are no lost start} -body {
-    list [fenring::system::start_lost {no data rows in curve0_003.txt}] [fenring::system::start_lost {}]
-} -result {0 0}
-
 test lock-time-known {the flag rises at 3.5 us, reset released at 7 ns} -body {
     lassign [flag {{3.5e-6 1}} 5e-6] times values
     near [fenring::system::lock_time $times $values 7e-9] 3.493e-6 1.1e-9

@@ -46,7 +46,7 @@ Each bench below ran once on the built bias, `FENRING_JOBS=2 signoff sim -j 1 si
 
 ## Mismatch
 
-The new device of the nmos side sits in its own cell, vco_tune, which the mismatch stream draws after every older device, so the older devices keep the offsets of their seeds. The gain part (`mismatch_gain`, model on each seed's schematic blocks):
+The new device of the nmos side sits in its own cell, vco_tune, which the mismatch stream draws after every older device, so the older devices keep the offsets of their seeds. With the device first placed inside vco_bias every later device of the stream took another seed's offset. The ends part at ss then refused band 15 of seed 3 for 6.0 GHz (5.642 GHz, 120 counts against the rule's 121), and the gain part at ff stopped when the pump's held-current deck held0 lost its operating point twice ("Transient op failed, timestep too small"). Neither came back with the older draws kept. A bias DC sweep put the replica current's sensitivity to 20 mV on the transconductor at 1.46% (root sum of its devices, ss, 125 °C, mid-window) for both the old and the new bias, so the seed 3 result belongs to the new draws and not to a weaker bias. The held-current deck's failure was not traced further. The gain part (`mismatch_gain`, model on each seed's schematic blocks):
 
 | row | tt before → after | ss before → after | ff before → after |
 |---|---|---|---|
