@@ -116,9 +116,9 @@ Each block's shortest bench ran once at the five crossings of process, supply, t
 
 ### Mismatch
 
-Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 53% of the nominal's at any corner (pump bench, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row. The gain part (bench `mismatch_gain`) draws every device of the detector, pump, ladder, ring, bias and bank from one stream a seed, calibrates each seed at N = 16 to 24 as the logic would, and feeds the model with that seed's measured currents, leading side, Kvco at each lock and detector delays. Its rows are the table's bandwidth_low_mismatch, bandwidth_high_mismatch, peaking_mismatch and calibration_mismatch (`doc/mismatch.md`).
+Every device carries its own seeded draw of 20 mV threshold offset, one sigma, whatever its size. The pump bench runs ten seeds on every device of the detector and pump at each corner and point, and every seed must lock within its search. With the redesigned pump no seed's up or dn current falls under 51% of the nominal's at any corner (51.46%, dn at ff and 0.55 V, pump bench of the sign-off run, schematic), where the first pump left a seed with its up source nearly off. Sign-off also runs the end bands of ten seeds of the oscillator at ss and ff (bench `mismatch`, rows end_band_mismatch_n16 and end_band_mismatch_n24 of the project's own) and judges them by the logic's end-band rule, so a seed whose calibration would end in cal_fail fails a row. The gain part (bench `mismatch_gain`) draws every device of the detector, pump, ladder, ring, bias and bank from one stream a seed, calibrates each seed at N = 16 to 24 as the logic would, and feeds the model with that seed's measured currents, leading side, Kvco at each lock and detector delays. Its rows are the table's bandwidth_low_mismatch, bandwidth_high_mismatch, peaking_mismatch and calibration_mismatch (`doc/mismatch.md`).
 
-The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. With the slvt header pair and the pulled-up bank, but before bank units 10 to 14 were enlarged, the bank part gave no seed ending in cal_fail at ss and two at ff (band 0 of seeds 3 and 4), a least overlap of 51.86% (ss), Kvco moving by -26.6 to +36.0% with the seed at ff, and Icp·Kvco/N after trim within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. After the units were enlarged, the ends part at ff put band 0 at most at 4.172 GHz against the rule's 4.25 GHz, so no seed fails there, and the sign-off run's end-band rows count no failing seed at ss or ff. The bank part was not run again after the enlargement. With its starving bias tracking the gates' speed, the detector's pulses at zero error span 35.67 to 43.91 ps at tt, 38.37 to 44.64 ps at ss and 34.22 to 43.68 ps at ff over ten seeds, inside the plan's 30 to 50 ps, and no step of the charge against phase error is dead at any corner (detector part, 1 ps decks, `doc/notes/pfd-reset-bias-tracking.md`). At the slow and cold crossing the widest seed still reaches 64.5 ps. The 5 ps of dead zone that the part read at ff before came from its 3 ps time step (`doc/notes/pfd-dead-zone-step.md`). The bank part at tt was not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
+The longer runs of `make mismatch CORNER=C` (`doc/mismatch.md`, schematic, outside CI) sweep every band of every seed and the gain trim. With the slvt header pair and the pulled-up bank, but before bank units 10 to 14 were enlarged, the bank part gave no seed ending in cal_fail at ss and two at ff (band 0 of seeds 3 and 4), a least overlap of 51.86% (ss), Kvco moving by -26.6 to +36.0% with the seed at ff, and Icp·Kvco/N after trim within -11.8 to +9.7% of nominal, with count differences of 56 to 96 against the table's 38 to 108. After the units were enlarged, the ends part at ff put band 0 at most at 4.172 GHz against the rule's 4.25 GHz, so no seed fails there, and the sign-off run's end-band rows count no failing seed at ss and refuse band 0 of seeds 6, 7 and 8 at ff, with the loop's single draw stream and the lvt transconductor. The bank part was not run again after the enlargement. With its starving bias tracking the gates' speed, the detector's pulses at zero error span 35.67 to 43.91 ps at tt, 38.37 to 44.64 ps at ss and 34.22 to 43.68 ps at ff over ten seeds, inside the plan's 30 to 50 ps, and no step of the charge against phase error is dead at any corner (detector part, 1 ps decks, `doc/notes/pfd-reset-bias-tracking.md`). At the slow and cold crossing the widest seed still reaches 64.5 ps. The 5 ps of dead zone that the part read at ff before came from its 3 ps time step (`doc/notes/pfd-dead-zone-step.md`). The bank part at tt was not run again after these changes. Both benches draw with a seeded splitmix64 generator (`doc/notes/mismatch-seed-draws.md`).
 
 ### Jitter by source
 
