@@ -52,7 +52,7 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | bandwidth_low (MHz) | at least 6 | 8.877 | 8.889 | 9.210 | model, model |
 | bandwidth_high (MHz) | at most 12 | 9.632 | 10.04 | 10.05 | model, model |
 | peaking (dB) | at most 2 | 0.986 | 0.726 | 1.417 | model, model |
-| bandwidth_low, bandwidth_high, peaking at -40 °C and 0.665 V (MHz, MHz, dB) | as above | 7.796, 8.866, 1.084 | 7.426, 8.060, 0.825 | 7.916, 9.143, 1.590 | model, model, the specification's bandwidth row held by rows of the project's own |
+| the specification's bandwidth row at -40 °C and 0.665 V: bandwidth_low, bandwidth_high, peaking (MHz, MHz, dB) | at least 6, at most 12, at most 2 | 7.796, 8.866, 1.084 | 7.426, 8.060, 0.825 | 7.916, 9.143, 1.590 | model, model, each corner's passives (rows bandwidth_low_, bandwidth_high_ and peaking_cold_low_supply at ss and ff, and their _tt_ rows at tt) |
 | jitter (ps rms) | at most 4, ss | | 1.533 | | model, an estimate from simulated sensitivities and device noise |
 | spur (dBc) | at most -35 | -57.46 | -65.49 | -47.45 | pump, schematic, ten mismatch seeds, every seed in lock |
 | power (mW) | at most 20, tt | 2.362 | | | power, schematic, locked at 6.0 GHz (24 output cycles in every divider period, phase error within 4.30 ps) |
@@ -78,13 +78,14 @@ Figures of the schematic come from the netlists in `ip/` on transistors, with ju
 | static_phase (ps), stretch | at most 15 | 2.880 | 4.973 | 1.904 | loop, settling run, mean of the final window |
 | area (µm²), no limit | | 14028 | | | power, an estimate from the netlists |
 
-The sign-off run ended in SIGNOFF OPEN. Every row of the specification was met at tt, ss and ff, and at -40 °C and 0.665 V the project's own rows hold the specification's bandwidth row, bandwidth and peaking, at all three process corners. Five rows of the project's own missed, each listed in `signoff/pending` with its reason: bandwidth_low_mismatch, bandwidth_high_mismatch at ff, peaking_mismatch, calibration_mismatch and end_band_mismatch_n16 at ff. The four faults each failed their rows on the patched copy. The first four of these misses share one cause. The gain trim counts the oscillator's gain alone, while the loop's gain also follows the current of the pump's leading side, which under mismatch ranges from about half of the nominal seed's (seed 1's dn side) to 1.3 times it (seed 2).
+The sign-off run ended in SIGNOFF OPEN. Every locked row of the specification (`signoff/fenring.limits.toml`) was met at tt, ss and ff. At -40 °C and 0.665 V the specification's bandwidth row, bandwidth and peaking, was met at tt, ss and ff too, with 1.426 MHz to spare on bandwidth_low at ss and 0.410 dB on peaking at ff. The specification's bandwidth, peaking and calibration under ten mismatch seeds were missed, in five rows of the project's own that hold them, each listed in `signoff/pending` with its reason: bandwidth_low_mismatch, bandwidth_high_mismatch at ff, peaking_mismatch, calibration_mismatch and end_band_mismatch_n16 at ff. The four faults each failed their rows on the patched copy. The first four of these misses share one cause. The gain trim counts the oscillator's gain alone, while the loop's gain also follows the current of the pump's leading side, which under mismatch ranges from about half of the nominal seed's (seed 1's dn side) to 1.3 times it (seed 2).
 
 bandwidth_high_mismatch misses at ff. Its seed 2, whose pump gives 1.68 times the trim law at its trim, reaches 12.10 MHz, and no design point of the trim table holds that seed and the logic bench's pump with one side 30% weak together (`doc/notes/transconductor-overlap.md`), so the row waits for the leading side's current. The loop filter is 6.7 kΩ, 22.25 pF and 0.225 pF (`doc/notes/loop-lock-window.md`). The logic's worst setup path is the second cycle of the gain trim's calculation, 0.843 ns beyond the flow's 10% clock uncertainty (`doc/flow.md`).
 
 The divider headroom is a lower bound. Both dividers are checked at every ratio from 16 to 24, and div16, at 10% above the ring's highest frequency with vctrl at VDD in the bands that the search can visit, each over six output periods, so 10 means at least 10%. The rows at -40 °C and 0.665 V on the ff corner are the project's own. They keep the crossing where the first sweeps could not start (`doc/notes/sweep-start-ff-cold.md`).
 
 The ring's own drift at mid-window (drift_mid_pct of the drift runs) is 4.12% at ss and 3.34% at ff against the plan's 3% budget, and the drift rows still hold, with 47 mV left at the top of the window at ff. The ring moves 12.17 GHz/V with its supply against a tuning gain of 4.65 GHz/V at ss and N = 24 (ring_pushing_ghz_per_v and the local slope of the model bench at ss), because both temperature-shaped bias shares take their gates from VDD or VDD/2 (`doc/notes/ring-noise-redesign.md`). The ramps keep every lock, with the least ramp margin at ff.
+
 ### Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so every row that the specification holds at the nominal wire load of 0.15 fF is held again with every wire load doubled to 0.3 fF, which stands in for layout. Four of these rows are the specification's and run in sign-off: range_low_2x, range_high_2x and band_overlap_2x on the vco bench at every corner, and lock_typ_2x on the loop bench at tt. Eight are the project's own rows with the specification's limits, drift_low_2x, drift_high_2x, ramp_lock_2x, bandwidth_low_2x, bandwidth_high_2x, peaking_2x, spur_2x and jitter_2x. They stand in `doubled/fenring-doubled.toml`, outside `signoff/` so that `make check` does not run them, and `make doubled` runs them outside CI (`signoff run doubled/fenring-doubled.toml --only spec`), because with them the sign-off run could not stay under an hour (`doc/notes/ci-time.md`). That configuration has the corners of the locked limits and the benches of the sign-off run (`signoff/parts/benches.toml`), and `tests/doubled.test` holds its corners, row names and limits to the locked ones. Every doubled-load run measures its own blocks, so the model of a doubled-load row is fitted to the doubled-load schematic of the same run. The table is printed by `make margins` (`tools/margins.tcl`) from the values of a sign-off run and of the doubled-load run named below it. Each cell gives the figure and, in brackets, its margin to the limit in the row's unit, positive when met, and "moved" is the doubled-load margin less the nominal one.
@@ -112,7 +113,7 @@ With doubled wire loads the loop bench makes both its runs at tt in CI, and `mak
 
 ### Corner crossings
 
-Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), where the cold tuning curves went flat in the middle of the window. The specification's bandwidth row at that point, bandwidth and peaking at tt, ss and ff, is now held in sign-off by rows of the project's own (`doc/notes/transconductor-overlap.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair and the bank's pull-ups, and have not been run again since.
+Each block's shortest bench ran once at the five crossings of process, supply, temperature and passive spread that the specification allows, outside CI (`make crossings`, `doc/crossings.md`). The oscillator rows (coverage, overlap, divider headroom) and the drift rows hold at every crossing (schematic), and the feedback divider and div16 divide correctly at 3.0 GHz, their slowest rate, at both 125 °C crossings. bandwidth_low missed at -40 °C and 0.665 V in those runs, with 5.895 MHz at ss and 5.810 MHz at ff (model), where the cold tuning curves went flat in the middle of the window. The specification's bandwidth row at that point, bandwidth and peaking at tt, ss and ff, is now held in sign-off by rows of the project's own and met at tt, ss and ff (table above, `doc/notes/transconductor-overlap.md`). The spur was measured at one crossing only, -57.33 dBc at ff, 0.665 V and 125 °C (schematic, with the first pump and earlier seed draws). At ss, 0.665 V and -40 °C the detector and pump decks lost their operating points, and they now retry once with a 100 GΩ shunt on every node. The crossings were run before the pump's redesign, the slvt header pair, the bank's pull-ups and the lvt transconductor, and have not been run again since.
 
 ### Mismatch
 
@@ -143,7 +144,7 @@ On the behavioural loop of the system bench, which runs `fenring_ctrl` through n
 
 ### Open items
 
-`signoff/pending` lists what is not met. The gain trim does not yet measure the current of the pump's leading side, which the plan's forced-current method would add (`doc/notes/trim-leading-side-method.md`), so the loop's bandwidth and peaking under mismatch, bandwidth_high_mismatch at ff among them, and calibration of the seeds whose fast rings count below the trim table, miss their rows. A 5 to 1 trim range on a fixed-drop tapped reference was built and run, but without that measurement it raised bandwidth_high_mismatch to 16.4 MHz at ff and was not adopted (`doc/notes/pump-trim-range.md`). The ring still moves about 12.2 GHz/V with its supply at ss, near 2.6 times its tuning gain, and its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss. The detector's pulses leave their budget at the slow and cold crossing, the pump's leakage in hiz at ss adds to the preset ladder's, the pump bench's release check has not been run again at every crossing since the pump's redesign, and the doubled-load rows under `make doubled` are stale.
+`signoff/pending` lists what is not met. The gain trim does not yet measure the current of the pump's leading side, which the plan's forced-current method would add (`doc/notes/trim-leading-side-method.md`), so the loop's bandwidth and peaking under mismatch, bandwidth_high_mismatch at ff among them, and calibration of the seeds whose fast rings count below the trim table, miss their rows. A 5 to 1 trim range on a fixed-drop tapped reference was built and run, but without that measurement it raised bandwidth_high_mismatch to 16.4 MHz at ff and was not adopted (`doc/notes/pump-trim-range.md`). The ring still moves about 12.2 GHz/V with its supply at ss, near 2.6 times its tuning gain, so the temperature figures, whose benches hold the supply where it was at calibration, hold only for a supply that stays there, and a supply change after calibration needs a new calibration (datasheet, Operating conditions). Its own drift at mid-window exceeds the plan's 3% budget while the drift rows hold. With the bank's plates pulled up the oscillator sweeps read up to about 0.8% slow in the upper bands at ss. The detector's pulses leave their budget at the slow and cold crossing, the pump's leakage in hiz at ss adds to the preset ladder's, the pump bench's release check has not been run again at every crossing since the pump's redesign, and the doubled-load rows under `make doubled` are stale.
 
 ### Run time
 

@@ -31,9 +31,11 @@ The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fd
 | output frequency | 4.0 | | 6.0 | GHz |
 | output load | | 50 | | fF |
 
+The temperature figures below (vctrl after a full temperature swing, and lock through the ramps) hold with the supply at its value at calibration: the drift and system benches keep the supply at the corner's value through every temperature. The ring follows its supply at 12.17 GHz/V at ss, 2.6 times its tuning gain of 4.65 GHz/V there (ring_pushing_ghz_per_v and the local slope at N = 24 of the model bench, sign-off run of ef677c5, schematic), so a supply change after calibration needs a new calibration. By those two figures alone, an estimate and not a run, a change of 35 mV would move vctrl by about 0.09 V and a change across the whole 70 mV range by about 0.18 V, against the 89 mV and 123 mV that the temperature swing leaves at the ends of the window at ss. No run of the project has measured lock with the supply moving after calibration. With auto_recalibrate set, a lock lost this way starts a new calibration, and the clock is off its target until that calibration ends.
+
 ## Characteristics
 
-Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit ef677c5 whose per-corner table is in the README (`make check`, every row of the specification met at tt, ss and ff and the bandwidth row also at -40 °C and 0.665 V on each, and five rows of the project's own missed, each listed in `signoff/pending`). The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
+Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%), each with 0.15 fF on every local net, from the clean-clone sign-off run of commit ef677c5 whose per-corner table is in the README (`make check`). Every locked row of the specification was met at tt, ss and ff, and the specification's bandwidth row, bandwidth and peaking, at -40 °C and 0.665 V at tt, ss and ff too. The bandwidth, peaking and calibration under ten mismatch seeds were missed, in five rows of the project's own, each listed in `signoff/pending`. The source column says whether the figure comes from the schematic on transistors or from the phase-domain model fitted to the schematic blocks of the same corner.
 
 | parameter | condition | limit | figure | source |
 |---|---|---|---|---|
@@ -41,10 +43,11 @@ Each figure is the least favourable over the corners tt (0.70 V, 25 °C), ss (0.
 | highest frequency reached | 0.15 V ≤ vctrl ≤ 0.55 V, every band | ≥ 6.0 GHz | 7.519 GHz (ss) | schematic |
 | overlap of adjacent bands | share of a band's span | ≥ 30% | 52.96% (ss) | schematic |
 | divider headroom | both dividers, above the ring's top frequency | ≥ 10% | ≥ 10% | schematic |
-| vctrl after a full temperature swing | band chosen at -40 or 125 °C | 0.15 to 0.55 V | 0.2394 to 0.5030 V | schematic |
+| vctrl after a full temperature swing | band chosen at -40 or 125 °C, supply held at its value at calibration | 0.15 to 0.55 V | 0.2394 to 0.5030 V | schematic |
+| lock through temperature ramps | 20 µs ramps between -40 and 125 °C both ways, 4.0 and 6.0 GHz, supply held at its value at calibration | no drop of the lock flag | no drop, vctrl at least 63.19 mV inside its window (ff) | model |
 | closed-loop bandwidth | after gain trim, N = 16 to 24 | 6 to 12 MHz | 8.877 to 10.05 MHz | model |
-| closed-loop bandwidth at -40 °C and 0.665 V | tt, ss and ff, after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.426 (ss) to 9.143 MHz (ff) | model |
-| peaking at -40 °C and 0.665 V | as above | ≤ 2 dB | 1.590 dB (ff) | model |
+| closed-loop bandwidth at -40 °C and 0.665 V, the specification's bandwidth row at that point | tt, ss and ff with each corner's passives, after gain trim, N = 16 to 24 | 6 to 12 MHz | 7.426 (ss) to 9.143 MHz (ff) | model |
+| peaking at -40 °C and 0.665 V, the same row | as above | ≤ 2 dB | 1.590 dB (ff) | model |
 | closed-loop bandwidth under mismatch | ten seeds of 20 mV on every loop device, N = 16 to 24 | 6 to 12 MHz | 5.071 (tt) to 12.10 MHz (ff), missed | model on each seed's schematic blocks |
 | peaking under mismatch | as above | ≤ 2 dB | 2.164 dB (ff), missed | model on each seed's schematic blocks |
 | peaking | after gain trim, N = 16 to 24 | ≤ 2 dB | 1.417 dB (ff) | model |
