@@ -31,7 +31,7 @@ The macro's control inputs (p, t, trim, hiz, sel_lo, sel_mid, sel_hi) and its fd
 | output frequency | 4.0 | | 6.0 | GHz |
 | output load | | 50 | | fF |
 
-The temperature figures below (vctrl after a full temperature swing, and lock through the ramps) hold with the supply at its value at calibration: the drift and system benches keep the supply at the corner's value through every temperature. The ring follows its supply at 12.17 GHz/V at ss, 2.6 times its tuning gain of 4.65 GHz/V there (ring_pushing_ghz_per_v and the local slope at N = 24 of the model bench, sign-off run of ef677c5, schematic), so a supply change after calibration needs a new calibration. By those two figures alone, an estimate and not a run, a change of 35 mV would move vctrl by about 0.09 V and a change across the whole 70 mV range by about 0.18 V, against the 89 mV and 123 mV that the temperature swing leaves at the ends of the window at ss. No run of the project has measured lock with the supply moving after calibration. With auto_recalibrate set, a lock lost this way starts a new calibration, and the clock is off its target until that calibration ends.
+The temperature figures below (vctrl after a full temperature swing, and lock through the ramps) hold with the supply at its value at calibration, because the drift and system benches keep the supply at the corner's value through every temperature. The ring follows its supply at 12.17 GHz/V at ss, 2.6 times its tuning gain of 4.65 GHz/V there (ring_pushing_ghz_per_v and the local slope at N = 24 of the model bench, sign-off run of ef677c5, schematic), so a supply change after calibration needs a new calibration. By those two figures alone, an estimate and not a run, a change of 35 mV would move vctrl by about 0.09 V and a change across the whole 70 mV range by about 0.18 V, against the 89 mV and 123 mV that the temperature swing leaves at the ends of the window at ss. No run of the project has measured lock with the supply moving after calibration. With auto_recalibrate set, a lock lost this way starts a new calibration, and the clock is off its target until that calibration ends.
 
 ## Characteristics
 
