@@ -16,8 +16,13 @@ namespace eval ::fenring::mismatch {
         xvco.xbias.xtune vco_tune}
 
     # instances of the oscillator's cells, as the bank, ends and gain parts draw them
-    variable oscillator {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank
-        xvco.xbank3 bank xvco.xbias.xtune vco_tune}
+    variable oscillator {}
+    foreach {instance cell} $blocks {
+        if {[string match xvco.* $instance]} {
+            lappend oscillator $instance $cell
+        }
+    }
+    unset instance cell
 
     # cells defined in another cell's netlist in ip/
     variable hosts {pfd_bias pfd vco_tune vco_bias}

@@ -229,6 +229,10 @@ test oscillator-blocks {the oscillator's instances are all drawn, the tune cell 
     list [expr {[llength [split [string trim $alters] \n]] == [llength $devices] / 2}] [string match *xvco.xbias.xtune.ntune_nl* $alters]
 } -result {1 1}
 
+test oscillator-from-stream {the oscillator's list is the stream's vco instances, in the stream's order} -body {
+    set fenring::mismatch::oscillator
+} -result {xvco.xbias vco_bias xvco.xring ring xvco.xbank1 bank xvco.xbank2 bank xvco.xbank3 bank xvco.xbias.xtune vco_tune}
+
 test tune-cell-hosted {the lvt cell is read from the bias netlist, with its one device} -body {
     fenring::mismatch::devices {xvco.xbias.xtune vco_tune}
 } -result {xvco.xbias.xtune ntune_nl}
